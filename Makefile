@@ -1,0 +1,45 @@
+# ============================================================================
+# Makefile    Set-up, tests, benches and sign-off of the PLL
+# ============================================================================
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNER  ?= tt_0p70V_25C
+
+.PHONY: all setup test loop osc pump signoff crossings clean
+
+all: test loop
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Tests and benches
+# ----------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+loop: setup
+	$(PYTHON) -m benches.loop --corner $(CORNER) --plot doc/lock_transient.png
+
+osc: setup
+	$(PYTHON) -m benches.osc --corner $(CORNER) --plot doc/tuning_curves.png
+
+pump: setup
+	$(PYTHON) -m benches.pump --corner $(CORNER)
+
+signoff: setup
+	signoff run signoff/moiety_clock.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,399 @@
+# ============================================================================
+# loop.py    Closed loop on transistors at N = 31
+# ============================================================================
+
+import argparse
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, ngspice, osc
+from model import filter_sizing
+from model.filter_values import filter_values
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+RATIO = 31
+F_TARGET = RATIO * F_REF
+WINDOW = 50e-12           # lock window of the PFD's sampler
+LOCK_CYCLES = 64          # cycles inside the window that make a lock
+START_OFFSET = 0.020      # vctrl above its lock value at the start
+START_ERROR = 200e-12     # reference ahead of the feedback at the start
+CROSSOVER = 9.5e6         # design crossover
+TAPS = 32
+STEP = "2.5p"             # at most, 50 steps a cycle at 7.75 GHz
+CHECK_CYCLES = 10         # reference cycles of the run on transistors
+SETTLING_STEP = "7p"      # 10 ps stops with a time step too small at ff, 20 ps at tt
+
+# A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
+# the divider's dynamic nodes float. It draws under 1 nA a node.
+OPTIONS = "method=trap rshunt=1e9"
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def window_entry(errors, window=WINDOW):
+    """Index of the first cycle after which every phase error stays inside the window, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("no usable phase errors")
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    if outside.size == 0:
+        return 0
+    entry = outside[-1] + 1
+    return None if entry >= errors.size else int(entry)
+
+
+def is_locked(errors, window=WINDOW, cycles=LOCK_CYCLES):
+    """True when the last cycles' phase errors all lie inside the window."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise measure.MeasurementError(f"only {errors.size} cycles, {cycles} needed to judge lock")
+    return bool(np.all(np.abs(errors[-cycles:]) <= window))
+
+
+def static_error(errors, cycles=32):
+    """Mean phase error of the last cycles (positive: feedback late)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise measure.MeasurementError(f"only {errors.size} cycles, {cycles} needed for the static error")
+    return float(np.mean(errors[-cycles:]))
+
+
+def tap_voltage(tap, vdd):
+    """Voltage of a tap of the supply-fraction string across the control window."""
+    low, high = 0.15 / 0.70, 0.55 / 0.70
+    return vdd * (low + (high - low) * tap / (TAPS - 1))
+
+
+def lock_point(frequencies, voltages, target):
+    """vctrl that gives the target frequency, by linear interpolation of a rising tuning curve."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size < 2 or np.any(np.diff(frequencies) <= 0) or np.any(np.diff(voltages) <= 0):
+        raise measure.MeasurementError("tuning points must rise in both voltage and frequency")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasurementError(f"{target / 1e9:.3f} GHz lies outside {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz")
+    return float(np.interp(target, frequencies, voltages))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def bits(value, width, prefix):
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on):
+    """Preset codes as levels of 0 or vdd, the reference through a pad-like impedance, and the PFD enable."""
+    levels = {**bits(band, 4, "band"), **bits(code, 7, "code"), **bits(tap, 5, "tap_sel"),
+              **bits(RATIO - 16, 4, "p"), "div_en": 1, "pump_en": int(pump_on), "force": 0}
+    lines = ["Vdd vdd 0 {vdd}", *(f"V{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items())]
+    if ref_delay is None:
+        lines.append("Vref ref_src 0 0")
+    else:
+        lines.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})")
+    lines += ["Rref ref_src ref_in 200", "Cref ref_in 0 2f"]
+    if pfd_rise is None:
+        lines.append("Vpfd_en pfd_en 0 0")
+    else:
+        lines.append(f"Vpfd_en pfd_en 0 pwl(0 0 {pfd_rise:.6e} 0 {pfd_rise + 20e-12:.6e} {{vdd}})")
+    return "\n".join(lines)
+
+
+def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, pfd_rise=None):
+    """The whole PLL on transistors, ring started after the operating point."""
+    body = f"""
+{stimulus(corner, band, code, tap, ref_delay, pfd_rise, True)}
+Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
+Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb pll_top
+Cload clk_out 0 20f
+.ic v(xpll.vctrl)={vctrl_start:.6f} v(xpll.xcore.xfilter.zmid)={vctrl_start:.6f}
+"""
+    vectors = "v(xpll.xcore.ref) v(fb) v(xpll.vctrl) v(clk_out) i(vdd) v(xpll.vco_out)"
+    control = f"tran 1p {stop:.6e} 0 {STEP}\nwrdata loop.txt {vectors}\n"
+    return ngspice.deck("moiety-clock closed loop on transistors", corner, body,
+                        extra=["pll_divider", "pll_core", "pll_top"], control=control,
+                        options=OPTIONS)
+
+
+def settling_deck(corner, code, tap, vctrl_start, stop, voltages, frequencies, divider_delay,
+                  ref_delay=None, pfd_rise=None):
+    """Reference path, bias, detector, pump and filter on transistors; ring and divider fitted to their benches."""
+    slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
+    control_points = [0.0, *voltages, corner.vdd]
+    frequency_points = [frequencies[0] - slope * voltages[0], *frequencies,
+                        frequencies[-1] + slope * (corner.vdd - voltages[-1])]
+    body = f"""
+{stimulus(corner, 0, code, tap, ref_delay, pfd_rise, True)}
+Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win pll_core
+Nring_bias ib_vco ib_vco 0 0 nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
+Aring vctrl ring ring_model
+.model ring_model d_osc(cntl_array=[{' '.join(f'{value:.6g}' for value in control_points)}]
++ freq_array=[{' '.join(f'{value:.6g}' for value in frequency_points)}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-13 fall_delay=1e-13)
+Adivider ring fb_digital divider_model
+.model divider_model d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0
++ rise_delay={divider_delay:.6e} fall_delay={divider_delay:.6e})
+Afb [fb_digital] [fb] fb_bridge
+.model fb_bridge dac_bridge(out_low=0 out_high={corner.vdd:g} t_rise=15p t_fall=15p)
+.ic v(vctrl)={vctrl_start:.6f} v(xcore.xfilter.zmid)={vctrl_start:.6f}
+"""
+    vectors = "v(xcore.ref) v(fb) v(vctrl) i(vdd)"
+    control = f"tran 1p {stop:.6e} 0 {SETTLING_STEP}\nwrdata loop.txt {vectors}\n"
+    return ngspice.deck("moiety-clock settling with fitted ring and divider", corner, body,
+                        cells=["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter"],
+                        extra=["pll_core"], control=control, options=OPTIONS)
+
+
+def run_deck(text, folder, name, columns):
+    ngspice.run(text, folder, name)
+    time_axis, signals = ngspice.table(Path(folder) / "loop.txt", columns)
+    keep = np.concatenate(([True], np.diff(time_axis) > 0))
+    return time_axis[keep], {key: value[keep] for key, value in signals.items()}
+
+
+def tuning(corner, folder, band, voltages):
+    """Ring frequencies at the given control voltages of one band, from the oscillator bench's deck."""
+    stem = f"tune{band:02d}"
+    path = Path(folder) / stem
+    ngspice.run(osc.band_deck(corner, band, voltages, stem), path, stem)
+    found = []
+    for index in range(len(voltages)):
+        time_axis, columns = ngspice.table(path / f"{stem}_{index}.dat", ["out", "current"])
+        settled = time_axis >= osc.SETTLE_NS * 1e-9
+        found.append(measure.frequency(time_axis[settled], columns["out"][settled], corner.vdd / 2, skip=1, least=8))
+    return found
+
+
+def find_band(corner, folder):
+    """The band whose tuning curve puts the target nearest its middle tap, and three points around the lock."""
+    middle = tap_voltage(16, corner.vdd)
+    curves = {}
+    low, high = 0, 15
+    while low < high:
+        band = (low + high) // 2
+        curves[band] = tuning(corner, folder, band, [middle])[0]
+        if curves[band] > F_TARGET:
+            low = band + 1
+        else:
+            high = band
+    for band in (low - 1, low):
+        if 0 <= band <= 15 and band not in curves:
+            curves[band] = tuning(corner, folder, band, [middle])[0]
+    band = min((key for key in (low - 1, low) if key in curves), key=lambda key: abs(math.log(curves[key] / F_TARGET)))
+    guess = middle
+    for _ in range(2):
+        voltages = [guess - 0.03, guess, guess + 0.03]
+        frequencies = tuning(corner, folder, band, voltages)
+        slope = (frequencies[2] - frequencies[0]) / 0.06
+        guess = guess + (F_TARGET - frequencies[1]) / slope
+    return band, voltages, frequencies
+
+
+def trim_code(kvco, i0_unit, corner):
+    """Lowest pump code that puts the crossover at or above the design value with the corner's filter."""
+    values = filter_values(corner.r_scale, corner.c_scale)
+    for code in range(1, 128):
+        crossover, _ = filter_sizing.crossover_and_margin(values["rz"], values["cz"], values["cp"],
+                                                          code * i0_unit, kvco, RATIO)
+        if crossover >= CROSSOVER:
+            return code
+    raise measure.MeasurementError("no pump code reaches the design crossover")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def cycle_counts(ring_edges, feedback_edges):
+    """Ring rising edges in each feedback period."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if feedback_edges.size < 2:
+        raise measure.MeasurementError("fewer than two feedback edges")
+    return np.diff(np.searchsorted(ring_edges, feedback_edges))
+
+
+def corrects(errors, steps, least=10e-12):
+    """True when, in every cycle whose phase error is at least least, vctrl stepped against the error.
+
+    A late feedback edge (positive error) must give a net UP charge, so vctrl rises across that edge.
+    """
+    errors = np.asarray(errors, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if errors.size == 0 or errors.shape != steps.shape or not np.all(np.isfinite(errors) & np.isfinite(steps)):
+        raise measure.MeasurementError("needs one finite vctrl step for every phase error")
+    judged = np.abs(errors) >= least
+    if not judged.any():
+        raise measure.MeasurementError(f"no cycle has a phase error of {least * 1e12:g} ps or more")
+    return bool(np.all(np.sign(steps[judged]) == np.sign(errors[judged])))
+
+
+def steps_across(time_axis, vctrl, reference, before=0.2e-9, after=0.3e-9):
+    """Change of vctrl across each reference edge, from just before it to after the pump pulses."""
+    return np.interp(reference + after, time_axis, vctrl) - np.interp(reference - before, time_axis, vctrl)
+
+
+def ripple_spur_dbc(time_axis, vctrl, kvco, begin, end, points=1 << 14):
+    """Reference sideband of narrow-band FM from the ripple of vctrl at the reference frequency."""
+    if not end - begin >= 4 * T_REF:
+        raise measure.MeasurementError("the ripple needs four or more reference cycles")
+    cycles = math.floor((end - begin) / T_REF)
+    grid = np.linspace(end - cycles * T_REF, end, points, endpoint=False)
+    samples = np.interp(grid, time_axis, vctrl)
+    amplitude = 2 * abs(np.mean(samples * np.exp(-2j * np.pi * F_REF * grid)))
+    return 20 * math.log10(max(abs(kvco) * amplitude / (2 * F_REF), 1e-30))
+
+
+def edges(time_axis, signal, vdd):
+    return measure.crossings(time_axis, signal, vdd / 2)
+
+
+def open_loop(corner, folder, band, code, tap, vctrl, columns):
+    """First feedback edge after 5 ns, ring frequency and divider delay, with the PFD held off."""
+    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, 12e-9), folder, "open", columns)
+    ring = edges(time_axis, signals["ring"], corner.vdd)
+    feedback = edges(time_axis, signals["fb"], corner.vdd)
+    feedback = feedback[feedback > 5e-9]
+    if feedback.size == 0:
+        raise measure.MeasurementError("the divider gave no edge between 5 and 12 ns")
+    settled = ring[ring > 3e-9]
+    if settled.size < 20:
+        raise measure.MeasurementError("the ring gave too few edges after 3 ns")
+    frequency = (settled.size - 1) / (settled[-1] - settled[0])
+    delay = float(feedback[0] - ring[np.searchsorted(ring, feedback[0]) - 1])
+    return float(feedback[0]), frequency, delay
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--folder")
+    parser.add_argument("--cycles", type=int, default=150)
+    parser.add_argument("--plot")
+    arguments = parser.parse_args(argv)
+    changes = {"wire_scale": arguments.wire_scale} if arguments.wire_scale else {}
+    corner = ngspice.current_corner(arguments.corner, **changes)
+    folder = Path(arguments.folder or ngspice.run_folder(f"loop_{corner.name}"))
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    vdd = corner.vdd
+
+    # trim as the calibration would
+    from benches import pump
+    _, currents = pump.operating_points(corner, folder / "pump", "i0", [{}], [64], [tap_voltage(16, vdd)], 1e-10)
+    i0_unit = float(currents[0, 0, 0]) / 64
+    band, voltages, curve = find_band(corner, folder)
+    kvco = (curve[-1] - curve[0]) / (voltages[-1] - voltages[0])
+    code = trim_code(kvco, i0_unit, corner)
+    vlock = lock_point(curve, voltages, F_TARGET)
+    tap = int(round((vlock / vdd - tap_voltage(0, 1.0)) / (tap_voltage(1, 1.0) - tap_voltage(0, 1.0))))
+
+    # transistors, open loop, then again at the vctrl that corrects the ring's own load
+    columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
+    first, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns)
+    vcheck = vlock + (F_TARGET - ring_frequency) / kvco
+    first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
+                                                     columns)
+
+    # settling run, ring and divider fitted
+    settling_columns = ["ref", "fb", "vctrl", "supply"]
+    start = vlock + START_OFFSET
+    time_axis, signals = run_deck(settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay),
+                                  folder / "settling_open", "settling_open", settling_columns)
+    fitted = edges(time_axis, signals["fb"], vdd)
+    fitted_first = fitted[fitted > 5e-9][0]
+    stop = fitted_first + arguments.cycles * T_REF
+    time_axis, signals = run_deck(settling_deck(corner, code, tap, start, stop, voltages, curve, divider_delay,
+                                                ref_delay=fitted_first - START_ERROR, pfd_rise=fitted_first - 1e-9),
+                                  folder / "settling", "settling", settling_columns)
+    reference = edges(time_axis, signals["ref"], vdd)
+    feedback = edges(time_axis, signals["fb"], vdd)
+    reference = reference[(reference > fitted_first - T_REF / 2) & (reference < feedback[-1] + T_REF / 2)]
+    settling_errors = measure.phase_errors(reference, feedback)
+    settling_reference, settling_vctrl, settling_time = reference, signals["vctrl"], time_axis
+    ripple_spur = ripple_spur_dbc(time_axis, signals["vctrl"], kvco, reference[-LOCK_CYCLES], reference[-1])
+    entry = window_entry(settling_errors)
+    settled = is_locked(settling_errors)
+    static = static_error(settling_errors)
+
+    # transistors, ten cycles from lock
+    check_error = 60e-12
+    check_stop = first + CHECK_CYCLES * T_REF
+    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vcheck, check_stop,
+                                                  ref_delay=first - check_error, pfd_rise=first - 1e-9),
+                                  folder / "check", "check", columns)
+    reference = edges(time_axis, signals["ref"], vdd)
+    feedback = edges(time_axis, signals["fb"], vdd)
+    ring = edges(time_axis, signals["ring"], vdd)
+    reference = reference[reference > first - T_REF / 2]
+    check_errors = measure.phase_errors(reference, feedback)
+    counts = cycle_counts(ring, feedback[feedback > first - T_REF / 2])
+    right_count = bool(np.all(counts == RATIO))
+    right_sign = corrects(check_errors, steps_across(time_axis, signals["vctrl"], reference))
+    begin, end = reference[-9], reference[-1]
+    power = -vdd * measure.average(time_axis, signals["supply"], begin, end)
+    spur = measure.tone_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
+    sigma = pump.sigma_ps(corner, code, folder / "sigma", vlock)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
+
+    figures = {
+        "band": band,
+        "code": code,
+        "tap": tap,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "vctrl_lock_v": vlock,
+        "vctrl_check_v": vcheck,
+        "ring_open_loop_ghz": ring_frequency / 1e9,
+        "divider_delay_ps": divider_delay * 1e12,
+        "settling_locked": int(settled),
+        "window_entry_ns": (settling_reference[entry] - settling_reference[0]) * 1e9 if entry is not None else -1,
+        "settling_initial_error_ps": settling_errors[0] * 1e12,
+        "static_error_run_ps": static * 1e12,
+        "check_count_right": int(right_count),
+        "check_sign_right": int(right_sign),
+        "check_initial_error_ps": check_errors[0] * 1e12,
+        "check_final_error_ps": check_errors[-1] * 1e12,
+        "locked": int(settled and right_count and right_sign),
+        "sigma_pump_ps": sigma,
+        "static_phase_error_ps": abs(static) * 1e12 + 3 * sigma,
+        "spur_dbc": spur,
+        "spur_ripple_dbc": ripple_spur,
+        "power_mw": power * 1e3,
+        "cpu_s": cpu,
+    }
+    ngspice.print_figures(figures)
+    if arguments.plot:
+        plot(arguments.plot, settling_reference - settling_reference[0], settling_errors,
+             settling_time - settling_reference[0], settling_vctrl, corner)
+    return 0
+
+
+def plot(path, reference, errors, time_axis, vctrl, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=90)
+    upper.plot(reference * 1e9, errors * 1e12, ".", markersize=3)
+    upper.axhspan(-WINDOW * 1e12, WINDOW * 1e12, color="0.9")
+    upper.set_ylabel("phase error (ps)")
+    lower.plot(time_axis * 1e9, vctrl * 1e3, linewidth=0.6)
+    lower.set_ylabel("vctrl (mV)")
+    lower.set_xlabel("time (ns)")
+    upper.set_title(f"Settling, N = {RATIO}, {corner.name} (schematic, ring and divider fitted)")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

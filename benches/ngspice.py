@@ -1,0 +1,168 @@
+# ============================================================================
+# ngspice.py    Deck assembly and batch runs of ngspice
+# ============================================================================
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "moiety_clock.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+CELLS = ["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter",
+         "pll_vco", "pll_div23_tspc", "pll_div23", "pll_buffer"]
+
+# Lines of a log that void a run
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|^Undefined parameter", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    r_scale: float = 1.0
+    c_scale: float = 1.0
+    wire_scale: float = 1.0
+    seed: int = 1
+
+
+def locked_corners():
+    table = tomllib.loads(LIMITS.read_text())
+    found = {}
+    for entry in table["corner"]:
+        params = entry.get("params", {})
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      float(params.get("r_scale", 1)), float(params.get("c_scale", 1)),
+                                      float(params.get("wire_scale", 1)))
+    return found
+
+
+def current_corner(name=None, **changes):
+    """The corner that signoff set in the environment, else a locked corner by name."""
+    environment = os.environ
+    if name is None and "SIGNOFF_CORNER" in environment:
+        corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                        float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
+                        float(environment.get("SIGNOFF_R_SCALE", 1)), float(environment.get("SIGNOFF_C_SCALE", 1)),
+                        float(environment.get("SIGNOFF_WIRE_SCALE", 1)),
+                        int(environment.get("SIGNOFF_SEED") or 1))
+    else:
+        corners = locked_corners()
+        corner = corners[name or "tt_0p70V_25C"]
+    return Corner(**{**corner.__dict__, **changes})
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+
+def header(corner):
+    """Under signoff its own header, with the corner's values; outside it, the same lines written here."""
+    lines = []
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER") == corner.name:
+        lines.append(f".include {given}")
+    else:
+        lines += [f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILES[corner.process]}",
+                  f".temp {corner.temp:g}"]
+    # The corner's values are stated here too so that a bench can move one of them (wire_scale = 2).
+    lines += [f".param vdd={corner.vdd:g}", f".param r_scale={corner.r_scale:g}",
+              f".param c_scale={corner.c_scale:g}", f".param wire_scale={corner.wire_scale:g}"]
+    return "\n".join(lines)
+
+
+def netlist(cells=CELLS, extra=()):
+    """The cells that signoff netlisted for this bench, else the project's own files."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    lines = [f".include {given}"] if given else [f".include {ROOT}/spice/{cell}.sp" for cell in cells]
+    lines += [f".include {ROOT}/spice/{name}.sp" for name in extra]
+    return "\n".join(lines)
+
+
+def deck(title, corner, body, cells=CELLS, extra=(), control="", options=""):
+    parts = [f"* {title}", header(corner), netlist(cells, extra),
+             f".options {options}" if options else "", body,
+             ".control", "set num_threads=1", control, ".endc", ".end", ""]
+    return "\n".join(part for part in parts if part)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def spiceinit(folder):
+    """ngspice's start-up file with the kit's compact model, for runs outside signoff."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return {}
+    path = Path(folder) / ".spiceinit"
+    path.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                    f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def run(text, folder, name="deck", timeout=1800):
+    """Runs one deck in batch mode and returns its log; any error in the log raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = {**os.environ, **spiceinit(folder), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ERROR.search(log)
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad.group(0).strip() if bad else 'exit ' + str(done.returncode)}); see {folder / name}.log")
+    return log
+
+
+def values(log, *names):
+    """Figures printed as 'name = number'; a name that is missing raises."""
+    found = {match[1].lower(): float(match[2]) for match in VALUE.finditer(log)}
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"no value printed for {', '.join(missing)}")
+    return [found[name.lower()] for name in names] if names else found
+
+
+def table(path, columns):
+    """Reads a wrdata file: x, y pairs for each vector; returns time and the named columns."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path.name} has {data.shape[1]} columns, not {2 * len(columns)}")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def run_folder(name):
+    """signoff's folder for this run, else one under /tmp for work outside it."""
+    given = os.environ.get("SIGNOFF_DIR")
+    folder = Path(given) if given else Path("/tmp/moiety_clock") / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,277 @@
+# ============================================================================
+# osc.py    Ring oscillator band and tuning-range bench
+# ============================================================================
+
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, ngspice
+
+BANDS = range(16)
+TAPS = 32
+TAP_POINTS = (0, 10, 21, 31)
+TARGETS_GHZ = tuple(0.25 * ratio for ratio in range(24, 32))
+TAP_LEAST, TAP_GREATEST = 4, 28
+STOP_NS = 2.5
+SETTLE_NS = 0.4
+STEP_PS = 1.5
+
+
+class BandError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tuning-curve arithmetic
+# ----------------------------------------------------------------------------
+
+def tap_voltage(tap, vdd):
+    """Control voltage of a tap: 32 even steps over 0.15 V .. vdd - 0.15 V."""
+    return 0.15 + tap * (vdd - 0.3) / (TAPS - 1)
+
+
+def _checked_curve(curve):
+    taps, frequencies = (np.asarray(part, dtype=float) for part in curve)
+    if taps.ndim != 1 or taps.shape != frequencies.shape or taps.size < 2:
+        raise BandError("a curve needs two or more taps with one frequency each")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise BandError("a curve holds a frequency that is missing or not positive")
+    if np.any(np.diff(taps) <= 0):
+        raise BandError("taps of a curve do not rise")
+    if np.any(np.diff(frequencies) <= 0):
+        raise BandError("frequency does not rise with the control voltage")
+    return taps, frequencies
+
+
+def overlaps_pct(curves):
+    """Overlap of each band with the next slower one, in percent of the narrower span."""
+    if len(curves) < 2:
+        raise BandError("overlap needs two or more bands")
+    ends = []
+    for curve in curves:
+        _, frequencies = _checked_curve(curve)
+        ends.append((frequencies[0], frequencies[-1]))
+    result = []
+    for (low, high), (next_low, next_high) in zip(ends, ends[1:]):
+        narrower = min(high - low, next_high - next_low)
+        result.append(100.0 * (next_high - low) / narrower)
+    return result
+
+
+def tap_of(curve, frequency):
+    """Tap at which a band reaches a frequency, by monotone interpolation (may lie outside 0..31)."""
+    taps, frequencies = _checked_curve(curve)
+    if frequency < frequencies[0]:
+        slope = (taps[1] - taps[0]) / (frequencies[1] - frequencies[0])
+        return taps[0] - (frequencies[0] - frequency) * slope
+    if frequency > frequencies[-1]:
+        slope = (taps[-1] - taps[-2]) / (frequencies[-1] - frequencies[-2])
+        return taps[-1] + (frequency - frequencies[-1]) * slope
+    return float(np.interp(frequency, frequencies, taps))
+
+
+def nearest_band(curves, frequency):
+    """The band whose middle-tap frequency lies nearest the target, and the target's tap in it."""
+    middle = (TAPS - 1) / 2
+    taps = [tap_of(curve, frequency) for curve in curves]
+    band = int(np.argmin([abs(tap - middle) for tap in taps]))
+    return band, taps[band]
+
+
+def target_taps(curves, targets=TARGETS_GHZ):
+    """For every target, its nearest band and tap; the least and greatest tap over all targets."""
+    if not targets:
+        raise BandError("no targets")
+    placed = [nearest_band(curves, target) for target in targets]
+    taps = [tap for _, tap in placed]
+    return placed, min(taps), max(taps)
+
+
+def steps_pct(curves):
+    """Step from each band to the next slower one at equal taps, in percent, the larger of the two ends."""
+    if len(curves) < 2:
+        raise BandError("steps need two or more bands")
+    checked = [_checked_curve(curve) for curve in curves]
+    result = []
+    for (taps, fast), (next_taps, slow) in zip(checked, checked[1:]):
+        if not np.array_equal(taps, next_taps):
+            raise BandError("bands were measured at different taps")
+        result.append(100.0 * float(np.max(fast / slow - 1.0)))
+    return result
+
+
+def local_slope(curve, frequency, vdd):
+    """Slope df/dv at a frequency, from the two measured taps around it, in frequency per volt."""
+    taps, frequencies = _checked_curve(curve)
+    index = int(np.clip(np.searchsorted(frequencies, frequency), 1, taps.size - 1))
+    step = tap_voltage(taps[index], vdd) - tap_voltage(taps[index - 1], vdd)
+    return (frequencies[index] - frequencies[index - 1]) / step
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def band_deck(corner, band, voltages, stem):
+    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    vdd = corner.vdd
+    cells = ["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc"]
+    body = f"""
+* supplies
+Vring vdd_ring 0 {vdd:g}
+Vload vdd_load 0 {vdd:g}
+
+* bias and control
+Xbias vdd_load 0 amp_load ib_vco pump_load pll_bias
+Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Vctrl_src ctrl_src 0 {voltages[0]:g}
+Rctrl ctrl_src vctrl 1k
+Cctrl vctrl 0 0.45p
+
+* band code and enable
+Vb3 b3_src 0 {bits[0] * vdd:g}
+Vb2 b2_src 0 {bits[1] * vdd:g}
+Vb1 b1_src 0 {bits[2] * vdd:g}
+Vb0 b0_src 0 {bits[3] * vdd:g}
+Rb3 b3_src band3 1k
+Rb2 b2_src band2 1k
+Rb1 b1_src band1 1k
+Rb0 b0_src band0 1k
+Ven en_src 0 pwl(0 0 20p 0 40p {vdd:g})
+Ren en_src en_in 1k
+Nen1n en_b en_in 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Nen1p en_b en_in vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Nen2n en en_b 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Nen2p en en_b vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+
+* ring and loads
+Xvco vdd_ring 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco
+Xbuf vdd_load 0 out clk_out pll_buffer
+Cload clk_out 0 20f
+Xdiv vdd_load 0 out 0 vdd_load div_out div_mod pll_div23_tspc
+"""
+    runs = []
+    for index, voltage in enumerate(voltages):
+        runs.append(f"alter Vctrl_src dc = {voltage:.6g}\n"
+                    f"tran {STEP_PS}p {STOP_NS + 0.12 * band:.3g}n 0 {STEP_PS}p\n"
+                    f"wrdata {stem}_{index}.dat v(out) i(Vring)\n")
+    control = "\n".join(runs)
+    # The dynamic nodes of the TSPC divider cell float at DC, and at -40 C the operating point then
+    # fails for some control voltages; 1 Tohm from every node to ground settles it.
+    return ngspice.deck(f"osc band {band}", corner, body, cells=cells, control=control,
+                        options="method=trap rshunt=1e12")
+
+
+def run_band(corner, band, folder):
+    """Frequency (Hz) and ring power (W) at the tap points of one band."""
+    voltages = [tap_voltage(tap, corner.vdd) for tap in TAP_POINTS]
+    stem = f"band{band:02d}"
+    path = Path(folder) / stem
+    ngspice.run(band_deck(corner, band, voltages, stem), path, stem)
+    frequencies, powers = [], []
+    for index in range(len(voltages)):
+        time, columns = ngspice.table(path / f"{stem}_{index}.dat", ["out", "current"])
+        settled = time >= SETTLE_NS * 1e-9
+        frequency = measure.frequency(time[settled], columns["out"][settled], corner.vdd / 2, skip=1, least=8)
+        current = measure.average(time, -columns["current"], time[settled][0], time[-1])
+        frequencies.append(frequency)
+        powers.append(current * corner.vdd)
+    return band, frequencies, powers
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(corner, results):
+    curves = [(np.array(TAP_POINTS, dtype=float), np.array(results[band][0]) / 1e9) for band in BANDS]
+    overlap = overlaps_pct(curves)
+    placed, least, greatest = target_taps(curves)
+    band_top, tap_top = nearest_band(curves, 7.75)
+    slope = local_slope(curves[band_top], 7.75, corner.vdd)
+    taps, power = np.array(TAP_POINTS, dtype=float), np.array(results[band_top][1])
+    found = {
+        "fmin_ghz": curves[-1][1][0],
+        "fmax_ghz": curves[0][1][-1],
+        "overlap_min_pct": min(overlap),
+        "step_max_pct": max(steps_pct(curves)),
+        "band_for_7p75": band_top,
+        "vctrl_for_7p75": tap_voltage(tap_top, corner.vdd),
+        "kvco_ghz_per_v": slope,
+        "vco_power_mw": 1e3 * float(np.interp(tap_top, taps, power)),
+        "target_tap_least": least,
+        "target_tap_greatest": greatest,
+    }
+    for band, (taps_, frequencies) in enumerate(curves):
+        found[f"band{band:02d}_low_ghz"] = frequencies[0]
+        found[f"band{band:02d}_high_ghz"] = frequencies[-1]
+    return found, curves, placed
+
+
+def plot(curves, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    for band, (taps, frequencies) in enumerate(curves):
+        axes.plot([tap_voltage(tap, corner.vdd) for tap in taps], frequencies, marker=".", linewidth=1,
+                  label=f"{band}" if band % 3 == 0 or band == 15 else None)
+    for target in TARGETS_GHZ:
+        axes.axhline(target, color="0.8", linewidth=0.5, zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring tuning curves, {corner.name}, wire scale {corner.wire_scale:g}")
+    axes.legend(title="band", fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def moved(pairs):
+    """Corner changes given as KEY=VALUE, for the crossings run outside sign-off."""
+    changes = {}
+    for pair in pairs:
+        key, _, value = pair.partition("=")
+        if key not in ("vdd", "temp", "r_scale", "c_scale", "wire_scale") or not value:
+            raise SystemExit(f"cannot move {pair!r}")
+        changes[key] = float(value)
+    return changes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner")
+    parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE",
+                        help="move one value of the corner (vdd, temp, r_scale, c_scale, wire_scale)")
+    parser.add_argument("--wire-scale", type=float)
+    parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+
+    changes = {"wire_scale": arguments.wire_scale} if arguments.wire_scale else {}
+    changes.update(moved(arguments.at))
+    corner = ngspice.current_corner(arguments.corner, **changes)
+    tag = "_".join(f"{key}{value:g}" for key, value in sorted(changes.items())) or "locked"
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"/tmp/osc/{corner.name}_{tag}"))
+
+    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, 2))) as pool:
+        done = list(pool.map(run_band, [corner] * len(BANDS), BANDS, [folder] * len(BANDS)))
+    results = {band: (frequencies, powers) for band, frequencies, powers in done}
+
+    found, curves, placed = figures(corner, results)
+    for target, (band, tap) in zip(TARGETS_GHZ, placed):
+        print(f"# target {target:.2f} GHz  band {band:2d}  tap {tap:5.1f}")
+    ngspice.print_figures(found)
+    if arguments.plot:
+        plot(curves, corner, ngspice.ROOT / "doc" / "tuning_curves.png")
+
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+# ============================================================================
+# precharge.py    Tap buffer settling of vctrl from either rail
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, ngspice, taps
+
+TAPS = (2, 29)
+TOLERANCE = 10e-3
+RUN = 1000e-9
+RUN_FOLDER = Path("/tmp/pump")
+CELLS = ["pll_bias", "pll_taps", "pll_pump", "pll_filter"]
+FILTER_NODE = "zmid"
+
+
+def settle_time(time, signal, target, tolerance=TOLERANCE):
+    """Time after which the signal stays within tolerance of target; raises if it ends outside."""
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(signal, dtype=float) - np.asarray(target, dtype=float))
+    if time.size < 2 or error.shape != time.shape or not np.all(np.isfinite(error)):
+        raise measure.MeasurementError("no usable waveform")
+    if tolerance <= 0:
+        raise measure.MeasurementError("tolerance must be positive")
+    if error[-1] > tolerance:
+        raise measure.MeasurementError(f"still {error[-1] * 1e3:.1f} mV off at {time[-1] * 1e9:.0f} ns")
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def select_bits(tap):
+    if not 0 <= tap <= 31:
+        raise ValueError(f"tap {tap} is outside the string")
+    return [tap >> bit & 1 for bit in range(4, -1, -1)]
+
+
+def cases():
+    return [(tap, start) for tap in TAPS for start in ("0", "vdd")]
+
+
+def deck_body(code=64):
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}",
+             "Rup up low 1k", "Rupb up_b high 1k", "Rdn dn low 1k", "Rdnb dn_b high 1k",
+             "Ren en low 1k", "Rforce force high 1k"]
+    for bit in range(7):
+        lines.append(f"Rc{bit} c{bit} {'high' if code >> bit & 1 else 'low'} 1k")
+    codes = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    initial = []
+    for tap in TAPS:
+        bits = select_bits(tap)
+        for position, bit in zip(range(4, -1, -1), bits):
+            lines.append(f"Rs{tap}_{position} s{tap}_{position} {'high' if bit else 'low'} 1k")
+        selects = " ".join(f"s{tap}_{position}" for position in range(4, -1, -1))
+        lines.append(f"Xtaps{tap} vdd vss {selects} tap{tap} pll_taps")
+    for tap, start in cases():
+        name = f"{tap}_{start}"
+        lines += [f"Xbias{name} vdd vss ib{name} iv{name} iu{name} pll_bias",
+                  f"Nload{name} iv{name} iv{name} vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 "
+                  f"psej=0.568u pdej=0.568u",
+                  f"Xpump{name} vdd vss iu{name} ib{name} up up_b dn dn_b en force tap{tap} {codes} vctrl{name} "
+                  f"pll_pump",
+                  f"Xfilter{name} vdd vss vctrl{name} pll_filter"]
+        level = "0" if start == "0" else "{vdd}"
+        initial += [f"v(vctrl{name})={level}", f"v(xfilter{name}.{FILTER_NODE})={level}"]
+    lines.append(".ic " + " ".join(initial))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tap buffer settling from either rail")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--at", action="append", help="move one corner value, e.g. temp=-40")
+    arguments = parser.parse_args(argv)
+    changes = taps.parse_changes(arguments.at)
+    corner = ngspice.current_corner(arguments.corner, **changes)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER / taps.run_name(corner, changes))
+
+    vectors = [f"v(tap{tap})" for tap in TAPS]
+    for tap, start in cases():
+        vectors += [f"v(vctrl{tap}_{start})", f"v(xfilter{tap}_{start}.{FILTER_NODE})"]
+    control = f"tran 0.1n {RUN * 1e9:g}n 0 0.5n\nwrdata precharge.txt {' '.join(vectors)}"
+    text = ngspice.deck("tap buffer precharge", corner, deck_body(), cells=CELLS, control=control,
+                        options="method=trap")
+    ngspice.run(text, folder, "precharge")
+    time, data = ngspice.table(folder / "precharge.txt", vectors)
+
+    figures = {}
+    for tap in TAPS:
+        figures[f"tap{tap}_v"] = data[f"v(tap{tap})"][-1]
+    for tap, start in cases():
+        target = data[f"v(tap{tap})"]
+        node = f"{tap}_{start}"
+        settle = max(settle_time(time, data[f"v(vctrl{node})"], target),
+                     settle_time(time, data[f"v(xfilter{node}.{FILTER_NODE})"], target))
+        figures[f"settle_ns_tap{tap}_from_{start}"] = settle * 1e9
+        figures[f"offset_mv_tap{tap}_from_{start}"] = (data[f"v(vctrl{node})"][-1] - target[-1]) * 1e3
+    figures["settle_ns"] = max(value for name, value in figures.items() if name.startswith("settle_ns_"))
+    ngspice.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+* ============================================================================
+* pll_bias.sp    Beta-multiplier and supply-ratio current references
+* ============================================================================
+
+.subckt pll_bias vdd vss ib_amp ib_vco iu_pump
+
+* ----------------------------------------------------------------------------
+* Beta-multiplier
+* ----------------------------------------------------------------------------
+Npa bn bp vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; 4x Lmin for mirror matching
+Npb bp bp vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; 4x Lmin for mirror matching
+Nna bn bn vss vss nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; unit device, weak inversion at 10 uA
+Nnb bp bn nr vss nmos_lvt l=80n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u ; K = 8 against the unit device
+Rb nr vss {11.5k*r_scale}       ; 10 uA at tt
+
+* start-up
+Nsu_p su vss vdd vdd pmos_rvt l=400n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; long and weak pull-up
+Nsu_n su bn vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u     ; overpowers the pull-up once bn is up
+Nsu bp su bn vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u          ; injects into the diode until bn rises
+
+* amplifier bias copy
+Namp ib_amp bp vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u ; 4x Lmin, 10 uA sourced
+
+* ----------------------------------------------------------------------------
+* Supply-ratio V-to-I
+* ----------------------------------------------------------------------------
+* supply fraction
+Rd1 vdd half {150k*r_scale}      ; RZ type, 2.3 uA
+Rd2 half vss {150k*r_scale}
+
+* amplifier
+Ntail tail bn vss vss nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; 10 uA tail from the beta-multiplier
+Nin1 o1 vr tail vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u    ; 4x Lmin, 3.8 mV sigma
+Nin2 og half tail vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; 4x Lmin, 3.8 mV sigma
+Nld1 o1 o1 vdd vdd pmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u      ; load mirror
+Nld2 og o1 vdd vdd pmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u      ; load mirror
+Cc og vdd {0.5p*c_scale}         ; compensation of the V-to-I loop
+
+* forced current and its copies
+Nv vr og vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u        ; 4x Lmin, carries half(vdd)/RV
+Rv vr vss {34k*r_scale}         ; half(vdd)/Rv = 10 uA at tt, RZ type
+Nvco ib_vco og vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; 4x Lmin, 10 uA sourced
+Npump iu_pump og vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u ; 4x Lmin, 10 uA sourced
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw_bp bp vss {0.15f*wire_scale}
+Cw_bn bn vss {0.15f*wire_scale}
+Cw_nr nr vss {0.15f*wire_scale}
+Cw_su su vss {0.15f*wire_scale}
+Cw_half half vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_o1 o1 vss {0.15f*wire_scale}
+Cw_og og vss {0.15f*wire_scale}
+Cw_vr vr vss {0.15f*wire_scale}
+Cw_ib_amp ib_amp vss {1.0f*wire_scale}    ; routed to the pump
+Cw_ib_vco ib_vco vss {1.0f*wire_scale}    ; routed to the ring
+Cw_iu_pump iu_pump vss {1.0f*wire_scale}  ; routed to the pump
+.ends pll_bias

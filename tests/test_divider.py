@@ -1,0 +1,201 @@
+# ============================================================================
+# test_divider.py    Known answers for the divider bench measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from benches import divider
+from benches.measure import MeasurementError
+
+PERIOD = 100e-12
+DELAY = 30e-12
+
+
+def clock_edges(count, period=PERIOD):
+    return np.arange(count) * period
+
+
+def output_edges(ratio, frames, delay=DELAY, first=5):
+    return np.array([(first + ratio * frame) * PERIOD + delay for frame in range(frames)])
+
+
+def square(edges_at, width, stop, step=1e-12, vdd=0.7):
+    """A 0/vdd waveform that rises at each edge and stays high for width."""
+    time = np.arange(0, stop, step)
+    signal = np.zeros_like(time)
+    for edge in edges_at:
+        signal[(time >= edge) & (time < edge + width)] = vdd
+    return time, signal
+
+
+# ----------------------------------------------------------------------------
+# Ratio counts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio", [24, 27, 31])
+def test_counts_equal_the_ratio(ratio):
+    clock = clock_edges(12 * ratio)
+    counts = divider.ratio_counts(clock, output_edges(ratio, 10), 0, clock[-1])
+    assert counts.tolist() == [ratio] * 9
+
+
+def test_counts_see_a_ratio_one_off():
+    clock = clock_edges(400)
+    output = np.concatenate([output_edges(25, 4), output_edges(25, 4)[-1] + np.array([26, 51]) * PERIOD])
+    counts = divider.ratio_counts(clock, output, 0, 399 * PERIOD)
+    assert counts.tolist() == [25, 25, 25, 26, 25]
+
+
+def test_counts_take_periods_that_begin_inside_the_window():
+    clock = clock_edges(400)
+    output = output_edges(24, 12)
+    counts = divider.ratio_counts(clock, output, output[2] + PERIOD, output[8])
+    assert counts.tolist() == [24] * 6
+
+
+def test_counts_drop_a_period_without_its_closing_edge():
+    clock = clock_edges(400)
+    output = output_edges(24, 5)
+    counts = divider.ratio_counts(clock, output, 0, output[-1])
+    assert counts.tolist() == [24] * 4
+
+
+def test_counts_from_waveforms_use_rising_edges():
+    ratio, vdd = 26, 0.7
+    time, clock = square(clock_edges(8 * ratio), PERIOD / 2, 8 * ratio * PERIOD)
+    _, output = square(output_edges(ratio, 7), 3 * PERIOD, 8 * ratio * PERIOD)
+    clock_at = divider.rising_edges(time, clock, vdd)
+    counts = divider.ratio_counts(clock_at, divider.rising_edges(time, output, vdd), clock_at[0], clock_at[-1])
+    assert counts.tolist() == [ratio] * 6
+
+
+def test_counts_raise_without_a_clock():
+    with pytest.raises(MeasurementError):
+        divider.ratio_counts(np.array([]), output_edges(24, 7), 0, 1e-6)
+
+
+def test_counts_raise_when_clock_does_not_span_the_window():
+    with pytest.raises(MeasurementError):
+        divider.ratio_counts(clock_edges(100), output_edges(24, 3), 0, 200 * PERIOD)
+
+
+def test_counts_raise_when_a_period_ends_after_the_clock():
+    with pytest.raises(MeasurementError):
+        divider.ratio_counts(clock_edges(100), output_edges(24, 5), 0, 90 * PERIOD)
+
+
+def test_counts_raise_on_edges_out_of_order():
+    with pytest.raises(MeasurementError):
+        divider.ratio_counts(clock_edges(300), output_edges(24, 7)[::-1], 0, 299 * PERIOD)
+
+
+def test_counts_raise_on_an_empty_window():
+    with pytest.raises(MeasurementError):
+        divider.ratio_counts(clock_edges(300), output_edges(24, 7), 2e-9, 2e-9)
+
+
+def test_waveform_with_a_gap_raises():
+    time = np.array([0.0, 1e-12, 1e-12, 2e-12])
+    with pytest.raises(MeasurementError):
+        divider.rising_edges(time, np.array([0.0, 0.7, 0.0, 0.7]), 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Verdict of a case
+# ----------------------------------------------------------------------------
+
+def test_case_right_only_with_six_correct_periods():
+    assert not divider.ratio_wrong([28] * 6, 28)
+    assert divider.ratio_wrong([28] * 5, 28)
+    assert divider.ratio_wrong([], 28)
+
+
+@pytest.mark.parametrize("counts", [[27, 28, 28, 28, 28, 28], [28, 28, 28, 28, 28, 27]])
+def test_case_wrong_for_one_bad_period_in_either_place(counts):
+    assert divider.ratio_wrong(counts, 28)
+
+
+def test_case_wrong_for_half_or_double_ratio():
+    assert divider.ratio_wrong([14] * 6, 28)
+    assert divider.ratio_wrong([56] * 6, 28)
+
+
+# ----------------------------------------------------------------------------
+# Delay from the input clock
+# ----------------------------------------------------------------------------
+
+def test_delay_known_answer():
+    delays = divider.clock_to_output(clock_edges(200), output_edges(24, 6, delay=DELAY))
+    assert delays == pytest.approx([DELAY] * 6, abs=1e-15)
+
+
+def test_delay_from_waveforms_uses_rising_edges():
+    vdd = 0.7
+    time, clock = square(clock_edges(100), PERIOD / 2, 100 * PERIOD)
+    _, output = square(output_edges(24, 3, delay=DELAY), 2 * PERIOD, 100 * PERIOD)
+    delays = divider.clock_to_output(divider.rising_edges(time, clock, vdd), divider.rising_edges(time, output, vdd))
+    assert delays == pytest.approx([DELAY] * 3, abs=2e-12)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_delay_worst_in_either_order(late):
+    output = output_edges(24, 2, delay=20e-12)
+    output[late] += 25e-12
+    delays = divider.clock_to_output(clock_edges(100), output)
+    assert delays.max() == pytest.approx(45e-12, abs=1e-15)
+    assert delays.min() == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_delay_raises_without_output_or_before_the_clock():
+    with pytest.raises(MeasurementError):
+        divider.clock_to_output(clock_edges(100), np.array([]))
+    with pytest.raises(MeasurementError):
+        divider.clock_to_output(clock_edges(100) + 1e-9, np.array([0.5e-9]))
+
+
+# ----------------------------------------------------------------------------
+# Supply power
+# ----------------------------------------------------------------------------
+
+def test_power_known_answer_and_sign():
+    time = np.linspace(0, 4e-9, 401)
+    current = np.where((time % 1e-9) < 0.5e-9, -150e-6, -50e-6)
+    assert divider.supply_power(time, current, 0.7, 0, 4e-9) == pytest.approx(70e-6, rel=0.02)
+
+
+def test_power_raises_when_the_supply_takes_current():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        divider.supply_power(time, np.full_like(time, 100e-6), 0.7, 0, 1e-9)
+
+
+def test_power_raises_outside_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        divider.supply_power(time, np.full_like(time, -1e-4), 0.7, 0, 2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, bits", [(24, [1, 0, 0, 0]), (27, [1, 0, 1, 1]), (31, [1, 1, 1, 1])])
+def test_program_bits(ratio, bits):
+    assert divider.code_bits(ratio) == bits
+    assert 16 + 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3] == ratio
+
+
+def test_program_bits_refuse_a_ratio_out_of_range():
+    with pytest.raises(ValueError):
+        divider.code_bits(32)
+
+
+def test_schedule_leaves_six_periods_for_any_phase():
+    period = 1 / 9.3e9
+    cases = divider.schedule(divider.RATIOS, period)
+    for (ratio, change, start, stop), following in zip(cases, cases[1:] + [None]):
+        assert (stop - start) // (ratio * period) >= divider.LEAST
+        assert start == pytest.approx(change + 2 * period)
+        if following:
+            assert stop == pytest.approx(following[1] - divider.TAIL * period)

@@ -1,0 +1,125 @@
+# ============================================================================
+# test_osc.py    Band overlap, tap placement and slope arithmetic
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from benches import osc
+from benches.osc import BandError
+
+TAPS = np.array([0.0, 8.0, 16.0, 24.0, 31.0])
+
+
+def linear(low, high):
+    """A band rising linearly from low at tap 0 to high at tap 31."""
+    return TAPS, low + (high - low) * TAPS / 31
+
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+
+def test_tap_voltage_spans_the_window():
+    assert osc.tap_voltage(0, 0.7) == pytest.approx(0.15)
+    assert osc.tap_voltage(31, 0.7) == pytest.approx(0.55)
+    assert osc.tap_voltage(31, 0.665) == pytest.approx(0.515)
+
+
+# ----------------------------------------------------------------------------
+# Overlap
+# ----------------------------------------------------------------------------
+
+def test_overlap_known_answer():
+    # 10.0..11.0 and 9.5..10.3: overlap 0.3 over the narrower span 0.8
+    assert osc.overlaps_pct([linear(10.0, 11.0), linear(9.5, 10.3)]) == pytest.approx([37.5])
+
+
+def test_overlap_of_a_gap_is_negative():
+    assert osc.overlaps_pct([linear(10.0, 11.0), linear(9.0, 9.8)]) == pytest.approx([-25.0])
+
+
+def test_overlap_worst_in_either_order():
+    worst_last = [linear(10.0, 11.0), linear(9.5, 10.3), linear(9.2, 9.6)]
+    assert osc.overlaps_pct(worst_last) == pytest.approx([37.5, 25.0])
+    worst_first = [linear(10.0, 11.0), linear(9.9, 10.1), linear(9.5, 10.05)]
+    assert osc.overlaps_pct(worst_first) == pytest.approx([50.0, 75.0])
+
+
+def test_overlap_needs_two_bands_and_sane_curves():
+    with pytest.raises(BandError):
+        osc.overlaps_pct([linear(10.0, 11.0)])
+    with pytest.raises(BandError):
+        osc.overlaps_pct([linear(10.0, 11.0), (TAPS, np.array([9.0, 9.2, np.nan, 9.6, 9.8]))])
+    with pytest.raises(BandError):
+        osc.overlaps_pct([linear(10.0, 11.0), linear(9.8, 9.0)])
+    with pytest.raises(BandError):
+        osc.overlaps_pct([linear(10.0, 11.0), (TAPS[:3], np.array([9.0, 9.2, 9.4, 9.6]))])
+
+
+# ----------------------------------------------------------------------------
+# Tap of a target and the nearest band
+# ----------------------------------------------------------------------------
+
+def test_tap_of_inside_and_beyond():
+    band = linear(7.0, 8.55)
+    assert osc.tap_of(band, 7.775) == pytest.approx(15.5)
+    assert osc.tap_of(band, 7.0) == pytest.approx(0.0)
+    assert osc.tap_of(band, 6.9) == pytest.approx(-2.0)
+    assert osc.tap_of(band, 8.65) == pytest.approx(33.0)
+
+
+def test_nearest_band_picks_the_middle_in_either_order():
+    fast, slow = linear(7.5, 8.5), linear(7.0, 8.0)
+    # 7.8 GHz: tap 9.3 in the fast band, tap 24.8 in the slow one
+    assert osc.nearest_band([fast, slow], 7.8) == (0, pytest.approx(9.3))
+    assert osc.nearest_band([slow, fast], 7.8) == (1, pytest.approx(9.3))
+    # 7.6 GHz: tap 3.1 in the fast band, tap 18.6 in the slow one
+    assert osc.nearest_band([fast, slow], 7.6)[0] == 1
+
+
+def test_target_taps_least_and_greatest():
+    bands = [linear(7.5, 8.5), linear(7.0, 8.0)]
+    placed, least, greatest = osc.target_taps(bands, targets=(7.25, 8.25))
+    assert placed == [(1, pytest.approx(7.75)), (0, pytest.approx(23.25))]
+    assert (least, greatest) == (pytest.approx(7.75), pytest.approx(23.25))
+    with pytest.raises(BandError):
+        osc.target_taps(bands, targets=())
+
+
+# ----------------------------------------------------------------------------
+# Slope
+# ----------------------------------------------------------------------------
+
+def test_local_slope_known_answer():
+    # 0.4 V window, 1 GHz span, so 2.5 GHz/V; a factor of 2 or a sign error fails
+    assert osc.local_slope(linear(7.0, 8.0), 7.5, 0.7) == pytest.approx(2.5)
+    curved = (TAPS, np.array([7.0, 7.1, 7.3, 7.6, 8.0]))
+    step = osc.tap_voltage(31, 0.7) - osc.tap_voltage(24, 0.7)
+    assert osc.local_slope(curved, 7.8, 0.7) == pytest.approx(0.4 / step)
+    assert osc.local_slope(curved, 7.05, 0.7) < osc.local_slope(curved, 7.8, 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Band steps
+# ----------------------------------------------------------------------------
+
+def test_steps_known_answer_and_larger_end():
+    # 10/9.5 = 5.26% at tap 0, 11/10.5 = 4.76% at tap 31
+    assert osc.steps_pct([linear(10.0, 11.0), linear(9.5, 10.5)]) == pytest.approx([100 / 19])
+    # the other way round the top end is the larger
+    assert osc.steps_pct([linear(10.0, 11.2), linear(9.6, 10.5)]) == pytest.approx([100 * (11.2 / 10.5 - 1)])
+
+
+def test_steps_in_either_order_of_size():
+    assert osc.steps_pct([linear(10, 11), linear(9.5, 10.5), linear(8.5, 9.5)]) == pytest.approx(
+        [100 / 19, 100 * (9.5 / 8.5 - 1)])
+    assert osc.steps_pct([linear(10, 11), linear(9.0, 10.0), linear(8.7, 9.7)]) == pytest.approx(
+        [100 / 9, 100 * (9.0 / 8.7 - 1)])
+
+
+def test_steps_refuse_bad_input():
+    with pytest.raises(BandError):
+        osc.steps_pct([linear(10, 11)])
+    with pytest.raises(BandError):
+        osc.steps_pct([linear(10, 11), (TAPS[:4], np.array([9.0, 9.3, 9.6, 9.9]))])
