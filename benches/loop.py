@@ -340,7 +340,8 @@ def main(argv=None):
     check_errors = measure.phase_errors(reference, feedback)
     counts = cycle_counts(ring, feedback[feedback > first - T_REF / 2])
     right_count = bool(np.all(counts == RATIO))
-    right_sign = corrects(check_errors, steps_across(time_axis, signals["vctrl"], reference))
+    whole = reference + 0.3e-9 <= time_axis[-1]
+    right_sign = corrects(check_errors[whole], steps_across(time_axis, signals["vctrl"], reference[whole]))
     begin, end = reference[-9], reference[-1]
     power = -vdd * measure.average(time_axis, signals["supply"], begin, end)
     spur = measure.tone_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
@@ -390,7 +391,7 @@ def plot(path, reference, errors, time_axis, vctrl, corner):
     lower.plot(time_axis * 1e9, vctrl * 1e3, linewidth=0.6)
     lower.set_ylabel("vctrl (mV)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"Settling, N = {RATIO}, {corner.name} (schematic, ring and divider fitted)")
+    upper.set_title(f"Settling at N = {RATIO}, {corner.name}\n(schematic, ring and divider fitted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 

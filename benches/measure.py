@@ -83,7 +83,7 @@ def tone_dbc(time, signal, offset, carrier, start, stop, points=1 << 16):
     time, signal = _checked(time, signal)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"window {start:g} to {stop:g} lies outside the run ({time[0]:g} to {time[-1]:g})")
-    periods = math.floor((stop - start) * offset + 1e-9)
+    periods = math.floor((stop - start) * offset + 0.01)
     if periods < 8:
         raise MeasurementError("the window holds fewer than eight offset periods")
     start = stop - periods / offset

@@ -21,8 +21,9 @@ CELLS = ["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter",
 # Lines of a log that void a run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
-                   r"^Too (few|many) parameters for subcircuit|^Undefined parameter", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$", re.M)
+                   r"^Too (few|many) parameters for subcircuit|^Undefined parameter|is not a valid .* line, ignored|"
+                   r"Unable to find definition of model", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 
 
 class SimulationError(RuntimeError):

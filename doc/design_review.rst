@@ -58,8 +58,8 @@ The following table gives the findings of the first review.
      - serious
      - The deck runs until the lock output has asserted and 16 more cycles
        have passed, capped at 160 cycles.
-     - Bench loop prints the window entry. lock_detect comes with the logic
-       in co-simulation (pending).
+     - Bench loop prints the window entry of its settling run. lock_detect
+       comes with the logic in co-simulation (pending).
    * - R6
      - The bias copy carries about 90% of the ring current, and its noise gives
        12 to 16 ps rms.
@@ -85,7 +85,8 @@ The following table gives the findings of the first review.
      - serious
      - Bench loop measures only what it uses, sets minutes = 60 and logs its
        CPU time.
-     - Bench loop prints cpu_s at every corner.
+     - Bench loop prints cpu_s at every corner. The whole deck needs the two
+       runs that the specification allows (section 3).
    * - R10
      - The bandwidth budget missed count, capacitor and delay terms, and the ss
        phase margin fell to 50.0°.
@@ -99,3 +100,84 @@ The following table gives the findings of the first review.
      - minor
      - The register port is 16 bits wide.
      - The logic bench comes with the logic (pending).
+
+2. Second reading
+=================
+
+A second reading of the plan and the specification found the cases below
+without simulation. Each was then run on the blocks or checked against the
+design. The following table gives each case and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - After calibration at 25 °C and 0.70 V, warming to 60 °C raises a
+       β-multiplier ring current by 12% and takes vctrl out of the window.
+       A 5% supply change alone exceeds what is left at taps 4 and 28.
+     - serious
+     - The ring is biased from the supply-over-resistor current, not the
+       β-multiplier. With the codes fixed, 60 °C moved the ring by −0.25%
+       (oscillator deck, tt, band 4). A 5% supply change still moves it by
+       6 to 7%, so supply drift after calibration stays open.
+     - Runs that calibrate at one extreme and hold lock at the other come
+       with the logic and the model (pending, drift_after_calibration).
+   * - S2
+     - A ring current that follows T/R loses its top frequency at slow-cold
+       (7.0 GHz) and its bottom at fast-hot (7.9 GHz), corners that the three
+       sign-off corners hide.
+     - serious
+     - The same supply-over-resistor bias, and a band range of about 2.9 to 1
+       at tt. The slow-cold and fast-hot runs of the oscillator bench cover
+       6.0 to 7.75 GHz with every target inside taps 4 to 28.
+     - Bench osc at the three corners (rows range_low, range_high,
+       band_overlap). The crossings were run once outside CI (doc/failures.md
+       gives the figures).
+   * - S3
+     - With the stored tap at 28 or 4 the slope tap s ± 8 is clamped, the
+       counted span falls to 11 or 12 taps, and a fixed K raises the code by
+       up to 1.45, giving 13.8 MHz and 45° at ss.
+     - serious
+     - The code is scaled by the taps actually counted,
+       code = round(K × span / (16 × Δn)), and the model's bandwidth and margin
+       rows take their code from the same rule.
+     - Not built yet. The logic and the model carry the rule
+       (pending, calibration_clamped_span).
+
+3. Changes since the plan
+=========================
+
+The blocks differ from the plan in the points below. They were checked against
+the findings above by the benches named, and have not had a separate reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Bench
+   * - ib_vco comes from the supply-over-resistor current
+     - S1 and S2, temperature drift and the range at the crossings
+     - osc, bias
+   * - Ring range about 2.9 to 1, band steps up to 9.7%, KVCO 2.8 to 5.8 GHz/V
+     - The corners move the ring by 0.68 to 1.5 of tt, not ±25%
+     - osc, loop (code 18 to 41)
+   * - The replica amplifier balances the pump by the DN mirror's gate, holding
+       the dummy branch at vctrl
+     - One loop sets the balance of UP against DN, so each matched device's
+       mismatch counts half in lock. Dummy moves about 100 mV/ns during
+       one-sided pulses in acquisition
+     - pump, sequence, loop
+   * - pll_core groups the reference buffer, bias, taps, PFD, pump and filter
+     - The settling run replaces only the ring and the divider
+     - loop
+   * - The loop bench uses the settling run and a ten-cycle check run
+     - R9, the whole deck costs 8 s a simulated nanosecond
+     - loop (cpu_s)

@@ -238,3 +238,8 @@ def test_window_of_too_few_offset_periods_raises():
     time, signal = sampled(lambda t: np.cos(2 * np.pi * CARRIER * t))
     with pytest.raises(MeasurementError):
         tone_dbc(time, signal, OFFSET, CARRIER, SPAN - 5 / OFFSET, SPAN)
+
+
+def test_window_a_hair_short_of_whole_periods_is_accepted():
+    time, signal = sampled(lambda t: np.cos(2 * np.pi * CARRIER * t))
+    assert tone_dbc(time, signal, OFFSET, CARRIER, SPAN - 8 / OFFSET + 1e-13, SPAN) < -50

@@ -38,11 +38,31 @@ corner (tt, 0.70 V, 25 °C). Every figure comes from the schematic with estimate
 wire loads, since no analog block is drawn. Each names the bench of
 `signoff/moiety_clock.toml` that printed it.
 
-RESULTS_TABLE
+| Figure | Limit | Typical | Bench, run |
+|---|---|---|---|
+| Lowest frequency of the slowest band | at most 6.0 GHz | 3.93 GHz | osc, schematic |
+| Highest frequency of the fastest band | at least 7.75 GHz | 11.53 GHz | osc, schematic |
+| Least overlap of adjacent bands | at least 10% | 44.6% | osc, schematic |
+| KVCO at 7.75 GHz (band 4) | none | 4.4 GHz/V | osc, schematic |
+| Lock at N = 31 from preset codes, 20 mV and 200 ps off | 1 | 1 | loop, settling run and transistor check run |
+| Reference spur | at most −32 dBc | −55 dBc | loop, transistor check run, spectrum of clk_out |
+| Static phase error with 3σ of pump mismatch | at most 25 ps | 5.0 ps | loop settling run and pump perturbation |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW | 2.6 mW | loop, transistor check run |
+| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 1.17 ps against 1.17 ps, 4.3% | pump, schematic |
+| Bandwidth, phase margin, jitter, relock | see the specification | not measured | the phase-domain model is not built yet |
+| Lock detect | 1 | not measured | the logic is not built yet |
 
+A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
+so a settling run of 150 reference cycles would take over 30 minutes a corner.
+The loop bench therefore uses the two runs that the specification allows. The
+settling run keeps the reference buffer, bias, taps, PFD, pump and filter on
+transistors, with the ring and the divider fitted to their benches at that
+corner. The check run has every block on transistors for ten reference cycles,
+started near lock, and shows a count of 31 and a correction of the right sign.
 Figures at the slow and fast corners, and every row of the specification, are
 printed by `signoff run signoff/moiety_clock.toml`. Rows not met yet and parts
-not built yet are listed in `signoff/pending`.
+not built yet are listed in `signoff/pending`. `doc/margins.md` gives the runs
+at the crossings of the corners and with doubled wire loads.
 
 ## 2. Set-up and use
 
@@ -74,4 +94,4 @@ The following table gives the layout of the repository.
 | model/ | the closed-form filter sizing |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest |
-| doc/ | design review table, design failure notes, plots |
+| doc/ | design review table, design failure notes, margins, and the plots that `make loop` and `make osc` write |
