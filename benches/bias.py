@@ -63,24 +63,13 @@ Xbias vdd 0 {' '.join(OUTPUTS)} pll_bias
     return ngspice.deck("bias start-up", corner, body, cells=["pll_bias"], control=control, options="method=trap")
 
 
-def moved(pairs):
-    """Corner changes given as KEY=VALUE, for the crossings run outside sign-off."""
-    changes = {}
-    for pair in pairs:
-        key, _, value = pair.partition("=")
-        if key not in ("vdd", "temp", "r_scale", "c_scale", "wire_scale") or not value:
-            raise SystemExit(f"cannot move {pair!r}")
-        changes[key] = float(value)
-    return changes
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bias start-up")
     parser.add_argument("--corner")
     parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE",
                         help="move one value of the corner (vdd, temp, r_scale, c_scale, wire_scale)")
     arguments = parser.parse_args(argv)
-    changes = moved(arguments.at)
+    changes = ngspice.corner_changes(arguments.at)
     corner = ngspice.current_corner(arguments.corner, **changes)
     tag = "_".join(f"{key}{value:g}" for key, value in sorted(changes.items())) or "locked"
     folder = Path(os.environ.get("SIGNOFF_DIR", f"/tmp/bias/{corner.name}_{tag}"))

@@ -6,12 +6,11 @@ import argparse
 import math
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice, osc
+from benches import measure, ngspice, osc, pump
 from model import filter_sizing
 from model.filter_values import filter_values
 
@@ -27,6 +26,7 @@ CROSSOVER = 9.5e6         # design crossover
 TAPS = 32
 STEP = "2.5p"             # at most, 50 steps a cycle at 7.75 GHz
 CHECK_CYCLES = 10         # reference cycles of the run on transistors
+CHECK_ERROR = 60e-12      # reference ahead of the feedback at the start of that run
 SETTLING_STEP = "7p"      # 10 ps stops with a time step too small at ff, 20 ps at tt
 
 # A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
@@ -290,7 +290,6 @@ def main(argv=None):
     vdd = corner.vdd
 
     # trim as the calibration would
-    from benches import pump
     _, currents = pump.operating_points(corner, folder / "pump", "i0", [{}], [64], [tap_voltage(16, vdd)], 1e-10)
     i0_unit = float(currents[0, 0, 0]) / 64
     band, voltages, curve = find_band(corner, folder)
@@ -328,10 +327,9 @@ def main(argv=None):
     static = static_error(settling_errors)
 
     # transistors, ten cycles from lock
-    check_error = 60e-12
     check_stop = first + CHECK_CYCLES * T_REF
     time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vcheck, check_stop,
-                                                  ref_delay=first - check_error, pfd_rise=first - 1e-9),
+                                                  ref_delay=first - CHECK_ERROR, pfd_rise=first - 1e-9),
                                   folder / "check", "check", columns)
     reference = edges(time_axis, signals["ref"], vdd)
     feedback = edges(time_axis, signals["fb"], vdd)

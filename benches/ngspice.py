@@ -68,6 +68,17 @@ def current_corner(name=None, **changes):
     return Corner(**{**corner.__dict__, **changes})
 
 
+def corner_changes(pairs):
+    """Corner values moved as KEY=VALUE, for the crossings run outside sign-off."""
+    changes = {}
+    for pair in pairs or ():
+        key, _, value = pair.partition("=")
+        if key not in ("vdd", "temp", "r_scale", "c_scale", "wire_scale") or not value:
+            raise ValueError(f"cannot move {pair!r}")
+        changes[key] = float(value)
+    return changes
+
+
 # ----------------------------------------------------------------------------
 # Deck assembly
 # ----------------------------------------------------------------------------

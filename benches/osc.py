@@ -232,17 +232,6 @@ def plot(curves, corner, path):
     figure.savefig(path)
 
 
-def moved(pairs):
-    """Corner changes given as KEY=VALUE, for the crossings run outside sign-off."""
-    changes = {}
-    for pair in pairs:
-        key, _, value = pair.partition("=")
-        if key not in ("vdd", "temp", "r_scale", "c_scale", "wire_scale") or not value:
-            raise SystemExit(f"cannot move {pair!r}")
-        changes[key] = float(value)
-    return changes
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner")
@@ -254,7 +243,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     changes = {"wire_scale": arguments.wire_scale} if arguments.wire_scale else {}
-    changes.update(moved(arguments.at))
+    changes.update(ngspice.corner_changes(arguments.at))
     corner = ngspice.current_corner(arguments.corner, **changes)
     tag = "_".join(f"{key}{value:g}" for key, value in sorted(changes.items())) or "locked"
     folder = Path(os.environ.get("SIGNOFF_DIR", f"/tmp/osc/{corner.name}_{tag}"))

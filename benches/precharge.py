@@ -80,7 +80,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--at", action="append", help="move one corner value, e.g. temp=-40")
     arguments = parser.parse_args(argv)
-    changes = taps.parse_changes(arguments.at)
+    changes = ngspice.corner_changes(arguments.at)
     corner = ngspice.current_corner(arguments.corner, **changes)
     folder = Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER / taps.run_name(corner, changes))
 

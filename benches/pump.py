@@ -15,7 +15,6 @@ from benches import measure, ngspice, taps
 CODES = (40, 100)
 # Seeds 1 to 100 alone leave the sample sigma 7% uncertain; 400 bring that to 3.5%.
 SEEDS = range(1, 401)
-ON_TIME_ASSUMED = 100e-12
 SIGMA_ONE_FIN = 15e-3
 BATCH = 1
 UP_DEVICE = "npup"
@@ -269,10 +268,10 @@ def pulse_widths(time, signal, level):
 
 
 def on_time(corner, folder):
-    """Mean UP and DN pulse width of the PFD with ref and fb in phase; None without a PFD netlist."""
+    """Mean UP and DN pulse width of the PFD with ref and fb in phase."""
     path = ngspice.ROOT / "spice" / "pll_pfd.sp"
     if not path.exists():
-        return None
+        raise ngspice.SimulationError(f"{path} is missing, so the on-time can't be measured")
     period = 1e-9
     inverter = ("N{0}p {2} {1} vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u\n"
                 "N{0}n {2} {1} 0 0 nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u")
@@ -312,7 +311,7 @@ def on_time(corner, folder):
 def sigma_ps(corner, code, folder, vctrl, on=None):
     """Perturbation sigma of the static phase error in ps at one code and vctrl."""
     found = devices(subcircuit(pump_text(), "pll_pump"))
-    on = on if on is not None else (on_time(corner, folder) or ON_TIME_ASSUMED)
+    on = on if on is not None else on_time(corner, folder)
     errors, _ = batched(corner, folder, "sigma", perturbation_offsets(found), [code], [vctrl], on)
     return float(perturbation_sigma(errors)[0, 0] * 1e12)
 
@@ -323,14 +322,11 @@ def main(argv=None):
     parser.add_argument("--at", action="append", help="move one corner value, e.g. temp=-40")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     arguments = parser.parse_args(argv)
-    changes = taps.parse_changes(arguments.at)
+    changes = ngspice.corner_changes(arguments.at)
     corner = ngspice.current_corner(arguments.corner, **changes)
     folder = Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER / taps.run_name(corner, changes))
 
-    measured = on_time(corner, folder)
-    if measured is None:
-        print(f"# PFD netlist absent, on-time assumed {ON_TIME_ASSUMED * 1e12:g} ps")
-    on = measured or ON_TIME_ASSUMED
+    on = on_time(corner, folder)
     levels = window_levels(corner.vdd)
     found = devices(subcircuit(pump_text(), "pll_pump"))
 

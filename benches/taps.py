@@ -38,16 +38,6 @@ def buffer_load(net, name):
             f"Rtail{name}n tail{name}n vss 200k", f"Rtail{name}p vdd tail{name}p 200k"]
 
 
-def parse_changes(pairs):
-    changes = {}
-    for pair in pairs or ():
-        key, _, value = pair.partition("=")
-        if key not in ("vdd", "temp", "r_scale", "c_scale", "wire_scale") or not value:
-            raise ValueError(f"cannot set {pair!r}")
-        changes[key] = float(value)
-    return changes
-
-
 def run_name(corner, changes, bench=""):
     """A run folder name that tells moved corner values apart."""
     parts = [corner.name] + [f"{key}{value:g}" for key, value in sorted(changes.items())] + ([bench] if bench else [])
@@ -59,7 +49,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--at", action="append", help="move one corner value, e.g. vdd=0.665")
     arguments = parser.parse_args(argv)
-    changes = parse_changes(arguments.at)
+    changes = ngspice.corner_changes(arguments.at)
     corner = ngspice.current_corner(arguments.corner, **changes)
     folder = Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER / run_name(corner, changes, "taps"))
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import measure, precharge, taps
+from benches import measure, ngspice, precharge, taps
 
 
 def test_margin_takes_the_nearer_edge_in_both_orders():
@@ -27,9 +27,9 @@ def test_select_bits_msb_first():
 
 
 def test_corner_changes_are_checked():
-    assert taps.parse_changes(["vdd=0.665", "temp=-40"]) == {"vdd": 0.665, "temp": -40.0}
+    assert ngspice.corner_changes(["vdd=0.665", "temp=-40"]) == {"vdd": 0.665, "temp": -40.0}
     with pytest.raises(ValueError):
-        taps.parse_changes(["process=ss"])
+        ngspice.corner_changes(["process=ss"])
 
 
 def test_settle_time_of_an_exponential():

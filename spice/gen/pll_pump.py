@@ -5,8 +5,6 @@
 import sys
 from pathlib import Path
 
-
-import sys
 nets = []
 out = []
 w = out.append

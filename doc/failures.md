@@ -19,6 +19,9 @@ tuning from the oscillator bench's deck, the divider's delay from the open-loop
 transistor run). Ten reference cycles on transistors alone, started near lock,
 then show the right count and a correction of the right sign.
 
+The two runs and the measurements before them take 21 to 23 minutes of CPU a
+corner (cpu_s of bench loop in the whole sign-off run on 8 shared cores).
+
 ## 2. Settling deck stopped with a time step too small
 
 With a maximum step of 20 ps the settling deck stopped at the first reference edge
