@@ -33,7 +33,7 @@ loop: setup
 	$(PYTHON) -m benches.loop --corner $(CORNER) --plot doc/lock_transient.png
 
 osc: setup
-	$(PYTHON) -m benches.osc --corner $(CORNER) --plot doc/tuning_curves.png
+	$(PYTHON) -m benches.osc --corner $(CORNER) --plot
 
 pump: setup
 	$(PYTHON) -m benches.pump --corner $(CORNER)

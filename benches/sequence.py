@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, ngspice
+from model.filter_values import filter_values
 
 CELLS = ["pll_bias", "pll_pfd", "pll_pump", "pll_filter"]
 
@@ -28,7 +29,6 @@ AFTER       = 1e-9        # to here after it
 STEP        = 1e-12
 CODE        = 64          # pump code, mid-range
 UNIT        = 100e-6      # I0 at code 64, typical
-CZ, CP      = 6.8e-12, 0.45e-12
 
 
 def junctions(fins):
@@ -155,7 +155,8 @@ def main():
     corner = ngspice.current_corner(sys.argv[1] if len(sys.argv) > 1 else None)
     folder = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/pfd/sequence/{corner.name}")
     current = UNIT * CODE / 64 * (corner.vdd / 0.7) / corner.r_scale
-    capacitance = (CZ + CP) * corner.c_scale
+    values = filter_values(corner.r_scale, corner.c_scale)
+    capacitance = values["cz"] + values["cp"]
 
     # Both signs of phase error, since the edge that leads decides what a latched
     # flip-flop would do.

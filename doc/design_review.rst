@@ -5,7 +5,7 @@ moiety-clock design review
 1. Findings
 ===========
 
-The plan was reviewed before circuit work by readers who had only the
+The plan was read before circuit work with nothing but the
 specification and the plan. Each finding below was worked with numbers, and
 the plan carries its fix. The last column names the test or run that covers the
 finding, or the part that will bring it and its entry in ``signoff/pending``.
