@@ -27,6 +27,7 @@ TAPS = 32
 STEP = "2.5p"             # at most, 50 steps a cycle at 7.75 GHz
 CHECK_CYCLES = 10         # reference cycles of the run on transistors
 CHECK_ERROR = 60e-12      # reference ahead of the feedback at the start of that run
+STEP_AFTER = 0.3e-9       # vctrl read this long after an edge, once the pump pulses end
 SETTLING_STEP = "7p"      # 10 ps stops with a time step too small at ff, 20 ps at tt
 
 # A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
@@ -239,7 +240,7 @@ def corrects(errors, steps, least=10e-12):
     return bool(np.all(np.sign(steps[judged]) == np.sign(errors[judged])))
 
 
-def steps_across(time_axis, vctrl, reference, before=0.2e-9, after=0.3e-9):
+def steps_across(time_axis, vctrl, reference, before=0.2e-9, after=STEP_AFTER):
     """Change of vctrl across each reference edge, from just before it to after the pump pulses."""
     return np.interp(reference + after, time_axis, vctrl) - np.interp(reference - before, time_axis, vctrl)
 
@@ -338,7 +339,7 @@ def main(argv=None):
     check_errors = measure.phase_errors(reference, feedback)
     counts = cycle_counts(ring, feedback[feedback > first - T_REF / 2])
     right_count = bool(np.all(counts == RATIO))
-    whole = reference + 0.3e-9 <= time_axis[-1]
+    whole = reference + STEP_AFTER <= time_axis[-1]
     right_sign = corrects(check_errors[whole], steps_across(time_axis, signals["vctrl"], reference[whole]))
     begin, end = reference[-9], reference[-1]
     power = -vdd * measure.average(time_axis, signals["supply"], begin, end)

@@ -35,8 +35,8 @@ not built yet.
 
 The following table gives the figures of the specification at the typical
 corner (tt, 0.70 V, 25 °C). Every figure comes from the schematic with estimated
-wire loads, since no analog block is drawn. Each names the bench of
-`signoff/moiety_clock.toml` that printed it.
+wire loads, since no analog block is drawn, and from the whole sign-off run of
+`.ci/run`. Each names the bench of `signoff/moiety_clock.toml` that printed it.
 
 | Figure | Limit | Typical | Bench, run |
 |---|---|---|---|
@@ -48,7 +48,7 @@ wire loads, since no analog block is drawn. Each names the bench of
 | Reference spur | at most −32 dBc | −55 dBc | loop, transistor check run, spectrum of clk_out |
 | Static phase error with 3σ of pump mismatch | at most 25 ps | 5.0 ps | loop settling run and pump perturbation |
 | Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW | 2.6 mW | loop, transistor check run |
-| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 1.17 ps against 1.17 ps, 4.3% | pump, schematic |
+| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 1.17 ps against 1.17 ps, at most 4.3% apart over both codes and three vctrl levels | pump, schematic |
 | Bandwidth, phase margin, jitter, relock | see the specification | not measured | the phase-domain model is not built yet |
 | Lock detect | 1 | not measured | the logic is not built yet |
 
