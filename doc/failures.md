@@ -19,8 +19,8 @@ tuning from the oscillator bench's deck, the divider's delay from the open-loop
 transistor run). Ten reference cycles on transistors alone, started near lock,
 then show the right count and a correction of the right sign.
 
-The two runs and the measurements before them take 14 to 15 minutes of CPU a
-corner (cpu_s of bench loop in the last whole sign-off run), and up to 23
+The two runs and the measurements before them take 12 to 15 minutes of CPU a
+corner (cpu_s of bench loop in the last two whole sign-off runs), and up to 23
 minutes when other benches share the cores.
 
 ## 2. Settling deck stopped with a time step too small
