@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -12,7 +13,6 @@ import numpy as np
 
 from benches import measure, ngspice, taps
 
-CODES = (40, 100)
 # Seeds 1 to 100 alone leave the sample sigma 7% uncertain; 400 bring that to 3.5%.
 SEEDS = range(1, 401)
 SIGMA_ONE_FIN = 15e-3
@@ -20,6 +20,9 @@ BATCH = 1
 UP_DEVICE = "npup"
 DN_DEVICE = "nndn"
 RUN_FOLDER = Path("/tmp/pump")
+TRIM_CODES = ngspice.ROOT / "model" / "trim_codes.json"
+# The bias block is perturbed with the pump, since every device from the V-to-I resistor on sets I0.
+CELLS = ("pll_pump", "pll_bias")
 
 DEVICE = re.compile(r"^\s*(N\w+)\s", re.I)
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?$", re.I)
@@ -91,6 +94,16 @@ def with_offsets(block, name, offsets):
     return "\n".join(copy)
 
 
+def cell_devices(text, cells=CELLS):
+    """Every transistor of the perturbed cells, keyed (cell, device)."""
+    return [((cell, name), length, fins) for cell in cells for name, length, fins in devices(subcircuit(text, cell))]
+
+
+def split_offsets(offsets, cell):
+    """The offsets of one cell from a set keyed (cell, device)."""
+    return {key[1]: value for key, value in offsets.items() if key[0] == cell}
+
+
 def monte_carlo_offsets(found, seed):
     generator = np.random.default_rng(seed)
     return {name: generator.normal(0.0, sigma_vt(length, fins)) for name, length, fins in found}
@@ -121,17 +134,19 @@ def phase_error(on_time, up, down, up_conductance, down_conductance, dummy, vctr
     return on_time * (up_on - down_on) / (0.5 * (up_on + down_on)), 0.5 * (up_on + down_on)
 
 
-def pump_text():
+def netlist_text(cells=CELLS):
+    """The netlist that signoff wrote for this bench, else the project's own files of the cells."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(given) if given else ngspice.ROOT / "spice" / "pll_pump.sp"
-    if not path.exists():
-        raise ngspice.SimulationError(f"{path} is missing")
-    return path.read_text()
+    paths = [Path(given)] if given else [ngspice.ROOT / "spice" / f"{cell}.sp" for cell in cells]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise ngspice.SimulationError(f"{', '.join(missing)} is missing")
+    return "\n".join(path.read_text() for path in paths)
 
 
-def bias_lines(index):
+def bias_lines(index, copy):
     """One bias block a pump copy, with a diode to take its ib_vco."""
-    return [f"Xbias{index} vdd vss ib{index} iv{index} iu{index} pll_bias",
+    return [f"Xbias{index} vdd vss ib{index} iv{index} iu{index} bias_m{copy}",
             f"Nload{index} iv{index} iv{index} vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 "
             f"psej=0.568u pdej=0.568u"]
 
@@ -161,8 +176,12 @@ def node_voltages(log, count):
 
 
 def operating_points(corner, folder, name, offsets_list, codes, levels, on_time, guesses=None):
-    """t_err (s) and I0 (A) of each copy, code and vctrl level, arrays [copy, code, level]."""
-    block = subcircuit(pump_text(), "pll_pump")
+    """t_err (s) and I0 (A) of each copy, code and vctrl level, arrays [copy, code, level].
+
+    Offsets are keyed (cell, device) for pll_pump and pll_bias.
+    """
+    text = netlist_text()
+    blocks = {cell: subcircuit(text, cell) for cell in CELLS}
     copies, body = [], []
     body += ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
              "Vlow low 0 0", "Vhigh high 0 {vdd}", "Vmid mid 0 {vdd/2}", "Vct vctrl 0 0.35",
@@ -175,10 +194,14 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
             body.append(f"Rc{index_code}_{bit} c{index_code}_{bit} {'high' if code >> bit & 1 else 'low'} 1k")
     saves, groups = [], {}
     for index_copy, offsets in enumerate(offsets_list):
-        copies.append(with_offsets(block, f"pump_m{index_copy}", offsets))
+        strays = {key for key in offsets if not (isinstance(key, tuple) and key[0] in CELLS)}
+        if strays:
+            raise ValueError(f"offsets not keyed (cell, device): {', '.join(map(str, strays))}")
+        copies.append(with_offsets(blocks["pll_pump"], f"pump_m{index_copy}", split_offsets(offsets, "pll_pump")))
+        copies.append(with_offsets(blocks["pll_bias"], f"bias_m{index_copy}", split_offsets(offsets, "pll_bias")))
         for index_code in range(len(codes)):
             index = f"{index_copy}_{index_code}"
-            body += bias_lines(index)
+            body += bias_lines(index, index_copy)
             bits = " ".join(f"c{index_code}_{bit}" for bit in range(6, -1, -1))
             body.append(f"Xp{index} vdd vss iu{index} ib{index} up up_b dn dn_b en force tap {bits} vctrl "
                         f"pump_m{index_copy}")
@@ -206,7 +229,7 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
     # A 1 Tohm shunt on every node gives the nodes that only leakage defines a path at -40 C, where the
     # operating point is otherwise missed; it moves under 1 pA a node.
     text = ngspice.deck(f"pump mismatch {name}", corner, "\n".join(copies + body),
-                        cells=["pll_bias"], control="\n".join(control), options="rshunt=1e12")
+                        cells=[], control="\n".join(control), options="rshunt=1e12")
     log = ngspice.run(text, folder, name)
     if guesses is False:
         return node_voltages(log, len(codes))
@@ -224,12 +247,22 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
     return errors, currents
 
 
+def started(corner, folder, name, offsets_list, codes, levels, on_time, guesses):
+    """One deck from the nominal pump's operating point. A few ff seeds miss their operating point from
+    there and find it from the plain starting guesses, so such a deck is run once more from those."""
+    try:
+        return operating_points(corner, folder, name, offsets_list, codes, levels, on_time, guesses)
+    except ngspice.SimulationError:
+        print(f"# {name} run again from the plain starting guesses", file=sys.stderr)
+        return operating_points(corner, folder, f"{name}_plain", offsets_list, codes, levels, on_time)
+
+
 def batched(corner, folder, tag, offsets_list, codes, levels, on_time):
     """Copies in decks of BATCH, each started from the nominal pump's operating point. One copy a deck is
     fastest, because one copy that misses the direct operating point sends its whole deck to gmin stepping."""
     guesses = operating_points(corner, folder, f"{tag}_start", [{}], codes, levels, on_time, guesses=False)
-    parts = [operating_points(corner, folder, f"{tag}{start // BATCH}", offsets_list[start:start + BATCH],
-                              codes, levels, on_time, guesses)
+    parts = [started(corner, folder, f"{tag}{start // BATCH}", offsets_list[start:start + BATCH],
+                     codes, levels, on_time, guesses)
              for start in range(0, len(offsets_list), BATCH)]
     return np.concatenate([part[0] for part in parts]), np.concatenate([part[1] for part in parts])
 
@@ -240,6 +273,54 @@ def perturbation_sigma(errors):
     if errors.shape[0] < 2:
         raise measure.MeasurementError("the perturbation needs the nominal and at least one device")
     return np.sqrt(np.sum((errors[1:] - errors[0]) ** 2, axis=0))
+
+
+def current_sigma_pct(currents):
+    """Perturbation sigma of I0 over the nominal I0 (row 0), in %."""
+    currents = np.abs(np.asarray(currents, dtype=float))
+    if currents.shape[0] < 2:
+        raise measure.MeasurementError("the perturbation needs the nominal and at least one device")
+    if not np.all(np.isfinite(currents)) or np.any(currents[0] <= 0):
+        raise measure.MeasurementError("the nominal pump current is not a positive number")
+    return 100 * perturbation_sigma(currents) / currents[0]
+
+
+def wrong_points(currents, nominal, limit=0.25):
+    """Copies whose I0 lies over 25% from the nominal at any code and level. No threshold offset of a few
+    sigma moves I0 that far, but ngspice's last fallback can end on a state with the pump cut off."""
+    currents, nominal = np.abs(np.asarray(currents, dtype=float)), np.abs(np.asarray(nominal, dtype=float))
+    if currents.ndim != 3 or currents.shape[1:] != nominal.shape or np.any(nominal <= 0):
+        raise measure.MeasurementError("currents must be [copy, code, level] against a positive nominal")
+    far = ~np.isfinite(currents) | (np.abs(currents / nominal - 1) > limit)
+    return [int(index) for index in np.nonzero(far.any(axis=(1, 2)))[0]]
+
+
+def leading(currents, found, count=6):
+    """The devices that move I0 most, worst code and level, as (device, %) pairs."""
+    currents = np.abs(np.asarray(currents, dtype=float))
+    if currents.shape[0] != len(found) + 1:
+        raise measure.MeasurementError("one perturbed run a device is needed")
+    share = np.max(np.abs(currents[1:] - currents[0]) / currents[0], axis=(1, 2)) * 100
+    order = np.argsort(share)[::-1][:count]
+    return [(".".join(found[index][0]), float(share[index])) for index in order]
+
+
+def trim_codes(corner, path=TRIM_CODES):
+    """The lowest and highest code that calibration sets at the corner."""
+    path = Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} is missing, so the trim codes are unknown")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ngspice.SimulationError(f"{path.name} is not JSON: {error}") from error
+    codes = table.get(corner.name)
+    if codes is None:
+        raise ngspice.SimulationError(f"{path.name} gives no trim codes for {corner.name}")
+    if (not isinstance(codes, list) or len(codes) != 2 or not all(type(code) is int for code in codes)
+            or not 1 <= codes[0] <= codes[1] <= 127):
+        raise ngspice.SimulationError(f"{path.name}: {corner.name} is {codes!r}, not [low, high] within 1 to 127")
+    return tuple(sorted(set(codes)))
 
 
 def sigma_error_pct(perturbation, monte_carlo):
@@ -310,7 +391,7 @@ def on_time(corner, folder):
 
 def sigma_ps(corner, code, folder, vctrl, on=None):
     """Perturbation sigma of the static phase error in ps at one code and vctrl."""
-    found = devices(subcircuit(pump_text(), "pll_pump"))
+    found = cell_devices(netlist_text())
     on = on if on is not None else on_time(corner, folder)
     errors, _ = batched(corner, folder, "sigma", perturbation_offsets(found), [code], [vctrl], on)
     return float(perturbation_sigma(errors)[0, 0] * 1e12)
@@ -326,20 +407,27 @@ def main(argv=None):
     corner = ngspice.current_corner(arguments.corner, **changes)
     folder = Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER / taps.run_name(corner, changes))
 
+    codes = trim_codes(corner)
     on = on_time(corner, folder)
     levels = window_levels(corner.vdd)
-    found = devices(subcircuit(pump_text(), "pll_pump"))
+    found = cell_devices(netlist_text())
 
-    perturbed, currents = batched(corner, folder, "perturb", perturbation_offsets(found), CODES, levels, on)
-    spread, _ = batched(corner, folder, "seeds",
-                        [monte_carlo_offsets(found, seed) for seed in range(1, arguments.seeds + 1)],
-                        CODES, levels, on)
+    perturbed, currents = batched(corner, folder, "perturb", perturbation_offsets(found), codes, levels, on)
+    spread, spread_currents = batched(corner, folder, "seeds",
+                                      [monte_carlo_offsets(found, seed) for seed in range(1, arguments.seeds + 1)],
+                                      codes, levels, on)
+    for tag, table in (("perturbation run", currents), ("seed", spread_currents)):
+        wrong = wrong_points(table, currents[0])
+        if wrong:
+            raise measure.MeasurementError(f"I0 far off the nominal in {tag} {', '.join(map(str, wrong))}")
     perturbation = perturbation_sigma(perturbed)
     monte_carlo = spread.std(axis=0, ddof=1)
     error = sigma_error_pct(perturbation, monte_carlo)
+    current_sigma = current_sigma_pct(currents)
+    current_spread = 100 * spread_currents.std(axis=0, ddof=1) / currents[0]
 
     figures = {"t_on_ps": on * 1e12}
-    for index_code, code in enumerate(CODES):
+    for index_code, code in enumerate(codes):
         for index_level, level in enumerate(levels):
             tag = f"code{code}_v{round(level * 1000):d}"
             figures[f"i0_ua_{tag}"] = currents[0, index_code, index_level] * 1e6
@@ -347,7 +435,12 @@ def main(argv=None):
             figures[f"sigma_perturbation_ps_{tag}"] = perturbation[index_code, index_level] * 1e12
             figures[f"sigma_monte_carlo_ps_{tag}"] = monte_carlo[index_code, index_level] * 1e12
             figures[f"sigma_error_pct_{tag}"] = error[index_code, index_level]
+    for index_code, code in enumerate(codes):
+        figures[f"i0_sigma_pct_code{code}"] = current_sigma[index_code].max()
+        figures[f"i0_sigma_monte_carlo_pct_code{code}"] = current_spread[index_code].max()
     figures["i0_ua"] = currents[0, :, 1].min() * 1e6
+    figures["i0_sigma_pct"] = current_sigma.max()
+    figures["i0_sigma_monte_carlo_pct"] = current_spread.max()
     worst = np.unravel_index(np.argmax(perturbation), perturbation.shape)
     figures["sigma_perturbation_ps"] = perturbation[worst] * 1e12
     figures["sigma_monte_carlo_ps"] = monte_carlo.max() * 1e12
@@ -357,6 +450,8 @@ def main(argv=None):
     figures["sigma_error_first100_pct"] = sigma_error_pct(perturbation, first).max()
     figures["seeds"] = spread.shape[0]
     ngspice.print_figures(figures)
+    print("# I0 moved most by " + ", ".join(f"{name} {share:.2f}%" for name, share in leading(currents, found)),
+          file=sys.stderr)
     return 0
 
 

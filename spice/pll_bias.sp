@@ -30,17 +30,17 @@ Rd2 half vss {150k*r_scale}
 
 * amplifier
 Ntail tail bn vss vss nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; 10 uA tail from the beta-multiplier
-Nin1 o1 vr tail vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u    ; 4x Lmin, 3.8 mV sigma
-Nin2 og half tail vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; 4x Lmin, 3.8 mV sigma
-Nld1 o1 o1 vdd vdd pmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u      ; load mirror
-Nld2 og o1 vdd vdd pmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u      ; load mirror
-Cc og vdd {0.5p*c_scale}         ; compensation of the V-to-I loop
+Nin1 o1 vr tail vss nmos_lvt l=320n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u   ; 0.66 mV sigma, weak inversion keeps tail up at ss
+Nin2 og half tail vss nmos_lvt l=320n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; 0.66 mV sigma, weak inversion keeps tail up at ss
+Nld1 o1 o1 vdd vdd pmos_lvt l=640n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u    ; density of Nv so that o1 sits at og, low gm/I
+Nld2 og o1 vdd vdd pmos_lvt l=640n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u    ; density of Nv so that o1 sits at og, low gm/I
+Cc og vdd {1.5p*c_scale}         ; V-to-I loop, no overshoot at ff with the long pair on vr
 
 * forced current and its copies
-Nv vr og vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u        ; 4x Lmin, carries half(vdd)/RV
-Rv vr vss {34k*r_scale}         ; half(vdd)/Rv = 10 uA at tt, RZ type
-Nvco ib_vco og vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; 4x Lmin, 10 uA sourced
-Npump iu_pump og vdd vdd pmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u ; 4x Lmin, 10 uA sourced
+Nv vr og vdd vdd pmos_lvt l=960n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u      ; 0.31 mV sigma in strong inversion, 0.44% of I0 at ff
+Rv vr vss {34.2k*r_scale}       ; half(vdd)/Rv = 10 uA at tt, RZ type
+Nvco ib_vco og vdd vdd pmos_lvt l=960n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; twin of Nv, 10 uA sourced
+Npump iu_pump og vdd vdd pmos_lvt l=960n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u ; twin of Nv, 0.44% of I0 at ff
 
 * ----------------------------------------------------------------------------
 * Wire loads

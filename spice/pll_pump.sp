@@ -9,33 +9,36 @@
 * Code DAC
 * ----------------------------------------------------------------------------
 * Binary copies of iu_pump set the one reference current of the output pair,
-* so no code splits the matched devices. Unit 5/32 of 10 uA is 100 uA/64.
-Niu        iu_pump iu_pump vss    vss  nmos_lvt  l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; 4x Lmin, 0.31 uA a fin like the bits
-Nbit0      db0    iu_pump vss    vss  nmos_lvt  l=80n nfin=5   asej=5.95e-15 adej=5.95e-15 psej=0.71u pdej=0.71u  ; weight 1, 1.562 uA
+* so no code splits the matched devices. The 1280 nm copies gain less from
+* their drain voltage than 80 nm ones, so the diode has 60 fins against 10 a
+* unit to keep the code step of the first cut (1.80 uA at tt, code 18).
+Niu        iu_pump iu_pump vss    vss  nmos_lvt  l=1280n nfin=60 asej=7.14e-14 adej=7.14e-14 psej=8.52u pdej=8.52u  ; 0.24 mV sigma in strong inversion, 0.43% of I0 at ff
+Nbit0      db0    iu_pump vss    vss  nmos_lvt  l=1280n nfin=10  asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; weight 1
 Nsw0       pg     code0  db0    vss  nmos_lvt  l=20n nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; drop under 5 mV at full bit current
-Nbit1      db1    iu_pump vss    vss  nmos_lvt  l=80n nfin=10  asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; weight 2, 3.125 uA
+Nbit1      db1    iu_pump vss    vss  nmos_lvt  l=1280n nfin=20  asej=2.38e-14 adej=2.38e-14 psej=2.84u pdej=2.84u  ; weight 2
 Nsw1       pg     code1  db1    vss  nmos_lvt  l=20n nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; drop under 5 mV at full bit current
-Nbit2      db2    iu_pump vss    vss  nmos_lvt  l=80n nfin=20  asej=2.38e-14 adej=2.38e-14 psej=2.84u pdej=2.84u  ; weight 4, 6.25 uA
+Nbit2      db2    iu_pump vss    vss  nmos_lvt  l=1280n nfin=40  asej=4.76e-14 adej=4.76e-14 psej=5.68u pdej=5.68u  ; weight 4
 Nsw2       pg     code2  db2    vss  nmos_lvt  l=20n nfin=5   asej=5.95e-15 adej=5.95e-15 psej=0.71u pdej=0.71u  ; drop under 5 mV at full bit current
-Nbit3      db3    iu_pump vss    vss  nmos_lvt  l=80n nfin=40  asej=4.76e-14 adej=4.76e-14 psej=5.68u pdej=5.68u  ; weight 8, 12.5 uA
+Nbit3      db3    iu_pump vss    vss  nmos_lvt  l=1280n nfin=80  asej=9.52e-14 adej=9.52e-14 psej=11.36u pdej=11.36u  ; weight 8
 Nsw3       pg     code3  db3    vss  nmos_lvt  l=20n nfin=10  asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; drop under 5 mV at full bit current
-Nbit4      db4    iu_pump vss    vss  nmos_lvt  l=80n nfin=80  asej=9.52e-14 adej=9.52e-14 psej=11.36u pdej=11.36u  ; weight 16, 25 uA
+Nbit4      db4    iu_pump vss    vss  nmos_lvt  l=1280n nfin=160 asej=1.904e-13 adej=1.904e-13 psej=22.72u pdej=22.72u  ; weight 16
 Nsw4       pg     code4  db4    vss  nmos_lvt  l=20n nfin=20  asej=2.38e-14 adej=2.38e-14 psej=2.84u pdej=2.84u  ; drop under 5 mV at full bit current
-Nbit5      db5    iu_pump vss    vss  nmos_lvt  l=80n nfin=160 asej=1.904e-13 adej=1.904e-13 psej=22.72u pdej=22.72u  ; weight 32, 50 uA
+Nbit5      db5    iu_pump vss    vss  nmos_lvt  l=1280n nfin=320 asej=3.808e-13 adej=3.808e-13 psej=45.44u pdej=45.44u  ; weight 32
 Nsw5       pg     code5  db5    vss  nmos_lvt  l=20n nfin=40  asej=4.76e-14 adej=4.76e-14 psej=5.68u pdej=5.68u  ; drop under 5 mV at full bit current
-Nbit6      db6    iu_pump vss    vss  nmos_lvt  l=80n nfin=320 asej=3.808e-13 adej=3.808e-13 psej=45.44u pdej=45.44u  ; weight 64, 100 uA
+Nbit6      db6    iu_pump vss    vss  nmos_lvt  l=1280n nfin=640 asej=7.616e-13 adej=7.616e-13 psej=90.88u pdej=90.88u  ; weight 64
 Nsw6       pg     code6  db6    vss  nmos_lvt  l=20n nfin=80  asej=9.52e-14 adej=9.52e-14 psej=11.36u pdej=11.36u  ; drop under 5 mV at full bit current
 
 * ----------------------------------------------------------------------------
 * Output pair and its references
 * ----------------------------------------------------------------------------
-* Each of the four devices that set UP against DN has fins x L/Lmin = 576, so
-* sigma(dI)/I stays near 1.5% a device at the window's ends.
-Npref      pg     pg     vdd    vdd  pmos_lvt  l=40n nfin=288 asej=3.427e-13 adej=3.427e-13 psej=40.9u pdej=40.9u  ; twin of the UP pair, 0.7 uA a fin at 200 uA
-Npup       pu     pg     vdd    vdd  pmos_lvt  l=40n nfin=288 asej=3.427e-13 adej=3.427e-13 psej=40.9u pdej=40.9u  ; matched, fins x L/Lmin = 576, headroom at 0.15 V
-Npcopy     pc     pg     vdd    vdd  pmos_lvt  l=40n nfin=288 asej=3.427e-13 adej=3.427e-13 psej=40.9u pdej=40.9u  ; matched, fins x L/Lmin = 576
-Nnref      nc     ng     vss    vss  nmos_slvt l=40n nfin=288 asej=3.427e-13 adej=3.427e-13 psej=40.9u pdej=40.9u  ; matched, fins x L/Lmin = 576
-Nndn       nd     ng     vss    vss  nmos_slvt l=40n nfin=288 asej=3.427e-13 adej=3.427e-13 psej=40.9u pdej=40.9u  ; matched, fins x L/Lmin = 576, headroom at 0.15 V
+* Npref and Npup each set I0 in full, because the replica makes DN follow UP.
+* The five keep the fins per length of a 288-fin 40 nm pair for headroom at
+* 200 uA and are four times as long, so fins x L/Lmin = 9216.
+Npref      pg     pg     vdd    vdd  pmos_lvt  l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; twin of the UP pair, 0.64% of I0 at ff, code 18
+Npup       pu     pg     vdd    vdd  pmos_lvt  l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, 0.49% of I0 at ff, headroom at 0.15 V
+Npcopy     pc     pg     vdd    vdd  pmos_lvt  l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, fins x L/Lmin = 9216
+Nnref      nc     ng     vss    vss  nmos_slvt l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, fins x L/Lmin = 9216
+Nndn       nd     ng     vss    vss  nmos_slvt l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, fins x L/Lmin = 9216, headroom at 0.15 V
 
 * ----------------------------------------------------------------------------
 * Steering gates

@@ -2,10 +2,14 @@
 # test_bias.py    Start-up time arithmetic of the bias bench
 # ============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
+from benches import pump
 from benches.bias import StartError, settle_time
+from benches.ngspice import ROOT
 
 TIME = np.linspace(0, 4e-6, 4001)
 
@@ -47,3 +51,29 @@ def test_never_started_or_bad_input_raises():
     bad[100] = np.nan
     with pytest.raises(StartError):
         settle_time(TIME, {"a": bad})
+
+
+# ----------------------------------------------------------------------------
+# Bias devices in the pump's mismatch runs
+# ----------------------------------------------------------------------------
+
+def test_every_bias_transistor_is_perturbed():
+    text = (ROOT / "spice" / "pll_bias.sp").read_text()
+    lines = [line.split()[0].lower() for line in text.splitlines() if re.match(r"^N\w+\s", line)]
+    found = {key: (length, fins) for key, length, fins in pump.cell_devices(pump.netlist_text())}
+    assert {("pll_bias", name) for name in lines} <= set(found)
+    assert found[("pll_bias", "nv")] == found[("pll_bias", "npump")]
+
+
+def test_bias_offset_moves_its_own_copy_only():
+    block = pump.subcircuit((ROOT / "spice" / "pll_bias.sp").read_text(), "pll_bias")
+    text = pump.with_offsets(block, "bias_m1", {"npump": 1e-3})
+    assert text.splitlines()[0].startswith(".subckt bias_m1 ")
+    marked = [line for line in text.splitlines() if "delvtrand" in line]
+    assert len(marked) == 1 and marked[0].startswith("Npump ")
+
+
+def test_garbled_bias_netlist_raises():
+    with pytest.raises(ValueError):
+        pump.cell_devices(".subckt pll_pump a\nNa a a 0 0 nmos_lvt l=20n nfin=1\n.ends\n"
+                          ".subckt pll_bias a\nNv a a 0 0 pmos_lvt l=960n\n.ends")

@@ -128,3 +128,121 @@ def test_node_voltages_by_code_and_missing():
         pump.node_voltages(log, 2)
     with pytest.raises(Exception):
         pump.node_voltages("garbled", 1)
+
+
+# ----------------------------------------------------------------------------
+# Unit-current mismatch
+# ----------------------------------------------------------------------------
+
+def test_current_sigma_known_answer():
+    # 100 uA nominal, one device +3 uA, another -4 uA: 5 uA root-sum-square, 5%
+    currents = np.array([[[100e-6]], [[103e-6]], [[96e-6]]])
+    assert pump.current_sigma_pct(currents)[0, 0] == pytest.approx(5.0)
+    assert pump.current_sigma_pct(-currents)[0, 0] == pytest.approx(5.0)
+
+
+def test_current_sigma_keeps_codes_apart_in_both_orders():
+    low, high = [50e-6, 51e-6, 50e-6], [100e-6, 100e-6, 104e-6]
+    forward = pump.current_sigma_pct(np.array([low, high]).T[:, :, None])
+    backward = pump.current_sigma_pct(np.array([high, low]).T[:, :, None])
+    assert forward[:, 0] == pytest.approx([2.0, 4.0])
+    assert backward[:, 0] == pytest.approx([4.0, 2.0])
+    assert forward.max() == backward.max() == pytest.approx(4.0)
+
+
+def test_current_sigma_rejects_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        pump.current_sigma_pct(np.array([[[100e-6]]]))
+    with pytest.raises(measure.MeasurementError):
+        pump.current_sigma_pct(np.array([[[0.0]], [[1e-6]]]))
+    with pytest.raises(measure.MeasurementError):
+        pump.current_sigma_pct(np.array([[[100e-6]], [[np.nan]]]))
+
+
+def test_leading_devices_in_order():
+    found = [(("pll_bias", "nv"), 960e-9, 48), (("pll_pump", "niu"), 1280e-9, 60)]
+    currents = np.array([[[100e-6]], [[100.5e-6]], [[99e-6]]])
+    assert pump.leading(currents, found) == [("pll_pump.niu", pytest.approx(1.0)),
+                                             ("pll_bias.nv", pytest.approx(0.5))]
+    with pytest.raises(measure.MeasurementError):
+        pump.leading(currents[:2], found)
+
+
+def test_offsets_split_by_cell():
+    offsets = {("pll_pump", "npup"): 1e-3, ("pll_bias", "nv"): -2e-3}
+    assert pump.split_offsets(offsets, "pll_pump") == {"npup": 1e-3}
+    assert pump.split_offsets(offsets, "pll_bias") == {"nv": -2e-3}
+
+
+def test_cell_devices_cover_both_cells():
+    text = "\n".join(BLOCK + [".subckt pll_bias vdd vss", "Nv a b vdd vdd pmos_lvt l=960n nfin=48", ".ends"])
+    found = pump.cell_devices(text)
+    assert [key for key, _, _ in found] == [("pll_pump", "nbig"), ("pll_pump", "nsmall"), ("pll_bias", "nv")]
+    with pytest.raises(ValueError):
+        pump.cell_devices("\n".join(BLOCK))
+
+
+def test_offsets_without_a_cell_raise():
+    corner = pump.ngspice.current_corner("tt_0p70V_25C")
+    with pytest.raises(ValueError):
+        pump.operating_points(corner, "/tmp/pump/unused", "stray", [{"npup": 1e-3}], [18], [0.35], 1e-10)
+
+
+# ----------------------------------------------------------------------------
+# Trim codes
+# ----------------------------------------------------------------------------
+
+CORNER = pump.ngspice.Corner("tt_0p70V_25C", "tt", 0.7, 25)
+
+
+def test_trim_codes_read_for_the_corner(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text('{"generated_by": "test", "tt_0p70V_25C": [18, 41], "ss_0p665V_125C": [20, 30]}')
+    assert pump.trim_codes(CORNER, path) == (18, 41)
+
+
+@pytest.mark.parametrize("text", ['{"ss_0p665V_125C": [18, 41]}', '{"tt_0p70V_25C": [41, 18]}',
+                                  '{"tt_0p70V_25C": [0, 41]}', '{"tt_0p70V_25C": [18]}',
+                                  '{"tt_0p70V_25C": [18, 41.5]}', '{"tt_0p70V_25C": "18, 41"}',
+                                  '{"tt_0p70V_25C": [18, 41'])
+def test_trim_codes_missing_or_garbled_raise(tmp_path, text):
+    path = tmp_path / "codes.json"
+    path.write_text(text)
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.trim_codes(CORNER, path)
+
+
+def test_trim_codes_file_missing_raises(tmp_path):
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.trim_codes(CORNER, tmp_path / "absent.json")
+
+
+def test_a_missed_operating_point_is_run_once_more(monkeypatch):
+    calls = []
+
+    def fake(corner, folder, name, offsets_list, codes, levels, on_time, guesses=None):
+        calls.append((name, guesses))
+        if len(calls) == 1 or fail_again:
+            raise pump.ngspice.SimulationError(f"{name}: ngspice failed")
+        return "result"
+
+    monkeypatch.setattr(pump, "operating_points", fake)
+    fail_again = False
+    assert pump.started(None, "folder", "seeds7", [{}], [18], [0.35], 1e-10, {"x": 1}) == "result"
+    assert calls == [("seeds7", {"x": 1}), ("seeds7_plain", None)]
+    fail_again = True
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.started(None, "folder", "seeds8", [{}], [18], [0.35], 1e-10, {"x": 1})
+
+
+def test_a_cut_off_pump_is_caught():
+    nominal = np.array([[30e-6, 28e-6], [70e-6, 66e-6]])
+    good = np.stack([nominal, nominal * 1.02, nominal * 0.97])
+    assert pump.wrong_points(good, nominal) == []
+    bad = good.copy()
+    bad[2, 1, 1] = 1e-10
+    assert pump.wrong_points(bad, nominal) == [2]
+    bad[0, 0, 0] = np.nan
+    assert pump.wrong_points(bad, nominal) == [0, 2]
+    with pytest.raises(measure.MeasurementError):
+        pump.wrong_points(good[:, 0], nominal)
