@@ -10,12 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice
+from benches import measure, ngspice, osc
 
 CELLS = ["pll_div23_tspc", "pll_div23"]
 RATIOS = tuple(range(24, 32))
-FAST_HZ = 9.3e9
 SLOW_HZ = 6.0e9
+TOP_TARGET_GHZ = 7.75
+FAST_MARGIN = 1.10
+UP_FALL = 0.10
+# The lowest code after trim at any corner has the most headroom, so the highest limit.
+LIMIT_CODE = 18
+LIMIT_STEP = 0.005
 POWER_HZ = 7.75e9
 POWER_RATIO = 31
 PERIODS = 7
@@ -83,6 +88,148 @@ def supply_power(time, current, vdd, start, stop):
     if not power > 0:
         raise measure.MeasurementError(f"supply delivers no power ({power:g} W)")
     return power
+
+
+def upper_limit(levels, currents, fall=UP_FALL):
+    """First vctrl above the middle level at which the UP current has fallen by fall from its value there.
+
+    levels rise from the middle of the window; the crossing is interpolated between sweep points.
+    """
+    levels = np.asarray(levels, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if levels.ndim != 1 or levels.shape != currents.shape or levels.size < 3:
+        raise measure.MeasurementError("one current for each of three or more levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(currents))):
+        raise measure.MeasurementError("a level or current is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasurementError("levels do not rise")
+    if not currents[0] > 0:
+        raise measure.MeasurementError(f"UP current at the middle level is not positive ({currents[0]:g} A)")
+    floor = (1 - fall) * currents[0]
+    below = np.nonzero(currents < floor)[0]
+    if below.size == 0:
+        raise measure.MeasurementError(f"UP current never fell by {100 * fall:g}% up to {levels[-1]:g} V")
+    index = below[0]
+    v0, v1, i0, i1 = levels[index - 1], levels[index], currents[index - 1], currents[index]
+    return float(v0 + (floor - i0) * (v1 - v0) / (i1 - i0))
+
+
+def nearest_by_search(curve_of, target, bands=len(osc.BANDS)):
+    """The band nearest a target by the oscillator bench's rule, from the fewest bands measured.
+
+    curve_of(band) gives (taps, GHz). The target's tap falls as the band code falls (band 0 fastest), so a
+    binary search on the tap against the middle finds the two bands around it, and the nearer is kept.
+    Returns the band and the curves measured.
+    """
+    middle = (osc.TAPS - 1) / 2
+    curves = {}
+
+    def tap(band):
+        if band not in curves:
+            curves[band] = curve_of(band)
+        return osc.tap_of(curves[band], target)
+
+    low, high = 0, bands - 1
+    if not tap(low) < tap(high):
+        raise osc.BandError("the target's tap does not rise with the band code")
+    if tap(low) >= middle:
+        return low, curves
+    if tap(high) <= middle:
+        return high, curves
+    while high - low > 1:
+        mid = (low + high) // 2
+        if tap(mid) < middle:
+            low = mid
+        else:
+            high = mid
+    taps = [tap(band) for band in sorted(curves)]
+    if np.any(np.diff(taps) <= 0):
+        raise osc.BandError("the target's tap does not rise with the band code")
+    ordered = sorted(curves)
+    band, _ = osc.nearest_band([curves[band] for band in ordered], target)
+    return ordered[band], curves
+
+
+# ----------------------------------------------------------------------------
+# Fast case
+# ----------------------------------------------------------------------------
+
+def pump_limit_deck(corner, levels):
+    """UP current of the pump into a swept vctrl, UP steered to the output and DN to the dummy."""
+    bits = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    code = "\n".join(f"Rc{bit} c{bit} {'high' if LIMIT_CODE >> bit & 1 else 'low'} 1k" for bit in range(7))
+    guesses = {"ng": "0.25", "dummy": f"{levels[0]:.4g}", "pg": "{vdd-0.3}", "bo": "{vdd/2}", "bs": "{vdd/2}",
+               "bgp": "{vdd-0.27}", "bgn": "0.26"}
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vlow low 0 0
+Vhigh high 0 {{vdd}}
+Vct vctrl 0 {levels[0]:.4g}
+Vsense out vctrl 0
+Rup up high 1k
+Rupb up_b low 1k
+Rdn dn low 1k
+Rdnb dn_b high 1k
+Ren en high 1k
+Rforce force low 1k
+Rtap_high vdd tap {{20k*r_scale}}
+Rtap_low tap vss {{20k*r_scale}}
+{code}
+Xbias vdd vss ib_amp ib_vco iu_pump pll_bias
+Nring ib_vco ib_vco vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
+Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap {bits} out pll_pump
+.nodeset {' '.join(f'v(xpump.{node})={value}' for node, value in guesses.items())}
+"""
+    step = levels[1] - levels[0]
+    control = (f"dc Vct {levels[0]:.6g} {levels[-1]:.6g} {step:.6g}\n"
+               f"wrdata limit.txt i(Vsense)\n")
+    # A 1 Tohm shunt on every node, as in the pump bench, for the nodes that only leakage defines at -40 C.
+    return ngspice.deck("divider fast case: pump upper limit", corner, body, cells=["pll_bias", "pll_pump"],
+                        control=control, options="rshunt=1e12")
+
+
+def pump_limit(corner, folder):
+    """vctrl where the UP current has fallen by UP_FALL, with the currents at the middle and there."""
+    levels = np.arange(corner.vdd / 2, corner.vdd - 0.02 + 1e-9, LIMIT_STEP)
+    path = Path(folder) / "limit"
+    ngspice.run(pump_limit_deck(corner, levels), path, "limit")
+    swept, data = ngspice.table(path / "limit.txt", ["up"])
+    if swept.size != levels.size or not np.allclose(swept, levels, atol=1e-6):
+        raise ngspice.SimulationError("the pump sweep did not reach every vctrl level")
+    currents = data["up"]
+    limit = upper_limit(levels, currents)
+    return limit, currents[0], float(np.interp(limit, levels, currents))
+
+
+def ring_frequency(corner, band, voltage, folder):
+    """Frequency of one band at one control voltage, from the oscillator bench's deck."""
+    stem = f"fast_band{band:02d}"
+    path = Path(folder) / stem
+    ngspice.run(osc.band_deck(corner, band, [voltage], stem), path, stem)
+    time, columns = ngspice.table(path / f"{stem}_0.dat", ["out", "current"])
+    settled = time >= osc.SETTLE_NS * 1e-9
+    return measure.frequency(time[settled], columns["out"][settled], corner.vdd / 2, skip=1, least=8)
+
+
+def fast_case(corner, folder):
+    """Highest frequency that a band the calibration can choose reaches at the pump's upper limit.
+
+    The nearest band of the highest target is the fastest nearest band, and the bracketing step can keep
+    the next faster one.
+    """
+    def curve(band):
+        _, frequencies, _ = osc.run_band(corner, band, Path(folder) / "bands")
+        return np.array(osc.TAP_POINTS, dtype=float), np.array(frequencies) / 1e9
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        limit = pool.submit(pump_limit, corner, folder)
+        nearest, _ = nearest_by_search(curve, TOP_TARGET_GHZ)
+        vctrl, current_middle, current_limit = limit.result()
+    band = max(nearest - 1, 0)
+    frequency = ring_frequency(corner, band, vctrl, folder)
+    return {"band": band, "nearest": nearest, "vctrl": vctrl, "frequency": frequency,
+            "current_middle": current_middle, "current_limit": current_limit}
 
 
 # ----------------------------------------------------------------------------
@@ -232,28 +379,36 @@ def main(argv=None):
     print(f"corner {corner.name}: {corner.process} {corner.vdd:g} V {corner.temp:g} C, "
           f"r {corner.r_scale:g} c {corner.c_scale:g} wire {corner.wire_scale:g} (schematic)")
 
+    # The slow case runs beside the fast case's ring and pump runs, two ngspice runs at a time.
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            fast = pool.submit(count_cases, corner, folder, "fast", FAST_HZ)
             slow = pool.submit(count_cases, corner, folder, "slow", SLOW_HZ)
-            fast_results, fast_delays = fast.result()
-            power = pool.submit(power_case, corner, folder)
+            found = fast_case(corner, folder)
+            fast_hz = FAST_MARGIN * found["frequency"]
+            fast = pool.submit(count_cases, corner, folder, "fast", fast_hz)
             slow_results, slow_delays = slow.result()
+            power = pool.submit(power_case, corner, folder)
+            fast_results, fast_delays = fast.result()
             power_uw, standby_uw, power_delays = power.result()
-    except (ngspice.SimulationError, measure.MeasurementError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, osc.BandError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
+    print(f"# fast case: band {found['band']} (nearest band of {TOP_TARGET_GHZ:g} GHz is {found['nearest']}) at "
+          f"vctrl {found['vctrl']:.4f} V, where UP at code {LIMIT_CODE} is {found['current_limit'] * 1e6:.2f} uA "
+          f"against {found['current_middle'] * 1e6:.2f} uA at vdd/2: {found['frequency'] / 1e9:.3f} GHz, "
+          f"plus {100 * (FAST_MARGIN - 1):.0f}%")
     errors = 0
-    for frequency, results in ((FAST_HZ, fast_results), (SLOW_HZ, slow_results)):
+    for frequency, results in ((fast_hz, fast_results), (SLOW_HZ, slow_results)):
         for ratio, counts, wrong in results:
             errors += wrong
             print(f"ratio {ratio} at {frequency / 1e9:.2f} GHz: {'WRONG' if wrong else 'ok'}, "
                   f"periods counted {' '.join(str(count) for count in counts)}")
     print(f"clk to out, longest: {power_delays.max() * 1e12:.1f} ps at 7.75 GHz ({POWER_POINTS} points a cycle), "
-          f"{fast_delays.max() * 1e12:.1f} ps at 9.3 GHz and {slow_delays.max() * 1e12:.1f} ps at 6.0 GHz "
-          f"({COUNT_POINTS} points a cycle)")
-    ngspice.print_figures({"ratio_errors": errors, "delay_ps": power_delays.max() * 1e12,
+          f"{fast_delays.max() * 1e12:.1f} ps at {fast_hz / 1e9:.2f} GHz and {slow_delays.max() * 1e12:.1f} ps at "
+          f"6.0 GHz ({COUNT_POINTS} points a cycle)")
+    ngspice.print_figures({"ratio_errors": errors, "fast_case_ghz": fast_hz / 1e9,
+                           "delay_ps": power_delays.max() * 1e12,
                            "power_uw": power_uw * 1e6, "standby_uw": standby_uw * 1e6})
     return 0
 

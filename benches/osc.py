@@ -5,7 +5,7 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +20,14 @@ TAP_LEAST, TAP_GREATEST = 4, 28
 STOP_NS = 2.5
 SETTLE_NS = 0.4
 STEP_PS = 1.5
+
+# ring bias settling from bias-up
+START_BAND = 8
+START_TAP = 16
+RAMP_US = 1.0
+START_STOP_US = 80.0
+BIAS_SHARE = 0.01
+FREQUENCY_BAND = 0.0025
 
 
 class BandError(ValueError):
@@ -117,7 +125,7 @@ def local_slope(curve, frequency, vdd):
 # Decks
 # ----------------------------------------------------------------------------
 
-def band_deck(corner, band, voltages, stem):
+def band_deck(corner, band, voltages, stem, extra=""):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = corner.vdd
     cells = ["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc"]
@@ -155,6 +163,7 @@ Xvco vdd_ring 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco
 Xbuf vdd_load 0 out clk_out pll_buffer
 Cload clk_out 0 20f
 Xdiv vdd_load 0 out 0 vdd_load div_out div_mod pll_div23_tspc
+{extra}
 """
     runs = []
     for index, voltage in enumerate(voltages):
@@ -183,6 +192,97 @@ def run_band(corner, band, folder):
         frequencies.append(frequency)
         powers.append(current * corner.vdd)
     return band, frequencies, powers
+
+
+# ----------------------------------------------------------------------------
+# Ring bias settling
+# ----------------------------------------------------------------------------
+
+def bias_band(vbn, frequency, frequency_low, share=BIAS_SHARE, tolerance=FREQUENCY_BAND):
+    """Half-width in volts of the vbn band that moves the ring by at most tolerance.
+
+    frequency_low is the ring's frequency with vbn lower by share, so the ring is taken as linear in
+    vbn over that step.
+    """
+    if not (np.isfinite(vbn) and vbn > 0):
+        raise BandError(f"vbn must be positive ({vbn:g} V)")
+    if not (np.isfinite(frequency) and np.isfinite(frequency_low) and frequency > frequency_low > 0):
+        raise BandError("the ring must slow down with a lower bias")
+    return tolerance * share * vbn / ((frequency - frequency_low) / frequency)
+
+
+def settle_time(time, signal, band, tail=0.05):
+    """Time after which the signal stays within band of its final value (mean of the last tail of the run)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 10 or np.any(np.diff(time) <= 0):
+        raise BandError("time must rise over ten or more points, one value each")
+    if not np.all(np.isfinite(signal)) or not (np.isfinite(band) and band > 0):
+        raise BandError("the waveform and the band must be finite, the band positive")
+    last = time >= time[-1] - tail * (time[-1] - time[0])
+    final = signal[last].mean()
+    if np.ptp(signal[last]) > band / 4:
+        raise BandError("the signal is still moving at the end of the run")
+    outside = np.nonzero(np.abs(signal - final) > band)[0]
+    if outside.size == 0:
+        return float(time[0]), final
+    if outside[-1] + 1 >= time.size:
+        raise BandError("the signal is outside its band at the end of the run")
+    return float(time[outside[-1] + 1]), final
+
+
+def start_deck(corner, stem):
+    """Bias and stopped ring from a ramped supply with every node at 0 V, as during the sequencer's wait."""
+    bands = "\n".join(f"Rb{bit} {'vdd' if START_BAND >> bit & 1 else '0'} band{bit} 1k" for bit in (3, 2, 1, 0))
+    body = f"""
+Vsupply vdd 0 pwl(0 0 {RAMP_US:g}u {corner.vdd:g})
+Xbias vdd 0 amp_load ib_vco pump_load pll_bias
+Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Vctrl_src ctrl_src 0 pwl(0 0 {RAMP_US:g}u {tap_voltage(START_TAP, corner.vdd):g})
+Rctrl ctrl_src vctrl 1k
+Cctrl vctrl 0 0.45p
+{bands}
+Ren 0 en 1k
+Xvco vdd 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco
+"""
+    control = (f"tran 1n {START_STOP_US:g}u 0 5n uic\n"
+               f"wrdata {stem}.dat v(xvco.vbn)\n")
+    return ngspice.deck("ring bias settling from bias-up", corner, body, cells=["pll_bias", "pll_vco"],
+                        control=control, options="method=trap")
+
+
+def ring_at_bias(corner, vbn, folder, stem):
+    """Frequency of the start band at the start tap with vbn set to a value at the start of the run.
+
+    The ring's low-pass holds vbn for microseconds, so it stays where it was set for the few
+    nanoseconds of the run.
+    """
+    path = Path(folder) / stem
+    text = band_deck(corner, START_BAND, [tap_voltage(START_TAP, corner.vdd)], stem,
+                     extra=f".ic v(xvco.vbn)={vbn:.9g}")
+    ngspice.run(text, path, stem)
+    time, columns = ngspice.table(path / f"{stem}_0.dat", ["out", "current"])
+    settled = time >= SETTLE_NS * 1e-9
+    return measure.frequency(time[settled], columns["out"][settled], corner.vdd / 2, skip=1, least=8)
+
+
+def ring_start(corner, folder):
+    """Settling time of vbn from bias-up into the band that moves the ring by FREQUENCY_BAND."""
+    path = Path(folder) / "start"
+    ngspice.run(start_deck(corner, "start"), path, "start")
+    time, columns = ngspice.table(path / "start.dat", ["vbn"])
+    vbn = columns["vbn"]
+    final = vbn[time >= time[-1] - 0.05 * (time[-1] - time[0])].mean()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(ring_at_bias, corner, level, folder, stem)
+                for level, stem in ((final, "ring_final"), ((1 - BIAS_SHARE) * final, "ring_low"))]
+        frequency, frequency_low = (run.result() for run in runs)
+    band = bias_band(final, frequency, frequency_low)
+    settle, _ = settle_time(time, vbn, band)
+    return {"ring_settle_us": settle * 1e6, "vbn_final_mv": final * 1e3, "vbn_band_mv": band * 1e3,
+            "ring_start_ghz": frequency / 1e9,
+            "ring_bias_gain": (frequency - frequency_low) / frequency / BIAS_SHARE}
 
 
 # ----------------------------------------------------------------------------
@@ -240,6 +340,7 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--ring-start", action="store_true", help="only the ring's bias settling from bias-up")
     arguments = parser.parse_args(argv)
 
     changes = {"wire_scale": arguments.wire_scale} if arguments.wire_scale else {}
@@ -247,6 +348,17 @@ def main(argv=None):
     corner = ngspice.current_corner(arguments.corner, **changes)
     tag = "_".join(f"{key}{value:g}" for key, value in sorted(changes.items())) or "locked"
     folder = Path(os.environ.get("SIGNOFF_DIR", f"/tmp/osc/{corner.name}_{tag}"))
+
+    if arguments.ring_start:
+        try:
+            found = ring_start(corner, folder)
+        except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
+            print(f"ring start failed: {error}", file=sys.stderr)
+            return 1
+        print(f"# band {START_BAND} at tap {START_TAP}, supply ramped over {RAMP_US:g} us from 0 V, ring stopped "
+              f"(schematic)")
+        ngspice.print_figures(found)
+        return 0
 
     with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, 2))) as pool:
         done = list(pool.map(run_band, [corner] * len(BANDS), BANDS, [folder] * len(BANDS)))

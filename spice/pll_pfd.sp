@@ -311,5 +311,11 @@ Cw_win win vss {0.15f*wire_scale}
 * start state
 * Without a guess the operating point can fail at ff -40 C, since every latch is
 * bistable.
-.nodeset v(qu)=0 v(qd)=0
+.nodeset v(qu)=0 v(qd)=0 v(in_s1)=0 v(win_s1)=0
+* The keeper stacks of the window latches hold nodes between two off devices, which
+* only leakage defines at -40 C, and Newton steps on them ran away at ss and tt. They
+* are held at 0 V for the operating point of a transient run and released at its first
+* time step, which also agrees with a start from 0 V.
+.ic v(amf_sp)=0 v(amf_sn)=0 v(asf_sp)=0 v(asf_sn)=0 v(bmf_sp)=0 v(bmf_sn)=0
+.ic v(bsf_sp)=0 v(bsf_sn)=0 v(wmf_sp)=0 v(wmf_sn)=0 v(wsf_sp)=0 v(wsf_sn)=0
 .ends pll_pfd

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import divider
+from benches import divider, osc
 from benches.measure import MeasurementError
 
 PERIOD = 100e-12
@@ -199,3 +199,80 @@ def test_schedule_leaves_six_periods_for_any_phase():
         assert start == pytest.approx(change + 2 * period)
         if following:
             assert stop == pytest.approx(following[1] - divider.TAIL * period)
+
+
+# ----------------------------------------------------------------------------
+# Fast case
+# ----------------------------------------------------------------------------
+
+LEVELS = np.arange(0.35, 0.681, 0.005)
+
+
+def drooping(knee=0.55, slope=1e-3, current=50e-6):
+    """UP current flat to the knee, then falling by slope (A/V) per volt squared."""
+    return current - slope * np.clip(LEVELS - knee, 0, None) ** 2
+
+
+def test_upper_limit_known_answer():
+    # 10% of 50 uA is 5 uA, so the knee plus sqrt(5e-6 / 1e-3) V
+    assert divider.upper_limit(LEVELS, drooping()) == pytest.approx(0.55 + 0.0707, abs=1e-3)
+
+
+def test_upper_limit_takes_the_first_fall():
+    currents = drooping()
+    currents[LEVELS > 0.66] = 50e-6                      # recovers beyond, ignored
+    assert divider.upper_limit(LEVELS, currents) == pytest.approx(0.6207, abs=1e-3)
+    early = drooping(knee=0.45)
+    assert divider.upper_limit(LEVELS, early) == pytest.approx(0.5207, abs=1e-3)
+
+
+def test_upper_limit_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        divider.upper_limit(LEVELS, np.full_like(LEVELS, 50e-6))        # never falls
+    with pytest.raises(MeasurementError):
+        divider.upper_limit(LEVELS, -drooping())                         # wrong sign
+    with pytest.raises(MeasurementError):
+        divider.upper_limit(LEVELS[::-1], drooping())
+    garbled = drooping()
+    garbled[4] = np.nan
+    with pytest.raises(MeasurementError):
+        divider.upper_limit(LEVELS, garbled)
+    with pytest.raises(MeasurementError):
+        divider.upper_limit(LEVELS[:2], drooping()[:2])
+
+
+def band_curves(count=16, top=11.0, step=0.93, span=0.12):
+    """Bands 0 (fastest) to count - 1, each rising linearly by span of its top over taps 0 to 31."""
+    taps = np.array([0.0, 10.0, 21.0, 31.0])
+    curves = []
+    for band in range(count):
+        high = top * step ** band
+        curves.append((taps, high * (1 - span) + high * span * taps / 31))
+    return curves
+
+
+@pytest.mark.parametrize("target", [6.0, 6.6, 7.2, 7.75, 8.1])
+def test_search_finds_the_nearest_band_of_the_oscillator_rule(target):
+    curves = band_curves()
+    measured = []
+
+    def curve_of(band):
+        measured.append(band)
+        return curves[band]
+
+    band, seen = divider.nearest_by_search(curve_of, target)
+    assert band == osc.nearest_band(curves, target)[0]
+    assert len(measured) <= 7 and len(set(measured)) == len(measured)
+    assert set(seen) == set(measured)
+
+
+def test_search_stops_at_the_end_bands():
+    curves = band_curves()
+    assert divider.nearest_by_search(lambda band: curves[band], 20.0)[0] == 0
+    assert divider.nearest_by_search(lambda band: curves[band], 2.0)[0] == 15
+
+
+def test_search_refuses_bands_out_of_order():
+    curves = band_curves()[::-1]
+    with pytest.raises(osc.BandError):
+        divider.nearest_by_search(lambda band: curves[band], 7.75)

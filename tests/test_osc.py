@@ -123,3 +123,64 @@ def test_steps_refuse_bad_input():
         osc.steps_pct([linear(10, 11)])
     with pytest.raises(BandError):
         osc.steps_pct([linear(10, 11), (TAPS[:4], np.array([9.0, 9.3, 9.6, 9.9]))])
+
+
+# ----------------------------------------------------------------------------
+# Ring bias settling
+# ----------------------------------------------------------------------------
+
+def test_bias_band_known_answer():
+    # 1% lower vbn slows the ring by 2%, so 0.25% of frequency is 0.125% of vbn
+    assert osc.bias_band(0.3, 7.0e9, 7.0e9 * 0.98) == pytest.approx(0.3 * 0.00125)
+
+
+def test_bias_band_narrows_with_a_stronger_bias_gain():
+    weak = osc.bias_band(0.3, 7.0e9, 7.0e9 * 0.99)
+    strong = osc.bias_band(0.3, 7.0e9, 7.0e9 * 0.96)
+    assert weak == pytest.approx(4 * strong)
+
+
+@pytest.mark.parametrize("frequency, frequency_low", [(7.0e9, 7.0e9), (7.0e9, 7.1e9), (7.0e9, np.nan), (0, -1)])
+def test_bias_band_refuses_a_ring_that_does_not_slow(frequency, frequency_low):
+    with pytest.raises(BandError):
+        osc.bias_band(0.3, frequency, frequency_low)
+
+
+def test_bias_band_refuses_a_bad_bias():
+    with pytest.raises(BandError):
+        osc.bias_band(0.0, 7.0e9, 6.9e9)
+
+
+def rising(tau=3.3e-6, stop=80e-6, final=0.3):
+    time = np.linspace(0, stop, 8001)
+    return time, final * (1 - np.exp(-time / tau))
+
+
+def test_settle_time_of_an_exponential():
+    time, vbn = rising()
+    band = 0.3 * 1e-3
+    # |v - final| = final exp(-t/tau) falls to the band at tau ln(1000)
+    assert osc.settle_time(time, vbn, band)[0] == pytest.approx(3.3e-6 * np.log(1000), abs=2e-8)
+    assert osc.settle_time(time, vbn, band)[1] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_settle_time_sees_a_late_excursion_on_either_side():
+    time, vbn = rising()
+    for sign in (1, -1):
+        bumped = vbn + sign * np.where((time > 40e-6) & (time < 41e-6), 1e-3, 0.0)
+        assert osc.settle_time(time, bumped, 0.3e-3)[0] == pytest.approx(41e-6, abs=2e-8)
+
+
+def test_settle_time_refuses_a_run_still_moving_or_garbled():
+    time, vbn = rising(tau=30e-6)
+    with pytest.raises(BandError):
+        osc.settle_time(time, vbn, 0.3e-3)
+    time, vbn = rising()
+    garbled = vbn.copy()
+    garbled[100] = np.nan
+    with pytest.raises(BandError):
+        osc.settle_time(time, garbled, 0.3e-3)
+    with pytest.raises(BandError):
+        osc.settle_time(time[::-1], vbn, 0.3e-3)
+    with pytest.raises(BandError):
+        osc.settle_time(time, vbn, 0.0)
