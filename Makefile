@@ -19,7 +19,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest cocotb==2.1.0
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -43,3 +43,7 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+.PHONY: jitter
+jitter: setup
+	$(PYTHON) -m model.jitter --corner $(CORNER) --plot doc/phase_noise.png

@@ -1,0 +1,375 @@
+# ============================================================================
+# logic.py    Self-checking bench of the logic around the model
+# ============================================================================
+
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from benches import ngspice
+from model import calibration, plant
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
+RATIOS = tuple(range(24, 32))
+
+# Sweep of the target over two band steps, 1/16 of a step apart
+SWEEP_STEPS = 16
+
+# Lock detect
+LOCK_CYCLES   = 64
+LOCK_LATENCY  = 3
+LOST_CYCLES   = 4
+
+# Sampler window of the PFD (early, late), ps
+WINDOW_PS = {"tt_0p70V_25C":   (-47.5, 47.5),
+             "ss_0p665V_125C": (-67.5, 72.5),
+             "ff_0p735V_m40C": (-32.5, 32.5)}
+
+# Tolerances against the rule on expected counts: the counter's synchronisers
+# can gain or lose one edge at each end of a window.
+COUNT_TOLERANCE = 2
+
+# Pump unit current at the typical corner; it is a supply fraction across an
+# RZ-type resistor, so it follows vdd / r_scale
+PUMP_STEP_A = 1.5625e-6
+
+CHECK_KEYS = {"case", "check", "expected", "seen", "passed"}
+FIGURE = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Plant arithmetic
+# ----------------------------------------------------------------------------
+
+def in_window(corner, error_s):
+    early, late = WINDOW_PS[corner]
+    return early * 1e-12 < error_s < late * 1e-12
+
+
+def target_hz(ratio):
+    return ratio * plant.REFERENCE_HZ
+
+
+def load_table(corner, folder=CASES):
+    return plant.TuningTable.from_json(Path(folder) / f"tuning_{corner}.json")
+
+
+def tap_position(table, band, frequency_hz):
+    """Fractional tap at which a band runs at frequency_hz, or None where its measured span misses it."""
+    vctrl = table.lock_voltage(band, frequency_hz)
+    if vctrl is None:
+        return None
+    low, high = plant.tap_voltage(0, table.vdd), plant.tap_voltage(plant.TAPS - 1, table.vdd)
+    return (vctrl - low) / (high - low) * (plant.TAPS - 1)
+
+
+def reachable(table, ratio):
+    """True when some band reaches the target at a tap that rounds into the stored-tap range."""
+    for band in range(plant.BANDS):
+        position = tap_position(table, band, target_hz(ratio))
+        if position is not None and calibration.TAP_LOW - 0.5 <= position < calibration.TAP_HIGH + 0.5:
+            return True
+    return False
+
+
+def middle_hz(table, band):
+    return table.frequency(band, plant.tap_voltage(calibration.MIDDLE_TAP, table.vdd))
+
+
+def nearest_band(table, ratio):
+    """Band whose middle-tap frequency lies nearest the target on a log scale."""
+    target = target_hz(ratio)
+    return min(range(plant.BANDS), key=lambda band: abs(math.log(middle_hz(table, band) / target)))
+
+
+def band_step(table, band):
+    """Frequency ratio of one band step around a band, at the middle tap."""
+    if not 0 <= band < plant.BANDS:
+        raise ValueError(f"no band {band}")
+    neighbours = [b for b in (band - 1, band + 1) if 0 <= b < plant.BANDS]
+    ratios = [middle_hz(table, min(band, b)) / middle_hz(table, max(band, b)) for b in neighbours]
+    step = math.prod(ratios) ** (1 / len(ratios))
+    if not step > 1:
+        raise ValueError(f"bands around {band} do not get slower with the band code")
+    return step
+
+
+def sweep_factors(table, ratio, band, steps=SWEEP_STEPS):
+    """Scale factors of the table that move band's middle tap from one step slow to one step fast of the target."""
+    base = target_hz(ratio) / middle_hz(table, band)
+    step = band_step(table, band)
+    return [base * step ** (index / steps) for index in range(-steps, steps + 1)]
+
+
+def golden(table, ratio, k=calibration.K):
+    """The calibration rule on the plant's expected counts: its result, or the CalibrationError raised."""
+    def count(band, tap, cycles):
+        return plant.expected_count(table, band, tap, cycles, ratio)
+    try:
+        return calibration.calibrate(count, k=k)
+    except calibration.CalibrationError as error:
+        return error
+
+
+def exact_count(table, band, tap, cycles, ratio):
+    ring_hz = table.frequency(band, plant.tap_voltage(tap, table.vdd))
+    return cycles * ring_hz / (ratio * plant.REFERENCE_HZ)
+
+
+# Signs of the count errors at the four slope taps (s - 8, s - 4, s + 4, s + 8)
+SLOPE_ERRORS = ((-1, -1, 1, 1), (1, 1, -1, -1), (-1, 1, -1, 1), (1, -1, 1, -1))
+
+
+def rule_outcomes(table, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
+    """Outcomes of the rule ("done" or an error cause) when every count may be off by the tolerance.
+
+    The variants move the chord counts and each pair of slope counts apart
+    and together, and the search counts up and down, since the floors and
+    the rounding depend on those differences.
+    """
+    found = set()
+    for chord, slope, search in itertools.product((-1, 1), SLOPE_ERRORS, (-tolerance, 0, tolerance)):
+        slope_calls = []
+
+        def count(band, tap, cycles):
+            exact = exact_count(table, band, tap, cycles, ratio)
+            if cycles == calibration.SLOPE_CYCLES:
+                offset = slope[len(slope_calls)] * tolerance
+                slope_calls.append(tap)
+            elif tap == calibration.CHORD_TAPS[0]:
+                offset = -chord * tolerance
+            elif tap == calibration.CHORD_TAPS[1]:
+                offset = chord * tolerance
+            else:
+                offset = search
+            return max(0, math.floor(exact + offset + 0.5))
+
+        try:
+            calibration.calibrate(count, k=k)
+            found.add("done")
+        except calibration.CalibrationError as error:
+            found.add(error.cause)
+    return found
+
+
+def bands_agree(table, ratio, expected, seen):
+    """Same band, or the other bracketing band where the two lie within the count tolerance of a tie."""
+    if expected == seen:
+        return True
+    if abs(expected - seen) != 1:
+        return False
+    distances = [abs(exact_count(table, band, calibration.MIDDLE_TAP, calibration.SEARCH_CYCLES, ratio)
+                     - calibration.SEARCH_CYCLES) for band in (expected, seen)]
+    return abs(distances[0] - distances[1]) <= COUNT_TOLERANCE
+
+
+def tap_window(table, band, ratio):
+    """Stored taps that the chord of a band allows within the count tolerance."""
+    c8 = exact_count(table, band, calibration.CHORD_TAPS[0], calibration.SEARCH_CYCLES, ratio)
+    c24 = exact_count(table, band, calibration.CHORD_TAPS[1], calibration.SEARCH_CYCLES, ratio)
+    taps = set()
+    for low in (c8 - COUNT_TOLERANCE, c8 + COUNT_TOLERANCE):
+        for high in (c24 - COUNT_TOLERANCE, c24 + COUNT_TOLERANCE):
+            if high - low > 0:
+                position = calibration.CHORD_TAPS[0] + 16 * (calibration.SEARCH_CYCLES - low) / (high - low)
+                taps.add(math.floor(position + 0.5))
+    return set(range(min(taps), max(taps) + 1)) if taps else set()
+
+
+def code_window(table, band, tap, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
+    """Codes that the slope counts at a band and stored tap allow within the count tolerance."""
+    taps = calibration.slope_taps(tap)
+    exact = [exact_count(table, band, item, calibration.SLOPE_CYCLES, ratio) for item in taps]
+    codes = set()
+    for signs in SLOPE_ERRORS:
+        counts = [max(0, math.floor(value + sign * tolerance + 0.5)) for value, sign in zip(exact, signs)]
+        try:
+            codes.add(calibration.code_rule(counts[2] - counts[1], counts[3] - counts[0], taps[2] - taps[1],
+                                            taps[3] - taps[0], k))
+        except calibration.CalibrationError:
+            pass
+    return set(range(min(codes), max(codes) + 1)) if codes else set()
+
+
+def lock_run(windows, locks):
+    """In-window cycles in a row before lock first rose, or None if it never rose.
+
+    windows[i] is the window flag of cycle i and locks[i] the lock output
+    seen at the rising edge that ends cycle i.
+    """
+    if len(windows) != len(locks):
+        raise ValueError("window and lock records differ in length")
+    run = 0
+    for window, lock in zip(windows, locks):
+        if lock:
+            return run
+        run = run + 1 if window else 0
+    return None
+
+
+def unlock_run(windows, locks):
+    """Out-of-window cycles in a row before lock fell after being high, or None if it never fell."""
+    if len(windows) != len(locks):
+        raise ValueError("window and lock records differ in length")
+    run, held = 0, False
+    for window, lock in zip(windows, locks):
+        if held and not lock:
+            return run
+        held = held or bool(lock)
+        run = 0 if window else run + 1
+    return None
+
+
+def pump_current(code, corner):
+    return code * PUMP_STEP_A * (corner.vdd / 0.70) / corner.r_scale
+
+
+# ----------------------------------------------------------------------------
+# Check records
+# ----------------------------------------------------------------------------
+
+class Checks:
+    def __init__(self):
+        self.records = []
+        self.groups = []
+
+    def add(self, case, check, expected, seen, passed):
+        self.records.append({"case": case, "check": check, "expected": str(expected), "seen": str(seen),
+                             "passed": bool(passed)})
+        return bool(passed)
+
+    def write(self, path, complete=True):
+        Path(path).write_text(json.dumps({"complete": complete, "groups": self.groups, "checks": self.records},
+                                         indent=0) + "\n")
+
+
+def read_checks(path, groups):
+    """Check records of a finished run; a missing, garbled or unfinished file raises."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no readable check file: {error}") from error
+    if not isinstance(data, dict) or data.get("complete") is not True:
+        raise BenchError(f"{path.name}: the run did not finish")
+    missing = set(groups) - set(data.get("groups", []))
+    if missing:
+        raise BenchError(f"{path.name}: no checks of {', '.join(sorted(missing))}")
+    records = data.get("checks")
+    if not isinstance(records, list) or not records:
+        raise BenchError(f"{path.name}: no checks")
+    for record in records:
+        if not isinstance(record, dict) or set(record) != CHECK_KEYS or not isinstance(record["passed"], bool):
+            raise BenchError(f"{path.name}: garbled check {record!r}")
+    return records
+
+
+def parse_reset_unknowns(log):
+    found = FIGURE.findall(log)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no single reset_unknowns figure")
+    return int(found[0])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(folder, corners, tables=CASES):
+    """Builds the logic with the wrapper in Icarus and runs the cocotb cases; returns the check file."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "pll_logic_tb.sv"]
+    if len(sources) < 2 or not (ROOT / "rtl" / "pll_logic.sv").exists():
+        raise BenchError("rtl/pll_logic.sv is missing")
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
+                 build_args=["-g2012"], always=True, log_file=folder / "build.log")
+    checks = folder / "checks.json"
+    checks.unlink(missing_ok=True)
+    # The runner hands this process's sys.path to the simulator's Python
+    for entry in (str(ROOT / "tb"), str(ROOT)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    # One thread for NumPy inside the simulator, whose loop model works on 4 x 4 matrices
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ[name] = "1"
+    environment = {"LOGIC_CHECKS": str(checks), "LOGIC_CORNERS": ",".join(corners),
+                   "LOGIC_TABLES": str(tables)}
+    runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
+                test_dir=folder, results_xml=str(folder / "results.xml"), extra_env=environment,
+                log_file=folder / "sim.log")
+    return checks
+
+
+def reset_test():
+    """The reset test's own figure; a missing test or figure raises."""
+    if not (ROOT / "benches" / "logic_reset.py").exists():
+        raise BenchError("benches/logic_reset.py is missing, so the reset test cannot run")
+    done = subprocess.run([sys.executable, "-m", "benches.logic_reset"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600)
+    if done.returncode != 0:
+        raise BenchError(f"the reset test failed (exit {done.returncode}): {done.stderr.strip()[-400:]}")
+    return parse_reset_unknowns(done.stdout)
+
+
+def groups_of(corners):
+    return [f"{corner}:{name}" for corner in corners
+            for name in ("reset", "standby", "lost", "errors", "sweep")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="self-checking logic bench around the model")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
+    parser.add_argument("--tables", default=str(CASES), help="folder of the tuning tables")
+    arguments = parser.parse_args(argv)
+    corners = [name for name in arguments.corners.split(",") if name]
+    unknown = set(corners) - set(CORNERS)
+    if unknown:
+        parser.error(f"unknown corners {', '.join(sorted(unknown))}")
+
+    folder = ngspice.run_folder("logic")
+    started = time.process_time()
+    records = read_checks(simulate(folder, corners, arguments.tables), groups_of(corners))
+    failed = [record for record in records if not record["passed"]]
+
+    summary = {}
+    for record in records:
+        key = re.sub(r" [+-]\d+/\d+$", "", record["case"])
+        passed, total = summary.get(key, (0, 0))
+        summary[key] = (passed + record["passed"], total + 1)
+    for key, (passed, total) in summary.items():
+        print(f"# {key:52s} {passed:5d} of {total:5d} checks passed")
+    for record in failed:
+        print(f"# FAILED {record['case']}: {record['check']}, expected {record['expected']}, seen {record['seen']}")
+    (folder / "checks.txt").write_text("".join(
+        f"{'pass' if r['passed'] else 'FAIL'}  {r['case']}: {r['check']}, expected {r['expected']}, seen {r['seen']}\n"
+        for r in records))
+    children = os.times()
+    print(f"# CPU {time.process_time() - started + children.children_user + children.children_system:.0f} s, "
+          f"checks in {folder / 'checks.txt'}")
+
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknowns = {reset_test()}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

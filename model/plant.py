@@ -1,0 +1,188 @@
+# ============================================================================
+# plant.py    Ring, taps and divider as the calibration sees them
+# ============================================================================
+
+import json
+import math
+import numbers
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+REFERENCE_HZ = 250e6
+BANDS        = 16
+TAPS         = 32
+
+# Tap buffer: a step across the whole window settles to 10 mV in about 0.4 us
+BUFFER_SETTLE_S = 0.4e-6
+BUFFER_TAU_S    = BUFFER_SETTLE_S / math.log(0.40 / 0.010)
+
+
+class TableError(ValueError):
+    pass
+
+
+def _integer(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} must be an integer, not {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} must lie in {low} to {high}, not {value}")
+    return int(value)
+
+
+def _real(name, value, positive=True):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
+    if positive and value <= 0:
+        raise ValueError(f"{name} must be above zero, not {value!r}")
+    return float(value)
+
+
+def tap_voltage(tap, vdd):
+    """Voltage of a tap of the string, a fixed fraction of the supply."""
+    tap = _integer("tap", tap, 0, TAPS - 1)
+    vdd = _real("vdd", vdd)
+    return vdd * (0.15 / 0.70 + (0.40 / 0.70) * tap / (TAPS - 1))
+
+
+# ----------------------------------------------------------------------------
+# Tuning table
+# ----------------------------------------------------------------------------
+
+class TuningTable:
+    """Frequency of every band at the measured taps of one corner."""
+
+    def __init__(self, corner, vdd, taps, frequency_hz, bias_tau_s, generated_by=""):
+        if not isinstance(corner, str) or not corner:
+            raise TableError(f"corner must be a name, not {corner!r}")
+        try:
+            self.vdd = _real("vdd", vdd)
+            self.bias_tau_s = _real("bias_tau_s", bias_tau_s)
+            self.taps = tuple(_integer("tap", tap, 0, TAPS - 1) for tap in taps)
+        except (TypeError, ValueError) as error:
+            raise TableError(str(error)) from error
+        if len(self.taps) < 2 or any(b <= a for a, b in zip(self.taps, self.taps[1:])):
+            raise TableError(f"taps must be two or more rising taps, not {list(self.taps)}")
+        if not isinstance(frequency_hz, dict) or sorted(map(str, frequency_hz)) != sorted(map(str, range(BANDS))):
+            raise TableError(f"frequency_hz must hold bands 0 to {BANDS - 1}")
+
+        self.corner = corner
+        self.generated_by = generated_by
+        self.frequency_hz = {}
+        for key, row in frequency_hz.items():
+            band = int(key)
+            try:
+                values = np.array([_real(f"band {band} frequency", value) for value in row])
+            except (TypeError, ValueError) as error:
+                raise TableError(str(error)) from error
+            if values.size != len(self.taps):
+                raise TableError(f"band {band} has {values.size} frequencies for {len(self.taps)} taps")
+            self.frequency_hz[band] = values
+        self.voltages = np.array([tap_voltage(tap, self.vdd) for tap in self.taps])
+        self._interpolators = {}
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise TableError(f"{path}: {error}") from error
+        if not isinstance(data, dict):
+            raise TableError(f"{path}: not a table")
+        missing = {"generated_by", "corner", "vdd", "taps", "frequency_hz", "bias_tau_s"} - set(data)
+        if missing:
+            raise TableError(f"{path}: no {', '.join(sorted(missing))}")
+        if not isinstance(data["taps"], list):
+            raise TableError(f"{path}: taps must be a list")
+        return cls(data["corner"], data["vdd"], data["taps"], data["frequency_hz"],
+                   data["bias_tau_s"], data["generated_by"])
+
+    def to_json(self, path):
+        data = {"generated_by": self.generated_by,
+                "corner":       self.corner,
+                "vdd":          self.vdd,
+                "taps":         list(self.taps),
+                "frequency_hz": {str(band): [float(value) for value in self.frequency_hz[band]]
+                                 for band in range(BANDS)},
+                "bias_tau_s":   self.bias_tau_s}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    def scaled(self, factor):
+        """The same table with every frequency multiplied by factor."""
+        factor = _real("factor", factor)
+        rows = {band: row * factor for band, row in self.frequency_hz.items()}
+        return TuningTable(self.corner, self.vdd, self.taps, rows, self.bias_tau_s, self.generated_by)
+
+    def _curve(self, band):
+        if band not in self._interpolators:
+            self._interpolators[band] = PchipInterpolator(self.voltages, self.frequency_hz[band], extrapolate=False)
+        return self._interpolators[band]
+
+    def _edge(self, band, vctrl):
+        """Beyond the measured taps the end slope is continued, because a closed loop can drive vctrl there."""
+        ends = (self.voltages[0], self.voltages[-1])
+        end = ends[0] if vctrl < ends[0] else ends[1]
+        curve = self._curve(band)
+        return float(curve(end)), float(curve.derivative()(end)), end
+
+    def frequency(self, band, vctrl):
+        band = _integer("band", band, 0, BANDS - 1)
+        vctrl = _real("vctrl", vctrl, positive=False)
+        if self.voltages[0] <= vctrl <= self.voltages[-1]:
+            return float(self._curve(band)(vctrl))
+        value, slope, end = self._edge(band, vctrl)
+        return max(0.0, value + slope * (vctrl - end))
+
+    def slope(self, band, vctrl):
+        band = _integer("band", band, 0, BANDS - 1)
+        vctrl = _real("vctrl", vctrl, positive=False)
+        if self.voltages[0] <= vctrl <= self.voltages[-1]:
+            return float(self._curve(band).derivative()(vctrl))
+        return self._edge(band, vctrl)[1] if self.frequency(band, vctrl) > 0 else 0.0
+
+    def lock_voltage(self, band, target_hz):
+        """vctrl at which the band runs at target_hz, or None where the measured span never reaches it."""
+        band = _integer("band", band, 0, BANDS - 1)
+        target_hz = _real("target_hz", target_hz)
+        curve = self._curve(band)
+        grid = np.linspace(self.voltages[0], self.voltages[-1], 512)
+        error = curve(grid) - target_hz
+        crossing = np.nonzero(np.sign(error[:-1]) * np.sign(error[1:]) <= 0)[0]
+        if crossing.size == 0:
+            return None
+        low, high = grid[crossing[0]], grid[crossing[0] + 1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if (curve(middle) - target_hz) * (curve(low) - target_hz) <= 0:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+
+# ----------------------------------------------------------------------------
+# Counts and settling
+# ----------------------------------------------------------------------------
+
+def expected_count(table, band, tap, cycles, ratio):
+    """Divider edges in a window of reference cycles, rounded to the nearest count."""
+    cycles = _integer("cycles", cycles, 1, 1 << 20)
+    ratio = _integer("ratio", ratio, 1, 1 << 10)
+    ring_hz = table.frequency(band, tap_voltage(tap, table.vdd))
+    return math.floor(cycles * ring_hz / (ratio * REFERENCE_HZ) + 0.5)
+
+
+def bias_fraction(table, seconds):
+    """Share of its final current that the ring's bias has reached, seconds after bias-up."""
+    seconds = _real("seconds", seconds, positive=False)
+    return 0.0 if seconds <= 0 else 1.0 - math.exp(-seconds / table.bias_tau_s)
+
+
+def buffer_voltage(start_v, final_v, seconds):
+    """vctrl held by the tap buffer, seconds after the tap moved from start_v to final_v."""
+    seconds = _real("seconds", seconds, positive=False)
+    if seconds <= 0:
+        return start_v
+    return final_v + (start_v - final_v) * math.exp(-seconds / BUFFER_TAU_S)

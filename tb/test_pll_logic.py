@@ -1,0 +1,580 @@
+# ============================================================================
+# test_pll_logic.py    cocotb cases of the logic around the loop model
+# ============================================================================
+
+import math
+import os
+import traceback
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
+
+from benches import logic
+from benches.ngspice import locked_corners
+from model import calibration, plant
+from model.filter_values import filter_values
+from model.loop import LoopError, LoopParameters, PhaseLoop
+
+PERIOD_NS    = 4.0
+EDGE_ROOM_NS = 0.01
+
+# Plant updates while the tap buffer or the ring bias settles
+UPDATE_NS        = 48
+BUFFER_SETTLED_V = 1e-3
+BIAS_SETTLED     = 1e-6
+
+# Limits of waits, in reference cycles
+CALIBRATION_CAP = 40000
+RESET_CAP       = calibration.BIAS_WAIT_CYCLES + CALIBRATION_CAP
+LOCK_CAP        = 1000
+HOLD_CYCLES     = 300
+STANDBY_CYCLES  = 500
+POLL_CYCLES     = 1024
+
+# Wake: precharge, 1 us to settle, and the lock count
+RELOCK_CAP = calibration.SETTLE_CYCLES + 250 + logic.LOCK_CYCLES
+
+# Phase step that throws the loop out of the window
+KICK_S = 1.5e-9
+
+# Delay from reference to pump in the loop model (the design's bound)
+LOOP_DELAY_S = 100e-12
+
+# Register map
+CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D = range(10)
+ENABLE, STANDBY, START_CAL, SKIP_CAL, AUTO_RECAL = 1, 2, 4, 8, 16
+CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()}
+
+
+def cycles(count):
+    return Timer(count * PERIOD_NS, "ns")
+
+
+def clamp_phase_ns(error_s):
+    limit = PERIOD_NS / 2 - EDGE_ROOM_NS
+    return max(-limit, min(limit, error_s * 1e9))
+
+
+# ----------------------------------------------------------------------------
+# Ring, divider and loop
+# ----------------------------------------------------------------------------
+
+class Plant:
+    def __init__(self, dut, corner, table):
+        self.dut = dut
+        self.corner = corner
+        self.settings = locked_corners()[corner]
+        self.filter = filter_values(self.settings.r_scale, self.settings.c_scale)
+        self.table = table
+        self.frozen = False
+        self.bias_settled = True
+        self.bias_start_ns = 0.0
+        middle = plant.tap_voltage(calibration.MIDDLE_TAP, table.vdd)
+        self.buffer = (middle, middle, 0.0)
+        self.windows, self.locks = [], []
+        self.closings = 0
+        self.kick_s = 0.0
+        self.changed = Event()
+
+    def change(self, **values):
+        for name, value in values.items():
+            setattr(self, name, value)
+        self.changed.set()
+
+    def vctrl(self, now):
+        start, final, since = self.buffer
+        return plant.buffer_voltage(start, final, (now - since) * 1e-9)
+
+    def mean_vctrl(self, now, interval_ns):
+        """Mean of vctrl over the coming interval, exact for the buffer's exponential."""
+        start, final, since = self.buffer
+        tau_ns = plant.BUFFER_TAU_S * 1e9
+        share = math.exp(-(now - since) / tau_ns) * tau_ns / interval_ns * (1 - math.exp(-interval_ns / tau_ns))
+        return final + (start - final) * share
+
+    def bias(self, now):
+        if self.bias_settled:
+            return 1.0
+        return plant.bias_fraction(self.table, (now - self.bias_start_ns) * 1e-9)
+
+    def ratio(self):
+        return int(self.dut.ratio.value) + 16
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            now = get_sim_time("ns")
+            word = int(dut.controls.value)
+            band, tap, ratio = word >> 14, word >> 9 & 31, (word >> 5 & 15) + 16
+            if word >> 1 & 3 == 3 and not self.frozen:
+                await self.close(now)
+                continue
+
+            vctrl = self.vctrl(now)
+            if word & 1:
+                tap_v = plant.tap_voltage(tap, self.table.vdd)
+                if tap_v != self.buffer[1]:
+                    self.buffer = (vctrl, tap_v, now)
+                elif abs(vctrl - tap_v) <= BUFFER_SETTLED_V:
+                    # Within a millivolt the rest of the settling moves a count by about 0.01
+                    vctrl = tap_v
+                    self.buffer = (tap_v, tap_v, self.buffer[2])
+            else:
+                self.buffer = (vctrl, vctrl, now)
+
+            # While the buffer or bias settles, each update holds the mean over its interval,
+            # and the intervals grow with the time since the last change
+            settling = abs(vctrl - self.buffer[1]) > BUFFER_SETTLED_V or 1 - self.bias(now) > BIAS_SETTLED
+            interval = round(max(UPDATE_NS, (now - self.buffer[2]) / 2))
+            ring_hz = 0.0
+            if not self.frozen:
+                if settling:
+                    ring_hz = self.table.frequency(band, self.mean_vctrl(now, interval)) * self.bias(now + interval / 2)
+                else:
+                    ring_hz = self.table.frequency(band, vctrl) * self.bias(now)
+            dut.half_period_ns.value = ratio / (2 * ring_hz) * 1e9 if ring_hz > 0 else 0.0
+
+            self.changed.clear()
+            if settling:
+                await First(dut.controls.value_change, self.changed.wait(), Timer(interval, "ns"))
+            else:
+                await First(dut.controls.value_change, self.changed.wait())
+
+    def parameters(self, code, kvco, ratio):
+        return LoopParameters(i0=logic.pump_current(code, self.settings), kvco=kvco, rz=self.filter["rz"],
+                              cz=self.filter["cz"], cp=self.filter["cp"], ratio=ratio, f_ref=plant.REFERENCE_HZ,
+                              delay_s=LOOP_DELAY_S)
+
+    async def close(self, now):
+        """Runs the phase-domain loop one reference cycle at a time while the PFD and pump are on."""
+        dut = self.dut
+        band, ratio, code = int(dut.band.value), self.ratio(), int(dut.code.value)
+        target = logic.target_hz(ratio)
+        vctrl = self.vctrl(now)
+        lock_v = self.table.lock_voltage(band, target)
+        if lock_v is None:
+            # The band misses the target over the whole string, so the loop runs to a rail
+            ends = self.table.voltages
+            lock_v = ends[-1] + 1.0 if self.table.frequency(band, ends[-1]) < target else ends[0] - 1.0
+        kvco = max(self.table.slope(band, min(max(lock_v, self.table.voltages[0]), self.table.voltages[-1])), 1e6)
+        ring_hz = self.table.frequency(band, vctrl) * self.bias(now)
+        error = ratio / ring_hz - 1 / plant.REFERENCE_HZ if ring_hz > 0 else PERIOD_NS * 1e-9 / 2
+        parameters = self.parameters(code, kvco, ratio)
+        loop = PhaseLoop(parameters, error, vctrl - lock_v)
+
+        self.closings += 1
+        self.windows, self.locks = [], []
+        dut.phase_ns.value = clamp_phase_ns(error)
+        dut.closed.value = 1
+        while True:
+            await RisingEdge(dut.clk)
+            if not (int(dut.pfd_en.value) and int(dut.pump_en.value)):
+                break
+            self.locks.append(int(dut.lock.value))
+            if self.kick_s:
+                error += self.kick_s
+                self.kick_s = 0.0
+                loop = PhaseLoop(parameters, error, loop.vctrl_offset_v, loop.cz_offset_v)
+            window = logic.in_window(self.corner, error)
+            dut.in_window.value = int(window)
+            self.windows.append(window)
+            try:
+                error = loop.step()
+            except LoopError:
+                # Past the detector's range the PFD slips a cycle and keeps pumping one way,
+                # so the error is held at the edge of its range.
+                edge = 0.9 * (PERIOD_NS * 1e-9 - LOOP_DELAY_S)
+                error = math.copysign(edge, error)
+                loop = PhaseLoop(parameters, error, loop.vctrl_offset_v, loop.cz_offset_v)
+            dut.phase_ns.value = clamp_phase_ns(error)
+
+        dut.closed.value = 0
+        dut.in_window.value = 0
+        held = lock_v + loop.vctrl_offset_v
+        self.buffer = (held, held, get_sim_time("ns"))
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, dut, checks, corner, table):
+        self.dut = dut
+        self.checks = checks
+        self.corner = corner
+        self.table = table
+        self.plant = Plant(dut, corner, table)
+        self.runner = None
+
+    def check(self, case, name, expected, seen, passed):
+        return self.checks.add(f"{self.corner}:{case}", name, expected, seen, passed)
+
+    def begin(self, case):
+        self.dut._log.info(f"{self.corner}: {case}")
+
+    # ------------------------------------------------------------------------
+    # Register port
+    # ------------------------------------------------------------------------
+
+    async def write(self, address, data):
+        await FallingEdge(self.dut.clk)
+        self.dut.addr.value = address
+        self.dut.wdata.value = data
+        self.dut.we.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.we.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.clk)
+        self.dut.addr.value = address
+        await RisingEdge(self.dut.clk)
+        return int(self.dut.rdata.value)
+
+    async def status(self):
+        word = await self.read(STATUS)
+        return {"locked": word & 1, "lost": word >> 1 & 1, "cal_done": word >> 2 & 1,
+                "cal_error": word >> 3 & 1, "cause": CAUSE_NAMES.get(word >> 4 & 15, str(word >> 4 & 15))}
+
+    async def codes(self):
+        return {"band": await self.read(BAND), "code": await self.read(ICP), "tap": await self.read(TAP)}
+
+    def outputs(self):
+        dut = self.dut
+        return {"band": int(dut.band.value), "code": int(dut.code.value), "tap": int(dut.tap_sel.value)}
+
+    # ------------------------------------------------------------------------
+    # Waits
+    # ------------------------------------------------------------------------
+
+    async def outcome(self, cap):
+        """Waits for cal_done with the loop closed, or cal_error; returns the status and the cycles waited."""
+        waited = 0
+        while waited < cap:
+            await First(RisingEdge(self.dut.pump_en), cycles(POLL_CYCLES))
+            waited += POLL_CYCLES
+            state = await self.status()
+            if state["cal_error"] or (state["cal_done"] and int(self.dut.pump_en.value)):
+                return state, waited
+        return await self.status(), None
+
+    async def lock(self, cap):
+        """Cycles from now until lock rises, or None."""
+        start = get_sim_time("ns")
+        if not int(self.dut.lock.value):
+            await First(RisingEdge(self.dut.lock), cycles(cap))
+        await cycles(2)
+        if not int(self.dut.lock.value):
+            return None
+        return round((get_sim_time("ns") - start) / PERIOD_NS)
+
+    async def start_calibration(self, case, table, ratio, control=ENABLE):
+        self.begin(case)
+        self.plant.change(table=table)
+        await self.write(RATIO, ratio - 16)
+        await self.write(CTRL, control | START_CAL)
+        await cycles(16)
+        state = await self.status()
+        self.check(case, "calibration started (cal_done and cal_error cleared)", "0 0",
+                   f"{state['cal_done']} {state['cal_error']}", not state["cal_done"] and not state["cal_error"])
+
+    # ------------------------------------------------------------------------
+    # Checks of a finished calibration
+    # ------------------------------------------------------------------------
+
+    def check_rule(self, case, table, ratio, state, codes):
+        """The committed band, tap and code against the rule on the plant's expected counts."""
+        expected = logic.golden(table, ratio)
+        outcome = state["cause"] if state["cal_error"] else "done"
+        allowed = logic.rule_outcomes(table, ratio)
+        allowed.add(expected.cause if isinstance(expected, calibration.CalibrationError) else "done")
+        good = self.check(case, "outcome as the rule within the count tolerance", sorted(allowed), outcome,
+                          outcome in allowed)
+        if not good or state["cal_error"]:
+            return good
+
+        if isinstance(expected, dict):
+            good &= self.check(case, "band as the rule", expected["band"], codes["band"],
+                               logic.bands_agree(table, ratio, expected["band"], codes["band"]))
+        taps = logic.tap_window(table, codes["band"], ratio)
+        good &= self.check(case, "stored tap within the chord's count tolerance", sorted(taps), codes["tap"],
+                           codes["tap"] in taps)
+        allowed = logic.code_window(table, codes["band"], codes["tap"], ratio)
+        good &= self.check(case, "code within the slope's count tolerance", sorted(allowed), codes["code"],
+                           codes["code"] in allowed)
+        return good
+
+    async def check_counts(self, case, table, ratio, codes):
+        """The four slope counts read back against their expected values."""
+        taps = calibration.slope_taps(codes["tap"])
+        for address, tap, name in ((COUNT_A, taps[0], "COUNT_A"), (COUNT_C, taps[1], "COUNT_C"),
+                                   (COUNT_D, taps[2], "COUNT_D"), (COUNT_B, taps[3], "COUNT_B")):
+            expected = logic.exact_count(table, codes["band"], tap, calibration.SLOPE_CYCLES, ratio)
+            seen = await self.read(address)
+            self.check(case, f"{name} at tap {tap} read back", f"{expected:.1f}", seen,
+                       abs(seen - expected) <= logic.COUNT_TOLERANCE)
+
+    async def check_lock(self, case, cap, latency=True):
+        waited = await self.lock(cap)
+        self.check(case, "lock asserts", f"within {cap} cycles", waited, waited is not None)
+        if waited is not None and latency:
+            run = logic.lock_run(self.plant.windows, self.plant.locks)
+            self.check(case, "lock after its count of in-window cycles",
+                       f"{logic.LOCK_CYCLES} to {logic.LOCK_CYCLES + logic.LOCK_LATENCY}", run,
+                       run is not None and logic.LOCK_CYCLES <= run <= logic.LOCK_CYCLES + logic.LOCK_LATENCY)
+        return waited
+
+    async def check_no_closing(self, case, cycles_held=HOLD_CYCLES):
+        closings = self.plant.closings
+        await cycles(cycles_held)
+        seen = self.plant.closings - closings + int(self.dut.pump_en.value)
+        self.check(case, "loop never closes on the failed calibration", 0, seen, seen == 0)
+
+    # ------------------------------------------------------------------------
+    # Cases
+    # ------------------------------------------------------------------------
+
+    async def reset_case(self):
+        """Lock from reset with calibration, the ring bias settling from reset, and the counts read back."""
+        case = "reset N=31"
+        self.begin(case)
+        dut = self.dut
+        self.plant.change(table=self.table, bias_settled=False, frozen=False)
+        dut.rst_n.value = 0
+        dut.standby.value = 0
+        await cycles(20)
+        if self.runner is None:
+            self.runner = cocotb.start_soon(self.plant.run())
+        dut.rst_n.value = 1
+        self.plant.change(bias_start_ns=get_sim_time("ns"))
+
+        state, _ = await self.outcome(RESET_CAP)
+        self.check(case, "calibration ends in cal_done", "cal_done 1 cal_error 0",
+                   f"cal_done {state['cal_done']} cal_error {state['cal_error']} ({state['cause']})",
+                   state["cal_done"] and not state["cal_error"])
+        codes = await self.codes()
+        self.check_rule(case, self.table, 31, state, codes)
+        self.check(case, "outputs carry the committed codes", codes, self.outputs(), codes == self.outputs())
+        await self.check_counts(case, self.table, 31, codes)
+        await self.check_lock(case, LOCK_CAP)
+        state = await self.status()
+        self.check(case, "STATUS.locked", 1, state["locked"], state["locked"] == 1)
+
+        # R13: the same band with a ring whose bias had settled long before
+        self.plant.change(bias_settled=True)
+        await self.start_calibration("bias settled N=31", self.table, 31)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        settled = await self.codes()
+        self.check("bias settled N=31", "band with the bias settling from reset as with a settled bias",
+                   f"band {settled['band']} after cal_done 1", f"band {codes['band']} after cal_done {state['cal_done']}",
+                   settled["band"] == codes["band"] and state["cal_done"] == 1)
+        await self.check_lock("bias settled N=31", LOCK_CAP, latency=False)
+
+    async def standby_case(self):
+        for how in ("pin", "CTRL.standby"):
+            case = f"standby by {how}"
+            self.begin(case)
+            dut = self.dut
+            before = await self.codes()
+            if how == "pin":
+                dut.standby.value = 1
+            else:
+                await self.write(CTRL, ENABLE | STANDBY)
+            await cycles(STANDBY_CYCLES)
+            stopped = {name: int(getattr(dut, name).value) for name in ("vco_en", "div_en", "pfd_en", "pump_en")}
+            self.check(case, "ring, divider, PFD and pump stopped", "all 0", stopped, not any(stopped.values()))
+            self.check(case, "force holds vctrl at the stored tap", 1, int(dut.force_on.value),
+                       int(dut.force_on.value) == 1)
+            self.check(case, "codes held in standby", before, self.outputs(), self.outputs() == before)
+
+            changes = []
+            watcher = cocotb.start_soon(self.watch_codes(changes))
+            closings = self.plant.closings
+            if how == "pin":
+                dut.standby.value = 0
+            else:
+                await self.write(CTRL, ENABLE)
+            await self.check_lock(case, RELOCK_CAP, latency=False)
+            watcher.cancel()
+            state = await self.status()
+            self.check(case, "wake skips calibration (band and tap never move)", [], changes, not changes)
+            self.check(case, "wake closes the loop once", 1, self.plant.closings - closings,
+                       self.plant.closings - closings == 1)
+            self.check(case, "codes after wake", before, await self.codes(), await self.codes() == before)
+            self.check(case, "cal_done kept, no cal_error", "1 0", f"{state['cal_done']} {state['cal_error']}",
+                       state["cal_done"] == 1 and state["cal_error"] == 0)
+
+    async def watch_codes(self, changes):
+        while True:
+            await First(self.dut.band.value_change, self.dut.tap_sel.value_change)
+            changes.append(self.outputs())
+
+    async def lost_case(self):
+        dut = self.dut
+        for auto in (False, True):
+            case = "loss of lock, auto-recalibration " + ("on" if auto else "off")
+            self.begin(case)
+            await self.write(CTRL, ENABLE | (AUTO_RECAL if auto else 0))
+            if not int(dut.lock.value):
+                await self.check_lock(case + " (before)", LOCK_CAP, latency=False)
+            closings = self.plant.closings
+            self.plant.kick_s = KICK_S
+            await First(FallingEdge(dut.lock), cycles(64))
+            await cycles(2)
+            self.check(case, "lock falls", 0, int(dut.lock.value), int(dut.lock.value) == 0)
+            run = logic.unlock_run(self.plant.windows, self.plant.locks)
+            self.check(case, "lock falls after its count of out-of-window cycles",
+                       f"{logic.LOST_CYCLES} to {logic.LOST_CYCLES + logic.LOCK_LATENCY}", run,
+                       run is not None and logic.LOST_CYCLES <= run <= logic.LOST_CYCLES + logic.LOCK_LATENCY)
+            state = await self.status()
+            self.check(case, "STATUS.lost", 1, state["lost"], state["lost"] == 1)
+            if auto:
+                self.check(case, "a new calibration starts (force on, pump off)", "1 0",
+                           f"{int(dut.force_on.value)} {int(dut.pump_en.value)}",
+                           int(dut.force_on.value) == 1 and int(dut.pump_en.value) == 0)
+                state, _ = await self.outcome(CALIBRATION_CAP)
+                self.check(case, "recalibration ends in cal_done", "1 0",
+                           f"{state['cal_done']} {state['cal_error']}", state["cal_done"] and not state["cal_error"])
+                await self.check_lock(case, LOCK_CAP)
+            else:
+                await self.check_lock(case, LOCK_CAP)
+                self.check(case, "no recalibration, the same closing", 0, self.plant.closings - closings,
+                           self.plant.closings == closings)
+        await self.write(CTRL, ENABLE)
+
+    async def error_case(self, case, cause, before):
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        self.check(case, "ends in cal_error, never cal_done", f"cal_error 1 cal_done 0 ({cause})",
+                   f"cal_error {state['cal_error']} cal_done {state['cal_done']} ({state['cause']})",
+                   state["cal_error"] == 1 and state["cal_done"] == 0)
+        self.check(case, "error cause", cause, state["cause"], state["cause"] == cause)
+        self.check(case, "codes keep their last committed values", before, await self.codes(),
+                   await self.codes() == before)
+        await self.check_no_closing(case)
+
+    async def error_cases(self):
+        dut = self.dut
+        ratio = 31
+        before = await self.codes()
+
+        # frozen ring
+        self.plant.change(frozen=True)
+        await self.start_calibration("frozen ring", self.table, ratio)
+        await self.error_case("frozen ring", "time-out", before)
+        self.plant.change(frozen=False)
+
+        # standby during the first slope count
+        case = "standby in mid-count"
+        await self.start_calibration(case, self.table, ratio)
+        taps = []
+        for _ in range(8):
+            if len(taps) == 4:
+                break
+            await First(dut.tap_sel.value_change, cycles(CALIBRATION_CAP))
+            if not taps or taps[-1] != int(dut.tap_sel.value):
+                taps.append(int(dut.tap_sel.value))
+        self.check(case, "taps of the search, the chord and a slope count seen", "4 taps", taps, len(taps) == 4)
+        await cycles(calibration.SETTLE_CYCLES + calibration.SLOPE_CYCLES // 2)
+        dut.standby.value = 1
+        await cycles(20)
+        await self.error_case(case, "aborted", before)
+        dut.standby.value = 0
+        await self.check_no_closing(case + ", after wake")
+
+        # tables that calibration must refuse
+        rows = {band: self.table.frequency_hz[band] for band in range(plant.BANDS)}
+        middles = {band: logic.middle_hz(self.table, band) for band in rows}
+        flat = {band: [middles[band]] * len(row) for band, row in rows.items()}
+        shallow = {band: [middles[band] + 0.1 * (value - middles[band]) for value in row] for band, row in rows.items()}
+        refused = [("flat tuning curve", self.rebuilt(flat), ratio),
+                   ("KVCO below the trim range", self.rebuilt(shallow), ratio),
+                   ("KVCO above the trim range", self.steep(ratio), ratio),
+                   ("target beyond the string", self.beyond(ratio), ratio)]
+        for case, table, ratio in refused:
+            expected = logic.golden(table, ratio)
+            cause = expected.cause if isinstance(expected, calibration.CalibrationError) else "none (rule passes)"
+            await self.start_calibration(case, table, ratio)
+            await self.error_case(case, cause, before)
+        self.plant.change(table=self.table)
+
+    def rebuilt(self, rows, taps=None):
+        table = self.table
+        return plant.TuningTable(table.corner, table.vdd, taps or table.taps, rows, table.bias_tau_s, "logic bench")
+
+    def steep(self, ratio):
+        """A band that is steep between the inner slope taps only, so that the chord still places tap 16."""
+        target = logic.target_hz(ratio)
+        band = logic.nearest_band(self.table, ratio)
+        points = [(0, 0.85), (8, 0.9), (12, 0.1), (16, 1.0), (20, 5.0), (24, 1.1), (31, 1.15)]
+        taps = list(range(plant.TAPS))
+        rows = {b: [self.table.frequency(b, plant.tap_voltage(tap, self.table.vdd)) for tap in taps]
+                for b in range(plant.BANDS)}
+        relative = []
+        for tap in taps:
+            for (left, low), (right, high) in zip(points, points[1:]):
+                if left <= tap <= right:
+                    relative.append(low + (high - low) * (tap - left) / (right - left))
+                    break
+        rows[band] = [target * value for value in relative]
+        return self.rebuilt(rows, taps)
+
+    def beyond(self, ratio):
+        """Every band scaled so that the fastest reaches only 90% of the target at the top tap."""
+        top = self.table.frequency(0, plant.tap_voltage(plant.TAPS - 1, self.table.vdd))
+        return self.table.scaled(0.9 * logic.target_hz(ratio) / top)
+
+    async def sweep_case(self, ratio, band, factor, label):
+        case = f"sweep N={ratio} band {band} {label}"
+        table = self.table.scaled(factor)
+        await self.start_calibration(case, table, ratio)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        codes = await self.codes()
+        ended = state["cal_done"] != state["cal_error"]
+        self.check(case, "ends in cal_done or cal_error", "one of them",
+                   f"cal_done {state['cal_done']} cal_error {state['cal_error']}", ended)
+        self.check_rule(case, table, ratio, state, codes)
+        if state["cal_done"]:
+            waited = await self.lock(LOCK_CAP)
+            self.check(case, "locks", f"within {LOCK_CAP} cycles", waited, waited is not None)
+        else:
+            reach = logic.reachable(table, ratio)
+            self.check(case, "cal_error only for a target beyond the string", "no band reaches it",
+                       f"{state['cause']}, {'a band reaches it' if reach else 'no band reaches it'}", not reach)
+
+    async def sweeps(self):
+        plans = [(ratio, logic.nearest_band(self.table, ratio)) for ratio in logic.RATIOS]
+        plans += [plan for plan in ((31, 0), (24, plant.BANDS - 1)) if plan not in plans]
+        for ratio, band in plans:
+            factors = logic.sweep_factors(self.table, ratio, band)
+            for index, factor in enumerate(factors):
+                await self.sweep_case(ratio, band, factor, f"{index - logic.SWEEP_STEPS:+d}/{logic.SWEEP_STEPS}")
+
+
+# ----------------------------------------------------------------------------
+# Test
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def logic_bench(dut):
+    checks = logic.Checks()
+    path = os.environ["LOGIC_CHECKS"]
+    corners = [name for name in os.environ.get("LOGIC_CORNERS", ",".join(logic.CORNERS)).split(",") if name]
+    tables = os.environ.get("LOGIC_TABLES", str(logic.CASES))
+
+    for corner in corners:
+        table = logic.load_table(corner, tables)
+        bench = Bench(dut, checks, corner, table)
+        for name, step in (("reset", bench.reset_case), ("standby", bench.standby_case), ("lost", bench.lost_case),
+                           ("errors", bench.error_cases), ("sweep", bench.sweeps)):
+            try:
+                await step()
+            except Exception as error:
+                bench.check(name, "case runs to its end", "no exception",
+                            f"{type(error).__name__}: {error} {traceback.format_exc(limit=3)!r}", False)
+            checks.groups.append(f"{corner}:{name}")
+            checks.write(path, complete=False)
+        if bench.runner is not None:
+            bench.runner.cancel()
+        dut.closed.value = 0
+    checks.write(path, complete=True)

@@ -1,0 +1,231 @@
+# ============================================================================
+# test_logic_bench.py    Checking arithmetic of the logic bench
+# ============================================================================
+
+import json
+import math
+
+import pytest
+
+from benches import logic
+from model import calibration
+from model.plant import TuningTable, tap_voltage
+
+TAPS = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+KVCO = 4.4e9
+
+
+def linear_table(step=1.07, kvco=KVCO):
+    """Band 4 runs at 7.75 GHz at tap 16; every band is a straight line of slope kvco."""
+    middle = tap_voltage(16, 0.70)
+    rows = {str(band): [7.75e9 * step ** (4 - band) + kvco * (tap_voltage(tap, 0.70) - middle) for tap in TAPS]
+            for band in range(16)}
+    return TuningTable("tt_0p70V_25C", 0.70, TAPS, rows, 2.5e-6, "test")
+
+
+# ----------------------------------------------------------------------------
+# Window and lock records
+# ----------------------------------------------------------------------------
+
+def test_window_of_each_corner():
+    assert logic.in_window("tt_0p70V_25C", 47e-12) and logic.in_window("tt_0p70V_25C", -47e-12)
+    assert not logic.in_window("tt_0p70V_25C", 48e-12) and not logic.in_window("tt_0p70V_25C", -48e-12)
+    # the slow corner's window is wider on the late side
+    assert logic.in_window("ss_0p665V_125C", 70e-12) and not logic.in_window("ss_0p665V_125C", -70e-12)
+    assert not logic.in_window("ff_0p735V_m40C", 33e-12) and not logic.in_window("ff_0p735V_m40C", -33e-12)
+    assert logic.in_window("ff_0p735V_m40C", 32e-12)
+
+
+def test_lock_run_counts_the_window_cycles_before_lock():
+    windows = [False] * 5 + [True] * 70 + [True] * 5
+    locks = [0] * 75 + [1] * 5
+    assert logic.lock_run(windows, locks) == 70
+    windows[30] = False
+    assert logic.lock_run(windows, locks) == 44
+    assert logic.lock_run(windows, [0] * 80) is None
+    with pytest.raises(ValueError):
+        logic.lock_run(windows, locks[:-1])
+
+
+def test_unlock_run_needs_lock_high_first():
+    windows = [True] * 10 + [False] * 6 + [True] * 4
+    locks = [0] * 3 + [1] * 12 + [0] * 5
+    assert logic.unlock_run(windows, locks) == 5
+    assert logic.unlock_run(windows, [0] * 20) is None
+    assert logic.unlock_run([False] * 4, [0, 1, 1, 1]) is None
+
+
+# ----------------------------------------------------------------------------
+# Targets, bands and the sweep
+# ----------------------------------------------------------------------------
+
+def test_tap_position_and_reach():
+    table = linear_table()
+    assert logic.tap_position(table, 4, 7.75e9) == pytest.approx(16, abs=1e-6)
+    assert logic.tap_position(table, 4, 7.75e9 + KVCO * 0.4 / 31 * 5) == pytest.approx(21, abs=1e-6)
+    assert logic.tap_position(table, 4, 20e9) is None
+    assert logic.reachable(table, 31)
+    assert not logic.reachable(table.scaled(0.5), 31)
+    assert not logic.reachable(table.scaled(3.0), 31)
+
+
+def test_nearest_band_and_band_step():
+    table = linear_table()
+    assert logic.nearest_band(table, 31) == 4
+    assert logic.nearest_band(table, 24) == 4 + round(math.log(31 / 24) / math.log(1.07))
+    assert logic.band_step(table, 4) == pytest.approx(1.07, rel=1e-6)
+    assert logic.band_step(table, 0) == pytest.approx(1.07, rel=1e-6)
+    with pytest.raises(ValueError):
+        logic.band_step(table, 16)
+    reversed_rows = {str(band): table.frequency_hz[15 - band] for band in range(16)}
+    with pytest.raises(ValueError):
+        logic.band_step(TuningTable("tt_0p70V_25C", 0.70, TAPS, reversed_rows, 2.5e-6), 4)
+
+
+def test_sweep_moves_the_band_one_step_each_way():
+    table = linear_table()
+    factors = logic.sweep_factors(table, 31, 4)
+    assert len(factors) == 2 * logic.SWEEP_STEPS + 1
+    assert factors[logic.SWEEP_STEPS] == pytest.approx(1.0)
+    assert factors[0] == pytest.approx(1 / 1.07) and factors[-1] == pytest.approx(1.07)
+    assert factors[1] / factors[0] == pytest.approx(1.07 ** (1 / 16))
+    # scaled by the last factor, band 5 sits where band 4 sat
+    assert logic.middle_hz(table.scaled(factors[-1]), 5) == pytest.approx(7.75e9)
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the rule
+# ----------------------------------------------------------------------------
+
+def test_golden_result_and_error():
+    table = linear_table()
+    result = logic.golden(table, 31, k=5600)
+    assert (result["band"], result["tap"]) == (4, 16)
+    dn8 = result["count_b"] - result["count_a"]
+    assert dn8 == pytest.approx(4096 * KVCO * 0.4 / 31 * 16 / 7.75e9, abs=1)
+    assert result["count_d"] - result["count_c"] == pytest.approx(dn8 / 2, abs=1)
+    assert result["code"] == round(5600 / dn8)
+    error = logic.golden(table.scaled(0.5), 31)
+    assert isinstance(error, calibration.CalibrationError) and error.cause == "tap range"
+
+
+def test_bands_agree_only_near_a_tie():
+    table = linear_table()
+    assert logic.bands_agree(table, 31, 4, 4)
+    assert not logic.bands_agree(table, 31, 4, 5)
+    assert not logic.bands_agree(table, 31, 4, 6)
+    # bands 4 and 5 equally far from the target, and then band 4 nearer by 8 counts
+    tie = table.scaled(2 * 1.07 / 2.07)
+    assert logic.bands_agree(tie, 31, 4, 5) and logic.bands_agree(tie, 31, 5, 4)
+    apart = table.scaled(2 * 1.07 / 2.07 - 8 / 512 / 2)
+    assert not logic.bands_agree(apart, 31, 4, 5)
+
+
+def test_tap_and_code_windows():
+    table = linear_table()
+    taps = logic.tap_window(table, 4, 31)
+    assert 16 in taps and taps <= {15, 16, 17}
+    # target at tap 12, whose mirror in the chord is tap 20
+    early = logic.tap_window(table.scaled(7.75e9 / (7.75e9 - KVCO * 0.4 / 31 * 4)), 4, 31)
+    assert 12 in early and 20 not in early and early <= {11, 12, 13}
+    codes = logic.code_window(table, 4, 16, 31, k=5600)
+    expected = 5600 / (4096 * KVCO * 0.4 / 31 * 16 / 7.75e9)
+    assert min(codes) <= round(expected) <= max(codes)
+    assert max(codes) - min(codes) <= 2
+    assert round(2 * expected) not in codes and round(expected / 2) not in codes
+
+
+# ----------------------------------------------------------------------------
+# Files and figures
+# ----------------------------------------------------------------------------
+
+def test_checks_round_trip(tmp_path):
+    checks = logic.Checks()
+    checks.add("tt:sweep N=31", "locks", "within 1000 cycles", 212, True)
+    checks.add("tt:sweep N=31", "band as the rule", 4, 5, False)
+    checks.groups = ["tt:sweep"]
+    checks.write(tmp_path / "checks.json")
+    records = logic.read_checks(tmp_path / "checks.json", ["tt:sweep"])
+    assert [record["passed"] for record in records] == [True, False]
+    assert records[1]["expected"] == "4" and records[1]["seen"] == "5"
+
+
+def test_unfinished_or_garbled_checks_fail(tmp_path):
+    path = tmp_path / "checks.json"
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, [])
+    checks = logic.Checks()
+    checks.add("tt:reset", "lock asserts", 1, 1, True)
+    checks.groups = ["tt:reset"]
+    checks.write(path, complete=False)
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, ["tt:reset"])
+    checks.write(path)
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, ["tt:reset", "tt:sweep"])
+    data = json.loads(path.read_text())
+    data["checks"][0]["passed"] = "yes"
+    path.write_text(json.dumps(data))
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, ["tt:reset"])
+    data["checks"] = []
+    path.write_text(json.dumps(data))
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, ["tt:reset"])
+    path.write_text("{\"complete\": tr")
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, [])
+
+
+def test_reset_figure():
+    assert logic.parse_reset_unknowns("# reset test\nreset_unknowns = 0\n") == 0
+    assert logic.parse_reset_unknowns("reset_unknowns = 12\n") == 12
+    for log in ("", "reset_unknowns = x\n", "reset_unknowns = 1\nreset_unknowns = 0\n"):
+        with pytest.raises(logic.BenchError):
+            logic.parse_reset_unknowns(log)
+
+
+def test_missing_reset_test_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    with pytest.raises(logic.BenchError):
+        logic.reset_test()
+
+
+def test_pump_current_follows_supply_and_resistor():
+    from benches.ngspice import locked_corners
+    corners = locked_corners()
+    assert logic.pump_current(64, corners["tt_0p70V_25C"]) == pytest.approx(100e-6)
+    slow = logic.pump_current(64, corners["ss_0p665V_125C"])
+    assert slow == pytest.approx(100e-6 * 0.665 / 0.70 / 1.15)
+
+
+def test_rule_outcomes_near_the_chord_floor():
+    assert logic.rule_outcomes(linear_table(), 31, k=5600) == {"done"}
+    # a KVCO whose chord reads the floor of 16 counts exactly
+    marginal = linear_table(kvco=16 * 7.75e9 / (512 * 16 * 0.4 / 31))
+    assert logic.rule_outcomes(marginal, 31, k=5600) >= {"done", "count floor"}
+
+
+# ----------------------------------------------------------------------------
+# Wrapper in Icarus
+# ----------------------------------------------------------------------------
+
+def test_wrapper_places_the_divider_edges(tmp_path, monkeypatch):
+    from cocotb_tools.runner import get_runner
+
+    root = logic.ROOT
+    monkeypatch.syspath_prepend(str(root / "tb"))
+    runner = get_runner("icarus")
+    sources = sorted((root / "rtl").glob("*.sv")) + [root / "tb" / "pll_logic_tb.sv"]
+    runner.build(sources=sources, hdl_toplevel="pll_logic_tb", build_dir=tmp_path, build_args=["-g2012"],
+                 always=True, log_file=tmp_path / "build.log")
+    results = tmp_path / "wrapper.json"
+    runner.test(test_module="test_wrapper", hdl_toplevel="pll_logic_tb", build_dir=tmp_path, test_dir=tmp_path,
+                extra_env={"WRAPPER_RESULTS": str(results)}, log_file=tmp_path / "sim.log")
+    found = json.loads(results.read_text())
+
+    # 1000 ns at a 2.5 ns period
+    assert found["open_edges"] in (399, 400, 401)
+    assert found["late"] and all(edge == pytest.approx(0.3, abs=1e-6) for edge in found["late"])
+    assert found["early"] and all(edge == pytest.approx(-0.3, abs=1e-6) for edge in found["early"])
+    assert (found["win_before_fall"], found["win_after_fall"]) == (0, 1)
