@@ -1,0 +1,179 @@
+// ============================================================================
+// pll_logic.sv    Calibration, sequencer, lock detect and registers of the PLL
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module pll_logic #(
+    parameter int BIAS_WAIT_CYCLES = 8192,
+    parameter int SETTLE_CYCLES    = 150
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        standby,
+    input  logic        fb,
+    input  logic        win,
+
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    output logic [3:0]  band,
+    output logic [6:0]  code,
+    output logic [4:0]  tap_sel,
+    output logic [3:0]  ratio,
+    output logic        vco_en,
+    output logic        div_en,
+    output logic        pfd_en,
+    output logic        pump_en,
+
+    // force is a SystemVerilog keyword, so the pin keeps its name as an
+    // escaped identifier (connect it as .\force (net)).
+    output logic        \force ,
+    output logic        lock
+);
+
+    // ------------------------------------------------------------------------
+    // Calibration constants
+    // ------------------------------------------------------------------------
+
+    // K is the code times the count difference over 16 taps at the design
+    // bandwidth. It is set once from the model at the typical corner and holds
+    // at every corner.
+    localparam int K             = 11873;
+    localparam int SEARCH_CYCLES = 512;
+    localparam int SLOPE_CYCLES  = 4096;
+    localparam int COUNT_FLOOR   = 64;
+
+    // The chord floor asks the chord for the same least KVCO as a floor of 64
+    // counts over 8 taps in 4096 cycles, because 64 counts over taps 8 to 24
+    // in 512 cycles would reject a good ring at the slow corner.
+    localparam int CHORD_FLOOR = 16;
+
+    // ------------------------------------------------------------------------
+    // Reset and standby pin
+    // ------------------------------------------------------------------------
+
+    logic reset_n, standby_pin, standby_bit;
+
+    pll_reset_sync reset_sync (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .reset_n (reset_n)
+    );
+
+    pll_sync standby_sync (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (standby),
+        .q       (standby_pin)
+    );
+
+    // ------------------------------------------------------------------------
+    // Blocks
+    // ------------------------------------------------------------------------
+
+    logic        enable, start_cal, skip_cal, auto_recal;
+    logic        commit;
+    logic [3:0]  commit_band, band_stored;
+    logic [6:0]  commit_code;
+    logic [4:0]  commit_tap, tap_stored;
+    logic        run, busy;
+    logic [15:0] count, count_a, count_b, count_c, count_d;
+    logic        lost, lost_event, cal_done, cal_error;
+    logic [3:0]  cause;
+
+    pll_registers registers (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .addr        (addr),
+        .wdata       (wdata),
+        .we          (we),
+        .rdata       (rdata),
+        .enable      (enable),
+        .standby     (standby_bit),
+        .start_cal   (start_cal),
+        .skip_cal    (skip_cal),
+        .auto_recal  (auto_recal),
+        .ratio       (ratio),
+        .commit      (commit),
+        .commit_band (commit_band),
+        .commit_code (commit_code),
+        .commit_tap  (commit_tap),
+        .band        (band_stored),
+        .code        (code),
+        .tap         (tap_stored),
+        .locked      (lock),
+        .lost        (lost),
+        .cal_done    (cal_done),
+        .cal_error   (cal_error),
+        .cause       (cause),
+        .count_a     (count_a),
+        .count_b     (count_b),
+        .count_c     (count_c),
+        .count_d     (count_d)
+    );
+
+    pll_sequencer #(
+        .BIAS_WAIT_CYCLES (BIAS_WAIT_CYCLES),
+        .SETTLE_CYCLES    (SETTLE_CYCLES),
+        .SEARCH_CYCLES    (SEARCH_CYCLES),
+        .SLOPE_CYCLES     (SLOPE_CYCLES),
+        .K                (K),
+        .COUNT_FLOOR      (COUNT_FLOOR),
+        .CHORD_FLOOR      (CHORD_FLOOR)
+    ) sequencer (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .enable      (enable),
+        .standby     (standby_pin || standby_bit),
+        .start_cal   (start_cal),
+        .skip_cal    (skip_cal),
+        .auto_recal  (auto_recal),
+        .lost_event  (lost_event),
+        .run         (run),
+        .busy        (busy),
+        .count       (count),
+        .band_stored (band_stored),
+        .tap_stored  (tap_stored),
+        .commit      (commit),
+        .commit_band (commit_band),
+        .commit_code (commit_code),
+        .commit_tap  (commit_tap),
+        .band        (band),
+        .tap_sel     (tap_sel),
+        .vco_en      (vco_en),
+        .div_en      (div_en),
+        .pfd_en      (pfd_en),
+        .pump_en     (pump_en),
+        .force_tap   (\force ),
+        .lost        (lost),
+        .cal_done    (cal_done),
+        .cal_error   (cal_error),
+        .cause       (cause),
+        .count_a     (count_a),
+        .count_b     (count_b),
+        .count_c     (count_c),
+        .count_d     (count_d)
+    );
+
+    pll_counter counter (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .fb      (fb),
+        .run     (run),
+        .busy    (busy),
+        .count   (count)
+    );
+
+    pll_lock_detect lock_detect (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .active  (pfd_en),
+        .win     (win),
+        .lock    (lock),
+        .lost    (lost_event)
+    );
+
+endmodule

@@ -1,0 +1,124 @@
+// ============================================================================
+// pll_registers.sv    Register block on the reference clock
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module pll_registers (
+    input  logic        clk,
+    input  logic        reset_n,
+
+    // register port
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    // control
+    output logic        enable,
+    output logic        standby,
+    output logic        start_cal,
+    output logic        skip_cal,
+    output logic        auto_recal,
+    output logic [3:0]  ratio,
+
+    // stored codes, preset here or committed by the calibration
+    input  logic        commit,
+    input  logic [3:0]  commit_band,
+    input  logic [6:0]  commit_code,
+    input  logic [4:0]  commit_tap,
+    output logic [3:0]  band,
+    output logic [6:0]  code,
+    output logic [4:0]  tap,
+
+    // status
+    input  logic        locked,
+    input  logic        lost,
+    input  logic        cal_done,
+    input  logic        cal_error,
+    input  logic [3:0]  cause,
+    input  logic [15:0] count_a,
+    input  logic [15:0] count_b,
+    input  logic [15:0] count_c,
+    input  logic [15:0] count_d
+);
+
+    // ------------------------------------------------------------------------
+    // Addresses
+    // ------------------------------------------------------------------------
+
+    localparam logic [3:0] CTRL    = 4'd0;
+    localparam logic [3:0] RATIO   = 4'd1;
+    localparam logic [3:0] BAND    = 4'd2;
+    localparam logic [3:0] ICP     = 4'd3;
+    localparam logic [3:0] TAP     = 4'd4;
+    localparam logic [3:0] STATUS  = 4'd5;
+    localparam logic [3:0] COUNT_A = 4'd6;
+    localparam logic [3:0] COUNT_B = 4'd7;
+    localparam logic [3:0] COUNT_C = 4'd8;
+    localparam logic [3:0] COUNT_D = 4'd9;
+
+    // ------------------------------------------------------------------------
+    // Writes
+    // ------------------------------------------------------------------------
+
+    // A commit by the calibration wins over a write in the same cycle.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            enable     <= 1'b1;
+            standby    <= 1'b0;
+            start_cal  <= 1'b0;
+            skip_cal   <= 1'b0;
+            auto_recal <= 1'b0;
+            ratio      <= 4'd15;
+            band       <= 4'd8;
+            code       <= 7'd32;
+            tap        <= 5'd16;
+        end else begin
+            start_cal <= we && addr == CTRL && wdata[2];
+
+            if (we) begin
+                case (addr)
+                    CTRL: begin
+                        enable     <= wdata[0];
+                        standby    <= wdata[1];
+                        skip_cal   <= wdata[3];
+                        auto_recal <= wdata[4];
+                    end
+                    RATIO:   ratio <= wdata[3:0];
+                    BAND:    band  <= wdata[3:0];
+                    ICP:     code  <= wdata[6:0];
+                    TAP:     tap   <= wdata[4:0];
+                    default: ;
+                endcase
+            end
+
+            if (commit) begin
+                band <= commit_band;
+                code <= commit_code;
+                tap  <= commit_tap;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Reads
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        case (addr)
+            CTRL:    rdata = {11'd0, auto_recal, skip_cal, 1'b0, standby, enable};
+            RATIO:   rdata = {12'd0, ratio};
+            BAND:    rdata = {12'd0, band};
+            ICP:     rdata = {9'd0, code};
+            TAP:     rdata = {11'd0, tap};
+            STATUS:  rdata = {8'd0, cause, cal_error, cal_done, lost, locked};
+            COUNT_A: rdata = count_a;
+            COUNT_B: rdata = count_b;
+            COUNT_C: rdata = count_c;
+            COUNT_D: rdata = count_d;
+            default: rdata = 16'd0;
+        endcase
+    end
+
+endmodule

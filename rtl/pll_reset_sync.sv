@@ -1,0 +1,25 @@
+// ============================================================================
+// pll_reset_sync.sv    Reset with asynchronous assertion, synchronous release
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module pll_reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic reset_n
+);
+
+    logic meta;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta    <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            meta    <= 1'b1;
+            reset_n <= meta;
+        end
+    end
+
+endmodule

@@ -1,0 +1,626 @@
+// ============================================================================
+// pll_sequencer.sv    Start-up, calibration, closing and standby sequencer
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module pll_sequencer #(
+    parameter int BIAS_WAIT_CYCLES  = 8192,
+    parameter int SETTLE_CYCLES     = 150,
+    parameter int RING_START_CYCLES = 8,
+    parameter int HANDSHAKE_TIMEOUT = 64,
+    parameter int SEARCH_CYCLES     = 512,
+    parameter int SLOPE_CYCLES      = 4096,
+    parameter int K                 = 12000,
+    parameter int COUNT_FLOOR       = 64,
+    parameter int CHORD_FLOOR       = 16
+) (
+    input  logic        clk,
+    input  logic        reset_n,
+
+    // control
+    input  logic        enable,
+    input  logic        standby,
+    input  logic        start_cal,
+    input  logic        skip_cal,
+    input  logic        auto_recal,
+    input  logic        lost_event,
+
+    // counter
+    output logic        run,
+    input  logic        busy,
+    input  logic [15:0] count,
+
+    // stored codes
+    input  logic [3:0]  band_stored,
+    input  logic [4:0]  tap_stored,
+    output logic        commit,
+    output logic [3:0]  commit_band,
+    output logic [6:0]  commit_code,
+    output logic [4:0]  commit_tap,
+
+    // analog controls
+    output logic [3:0]  band,
+    output logic [4:0]  tap_sel,
+    output logic        vco_en,
+    output logic        div_en,
+    output logic        pfd_en,
+    output logic        pump_en,
+    output logic        force_tap,
+
+    // status
+    output logic        lost,
+    output logic        cal_done,
+    output logic        cal_error,
+    output logic [3:0]  cause,
+    output logic [15:0] count_a,
+    output logic [15:0] count_b,
+    output logic [15:0] count_c,
+    output logic [15:0] count_d
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [4:0] SEARCH_TAP     = 5'd16;
+    localparam logic [4:0] CHORD_LOW_TAP  = 5'd8;
+    localparam logic [4:0] CHORD_HIGH_TAP = 5'd24;
+    localparam logic [4:0] LAST_TAP       = 5'd31;
+    localparam logic [4:0] INNER_HALF     = 5'd4;
+    localparam logic [4:0] OUTER_HALF     = 5'd8;
+    localparam logic [3:0] LAST_BAND      = 4'd15;
+
+    localparam logic [15:0] TARGET = 16'(SEARCH_CYCLES);
+
+    localparam logic [3:0] CAUSE_TIMEOUT = 4'd4;
+    localparam logic [3:0] CAUSE_ABORT   = 4'd5;
+
+    localparam int LONGEST    = BIAS_WAIT_CYCLES > SLOPE_CYCLES ? BIAS_WAIT_CYCLES : SLOPE_CYCLES;
+    localparam int TIMER_BITS = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
+
+    localparam logic [TIMER_BITS-1:0] BIAS_LAST     = TIMER_BITS'(BIAS_WAIT_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] SETTLE_LAST   = TIMER_BITS'(SETTLE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] SETTLE_EXPIRY = TIMER_BITS'(SETTLE_CYCLES - 1 + HANDSHAKE_TIMEOUT);
+    localparam logic [TIMER_BITS-1:0] RING_LAST     = TIMER_BITS'(RING_START_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST  = TIMER_BITS'(HANDSHAKE_TIMEOUT - 1);
+    localparam logic [TIMER_BITS-1:0] SEARCH_LAST   = TIMER_BITS'(SEARCH_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] SLOPE_LAST    = TIMER_BITS'(SLOPE_CYCLES - 1);
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        OFF,
+        BIAS_WAIT,
+        SETTLE,
+        COUNT,
+        STOP,
+        TAP_RULE,
+        CODE_RULE,
+        PRECHARGE,
+        CLOSED,
+        STANDBY,
+        HALT
+    } state_t;
+
+    typedef enum logic [2:0] {
+        SEARCH,
+        BRACKET,
+        CHORD_LOW,
+        CHORD_HIGH,
+        OUTER_LOW,
+        INNER_LOW,
+        INNER_HIGH,
+        OUTER_HIGH
+    } step_t;
+
+    state_t             state, state_n;
+    step_t              step, step_n;
+    logic [TIMER_BITS-1:0] timer, timer_n;
+    logic [1:0]         bit_index, bit_index_n;
+    logic [3:0]         search_band, search_band_n;
+    logic [3:0]         trial_band, trial_band_n;
+    logic [3:0]         last_band, last_band_n;
+    logic [15:0]        last_count, last_count_n;
+    logic [4:0]         trial_tap, trial_tap_n;
+    logic [4:0]         stored_tap, stored_tap_n;
+    logic [15:0]        chord_low, chord_low_n;
+    logic [15:0]        chord_high, chord_high_n;
+    logic [15:0]        count_a_n, count_b_n, count_c_n, count_d_n;
+    logic signed [16:0] inner, inner_n;
+    logic signed [16:0] outer, outer_n;
+    logic               started, started_n;
+    logic               short_precharge, short_precharge_n;
+    logic               cal_request, cal_request_n;
+    logic               tap_start, tap_start_n;
+    logic               code_start, code_start_n;
+    logic               run_n, lost_n, cal_done_n, cal_error_n;
+    logic [3:0]         cause_n;
+
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
+
+    function automatic logic calibrating(state_t s);
+        return s == SETTLE || s == COUNT || s == STOP || s == TAP_RULE || s == CODE_RULE;
+    endfunction
+
+    function automatic logic [15:0] distance(logic [15:0] value);
+        return value > TARGET ? value - TARGET : TARGET - value;
+    endfunction
+
+    // slope taps, clamped to the string
+    function automatic logic [4:0] lower_tap(logic [4:0] tap, logic [4:0] half);
+        return tap > half ? tap - half : 5'd0;
+    endfunction
+
+    function automatic logic [4:0] upper_tap(logic [4:0] tap, logic [4:0] half);
+        return 6'(tap) + 6'(half) > 6'(LAST_TAP) ? LAST_TAP : tap + half;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Rules
+    // ------------------------------------------------------------------------
+
+    logic       tap_done, tap_error;
+    logic [3:0] tap_cause;
+    logic [4:0] tap_found;
+    logic       code_done, code_error;
+    logic [3:0] code_cause;
+    logic [6:0] code_found;
+    logic [3:0] inner_span;
+    logic       clamped;
+
+    assign inner_span = 4'(upper_tap(stored_tap, INNER_HALF) - lower_tap(stored_tap, INNER_HALF));
+    assign clamped    = upper_tap(stored_tap, OUTER_HALF) - lower_tap(stored_tap, OUTER_HALF) != 5'(2 * OUTER_HALF);
+
+    pll_tap_rule #(
+        .TARGET      (SEARCH_CYCLES),
+        .CHORD_LOW   (int'(CHORD_LOW_TAP)),
+        .CHORD_HIGH  (int'(CHORD_HIGH_TAP)),
+        .CHORD_FLOOR (CHORD_FLOOR)
+    ) tap_rule (
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .start      (tap_start),
+        .count_low  (chord_low),
+        .count_high (chord_high),
+        .done       (tap_done),
+        .error      (tap_error),
+        .cause      (tap_cause),
+        .tap        (tap_found)
+    );
+
+    pll_code_rule #(
+        .K           (K),
+        .COUNT_FLOOR (COUNT_FLOOR)
+    ) code_rule (
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .start      (code_start),
+        .inner      (inner),
+        .outer      (outer),
+        .inner_span (inner_span),
+        .clamped    (clamped),
+        .done       (code_done),
+        .error      (code_error),
+        .cause      (code_cause),
+        .code       (code_found)
+    );
+
+    assign commit_band = trial_band;
+    assign commit_tap  = stored_tap;
+    assign commit_code = code_found;
+
+    // ------------------------------------------------------------------------
+    // Next state
+    // ------------------------------------------------------------------------
+
+    logic       begin_cal, begin_close, close_short, begin_chord, next_count, fail;
+    logic [3:0] fail_cause, chosen_band, search_base;
+    logic       fast;
+
+    always_comb begin
+        state_n           = state;
+        step_n            = step;
+        timer_n           = timer + 1'b1;
+        bit_index_n       = bit_index;
+        search_band_n     = search_band;
+        trial_band_n      = trial_band;
+        last_band_n       = last_band;
+        last_count_n      = last_count;
+        trial_tap_n       = trial_tap;
+        stored_tap_n      = stored_tap;
+        chord_low_n       = chord_low;
+        chord_high_n      = chord_high;
+        count_a_n         = count_a;
+        count_b_n         = count_b;
+        count_c_n         = count_c;
+        count_d_n         = count_d;
+        inner_n           = inner;
+        outer_n           = outer;
+        started_n         = started;
+        short_precharge_n = short_precharge;
+        cal_request_n     = cal_request || start_cal;
+        tap_start_n       = 1'b0;
+        code_start_n      = 1'b0;
+        run_n             = run;
+        lost_n            = lost || lost_event;
+        cal_done_n        = cal_done;
+        cal_error_n       = cal_error;
+        cause_n           = cause;
+        commit            = 1'b0;
+
+        begin_cal   = 1'b0;
+        begin_close = 1'b0;
+        close_short = 1'b0;
+        begin_chord = 1'b0;
+        next_count  = 1'b0;
+        fail        = 1'b0;
+        fail_cause  = '0;
+        chosen_band = trial_band;
+        search_base = search_band;
+        fast        = count > TARGET;
+
+        // Disable, standby or a new start abort a calibration, and the stored
+        // codes keep their last committed values.
+        if (calibrating(state) && (!enable || standby || start_cal)) begin
+            run_n         = 1'b0;
+            cal_error_n   = 1'b1;
+            cause_n       = CAUSE_ABORT;
+            cal_request_n = 1'b0;
+            if (!enable)
+                state_n = OFF;
+            else if (standby)
+                state_n = STANDBY;
+            else
+                state_n = HALT;
+        end else begin
+            case (state)
+                OFF: begin
+                    timer_n = '0;
+                    if (enable)
+                        state_n = BIAS_WAIT;
+                end
+
+                // bias and ring bias low-pass
+                BIAS_WAIT: begin
+                    if (!enable)
+                        state_n = OFF;
+                    else if (timer >= BIAS_LAST) begin
+                        timer_n = timer;
+                        if (!standby) begin
+                            if (skip_cal && !cal_request)
+                                begin_close = 1'b1;
+                            else
+                                begin_cal = 1'b1;
+                        end
+                    end
+                end
+
+                // tap buffer and ring settling, stop flag clear
+                SETTLE: begin
+                    if (timer >= SETTLE_LAST && !busy) begin
+                        state_n   = COUNT;
+                        run_n     = 1'b1;
+                        started_n = 1'b0;
+                        timer_n   = '0;
+                    end else if (timer >= SETTLE_EXPIRY) begin
+                        fail       = 1'b1;
+                        fail_cause = CAUSE_TIMEOUT;
+                    end
+                end
+
+                // counting window
+                COUNT: begin
+                    if (busy)
+                        started_n = 1'b1;
+                    if (!started && !busy && timer >= TIMEOUT_LAST) begin
+                        fail       = 1'b1;
+                        fail_cause = CAUSE_TIMEOUT;
+                    end else if (timer >= (step >= OUTER_LOW ? SLOPE_LAST : SEARCH_LAST)) begin
+                        state_n = STOP;
+                        run_n   = 1'b0;
+                        timer_n = '0;
+                    end
+                end
+
+                // stopped flag back in this domain, count stable
+                STOP: begin
+                    if (busy) begin
+                        if (timer >= TIMEOUT_LAST) begin
+                            fail       = 1'b1;
+                            fail_cause = CAUSE_TIMEOUT;
+                        end
+                    end else begin
+                        case (step)
+                            SEARCH: begin
+                                search_base = fast ? trial_band : search_band;
+                                if (bit_index != 2'd0) begin
+                                    search_band_n = search_base;
+                                    bit_index_n   = bit_index - 2'd1;
+                                    trial_band_n  = search_base | (4'd1 << (bit_index - 2'd1));
+                                    next_count    = 1'b1;
+                                end else begin
+                                    last_band_n  = trial_band;
+                                    last_count_n = count;
+                                    if (fast && trial_band == LAST_BAND)
+                                        begin_chord = 1'b1;
+                                    else begin
+                                        trial_band_n = fast ? trial_band + 4'd1 : trial_band - 4'd1;
+                                        step_n       = BRACKET;
+                                        next_count   = 1'b1;
+                                    end
+                                end
+                            end
+
+                            // the nearer of the two bands around the target, the faster on a tie
+                            BRACKET: begin
+                                if (distance(count) < distance(last_count))
+                                    chosen_band = trial_band;
+                                else if (distance(count) > distance(last_count))
+                                    chosen_band = last_band;
+                                else
+                                    chosen_band = trial_band < last_band ? trial_band : last_band;
+                                begin_chord = 1'b1;
+                            end
+
+                            CHORD_LOW: begin
+                                chord_low_n = count;
+                                trial_tap_n = CHORD_HIGH_TAP;
+                                step_n      = CHORD_HIGH;
+                                next_count  = 1'b1;
+                            end
+
+                            CHORD_HIGH: begin
+                                chord_high_n = count;
+                                tap_start_n  = 1'b1;
+                                state_n      = TAP_RULE;
+                            end
+
+                            // slope at s - 8, s - 4, s + 4 and s + 8
+                            OUTER_LOW: begin
+                                count_a_n   = count;
+                                trial_tap_n = lower_tap(stored_tap, INNER_HALF);
+                                step_n      = INNER_LOW;
+                                next_count  = 1'b1;
+                            end
+
+                            INNER_LOW: begin
+                                count_c_n   = count;
+                                trial_tap_n = upper_tap(stored_tap, INNER_HALF);
+                                step_n      = INNER_HIGH;
+                                next_count  = 1'b1;
+                            end
+
+                            INNER_HIGH: begin
+                                count_d_n   = count;
+                                trial_tap_n = upper_tap(stored_tap, OUTER_HALF);
+                                step_n      = OUTER_HIGH;
+                                next_count  = 1'b1;
+                            end
+
+                            default: begin
+                                count_b_n    = count;
+                                inner_n      = $signed({1'b0, count_d}) - $signed({1'b0, count_c});
+                                outer_n      = $signed({1'b0, count}) - $signed({1'b0, count_a});
+                                code_start_n = 1'b1;
+                                state_n      = CODE_RULE;
+                            end
+                        endcase
+                    end
+                end
+
+                TAP_RULE: begin
+                    if (tap_done) begin
+                        if (tap_error) begin
+                            fail       = 1'b1;
+                            fail_cause = tap_cause;
+                        end else begin
+                            stored_tap_n = tap_found;
+                            trial_tap_n  = lower_tap(tap_found, OUTER_HALF);
+                            step_n       = OUTER_LOW;
+                            next_count   = 1'b1;
+                        end
+                    end
+                end
+
+                // band, tap and code are written in one cycle
+                CODE_RULE: begin
+                    if (code_done) begin
+                        if (code_error) begin
+                            fail       = 1'b1;
+                            fail_cause = code_cause;
+                        end else begin
+                            commit      = 1'b1;
+                            cal_done_n  = 1'b1;
+                            begin_close = 1'b1;
+                        end
+                    end
+                end
+
+                PRECHARGE: begin
+                    if (!enable)
+                        state_n = OFF;
+                    else if (standby)
+                        state_n = STANDBY;
+                    else if (cal_request)
+                        begin_cal = 1'b1;
+                    else if (timer >= (short_precharge ? RING_LAST : SETTLE_LAST))
+                        state_n = CLOSED;
+                end
+
+                CLOSED: begin
+                    timer_n = '0;
+                    if (!enable)
+                        state_n = OFF;
+                    else if (standby)
+                        state_n = STANDBY;
+                    else if (cal_request || (lost_event && auto_recal))
+                        begin_cal = 1'b1;
+                end
+
+                // codes held, vctrl held at the stored tap
+                STANDBY: begin
+                    timer_n = '0;
+                    if (!enable)
+                        state_n = OFF;
+                    else if (!standby) begin
+                        if (cal_request)
+                            begin_cal = 1'b1;
+                        else if (cal_error)
+                            state_n = HALT;
+                        else begin
+                            begin_close = 1'b1;
+                            close_short = 1'b1;
+                        end
+                    end
+                end
+
+                default: begin
+                    timer_n = '0;
+                    if (!enable)
+                        state_n = OFF;
+                    else if (cal_request)
+                        begin_cal = 1'b1;
+                end
+            endcase
+        end
+
+        // next count at a new band or tap
+        if (begin_chord) begin
+            trial_band_n = chosen_band;
+            trial_tap_n  = CHORD_LOW_TAP;
+            step_n       = CHORD_LOW;
+            next_count   = 1'b1;
+        end
+        if (next_count) begin
+            state_n = SETTLE;
+            timer_n = '0;
+        end
+
+        if (begin_cal) begin
+            state_n       = SETTLE;
+            step_n        = SEARCH;
+            timer_n       = '0;
+            bit_index_n   = 2'd3;
+            search_band_n = 4'd0;
+            trial_band_n  = 4'd8;
+            trial_tap_n   = SEARCH_TAP;
+            cal_request_n = 1'b0;
+            cal_done_n    = 1'b0;
+            cal_error_n   = 1'b0;
+            cause_n       = '0;
+        end
+
+        if (begin_close) begin
+            state_n           = PRECHARGE;
+            timer_n           = '0;
+            short_precharge_n = close_short;
+            lost_n            = 1'b0;
+        end
+
+        if (fail) begin
+            state_n     = HALT;
+            run_n       = 1'b0;
+            cal_error_n = 1'b1;
+            cause_n     = fail_cause;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state           <= OFF;
+            step            <= SEARCH;
+            timer           <= '0;
+            bit_index       <= '0;
+            search_band     <= '0;
+            trial_band      <= '0;
+            last_band       <= '0;
+            last_count      <= '0;
+            trial_tap       <= '0;
+            stored_tap      <= '0;
+            chord_low       <= '0;
+            chord_high      <= '0;
+            count_a         <= '0;
+            count_b         <= '0;
+            count_c         <= '0;
+            count_d         <= '0;
+            inner           <= '0;
+            outer           <= '0;
+            started         <= 1'b0;
+            short_precharge <= 1'b0;
+            cal_request     <= 1'b0;
+            tap_start       <= 1'b0;
+            code_start      <= 1'b0;
+            run             <= 1'b0;
+            lost            <= 1'b0;
+            cal_done        <= 1'b0;
+            cal_error       <= 1'b0;
+            cause           <= '0;
+        end else begin
+            state           <= state_n;
+            step            <= step_n;
+            timer           <= timer_n;
+            bit_index       <= bit_index_n;
+            search_band     <= search_band_n;
+            trial_band      <= trial_band_n;
+            last_band       <= last_band_n;
+            last_count      <= last_count_n;
+            trial_tap       <= trial_tap_n;
+            stored_tap      <= stored_tap_n;
+            chord_low       <= chord_low_n;
+            chord_high      <= chord_high_n;
+            count_a         <= count_a_n;
+            count_b         <= count_b_n;
+            count_c         <= count_c_n;
+            count_d         <= count_d_n;
+            inner           <= inner_n;
+            outer           <= outer_n;
+            started         <= started_n;
+            short_precharge <= short_precharge_n;
+            cal_request     <= cal_request_n;
+            tap_start       <= tap_start_n;
+            code_start      <= code_start_n;
+            run             <= run_n;
+            lost            <= lost_n;
+            cal_done        <= cal_done_n;
+            cal_error       <= cal_error_n;
+            cause           <= cause_n;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Analog controls
+    // ------------------------------------------------------------------------
+
+    // Every control is a flop, so no decode glitch reaches the ring, divider
+    // or pump. A commit drives the new band and tap in the same cycle as the
+    // register block takes them.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            band      <= 4'd8;
+            tap_sel   <= 5'd16;
+            vco_en    <= 1'b0;
+            div_en    <= 1'b0;
+            pfd_en    <= 1'b0;
+            pump_en   <= 1'b0;
+            force_tap <= 1'b1;
+        end else begin
+            band      <= calibrating(state_n) || commit ? trial_band_n : band_stored;
+            tap_sel   <= calibrating(state_n) ? trial_tap_n : commit ? stored_tap : tap_stored;
+            vco_en    <= calibrating(state_n) || state_n == PRECHARGE || state_n == CLOSED;
+            div_en    <= calibrating(state_n) || state_n == CLOSED;
+            pfd_en    <= state_n == CLOSED;
+            pump_en   <= state_n == CLOSED;
+            force_tap <= state_n != CLOSED;
+        end
+    end
+
+endmodule
