@@ -4,31 +4,43 @@
 
 import argparse
 import math
+import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice, osc, pump
+from benches import measure, ngspice, osc, pfd, pump
 from model import filter_sizing
 from model.filter_values import filter_values
+from model.loop import LoopParameters, crossover_and_margin, phase_step_response
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 31
 F_TARGET = RATIO * F_REF
-WINDOW = 50e-12           # lock window of the PFD's sampler
+WINDOW = 50e-12           # widest lock window the bench accepts
 LOCK_CYCLES = 64          # cycles inside the window that make a lock
+HOLD_CYCLES = 16          # cycles run on after the logic's lock output rises
+CAP_CYCLES = 160          # longest settling run
 START_OFFSET = 0.020      # vctrl above its lock value at the start
 START_ERROR = 200e-12     # reference ahead of the feedback at the start
 CROSSOVER = 9.5e6         # design crossover
+TIME_CONSTANTS = 3        # model compared over this many loop time constants
 TAPS = 32
 STEP = "2.5p"             # at most, 50 steps a cycle at 7.75 GHz
 CHECK_CYCLES = 10         # reference cycles of the run on transistors
-CHECK_ERROR = 60e-12      # reference ahead of the feedback at the start of that run
+SPUR_CYCLES = 8           # cycles of that run held at the lock phase, for the spur
+CHECK_ERROR = 60e-12      # reference moved ahead of the feedback after them
 STEP_AFTER = 0.3e-9       # vctrl read this long after an edge, once the pump pulses end
 SETTLING_STEP = "7p"      # 10 ps stops with a time step too small at ff, 20 ps at tt
+EDGE = 20e-12             # reference source edges
+LOGIC = ngspice.ROOT / "rtl"
+WRAPPER = ngspice.ROOT / "tb" / "pll_logic_cosim.sv"
+BRIDGE_DELAY = 1e-12      # XSPICE bridges, against their 1 ns default
+LOGIC_DELAY = 10e-12      # logic clock to output in the co-simulation
 
 # A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
 # the divider's dynamic nodes float. It draws under 1 nA a node.
@@ -39,16 +51,41 @@ OPTIONS = "method=trap rshunt=1e9"
 # Loop figures
 # ----------------------------------------------------------------------------
 
-def window_entry(errors, window=WINDOW):
-    """Index of the first cycle after which every phase error stays inside the window, or None."""
+def lock_window(early, late, limit=WINDOW):
+    """The tighter of +-limit and the sampler's window, as the least and greatest phase error in lock.
+
+    early and late are the sampler's edges in the PFD bench's terms: early below zero (feedback
+    early), late above it.
+    """
+    values = np.array([early, late, limit], dtype=float)
+    if not np.all(np.isfinite(values)) or not early < 0 < late or limit <= 0:
+        raise measure.MeasurementError(f"no usable window from {early!r}, {late!r} and {limit!r}")
+    return max(float(early), -float(limit)), min(float(late), float(limit))
+
+
+def _bounds(window):
+    low, high = (-window, window) if np.ndim(window) == 0 else window
+    if not low < 0 < high:
+        raise measure.MeasurementError(f"window {window!r} must hold zero")
+    return low, high
+
+
+def inside(errors, window=WINDOW):
+    """True for each phase error inside the window, a half-width or a (low, high) pair."""
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):
         raise measure.MeasurementError("no usable phase errors")
-    outside = np.nonzero(np.abs(errors) > window)[0]
+    low, high = _bounds(window)
+    return (errors >= low) & (errors <= high)
+
+
+def window_entry(errors, window=WINDOW):
+    """Index of the first cycle after which every phase error stays inside the window, or None."""
+    outside = np.nonzero(~inside(errors, window))[0]
     if outside.size == 0:
         return 0
     entry = outside[-1] + 1
-    return None if entry >= errors.size else int(entry)
+    return None if entry >= len(errors) else int(entry)
 
 
 def is_locked(errors, window=WINDOW, cycles=LOCK_CYCLES):
@@ -56,7 +93,7 @@ def is_locked(errors, window=WINDOW, cycles=LOCK_CYCLES):
     errors = np.asarray(errors, dtype=float)
     if errors.size < cycles:
         raise measure.MeasurementError(f"only {errors.size} cycles, {cycles} needed to judge lock")
-    return bool(np.all(np.abs(errors[-cycles:]) <= window))
+    return bool(np.all(inside(errors[-cycles:], window)))
 
 
 def static_error(errors, cycles=32):
@@ -92,12 +129,27 @@ def bits(value, width, prefix):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on):
+def reference_source(rises):
+    """Reference pulses of half a period, rising at the given times, as a PWL source."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0 or rises[0] <= EDGE or np.any(np.diff(rises) < T_REF / 2 + 2 * EDGE):
+        raise measure.MeasurementError("reference rises must start after one edge and leave whole pulses")
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + T_REF / 2
+        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+    return "Vref ref_src 0 pwl(" + "\n+ ".join(" ".join(points[index:index + 6])
+                                               for index in range(0, len(points), 6)) + ")"
+
+
+def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on, ref_rises=None):
     """Preset codes as levels of 0 or vdd, the reference through a pad-like impedance, and the PFD enable."""
     levels = {**bits(band, 4, "band"), **bits(code, 7, "code"), **bits(tap, 5, "tap_sel"),
               **bits(RATIO - 16, 4, "p"), "div_en": 1, "pump_en": int(pump_on), "force": 0}
     lines = ["Vdd vdd 0 {vdd}", *(f"V{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items())]
-    if ref_delay is None:
+    if ref_rises is not None:
+        lines.append(reference_source(ref_rises))
+    elif ref_delay is None:
         lines.append("Vref ref_src 0 0")
     else:
         lines.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})")
@@ -109,10 +161,10 @@ def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on):
     return "\n".join(lines)
 
 
-def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, pfd_rise=None):
+def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, pfd_rise=None, ref_rises=None):
     """The whole PLL on transistors, ring started after the operating point."""
     body = f"""
-{stimulus(corner, band, code, tap, ref_delay, pfd_rise, True)}
+{stimulus(corner, band, code, tap, ref_delay, pfd_rise, True, ref_rises)}
 Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
 Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb pll_top
@@ -127,12 +179,17 @@ Cload clk_out 0 20f
 
 
 def settling_deck(corner, code, tap, vctrl_start, stop, voltages, frequencies, divider_delay,
-                  ref_delay=None, pfd_rise=None):
-    """Reference path, bias, detector, pump and filter on transistors; ring and divider fitted to their benches."""
+                  ref_delay=None, pfd_rise=None, logic=None):
+    """Reference path, bias, detector, pump and filter on transistors; ring and divider fitted to their benches.
+
+    With logic (the compiled wrapper's file name) the logic runs in co-simulation on the reference,
+    the divider output and win, and the run stops HOLD_CYCLES after its lock output rises.
+    """
     slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
     control_points = [0.0, *voltages, corner.vdd]
     frequency_points = [frequencies[0] - slope * voltages[0], *frequencies,
                         frequencies[-1] + slope * (corner.vdd - voltages[-1])]
+    half = corner.vdd / 2
     body = f"""
 {stimulus(corner, 0, code, tap, ref_delay, pfd_rise, True)}
 Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
@@ -149,11 +206,68 @@ Afb [fb_digital] [fb] fb_bridge
 .model fb_bridge dac_bridge(out_low=0 out_high={corner.vdd:g} t_rise=15p t_fall=15p)
 .ic v(vctrl)={vctrl_start:.6f} v(xcore.xfilter.zmid)={vctrl_start:.6f}
 """
-    vectors = "v(xcore.ref) v(fb) v(vctrl) i(vdd)"
+    vectors = "v(xcore.ref) v(fb) v(vctrl) i(vdd) v(xcore.up)"
     control = f"tran 1p {stop:.6e} 0 {SETTLING_STEP}\nwrdata loop.txt {vectors}\n"
+    if logic is not None:
+        body += f"""
+* logic in co-simulation, an inverter standing for its input on win
+Nwin_load_p win_load win vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Nwin_load_n win_load win 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Cw_win win 0 {{0.5f*wire_scale}}
+Cw_win_load win_load 0 {{0.15f*wire_scale}}
+Alogic_in [ref_in fb win] [logic_ref logic_fb logic_win] logic_in_bridge
+.model logic_in_bridge adc_bridge(in_low={half:g} in_high={half:g}
++ rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})
+Alogic [logic_ref logic_fb logic_win] [logic_lock] logic_model
+.model logic_model d_cosim simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY:g}
+Alogic_out [logic_lock] [lock] logic_out_bridge
+.model logic_out_bridge dac_bridge(out_low=0 out_high={corner.vdd:g} t_rise=20p t_fall=20p)
+Rlock lock 0 1meg
+"""
+        vectors += " v(lock)"
+        # The run pauses when lock rises, then goes on for HOLD_CYCLES more.
+        control = "\n".join([
+            f"stop when v(lock) > {half:g}",
+            f"tran 1p {stop:.6e} 0 {SETTLING_STEP}",
+            "let last = length(time) - 1",
+            f"if v(lock)[last] > {half:g}",
+            f"let hold_end = time[last] + {HOLD_CYCLES * T_REF:.6e}",
+            "delete all",
+            "stop when time > $&hold_end",
+            "resume",
+            "end",
+            f"wrdata loop.txt {vectors}", ""])
     return ngspice.deck("moiety-clock settling with fitted ring and divider", corner, body,
                         cells=["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter"],
                         extra=["pll_core"], control=control, options=OPTIONS)
+
+
+def build_logic(folder, band, code, tap, release):
+    """Compiles the logic and its wrapper, with the preset codes, into the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted(LOGIC.glob("*.sv"))
+    if not sources or not WRAPPER.exists():
+        raise ngspice.SimulationError(f"the logic sources ({LOGIC}) or the wrapper ({WRAPPER}) are missing")
+    top = "pll_logic_cosim"
+    settings = {"BAND": band, "CODE": code, "TAP": tap, "RATIO": RATIO - 16, "RELEASE_NS": f"{release * 1e9:.4f}"}
+    command = ["iverilog", "-g2012", "-o", "logic.vvp", "-s", top,
+               *(f"-P{top}.{name}={value}" for name, value in settings.items()), str(WRAPPER), *map(str, sources)]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ngspice.SimulationError(f"iverilog did not run: {error}") from error
+    if done.returncode != 0 or not (folder / "logic.vvp").exists():
+        raise ngspice.SimulationError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
+    return "logic.vvp"
+
+
+def closed_codes(log):
+    """Band, code, tap and ratio code that the logic drove when it closed the loop, from the wrapper's line."""
+    found = re.findall(r"^pll_logic_cosim: closed band=(\d+) code=(\d+) tap=(\d+) ratio=(\d+) at", log, re.M)
+    if len(found) != 1:
+        raise ngspice.SimulationError("the logic did not report closing the loop exactly once")
+    return tuple(int(value) for value in found[0])
 
 
 def run_deck(text, folder, name, columns):
@@ -242,6 +356,9 @@ def corrects(errors, steps, least=10e-12):
 
 def steps_across(time_axis, vctrl, reference, before=0.2e-9, after=STEP_AFTER):
     """Change of vctrl across each reference edge, from just before it to after the pump pulses."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size == 0 or reference[0] - before < time_axis[0] or reference[-1] + after > time_axis[-1]:
+        raise measure.MeasurementError("an edge lies too near either end of the record to read its step")
     return np.interp(reference + after, time_axis, vctrl) - np.interp(reference - before, time_axis, vctrl)
 
 
@@ -260,6 +377,69 @@ def edges(time_axis, signal, vdd):
     return measure.crossings(time_axis, signal, vdd / 2)
 
 
+def spur_cycles(errors, first, count=SPUR_CYCLES, window=WINDOW):
+    """Edge indices that bound count whole cycles from first, every one of them in lock."""
+    errors = np.asarray(errors, dtype=float)
+    if first < 0 or first + count >= errors.size:
+        raise measure.MeasurementError(f"cycles {first} to {first + count} lie outside the {errors.size} compared")
+    if not np.all(inside(errors[first:first + count + 1], window)):
+        raise measure.MeasurementError(f"a cycle from {first} to {first + count} lies outside the lock window")
+    return first, first + count
+
+
+def comparison_cycles(crossover_hz, constants=TIME_CONSTANTS):
+    """Reference cycles that cover the given number of loop time constants, 1 / (2 pi crossover) each."""
+    if not np.isfinite(crossover_hz) or crossover_hz <= 0:
+        raise measure.MeasurementError(f"no usable crossover {crossover_hz!r}")
+    return int(math.ceil(constants / (2 * math.pi * crossover_hz) / T_REF)) + 1
+
+
+def model_error_pct(measured, modelled, cycles):
+    """Largest difference of modelled from measured phase error over the first cycles, as a share of the first."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if min(measured.size, modelled.size) < cycles or cycles < 2:
+        raise measure.MeasurementError(f"{cycles} cycles are compared, {measured.size} and {modelled.size} given")
+    measured, modelled = measured[:cycles], modelled[:cycles]
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))) or measured[0] == 0:
+        raise measure.MeasurementError("phase errors must be finite and the first must not be zero")
+    return float(np.max(np.abs(modelled - measured)) / abs(measured[0]) * 100)
+
+
+def detector_delay(reference, up_rises):
+    """Median delay from each reference edge to the next rise of UP, which is one PFD delay."""
+    reference = np.asarray(reference, dtype=float)
+    up_rises = np.asarray(up_rises, dtype=float)
+    if reference.size == 0 or up_rises.size == 0:
+        raise measure.MeasurementError("no reference or UP edges")
+    index = np.searchsorted(up_rises, reference)
+    found = index < up_rises.size
+    delays = up_rises[index[found]] - reference[found]
+    delays = delays[delays < T_REF / 4]
+    if delays.size < 3:
+        raise measure.MeasurementError("fewer than three UP rises follow a reference edge within a quarter period")
+    return float(np.median(delays))
+
+
+def source_delay(edges, first_rise):
+    """Median delay from the reference source's rises, first_rise plus whole periods, to the measured edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)) or not np.isfinite(first_rise):
+        raise measure.MeasurementError("no usable reference edges")
+    offsets = edges - first_rise
+    delays = offsets - T_REF * np.round(offsets / T_REF)
+    if np.any(offsets < -T_REF / 4) or np.ptp(delays) > T_REF / 4:
+        raise measure.MeasurementError("reference edges do not follow the source")
+    return float(np.median(delays))
+
+
+def rise_after(time_axis, signal, level, start):
+    """Time of the first rise through level after start, or None when the signal never rises there."""
+    rises = measure.crossings(time_axis, signal, level)
+    rises = rises[rises > start]
+    return float(rises[0]) if rises.size else None
+
+
 def open_loop(corner, folder, band, code, tap, vctrl, columns):
     """First feedback edge after 5 ns, ring frequency and divider delay, with the PFD held off."""
     time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, 12e-9), folder, "open", columns)
@@ -276,19 +456,29 @@ def open_loop(corner, folder, band, code, tap, vctrl, columns):
     return float(feedback[0]), frequency, delay
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner")
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--folder")
-    parser.add_argument("--cycles", type=int, default=150)
+    parser.add_argument("--cycles", type=int, default=CAP_CYCLES)
     parser.add_argument("--plot")
     arguments = parser.parse_args(argv)
     changes = {"wire_scale": arguments.wire_scale} if arguments.wire_scale else {}
     corner = ngspice.current_corner(arguments.corner, **changes)
     folder = Path(arguments.folder or ngspice.run_folder(f"loop_{corner.name}"))
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu_start = cpu_seconds()
     vdd = corner.vdd
+
+    # lock window
+    early, late = pfd.sampler_window(corner, folder / "window")
+    window = lock_window(early, late)
 
     # trim as the calibration would
     _, currents = pump.operating_points(corner, folder / "pump", "i0", [{}], [64], [tap_voltage(16, vdd)], 1e-10)
@@ -298,6 +488,8 @@ def main(argv=None):
     code = trim_code(kvco, i0_unit, corner)
     vlock = lock_point(curve, voltages, F_TARGET)
     tap = int(round((vlock / vdd - tap_voltage(0, 1.0)) / (tap_voltage(1, 1.0) - tap_voltage(0, 1.0))))
+    _, currents = pump.operating_points(corner, folder / "pump_code", "i0", [{}], [code], [vlock], 1e-10)
+    i0 = float(currents[0, 0, 0])
 
     # transistors, open loop, then again at the vctrl that corrects the ring's own load
     columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
@@ -306,91 +498,144 @@ def main(argv=None):
     first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
                                                      columns)
 
-    # settling run, ring and divider fitted
-    settling_columns = ["ref", "fb", "vctrl", "supply"]
+    # settling run, ring and divider fitted, logic in co-simulation
     start = vlock + START_OFFSET
     time_axis, signals = run_deck(settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay),
-                                  folder / "settling_open", "settling_open", settling_columns)
+                                  folder / "settling_open", "settling_open", ["ref", "fb", "vctrl", "supply", "up"])
     fitted = edges(time_axis, signals["fb"], vdd)
     fitted_first = fitted[fitted > 5e-9][0]
+    ref_delay = fitted_first - START_ERROR
+    pfd_rise = fitted_first - 1e-9
+    logic = build_logic(folder / "settling", band, code, tap, release=pfd_rise - 0.3e-9)
     stop = fitted_first + arguments.cycles * T_REF
     time_axis, signals = run_deck(settling_deck(corner, code, tap, start, stop, voltages, curve, divider_delay,
-                                                ref_delay=fitted_first - START_ERROR, pfd_rise=fitted_first - 1e-9),
-                                  folder / "settling", "settling", settling_columns)
+                                                ref_delay=ref_delay, pfd_rise=pfd_rise, logic=logic),
+                                  folder / "settling", "settling", ["ref", "fb", "vctrl", "supply", "up", "lock"])
+    if closed_codes((folder / "settling" / "settling.log").read_text()) != (band, code, tap, RATIO - 16):
+        raise ngspice.SimulationError("the logic closed the loop with other codes than the preset ones")
     reference = edges(time_axis, signals["ref"], vdd)
     feedback = edges(time_axis, signals["fb"], vdd)
     reference = reference[(reference > fitted_first - T_REF / 2) & (reference < feedback[-1] + T_REF / 2)]
     settling_errors = measure.phase_errors(reference, feedback)
+    path_delay = source_delay(reference, ref_delay)
     settling_reference, settling_vctrl, settling_time = reference, signals["vctrl"], time_axis
     ripple_spur = ripple_spur_dbc(time_axis, signals["vctrl"], kvco, reference[-LOCK_CYCLES], reference[-1])
-    entry = window_entry(settling_errors)
-    settled = is_locked(settling_errors)
+    entry = window_entry(settling_errors, window)
+    settled = is_locked(settling_errors, window)
     static = static_error(settling_errors)
+    lock_rise = rise_after(time_axis, signals["lock"], vdd / 2, 0.0)
+    lock_detect = lock_rise is not None and signals["lock"][-1] > vdd / 2
+    lock_cycle = int(np.argmin(np.abs(reference - lock_rise))) if lock_rise is not None else None
 
-    # transistors, ten cycles from lock
-    check_stop = first + CHECK_CYCLES * T_REF
+    # model from the start of the settling run
+    values = filter_values(corner.r_scale, corner.c_scale)
+    pfd_delay = detector_delay(reference, edges(time_axis, signals["up"], vdd))
+    # The divider's delay sits in the loop beside the detector's, so the model takes their sum.
+    parameters = LoopParameters(i0=i0, kvco=kvco, rz=values["rz"], cz=values["cz"], cp=values["cp"], ratio=RATIO,
+                                f_ref=F_REF, delay_s=pfd_delay + divider_delay)
+    crossover, margin = crossover_and_margin(parameters)
+    compared = comparison_cycles(crossover)
+    modelled = phase_step_response(parameters, float(settling_errors[0]), compared, START_OFFSET)
+    model_error = model_error_pct(settling_errors, modelled, compared)
+
+    # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
+    # The source leads the first feedback edge by the settled error and the reference path's delay,
+    # so the run starts where the settling run ended.
+    lead = first - static - path_delay
+    lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
+    step_rises = lead - CHECK_ERROR + np.arange(SPUR_CYCLES + 1, CHECK_CYCLES + 1) * T_REF
+    check_stop = first + CHECK_CYCLES * T_REF + STEP_AFTER
     time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vcheck, check_stop,
-                                                  ref_delay=first - CHECK_ERROR, pfd_rise=first - 1e-9),
+                                                  pfd_rise=first - 1e-9,
+                                                  ref_rises=np.concatenate((lock_rises, step_rises))),
                                   folder / "check", "check", columns)
     reference = edges(time_axis, signals["ref"], vdd)
     feedback = edges(time_axis, signals["fb"], vdd)
     ring = edges(time_axis, signals["ring"], vdd)
     reference = reference[reference > first - T_REF / 2]
+    if reference.size != CHECK_CYCLES + 1:
+        raise measure.MeasurementError(f"the check run gave {reference.size} reference edges, not {CHECK_CYCLES + 1}")
     check_errors = measure.phase_errors(reference, feedback)
     counts = cycle_counts(ring, feedback[feedback > first - T_REF / 2])
     right_count = bool(np.all(counts == RATIO))
-    whole = reference + STEP_AFTER <= time_axis[-1]
-    right_sign = corrects(check_errors[whole], steps_across(time_axis, signals["vctrl"], reference[whole]))
-    begin, end = reference[-9], reference[-1]
+    moved = np.arange(reference.size) > SPUR_CYCLES
+    steps = steps_across(time_axis, signals["vctrl"], reference[moved])
+    right_sign = corrects(check_errors[moved], steps)
+    spur_first, spur_last = spur_cycles(check_errors, 0, SPUR_CYCLES, window)
+    begin, end = reference[spur_first], reference[spur_last]
     power = -vdd * measure.average(time_axis, signals["supply"], begin, end)
     spur = measure.tone_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
     sigma = pump.sigma_ps(corner, code, folder / "sigma", vlock)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
+    cpu = cpu_seconds() - cpu_start
 
+    origin = settling_reference[0]
     figures = {
         "band": band,
         "code": code,
         "tap": tap,
         "kvco_ghz_per_v": kvco / 1e9,
+        "i0_ua": i0 * 1e6,
         "vctrl_lock_v": vlock,
         "vctrl_check_v": vcheck,
         "ring_open_loop_ghz": ring_frequency / 1e9,
         "divider_delay_ps": divider_delay * 1e12,
+        "pfd_delay_ps": pfd_delay * 1e12,
+        "reference_delay_ps": path_delay * 1e12,
+        "window_early_ps": window[0] * 1e12,
+        "window_late_ps": window[1] * 1e12,
+        "settling_cycles": settling_errors.size,
         "settling_locked": int(settled),
-        "window_entry_ns": (settling_reference[entry] - settling_reference[0]) * 1e9 if entry is not None else -1,
+        "window_entry_ns": (settling_reference[entry] - origin) * 1e9 if entry is not None else -1,
+        "lock_detect": int(lock_detect),
+        "lock_rise_ns": (lock_rise - origin) * 1e9 if lock_rise is not None else -1,
         "settling_initial_error_ps": settling_errors[0] * 1e12,
         "static_error_run_ps": static * 1e12,
+        "model_crossover_mhz": crossover / 1e6,
+        "model_margin_deg": margin,
+        "model_cycles": compared,
+        "model_error_pct": model_error,
         "check_count_right": int(right_count),
         "check_sign_right": int(right_sign),
-        "check_initial_error_ps": check_errors[0] * 1e12,
+        "check_lock_error_ps": float(np.mean(check_errors[spur_first:spur_last + 1])) * 1e12,
+        "check_step_error_ps": check_errors[SPUR_CYCLES + 1] * 1e12,
         "check_final_error_ps": check_errors[-1] * 1e12,
         "locked": int(settled and right_count and right_sign),
         "sigma_pump_ps": sigma,
         "static_phase_error_ps": abs(static) * 1e12 + 3 * sigma,
+        "spur_first_cycle": spur_first,
+        "spur_last_cycle": spur_last,
         "spur_dbc": spur,
         "spur_ripple_dbc": ripple_spur,
         "power_mw": power * 1e3,
         "cpu_s": cpu,
     }
+    if entry is not None and lock_cycle is not None:
+        figures["lock_latency_cycles"] = lock_cycle - entry - LOCK_CYCLES
     ngspice.print_figures(figures)
     if arguments.plot:
-        plot(arguments.plot, settling_reference - settling_reference[0], settling_errors,
-             settling_time - settling_reference[0], settling_vctrl, corner)
+        plot(arguments.plot, settling_reference - origin, settling_errors, settling_time - origin, settling_vctrl,
+             corner, window, lock_rise - origin if lock_rise is not None else None)
     return 0
 
 
-def plot(path, reference, errors, time_axis, vctrl, corner):
+def plot(path, reference, errors, time_axis, vctrl, corner, window, lock_rise=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=90)
     upper.plot(reference * 1e9, errors * 1e12, ".", markersize=3)
-    upper.axhspan(-WINDOW * 1e12, WINDOW * 1e12, color="0.9")
+    upper.axhspan(window[0] * 1e12, window[1] * 1e12, color="0.9")
     upper.set_ylabel("phase error (ps)")
+    if lock_rise is not None:
+        for axis in (upper, lower):
+            axis.axvline(lock_rise * 1e9, color="0.5", linestyle="--", linewidth=0.8)
+        upper.annotate("lock", (lock_rise * 1e9, 0.9), xycoords=("data", "axes fraction"), fontsize=8,
+                       xytext=(3, 0), textcoords="offset points")
     lower.plot(time_axis * 1e9, vctrl * 1e3, linewidth=0.6)
     lower.set_ylabel("vctrl (mV)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"Settling at N = {RATIO}, {corner.name}\n(schematic, ring and divider fitted)", fontsize=9)
+    upper.set_title(f"Settling at N = {RATIO}, {corner.name}\n(schematic, ring and divider fitted, logic in "
+                    f"co-simulation)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 

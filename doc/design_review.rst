@@ -181,3 +181,118 @@ the findings above by the benches named, and have not had a separate reading.
    * - The loop bench uses the settling run and a ten-cycle check run
      - R9, the whole deck costs 8 s a simulated nanosecond
      - loop (cpu_s)
+
+4. Review of the first loop
+===========================
+
+The first closed loop was read once more, with the netlists, the benches and
+the figures of its sign-off run, before the logic and the model were built.
+The following table gives each finding and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The calibration counts only the ring, so the pump's unit current goes
+       straight into the bandwidth. The first cut's I0 path gave 7.6% σ at
+       tt, 5.8% at ss and 9.5% at ff.
+     - serious
+     - Every device from the V-to-I resistor to the output mirror is long and
+       in strong inversion: 1.01% σ at tt, 0.82% at ss, 1.23% at ff. The
+       model's bandwidth and phase-margin rows take ±3σ of the measured I0.
+     - Bench pump perturbs pll_bias with pll_pump and prints i0_sigma_pct
+       (own row i0_mismatch, at most 1.5%). Bench model's bandwidth rows.
+   * - R13
+     - A band search that counts while the ring's bias low-pass is still
+       rising picks bands one to three steps too fast.
+     - serious
+     - The sequencer waits 8192 reference cycles (32.8 µs) after reset before
+       it enables the ring and counts.
+     - Bench ringstart prints ring_settle_us from bias-up (own row
+       ring_bias_settle, at most 32.8 µs). The logic bench's case with a
+       settling ring bias must choose the band of a settled ring.
+   * - R14
+     - The counted chord of s ± 8 reads 6 to 14% below the local slope of
+       the S-shaped tuning curve.
+     - serious
+     - The slope is the two-chord form (8·Δn4 − Δn8)/3 from counts at s − 8,
+       s − 4, s + 4 and s + 8. Where the outer chord is clamped, the inner
+       chord alone serves, scaled by its span.
+     - Bench model prints slope_error_pct over N = 24 to 31 at every corner
+       (own row slope_error, at most 2%).
+   * - R15
+     - A 5% supply change moves the ring by 6 to 7%, so a loop calibrated at
+       one supply cannot hold lock at the other end of the range.
+     - serious
+     - Not fixed yet. The ring's supply pushing must come down.
+     - Bench model's drift runs print drift_lock_failures and the pushing
+       (pending, drift_after_calibration).
+   * - R16
+     - Calibration could end without cal_done or cal_error (standby in
+       mid-count, a frozen ring, a reversed slope).
+     - serious
+     - A 64-cycle time-out on every counter handshake, an abort by standby or
+       start_cal, signed count differences with floors, and band, tap and
+       code committed together.
+     - Logic bench cases: frozen ring, standby in mid-count, flat tuning
+       curve, KVCO outside the trim range, target beyond the string.
+   * - R17
+     - The ring's PMOS head bias vbp has no low-pass, and its noise was not
+       counted.
+     - minor
+     - vbp is a noise source of its own in the jitter estimate (0.10 ps rms
+       at tt), so no low-pass is added.
+     - Bench model's jitter by source.
+   * - R18
+     - The pump bench ran codes 40 and 100, outside the trim range.
+     - minor
+     - The pump bench runs the lowest and highest codes that calibration
+       sets at its corner, from ``model/trim_codes.json``.
+     - Bench pump at every corner.
+   * - R19
+     - The loop bench judged lock with ±50 ps while the sampler window is
+       ±34 ps at ff.
+     - minor
+     - The bench judges lock with the tighter of ±50 ps and the corner's
+       measured sampler window, side by side.
+     - Bench loop at every corner, with the window from the PFD bench's
+       sampler run.
+   * - R20
+     - The divider's fast case of 9.3 GHz left 0.5% of margin over what a
+       choosable band reaches.
+     - minor
+     - The fast case is the highest frequency of a band that calibration can
+       choose, with vctrl at the pump's upper limit, plus 10%.
+     - Bench divider at every corner (row divider_ratios).
+   * - R21
+     - Relock to 10 ps measured against zero never completes where the
+       static error is near 10 ps.
+     - minor
+     - Relock is measured to within 10 ps of the settled phase error.
+     - Bench model's relock row.
+   * - R22
+     - Four netlists were written by scripts.
+     - rule
+     - The netlists are the sources, and the generators are removed.
+     - Reading the netlists.
+   * - R23
+     - No bench showed the pump's charge against phase near zero, so a dead
+       zone could pass unseen.
+     - minor
+     - The gain near zero is above the gain at ±20 ps at every corner, so the
+       reset path has no delay element.
+     - Bench pfd prints gain_near_zero_pct (own row pfd_dead_zone, at least
+       80%).
+   * - R24
+     - The spur was read from a run that starts 60 ps off, outside the
+       window.
+     - minor
+     - The transistor check run starts at the lock phase, and the spur and
+       power are read from its eight cycles in lock.
+     - Bench loop at every corner.

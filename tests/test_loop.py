@@ -7,6 +7,7 @@ import pytest
 
 from benches import loop
 from benches.measure import MeasurementError
+from benches.ngspice import SimulationError
 
 
 # ----------------------------------------------------------------------------
@@ -54,6 +55,40 @@ def test_garbled_errors_raise():
         loop.window_entry([1e-12, np.nan])
     with pytest.raises(MeasurementError):
         loop.window_entry([])
+
+
+# ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+def test_lock_window_keeps_the_tighter_edge_on_each_side():
+    assert loop.lock_window(-47.5e-12, 47.5e-12) == pytest.approx((-47.5e-12, 47.5e-12))
+    assert loop.lock_window(-67.5e-12, 72.5e-12) == pytest.approx((-50e-12, 50e-12))
+    assert loop.lock_window(-32.5e-12, 32.5e-12) == pytest.approx((-32.5e-12, 32.5e-12))
+
+
+def test_lock_window_in_both_orders_of_early_and_late():
+    assert loop.lock_window(-30e-12, 60e-12) == pytest.approx((-30e-12, 50e-12))
+    assert loop.lock_window(-60e-12, 30e-12) == pytest.approx((-50e-12, 30e-12))
+
+
+def test_lock_window_from_a_garbled_sampler_raises():
+    for early, late in ((np.nan, 40e-12), (-40e-12, np.inf), (10e-12, 40e-12), (-40e-12, -10e-12), (40e-12, -40e-12)):
+        with pytest.raises(MeasurementError):
+            loop.lock_window(early, late)
+
+
+def test_an_uneven_window_judges_each_sign_on_its_own_side():
+    window = (-30e-12, 50e-12)
+    errors = settling(entry=40)
+    errors[100] = 45e-12
+    assert loop.window_entry(errors, window) == 40
+    errors[100] = -45e-12
+    assert loop.window_entry(errors, window) == 101
+    assert loop.is_locked(settling(entry=60) + 28e-12, (-30e-12, 50e-12))
+    assert not loop.is_locked(settling(entry=60) + 28e-12, (-50e-12, 30e-12))
+    with pytest.raises(MeasurementError):
+        loop.window_entry(errors, (10e-12, 50e-12))
 
 
 # ----------------------------------------------------------------------------
@@ -121,6 +156,15 @@ def test_steps_across_an_edge():
     assert steps == pytest.approx([2e-3, 0.0], abs=1e-6)
 
 
+def test_steps_across_an_edge_too_near_the_end_raises():
+    time_axis = np.linspace(0, 10e-9, 10001)
+    vctrl = np.full_like(time_axis, 0.35)
+    with pytest.raises(MeasurementError):
+        loop.steps_across(time_axis, vctrl, np.array([4e-9, 9.8e-9]))
+    with pytest.raises(MeasurementError):
+        loop.steps_across(time_axis, vctrl, np.array([0.1e-9, 4e-9]))
+
+
 def test_ripple_spur_of_a_known_tone():
     time_axis = np.linspace(0, 64 * loop.T_REF, 200001)
     amplitude = 1e-3
@@ -132,3 +176,223 @@ def test_ripple_spur_of_a_known_tone():
     assert loop.ripple_spur_dbc(time_axis, vctrl, 2 * kvco, 0.0, 64 * loop.T_REF) == pytest.approx(expected + 6.02, abs=0.05)
     with pytest.raises(MeasurementError):
         loop.ripple_spur_dbc(time_axis, vctrl, kvco, 0.0, 2 * loop.T_REF)
+
+
+# ----------------------------------------------------------------------------
+# Spur cycles and the check run's reference
+# ----------------------------------------------------------------------------
+
+def check_run(step_at=9):
+    errors = np.full(11, -2e-12)
+    errors[step_at:] = 58e-12
+    return errors
+
+
+def test_spur_cycles_are_the_first_eight_at_the_lock_phase():
+    assert loop.spur_cycles(check_run(), 0) == (0, 8)
+    assert loop.spur_cycles(check_run(), 0, 4) == (0, 4)
+
+
+def test_spur_cycles_outside_the_window_raise():
+    with pytest.raises(MeasurementError):
+        loop.spur_cycles(check_run(step_at=8), 0)
+    errors = check_run()
+    errors[3] = -40e-12
+    assert loop.spur_cycles(errors, 0, window=(-50e-12, 30e-12)) == (0, 8)
+    with pytest.raises(MeasurementError):
+        loop.spur_cycles(errors, 0, window=(-30e-12, 50e-12))
+
+
+def test_spur_cycles_beyond_the_run_or_garbled_raise():
+    with pytest.raises(MeasurementError):
+        loop.spur_cycles(check_run(), 3)
+    with pytest.raises(MeasurementError):
+        loop.spur_cycles(check_run()[:8], 0)
+    errors = check_run()
+    errors[2] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.spur_cycles(errors, 0)
+
+
+def pwl_rises(line):
+    numbers = [float(value) for value in line.replace("{vdd}", "1").replace("+", " ").split("pwl(")[1]
+               .rstrip(")").split()]
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    return times[1:][(levels[:-1] == 0) & (levels[1:] == 1)] - loop.EDGE
+
+
+def test_reference_source_rises_where_asked():
+    rises = 5e-9 + np.arange(9) * loop.T_REF
+    rises = np.concatenate((rises, rises[-1] + loop.T_REF - 60e-12 + np.arange(1, 3) * loop.T_REF))
+    line = loop.reference_source(rises)
+    assert line.startswith("Vref ref_src 0 pwl(")
+    assert pwl_rises(line) == pytest.approx(rises, abs=1e-15)
+
+
+def test_reference_source_without_whole_pulses_raises():
+    with pytest.raises(MeasurementError):
+        loop.reference_source([5e-9, 6e-9])
+    with pytest.raises(MeasurementError):
+        loop.reference_source([])
+    with pytest.raises(MeasurementError):
+        loop.reference_source([0.0, 4e-9])
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def test_comparison_covers_three_time_constants():
+    # 3 / (2 pi 9.5 MHz) is 50.3 ns, 12.6 cycles of 4 ns, so 13 cycles after the first
+    assert loop.comparison_cycles(9.5e6) == 14
+    assert loop.comparison_cycles(4.75e6) == 27
+
+
+def test_comparison_without_a_crossover_raises():
+    for crossover in (0.0, -9.5e6, np.nan):
+        with pytest.raises(MeasurementError):
+            loop.comparison_cycles(crossover)
+
+
+def test_model_error_is_the_largest_difference_over_the_first_error():
+    measured = np.array([200e-12, 150e-12, 100e-12, 60e-12, 20e-12])
+    modelled = np.array([200e-12, 160e-12, 90e-12, 61e-12, 120e-12])
+    assert loop.model_error_pct(measured, modelled, 4) == pytest.approx(5.0)
+    assert loop.model_error_pct(measured, modelled, 5) == pytest.approx(50.0)
+    assert loop.model_error_pct(-measured, -modelled, 4) == pytest.approx(5.0)
+
+
+def test_model_error_picks_the_worst_in_both_orders():
+    measured = np.array([200e-12, 150e-12, 100e-12, 60e-12])
+    early = np.array([200e-12, 174e-12, 100e-12, 62e-12])
+    late = np.array([200e-12, 152e-12, 100e-12, 36e-12])
+    assert loop.model_error_pct(measured, early, 4) == pytest.approx(12.0)
+    assert loop.model_error_pct(measured, late, 4) == pytest.approx(12.0)
+    assert loop.model_error_pct(early, measured, 4) == pytest.approx(12.0)
+
+
+def test_model_error_of_garbled_or_short_runs_raises():
+    measured = np.array([200e-12, 150e-12, 100e-12])
+    with pytest.raises(MeasurementError):
+        loop.model_error_pct(measured, measured[:2], 3)
+    with pytest.raises(MeasurementError):
+        loop.model_error_pct(measured, np.array([200e-12, np.nan, 100e-12]), 3)
+    with pytest.raises(MeasurementError):
+        loop.model_error_pct(np.array([0.0, 1e-12, 2e-12]), measured, 3)
+
+
+def test_model_error_of_the_model_against_itself_is_zero_and_a_slow_loop_is_not():
+    from model.loop import LoopParameters, phase_step_response
+    parameters = LoopParameters(i0=45e-6, kvco=4.4e9, rz=9.9e3, cz=6.8e-12, cp=0.45e-12, ratio=31, delay_s=80e-12)
+    cycles = 14
+    reference = phase_step_response(parameters, 200e-12, cycles, 0.020)
+    assert loop.model_error_pct(reference, reference, cycles) == 0
+    slow = phase_step_response(parameters.replace(i0=22.5e-6), 200e-12, cycles, 0.020)
+    assert loop.model_error_pct(reference, slow, cycles) > 20
+
+
+# ----------------------------------------------------------------------------
+# Detector delay, lock output and the logic's report
+# ----------------------------------------------------------------------------
+
+def test_detector_delay_is_the_median_reference_to_up():
+    reference = 5e-9 + np.arange(10) * loop.T_REF
+    up = reference + 32e-12
+    up[3] += 15e-12
+    assert loop.detector_delay(reference, up) == pytest.approx(32e-12)
+    assert loop.detector_delay(reference, np.concatenate((up, reference[:3] + 2e-9))) == pytest.approx(32e-12)
+
+
+def test_detector_delay_without_up_edges_raises():
+    reference = 5e-9 + np.arange(10) * loop.T_REF
+    with pytest.raises(MeasurementError):
+        loop.detector_delay(reference, [])
+    with pytest.raises(MeasurementError):
+        loop.detector_delay(reference, reference[:2] + 30e-12)
+    with pytest.raises(MeasurementError):
+        loop.detector_delay(reference, reference + 1.5e-9)
+
+
+def test_source_delay_is_the_reference_path_delay():
+    rises = 7.8e-9 + np.arange(20) * loop.T_REF
+    assert loop.source_delay(rises + 25e-12, 7.8e-9) == pytest.approx(25e-12)
+    assert loop.source_delay(rises - 25e-12, 7.8e-9) == pytest.approx(-25e-12)
+
+
+def test_source_delay_of_edges_off_the_source_raises():
+    rises = 7.8e-9 + np.arange(20) * loop.T_REF
+    with pytest.raises(MeasurementError):
+        loop.source_delay([], 7.8e-9)
+    with pytest.raises(MeasurementError):
+        loop.source_delay(np.concatenate((rises[:10], rises[10:] + 1.5e-9)), 7.8e-9)
+    with pytest.raises(MeasurementError):
+        loop.source_delay(rises - 2e-9, 7.8e-9)
+
+
+def test_rise_after_finds_the_lock_output_rise_or_none():
+    time_axis = np.linspace(0, 100e-9, 10001)
+    lock = 0.7 * (time_axis > 60.005e-9)
+    assert loop.rise_after(time_axis, lock, 0.35, 0.0) == pytest.approx(60.005e-9, abs=1e-11)
+    assert loop.rise_after(time_axis, lock, 0.35, 70e-9) is None
+    assert loop.rise_after(time_axis, np.zeros_like(time_axis), 0.35, 0.0) is None
+
+
+def test_closed_codes_read_the_wrapper_line_once():
+    line = "pll_logic_cosim: closed band=4 code=28 tap=13 ratio=15 at 3.3394 ns\n"
+    assert loop.closed_codes("Reference value : 1e-9\n" + line) == (4, 28, 13, 15)
+    with pytest.raises(SimulationError):
+        loop.closed_codes("pll_logic_cosim: lock rose at 285.0 ns\n")
+    with pytest.raises(SimulationError):
+        loop.closed_codes(line + line)
+    with pytest.raises(SimulationError):
+        loop.closed_codes(line.replace("code=28", "code=x"))
+
+
+# ----------------------------------------------------------------------------
+# Logic in co-simulation
+# ----------------------------------------------------------------------------
+
+def cosim_deck(win_rise, win_drop=None):
+    win = f"pwl(0 0 {win_rise:.6e} 0 {win_rise + 20e-12:.6e} 0.7"
+    if win_drop is not None:
+        win += f" {win_drop:.6e} 0.7 {win_drop + 20e-12:.6e} 0 {win_drop + 4e-9:.6e} 0 {win_drop + 4.02e-9:.6e} 0.7"
+    return "\n".join([
+        "* lock detect in co-simulation",
+        "Vref ref 0 pulse(0 0.7 5n 20p 20p 1.98n 4n)",
+        "Vfb fb 0 pulse(0 0.7 5.01n 20p 20p 1.98n 4n)",
+        f"Vwin win 0 {win})",
+        "Ain [ref fb win] [dref dfb dwin] bridge_in",
+        ".model bridge_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
+        "Alogic [dref dfb dwin] [dlock] logic",
+        '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p',
+        "Aout [dlock] [lock] bridge_out",
+        ".model bridge_out dac_bridge(out_low=0 out_high=0.7 t_rise=20p t_fall=20p)",
+        "Rlock lock 0 1meg",
+        ".control", "set num_threads=1", "tran 10p 380n 0 20p", "wrdata lock.txt v(lock) v(ref)", ".endc", ".end", ""])
+
+
+def lock_rise(folder, text):
+    from benches import ngspice
+    ngspice.run(text, folder, "cosim")
+    time_axis, columns = ngspice.table(folder / "lock.txt", ["lock", "ref"])
+    return loop.rise_after(time_axis, columns["lock"], 0.35, 0.0)
+
+
+def test_lock_rises_on_the_64th_reference_edge_that_samples_win(tmp_path):
+    assert loop.build_logic(tmp_path, 4, 29, 12, release=4.5e-9) == "logic.vvp"
+    # win rises at 30 ns, so the first edge to sample it is at 33 ns and the 64th at 285 ns
+    assert lock_rise(tmp_path, cosim_deck(30e-9)) == pytest.approx(285e-9 + 30e-12, abs=15e-12)
+    log = (tmp_path / "cosim.log").read_text()
+    assert loop.closed_codes(log) == (4, 29, 12, 15)
+
+
+def test_one_cycle_without_win_restarts_the_lock_count(tmp_path):
+    loop.build_logic(tmp_path, 4, 29, 12, release=4.5e-9)
+    # the edge at 101 ns samples win low, so the count starts again at 105 ns and ends at 357 ns
+    assert lock_rise(tmp_path, cosim_deck(30e-9, win_drop=98e-9)) == pytest.approx(357e-9 + 30e-12, abs=15e-12)
+
+
+def test_logic_without_its_sources_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "WRAPPER", tmp_path / "missing.sv")
+    with pytest.raises(SimulationError):
+        loop.build_logic(tmp_path, 4, 29, 12, release=4.5e-9)

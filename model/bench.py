@@ -1,0 +1,636 @@
+# ============================================================================
+# bench.py    Model bench: block measurements, calibration and loop figures
+# ============================================================================
+
+import argparse
+import json
+import math
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from benches import measure, ngspice, pump
+from model import blocks, calibration, loop, plant
+
+RATIOS           = tuple(range(24, 32))
+CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
+DESIGN_CROSSOVER = 9.5e6
+SIGMAS           = 3
+WORKERS          = 3
+TRIM_CODES       = ngspice.ROOT / "model" / "trim_codes.json"
+TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
+
+# Wake: the standby pin crosses two flops, and the sequencer gives the ring 8 cycles
+# before it releases the divider and enables the PFD and pump.
+WAKE_CYCLES      = 2 + 8
+RELOCK_TOLERANCE = 10e-12
+RELOCK_CYCLES    = 500
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Missing(Exception):
+    def __init__(self, band, tap):
+        super().__init__(f"band {band} tap {tap} not measured")
+        self.pair = (band, tap)
+
+
+# ----------------------------------------------------------------------------
+# Counts and slopes
+# ----------------------------------------------------------------------------
+
+def count(frequency_hz, cycles, ratio, reference_hz=plant.REFERENCE_HZ):
+    """Divider edges in a window of reference cycles, rounded to the nearest count."""
+    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise BenchError(f"ring frequency {frequency_hz!r} is not a positive number")
+    return math.floor(cycles * frequency_hz / (ratio * reference_hz) + 0.5)
+
+
+def counted_slope(result):
+    """Count difference per tap that the code rule takes from the slope counts.
+
+    With both chords whole it is (8 dn4 - dn8) / 3 over 16 taps; with the outer chord clamped at
+    an end of the string, the inner chord alone.
+    """
+    low_outer, low_inner, high_inner, high_outer = calibration.slope_taps(result["tap"])
+    inner = (result["count_d"] - result["count_c"]) / (high_inner - low_inner)
+    if high_outer - low_outer < calibration.FULL_SPAN:
+        return inner
+    outer = result["count_b"] - result["count_a"]
+    return (8 * (result["count_d"] - result["count_c"]) - outer) / 3 / calibration.FULL_SPAN
+
+
+def local_slope(frequencies, tap_step_v):
+    """Slope (Hz/V) at the middle of three frequencies one tap apart, by central difference."""
+    below, _, above = frequencies
+    return (above - below) / (2 * tap_step_v)
+
+
+def slope_error_pct(counted_per_tap, local_hz_per_v, tap_step_v, ratio, cycles=calibration.SLOPE_CYCLES,
+                    reference_hz=plant.REFERENCE_HZ):
+    """Counted slope against the local slope, both in counts per tap, in %."""
+    local = cycles * local_hz_per_v * tap_step_v / (ratio * reference_hz)
+    if not local > 0:
+        raise BenchError("the local slope is not positive")
+    return 100 * (counted_per_tap / local - 1)
+
+
+def lock_point(voltages, frequencies, target_hz):
+    """vctrl at the target and the slope there, from a parabola through three points."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size != 3 or np.any(np.diff(voltages) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError("three rising points are needed around the lock point")
+    curve = np.polynomial.Polynomial.fit(voltages, frequencies, 2)
+    roots = [root.real for root in (curve - target_hz).roots()
+             if abs(root.imag) < 1e-12 and voltages[0] - 0.02 <= root.real <= voltages[-1] + 0.02]
+    if len(roots) != 1:
+        raise BenchError(f"{target_hz / 1e9:.4f} GHz does not lie near the three points")
+    return roots[0], float(curve.deriv()(roots[0]))
+
+
+# ----------------------------------------------------------------------------
+# Ring measured on demand
+# ----------------------------------------------------------------------------
+
+def _measure_steps(corner, folder, steps, stem):
+    settings = [(band, plant.tap_voltage(tap, corner.vdd)) for band, tap in steps]
+    return blocks.staircase_frequencies(corner, folder, settings, stem)
+
+
+def chunks(items, count):
+    """items split into count runs of nearly equal length, in order."""
+    size = math.ceil(len(items) / count)
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+class Ring:
+    """Settled ring frequencies at the taps that calibration asks for, a few staircase decks a pass."""
+
+    def __init__(self, corner, folder, workers=WORKERS):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.workers = workers
+        self.frequencies = {}
+        self.passes = 0
+
+    def measure(self, pairs):
+        wanted = sorted(set(pairs) - set(self.frequencies))
+        if not wanted:
+            return
+        self.passes += 1
+        parts = chunks(wanted, min(self.workers, len(wanted)))
+        stems = [f"ring{self.passes:02d}_{index}" for index in range(len(parts))]
+        arguments = ([self.corner] * len(parts), [self.folder] * len(parts), parts, stems)
+        if len(parts) == 1:
+            rows = [_measure_steps(*[argument[0] for argument in arguments])]
+        else:
+            with ProcessPoolExecutor(max_workers=len(parts)) as pool:
+                rows = list(pool.map(_measure_steps, *arguments))
+        for part, row in zip(parts, rows):
+            self.frequencies.update(zip(part, row))
+
+    def local(self, centres):
+        """Frequencies one tap either side of each (band, tap) centre and at it, in runs of their own.
+
+        Each centre is stepped into from two taps below, so that the three points follow equal
+        one-tap steps and what is left of a step's settling cancels in their differences.
+        """
+        groups = [[(band, tap + offset) for offset in (-2, -1, 0, 1)] for band, tap in sorted(set(centres))]
+        parts = chunks(groups, min(self.workers, len(groups)))
+        self.passes += 1
+        steps = [[step for group in part for step in group] for part in parts]
+        stems = [f"local{self.passes:02d}_{index}" for index in range(len(parts))]
+        arguments = ([self.corner] * len(parts), [self.folder] * len(parts), steps, stems)
+        if len(parts) == 1:
+            rows = [_measure_steps(*[argument[0] for argument in arguments])]
+        else:
+            with ProcessPoolExecutor(max_workers=len(parts)) as pool:
+                rows = list(pool.map(_measure_steps, *arguments))
+        found = {}
+        for part, row in zip(steps, rows):
+            for index in range(0, len(part), 4):
+                band, tap = part[index + 2]
+                found[(band, tap)] = row[index + 1:index + 4]
+        return found
+
+    def counter(self, ratio):
+        def counted(band, tap, cycles):
+            if (band, tap) not in self.frequencies:
+                raise Missing(band, tap)
+            return count(self.frequencies[(band, tap)], cycles, ratio)
+        return counted
+
+
+def companions(ring, ratio, band, tap):
+    """The missing tap with the other taps of its group, so that one pass measures them all."""
+    chord = calibration.CHORD_TAPS
+    if tap in chord:
+        return {(band, item) for item in chord}
+    counted = ring.counter(ratio)
+    try:
+        stored = calibration.stored_tap(counted(band, chord[0], calibration.SEARCH_CYCLES),
+                                        counted(band, chord[1], calibration.SEARCH_CYCLES))
+    except (Missing, calibration.CalibrationError):
+        return {(band, tap)}
+    return {(band, item) for item in calibration.slope_taps(stored)} | {(band, tap)}
+
+
+def calibrate_all(ring, ratios=RATIOS, k=calibration.K):
+    """Calibration at every ratio on counts of the measured ring. A failure is kept as its error."""
+    ring.measure([(band, calibration.MIDDLE_TAP) for band in range(calibration.BANDS)])
+    results, pending = {}, list(ratios)
+    while pending:
+        wanted = set()
+        for ratio in list(pending):
+            try:
+                results[ratio] = calibration.calibrate(ring.counter(ratio), k=k)
+            except Missing as missing:
+                wanted |= companions(ring, ratio, *missing.pair)
+                continue
+            except calibration.CalibrationError as error:
+                results[ratio] = error
+            pending.remove(ratio)
+        ring.measure(wanted)
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Pump current
+# ----------------------------------------------------------------------------
+
+def pump_currents(corner, folder, codes, levels, on_time_s):
+    """Nominal I0 (A) at each code over the lock levels, and its perturbation sigma (%) at each code.
+
+    The perturbation runs at the lowest and highest code, at the middle level, and is interpolated
+    between them by code.
+    """
+    codes = sorted(set(codes))
+    # a grid of whole 20 mV steps, which the sweep reaches exactly
+    low, high = math.floor(min(levels) / 0.02), math.ceil(max(levels) / 0.02)
+    nominal = [0.02 * index for index in range(low, max(high, low + 1) + 1)]
+    _, currents = pump.operating_points(corner, Path(folder) / "i0", "i0", [{}], codes, nominal, on_time_s)
+    found = pump.cell_devices(pump.netlist_text())
+    ends = sorted({codes[0], codes[-1]})
+    _, perturbed = pump.batched(corner, Path(folder) / "i0_sigma", "i0_sigma", pump.perturbation_offsets(found),
+                                ends, [float(np.median(levels))], on_time_s)
+    sigma = pump.current_sigma_pct(perturbed)[:, 0]
+    table = {code: (np.asarray(nominal), np.abs(currents[0, index])) for index, code in enumerate(codes)}
+    return table, {code: float(np.interp(code, ends, sigma)) for code in codes}
+
+
+def current_at(table, code, vctrl):
+    levels, currents = table[code]
+    return float(np.interp(vctrl, levels, currents)) if levels.size > 1 else float(currents[0])
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def loop_figures(cases, sigmas=SIGMAS):
+    """Least and greatest crossover and least phase margin over the cases, each at I0 and +-sigmas."""
+    if not cases:
+        raise BenchError("no calibrated case to judge")
+    crossovers, margins = [], []
+    for parameters, sigma_pct in cases:
+        for factor in (1 - sigmas * sigma_pct / 100, 1.0, 1 + sigmas * sigma_pct / 100):
+            crossover, margin = loop.crossover_and_margin(parameters.replace(i0=parameters.i0 * factor))
+            crossovers.append(crossover)
+            margins.append(margin)
+    return min(crossovers), max(crossovers), min(margins)
+
+
+def design_k(cases, target_hz=DESIGN_CROSSOVER):
+    """K that puts the geometric centre of the crossovers at the target, codes unrounded.
+
+    Each case is (parameters at its code, code, counted difference over the full slope span); I0 is
+    taken proportional to the code around the code measured.
+    """
+    def centre(k):
+        found = []
+        for parameters, code, difference in cases:
+            scale = (k / difference) / code
+            found.append(loop.crossover_and_margin(parameters.replace(i0=parameters.i0 * scale))[0])
+        return math.sqrt(min(found) * max(found))
+
+    low, high = 100.0, 1e6
+    return brentq(lambda k: math.log(centre(k) / target_hz), low, high, xtol=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Wake from standby
+# ----------------------------------------------------------------------------
+
+def detector_pairs(feedback_s, period, regular_s):
+    """Pulses of a three-state PFD enabled at a reference edge (time 0) that it does not see.
+
+    Returned as (closing reference cycle, signed width) pairs, positive for UP, up to the first pair
+    whose feedback edge is regular_s or later.
+    """
+    events = sorted([(edge, 1) for edge in feedback_s] +
+                    [(index * period, 0) for index in range(1, math.ceil(feedback_s[-1] / period) + 2)])
+    pairs, state, start = [], None, 0.0
+    for time, is_feedback in events:
+        if not is_feedback:
+            if state == "dn":
+                pairs.append((round(time / period), start - time))
+                state = None
+                if start >= regular_s:
+                    return pairs
+            elif state is None:
+                state, start = "up", time
+        elif state == "up":
+            pairs.append((round(start / period), time - start))
+            state = None
+            if time >= regular_s:
+                return pairs
+        elif state is None:
+            state, start = "dn", time
+    raise BenchError("the detector never pairs a regular edge of the divider")
+
+
+def wake_errors(parameters, feedback_s, vctrl_offset_v, cycles=RELOCK_CYCLES):
+    """Phase errors from the divider's first regular edge on, and the reference cycle of that edge.
+
+    The divider is released, and the PFD and pump enabled, on a reference edge at time 0. feedback_s
+    holds the divider's first rising edges after release with the ring at the target. The first edge
+    that a whole divider period follows is the regular one. Edges before it, the divider's start-up
+    pulses, reach the PFD too and dump their charge.
+    """
+    period = parameters.period
+    feedback_s = np.asarray(feedback_s, dtype=float)
+    if feedback_s.size < 2 or np.any(np.diff(feedback_s) <= 0) or feedback_s[0] <= 0:
+        raise BenchError("the divider's first edges after release must be positive and rising")
+    regular = [index for index in range(feedback_s.size - 1)
+               if abs(feedback_s[index + 1] - feedback_s[index] - period) < 0.1 * period]
+    if not regular:
+        raise BenchError("the divider gives no whole period after release")
+    pairs = detector_pairs(feedback_s, period, feedback_s[regular[0]])
+    reach = period - parameters.delay_s - parameters.on_time_s
+    if any(abs(width) >= reach for _, width in pairs):
+        raise BenchError("a detector pulse after release fills the reference cycle, so the detector slips")
+
+    # Each reference cycle from the release moves the feedback edges by the ring's offset. A start-up
+    # pulse is applied in the cycle that its reference edge closes.
+    offsets, advance, cycle = (vctrl_offset_v, vctrl_offset_v), 0.0, 0
+    for index, (closing, width) in enumerate(pairs):
+        last = index == len(pairs) - 1
+        while cycle < (closing if last else closing - 1):
+            idle = loop.PhaseLoop(parameters, 0.0, *offsets)
+            advance -= idle.step()
+            offsets, cycle = (idle.vctrl_offset_v, idle.cz_offset_v), cycle + 1
+        if last:
+            return loop.PhaseLoop(parameters, width - advance, *offsets).run(cycles), closing
+        pulse = loop.PhaseLoop(parameters, width, *offsets)
+        advance += width - pulse.step()
+        offsets, cycle = (pulse.vctrl_offset_v, pulse.cz_offset_v), closing
+
+
+# ----------------------------------------------------------------------------
+# Drift after calibration
+# ----------------------------------------------------------------------------
+
+DRIFT_TEMPERATURES = (-40.0, 125.0)
+DRIFT_SUPPLIES     = (0.665, 0.735)
+DRIFT_TAPS         = (8, 16, 24)
+WINDOW_EDGE_V      = 0.15
+
+
+def drift_conditions(corner):
+    """The corner's process at every pairing of the temperature and supply extremes."""
+    return [ngspice.Corner(f"{corner.name}_drift_{temp:g}C_{vdd:g}V", corner.process, vdd, temp, corner.r_scale,
+                           corner.c_scale, corner.wire_scale) for temp in DRIFT_TEMPERATURES for vdd in DRIFT_SUPPLIES]
+
+
+def pushing(corner, folder, band, workers=WORKERS):
+    """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS."""
+    voltages = [plant.tap_voltage(tap, corner.vdd) for tap in DRIFT_TAPS]
+    conditions = [corner] + drift_conditions(corner)
+    steps = [(band, voltage) for voltage in voltages]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(blocks.staircase_frequencies, conditions, [Path(folder) / "drift"] * len(conditions),
+                             [steps] * len(conditions), [f"drift{index}" for index in range(len(conditions))]))
+    nominal = np.array(rows[0])
+    return np.array(voltages), {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], rows[1:])}
+
+
+class DriftedRing:
+    """Every band as the calibrated band's shape scaled to its own tap-16 frequency, pushed by a condition."""
+
+    def __init__(self, corner, ring, band, push_voltages, push_ratio, vdd):
+        points = sorted((plant.tap_voltage(tap, corner.vdd), value) for (item, tap), value in ring.frequencies.items()
+                        if item == band)
+        voltages, frequencies = (np.array(part) for part in zip(*points))
+        self.shape = (voltages, frequencies / np.interp(plant.tap_voltage(16, corner.vdd), voltages, frequencies))
+        self.middle = {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
+        self.push = (push_voltages, push_ratio)
+        self.vdd = vdd
+
+    def frequency(self, band, vctrl):
+        voltages, shape = self.shape
+        # straight continuation beyond the measured points
+        slope = np.gradient(shape, voltages)
+        if vctrl < voltages[0]:
+            relative = shape[0] + slope[0] * (vctrl - voltages[0])
+        elif vctrl > voltages[-1]:
+            relative = shape[-1] + slope[-1] * (vctrl - voltages[-1])
+        else:
+            relative = np.interp(vctrl, voltages, shape)
+        return self.middle[band] * relative * np.interp(vctrl, *self.push)
+
+    def counter(self, ratio):
+        return lambda band, tap, cycles: count(self.frequency(band, plant.tap_voltage(tap, self.vdd)), cycles, ratio)
+
+    def lock_voltage(self, band, target_hz):
+        grid = np.linspace(0.0, self.vdd, 1401)
+        values = np.array([self.frequency(band, v) for v in grid]) - target_hz
+        above = np.nonzero(values >= 0)[0]
+        return None if above.size == 0 or above[0] == 0 else float(grid[above[0]])
+
+
+def drift_failures(corner, ring, band, push_voltages, pushes, ratios=RATIOS):
+    """Cases that calibrate at one drift condition and cannot hold lock, or wake, at the opposite one."""
+    failures, cases = 0, 0
+    conditions = list(pushes)
+    for calibrated_at in conditions:
+        opposite = next(item for item in conditions
+                        if item.temp != calibrated_at.temp and item.vdd != calibrated_at.vdd)
+        before = DriftedRing(corner, ring, band, push_voltages, pushes[calibrated_at], calibrated_at.vdd)
+        after = DriftedRing(corner, ring, band, push_voltages, pushes[opposite], opposite.vdd)
+        for ratio in ratios:
+            cases += 1
+            try:
+                result = calibration.calibrate(before.counter(ratio))
+            except calibration.CalibrationError:
+                failures += 1
+                continue
+            # the loop must find the target inside the control window at the new condition
+            vlock = after.lock_voltage(result["band"], ratio * plant.REFERENCE_HZ)
+            if vlock is None or not WINDOW_EDGE_V <= vlock <= opposite.vdd - WINDOW_EDGE_V:
+                failures += 1
+    return failures, cases
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+
+
+def calibrated(results):
+    good = {ratio: result for ratio, result in results.items() if not isinstance(result, Exception)}
+    for ratio, result in sorted(results.items()):
+        if isinstance(result, Exception):
+            print(f"# N = {ratio}: calibration failed, {result}")
+    return good
+
+
+def chord_forms(ring, result, ratio, cycles=calibration.SLOPE_CYCLES):
+    """Counted slope per tap of the chords s +- 4 and s +- 8 alone, clamped to the string."""
+    band, tap = result["band"], result["tap"]
+    found = {}
+    for half in (calibration.INNER_HALF_SPAN, calibration.OUTER_HALF_SPAN):
+        low, high = max(0, tap - half), min(calibration.LAST_TAP, tap + half)
+        counts = [count(ring.frequencies[(band, item)], cycles, ratio) for item in (low, high)]
+        found[f"chord{half}"] = (counts[1] - counts[0]) / (high - low)
+    return found
+
+
+def lock_cases(corner, ring, good):
+    """Lock vctrl, KVCO there and the slope error of the counted chord, for every calibrated ratio."""
+    step_v = plant.tap_voltage(1, corner.vdd) - plant.tap_voltage(0, corner.vdd)
+    around = ring.local([(result["band"], result["tap"]) for result in good.values()])
+    found = {}
+    for ratio, result in sorted(good.items()):
+        band, tap = result["band"], result["tap"]
+        taps = (tap - 1, tap, tap + 1)
+        frequencies = around[(band, tap)]
+        voltages = [plant.tap_voltage(item, corner.vdd) for item in taps]
+        vlock, kvco = lock_point(voltages, frequencies, ratio * plant.REFERENCE_HZ)
+        local = local_slope(frequencies, step_v)
+        error = slope_error_pct(counted_slope(result), local, step_v, ratio)
+        forms = {name: slope_error_pct(value, local, step_v, ratio)
+                 for name, value in chord_forms(ring, result, ratio).items()}
+        found[ratio] = {"vlock": vlock, "kvco": kvco, "local": local, "slope_error_pct": error, "forms": forms}
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench of moiety-clock")
+    parser.add_argument("--corner")
+    parser.add_argument("--folder")
+    parser.add_argument("--jobs", type=int, default=WORKERS)
+    parser.add_argument("--design-k", action="store_true", help="also print the K that centres the crossovers")
+    parser.add_argument("--k", type=int, default=calibration.K, help="K of the code rule (default: the RTL's)")
+    parser.add_argument("--write-trim-codes", action="store_true",
+                        help=f"calibrate at {', '.join(CORNERS)} and write {TRIM_CODES.name}")
+    arguments = parser.parse_args(argv)
+    workers = max(1, min(arguments.jobs, WORKERS))
+    if arguments.write_trim_codes:
+        return write_trim_codes(arguments.folder, workers, arguments.k)
+
+    corner = ngspice.current_corner(arguments.corner)
+    folder = Path(arguments.folder or ngspice.run_folder(f"model_{corner.name}"))
+    start = cpu_seconds()
+
+    # ring, calibration and lock points
+    ring = Ring(corner, folder / "ring", workers)
+    good = calibrated(calibrate_all(ring, k=arguments.k))
+    if not good:
+        raise BenchError("calibration failed at every ratio")
+    points = lock_cases(corner, ring, good)
+
+    # other blocks
+    values = blocks.loop_filter(corner, folder)
+    timing = blocks.pfd_timing(corner, folder)
+    top = max(good)
+    woken = blocks.restart(corner, folder, good[top]["band"], plant.tap_voltage(good[top]["tap"], corner.vdd), top)
+    codes = sorted({result["code"] for result in good.values()})
+    currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
+                                     timing["on_time_s"])
+
+    # loop at every ratio
+    delay = timing["delay_s"] + woken["divider_delay_s"]
+    parameters = {}
+    for ratio, result in sorted(good.items()):
+        point = points[ratio]
+        parameters[ratio] = loop.LoopParameters(
+            i0=current_at(currents, result["code"], point["vlock"]), kvco=point["kvco"], rz=values["rz"],
+            cz=values["cz"], cp=values["cp"], ratio=ratio, delay_s=delay, on_time_s=timing["on_time_s"])
+    low, high, margin = loop_figures([(parameters[ratio], sigmas[good[ratio]["code"]]) for ratio in parameters])
+    for ratio, result in sorted(good.items()):
+        crossover, phase = loop.crossover_and_margin(parameters[ratio])
+        print(f"# N = {ratio}  band {result['band']:2d}  tap {result['tap']:2d}  code {result['code']:3d}  "
+              f"vlock {points[ratio]['vlock']:.4f} V  kvco {points[ratio]['kvco'] / 1e9:.3f} GHz/V  "
+              f"I0 {parameters[ratio].i0 * 1e6:.2f} uA ({sigmas[result['code']]:.2f}% sigma)  "
+              f"slope error {points[ratio]['slope_error_pct']:+.2f}%  crossover {crossover / 1e6:.2f} MHz  "
+              f"margin {phase:.1f} deg")
+
+    # relock from standby
+    relock = relock_ns(corner, parameters, woken)
+
+    # drift after calibration, the ring's pushing on transistors
+    push_voltages, pushes = pushing(corner, folder, good[top]["band"], workers)
+    drift, drift_cases = drift_failures(corner, ring, good[top]["band"], push_voltages, pushes)
+    middle = DRIFT_TAPS.index(calibration.MIDDLE_TAP)
+    by_condition = {(item.temp, item.vdd): factor[middle] for item, factor in pushes.items()}
+    supply_push = np.mean([by_condition[(temp, DRIFT_SUPPLIES[1])] - by_condition[(temp, DRIFT_SUPPLIES[0])]
+                           for temp in DRIFT_TEMPERATURES]) * 100 / 2
+    temperature_push = np.mean([by_condition[(DRIFT_TEMPERATURES[1], vdd)] - by_condition[(DRIFT_TEMPERATURES[0], vdd)]
+                                for vdd in DRIFT_SUPPLIES]) * 100
+    print(f"# drift: {drift} of {drift_cases} cases lose lock or cannot wake")
+
+    figures = {
+        "bandwidth_min_mhz":    low / 1e6,
+        "bandwidth_max_mhz":    high / 1e6,
+        "phase_margin_min_deg": margin,
+        "slope_error_pct":      max(abs(point["slope_error_pct"]) for point in points.values()),
+        "trim_code_low":        min(codes),
+        "trim_code_high":       max(codes),
+        "calibration_failures": len(RATIOS) - len(good),
+        "i0_sigma_max_pct":     max(sigmas.values()),
+        "pfd_delay_ps":         timing["delay_s"] * 1e12,
+        "on_time_ps":           timing["on_time_s"] * 1e12,
+        "divider_delay_ps":     woken["divider_delay_s"] * 1e12,
+        "ring_restart_ns":      woken["restart_s"] * 1e9,
+        "drift_lock_failures":  drift,
+        "pushing_supply_pct":   supply_push,
+        "pushing_temp_pct":     temperature_push,
+    }
+    # the chords alone, for comparison with the rule's combination
+    for name in ("chord4", "chord8"):
+        errors = [point["forms"][name] for point in points.values()]
+        print(f"# slope error of the {name[5:]}-tap half chord alone: {min(errors):+.2f} to {max(errors):+.2f}%")
+    if arguments.design_k:
+        cases = [(parameters[ratio], good[ratio]["code"],
+                  counted_slope(good[ratio]) * calibration.FULL_SPAN) for ratio in parameters]
+        figures["k_design"] = design_k(cases)
+    if relock is not None:
+        figures["relock_ns"] = relock
+    ngspice.print_figures(figures)
+
+    # jitter last, so that the figures above stand when the noise model fails
+    ngspice.print_figures({"jitter_ps": jitter_ps(corner, folder, good[top], points[top], parameters[top]),
+                           "cpu_s": cpu_seconds() - start})
+    return 0 if len(good) == len(RATIOS) else 1
+
+
+def relock_ns(corner, parameters, woken):
+    """Worst wake over the ratios, the stored tap half a tap either side of the lock point.
+
+    The divider's edges after release are those of the top ratio on transistors, scaled to the
+    target. Returns None when a case falls outside what the loop model can follow.
+    """
+    half_tap = 0.5 * (plant.tap_voltage(1, corner.vdd) - plant.tap_voltage(0, corner.vdd))
+    worst, detail = 0.0, None
+    for ratio, p in sorted(parameters.items()):
+        edges = woken["feedback_s"] * woken["ring_hz"] / (max(parameters) * p.f_ref)
+        settled = loop.static_phase_error_s(p)
+        for offset in (-half_tap, half_tap):
+            try:
+                errors, cycle = wake_errors(p, edges, offset)
+            except (BenchError, loop.LoopError) as error:
+                print(f"# N = {ratio}: wake from {offset * 1e3:+.1f} mV not modelled, {error}")
+                return None
+            index = loop.settling_cycles(errors, settled, RELOCK_TOLERANCE)
+            if index is None:
+                print(f"# N = {ratio}: no relock within {RELOCK_CYCLES} cycles from {offset * 1e3:+.1f} mV")
+                index = len(errors)
+            time = (WAKE_CYCLES + cycle + index) * p.period
+            if time > worst:
+                worst, detail = time, (ratio, offset, cycle, errors[0], np.max(np.abs(errors)), index)
+    ratio, offset, cycle, first, largest, index = detail
+    print(f"# relock worst at N = {ratio}, vctrl {offset * 1e3:+.1f} mV off: divider edges after release at "
+          f"{', '.join(f'{edge * 1e9:.2f}' for edge in woken['feedback_s'][:4])} ns, first regular pair in "
+          f"cycle {cycle} at {first * 1e12:.0f} ps, largest error {largest * 1e12:.0f} ps, within "
+          f"{RELOCK_TOLERANCE * 1e12:.0f} ps after {index} more cycles")
+    return worst * 1e9
+
+
+def jitter_ps(corner, folder, result, point, parameters):
+    """Integrated jitter from the noise model at the top ratio. A missing model fails the bench."""
+    try:
+        from model import jitter
+    except ImportError as error:
+        raise BenchError(f"the jitter model is missing ({error})") from error
+    sources = jitter.measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
+                                     code=result["code"])
+    found = jitter.integrate(sources, parameters)
+    for name, value in found["by_source_ps"].items():
+        print(f"# jitter from {name}: {value:.3f} ps")
+    return float(found["jitter_ps"])
+
+
+def write_trim_codes(folder, workers, k=calibration.K):
+    """Lowest and highest code that calibration sets at each locked corner, over every ratio."""
+    found = {"generated_by": f"generated by `{TRIM_COMMAND}` from the oscillator bench's deck, the ring held "
+                             "running across taps; do not edit"}
+    for name in CORNERS:
+        corner = ngspice.current_corner(name)
+        place = Path(folder or f"/tmp/model/trim_codes") / name
+        good = calibrated(calibrate_all(Ring(corner, place / "ring", workers), k=k))
+        if len(good) != len(RATIOS):
+            raise BenchError(f"calibration failed at {name}, so its trim codes are unknown")
+        codes = [result["code"] for result in good.values()]
+        found[name] = [min(codes), max(codes)]
+        print(f"# {name}: codes {min(codes)} to {max(codes)}")
+    lines = [f'  "{key}": {json.dumps(value)}' for key, value in found.items()]
+    TRIM_CODES.write_text("{\n" + ",\n".join(lines) + "\n}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ngspice.SimulationError, measure.MeasurementError, loop.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,350 @@
+# ============================================================================
+# test_model_bench.py    Counts, slopes, loop figures and wake of the model bench
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import measure, ngspice
+from model import bench, blocks, calibration, loop, plant
+from model.bench import BenchError
+
+CORNER = ngspice.Corner("tt_0p70V_25C", "tt", 0.70, 25.0)
+STEP_V = plant.tap_voltage(1, 0.70) - plant.tap_voltage(0, 0.70)
+
+
+def parameters(**changes):
+    values = dict(i0=45e-6, kvco=4.4e9, rz=9.9e3, cz=6.8e-12, cp=0.45e-12, ratio=31, delay_s=80e-12)
+    values.update(changes)
+    return loop.LoopParameters(**values)
+
+
+# ----------------------------------------------------------------------------
+# Counts and slopes
+# ----------------------------------------------------------------------------
+
+def test_count_of_the_target_is_the_window():
+    assert bench.count(7.75e9, 512, 31) == 512
+    assert bench.count(7.75e9 * 1.01, 4096, 31) == round(4096 * 1.01)
+    assert bench.count(6.0e9, 512, 24) == 512
+    with pytest.raises(BenchError):
+        bench.count(float("nan"), 512, 31)
+    with pytest.raises(BenchError):
+        bench.count(-1.0, 512, 31)
+
+
+def test_counted_slope_follows_the_rule():
+    # both chords whole: (8 dn4 - dn8) / 3 over 16 taps
+    result = {"tap": 16, "count_a": 3760, "count_c": 3880, "count_d": 4120, "count_b": 4240}
+    assert bench.counted_slope(result) == pytest.approx((8 * 240 - 480) / 3 / 16)
+    # a bend: the outer chord reads low, and the combination takes it out
+    result.update(count_a=3780, count_b=4220)
+    assert bench.counted_slope(result) == pytest.approx((8 * 240 - 440) / 3 / 16)
+    assert bench.counted_slope(result) > 240 / 8
+    # tap 6 clamps the outer chord to taps 0 and 14, so the inner chord alone is used
+    assert bench.counted_slope({"tap": 6, "count_a": 0, "count_c": 4000, "count_d": 4240, "count_b": 0}) == \
+        pytest.approx(30.0)
+
+
+def test_slope_error_against_a_straight_line():
+    # 4.4 GHz/V at N = 31: counts per tap over 4096 cycles
+    per_tap = 4096 * 4.4e9 * STEP_V / (31 * 250e6)
+    assert bench.slope_error_pct(per_tap, 4.4e9, STEP_V, 31) == pytest.approx(0.0, abs=1e-9)
+    assert bench.slope_error_pct(1.02 * per_tap, 4.4e9, STEP_V, 31) == pytest.approx(2.0)
+    assert bench.slope_error_pct(0.5 * per_tap, 4.4e9, STEP_V, 31) == pytest.approx(-50.0)
+    with pytest.raises(BenchError):
+        bench.slope_error_pct(per_tap, 0.0, STEP_V, 31)
+
+
+def test_local_slope_of_three_points():
+    assert bench.local_slope([7.0e9, 7.05e9, 7.1e9], 0.0125) == pytest.approx(4.0e9)
+
+
+def test_lock_point_on_a_parabola():
+    voltages = [0.30, 0.3129, 0.3258]
+
+    def curve(v):
+        return 7.0e9 + 4.0e9 * (v - 0.3) + 20e9 * (v - 0.3) ** 2
+
+    vlock, slope = bench.lock_point(voltages, [curve(v) for v in voltages], curve(0.31))
+    assert vlock == pytest.approx(0.31, abs=1e-9)
+    assert slope == pytest.approx(4.0e9 + 40e9 * 0.01, rel=1e-6)
+    with pytest.raises(BenchError):
+        bench.lock_point(voltages, [curve(v) for v in voltages], 9.0e9)
+    with pytest.raises(BenchError):
+        bench.lock_point(voltages[::-1], [curve(v) for v in voltages], curve(0.31))
+
+
+# ----------------------------------------------------------------------------
+# Calibration on the measured ring
+# ----------------------------------------------------------------------------
+
+class LinearRing(bench.Ring):
+    """Bands 7% apart, each a straight line of 4.4 GHz/V; band 4 at 7.75 GHz at tap 16."""
+
+    def __init__(self):
+        super().__init__(CORNER, "/nonexistent")
+        self.asked = []
+
+    def measure(self, pairs):
+        found = self.frequencies
+        wanted = sorted(set(pairs) - set(found))
+        if wanted:
+            self.asked.append(wanted)
+        for band, tap in wanted:
+            found[(band, tap)] = (7.75e9 * 1.07 ** (4 - band)
+                                  + 4.4e9 * (plant.tap_voltage(tap, 0.70) - plant.tap_voltage(16, 0.70)))
+
+
+def test_calibration_on_the_ring_matches_the_rule():
+    ring = LinearRing()
+    results = bench.calibrate_all(ring, ratios=(31, 24))
+    assert results[31]["band"] == 4 and results[31]["tap"] == 16
+    exact = calibration.calibrate(ring.counter(24))
+    assert results[24] == exact
+    # tap 16 of every band first, then the chords, then the slope taps
+    assert len(ring.asked) == 3
+    assert {(4, tap) for tap in (8, 12, 20, 24)} <= set(ring.frequencies)
+    assert {(4, 12), (4, 20)} <= set(ring.asked[2])
+    assert len(ring.asked[0]) == calibration.BANDS
+
+
+def test_local_runs_step_into_each_centre(monkeypatch):
+    seen = []
+
+    def fake(corner, folder, steps, stem):
+        seen.append(list(steps))
+        return [1e9 * band + 1e6 * tap for band, tap in steps]
+
+    monkeypatch.setattr(bench, "_measure_steps", fake)
+    ring = bench.Ring(CORNER, "/nonexistent", workers=1)
+    found = ring.local([(4, 12), (6, 20), (4, 12)])
+    assert seen == [[(4, 10), (4, 11), (4, 12), (4, 13), (6, 18), (6, 19), (6, 20), (6, 21)]]
+    assert found[(4, 12)] == [4.011e9, 4.012e9, 4.013e9]
+    assert found[(6, 20)] == [6.019e9, 6.02e9, 6.021e9]
+
+
+def test_calibration_error_is_kept_per_ratio():
+    ring = LinearRing()
+    results = bench.calibrate_all(ring, ratios=(31,), k=20)
+    assert isinstance(results[31], calibration.CalibrationError)
+    assert results[31].cause == "code range"
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def test_loop_figures_pick_the_extremes_in_either_order():
+    slow, fast = parameters(i0=30e-6), parameters(i0=60e-6)
+    low_slow, _ = loop.crossover_and_margin(slow)
+    high_fast, _ = loop.crossover_and_margin(fast)
+    for cases in ([(slow, 0.0), (fast, 0.0)], [(fast, 0.0), (slow, 0.0)]):
+        low, high, margin = bench.loop_figures(cases)
+        assert low == pytest.approx(low_slow) and high == pytest.approx(high_fast)
+        assert margin == pytest.approx(min(loop.crossover_and_margin(p)[1] for p, _ in cases))
+
+
+def test_three_sigma_of_the_current_widens_the_bandwidth():
+    nominal = bench.loop_figures([(parameters(), 0.0)])
+    spread = bench.loop_figures([(parameters(), 5.0)])
+    assert spread[0] < nominal[0] == nominal[1] < spread[1]
+    low, _ = loop.crossover_and_margin(parameters(i0=45e-6 * 0.85))
+    assert spread[0] == pytest.approx(low)
+    with pytest.raises(BenchError):
+        bench.loop_figures([])
+
+
+def test_design_k_centres_the_crossovers():
+    cases = [(parameters(ratio=31), 30, 200.0), (parameters(ratio=24, kvco=3.0e9), 30, 180.0)]
+    k = bench.design_k(cases)
+    found = [loop.crossover_and_margin(p.replace(i0=p.i0 * (k / difference) / code))[0]
+             for p, code, difference in cases]
+    assert math.sqrt(min(found) * max(found)) == pytest.approx(9.5e6, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Wake
+# ----------------------------------------------------------------------------
+
+def test_wake_without_start_up_pulses_settles():
+    p = parameters()
+    edges = [4e-9 + 30e-12 + index * 4e-9 for index in range(3)]
+    errors, cycle = bench.wake_errors(p, edges, 0.0, cycles=300)
+    assert cycle == 1
+    assert errors[0] == pytest.approx(30e-12)
+    assert abs(errors[-1]) < 1e-12
+
+
+def test_a_start_up_pulse_dumps_charge_and_moves_the_pairing():
+    p = parameters()
+    clean, cycle = bench.wake_errors(p, [5.5e-9, 9.5e-9], 0.0, cycles=2)
+    assert cycle == 1 and clean[0] == pytest.approx(1.5e-9)
+    # DN from 0.2 ns to the edge at 4 ns, then the regular edge pairs with the edge at 8 ns
+    dumped, cycle = bench.wake_errors(p, [0.2e-9, 1.6e-9, 5.5e-9, 9.5e-9], 0.0, cycles=2)
+    # the edge at 1.6 ns starts the divider's whole periods but finds DN already set
+    assert cycle == 2
+    assert dumped[0] > -2.5e-9
+    pairs = bench.detector_pairs([0.2e-9, 1.6e-9, 5.5e-9, 9.5e-9], 4e-9, 1.6e-9)
+    assert pairs == [(1, pytest.approx(-3.8e-9)), (2, pytest.approx(-2.5e-9))]
+
+
+def test_a_fast_ring_makes_the_first_edge_early():
+    p = parameters()
+    slow, _ = bench.wake_errors(p, [4.1e-9, 8.1e-9, 12.1e-9], -0.006, cycles=2)
+    fast, _ = bench.wake_errors(p, [4.1e-9, 8.1e-9, 12.1e-9], 0.006, cycles=2)
+    assert fast[0] < slow[0]
+
+
+@pytest.mark.parametrize("edges", [[], [4e-9], [4e-9, 3e-9], [-1e-9, 3e-9], [1e-9, 2e-9, 3e-9]])
+def test_garbled_wake_edges_raise(edges):
+    with pytest.raises(BenchError):
+        bench.wake_errors(parameters(), edges, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Block helpers
+# ----------------------------------------------------------------------------
+
+def test_edge_delay_pairs_each_edge_with_the_next():
+    first = np.arange(5) * 1e-9
+    assert blocks.edge_delay(first, first + 40e-12, 1e-9) == pytest.approx(40e-12)
+    # an edge before the reference, or more than half a period after it, makes no pair
+    with pytest.raises(measure.MeasurementError):
+        blocks.edge_delay(first, first - 40e-12, 1e-9, least=1)
+    with pytest.raises(measure.MeasurementError):
+        blocks.edge_delay(first, first + 0.7e-9, 1e-9)
+
+
+def test_bias_time_constant_from_the_netlist():
+    assert blocks.bias_tau_s(CORNER) == pytest.approx(500e3 * 5e-12)
+    slow = ngspice.Corner("ss_0p665V_125C", "ss", 0.665, 125.0, 1.15, 1.15)
+    assert blocks.bias_tau_s(slow) == pytest.approx(500e3 * 5e-12 * 1.15 ** 2)
+
+
+def test_filter_from_the_netlist(tmp_path):
+    values = blocks.loop_filter(CORNER, tmp_path)
+    assert values["rz"] == pytest.approx(9.9e3)
+    assert values["cz"] / values["cp"] == pytest.approx(15.0, rel=0.02)
+
+
+def test_missing_cell_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.sp"))
+    with pytest.raises(ngspice.SimulationError):
+        blocks.loop_filter(CORNER, tmp_path)
+    (tmp_path / "none.sp").write_text("* no cells\n")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.bias_tau_s(CORNER)
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+
+def drifted(ring, push):
+    voltages = np.array([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
+    return voltages, {condition: np.full(3, 1 + push.get((condition.temp, condition.vdd), 0.0))
+                      for condition in bench.drift_conditions(CORNER)}
+
+
+def calibrated_ring():
+    ring = LinearRing()
+    bench.calibrate_all(ring, ratios=bench.RATIOS)
+    return ring
+
+
+def test_no_pushing_holds_every_case():
+    ring = calibrated_ring()
+    voltages, pushes = drifted(ring, {})
+    assert bench.drift_failures(CORNER, ring, 4, voltages, pushes) == (0, 4 * len(bench.RATIOS))
+
+
+def test_drifted_ring_follows_the_measured_band():
+    ring = calibrated_ring()
+    voltages, pushes = drifted(ring, {})
+    model = bench.DriftedRing(CORNER, ring, 4, voltages, pushes[bench.drift_conditions(CORNER)[0]], 0.70)
+    for tap in (8, 16, 24):
+        assert model.frequency(4, plant.tap_voltage(tap, 0.70)) == pytest.approx(ring.frequencies[(4, tap)])
+    assert model.lock_voltage(4, 7.75e9) == pytest.approx(plant.tap_voltage(16, 0.70), abs=1e-3)
+
+
+def test_strong_pushing_loses_lock_in_either_direction():
+    ring = calibrated_ring()
+    for sign in (1, -1):
+        push = {(temp, 0.735): sign * 0.15 for temp in bench.DRIFT_TEMPERATURES}
+        voltages, pushes = drifted(ring, push)
+        failures, cases = bench.drift_failures(CORNER, ring, 4, voltages, pushes)
+        assert 0 < failures <= cases
+
+
+# ----------------------------------------------------------------------------
+# Staircase deck
+# ----------------------------------------------------------------------------
+
+def test_step_ends_wait_longer_for_larger_steps():
+    tap_v = STEP_V
+    steps = [(4, 0.30), (4, 0.30 + tap_v), (4, 0.30 + 9 * tap_v), (5, 0.30 + 9 * tap_v)]
+    ends = blocks.step_ends(steps, 0.70)
+    assert ends[0] == pytest.approx(blocks.WARM_NS)
+    gaps = np.diff(ends) - blocks.WINDOW_NS
+    assert gaps == pytest.approx([1.6, 2.3, 3.5])
+
+
+def test_staircase_deck_steps_every_source():
+    steps = [(4, 0.30), (5, 0.31), (12, 0.32)]
+    text = blocks.staircase_deck(CORNER, steps, "x", blocks.step_ends(steps, 0.70))
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    assert "0.3 " in lines["Vctrl_src"] and lines["Vctrl_src"].rstrip(")").endswith("0.32")
+    # band 4 = 0100, 5 = 0101, 12 = 1100
+    assert lines["Vb0"].rstrip(")").split()[-1] == "0" and "0.7" in lines["Vb0"]
+    assert lines["Vb3"].rstrip(")").split()[-1] == "0.7"
+    assert lines["Vb2"].count("0.7") == 5
+    assert "tran" in text and text.count(".control") == 1
+
+
+def test_pair_fit_ignores_alternating_periods():
+    periods = np.tile([130e-12, 131e-12], 6)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))[:12]
+    assert blocks.pair_fit_frequency(edges) == pytest.approx(1 / 130.5e-12, rel=2e-4)
+    assert blocks.pair_fit_frequency(edges[:11]) == pytest.approx(1 / 130.5e-12, rel=2e-4)
+    with pytest.raises(measure.MeasurementError):
+        blocks.pair_fit_frequency(edges[:3])
+
+
+def test_chord_forms_on_a_straight_and_a_bent_band():
+    ring = calibrated_ring()
+    result = {"band": 4, "tap": 16}
+    for tap in range(32):
+        ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * tap
+    forms = bench.chord_forms(ring, result, 31)
+    per_tap = 4096 * 50e6 / (31 * 250e6)
+    assert forms["chord4"] == pytest.approx(per_tap, rel=2e-3)
+    assert forms["chord8"] == pytest.approx(per_tap, rel=2e-3)
+    # a cubic bend: the longer chord reads lower
+    for tap in range(32):
+        ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * (tap - 16) - 0.1e6 * (tap - 16) ** 3
+    forms = bench.chord_forms(ring, result, 31)
+    assert forms["chord8"] < forms["chord4"] < per_tap
+
+
+def test_lock_cases_for_several_ratios():
+    class Straight(bench.Ring):
+        def local(self, centres):
+            return {(band, tap): [7.75e9 + 50e6 * (item - 16) for item in (tap - 1, tap, tap + 1)]
+                    for band, tap in centres}
+
+    ring = Straight(CORNER, "/nonexistent")
+    for tap in range(32):
+        ring.frequencies[(4, tap)] = 7.75e9 + 50e6 * (tap - 16)
+    counts = {tap: bench.count(ring.frequencies[(4, tap)], 4096, 31) for tap in range(32)}
+    good = {31: {"band": 4, "tap": 16, "count_a": counts[8], "count_c": counts[12], "count_d": counts[20],
+                 "count_b": counts[24]},
+            30: {"band": 4, "tap": 11, "count_a": counts[3], "count_c": counts[7], "count_d": counts[15],
+                 "count_b": counts[19]}}
+    found = bench.lock_cases(CORNER, ring, good)
+    assert found[31]["vlock"] == pytest.approx(plant.tap_voltage(16, 0.70), abs=1e-6)
+    assert found[30]["vlock"] == pytest.approx(plant.tap_voltage(11, 0.70), abs=1e-6)
+    assert found[31]["kvco"] == pytest.approx(50e6 / STEP_V, rel=1e-6)
+    assert abs(found[31]["slope_error_pct"]) < 0.5
