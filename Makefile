@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER  ?= tt_0p70V_25C
 
-.PHONY: all setup test loop osc pump signoff crossings clean
+.PHONY: all setup test loop osc pump model logic pfd signoff crossings clean
 
 all: test loop
 
@@ -18,6 +18,7 @@ all: test loop
 setup: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
+	command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest cocotb==2.1.0
 	touch $@
@@ -37,6 +38,15 @@ osc: setup
 
 pump: setup
 	$(PYTHON) -m benches.pump --corner $(CORNER)
+
+model: setup
+	$(PYTHON) -m model.bench --corner $(CORNER)
+
+logic: setup
+	$(PYTHON) -m benches.logic
+
+pfd: setup
+	$(PYTHON) -m benches.pfd --corner $(CORNER)
 
 signoff: setup
 	signoff run signoff/moiety_clock.toml

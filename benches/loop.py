@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, ngspice, osc, pfd, pump
-from model import filter_sizing
+from model import blocks, filter_sizing
 from model.filter_values import filter_values
 from model.loop import LoopParameters, crossover_and_margin, phase_step_response
 
@@ -491,6 +491,9 @@ def main(argv=None):
     _, currents = pump.operating_points(corner, folder / "pump_code", "i0", [{}], [code], [vlock], 1e-10)
     i0 = float(currents[0, 0, 0])
 
+    # charge a cycle against the offset at the PFD's pins, at the code and lock vctrl
+    transfer = blocks.pump_transfer(corner, folder / "transfer", code, vctrl=vlock)
+
     # transistors, open loop, then again at the vctrl that corrects the ring's own load
     columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
     first, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns)
@@ -530,9 +533,11 @@ def main(argv=None):
     # model from the start of the settling run
     values = filter_values(corner.r_scale, corner.c_scale)
     pfd_delay = detector_delay(reference, edges(time_axis, signals["up"], vdd))
-    # The divider's delay sits in the loop beside the detector's, so the model takes their sum.
-    parameters = LoopParameters(i0=i0, kvco=kvco, rz=values["rz"], cz=values["cz"], cp=values["cp"], ratio=RATIO,
-                                f_ref=F_REF, delay_s=pfd_delay + divider_delay)
+    # The divider's delay sits in the loop beside the detector's, so the model takes their sum. The
+    # pump gain and width curve are the measured transfer, not the DC current.
+    parameters = LoopParameters(i0=transfer["gain"], kvco=kvco, rz=values["rz"], cz=values["cz"], cp=values["cp"],
+                                ratio=RATIO, f_ref=F_REF, delay_s=pfd_delay + divider_delay,
+                                width_curve=transfer["curve"])
     crossover, margin = crossover_and_margin(parameters)
     compared = comparison_cycles(crossover)
     modelled = phase_step_response(parameters, float(settling_errors[0]), compared, START_OFFSET)
@@ -575,6 +580,8 @@ def main(argv=None):
         "tap": tap,
         "kvco_ghz_per_v": kvco / 1e9,
         "i0_ua": i0 * 1e6,
+        "pump_gain_ua": transfer["gain"] * 1e6,
+        "pump_gain_share_pct": 100 * transfer["gain"] / i0,
         "vctrl_lock_v": vlock,
         "vctrl_check_v": vcheck,
         "ring_open_loop_ghz": ring_frequency / 1e9,

@@ -294,6 +294,98 @@ def sampler_window(corner, folder, jobs=2):
 
 
 # ----------------------------------------------------------------------------
+# Transfer at a chosen code
+# ----------------------------------------------------------------------------
+
+STEP_OFFSETS_PS = (-200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200)
+# The first pulse after in-phase cycles carries about a fifth less charge than the
+# ones that follow it at the same offset, and the pump's internal nodes ring for a
+# few cycles after it. The loop sees trains of nearly equal errors, so the transfer
+# is the mean charge of the train's cycles after its first.
+TRAIN_CYCLES    = 8
+
+
+def with_code(text, code):
+    """Deck text with the pump's code pins tied for code in place of CODE."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 1 <= code <= 127:
+        raise ValueError(f"code must be a whole number from 1 to 127, not {code!r}")
+    lines, tied = text.splitlines(), set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Rcode") and words[1] == "code" + words[0][5:] \
+                and words[2] in ("vdd", "vss") and words[3] == "1k":
+            bit = int(words[0][5:])
+            lines[index] = f"Rcode{bit} code{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k"
+            tied.add(bit)
+    if tied != set(range(7)):
+        raise ValueError("the deck does not tie the seven code pins")
+    return "\n".join(lines) + "\n"
+
+
+def with_tap(text, vctrl, vdd):
+    """Deck text with the tap string set for vctrl in place of the mid tap, same total resistance."""
+    if not 0.1 * vdd <= vctrl <= 0.9 * vdd:
+        raise ValueError(f"a tap at {vctrl!r} V lies outside a tenth of the supply from either rail")
+    fraction = vctrl / vdd
+    lines, set_up = text.splitlines(), set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 4 and words[0] in ("Rtap_high", "Rtap_low") and words[3] == "{20k*r_scale}":
+            share = 1 - fraction if words[0] == "Rtap_high" else fraction
+            lines[index] = " ".join(words[:3] + [f"{{{40 * share:.6g}k*r_scale}}"])
+            set_up.add(words[0])
+    if set_up != {"Rtap_high", "Rtap_low"}:
+        raise ValueError("the deck does not hold the mid-tap string")
+    return "\n".join(lines) + "\n"
+
+
+def train_charge(charges):
+    """Mean charge of a train's cycles after its first."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 2 or not np.all(np.isfinite(charges)):
+        raise measure.MeasurementError("a train needs two or more finite charges")
+    return float(charges[1:].mean())
+
+
+def coded_transfer_case(corner, folder, offset, code, vctrl=None, cycles=TRAIN_CYCLES):
+    """Pin offset and charge a cycle of a train of equal offsets at a pump code and tap, and vctrl before it."""
+    offsets = [0.0] * WARM_CYCLES + [offset] * cycles
+    references = [FIRST_REF + index * PERIOD for index in range(len(offsets))]
+    feedbacks = [reference + offset for reference, offset in zip(references, offsets)]
+    saves = ["v(vctrl)", "v(xfilter.zmid)", "v(ref)", "v(fb)"]
+    stop = references[-1] + PERIOD / 2 + 0.1e-9
+    name = f"train_c{code}_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:g}"
+    text = with_code(build(corner, references, feedbacks, PERIOD, stop, STEP, saves, ACCURATE), code)
+    if vctrl is not None:
+        text = with_tap(text, vctrl, corner.vdd)
+        name = f"{name}_v{vctrl * 1e3:.0f}"
+    path = Path(folder) / name
+    ngspice.run(text, path, name)
+    time, wave = ngspice.table(path / "pfd.dat", ["vctrl", "zmid", "ref", "fb"])
+    if time[-1] < stop * 0.999:
+        raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s, before {stop:g} s")
+    measured = pin_offsets(time, wave, corner.vdd, offsets)[WARM_CYCLES:]
+    values = filter_values(corner.r_scale, corner.c_scale)
+    marks = [reference - PERIOD / 2 for reference in references[WARM_CYCLES:]] + [references[-1] + PERIOD / 2]
+    charges = cycle_charges(time, wave["vctrl"], wave["zmid"], marks, values["cp"], values["cz"])
+    return float(measured[1:].mean()), train_charge(charges), float(np.interp(marks[0], time, wave["vctrl"]))
+
+
+def coded_transfer(corner, folder, code, offsets_ps=STEP_OFFSETS_PS, jobs=2, vctrl=None):
+    """Pin offsets (s), net charge per reference cycle (C) in trains and vctrl before them, at one code.
+
+    vctrl sets the tap that the filter starts from, the mid tap when None.
+    """
+    if 0 not in offsets_ps:
+        raise ValueError("the offsets must include zero")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        cases = list(pool.map(lambda offset: coded_transfer_case(corner, folder, offset * 1e-12, code, vctrl),
+                              offsets_ps))
+    return (np.array([case[0] for case in cases]), np.array([case[1] for case in cases]),
+            cases[list(offsets_ps).index(0)][2])
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 

@@ -30,6 +30,10 @@ WAKE_CYCLES      = 2 + 8
 RELOCK_TOLERANCE = 10e-12
 RELOCK_CYCLES    = 500
 
+# Pump transfer offsets. The width curve is nearly straight from 20 to 200 ps
+# (within 1.5% at 50 and 100 ps at tt and ff), so those offsets are left out to save CPU.
+TRANSFER_OFFSETS_PS = (-200, -20, -10, 0, 10, 20, 200)
+
 
 class BenchError(RuntimeError):
     pass
@@ -205,15 +209,16 @@ def calibrate_all(ring, ratios=RATIOS, k=calibration.K):
 # Pump current
 # ----------------------------------------------------------------------------
 
-def pump_currents(corner, folder, codes, levels, on_time_s):
+def pump_currents(corner, folder, codes, levels, on_time_s, extra_levels=()):
     """Nominal I0 (A) at each code over the lock levels, and its perturbation sigma (%) at each code.
 
     The perturbation runs at the lowest and highest code, at the middle level, and is interpolated
-    between them by code.
+    between them by code. extra_levels only widen the grid of the nominal currents.
     """
     codes = sorted(set(codes))
     # a grid of whole 20 mV steps, which the sweep reaches exactly
-    low, high = math.floor(min(levels) / 0.02), math.ceil(max(levels) / 0.02)
+    reach = list(levels) + list(extra_levels)
+    low, high = math.floor(min(reach) / 0.02), math.ceil(max(reach) / 0.02)
     nominal = [0.02 * index for index in range(low, max(high, low + 1) + 1)]
     _, currents = pump.operating_points(corner, Path(folder) / "i0", "i0", [{}], codes, nominal, on_time_s)
     found = pump.cell_devices(pump.netlist_text())
@@ -228,6 +233,26 @@ def pump_currents(corner, folder, codes, levels, on_time_s):
 def current_at(table, code, vctrl):
     levels, currents = table[code]
     return float(np.interp(vctrl, levels, currents)) if levels.size > 1 else float(currents[0])
+
+
+def pump_gain(transfers, table, code, vctrl):
+    """Pump gain (A) and width curve at a code and vctrl, from transfers measured at one or two codes.
+
+    Each measured gain is taken as a share of the DC current at its code and run's vctrl. The share
+    and the width curve are interpolated linearly in code, and the share scales the DC current at
+    the code and vctrl asked for.
+    """
+    ordered = sorted(transfers, key=lambda item: item["code"])
+    if not 1 <= len(ordered) <= 2 or len({item["code"] for item in ordered}) != len(ordered):
+        raise BenchError("the pump transfer is measured at one or two distinct codes")
+    low, high = ordered[0]["code"], ordered[-1]["code"]
+    if not low <= code <= high:
+        raise BenchError(f"code {code} lies outside the measured transfers, {low} to {high}")
+    shares = [item["gain"] / current_at(table, item["code"], item["vctrl"]) for item in ordered]
+    fraction = 0.0 if high == low else (code - low) / (high - low)
+    share = shares[0] + fraction * (shares[-1] - shares[0])
+    curve = loop.blended_curve(ordered[0]["curve"], ordered[-1]["curve"], fraction)
+    return share * current_at(table, code, vctrl), curve
 
 
 # ----------------------------------------------------------------------------
@@ -250,8 +275,8 @@ def loop_figures(cases, sigmas=SIGMAS):
 def design_k(cases, target_hz=DESIGN_CROSSOVER):
     """K that puts the geometric centre of the crossovers at the target, codes unrounded.
 
-    Each case is (parameters at its code, code, counted difference over the full slope span); I0 is
-    taken proportional to the code around the code measured.
+    Each case is (parameters at its code, code, counted difference over the full slope span); the pump
+    gain is taken proportional to the code around the code measured.
     """
     def centre(k):
         found = []
@@ -495,23 +520,34 @@ def main(argv=None):
     top = max(good)
     woken = blocks.restart(corner, folder, good[top]["band"], plant.tap_voltage(good[top]["tap"], corner.vdd), top)
     codes = sorted({result["code"] for result in good.values()})
+    transfers = [blocks.pump_transfer(corner, folder / f"code{code}", code, min(workers, 2),
+                                      offsets_ps=TRANSFER_OFFSETS_PS)
+                 for code in sorted({codes[0], codes[-1]})]
     currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
-                                     timing["on_time_s"])
+                                     timing["on_time_s"], [item["vctrl"] for item in transfers])
+    for item in transfers:
+        direct = current_at(currents, item["code"], item["vctrl"])
+        print(f"# pump transfer at code {item['code']}: {item['gain'] * 1e6:.2f} uA a second of error within "
+              f"+-{loop.SMALL_SIGNAL_S * 1e12:g} ps, {100 * item['gain'] / direct:.1f}% of DC I0 "
+              f"{direct * 1e6:.2f} uA at vctrl {item['vctrl']:.4f} V")
 
-    # loop at every ratio
+    # loop at every ratio, the pump gain as measured on the PFD and pump
     delay = timing["delay_s"] + woken["divider_delay_s"]
     parameters = {}
     for ratio, result in sorted(good.items()):
         point = points[ratio]
+        gain, curve = pump_gain(transfers, currents, result["code"], point["vlock"])
         parameters[ratio] = loop.LoopParameters(
-            i0=current_at(currents, result["code"], point["vlock"]), kvco=point["kvco"], rz=values["rz"],
-            cz=values["cz"], cp=values["cp"], ratio=ratio, delay_s=delay, on_time_s=timing["on_time_s"])
+            i0=gain, kvco=point["kvco"], rz=values["rz"], cz=values["cz"], cp=values["cp"], ratio=ratio,
+            delay_s=delay, on_time_s=timing["on_time_s"], width_curve=curve)
     low, high, margin = loop_figures([(parameters[ratio], sigmas[good[ratio]["code"]]) for ratio in parameters])
     for ratio, result in sorted(good.items()):
         crossover, phase = loop.crossover_and_margin(parameters[ratio])
         print(f"# N = {ratio}  band {result['band']:2d}  tap {result['tap']:2d}  code {result['code']:3d}  "
               f"vlock {points[ratio]['vlock']:.4f} V  kvco {points[ratio]['kvco'] / 1e9:.3f} GHz/V  "
-              f"I0 {parameters[ratio].i0 * 1e6:.2f} uA ({sigmas[result['code']]:.2f}% sigma)  "
+              f"gain {parameters[ratio].i0 * 1e6:.2f} uA of DC I0 "
+              f"{current_at(currents, result['code'], points[ratio]['vlock']) * 1e6:.2f} uA "
+              f"({sigmas[result['code']]:.2f}% sigma)  "
               f"slope error {points[ratio]['slope_error_pct']:+.2f}%  crossover {crossover / 1e6:.2f} MHz  "
               f"margin {phase:.1f} deg")
 
@@ -538,6 +574,8 @@ def main(argv=None):
         "trim_code_high":       max(codes),
         "calibration_failures": len(RATIOS) - len(good),
         "i0_sigma_max_pct":     max(sigmas.values()),
+        "pump_gain_share_pct":  min(100 * item["gain"] / current_at(currents, item["code"], item["vctrl"])
+                                    for item in transfers),
         "pfd_delay_ps":         timing["delay_s"] * 1e12,
         "on_time_ps":           timing["on_time_s"] * 1e12,
         "divider_delay_ps":     woken["divider_delay_s"] * 1e12,

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice, osc, pump
+from benches import measure, ngspice, osc, pfd, pump
+from model import loop
 from model.filter_values import filter_values
 
 SUFFIX      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
@@ -70,6 +71,22 @@ def loop_filter(corner, folder):
         return filter_values(corner.r_scale, corner.c_scale, path)
     except ValueError as error:
         raise ngspice.SimulationError(str(error)) from error
+
+
+# ----------------------------------------------------------------------------
+# Pump transfer
+# ----------------------------------------------------------------------------
+
+def pump_transfer(corner, folder, code, jobs=2, vctrl=None, offsets_ps=pfd.STEP_OFFSETS_PS):
+    """Gain (A) and width curve of the PFD and pump at a code, from the PFD bench's charge runs.
+
+    The filter starts at vctrl, or at the mid tap when None. The returned vctrl is where the
+    in-phase cycles left it.
+    """
+    offsets, charges, vctrl = pfd.coded_transfer(corner, Path(folder) / "transfer", code, offsets_ps, jobs=jobs,
+                                                 vctrl=vctrl)
+    gain, curve = loop.pump_transfer(offsets, charges)
+    return {"code": code, "gain": gain, "curve": curve, "vctrl": vctrl}
 
 
 # ----------------------------------------------------------------------------

@@ -41,7 +41,7 @@ module pll_logic #(
     // K is the code times the count difference over 16 taps at the design
     // bandwidth. It is set once from the model at the typical corner and holds
     // at every corner.
-    localparam int K             = 11873;
+    localparam int K             = 12566;
     localparam int SEARCH_CYCLES = 512;
     localparam int SLOPE_CYCLES  = 4096;
     localparam int COUNT_FLOOR   = 64;

@@ -180,3 +180,77 @@ def test_cycle_model_agrees_with_fine_time_steps():
     assert np.max(np.abs(fine - cycle)) < 2e-12
     # the first correction alone is about 30 ps, so a factor of two would show
     assert 20e-12 < fine[0] - fine[1] < 40e-12
+
+
+# ----------------------------------------------------------------------------
+# Measured pump transfer
+# ----------------------------------------------------------------------------
+
+OFFSETS = np.array([-200, -100, -50, -20, -10, 0, 10, 20, 50, 100, 200]) * 1e-12
+
+
+def test_transfer_of_a_linear_pump_is_its_current():
+    charges = -0.05e-15 + 40e-6 * OFFSETS
+    gain, curve = loop.pump_transfer(OFFSETS, charges)
+    assert gain == pytest.approx(40e-6, rel=1e-9)
+    assert [width for _, width in curve] == pytest.approx(list(OFFSETS), abs=1e-18)
+    doubled, _ = loop.pump_transfer(OFFSETS, 2 * charges)
+    assert doubled == pytest.approx(80e-6, rel=1e-9)
+
+
+def test_transfer_gain_is_the_small_signal_slope_in_either_order():
+    # 40 uA within 20 ps, then the full 60 uA beyond it
+    charges = np.where(np.abs(OFFSETS) <= 20e-12, 40e-6 * OFFSETS,
+                       np.sign(OFFSETS) * (0.8e-15 + 60e-6 * (np.abs(OFFSETS) - 20e-12)))
+    gain, curve = loop.pump_transfer(OFFSETS, charges)
+    reverse_gain, reverse_curve = loop.pump_transfer(OFFSETS[::-1], charges[::-1])
+    assert gain == pytest.approx(40e-6, rel=1e-9) and reverse_gain == pytest.approx(gain)
+    assert reverse_curve == curve
+    p = design(i0=gain, width_curve=curve)
+    assert p.width(200e-12) == pytest.approx((0.8e-15 + 60e-6 * 180e-12) / 40e-6)
+    assert p.width(-100e-12) == pytest.approx(-(0.8e-15 + 60e-6 * 80e-12) / 40e-6)
+    # straight on beyond the table along the last segment, at 60 uA
+    assert p.width(300e-12) == pytest.approx(p.width(200e-12) + 100e-12 * 60 / 40)
+
+
+def test_measured_widths_set_the_first_correction():
+    ideal = design(i0=45e-6)
+    curve = tuple((error, 0.8 * error) for error in OFFSETS)
+    weak = design(i0=45e-6, width_curve=curve)
+    same = design(i0=45e-6, width_curve=tuple((error, error) for error in OFFSETS))
+    first = 200e-12 - PhaseLoop(ideal, 200e-12, 0.0).step()
+    assert 200e-12 - PhaseLoop(same, 200e-12, 0.0).step() == pytest.approx(first, rel=1e-9)
+    assert 200e-12 - PhaseLoop(weak, 200e-12, 0.0).step() == pytest.approx(0.8 * first, rel=2e-3)
+    assert PhaseLoop(weak, -200e-12, 0.0).step() > -200e-12
+
+
+def test_static_error_follows_the_measured_widths():
+    curve = tuple((error, 0.5 * error) for error in OFFSETS)
+    p = design(on_time_s=50e-12, mismatch=0.10, width_curve=curve)
+    assert loop.static_phase_error_s(p) == pytest.approx(2 * -0.10 * 50e-12 / 0.95)
+
+
+@pytest.mark.parametrize("charges", [
+    -40e-6 * OFFSETS,
+    np.where(OFFSETS == 0, np.nan, 40e-6 * OFFSETS),
+    40e-6 * OFFSETS * np.where(OFFSETS == 100e-12, 3.0, 1.0),
+    40e-6 * OFFSETS[:-1]])
+def test_garbled_transfer_raises(charges):
+    with pytest.raises(LoopError):
+        loop.pump_transfer(OFFSETS, charges)
+
+
+def test_transfer_without_zero_or_small_offsets_raises():
+    far = np.array([-200, -100, 100, 200]) * 1e-12
+    with pytest.raises(LoopError):
+        loop.pump_transfer(far, 40e-6 * far)
+    wide = np.array([-200, -100, 0, 100, 200]) * 1e-12
+    with pytest.raises(LoopError):
+        loop.pump_transfer(wide, 40e-6 * wide)
+
+
+@pytest.mark.parametrize("curve", [((0.0, 0.0), (1e-12, 1e-12)), ((-1e-12, -1e-12), (0.0, 0.1e-12), (1e-12, 1e-12)),
+                                   ((-1e-12, 1e-12), (0.0, 0.0), (1e-12, 2e-12)), "curve"])
+def test_bad_width_curve_raises(curve):
+    with pytest.raises(LoopError):
+        design(width_curve=curve)

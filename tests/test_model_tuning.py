@@ -53,6 +53,7 @@ def test_stored_table_is_whole_and_ordered(name):
     assert table.corner == name and table.vdd == pytest.approx(corner.vdd)
     assert list(table.taps) == list(range(32))
     assert f"--corner {name} --write tests/cases/tuning_{name}.json" in table.generated_by
+    assert "--settled" in table.generated_by
     for band in range(16):
         assert np.all(np.diff(table.frequency_hz[band]) > 0)
     for band in range(15):

@@ -185,3 +185,57 @@ def test_pin_offsets_refuse_a_missing_edge_or_a_drift():
     _, fb = pulses([1e-9, 5e-9 + 6e-12])
     with pytest.raises(MeasurementError):
         pfd.pin_offsets(time, {"ref": ref, "fb": fb}, 0.7, [0.0, 0.0])
+
+
+# ----------------------------------------------------------------------------
+# Decks at another code and tap
+# ----------------------------------------------------------------------------
+
+CODE_LINES = "\n".join(f"Rcode{bit} code{bit} {'vdd' if pfd.CODE >> bit & 1 else 'vss'} 1k" for bit in range(6, -1, -1))
+TAP_LINES = "Rtap_high vdd tap {20k*r_scale}\nRtap_low tap vss {20k*r_scale}"
+
+
+def tied(text):
+    return {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("Rcode")}
+
+
+@pytest.mark.parametrize("code", [18, 97])
+def test_with_code_ties_every_bit(code):
+    found = tied(pfd.with_code(f"* deck\n{CODE_LINES}\n.end\n", code))
+    assert found == {f"Rcode{bit}": "vdd" if code >> bit & 1 else "vss" for bit in range(7)}
+    assert found != tied(CODE_LINES)
+
+
+@pytest.mark.parametrize("code", [0, 128, 3.0, True])
+def test_with_code_refuses_a_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        pfd.with_code(CODE_LINES, code)
+
+
+def test_with_code_refuses_a_deck_without_the_code_pins():
+    with pytest.raises(ValueError):
+        pfd.with_code("\n".join(CODE_LINES.splitlines()[:-1]), 18)
+
+
+def test_with_tap_divides_for_the_voltage_in_either_direction():
+    for vctrl, high, low in ((0.42, "{16k*r_scale}", "{24k*r_scale}"), (0.28, "{24k*r_scale}", "{16k*r_scale}")):
+        lines = pfd.with_tap(TAP_LINES, vctrl, 0.70).splitlines()
+        assert lines == [f"Rtap_high vdd tap {high}", f"Rtap_low tap vss {low}"]
+
+
+def test_with_tap_refuses_a_rail_or_a_missing_string():
+    with pytest.raises(ValueError):
+        pfd.with_tap(TAP_LINES, 0.69, 0.70)
+    with pytest.raises(ValueError):
+        pfd.with_tap(TAP_LINES.splitlines()[0], 0.35, 0.70)
+
+
+def test_train_charge_leaves_out_the_first_pulse():
+    assert pfd.train_charge([-5.1e-15, -6.3e-15, -6.5e-15, -6.7e-15]) == pytest.approx(-6.5e-15)
+    assert pfd.train_charge([1e-15, 3e-15]) == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("charges", [[1e-15], [], [1e-15, float("nan")], [[1e-15, 2e-15]]])
+def test_train_charge_refuses_a_short_or_garbled_train(charges):
+    with pytest.raises(MeasurementError):
+        pfd.train_charge(charges)

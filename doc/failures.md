@@ -118,3 +118,134 @@ With 100 seeds the Monte Carlo sigma differed from the perturbation sigma by
 18%, close to the 20% row, although the seeds agreed with the linear prediction
 from the sensitivities. The gap is sampling error, about 1/√(2n). The pump bench
 now runs 400 seeds and also prints the figure of the first 100.
+
+## 15. Pump unit current mismatch of 7.5% σ
+
+The calibration counts only the ring, so every device between the V-to-I
+resistor and the pump's output mirror sets the bandwidth through its mismatch.
+The first cut gave 7.6% σ at tt, 5.8% at ss and 9.5% at ff (pump bench,
+perturbation of pll_bias with the pump), led by the 4-fin V-to-I copy pair, the
+weakly inverted 80 nm DAC diode and the 40 nm output mirror at 0.1 µA a fin.
+Fix: long-channel copies in strong inversion (V-to-I pair 32 fins at 320 nm,
+forced device and its copies 48 fins at 960 nm, DAC at 1280 nm, output mirror
+1152 fins at 160 nm). The bench now reads 1.01% at tt, 0.82% at ss and 1.23%
+at ff.
+
+## 16. DAC step lost with the long bits
+
+The 80 nm DAC bits gained about 15% from their drain voltage. The 1280 nm bits
+do not, so the step fell. The diode now has 60 fins against 10 fins a unit,
+which keeps 1.80 µA a code step at tt.
+
+## 17. V-to-I overshoot at ff
+
+The larger input pair loads the forced node, and the V-to-I loop overshot by
+18% at ff. Its compensation capacitor went from 0.5 to 1.5 pF, and no corner
+overshoots now.
+
+## 18. Pump bench seed without an operating point
+
+Seed 210 at ff missed its operating point from the nominal guesses, and a
+shortened transient fallback then returned a cut-off pump without any error.
+A deck that fails is now run once more from the plain guesses, and the bench
+raises on any copy whose I0 lies more than 25% from the nominal.
+
+## 19. PFD operating point at −40 °C
+
+Nodes inside the lock-window latches sit between two off devices, so only
+leakage defines them at −40 °C. Newton steps ran away at ss and tt, and gmin,
+source and transient stepping all failed (5 of 38 crossing runs). An initial
+condition of 0 V on those 12 nodes, with node sets on two stack nodes, mends
+it (68 of 68 runs converge). The initial condition acts only in transient
+runs.
+
+## 20. PFD transfer that depended on its history
+
+One run stepping through every phase offset gave ±15% spread at ±30 ps,
+because the dummy node trails a ramping vctrl. Each offset now has its own
+run from a settled precharge. A 10 ps maximum step with the default trtol also
+left errors of several ps on the PFD's internal edges, and trtol = 1 is set.
+
+## 21. Ring start run at ff and −40 °C
+
+The bias-up run stopped with a time step too small at the β-multiplier's
+diode with a 20 ns maximum step. It runs with 5 ns.
+
+## 22. Chord floor of 64 counts
+
+A floor of 64 counts on the chord of taps 8 and 24 (512 cycles) would reject
+every ratio at ss and most at tt, where that chord reads 35 to 43 and 57 to 63
+counts. The chord has its own floor of 16 counts, the same least KVCO as 64
+counts over 8 taps in 4096 cycles.
+
+## 23. Logic bench slowed by NumPy threads
+
+Threads inside the simulator's Python took the tt run from 119 s to 510 s of
+CPU, because the loop model works on 4 × 4 matrices. The bench runs NumPy on
+one thread.
+
+## 24. Unbounded wait in a logic-bench case
+
+The case of standby in mid-count waited without a bound for the slope tap, and
+under the planted band-search fault it hung. The wait is bounded and counted
+as a check.
+
+## 25. force is a SystemVerilog keyword
+
+The pin named force in the plan cannot be declared as written. It is the
+escaped identifier \force, which yosys and VPI see as force.
+
+## 26. Lock during the logic's start-up clock in co-simulation
+
+In the first co-simulated run the logic's fast start-up clock was handed over
+to the reference after the PFD was enabled, so the logic sampled win 64 times
+within 26 ps and asserted lock at 7.1 ns. The hand-over now comes 0.3 ns
+before the PFD is enabled.
+
+## 27. Lock-phase start off by the reference path
+
+Placing the reference edge of the transistor check run at the feedback edge
+less the static error left the first error 25 ps off, because the pad buffer
+delays the edge that the PFD sees. That delay is measured in the settling run
+and taken off, and the first error is now 1.3 ps against 1.5 ps settled.
+
+## 28. Oscillator deck short of steady state
+
+The ring's period settles about 3 ns after enable, because vbn rises by 1.5 to
+2 mV when the ring starts and the bias low-pass holds it there. The 2.5 ns
+oscillator deck therefore reads 0.4% fast at tt and 1.2% at ss, and jumps by
+up to 0.35% where the number of counted edges changes. Local slopes taken
+across such decks were up to 7% off at ss. The model bench now steps band and
+vctrl through one running deck a pass, with equal one-tap steps into each tap.
+
+## 29. Divider start-up pulse at the PFD
+
+After the divider is released, its first feedback edges come about 0.3 and
+1.7 ns later. The PFD arms on fb low, so it holds DN for about 3.7 ns
+(0.17 pC) and the first regular pair lands 1.5 to 2 ns apart. The model's
+relock includes this and still meets 1 µs. It is left as it is for now. The
+cure is to arm the PFD on the first whole divider period.
+
+## 30. Restart deck at ff and −40 °C
+
+The operating point of the ring and divider restart deck failed with a 1 TΩ
+shunt on every node, and converges with 1 GΩ, as in the loop decks.
+
+## 31. Counted slope against the local slope
+
+The ring's tuning curve is S-shaped, so a chord reads below the local slope at
+the stored tap. The own row slope_error holds the counted slope within 2% of
+the local slope over N = 24 to 31 (model bench, schematic ring, model
+calibration). Three forms were run.
+
+| Attempt | Slope form | Largest error, tt / ss / ff |
+|---|---|---|
+| 1 | chord of s ± 8 | 11.5% / 9.6% / 11.8% |
+| 2 | chord of s ± 4 | 4.3% / 3.9% / 3.3% |
+| 3 | (8·Δn4 − Δn8)/3 from both chords | 0.90% / 2.03% / 0.36% |
+
+Attempts 1 and 2 were read from the stored tuning tables at the lock points,
+and attempt 3 from the model bench's own settled runs. The third form is built
+into the logic and the model. At ss it misses by 0.03% at N = 30, where the
+stored tap (band 1, tap 11) sits on the curve's lower knee. The ring's control
+characteristic must get straighter to meet the row there.

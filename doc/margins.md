@@ -44,3 +44,17 @@ The following table gives the other benches at the crossings.
 Every block kept working at these runs. The pump bench at slow-cold stops in the
 operating point of the PFD, and the sequence and loop benches were not run at the
 crossings. These stay on the pending list.
+
+## 4. Pump and PFD at slow-cold
+
+The pump and PFD benches were run once at slow-cold (ss, 0.665 V, −40 °C,
+passives 15% high) with `--corner ss_0p665V_125C --at temp=-40`, on the
+schematic after the PFD's cold operating point was mended. The pump bench was
+also run with doubled wire loads at tt and ss. The following table gives their
+figures.
+
+| Run | I0 sigma % | Static sigma ps | Perturbation against Monte Carlo % | On-time ps | PFD gain near zero % | Sampler window ps |
+|---|---|---|---|---|---|---|
+| slow-cold | 1.20 | 0.54 | 4.5 | 64.0 | 118.5 | −65.5 / +65.6 |
+| tt, wires ×2 | 1.01 | 0.48 | not recorded | not recorded | not run | not run |
+| ss, wires ×2 | 0.82 | 0.78 | not recorded | not recorded | not run | not run |
