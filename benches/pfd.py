@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, ngspice
+from benches.sequence import inverter, junctions
 from model.filter_values import filter_values
 
 CELLS = ["pll_bias", "pll_pfd", "pll_pump", "pll_filter"]
@@ -138,18 +139,6 @@ def levels(time, signal, marks, vdd):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def junctions(fins):
-    return (f"asej={fins * 1.19e-15:.4g} adej={fins * 1.19e-15:.4g} "
-            f"psej={fins * 0.142:.4g}u pdej={fins * 0.142:.4g}u")
-
-
-def inverter(name, source, out, fins=4):
-    return "\n".join([
-        f"N{name}p {out} {source} vdd vdd pmos_lvt l=20n nfin={fins} {junctions(fins)}",
-        f"N{name}n {out} {source} vss vss nmos_lvt l=20n nfin={fins} {junctions(fins)}",
-        f"Cw_{out} {out} vss {{0.3f*wire_scale}}"])
-
 
 def clock_source(name, rises, period):
     """Inverted source whose pin, past a kit inverter, rises at each given time and falls half a period on."""

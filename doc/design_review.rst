@@ -28,22 +28,24 @@ The following table gives the findings of the first review.
      - The taps are fixed supply fractions from a resistor string of the RZ
        type. The pump's unit current is a supply fraction across an RZ-type
        resistor.
-     - Bench taps at every corner (row taps_window). The model's calibration
-       at N = 24 and 31 comes with the logic and the model (pending).
+     - Bench taps at every corner (row taps_window). Bench model calibrates
+       and locks at N = 24 to 31 at every corner.
    * - R2
      - The binary band search keeps a band up to one step from the target and
        misses a quarter of the targets. The tap bound could wrap.
      - serious
      - The other bracketing band is counted and the nearer kept. The stored tap
        is clamped, with cal_error outside taps 2 to 29.
-     - The logic bench's band sweep and the directed tap case come with the
-       logic (pending). Bench osc prints the taps of every target's nearest band.
+     - The logic bench sweeps each target over two band steps at every ratio
+       and corner, with the directed case of a target beyond the string. Bench
+       osc prints the taps of every target's nearest band.
    * - R3
      - The code taken from the chord of taps 8 and 24 misses the local slope at
        the lock point by about 20%.
      - serious
      - The slope is counted at s − 8 and s + 8 around the stored tap.
-     - The model bench at every corner comes with the model (pending).
+     - Bench model at every corner, N = 24 to 31 (R14 replaced the chord by
+       the two-chord form).
    * - R4
      - Four devices set the pump balance. At 32 fins and twice the minimum
        length three sigma is 22.5 ps, 29.5 ps in all against 25.
@@ -58,14 +60,16 @@ The following table gives the findings of the first review.
      - serious
      - The deck runs until the lock output has asserted and 16 more cycles
        have passed, capped at 160 cycles.
-     - Bench loop prints the window entry of its settling run. lock_detect
-       comes with the logic in co-simulation (pending).
+     - Bench loop prints the window entry of its settling run and when the
+       logic's lock rose in co-simulation (row lock_detect). The logic bench
+       checks lock at cycle 64 plus its latency.
    * - R6
      - The bias copy carries about 90% of the ring current, and its noise gives
        12 to 16 ps rms.
      - serious
      - An RC low-pass below 100 kHz on the ring's bias inside pll_vco.
-     - The jitter by source comes with the model (pending).
+     - Bench model prints the jitter by source at every corner, the bias
+       path vbn on its own line.
    * - R7
      - The buffer reaches CZ only through RZ, so settling from a drained vctrl
        takes 380 to 510 ns and relock exceeds 1 µs.
@@ -93,13 +97,13 @@ The following table gives the findings of the first review.
      - minor
      - Design crossover 9.5 MHz, counts of 512 and 4096 cycles, and the
        divider output retimed by its first cell.
-     - Bench divider prints the retimed delay. The margin rows come with the
-       model (pending).
+     - Bench divider prints the retimed delay. Bench model prints the
+       bandwidth and phase margin at every corner over N = 24 to 31.
    * - R11
      - COUNT_A and COUNT_B need 13 bits behind an 8-bit port.
      - minor
      - The register port is 16 bits wide.
-     - The logic bench comes with the logic (pending).
+     - The logic bench reads all four slope counts after a calibration.
 
 2. Second reading
 =================
@@ -126,8 +130,8 @@ design. The following table gives each case and where it stands.
        β-multiplier. With the codes fixed, 60 °C moved the ring by −0.25%
        (oscillator deck, tt, band 4). A 5% supply change still moves it by
        6 to 7%, so supply drift after calibration stays open.
-     - Runs that calibrate at one extreme and hold lock at the other come
-       with the logic and the model (pending, drift_after_calibration).
+     - Bench model's drift runs calibrate at one extreme and hold lock at
+       the other (pending, drift_after_calibration).
    * - S2
      - A ring current that follows T/R loses its top frequency at slow-cold
        (7.0 GHz) and its bottom at fast-hot (7.9 GHz), corners that the three
@@ -144,11 +148,13 @@ design. The following table gives each case and where it stands.
        counted span falls to 11 or 12 taps, and a fixed K raises the code by
        up to 1.45, giving 13.8 MHz and 45° at ss.
      - serious
-     - The code is scaled by the taps actually counted,
-       code = round(K × span / (16 × Δn)), and the model's bandwidth and margin
-       rows take their code from the same rule.
-     - Not built yet. The logic and the model carry the rule
-       (pending, calibration_clamped_span).
+     - The code is scaled by the taps actually counted. Where the outer chord
+       is clamped, the inner chord alone serves,
+       code = round(K × span4 / (16 × Δn4)), and the model's bandwidth and
+       margin rows take their code from the same rule.
+     - The logic and the model scale a clamped chord by its span, and a
+       pytest runs both rules on the same counts at stored taps 2 to 7 and
+       24 to 29.
 
 3. Changes since the plan
 =========================

@@ -572,6 +572,7 @@ def main(argv=None):
         "slope_error_pct":      max(abs(point["slope_error_pct"]) for point in points.values()),
         "trim_code_low":        min(codes),
         "trim_code_high":       max(codes),
+        "trim_codes_outside":   codes_outside_stored(corner.name, codes),
         "calibration_failures": len(RATIOS) - len(good),
         "i0_sigma_max_pct":     max(sigmas.values()),
         "pump_gain_share_pct":  min(100 * item["gain"] / current_at(currents, item["code"], item["vctrl"])
@@ -646,6 +647,16 @@ def jitter_ps(corner, folder, result, point, parameters):
     for name, value in found["by_source_ps"].items():
         print(f"# jitter from {name}: {value:.3f} ps")
     return float(found["jitter_ps"])
+
+
+def codes_outside_stored(corner_name, codes, path=TRIM_CODES):
+    """Codes of this calibration that lie outside the range stored for the pump bench at the corner."""
+    try:
+        stored = json.loads(Path(path).read_text())[corner_name]
+        low, high = (int(value) for value in stored)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{Path(path).name} gives no code range for {corner_name} ({error})") from error
+    return sum(1 for code in codes if not low <= code <= high)
 
 
 def write_trim_codes(folder, workers, k=calibration.K):

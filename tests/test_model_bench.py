@@ -381,3 +381,27 @@ def test_lock_cases_for_several_ratios():
     assert found[30]["vlock"] == pytest.approx(plant.tap_voltage(11, 0.70), abs=1e-6)
     assert found[31]["kvco"] == pytest.approx(50e6 / STEP_V, rel=1e-6)
     assert abs(found[31]["slope_error_pct"]) < 0.5
+
+
+# ----------------------------------------------------------------------------
+# Stored trim codes
+# ----------------------------------------------------------------------------
+
+def test_codes_outside_the_stored_range_are_counted(tmp_path):
+    path = tmp_path / "trim_codes.json"
+    path.write_text('{"generated_by": "test", "tt_0p70V_25C": [23, 28]}')
+    assert bench.codes_outside_stored("tt_0p70V_25C", [23, 25, 28], path) == 0
+    assert bench.codes_outside_stored("tt_0p70V_25C", [22, 25, 29, 30], path) == 3
+
+
+@pytest.mark.parametrize("text", ['{"generated_by": "test"}', '{"tt_0p70V_25C": [23]}', "not json"])
+def test_missing_or_garbled_trim_codes_fail(tmp_path, text):
+    path = tmp_path / "trim_codes.json"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.codes_outside_stored("tt_0p70V_25C", [25], path)
+
+
+def test_stored_trim_codes_cover_every_locked_corner():
+    for name in bench.CORNERS:
+        assert bench.codes_outside_stored(name, [], bench.TRIM_CODES) == 0

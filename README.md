@@ -38,7 +38,8 @@ and s + 8 and sets the pump code from (8·Δn4 − Δn8)/3, which cancels most o
 the curvature of the ring's tuning curve. Lock is declared after 64 reference
 cycles inside the PFD's window. Standby holds every code, and wake closes the
 loop again without a calibration. A calibration from reset to a closed loop
-takes 30074 reference cycles (120 µs), and wake takes 11 cycles.
+takes 30074 reference cycles (120 µs) in the RTL simulation, and wake from the
+standby pin takes 11 cycles.
 
 The registers sit on the reference clock behind a 4-bit address and 16-bit
 data port. The following table gives them with their reset values.
@@ -61,12 +62,42 @@ by itself after reset.
 The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
-figure comes from the whole sign-off run of `.ci/run` on commit RUN_COMMIT.
+figure comes from the whole sign-off run of `.ci/run` on commit 416ca1d, on a clean clone.
 The transistor figures are from the schematic with estimated wire loads, since
 no analog block is drawn. Each names the bench of `signoff/moiety_clock.toml`
 that printed it and whether it comes from the schematic, the model or the RTL.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency of the slowest band | at most 6.0 GHz | 3.96 GHz | 2.87 GHz | 5.48 GHz | osc, schematic |
+| Highest frequency of the fastest band | at least 7.75 GHz | 11.56 GHz | 8.83 GHz | 15.03 GHz | osc, schematic |
+| Least overlap of adjacent bands | at least 10% | 44.2% | 23.6% | 60.0% | osc, schematic |
+| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.85 to 9.98 MHz | 9.09 to 10.06 MHz | 8.63 to 9.76 MHz | model, calibrated with the logic's rule on the corner's block runs |
+| Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 53.0° | 53.5° | model |
+| Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.13 ps | 1.24 ps | 1.11 ps | model, an estimate from the ISF and .noise |
+| Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 340 ns | 256 ns | model, with the ring and divider restart from a transistor run |
+| Lock at N = 31 from preset codes, 20 mV and 200 ps off | 1 | 1 | 1 | 1 | loop, settling run and transistor check run (schematic) |
+| Lock detect within the run | 1 | 1 (lock rose at 372 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
+| Reference spur | at most −32 dBc | −53.7 dBc | −60.4 dBc | −60.5 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run (schematic) |
+| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.5 ps | 3.2 ps | 2.8 ps | loop settling run and pump perturbation (schematic) |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 2.59 mW | 2.03 mW | 3.66 mW | loop, transistor check run (schematic), logic not included |
+| Model against the transistor loop, phase-step response | at most 20% | 7.3% | 6.6% | 6.8% | loop (model and schematic) |
+| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.9% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
+| Logic's self-checking bench around the model | 0 failures | 0 of 6912 checks | | | logic, RTL in Icarus around the three corners' stored tuning tables |
+| Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+
+The design review's own rows are in the same run. The pump's unit current has
+0.99%, 0.81% and 1.24% σ at tt, ss and ff (at most 1.5%). The PFD's gain between
+±2 ps is 139%, 121% and 151% of that between ±20 ps (at least 80%), so it has no
+dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
+sequencer's wait of 32.8 µs. The counted slope lies within 0.90% and 0.34% of
+the local slope at tt and ff, and within 2.19% at ss, which misses the own row
+of 2% and is listed as pending. The divider counts every ratio at 6.0 GHz and
+at its fast case of 10.46, 9.77 and 10.11 GHz. The jitter at tt is led by the
+ring (0.81 ps), the ring's bias (0.51 ps) and RZ (0.47 ps).
+`doc/phase_noise.png` plots the phase noise by source at tt from `make jitter`,
+a run of the same estimate trimmed to the 9.5 MHz design crossover (1.14 ps).
+`doc/lock_transient.png` is the settling run of the loop bench at tt.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a
@@ -89,8 +120,7 @@ gives the bandwidth, phase margin, relock and jitter rows. The jitter is an
 estimate from the ring's impulse sensitivity function and `.noise` at bias
 points across the cycle, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The kit's model cards set no noise parameters,
-so the compact model's defaults apply. `doc/phase_noise.png` gives the phase
-noise by source at tt.
+so the compact model's defaults apply.
 
 Rows not met yet and parts not built yet are listed in `signoff/pending`, which
 CI prints. `doc/margins.md` gives the runs at the crossings of the corners and

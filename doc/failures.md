@@ -242,10 +242,45 @@ calibration). Three forms were run.
 |---|---|---|
 | 1 | chord of s ± 8 | 11.5% / 9.6% / 11.8% |
 | 2 | chord of s ± 4 | 4.3% / 3.9% / 3.3% |
-| 3 | (8·Δn4 − Δn8)/3 from both chords | 0.90% / 2.03% / 0.36% |
+| 3 | (8·Δn4 − Δn8)/3 from both chords | 0.90% / 2.19% / 0.34% |
 
-Attempts 1 and 2 were read from the stored tuning tables at the lock points,
-and attempt 3 from the model bench's own settled runs. The third form is built
-into the logic and the model. At ss it misses by 0.03% at N = 30, where the
-stored tap (band 1, tap 11) sits on the curve's lower knee. The ring's control
+Attempts 1 and 2 were read from the first stored tuning tables at the lock
+points, and attempt 3 from the model bench's own settled runs in the sign-off
+run of `.ci/run` on commit 416ca1d. The third form is built into the logic and
+the model. At ss it misses at N = 27, 28 and 30 (2.19, 2.07 and 2.03%), where
+it overcorrects the curvature. There the chord of s ± 4 alone reads within
+1.25%, but at tt that chord misses by up to 4.1%. The ring's control
 characteristic must get straighter to meet the row there.
+
+## 32. Pump gain taken as the DC current
+
+The model first took the pump's gain as its DC current I0. A PFD, pump and
+filter run at the trim code shows that the charge of a cycle depends on the
+cycles before it. The first pulse after cycles in phase carries 71 to 79% of
+I0 times the phase error (tt codes 22 and 26, ff code 18), because the dummy
+node trails vctrl and the output pair's drains share the difference when they
+switch. In a train of equal offsets, which is what a loop in lock sees, the
+pulses carry 90 to 95%. With DC I0 the model's first correction in the settling
+run was too large at ff, and model_agreement read 30.8% there (15.4% at tt,
+11.5% at ss). The following table gives the attempts.
+
+| Attempt | Pump gain in the model | model_error_pct at ff |
+|---|---|---|
+| 0 | DC I0 at the trim code | 30.8 (loop bench) |
+| 1 | one cycle after cycles in phase, and its charge against error | 37.9 (loop bench) |
+| 2 | trains of equal offsets, and their charge against error | 6.9 (the model on attempt 1's transistor run) |
+
+The model bench and the loop bench now measure trains at their codes and use
+the small-signal gain in the bandwidth, phase margin, relock and jitter, and
+the charge against error in the step response. K was set again at tt with this
+gain (12566). Within a train the charge still rings with a period of about six
+cycles, which points at the replica amplifier's loop and is left to check.
+
+## 33. Stored tuning tables from unsettled runs
+
+The tuning tables that the logic bench reads were first written from the
+2.5 ns oscillator deck (section 28), and the ss table was not monotone at band
+1, taps 7 to 8. They are now written by runs that keep the ring running across
+the taps of a band and read a 2 ns window after each step has settled. They
+moved by up to −0.59% at tt, −1.57% at ss and −0.27% at ff, and are monotone
+everywhere.
