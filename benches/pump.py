@@ -348,12 +348,8 @@ def pulse_widths(time, signal, level):
     return np.array(widths)
 
 
-def on_time(corner, folder):
-    """Mean UP and DN pulse width of the PFD with ref and fb in phase."""
-    path = ngspice.ROOT / "spice" / "pll_pfd.sp"
-    if not path.exists():
-        raise ngspice.SimulationError(f"{path} is missing, so the on-time can't be measured")
-    period = 1e-9
+def pfd_in_phase_body(period, wires=()):
+    """ref and fb in phase through kit inverters into the PFD, loaded by the pump's steering gates."""
     inverter = ("N{0}p {2} {1} vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u\n"
                 "N{0}n {2} {1} 0 0 nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u")
     # The pump's steering gates as load: NAND2 inputs on up and dn, NOR2 inputs on up_b and dn_b.
@@ -365,14 +361,24 @@ def on_time(corner, folder):
                                               ("up_b", (("nmos_slvt", 4), ("pmos_slvt", 8))),
                                               ("dn_b", (("nmos_slvt", 4), ("pmos_slvt", 8))))
                            for kind, (model, fins) in zip(("n", "p"), loads))
-    body = "\n".join([
+    return "\n".join([
         "Vdd vdd 0 {vdd}",
         f"Vclk clk 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})",
         "Ven en 0 pulse(0 {vdd} 0.5n 20p 20p 1 2)",
         inverter.format("a", "clk", "clkb"), inverter.format("b", "clkb", "ref"),
         inverter.format("c", "clk", "clkc"), inverter.format("d", "clkc", "fb"),
+        *wires,
         "Xpfd vdd 0 ref fb en up up_b dn dn_b win pll_pfd",
         pump_load])
+
+
+def on_time(corner, folder):
+    """Mean UP and DN pulse width of the PFD with ref and fb in phase."""
+    path = ngspice.ROOT / "spice" / "pll_pfd.sp"
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path} is missing, so the on-time can't be measured")
+    period = 1e-9
+    body = pfd_in_phase_body(period)
     control = f"tran 1p {6 * period + 1e-9:.4g}\nwrdata pfd.txt v(up) v(dn)"
     text = ngspice.deck("PFD on-time", corner, body, cells=[], extra=("pll_pfd",), control=control,
                         options="method=trap")

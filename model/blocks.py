@@ -95,26 +95,7 @@ def pump_transfer(corner, folder, code, jobs=2, vctrl=None, offsets_ps=pfd.STEP_
 
 def pfd_timing(corner, folder, period=1e-9, cycles=6):
     """Delay from the reference edge to UP, and the on-time of UP and DN, with ref and fb in phase."""
-    inverter = ("N{0}p {2} {1} vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u\n"
-                "N{0}n {2} {1} 0 0 nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u")
-    # steering gates of the pump as load
-    gate = "N{0}{1} 0 {1} 0 {3} {2} l=20n nfin={4} asej={5:.4g} adej={5:.4g} psej={6:.4g}u pdej={6:.4g}u"
-    load = "\n".join(gate.format(kind, net, model, "0" if model.startswith("n") else "vdd", fins,
-                                  fins * 1.19e-15, fins * 0.142)
-                     for net, loads in (("up", (("nmos_slvt", 6), ("pmos_slvt", 4))),
-                                        ("dn", (("nmos_slvt", 6), ("pmos_slvt", 4))),
-                                        ("up_b", (("nmos_slvt", 4), ("pmos_slvt", 8))),
-                                        ("dn_b", (("nmos_slvt", 4), ("pmos_slvt", 8))))
-                     for kind, (model, fins) in zip(("n", "p"), loads))
-    body = "\n".join([
-        "Vdd vdd 0 {vdd}",
-        f"Vclk clk 0 pulse(0 {{vdd}} 1n 20p 20p {period / 2 - 20e-12:.4g} {period:.4g})",
-        "Ven en 0 pulse(0 {vdd} 0.5n 20p 20p 1 2)",
-        inverter.format("a", "clk", "clkb"), inverter.format("b", "clkb", "ref"),
-        inverter.format("c", "clk", "clkc"), inverter.format("d", "clkc", "fb"),
-        "Cw_ref ref 0 {0.5f*wire_scale}", "Cw_fb fb 0 {0.5f*wire_scale}",
-        "Xpfd vdd 0 ref fb en up up_b dn dn_b win pll_pfd",
-        load])
+    body = pump.pfd_in_phase_body(period, ["Cw_ref ref 0 {0.5f*wire_scale}", "Cw_fb fb 0 {0.5f*wire_scale}"])
     control = f"tran 1p {cycles * period + 1e-9:.4g}\nwrdata pfd.txt v(ref) v(up) v(dn)"
     text = ngspice.deck("PFD delay and on-time", corner, body, cells=["pll_pfd"], control=control,
                         options="method=trap")
