@@ -6,8 +6,9 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER  ?= tt_0p70V_25C
+JOBS    ?= 8
 
-.PHONY: all setup test loop osc pump model logic pfd signoff crossings clean
+.PHONY: all setup test loop osc pump model logic pfd signoff margins crossings clean
 
 all: test loop
 
@@ -50,6 +51,14 @@ pfd: setup
 
 signoff: setup
 	signoff run signoff/moiety_clock.toml
+
+# every bench at every corner with normal and doubled wire loads, outside CI
+margins: setup
+	$(PYTHON) -m benches.margins wires --jobs $(JOBS)
+
+# every bench at the crossings of the specification's ranges, outside CI
+crossings: setup
+	$(PYTHON) -m benches.margins crossings --jobs $(JOBS)
 
 clean:
 	rm -rf build
