@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.ngspice import CROSSINGS
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/moiety_clock.toml")
 DOC = ROOT / "doc" / "margins.md"
@@ -24,13 +26,6 @@ BENCHES = ("osc", "ringstart", "taps", "bias", "pump", "pfd", "precharge", "sequ
 
 # the logic bench has no corner and no wire load, so it runs once with the normal wires only
 NO_CORNER_BENCHES = ("logic",)
-
-CROSSINGS = {
-    "slow-cold":         ("ss_0p665V_125C", {"temp": -40}),
-    "fast-hot":          ("ff_0p735V_m40C", {"vdd": 0.665, "temp": 125}),
-    "ss, passives low":  ("ss_0p665V_125C", {"r_scale": 0.85, "c_scale": 0.85}),
-    "ff, passives high": ("ff_0p735V_m40C", {"r_scale": 1.15, "c_scale": 1.15}),
-}
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 BENCH_LINE = re.compile(r"^(\w+) (\w+(?: \w+=\S+)*): (.*)$")

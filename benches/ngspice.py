@@ -53,6 +53,22 @@ def locked_corners():
     return found
 
 
+# Crossings of the specification's ranges that the locked corners leave out, each moved from one
+CROSSINGS = {
+    "slow-cold":         ("ss_0p665V_125C", {"temp": -40.0}),
+    "fast-hot":          ("ff_0p735V_m40C", {"vdd": 0.665, "temp": 125.0}),
+    "ss, passives low":  ("ss_0p665V_125C", {"r_scale": 0.85, "c_scale": 0.85}),
+    "ff, passives high": ("ff_0p735V_m40C", {"r_scale": 1.15, "c_scale": 1.15}),
+}
+
+
+def crossing_corners(locked_name):
+    """The crossings moved from one locked corner, under the crossing's name."""
+    corners = locked_corners()
+    return [Corner(**{**corners[base].__dict__, **changes, "name": re.sub(r"\W+", "_", name).strip("_")})
+            for name, (base, changes) in CROSSINGS.items() if base == locked_name]
+
+
 def current_corner(name=None, **changes):
     """The corner that signoff set in the environment, else a locked corner by name."""
     environment = os.environ

@@ -34,3 +34,14 @@ def test_table_reads_pairs_and_rejects_wrong_columns(tmp_path):
 def test_run_raises_on_an_error_in_the_log(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("* broken\nR1 a 0\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
+
+
+def test_crossings_move_the_locked_corners():
+    slow = {corner.name: corner for corner in ngspice.crossing_corners("ss_0p665V_125C")}
+    fast = {corner.name: corner for corner in ngspice.crossing_corners("ff_0p735V_m40C")}
+    assert ngspice.crossing_corners("tt_0p70V_25C") == []
+    assert (slow["slow_cold"].process, slow["slow_cold"].vdd, slow["slow_cold"].temp) == ("ss", 0.665, -40.0)
+    assert (slow["slow_cold"].r_scale, slow["slow_cold"].c_scale) == (1.15, 1.15)
+    assert (slow["ss_passives_low"].temp, slow["ss_passives_low"].r_scale) == (125.0, 0.85)
+    assert (fast["fast_hot"].process, fast["fast_hot"].vdd, fast["fast_hot"].temp) == ("ff", 0.665, 125.0)
+    assert (fast["fast_hot"].r_scale, fast["ff_passives_high"].r_scale, fast["ff_passives_high"].vdd) == (0.85, 1.15, 0.735)
