@@ -29,7 +29,7 @@ NO_CORNER_BENCHES = ("logic",)
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 BENCH_LINE = re.compile(r"^(\w+) (\w+(?: \w+=\S+)*): (.*)$")
-FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*$")
+FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*(?: and \d+ more)?$")
 
 
 class MarginError(Exception):
@@ -295,11 +295,12 @@ def crossings(arguments):
     calls = [(BENCHES, [corner], changes, OUT / ("crossing_" + re.sub(r"\W+", "_", name).strip("_")))
              for name, (corner, changes) in CROSSINGS.items()]
     runs = dict(zip(CROSSINGS, simulate_all(calls, arguments.jobs)))
-    settings = ", ".join(f"{name} is {corner} with " + ", ".join(f"{key} = {value:g}" for key, value in changes.items())
-                         for name, (corner, changes) in CROSSINGS.items())
     body = [run_note("make crossings", tree, [run.folder for run in runs.values()]), "",
-            f"The crossings are run from the locked corners with values moved: {settings}.", "",
-            "The following table gives whether each bench ran at each crossing.", ""]
+            "The following table gives the crossings, each moved from a locked corner.", "",
+            "| Crossing | From | Moved |", "|---|---|---|"]
+    body += [f"| {name} | {corner} | " + ", ".join(f"{key} = {value:g}" for key, value in changes.items()) + " |"
+             for name, (corner, changes) in CROSSINGS.items()]
+    body += ["", "The following table gives whether each bench ran at each crossing.", ""]
     body += bench_table(runs)
     body += ["", "The following table gives every row at the crossings, with its margin in brackets. A negative "
                  "margin is a miss.", ""]
