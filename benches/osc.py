@@ -17,6 +17,8 @@ TAPS = 32
 TAP_POINTS = (0, 10, 21, 31)
 TARGETS_GHZ = tuple(0.25 * ratio for ratio in range(24, 32))
 TAP_LEAST, TAP_GREATEST = 4, 28
+PUSH_TAPS = (TAP_LEAST, 16, TAP_GREATEST)
+PUSH_STEP = 0.05
 STOP_NS = 2.5
 SETTLE_NS = 0.4
 STEP_PS = 1.5
@@ -177,10 +179,10 @@ Xdiv vdd_load 0 out 0 vdd_load div_out div_mod pll_div23_tspc
                         options="method=trap rshunt=1e12")
 
 
-def run_band(corner, band, folder):
-    """Frequency (Hz) and ring power (W) at the tap points of one band."""
-    voltages = [tap_voltage(tap, corner.vdd) for tap in TAP_POINTS]
-    stem = f"band{band:02d}"
+def run_band(corner, band, folder, voltages=None, stem=None):
+    """Frequency (Hz) and ring power (W) at the tap points of one band, or at the given vctrl."""
+    voltages = voltages or [tap_voltage(tap, corner.vdd) for tap in TAP_POINTS]
+    stem = stem or f"band{band:02d}"
     path = Path(folder) / stem
     ngspice.run(band_deck(corner, band, voltages, stem), path, stem)
     frequencies, powers = [], []
@@ -192,6 +194,29 @@ def run_band(corner, band, folder):
         frequencies.append(frequency)
         powers.append(current * corner.vdd)
     return band, frequencies, powers
+
+
+# ----------------------------------------------------------------------------
+# Supply pushing
+# ----------------------------------------------------------------------------
+
+def pushing_pct(low, high):
+    """Frequency change in % from the low-supply run to the high-supply run, at each vctrl."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.size == 0 or not (np.all(low > 0) and np.all(high > 0)):
+        raise BandError("pushing needs positive frequencies, one pair at each vctrl")
+    return 100 * (high / low - 1)
+
+
+def supply_pushing(corner, band, folder):
+    """Pushing in % for a 5% supply step (2.5% either side of the corner), ring and bias together, with
+    vctrl held at the corner's voltages of PUSH_TAPS."""
+    voltages = [tap_voltage(tap, corner.vdd) for tap in PUSH_TAPS]
+    runs = []
+    for side, factor in (("low", 1 - PUSH_STEP / 2), ("high", 1 + PUSH_STEP / 2)):
+        moved = ngspice.Corner(**{**corner.__dict__, "vdd": corner.vdd * factor})
+        runs.append(run_band(moved, band, folder, voltages, f"push_{side}")[1])
+    return pushing_pct(*runs)
 
 
 # ----------------------------------------------------------------------------
@@ -367,6 +392,14 @@ def main(argv=None):
     found, curves, placed = figures(corner, results)
     for target, (band, tap) in zip(TARGETS_GHZ, placed):
         print(f"# target {target:.2f} GHz  band {band:2d}  tap {tap:5.1f}")
+    try:
+        pushed = supply_pushing(corner, int(found["band_for_7p75"]), folder)
+    except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
+        print(f"oscillator bench failed: supply pushing, {error}", file=sys.stderr)
+        return 1
+    print(f"# pushing for 5% of supply at taps {', '.join(map(str, PUSH_TAPS))} of band "
+          f"{int(found['band_for_7p75'])}: {', '.join(f'{value:+.2f}' for value in pushed)}%")
+    found["pushing_pct_per_5pct"] = float(np.max(np.abs(pushed)))
     ngspice.print_figures(found)
     if arguments.plot:
         plot(curves, corner, ngspice.ROOT / "doc" / "tuning_curves.png")

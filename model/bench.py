@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from benches import measure, ngspice, pump
+from benches import measure, ngspice, osc, pump
 from model import blocks, calibration, loop, plant
 
 RATIOS           = tuple(range(24, 32))
@@ -364,7 +364,8 @@ def wake_errors(parameters, feedback_s, vctrl_offset_v, cycles=RELOCK_CYCLES):
 
 DRIFT_TEMPERATURES = (-40.0, 125.0)
 DRIFT_SUPPLIES     = (0.665, 0.735)
-DRIFT_TAPS         = (8, 16, 24)
+DRIFT_TAPS         = (0, 4, 8, 16, 24, 28, 31)
+LOCK_TAPS          = (osc.TAP_LEAST, osc.TAP_GREATEST)
 WINDOW_EDGE_V      = 0.15
 
 
@@ -395,6 +396,8 @@ class DriftedRing:
         voltages, frequencies = (np.array(part) for part in zip(*points))
         self.shape = (voltages, frequencies / np.interp(plant.tap_voltage(16, corner.vdd), voltages, frequencies))
         self.middle = {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
+        if len(push_voltages) != len(push_ratio):
+            raise BenchError("the pushing needs one ratio at each of its voltages")
         self.push = (push_voltages, push_ratio)
         self.vdd = vdd
 
@@ -420,27 +423,59 @@ class DriftedRing:
         return None if above.size == 0 or above[0] == 0 else float(grid[above[0]])
 
 
-def drift_failures(corner, ring, band, push_voltages, pushes, ratios=RATIOS):
-    """Cases that calibrate at one drift condition and cannot hold lock, or wake, at the opposite one."""
-    failures, cases = 0, 0
+def drift_cases(corner, ring, band, push_voltages, pushes, ratios=RATIOS, lock_taps=LOCK_TAPS):
+    """Each case that calibrates at one drift condition and must hold lock, and wake, at the opposite one.
+
+    The ratio cases run the calibration. The lock-tap cases take the loop as locked at each end tap
+    that the band plan allows (lock_taps of the calibrated band) at the calibration condition, since
+    the ratios alone seldom land there. Every band has the calibrated band's shape, so one band
+    stands for all. Yields (calibrated_at, opposite, case, lock voltage after or None, held).
+    """
     conditions = list(pushes)
     for calibrated_at in conditions:
         opposite = next(item for item in conditions
                         if item.temp != calibrated_at.temp and item.vdd != calibrated_at.vdd)
         before = DriftedRing(corner, ring, band, push_voltages, pushes[calibrated_at], calibrated_at.vdd)
         after = DriftedRing(corner, ring, band, push_voltages, pushes[opposite], opposite.vdd)
+        targets = []
         for ratio in ratios:
-            cases += 1
             try:
                 result = calibration.calibrate(before.counter(ratio))
             except calibration.CalibrationError:
-                failures += 1
+                yield calibrated_at, opposite, f"N = {ratio}", None, False
                 continue
-            # the loop must find the target inside the control window at the new condition
-            vlock = after.lock_voltage(result["band"], ratio * plant.REFERENCE_HZ)
-            if vlock is None or not WINDOW_EDGE_V <= vlock <= opposite.vdd - WINDOW_EDGE_V:
-                failures += 1
-    return failures, cases
+            targets.append((f"N = {ratio}", result["band"], ratio * plant.REFERENCE_HZ))
+        for tap in lock_taps:
+            targets.append((f"tap {tap}", band, before.frequency(band, plant.tap_voltage(tap, calibrated_at.vdd))))
+
+        # the loop must find the target inside the control window at the new condition
+        for case, item, target in targets:
+            vlock = after.lock_voltage(item, target)
+            held = vlock is not None and WINDOW_EDGE_V <= vlock <= opposite.vdd - WINDOW_EDGE_V
+            yield calibrated_at, opposite, case, vlock, held
+
+
+def drift_failures(corner, ring, band, push_voltages, pushes, ratios=RATIOS, lock_taps=LOCK_TAPS):
+    """Cases of drift_cases that cannot hold lock, or wake, and the number of cases."""
+    found = [held for *_, held in drift_cases(corner, ring, band, push_voltages, pushes, ratios, lock_taps)]
+    return found.count(False), len(found)
+
+
+def pushing_per_step(pushes, supplies=DRIFT_SUPPLIES, temperatures=DRIFT_TEMPERATURES):
+    """Supply pushing in % for a 5% step at each drift voltage, as a geometric share of the whole
+    supply move and the mean over both temperatures."""
+    by_condition = {(item.temp, item.vdd): np.asarray(ratio, dtype=float) for item, ratio in pushes.items()}
+    steps = math.log(supplies[1] / supplies[0]) / math.log(1.05)
+    found = []
+    for temp in temperatures:
+        try:
+            high, low = by_condition[(temp, supplies[1])], by_condition[(temp, supplies[0])]
+        except KeyError as error:
+            raise BenchError(f"no pushing measured at {error.args[0]}") from error
+        if high.shape != low.shape or not (np.all(high > 0) and np.all(low > 0)):
+            raise BenchError("pushing ratios must be positive, one at each voltage")
+        found.append(100 * ((high / low) ** (1 / steps) - 1))
+    return np.mean(found, axis=0)
 
 
 # ----------------------------------------------------------------------------
@@ -555,15 +590,27 @@ def main(argv=None):
     relock = relock_ns(corner, parameters, woken)
 
     # drift after calibration, the ring's pushing on transistors
-    push_voltages, pushes = pushing(corner, folder, good[top]["band"], workers)
-    drift, drift_cases = drift_failures(corner, ring, good[top]["band"], push_voltages, pushes)
+    band = good[top]["band"]
+    ring.measure([(band, tap) for tap in DRIFT_TAPS])
+    push_voltages, pushes = pushing(corner, folder, band, workers)
+    drift, drift_cases_run = 0, 0
+    for calibrated_at, opposite, case, vlock, held in drift_cases(corner, ring, band, push_voltages, pushes):
+        drift_cases_run += 1
+        if not held:
+            drift += 1
+            where = "no lock" if vlock is None else f"vlock {vlock:.3f} V"
+            print(f"# drift: {case} calibrated at {calibrated_at.temp:g} C {calibrated_at.vdd:g} V, "
+                  f"{where} at {opposite.temp:g} C {opposite.vdd:g} V")
+    per_step = pushing_per_step(pushes)
+    print(f"# drift pushing for 5% of supply at taps {', '.join(str(tap) for tap in DRIFT_TAPS)}: "
+          f"{', '.join(f'{value:+.2f}' for value in per_step)}%")
     middle = DRIFT_TAPS.index(calibration.MIDDLE_TAP)
     by_condition = {(item.temp, item.vdd): factor[middle] for item, factor in pushes.items()}
     supply_push = np.mean([by_condition[(temp, DRIFT_SUPPLIES[1])] - by_condition[(temp, DRIFT_SUPPLIES[0])]
                            for temp in DRIFT_TEMPERATURES]) * 100 / 2
     temperature_push = np.mean([by_condition[(DRIFT_TEMPERATURES[1], vdd)] - by_condition[(DRIFT_TEMPERATURES[0], vdd)]
                                 for vdd in DRIFT_SUPPLIES]) * 100
-    print(f"# drift: {drift} of {drift_cases} cases lose lock or cannot wake")
+    print(f"# drift: {drift} of {drift_cases_run} cases lose lock or cannot wake")
 
     figures = {
         "bandwidth_min_mhz":    low / 1e6,

@@ -278,20 +278,42 @@ def test_missing_cell_raises(monkeypatch, tmp_path):
 
 def drifted(ring, push):
     voltages = np.array([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
-    return voltages, {condition: np.full(3, 1 + push.get((condition.temp, condition.vdd), 0.0))
+    return voltages, {condition: np.full(len(voltages), 1 + push.get((condition.temp, condition.vdd), 0.0))
+                      for condition in bench.drift_conditions(CORNER)}
+
+
+def ratiometric(ring):
+    """Pushing of a ring whose frequency follows vctrl / vdd, on band 4 of the linear ring."""
+    voltages = np.array([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
+    line = lambda v: 7.75e9 + 4.4e9 * (v - plant.tap_voltage(16, 0.70))
+    return voltages, {condition: line(voltages * 0.70 / condition.vdd) / line(voltages)
                       for condition in bench.drift_conditions(CORNER)}
 
 
 def calibrated_ring():
     ring = LinearRing()
     bench.calibrate_all(ring, ratios=bench.RATIOS)
+    ring.measure([(4, tap) for tap in bench.DRIFT_TAPS])
     return ring
 
 
-def test_no_pushing_holds_every_case():
+CASES = 4 * (len(bench.RATIOS) + len(bench.LOCK_TAPS))
+
+
+def test_ratiometric_ring_holds_every_case():
+    ring = calibrated_ring()
+    voltages, pushes = ratiometric(ring)
+    assert bench.drift_failures(CORNER, ring, 4, voltages, pushes) == (0, CASES)
+
+
+def test_no_pushing_loses_the_top_tap_when_the_supply_falls():
+    # tap 28 at 0.735 V is 0.543 V, above the window's top of 0.515 V at 0.665 V
     ring = calibrated_ring()
     voltages, pushes = drifted(ring, {})
-    assert bench.drift_failures(CORNER, ring, 4, voltages, pushes) == (0, 4 * len(bench.RATIOS))
+    failed = [(before.vdd, after.vdd, case) for before, after, case, _, held
+              in bench.drift_cases(CORNER, ring, 4, voltages, pushes) if not held]
+    assert failed == [(0.735, 0.665, "tap 28")] * 2
+    assert bench.drift_failures(CORNER, ring, 4, voltages, pushes) == (2, CASES)
 
 
 def test_drifted_ring_follows_the_measured_band():
@@ -301,6 +323,8 @@ def test_drifted_ring_follows_the_measured_band():
     for tap in (8, 16, 24):
         assert model.frequency(4, plant.tap_voltage(tap, 0.70)) == pytest.approx(ring.frequencies[(4, tap)])
     assert model.lock_voltage(4, 7.75e9) == pytest.approx(plant.tap_voltage(16, 0.70), abs=1e-3)
+    with pytest.raises(BenchError):
+        bench.DriftedRing(CORNER, ring, 4, voltages, np.ones(3), 0.70)
 
 
 def test_strong_pushing_loses_lock_in_either_direction():
@@ -310,6 +334,28 @@ def test_strong_pushing_loses_lock_in_either_direction():
         voltages, pushes = drifted(ring, push)
         failures, cases = bench.drift_failures(CORNER, ring, 4, voltages, pushes)
         assert 0 < failures <= cases
+
+
+def test_pushing_at_the_bottom_tap_needs_room_below_it():
+    # +3% at 0.735 V moves tap 4 (0.197 V at 0.665 V) down by 53 mV, below 0.15 V
+    ring = calibrated_ring()
+    voltages, pushes = drifted(ring, {(temp, 0.735): 0.03 for temp in bench.DRIFT_TEMPERATURES})
+    failed = {(before.vdd, case) for before, _, case, _, held
+              in bench.drift_cases(CORNER, ring, 4, voltages, pushes) if not held}
+    assert (0.665, "tap 4") in failed and (0.665, "tap 28") not in failed
+
+
+def test_pushing_per_step_of_a_power_law():
+    conditions = bench.drift_conditions(CORNER)
+    exponents = np.array([1.0, -0.2])
+    pushes = {condition: (condition.vdd / 0.70) ** exponents for condition in conditions}
+    assert bench.pushing_per_step(pushes) == pytest.approx(100 * (1.05 ** exponents - 1))
+    assert bench.pushing_per_step(pushes)[::-1] == pytest.approx(100 * (1.05 ** exponents[::-1] - 1))
+    del pushes[conditions[0]]
+    with pytest.raises(BenchError):
+        bench.pushing_per_step(pushes)
+    with pytest.raises(BenchError):
+        bench.pushing_per_step({condition: -np.ones(2) for condition in conditions})
 
 
 # ----------------------------------------------------------------------------

@@ -184,3 +184,12 @@ def test_settle_time_refuses_a_run_still_moving_or_garbled():
         osc.settle_time(time[::-1], vbn, 0.3e-3)
     with pytest.raises(BandError):
         osc.settle_time(time, vbn, 0.0)
+
+
+def test_pushing_is_the_change_from_the_low_to_the_high_supply():
+    assert osc.pushing_pct([7.0e9, 6.0e9], [7.35e9, 5.7e9]) == pytest.approx([5.0, -5.0])
+    assert osc.pushing_pct([7.35e9], [7.0e9]) == pytest.approx([-100 * 0.35 / 7.35])
+    with pytest.raises(osc.BandError):
+        osc.pushing_pct([7.0e9, 6.0e9], [7.1e9])
+    with pytest.raises(osc.BandError):
+        osc.pushing_pct([7.0e9], [0.0])
