@@ -39,11 +39,11 @@ FINE          = 1.25e-12
 REACH         = 120e-12
 SKEW          = 4e-12
 # A 2 ps offset moves vctrl by about 12 uV, so the charge runs take tighter tolerances.
-# The sampler's dynamic nodes float at DC, so at ss and -40 C (slow-cold) the operating point fails
-# unless every node has a 100 Gohm shunt; 1 Tohm was not enough for every code and tap.
-ACCURATE      = "method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13 trtol=1 rshunt=1e11"
+# The sampler's dynamic nodes float at DC; a 1 Tohm shunt on every node lets most slow-cold decks find
+# their operating point, though not every code and tap (see the design failure notes).
+ACCURATE      = "method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13 trtol=1 rshunt=1e12"
 # trtol = 1 holds the edges inside the PFD to a fraction of a picosecond at the largest steps.
-TIMING        = "method=trap trtol=1 rshunt=1e11"
+TIMING        = "method=trap trtol=1 rshunt=1e12"
 
 
 # ----------------------------------------------------------------------------

@@ -236,8 +236,13 @@ The following table gives each finding and the test or run that now covers it.
      - A 5% supply change moves the ring by 6 to 7%, so a loop calibrated at
        one supply cannot hold lock at the other end of the range.
      - serious
-     - Not fixed yet. The ring's supply pushing must come down.
-     - Bench model's drift runs print drift_lock_failures and the pushing
+     - Not fixed. Three recorded attempts at a more strongly starved ring
+       brought the pushing at tt from 5.8% to 1.4% for 5%, but not at ss, and
+       traded it for temperature drift or a ring that stops when hot. A loop
+       at lock tap 28 fails even with no pushing, because the window's top
+       follows the supply, so the ring must follow vctrl over vdd.
+     - Bench model's drift runs over N = 24 to 31 and lock taps 4 and 28
+       print drift_lock_failures. Bench osc prints pushing_pct_per_5pct
        (pending, drift_after_calibration).
    * - R16
      - Calibration could end without cal_done or cal_error (standby in

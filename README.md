@@ -62,7 +62,7 @@ by itself after reset.
 The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
-figure comes from the whole sign-off run of `.ci/run` on commit 416ca1d, on a clean clone.
+figure comes from the whole sign-off run of `.ci/run` on commit e081c70, on a clean clone.
 The transistor figures are from the schematic with estimated wire loads, since
 no analog block is drawn. Each names the bench of `signoff/moiety_clock.toml`
 that printed it and whether it comes from the schematic, the model or the RTL.
@@ -72,7 +72,7 @@ that printed it and whether it comes from the schematic, the model or the RTL.
 | Lowest frequency of the slowest band | at most 6.0 GHz | 3.96 GHz | 2.87 GHz | 5.48 GHz | osc, schematic |
 | Highest frequency of the fastest band | at least 7.75 GHz | 11.56 GHz | 8.83 GHz | 15.03 GHz | osc, schematic |
 | Least overlap of adjacent bands | at least 10% | 44.2% | 23.6% | 60.0% | osc, schematic |
-| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.85 to 9.98 MHz | 9.09 to 10.06 MHz | 8.63 to 9.76 MHz | model, calibrated with the logic's rule on the corner's block runs |
+| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.86 to 10.00 MHz | 9.09 to 10.06 MHz | 8.63 to 9.76 MHz | model, calibrated with the logic's rule on the corner's block runs |
 | Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 53.0° | 53.5° | model |
 | Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.13 ps | 1.24 ps | 1.11 ps | model, an estimate from the ISF and .noise |
 | Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 340 ns | 256 ns | model, with the ring and divider restart from a transistor run |
@@ -82,12 +82,14 @@ that printed it and whether it comes from the schematic, the model or the RTL.
 | Static phase error with 3σ of pump mismatch | at most 25 ps | 2.5 ps | 3.2 ps | 2.8 ps | loop settling run and pump perturbation (schematic) |
 | Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 2.59 mW | 2.03 mW | 3.66 mW | loop, transistor check run (schematic), logic not included |
 | Model against the transistor loop, phase-step response | at most 20% | 7.3% | 6.6% | 6.8% | loop (model and schematic) |
-| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.9% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
+| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.8% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
+| Drift held after calibration, at lock taps 4 and 28 | 5% of supply and −40 to 125 °C | ±0.36% or 40 °C | ±0.32% or 20 °C | ±0.45% or 43 °C | osc pushing (6.4, 6.5 and 5.5% for 5% of supply) against the room beyond the end lock taps in the stored tuning tables, an analysis; the model's drift runs lose lock or fail to wake in 36, 37 and 29 of 40 cases (schematic ring, model) |
 | Logic's self-checking bench around the model | 0 failures | 0 of 6912 checks | | | logic, RTL in Icarus around the three corners' stored tuning tables |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 
 The design review's own rows are in the same run. The pump's unit current has
-0.99%, 0.81% and 1.24% σ at tt, ss and ff (at most 1.5%). The PFD's gain between
+0.99%, 0.86% and 1.28% σ at tt, ss and ff (at most 1.5%), at the lowest and highest
+trim codes of each corner and of the crossings moved from it. The PFD's gain between
 ±2 ps is 139%, 121% and 151% of that between ±20 ps (at least 80%), so it has no
 dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
 sequencer's wait of 32.8 µs. The counted slope lies within 0.90% and 0.34% of
@@ -98,6 +100,15 @@ ring (0.81 ps), the ring's bias (0.51 ps) and RZ (0.47 ps).
 `doc/phase_noise.png` plots the phase noise by source at tt from `make jitter`,
 a run of the same estimate trimmed to the 9.5 MHz design crossover (1.14 ps).
 `doc/lock_transient.png` is the settling run of the loop bench at tt.
+
+The loop does not yet hold lock after the supply moves by 5%, or the
+temperature across its range, since calibration. At fixed vctrl the ring moves
+6.4% for a 5% supply step at tt (6.5% at ss and 5.5% at ff), because every bias
+current follows the supply and the ring is only lightly starved. The control
+window leaves 0.40 to 0.72% of frequency below lock tap 4 and 0.94 to 1.83%
+above lock tap 28, so the loop holds lock at the end taps only within the drift
+that the table gives. The analysis and three recorded attempts are in section
+36 of the design failure notes, and the item stays on the pending list.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a
@@ -123,8 +134,8 @@ devices are silent in transient. The kit's model cards set no noise parameters,
 so the compact model's defaults apply.
 
 Rows not met yet and parts not built yet are listed in `signoff/pending`, which
-CI prints. `doc/margins.md` gives the runs at the crossings of the corners and
-with doubled wire loads, and `doc/failures.md` the design failures met so far.
+CI prints. `doc/margins.md` gives every row with doubled wire loads and every bench at
+the crossings (`make margins`, `make crossings`, outside CI), and `doc/failures.md` the design failures met so far.
 
 ## 2. Set-up and use
 

@@ -284,3 +284,75 @@ The tuning tables that the logic bench reads were first written from the
 the taps of a band and read a 2 ns window after each step has settled. They
 moved by up to −0.59% at tt, −1.57% at ss and −0.27% at ff, and are monotone
 everywhere.
+
+## 34. PFD charge decks at slow-cold
+
+The PFD, pump and filter charge trains that the model and loop benches run
+stopped in their operating point at slow-cold (ss, 0.665 V, −40 °C). Source
+stepping failed, and ngspice reported a singular matrix at the PFD sampler's
+dynamic nodes, which only leakage defines at DC. In the first crossing run the
+model bench failed at code 25. A 1 TΩ shunt on every node, as in the oscillator
+deck, mended that deck, but the next run failed in the
+loop bench's train at code 31 and vctrl 0.334 V. A 100 GΩ shunt passed all four
+failing decks of both runs, but in the next slow-cold run the model bench's
+train at code 47 stopped. That deck passes with 1 TΩ and fails with no
+shunt and with 10, 30 and 300 GΩ. The convergence follows the shunt chaotically, so the 1 TΩ shunt
+is kept, and the model bench at slow-cold stays open. A retry with a second
+shunt, or a sampler whose nodes are defined at DC, is the next step.
+
+## 35. Trim codes at the crossings
+
+The pump bench ran the lowest and highest trim codes of its locked corner
+only. At three crossings the calibration set codes outside that range: 26 to
+28 at fast-hot against 17 to 18 stored for ff, 45 to 81 with ss and passives
+low against 34 to 46, and 12 to 13 with ff and passives high. The stored range
+of each corner now spans the corner and the crossings moved from it (tt 23 to
+28, ss 25 to 81, ff 12 to 28), and the pump bench runs those. The pump's unit
+current σ at ff with code 12 is 1.28% (at most 1.5%).
+
+## 36. Supply pushing of the ring
+
+At fixed vctrl a 5% supply step moves the ring by 6.4% at tt (oscillator
+bench, taps 4, 16 and 28 of the band that holds 7.75 GHz). Runs with one part
+held at a time gave this split at tt, band 6, tap 16 (schematic): the ring
+with its bias current held gives +2.8%, the bias current, which follows the
+supply, adds +3.0%, the control device's share is 0.4%, and the head
+replica's unequal drain voltage adds 0.6%. Every current on chip follows the
+supply (ib_vco as vdd^1.1, the β-multiplier as vdd^0.9), and the
+β-multiplier rises 45% from −40 to 125 °C.
+
+The loop holds lock after drift only if the lock voltage stays in the control
+window. The taps are supply fractions, so at any supply the window holds four
+taps below lock tap 4 and three above lock tap 28. The flat lower knee leaves
+0.56% of frequency below tap 4 at tt (0.48% at ss), and 1.5% above tap 28.
+Even a ring with no pushing loses lock tap 28 when the supply falls 10%,
+because tap 28 at 0.735 V sits above the window's top at 0.665 V. The ring
+must therefore be ratiometric, which at a fixed tap means within about 0.4%
+for 5% of supply and 0.3% over temperature. Three attempts were run on the
+schematic, with the pushing for 5% at taps 4, 16 and 28 of a band near 7 GHz
+and the model's drift check at tt.
+
+| Attempt | Change | Pushing tt / ss / ff, % | Drift to 25 °C from −40 / 125 °C, tt, % | Drift failures, tt |
+|---|---|---|---|---|
+| 0 | as built | 5.8 / 6.2 / 4.7 | +0.56 / −0.53 | 36 of 40 |
+| 1 | slvt switches and enable device, starving devices at 0.8 | 2.2 / 4.5 / 0.6 | +4.2 / −3.3 | 18 of 40 |
+| 2 | slvt switches at 1.6, 2.5 µA of the β-multiplier's current in ib_vco | 1.4 / 6.2 / −1.2 | +1.6 / +1.3 | ring stops at 125 °C and 0.735 V |
+| 3 | attempt 2 with a degenerated control device (105 fins, 250 Ω a stage) | 1.7 / 9.2 / −1.3 | +1.3 / +3.8 | ring stops at 125 °C and 0.735 V |
+
+A more strongly starved ring pushes less at tt and ff but runs 4 to 5%
+faster when cold, and at ss it stays limited by its switches, because it
+must reach 7.75 GHz there, so its pushing stayed at 4.5 to 9%. The rings of
+attempts 2 and 3 stopped in mid-window at 125 °C and 0.735 V, and their
+oscillator runs at ss read bands 0 and 1 faster at tap 0 than at tap 10.
+None of the three was kept. A ring whose frequency follows vctrl over vdd,
+for example one on a regulated supply with its reference taken from the tap
+string, is the next step and needs its own review.
+
+## 37. Counted slope with doubled wire loads
+
+With every wire load doubled the counted slope at ss lies 4.8% from the local
+slope at N = 25 (band 3, tap 9) and 3.5% at N = 27 (band 2, tap 9), against
+2.19% with the stated loads. Both lock points sit on the tuning curve's lower
+knee, where the two-chord form overcorrects (section 31), and the doubled
+loads move the ss lock taps down by one or two. The cause is the same
+control characteristic as in sections 31 and 36.
