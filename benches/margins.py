@@ -24,8 +24,8 @@ OUT = ROOT / "build" / "margins"
 CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 BENCHES = ("osc", "ringstart", "taps", "bias", "pump", "pfd", "precharge", "sequence", "divider", "model", "loop")
 
-# the logic bench has no corner and no wire load, so it runs once with the normal wires only
-NO_CORNER_BENCHES = ("logic",)
+# the logic and flow benches have no corner and no wire load, so they run once with the normal wires only
+NO_CORNER_BENCHES = ("logic", "flow")
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 BENCH_LINE = re.compile(r"^(\w+) (\w+(?: \w+=\S+)*): (.*)$")
@@ -321,6 +321,30 @@ def crossings(arguments):
     write("crossings", "\n".join(body))
 
 
+def rerun(arguments):
+    """Benches run again at one crossing after a mend, into a block of their own."""
+    if arguments.crossing not in CROSSINGS:
+        raise MarginError(f"no crossing named {arguments.crossing!r}")
+    benches = arguments.bench.split(",")
+    if set(benches) - set(BENCHES):
+        raise MarginError(f"no bench named {sorted(set(benches) - set(BENCHES))}")
+    corner, changes = CROSSINGS[arguments.crossing]
+    slug = re.sub(r"\W+", "_", arguments.crossing).strip("_")
+    folder = simulate(benches, [corner], changes, OUT / f"crossing_{slug}_{'_'.join(benches)}", arguments.jobs)
+    run = Run.read(folder)
+    body = [run_note(f"python3 -m benches.margins rerun --crossing {arguments.crossing} --bench {arguments.bench}",
+                     [folder]), "",
+            f"The following table gives the rows of {', '.join(benches)} at {arguments.crossing}, run again after "
+            f"a mend, with the margin in brackets. These figures stand in place of the block above for those "
+            f"benches at that crossing.", "",
+            f"| Row | Limit | {arguments.crossing} |", "|---|---|---|"]
+    for row in rows():
+        if row.bench in benches:
+            figure, margin = cell(row, run, corner)
+            body.append(f"| {row.name} | {row.limit()} | " + (f"{figure} ({margin})" if margin else figure) + " |")
+    write(f"rerun {arguments.crossing} {arguments.bench}", "\n".join(body))
+
+
 def write(key, body):
     text = DOC.read_text() if DOC.is_file() else "# Margins at the crossings and with doubled wire loads\n"
     DOC.write_text(replace_section(text, key, body))
@@ -329,13 +353,15 @@ def write(key, body):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=("wires", "crossings"))
+    parser.add_argument("what", choices=("wires", "crossings", "rerun"))
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--only", help="crossings to run again, with commas between them; the others are read "
                                        "from their last runs")
+    parser.add_argument("--crossing", help="the crossing of a rerun")
+    parser.add_argument("--bench", help="the benches of a rerun, with commas between them")
     arguments = parser.parse_args()
     try:
-        {"wires": wires, "crossings": crossings}[arguments.what](arguments)
+        {"wires": wires, "crossings": crossings, "rerun": rerun}[arguments.what](arguments)
     except MarginError as error:
         print(f"# margins failed: {error}", file=sys.stderr)
         return 1

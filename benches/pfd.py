@@ -39,11 +39,15 @@ FINE          = 1.25e-12
 REACH         = 120e-12
 SKEW          = 4e-12
 # A 2 ps offset moves vctrl by about 12 uV, so the charge runs take tighter tolerances.
-# The sampler's dynamic nodes float at DC; a 1 Tohm shunt on every node lets most slow-cold decks find
-# their operating point, though not every code and tap (see the design failure notes).
-ACCURATE      = "method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13 trtol=1 rshunt=1e12"
+# The sampler's dynamic nodes float at DC, and at slow-cold whether a deck finds its operating point
+# follows the shunt on every node with no order (see the design failure notes). A deck that misses it
+# is run again with the next shunt. 100 Gohm leaks under 7 pA, 0.03 fC a cycle, the same at every
+# offset, so the gain read from the charges does not move.
+SHUNTS        = ("1e12", "1e11", "1e13")
+ACCURATE      = f"method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13 trtol=1 rshunt={SHUNTS[0]}"
 # trtol = 1 holds the edges inside the PFD to a fraction of a picosecond at the largest steps.
-TIMING        = "method=trap trtol=1 rshunt=1e12"
+TIMING        = f"method=trap trtol=1 rshunt={SHUNTS[0]}"
+NO_OPERATING_POINT = "operating point could not be simulated"
 
 
 # ----------------------------------------------------------------------------
@@ -193,11 +197,25 @@ Cw_win win vss {{1f*wire_scale}}
                         options=options)
 
 
+def run_shunted(text, path, name):
+    """ngspice.run, again with the next shunt of SHUNTS while the operating point is missed."""
+    for index, shunt in enumerate(SHUNTS):
+        try:
+            return ngspice.run(text.replace(f"rshunt={SHUNTS[0]}", f"rshunt={shunt}"), path, name)
+        except ngspice.SimulationError:
+            log = Path(path) / f"{name}.log"
+            missed = log.exists() and NO_OPERATING_POINT in log.read_text()
+            if not missed or index == len(SHUNTS) - 1 or f"rshunt={SHUNTS[0]}" not in text:
+                raise
+            log.rename(log.with_suffix(f".rshunt{shunt}.log"))
+            print(f"# {name}: no operating point with rshunt={shunt}, run again with rshunt={SHUNTS[index + 1]}")
+
+
 def run(corner, folder, name, references, feedbacks, period, step, saves, tail, options="method=trap"):
     stop = references[-1] + tail
     text = build(corner, references, feedbacks, period, stop, step, saves, options)
     path = Path(folder) / name
-    ngspice.run(text, path, name)
+    run_shunted(text, path, name)
     time, wave = ngspice.table(path / "pfd.dat", [save[2:-1].split(".")[-1] for save in saves])
     if time[-1] < stop * 0.999:
         raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s, before {stop:g} s")
@@ -351,7 +369,7 @@ def coded_transfer_case(corner, folder, offset, code, vctrl=None, cycles=TRAIN_C
         text = with_tap(text, vctrl, corner.vdd)
         name = f"{name}_v{vctrl * 1e3:.0f}"
     path = Path(folder) / name
-    ngspice.run(text, path, name)
+    run_shunted(text, path, name)
     time, wave = ngspice.table(path / "pfd.dat", ["vctrl", "zmid", "ref", "fb"])
     if time[-1] < stop * 0.999:
         raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s, before {stop:g} s")

@@ -39,10 +39,12 @@ def test_cells_name_a_failure_and_a_miss():
     bias = margins.Row("bias_start", "bias.start_ns", "ns", None, 2000.0, False)
     loop = margins.Row("spur", "loop.spur_dbc", "dBc", None, -32.0, False)
     flow = margins.Row("slack", "flow.setup_slack_ns", "ns", 0.0, None, False)
+    later = margins.Row("later", "datasheet.pages", "", 0.0, None, False)
     assert margins.cell(taps, run, "ss_0p665V_125C") == ("17.02", "-2.98 missed")
     assert margins.cell(bias, run, "ss_0p665V_125C")[0].startswith("failed (the command of bench bias")
     assert margins.cell(loop, run, "ss_0p665V_125C") == ("not run", "")
-    assert margins.cell(flow, run, "ss_0p665V_125C") == ("no bench yet", "")
+    assert margins.cell(flow, run, "ss_0p665V_125C") == ("not run", "")
+    assert margins.cell(later, run, "ss_0p665V_125C") == ("no bench yet", "")
 
 
 def test_garbled_inputs_fail(tmp_path):

@@ -239,3 +239,42 @@ def test_train_charge_leaves_out_the_first_pulse():
 def test_train_charge_refuses_a_short_or_garbled_train(charges):
     with pytest.raises(MeasurementError):
         pfd.train_charge(charges)
+
+
+# ----------------------------------------------------------------------------
+# Shunt retry
+# ----------------------------------------------------------------------------
+
+def fake_ngspice(monkeypatch, tmp_path, passes_with, message=pfd.NO_OPERATING_POINT):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if f"rshunt={passes_with}" in text:
+            return "done"
+        (tmp_path / f"{name}.log").write_text(f"Error: The {message} successfully.\n")
+        raise pfd.ngspice.SimulationError(f"{name}: ngspice failed")
+
+    monkeypatch.setattr(pfd.ngspice, "run", run)
+    return decks
+
+
+def test_shunt_retry_takes_the_next_shunt(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, tmp_path, pfd.SHUNTS[1])
+    assert pfd.run_shunted(f".options {pfd.ACCURATE}\n", tmp_path, "deck") == "done"
+    assert len(decks) == 2 and f"rshunt={pfd.SHUNTS[1]}" in decks[1]
+    assert (tmp_path / f"deck.rshunt{pfd.SHUNTS[0]}.log").exists()
+
+
+def test_shunt_retry_raises_after_the_last_shunt(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, tmp_path, "none")
+    with pytest.raises(pfd.ngspice.SimulationError):
+        pfd.run_shunted(f".options {pfd.ACCURATE}\n", tmp_path, "deck")
+    assert len(decks) == len(pfd.SHUNTS)
+
+
+def test_shunt_retry_leaves_other_errors_alone(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, tmp_path, pfd.SHUNTS[1], message="timestep too small")
+    with pytest.raises(pfd.ngspice.SimulationError):
+        pfd.run_shunted(f".options {pfd.ACCURATE}\n", tmp_path, "deck")
+    assert len(decks) == 1

@@ -296,9 +296,16 @@ deck, mended that deck, but the next run failed in the
 loop bench's train at code 31 and vctrl 0.334 V. A 100 GΩ shunt passed all four
 failing decks of both runs, but in the next slow-cold run the model bench's
 train at code 47 stopped. That deck passes with 1 TΩ and fails with no
-shunt and with 10, 30 and 300 GΩ. The convergence follows the shunt chaotically, so the 1 TΩ shunt
-is kept, and the model bench at slow-cold stays open. A retry with a second
-shunt, or a sampler whose nodes are defined at DC, is the next step.
+shunt and with 10, 30 and 300 GΩ. The convergence follows the shunt chaotically.
+
+Fix: every PFD charge deck starts with the 1 TΩ shunt, and a deck whose log
+says that the operating point could not be found runs again with 100 GΩ, then
+10 TΩ. The failed log is kept beside the deck, and the bench prints a line for
+each retry. The code 47 train, forced to start at 100 GΩ, failed and then
+passed at 1 TΩ. 100 GΩ leaks under 7 pA from vctrl, 0.03 fC a cycle, the same
+at every offset, so the gain read from the charges does not move. A sampler
+whose dynamic nodes are defined at DC would remove the cause, and was not
+built.
 
 ## 35. Trim codes at the crossings
 

@@ -180,6 +180,13 @@ The following table gives every row at the crossings, with its margin in bracket
 | trim_codes_current | ≤ 0 | failed (the command of bench model exited with 1: model bench failed: train_c47_m200: ngspice failed (Error)) | 0 (+0) | 0 (+0) | 0 (+0) |
 <!-- crossings: end -->
 
+The model bench at slow-cold was run again after the PFD charge decks took a
+second shunt when the first misses the operating point (design failure notes,
+section 34). Its rows follow.
+
+<!-- rerun slow-cold model: begin -->
+<!-- rerun slow-cold model: end -->
+
 ## 4. Findings
 
 With doubled wire loads every row holds at every corner except slope_error at
