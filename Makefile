@@ -46,6 +46,12 @@ model: setup
 logic: setup
 	$(PYTHON) -m benches.logic
 
+# stock ORFS flow of the logic into build/flow, then the layout picture
+.PHONY: flow
+flow: setup
+	$(PYTHON) -m benches.flow
+	$${PYTHON_EXE:-python3} flow/plot.py
+
 pfd: setup
 	$(PYTHON) -m benches.pfd --corner $(CORNER)
 

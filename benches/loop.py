@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice, osc, pfd, pump
+from benches import flow, measure, ngspice, osc, pfd, pump
 from model import blocks, filter_sizing
 from model.filter_values import filter_values
 from model.loop import LoopParameters, crossover_and_margin, phase_step_response
@@ -476,6 +476,10 @@ def main(argv=None):
     cpu_start = cpu_seconds()
     vdd = corner.vdd
 
+    # The logic is outside the transistor deck, so its routed power at the
+    # typical corner is added from the flow bench's stored figure.
+    logic_power = flow.stored_power_mw() * 1e-3
+
     # lock window
     early, late = pfd.sampler_window(corner, folder / "window")
     window = lock_window(early, late)
@@ -613,11 +617,13 @@ def main(argv=None):
         "spur_last_cycle": spur_last,
         "spur_dbc": spur,
         "spur_ripple_dbc": ripple_spur,
-        "power_mw": power * 1e3,
+        "power_mw": (power + logic_power) * 1e3,
         "cpu_s": cpu,
     }
     if entry is not None and lock_cycle is not None:
         figures["lock_latency_cycles"] = lock_cycle - entry - LOCK_CYCLES
+    print(f"# power: analog {power * 1e3:.4g} mW (schematic, this corner), logic {logic_power * 1e3:.4g} mW "
+          f"(layout, typical corner, {flow.POWER_FILE.relative_to(flow.ROOT)})")
     ngspice.print_figures(figures)
     if arguments.plot:
         plot(arguments.plot, settling_reference - origin, settling_errors, settling_time - origin, settling_vctrl,

@@ -1,0 +1,38 @@
+# ============================================================================
+# config.mk    ORFS configuration of the logic on ASAP7
+# ============================================================================
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+
+export PLATFORM           = asap7
+export DESIGN_NAME        = pll_logic
+export DESIGN_NICKNAME    = pll_logic
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/pll_logic.sdc
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+# Synthesis maps to the slow library. Every later step times and repairs the
+# slow and fast libraries together.
+export CORNER             = WC
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 20
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+export CORE_UTILIZATION   = 40
+export CORE_ASPECT_RATIO  = 1
+export CORE_MARGIN        = 2
+export PLACE_DENSITY      = 0.60
