@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice, osc
+from benches import measure, ngspice, osc, pump
 
 CELLS = ["pll_div23_tspc", "pll_div23"]
 RATIOS = tuple(range(24, 32))
@@ -18,20 +18,25 @@ SLOW_HZ = 6.0e9
 TOP_TARGET_GHZ = 7.75
 FAST_MARGIN = 1.10
 UP_FALL = 0.10
-# The lowest code after trim at any corner has the most headroom, so the highest limit.
-LIMIT_CODE = 18
 LIMIT_STEP = 0.005
+TRIM_CODES = pump.TRIM_CODES
 POWER_HZ = 7.75e9
 POWER_RATIO = 31
-PERIODS = 7
 TAIL = 16
-LEAST = 6
-START_PERIODS = 2
+SLACK = 1
+START_PERIODS = 1
 ENABLE_S = 0.3e-9
 RAMP_S = 0.1e-9
 
-# The counting decks resolve edges, not frequency, so they run at 20 points a cycle to stay
-# near 5 minutes a corner. The delay figure comes from the 50-point power deck.
+# Three periods a ratio catch a miscount. In schematic runs of this bench at the three corners with
+# six periods a ratio, every counted period repeated the first to within 0.2 fs of delay. In schematic
+# trials of the counting deck above 15.4, 12.25 and 17.5 GHz at tt, ss and ff, the divider gave no
+# output edge at all rather than miscounting some periods.
+LEAST = 3
+
+# The counting decks resolve edges, not frequency, so they run at 20 points a cycle. At 10 points,
+# in a schematic trial at tt, the slow deck stopped on its time step and the fast deck's delay moved
+# by 2 ps. The delay figure comes from the 50-point power deck.
 COUNT_POINTS = 20
 POWER_POINTS = 50
 
@@ -118,7 +123,8 @@ def nearest_by_search(curve_of, target, bands=len(osc.BANDS)):
     """The band nearest a target by the oscillator bench's rule, from the fewest bands measured.
 
     curve_of(band) gives (taps, GHz). The target's tap falls as the band code falls (band 0 fastest), so a
-    binary search on the tap against the middle finds the two bands around it, and the nearer is kept.
+    binary search finds the first band whose tap reaches the middle, and the nearer of it and the band
+    before is kept. The end bands are measured only when the search reaches them.
     Returns the band and the curves measured.
     """
     middle = (osc.TAPS - 1) / 2
@@ -129,35 +135,46 @@ def nearest_by_search(curve_of, target, bands=len(osc.BANDS)):
             curves[band] = curve_of(band)
         return osc.tap_of(curves[band], target)
 
-    low, high = 0, bands - 1
-    if not tap(low) < tap(high):
-        raise osc.BandError("the target's tap does not rise with the band code")
-    if tap(low) >= middle:
-        return low, curves
-    if tap(high) <= middle:
-        return high, curves
-    while high - low > 1:
-        mid = (low + high) // 2
+    below, above = -1, bands
+    while above - below > 1:
+        mid = (below + above) // 2
         if tap(mid) < middle:
-            low = mid
+            below = mid
         else:
-            high = mid
-    taps = [tap(band) for band in sorted(curves)]
+            above = mid
+    ordered = sorted(curves)
+    taps = [tap(band) for band in ordered]
     if np.any(np.diff(taps) <= 0):
         raise osc.BandError("the target's tap does not rise with the band code")
-    ordered = sorted(curves)
-    band, _ = osc.nearest_band([curves[band] for band in ordered], target)
-    return ordered[band], curves
+    if above == 0:
+        return 0, curves
+    if above == bands:
+        return bands - 1, curves
+    pair = [below, above]
+    band, _ = osc.nearest_band([curves[band] for band in pair], target)
+    return pair[band], curves
 
 
 # ----------------------------------------------------------------------------
 # Fast case
 # ----------------------------------------------------------------------------
 
-def pump_limit_deck(corner, levels):
+def stored_codes(corner, path=None):
+    """Every code from the lowest to the highest that calibration sets at the corner or its crossings."""
+    path = path or TRIM_CODES
+    try:
+        codes = pump.trim_codes(corner, path)
+    except (OSError, ValueError, AttributeError) as error:
+        raise ngspice.SimulationError(f"{path} can't be read for the trim codes: {error}") from error
+    return list(range(codes[0], codes[-1] + 1))
+
+
+def pump_limit_deck(corner, levels, code, name):
     """UP current of the pump into a swept vctrl, UP steered to the output and DN to the dummy."""
+    if not 1 <= code <= 127:
+        raise ValueError(f"code {code} is outside 1 to 127")
     bits = " ".join(f"c{bit}" for bit in range(6, -1, -1))
-    code = "\n".join(f"Rc{bit} c{bit} {'high' if LIMIT_CODE >> bit & 1 else 'low'} 1k" for bit in range(7))
+    code_lines = "\n".join(f"Rc{bit} c{bit} {'high' if code >> bit & 1 else 'low'} 1k" for bit in range(7))
     guesses = {"ng": "0.25", "dummy": f"{levels[0]:.4g}", "pg": "{vdd-0.3}", "bo": "{vdd/2}", "bs": "{vdd/2}",
                "bgp": "{vdd-0.27}", "bgn": "0.26"}
     body = f"""
@@ -175,7 +192,7 @@ Ren en high 1k
 Rforce force low 1k
 Rtap_high vdd tap {{20k*r_scale}}
 Rtap_low tap vss {{20k*r_scale}}
-{code}
+{code_lines}
 Xbias vdd vss ib_amp ib_vco iu_pump pll_bias
 Nring ib_vco ib_vco vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
 Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap {bits} out pll_pump
@@ -183,23 +200,43 @@ Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap {bits} out pll_pump
 """
     step = levels[1] - levels[0]
     control = (f"dc Vct {levels[0]:.6g} {levels[-1]:.6g} {step:.6g}\n"
-               f"wrdata limit.txt i(Vsense)\n")
+               f"wrdata {name}.txt i(Vsense)\n")
     # A 1 Tohm shunt on every node, as in the pump bench, for the nodes that only leakage defines at -40 C.
-    return ngspice.deck("divider fast case: pump upper limit", corner, body, cells=["pll_bias", "pll_pump"],
-                        control=control, options="rshunt=1e12")
+    return ngspice.deck(f"divider fast case: pump upper limit at code {code}", corner, body,
+                        cells=["pll_bias", "pll_pump"], control=control, options="rshunt=1e12")
 
 
-def pump_limit(corner, folder):
-    """vctrl where the UP current has fallen by UP_FALL, with the currents at the middle and there."""
+def highest_limit(codes, levels, currents):
+    """The code whose UP current holds to the highest vctrl, with that limit and every code's limit.
+
+    currents holds one row of UP current a code, over the rising levels.
+    """
+    limits = [upper_limit(levels, row) for row in currents]
+    index = int(np.argmax(limits))
+    return codes[index], limits[index], dict(zip(codes, limits))
+
+
+def pump_limit(corner, folder, codes):
+    """The highest vctrl over the codes at which the UP current has fallen by UP_FALL, with its code and
+    the currents at the middle and there.
+
+    The limit need not be highest at the lowest code, so every stored code is swept. One code a deck
+    is the cheapest, because a deck of many pumps costs more than the sum of their own decks.
+    """
     levels = np.arange(corner.vdd / 2, corner.vdd - 0.02 + 1e-9, LIMIT_STEP)
     path = Path(folder) / "limit"
-    ngspice.run(pump_limit_deck(corner, levels), path, "limit")
-    swept, data = ngspice.table(path / "limit.txt", ["up"])
-    if swept.size != levels.size or not np.allclose(swept, levels, atol=1e-6):
-        raise ngspice.SimulationError("the pump sweep did not reach every vctrl level")
-    currents = data["up"]
-    limit = upper_limit(levels, currents)
-    return limit, currents[0], float(np.interp(limit, levels, currents))
+    currents = []
+    for code in codes:
+        stem = f"limit{code:03d}"
+        ngspice.run(pump_limit_deck(corner, levels, code, stem), path, stem)
+        swept, data = ngspice.table(path / f"{stem}.txt", ["up"])
+        if swept.size != levels.size or not np.allclose(swept, levels, atol=1e-6):
+            raise ngspice.SimulationError(f"the pump sweep at code {code} did not reach every vctrl level")
+        currents.append(data["up"])
+    code, limit, limits = highest_limit(codes, levels, currents)
+    row = currents[codes.index(code)]
+    return {"code": code, "vctrl": limit, "limits": limits, "current_middle": float(row[0]),
+            "current_limit": float(np.interp(limit, levels, row))}
 
 
 def ring_frequency(corner, band, voltage, folder):
@@ -212,7 +249,7 @@ def ring_frequency(corner, band, voltage, folder):
     return measure.frequency(time[settled], columns["out"][settled], corner.vdd / 2, skip=1, least=8)
 
 
-def fast_case(corner, folder):
+def fast_case(corner, folder, codes):
     """Highest frequency that a band the calibration can choose reaches at the pump's upper limit.
 
     The nearest band of the highest target is the fastest nearest band, and the bracketing step can keep
@@ -222,31 +259,30 @@ def fast_case(corner, folder):
         _, frequencies, _ = osc.run_band(corner, band, Path(folder) / "bands")
         return np.array(osc.TAP_POINTS, dtype=float), np.array(frequencies) / 1e9
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        limit = pool.submit(pump_limit, corner, folder)
-        nearest, _ = nearest_by_search(curve, TOP_TARGET_GHZ)
-        vctrl, current_middle, current_limit = limit.result()
+    limit = pump_limit(corner, folder, codes)
+    nearest, _ = nearest_by_search(curve, TOP_TARGET_GHZ)
     band = max(nearest - 1, 0)
-    frequency = ring_frequency(corner, band, vctrl, folder)
-    return {"band": band, "nearest": nearest, "vctrl": vctrl, "frequency": frequency,
-            "current_middle": current_middle, "current_limit": current_limit}
+    frequency = ring_frequency(corner, band, limit["vctrl"], folder)
+    return {**limit, "band": band, "nearest": nearest, "frequency": frequency}
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def schedule(ratios, period, periods=PERIODS, settle=START_PERIODS):
+def schedule(ratios, period, least=LEAST, settle=START_PERIODS):
     """For each ratio its change time and the span in which its counted periods begin.
 
     A period's length is decided by swallows from one input cycle before its first edge
     to the end of the slowest cell's modulus window after it, within TAIL input cycles,
     so a counted period begins two cycles after the change and TAIL cycles before the next.
+    The span is least periods and SLACK cycles long, so that least periods begin in it at
+    any phase.
     """
     change = ENABLE_S + settle * ratios[0] * period
     cases = []
     for ratio in ratios:
-        end = change + periods * ratio * period
+        end = change + (2 + least * ratio + SLACK + TAIL) * period
         cases.append((ratio, change, change + 2 * period, end - TAIL * period))
         change = end
     return cases
@@ -381,9 +417,11 @@ def main(argv=None):
 
     # The slow case runs beside the fast case's ring and pump runs, two ngspice runs at a time.
     try:
+        codes = stored_codes(corner)
+        print(f"# trim codes {codes[0]} to {codes[-1]} stored for {corner.name}")
         with ThreadPoolExecutor(max_workers=2) as pool:
             slow = pool.submit(count_cases, corner, folder, "slow", SLOW_HZ)
-            found = fast_case(corner, folder)
+            found = fast_case(corner, folder, codes)
             fast_hz = FAST_MARGIN * found["frequency"]
             fast = pool.submit(count_cases, corner, folder, "fast", fast_hz)
             slow_results, slow_delays = slow.result()
@@ -394,10 +432,12 @@ def main(argv=None):
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
+    print(f"# pump upper limit: {found['vctrl']:.4f} V at code {found['code']}, the highest over codes {codes[0]} to "
+          f"{codes[-1]} ({found['limits'][codes[0]]:.4f} V at code {codes[0]}, {found['limits'][codes[-1]]:.4f} V at "
+          f"code {codes[-1]}), where UP is {found['current_limit'] * 1e6:.2f} uA against "
+          f"{found['current_middle'] * 1e6:.2f} uA at vdd/2")
     print(f"# fast case: band {found['band']} (nearest band of {TOP_TARGET_GHZ:g} GHz is {found['nearest']}) at "
-          f"vctrl {found['vctrl']:.4f} V, where UP at code {LIMIT_CODE} is {found['current_limit'] * 1e6:.2f} uA "
-          f"against {found['current_middle'] * 1e6:.2f} uA at vdd/2: {found['frequency'] / 1e9:.3f} GHz, "
-          f"plus {100 * (FAST_MARGIN - 1):.0f}%")
+          f"{found['vctrl']:.4f} V: {found['frequency'] / 1e9:.3f} GHz, plus {100 * (FAST_MARGIN - 1):.0f}%")
     errors = 0
     for frequency, results in ((fast_hz, fast_results), (SLOW_HZ, slow_results)):
         for ratio, counts, wrong in results:
@@ -407,7 +447,7 @@ def main(argv=None):
     print(f"clk to out, longest: {power_delays.max() * 1e12:.1f} ps at 7.75 GHz ({POWER_POINTS} points a cycle), "
           f"{fast_delays.max() * 1e12:.1f} ps at {fast_hz / 1e9:.2f} GHz and {slow_delays.max() * 1e12:.1f} ps at "
           f"6.0 GHz ({COUNT_POINTS} points a cycle)")
-    ngspice.print_figures({"ratio_errors": errors, "fast_case_ghz": fast_hz / 1e9,
+    ngspice.print_figures({"ratio_errors": errors, "fast_case_ghz": fast_hz / 1e9, "fast_case_code": found["code"],
                            "delay_ps": power_delays.max() * 1e12,
                            "power_uw": power_uw * 1e6, "standby_uw": standby_uw * 1e6})
     return 0

@@ -2,10 +2,12 @@
 # test_divider.py    Known answers for the divider bench measurements
 # ============================================================================
 
+import json
+
 import numpy as np
 import pytest
 
-from benches import divider, osc
+from benches import divider, ngspice, osc
 from benches.measure import MeasurementError
 
 PERIOD = 100e-12
@@ -105,9 +107,9 @@ def test_waveform_with_a_gap_raises():
 # Verdict of a case
 # ----------------------------------------------------------------------------
 
-def test_case_right_only_with_six_correct_periods():
-    assert not divider.ratio_wrong([28] * 6, 28)
-    assert divider.ratio_wrong([28] * 5, 28)
+def test_case_right_only_with_enough_correct_periods():
+    assert not divider.ratio_wrong([28] * divider.LEAST, 28)
+    assert divider.ratio_wrong([28] * (divider.LEAST - 1), 28)
     assert divider.ratio_wrong([], 28)
 
 
@@ -191,7 +193,7 @@ def test_program_bits_refuse_a_ratio_out_of_range():
         divider.code_bits(32)
 
 
-def test_schedule_leaves_six_periods_for_any_phase():
+def test_schedule_leaves_enough_periods_for_any_phase():
     period = 1 / 9.3e9
     cases = divider.schedule(divider.RATIOS, period)
     for (ratio, change, start, stop), following in zip(cases, cases[1:] + [None]):
@@ -199,6 +201,26 @@ def test_schedule_leaves_six_periods_for_any_phase():
         assert start == pytest.approx(change + 2 * period)
         if following:
             assert stop == pytest.approx(following[1] - divider.TAIL * period)
+
+
+@pytest.mark.parametrize("least", [3, 6])
+def test_schedule_counts_least_periods_at_every_phase(least):
+    period = 100e-12
+    cases = divider.schedule((24, 31), period, least=least)
+    clock = np.arange(0, cases[-1][3] + 40 * period, period)
+    for ratio, change, start, stop in cases:
+        for phase in np.linspace(0, ratio, 7 * ratio, endpoint=False):
+            output = change + (phase + ratio * np.arange(-1, least + 3)) * period + DELAY
+            counts = divider.ratio_counts(clock, output, start, stop)
+            assert counts.size >= least and not divider.ratio_wrong(counts, ratio, least)
+
+
+def test_schedule_spans_least_periods_and_the_margins():
+    period = 100e-12
+    cases = divider.schedule(divider.RATIOS, period, least=3, settle=1)
+    assert cases[0][1] == pytest.approx(divider.ENABLE_S + 24 * period)
+    for (ratio, change, _, _), (_, following, _, _) in zip(cases, cases[1:]):
+        assert following - change == pytest.approx((2 + 3 * ratio + divider.SLACK + divider.TAIL) * period)
 
 
 # ----------------------------------------------------------------------------
@@ -266,6 +288,20 @@ def test_search_finds_the_nearest_band_of_the_oscillator_rule(target):
     assert set(seen) == set(measured)
 
 
+@pytest.mark.parametrize("target", [6.6, 7.2, 7.75])
+def test_search_leaves_the_end_bands_out_when_it_can(target):
+    curves = band_curves()
+    measured = []
+
+    def curve_of(band):
+        measured.append(band)
+        return curves[band]
+
+    band, _ = divider.nearest_by_search(curve_of, target)
+    assert 0 < band < 15
+    assert len(measured) <= 5 and 0 not in measured and 15 not in measured
+
+
 def test_search_stops_at_the_end_bands():
     curves = band_curves()
     assert divider.nearest_by_search(lambda band: curves[band], 20.0)[0] == 0
@@ -276,3 +312,111 @@ def test_search_refuses_bands_out_of_order():
     curves = band_curves()[::-1]
     with pytest.raises(osc.BandError):
         divider.nearest_by_search(lambda band: curves[band], 7.75)
+
+
+# ----------------------------------------------------------------------------
+# Trim codes and the pump's upper limit
+# ----------------------------------------------------------------------------
+
+TT = ngspice.Corner("tt_0p70V_25C", "tt", 0.7, 25)
+
+
+def codes_file(tmp_path, text):
+    path = tmp_path / "trim_codes.json"
+    path.write_text(text)
+    return path
+
+
+def test_stored_codes_span_the_corner_range(tmp_path):
+    path = codes_file(tmp_path, json.dumps({"generated_by": "test", "tt_0p70V_25C": [23, 28],
+                                            "ff_0p735V_m40C": [12, 28]}))
+    assert divider.stored_codes(TT, path) == [23, 24, 25, 26, 27, 28]
+
+
+def test_stored_codes_follow_the_signoff_corner(tmp_path, monkeypatch):
+    for key, value in (("CORNER", "ff_0p735V_m40C"), ("PROCESS", "ff"), ("VDD", "0.735"), ("TEMP", "-40")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    path = codes_file(tmp_path, json.dumps({"tt_0p70V_25C": [23, 28], "ff_0p735V_m40C": [12, 28]}))
+    codes = divider.stored_codes(ngspice.current_corner(), path)
+    assert codes[0] == 12 and codes[-1] == 28
+
+
+@pytest.mark.parametrize("text", ['{"ss_0p665V_125C": [25, 81]}', '{"tt_0p70V_25C": [28, 23]}',
+                                  '{"tt_0p70V_25C": [23, 28', '[23, 28]', '{"tt_0p70V_25C": [0, 28]}'])
+def test_stored_codes_missing_or_garbled_raise(tmp_path, text):
+    with pytest.raises(ngspice.SimulationError):
+        divider.stored_codes(TT, codes_file(tmp_path, text))
+
+
+def test_stored_codes_unreadable_raise(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        divider.stored_codes(TT, tmp_path / "absent.json")
+    (tmp_path / "folder.json").mkdir()
+    with pytest.raises(ngspice.SimulationError):
+        divider.stored_codes(TT, tmp_path / "folder.json")
+    path = tmp_path / "binary.json"
+    path.write_bytes(b"\xff\xfe{")
+    with pytest.raises(ngspice.SimulationError):
+        divider.stored_codes(TT, path)
+
+
+def test_bench_fails_before_any_run_without_trim_codes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(divider, "TRIM_CODES", tmp_path / "absent.json")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+    def no_run(*arguments, **keywords):
+        raise AssertionError("a deck ran without trim codes")
+
+    monkeypatch.setattr(ngspice, "run", no_run)
+    assert divider.main(["tt_0p70V_25C"]) == 1
+    assert "trim codes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("code", [12, 18, 81])
+def test_limit_deck_sets_the_code(code):
+    levels = np.arange(0.35, 0.681, 0.005)
+    text = divider.pump_limit_deck(TT, levels, code, "limit012")
+    bits = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("Rc")}
+    assert sum((level == "high") << int(name[2:]) for name, level in bits.items()) == code
+    assert len(bits) == 7
+    assert "wrdata limit012.txt i(Vsense)" in text
+
+
+@pytest.mark.parametrize("code", [0, 128])
+def test_limit_deck_refuses_a_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        divider.pump_limit_deck(TT, LEVELS, code, "limit")
+
+
+def test_highest_limit_need_not_be_at_the_lowest_code():
+    # the knee rises from code 12 to 20 and falls beyond, as the ff sweep does
+    knees = {12: 0.550, 16: 0.556, 20: 0.560, 24: 0.557, 28: 0.552}
+    currents = [drooping(knee=knee) for knee in knees.values()]
+    code, limit, limits = divider.highest_limit(list(knees), LEVELS, currents)
+    assert code == 20
+    assert limit == pytest.approx(0.560 + 0.0707, abs=1e-3)
+    assert limits[12] < limit and limits[28] < limit
+    assert set(limits) == set(knees)
+
+
+def test_bench_passes_the_stored_codes_and_prints_the_one_used(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(divider, "TRIM_CODES", codes_file(tmp_path, '{"tt_0p70V_25C": [23, 25]}'))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    passed = []
+
+    def fast_case(corner, folder, codes):
+        passed.append(codes)
+        return {"code": 24, "vctrl": 0.59, "limits": {23: 0.589, 24: 0.59, 25: 0.588}, "current_middle": 40e-6,
+                "current_limit": 36e-6, "band": 3, "nearest": 4, "frequency": 9.5e9}
+
+    def count_cases(corner, folder, name, frequency):
+        return [(ratio, np.array([ratio] * divider.LEAST), False) for ratio in divider.RATIOS], np.array([40e-12])
+
+    monkeypatch.setattr(divider, "fast_case", fast_case)
+    monkeypatch.setattr(divider, "count_cases", count_cases)
+    monkeypatch.setattr(divider, "power_case", lambda corner, folder: (60e-6, 2e-6, np.array([38e-12])))
+    assert divider.main(["tt_0p70V_25C"]) == 0
+    printed = capsys.readouterr().out
+    assert passed == [[23, 24, 25]]
+    assert "fast_case_code = 24" in printed and "ratio_errors = 0" in printed
+    assert "0.5900 V at code 24" in printed
