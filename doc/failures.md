@@ -363,3 +363,13 @@ slope at N = 25 (band 3, tap 9) and 3.5% at N = 27 (band 2, tap 9), against
 knee, where the two-chord form overcorrects (section 31), and the doubled
 loads move the ss lock taps down by one or two. The cause is the same
 control characteristic as in sections 31 and 36.
+
+## 38. Divider fast case at the stored trim codes
+
+The divider bench found its fast case from the pump's upper limit at code 18,
+while calibration sets codes from 12 to 81 over the corners and their
+crossings. A sweep of the limit (where the UP current falls by 10%) over the
+stored codes showed that it falls as the code rises at tt and ss, but not at
+ff, where code 12 holds 2.3 mV less than code 23. Fix: the bench runs the
+limit at every stored code of the corner and takes the highest, which gives
+10.46, 9.76 and 10.11 GHz at tt, ss and ff (divider bench, schematic).
