@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import functools
 import json
 import math
 import resource
@@ -368,6 +369,11 @@ DRIFT_TAPS         = (0, 4, 8, 16, 24, 28, 31)
 LOCK_TAPS          = (osc.TAP_LEAST, osc.TAP_GREATEST)
 WINDOW_EDGE_V      = 0.15
 
+# Pushing is a ratio of runs with equal steps, so most of a step's settling cancels in it. In this
+# bench at tt (schematic), a 1 ns window in place of 2 ns moved the supply pushing by -0.03% and
+# the temperature pushing by -0.5%.
+PUSH_WINDOW_NS     = 1.0
+
 
 def drift_conditions(corner):
     """The corner's process at every pairing of the temperature and supply extremes."""
@@ -375,16 +381,25 @@ def drift_conditions(corner):
                            corner.c_scale, corner.wire_scale) for temp in DRIFT_TEMPERATURES for vdd in DRIFT_SUPPLIES]
 
 
-def pushing(corner, folder, band, workers=WORKERS):
-    """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS."""
+def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS):
+    """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS.
+
+    Also returns the corner's own frequencies at those taps.
+    """
     voltages = [plant.tap_voltage(tap, corner.vdd) for tap in DRIFT_TAPS]
     conditions = [corner] + drift_conditions(corner)
     steps = [(band, voltage) for voltage in voltages]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        rows = list(pool.map(blocks.staircase_frequencies, conditions, [Path(folder) / "drift"] * len(conditions),
-                             [steps] * len(conditions), [f"drift{index}" for index in range(len(conditions))]))
+    run = functools.partial(blocks.staircase_frequencies, window_ns=window_ns)
+    arguments = (conditions, [Path(folder) / "drift"] * len(conditions), [steps] * len(conditions),
+                 [f"drift{index}" for index in range(len(conditions))])
+    if workers == 1:
+        rows = list(map(run, *arguments))
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            rows = list(pool.map(run, *arguments))
     nominal = np.array(rows[0])
-    return np.array(voltages), {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], rows[1:])}
+    pushes = {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], rows[1:])}
+    return np.array(voltages), pushes, nominal
 
 
 class DriftedRing:
@@ -486,6 +501,18 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
 
+class StageClock:
+    """CPU time of each stage, this process and its finished children together."""
+
+    def __init__(self):
+        self.last = cpu_seconds()
+
+    def mark(self, stage):
+        now = cpu_seconds()
+        print(f"# cpu {stage}: {now - self.last:.1f} s")
+        self.last = now
+
+
 def calibrated(results):
     good = {ratio: result for ratio, result in results.items() if not isinstance(result, Exception)}
     for ratio, result in sorted(results.items()):
@@ -541,25 +568,33 @@ def main(argv=None):
     corner = ngspice.current_corner(arguments.corner)
     folder = Path(arguments.folder or ngspice.run_folder(f"model_{corner.name}"))
     start = cpu_seconds()
+    clock = StageClock()
 
     # ring, calibration and lock points
     ring = Ring(corner, folder / "ring", workers)
     good = calibrated(calibrate_all(ring, k=arguments.k))
     if not good:
         raise BenchError("calibration failed at every ratio")
+    clock.mark("ring calibration")
     points = lock_cases(corner, ring, good)
+    clock.mark("lock cases")
 
     # other blocks
     values = blocks.loop_filter(corner, folder)
+    clock.mark("filter")
     timing = blocks.pfd_timing(corner, folder)
+    clock.mark("pfd_timing")
     top = max(good)
     woken = blocks.restart(corner, folder, good[top]["band"], plant.tap_voltage(good[top]["tap"], corner.vdd), top)
+    clock.mark("restart")
     codes = sorted({result["code"] for result in good.values()})
     transfers = [blocks.pump_transfer(corner, folder / f"code{code}", code, min(workers, 2),
                                       offsets_ps=TRANSFER_OFFSETS_PS)
                  for code in sorted({codes[0], codes[-1]})]
+    clock.mark("pump transfers")
     currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
                                      timing["on_time_s"], [item["vctrl"] for item in transfers])
+    clock.mark("pump currents")
     for item in transfers:
         direct = current_at(currents, item["code"], item["vctrl"])
         print(f"# pump transfer at code {item['code']}: {item['gain'] * 1e6:.2f} uA a second of error within "
@@ -588,11 +623,15 @@ def main(argv=None):
 
     # relock from standby
     relock = relock_ns(corner, parameters, woken)
+    clock.mark("loop and relock")
 
     # drift after calibration, the ring's pushing on transistors
+    # The pushing's run at the corner itself gives the drift taps that calibration left unmeasured.
     band = good[top]["band"]
-    ring.measure([(band, tap) for tap in DRIFT_TAPS])
-    push_voltages, pushes = pushing(corner, folder, band, workers)
+    push_voltages, pushes, nominal = pushing(corner, folder, band, workers)
+    for tap, frequency in zip(DRIFT_TAPS, nominal):
+        ring.frequencies.setdefault((band, tap), float(frequency))
+    clock.mark("pushing")
     drift, drift_cases_run = 0, 0
     for calibrated_at, opposite, case, vlock, held in drift_cases(corner, ring, band, push_voltages, pushes):
         drift_cases_run += 1
@@ -645,8 +684,10 @@ def main(argv=None):
     ngspice.print_figures(figures)
 
     # jitter last, so that the figures above stand when the noise model fails
-    ngspice.print_figures({"jitter_ps": jitter_ps(corner, folder, good[top], points[top], parameters[top]),
-                           "cpu_s": cpu_seconds() - start})
+    clock.mark("drift and figures")
+    jitter = jitter_ps(corner, folder, good[top], points[top], parameters[top])
+    clock.mark("jitter")
+    ngspice.print_figures({"jitter_ps": jitter, "cpu_s": cpu_seconds() - start})
     return 0 if len(good) == len(RATIOS) else 1
 
 

@@ -93,8 +93,12 @@ def pump_transfer(corner, folder, code, jobs=2, vctrl=None, offsets_ps=pfd.STEP_
 # Detector timing
 # ----------------------------------------------------------------------------
 
-def pfd_timing(corner, folder, period=1e-9, cycles=6):
-    """Delay from the reference edge to UP, and the on-time of UP and DN, with ref and fb in phase."""
+def pfd_timing(corner, folder, period=1e-9, cycles=5):
+    """Delay from the reference edge to UP, and the on-time of UP and DN, with ref and fb in phase.
+
+    Every cycle from the second on repeats the one before it to 0.1 fs (tt, schematic), so five
+    cycles are run and the last three are measured.
+    """
     body = pump.pfd_in_phase_body(period, ["Cw_ref ref 0 {0.5f*wire_scale}", "Cw_fb fb 0 {0.5f*wire_scale}"])
     control = f"tran 1p {cycles * period + 1e-9:.4g}\nwrdata pfd.txt v(ref) v(up) v(dn)"
     text = ngspice.deck("PFD delay and on-time", corner, body, cells=["pll_pfd"], control=control,

@@ -475,8 +475,10 @@ def pfd_edges(corner, folder):
     paths = {"up": [("ref_b", "fall"), ("ref", "rise"), ("xpfd.u2", "fall"), ("xpfd.qu", "rise"),
                     ("xpfd.ua", "fall"), ("up", "rise")],
              "dn": [("xpfd.d2", "fall"), ("xpfd.qd", "rise"), ("xpfd.da", "fall"), ("dn", "rise")]}
+    # The second enabled cycle repeats the first to within 50 uV at every node (tt, schematic), so
+    # the run ends after it.
     found, time, signals = edge_sources(corner, folder, "pfd", transient, frozen, ["pll_pfd"], (), paths,
-                                        3 * PFD_PERIOD - 1e-9 + 0.3e-9)
+                                        2 * PFD_PERIOD - 1e-9 + 0.3e-9)
     late = time > PFD_PERIOD
     widths = np.concatenate([pump.pulse_widths(time[late], signals[net][late], corner.vdd / 2) for net in ("up", "dn")])
     return found["up"] + found["dn"], float(widths.mean())
@@ -490,7 +492,9 @@ def divider_edges(corner, folder):
     loads = [line for line in transient.splitlines() if line.startswith(("Nl", "Cw_load"))]
     frozen = "\n".join([f"Vdiv vdiv 0 {corner.vdd:g}", "Xdiv vdiv 0 clk en p3 p2 p1 p0 out pll_divider", *loads])
     path = {"out": [("xdiv.gclkb", "fall"), ("xdiv.ry", "rise"), ("xdiv.rq", "fall"), ("out", "rise")]}
-    stop = divider.ENABLE_S + 1.4 * RATIO / frequency
+    # Only the first output edge and the crossings before it are read. It comes about 0.56 of a
+    # divider period after the enable, so the run ends 0.8 of a period after the enable.
+    stop = divider.ENABLE_S + 0.8 * RATIO / frequency
     found, _, _ = edge_sources(corner, folder, "divider", transient, frozen, divider.CELLS, ["pll_divider"], path,
                                stop, uic=True)
     return found["out"]

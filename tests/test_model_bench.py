@@ -345,6 +345,32 @@ def test_pushing_at_the_bottom_tap_needs_room_below_it():
     assert (0.665, "tap 4") in failed and (0.665, "tap 28") not in failed
 
 
+def test_pushing_is_each_condition_over_the_corner(monkeypatch):
+    seen = []
+
+    def fake(corner, folder, steps, stem, window_ns):
+        seen.append((stem, window_ns))
+        return [corner.vdd / 0.70 * (1 + 0.001 * corner.temp) * 7e9 + 1e6 * index for index in range(len(steps))]
+
+    monkeypatch.setattr(blocks, "staircase_frequencies", fake)
+    voltages, pushes, nominal = bench.pushing(CORNER, "/nonexistent", 4, workers=1)
+    assert voltages == pytest.approx([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
+    assert nominal == pytest.approx(1.025 * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS)))
+    for condition, ratio in pushes.items():
+        row = condition.vdd / 0.70 * (1 + 0.001 * condition.temp) * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS))
+        assert ratio == pytest.approx(row / nominal)
+    assert seen == [(f"drift{index}", bench.PUSH_WINDOW_NS) for index in range(5)]
+
+
+def test_stage_clock_prints_the_time_of_each_stage(monkeypatch, capsys):
+    readings = iter([10.0, 12.5, 13.0])
+    monkeypatch.setattr(bench, "cpu_seconds", lambda: next(readings))
+    clock = bench.StageClock()
+    clock.mark("ring calibration")
+    clock.mark("filter")
+    assert capsys.readouterr().out.splitlines() == ["# cpu ring calibration: 2.5 s", "# cpu filter: 0.5 s"]
+
+
 def test_pushing_per_step_of_a_power_law():
     conditions = bench.drift_conditions(CORNER)
     exponents = np.array([1.0, -0.2])
