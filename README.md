@@ -57,6 +57,11 @@ data port. The following table gives them with their reset values.
 The standby pin and CTRL.standby are ORed. With enable set, the sequencer starts
 by itself after reset.
 
+The datasheet (`doc/datasheet.md`) gives the pins, operation and errors, every
+row at every corner with its margin, doubled-wire margin and crossings, the
+jitter by source, the drift tolerance, the logic's layout and the planted
+faults.
+
 ## 1. Results
 
 The following table gives the figures of the specification at the three
@@ -151,10 +156,12 @@ pytest and cocotb from PyPI, and install Icarus Verilog from the Debian packages
 where it is missing. `make signoff` runs the sign-off, and `make osc`,
 `make pump`, `make pfd`, `make model` and `make jitter` run single benches at one
 corner (`CORNER=ss_0p665V_125C` picks another). `make logic` runs the logic's
-self-checking bench around the model at the three corners.
+self-checking bench around the model at the three corners, and `make flow` takes
+the logic through the stock OpenROAD flow and draws `doc/logic_layout.png`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and the
-d_cosim code model for Icarus, the ASAP7 kit under `$PDK_ROOT`, and `signoff`,
+d_cosim code model for Icarus, the ASAP7 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, and `signoff`,
 the sign-off command. `signoff run` judges every
 row of the specification at every corner. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -172,5 +179,6 @@ The following table gives the layout of the repository.
 | benches/ | the bench scripts that `signoff` runs, and the behavioural loop deck |
 | model/ | the phase-domain model, its calibration rule and ring plant, the jitter estimate, the filter sizing and the trim codes |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest, cases/ (the stored tuning tables, generated), faults/ (the planted faults) |
-| doc/ | design review table, design failure notes, margins, and the plots that `make loop`, `make osc` and `make jitter` write |
+| flow/ | the logic's ORFS configuration, SDC, power script and layout picture script, and the stored logic power (generated) |
+| tests/ | pytest, cases/ (the stored tuning tables, generated, and report excerpts), faults/ (the planted faults) |
+| doc/ | datasheet, design review table, design failure notes, margins, and the plots that `make loop`, `make osc`, `make jitter` and `make flow` write |
