@@ -69,6 +69,15 @@ crossings: setup
 clean:
 	rm -rf build
 
+# the datasheet's tables from a whole sign-off run
+RUN      ?= build/signoff/moiety_clock
+TREE     ?= $(shell git describe --always --dirty)
+RUN_NAME ?= the sign-off run in $(RUN)
+
+.PHONY: datasheet
+datasheet: setup
+	$(PYTHON) -m benches.datasheet $(RUN) --tree $(TREE) --name "$(RUN_NAME)"
+
 .PHONY: jitter
 jitter: setup
 	$(PYTHON) -m model.jitter --corner $(CORNER) --plot doc/phase_noise.png

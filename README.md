@@ -67,7 +67,7 @@ faults.
 The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
-figure comes from the whole sign-off run of `.ci/run` on commit e081c70, on a clean clone.
+figure comes from the whole release sign-off run (`signoff run --release`) on commit 1ed7804, on a clean clone.
 The transistor figures are from the schematic with estimated wire loads, since
 no analog block is drawn. Each names the bench of `signoff/moiety_clock.toml`
 that printed it and whether it comes from the schematic, the model or the RTL.
@@ -85,12 +85,14 @@ that printed it and whether it comes from the schematic, the model or the RTL.
 | Lock detect within the run | 1 | 1 (lock rose at 372 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
 | Reference spur | at most −32 dBc | −53.7 dBc | −60.4 dBc | −60.5 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run (schematic) |
 | Static phase error with 3σ of pump mismatch | at most 25 ps | 2.5 ps | 3.2 ps | 2.8 ps | loop settling run and pump perturbation (schematic) |
-| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 2.59 mW | 2.03 mW | 3.66 mW | loop, transistor check run (schematic), logic not included |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 2.83 mW | 2.26 mW | 3.90 mW | loop, transistor check run (schematic), plus 0.23 mW of logic from the routed layout at the typical corner |
 | Model against the transistor loop, phase-step response | at most 20% | 7.3% | 6.6% | 6.8% | loop (model and schematic) |
 | Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.8% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
 | Drift held after calibration, at lock taps 4 and 28 | 5% of supply and −40 to 125 °C | ±0.36% or 40 °C | ±0.32% or 20 °C | ±0.45% or 43 °C | osc pushing (6.4, 6.5 and 5.5% for 5% of supply) against the room beyond the end lock taps in the stored tuning tables, an analysis; the model's drift runs lose lock or fail to wake in 36, 37 and 29 of 40 cases (schematic ring, model) |
 | Logic's self-checking bench around the model | 0 failures | 0 of 6912 checks | | | logic, RTL in Icarus around the three corners' stored tuning tables |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.398 and 0.020 ns | | | flow, layout |
+| Routing violations of the logic | 0 | 0 | | | flow, layout |
 
 The design review's own rows are in the same run. The pump's unit current has
 0.99%, 0.86% and 1.28% σ at tt, ss and ff (at most 1.5%), at the lowest and highest
@@ -100,7 +102,7 @@ dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
 sequencer's wait of 32.8 µs. The counted slope lies within 0.90% and 0.34% of
 the local slope at tt and ff, and within 2.19% at ss, which misses the own row
 of 2% and is listed as pending. The divider counts every ratio at 6.0 GHz and
-at its fast case of 10.46, 9.77 and 10.11 GHz. The jitter at tt is led by the
+at its fast case of 10.46, 9.76 and 10.11 GHz. The jitter at tt is led by the
 ring (0.81 ps), the ring's bias (0.51 ps) and RZ (0.47 ps).
 `doc/phase_noise.png` plots the phase noise by source at tt from `make jitter`,
 a run of the same estimate trimmed to the 9.5 MHz design crossover (1.14 ps).

@@ -1,0 +1,326 @@
+# moiety-clock datasheet
+
+## 1. Description
+
+moiety-clock is the forwarded-clock PLL of a die-to-die link, an integer-N
+charge-pump PLL on the ASAP7 FinFET kit. It multiplies a 250 MHz reference by
+N = 24 to 31 to give 6.0 to 7.75 GHz at an output that drives 20 fF, from a
+0.7 V ±5% supply between −40 and 125 °C. The loop gain is calibrated
+ratiometrically, so its bandwidth stays inside 8 to 13 MHz over process,
+supply, temperature and ratio without a stored trim table.
+
+The analog blocks are hand-written SPICE on the kit's predictive models with
+ideal resistors and capacitors that spread ±15% over the corners and estimated
+wire loads. None is drawn. The logic is SystemVerilog, drawn on ASAP7 by the
+kit's stock OpenROAD flow. Every figure in this datasheet names the run that
+made it and whether it comes from the schematic, the phase-domain model, or the
+RTL and its flow.
+
+## 2. Block diagram and pins
+
+```
+                  up, dn                 vctrl                    out
+ ref_in ─►┌─────┐───────►┌───────────┐───┬───►┌─────────────┐───┬───►┌────────┐─► clk_out
+          │ PFD │        │ pump      │  [Z]   │ ring VCO    │   │    │ buffer │   (20 fF)
+     fb ─►└──┬──┘        └──▲────▲───┘        └──▲──────▲───┘   │    └────────┘
+     ▲       │ win      code│    │ tap       band│      │ ib    │
+     │    ┌──▼──────────────┴┐ ┌─┴─────┐         │   ┌──┴───┐   │
+     │    │ logic            ├►│ taps  │         │   │ bias ├─► pump (iu, ib)
+     │    │ calibration,     │ └───────┘         │   └──────┘   │
+     │    │ sequencer, lock, ├───────────────────┘              │
+     │    │ registers        │                                  │
+     │    └──▲───────────────┘                                  │
+     │       │ count                                            │
+     └───────┴────────── divider, four 2/3 cells, TSPC first ◄──┘
+```
+
+The phase-frequency detector (pll_pfd) drives a pump (pll_pump) whose unit
+current I0 is a fraction of the supply across a resistor of the loop filter's
+type (pll_bias). The pump's 7-bit code scales I0, and a tap string (pll_taps)
+of fixed supply fractions lets the logic force the control node during
+calibration. The ring (pll_vco) is a three-stage starved ring with 16 bands of
+switched capacitors, biased from the same supply-over-resistor current. The
+divider (pll_divider) is a chain of four 2/3 cells with a TSPC first cell and a
+retimed output. The PFD's sampler flags every cycle whose phase error lies
+inside the lock window (win).
+
+The following table gives the IP's pins.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd, vss | supply | | 0.7 V ±5% |
+| ref_in | input | | 250 MHz reference |
+| clk_out | output | | 6.0 to 7.75 GHz into 20 fF |
+| rst_n | input | ref_in, synchronised | active-low reset |
+| standby | input | ref_in, synchronised | holds every code and stops the ring, divider, PFD and pump |
+| lock | output | ref_in | asserted after 64 consecutive cycles inside the lock window |
+| addr[3:0] | input | ref_in | register address |
+| wdata[15:0] | input | ref_in | register write data |
+| we | input | ref_in | register write strobe |
+| rdata[15:0] | output | ref_in | register read data |
+
+## 3. Registers
+
+The registers sit on the reference clock behind a 4-bit address and a 16-bit
+data port. The following table gives them with their reset values.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0) |
+| 1 | RATIO | [3:0] N − 16 (15), 8 to 15 |
+| 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
+| 3 | ICP | [6:0] pump code, read back or preset (32) |
+| 4 | TAP | [4:0] stored tap, read back or preset (16) |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause |
+| 6 | COUNT_A | count at s − 8 of the last calibration |
+| 7 | COUNT_B | count at s + 8 of the last calibration |
+| 8 | COUNT_C | count at s − 4 of the last calibration |
+| 9 | COUNT_D | count at s + 4 of the last calibration |
+
+The standby pin and CTRL.standby are ORed. With CTRL.enable set, the sequencer
+starts by itself after reset. STATUS.cause gives why calibration stopped, as
+the following table gives.
+
+| cause | Meaning |
+|---|---|
+| 1 | a count difference below its floor of 64 counts, or negative |
+| 2 | a pump code outside 1 to 127 |
+| 3 | a stored tap outside taps 2 to 29 |
+| 4 | a counter handshake that did not come back (a stopped ring or divider) |
+| 5 | calibration aborted by standby or a new start_cal |
+
+## 4. Operation
+
+### 4.1 Start-up and calibration
+
+After reset the sequencer waits 8192 reference cycles (32.8 µs) for the bias
+and the ring's bias low-pass. It then forces the control node to the middle
+tap, searches the four band bits by counting divider edges for 512 reference
+cycles a step (band 0 is the fastest), counts the other band that brackets the
+target, and keeps the nearer one. A chord of taps 8 and 24 places the stored
+tap s by interpolation to the target count. The slope is then counted at
+s − 8, s − 4, s + 4 and s + 8, 4096 cycles each, and the pump code is set from
+(8·Δn4 − Δn8)/3, which cancels most of the curvature of the ring's tuning
+curve:
+
+code = round(K × span / (w × Δn)), with K = 12566,
+
+where w is the nominal span in taps and Δn the count difference over the span
+counted. Taps beyond the string are clamped, and the span actually counted
+scales the result. Because the taps are fractions of the supply and I0 is a
+fraction of the supply over a resistor of RZ's type, the code holds
+I0·KVCO·RZ/N constant. After every change of tap the sequencer waits 0.6 µs
+before it counts. A calibration from reset to a closed loop takes 30074
+reference cycles (120 µs) in the RTL simulation.
+
+### 4.2 Closing the loop and lock
+
+The tap buffer holds vctrl at the stored tap, the force switch opens, and the
+divider is released from reset on a reference edge. The PFD and the pump are
+enabled on the divider's first output edge, so that no latched UP pulse dumps
+charge before then. Lock asserts after 64 consecutive reference cycles whose
+PFD pulses fall inside the sampler's window (about ±47.5 ps at tt, −67.5/+72.5
+ps at ss and ±32.5 ps at ff, schematic), and lost asserts after 4 consecutive
+cycles outside it. With CTRL.auto_recal set, lost starts a new calibration.
+
+### 4.3 Standby and wake
+
+Standby holds the band, tap and code and stops the ring, divider, PFD and pump.
+Wake restarts the ring, gives it 8 reference cycles, and closes the loop at the
+stored tap without a calibration, 11 cycles after the standby pin falls. The
+worst wake to within 10 ps of the settled phase is given in section 5 (relock).
+
+### 4.4 Errors
+
+Calibration fails loudly. cal_error is raised, with its cause, on a count
+difference below its floor, a code outside the pump's range, a stored tap
+outside taps 2 to 29, or a handshake time-out. Standby or a new start_cal
+during calibration aborts it with cause 5, and a woken loop never closes on a
+half-written band, tap or code. After cal_error the loop stays open until
+start_cal is written or CTRL.enable is cleared and set again.
+
+## 5. Characteristics
+
+The sign-off corners are tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
+passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. The
+doubled-wire and crossing margins are from the runs of the margins document,
+which were made on an earlier tree (section 8).
+
+<!-- rows: begin -->
+Generated by `python3 -m benches.datasheet` from the release sign-off run (`signoff run --release`) on a clean clone on tree 1ed7804, and from the doubled-wire and crossing blocks of the margins document.
+
+The following table gives every row of the specification and every own row, with the figure and its margin in brackets at each corner, the least margin with doubled wire loads and at the crossings, where the figure comes from, and whether the row stands on the pending list. A negative margin is a miss.
+
+| Row | Limit | tt | ss | ff | Doubled wires | Crossings | From | Open |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 6 GHz | 3.958 (+2.04) | 2.873 (+3.13) | 5.479 (+0.521) | +0.543 | +1.02 | schematic |  |
+| range_high | ≥ 7.75 GHz | 11.56 (+3.81) | 8.827 (+1.08) | 15.03 (+7.28) | +0.954 | +1.43 | schematic |  |
+| band_overlap | ≥ 10 % | 44.23 (+34.2) | 23.63 (+13.6) | 60.02 (+50) | +14.3 | +10.2 | schematic |  |
+| bandwidth_low | ≥ 8 MHz | 8.857 (+0.857) | 9.095 (+1.09) | 8.634 (+0.634) | +0.528 | +0.601 | model |  |
+| bandwidth_high | ≤ 13 MHz | 9.995 (+3) | 10.06 (+2.94) | 9.758 (+3.24) | +2.7 | +1.79 | model |  |
+| phase_margin | ≥ 50 deg | 54.49 (+4.49) | 53.02 (+3.02) | 53.53 (+3.53) | +2.57 | +1.21 | model |  |
+| jitter | ≤ 5 ps | 1.13 (+3.87) | 1.236 (+3.76) | 1.111 (+3.89) | +3.79 | +3.52 | model |  |
+| jitter_stretch | ≤ 4 ps | 1.13 (+2.87) | 1.236 (+2.76) | 1.111 (+2.89) | +2.79 | +2.52 | model |  |
+| relock | ≤ 1000 ns | 272 (+728) | 340 (+660) | 256 (+744) | +660 | +644 | model |  |
+| lock_typical | ≥ 1 | 1 (+0) | not judged | not judged | +0 | +0 | schematic |  |
+| lock_corners | ≥ 1 | 1 (+0) | 1 (+0) | 1 (+0) | +0 | +0 | schematic |  |
+| lock_detect | ≥ 1 | 1 (+0) | not judged | not judged | +0 | +0 | schematic with the logic in co-simulation |  |
+| reference_spur | ≤ -32 dBc | -53.69 (+21.7) | -60.37 (+28.4) | -60.52 (+28.5) | +26.4 | +20.6 | schematic |  |
+| static_phase_error | ≤ 25 ps | 2.514 (+22.5) | 3.155 (+21.8) | 2.764 (+22.2) | +21.6 | +11.9 | schematic and pump bench |  |
+| power | ≤ 13 mW | 2.825 (+10.2) | not judged | not judged | +9.29 | +9.86 | schematic |  |
+| model_agreement | ≤ 20 % | 7.281 (+12.7) | 6.647 (+13.4) | 6.789 (+13.2) | +12.2 | +7.36 | model and schematic |  |
+| pump_sigma_check | ≤ 20 % | 4.51 (+15.5) | 4.828 (+15.2) | 4.372 (+15.6) | +15.2 | +14.9 | schematic |  |
+| logic_bench | ≤ 0 | 0 (+0) | one run | one run | no wire loads | no corners | RTL |  |
+| logic_reset | ≤ 0 | 0 (+0) | one run | one run | no wire loads | no corners | RTL |  |
+| logic_setup_slack | ≥ 0 ns | 0.3985 (+0.398) | one run | one run | no wire loads | no corners | layout |  |
+| logic_hold_slack | ≥ 0 ns | 0.02 (+0.02) | one run | one run | no wire loads | no corners | layout |  |
+| logic_route | ≤ 0 | 0 (+0) | one run | one run | no wire loads | no corners | layout |  |
+| taps_window | ≥ 0 mV | 25.8 (+25.8) | 17.02 (+17) | 34.59 (+34.6) | +17 | +17 | schematic |  |
+| bias_start | ≤ 2000 ns | 924 (+1.08e+03) | 947 (+1.05e+03) | 911 (+1.09e+03) | +1.05e+03 | +889 | schematic |  |
+| divider_ratios | ≤ 0 | 0 (+0) | 0 (+0) | 0 (+0) | +0 | +0 | schematic |  |
+| precharge_settle | ≤ 600 ns | 276.2 (+324) | 373.5 (+227) | 199.7 (+400) | +227 | +236 | schematic |  |
+| enable_step | ≤ 10 mV | 0.0004621 (+10) | 0.02192 (+9.98) | 0.001391 (+10) | +9.98 | +9.98 | schematic |  |
+| i0_mismatch | ≤ 1.5 % | 0.988 (+0.512) | 0.8646 (+0.635) | 1.276 (+0.224) | +0.224 | +0.141 | schematic |  |
+| slope_error | ≤ 2 % | 0.9047 (+1.1) | 2.189 (-0.189) missed | 0.3442 (+1.66) | -2.8 missed | -0.421 missed | schematic ring, model calibration | yes |
+| pfd_dead_zone | ≥ 80 % | 139.1 (+59.1) | 120.8 (+40.8) | 151 (+71) | +26.5 | +38.5 | schematic |  |
+| ring_bias_settle | ≤ 32.8 us | 18.17 (+14.6) | 22.84 (+9.96) | 13.7 (+19.1) | +9.96 | +7.74 | schematic |  |
+| trim_codes_current | ≤ 0 | 0 (+0) | 0 (+0) | 0 (+0) | +0 | +0 | model calibration |  |
+| logic_power_file | ≤ 10 % | 0 (+10) | one run | one run | no wire loads | no corners | layout |  |
+<!-- rows: end -->
+
+The power row adds the logic's 0.23 mW from the flow's report at the typical
+corner (section 9) to the analog power of the loop bench's transistor check
+run, 2.59 mW at tt. The row is judged at tt, and the same run gives 2.26 mW at
+ss and 3.90 mW at ff with the same logic power added. The doubled-wire and
+crossing margins of the power row were taken before the logic's power was
+added.
+
+## 6. Jitter
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the model bench takes the ring's impulse
+sensitivity function from small charge kicks in one transient and the sources
+from `.noise` at bias points across the cycle, and shapes each by the loop's
+transfer at N = 31. The kit's model cards set no noise parameters, so the
+compact model's defaults apply. `doc/phase_noise.png` plots the phase noise by
+source at tt.
+
+<!-- jitter: begin -->
+Generated by `python3 -m benches.datasheet` from the release sign-off run (`signoff run --release`) on a clean clone on tree 1ed7804.
+
+The following table gives the integrated jitter of each noise source in picoseconds at N = 31, from the model on the blocks' .noise runs and the ring's impulse sensitivity.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring_thermal | 0.803 | 1.027 | 0.562 |
+| ring_flicker | 0.065 | 0.069 | 0.057 |
+| bias_vbn | 0.501 | 0.317 | 0.658 |
+| bias_vbp | 0.106 | 0.173 | 0.034 |
+| pump | 0.355 | 0.354 | 0.370 |
+| rz | 0.471 | 0.402 | 0.580 |
+| pfd | 0.124 | 0.209 | 0.080 |
+| divider | 0.049 | 0.082 | 0.031 |
+<!-- jitter: end -->
+
+## 7. Drift after calibration
+
+The loop is calibrated at one supply and temperature. At fixed vctrl a 5%
+supply step moves the ring by 6.4%, 6.5% and 5.5% at tt, ss and ff
+(oscillator bench, schematic), because every bias current follows the supply
+and the ring is only lightly starved. The control window leaves 0.40 to 0.72%
+of frequency below lock tap 4 and 0.94 to 1.83% above lock tap 28, so the loop
+holds lock at the end lock taps only within the drift that the following table
+gives. Between them it holds far more, since the pump follows vctrl across the
+whole window.
+
+| Corner | Supply change held at lock taps 4 and 28 | Temperature change held |
+|---|---|---|
+| tt | ±0.36% | 40 °C |
+| ss | ±0.32% | 20 °C |
+| ff | ±0.45% | 43 °C |
+
+These are an analysis of the oscillator bench's pushing against the room
+beyond the end lock taps in the stored tuning tables. The model's drift runs
+(N = 24 to 31 and lock taps 4 and 28, each calibrated at one end of the supply
+and temperature ranges and run at the other) lose lock or fail to wake in 36,
+37 and 29 of 40 cases. A loop that holds lock over the full 5% needs a ring
+that follows vctrl over vdd, within 0.4% for 5% of supply at a fixed tap.
+
+## 8. Margins with doubled wire loads and at the crossings
+
+Nothing analog is drawn, so every row is also run with every wire load doubled
+in place of layout parasitics, and every bench is run at the crossings of the
+specification's ranges that the three corners leave out: slow-cold (ss,
+0.665 V, −40 °C, passives 15% high), fast-hot (ff, 0.665 V, 125 °C, passives
+15% low), and passives against transistors (ss with passives low, ff with
+passives high). The least margins are in the table of section 5, and the
+margins document gives every figure with its run. The doubled-wire runs were
+made on tree e081c70, the crossings on e081c70 and f553754, and the model bench
+at slow-cold again on f8e8de6, after its PFD charge decks were mended. Later
+changes moved the divider's fast case, trimmed the model bench's runs and added
+the logic's power, so those runs were not repeated for them. Every row held
+with doubled wires except slope_error at ss (4.80%). At the crossings
+slope_error misses at ss with passives low (2.41%) and at slow-cold (2.42%),
+slow-cold has the least phase margin (51.2°), and fast-hot has the largest
+static phase error (13.1 ps against 25 ps).
+
+## 9. Logic layout
+
+The logic (pll_logic) is the one block drawn on ASAP7. `make flow` takes it
+from SystemVerilog through the kit's stock OpenROAD flow with one SDC, and the
+flow bench reads setup and hold slack, routing violations, die area and power
+from the flow's own reports. Synthesis maps to the slow library, and every
+later step times and repairs the slow and fast libraries together with a 5%
+derate on cells and nets. The reference clock is 250 MHz. The divided ring is
+250 MHz in lock, but the band search counts it at the top of band 0, 15.0 GHz
+at ff, so the fb domain is timed at 1500 ps, 6% above the 626 MHz it reaches
+at N = 24. Paths between the two domains pass through two-flop synchronisers
+and keep a bound of one fb period with no hold check. The slack, routing and
+power rows are in the table of section 5.
+
+In the release run the logic has 4387 cells (fill excluded) on a die of
+1424 µm², and the flow took 668 s on two cores. Its power is
+taken with OpenROAD's report_power on the routed database and its parasitics
+with the typical library, fb at 250 MHz and 0.1 transitions a cycle on every
+data input, and gives 0.23 mW (`python3 -m benches.flow --write-power`,
+layout). That figure is stored for the loop bench, which adds it to the
+analog power at every corner, and the flow bench checks the stored figure
+against a fresh one. `doc/logic_layout.png` shows the routed logic
+(`make flow`, layout).
+
+## 10. Planted faults
+
+Four faults are planted by `signoff run`, each a patch applied to a copy of
+the project, and each must fail its row at every corner where the row is
+judged. The following table gives them.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| tap_top_tenfold | the top resistor of the tap string typed ten times too large | taps_window (schematic) |
+| rz_third | the filter's RZ typed at a third of its value (3.3 kΩ for 9.9 kΩ) | phase_margin (model) |
+| band_search_reversed | the band search comparing the count with the target the wrong way round | logic_bench (RTL) |
+| fb_period_tenfold_short | the fb clock's period typed as 150 ps for 1500 ps in the SDC | logic_setup_slack (layout) |
+
+## 11. Not met
+
+The following table gives what is not met, with its best figure and the
+reason. The pending list of the sign-off configuration holds the same items.
+The release check (`signoff run --release` on tree 1ed7804) failed on
+slope_error alone, and passed its four planted faults. Drift after calibration
+is a row of the design review, which the sign-off's rows do not judge.
+
+| Item | Best figure | Reason |
+|---|---|---|
+| slope_error (own row, at most 2%) | 2.19% at ss (N = 27), 0.90% at tt, 0.34% at ff; 4.80% at ss with doubled wires | the ring's control characteristic is not straight enough for the two-chord slope at ss, after three recorded slope forms |
+| drift after calibration | ±0.32 to ±0.45% of supply held at the end lock taps | the ring moves 5.5 to 6.5% for 5% of supply at fixed vctrl, after three recorded attempts at a more strongly starved ring |
+
+## 12. Plots
+
+The following table gives the plots and the runs that made them.
+
+| Plot | Shows | Run |
+|---|---|---|
+| `doc/tuning_curves.png` | frequency against vctrl of every band at tt | `make osc`, schematic |
+| `doc/lock_transient.png` | vctrl and phase error of the settling run at tt | `make loop`, schematic with the logic in co-simulation |
+| `doc/phase_noise.png` | phase noise by source at tt | `make jitter`, model |
+| `doc/logic_layout.png` | the routed logic | `make flow`, layout |
