@@ -5,18 +5,14 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from benches import margins
-from benches.margins import CORNERS, MarginError
+from benches.margins import CORNERS, NO_CORNER_BENCHES, MarginError
 
 ROOT = margins.ROOT
 DOC = ROOT / "doc" / "datasheet.md"
 PENDING = ROOT / "signoff" / "pending"
-
-# the logic and its flow are judged once, with no corner and no wire load
-NO_CORNER_BENCHES = ("logic", "flow")
 
 SOURCE = re.compile(r"\(([^()]*)\)\s*$")
 JITTER_LINE = re.compile(r"^# jitter from (\w+): ([0-9.eE+-]+) ps$", re.M)
@@ -26,32 +22,20 @@ JITTER_LINE = re.compile(r"^# jitter from (\w+): ([0-9.eE+-]+) ps$", re.M)
 # Inputs
 # ----------------------------------------------------------------------------
 
-def sources(config=ROOT / margins.CONFIG):
+def sources(table_rows=None):
     """Where each row's figure comes from, the last bracket of its about text."""
-    return {name: where for name, (where, _) in row_entries(config).items()}
-
-
-def judged_corners(config=ROOT / margins.CONFIG):
-    """The corners each row is judged at, where its entry narrows them."""
-    return {name: corners for name, (_, corners) in row_entries(config).items() if corners}
-
-
-def row_entries(config):
     found = {}
-
-    def read(path):
-        table = tomllib.loads(path.read_text())
-        includes = table.get("include", [])
-        for item in [includes] if isinstance(includes, str) else includes:
-            read(ROOT / item)
-        for entry in table.get("spec", []):
-            match = SOURCE.search(entry.get("about", ""))
-            if not match:
-                raise MarginError(f"row {entry['name']} does not say where its figure comes from")
-            found[entry["name"]] = (match[1], entry.get("corners"))
-
-    read(Path(config))
+    for row in table_rows or margins.rows():
+        match = SOURCE.search(row.about)
+        if not match:
+            raise MarginError(f"row {row.name} does not say where its figure comes from")
+        found[row.name] = match[1]
     return found
+
+
+def judged_corners(table_rows=None):
+    """The corners each row is judged at, where its entry narrows them."""
+    return {row.name: list(row.corners) for row in table_rows or margins.rows() if row.corners}
 
 
 def open_rows(path=PENDING):
@@ -202,7 +186,8 @@ def main(argv=None):
                 "figure and its margin in brackets at each corner, the least margin with doubled wire loads and "
                 "at the crossings, where the figure comes from, and whether the row stands on the pending "
                 "list. A negative margin is a miss.", ""]
-        rows += rows_table(table_rows, values, wires, crossings, sources(), open_rows(), judged_corners())
+        rows += rows_table(table_rows, values, wires, crossings, sources(table_rows), open_rows(),
+                           judged_corners(table_rows))
         jitter = [f"{source}.", "", "The following table gives the integrated jitter of each noise source in picoseconds "
                   "at N = 31, from the model on the blocks' .noise runs and the ring's impulse sensitivity.", ""]
         jitter += jitter_table(by_source)

@@ -62,6 +62,8 @@ class Row:
     low: float | None
     high: float | None
     stretch: bool
+    about: str = ""
+    corners: tuple = ()
 
     @property
     def bench(self):
@@ -101,7 +103,8 @@ def rows(config=ROOT / CONFIG):
             read(ROOT / item)
         for entry in table.get("spec", []):
             found.append(Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("min"),
-                             entry.get("max"), bool(entry.get("stretch", False))))
+                             entry.get("max"), bool(entry.get("stretch", False)), entry.get("about", ""),
+                             tuple(entry.get("corners", ()))))
 
     read(Path(config))
     if not found:

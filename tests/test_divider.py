@@ -273,15 +273,21 @@ def band_curves(count=16, top=11.0, step=0.93, span=0.12):
     return curves
 
 
-@pytest.mark.parametrize("target", [6.0, 6.6, 7.2, 7.75, 8.1])
-def test_search_finds_the_nearest_band_of_the_oscillator_rule(target):
-    curves = band_curves()
+def recording(curves):
+    """A curve look-up that records the bands it was asked for."""
     measured = []
 
     def curve_of(band):
         measured.append(band)
         return curves[band]
 
+    return curve_of, measured
+
+
+@pytest.mark.parametrize("target", [6.0, 6.6, 7.2, 7.75, 8.1])
+def test_search_finds_the_nearest_band_of_the_oscillator_rule(target):
+    curves = band_curves()
+    curve_of, measured = recording(curves)
     band, seen = divider.nearest_by_search(curve_of, target)
     assert band == osc.nearest_band(curves, target)[0]
     assert len(measured) <= 7 and len(set(measured)) == len(measured)
@@ -291,12 +297,7 @@ def test_search_finds_the_nearest_band_of_the_oscillator_rule(target):
 @pytest.mark.parametrize("target", [6.6, 7.2, 7.75])
 def test_search_leaves_the_end_bands_out_when_it_can(target):
     curves = band_curves()
-    measured = []
-
-    def curve_of(band):
-        measured.append(band)
-        return curves[band]
-
+    curve_of, measured = recording(curves)
     band, _ = divider.nearest_by_search(curve_of, target)
     assert 0 < band < 15
     assert len(measured) <= 5 and 0 not in measured and 15 not in measured
