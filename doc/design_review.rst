@@ -141,8 +141,8 @@ design. The following table gives each case and where it stands.
        at tt. The slow-cold and fast-hot runs of the oscillator bench cover
        6.0 to 7.75 GHz with every target inside taps 4 to 28.
      - Bench osc at the three corners (rows range_low, range_high,
-       band_overlap). The crossings were run once outside CI (doc/failures.md
-       gives the figures).
+       band_overlap). ``make crossings`` runs every bench at the four
+       crossings outside CI, and the margins document gives the figures.
    * - S3
      - With the stored tap at 28 or 4 the slope tap s ± 8 is clamped, the
        counted span falls to 11 or 12 taps, and a fixed K raises the code by
@@ -279,7 +279,9 @@ The following table gives each finding and the test or run that now covers it.
        choosable band reaches.
      - minor
      - The fast case is the highest frequency of a band that calibration can
-       choose, with vctrl at the pump's upper limit, plus 10%.
+       choose, with vctrl at the pump's upper limit, plus 10%. The limit is
+       the highest over every trim code stored for the corner, because at ff
+       it does not fall with the code.
      - Bench divider at every corner (row divider_ratios).
    * - R21
      - Relock to 10 ps measured against zero never completes where the
