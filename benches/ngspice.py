@@ -2,9 +2,11 @@
 # ngspice.py    Deck assembly and batch runs of ngspice
 # ============================================================================
 
+import contextlib
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -143,6 +145,18 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
+# A bench that runs its stages side by side bounds the ngspice runs of its process here.
+_slots = contextlib.nullcontext()
+
+
+def limit_runs(count):
+    """At most count ngspice runs at once in this process, over all its threads."""
+    global _slots
+    if count < 1:
+        raise ValueError(f"cannot run {count!r} decks at once")
+    _slots = threading.BoundedSemaphore(count)
+
+
 def run(text, folder, name="deck", timeout=1800):
     """Runs one deck in batch mode and returns its log; any error in the log raises."""
     folder = Path(folder)
@@ -151,8 +165,9 @@ def run(text, folder, name="deck", timeout=1800):
     path.write_text(text)
     environment = {**os.environ, **spiceinit(folder), "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
+        with _slots:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
     log = done.stdout + done.stderr
@@ -189,6 +204,11 @@ def run_folder(name):
     folder = Path(given) if given else Path("/tmp/moiety_clock") / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def announce(stage, cpu_s):
+    """A line as a long stage starts, with the CPU time it took at the typical corner."""
+    print(f"# {stage}: starting, about {cpu_s:.0f} s of CPU at tt", flush=True)
 
 
 def print_figures(figures):

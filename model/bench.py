@@ -8,7 +8,7 @@ import json
 import math
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +21,8 @@ RATIOS           = tuple(range(24, 32))
 CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 DESIGN_CROSSOVER = 9.5e6
 SIGMAS           = 3
-WORKERS          = 3
+WORKERS          = 3    # staircase decks a ring pass, which sets how its steps are grouped
+RUNS             = 4    # ngspice runs at once
 TRIM_CODES       = ngspice.ROOT / "model" / "trim_codes.json"
 TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
 
@@ -30,10 +31,6 @@ TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
 WAKE_CYCLES      = 2 + 8
 RELOCK_TOLERANCE = 10e-12
 RELOCK_CYCLES    = 500
-
-# Pump transfer offsets. The width curve is nearly straight from 20 to 200 ps
-# (within 1.5% at 50 and 100 ps at tt and ff), so those offsets are left out to save CPU.
-TRANSFER_OFFSETS_PS = (-200, -20, -10, 0, 10, 20, 200)
 
 
 class BenchError(RuntimeError):
@@ -136,7 +133,7 @@ class Ring:
         if len(parts) == 1:
             rows = [_measure_steps(*[argument[0] for argument in arguments])]
         else:
-            with ProcessPoolExecutor(max_workers=len(parts)) as pool:
+            with ThreadPoolExecutor(max_workers=len(parts)) as pool:
                 rows = list(pool.map(_measure_steps, *arguments))
         for part, row in zip(parts, rows):
             self.frequencies.update(zip(part, row))
@@ -156,7 +153,7 @@ class Ring:
         if len(parts) == 1:
             rows = [_measure_steps(*[argument[0] for argument in arguments])]
         else:
-            with ProcessPoolExecutor(max_workers=len(parts)) as pool:
+            with ThreadPoolExecutor(max_workers=len(parts)) as pool:
                 rows = list(pool.map(_measure_steps, *arguments))
         found = {}
         for part, row in zip(steps, rows):
@@ -395,7 +392,7 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS):
     if workers == 1:
         rows = list(map(run, *arguments))
     else:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             rows = list(pool.map(run, *arguments))
     nominal = np.array(rows[0])
     pushes = {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], rows[1:])}
@@ -501,18 +498,6 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
 
-class StageClock:
-    """CPU time of each stage, this process and its finished children together."""
-
-    def __init__(self):
-        self.last = cpu_seconds()
-
-    def mark(self, stage):
-        now = cpu_seconds()
-        print(f"# cpu {stage}: {now - self.last:.1f} s")
-        self.last = now
-
-
 def calibrated(results):
     good = {ratio: result for ratio, result in results.items() if not isinstance(result, Exception)}
     for ratio, result in sorted(results.items()):
@@ -568,33 +553,50 @@ def main(argv=None):
     corner = ngspice.current_corner(arguments.corner)
     folder = Path(arguments.folder or ngspice.run_folder(f"model_{corner.name}"))
     start = cpu_seconds()
-    clock = StageClock()
+    ngspice.limit_runs(RUNS)
+    pool = ThreadPoolExecutor(max_workers=8)
+    try:
+        return measure_and_judge(arguments, corner, folder, workers, pool, start)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def measure_and_judge(arguments, corner, folder, workers, pool, start):
+    """Block runs at the corner, each started as soon as what it needs is known, then the loop figures."""
+    ngspice.announce("PFD timing", 15)
+    timing_job = pool.submit(blocks.pfd_timing, corner, folder)
 
     # ring, calibration and lock points
+    ngspice.announce("ring calibration", 290)
     ring = Ring(corner, folder / "ring", workers)
     good = calibrated(calibrate_all(ring, k=arguments.k))
     if not good:
         raise BenchError("calibration failed at every ratio")
-    clock.mark("ring calibration")
+    print(f"# cpu after calibration: {cpu_seconds() - start:.1f} s")
+
+    # runs at the calibrated codes and the top ratio's band, beside the lock points
+    top = max(good)
+    band = good[top]["band"]
+    codes = sorted({result["code"] for result in good.values()})
+    ngspice.announce("restart, pump transfers at the end codes and ring pushing", 420)
+    restart_job = pool.submit(blocks.restart, corner, folder, band, plant.tap_voltage(good[top]["tap"], corner.vdd),
+                              top)
+    transfer_jobs = [pool.submit(blocks.pump_transfer, corner, folder / f"code{code}", code, 7)
+                     for code in sorted({codes[0], codes[-1]})]
+    pushing_job = pool.submit(pushing, corner, folder, band, workers)
+    ngspice.announce("lock points", 135)
     points = lock_cases(corner, ring, good)
-    clock.mark("lock cases")
+    ngspice.announce("jitter sources", 100)
+    sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
 
     # other blocks
     values = blocks.loop_filter(corner, folder)
-    clock.mark("filter")
-    timing = blocks.pfd_timing(corner, folder)
-    clock.mark("pfd_timing")
-    top = max(good)
-    woken = blocks.restart(corner, folder, good[top]["band"], plant.tap_voltage(good[top]["tap"], corner.vdd), top)
-    clock.mark("restart")
-    codes = sorted({result["code"] for result in good.values()})
-    transfers = [blocks.pump_transfer(corner, folder / f"code{code}", code, min(workers, 2),
-                                      offsets_ps=TRANSFER_OFFSETS_PS)
-                 for code in sorted({codes[0], codes[-1]})]
-    clock.mark("pump transfers")
+    timing = timing_job.result()
+    transfers = [job.result() for job in transfer_jobs]
+    ngspice.announce("pump currents", 10)
     currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
                                      timing["on_time_s"], [item["vctrl"] for item in transfers])
-    clock.mark("pump currents")
+    woken = restart_job.result()
     for item in transfers:
         direct = current_at(currents, item["code"], item["vctrl"])
         print(f"# pump transfer at code {item['code']}: {item['gain'] * 1e6:.2f} uA a second of error within "
@@ -623,15 +625,12 @@ def main(argv=None):
 
     # relock from standby
     relock = relock_ns(corner, parameters, woken)
-    clock.mark("loop and relock")
 
     # drift after calibration, the ring's pushing on transistors
     # The pushing's run at the corner itself gives the drift taps that calibration left unmeasured.
-    band = good[top]["band"]
-    push_voltages, pushes, nominal = pushing(corner, folder, band, workers)
+    push_voltages, pushes, nominal = pushing_job.result()
     for tap, frequency in zip(DRIFT_TAPS, nominal):
         ring.frequencies.setdefault((band, tap), float(frequency))
-    clock.mark("pushing")
     drift, drift_cases_run = 0, 0
     for calibrated_at, opposite, case, vlock, held in drift_cases(corner, ring, band, push_voltages, pushes):
         drift_cases_run += 1
@@ -684,9 +683,7 @@ def main(argv=None):
     ngspice.print_figures(figures)
 
     # jitter last, so that the figures above stand when the noise model fails
-    clock.mark("drift and figures")
-    jitter = jitter_ps(corner, folder, good[top], points[top], parameters[top])
-    clock.mark("jitter")
+    jitter = jitter_ps(sources_job.result(), parameters[top])
     ngspice.print_figures({"jitter_ps": jitter, "cpu_s": cpu_seconds() - start})
     return 0 if len(good) == len(RATIOS) else 1
 
@@ -723,15 +720,23 @@ def relock_ns(corner, parameters, woken):
     return worst * 1e9
 
 
-def jitter_ps(corner, folder, result, point, parameters):
-    """Integrated jitter from the noise model at the top ratio. A missing model fails the bench."""
+def jitter_model():
     try:
         from model import jitter
     except ImportError as error:
         raise BenchError(f"the jitter model is missing ({error})") from error
-    sources = jitter.measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
-                                     code=result["code"])
-    found = jitter.integrate(sources, parameters)
+    return jitter
+
+
+def jitter_sources(corner, folder, result, point):
+    """Noise sources of the blocks at the top ratio's band, lock point and code."""
+    return jitter_model().measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
+                                          code=result["code"])
+
+
+def jitter_ps(sources, parameters):
+    """Integrated jitter from the noise model at the top ratio. A missing model fails the bench."""
+    found = jitter_model().integrate(sources, parameters)
     for name, value in found["by_source_ps"].items():
         print(f"# jitter from {name}: {value:.3f} ps")
     return float(found["jitter_ps"])

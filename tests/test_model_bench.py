@@ -362,15 +362,6 @@ def test_pushing_is_each_condition_over_the_corner(monkeypatch):
     assert seen == [(f"drift{index}", bench.PUSH_WINDOW_NS) for index in range(5)]
 
 
-def test_stage_clock_prints_the_time_of_each_stage(monkeypatch, capsys):
-    readings = iter([10.0, 12.5, 13.0])
-    monkeypatch.setattr(bench, "cpu_seconds", lambda: next(readings))
-    clock = bench.StageClock()
-    clock.mark("ring calibration")
-    clock.mark("filter")
-    assert capsys.readouterr().out.splitlines() == ["# cpu ring calibration: 2.5 s", "# cpu filter: 0.5 s"]
-
-
 def test_pushing_per_step_of_a_power_law():
     conditions = bench.drift_conditions(CORNER)
     exponents = np.array([1.0, -0.2])

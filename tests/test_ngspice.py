@@ -45,3 +45,35 @@ def test_crossings_move_the_locked_corners():
     assert (slow["ss_passives_low"].temp, slow["ss_passives_low"].r_scale) == (125.0, 0.85)
     assert (fast["fast_hot"].process, fast["fast_hot"].vdd, fast["fast_hot"].temp) == ("ff", 0.665, 125.0)
     assert (fast["fast_hot"].r_scale, fast["ff_passives_high"].r_scale, fast["ff_passives_high"].vdd) == (0.85, 1.15, 0.735)
+
+
+def test_limit_runs_bounds_the_runs_of_every_thread(monkeypatch, tmp_path):
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from types import SimpleNamespace
+
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def fake_run(*arguments, **keywords):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return SimpleNamespace(returncode=0, stdout="", stderr="")
+
+    monkeypatch.setattr(ngspice, "_slots", ngspice._slots)
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    ngspice.limit_runs(2)
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        list(pool.map(lambda index: ngspice.run("* deck\n.end\n", tmp_path / str(index), "deck"), range(6)))
+    assert most[0] == 2
+    with pytest.raises(ValueError):
+        ngspice.limit_runs(0)
+
+
+def test_announce_names_the_stage_and_its_cpu(capsys):
+    ngspice.announce("ring calibration", 289.6)
+    assert capsys.readouterr().out == "# ring calibration: starting, about 290 s of CPU at tt\n"
