@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -41,6 +42,9 @@ COUNT_TOLERANCE = 2
 # Pump unit current at the typical corner; it is a supply fraction across an
 # RZ-type resistor, so it follows vdd / r_scale
 PUMP_STEP_A = 1.5625e-6
+
+# Limit of the corners' simulations, which run at once, s
+CORNER_TIMEOUT_S = 1200
 
 CHECK_KEYS = {"case", "check", "expected", "seen", "passed"}
 FIGURE = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
@@ -251,6 +255,12 @@ class Checks:
                              "passed": bool(passed)})
         return bool(passed)
 
+    @classmethod
+    def from_records(cls, records, groups):
+        checks = cls()
+        checks.records, checks.groups = list(records), list(groups)
+        return checks
+
     def write(self, path, complete=True):
         Path(path).write_text(json.dumps({"complete": complete, "groups": self.groups, "checks": self.records},
                                          indent=0) + "\n")
@@ -315,6 +325,81 @@ def simulate(folder, corners, tables=CASES):
     return checks
 
 
+def stop(process):
+    """Kills a corner's process with the simulator and every other process under it."""
+    parents = {}
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                parents[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+            except (OSError, IndexError, ValueError):
+                continue
+    family = [process.pid]
+    for pid in family:
+        family += [child for child, parent in parents.items() if parent == pid]
+    for pid in family:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    process.wait()
+
+
+def corner_checks(path, corner):
+    """Check records of one corner's finished run, each of that corner."""
+    records = read_checks(path, groups_of([corner]))
+    strays = [record["case"] for record in records if not record["case"].startswith(f"{corner}:")]
+    if strays:
+        raise BenchError(f"{corner}: checks of another corner in {Path(path).name}, first {strays[0]!r}")
+    return records
+
+
+def corner_command(corner, tables, place):
+    return [sys.executable, "-m", "benches.logic", "--corners", corner, "--tables", str(tables),
+            "--simulate", str(place)]
+
+
+def simulate_corners(folder, corners, tables=CASES, timeout=CORNER_TIMEOUT_S):
+    """Runs every corner at once, each in its own simulator and folder; returns their records in corner order."""
+    # The corners stay in this process group, so that a kill of the bench's group also stops them
+    processes = {}
+    try:
+        for corner in corners:
+            place = folder / corner
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "checks.json").unlink(missing_ok=True)
+            with open(place / "corner.log", "w") as log:
+                processes[corner] = subprocess.Popen(corner_command(corner, tables, place), cwd=ROOT, stdout=log,
+                                                     stderr=subprocess.STDOUT)
+
+        deadline = time.monotonic() + timeout
+        problems = []
+        for corner, process in processes.items():
+            try:
+                process.wait(timeout=max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                stop(process)
+                problems.append(f"{corner}: no result within {timeout:.0f} s")
+                continue
+            if process.returncode != 0:
+                problems.append(f"{corner}: the simulation exited with {process.returncode}, "
+                                f"see {folder / corner / 'corner.log'}")
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                stop(process)
+
+    records = []
+    for corner in corners:
+        try:
+            records += corner_checks(folder / corner / "checks.json", corner)
+        except BenchError as error:
+            problems.append(f"{corner}: {error}")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return records
+
+
 def reset_test():
     """The reset test's own figure; a missing test or figure raises."""
     if not (ROOT / "benches" / "logic_reset.py").exists():
@@ -335,15 +420,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="self-checking logic bench around the model")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
     parser.add_argument("--tables", default=str(CASES), help="folder of the tuning tables")
+    parser.add_argument("--simulate", metavar="FOLDER",
+                        help="only simulate the corners in FOLDER and write their check file")
     arguments = parser.parse_args(argv)
     corners = [name for name in arguments.corners.split(",") if name]
     unknown = set(corners) - set(CORNERS)
     if unknown:
         parser.error(f"unknown corners {', '.join(sorted(unknown))}")
+    if arguments.simulate:
+        simulate(Path(arguments.simulate), corners, arguments.tables)
+        return 0
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
-    records = read_checks(simulate(folder, corners, arguments.tables), groups_of(corners))
+    records = simulate_corners(folder, corners, arguments.tables)
+    Checks.from_records(records, groups_of(corners)).write(folder / "checks.json")
     failed = [record for record in records if not record["passed"]]
 
     summary = {}

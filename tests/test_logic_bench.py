@@ -4,6 +4,8 @@
 
 import json
 import math
+import sys
+import time
 
 import pytest
 
@@ -175,6 +177,60 @@ def test_unfinished_or_garbled_checks_fail(tmp_path):
     path.write_text("{\"complete\": tr")
     with pytest.raises(logic.BenchError):
         logic.read_checks(path, [])
+
+
+# Stand-in corner runs: each writes the check file its behaviour names, then exits
+CORNER_RUN = """
+import json, sys, time
+corner, place, behaviour = sys.argv[1:]
+groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep")]
+record = {"case": f"{corner}:reset N=31", "check": "lock asserts", "expected": "1", "seen": "1", "passed": True}
+data = {"complete": behaviour != "incomplete", "groups": groups, "checks": [record]}
+text = json.dumps(data)
+if behaviour == "hang":
+    time.sleep(60)
+with open(f"{place}/checks.json", "w") as file:
+    file.write(text[:-20] if behaviour == "garbled" else text)
+sys.exit(3 if behaviour == "crash" else 0)
+"""
+
+
+def stand_in(monkeypatch, behaviours):
+    def command(corner, tables, place):
+        return [sys.executable, "-c", CORNER_RUN, corner, str(place), behaviours.get(corner, "good")]
+    monkeypatch.setattr(logic, "corner_command", command)
+
+
+def test_corner_files_merge_in_corner_order(tmp_path, monkeypatch):
+    stand_in(monkeypatch, {})
+    records = logic.simulate_corners(tmp_path, logic.CORNERS)
+    assert [record["case"].split(":")[0] for record in records] == list(logic.CORNERS)
+    assert all(record["passed"] for record in records)
+
+
+@pytest.mark.parametrize("behaviour", ["garbled", "incomplete", "crash"])
+def test_a_failed_corner_fails_the_bench(tmp_path, monkeypatch, behaviour):
+    stand_in(monkeypatch, {"ss_0p665V_125C": behaviour})
+    with pytest.raises(logic.BenchError, match="ss_0p665V_125C"):
+        logic.simulate_corners(tmp_path, logic.CORNERS)
+
+
+def test_a_hung_corner_is_stopped_and_fails(tmp_path, monkeypatch):
+    stand_in(monkeypatch, {"tt_0p70V_25C": "hang"})
+    started = time.monotonic()
+    with pytest.raises(logic.BenchError, match="tt_0p70V_25C: no result within 2 s"):
+        logic.simulate_corners(tmp_path, logic.CORNERS, timeout=2)
+    assert time.monotonic() - started < 30
+    assert not (tmp_path / "tt_0p70V_25C" / "checks.json").exists()
+
+
+def test_checks_of_another_corner_fail(tmp_path):
+    checks = logic.Checks()
+    checks.add("ss_0p665V_125C:reset N=31", "lock asserts", 1, 1, True)
+    checks.groups = logic.groups_of(["tt_0p70V_25C"])
+    checks.write(tmp_path / "checks.json")
+    with pytest.raises(logic.BenchError, match="another corner"):
+        logic.corner_checks(tmp_path / "checks.json", "tt_0p70V_25C")
 
 
 def test_reset_figure():
