@@ -8,6 +8,7 @@ import json
 import math
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -43,8 +44,12 @@ COUNT_TOLERANCE = 2
 # RZ-type resistor, so it follows vdd / r_scale
 PUMP_STEP_A = 1.5625e-6
 
+# Verilator options of the wrapper. Its delays are reals that never reach zero, which
+# Verilator cannot prove, so it keeps the scheduling of zero delays and its warning is off.
+VERILATOR_FLAGS = ["--timing", "-Wno-ZERODLY"]
+
 # Limit of the corners' simulations, which run at once, s
-CORNER_TIMEOUT_S = 1200
+CORNER_TIMEOUT_S = 600
 
 CHECK_KEYS = {"case", "check", "expected", "seen", "passed"}
 FIGURE = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
@@ -298,16 +303,28 @@ def parse_reset_unknowns(log):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(folder, corners, tables=CASES):
-    """Builds the logic with the wrapper in Icarus and runs the cocotb cases; returns the check file."""
+def build(folder):
+    """Verilates the logic with the wrapper once for every corner; returns the build folder."""
     from cocotb_tools.runner import get_runner
 
+    if shutil.which("verilator") is None:
+        raise BenchError("verilator is not installed, and the logic bench runs on it")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "pll_logic_tb.sv"]
     if len(sources) < 2 or not (ROOT / "rtl" / "pll_logic.sv").exists():
         raise BenchError("rtl/pll_logic.sv is missing")
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
-                 build_args=["-g2012"], always=True, log_file=folder / "build.log")
+    try:
+        get_runner("verilator").build(sources=sources, hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
+                                      build_args=VERILATOR_FLAGS, always=True, log_file=folder / "build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the Verilator build failed ({error}), see {folder / 'build.log'}") from error
+    return folder / "build"
+
+
+def simulate(folder, corners, built, tables=CASES):
+    """Runs the cocotb cases on the Verilator build in built; returns the check file."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("verilator")
     checks = folder / "checks.json"
     checks.unlink(missing_ok=True)
     # The runner hands this process's sys.path to the simulator's Python
@@ -319,9 +336,9 @@ def simulate(folder, corners, tables=CASES):
         os.environ[name] = "1"
     environment = {"LOGIC_CHECKS": str(checks), "LOGIC_CORNERS": ",".join(corners),
                    "LOGIC_TABLES": str(tables)}
-    runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
-                test_dir=folder, results_xml=str(folder / "results.xml"), extra_env=environment,
-                log_file=folder / "sim.log")
+    runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", hdl_toplevel_lang="verilog",
+                build_dir=built, test_dir=folder, results_xml=str(folder / "results.xml"),
+                extra_env=environment, log_file=folder / "sim.log")
     return checks
 
 
@@ -350,17 +367,17 @@ def corner_checks(path, corner):
     records = read_checks(path, groups_of([corner]))
     strays = [record["case"] for record in records if not record["case"].startswith(f"{corner}:")]
     if strays:
-        raise BenchError(f"{corner}: checks of another corner in {Path(path).name}, first {strays[0]!r}")
+        raise BenchError(f"checks of another corner in {Path(path).name}, first {strays[0]!r}")
     return records
 
 
-def corner_command(corner, tables, place):
+def corner_command(corner, tables, place, built):
     return [sys.executable, "-m", "benches.logic", "--corners", corner, "--tables", str(tables),
-            "--simulate", str(place)]
+            "--simulate", str(place), "--built", str(built)]
 
 
-def simulate_corners(folder, corners, tables=CASES, timeout=CORNER_TIMEOUT_S):
-    """Runs every corner at once, each in its own simulator and folder; returns their records in corner order."""
+def simulate_corners(folder, corners, built, tables=CASES, timeout=CORNER_TIMEOUT_S):
+    """Runs every corner at once on one build, each in its own folder; returns their records in corner order."""
     # The corners stay in this process group, so that a kill of the bench's group also stops them
     processes = {}
     try:
@@ -369,8 +386,8 @@ def simulate_corners(folder, corners, tables=CASES, timeout=CORNER_TIMEOUT_S):
             place.mkdir(parents=True, exist_ok=True)
             (place / "checks.json").unlink(missing_ok=True)
             with open(place / "corner.log", "w") as log:
-                processes[corner] = subprocess.Popen(corner_command(corner, tables, place), cwd=ROOT, stdout=log,
-                                                     stderr=subprocess.STDOUT)
+                processes[corner] = subprocess.Popen(corner_command(corner, tables, place, built), cwd=ROOT,
+                                                     stdout=log, stderr=subprocess.STDOUT)
 
         deadline = time.monotonic() + timeout
         problems = []
@@ -422,18 +439,21 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(CASES), help="folder of the tuning tables")
     parser.add_argument("--simulate", metavar="FOLDER",
                         help="only simulate the corners in FOLDER and write their check file")
+    parser.add_argument("--built", metavar="FOLDER", help="Verilator build for --simulate")
     arguments = parser.parse_args(argv)
     corners = [name for name in arguments.corners.split(",") if name]
     unknown = set(corners) - set(CORNERS)
     if unknown:
         parser.error(f"unknown corners {', '.join(sorted(unknown))}")
     if arguments.simulate:
-        simulate(Path(arguments.simulate), corners, arguments.tables)
+        if not arguments.built:
+            parser.error("--simulate needs --built")
+        simulate(Path(arguments.simulate), corners, arguments.built, arguments.tables)
         return 0
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
-    records = simulate_corners(folder, corners, arguments.tables)
+    records = simulate_corners(folder, corners, build(folder), arguments.tables)
     Checks.from_records(records, groups_of(corners)).write(folder / "checks.json")
     failed = [record for record in records if not record["passed"]]
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// pll_logic_tb.sv    Icarus wrapper of the logic with its divider clock
+// pll_logic_tb.sv    Wrapper of the logic with its divider clock
 // ============================================================================
 
 `timescale 1ns / 1fs

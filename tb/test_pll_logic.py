@@ -8,7 +8,7 @@ import traceback
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from benches import logic
 from benches.ngspice import locked_corners
@@ -49,6 +49,16 @@ CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()}
 
 def cycles(count):
     return Timer(count * PERIOD_NS, "ns")
+
+
+async def until_rise(dut, names):
+    """From a falling reference edge, waits for the rising one and gives the named signals as they stood before it."""
+    # Icarus shows a rising edge's callers the old values and Verilator the new ones, so the values
+    # are taken in the read-only phase of the falling edge, where the outputs of the logic are still.
+    await ReadOnly()
+    values = {name: int(getattr(dut, name).value) for name in names}
+    await RisingEdge(dut.clk)
+    return values
 
 
 def clamp_phase_ns(error_s):
@@ -168,10 +178,11 @@ class Plant:
         dut.phase_ns.value = clamp_phase_ns(error)
         dut.closed.value = 1
         while True:
-            await RisingEdge(dut.clk)
-            if not (int(dut.pfd_en.value) and int(dut.pump_en.value)):
+            await FallingEdge(dut.clk)
+            seen = await until_rise(dut, ("pfd_en", "pump_en", "lock"))
+            if not (seen["pfd_en"] and seen["pump_en"]):
                 break
-            self.locks.append(int(dut.lock.value))
+            self.locks.append(seen["lock"])
             if self.kick_s:
                 error += self.kick_s
                 self.kick_s = 0.0
@@ -207,6 +218,7 @@ class Bench:
         self.table = table
         self.plant = Plant(dut, corner, table)
         self.runner = None
+        self.pins = {}
 
     def check(self, case, name, expected, seen, passed):
         return self.checks.add(f"{self.corner}:{case}", name, expected, seen, passed)
@@ -227,10 +239,12 @@ class Bench:
         self.dut.we.value = 0
 
     async def read(self, address):
+        """Register word as it stood at the rising edge, with the pins of that moment kept in self.pins."""
         await FallingEdge(self.dut.clk)
         self.dut.addr.value = address
-        await RisingEdge(self.dut.clk)
-        return int(self.dut.rdata.value)
+        seen = await until_rise(self.dut, ("rdata", "force_on", "pump_en"))
+        self.pins = seen
+        return seen["rdata"]
 
     async def status(self):
         word = await self.read(STATUS)
@@ -255,7 +269,7 @@ class Bench:
             await First(RisingEdge(self.dut.pump_en), cycles(POLL_CYCLES))
             waited += POLL_CYCLES
             state = await self.status()
-            if state["cal_error"] or (state["cal_done"] and int(self.dut.pump_en.value)):
+            if state["cal_error"] or (state["cal_done"] and self.pins["pump_en"]):
                 return state, waited
         return await self.status(), None
 
@@ -431,8 +445,8 @@ class Bench:
             self.check(case, "STATUS.lost", 1, state["lost"], state["lost"] == 1)
             if auto:
                 self.check(case, "a new calibration starts (force on, pump off)", "1 0",
-                           f"{int(dut.force_on.value)} {int(dut.pump_en.value)}",
-                           int(dut.force_on.value) == 1 and int(dut.pump_en.value) == 0)
+                           f"{self.pins['force_on']} {self.pins['pump_en']}",
+                           self.pins["force_on"] == 1 and self.pins["pump_en"] == 0)
                 state, _ = await self.outcome(CALIBRATION_CAP)
                 self.check(case, "recalibration ends in cal_done", "1 0",
                            f"{state['cal_done']} {state['cal_error']}", state["cal_done"] and not state["cal_error"])

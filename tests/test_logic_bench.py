@@ -196,14 +196,14 @@ sys.exit(3 if behaviour == "crash" else 0)
 
 
 def stand_in(monkeypatch, behaviours):
-    def command(corner, tables, place):
+    def command(corner, tables, place, built):
         return [sys.executable, "-c", CORNER_RUN, corner, str(place), behaviours.get(corner, "good")]
     monkeypatch.setattr(logic, "corner_command", command)
 
 
 def test_corner_files_merge_in_corner_order(tmp_path, monkeypatch):
     stand_in(monkeypatch, {})
-    records = logic.simulate_corners(tmp_path, logic.CORNERS)
+    records = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build")
     assert [record["case"].split(":")[0] for record in records] == list(logic.CORNERS)
     assert all(record["passed"] for record in records)
 
@@ -212,16 +212,22 @@ def test_corner_files_merge_in_corner_order(tmp_path, monkeypatch):
 def test_a_failed_corner_fails_the_bench(tmp_path, monkeypatch, behaviour):
     stand_in(monkeypatch, {"ss_0p665V_125C": behaviour})
     with pytest.raises(logic.BenchError, match="ss_0p665V_125C"):
-        logic.simulate_corners(tmp_path, logic.CORNERS)
+        logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build")
 
 
 def test_a_hung_corner_is_stopped_and_fails(tmp_path, monkeypatch):
     stand_in(monkeypatch, {"tt_0p70V_25C": "hang"})
     started = time.monotonic()
     with pytest.raises(logic.BenchError, match="tt_0p70V_25C: no result within 2 s"):
-        logic.simulate_corners(tmp_path, logic.CORNERS, timeout=2)
+        logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", timeout=2)
     assert time.monotonic() - started < 30
     assert not (tmp_path / "tt_0p70V_25C" / "checks.json").exists()
+
+
+def test_missing_verilator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic.BenchError, match="verilator is not installed"):
+        logic.build(tmp_path)
 
 
 def test_checks_of_another_corner_fail(tmp_path):

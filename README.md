@@ -89,7 +89,7 @@ that printed it and whether it comes from the schematic, the model or the RTL.
 | Model against the transistor loop, phase-step response | at most 20% | 7.3% | 6.6% | 6.8% | loop (model and schematic) |
 | Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.8% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
 | Drift held after calibration, at lock taps 4 and 28 | 5% of supply and −40 to 125 °C | ±0.36% or 40 °C | ±0.32% or 20 °C | ±0.45% or 43 °C | osc pushing (6.4, 6.5 and 5.5% for 5% of supply) against the room beyond the end lock taps in the stored tuning tables, an analysis; the model's drift runs lose lock or fail to wake in 36, 37 and 29 of 40 cases (schematic ring, model) |
-| Logic's self-checking bench around the model | 0 failures | 0 of 6912 checks | | | logic, RTL in Icarus around the three corners' stored tuning tables |
+| Logic's self-checking bench around the model | 0 failures | 0 of 6912 checks | | | logic, RTL in Verilator around the three corners' stored tuning tables |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.398 and 0.020 ns | | | flow, layout |
 | Routing violations of the logic | 0 | 0 | | | flow, layout |
@@ -162,9 +162,9 @@ self-checking bench around the model at the three corners, and `make flow` takes
 the logic through the stock OpenROAD flow and draws `doc/logic_layout.png`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and the
-d_cosim code model for Icarus, the ASAP7 kit under `$PDK_ROOT`,
-OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, and `signoff`,
-the sign-off command. `signoff run` judges every
+d_cosim code model for Icarus, Verilator 5 for the logic bench, the ASAP7 kit
+under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and
+Yosys, and `signoff`, the sign-off command. `signoff run` judges every
 row of the specification at every corner. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
@@ -177,7 +177,7 @@ The following table gives the layout of the repository.
 |---|---|
 | spice/ | one block a file, and pll_divider.sp, pll_core.sp and pll_top.sp above them |
 | rtl/ | the logic in SystemVerilog, one module a file, top pll_logic |
-| tb/ | the logic's self-checking bench (cocotb and Icarus), its reset test and the co-simulation wrapper |
+| tb/ | the logic's self-checking bench (cocotb and Verilator), its reset test (Icarus) and the co-simulation wrapper |
 | benches/ | the bench scripts that `signoff` runs, and the behavioural loop deck |
 | model/ | the phase-domain model, its calibration rule and ring plant, the jitter estimate, the filter sizing and the trim codes |
 | signoff/ | the configuration, the locked limits and the pending list |
