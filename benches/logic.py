@@ -8,6 +8,8 @@ import json
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -41,6 +43,13 @@ COUNT_TOLERANCE = 2
 # Pump unit current at the typical corner; it is a supply fraction across an
 # RZ-type resistor, so it follows vdd / r_scale
 PUMP_STEP_A = 1.5625e-6
+
+# Verilator options of the wrapper. Its delays are reals that never reach zero, which
+# Verilator cannot prove, so it keeps the scheduling of zero delays and its warning is off.
+VERILATOR_FLAGS = ["--timing", "-Wno-ZERODLY"]
+
+# Limit of the corners' simulations, which run at once, s
+CORNER_TIMEOUT_S = 600
 
 CHECK_KEYS = {"case", "check", "expected", "seen", "passed"}
 FIGURE = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
@@ -251,6 +260,12 @@ class Checks:
                              "passed": bool(passed)})
         return bool(passed)
 
+    @classmethod
+    def from_records(cls, records, groups):
+        checks = cls()
+        checks.records, checks.groups = list(records), list(groups)
+        return checks
+
     def write(self, path, complete=True):
         Path(path).write_text(json.dumps({"complete": complete, "groups": self.groups, "checks": self.records},
                                          indent=0) + "\n")
@@ -288,16 +303,28 @@ def parse_reset_unknowns(log):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(folder, corners, tables=CASES):
-    """Builds the logic with the wrapper in Icarus and runs the cocotb cases; returns the check file."""
+def build(folder):
+    """Verilates the logic with the wrapper once for every corner; returns the build folder."""
     from cocotb_tools.runner import get_runner
 
+    if shutil.which("verilator") is None:
+        raise BenchError("verilator is not installed, and the logic bench runs on it")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "pll_logic_tb.sv"]
     if len(sources) < 2 or not (ROOT / "rtl" / "pll_logic.sv").exists():
         raise BenchError("rtl/pll_logic.sv is missing")
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
-                 build_args=["-g2012"], always=True, log_file=folder / "build.log")
+    try:
+        get_runner("verilator").build(sources=sources, hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
+                                      build_args=VERILATOR_FLAGS, always=True, log_file=folder / "build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"the Verilator build failed ({error}), see {folder / 'build.log'}") from error
+    return folder / "build"
+
+
+def simulate(folder, corners, built, tables=CASES):
+    """Runs the cocotb cases on the Verilator build in built; returns the check file."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("verilator")
     checks = folder / "checks.json"
     checks.unlink(missing_ok=True)
     # The runner hands this process's sys.path to the simulator's Python
@@ -309,10 +336,85 @@ def simulate(folder, corners, tables=CASES):
         os.environ[name] = "1"
     environment = {"LOGIC_CHECKS": str(checks), "LOGIC_CORNERS": ",".join(corners),
                    "LOGIC_TABLES": str(tables)}
-    runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", build_dir=folder / "build",
-                test_dir=folder, results_xml=str(folder / "results.xml"), extra_env=environment,
-                log_file=folder / "sim.log")
+    runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", hdl_toplevel_lang="verilog",
+                build_dir=built, test_dir=folder, results_xml=str(folder / "results.xml"),
+                extra_env=environment, log_file=folder / "sim.log")
     return checks
+
+
+def stop(process):
+    """Kills a corner's process with the simulator and every other process under it."""
+    parents = {}
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                parents[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
+            except (OSError, IndexError, ValueError):
+                continue
+    family = [process.pid]
+    for pid in family:
+        family += [child for child, parent in parents.items() if parent == pid]
+    for pid in family:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    process.wait()
+
+
+def corner_checks(path, corner):
+    """Check records of one corner's finished run, each of that corner."""
+    records = read_checks(path, groups_of([corner]))
+    strays = [record["case"] for record in records if not record["case"].startswith(f"{corner}:")]
+    if strays:
+        raise BenchError(f"checks of another corner in {Path(path).name}, first {strays[0]!r}")
+    return records
+
+
+def corner_command(corner, tables, place, built):
+    return [sys.executable, "-m", "benches.logic", "--corners", corner, "--tables", str(tables),
+            "--simulate", str(place), "--built", str(built)]
+
+
+def simulate_corners(folder, corners, built, tables=CASES, timeout=CORNER_TIMEOUT_S):
+    """Runs every corner at once on one build, each in its own folder; returns their records in corner order."""
+    # The corners stay in this process group, so that a kill of the bench's group also stops them
+    processes = {}
+    try:
+        for corner in corners:
+            place = folder / corner
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "checks.json").unlink(missing_ok=True)
+            with open(place / "corner.log", "w") as log:
+                processes[corner] = subprocess.Popen(corner_command(corner, tables, place, built), cwd=ROOT,
+                                                     stdout=log, stderr=subprocess.STDOUT)
+
+        deadline = time.monotonic() + timeout
+        problems = []
+        for corner, process in processes.items():
+            try:
+                process.wait(timeout=max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                stop(process)
+                problems.append(f"{corner}: no result within {timeout:.0f} s")
+                continue
+            if process.returncode != 0:
+                problems.append(f"{corner}: the simulation exited with {process.returncode}, "
+                                f"see {folder / corner / 'corner.log'}")
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                stop(process)
+
+    records = []
+    for corner in corners:
+        try:
+            records += corner_checks(folder / corner / "checks.json", corner)
+        except BenchError as error:
+            problems.append(f"{corner}: {error}")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return records
 
 
 def reset_test():
@@ -335,15 +437,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="self-checking logic bench around the model")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
     parser.add_argument("--tables", default=str(CASES), help="folder of the tuning tables")
+    parser.add_argument("--simulate", metavar="FOLDER",
+                        help="only simulate the corners in FOLDER and write their check file")
+    parser.add_argument("--built", metavar="FOLDER", help="Verilator build for --simulate")
     arguments = parser.parse_args(argv)
     corners = [name for name in arguments.corners.split(",") if name]
     unknown = set(corners) - set(CORNERS)
     if unknown:
         parser.error(f"unknown corners {', '.join(sorted(unknown))}")
+    if arguments.simulate:
+        if not arguments.built:
+            parser.error("--simulate needs --built")
+        simulate(Path(arguments.simulate), corners, arguments.built, arguments.tables)
+        return 0
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
-    records = read_checks(simulate(folder, corners, arguments.tables), groups_of(corners))
+    records = simulate_corners(folder, corners, build(folder), arguments.tables)
+    Checks.from_records(records, groups_of(corners)).write(folder / "checks.json")
     failed = [record for record in records if not record["passed"]]
 
     summary = {}
