@@ -32,7 +32,12 @@ export SETUP_SLACK_MARGIN = 20
 # Floorplan
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION   = 40
-export CORE_ASPECT_RATIO  = 1
-export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION                   = 40
+export CORE_ASPECT_RATIO                  = 1
+export CORE_MARGIN                        = 2
+# One free site each side of every cell keeps neighbouring M1 pins apart,
+# which cuts pin access and routing time. The padding raises the minimum
+# placement density to 0.57, so the target goes up with it.
+export PLACE_DENSITY                      = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
