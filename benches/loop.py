@@ -46,7 +46,7 @@ LOGIC = ngspice.ROOT / "rtl"
 WRAPPER = ngspice.ROOT / "tb" / "pll_logic_cosim.sv"
 BRIDGE_DELAY = 1e-12      # XSPICE bridges, against their 1 ns default
 LOGIC_DELAY = 10e-12      # logic clock to output in the co-simulation
-WORKERS = 4               # ngspice runs at once
+WORKERS = 3               # ngspice runs at once
 
 # A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
 # the divider's dynamic nodes float. It draws under 1 nA a node.
@@ -486,7 +486,7 @@ def main(argv=None):
     # typical corner is added from the flow bench's stored figure.
     logic_power = flow.stored_power_mw() * 1e-3
 
-    # Side runs go beside the chain of transistor runs, four ngspice runs at most.
+    # Side runs go beside the chain of transistor runs, three ngspice runs at most.
     ngspice.limit_runs(WORKERS)
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:

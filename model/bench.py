@@ -22,7 +22,7 @@ CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 DESIGN_CROSSOVER = 9.5e6
 SIGMAS           = 3
 WORKERS          = 3    # staircase decks a ring pass, which sets how its steps are grouped
-RUNS             = 4    # ngspice runs at once
+RUNS             = 3    # ngspice runs at once
 TRIM_CODES       = ngspice.ROOT / "model" / "trim_codes.json"
 TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
 
@@ -233,24 +233,20 @@ def current_at(table, code, vctrl):
     return float(np.interp(vctrl, levels, currents)) if levels.size > 1 else float(currents[0])
 
 
-def pump_gain(transfers, table, code, vctrl):
-    """Pump gain (A) and width curve at a code and vctrl, from transfers measured at one or two codes.
+def pump_gain(transfer, table, code, vctrl):
+    """Pump gain (A) and width curve at a code and vctrl, from a transfer measured at one code.
 
-    Each measured gain is taken as a share of the DC current at its code and run's vctrl. The share
-    and the width curve are interpolated linearly in code, and the share scales the DC current at
-    the code and vctrl asked for.
+    The measured gain is taken as a share of the DC current at its code and run's vctrl, and the
+    same share of the DC current at the code and vctrl asked for is the gain there. The width
+    curve is the measured one.
     """
-    ordered = sorted(transfers, key=lambda item: item["code"])
-    if not 1 <= len(ordered) <= 2 or len({item["code"] for item in ordered}) != len(ordered):
-        raise BenchError("the pump transfer is measured at one or two distinct codes")
-    low, high = ordered[0]["code"], ordered[-1]["code"]
-    if not low <= code <= high:
-        raise BenchError(f"code {code} lies outside the measured transfers, {low} to {high}")
-    shares = [item["gain"] / current_at(table, item["code"], item["vctrl"]) for item in ordered]
-    fraction = 0.0 if high == low else (code - low) / (high - low)
-    share = shares[0] + fraction * (shares[-1] - shares[0])
-    curve = loop.blended_curve(ordered[0]["curve"], ordered[-1]["curve"], fraction)
-    return share * current_at(table, code, vctrl), curve
+    for wanted in (transfer["code"], code):
+        if wanted not in table:
+            raise BenchError(f"no DC pump current at code {wanted}")
+    share = transfer["gain"] / current_at(table, transfer["code"], transfer["vctrl"])
+    if not 0 < share <= 1.5:
+        raise BenchError(f"the pump transfer carries {100 * share:.1f}% of the DC current")
+    return share * current_at(table, code, vctrl), transfer["curve"]
 
 
 # ----------------------------------------------------------------------------
@@ -578,11 +574,13 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     top = max(good)
     band = good[top]["band"]
     codes = sorted({result["code"] for result in good.values()})
-    ngspice.announce("restart, pump transfers at the end codes and ring pushing", 420)
+    # The share of the DC current that a train of pulses carries moves little with the code (95.0% at
+    # code 23 and 95.5% at code 28 at tt, schematic), so the transfer is run at the middle code alone.
+    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 290)
     restart_job = pool.submit(blocks.restart, corner, folder, band, plant.tap_voltage(good[top]["tap"], corner.vdd),
                               top)
-    transfer_jobs = [pool.submit(blocks.pump_transfer, corner, folder / f"code{code}", code, 7)
-                     for code in sorted({codes[0], codes[-1]})]
+    middle_code = codes[len(codes) // 2]
+    transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
     pushing_job = pool.submit(pushing, corner, folder, band, workers)
     ngspice.announce("lock points", 135)
     points = lock_cases(corner, ring, good)
@@ -592,23 +590,22 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     # other blocks
     values = blocks.loop_filter(corner, folder)
     timing = timing_job.result()
-    transfers = [job.result() for job in transfer_jobs]
+    transfer = transfer_job.result()
     ngspice.announce("pump currents", 10)
     currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
-                                     timing["on_time_s"], [item["vctrl"] for item in transfers])
+                                     timing["on_time_s"], [transfer["vctrl"]])
     woken = restart_job.result()
-    for item in transfers:
-        direct = current_at(currents, item["code"], item["vctrl"])
-        print(f"# pump transfer at code {item['code']}: {item['gain'] * 1e6:.2f} uA a second of error within "
-              f"+-{loop.SMALL_SIGNAL_S * 1e12:g} ps, {100 * item['gain'] / direct:.1f}% of DC I0 "
-              f"{direct * 1e6:.2f} uA at vctrl {item['vctrl']:.4f} V")
+    direct = current_at(currents, transfer["code"], transfer["vctrl"])
+    print(f"# pump transfer at code {transfer['code']}: {transfer['gain'] * 1e6:.2f} uA a second of error within "
+          f"+-{loop.SMALL_SIGNAL_S * 1e12:g} ps, {100 * transfer['gain'] / direct:.1f}% of DC I0 "
+          f"{direct * 1e6:.2f} uA at vctrl {transfer['vctrl']:.4f} V")
 
     # loop at every ratio, the pump gain as measured on the PFD and pump
     delay = timing["delay_s"] + woken["divider_delay_s"]
     parameters = {}
     for ratio, result in sorted(good.items()):
         point = points[ratio]
-        gain, curve = pump_gain(transfers, currents, result["code"], point["vlock"])
+        gain, curve = pump_gain(transfer, currents, result["code"], point["vlock"])
         parameters[ratio] = loop.LoopParameters(
             i0=gain, kvco=point["kvco"], rz=values["rz"], cz=values["cz"], cp=values["cp"], ratio=ratio,
             delay_s=delay, on_time_s=timing["on_time_s"], width_curve=curve)
@@ -660,8 +657,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
         "trim_codes_outside":   codes_outside_stored(corner.name, codes),
         "calibration_failures": len(RATIOS) - len(good),
         "i0_sigma_max_pct":     max(sigmas.values()),
-        "pump_gain_share_pct":  min(100 * item["gain"] / current_at(currents, item["code"], item["vctrl"])
-                                    for item in transfers),
+        "pump_gain_share_pct":  100 * transfer["gain"] / direct,
         "pfd_delay_ps":         timing["delay_s"] * 1e12,
         "on_time_ps":           timing["on_time_s"] * 1e12,
         "divider_delay_ps":     woken["divider_delay_s"] * 1e12,

@@ -99,16 +99,6 @@ def curve_width(curve, error_s):
     return float(np.interp(error_s, errors, widths))
 
 
-def blended_curve(first, second, fraction):
-    """Width curve a fraction of the way from first to second, on the errors of first."""
-    if not 0 <= fraction <= 1:
-        raise LoopError(f"fraction {fraction!r} lies outside 0 to 1")
-    errors, widths = checked_curve(first)
-    checked_curve(second)
-    return tuple((float(error), float((1 - fraction) * width + fraction * curve_width(second, error)))
-                 for error, width in zip(errors, widths))
-
-
 def pump_transfer(offsets_s, charges_c, small_signal_s=SMALL_SIGNAL_S):
     """Pump gain (A) and width curve from the charge of one cycle against the offset at the PFD's pins.
 

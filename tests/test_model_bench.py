@@ -166,28 +166,28 @@ def transfer(code, share, scale=1.0):
             "curve": tuple((float(error), float(scale * error)) for error in ERRORS)}
 
 
-def test_pump_gain_is_the_measured_share_of_the_current_in_either_order():
+def test_pump_gain_is_the_measured_share_of_the_current_at_any_code():
     levels = np.array([0.30, 0.35, 0.40])
     # DC current of 2 uA a code at 0.35 V, 10% more at 0.40 V
     table = {code: (levels, 2e-6 * code * np.array([0.9, 1.0, 1.1])) for code in (20, 25, 30)}
-    low, high = transfer(20, 0.70, 1.0), transfer(30, 0.80, 1.2)
-    for transfers in ([low, high], [high, low]):
-        gain, curve = bench.pump_gain(transfers, table, 25, 0.40)
-        assert gain == pytest.approx(0.75 * 2e-6 * 25 * 1.1)
-        assert dict(curve)[200e-12] == pytest.approx(1.1 * 200e-12)
-    gain, curve = bench.pump_gain([high], table, 30, 0.35)
-    assert gain == pytest.approx(0.80 * 60e-6)
+    measured = transfer(25, 0.75, 1.2)
+    gain, curve = bench.pump_gain(measured, table, 30, 0.40)
+    assert gain == pytest.approx(0.75 * 2e-6 * 30 * 1.1)
     assert dict(curve)[-200e-12] == pytest.approx(-1.2 * 200e-12)
+    low, _ = bench.pump_gain(measured, table, 20, 0.30)
+    assert low == pytest.approx(0.75 * 2e-6 * 20 * 0.9)
 
 
-def test_pump_gain_outside_the_measured_codes_raises():
-    table = {code: (np.array([0.35]), np.array([2e-6 * code])) for code in (20, 30, 31)}
+def test_pump_gain_without_a_current_or_with_an_unlikely_share_raises():
+    table = {code: (np.array([0.35]), np.array([2e-6 * code])) for code in (20, 30)}
     with pytest.raises(BenchError):
-        bench.pump_gain([transfer(20, 0.7), transfer(30, 0.8)], table, 31, 0.35)
+        bench.pump_gain(transfer(20, 0.7), table, 31, 0.35)
     with pytest.raises(BenchError):
-        bench.pump_gain([transfer(20, 0.7), transfer(20, 0.8)], table, 20, 0.35)
+        bench.pump_gain(transfer(25, 0.7), table, 20, 0.35)
     with pytest.raises(BenchError):
-        bench.pump_gain([], table, 20, 0.35)
+        bench.pump_gain(transfer(20, 2.0), table, 20, 0.35)
+    with pytest.raises(BenchError):
+        bench.pump_gain(transfer(20, -0.5), table, 20, 0.35)
 
 
 def test_design_k_centres_the_crossovers():
