@@ -22,7 +22,7 @@ CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 DESIGN_CROSSOVER = 9.5e6
 SIGMAS           = 3
 WORKERS          = 3    # staircase decks a ring pass, which sets how its steps are grouped
-RUNS             = 3    # ngspice runs at once
+RUNS             = 4    # ngspice runs at once
 TRIM_CODES       = ngspice.ROOT / "model" / "trim_codes.json"
 TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
 

@@ -373,3 +373,28 @@ stored codes showed that it falls as the code rises at tt and ss, but not at
 ff, where code 12 holds 2.3 mV less than code 23. Fix: the bench runs the
 limit at every stored code of the corner and takes the highest, which gives
 10.46, 9.76 and 10.11 GHz at tt, ss and ff (divider bench, schematic).
+
+## 39. Sign-off run over its time and CPU budget
+
+The CI run took 45 to 49 minutes and 245 to 267 CPU-minutes against about 30
+minutes and 200 CPU-minutes. Runs of each bench at tt showed the causes. The
+logic bench simulated its three corners one after another in Icarus, 547 s of
+CPU on one core, and its planted fault runs it again. The model bench ran its
+block measurements one after another, and measured the pump's charge trains at
+two codes (234 s). The loop bench ran its lock window, pump transfer and
+mismatch runs in the chain ahead of its transistor runs, with 11 train
+offsets. The logic's detailed routing spent 475 s, much of it on pin access.
+Jobs that run at once also cost more CPU each: under a full sign-off the loop
+bench took 1050 to 1113 s of CPU a corner against 870 s at tt alone.
+
+Fix: the logic bench runs its corners at once on one Verilator build (133 s of
+CPU, every check record as on Icarus). The model and loop benches start each
+block run as soon as what it needs is known, under a bound of ngspice runs at
+once, and the loop bench lists first in the configuration so that its chain
+starts first. The model bench measures the pump transfer at the middle
+calibrated code alone, since the share of the DC current that a train carries
+moved only from 95.0% to 95.5% between codes 23 and 28 at tt. The loop bench
+takes the transfer at the model bench's seven offsets and runs its open-loop
+decks for 9.5 ns. The logic's cells are padded by one site in placement. The
+CI run on tree 4473591, before the reordering, took 40.4 minutes and 231
+CPU-minutes (sign-off 27 minutes, faults 12.7 minutes).
