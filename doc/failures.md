@@ -384,8 +384,9 @@ block measurements one after another, and measured the pump's charge trains at
 two codes (234 s). The loop bench ran its lock window, pump transfer and
 mismatch runs in the chain ahead of its transistor runs, with 11 train
 offsets. The logic's detailed routing spent 475 s, much of it on pin access.
-Jobs that run at once also cost more CPU each: under a full sign-off the loop
-bench took 1050 to 1113 s of CPU a corner against 870 s at tt alone.
+Jobs that run at once also cost more CPU each: under a whole sign-off the model
+bench took 960 to 1049 s of CPU a corner (its cpu_s), against 862 s at tt with
+the machine otherwise idle.
 
 Fix: the logic bench runs its corners at once on one Verilator build (133 s of
 CPU, every check record as on Icarus). The model and loop benches start each
