@@ -22,6 +22,10 @@ PUSH_STEP = 0.05
 STOP_NS = 2.5
 SETTLE_NS = 0.4
 STEP_PS = 1.5
+# Band decks at once. Sign-off starts its benches in the order of the
+# specification's rows, so the loop bench of the third corner starts when the
+# first oscillator bench ends, and the bands run four at a time.
+JOBS = 4
 
 # ring bias settling from bias-up
 START_BAND = 8
@@ -212,11 +216,14 @@ def supply_pushing(corner, band, folder):
     """Pushing in % for a 5% supply step (2.5% either side of the corner), ring and bias together, with
     vctrl held at the corner's voltages of PUSH_TAPS."""
     voltages = [tap_voltage(tap, corner.vdd) for tap in PUSH_TAPS]
-    runs = []
-    for side, factor in (("low", 1 - PUSH_STEP / 2), ("high", 1 + PUSH_STEP / 2)):
+
+    def side(name, factor):
         moved = ngspice.Corner(**{**corner.__dict__, "vdd": corner.vdd * factor})
-        runs.append(run_band(moved, band, folder, voltages, f"push_{side}")[1])
-    return pushing_pct(*runs)
+        return run_band(moved, band, folder, voltages, f"push_{name}")[1]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(side, ("low", "high"), (1 - PUSH_STEP / 2, 1 + PUSH_STEP / 2))
+    return pushing_pct(low, high)
 
 
 # ----------------------------------------------------------------------------
@@ -364,7 +371,7 @@ def main(argv=None):
                         help="move one value of the corner (vdd, temp, r_scale, c_scale, wire_scale)")
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--plot", action="store_true")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--ring-start", action="store_true", help="only the ring's bias settling from bias-up")
     arguments = parser.parse_args(argv)
 
@@ -385,7 +392,7 @@ def main(argv=None):
         ngspice.print_figures(found)
         return 0
 
-    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, 2))) as pool:
+    with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         done = list(pool.map(run_band, [corner] * len(BANDS), BANDS, [folder] * len(BANDS)))
     results = {band: (frequencies, powers) for band, frequencies, powers in done}
 
