@@ -67,11 +67,11 @@ faults.
 The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
-figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage is `signoff run`) on commit
-4473591, on a clean clone.
-The transistor figures are from the schematic with estimated wire loads, since
-no analog block is drawn. Each names the bench of `signoff/moiety_clock.toml`
-that printed it and whether it comes from the schematic, the model or the RTL.
+figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage
+is `signoff run`) on commit 4473591, on a clean clone. The transistor figures
+are from the schematic with estimated wire loads, since no analog block is
+drawn. Each names the bench of `signoff/moiety_clock.toml` that printed it and
+whether it comes from the schematic, the model or the RTL.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -116,7 +116,10 @@ current follows the supply and the ring is only lightly starved. The control
 window leaves 0.40 to 0.72% of frequency below lock tap 4 and 0.94 to 1.83%
 above lock tap 28, so the loop holds lock at the end taps only within the drift
 that the table gives. The analysis and three recorded attempts are in section
-36 of the design failure notes, and the item stays on the pending list.
+36 of the design failure notes, and the item stays on the pending list. The
+specification's row for it, drift_hold, has no figure yet, since the tracker
+that holds vctrl on the stored tap is not built, and stands on the pending
+list too.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a
@@ -135,8 +138,8 @@ The phase-domain model takes every parameter from block runs at its corner:
 each band's tuning curve, the pump's charge per second of phase error from a
 PFD, pump and filter run at the middle calibrated code (taken at every code as
 the same share of its DC current), I0 and its mismatch, the filter, and the
-PFD's and divider's delays. It calibrates with the logic's own rule at N = 24 to 31 and
-gives the bandwidth, phase margin, relock and jitter rows. The jitter is an
+PFD's and divider's delays. It calibrates with the logic's own rule at N = 24
+to 31 and gives the bandwidth, phase margin, relock and jitter rows. The jitter is an
 estimate from the ring's impulse sensitivity function and `.noise` at bias
 points across the cycle, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The kit's model cards set no noise parameters,

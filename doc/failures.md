@@ -383,7 +383,8 @@ CPU on one core, and its planted fault runs it again. The model bench ran its
 block measurements one after another, and measured the pump's charge trains at
 two codes (234 s). The loop bench ran its lock window, pump transfer and
 mismatch runs in the chain ahead of its transistor runs, with 11 train
-offsets. The logic's detailed routing spent 475 s, much of it on pin access.
+offsets. The logic's global and detailed routing spent about 550 s of CPU,
+140 s of it on pin access.
 Jobs that run at once also cost more CPU each: under a whole sign-off the model
 bench took 960 to 1049 s of CPU a corner (its cpu_s), against 862 s at tt with
 the machine otherwise idle.
@@ -391,11 +392,14 @@ the machine otherwise idle.
 Fix: the logic bench runs its corners at once on one Verilator build (133 s of
 CPU, every check record as on Icarus). The model and loop benches start each
 block run as soon as what it needs is known, under a bound of ngspice runs at
-once, and the loop bench lists first in the configuration so that its chain
-starts first. The model bench measures the pump transfer at the middle
-calibrated code alone, since the share of the DC current that a train carries
-moved only from 95.0% to 95.5% between codes 23 and 28 at tt. The loop bench
-takes the transfer at the model bench's seven offsets and runs its open-loop
-decks for 9.5 ns. The logic's cells are padded by one site in placement. The
-CI run on tree 4473591, before the reordering, took 40.4 minutes and 231
-CPU-minutes (sign-off 27 minutes, faults 12.7 minutes).
+once. Sign-off starts its benches in the order of the specification's rows, so
+the loop bench of the third corner starts when the first oscillator bench
+ends, and the oscillator bench now runs its band decks four at a time. The
+model bench measures the pump transfer at the middle calibrated code alone,
+since the share of the DC current that a train carries moved only from 95.0%
+to 95.5% between codes 23 and 28 at tt. The loop bench takes the transfer at
+the model bench's seven offsets and runs its open-loop decks for 9.5 ns. The
+logic's cells are padded by one site in placement, which cut pin access by
+about 90 s. The
+CI run on tree 4473591, before the oscillator bench's change, took 40.4
+minutes and 231 CPU-minutes (sign-off 27 minutes, faults 12.7 minutes).
