@@ -68,10 +68,11 @@ The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
 figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage
-is `signoff run`) on commit 4473591, on a clean clone. The transistor figures
-are from the schematic with estimated wire loads, since no analog block is
-drawn. Each names the bench of `signoff/moiety_clock.toml` that printed it and
-whether it comes from the schematic, the model or the RTL.
+is `signoff run`) on commit 4473591, on a clean clone, and the CI run on
+commit 78f519d gave the same figures. The transistor figures are from the
+schematic with estimated wire loads, since no analog block is drawn. Each names
+the bench of `signoff/moiety_clock.toml` that printed it and whether it comes
+from the schematic, the model or the RTL.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|

@@ -402,4 +402,11 @@ the model bench's seven offsets and runs its open-loop decks for 9.5 ns. The
 logic's cells are padded by one site in placement, which cut pin access by
 about 90 s. The
 CI run on tree 4473591, before the oscillator bench's change, took 40.4
-minutes and 231 CPU-minutes (sign-off 27 minutes, faults 12.7 minutes).
+minutes and 231 CPU-minutes (sign-off 27 minutes, faults 12.7 minutes), and
+the CI run on tree 78f519d took 34.3 minutes and 204 CPU-minutes (sign-off
+22.3 minutes, faults 11.3 minutes), with every figure as before. That is still
+above both aims. The sign-off's spec stage needs about 145 CPU-minutes under
+load, so eight cores cannot finish it in under about 18 minutes, and the model
+bench, which its planted fault runs again at every corner, is the largest
+share (about 15 CPU-minutes a corner). The next step is to cut the model
+bench's own runs.
