@@ -384,10 +384,9 @@ block measurements one after another, and measured the pump's charge trains at
 two codes (234 s). The loop bench ran its lock window, pump transfer and
 mismatch runs in the chain ahead of its transistor runs, with 11 train
 offsets. The logic's global and detailed routing spent about 550 s of CPU,
-140 s of it on pin access.
-Jobs that run at once also cost more CPU each: under a whole sign-off the model
-bench took 960 to 1049 s of CPU a corner (its cpu_s), against 862 s at tt with
-the machine otherwise idle.
+140 s of it on pin access. Jobs that run at once also cost more CPU each:
+under a whole sign-off the model bench took 960 to 1049 s of CPU a corner (its
+cpu_s), against 862 s at tt with the machine otherwise idle.
 
 Fix: the logic bench runs its corners at once on one Verilator build (133 s of
 CPU, every check record as on Icarus). The model and loop benches start each
@@ -400,8 +399,9 @@ since the share of the DC current that a train carries moved only from 95.0%
 to 95.5% between codes 23 and 28 at tt. The loop bench takes the transfer at
 the model bench's seven offsets and runs its open-loop decks for 9.5 ns. The
 logic's cells are padded by one site in placement, which cut pin access by
-about 90 s. The
-CI run on tree 4473591, before the oscillator bench's change, took 40.4
+about 90 s.
+
+The CI run on tree 4473591, before the oscillator bench's change, took 40.4
 minutes and 231 CPU-minutes (sign-off 27 minutes, faults 12.7 minutes), and
 the CI run on tree 78f519d took 34.3 minutes and 204 CPU-minutes (sign-off
 22.3 minutes, faults 11.3 minutes), with every figure as before. That is still
