@@ -145,16 +145,41 @@ def spiceinit(folder):
     return {"SPICE_USERINIT_DIR": str(folder)}
 
 
-# A bench that runs its stages side by side bounds the ngspice runs of its process here.
+# A bench that runs its stages side by side bounds the ngspice runs of its process here. The
+# runs of a thread on the bench's longest chain stay outside the bound and keep full priority,
+# while the others start niced, so that under a full machine the chain is not what waits.
 _slots = contextlib.nullcontext()
+_lowered = 0
+_chain = threading.local()
+SIDE_NICE = 10
 
 
-def limit_runs(count):
-    """At most count ngspice runs at once in this process, over all its threads."""
-    global _slots
+def limit_runs(count, lower_side_runs=False):
+    """At most count ngspice runs at once in this process, over all its threads, besides the chain's."""
+    global _slots, _lowered
     if count < 1:
         raise ValueError(f"cannot run {count!r} decks at once")
     _slots = threading.BoundedSemaphore(count)
+    _lowered = SIDE_NICE if lower_side_runs else 0
+
+
+@contextlib.contextmanager
+def chain():
+    """Runs started by this thread inside the block are the chain's."""
+    before = getattr(_chain, "on", False)
+    _chain.on = True
+    try:
+        yield
+    finally:
+        _chain.on = before
+
+
+def command(path):
+    """ngspice's command line for a deck, niced when it is a side run of a bounded bench."""
+    base = ["ngspice", "-b", Path(path).name]
+    if _lowered and not getattr(_chain, "on", False):
+        return ["nice", "-n", str(_lowered)] + base
+    return base
 
 
 def run(text, folder, name="deck", timeout=1800):
@@ -164,9 +189,10 @@ def run(text, folder, name="deck", timeout=1800):
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = {**os.environ, **spiceinit(folder), "OMP_NUM_THREADS": "1"}
+    slot = contextlib.nullcontext() if getattr(_chain, "on", False) else _slots
     try:
-        with _slots:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+        with slot:
+            done = subprocess.run(command(path), cwd=folder, env=environment,
                                   capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error

@@ -22,7 +22,7 @@ CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 DESIGN_CROSSOVER = 9.5e6
 SIGMAS           = 3
 WORKERS          = 3    # staircase decks a ring pass, which sets how its steps are grouped
-RUNS             = 4    # ngspice runs at once
+RUNS             = 4    # side runs at once, besides the chain of ring passes, lock points and noise runs
 TRIM_CODES       = ngspice.ROOT / "model" / "trim_codes.json"
 TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
 
@@ -103,7 +103,8 @@ def lock_point(voltages, frequencies, target_hz):
 
 def _measure_steps(corner, folder, steps, stem):
     settings = [(band, plant.tap_voltage(tap, corner.vdd)) for band, tap in steps]
-    return blocks.staircase_frequencies(corner, folder, settings, stem)
+    with ngspice.chain():
+        return blocks.staircase_frequencies(corner, folder, settings, stem)
 
 
 def chunks(items, count):
@@ -184,11 +185,31 @@ def companions(ring, ratio, band, tap):
     return {(band, item) for item in calibration.slope_taps(stored)} | {(band, tap)}
 
 
-def calibrate_all(ring, ratios=RATIOS, k=calibration.K):
-    """Calibration at every ratio on counts of the measured ring. A failure is kept as its error."""
+def stored_point(ring, ratio):
+    """Band and stored tap of a ratio once its search and chord taps are measured, else None."""
+    counted = ring.counter(ratio)
+    try:
+        band = calibration.search_band(counted)
+        chords = [counted(band, tap, calibration.SEARCH_CYCLES) for tap in calibration.CHORD_TAPS]
+        return band, calibration.stored_tap(*chords)
+    except (Missing, calibration.CalibrationError):
+        return None
+
+
+def calibrate_all(ring, ratios=RATIOS, k=calibration.K, on_stored=None):
+    """Calibration at every ratio on counts of the measured ring. A failure is kept as its error.
+
+    on_stored, when given, is called once with the (band, stored tap) of every ratio as soon as they
+    are all known, so that runs at the stored taps can go beside the slope taps' pass.
+    """
     ring.measure([(band, calibration.MIDDLE_TAP) for band in range(calibration.BANDS)])
     results, pending = {}, list(ratios)
     while pending:
+        if on_stored is not None:
+            points = {ratio: stored_point(ring, ratio) for ratio in ratios}
+            if all(points.values()):
+                on_stored(points)
+                on_stored = None
         wanted = set()
         for ratio in list(pending):
             try:
@@ -513,10 +534,17 @@ def chord_forms(ring, result, ratio, cycles=calibration.SLOPE_CYCLES):
     return found
 
 
-def lock_cases(corner, ring, good):
-    """Lock vctrl, KVCO there and the slope error of the counted chord, for every calibrated ratio."""
+def lock_cases(corner, ring, good, around=None):
+    """Lock vctrl, KVCO there and the slope error of the counted chord, for every calibrated ratio.
+
+    around holds runs one tap either side of stored taps made ahead of time; centres it lacks are run here.
+    """
     step_v = plant.tap_voltage(1, corner.vdd) - plant.tap_voltage(0, corner.vdd)
-    around = ring.local([(result["band"], result["tap"]) for result in good.values()])
+    around = dict(around or {})
+    lacking = [(result["band"], result["tap"]) for result in good.values()
+               if (result["band"], result["tap"]) not in around]
+    if lacking:
+        around.update(ring.local(lacking))
     found = {}
     for ratio, result in sorted(good.items()):
         band, tap = result["band"], result["tap"]
@@ -549,7 +577,7 @@ def main(argv=None):
     corner = ngspice.current_corner(arguments.corner)
     folder = Path(arguments.folder or ngspice.run_folder(f"model_{corner.name}"))
     start = cpu_seconds()
-    ngspice.limit_runs(RUNS)
+    ngspice.limit_runs(RUNS, lower_side_runs=True)
     pool = ThreadPoolExecutor(max_workers=8)
     try:
         return measure_and_judge(arguments, corner, folder, workers, pool, start)
@@ -563,9 +591,16 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     timing_job = pool.submit(blocks.pfd_timing, corner, folder)
 
     # ring, calibration and lock points
-    ngspice.announce("ring calibration", 290)
+    # The runs one tap either side of the stored taps start as soon as every stored tap is known,
+    # beside the slope taps' pass.
+    ngspice.announce("ring calibration and the runs around the stored taps", 430)
     ring = Ring(corner, folder / "ring", workers)
-    good = calibrated(calibrate_all(ring, k=arguments.k))
+    early = []
+
+    def around_stored(points):
+        early.append(pool.submit(ring.local, list(points.values())))
+
+    good = calibrated(calibrate_all(ring, k=arguments.k, on_stored=around_stored))
     if not good:
         raise BenchError("calibration failed at every ratio")
     print(f"# cpu after calibration: {cpu_seconds() - start:.1f} s")
@@ -582,8 +617,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     middle_code = codes[len(codes) // 2]
     transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
     pushing_job = pool.submit(pushing, corner, folder, band, workers)
-    ngspice.announce("lock points", 135)
-    points = lock_cases(corner, ring, good)
+    points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 100)
     sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
 
@@ -726,8 +760,9 @@ def jitter_model():
 
 def jitter_sources(corner, folder, result, point):
     """Noise sources of the blocks at the top ratio's band, lock point and code."""
-    return jitter_model().measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
-                                          code=result["code"])
+    with ngspice.chain():
+        return jitter_model().measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
+                                              code=result["code"])
 
 
 def jitter_ps(sources, parameters):

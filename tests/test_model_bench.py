@@ -111,6 +111,28 @@ def test_calibration_on_the_ring_matches_the_rule():
     assert len(ring.asked[0]) == calibration.BANDS
 
 
+def test_stored_taps_are_given_once_before_the_slope_pass():
+    ring = LinearRing()
+    given = []
+
+    def stored(points):
+        given.append((len(ring.asked), dict(points)))
+
+    results = bench.calibrate_all(ring, ratios=(31, 24), on_stored=stored)
+    # once, after the chords' pass and ahead of the slope taps' pass, with each ratio's result
+    assert [count for count, _ in given] == [2]
+    assert given[0][1] == {ratio: (results[ratio]["band"], results[ratio]["tap"]) for ratio in (31, 24)}
+    assert len(ring.asked) == 3
+
+
+def test_no_stored_point_before_the_chords_are_measured():
+    ring = LinearRing()
+    ring.measure([(band, calibration.MIDDLE_TAP) for band in range(calibration.BANDS)])
+    assert bench.stored_point(ring, 31) is None
+    ring.measure([(4, tap) for tap in calibration.CHORD_TAPS])
+    assert bench.stored_point(ring, 31) == (4, 16)
+
+
 def test_local_runs_step_into_each_centre(monkeypatch):
     seen = []
 
@@ -441,6 +463,18 @@ def test_lock_cases_for_several_ratios():
                  "count_b": counts[19]}}
     found = bench.lock_cases(CORNER, ring, good)
     assert found[31]["vlock"] == pytest.approx(plant.tap_voltage(16, 0.70), abs=1e-6)
+
+    # runs made ahead of time stand, and only the centre they lack is run
+    asked = []
+    ahead = {(4, 16): [7.75e9 + 50e6 * (item - 16) for item in (15, 16, 17)]}
+    original = Straight.local
+    Straight.local = lambda self, centres: asked.append(sorted(centres)) or original(self, centres)
+    try:
+        again = bench.lock_cases(CORNER, ring, good, ahead)
+    finally:
+        Straight.local = original
+    assert asked == [[(4, 11)]]
+    assert again[31]["vlock"] == found[31]["vlock"] and again[30]["kvco"] == found[30]["kvco"]
     assert found[30]["vlock"] == pytest.approx(plant.tap_voltage(11, 0.70), abs=1e-6)
     assert found[31]["kvco"] == pytest.approx(50e6 / STEP_V, rel=1e-6)
     assert abs(found[31]["slope_error_pct"]) < 0.5

@@ -74,6 +74,37 @@ def test_limit_runs_bounds_the_runs_of_every_thread(monkeypatch, tmp_path):
         ngspice.limit_runs(0)
 
 
+def test_chain_runs_pass_the_bound_at_full_priority_and_side_runs_are_niced(monkeypatch, tmp_path):
+    import threading
+    from types import SimpleNamespace
+
+    commands, held = [], threading.BoundedSemaphore(1)
+
+    def fake_run(command, **keywords):
+        commands.append(command)
+        return SimpleNamespace(returncode=0, stdout="", stderr="")
+
+    monkeypatch.setattr(ngspice, "_slots", ngspice._slots)
+    monkeypatch.setattr(ngspice, "_lowered", ngspice._lowered)
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    ngspice.limit_runs(1, lower_side_runs=True)
+    ngspice.run("* deck\n.end\n", tmp_path / "side", "side")
+    assert commands[-1] == ["nice", "-n", str(ngspice.SIDE_NICE), "ngspice", "-b", "side.sp"]
+
+    # the only slot is taken, yet a run of the chain goes ahead
+    monkeypatch.setattr(ngspice, "_slots", held)
+    held.acquire()
+    with ngspice.chain():
+        ngspice.run("* deck\n.end\n", tmp_path / "chain", "chain")
+    held.release()
+    assert commands[-1] == ["ngspice", "-b", "chain.sp"]
+
+    # outside the block the thread's runs are side runs again, and a bound alone nices nothing
+    assert ngspice.command(tmp_path / "again.sp")[0] == "nice"
+    ngspice.limit_runs(2)
+    assert ngspice.command(tmp_path / "plain.sp") == ["ngspice", "-b", "plain.sp"]
+
+
 def test_announce_names_the_stage_and_its_cpu(capsys):
     ngspice.announce("ring calibration", 289.6)
     assert capsys.readouterr().out == "# ring calibration: starting, about 290 s of CPU at tt\n"
