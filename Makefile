@@ -41,7 +41,7 @@ pump: setup
 	$(PYTHON) -m benches.pump --corner $(CORNER)
 
 model: setup
-	$(PYTHON) -m model.bench --corner $(CORNER)
+	$(PYTHON) -m benches.model --corner $(CORNER)
 
 logic: setup
 	$(PYTHON) -m benches.logic
@@ -80,4 +80,4 @@ datasheet: setup
 
 .PHONY: jitter
 jitter: setup
-	$(PYTHON) -m model.jitter --corner $(CORNER) --plot doc/phase_noise.png
+	$(PYTHON) -m benches.noise --corner $(CORNER) --plot doc/phase_noise.png

@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import flow, measure, ngspice, osc, pfd, pump
-from model import blocks, filter_sizing
+from benches import blocks, flow, measure, ngspice, osc, pfd, pump
+from model import filter_sizing
 from model.filter_values import filter_values
 from model.loop import LoopParameters, crossover_and_margin, phase_step_response
 
@@ -46,7 +46,8 @@ LOGIC = ngspice.ROOT / "rtl"
 WRAPPER = ngspice.ROOT / "tb" / "pll_logic_cosim.sv"
 BRIDGE_DELAY = 1e-12      # XSPICE bridges, against their 1 ns default
 LOGIC_DELAY = 10e-12      # logic clock to output in the co-simulation
-WORKERS = 3               # ngspice runs at once
+WORKERS = 3               # side jobs at once
+SIDE_RUNS = 2             # their ngspice runs at once, besides the chain's
 
 # A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
 # the divider's dynamic nodes float. It draws under 1 nA a node.
@@ -486,115 +487,119 @@ def main(argv=None):
     # typical corner is added from the flow bench's stored figure.
     logic_power = flow.stored_power_mw() * 1e-3
 
-    # Side runs go beside the chain of transistor runs, three ngspice runs at most.
-    ngspice.limit_runs(WORKERS)
+    # Side runs go beside the chain of transistor runs, which sets the bench's length, so the chain
+    # runs at full priority and outside the side runs' bound.
+    ngspice.limit_runs(SIDE_RUNS, lower_side_runs=True)
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        # lock window, unit current and band
-        ngspice.announce("lock window, pump unit current and band search", 90)
-        window_job = pool.submit(pfd.sampler_window, corner, folder / "window")
-        unit_job = pool.submit(pump.operating_points, corner, folder / "pump", "i0", [{}], [64],
-                               [tap_voltage(16, vdd)], 1e-10)
-        band, voltages, curve = find_band(corner, folder)
+        with ngspice.chain():
+            # lock window, unit current and band
+            ngspice.announce("lock window, pump unit current and band search", 90)
+            window_job = pool.submit(pfd.sampler_window, corner, folder / "window")
+            unit_job = pool.submit(pump.operating_points, corner, folder / "pump", "i0", [{}], [64],
+                                   [tap_voltage(16, vdd)], 1e-10)
+            band, voltages, curve = find_band(corner, folder)
 
-        # trim as the calibration would
-        i0_unit = float(unit_job.result()[1][0, 0, 0]) / 64
-        kvco = (curve[-1] - curve[0]) / (voltages[-1] - voltages[0])
-        code = trim_code(kvco, i0_unit, corner)
-        vlock = lock_point(curve, voltages, F_TARGET)
-        tap = int(round((vlock / vdd - tap_voltage(0, 1.0)) / (tap_voltage(1, 1.0) - tap_voltage(0, 1.0))))
+            # trim as the calibration would
+            i0_unit = float(unit_job.result()[1][0, 0, 0]) / 64
+            kvco = (curve[-1] - curve[0]) / (voltages[-1] - voltages[0])
+            code = trim_code(kvco, i0_unit, corner)
+            vlock = lock_point(curve, voltages, F_TARGET)
+            tap = int(round((vlock / vdd - tap_voltage(0, 1.0)) / (tap_voltage(1, 1.0) - tap_voltage(0, 1.0))))
 
-        # at the code: DC current, charge a cycle against the offset at the PFD's pins, and pump mismatch
-        ngspice.announce(f"pump runs at code {code} beside the transistor runs", 140)
-        current_job = pool.submit(pump.operating_points, corner, folder / "pump_code", "i0", [{}], [code], [vlock],
-                                  1e-10)
-        transfer_job = pool.submit(blocks.pump_transfer, corner, folder / "transfer", code, vctrl=vlock)
-        sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
+            # at the code: DC current, charge a cycle against the offset at the PFD's pins, and pump mismatch
+            ngspice.announce(f"pump runs at code {code} beside the transistor runs", 140)
+            current_job = pool.submit(pump.operating_points, corner, folder / "pump_code", "i0", [{}], [code], [vlock],
+                                      1e-10)
+            transfer_job = pool.submit(blocks.pump_transfer, corner, folder / "transfer", code, vctrl=vlock)
+            sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
 
-        # transistors, open loop, then again at the vctrl that corrects the ring's own load
-        ngspice.announce("open loop on transistors, twice", 100)
-        columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
-        first, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns)
-        vcheck = vlock + (F_TARGET - ring_frequency) / kvco
-        first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
-                                                         columns)
+            # transistors, open loop, then again at the vctrl that corrects the ring's own load
+            ngspice.announce("open loop on transistors, twice", 100)
+            columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
+            first, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns)
+            vcheck = vlock + (F_TARGET - ring_frequency) / kvco
+            first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
+                                                             columns)
 
-        # settling run, ring and divider fitted, logic in co-simulation
-        ngspice.announce("settling run, logic in co-simulation", 335)
-        start = vlock + START_OFFSET
-        time_axis, signals = run_deck(settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay),
-                                      folder / "settling_open", "settling_open", ["ref", "fb", "vctrl", "supply", "up"])
-        fitted = edges(time_axis, signals["fb"], vdd)
-        fitted_first = fitted[fitted > 5e-9][0]
-        ref_delay = fitted_first - START_ERROR
-        pfd_rise = fitted_first - 1e-9
-        logic = build_logic(folder / "settling", band, code, tap, release=pfd_rise - 0.3e-9)
-        stop = fitted_first + arguments.cycles * T_REF
-        time_axis, signals = run_deck(settling_deck(corner, code, tap, start, stop, voltages, curve, divider_delay,
-                                                    ref_delay=ref_delay, pfd_rise=pfd_rise, logic=logic),
-                                      folder / "settling", "settling", ["ref", "fb", "vctrl", "supply", "up", "lock"])
-        if closed_codes((folder / "settling" / "settling.log").read_text()) != (band, code, tap, RATIO - 16):
-            raise ngspice.SimulationError("the logic closed the loop with other codes than the preset ones")
-        window = lock_window(*window_job.result())
-        reference = edges(time_axis, signals["ref"], vdd)
-        feedback = edges(time_axis, signals["fb"], vdd)
-        reference = reference[(reference > fitted_first - T_REF / 2) & (reference < feedback[-1] + T_REF / 2)]
-        settling_errors = measure.phase_errors(reference, feedback)
-        path_delay = source_delay(reference, ref_delay)
-        settling_reference, settling_vctrl, settling_time = reference, signals["vctrl"], time_axis
-        ripple_spur = ripple_spur_dbc(time_axis, signals["vctrl"], kvco, reference[-LOCK_CYCLES], reference[-1])
-        entry = window_entry(settling_errors, window)
-        settled = is_locked(settling_errors, window)
-        static = static_error(settling_errors)
-        lock_rise = rise_after(time_axis, signals["lock"], vdd / 2, 0.0)
-        lock_detect = lock_rise is not None and signals["lock"][-1] > vdd / 2
-        lock_cycle = int(np.argmin(np.abs(reference - lock_rise))) if lock_rise is not None else None
+            # settling run, ring and divider fitted, logic in co-simulation
+            ngspice.announce("settling run, logic in co-simulation", 335)
+            start = vlock + START_OFFSET
+            open_deck = settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay)
+            time_axis, signals = run_deck(open_deck, folder / "settling_open", "settling_open",
+                                          ["ref", "fb", "vctrl", "supply", "up"])
+            fitted = edges(time_axis, signals["fb"], vdd)
+            fitted_first = fitted[fitted > 5e-9][0]
+            ref_delay = fitted_first - START_ERROR
+            pfd_rise = fitted_first - 1e-9
+            logic = build_logic(folder / "settling", band, code, tap, release=pfd_rise - 0.3e-9)
+            stop = fitted_first + arguments.cycles * T_REF
+            closed_deck = settling_deck(corner, code, tap, start, stop, voltages, curve, divider_delay,
+                                        ref_delay=ref_delay, pfd_rise=pfd_rise, logic=logic)
+            time_axis, signals = run_deck(closed_deck, folder / "settling", "settling",
+                                          ["ref", "fb", "vctrl", "supply", "up", "lock"])
+            if closed_codes((folder / "settling" / "settling.log").read_text()) != (band, code, tap, RATIO - 16):
+                raise ngspice.SimulationError("the logic closed the loop with other codes than the preset ones")
+            window = lock_window(*window_job.result())
+            reference = edges(time_axis, signals["ref"], vdd)
+            feedback = edges(time_axis, signals["fb"], vdd)
+            reference = reference[(reference > fitted_first - T_REF / 2) & (reference < feedback[-1] + T_REF / 2)]
+            settling_errors = measure.phase_errors(reference, feedback)
+            path_delay = source_delay(reference, ref_delay)
+            settling_reference, settling_vctrl, settling_time = reference, signals["vctrl"], time_axis
+            ripple_spur = ripple_spur_dbc(time_axis, signals["vctrl"], kvco, reference[-LOCK_CYCLES], reference[-1])
+            entry = window_entry(settling_errors, window)
+            settled = is_locked(settling_errors, window)
+            static = static_error(settling_errors)
+            lock_rise = rise_after(time_axis, signals["lock"], vdd / 2, 0.0)
+            lock_detect = lock_rise is not None and signals["lock"][-1] > vdd / 2
+            lock_cycle = int(np.argmin(np.abs(reference - lock_rise))) if lock_rise is not None else None
 
-        # model from the start of the settling run
-        transfer = transfer_job.result()
-        values = filter_values(corner.r_scale, corner.c_scale)
-        pfd_delay = detector_delay(reference, edges(time_axis, signals["up"], vdd))
-        # The divider's delay sits in the loop beside the detector's, so the model takes their sum. The
-        # pump gain and width curve are the measured transfer, not the DC current.
-        parameters = LoopParameters(i0=transfer["gain"], kvco=kvco, rz=values["rz"], cz=values["cz"],
-                                    cp=values["cp"], ratio=RATIO, f_ref=F_REF, delay_s=pfd_delay + divider_delay,
-                                    width_curve=transfer["curve"])
-        crossover, margin = crossover_and_margin(parameters)
-        compared = comparison_cycles(crossover)
-        modelled = phase_step_response(parameters, float(settling_errors[0]), compared, START_OFFSET)
-        model_error = model_error_pct(settling_errors, modelled, compared)
+            # model from the start of the settling run
+            transfer = transfer_job.result()
+            values = filter_values(corner.r_scale, corner.c_scale)
+            pfd_delay = detector_delay(reference, edges(time_axis, signals["up"], vdd))
+            # The divider's delay sits in the loop beside the detector's, so the model takes their sum. The
+            # pump gain and width curve are the measured transfer, not the DC current.
+            parameters = LoopParameters(i0=transfer["gain"], kvco=kvco, rz=values["rz"], cz=values["cz"],
+                                        cp=values["cp"], ratio=RATIO, f_ref=F_REF, delay_s=pfd_delay + divider_delay,
+                                        width_curve=transfer["curve"])
+            crossover, margin = crossover_and_margin(parameters)
+            compared = comparison_cycles(crossover)
+            modelled = phase_step_response(parameters, float(settling_errors[0]), compared, START_OFFSET)
+            model_error = model_error_pct(settling_errors, modelled, compared)
 
-        # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
-        # The source leads the first feedback edge by the settled error and the reference path's delay,
-        # so the run starts where the settling run ended.
-        ngspice.announce("check run on transistors", 220)
-        lead = first - static - path_delay
-        lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
-        step_rises = lead - CHECK_ERROR + np.arange(SPUR_CYCLES + 1, CHECK_CYCLES + 1) * T_REF
-        check_stop = first + CHECK_CYCLES * T_REF + STEP_AFTER
-        time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vcheck, check_stop,
-                                                      pfd_rise=first - 1e-9,
-                                                      ref_rises=np.concatenate((lock_rises, step_rises))),
-                                      folder / "check", "check", columns)
-        reference = edges(time_axis, signals["ref"], vdd)
-        feedback = edges(time_axis, signals["fb"], vdd)
-        ring = edges(time_axis, signals["ring"], vdd)
-        reference = reference[reference > first - T_REF / 2]
-        if reference.size != CHECK_CYCLES + 1:
-            raise measure.MeasurementError(f"the check run gave {reference.size} reference edges, "
-                                           f"not {CHECK_CYCLES + 1}")
-        check_errors = measure.phase_errors(reference, feedback)
-        counts = cycle_counts(ring, feedback[feedback > first - T_REF / 2])
-        right_count = bool(np.all(counts == RATIO))
-        moved = np.arange(reference.size) > SPUR_CYCLES
-        steps = steps_across(time_axis, signals["vctrl"], reference[moved])
-        right_sign = corrects(check_errors[moved], steps)
-        spur_first, spur_last = spur_cycles(check_errors, 0, SPUR_CYCLES, window)
-        begin, end = reference[spur_first], reference[spur_last]
-        power = -vdd * measure.average(time_axis, signals["supply"], begin, end)
-        spur = measure.tone_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
-        i0 = float(current_job.result()[1][0, 0, 0])
-        sigma = sigma_job.result()
+            # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
+            # The source leads the first feedback edge by the settled error and the reference path's delay,
+            # so the run starts where the settling run ended.
+            ngspice.announce("check run on transistors", 220)
+            lead = first - static - path_delay
+            lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
+            step_rises = lead - CHECK_ERROR + np.arange(SPUR_CYCLES + 1, CHECK_CYCLES + 1) * T_REF
+            check_stop = first + CHECK_CYCLES * T_REF + STEP_AFTER
+            time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vcheck, check_stop,
+                                                          pfd_rise=first - 1e-9,
+                                                          ref_rises=np.concatenate((lock_rises, step_rises))),
+                                          folder / "check", "check", columns)
+            reference = edges(time_axis, signals["ref"], vdd)
+            feedback = edges(time_axis, signals["fb"], vdd)
+            ring = edges(time_axis, signals["ring"], vdd)
+            reference = reference[reference > first - T_REF / 2]
+            if reference.size != CHECK_CYCLES + 1:
+                raise measure.MeasurementError(f"the check run gave {reference.size} reference edges, "
+                                               f"not {CHECK_CYCLES + 1}")
+            check_errors = measure.phase_errors(reference, feedback)
+            counts = cycle_counts(ring, feedback[feedback > first - T_REF / 2])
+            right_count = bool(np.all(counts == RATIO))
+            moved = np.arange(reference.size) > SPUR_CYCLES
+            steps = steps_across(time_axis, signals["vctrl"], reference[moved])
+            right_sign = corrects(check_errors[moved], steps)
+            spur_first, spur_last = spur_cycles(check_errors, 0, SPUR_CYCLES, window)
+            begin, end = reference[spur_first], reference[spur_last]
+            power = -vdd * measure.average(time_axis, signals["supply"], begin, end)
+            spur = measure.tone_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
+            i0 = float(current_job.result()[1][0, 0, 0])
+            sigma = sigma_job.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     cpu = cpu_seconds() - cpu_start

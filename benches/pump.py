@@ -20,7 +20,7 @@ BATCH = 1
 UP_DEVICE = "npup"
 DN_DEVICE = "nndn"
 RUN_FOLDER = Path("/tmp/pump")
-TRIM_CODES = ngspice.ROOT / "model" / "trim_codes.json"
+TRIM_CODES = ngspice.ROOT / "benches" / "trim_codes.json"
 # The bias block is perturbed with the pump, since every device from the V-to-I resistor on sets I0.
 CELLS = ("pll_pump", "pll_bias")
 

@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from model import isf, jitter
+from benches import isf, noise
+from model import jitter
 from model.loop import LoopParameters
 
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -218,17 +219,17 @@ Nn y a s 0 nmos_lvt l=20n nfin=2
 Ns s en 0 0 nmos_lvt l=20n nfin=2
 .ends
 """
-    cells = jitter.subcircuits(text)
+    cells = noise.subcircuits(text)
     body = "Vsup vdd 0 0.7\nX1 in out vdd inv\nNl out2 out 0 0 nmos_lvt l=20n nfin=1"
-    gates, nodes, devices = jitter.flatten(cells, jitter.bench_lines(body))
+    gates, nodes, devices = noise.flatten(cells, noise.bench_lines(body))
     assert gates == {"in", "x1.en", "out"}
     assert "x1.s" in nodes and "x1.s" not in gates
     assert devices == ["n.x1.np", "n.x1.nn", "n.x1.ns", "nl"]
-    assert jitter.driven(body) == {"vdd"}
+    assert noise.driven(body) == {"vdd"}
     with pytest.raises(jitter.JitterError):
-        jitter.flatten(cells, jitter.bench_lines("X1 in out inv"))
+        noise.flatten(cells, noise.bench_lines("X1 in out inv"))
     with pytest.raises(jitter.JitterError):
-        jitter.flatten(cells, jitter.bench_lines("X1 in out vdd nosuch"))
+        noise.flatten(cells, noise.bench_lines("X1 in out vdd nosuch"))
 
 
 def test_budget_rows_add_in_power():

@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 
 from benches import measure, ngspice
-from model import bench, blocks, calibration, loop, plant
-from model.bench import BenchError
+from benches import blocks
+from benches import model as bench
+from benches.model import BenchError
+from model import calibration, loop, plant
 
 CORNER = ngspice.Corner("tt_0p70V_25C", "tt", 0.70, 25.0)
 STEP_V = plant.tap_voltage(1, 0.70) - plant.tap_voltage(0, 0.70)

@@ -254,3 +254,18 @@ def test_transfer_without_zero_or_small_offsets_raises():
 def test_bad_width_curve_raises(curve):
     with pytest.raises(LoopError):
         design(width_curve=curve)
+
+
+def test_the_model_imports_nothing_from_the_benches():
+    import ast
+    from pathlib import Path
+
+    folder = Path(__file__).resolve().parent.parent / "model"
+    sources = sorted(folder.glob("*.py"))
+    assert len(sources) >= 5
+    for path in sources:
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom):
+                assert (node.module or "").split(".")[0] != "benches", f"{path.name} imports from {node.module}"
+            elif isinstance(node, ast.Import):
+                assert all(alias.name.split(".")[0] != "benches" for alias in node.names), path.name

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from benches import ngspice
-from model import blocks, plant, tuning
+from benches import blocks, tuning
+from model import plant
 
 CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 CASES = ngspice.ROOT / "tests" / "cases"
@@ -27,7 +28,7 @@ def test_generator_assembles_a_table(monkeypatch, tmp_path):
     assert table.frequency(3, plant.tap_voltage(16, 0.665)) == pytest.approx(
         8e9 * 1.07 ** -3 + 3e9 * plant.tap_voltage(16, 0.665))
     assert table.bias_tau_s == pytest.approx(2.5e-6 * 1.15 ** 2)
-    assert "python3 -m model.tuning --corner ss_0p665V_125C" in table.generated_by
+    assert "python3 -m benches.tuning --corner ss_0p665V_125C" in table.generated_by
     assert "generated" in table.generated_by
 
 

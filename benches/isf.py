@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, ngspice
-from model.blocks import cell_text
+from benches.blocks import cell_text
 
 NODES = ("ring1", "ring2", "ring3")
 KICKS = 24

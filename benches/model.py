@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.py    Model bench: block measurements, calibration and loop figures
+# model.py    Model bench: block runs, calibration and loop figures
 # ============================================================================
 
 import argparse
@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from benches import measure, ngspice, osc, pump
-from model import blocks, calibration, loop, plant
+from benches import blocks, measure, ngspice, noise, osc, pump
+from model import calibration, jitter, loop, plant
 
 RATIOS           = tuple(range(24, 32))
 CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
@@ -23,8 +23,8 @@ DESIGN_CROSSOVER = 9.5e6
 SIGMAS           = 3
 WORKERS          = 3    # staircase decks a ring pass, which sets how its steps are grouped
 RUNS             = 4    # side runs at once, besides the chain of ring passes, lock points and noise runs
-TRIM_CODES       = ngspice.ROOT / "model" / "trim_codes.json"
-TRIM_COMMAND     = "python3 -m model.bench --write-trim-codes"
+TRIM_CODES       = ngspice.ROOT / "benches" / "trim_codes.json"
+TRIM_COMMAND     = "python3 -m benches.model --write-trim-codes"
 
 # Wake: the standby pin crosses two flops, and the sequencer gives the ring 8 cycles
 # before it releases the divider and enables the PFD and pump.
@@ -713,8 +713,8 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     ngspice.print_figures(figures)
 
     # jitter last, so that the figures above stand when the noise model fails
-    jitter = jitter_ps(sources_job.result(), parameters[top])
-    ngspice.print_figures({"jitter_ps": jitter, "cpu_s": cpu_seconds() - start})
+    estimate = jitter_ps(sources_job.result(), parameters[top])
+    ngspice.print_figures({"jitter_ps": estimate, "cpu_s": cpu_seconds() - start})
     return 0 if len(good) == len(RATIOS) else 1
 
 
@@ -750,24 +750,16 @@ def relock_ns(corner, parameters, woken):
     return worst * 1e9
 
 
-def jitter_model():
-    try:
-        from model import jitter
-    except ImportError as error:
-        raise BenchError(f"the jitter model is missing ({error})") from error
-    return jitter
-
-
 def jitter_sources(corner, folder, result, point):
     """Noise sources of the blocks at the top ratio's band, lock point and code."""
     with ngspice.chain():
-        return jitter_model().measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
-                                              code=result["code"])
+        return noise.measure_sources(corner, Path(folder) / "jitter", result["band"], point["vlock"],
+                                     code=result["code"])
 
 
 def jitter_ps(sources, parameters):
-    """Integrated jitter from the noise model at the top ratio. A missing model fails the bench."""
-    found = jitter_model().integrate(sources, parameters)
+    """Integrated jitter from the noise model at the top ratio."""
+    found = jitter.integrate(sources, parameters)
     for name, value in found["by_source_ps"].items():
         print(f"# jitter from {name}: {value:.3f} ps")
     return float(found["jitter_ps"])

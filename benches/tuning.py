@@ -7,8 +7,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from benches import ngspice
-from model import blocks, plant
+from benches import blocks, ngspice
+from model import plant
 
 # Every tap is measured. One-tap secants of the ring's S-shaped curve change by up to 15% a
 # tap, so a coarser grid leaves the local slope uncertain by more than a percent. The plain
@@ -16,7 +16,7 @@ from model import blocks, plant
 # 1.2% (ss) fast and jump where the count of edges changes. The --settled run avoids both.
 TAPS     = tuple(range(plant.TAPS))
 BANDS    = tuple(range(plant.BANDS))
-COMMAND  = "python3 -m model.tuning --corner {corner} --write tests/cases/tuning_{corner}.json"
+COMMAND  = "python3 -m benches.tuning --corner {corner} --write tests/cases/tuning_{corner}.json"
 MAX_JOBS = 2
 
 

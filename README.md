@@ -184,8 +184,8 @@ The following table gives the layout of the repository.
 | spice/ | one block a file, and pll_divider.sp, pll_core.sp and pll_top.sp above them |
 | rtl/ | the logic in SystemVerilog, one module a file, top pll_logic |
 | tb/ | the logic's self-checking bench (cocotb and Verilator), its reset test (Icarus) and the co-simulation wrapper |
-| benches/ | the bench scripts that `signoff` runs, and the behavioural loop deck |
-| model/ | the phase-domain model, its calibration rule and ring plant, the jitter estimate, the filter sizing and the trim codes |
+| benches/ | the bench scripts that `signoff` runs, the block runs that feed the model (tuning, ISF kicks, .noise, PFD timing, restart), the behavioural loop deck and the stored trim codes (generated) |
+| model/ | the phase-domain model alone, which imports nothing from benches/ (loop, calibration rule, ring plant, filter sizing and the jitter sums) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | flow/ | the logic's ORFS configuration, SDC, power script and layout picture script, and the stored logic power (generated) |
 | tests/ | pytest, cases/ (the stored tuning tables, generated, and report excerpts), faults/ (the planted faults) |
