@@ -420,11 +420,14 @@ def main(argv=None):
         codes = stored_codes(corner)
         print(f"# trim codes {codes[0]} to {codes[-1]} stored for {corner.name}")
         with ThreadPoolExecutor(max_workers=2) as pool:
+            ngspice.announce("count at 6.0 GHz, beside the fast case's band runs", 165)
             slow = pool.submit(count_cases, corner, folder, "slow", SLOW_HZ)
             found = fast_case(corner, folder, codes)
             fast_hz = FAST_MARGIN * found["frequency"]
+            ngspice.announce(f"count at {fast_hz / 1e9:.2f} GHz", 105)
             fast = pool.submit(count_cases, corner, folder, "fast", fast_hz)
             slow_results, slow_delays = slow.result()
+            ngspice.announce("power and delay at 7.75 GHz", 45)
             power = pool.submit(power_case, corner, folder)
             fast_results, fast_delays = fast.result()
             power_uw, standby_uw, power_delays = power.result()

@@ -14,6 +14,8 @@ import sys
 import time
 from pathlib import Path
 
+from benches import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 POWER_SCRIPT = ROOT / "flow" / "power.tcl"
@@ -185,6 +187,7 @@ def main(argv=None):
             work = Path(arguments.reports)
         else:
             work = work_folder()
+            ngspice.announce("stock ORFS flow of the logic, detailed route the longest step", 640)
             run_flow(work, core_count())
         values = figures(work)
         if arguments.write_power:

@@ -27,6 +27,9 @@ BENCHES = ("osc", "ringstart", "taps", "bias", "pump", "pfd", "precharge", "sequ
 # the logic and flow benches have no corner and no wire load, so they run once with the normal wires only
 NO_CORNER_BENCHES = ("logic", "flow")
 
+# CPU seconds of each bench at tt, alone, for the start lines of the runs
+BENCH_CPU_S = {"osc": 280, "ringstart": 15, "taps": 2, "bias": 3, "pump": 40, "pfd": 120, "precharge": 20,
+               "sequence": 80, "divider": 315, "model": 870, "loop": 880, "logic": 135, "flow": 640}
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 BENCH_LINE = re.compile(r"^(\w+) (\w+(?: \w+=\S+)*): (.*)$")
 FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*(?: and \d+ more)?$")
@@ -130,7 +133,8 @@ def simulate(benches, corners, changes, folder, jobs):
         shutil.rmtree(folder)
     command = (["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(corners), "-j", str(jobs),
                 "--out", str(folder)] + at_arguments(changes))
-    print("#", " ".join(command), flush=True)
+    expected = sum(BENCH_CPU_S.get(bench, 0) for bench in benches) * len(corners)
+    print(f"# {' '.join(command)}: starting, about {expected / 60:.0f} CPU-minutes at tt's rate", flush=True)
     tree = revision()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)

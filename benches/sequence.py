@@ -160,6 +160,7 @@ def main():
 
     # Both signs of phase error, since the edge that leads decides what a latched
     # flip-flop would do.
+    ngspice.announce("enable runs, feedback late and early", 80)
     figures = {}
     worst = 0.0
     for label, error in (("late", PHASE_ERROR), ("early", -PHASE_ERROR)):
