@@ -655,7 +655,11 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
               f"margin {phase:.1f} deg")
 
     # relock from standby
-    relock = relock_ns(corner, parameters, woken)
+    offsets = wake_offsets(corner, good, points)
+    print(f"# wake offsets from the stored tap, one count either way: "
+          + ", ".join(f"N = {ratio} {low * 1e3:+.1f}/{high * 1e3:+.1f} mV" for ratio, (low, high) in
+                      sorted(offsets.items())))
+    relock = relock_ns(corner, parameters, woken, offsets)
 
     # drift after calibration, the ring's pushing on transistors
     # The pushing's run at the corner itself gives the drift taps that calibration left unmeasured.
@@ -718,18 +722,34 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     return 0 if len(good) == len(RATIOS) else 1
 
 
-def relock_ns(corner, parameters, woken):
-    """Worst wake over the ratios, the stored tap half a tap either side of the lock point.
+def wake_offsets(corner, good, points, cycles=calibration.SEARCH_CYCLES):
+    """vctrl at wake less the lock point for every ratio, with one count of the chord either way.
+
+    Standby holds vctrl at the stored tap, and the chord's count resolves the ring's frequency to one
+    count in cycles, so the wake starts from the stored tap's actual offset plus or minus that count.
+    """
+    found = {}
+    for ratio, result in good.items():
+        point = points[ratio]
+        if not point["kvco"] > 0:
+            raise BenchError(f"N = {ratio}: KVCO {point['kvco']!r} at the lock point is not positive")
+        actual = plant.tap_voltage(result["tap"], corner.vdd) - point["vlock"]
+        count_v = ratio * plant.REFERENCE_HZ / cycles / point["kvco"]
+        found[ratio] = (actual - count_v, actual + count_v)
+    return found
+
+
+def relock_ns(corner, parameters, woken, offsets):
+    """Worst wake over the ratios, from each ratio's wake offsets.
 
     The divider's edges after release are those of the top ratio on transistors, scaled to the
     target. Returns None when a case falls outside what the loop model can follow.
     """
-    half_tap = 0.5 * (plant.tap_voltage(1, corner.vdd) - plant.tap_voltage(0, corner.vdd))
     worst, detail = 0.0, None
     for ratio, p in sorted(parameters.items()):
         edges = woken["feedback_s"] * woken["ring_hz"] / (max(parameters) * p.f_ref)
         settled = loop.static_phase_error_s(p)
-        for offset in (-half_tap, half_tap):
+        for offset in offsets[ratio]:
             try:
                 errors, cycle = wake_errors(p, edges, offset)
             except (BenchError, loop.LoopError) as error:

@@ -255,6 +255,30 @@ def test_a_fast_ring_makes_the_first_edge_early():
     assert fast[0] < slow[0]
 
 
+def test_wake_offsets_are_the_stored_taps_offset_and_one_count_either_way():
+    good = {31: {"tap": 16}, 24: {"tap": 4}}
+    points = {31: {"vlock": plant.tap_voltage(16, 0.70) - 0.004, "kvco": 4e9},
+              24: {"vlock": plant.tap_voltage(4, 0.70) + 0.010, "kvco": 2e9}}
+    found = bench.wake_offsets(CORNER, good, points)
+    # one count of 512 cycles is N x 250 MHz / 512 of frequency
+    count_31 = 31 * 250e6 / 512 / 4e9
+    assert found[31] == (pytest.approx(0.004 - count_31), pytest.approx(0.004 + count_31))
+    count_24 = 24 * 250e6 / 512 / 2e9
+    assert found[24] == (pytest.approx(-0.010 - count_24), pytest.approx(-0.010 + count_24))
+    with pytest.raises(BenchError):
+        bench.wake_offsets(CORNER, good, {**points, 24: {"vlock": 0.3, "kvco": 0.0}})
+
+
+def test_relock_is_the_worst_wake_of_every_ratio_and_offset():
+    woken = {"feedback_s": np.array([4e-9 + 30e-12 + index * 4e-9 for index in range(3)]), "ring_hz": 7.75e9}
+    p = parameters()
+    near = bench.relock_ns(CORNER, {31: p}, woken, {31: (-0.001, 0.001)})
+    far = bench.relock_ns(CORNER, {31: p}, woken, {31: (-0.001, 0.020)})
+    assert far > near
+    # the order of the offsets does not change the worst
+    assert bench.relock_ns(CORNER, {31: p}, woken, {31: (0.020, -0.001)}) == far
+
+
 @pytest.mark.parametrize("edges", [[], [4e-9], [4e-9, 3e-9], [-1e-9, 3e-9], [1e-9, 2e-9, 3e-9]])
 def test_garbled_wake_edges_raise(edges):
     with pytest.raises(BenchError):
