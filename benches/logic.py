@@ -40,6 +40,13 @@ WINDOW_PS = {"tt_0p70V_25C":   (-47.5, 47.5),
 # can gain or lose one edge at each end of a window.
 COUNT_TOLERANCE = 2
 
+# Cycles from start_cal to the pump's enable: each count settles first and ends
+# with a handshake of a few cycles, and the two rules and the precharge follow
+COUNT_SLACK        = 16
+RULE_SLACK         = 80
+CALIBRATION_TIME   = "calibration time at stored tap"
+CALIBRATION_RECORD = re.compile(rf"^{CALIBRATION_TIME} (\d+)$")
+
 # Pump unit current at the typical corner; it is a supply fraction across an
 # RZ-type resistor, so it follows vdd / r_scale
 PUMP_STEP_A = 1.5625e-6
@@ -138,7 +145,7 @@ def exact_count(table, band, tap, cycles, ratio):
     return cycles * ring_hz / (ratio * plant.REFERENCE_HZ)
 
 
-# Signs of the count errors at the four slope taps (s - 8, s - 4, s + 4, s + 8)
+# Signs of the count errors at the four slope taps (s - 2h, s - h, s + h, s + 2h)
 SLOPE_ERRORS = ((-1, -1, 1, 1), (1, 1, -1, -1), (-1, 1, -1, 1), (1, -1, 1, -1))
 
 
@@ -155,7 +162,7 @@ def rule_outcomes(table, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
 
         def count(band, tap, cycles):
             exact = exact_count(table, band, tap, cycles, ratio)
-            if cycles == calibration.SLOPE_CYCLES:
+            if cycles != calibration.SEARCH_CYCLES:
                 offset = slope[len(slope_calls)] * tolerance
                 slope_calls.append(tap)
             elif tap == calibration.CHORD_TAPS[0]:
@@ -201,16 +208,43 @@ def tap_window(table, band, ratio):
 def code_window(table, band, tap, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
     """Codes that the slope counts at a band and stored tap allow within the count tolerance."""
     taps = calibration.slope_taps(tap)
-    exact = [exact_count(table, band, item, calibration.SLOPE_CYCLES, ratio) for item in taps]
+    half, cycles = calibration.slope_pair(tap)
+    exact = [exact_count(table, band, item, cycles, ratio) for item in taps]
     codes = set()
     for signs in SLOPE_ERRORS:
-        counts = [max(0, math.floor(value + sign * tolerance + 0.5)) for value, sign in zip(exact, signs)]
+        counts = [min(calibration.COUNT_MAX, max(0, math.floor(value + sign * tolerance + 0.5)))
+                  for value, sign in zip(exact, signs)]
         try:
-            codes.add(calibration.code_rule(counts[2] - counts[1], counts[3] - counts[0], taps[2] - taps[1],
-                                            taps[3] - taps[0], k))
+            codes.add(calibration.code_rule(counts[2] - counts[1], counts[3] - counts[0], half, k))
         except calibration.CalibrationError:
             pass
     return set(range(min(codes), max(codes) + 1)) if codes else set()
+
+
+def calibration_bounds(tap):
+    """Fewest and most reference cycles from start_cal to the pump's enable for a stored tap.
+
+    The search takes four or five counts and the chord two, and the slope
+    four counts of the tap's pair. Every count waits SETTLE_CYCLES first,
+    and the closing waits as long again.
+    """
+    _, cycles = calibration.slope_pair(tap)
+    settle, search = calibration.SETTLE_CYCLES, calibration.SEARCH_CYCLES
+    low = 6 * (search + settle) + 4 * (cycles + settle) + settle
+    high = 7 * (search + settle + COUNT_SLACK) + 4 * (cycles + settle + COUNT_SLACK) + settle + RULE_SLACK
+    return low, high
+
+
+def calibration_times(records):
+    """Shortest and longest calibration, in reference cycles, at each stored tap that the records hold."""
+    times = {}
+    for record in records:
+        found = CALIBRATION_RECORD.match(record["check"])
+        if found and record["seen"].isdigit():
+            tap, seen = int(found.group(1)), int(record["seen"])
+            low, high = times.get(tap, (seen, seen))
+            times[tap] = (min(low, seen), max(high, seen))
+    return dict(sorted(times.items()))
 
 
 def lock_run(windows, locks):
@@ -464,6 +498,9 @@ def main(argv=None):
         summary[key] = (passed + record["passed"], total + 1)
     for key, (passed, total) in summary.items():
         print(f"# {key:52s} {passed:5d} of {total:5d} checks passed")
+    for tap, (shortest, longest) in calibration_times(records).items():
+        print(f"# {CALIBRATION_TIME} {tap:2d}: {shortest / plant.REFERENCE_HZ * 1e6:7.1f} to "
+              f"{longest / plant.REFERENCE_HZ * 1e6:7.1f} us")
     for record in failed:
         print(f"# FAILED {record['case']}: {record['check']}, expected {record['expected']}, seen {record['seen']}")
     (folder / "checks.txt").write_text("".join(

@@ -55,17 +55,14 @@ def count(frequency_hz, cycles, ratio, reference_hz=plant.REFERENCE_HZ):
 
 
 def counted_slope(result):
-    """Count difference per tap that the code rule takes from the slope counts.
+    """Count difference per tap in RULE_CYCLES that the code rule takes from the slope counts.
 
-    With both chords whole it is (8 dn4 - dn8) / 3 over 16 taps; with the outer chord clamped at
-    an end of the string, the inner chord alone.
+    It is (8 dn_h - dn_2h) / 3 over 4h taps on the pair of the stored tap, scaled from the pair's
+    count length.
     """
-    low_outer, low_inner, high_inner, high_outer = calibration.slope_taps(result["tap"])
-    inner = (result["count_d"] - result["count_c"]) / (high_inner - low_inner)
-    if high_outer - low_outer < calibration.FULL_SPAN:
-        return inner
-    outer = result["count_b"] - result["count_a"]
-    return (8 * (result["count_d"] - result["count_c"]) - outer) / 3 / calibration.FULL_SPAN
+    half, cycles = calibration.slope_pair(result["tap"])
+    combined = 8 * (result["count_d"] - result["count_c"]) - (result["count_b"] - result["count_a"])
+    return combined / 3 / (4 * half) * calibration.RULE_CYCLES / cycles
 
 
 def local_slope(frequencies, tap_step_v):
@@ -74,7 +71,7 @@ def local_slope(frequencies, tap_step_v):
     return (above - below) / (2 * tap_step_v)
 
 
-def slope_error_pct(counted_per_tap, local_hz_per_v, tap_step_v, ratio, cycles=calibration.SLOPE_CYCLES,
+def slope_error_pct(counted_per_tap, local_hz_per_v, tap_step_v, ratio, cycles=calibration.RULE_CYCLES,
                     reference_hz=plant.REFERENCE_HZ):
     """Counted slope against the local slope, both in counts per tap, in %."""
     local = cycles * local_hz_per_v * tap_step_v / (ratio * reference_hz)
@@ -502,14 +499,14 @@ def calibrated(results):
     return good
 
 
-def chord_forms(ring, result, ratio, cycles=calibration.SLOPE_CYCLES):
-    """Counted slope per tap of the chords s +- 4 and s +- 8 alone, clamped to the string."""
+def chord_forms(ring, result, ratio, cycles=calibration.RULE_CYCLES):
+    """Counted slope per tap of the inner and the outer chord of the stored tap's pair alone."""
     band, tap = result["band"], result["tap"]
+    half, _ = calibration.slope_pair(tap)
     found = {}
-    for half in (calibration.INNER_HALF_SPAN, calibration.OUTER_HALF_SPAN):
-        low, high = max(0, tap - half), min(calibration.LAST_TAP, tap + half)
-        counts = [count(ring.frequencies[(band, item)], cycles, ratio) for item in (low, high)]
-        found[f"chord{half}"] = (counts[1] - counts[0]) / (high - low)
+    for name, span in (("inner", half), ("outer", 2 * half)):
+        counts = [count(ring.frequencies[(band, item)], cycles, ratio) for item in (tap - span, tap + span)]
+        found[name] = (counts[1] - counts[0]) / (2 * span)
     return found
 
 
@@ -667,9 +664,9 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
         "pushing_temp_pct":     temperature_push,
     }
     # the chords alone, for comparison with the rule's combination
-    for name in ("chord4", "chord8"):
+    for name in ("inner", "outer"):
         errors = [point["forms"][name] for point in points.values()]
-        print(f"# slope error of the {name[5:]}-tap half chord alone: {min(errors):+.2f} to {max(errors):+.2f}%")
+        print(f"# slope error of the {name} chord alone: {min(errors):+.2f} to {max(errors):+.2f}%")
     if arguments.design_k:
         cases = [(parameters[ratio], good[ratio]["code"],
                   counted_slope(good[ratio]) * calibration.FULL_SPAN) for ratio in parameters]

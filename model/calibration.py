@@ -8,7 +8,6 @@ import numbers
 BIAS_WAIT_CYCLES = 8192
 SETTLE_CYCLES    = 150
 SEARCH_CYCLES    = 512
-SLOPE_CYCLES     = 4096
 
 # Taps
 MIDDLE_TAP = 16
@@ -17,17 +16,27 @@ TAP_LOW    = 2
 TAP_HIGH   = 29
 LAST_TAP   = 31
 
-# Code rule: two slope chords, s +- 4 and s +- 8
-INNER_HALF_SPAN = 4
-OUTER_HALF_SPAN = 8
-FULL_SPAN       = 2 * OUTER_HALF_SPAN
-K               = 12566
-COUNT_FLOOR     = 64
-INNER_FLOOR     = COUNT_FLOOR // 2
-COMBINED_FLOOR  = 3 * COUNT_FLOOR
-CODE_LOW        = 1
-CODE_HIGH       = 127
-BANDS           = 16
+# Code rule
+K              = 12566
+RULE_CYCLES    = 4096
+FULL_SPAN      = 16
+COUNT_FLOOR    = 64
+INNER_FLOOR    = COUNT_FLOOR // 2
+COMBINED_FLOOR = 1300
+CODE_LOW       = 1
+CODE_HIGH      = 127
+BANDS          = 16
+COUNT_BITS     = 17
+COUNT_MAX      = (1 << COUNT_BITS) - 1
+
+# Slope pairs as (inner half span, reference cycles a count), widest first.
+# A count doubles as the span halves, which keeps 8 dn_h - dn_2h alike on a
+# straight curve. Each length is the next power of two above what the
+# combination floor needs in every band of the stored tuning tables
+# (schematic), except the narrow pair's. That pair needs up to 98,800 cycles
+# at tap 2, where the curve flattens, and 2^17 would overflow the counter,
+# so it counts 7 x 2^14.
+SLOPE_PAIRS = ((4, 16384), (2, 32768), (1, 114688))
 
 # A floor of 64 on the chord would reject a good part at the slow corner,
 # where the chord of taps 8 and 24 reads about 35 counts.
@@ -53,10 +62,11 @@ def _integer(name, value):
 
 
 def _count(value):
+    """A count as the counter holds it, which saturates at COUNT_MAX."""
     value = _integer("count", value)
     if value < 0:
         raise ValueError(f"a count cannot be negative ({value})")
-    return value
+    return min(value, COUNT_MAX)
 
 
 def _round_half_up(numerator, denominator):
@@ -64,30 +74,36 @@ def _round_half_up(numerator, denominator):
     return (2 * numerator + denominator) // (2 * denominator)
 
 
-def code_rule(dn4, dn8, span4, span8, k=K):
-    """Pump code from the signed count differences of the inner (s +- 4) and outer (s +- 8) chords.
+def slope_pair(tap):
+    """(inner half span, cycles a count) of the widest pair whose chords s +- h and s +- 2h fit the string."""
+    tap = _integer("tap", tap)
+    for half, cycles in SLOPE_PAIRS:
+        if 2 * half <= tap <= LAST_TAP - 2 * half:
+            return half, cycles
+    raise ValueError(f"no slope pair fits around tap {tap}")
 
-    With both chords whole, D = 8 dn4 - dn8 is three times the count
-    difference over 16 taps with the curvature taken out, and the code is
-    round(3K / D). Where the outer chord is clamped at an end of the string,
-    the inner chord alone gives round(K span4 / (16 dn4)).
+
+def code_rule(inner, outer, half, k=K):
+    """Pump code from the signed count differences of the inner (s +- h) and outer (s +- 2h) chords.
+
+    D = 8 inner - outer is three times the count difference over 4h taps
+    with the curvature taken out. The code is K over the count difference
+    over FULL_SPAN taps in RULE_CYCLES, so with the pair's count length L
+    it is round(3 K 4h L / (FULL_SPAN RULE_CYCLES D)).
     """
-    dn4, dn8, span4, span8, k = (_integer(name, value) for name, value in
-                                 (("dn4", dn4), ("dn8", dn8), ("span4", span4), ("span8", span8), ("k", k)))
-    whole = span8 == FULL_SPAN
-    if not 1 <= span4 <= 2 * INNER_HALF_SPAN or not span4 <= span8 <= FULL_SPAN or (whole and span4 != 8) or k < 1:
-        raise ValueError(f"spans {span4} and {span8} do not fit the chords, or k {k} is not above zero")
-    if dn4 < INNER_FLOOR:
-        raise CalibrationError("count floor", f"inner count difference {dn4} below {INNER_FLOOR}")
-    if whole:
-        combined = 8 * dn4 - dn8
-        if dn8 < COUNT_FLOOR:
-            raise CalibrationError("count floor", f"outer count difference {dn8} below {COUNT_FLOOR}")
-        if combined < COMBINED_FLOOR:
-            raise CalibrationError("count floor", f"8 dn4 - dn8 = {combined} below {COMBINED_FLOOR}")
-        code = _round_half_up(3 * k, combined)
-    else:
-        code = _round_half_up(k * span4, FULL_SPAN * dn4)
+    inner, outer, half, k = (_integer(name, value) for name, value in
+                             (("inner", inner), ("outer", outer), ("half", half), ("k", k)))
+    cycles = dict(SLOPE_PAIRS).get(half)
+    if cycles is None or k < 1:
+        raise ValueError(f"half span {half} is not one of a slope pair, or k {k} is not above zero")
+    combined = 8 * inner - outer
+    if inner < INNER_FLOOR:
+        raise CalibrationError("count floor", f"inner count difference {inner} below {INNER_FLOOR}")
+    if outer < COUNT_FLOOR:
+        raise CalibrationError("count floor", f"outer count difference {outer} below {COUNT_FLOOR}")
+    if combined < COMBINED_FLOOR:
+        raise CalibrationError("count floor", f"8 inner - outer = {combined} below {COMBINED_FLOOR}")
+    code = _round_half_up(3 * k * 4 * half * cycles, FULL_SPAN * RULE_CYCLES * combined)
     if not CODE_LOW <= code <= CODE_HIGH:
         raise CalibrationError("code range", f"code {code} outside {CODE_LOW} to {CODE_HIGH}")
     return code
@@ -108,9 +124,9 @@ def stored_tap(c8, c24, target=SEARCH_CYCLES):
 
 
 def slope_taps(tap):
-    """The four slope taps s - 8, s - 4, s + 4 and s + 8, clamped to the string, in the order counted."""
-    return (max(0, tap - OUTER_HALF_SPAN), max(0, tap - INNER_HALF_SPAN),
-            min(LAST_TAP, tap + INNER_HALF_SPAN), min(LAST_TAP, tap + OUTER_HALF_SPAN))
+    """The four slope taps s - 2h, s - h, s + h and s + 2h of the tap's pair, in the order counted."""
+    half, _ = slope_pair(tap)
+    return tap - 2 * half, tap - half, tap + half, tap + 2 * half
 
 
 # ----------------------------------------------------------------------------
@@ -151,11 +167,12 @@ def calibrate(count, *, k=K):
     c24 = _count(count(band, CHORD_TAPS[1], SEARCH_CYCLES))
     tap = stored_tap(c8, c24)
 
+    half, cycles = slope_pair(tap)
     low_outer, low_inner, high_inner, high_outer = slope_taps(tap)
-    count_a = _count(count(band, low_outer, SLOPE_CYCLES))
-    count_c = _count(count(band, low_inner, SLOPE_CYCLES))
-    count_d = _count(count(band, high_inner, SLOPE_CYCLES))
-    count_b = _count(count(band, high_outer, SLOPE_CYCLES))
-    code = code_rule(count_d - count_c, count_b - count_a, high_inner - low_inner, high_outer - low_outer, k)
+    count_a = _count(count(band, low_outer, cycles))
+    count_c = _count(count(band, low_inner, cycles))
+    count_d = _count(count(band, high_inner, cycles))
+    count_b = _count(count(band, high_outer, cycles))
+    code = code_rule(count_d - count_c, count_b - count_a, half, k)
     return {"band": band, "tap": tap, "code": code,
             "count_a": count_a, "count_b": count_b, "count_c": count_c, "count_d": count_d}

@@ -1,22 +1,26 @@
 // ============================================================================
-// pll_code_rule.sv    Pump code from the two slope chords
+// pll_code_rule.sv    Pump code from a pair of slope chords
 // ============================================================================
 
 `timescale 1ns / 1ps
 
 module pll_code_rule #(
-    parameter int K           = 12000,
-    parameter int COUNT_FLOOR = 64,
-    parameter int CODE_MIN    = 1,
-    parameter int CODE_MAX    = 127
+    parameter int K                   = 12000,
+    parameter int RULE_CYCLES         = 4096,
+    parameter int WIDE_SLOPE_CYCLES   = 16384,
+    parameter int MIDDLE_SLOPE_CYCLES = 32768,
+    parameter int NARROW_SLOPE_CYCLES = 114688,
+    parameter int COUNT_FLOOR         = 64,
+    parameter int COMBINED_FLOOR      = 1300,
+    parameter int CODE_MIN            = 1,
+    parameter int CODE_MAX            = 127
 ) (
     input  logic               clk,
     input  logic               reset_n,
     input  logic               start,
-    input  logic signed [16:0] inner,
-    input  logic signed [16:0] outer,
-    input  logic [3:0]         inner_span,
-    input  logic               clamped,
+    input  logic signed [17:0] inner,
+    input  logic signed [17:0] outer,
+    input  logic [2:0]         half,
     output logic               done,
     output logic               error,
     output logic [3:0]         cause,
@@ -27,29 +31,40 @@ module pll_code_rule #(
     localparam logic [3:0] CAUSE_CODE  = 4'd2;
 
     // floors of the inner chord, the outer chord and the combination
-    localparam logic signed [16:0] INNER_FLOOR    = 17'(COUNT_FLOOR / 2);
-    localparam logic signed [16:0] OUTER_FLOOR    = 17'(COUNT_FLOOR);
-    localparam logic signed [23:0] COMBINED_FLOOR = 24'(3 * COUNT_FLOOR);
+    localparam logic signed [17:0] INNER_FLOOR = 18'(COUNT_FLOOR / 2);
+    localparam logic signed [17:0] OUTER_FLOOR = 18'(COUNT_FLOOR);
+    localparam logic signed [23:0] FLOOR       = 24'(COMBINED_FLOOR);
+
+    // The code is K over the count difference over 16 taps in RULE_CYCLES.
+    // D = 8 x inner - outer is three times the difference over 4h taps, so a
+    // pair that counts L cycles takes 3K x 4h x L / (16 x RULE_CYCLES) over D.
+    // Every pair's weight 4h x L / (16 x RULE_CYCLES) is a whole number.
+    localparam int WIDE_WEIGHT   = 4 * 4 * WIDE_SLOPE_CYCLES / (16 * RULE_CYCLES);
+    localparam int MIDDLE_WEIGHT = 4 * 2 * MIDDLE_SLOPE_CYCLES / (16 * RULE_CYCLES);
+    localparam int NARROW_WEIGHT = 4 * 1 * NARROW_SLOPE_CYCLES / (16 * RULE_CYCLES);
 
     logic signed [23:0] combined;
     logic               too_flat, divided, outside;
-    logic [23:0]        numerator, denominator, rounded;
+    logic [23:0]        numerator, rounded;
 
-    // Unclamped, the chords cancel the curvature as D = 8 x inner - outer and
-    // code = round(3K / D). With the outer chord clamped at an end of the
-    // string, the inner chord alone gives code = round(K x span / (16 x inner)).
-    assign combined    = 24'sd8 * 24'(inner) - 24'(outer);
-    assign too_flat    = inner < INNER_FLOOR || (!clamped && (outer < OUTER_FLOOR || combined < COMBINED_FLOOR));
-    assign numerator   = clamped ? 24'(K) * 24'(inner_span) : 24'(3 * K);
-    assign denominator = clamped ? 24'sd16 * 24'(inner) : combined;
-    assign outside     = rounded < 24'(CODE_MIN) || rounded > 24'(CODE_MAX);
+    assign combined = 24'sd8 * 24'(inner) - 24'(outer);
+    assign too_flat = inner < INNER_FLOOR || outer < OUTER_FLOOR || combined < FLOOR;
+    assign outside  = rounded < 24'(CODE_MIN) || rounded > 24'(CODE_MAX);
+
+    always_comb begin
+        case (half)
+            3'd4:    numerator = 24'(3 * K * WIDE_WEIGHT);
+            3'd2:    numerator = 24'(3 * K * MIDDLE_WEIGHT);
+            default: numerator = 24'(3 * K * NARROW_WEIGHT);
+        endcase
+    end
 
     pll_round_divider #(.WIDTH(24)) divider (
         .clk         (clk),
         .reset_n     (reset_n),
         .start       (start && !too_flat),
         .numerator   (numerator),
-        .denominator (denominator),
+        .denominator (combined),
         .done        (divided),
         .rounded     (rounded)
     );

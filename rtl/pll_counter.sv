@@ -10,7 +10,7 @@ module pll_counter (
     input  logic        fb,
     input  logic        run,
     output logic        busy,
-    output logic [15:0] count
+    output logic [16:0] count
 );
 
     logic run_fb;
@@ -34,9 +34,9 @@ module pll_counter (
             counting <= run_fb;
             if (run_fb) begin
                 if (!counting)
-                    count <= 16'd1;
+                    count <= 17'd1;
                 else if (count != '1)
-                    count <= count + 16'd1;
+                    count <= count + 17'd1;
             end
         end
     end

@@ -38,13 +38,22 @@ module pll_logic #(
     // Calibration constants
     // ------------------------------------------------------------------------
 
-    // K is the code times the count difference over 16 taps at the design
-    // bandwidth. It is set once from the model at the typical corner and holds
-    // at every corner.
-    localparam int K             = 12566;
-    localparam int SEARCH_CYCLES = 512;
-    localparam int SLOPE_CYCLES  = 4096;
-    localparam int COUNT_FLOOR   = 64;
+    // K is the code times the count difference over 16 taps in RULE_CYCLES
+    // at the design bandwidth. It is set once from the model at the typical
+    // corner and holds at every corner.
+    localparam int K              = 12566;
+    localparam int RULE_CYCLES    = 4096;
+    localparam int SEARCH_CYCLES  = 512;
+    localparam int COUNT_FLOOR    = 64;
+    localparam int COMBINED_FLOOR = 1300;
+
+    // Counts of the slope pairs s +- 4 with s +- 8, s +- 2 with s +- 4, and
+    // s +- 1 with s +- 2. They are long enough for 1300 counts of
+    // 8 dn_h - dn_2h at the slow corner, where a count error of one in each
+    // chord moves the code by 0.7%.
+    localparam int WIDE_SLOPE_CYCLES   = 16384;
+    localparam int MIDDLE_SLOPE_CYCLES = 32768;
+    localparam int NARROW_SLOPE_CYCLES = 114688;
 
     // The chord floor asks the chord for the same least KVCO as a floor of 64
     // counts over 8 taps in 4096 cycles, because 64 counts over taps 8 to 24
@@ -80,7 +89,7 @@ module pll_logic #(
     logic [6:0]  commit_code;
     logic [4:0]  commit_tap, tap_stored;
     logic        run, busy;
-    logic [15:0] count, count_a, count_b, count_c, count_d;
+    logic [16:0] count, count_a, count_b, count_c, count_d;
     logic        lost, lost_event, cal_done, cal_error;
     logic [3:0]  cause;
 
@@ -118,11 +127,15 @@ module pll_logic #(
     pll_sequencer #(
         .BIAS_WAIT_CYCLES (BIAS_WAIT_CYCLES),
         .SETTLE_CYCLES    (SETTLE_CYCLES),
-        .SEARCH_CYCLES    (SEARCH_CYCLES),
-        .SLOPE_CYCLES     (SLOPE_CYCLES),
-        .K                (K),
-        .COUNT_FLOOR      (COUNT_FLOOR),
-        .CHORD_FLOOR      (CHORD_FLOOR)
+        .SEARCH_CYCLES       (SEARCH_CYCLES),
+        .RULE_CYCLES         (RULE_CYCLES),
+        .WIDE_SLOPE_CYCLES   (WIDE_SLOPE_CYCLES),
+        .MIDDLE_SLOPE_CYCLES (MIDDLE_SLOPE_CYCLES),
+        .NARROW_SLOPE_CYCLES (NARROW_SLOPE_CYCLES),
+        .K                   (K),
+        .COUNT_FLOOR         (COUNT_FLOOR),
+        .COMBINED_FLOOR      (COMBINED_FLOOR),
+        .CHORD_FLOOR         (CHORD_FLOOR)
     ) sequencer (
         .clk         (clk),
         .reset_n     (reset_n),

@@ -37,26 +37,27 @@ module pll_registers (
     input  logic        cal_done,
     input  logic        cal_error,
     input  logic [3:0]  cause,
-    input  logic [15:0] count_a,
-    input  logic [15:0] count_b,
-    input  logic [15:0] count_c,
-    input  logic [15:0] count_d
+    input  logic [16:0] count_a,
+    input  logic [16:0] count_b,
+    input  logic [16:0] count_c,
+    input  logic [16:0] count_d
 );
 
     // ------------------------------------------------------------------------
     // Addresses
     // ------------------------------------------------------------------------
 
-    localparam logic [3:0] CTRL    = 4'd0;
-    localparam logic [3:0] RATIO   = 4'd1;
-    localparam logic [3:0] BAND    = 4'd2;
-    localparam logic [3:0] ICP     = 4'd3;
-    localparam logic [3:0] TAP     = 4'd4;
-    localparam logic [3:0] STATUS  = 4'd5;
-    localparam logic [3:0] COUNT_A = 4'd6;
-    localparam logic [3:0] COUNT_B = 4'd7;
-    localparam logic [3:0] COUNT_C = 4'd8;
-    localparam logic [3:0] COUNT_D = 4'd9;
+    localparam logic [3:0] CTRL       = 4'd0;
+    localparam logic [3:0] RATIO      = 4'd1;
+    localparam logic [3:0] BAND       = 4'd2;
+    localparam logic [3:0] ICP        = 4'd3;
+    localparam logic [3:0] TAP        = 4'd4;
+    localparam logic [3:0] STATUS     = 4'd5;
+    localparam logic [3:0] COUNT_A    = 4'd6;
+    localparam logic [3:0] COUNT_B    = 4'd7;
+    localparam logic [3:0] COUNT_C    = 4'd8;
+    localparam logic [3:0] COUNT_D    = 4'd9;
+    localparam logic [3:0] COUNT_HIGH = 4'd10;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -105,19 +106,29 @@ module pll_registers (
     // Reads
     // ------------------------------------------------------------------------
 
+    logic [15:0] count_a_low, count_b_low, count_c_low, count_d_low, count_high;
+
+    // 17-bit counts as a low word each and their top bits in one word
+    assign count_a_low = count_a[15:0];
+    assign count_b_low = count_b[15:0];
+    assign count_c_low = count_c[15:0];
+    assign count_d_low = count_d[15:0];
+    assign count_high  = {12'd0, count_d[16], count_c[16], count_b[16], count_a[16]};
+
     always_comb begin
         case (addr)
-            CTRL:    rdata = {11'd0, auto_recal, skip_cal, 1'b0, standby, enable};
-            RATIO:   rdata = {12'd0, ratio};
-            BAND:    rdata = {12'd0, band};
-            ICP:     rdata = {9'd0, code};
-            TAP:     rdata = {11'd0, tap};
-            STATUS:  rdata = {8'd0, cause, cal_error, cal_done, lost, locked};
-            COUNT_A: rdata = count_a;
-            COUNT_B: rdata = count_b;
-            COUNT_C: rdata = count_c;
-            COUNT_D: rdata = count_d;
-            default: rdata = 16'd0;
+            CTRL:       rdata = {11'd0, auto_recal, skip_cal, 1'b0, standby, enable};
+            RATIO:      rdata = {12'd0, ratio};
+            BAND:       rdata = {12'd0, band};
+            ICP:        rdata = {9'd0, code};
+            TAP:        rdata = {11'd0, tap};
+            STATUS:     rdata = {8'd0, cause, cal_error, cal_done, lost, locked};
+            COUNT_A:    rdata = count_a_low;
+            COUNT_B:    rdata = count_b_low;
+            COUNT_C:    rdata = count_c_low;
+            COUNT_D:    rdata = count_d_low;
+            COUNT_HIGH: rdata = count_high;
+            default:    rdata = 16'd0;
         endcase
     end
 

@@ -9,11 +9,15 @@ module pll_sequencer #(
     parameter int SETTLE_CYCLES     = 150,
     parameter int RING_START_CYCLES = 8,
     parameter int HANDSHAKE_TIMEOUT = 64,
-    parameter int SEARCH_CYCLES     = 512,
-    parameter int SLOPE_CYCLES      = 4096,
-    parameter int K                 = 12000,
-    parameter int COUNT_FLOOR       = 64,
-    parameter int CHORD_FLOOR       = 16
+    parameter int SEARCH_CYCLES       = 512,
+    parameter int RULE_CYCLES         = 4096,
+    parameter int WIDE_SLOPE_CYCLES   = 16384,
+    parameter int MIDDLE_SLOPE_CYCLES = 32768,
+    parameter int NARROW_SLOPE_CYCLES = 114688,
+    parameter int K                   = 12000,
+    parameter int COUNT_FLOOR         = 64,
+    parameter int COMBINED_FLOOR      = 1300,
+    parameter int CHORD_FLOOR         = 16
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -29,7 +33,7 @@ module pll_sequencer #(
     // counter
     output logic        run,
     input  logic        busy,
-    input  logic [15:0] count,
+    input  logic [16:0] count,
 
     // stored codes
     input  logic [3:0]  band_stored,
@@ -53,10 +57,10 @@ module pll_sequencer #(
     output logic        cal_done,
     output logic        cal_error,
     output logic [3:0]  cause,
-    output logic [15:0] count_a,
-    output logic [15:0] count_b,
-    output logic [15:0] count_c,
-    output logic [15:0] count_d
+    output logic [16:0] count_a,
+    output logic [16:0] count_b,
+    output logic [16:0] count_c,
+    output logic [16:0] count_d
 );
 
     // ------------------------------------------------------------------------
@@ -67,16 +71,14 @@ module pll_sequencer #(
     localparam logic [4:0] CHORD_LOW_TAP  = 5'd8;
     localparam logic [4:0] CHORD_HIGH_TAP = 5'd24;
     localparam logic [4:0] LAST_TAP       = 5'd31;
-    localparam logic [4:0] INNER_HALF     = 5'd4;
-    localparam logic [4:0] OUTER_HALF     = 5'd8;
     localparam logic [3:0] LAST_BAND      = 4'd15;
 
-    localparam logic [15:0] TARGET = 16'(SEARCH_CYCLES);
+    localparam logic [16:0] TARGET = 17'(SEARCH_CYCLES);
 
     localparam logic [3:0] CAUSE_TIMEOUT = 4'd4;
     localparam logic [3:0] CAUSE_ABORT   = 4'd5;
 
-    localparam int LONGEST    = BIAS_WAIT_CYCLES > SLOPE_CYCLES ? BIAS_WAIT_CYCLES : SLOPE_CYCLES;
+    localparam int LONGEST    = BIAS_WAIT_CYCLES > NARROW_SLOPE_CYCLES ? BIAS_WAIT_CYCLES : NARROW_SLOPE_CYCLES;
     localparam int TIMER_BITS = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
 
     localparam logic [TIMER_BITS-1:0] BIAS_LAST     = TIMER_BITS'(BIAS_WAIT_CYCLES - 1);
@@ -85,7 +87,9 @@ module pll_sequencer #(
     localparam logic [TIMER_BITS-1:0] RING_LAST     = TIMER_BITS'(RING_START_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST  = TIMER_BITS'(HANDSHAKE_TIMEOUT - 1);
     localparam logic [TIMER_BITS-1:0] SEARCH_LAST   = TIMER_BITS'(SEARCH_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] SLOPE_LAST    = TIMER_BITS'(SLOPE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] WIDE_LAST     = TIMER_BITS'(WIDE_SLOPE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] MIDDLE_LAST   = TIMER_BITS'(MIDDLE_SLOPE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] NARROW_LAST   = TIMER_BITS'(NARROW_SLOPE_CYCLES - 1);
 
     // ------------------------------------------------------------------------
     // State
@@ -123,14 +127,14 @@ module pll_sequencer #(
     logic [3:0]         search_band, search_band_n;
     logic [3:0]         trial_band, trial_band_n;
     logic [3:0]         last_band, last_band_n;
-    logic [15:0]        last_count, last_count_n;
+    logic [16:0]        last_count, last_count_n;
     logic [4:0]         trial_tap, trial_tap_n;
     logic [4:0]         stored_tap, stored_tap_n;
-    logic [15:0]        chord_low, chord_low_n;
-    logic [15:0]        chord_high, chord_high_n;
-    logic [15:0]        count_a_n, count_b_n, count_c_n, count_d_n;
-    logic signed [16:0] inner, inner_n;
-    logic signed [16:0] outer, outer_n;
+    logic [16:0]        chord_low, chord_low_n;
+    logic [16:0]        chord_high, chord_high_n;
+    logic [16:0]        count_a_n, count_b_n, count_c_n, count_d_n;
+    logic signed [17:0] inner, inner_n;
+    logic signed [17:0] outer, outer_n;
     logic               started, started_n;
     logic               short_precharge, short_precharge_n;
     logic               cal_request, cal_request_n;
@@ -147,17 +151,22 @@ module pll_sequencer #(
         return s == SETTLE || s == COUNT || s == STOP || s == TAP_RULE || s == CODE_RULE;
     endfunction
 
-    function automatic logic [15:0] distance(logic [15:0] value);
+    function automatic logic [16:0] distance(logic [16:0] value);
         return value > TARGET ? value - TARGET : TARGET - value;
     endfunction
 
-    // slope taps, clamped to the string
-    function automatic logic [4:0] lower_tap(logic [4:0] tap, logic [4:0] half);
-        return tap > half ? tap - half : 5'd0;
+    // Inner half span h of the widest slope pair whose chords s +- h and
+    // s +- 2h fit the string. Stored taps 2 to 29 always fit s +- 1 and s +- 2.
+    function automatic logic [4:0] pair_half(logic [4:0] tap);
+        if (tap >= 5'd8 && tap <= LAST_TAP - 5'd8)
+            return 5'd4;
+        if (tap >= 5'd4 && tap <= LAST_TAP - 5'd4)
+            return 5'd2;
+        return 5'd1;
     endfunction
 
-    function automatic logic [4:0] upper_tap(logic [4:0] tap, logic [4:0] half);
-        return 6'(tap) + 6'(half) > 6'(LAST_TAP) ? LAST_TAP : tap + half;
+    function automatic logic [TIMER_BITS-1:0] slope_last(logic [4:0] half);
+        return half == 5'd4 ? WIDE_LAST : half == 5'd2 ? MIDDLE_LAST : NARROW_LAST;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -170,11 +179,9 @@ module pll_sequencer #(
     logic       code_done, code_error;
     logic [3:0] code_cause;
     logic [6:0] code_found;
-    logic [3:0] inner_span;
-    logic       clamped;
+    logic [4:0] half;
 
-    assign inner_span = 4'(upper_tap(stored_tap, INNER_HALF) - lower_tap(stored_tap, INNER_HALF));
-    assign clamped    = upper_tap(stored_tap, OUTER_HALF) - lower_tap(stored_tap, OUTER_HALF) != 5'(2 * OUTER_HALF);
+    assign half = pair_half(stored_tap);
 
     pll_tap_rule #(
         .TARGET      (SEARCH_CYCLES),
@@ -194,16 +201,20 @@ module pll_sequencer #(
     );
 
     pll_code_rule #(
-        .K           (K),
-        .COUNT_FLOOR (COUNT_FLOOR)
+        .K                   (K),
+        .RULE_CYCLES         (RULE_CYCLES),
+        .WIDE_SLOPE_CYCLES   (WIDE_SLOPE_CYCLES),
+        .MIDDLE_SLOPE_CYCLES (MIDDLE_SLOPE_CYCLES),
+        .NARROW_SLOPE_CYCLES (NARROW_SLOPE_CYCLES),
+        .COUNT_FLOOR         (COUNT_FLOOR),
+        .COMBINED_FLOOR      (COMBINED_FLOOR)
     ) code_rule (
         .clk        (clk),
         .reset_n    (reset_n),
         .start      (code_start),
         .inner      (inner),
         .outer      (outer),
-        .inner_span (inner_span),
-        .clamped    (clamped),
+        .half       (3'(half)),
         .done       (code_done),
         .error      (code_error),
         .cause      (code_cause),
@@ -273,9 +284,12 @@ module pll_sequencer #(
             cal_request_n = 1'b0;
             if (!enable)
                 state_n = OFF;
-            else if (standby)
-                state_n = STANDBY;
-            else
+            else if (standby) begin
+                // The request stays, so that wake calibrates again and
+                // does not halt on the abort.
+                state_n       = STANDBY;
+                cal_request_n = 1'b1;
+            end else
                 state_n = HALT;
         end else begin
             case (state)
@@ -320,7 +334,7 @@ module pll_sequencer #(
                     if (!started && !busy && timer >= TIMEOUT_LAST) begin
                         fail       = 1'b1;
                         fail_cause = CAUSE_TIMEOUT;
-                    end else if (timer >= (step >= OUTER_LOW ? SLOPE_LAST : SEARCH_LAST)) begin
+                    end else if (timer >= (step >= OUTER_LOW ? slope_last(half) : SEARCH_LAST)) begin
                         state_n = STOP;
                         run_n   = 1'b0;
                         timer_n = '0;
@@ -380,24 +394,24 @@ module pll_sequencer #(
                                 state_n      = TAP_RULE;
                             end
 
-                            // slope at s - 8, s - 4, s + 4 and s + 8
+                            // slope at s - 2h, s - h, s + h and s + 2h
                             OUTER_LOW: begin
                                 count_a_n   = count;
-                                trial_tap_n = lower_tap(stored_tap, INNER_HALF);
+                                trial_tap_n = stored_tap - half;
                                 step_n      = INNER_LOW;
                                 next_count  = 1'b1;
                             end
 
                             INNER_LOW: begin
                                 count_c_n   = count;
-                                trial_tap_n = upper_tap(stored_tap, INNER_HALF);
+                                trial_tap_n = stored_tap + half;
                                 step_n      = INNER_HIGH;
                                 next_count  = 1'b1;
                             end
 
                             INNER_HIGH: begin
                                 count_d_n   = count;
-                                trial_tap_n = upper_tap(stored_tap, OUTER_HALF);
+                                trial_tap_n = stored_tap + (half << 1);
                                 step_n      = OUTER_HIGH;
                                 next_count  = 1'b1;
                             end
@@ -420,7 +434,7 @@ module pll_sequencer #(
                             fail_cause = tap_cause;
                         end else begin
                             stored_tap_n = tap_found;
-                            trial_tap_n  = lower_tap(tap_found, OUTER_HALF);
+                            trial_tap_n  = tap_found - (pair_half(tap_found) << 1);
                             step_n       = OUTER_LOW;
                             next_count   = 1'b1;
                         end

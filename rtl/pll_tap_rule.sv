@@ -15,8 +15,8 @@ module pll_tap_rule #(
     input  logic        clk,
     input  logic        reset_n,
     input  logic        start,
-    input  logic [15:0] count_low,
-    input  logic [15:0] count_high,
+    input  logic [16:0] count_low,
+    input  logic [16:0] count_high,
     output logic        done,
     output logic        error,
     output logic [3:0]  cause,
@@ -36,8 +36,8 @@ module pll_tap_rule #(
     logic [23:0]        rounded;
 
     // s = round(low + span x (target - c_low) / (c_high - c_low)), on s x difference
-    assign low          = {8'd0, count_low};
-    assign high         = {8'd0, count_high};
+    assign low          = {7'd0, count_low};
+    assign high         = {7'd0, count_high};
     assign difference   = high - low;
     assign scaled       = LOW_S * difference + SPAN_S * (TARGET_S - low);
     assign too_flat     = difference < FLOOR_S;

@@ -25,7 +25,7 @@ BUFFER_SETTLED_V = 1e-3
 BIAS_SETTLED     = 1e-6
 
 # Limits of waits, in reference cycles
-CALIBRATION_CAP = 40000
+CALIBRATION_CAP = 500000
 RESET_CAP       = calibration.BIAS_WAIT_CYCLES + CALIBRATION_CAP
 LOCK_CAP        = 1000
 HOLD_CYCLES     = 300
@@ -42,7 +42,7 @@ KICK_S = 1.5e-9
 LOOP_DELAY_S = 100e-12
 
 # Register map
-CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D = range(10)
+CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D, COUNT_HIGH = range(11)
 ENABLE, STANDBY, START_CAL, SKIP_CAL, AUTO_RECAL = 1, 2, 4, 8, 16
 CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()}
 
@@ -219,6 +219,8 @@ class Bench:
         self.plant = Plant(dut, corner, table)
         self.runner = None
         self.pins = {}
+        self.started_ns = None
+        self.closed_ns = None
 
     def check(self, case, name, expected, seen, passed):
         return self.checks.add(f"{self.corner}:{case}", name, expected, seen, passed)
@@ -267,6 +269,8 @@ class Bench:
         waited = 0
         while waited < cap:
             await First(RisingEdge(self.dut.pump_en), cycles(POLL_CYCLES))
+            if self.closed_ns is None and int(self.dut.pump_en.value):
+                self.closed_ns = get_sim_time("ns")
             waited += POLL_CYCLES
             state = await self.status()
             if state["cal_error"] or (state["cal_done"] and self.pins["pump_en"]):
@@ -288,6 +292,7 @@ class Bench:
         self.plant.change(table=table)
         await self.write(RATIO, ratio - 16)
         await self.write(CTRL, control | START_CAL)
+        self.started_ns, self.closed_ns = get_sim_time("ns"), None
         await cycles(16)
         state = await self.status()
         self.check(case, "calibration started (cal_done and cal_error cleared)", "0 0",
@@ -320,12 +325,14 @@ class Bench:
         return good
 
     async def check_counts(self, case, table, ratio, codes):
-        """The four slope counts read back against their expected values."""
+        """The four slope counts, each with its top bit from COUNT_HIGH, read back against their expected values."""
         taps = calibration.slope_taps(codes["tap"])
+        _, cycles = calibration.slope_pair(codes["tap"])
+        high = await self.read(COUNT_HIGH)
         for address, tap, name in ((COUNT_A, taps[0], "COUNT_A"), (COUNT_C, taps[1], "COUNT_C"),
                                    (COUNT_D, taps[2], "COUNT_D"), (COUNT_B, taps[3], "COUNT_B")):
-            expected = logic.exact_count(table, codes["band"], tap, calibration.SLOPE_CYCLES, ratio)
-            seen = await self.read(address)
+            expected = logic.exact_count(table, codes["band"], tap, cycles, ratio)
+            seen = await self.read(address) | (high >> (address - COUNT_A) & 1) << 16
             self.check(case, f"{name} at tap {tap} read back", f"{expected:.1f}", seen,
                        abs(seen - expected) <= logic.COUNT_TOLERANCE)
 
@@ -455,7 +462,69 @@ class Bench:
                 await self.check_lock(case, LOCK_CAP)
                 self.check(case, "no recalibration, the same closing", 0, self.plant.closings - closings,
                            self.plant.closings == closings)
+        await self.lost_in_standby_case()
         await self.write(CTRL, ENABLE)
+
+    async def lost_in_standby_case(self):
+        """R27: the recalibration that lost starts is aborted by standby, and wake calibrates again."""
+        case = "standby in mid-count after lost"
+        self.begin(case)
+        dut = self.dut
+        await self.write(CTRL, ENABLE | AUTO_RECAL)
+        if not int(dut.lock.value):
+            await self.check_lock(case + " (before)", LOCK_CAP, latency=False)
+        before = await self.codes()
+        self.plant.kick_s = KICK_S
+        await First(FallingEdge(dut.lock), cycles(64))
+        await cycles(2)
+        self.check(case, "lock falls", 0, int(dut.lock.value), int(dut.lock.value) == 0)
+        await self.into_slope_count(case)
+        await self.abort_by_standby(case, before)
+        await self.wake_into_calibration(case)
+
+    async def into_slope_count(self, case):
+        """Waits until the calibration is half-way through its first slope count."""
+        dut = self.dut
+        taps = []
+        for _ in range(8):
+            if len(taps) == 4:
+                break
+            await First(dut.tap_sel.value_change, cycles(CALIBRATION_CAP))
+            if not taps or taps[-1] != int(dut.tap_sel.value):
+                taps.append(int(dut.tap_sel.value))
+        self.check(case, "taps of the search, the chord and a slope count seen", "4 taps", taps, len(taps) == 4)
+        shortest = min(cycles for _, cycles in calibration.SLOPE_PAIRS)
+        await cycles(calibration.SETTLE_CYCLES + shortest // 2)
+
+    async def abort_by_standby(self, case, before):
+        """Standby by the pin aborts the calibration with cal_error, and the codes stay as committed."""
+        dut = self.dut
+        dut.standby.value = 1
+        await cycles(20)
+        await self.error_case(case, "aborted", before)
+        stopped = {name: int(getattr(dut, name).value) for name in ("vco_en", "div_en", "pfd_en", "pump_en")}
+        self.check(case, "ring, divider, PFD and pump stopped", "all 0", stopped, not any(stopped.values()))
+
+    async def wake_into_calibration(self, case):
+        """Wake starts the calibration again, which ends in cal_done and lock, and closes the loop once."""
+        dut = self.dut
+        closings = self.plant.closings
+        dut.standby.value = 0
+        await cycles(16)
+        state = await self.status()
+        self.check(case, "wake calibrates again (cal_error cleared, force on, pump off)", "0 0 1 0",
+                   f"{state['cal_error']} {state['cal_done']} {self.pins['force_on']} {self.pins['pump_en']}",
+                   not state["cal_error"] and not state["cal_done"] and self.pins["force_on"] == 1
+                   and self.pins["pump_en"] == 0)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        self.check(case, "calibration after wake ends in cal_done", "cal_done 1 cal_error 0",
+                   f"cal_done {state['cal_done']} cal_error {state['cal_error']} ({state['cause']})",
+                   state["cal_done"] and not state["cal_error"])
+        codes = await self.codes()
+        self.check_rule(case, self.plant.table, self.plant.ratio(), state, codes)
+        await self.check_lock(case, LOCK_CAP)
+        self.check(case, "the loop closes once, after the calibration", 1, self.plant.closings - closings,
+                   self.plant.closings - closings == 1)
 
     async def error_case(self, case, cause, before):
         state, _ = await self.outcome(CALIBRATION_CAP)
@@ -468,7 +537,6 @@ class Bench:
         await self.check_no_closing(case)
 
     async def error_cases(self):
-        dut = self.dut
         ratio = 31
         before = await self.codes()
 
@@ -481,20 +549,10 @@ class Bench:
         # standby during the first slope count
         case = "standby in mid-count"
         await self.start_calibration(case, self.table, ratio)
-        taps = []
-        for _ in range(8):
-            if len(taps) == 4:
-                break
-            await First(dut.tap_sel.value_change, cycles(CALIBRATION_CAP))
-            if not taps or taps[-1] != int(dut.tap_sel.value):
-                taps.append(int(dut.tap_sel.value))
-        self.check(case, "taps of the search, the chord and a slope count seen", "4 taps", taps, len(taps) == 4)
-        await cycles(calibration.SETTLE_CYCLES + calibration.SLOPE_CYCLES // 2)
-        dut.standby.value = 1
-        await cycles(20)
-        await self.error_case(case, "aborted", before)
-        dut.standby.value = 0
-        await self.check_no_closing(case + ", after wake")
+        await self.into_slope_count(case)
+        await self.abort_by_standby(case, before)
+        await self.wake_into_calibration(case + ", after wake")
+        before = await self.codes()
 
         # tables that calibration must refuse
         rows = {band: self.table.frequency_hz[band] for band in range(plant.BANDS)}
@@ -538,9 +596,9 @@ class Bench:
         top = self.table.frequency(0, plant.tap_voltage(plant.TAPS - 1, self.table.vdd))
         return self.table.scaled(0.9 * logic.target_hz(ratio) / top)
 
-    async def sweep_case(self, ratio, band, factor, label):
+    async def sweep_case(self, ratio, band, factor, label, base=None):
         case = f"sweep N={ratio} band {band} {label}"
-        table = self.table.scaled(factor)
+        table = (base or self.table).scaled(factor)
         await self.start_calibration(case, table, ratio)
         state, _ = await self.outcome(CALIBRATION_CAP)
         codes = await self.codes()
@@ -549,6 +607,10 @@ class Bench:
                    f"cal_done {state['cal_done']} cal_error {state['cal_error']}", ended)
         self.check_rule(case, table, ratio, state, codes)
         if state["cal_done"]:
+            low, high = logic.calibration_bounds(codes["tap"])
+            seen = None if self.closed_ns is None else round((self.closed_ns - self.started_ns) / PERIOD_NS)
+            self.check(case, f"{logic.CALIBRATION_TIME} {codes['tap']}", f"{low} to {high} cycles", seen,
+                       seen is not None and low <= seen <= high)
             waited = await self.lock(LOCK_CAP)
             self.check(case, "locks", f"within {LOCK_CAP} cycles", waited, waited is not None)
         else:
@@ -563,6 +625,26 @@ class Bench:
             factors = logic.sweep_factors(self.table, ratio, band)
             for index, factor in enumerate(factors):
                 await self.sweep_case(ratio, band, factor, f"{index - logic.SWEEP_STEPS:+d}/{logic.SWEEP_STEPS}")
+        await self.end_tap_cases()
+
+    async def end_tap_cases(self):
+        """Stored taps at both ends of the string, on straight curves through each band's chord.
+
+        The measured curves flatten at the ends, so the chord stores tap 5 or
+        more for a target at the bottom of the slowest band. Straight curves
+        let the chord place taps 2 to 4 exactly.
+        """
+        low, high = calibration.CHORD_TAPS
+        rows = {}
+        for band in range(plant.BANDS):
+            ends = [self.table.frequency(band, plant.tap_voltage(tap, self.table.vdd)) for tap in (low, high)]
+            rows[band] = [ends[0] + (ends[1] - ends[0]) * (tap - low) / (high - low) for tap in self.table.taps]
+        straight = self.rebuilt(rows)
+        slowest, fastest = plant.BANDS - 1, 0
+        for ratio, band, tap in ((24, slowest, 2), (24, slowest, 3), (24, slowest, 4), (31, fastest, 28),
+                                 (31, fastest, 29)):
+            factor = logic.target_hz(ratio) / straight.frequency(band, plant.tap_voltage(tap, straight.vdd))
+            await self.sweep_case(ratio, band, factor, f"straight at tap {tap}", straight)
 
 
 # ----------------------------------------------------------------------------

@@ -4,8 +4,9 @@
 
 import pytest
 
-from model.calibration import (CAUSES, CHORD_FLOOR, CalibrationError, calibrate, code_rule, search_band,
-                               slope_taps, stored_tap)
+from model import calibration
+from model.calibration import (CAUSES, CHORD_FLOOR, COMBINED_FLOOR, COUNT_MAX, CalibrationError, calibrate, code_rule,
+                               search_band, slope_pair, slope_taps, stored_tap)
 
 
 def linear_plant(centre_band=5, step=1.07, gain=0.004, lock_tap=16, calls=None):
@@ -32,49 +33,57 @@ def table_plant(middle_counts, calls=None):
 # ----------------------------------------------------------------------------
 
 def test_code_rule_known_answers():
-    # a straight curve: dn8 twice dn4, so D = 6 dn4
-    assert code_rule(240, 480, 8, 16, 5600) == 12
-    assert code_rule(120, 240, 8, 16, 5600) == 23
-    assert code_rule(240, 480, 8, 16, 11200) == 23
+    # a straight curve: the outer chord twice the inner, so D = 6 inner
+    assert code_rule(960, 1920, 4, 5600) == 12
+    assert code_rule(480, 960, 4, 5600) == 23
+    assert code_rule(960, 1920, 4, 11200) == 23
 
 
 def test_code_rule_takes_the_curvature_out():
     # an outer chord that bends away reads a lower slope than the inner one
-    assert code_rule(240, 400, 8, 16, 5600) == 11
+    assert code_rule(960, 1600, 4, 5600) == 11
     # the chords swapped give another code
-    assert code_rule(480, 240, 8, 16, 5600) == 5
+    assert code_rule(1920, 960, 4, 5600) == 5
 
 
-def test_code_rule_with_a_clamped_outer_chord():
-    # stored tap 2 counts taps 0, 0, 6 and 10; tap 6 counts 0, 2, 10 and 14
-    assert code_rule(180, 0, 6, 10, 5600) == code_rule(240, 480, 8, 16, 5600) == 12
-    assert code_rule(240, 0, 8, 14, 5600) == 12
-    assert code_rule(180, 0, 8, 14, 5600) == 16
+def test_code_rule_scales_every_pair_alike():
+    # 30 counts a tap in 4096 cycles: s +- 4 in 16384 and s +- 2 in 32768 read 960 over the inner chord,
+    # s +- 1 in 114688 reads 1680, and all three give the code of the wide pair
+    assert code_rule(960, 1920, 2, 5600) == code_rule(1680, 3360, 1, 5600) == code_rule(960, 1920, 4, 5600) == 12
+    assert code_rule(960, 1920, 1, 5600) == 20
 
 
 def test_code_rule_rounds_halves_up():
-    # D = 192 at both floors gives 87.5
-    assert code_rule(32, 64, 8, 16, 5600) == 88
+    # 67200 / 3840 = 17.5 on the wide pair and 117600 / 4800 = 24.5 on the narrow one
+    assert code_rule(500, 160, 4, 5600) == 18
+    assert code_rule(620, 160, 1, 5600) == 25
 
 
-@pytest.mark.parametrize("dn4, dn8, span4, span8", [(31, 64, 8, 16), (200, 63, 8, 16), (32, 65, 8, 16),
-                                                    (-240, -480, 8, 16), (0, 0, 8, 16), (31, 0, 6, 10)])
-def test_code_rule_floors(dn4, dn8, span4, span8):
+def test_code_rule_floor_on_the_combination():
+    assert COMBINED_FLOOR == 1300
+    assert code_rule(171, 68, 4, 5600) == 52
     with pytest.raises(CalibrationError) as error:
-        code_rule(dn4, dn8, span4, span8, 5600)
+        code_rule(171, 69, 4, 5600)
     assert error.value.cause == "count floor"
 
 
-@pytest.mark.parametrize("dn4, dn8, k", [(32, 64, 20000), (20000, 100, 5600)])
-def test_code_rule_range(dn4, dn8, k):
+@pytest.mark.parametrize("inner, outer, half", [(31, 2000, 4), (2000, 63, 4), (170, 64, 2), (-240, -480, 4),
+                                                (0, 0, 4), (31, 0, 1), (250, 800, 1)])
+def test_code_rule_floors(inner, outer, half):
     with pytest.raises(CalibrationError) as error:
-        code_rule(dn4, dn8, 8, 16, k)
+        code_rule(inner, outer, half, 5600)
+    assert error.value.cause == "count floor"
+
+
+@pytest.mark.parametrize("inner, outer, k", [(171, 68, 20000), (20000, 100, 5600)])
+def test_code_rule_range(inner, outer, k):
+    with pytest.raises(CalibrationError) as error:
+        code_rule(inner, outer, 4, k)
     assert error.value.cause == "code range"
 
 
-@pytest.mark.parametrize("arguments", [(240.0, 480, 8, 16, 5600), (240, 480, 0, 16, 5600), (240, 480, 9, 16, 5600),
-                                       (240, 480, 6, 16, 5600), (240, 480, 8, 6, 5600), (240, 480, 8, 16, 0),
-                                       (True, 480, 8, 16, 5600)])
+@pytest.mark.parametrize("arguments", [(960.0, 1920, 4, 5600), (960, 1920, 0, 5600), (960, 1920, 3, 5600),
+                                       (960, 1920, 8, 5600), (960, 1920, 4, 0), (True, 1920, 4, 5600)])
 def test_code_rule_rejects_bad_arguments(arguments):
     with pytest.raises(ValueError):
         code_rule(*arguments)
@@ -115,11 +124,26 @@ def test_stored_tap_rejects_a_float():
         stored_tap(480.0, 544)
 
 
-def test_slope_taps_clamp_at_the_string_ends():
+def test_slope_pair_is_the_widest_that_fits():
+    assert [slope_pair(tap)[0] for tap in range(2, 30)] == [1] * 2 + [2] * 4 + [4] * 16 + [2] * 4 + [1] * 2
+    assert slope_pair(8) == (4, 16384) and slope_pair(7) == (2, 32768) and slope_pair(3) == (1, 114688)
+    for tap in (0, 1, 30, 31):
+        with pytest.raises(ValueError):
+            slope_pair(tap)
+
+
+def test_slope_taps_stay_inside_the_string():
     assert slope_taps(16) == (8, 12, 20, 24)
-    assert slope_taps(2) == (0, 0, 6, 10)
-    assert slope_taps(6) == (0, 2, 10, 14)
-    assert slope_taps(29) == (21, 25, 31, 31)
+    assert slope_taps(23) == (15, 19, 27, 31)
+    assert slope_taps(6) == (2, 4, 8, 10)
+    assert slope_taps(27) == (23, 25, 29, 31)
+    assert slope_taps(2) == (0, 1, 3, 4)
+    assert slope_taps(29) == (27, 28, 30, 31)
+
+
+def test_counts_saturate_as_the_counter():
+    assert COUNT_MAX == 131071
+    assert calibration._count(COUNT_MAX + 5) == COUNT_MAX
 
 
 # ----------------------------------------------------------------------------
@@ -163,18 +187,22 @@ def test_calibrate_known_answer():
     calls = []
     result = calibrate(linear_plant(calls=calls), k=5600)
     assert result == {"band": 5, "tap": 16, "code": 21,
-                      "count_a": 3965, "count_b": 4227, "count_c": 4030, "count_d": 4162}
-    assert calls[-6:] == [(5, 8, 512), (5, 24, 512), (5, 8, 4096), (5, 12, 4096), (5, 20, 4096), (5, 24, 4096)]
+                      "count_a": 15860, "count_b": 16908, "count_c": 16122, "count_d": 16646}
+    assert calls[-6:] == [(5, 8, 512), (5, 24, 512), (5, 8, 16384), (5, 12, 16384), (5, 20, 16384), (5, 24, 16384)]
 
 
-def test_calibrate_with_a_clamped_span():
-    # The target sits at tap 2 of band 5, so both lower slope taps are clamped to 0
+@pytest.mark.parametrize("lock_tap, taps, cycles, inner, outer", [
+    (2, (0, 1, 3, 4), 114688, 802, 1606),
+    (5, (1, 3, 7, 9), 32768, 458, 918),
+])
+def test_calibrate_near_the_string_ends(lock_tap, taps, cycles, inner, outer):
+    # The target sits near an end, so the pair of s +- 1 and s +- 2 or of s +- 2 and s +- 4 is counted
     calls = []
-    result = calibrate(linear_plant(step=1.12, gain=0.0035, lock_tap=2, calls=calls), k=5600)
-    assert (result["band"], result["tap"]) == (5, 2)
-    assert calls[-4:] == [(5, 0, 4096), (5, 0, 4096), (5, 6, 4096), (5, 10, 4096)]
-    assert result["count_d"] - result["count_c"] == 86
-    assert result["code"] == code_rule(86, 144, 6, 10, 5600) == 24
+    result = calibrate(linear_plant(step=1.12, gain=0.0035, lock_tap=lock_tap, calls=calls), k=5600)
+    assert (result["band"], result["tap"]) == (5, lock_tap)
+    assert calls[-4:] == [(5, tap, cycles) for tap in taps]
+    assert (result["count_d"] - result["count_c"], result["count_b"] - result["count_a"]) == (inner, outer)
+    assert result["code"] == code_rule(inner, outer, slope_pair(lock_tap)[0], 5600) == 24
 
 
 @pytest.mark.parametrize("plant, cause", [

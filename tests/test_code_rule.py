@@ -2,6 +2,7 @@
 # test_code_rule.py    RTL code and tap rules against the Python model
 # ============================================================================
 
+import math
 import re
 import shutil
 import subprocess
@@ -9,12 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from model import calibration
+from model import calibration, plant
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CODE, TAP = 0, 1
-FULL_SPAN = 16
 
 # Both rules are run on a list of cases in one Icarus run. The bench also
 # prints the constants that pll_logic passes to its rules, so that the rules
@@ -25,10 +25,9 @@ BENCH = """
 module rule_test;
 
     logic               clk = 1'b0, reset_n = 1'b0, code_start = 1'b0, tap_start = 1'b0;
-    logic signed [16:0] inner, outer;
-    logic [3:0]         inner_span;
-    logic               clamped;
-    logic [15:0]        count_low, count_high;
+    logic signed [17:0] inner, outer;
+    logic [2:0]         half;
+    logic [16:0]        count_low, count_high;
     logic               code_done, code_error, tap_done, tap_error;
     logic [3:0]         code_cause, tap_cause;
     logic [6:0]         code;
@@ -38,10 +37,11 @@ module rule_test;
     pll_logic logic_top (.clk(1'b0), .rst_n(1'b0), .standby(1'b0), .fb(1'b0), .win(1'b0),
                          .addr(4'd0), .wdata(16'd0), .we(1'b0));
 
-    pll_code_rule #(.K({k}), .COUNT_FLOOR({floor})) code_rule (
+    pll_code_rule #(.K({k}), .RULE_CYCLES({rule_cycles}), .WIDE_SLOPE_CYCLES({wide}),
+                    .MIDDLE_SLOPE_CYCLES({middle}), .NARROW_SLOPE_CYCLES({narrow}),
+                    .COUNT_FLOOR({floor}), .COMBINED_FLOOR({combined_floor})) code_rule (
         .clk(clk), .reset_n(reset_n), .start(code_start), .inner(inner), .outer(outer),
-        .inner_span(inner_span), .clamped(clamped), .done(code_done), .error(code_error),
-        .cause(code_cause), .code(code));
+        .half(half), .done(code_done), .error(code_error), .cause(code_cause), .code(code));
 
     pll_tap_rule #(.CHORD_FLOOR({chord_floor})) tap_rule (
         .clk(clk), .reset_n(reset_n), .start(tap_start), .count_low(count_low),
@@ -50,22 +50,24 @@ module rule_test;
     always #2 clk = ~clk;
 
     initial begin
-        $display("constants %0d %0d %0d %0d %0d", logic_top.K, logic_top.COUNT_FLOOR, logic_top.CHORD_FLOOR,
-                 logic_top.sequencer.INNER_HALF, logic_top.sequencer.OUTER_HALF);
+        $display("constants %0d %0d %0d %0d %0d %0d %0d %0d", logic_top.K, logic_top.RULE_CYCLES,
+                 logic_top.WIDE_SLOPE_CYCLES, logic_top.MIDDLE_SLOPE_CYCLES, logic_top.NARROW_SLOPE_CYCLES,
+                 logic_top.COUNT_FLOOR, logic_top.COMBINED_FLOOR, logic_top.CHORD_FLOOR);
+        for (int t = 2; t <= 29; t++)
+            $display("pair %0d %0d", t, logic_top.sequencer.pair_half(5'(t)));
         cases = $fopen("cases.txt", "r");
         repeat (2) @(negedge clk);
         reset_n = 1'b1;
         while ($fscanf(cases, "%d %d %d %d %d", kind, first, second, third, fourth) == 5) begin
             @(negedge clk);
             if (kind == 0) begin
-                inner      = 17'(first);
-                outer      = 17'(second);
-                inner_span = 4'(third);
-                clamped    = fourth != 16;
+                inner      = 18'(first);
+                outer      = 18'(second);
+                half       = 3'(logic_top.sequencer.pair_half(5'(third)));
                 code_start = 1'b1;
             end else begin
-                count_low  = 16'(first);
-                count_high = 16'(second);
+                count_low  = 17'(first);
+                count_high = 17'(second);
                 tap_start  = 1'b1;
             end
             @(negedge clk);
@@ -91,72 +93,105 @@ endmodule
 """
 
 RESULT = re.compile(r"^result (\d+) (-?\d+) (-?\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$", re.M)
+PAIR = re.compile(r"^pair (\d+) (\d+)$", re.M)
+TABLES = ROOT / "tests" / "cases"
+CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
+
+# Taps at both ends of each pair's range
+PAIR_ENDS = {4: (8, 23), 2: (4, 7, 24, 27), 1: (2, 3, 28, 29)}
+DIFFERENCE_LIMIT = calibration.COUNT_MAX
 
 
 def expected(kind, first, second, third, fourth):
     """(cause, value) of the model, cause 0 when the rule succeeds."""
     try:
         if kind == CODE:
-            return 0, calibration.code_rule(first, second, third, fourth, calibration.K)
+            half, _ = calibration.slope_pair(third)
+            return 0, calibration.code_rule(first, second, half, calibration.K)
         return 0, calibration.stored_tap(first, second)
     except calibration.CalibrationError as error:
         return calibration.CAUSES[error.cause], None
 
 
-def spans(tap):
+def weight(half):
+    """Numerator of the code over 3K, which the RTL holds as a whole number for every pair."""
+    cycles = dict(calibration.SLOPE_PAIRS)[half]
+    return 4 * half * cycles / (calibration.FULL_SPAN * calibration.RULE_CYCLES)
+
+
+def rule_cases(tap):
+    """Count differences around the floors, at rounding ties and at the code limits, for one tap's pair."""
+    half, _ = calibration.slope_pair(tap)
+    numerator = 3 * calibration.K * int(weight(half))
+    floor, combined_floor = calibration.COUNT_FLOOR, calibration.COMBINED_FLOOR
+    combined = {-500, 0, combined_floor - 1, combined_floor, combined_floor + 1, 2 * numerator,
+                2 * numerator + 1, 8 * DIFFERENCE_LIMIT - floor}
+    for code in range(0, 130):
+        tie, exact = 2 * numerator / (2 * code + 1), numerator / max(code, 1)
+        combined |= {round(tie) - 1, round(tie), round(tie) + 1, round(exact)}
+    cases = set()
+    for target in sorted(combined):
+        for base in (floor - 1, floor, floor + 1, combined_floor):
+            for outer in (base, base + (-(target + base)) % 8):
+                inner = (target + outer) // 8
+                if abs(outer) <= DIFFERENCE_LIMIT and abs(inner) <= DIFFERENCE_LIMIT:
+                    cases.add((CODE, inner, outer, tap, 0))
+    for inner, outer in ((floor // 2 - 1, 4 * combined_floor), (floor // 2, 4 * floor), (-40, -80), (0, 0),
+                         (100, -100), (2000, floor - 1), (DIFFERENCE_LIMIT, DIFFERENCE_LIMIT)):
+        cases.add((CODE, inner, outer, tap, 0))
+    return cases
+
+
+def table_cases(tap):
+    """Slope counts of the stored tuning tables with the target at the tap, in every band that reaches it."""
+    cases = set()
     low_outer, low_inner, high_inner, high_outer = calibration.slope_taps(tap)
-    return high_inner - low_inner, high_outer - low_outer
+    _, cycles = calibration.slope_pair(tap)
+    for corner in CORNERS:
+        table = plant.TuningTable.from_json(TABLES / f"tuning_{corner}.json")
+        for band in range(plant.BANDS):
+            centre = table.frequency(band, plant.tap_voltage(tap, table.vdd))
+            counts = [math.floor(cycles * table.frequency(band, plant.tap_voltage(item, table.vdd)) / centre + 0.5)
+                      for item in (low_outer, low_inner, high_inner, high_outer)]
+            cases.add((CODE, counts[2] - counts[1], counts[3] - counts[0], tap, 0))
+    return cases
 
 
 def code_cases():
-    """Count differences around the floors, at rounding ties and at the code limits, clamped spans included."""
-    k, floor = calibration.K, calibration.COUNT_FLOOR
+    """Every stored tap on the tuning tables, and floors, ties and code limits at both ends of every pair."""
     cases = set()
-
-    # both chords, over the combination D = 8 dn4 - dn8
-    combined = {-500, 0, 3 * floor - 1, 3 * floor, 3 * floor + 1, 6 * k, 6 * k + 1, 40000}
-    for code in range(0, 130):
-        tie, exact = 6 * k / (2 * code + 1), 3 * k / max(code, 1)
-        combined |= {round(tie) - 1, round(tie), round(tie) + 1, round(exact)}
-    for target in sorted(combined):
-        for base in (floor - 1, floor, floor + 1, 3 * floor):
-            for outer in (base, base + (-(target + base)) % 8):
-                inner = (target + outer) // 8
-                if -65535 <= outer <= 65535 and -65535 <= inner <= 65535:
-                    cases.add((CODE, inner, outer, 8, FULL_SPAN))
-    for inner, outer in ((floor // 2 - 1, 4 * floor), (floor // 2, 4 * floor), (-40, -80), (0, 0), (100, -100)):
-        cases.add((CODE, inner, outer, 8, FULL_SPAN))
-
-    # inner chord alone, with the outer chord clamped at an end of the string
-    for tap in (2, 3, 4, 5, 6, 7, 24, 25, 26, 27, 28, 29):
-        inner_span, outer_span = spans(tap)
-        assert outer_span < FULL_SPAN
-        inners = {-20, 0, floor // 2 - 1, floor // 2, floor // 2 + 1, 60000}
-        for code in range(0, 130):
-            tie = k * inner_span / (8 * (2 * code + 1))
-            inners |= {int(tie) - 1, int(tie), int(tie) + 1}
-        for inner in inners:
-            if -65535 <= inner <= 65535:
-                cases.add((CODE, inner, 0, inner_span, outer_span))
+    for tap in range(calibration.TAP_LOW, calibration.TAP_HIGH + 1):
+        cases |= table_cases(tap)
+    for taps in PAIR_ENDS.values():
+        for tap in taps:
+            cases |= rule_cases(tap)
     return sorted(cases)
 
 
 def tap_cases():
-    """Chord counts around the chord floor and across the tap limits, ties included."""
+    """Chord counts around the chord floor and across the tap limits, ties and 17-bit counts included."""
     cases = []
     for difference in (-20, 0, calibration.CHORD_FLOOR - 1, calibration.CHORD_FLOOR, 35, 64, 100, 160, 320):
         for c8 in range(512 - difference - 40, 512 + 40, 3):
             if c8 >= 0 and c8 + difference >= 0:
                 cases.append((TAP, c8, c8 + difference, 0, 0))
+    for c8, c24 in ((calibration.COUNT_MAX - 100, calibration.COUNT_MAX), (0, calibration.COUNT_MAX),
+                    (calibration.COUNT_MAX, 0), (65536, 65600)):
+        cases.append((TAP, c8, c24, 0, 0))
     return cases
 
 
 def run_rules(folder, cases):
     for name in ("iverilog", "vvp"):
         assert shutil.which(name), f"{name} is not installed"
-    (folder / "rule_test.sv").write_text(BENCH.replace("{k}", str(calibration.K))
-                                         .replace("{floor}", str(calibration.COUNT_FLOOR))
-                                         .replace("{chord_floor}", str(calibration.CHORD_FLOOR)))
+    cycles = dict((half, cycles) for half, cycles in calibration.SLOPE_PAIRS)
+    values = {"k": calibration.K, "rule_cycles": calibration.RULE_CYCLES, "wide": cycles[4], "middle": cycles[2],
+              "narrow": cycles[1], "floor": calibration.COUNT_FLOOR, "combined_floor": calibration.COMBINED_FLOOR,
+              "chord_floor": calibration.CHORD_FLOOR}
+    text = BENCH
+    for name, value in values.items():
+        text = text.replace("{" + name + "}", str(value))
+    (folder / "rule_test.sv").write_text(text)
     (folder / "cases.txt").write_text("".join(" ".join(map(str, case)) + "\n" for case in cases))
     build = subprocess.run(["iverilog", "-g2012", "-s", "rule_test", "-o", "rule_test.vvp", "rule_test.sv",
                             *map(str, sorted(RTL.glob("*.sv")))], cwd=folder, capture_output=True, text=True)
@@ -174,11 +209,26 @@ def rules(tmp_path_factory):
 
 def test_rtl_uses_the_model_constants(rules):
     _, log = rules
-    constants = re.search(r"^constants (\d+) (\d+) (\d+) (\d+) (\d+)$", log, re.M)
+    constants = re.search(r"^constants" + r" (\d+)" * 8 + "$", log, re.M)
     assert constants, log
-    k, floor, chord_floor, inner_half, outer_half = map(int, constants.groups())
-    assert (k, floor, chord_floor) == (calibration.K, calibration.COUNT_FLOOR, calibration.CHORD_FLOOR)
-    assert calibration.slope_taps(16) == (16 - outer_half, 16 - inner_half, 16 + inner_half, 16 + outer_half)
+    found = tuple(map(int, constants.groups()))
+    cycles = dict(calibration.SLOPE_PAIRS)
+    assert found == (calibration.K, calibration.RULE_CYCLES, cycles[4], cycles[2], cycles[1], calibration.COUNT_FLOOR,
+                     calibration.COMBINED_FLOOR, calibration.CHORD_FLOOR)
+
+
+def test_rtl_takes_the_model_pair_at_every_stored_tap(rules):
+    _, log = rules
+    pairs = {int(tap): int(half) for tap, half in PAIR.findall(log)}
+    expected_pairs = {tap: calibration.slope_pair(tap)[0]
+                      for tap in range(calibration.TAP_LOW, calibration.TAP_HIGH + 1)}
+    assert pairs == expected_pairs
+
+
+def test_every_pair_weight_is_whole():
+    for half, cycles in calibration.SLOPE_PAIRS:
+        assert weight(half) == int(weight(half)), (half, cycles)
+        assert 3 * calibration.K * int(weight(half)) < 1 << 23
 
 
 def test_every_case_has_one_result(rules):
@@ -202,22 +252,31 @@ def test_rtl_agrees_with_the_model(rules, kind):
     assert not mismatches, mismatches[:20]
 
 
-def test_cases_cover_clamped_spans_ties_and_every_outcome():
+def test_cases_cover_every_tap_pair_tie_and_outcome():
     cases = code_cases()
-    assert {spans(tap) for tap in (2, 3, 28, 29)} <= {(third, fourth) for _, _, _, third, fourth in cases}
-    outcomes = {expected(*case)[0] for case in cases}
-    assert outcomes == {0, calibration.CAUSES["count floor"], calibration.CAUSES["code range"]}
-    for clamped in (False, True):
-        ties = [case for case in cases if (case[4] < FULL_SPAN) == clamped and expected(*case)[0] == 0
-                and tie(case)]
-        assert ties, f"no rounding tie with clamped = {clamped}"
+    taps = {case[3] for case in cases}
+    assert taps == set(range(calibration.TAP_LOW, calibration.TAP_HIGH + 1))
+    for tap in taps:
+        mine = [case for case in cases if case[3] == tap]
+        assert any(expected(*case)[0] == 0 for case in mine), f"no good code at tap {tap}"
+    for half, _ in calibration.SLOPE_PAIRS:
+        mine = [case for case in cases if calibration.slope_pair(case[3])[0] == half]
+        outcomes = {expected(*case)[0] for case in mine}
+        assert outcomes == {0, calibration.CAUSES["count floor"], calibration.CAUSES["code range"]}, half
+        assert any(expected(*case)[0] == 0 and tie(case) for case in mine), f"no rounding tie at half span {half}"
     tap_outcomes = {expected(*case)[0] for case in tap_cases()}
     assert tap_outcomes == {0, calibration.CAUSES["count floor"], calibration.CAUSES["tap range"]}
 
 
+def test_table_cases_pass_the_floor_at_every_stored_tap():
+    for tap in range(calibration.TAP_LOW, calibration.TAP_HIGH + 1):
+        for case in table_cases(tap):
+            assert 8 * case[1] - case[2] >= calibration.COMBINED_FLOOR, (tap, case)
+
+
 def tie(case):
     """Whether the exact code of a case lies half-way between two integers."""
-    _, inner, outer, inner_span, outer_span = case
-    k = calibration.K
-    numerator, denominator = (3 * k, 8 * inner - outer) if outer_span == FULL_SPAN else (k * inner_span, 16 * inner)
+    _, inner, outer, tap, _ = case
+    half, _ = calibration.slope_pair(tap)
+    numerator, denominator = 3 * calibration.K * int(weight(half)), 8 * inner - outer
     return denominator > 0 and (2 * numerator) % denominator == 0 and (2 * numerator // denominator) % 2 == 1

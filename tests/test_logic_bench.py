@@ -103,10 +103,11 @@ def test_golden_result_and_error():
     table = linear_table()
     result = logic.golden(table, 31, k=5600)
     assert (result["band"], result["tap"]) == (4, 16)
+    # s +- 4 and s +- 8 in 16384 cycles, four times the 4096 that K refers to
     dn8 = result["count_b"] - result["count_a"]
-    assert dn8 == pytest.approx(4096 * KVCO * 0.4 / 31 * 16 / 7.75e9, abs=1)
+    assert dn8 == pytest.approx(16384 * KVCO * 0.4 / 31 * 16 / 7.75e9, abs=1)
     assert result["count_d"] - result["count_c"] == pytest.approx(dn8 / 2, abs=1)
-    assert result["code"] == round(5600 / dn8)
+    assert result["code"] == round(4 * 5600 / dn8)
     error = logic.golden(table.scaled(0.5), 31)
     assert isinstance(error, calibration.CalibrationError) and error.cause == "tap range"
 
@@ -135,6 +136,29 @@ def test_tap_and_code_windows():
     assert min(codes) <= round(expected) <= max(codes)
     assert max(codes) - min(codes) <= 2
     assert round(2 * expected) not in codes and round(expected / 2) not in codes
+
+
+def test_calibration_bounds_follow_the_pair():
+    # the wide pair at tap 16: 6 or 7 search and chord counts of 512, 4 slope counts of 16384
+    low, high = logic.calibration_bounds(16)
+    assert low == 6 * 662 + 4 * 16534 + 150
+    assert low < 7 * 662 + 4 * 16534 + 150 + 60 < high < low + 1000
+    # the middle pair at taps 4 and 27, the narrow one at taps 2 and 29
+    assert logic.calibration_bounds(4) == logic.calibration_bounds(27)
+    assert logic.calibration_bounds(4)[0] - low == 4 * 16384
+    assert logic.calibration_bounds(29)[0] - low == 4 * (114688 - 16384)
+    with pytest.raises(ValueError):
+        logic.calibration_bounds(1)
+
+
+def test_calibration_times_by_tap():
+    def record(check, seen):
+        return {"case": "tt:sweep N=31", "check": check, "expected": "", "seen": seen, "passed": True}
+    records = [record("calibration time at stored tap 16", "71000"), record("calibration time at stored tap 4", "137000"),
+               record("calibration time at stored tap 16", "70900"), record("calibration time at stored tap 16", "None"),
+               record("locks", "212")]
+    assert logic.calibration_times(records) == {4: (137000, 137000), 16: (70900, 71000)}
+    assert list(logic.calibration_times(records)) == [4, 16]
 
 
 # ----------------------------------------------------------------------------

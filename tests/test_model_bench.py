@@ -36,16 +36,19 @@ def test_count_of_the_target_is_the_window():
 
 
 def test_counted_slope_follows_the_rule():
-    # both chords whole: (8 dn4 - dn8) / 3 over 16 taps
-    result = {"tap": 16, "count_a": 3760, "count_c": 3880, "count_d": 4120, "count_b": 4240}
-    assert bench.counted_slope(result) == pytest.approx((8 * 240 - 480) / 3 / 16)
+    # s +- 4 and s +- 8 in 16384 cycles: (8 dn4 - dn8) / 3 over 16 taps, a quarter of it in 4096 cycles
+    result = {"tap": 16, "count_a": 15040, "count_c": 15520, "count_d": 16480, "count_b": 16960}
+    assert bench.counted_slope(result) == pytest.approx((8 * 960 - 1920) / 3 / 16 / 4)
+    assert bench.counted_slope(result) == pytest.approx(30.0)
     # a bend: the outer chord reads low, and the combination takes it out
-    result.update(count_a=3780, count_b=4220)
-    assert bench.counted_slope(result) == pytest.approx((8 * 240 - 440) / 3 / 16)
-    assert bench.counted_slope(result) > 240 / 8
-    # tap 6 clamps the outer chord to taps 0 and 14, so the inner chord alone is used
-    assert bench.counted_slope({"tap": 6, "count_a": 0, "count_c": 4000, "count_d": 4240, "count_b": 0}) == \
-        pytest.approx(30.0)
+    result.update(count_a=15120, count_b=16880)
+    assert bench.counted_slope(result) == pytest.approx((8 * 960 - 1760) / 3 / 16 / 4)
+    assert bench.counted_slope(result) > 960 / 8 / 4
+    # tap 6 takes s +- 2 and s +- 4 in 32768 cycles, tap 2 s +- 1 and s +- 2 in 114688
+    assert bench.counted_slope({"tap": 6, "count_a": 32000, "count_c": 32480, "count_d": 33440,
+                                "count_b": 33920}) == pytest.approx(30.0)
+    assert bench.counted_slope({"tap": 2, "count_a": 100000, "count_c": 100840, "count_d": 102520,
+                                "count_b": 103360}) == pytest.approx(30.0)
 
 
 def test_slope_error_against_a_straight_line():
@@ -416,13 +419,19 @@ def test_chord_forms_on_a_straight_and_a_bent_band():
         ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * tap
     forms = bench.chord_forms(ring, result, 31)
     per_tap = 4096 * 50e6 / (31 * 250e6)
-    assert forms["chord4"] == pytest.approx(per_tap, rel=2e-3)
-    assert forms["chord8"] == pytest.approx(per_tap, rel=2e-3)
+    assert forms["inner"] == pytest.approx(per_tap, rel=2e-3)
+    assert forms["outer"] == pytest.approx(per_tap, rel=2e-3)
     # a cubic bend: the longer chord reads lower
     for tap in range(32):
         ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * (tap - 16) - 0.1e6 * (tap - 16) ** 3
     forms = bench.chord_forms(ring, result, 31)
-    assert forms["chord8"] < forms["chord4"] < per_tap
+    assert forms["outer"] < forms["inner"] < per_tap
+    # tap 5 takes the chords s +- 2 and s +- 4
+    for tap in range(32):
+        ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * (tap - 5) - 0.1e6 * (tap - 5) ** 3
+    forms = bench.chord_forms(ring, {"band": 4, "tap": 5}, 31)
+    assert forms["outer"] < forms["inner"] < per_tap
+    assert forms["inner"] == pytest.approx(4096 * (50e6 - 0.1e6 * 4) / (31 * 250e6), rel=2e-3)
 
 
 def test_lock_cases_for_several_ratios():
@@ -434,7 +443,7 @@ def test_lock_cases_for_several_ratios():
     ring = Straight(CORNER, "/nonexistent")
     for tap in range(32):
         ring.frequencies[(4, tap)] = 7.75e9 + 50e6 * (tap - 16)
-    counts = {tap: bench.count(ring.frequencies[(4, tap)], 4096, 31) for tap in range(32)}
+    counts = {tap: bench.count(ring.frequencies[(4, tap)], 16384, 31) for tap in range(32)}
     good = {31: {"band": 4, "tap": 16, "count_a": counts[8], "count_c": counts[12], "count_d": counts[20],
                  "count_b": counts[24]},
             30: {"band": 4, "tap": 11, "count_a": counts[3], "count_c": counts[7], "count_d": counts[15],
