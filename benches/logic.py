@@ -40,8 +40,8 @@ WINDOW_PS = {"tt_0p70V_25C":   (-47.5, 47.5),
 # can gain or lose one edge at each end of a window.
 COUNT_TOLERANCE = 2
 
-# Cycles from start_cal to the pump's enable: each count settles first and ends
-# with a handshake of a few cycles, and the two rules and the precharge follow
+# Calibration time allowances, in reference cycles, for the handshake that ends
+# each count and for the two rules
 COUNT_SLACK        = 16
 RULE_SLACK         = 80
 CALIBRATION_TIME   = "calibration time at stored tap"

@@ -5,15 +5,15 @@
 `timescale 1ns / 1ps
 
 module pll_code_rule #(
-    parameter int K                   = 12000,
-    parameter int RULE_CYCLES         = 4096,
-    parameter int WIDE_SLOPE_CYCLES   = 16384,
-    parameter int MIDDLE_SLOPE_CYCLES = 32768,
-    parameter int NARROW_SLOPE_CYCLES = 114688,
-    parameter int COUNT_FLOOR         = 64,
-    parameter int COMBINED_FLOOR      = 1300,
-    parameter int CODE_MIN            = 1,
-    parameter int CODE_MAX            = 127
+    parameter int K              = 12000,
+    parameter int RULE_CYCLES    = 4096,
+    parameter int WIDE_CYCLES    = 16384,
+    parameter int MIDDLE_CYCLES  = 32768,
+    parameter int NARROW_CYCLES  = 114688,
+    parameter int COUNT_FLOOR    = 64,
+    parameter int COMBINED_FLOOR = 1300,
+    parameter int CODE_MIN       = 1,
+    parameter int CODE_MAX       = 127
 ) (
     input  logic               clk,
     input  logic               reset_n,
@@ -39,9 +39,9 @@ module pll_code_rule #(
     // D = 8 x inner - outer is three times the difference over 4h taps, so a
     // pair that counts L cycles takes 3K x 4h x L / (16 x RULE_CYCLES) over D.
     // Every pair's weight 4h x L / (16 x RULE_CYCLES) is a whole number.
-    localparam int WIDE_WEIGHT   = 4 * 4 * WIDE_SLOPE_CYCLES / (16 * RULE_CYCLES);
-    localparam int MIDDLE_WEIGHT = 4 * 2 * MIDDLE_SLOPE_CYCLES / (16 * RULE_CYCLES);
-    localparam int NARROW_WEIGHT = 4 * 1 * NARROW_SLOPE_CYCLES / (16 * RULE_CYCLES);
+    localparam int WIDE_WEIGHT   = 4 * 4 * WIDE_CYCLES / (16 * RULE_CYCLES);
+    localparam int MIDDLE_WEIGHT = 4 * 2 * MIDDLE_CYCLES / (16 * RULE_CYCLES);
+    localparam int NARROW_WEIGHT = 4 * 1 * NARROW_CYCLES / (16 * RULE_CYCLES);
 
     logic signed [23:0] combined;
     logic               too_flat, divided, outside;

@@ -48,12 +48,12 @@ module pll_logic #(
     localparam int COMBINED_FLOOR = 1300;
 
     // Counts of the slope pairs s +- 4 with s +- 8, s +- 2 with s +- 4, and
-    // s +- 1 with s +- 2. They are long enough for 1300 counts of
-    // 8 dn_h - dn_2h at the slow corner, where a count error of one in each
-    // chord moves the code by 0.7%.
-    localparam int WIDE_SLOPE_CYCLES   = 16384;
-    localparam int MIDDLE_SLOPE_CYCLES = 32768;
-    localparam int NARROW_SLOPE_CYCLES = 114688;
+    // s +- 1 with s +- 2. Each is long enough for 8 dn_h - dn_2h to clear its
+    // floor of 1300 counts in every band of the stored tuning tables, and at
+    // that floor one count in each chord moves the code by 0.7%.
+    localparam int WIDE_CYCLES   = 16384;
+    localparam int MIDDLE_CYCLES = 32768;
+    localparam int NARROW_CYCLES = 114688;
 
     // The chord floor asks the chord for the same least KVCO as a floor of 64
     // counts over 8 taps in 4096 cycles, because 64 counts over taps 8 to 24
@@ -127,15 +127,15 @@ module pll_logic #(
     pll_sequencer #(
         .BIAS_WAIT_CYCLES (BIAS_WAIT_CYCLES),
         .SETTLE_CYCLES    (SETTLE_CYCLES),
-        .SEARCH_CYCLES       (SEARCH_CYCLES),
-        .RULE_CYCLES         (RULE_CYCLES),
-        .WIDE_SLOPE_CYCLES   (WIDE_SLOPE_CYCLES),
-        .MIDDLE_SLOPE_CYCLES (MIDDLE_SLOPE_CYCLES),
-        .NARROW_SLOPE_CYCLES (NARROW_SLOPE_CYCLES),
-        .K                   (K),
-        .COUNT_FLOOR         (COUNT_FLOOR),
-        .COMBINED_FLOOR      (COMBINED_FLOOR),
-        .CHORD_FLOOR         (CHORD_FLOOR)
+        .SEARCH_CYCLES    (SEARCH_CYCLES),
+        .RULE_CYCLES      (RULE_CYCLES),
+        .WIDE_CYCLES      (WIDE_CYCLES),
+        .MIDDLE_CYCLES    (MIDDLE_CYCLES),
+        .NARROW_CYCLES    (NARROW_CYCLES),
+        .K                (K),
+        .COUNT_FLOOR      (COUNT_FLOOR),
+        .COMBINED_FLOOR   (COMBINED_FLOOR),
+        .CHORD_FLOOR      (CHORD_FLOOR)
     ) sequencer (
         .clk         (clk),
         .reset_n     (reset_n),

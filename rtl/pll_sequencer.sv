@@ -9,15 +9,15 @@ module pll_sequencer #(
     parameter int SETTLE_CYCLES     = 150,
     parameter int RING_START_CYCLES = 8,
     parameter int HANDSHAKE_TIMEOUT = 64,
-    parameter int SEARCH_CYCLES       = 512,
-    parameter int RULE_CYCLES         = 4096,
-    parameter int WIDE_SLOPE_CYCLES   = 16384,
-    parameter int MIDDLE_SLOPE_CYCLES = 32768,
-    parameter int NARROW_SLOPE_CYCLES = 114688,
-    parameter int K                   = 12000,
-    parameter int COUNT_FLOOR         = 64,
-    parameter int COMBINED_FLOOR      = 1300,
-    parameter int CHORD_FLOOR         = 16
+    parameter int SEARCH_CYCLES     = 512,
+    parameter int RULE_CYCLES       = 4096,
+    parameter int WIDE_CYCLES       = 16384,
+    parameter int MIDDLE_CYCLES     = 32768,
+    parameter int NARROW_CYCLES     = 114688,
+    parameter int K                 = 12000,
+    parameter int COUNT_FLOOR       = 64,
+    parameter int COMBINED_FLOOR    = 1300,
+    parameter int CHORD_FLOOR       = 16
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -78,7 +78,7 @@ module pll_sequencer #(
     localparam logic [3:0] CAUSE_TIMEOUT = 4'd4;
     localparam logic [3:0] CAUSE_ABORT   = 4'd5;
 
-    localparam int LONGEST    = BIAS_WAIT_CYCLES > NARROW_SLOPE_CYCLES ? BIAS_WAIT_CYCLES : NARROW_SLOPE_CYCLES;
+    localparam int LONGEST    = BIAS_WAIT_CYCLES > NARROW_CYCLES ? BIAS_WAIT_CYCLES : NARROW_CYCLES;
     localparam int TIMER_BITS = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
 
     localparam logic [TIMER_BITS-1:0] BIAS_LAST     = TIMER_BITS'(BIAS_WAIT_CYCLES - 1);
@@ -87,9 +87,9 @@ module pll_sequencer #(
     localparam logic [TIMER_BITS-1:0] RING_LAST     = TIMER_BITS'(RING_START_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST  = TIMER_BITS'(HANDSHAKE_TIMEOUT - 1);
     localparam logic [TIMER_BITS-1:0] SEARCH_LAST   = TIMER_BITS'(SEARCH_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] WIDE_LAST     = TIMER_BITS'(WIDE_SLOPE_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] MIDDLE_LAST   = TIMER_BITS'(MIDDLE_SLOPE_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] NARROW_LAST   = TIMER_BITS'(NARROW_SLOPE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] WIDE_LAST     = TIMER_BITS'(WIDE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] MIDDLE_LAST   = TIMER_BITS'(MIDDLE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] NARROW_LAST   = TIMER_BITS'(NARROW_CYCLES - 1);
 
     // ------------------------------------------------------------------------
     // State
@@ -201,13 +201,13 @@ module pll_sequencer #(
     );
 
     pll_code_rule #(
-        .K                   (K),
-        .RULE_CYCLES         (RULE_CYCLES),
-        .WIDE_SLOPE_CYCLES   (WIDE_SLOPE_CYCLES),
-        .MIDDLE_SLOPE_CYCLES (MIDDLE_SLOPE_CYCLES),
-        .NARROW_SLOPE_CYCLES (NARROW_SLOPE_CYCLES),
-        .COUNT_FLOOR         (COUNT_FLOOR),
-        .COMBINED_FLOOR      (COMBINED_FLOOR)
+        .K              (K),
+        .RULE_CYCLES    (RULE_CYCLES),
+        .WIDE_CYCLES    (WIDE_CYCLES),
+        .MIDDLE_CYCLES  (MIDDLE_CYCLES),
+        .NARROW_CYCLES  (NARROW_CYCLES),
+        .COUNT_FLOOR    (COUNT_FLOOR),
+        .COMBINED_FLOOR (COMBINED_FLOOR)
     ) code_rule (
         .clk        (clk),
         .reset_n    (reset_n),

@@ -37,8 +37,8 @@ module rule_test;
     pll_logic logic_top (.clk(1'b0), .rst_n(1'b0), .standby(1'b0), .fb(1'b0), .win(1'b0),
                          .addr(4'd0), .wdata(16'd0), .we(1'b0));
 
-    pll_code_rule #(.K({k}), .RULE_CYCLES({rule_cycles}), .WIDE_SLOPE_CYCLES({wide}),
-                    .MIDDLE_SLOPE_CYCLES({middle}), .NARROW_SLOPE_CYCLES({narrow}),
+    pll_code_rule #(.K({k}), .RULE_CYCLES({rule_cycles}), .WIDE_CYCLES({wide}),
+                    .MIDDLE_CYCLES({middle}), .NARROW_CYCLES({narrow}),
                     .COUNT_FLOOR({floor}), .COMBINED_FLOOR({combined_floor})) code_rule (
         .clk(clk), .reset_n(reset_n), .start(code_start), .inner(inner), .outer(outer),
         .half(half), .done(code_done), .error(code_error), .cause(code_cause), .code(code));
@@ -51,7 +51,7 @@ module rule_test;
 
     initial begin
         $display("constants %0d %0d %0d %0d %0d %0d %0d %0d", logic_top.K, logic_top.RULE_CYCLES,
-                 logic_top.WIDE_SLOPE_CYCLES, logic_top.MIDDLE_SLOPE_CYCLES, logic_top.NARROW_SLOPE_CYCLES,
+                 logic_top.WIDE_CYCLES, logic_top.MIDDLE_CYCLES, logic_top.NARROW_CYCLES,
                  logic_top.COUNT_FLOOR, logic_top.COMBINED_FLOOR, logic_top.CHORD_FLOOR);
         for (int t = 2; t <= 29; t++)
             $display("pair %0d %0d", t, logic_top.sequencer.pair_half(5'(t)));

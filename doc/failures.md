@@ -410,3 +410,45 @@ load, so eight cores cannot finish it in under about 18 minutes, and the model
 bench, which its planted fault runs again at every corner, is the largest
 share (about 15 CPU-minutes a corner). The next step is to cut the model
 bench's own runs.
+
+## 40. Slope chords clamped at the ends of the string
+
+Where s ± 8 ran past an end of the string, the code came from the inner chord
+alone, which reads the S-shaped curve's slope high near the knees (+6.5, +22.6
+and +45% at stored taps 4, 3 and 2 at tt), so the code was 11% or more low.
+The curvature-cancelling form on shorter chords multiplies the count error,
+since 8·Δn_h − Δn_2h carries ±9 counts for ±1 in each chord. At 4096 cycles a
+count it read 192 counts at tap 28 at ss (±4.7%), and even the pair of s ± 4
+and s ± 8 read only 640 to 990 counts at ss on the stored tuning tables.
+
+Fix: the code is taken on the widest pair of chords that fits the string, and
+the combination must reach 1300 counts (0.7%). The counts are lengthened as
+the following table gives, so the counter has 17 bits and a register
+(COUNT_HIGH) holds the top bits of the four counts.
+
+| Stored taps | Chords | Cycles a count | Least 8·Δn_h − Δn_2h, stored tables | Calibration, logic bench |
+|---|---|---|---|---|
+| 8 to 23 | s ± 4, s ± 8 | 16384 | 2331 (ss, tap 8) | 281 to 284 µs |
+| 4 to 7, 24 to 27 | s ± 2, s ± 4 | 32768 | 1368 (ss, tap 4) | 544 to 546 µs |
+| 2, 3, 28, 29 | s ± 1, s ± 2 | 114688 | 1510 (ff, tap 2) | 1854 to 1857 µs |
+
+A count of 2^17 cycles at taps 2 and 3 would overflow the counter, and the
+fastest band at ff needs 98,800 cycles there, so that pair counts 7 × 2^14.
+The code is round(3K·w/D) with w = 4, 4 and 7 for the three pairs, so K is
+unchanged. The calibration at taps 2, 3, 28 and 29 takes 1.86 ms, three times
+the 0.6 ms first estimated, because the end of the string flattens most at
+its bottom and one count length serves both ends.
+
+On the measured curves the chord of taps 8 and 24 never stores taps 2 to 4: a
+target at taps 0 to 4 of the slowest band is stored at tap 5 or 6 at every
+corner (the rule on the stored tuning tables), because the curve flattens
+below tap 8. The logic bench therefore reaches taps 2 to 4 on straight curves.
+
+## 41. Standby during a calibration after loss of lock
+
+With auto-recalibration set, lost starts a calibration, and a standby in
+mid-count aborted it with cal_error and dropped the request, so the woken
+loop went to HALT and stayed open with valid codes committed. Fix: an abort
+by standby keeps the request, so wake calibrates again. The logic bench runs
+this case and the plain standby in mid-count, and both end in cal_done and
+lock.
