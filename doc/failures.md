@@ -414,12 +414,13 @@ bench's own runs.
 ## 40. Slope chords clamped at the ends of the string
 
 Where s ± 8 ran past an end of the string, the code came from the inner chord
-alone, which reads the S-shaped curve's slope high near the knees (+6.5, +22.6
-and +45% at stored taps 4, 3 and 2 at tt), so the code was 11% or more low.
-The curvature-cancelling form on shorter chords multiplies the count error,
-since 8·Δn_h − Δn_2h carries ±9 counts for ±1 in each chord. At 4096 cycles a
-count it read 192 counts at tap 28 at ss (±4.7%), and even the pair of s ± 4
-and s ± 8 read only 640 to 990 counts at ss on the stored tuning tables.
+alone, which reads the S-shaped curve's slope high near the knees. On the
+stored tuning tables (schematic) it read +6.5, +23 and +46% at stored taps 4,
+3 and 2 at tt, and up to +75% at ff, so the code was 11% or more low. The
+curvature-cancelling form on shorter chords multiplies the count error, since
+8·Δn_h − Δn_2h carries ±9 counts for ±1 in each chord. At 4096 cycles a count
+it read 191 counts at tap 28 at ss (±4.7%), and even the pair of s ± 4 and
+s ± 8 read only 640 to 990 counts at ss on the same tables.
 
 Fix: the code is taken on the widest pair of chords that fits the string, and
 the combination must reach 1300 counts (0.7%). The counts are lengthened as
@@ -430,14 +431,29 @@ the following table gives, so the counter has 17 bits and a register
 |---|---|---|---|---|
 | 8 to 23 | s ± 4, s ± 8 | 16384 | 2331 (ss, tap 8) | 281 to 284 µs |
 | 4 to 7, 24 to 27 | s ± 2, s ± 4 | 32768 | 1368 (ss, tap 4) | 544 to 546 µs |
-| 2, 3, 28, 29 | s ± 1, s ± 2 | 114688 | 1510 (ff, tap 2) | 1854 to 1857 µs |
+| 2, 3, 28, 29 | s ± 1, s ± 2 | 114688 | 1504 (ff, tap 2) | 1854 to 1857 µs |
 
 A count of 2^17 cycles at taps 2 and 3 would overflow the counter, and the
 fastest band at ff needs 98,800 cycles there, so that pair counts 7 × 2^14.
 The code is round(3K·w/D) with w = 4, 4 and 7 for the three pairs, so K is
 unchanged. The calibration at taps 2, 3, 28 and 29 takes 1.86 ms, three times
-the 0.6 ms first estimated, because the end of the string flattens most at
-its bottom and one count length serves both ends.
+the 0.6 ms planned, because the string's bottom end flattens most and one
+count length serves both ends.
+
+On the stored tuning tables the rule reads within 1.7% of the local slope (the
+central difference over ±1 tap) at stored taps 3 to 29 at every corner, and
++3.5% (ss) and −2.8% (ff) at tap 2. The model bench (schematic ring, model
+calibration) gives slope_error 1.32% at tt, 2.25% at ss (N = 28, band 2, tap
+14) and 0.26% at ff, every stored tap there using the pair of s ± 4 and s ± 8.
+The miss at ss comes from the bench's ring runs and not from the rule. The
+frequency that a ring run reads at a tap depends on the steps before it, by up
+to 0.13% at ss. Grouped over three decks, as the bench runs them, taps 18 and
+22 of band 2 read 0.06% fast against the deck of the stored tables, which
+steps one tap at a time, and the counted slope moves by 2.2%. Grouped over two
+decks, the same calibration reads +0.57%. On the one-tap staircase the rule
+reads within 0.35% at taps 6 to 29 and within 1.5% at taps 3 to 5 of bands 2
+and 3 at ss. The counted taps must be run with the same steps into each tap as
+the local slope for the row to measure the rule.
 
 On the measured curves the chord of taps 8 and 24 never stores taps 2 to 4: a
 target at taps 0 to 4 of the slowest band is stored at tap 5 or 6 at every
