@@ -466,7 +466,7 @@ class Bench:
         await self.write(CTRL, ENABLE)
 
     async def lost_in_standby_case(self):
-        """R27: the recalibration that lost starts is aborted by standby, and wake calibrates again."""
+        """The recalibration that lost starts is aborted by standby, and wake calibrates again."""
         case = "standby in mid-count after lost"
         self.begin(case)
         dut = self.dut

@@ -17,8 +17,10 @@ RTL = ROOT / "rtl"
 CODE, TAP = 0, 1
 
 # Both rules are run on a list of cases in one Icarus run. The bench also
-# prints the constants that pll_logic passes to its rules, so that the rules
-# are checked with the RTL's own values.
+# prints the constants that pll_logic passes to its rules and the sequencer's
+# slope pair at every stored tap, and a code case names its stored tap, whose
+# pair the sequencer's own function gives, so that the rules are checked with
+# the RTL's own values.
 BENCH = """
 `timescale 1ns / 1ps
 
