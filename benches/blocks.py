@@ -216,6 +216,11 @@ def restart(corner, folder, band, vctrl, ratio, reference_hz=250e6, enable_s=0.2
 # deck's 1 kohm with 0.45 ns, so a step waits 1.5 ns plus 0.1 ns a tap of change.
 WARM_NS   = 5.0
 WINDOW_NS = 2.0
+
+# The staircases run at a 2 ps maximum step against the oscillator bench's 1.5 ps, which cuts their
+# CPU by a quarter. It reads the ring 0.03% slower, smoothly with frequency (band 2 at ss, schematic,
+# at 7.41 and 7.94 GHz), so a one-tap difference moves by under 0.2% and the counts by one at most.
+STAIRCASE_STEP_PS = 2.0
 CONTROL   = re.compile(r"^\.control\n.*?^\.endc$", re.M | re.S)
 
 
@@ -230,7 +235,7 @@ def step_ends(steps, vdd, warm_ns=WARM_NS, window_ns=WINDOW_NS):
     return ends
 
 
-def staircase_deck(corner, steps, stem, ends):
+def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS):
     """The oscillator bench's deck with the band code and vctrl stepped through (band, vctrl) pairs.
 
     The ring starts at the first pair and keeps running, so that its bias nodes leave the start-up
@@ -250,7 +255,7 @@ def staircase_deck(corner, steps, stem, ends):
         text, found = line.subn(f"{name} {node} 0 pwl({source})", text)
         if found != 1:
             raise ngspice.SimulationError(f"the oscillator deck has no source {name}")
-    control = (f".control\nset num_threads=1\ntran {osc.STEP_PS}p {ends[-1]:.4f}n 0 {osc.STEP_PS}p\n"
+    control = (f".control\nset num_threads=1\ntran {step_ps:g}p {ends[-1]:.4f}n 0 {step_ps:g}p\n"
                f"wrdata {stem}.dat v(out)\n.endc")
     text, replaced = CONTROL.subn(lambda _: control, text)
     if replaced != 1:
@@ -258,14 +263,14 @@ def staircase_deck(corner, steps, stem, ends):
     return text
 
 
-def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS):
+def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS):
     """Settled ring frequency (Hz) at each (band, vctrl) pair, from the last window_ns of its step."""
     steps = list(steps)
     if not steps:
         raise ValueError("no ring settings")
     ends = step_ends(steps, corner.vdd, window_ns=window_ns)
     path = Path(folder) / stem
-    ngspice.run(staircase_deck(corner, steps, stem, ends), path, stem)
+    ngspice.run(staircase_deck(corner, steps, stem, ends, step_ps), path, stem)
     time, columns = ngspice.table(path / f"{stem}.dat", ["out"])
     edges = measure.crossings(time, columns["out"], corner.vdd / 2)
     return [pair_fit_frequency(edges[(edges > (end - window_ns) * 1e-9) & (edges <= end * 1e-9)]) for end in ends]

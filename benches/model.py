@@ -38,9 +38,10 @@ class BenchError(RuntimeError):
 
 
 class Missing(Exception):
-    def __init__(self, band, tap):
+    def __init__(self, band, tap, ladder=None):
         super().__init__(f"band {band} tap {tap} not measured")
         self.pair = (band, tap)
+        self.ladder = ladder
 
 
 # ----------------------------------------------------------------------------
@@ -110,6 +111,23 @@ def chunks(items, count):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
+def ladder_taps(tap):
+    """Taps of the slope ladder of a stored tap, in the order run: a step in, then s - 2h to s + 2h.
+
+    Every step moves h taps, the inner half span of the tap's pair, so that each counted tap follows
+    the same step and what is left of its settling cancels in the chords. The ladder climbs where
+    s - 3h lies on the string and comes down from s + 3h where it does not.
+    """
+    half, _ = calibration.slope_pair(tap)
+    rungs = [tap + offset * half for offset in (-3, -2, -1, 0, 1, 2)]
+    if rungs[0] >= 0:
+        return rungs
+    rungs = [tap - offset * half for offset in (-3, -2, -1, 0, 1, 2)]
+    if rungs[0] > calibration.LAST_TAP:
+        raise BenchError(f"no slope ladder fits around tap {tap}")
+    return rungs
+
+
 class Ring:
     """Settled ring frequencies at the taps that calibration asks for, a few staircase decks a pass."""
 
@@ -118,50 +136,70 @@ class Ring:
         self.folder = Path(folder)
         self.workers = workers
         self.frequencies = {}
+        self.ladders = {}
         self.passes = 0
+
+    def _run(self, groups, name):
+        """The groups' steps over at most workers decks side by side, and each group's frequencies."""
+        parts = chunks(groups, min(self.workers, len(groups)))
+        self.passes += 1
+        steps = [[step for group in part for step in group] for part in parts]
+        stems = [f"{name}{self.passes:02d}_{index}" for index in range(len(parts))]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            rows = list(pool.map(_measure_steps, [self.corner] * len(parts), [self.folder] * len(parts), steps,
+                                 stems))
+        found = []
+        for part, row in zip(parts, rows):
+            start = 0
+            for group in part:
+                found.append(row[start:start + len(group)])
+                start += len(group)
+        return found
 
     def measure(self, pairs):
         wanted = sorted(set(pairs) - set(self.frequencies))
         if not wanted:
             return
-        self.passes += 1
         parts = chunks(wanted, min(self.workers, len(wanted)))
-        stems = [f"ring{self.passes:02d}_{index}" for index in range(len(parts))]
-        arguments = ([self.corner] * len(parts), [self.folder] * len(parts), parts, stems)
-        if len(parts) == 1:
-            rows = [_measure_steps(*[argument[0] for argument in arguments])]
-        else:
-            with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-                rows = list(pool.map(_measure_steps, *arguments))
-        for part, row in zip(parts, rows):
+        for part, row in zip(parts, self._run(parts, "ring")):
             self.frequencies.update(zip(part, row))
+
+    def measure_ladders(self, centres):
+        """The slope ladder of each (band, stored tap), kept apart from the other runs' frequencies."""
+        wanted = sorted(set(centres) - set(self.ladders))
+        if not wanted:
+            return
+        groups = [[(band, item) for item in ladder_taps(tap)] for band, tap in wanted]
+        for (band, tap), group, row in zip(wanted, groups, self._run(groups, "slope")):
+            self.ladders[(band, tap)] = {item: value for (_, item), value in zip(group[1:], row[1:])}
+            for (_, item), value in zip(group[1:], row[1:]):
+                self.frequencies.setdefault((band, item), value)
 
     def local(self, centres):
         """Frequencies one tap either side of each (band, tap) centre and at it, in runs of their own.
 
-        Each centre is stepped into from two taps below, so that the three points follow equal
-        one-tap steps and what is left of a step's settling cancels in their differences.
+        Each centre is run up from two taps below and down from two taps above, in one-tap steps,
+        and the two readings of each point are averaged. What is left of a step's settling, and the
+        ring's slow drift after its start, then cancel between the two directions.
         """
-        groups = [[(band, tap + offset) for offset in (-2, -1, 0, 1)] for band, tap in sorted(set(centres))]
-        parts = chunks(groups, min(self.workers, len(groups)))
-        self.passes += 1
-        steps = [[step for group in part for step in group] for part in parts]
-        stems = [f"local{self.passes:02d}_{index}" for index in range(len(parts))]
-        arguments = ([self.corner] * len(parts), [self.folder] * len(parts), steps, stems)
-        if len(parts) == 1:
-            rows = [_measure_steps(*[argument[0] for argument in arguments])]
-        else:
-            with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-                rows = list(pool.map(_measure_steps, *arguments))
-        found = {}
-        for part, row in zip(steps, rows):
-            for index in range(0, len(part), 4):
-                band, tap = part[index + 2]
-                found[(band, tap)] = row[index + 1:index + 4]
-        return found
+        centres = sorted(set(centres))
+        groups = []
+        for band, tap in centres:
+            groups += [[(band, tap + offset) for offset in (-2, -1, 0, 1)],
+                       [(band, tap - offset) for offset in (-2, -1, 0, 1)]]
+        rows = self._run(groups, "local")
+        return {centre: list((np.array(rows[2 * index][1:]) + np.array(rows[2 * index + 1][1:][::-1])) / 2)
+                for index, centre in enumerate(centres)}
 
     def counter(self, ratio):
         def counted(band, tap, cycles):
+            if cycles != calibration.SEARCH_CYCLES:
+                # slope counts come from the stored tap's ladder
+                point = stored_point(self, ratio)
+                rungs = self.ladders.get(point) if point and point[0] == band else None
+                if rungs is None or tap not in rungs:
+                    raise Missing(band, tap, ladder=point)
+                return count(rungs[tap], cycles, ratio)
             if (band, tap) not in self.frequencies:
                 raise Missing(band, tap)
             return count(self.frequencies[(band, tap)], cycles, ratio)
@@ -173,13 +211,7 @@ def companions(ring, ratio, band, tap):
     chord = calibration.CHORD_TAPS
     if tap in chord:
         return {(band, item) for item in chord}
-    counted = ring.counter(ratio)
-    try:
-        stored = calibration.stored_tap(counted(band, chord[0], calibration.SEARCH_CYCLES),
-                                        counted(band, chord[1], calibration.SEARCH_CYCLES))
-    except (Missing, calibration.CalibrationError):
-        return {(band, tap)}
-    return {(band, item) for item in calibration.slope_taps(stored)} | {(band, tap)}
+    return {(band, tap)}
 
 
 def stored_point(ring, ratio):
@@ -207,17 +239,23 @@ def calibrate_all(ring, ratios=RATIOS, k=calibration.K, on_stored=None):
             if all(points.values()):
                 on_stored(points)
                 on_stored = None
-        wanted = set()
+        wanted, ladders = set(), set()
         for ratio in list(pending):
             try:
                 results[ratio] = calibration.calibrate(ring.counter(ratio), k=k)
             except Missing as missing:
-                wanted |= companions(ring, ratio, *missing.pair)
+                if missing.ladder:
+                    ladders.add(missing.ladder)
+                else:
+                    wanted |= companions(ring, ratio, *missing.pair)
                 continue
             except calibration.CalibrationError as error:
                 results[ratio] = error
             pending.remove(ratio)
-        ring.measure(wanted)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(ring.measure, wanted), pool.submit(ring.measure_ladders, ladders)]
+            for job in jobs:
+                job.result()
     return results
 
 
@@ -524,9 +562,10 @@ def chord_forms(ring, result, ratio, cycles=calibration.RULE_CYCLES):
     """Counted slope per tap of the inner and the outer chord of the stored tap's pair alone."""
     band, tap = result["band"], result["tap"]
     half, _ = calibration.slope_pair(tap)
+    rungs = ring.ladders[(band, tap)]
     found = {}
     for name, span in (("inner", half), ("outer", 2 * half)):
-        counts = [count(ring.frequencies[(band, item)], cycles, ratio) for item in (tap - span, tap + span)]
+        counts = [count(rungs[item], cycles, ratio) for item in (tap - span, tap + span)]
         found[name] = (counts[1] - counts[0]) / (2 * span)
     return found
 

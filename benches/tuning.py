@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from benches import blocks, ngspice
+from benches import blocks, ngspice, osc
 from model import plant
 
 # Every tap is measured. One-tap secants of the ring's S-shaped curve change by up to 15% a
@@ -23,8 +23,9 @@ MAX_JOBS = 2
 def measure_band(corner, folder, band, taps=TAPS, settled=False):
     voltages = [plant.tap_voltage(tap, corner.vdd) for tap in taps]
     if settled:
+        # the stored tables keep the oscillator bench's step
         return blocks.staircase_frequencies(corner, folder, [(band, voltage) for voltage in voltages],
-                                            f"band{band:02d}")
+                                            f"band{band:02d}", step_ps=osc.STEP_PS)
     return blocks.ring_frequencies(corner, folder, band, voltages)
 
 

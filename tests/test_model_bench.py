@@ -86,6 +86,10 @@ def test_lock_point_on_a_parabola():
 # Calibration on the measured ring
 # ----------------------------------------------------------------------------
 
+def linear_hz(band, tap):
+    return 7.75e9 * 1.07 ** (4 - band) + 4.4e9 * (plant.tap_voltage(tap, 0.70) - plant.tap_voltage(16, 0.70))
+
+
 class LinearRing(bench.Ring):
     """Bands 7% apart, each a straight line of 4.4 GHz/V; band 4 at 7.75 GHz at tap 16."""
 
@@ -93,14 +97,13 @@ class LinearRing(bench.Ring):
         super().__init__(CORNER, "/nonexistent")
         self.asked = []
 
-    def measure(self, pairs):
-        found = self.frequencies
-        wanted = sorted(set(pairs) - set(found))
-        if wanted:
-            self.asked.append(wanted)
-        for band, tap in wanted:
-            found[(band, tap)] = (7.75e9 * 1.07 ** (4 - band)
-                                  + 4.4e9 * (plant.tap_voltage(tap, 0.70) - plant.tap_voltage(16, 0.70)))
+    def _run(self, groups, name):
+        self.asked.append([step for group in groups for step in group])
+        return [[linear_hz(band, tap) for band, tap in group] for group in groups]
+
+
+def fill_ladder(ring, band, tap, frequency):
+    ring.ladders[(band, tap)] = {item: frequency(item) for item in bench.ladder_taps(tap)[1:]}
 
 
 def test_calibration_on_the_ring_matches_the_rule():
@@ -109,11 +112,32 @@ def test_calibration_on_the_ring_matches_the_rule():
     assert results[31]["band"] == 4 and results[31]["tap"] == 16
     exact = calibration.calibrate(ring.counter(24))
     assert results[24] == exact
-    # tap 16 of every band first, then the chords, then the slope taps
+    # tap 16 of every band first, then the chords, then each stored tap's ladder of equal steps
     assert len(ring.asked) == 3
-    assert {(4, tap) for tap in (8, 12, 20, 24)} <= set(ring.frequencies)
-    assert {(4, 12), (4, 20)} <= set(ring.asked[2])
     assert len(ring.asked[0]) == calibration.BANDS
+    assert ring.asked[2][:6] == [(4, tap) for tap in (4, 8, 12, 16, 20, 24)]
+    assert set(ring.ladders[(4, 16)]) == {8, 12, 16, 20, 24}
+
+
+def test_ladders_climb_or_come_down_in_steps_of_the_pair():
+    assert bench.ladder_taps(16) == [4, 8, 12, 16, 20, 24]
+    assert bench.ladder_taps(9) == [21, 17, 13, 9, 5, 1]
+    assert bench.ladder_taps(5) == [11, 9, 7, 5, 3, 1]
+    assert bench.ladder_taps(26) == [20, 22, 24, 26, 28, 30]
+    assert bench.ladder_taps(2) == [5, 4, 3, 2, 1, 0]
+    assert bench.ladder_taps(29) == [26, 27, 28, 29, 30, 31]
+    with pytest.raises(ValueError):
+        bench.ladder_taps(1)
+
+
+def test_slope_counts_come_from_the_ladder_and_not_from_other_runs():
+    ring = LinearRing()
+    bench.calibrate_all(ring, ratios=(31,))
+    # a different reading of tap 24 in the chords' pass leaves the slope count alone
+    before = ring.counter(31)(4, 24, 16384)
+    ring.ladders[(4, 16)][24] *= 1.001
+    assert ring.counter(31)(4, 24, 16384) > before
+    assert ring.counter(31)(4, 24, calibration.SEARCH_CYCLES) == bench.count(linear_hz(4, 24), 512, 31)
 
 
 def test_stored_taps_are_given_once_before_the_slope_pass():
@@ -143,14 +167,25 @@ def test_local_runs_step_into_each_centre(monkeypatch):
 
     def fake(corner, folder, steps, stem):
         seen.append(list(steps))
-        return [1e9 * band + 1e6 * tap for band, tap in steps]
+        # a ring that reads 10 kHz slower at every later step, and 50 kHz high after a step up
+        found, last = [], None
+        for index, (band, tap) in enumerate(steps):
+            overshoot = 50e3 if last is not None and tap > last else -50e3 if last is not None else 0.0
+            found.append(1e9 * band + 1e6 * tap - 10e3 * index + overshoot)
+            last = tap
+        return found
 
     monkeypatch.setattr(bench, "_measure_steps", fake)
     ring = bench.Ring(CORNER, "/nonexistent", workers=1)
     found = ring.local([(4, 12), (6, 20), (4, 12)])
-    assert seen == [[(4, 10), (4, 11), (4, 12), (4, 13), (6, 18), (6, 19), (6, 20), (6, 21)]]
-    assert found[(4, 12)] == [4.011e9, 4.012e9, 4.013e9]
-    assert found[(6, 20)] == [6.019e9, 6.02e9, 6.021e9]
+    assert seen == [[(4, 10), (4, 11), (4, 12), (4, 13), (4, 14), (4, 13), (4, 12), (4, 11),
+                     (6, 18), (6, 19), (6, 20), (6, 21), (6, 22), (6, 21), (6, 20), (6, 19)]]
+    # the drift and the overshoot leave the slope between the two outer points untouched
+    low, middle, high = found[(4, 12)]
+    assert high - low == pytest.approx(2e6, abs=1e-3)
+    assert abs(middle - 4.012e9) < 100e3
+    outer = found[(6, 20)]
+    assert outer[2] - outer[0] == pytest.approx(2e6, abs=1e-3)
 
 
 def test_calibration_error_is_kept_per_ratio():
@@ -448,7 +483,8 @@ def test_staircase_deck_steps_every_source():
     assert lines["Vb0"].rstrip(")").split()[-1] == "0" and "0.7" in lines["Vb0"]
     assert lines["Vb3"].rstrip(")").split()[-1] == "0.7"
     assert lines["Vb2"].count("0.7") == 5
-    assert "tran" in text and text.count(".control") == 1
+    assert "tran 2p " in text and text.count(".control") == 1
+    assert "tran 1.5p " in blocks.staircase_deck(CORNER, steps, "x", blocks.step_ends(steps, 0.70), step_ps=1.5)
 
 
 def test_pair_fit_ignores_alternating_periods():
@@ -463,20 +499,17 @@ def test_pair_fit_ignores_alternating_periods():
 def test_chord_forms_on_a_straight_and_a_bent_band():
     ring = calibrated_ring()
     result = {"band": 4, "tap": 16}
-    for tap in range(32):
-        ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * tap
+    fill_ladder(ring, 4, 16, lambda tap: 7.0e9 + 50e6 * tap)
     forms = bench.chord_forms(ring, result, 31)
     per_tap = 4096 * 50e6 / (31 * 250e6)
     assert forms["inner"] == pytest.approx(per_tap, rel=2e-3)
     assert forms["outer"] == pytest.approx(per_tap, rel=2e-3)
     # a cubic bend: the longer chord reads lower
-    for tap in range(32):
-        ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * (tap - 16) - 0.1e6 * (tap - 16) ** 3
+    fill_ladder(ring, 4, 16, lambda tap: 7.0e9 + 50e6 * (tap - 16) - 0.1e6 * (tap - 16) ** 3)
     forms = bench.chord_forms(ring, result, 31)
     assert forms["outer"] < forms["inner"] < per_tap
     # tap 5 takes the chords s +- 2 and s +- 4
-    for tap in range(32):
-        ring.frequencies[(4, tap)] = 7.0e9 + 50e6 * (tap - 5) - 0.1e6 * (tap - 5) ** 3
+    fill_ladder(ring, 4, 5, lambda tap: 7.0e9 + 50e6 * (tap - 5) - 0.1e6 * (tap - 5) ** 3)
     forms = bench.chord_forms(ring, {"band": 4, "tap": 5}, 31)
     assert forms["outer"] < forms["inner"] < per_tap
     assert forms["inner"] == pytest.approx(4096 * (50e6 - 0.1e6 * 4) / (31 * 250e6), rel=2e-3)
@@ -491,6 +524,8 @@ def test_lock_cases_for_several_ratios():
     ring = Straight(CORNER, "/nonexistent")
     for tap in range(32):
         ring.frequencies[(4, tap)] = 7.75e9 + 50e6 * (tap - 16)
+    for tap in (16, 11):
+        fill_ladder(ring, 4, tap, lambda item: 7.75e9 + 50e6 * (item - 16))
     counts = {tap: bench.count(ring.frequencies[(4, tap)], 16384, 31) for tap in range(32)}
     good = {31: {"band": 4, "tap": 16, "count_a": counts[8], "count_c": counts[12], "count_d": counts[20],
                  "count_b": counts[24]},

@@ -5,8 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import ngspice
-from benches import blocks, tuning
+from benches import blocks, ngspice, osc, tuning
 from model import plant
 
 CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
@@ -36,8 +35,9 @@ def test_settled_generator_steps_every_tap(monkeypatch, tmp_path):
     corner = ngspice.current_corner("tt_0p70V_25C")
     asked = []
 
-    def fake(corner_, folder, steps, stem):
+    def fake(corner_, folder, steps, stem, step_ps):
         asked.append(steps)
+        assert step_ps == osc.STEP_PS
         return [7e9 + 4e9 * voltage for _, voltage in steps]
 
     monkeypatch.setattr(blocks, "staircase_frequencies", fake)
