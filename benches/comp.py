@@ -39,8 +39,8 @@ SETTING      = 10e3          # sets vctrl's DC level, low enough that leakage mo
 HOLDING      = 1e6           # the same in the kickback run, where vctrl must hold its own charge
 OVERDRIVES   = (1e-3, 0.1e-3)
 # Overdrive and sign of each cycle of the decision run; the first sets the output and is not timed. The
-# last pair asks for a decision at 0.1 mV right after one at 20 mV of the other sign, the largest step
-# that the tracker meets after lock (a lock point most of a tap from the stored tap).
+# last pair asks for 0.1 mV right after 20 mV of the other sign, more than the distance of a fresh lock
+# point from its stored tap (under one tap, 13 mV).
 DECISIONS    = ((1e-3, -1), (1e-3, 1), (1e-3, -1), (0.1e-3, 1), (0.1e-3, -1), (20e-3, 1), (0.1e-3, -1))
 KICK_CYCLES  = 3
 LOAD_FINS    = 2             # flip-flop data input
@@ -69,7 +69,7 @@ def reading(time, common, difference, level, start):
 
 
 def trip_points(differences, inputs, slope):
-    """Input difference at which each copy's latch balances, from its difference at the metric time."""
+    """Input difference at which each copy's latch balances, from its difference at its reading."""
     differences = np.asarray(differences, dtype=float)
     inputs = np.asarray(inputs, dtype=float)
     if differences.shape != inputs.shape or differences.ndim != 1 or differences.size == 0:
@@ -124,6 +124,14 @@ def decision_times(time, clock, output, level, expected):
         found = found[(found > edges[index]) & (found < ends[index])]
         delays.append(found[0] - edges[index] if found.size else np.nan)
     return np.array(delays), wrong
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("no values, or one that is not finite")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def cycle_charges(time, current, edges):
@@ -411,7 +419,7 @@ def offsets(corner, folder, block, found, levels, seeds):
              for number, (name, length, fins) in enumerate(found)]
     cases += [(f"comp_s{seed}", pump.monte_carlo_offsets(found, seed), level, resistance, 0.0)
               for seed in range(1, seeds + 1)]
-    ngspice.announce(f"{len(cases)} single decisions, one-sigma devices and seeds", 35)
+    ngspice.announce(f"{len(cases)} single decisions, one-sigma devices and seeds", 25)
     at, applied, _ = read_all(corner, folder, "spread", cases, block, FIRST_EDGE + np.max(after) + READ_MARGIN,
                               guesses)
     perturbed = np.concatenate(([trips[TAP]], trip_points(at[:len(found)], applied[:len(found)], slopes[TAP])))
@@ -433,8 +441,8 @@ def measure_all(corner, folder, seeds):
     figures["offset_3sigma_monte_carlo_mv"] = 3 * monte_carlo * 1e3
     figures["offset_sigma_error_pct"] = float(pump.sigma_error_pct(sigma, monte_carlo))
     figures["offset_mean_monte_carlo_mv"] = float(np.mean(spread)) * 1e3
-    figures["systematic_offset_mv"] = max(trips.values(), key=abs) * 1e3
-    figures["offset_worst_mv"] = (max(abs(value) for value in trips.values()) + 3 * sigma) * 1e3
+    figures["systematic_offset_mv"] = largest_magnitude(trips.values()) * 1e3
+    figures["offset_worst_mv"] = (abs(largest_magnitude(trips.values())) + 3 * sigma) * 1e3
     figures["seeds"] = seeds
     figures["devices"] = len(found)
     print("# trip moved most by " + ", ".join(f"{found[i][0]} {shifts[i] * 1e6:.1f} uV"

@@ -1,0 +1,202 @@
+# ============================================================================
+# test_comp.py    Known answers for the comparator bench's measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import comp
+from benches.measure import MeasurementError
+
+VDD = 0.7
+
+
+# ----------------------------------------------------------------------------
+# Latch reading and trip points
+# ----------------------------------------------------------------------------
+
+def latch(offset, gain=100.0, inputs=(0.0,)):
+    """Common mode falling from vdd after 1 ns, difference growing with the input past the offset."""
+    time = np.linspace(0, 2e-9, 2001)
+    common = np.where(time < 1e-9, VDD, VDD - (time - 1e-9) * 0.7e9)
+    return time, common, [gain * (value - offset) * np.clip((time - 1e-9) / 1e-9, 0, None) for value in inputs]
+
+
+def test_reading_known_answer():
+    time, common, (difference,) = latch(0.2e-3, inputs=(1e-3,))
+    value, when = comp.reading(time, common, difference, 0.8 * VDD, 0.5e-9)
+    assert when == pytest.approx(1.2e-9, abs=2e-12)
+    assert value == pytest.approx(100 * 0.8e-3 * 0.2, rel=1e-3)
+
+
+def test_reading_refuses_a_latch_that_never_fires():
+    time = np.linspace(0, 2e-9, 201)
+    with pytest.raises(MeasurementError):
+        comp.reading(time, np.full_like(time, VDD), np.zeros_like(time), 0.8 * VDD, 0.5e-9)
+
+
+def test_reading_refuses_garbled_input():
+    time, common, (difference,) = latch(0.0, inputs=(1e-3,))
+    with pytest.raises(MeasurementError):
+        comp.reading(time, np.where(time > 1.5e-9, math.nan, common), difference, 0.8 * VDD, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        comp.reading(time, common[:-1], difference, 0.8 * VDD, 0.5e-9)
+
+
+def test_trip_points_known_answer():
+    offset, gain = -0.3e-3, 150.0
+    inputs = np.array([-0.25e-3, 0.0, 0.25e-3])
+    differences = gain * (inputs - offset)
+    slope = comp.slope_of(differences[2], differences[0], inputs[2], inputs[0])
+    assert slope == pytest.approx(gain)
+    assert comp.trip_points(differences, inputs, slope) == pytest.approx([offset] * 3, abs=1e-12)
+
+
+def test_trip_point_sign():
+    slope = 100.0
+    assert comp.trip_points([+0.02], [0.0], slope)[0] == pytest.approx(-0.2e-3)
+    assert comp.trip_points([-0.02], [0.0], slope)[0] == pytest.approx(+0.2e-3)
+
+
+def test_swapped_input_is_caught():
+    with pytest.raises(MeasurementError):
+        comp.trip_points([0.01], [0.0], -100.0)
+    with pytest.raises(MeasurementError):
+        comp.slope_of(0.02, -0.02, -0.25e-3, 0.25e-3)
+
+
+def test_trip_points_refuse_garbled_input():
+    with pytest.raises(MeasurementError):
+        comp.trip_points([0.01, math.nan], [0.0, 0.0], 100.0)
+    with pytest.raises(MeasurementError):
+        comp.trip_points([0.01, 0.02], [0.0], 100.0)
+    with pytest.raises(MeasurementError):
+        comp.trip_points([0.01], [0.0], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Sigma and worst values
+# ----------------------------------------------------------------------------
+
+def test_offset_sigma_known_answer():
+    assert comp.offset_sigma([1e-5, 1e-5 + 3e-5, 1e-5 - 4e-5]) == pytest.approx(5e-5)
+
+
+def test_offset_sigma_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        comp.offset_sigma([1e-5])
+    with pytest.raises(MeasurementError):
+        comp.offset_sigma([1e-5, math.nan])
+
+
+def test_largest_magnitude_in_both_orders():
+    assert comp.largest_magnitude([0.02e-3, -0.07e-3, 0.05e-3]) == pytest.approx(-0.07e-3)
+    assert comp.largest_magnitude([0.05e-3, -0.07e-3, 0.02e-3][::-1]) == pytest.approx(-0.07e-3)
+    assert comp.largest_magnitude([0.08e-3, -0.07e-3]) == pytest.approx(0.08e-3)
+    assert comp.largest_magnitude([-0.07e-3, 0.08e-3]) == pytest.approx(0.08e-3)
+    with pytest.raises(MeasurementError):
+        comp.largest_magnitude([])
+
+
+# ----------------------------------------------------------------------------
+# Decision times
+# ----------------------------------------------------------------------------
+
+def decisions(delays, signs, period=4e-9, first=0.2e-9):
+    """A clock rising every period and an output that settles to each sign a given delay after its edge."""
+    time = np.linspace(0, first + len(signs) * period, 40001)
+    clock = np.where(((time - first) % period < period / 2) & (time >= first), VDD, 0.0)
+    output = np.zeros_like(time)
+    level = 0.0 if signs[0] < 0 else VDD
+    for index, (delay, sign) in enumerate(zip(delays, signs)):
+        switch = first + index * period + delay
+        target = VDD if sign > 0 else 0.0
+        output = np.where(time >= switch, target, output)
+        if index == 0:
+            output = np.where(time < switch, level, output)
+    return time, clock, output
+
+
+def test_decision_times_known_answer():
+    signs = [-1, 1, -1, 1]
+    time, clock, output = decisions([0.5e-9, 0.8e-9, 1.2e-9, 0.9e-9], signs)
+    delays, wrong = comp.decision_times(time, clock, output, VDD / 2, signs)
+    assert delays == pytest.approx([0.8e-9, 1.2e-9, 0.9e-9], abs=5e-12)
+    assert wrong == []
+
+
+def test_decision_times_catch_a_swapped_sign():
+    signs = [-1, 1, -1, 1]
+    time, clock, output = decisions([0.5e-9] * 4, signs)
+    _, wrong = comp.decision_times(time, clock, output, VDD / 2, [1, -1, 1, -1])
+    assert wrong == [0, 1, 2, 3]
+
+
+def test_decision_times_refuse_bad_sequences():
+    signs = [-1, 1, -1]
+    time, clock, output = decisions([0.5e-9] * 3, signs)
+    with pytest.raises(MeasurementError):
+        comp.decision_times(time, clock, output, VDD / 2, [-1, 1, 1])
+    with pytest.raises(MeasurementError):
+        comp.decision_times(time, clock, output, VDD / 2, [-1, 1, -1, 1, -1])
+    with pytest.raises(MeasurementError):
+        comp.decision_times(time, clock, output, VDD / 2, [-1, 0, 1])
+
+
+# ----------------------------------------------------------------------------
+# Kickback, ripple and power
+# ----------------------------------------------------------------------------
+
+def test_cycle_charges_known_answer():
+    time = np.linspace(0, 8e-9, 8001)
+    # 10 uA for 10 ps out and 5 uA for 10 ps back in each cycle: 0.1 fC moved, 0.05 fC net
+    phase = time % 4e-9
+    current = np.where((phase > 1e-9) & (phase < 1.01e-9), 10e-6, 0.0)
+    current = np.where((phase > 3e-9) & (phase < 3.01e-9), -5e-6, current)
+    nets, gross = comp.cycle_charges(time, current, [0.5e-9, 4.5e-9])
+    assert nets[0] == pytest.approx(0.05e-15, rel=0.05)
+    assert gross[0] == pytest.approx(0.1e-15, rel=0.05)
+
+
+def test_cycle_charges_refuse_bad_edges():
+    time = np.linspace(0, 8e-9, 801)
+    with pytest.raises(MeasurementError):
+        comp.cycle_charges(time, np.zeros_like(time), [4e-9, 1e-9])
+    with pytest.raises(MeasurementError):
+        comp.cycle_charges(time, np.zeros_like(time), [1e-9, 9e-9])
+    with pytest.raises(MeasurementError):
+        comp.cycle_charges(time, np.full_like(time, math.nan), [1e-9, 5e-9])
+
+
+def test_ripple_worst_cycle_in_both_orders():
+    time = np.linspace(0, 8e-9, 8001)
+    small = 0.35 + 20e-6 * np.sin(2 * np.pi * time / 1e-9)
+    large = 0.35 + 50e-6 * np.sin(2 * np.pi * time / 1e-9)
+    first = np.where(time < 4e-9, large, small)
+    second = np.where(time < 4e-9, small, large)
+    for wave in (first, second):
+        assert comp.ripple(time, wave, [0.0, 4e-9, 8e-9]) == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_ripple_refuses_garbled_input():
+    time = np.linspace(0, 8e-9, 81)
+    with pytest.raises(MeasurementError):
+        comp.ripple(time, np.full_like(time, 0.35), [1e-9])
+    with pytest.raises(MeasurementError):
+        comp.ripple(time[::-1], np.full_like(time, 0.35), [1e-9, 5e-9])
+
+
+def test_average_power_known_answer():
+    time = np.linspace(0, 8e-9, 801)
+    # ngspice gives a supply's delivered current as negative
+    assert comp.average_power(time, np.full_like(time, -50e-6), VDD, 1e-9, 5e-9) == pytest.approx(35e-6)
+
+
+def test_average_power_refuses_a_reversed_supply():
+    time = np.linspace(0, 8e-9, 801)
+    with pytest.raises(MeasurementError):
+        comp.average_power(time, np.full_like(time, 50e-6), VDD, 1e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        comp.average_power(time, np.full_like(time, -50e-6), 0.0, 1e-9, 5e-9)

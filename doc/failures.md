@@ -410,3 +410,27 @@ load, so eight cores cannot finish it in under about 18 minutes, and the model
 bench, which its planted fault runs again at every corner, is the largest
 share (about 15 CPU-minutes a corner). The next step is to cut the model
 bench's own runs.
+
+## 40. Comparator latch offset at ss
+
+The first comparator drove its output NAND latch from the latch nodes
+themselves, with an 8-fin latch tail and an 8-fin cross pair at 40 nm. The
+output latch settled on its balance point at the operating point and, once
+set, loaded one latch node more than the other, and the latch regenerated
+within about 20 ps of firing, before its input pair had integrated. Its
+cross pair then set the offset (175 µV a device at ss), and the comparator
+bench gave 0.96 mV three sigma by perturbation and 1.008 mV with the
+systematic offset at ss (schematic), over the 1 mV of the design review.
+
+Fix: equal inverters buffer the latch nodes into a NOR latch, the latch tail
+has 2 fins, the cross pair 16 fins at 80 nm and the latch inputs 48 fins at
+80 nm, and the stage loads rise to 36 and 18 kΩ. The comparator bench now
+gives 0.61 mV three sigma and 0.65 mV with the systematic offset at ss
+(schematic). The first clock delays also left the ss decision at 1.81 ns of
+the 2 ns comparing phase, and halving them gave 1.28 ns with the offset
+unchanged.
+
+The bench first read every copy's latch difference at one fixed time, so a
+moved clock device, which only shifts when the latch fires, appeared to move
+the trip point by 0.69 mV. Each copy is now read when its own latch common
+mode falls through 0.8 vdd.
