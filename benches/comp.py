@@ -46,6 +46,9 @@ KICK_CYCLES  = 3
 LOAD_FINS    = 2             # flip-flop data input
 LOAD_WIRE    = 2e-15         # route to the logic
 OPTIONS      = "method=trap reltol=1e-4"
+# When cold, either solver can end an operating point on a NaN from the device model where the other
+# converges at once, so a deck that fails is run again with the other.
+SOLVERS      = ("sparse", "klu")
 STEP         = 5e-12
 
 
@@ -212,6 +215,18 @@ def copy_lines(index, subcircuit, tap_level, tap_resistance, source, supply="vdd
         f"Cwf{index} ff{index} 0 {{0.15f*wire_scale}}"]
 
 
+def run_deck(title, corner, body, control, folder, name):
+    """One deck, with each solver in turn until one gets through; the last failure raises."""
+    for solver in SOLVERS:
+        text = ngspice.deck(title, corner, body, cells=CELLS, control=control, options=f"{solver} {OPTIONS}")
+        try:
+            return ngspice.run(text, folder, name if solver == SOLVERS[0] else f"{name}_{solver}")
+        except ngspice.SimulationError as error:
+            failure = error
+            print(f"# {name} failed with {solver}", file=sys.stderr)
+    raise failure
+
+
 def comparator_block():
     text = pump.netlist_text(CELLS)
     return pump.subcircuit(text, "pll_comp")
@@ -231,8 +246,7 @@ def tap_points(corner, folder, tap_list):
                                 f"It{tap}{side} 0 t{tap}{side} {current:g}"]
     control = "op\n" + "\n".join(f"let level{tap} = v(t{tap}a)\nlet pushed{tap} = v(t{tap}b)\n"
                                   f"print level{tap} pushed{tap}" for tap in tap_list)
-    text = ngspice.deck("comparator tap levels", corner, "\n".join(lines), cells=CELLS, control=control)
-    log = ngspice.run(text, folder, "taps")
+    log = run_deck("comparator tap levels", corner, "\n".join(lines), control, folder, "taps")
     found = {}
     for tap in tap_list:
         level, pushed = ngspice.values(log, f"level{tap}", f"pushed{tap}")
@@ -254,9 +268,7 @@ def starting_point(corner, folder, level, resistance):
     stepping, which takes most of its CPU; from these guesses it converges at once.
     """
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", clock_source(), *copy_lines(0, "pll_comp", level, resistance, "dc 0")]
-    text = ngspice.deck("comparator starting point", corner, "\n".join(lines), cells=CELLS,
-                        control="op\nprint all", options=OPTIONS)
-    log = ngspice.run(text, folder, "start")
+    log = run_deck("comparator starting point", corner, "\n".join(lines), "op\nprint all", folder, "start")
     found = {match[1]: float(match[2]) for match in NODE.finditer(log)}
     if "xc0.xa" not in found or "inp0" not in found:
         raise ngspice.SimulationError("the starting point printed no comparator nodes")
@@ -286,10 +298,10 @@ def single_decisions(corner, folder, name, cases, block, stop, guesses):
         lines += guess_lines(index, guesses[level])
         saves += [f"v(xc{index}.xa)", f"v(xc{index}.xb)", f"v(inp{index})"]
     control = f"tran {STEP:.3g} {stop:.6g}\nwrdata {name}.txt {' '.join(saves)}"
-    text = ngspice.deck(f"comparator decisions {name}", corner, "\n".join(list(copies.values()) + lines),
-                        cells=CELLS, control=control, options=OPTIONS)
-    ngspice.run(text, folder, name)
-    time, data = ngspice.table(Path(folder) / f"{name}.txt", saves)
+    # Each deck runs in a folder of its own, since decks run side by side.
+    folder = Path(folder) / name
+    run_deck(f"comparator decisions {name}", corner, "\n".join(list(copies.values()) + lines), control, folder, name)
+    time, data = ngspice.table(folder / f"{name}.txt", saves)
     edge = measure.crossings(time, data["v(clk0)"], corner.vdd / 2, "rise")
     if edge.size == 0:
         raise measure.MeasurementError(f"{name}: the clk pin never rose")
@@ -303,12 +315,26 @@ def single_decisions(corner, folder, name, cases, block, stop, guesses):
     return found
 
 
+def deck_or_singles(corner, folder, name, cases, block, stop, guesses):
+    """One deck of the cases, or one deck a case where the deck misses its operating point.
+
+    At slow and cold corners a deck of several copies can end its operating point on a NaN from the
+    device model, although each copy alone converges at once.
+    """
+    try:
+        return single_decisions(corner, folder, name, cases, block, stop, guesses)
+    except ngspice.SimulationError:
+        print(f"# {name} run again one copy a deck", file=sys.stderr)
+        return [row for index, case in enumerate(cases)
+                for row in single_decisions(corner, folder, f"{name}_{index}", [case], block, stop, guesses)]
+
+
 def read_all(corner, folder, tag, cases, block, stop, guesses):
     """Latch difference, input and reading time after the edge of every case, from decks of COPIES side by side."""
     parts = [cases[start:start + COPIES] for start in range(0, len(cases), COPIES)]
     with ThreadPoolExecutor(RUNS) as pool:
-        results = list(pool.map(lambda item: single_decisions(corner, folder, f"{tag}{item[0]}", item[1], block, stop,
-                                                              guesses), enumerate(parts)))
+        results = list(pool.map(lambda item: deck_or_singles(corner, folder, f"{tag}{item[0]}", item[1], block, stop,
+                                                             guesses), enumerate(parts)))
     return np.array([row for part in results for row in part]).T
 
 
@@ -331,9 +357,7 @@ def decision_run(corner, folder, levels, trips):
         saves += [f"v(clk{index})", f"v(out{index})", f"i(vdc{index})", f"v(inp{index})"]
     stop = FIRST_EDGE + len(DECISIONS) * PERIOD
     control = f"tran {STEP:.3g} {stop:.6g}\nwrdata decide.txt {' '.join(saves)}"
-    text = ngspice.deck("comparator decisions", corner, "\n".join(lines), cells=CELLS, control=control,
-                        options=OPTIONS)
-    ngspice.run(text, folder, "decide")
+    run_deck("comparator decisions", corner, "\n".join(lines), control, folder, "decide")
     time, data = ngspice.table(Path(folder) / "decide.txt", saves)
     found = {}
     for index, tap in enumerate(levels):
@@ -366,9 +390,7 @@ def kickback_run(corner, folder, trip):
     saves = ["v(clk)", "v(vctrl)", "v(inn)", "i(vd)"]
     stop = FIRST_EDGE + (KICK_CYCLES - 0.4) * PERIOD
     control = f"tran {STEP:.3g} {stop:.6g}\nwrdata kick.txt {' '.join(saves)}"
-    text = ngspice.deck("comparator kickback", corner, "\n".join(lines), cells=CELLS, control=control,
-                        options=OPTIONS)
-    ngspice.run(text, folder, "kick")
+    run_deck("comparator kickback", corner, "\n".join(lines), control, folder, "kick")
     time, data = ngspice.table(Path(folder) / "kick.txt", saves)
     # Each cycle runs from just before a falling clk edge, so that it holds one zeroing phase and one decision.
     edges = measure.crossings(time, data["v(clk)"], corner.vdd / 2, "fall") - 0.05 * PERIOD

@@ -7,7 +7,7 @@
 * Offsets are stored on capacitors, not made small by area. An input pair
 * that met 1 mV three sigma by area alone would need over 10,000 fins at
 * minimum length a device, about 0.5 pF of gate on vctrl, which is more than
-* CP. Here vctrl sees a 20 fF capacitor that swings by the input difference
+* CP. Here vctrl sees a 30 fF capacitor that swings by the input difference
 * alone, and the amplifier never sees the input's common mode, so one NMOS
 * pair serves the whole window at every corner. A pair of either type on the
 * pins would not: at ff a PMOS pair runs out of headroom above about 0.5 V,
@@ -19,6 +19,11 @@
 * ties open first, so that their charge is stored too, then the latch input
 * resets, then the inp capacitor moves to inp, and the latch fires once both
 * stages have settled. The output latch holds the decision for the cycle.
+*
+* The latch's firing pulls la and lb down by about 0.1 V, which loads the
+* second stage while it holds the stored offset and returns a few percent of
+* that offset. The stages' pairs are long for that reason, not for their own
+* offset.
 
 * ----------------------------------------------------------------------------
 * Clock phases
@@ -71,20 +76,20 @@ Nsn_n      ba     ck2b   inn    vss  nmos_lvt  l=20n nfin=1   asej=1.19e-15 adej
 Nsn_p      ba     ck2    inn    vdd  pmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; to inn while zeroing, 1 fin for little charge
 Nsp_n      ba     ck3    inp    vss  nmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; to inp while comparing, 1 fin for little charge
 Nsp_p      ba     ck3b   inp    vdd  pmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; to inp while comparing, 1 fin for little charge
-C1a        ba     g1a    {20f*c_scale}                                                                                 ; input capacitor, well above the gate and tie load
+C1a        ba     g1a    {30f*c_scale}                                                                                 ; input capacitor, well above the gate and tie load
 Nsdn_n     bb     ck2b   inn    vss  nmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; dummy of the inn switch
 Nsdn_p     bb     ck2    inn    vdd  pmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; dummy of the inn switch
 Nsdp_n     bb     ck3    inn    vss  nmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; dummy of the inp switch
 Nsdp_p     bb     ck3b   inn    vdd  pmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; dummy of the inp switch
-C1b        bb     g1b    {20f*c_scale}                                                                                 ; input capacitor, well above the gate and tie load
+C1b        bb     g1b    {30f*c_scale}                                                                                 ; input capacitor, well above the gate and tie load
 Cinn       inn    vss    {200f*c_scale}                                                                                ; holds inn, 20 ns with the mux
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
 Nt1        t1     nb     vss    vss  nmos_lvt  l=80n nfin=12  asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; 14 uA tail, 1.5 times the diode
-N1a        d1a    g1a    t1     vss  nmos_slvt l=40n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; offset is stored, sized for gm
-N1b        d1b    g1b    t1     vss  nmos_slvt l=40n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; offset is stored, sized for gm
+N1a        d1a    g1a    t1     vss  nmos_slvt  l=80n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset stored, long so that the stored step stays small
+N1b        d1b    g1b    t1     vss  nmos_slvt  l=80n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset stored, long so that the stored step stays small
 R1a        vdd    d1a    {36k*r_scale}                                                                                 ; gain 6.4 at tt, 0.25 V drop
 R1b        vdd    d1b    {36k*r_scale}                                                                                 ; gain 6.4 at tt, 0.25 V drop
 Nza_n      g1a    ck1b   d1a    vss  nmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; input tie while zeroing
@@ -96,8 +101,8 @@ Nzb_p      g1b    ck1    d1b    vdd  pmos_lvt  l=20n nfin=1   asej=1.19e-15 adej
 * Second stage and coupling
 * ----------------------------------------------------------------------------
 Nt2        t2     nb     vss    vss  nmos_lvt  l=80n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; 28 uA tail, three times the diode
-N2a        d2a    d1a    t2     vss  nmos_slvt l=40n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset is stored, sized for gm
-N2b        d2b    d1b    t2     vss  nmos_slvt l=40n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset is stored, sized for gm
+N2a        d2a    d1a    t2     vss  nmos_slvt  l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; offset stored, long so that the stored step stays small
+N2b        d2b    d1b    t2     vss  nmos_slvt  l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; offset stored, long so that the stored step stays small
 R2a        vdd    d2a    {18k*r_scale}                                                                                 ; gain 6.4 at tt, 0.45 ns into C2 while zeroing
 R2b        vdd    d2b    {18k*r_scale}                                                                                 ; gain 6.4 at tt, 0.45 ns into C2 while zeroing
 C2a        d2a    la     {25f*c_scale}                                                                                 ; stores both stages' offset
