@@ -424,13 +424,25 @@ systematic offset at ss (schematic), over the 1 mV of the design review.
 
 Fix: equal inverters buffer the latch nodes into a NOR latch, the latch tail
 has 2 fins, the cross pair 16 fins at 80 nm and the latch inputs 48 fins at
-80 nm, and the stage loads rise to 36 and 18 kΩ. The comparator bench now
-gives 0.61 mV three sigma and 0.65 mV with the systematic offset at ss
+80 nm, and the stage loads rise to 36 and 18 kΩ. The comparator bench then
+gave 0.61 mV three sigma and 0.65 mV with the systematic offset at ss
 (schematic). The first clock delays also left the ss decision at 1.81 ns of
 the 2 ns comparing phase, and halving them gave 1.28 ns with the offset
 unchanged.
 
+At the fast-hot crossing (ff, 0.665 V, 125 °C) the amplifier pairs, whose
+offsets are stored, still moved the trip by 141 µV (first stage) and 118 µV
+(second stage) a sigma, and three sigma came to 0.90 mV. When the latch
+fires it pulls its inputs down by about 0.1 V, which reaches the second
+stage through the coupling capacitors and changes its gain while it holds
+the stored offset, so a few percent of that offset returns. The pairs are
+now 16 and 32 fins at 80 nm, which gives 0.57 mV three sigma at fast-hot and
+0.44 mV at ss (comparator bench, schematic).
+
 The bench first read every copy's latch difference at one fixed time, so a
 moved clock device, which only shifts when the latch fires, appeared to move
 the trip point by 0.69 mV. Each copy is now read when its own latch common
-mode falls through 0.8 vdd.
+mode falls through 0.8 vdd. At slow-cold a deck of several copies ends its
+operating point on a NaN from the device model with either solver, while
+each copy alone converges, so such a deck is run again one copy a deck
+(480 s of CPU at slow-cold, against about 60 s at the locked corners).
