@@ -88,8 +88,8 @@ Cinn       inn    vss    {200f*c_scale}                                         
 * First stage
 * ----------------------------------------------------------------------------
 Nt1        t1     nb     vss    vss  nmos_lvt  l=80n nfin=12  asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; 14 uA tail, 1.5 times the diode
-N1a        d1a    g1a    t1     vss  nmos_slvt  l=80n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset stored, long so that the stored step stays small
-N1b        d1b    g1b    t1     vss  nmos_slvt  l=80n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset stored, long so that the stored step stays small
+N1a        d1a    g1a    t1     vss  nmos_slvt l=80n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset stored, long so that the stored step stays small
+N1b        d1b    g1b    t1     vss  nmos_slvt l=80n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; offset stored, long so that the stored step stays small
 R1a        vdd    d1a    {36k*r_scale}                                                                                 ; gain 6.4 at tt, 0.25 V drop
 R1b        vdd    d1b    {36k*r_scale}                                                                                 ; gain 6.4 at tt, 0.25 V drop
 Nza_n      g1a    ck1b   d1a    vss  nmos_lvt  l=20n nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; input tie while zeroing
@@ -101,8 +101,8 @@ Nzb_p      g1b    ck1    d1b    vdd  pmos_lvt  l=20n nfin=1   asej=1.19e-15 adej
 * Second stage and coupling
 * ----------------------------------------------------------------------------
 Nt2        t2     nb     vss    vss  nmos_lvt  l=80n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; 28 uA tail, three times the diode
-N2a        d2a    d1a    t2     vss  nmos_slvt  l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; offset stored, long so that the stored step stays small
-N2b        d2b    d1b    t2     vss  nmos_slvt  l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; offset stored, long so that the stored step stays small
+N2a        d2a    d1a    t2     vss  nmos_slvt l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; offset stored, long so that the stored step stays small
+N2b        d2b    d1b    t2     vss  nmos_slvt l=80n nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; offset stored, long so that the stored step stays small
 R2a        vdd    d2a    {18k*r_scale}                                                                                 ; gain 6.4 at tt, 0.45 ns into C2 while zeroing
 R2b        vdd    d2b    {18k*r_scale}                                                                                 ; gain 6.4 at tt, 0.45 ns into C2 while zeroing
 C2a        d2a    la     {25f*c_scale}                                                                                 ; stores both stages' offset
