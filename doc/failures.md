@@ -445,4 +445,4 @@ the trip point by 0.69 mV. Each copy is now read when its own latch common
 mode falls through 0.8 vdd. At slow-cold a deck of several copies ends its
 operating point on a NaN from the device model with either solver, while
 each copy alone converges, so such a deck is run again one copy a deck
-(480 s of CPU at slow-cold, against about 60 s at the locked corners).
+(about 450 s of CPU at slow-cold, against 50 to 60 s at the locked corners).
