@@ -264,7 +264,7 @@ The following table gives each finding and the test or run that now covers it.
      - The pump bench ran codes 40 and 100, outside the trim range.
      - minor
      - The pump bench runs the lowest and highest codes that calibration
-       sets at its corner, from ``model/trim_codes.json``.
+       sets at its corner, from ``benches/trim_codes.json``.
      - Bench pump at every corner.
    * - R19
      - The loop bench judged lock with ±50 ps while the sampler window is
