@@ -26,6 +26,13 @@ RATIOS = tuple(range(24, 32))
 # Sweep of the target over two band steps, 1/16 of a step apart
 SWEEP_STEPS = 16
 
+# Supply and temperature square of the drift cases
+DRIFT_SUPPLIES     = (0.665, 0.735)
+DRIFT_TEMPERATURES = (-40.0, 125.0)
+
+# Cause of a re-trim that does not converge
+RETRIM_CAUSE = 8
+
 # Lock detect
 LOCK_CYCLES   = 64
 LOCK_LATENCY  = 3
@@ -430,7 +437,7 @@ def reset_test():
 
 def groups_of(corners):
     return [f"{corner}:{name}" for corner in corners
-            for name in ("reset", "standby", "lost", "errors", "sweep")]
+            for name in ("reset", "standby", "lost", "errors", "sweep", "drift")]
 
 
 def main(argv=None):

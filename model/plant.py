@@ -186,3 +186,146 @@ def buffer_voltage(start_v, final_v, seconds):
     if seconds <= 0:
         return start_v
     return final_v + (start_v - final_v) * math.exp(-seconds / BUFFER_TAU_S)
+
+
+# ----------------------------------------------------------------------------
+# Drift of the ring
+# ----------------------------------------------------------------------------
+
+# Tracking DAC: ib_vco is TRK_BASE + trk units, so that the nominal code
+# gives the calibrated current, code 0 gives 60% of it and the top code 170%
+TRK_BITS    = 8
+TRK_NOMINAL = 93
+TRK_BASE    = 139
+
+
+def bias_ratio(trk):
+    """ib_vco against its calibrated value at a (possibly fractional) DAC code."""
+    trk = _real("trk", trk, positive=False)
+    if not -TRK_BASE < trk <= (1 << TRK_BITS) - 1:
+        raise ValueError(f"trk {trk} lies outside the DAC's range")
+    return (trk + TRK_BASE) / (TRK_NOMINAL + TRK_BASE)
+
+
+def _log_curve(xs, ys, x):
+    """Piecewise straight on logarithmic scales through (xs, ys), continued beyond the ends."""
+    lx, ly = np.log(xs), np.log(ys)
+    value = math.log(x)
+    index = int(np.clip(np.searchsorted(lx, value) - 1, 0, len(lx) - 2))
+    slope = (ly[index + 1] - ly[index]) / (lx[index + 1] - lx[index])
+    return math.exp(ly[index] + slope * (value - lx[index]))
+
+
+class DriftTable:
+    """The ring's pushing over the supply and temperature square, and its response to ib_vco, at one corner."""
+
+    def __init__(self, corner, vdd, temp, voltages, conditions, bias_points, frequency_points):
+        self.corner = corner
+        try:
+            self.vdd = _real("vdd", vdd)
+            self.temp = _real("temp", temp, positive=False)
+            self.voltages = np.array([_real("voltage", value) for value in voltages])
+            self.bias_points = np.array([_real("bias ratio", value) for value in bias_points])
+            self.frequency_points = np.array([_real("frequency ratio", value) for value in frequency_points])
+        except (TypeError, ValueError) as error:
+            raise TableError(str(error)) from error
+        if len(self.voltages) < 2 or np.any(np.diff(self.voltages) <= 0):
+            raise TableError("pushing voltages must rise")
+        if len(self.bias_points) < 2 or len(self.bias_points) != len(self.frequency_points) \
+                or np.any(np.diff(self.bias_points) <= 0) or np.any(np.diff(self.frequency_points) <= 0):
+            raise TableError("the ring's response to ib_vco needs two or more rising points")
+
+        self.supplies = sorted({float(item["vdd"]) for item in conditions})
+        self.temperatures = sorted({float(item["temp"]) for item in conditions})
+        if len(self.supplies) != 2 or len(self.temperatures) != 2 or len(conditions) != 4:
+            raise TableError("pushing needs the four corners of the supply and temperature square")
+        self.logs = {}
+        for item in conditions:
+            ratio = np.array([_real("pushing ratio", value) for value in item["ratio"]])
+            if ratio.size != self.voltages.size:
+                raise TableError("pushing needs one ratio at each voltage")
+            self.logs[(float(item["vdd"]), float(item["temp"]))] = np.log(ratio)
+        self.origin = self._bilinear(self.vdd, self.temp)
+
+    @classmethod
+    def from_json(cls, pushing_path, tracking_path):
+        try:
+            pushing = json.loads(Path(pushing_path).read_text())
+            tracking = json.loads(Path(tracking_path).read_text())
+            corner = pushing["corner"]
+            return cls(corner, pushing["vdd"], pushing["temp"], pushing["voltages"], pushing["conditions"],
+                       tracking["bias_ratio"], tracking["frequency_ratio"][corner])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise TableError(f"drift tables {pushing_path}, {tracking_path}: {error!r}") from error
+
+    def _bilinear(self, vdd, temp):
+        (v0, v1), (t0, t1) = self.supplies, self.temperatures
+        a, b = (vdd - v0) / (v1 - v0), (temp - t0) / (t1 - t0)
+        return ((1 - a) * (1 - b) * self.logs[(v0, t0)] + a * (1 - b) * self.logs[(v1, t0)]
+                + (1 - a) * b * self.logs[(v0, t1)] + a * b * self.logs[(v1, t1)])
+
+    def pushing(self, vctrl, vdd, temp):
+        """Frequency ratio at fixed vctrl from the corner's own supply and temperature to (vdd, temp)."""
+        logs = self._bilinear(_real("vdd", vdd), _real("temp", temp, positive=False)) - self.origin
+        return math.exp(float(np.interp(_real("vctrl", vctrl, positive=False), self.voltages, logs)))
+
+    def bias_response(self, ratio):
+        """Frequency ratio for ib_vco at ratio times its calibrated value."""
+        return _log_curve(self.bias_points, self.frequency_points, _real("bias ratio", ratio))
+
+
+class DriftedRing:
+    """A corner's tuning table moved by supply, temperature and the tracking DAC's filtered code."""
+
+    def __init__(self, table, drift):
+        self.table = table
+        self.drift = drift
+
+    def factor(self, vctrl, vdd, temp, trk):
+        return self.drift.pushing(vctrl, vdd, temp) * self.drift.bias_response(bias_ratio(trk))
+
+    def frequency(self, band, vctrl, vdd, temp, trk):
+        return self.table.frequency(band, vctrl) * self.factor(vctrl, vdd, temp, trk)
+
+    def window(self, vdd):
+        """Span of vctrl over which the loop keeps control, the tap string's ends at the supply."""
+        return tap_voltage(0, vdd), tap_voltage(TAPS - 1, vdd)
+
+    def lock_voltage(self, band, target_hz, vdd, temp, trk, start=None):
+        """vctrl at which the drifted band runs at target_hz, or None outside the window."""
+        low, high = self.window(vdd)
+
+        def error(vctrl):
+            return self.frequency(band, vctrl, vdd, temp, trk) - target_hz
+
+        if error(low) > 0 or error(high) < 0:
+            return None
+        vctrl = min(max(start if start is not None else 0.5 * (low + high), low), high)
+        for _ in range(40):
+            value = error(vctrl)
+            slope = self.table.slope(band, vctrl) * self.factor(vctrl, vdd, temp, trk)
+            if abs(value) < 1e3:
+                return vctrl
+            if slope <= 0:
+                break
+            step = vctrl - value / slope
+            vctrl = min(max(step, low), high)
+        # bisection where Newton's steps stall on a flat end
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if error(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+
+def comparator_decision(vctrl, tap, vdd, offset_v=0.0):
+    """The clocked comparator: vctrl above tap s plus its offset."""
+    return _real("vctrl", vctrl, positive=False) > tap_voltage(tap, vdd) + _real("offset", offset_v, positive=False)
+
+
+def bias_lowpass(filtered, code, seconds, tau_s):
+    """The ring's first-order bias low-pass after seconds with the DAC held at code."""
+    seconds = _real("seconds", seconds, positive=False)
+    return code + (filtered - code) * math.exp(-seconds / _real("tau_s", tau_s))

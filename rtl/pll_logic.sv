@@ -6,13 +6,18 @@
 
 module pll_logic #(
     parameter int BIAS_WAIT_CYCLES = 8192,
-    parameter int SETTLE_CYCLES    = 150
+    parameter int SETTLE_CYCLES    = 150,
+    parameter int  TRK_BITS          = 8,
+    parameter int  TRK_NOMINAL       = 93,
+    parameter int  TRK_BASE          = 139,
+    parameter real SCHEDULE_EXPONENT = 2.35
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        standby,
     input  logic        fb,
     input  logic        win,
+    input  logic        above,
 
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
@@ -21,6 +26,7 @@ module pll_logic #(
 
     output logic [3:0]  band,
     output logic [6:0]  code,
+    output logic [TRK_BITS-1:0] trk,
     output logic [4:0]  tap_sel,
     output logic [3:0]  ratio,
     output logic        vco_en,
@@ -55,7 +61,7 @@ module pll_logic #(
     // Reset and standby pin
     // ------------------------------------------------------------------------
 
-    logic reset_n, standby_pin, standby_bit;
+    logic reset_n, standby_pin, standby_bit, above_sync;
 
     pll_reset_sync reset_sync (
         .clk     (clk),
@@ -70,21 +76,36 @@ module pll_logic #(
         .q       (standby_pin)
     );
 
+    // The comparator's latch is clocked by the reference too, but its
+    // decision can resolve late, so it crosses two flops like a pin.
+    pll_sync above_sync_flops (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (above),
+        .q       (above_sync)
+    );
+
     // ------------------------------------------------------------------------
     // Blocks
     // ------------------------------------------------------------------------
 
-    logic        enable, start_cal, skip_cal, auto_recal;
+    logic        enable, start_cal, skip_cal, auto_recal, track_en;
     logic        commit;
     logic [3:0]  commit_band, band_stored;
-    logic [6:0]  commit_code;
+    logic [6:0]  commit_code, code_cal;
     logic [4:0]  commit_tap, tap_stored;
     logic        run, busy;
     logic [15:0] count, count_a, count_b, count_c, count_d;
     logic        lost, lost_event, cal_done, cal_error;
     logic [3:0]  cause;
+    logic        center, retrim_start, retrim_measured, closed;
+    logic        retrim_converged, retrim_exhausted, trk_moved, track_limit;
+    logic        trk_preset;
+    logic [TRK_BITS-1:0] trk_code, trk_level;
 
-    pll_registers registers (
+    pll_registers #(
+        .TRK_BITS (TRK_BITS)
+    ) registers (
         .clk         (clk),
         .reset_n     (reset_n),
         .addr        (addr),
@@ -96,19 +117,24 @@ module pll_logic #(
         .start_cal   (start_cal),
         .skip_cal    (skip_cal),
         .auto_recal  (auto_recal),
+        .track_en    (track_en),
         .ratio       (ratio),
         .commit      (commit),
         .commit_band (commit_band),
         .commit_code (commit_code),
         .commit_tap  (commit_tap),
         .band        (band_stored),
-        .code        (code),
+        .code        (code_cal),
         .tap         (tap_stored),
+        .trk_level   (trk_level),
+        .trk_preset  (trk_preset),
+        .trk_code    (trk_code),
         .locked      (lock),
         .lost        (lost),
         .cal_done    (cal_done),
         .cal_error   (cal_error),
         .cause       (cause),
+        .track_limit (track_limit),
         .count_a     (count_a),
         .count_b     (count_b),
         .count_c     (count_c),
@@ -131,7 +157,16 @@ module pll_logic #(
         .start_cal   (start_cal),
         .skip_cal    (skip_cal),
         .auto_recal  (auto_recal),
+        .track_en    (track_en),
         .lost_event  (lost_event),
+        .lock        (lock),
+        .trk_moved        (trk_moved),
+        .retrim_converged (retrim_converged),
+        .retrim_exhausted (retrim_exhausted),
+        .center           (center),
+        .retrim_start     (retrim_start),
+        .retrim_measured  (retrim_measured),
+        .closed           (closed),
         .run         (run),
         .busy        (busy),
         .count       (count),
@@ -156,6 +191,43 @@ module pll_logic #(
         .count_b     (count_b),
         .count_c     (count_c),
         .count_d     (count_d)
+    );
+
+    pll_tracker #(
+        .BITS         (TRK_BITS),
+        .NOMINAL      (TRK_NOMINAL),
+        .TARGET       (SLOPE_CYCLES)
+    ) tracker (
+        .clk          (clk),
+        .reset_n      (reset_n),
+        .track        (closed && lock && track_en),
+        .dither       (closed && track_en),
+        .above        (above_sync),
+        .center       (center),
+        .preset       (trk_preset),
+        .preset_code  (trk_code),
+        .retrim_start (retrim_start),
+        .measured     (retrim_measured),
+        .count        (count),
+        .converged    (retrim_converged),
+        .exhausted    (retrim_exhausted),
+        .level        (trk_level),
+        .trk          (trk),
+        .moved        (trk_moved),
+        .limit        (track_limit)
+    );
+
+    pll_schedule #(
+        .BITS     (TRK_BITS),
+        .NOMINAL  (TRK_NOMINAL),
+        .BASE     (TRK_BASE),
+        .EXPONENT (SCHEDULE_EXPONENT)
+    ) schedule (
+        .clk      (clk),
+        .reset_n  (reset_n),
+        .code_cal (code_cal),
+        .level    (trk_level),
+        .code     (code)
     );
 
     pll_counter counter (

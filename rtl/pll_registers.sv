@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module pll_registers (
+module pll_registers #(
+    parameter int TRK_BITS = 8
+) (
     input  logic        clk,
     input  logic        reset_n,
 
@@ -20,6 +22,7 @@ module pll_registers (
     output logic        start_cal,
     output logic        skip_cal,
     output logic        auto_recal,
+    output logic        track_en,
     output logic [3:0]  ratio,
 
     // stored codes, preset here or committed by the calibration
@@ -31,12 +34,18 @@ module pll_registers (
     output logic [6:0]  code,
     output logic [4:0]  tap,
 
+    // tracking DAC, read back or preset
+    input  logic [TRK_BITS-1:0] trk_level,
+    output logic                trk_preset,
+    output logic [TRK_BITS-1:0] trk_code,
+
     // status
     input  logic        locked,
     input  logic        lost,
     input  logic        cal_done,
     input  logic        cal_error,
     input  logic [3:0]  cause,
+    input  logic        track_limit,
     input  logic [15:0] count_a,
     input  logic [15:0] count_b,
     input  logic [15:0] count_c,
@@ -57,6 +66,7 @@ module pll_registers (
     localparam logic [3:0] COUNT_B = 4'd7;
     localparam logic [3:0] COUNT_C = 4'd8;
     localparam logic [3:0] COUNT_D = 4'd9;
+    localparam logic [3:0] TRACK   = 4'd10;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -70,6 +80,7 @@ module pll_registers (
             start_cal  <= 1'b0;
             skip_cal   <= 1'b0;
             auto_recal <= 1'b0;
+            track_en   <= 1'b1;
             ratio      <= 4'd15;
             band       <= 4'd8;
             code       <= 7'd32;
@@ -84,6 +95,7 @@ module pll_registers (
                         standby    <= wdata[1];
                         skip_cal   <= wdata[3];
                         auto_recal <= wdata[4];
+                        track_en   <= wdata[5];
                     end
                     RATIO:   ratio <= wdata[3:0];
                     BAND:    band  <= wdata[3:0];
@@ -101,22 +113,26 @@ module pll_registers (
         end
     end
 
+    assign trk_preset = we && addr == TRACK;
+    assign trk_code   = wdata[TRK_BITS-1:0];
+
     // ------------------------------------------------------------------------
     // Reads
     // ------------------------------------------------------------------------
 
     always_comb begin
         case (addr)
-            CTRL:    rdata = {11'd0, auto_recal, skip_cal, 1'b0, standby, enable};
+            CTRL:    rdata = {10'd0, track_en, auto_recal, skip_cal, 1'b0, standby, enable};
             RATIO:   rdata = {12'd0, ratio};
             BAND:    rdata = {12'd0, band};
             ICP:     rdata = {9'd0, code};
             TAP:     rdata = {11'd0, tap};
-            STATUS:  rdata = {8'd0, cause, cal_error, cal_done, lost, locked};
+            STATUS:  rdata = {7'd0, track_limit, cause, cal_error, cal_done, lost, locked};
             COUNT_A: rdata = count_a;
             COUNT_B: rdata = count_b;
             COUNT_C: rdata = count_c;
             COUNT_D: rdata = count_d;
+            TRACK:   rdata = 16'(trk_level);
             default: rdata = 16'd0;
         endcase
     end

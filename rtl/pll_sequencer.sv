@@ -13,7 +13,9 @@ module pll_sequencer #(
     parameter int SLOPE_CYCLES      = 4096,
     parameter int K                 = 12000,
     parameter int COUNT_FLOOR       = 64,
-    parameter int CHORD_FLOOR       = 16
+    parameter int CHORD_FLOOR       = 16,
+    parameter int LOCK_TIMEOUT      = 256,
+    parameter int RETRIM_CYCLES     = 3300
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -24,7 +26,18 @@ module pll_sequencer #(
     input  logic        start_cal,
     input  logic        skip_cal,
     input  logic        auto_recal,
+    input  logic        track_en,
     input  logic        lost_event,
+    input  logic        lock,
+
+    // tracker
+    input  logic        trk_moved,
+    input  logic        retrim_converged,
+    input  logic        retrim_exhausted,
+    output logic        center,
+    output logic        retrim_start,
+    output logic        retrim_measured,
+    output logic        closed,
 
     // counter
     output logic        run,
@@ -75,6 +88,7 @@ module pll_sequencer #(
 
     localparam logic [3:0] CAUSE_TIMEOUT = 4'd4;
     localparam logic [3:0] CAUSE_ABORT   = 4'd5;
+    localparam logic [3:0] CAUSE_RETRIM  = 4'd8;
 
     localparam int LONGEST    = BIAS_WAIT_CYCLES > SLOPE_CYCLES ? BIAS_WAIT_CYCLES : SLOPE_CYCLES;
     localparam int TIMER_BITS = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
@@ -86,6 +100,9 @@ module pll_sequencer #(
     localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST  = TIMER_BITS'(HANDSHAKE_TIMEOUT - 1);
     localparam logic [TIMER_BITS-1:0] SEARCH_LAST   = TIMER_BITS'(SEARCH_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] SLOPE_LAST    = TIMER_BITS'(SLOPE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] LOCK_LAST     = TIMER_BITS'(LOCK_TIMEOUT - 1);
+    localparam logic [TIMER_BITS-1:0] RETRIM_LAST   = TIMER_BITS'(RETRIM_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] RETRIM_EXPIRY = TIMER_BITS'(RETRIM_CYCLES - 1 + HANDSHAKE_TIMEOUT);
 
     // ------------------------------------------------------------------------
     // State
@@ -102,7 +119,10 @@ module pll_sequencer #(
         PRECHARGE,
         CLOSED,
         STANDBY,
-        HALT
+        HALT,
+        RETRIM_WAIT,
+        RETRIM_COUNT,
+        RETRIM_STOP
     } state_t;
 
     typedef enum logic [2:0] {
@@ -134,6 +154,8 @@ module pll_sequencer #(
     logic               started, started_n;
     logic               short_precharge, short_precharge_n;
     logic               cal_request, cal_request_n;
+    logic               lock_seen, lock_seen_n;
+    logic               retrim_first, retrim_first_n;
     logic               tap_start, tap_start_n;
     logic               code_start, code_start_n;
     logic               run_n, lost_n, cal_done_n, cal_error_n;
@@ -145,6 +167,10 @@ module pll_sequencer #(
 
     function automatic logic calibrating(state_t s);
         return s == SETTLE || s == COUNT || s == STOP || s == TAP_RULE || s == CODE_RULE;
+    endfunction
+
+    function automatic logic retrimming(state_t s);
+        return s == RETRIM_WAIT || s == RETRIM_COUNT || s == RETRIM_STOP;
     endfunction
 
     function automatic logic [15:0] distance(logic [15:0] value);
@@ -219,6 +245,8 @@ module pll_sequencer #(
     // ------------------------------------------------------------------------
 
     logic       begin_cal, begin_close, close_short, begin_chord, next_count, fail;
+    logic       begin_retrim;
+    logic [TIMER_BITS-1:0] retrim_last;
     logic [3:0] fail_cause, chosen_band, search_base;
     logic       fast;
 
@@ -244,6 +272,9 @@ module pll_sequencer #(
         started_n         = started;
         short_precharge_n = short_precharge;
         cal_request_n     = cal_request || start_cal;
+        lock_seen_n       = lock_seen || lock;
+        retrim_first_n    = retrim_first;
+        retrim_measured   = 1'b0;
         tap_start_n       = 1'b0;
         code_start_n      = 1'b0;
         run_n             = run;
@@ -256,6 +287,8 @@ module pll_sequencer #(
         begin_cal   = 1'b0;
         begin_close = 1'b0;
         close_short = 1'b0;
+        begin_retrim = 1'b0;
+        retrim_last = retrim_first ? SETTLE_LAST : RETRIM_LAST;
         begin_chord = 1'b0;
         next_count  = 1'b0;
         fail        = 1'b0;
@@ -448,18 +481,86 @@ module pll_sequencer #(
                         state_n = STANDBY;
                     else if (cal_request)
                         begin_cal = 1'b1;
-                    else if (timer >= (short_precharge ? RING_LAST : SETTLE_LAST))
+                    else if (timer >= (short_precharge ? RING_LAST : SETTLE_LAST)) begin
                         state_n = CLOSED;
+                        timer_n = '0;
+                    end
                 end
 
+                // A loop that has not locked within the time-out since closing
+                // is re-trimmed, because drift in standby can leave the lock
+                // point beyond the window, where neither lock nor lost rises.
                 CLOSED: begin
-                    timer_n = '0;
+                    if (lock_seen || timer == LOCK_LAST)
+                        timer_n = timer;
                     if (!enable)
                         state_n = OFF;
                     else if (standby)
                         state_n = STANDBY;
                     else if (cal_request || (lost_event && auto_recal))
                         begin_cal = 1'b1;
+                    else if (track_en && !lock_seen && !lock && timer == LOCK_LAST)
+                        begin_retrim = 1'b1;
+                end
+
+                // vctrl forced at the stored tap, the ring's bias settling
+                RETRIM_WAIT: begin
+                    if (!enable)
+                        state_n = OFF;
+                    else if (standby)
+                        state_n = STANDBY;
+                    else if (cal_request)
+                        begin_cal = 1'b1;
+                    else if (timer >= retrim_last && !busy) begin
+                        state_n   = RETRIM_COUNT;
+                        run_n     = 1'b1;
+                        started_n = 1'b0;
+                        timer_n   = '0;
+                    end else if (timer >= RETRIM_EXPIRY) begin
+                        fail       = 1'b1;
+                        fail_cause = CAUSE_TIMEOUT;
+                    end
+                end
+
+                RETRIM_COUNT: begin
+                    if (busy)
+                        started_n = 1'b1;
+                    if (!enable || standby || cal_request) begin
+                        run_n   = 1'b0;
+                        state_n = RETRIM_WAIT;
+                        timer_n = '0;
+                    end else if (!started && !busy && timer >= TIMEOUT_LAST) begin
+                        fail       = 1'b1;
+                        fail_cause = CAUSE_TIMEOUT;
+                    end else if (timer >= SLOPE_LAST) begin
+                        state_n = RETRIM_STOP;
+                        run_n   = 1'b0;
+                        timer_n = '0;
+                    end
+                end
+
+                // the tracker steps trk by the count's error
+                RETRIM_STOP: begin
+                    if (busy) begin
+                        if (timer >= TIMEOUT_LAST) begin
+                            fail       = 1'b1;
+                            fail_cause = CAUSE_TIMEOUT;
+                        end
+                    end else begin
+                        retrim_measured = 1'b1;
+                        if (retrim_converged) begin
+                            begin_close = 1'b1;
+                            close_short = 1'b1;
+                        end else if (retrim_exhausted) begin
+                            fail          = 1'b1;
+                            fail_cause    = CAUSE_RETRIM;
+                            cal_request_n = auto_recal;
+                        end else begin
+                            state_n        = RETRIM_WAIT;
+                            timer_n        = '0;
+                            retrim_first_n = 1'b0;
+                        end
+                    end
                 end
 
                 // codes held, vctrl held at the stored tap
@@ -520,6 +621,21 @@ module pll_sequencer #(
             timer_n           = '0;
             short_precharge_n = close_short;
             lost_n            = 1'b0;
+            lock_seen_n       = 1'b0;
+        end
+
+        if (begin_retrim) begin
+            state_n        = RETRIM_WAIT;
+            timer_n        = '0;
+            retrim_first_n = 1'b1;
+        end
+
+        // A calibration after tracking first waits out the ring's bias
+        // low-pass, because trk returns to its nominal code as it starts.
+        if (begin_cal && trk_moved) begin
+            state_n       = BIAS_WAIT;
+            timer_n       = '0;
+            cal_request_n = 1'b1;
         end
 
         if (fail) begin
@@ -557,6 +673,8 @@ module pll_sequencer #(
             started         <= 1'b0;
             short_precharge <= 1'b0;
             cal_request     <= 1'b0;
+            lock_seen       <= 1'b0;
+            retrim_first    <= 1'b0;
             tap_start       <= 1'b0;
             code_start      <= 1'b0;
             run             <= 1'b0;
@@ -586,6 +704,8 @@ module pll_sequencer #(
             started         <= started_n;
             short_precharge <= short_precharge_n;
             cal_request     <= cal_request_n;
+            lock_seen       <= lock_seen_n;
+            retrim_first    <= retrim_first_n;
             tap_start       <= tap_start_n;
             code_start      <= code_start_n;
             run             <= run_n;
@@ -615,12 +735,20 @@ module pll_sequencer #(
         end else begin
             band      <= calibrating(state_n) || commit ? trial_band_n : band_stored;
             tap_sel   <= calibrating(state_n) ? trial_tap_n : commit ? stored_tap : tap_stored;
-            vco_en    <= calibrating(state_n) || state_n == PRECHARGE || state_n == CLOSED;
-            div_en    <= calibrating(state_n) || state_n == CLOSED;
+            vco_en    <= calibrating(state_n) || retrimming(state_n) || state_n == PRECHARGE || state_n == CLOSED;
+            div_en    <= calibrating(state_n) || retrimming(state_n) || state_n == CLOSED;
             pfd_en    <= state_n == CLOSED;
             pump_en   <= state_n == CLOSED;
             force_tap <= state_n != CLOSED;
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Tracker controls
+    // ------------------------------------------------------------------------
+
+    assign center       = begin_cal || commit;
+    assign retrim_start = begin_retrim;
+    assign closed       = state == CLOSED;
 
 endmodule

@@ -20,10 +20,12 @@ module pll_logic_tb;
     logic [15:0] wdata   = '0;
     logic        we      = 1'b0;
     reg          fb      = 1'b0;
+    logic        above   = 1'b0;
 
     wire  [15:0] rdata;
     wire  [3:0]  band;
     wire  [6:0]  code;
+    wire  [7:0]  trk;
     wire  [4:0]  tap_sel;
     wire  [3:0]  ratio;
     wire         vco_en, div_en, pfd_en, pump_en, force_on, lock;
@@ -39,6 +41,10 @@ module pll_logic_tb;
     logic closed         = 1'b0;  // fb edges placed by the loop model
     real  phase_ns       = 0.0;   // error of the next fb edge, positive late
     logic in_window      = 1'b0;  // last comparison inside the sampler window
+    real  vctrl_v        = 0.0;   // control node, for the comparator
+    real  threshold_v    = 0.0;   // tap s plus the comparator's offset
+    real  bias_share     = 0.0;   // reference period over the bias low-pass time constant
+    real  trk_filtered   = 93.0;  // DAC code as the ring's bias low-pass passes it
 
     pll_logic dut (
         .clk     (clk),
@@ -46,12 +52,14 @@ module pll_logic_tb;
         .standby (standby),
         .fb      (fb),
         .win     (win),
+        .above   (above),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),
         .rdata   (rdata),
         .band    (band),
         .code    (code),
+        .trk     (trk),
         .tap_sel (tap_sel),
         .ratio   (ratio),
         .vco_en  (vco_en),
@@ -97,5 +105,16 @@ module pll_logic_tb;
     // The PFD registers its window flag on the falling reference edge
     always @(negedge clk)
         win <= in_window;
+
+    // ------------------------------------------------------------------------
+    // Comparator and the ring's bias low-pass
+    // ------------------------------------------------------------------------
+
+    always @(posedge clk)
+        above <= vctrl_v > threshold_v;
+
+    // first order, stepped once a reference cycle
+    always @(posedge clk)
+        trk_filtered <= trk_filtered + (real'(trk) - trk_filtered) * bias_share;
 
 endmodule

@@ -11,6 +11,7 @@ module reset_test;
     logic        rst_n   = 1'b0;
     logic        standby = 1'b0;
     logic        win     = 1'b0;
+    logic        above   = 1'b0;
     logic        we      = 1'b0;
     logic [3:0]  addr    = 4'd0;
     logic [15:0] wdata   = 16'd0;
@@ -18,6 +19,7 @@ module reset_test;
     logic [15:0] rdata;
     logic [3:0]  band, ratio;
     logic [6:0]  code;
+    logic [7:0]  trk;
     logic [4:0]  tap_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap, lock;
 
@@ -29,12 +31,14 @@ module reset_test;
         .standby (standby),
         .fb      (fb),
         .win     (win),
+        .above   (above),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),
         .rdata   (rdata),
         .band    (band),
         .code    (code),
+        .trk     (trk),
         .tap_sel (tap_sel),
         .ratio   (ratio),
         .vco_en  (vco_en),
@@ -66,7 +70,7 @@ module reset_test;
             found = unknown_bits(rdata, 16);
             if (address == 0)
                 found += unknown_bits(16'(band), 4) + unknown_bits(16'(code), 7)
-                       + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(ratio), 4)
+                       + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(ratio), 4) + unknown_bits(16'(trk), 8)
                        + unknown_bits(16'({vco_en, div_en, pfd_en, pump_en, force_tap, lock}), 6);
             if (found != 0)
                 $display("%s: %0d unknown output bits at address %0d", when, found, address);

@@ -5,6 +5,7 @@
 import math
 import os
 import traceback
+from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
@@ -35,6 +36,21 @@ POLL_CYCLES     = 1024
 # Wake: precharge, 1 us to settle, and the lock count
 RELOCK_CAP = calibration.SETTLE_CYCLES + 250 + logic.LOCK_CYCLES
 
+# Drift: full supply swing or full temperature span in 1 ms, and the settling of the tracker
+SUPPLY_RATE_V_S      = 70.0
+TEMPERATURE_RATE_C_S = 165e3
+TRACK_SETTLE_CYCLES  = 12000
+DEVIATION_V          = 1e-3
+TRK_TOLERANCE        = 2
+
+# A ring slowing 30% in 3 ms reaches the end of the DAC's range, and one 40% slower lies beyond it
+LIMIT_RAMP_NS      = 3e6
+LIMIT_FACTOR       = 0.7
+RETRIM_FAIL_FACTOR = 0.6
+
+# Re-trim: lock time-out, eight rounds of settling and counting, and the lock count
+RETRIM_CAP = 256 + 8 * (3300 + 4096 + 200) + LOCK_CAP
+
 # Phase step that throws the loop out of the window
 KICK_S = 1.5e-9
 
@@ -42,9 +58,23 @@ KICK_S = 1.5e-9
 LOOP_DELAY_S = 100e-12
 
 # Register map
-CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D = range(10)
-ENABLE, STANDBY, START_CAL, SKIP_CAL, AUTO_RECAL = 1, 2, 4, 8, 16
-CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()}
+CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D, TRACK = range(11)
+ENABLE, STANDBY, START_CAL, SKIP_CAL, AUTO_RECAL, TRACK_EN = 1, 2, 4, 8, 16, 32
+CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()} | {logic.RETRIM_CAUSE: "re-trim"}
+
+# Slow drift: the loop's phase error for a ramp of the ring's frequency is
+# (dw/dt) / wn^2, about 0.15 ps for 15% of 7.75 GHz in 1 ms with wn = 2 pi 5 MHz,
+# so while lock is held and the loop is quiet the plant is updated every
+# QUIET_CYCLES with the window flag held and vctrl at the drifted ring's lock
+# voltage, and the phase loop runs cycle by cycle again as soon as the lock
+# voltage moves faster than QUIET_V an update.
+QUIET_CYCLES = 16
+QUIET_S      = 1e-12
+QUIET_V      = 1e-4
+
+# Updates of the open-loop ring while its bias low-pass settles after a DAC step
+TRK_UPDATE_NS = 64
+TRK_SETTLED   = 0.01
 
 
 def cycles(count):
@@ -59,6 +89,33 @@ async def until_rise(dut, names):
     values = {name: int(getattr(dut, name).value) for name in names}
     await RisingEdge(dut.clk)
     return values
+
+
+class Condition:
+    """Values held, or ramped in a straight line between two times (ns)."""
+
+    def __init__(self, *values):
+        self.start = self.end = tuple(values)
+        self.begin_ns = self.finish_ns = 0.0
+
+    def hold(self, *values):
+        self.start = self.end = tuple(values)
+        self.begin_ns = self.finish_ns = 0.0
+
+    def ramp(self, now, duration_ns, *values):
+        self.start, self.end = self.at(now), tuple(values)
+        self.begin_ns, self.finish_ns = now, now + duration_ns
+
+    def at(self, now):
+        if now >= self.finish_ns:
+            return self.end
+        if now <= self.begin_ns:
+            return self.start
+        share = (now - self.begin_ns) / (self.finish_ns - self.begin_ns)
+        return tuple(first + (last - first) * share for first, last in zip(self.start, self.end))
+
+    def moving(self, now):
+        return self.begin_ns <= now < self.finish_ns
 
 
 def clamp_phase_ns(error_s):
@@ -77,13 +134,21 @@ class Plant:
         self.settings = locked_corners()[corner]
         self.filter = filter_values(self.settings.r_scale, self.settings.c_scale)
         self.table = table
+        self.drift = plant.DriftTable.from_json(Path(os.environ.get("LOGIC_TABLES", str(logic.CASES)))
+                                                / f"pushing_{corner}.json", logic.CASES / "tracking_dac.json")
+        self.condition = Condition(self.settings.vdd, self.settings.temp)
+        self.slowdown = Condition(1.0)
+        self.offset_v = 0.0
         self.frozen = False
         self.bias_settled = True
         self.bias_start_ns = 0.0
         middle = plant.tap_voltage(calibration.MIDDLE_TAP, table.vdd)
+        dut.bias_share.value = PERIOD_NS * 1e-9 / table.bias_tau_s
+        dut.trk_filtered.value = float(plant.TRK_NOMINAL)
         self.buffer = (middle, middle, 0.0)
         self.windows, self.locks = [], []
         self.closings = 0
+        self.deviations = None
         self.kick_s = 0.0
         self.changed = Event()
 
@@ -111,6 +176,25 @@ class Plant:
     def ratio(self):
         return int(self.dut.ratio.value) + 16
 
+    def ring(self):
+        return plant.DriftedRing(self.table, self.drift)
+
+    def state(self, now):
+        """Supply, temperature, extra frequency factor and the filtered DAC code at a time."""
+        vdd, temp = self.condition.at(now)
+        return vdd, temp, self.slowdown.at(now)[0], float(self.dut.trk_filtered.value)
+
+    def frequency(self, band, vctrl, now):
+        vdd, temp, factor, trk = self.state(now)
+        return self.ring().frequency(band, vctrl, vdd, temp, trk) * factor
+
+    def lock_voltage(self, band, target, now, start=None):
+        vdd, temp, factor, trk = self.state(now)
+        return self.ring().lock_voltage(band, target / factor, vdd, temp, trk, start)
+
+    def threshold(self, tap, now):
+        return plant.tap_voltage(tap, self.condition.at(now)[0]) + self.offset_v
+
     async def run(self):
         dut = self.dut
         while True:
@@ -122,8 +206,10 @@ class Plant:
                 continue
 
             vctrl = self.vctrl(now)
+            dut.threshold_v.value = self.threshold(tap, now)
+            dut.vctrl_v.value = vctrl
             if word & 1:
-                tap_v = plant.tap_voltage(tap, self.table.vdd)
+                tap_v = plant.tap_voltage(tap, self.condition.at(now)[0])
                 if tap_v != self.buffer[1]:
                     self.buffer = (vctrl, tap_v, now)
                 elif abs(vctrl - tap_v) <= BUFFER_SETTLED_V:
@@ -137,19 +223,23 @@ class Plant:
             # and the intervals grow with the time since the last change
             settling = abs(vctrl - self.buffer[1]) > BUFFER_SETTLED_V or 1 - self.bias(now) > BIAS_SETTLED
             interval = round(max(UPDATE_NS, (now - self.buffer[2]) / 2))
+            trimming = abs(float(dut.trk_filtered.value) - int(dut.trk.value)) > TRK_SETTLED
+            moving = self.condition.moving(now) or self.slowdown.moving(now)
             ring_hz = 0.0
             if not self.frozen:
                 if settling:
-                    ring_hz = self.table.frequency(band, self.mean_vctrl(now, interval)) * self.bias(now + interval / 2)
+                    ring_hz = self.frequency(band, self.mean_vctrl(now, interval), now) * self.bias(now + interval / 2)
                 else:
-                    ring_hz = self.table.frequency(band, vctrl) * self.bias(now)
+                    ring_hz = self.frequency(band, vctrl, now) * self.bias(now)
             dut.half_period_ns.value = ratio / (2 * ring_hz) * 1e9 if ring_hz > 0 else 0.0
 
             self.changed.clear()
             if settling:
                 await First(dut.controls.value_change, self.changed.wait(), Timer(interval, "ns"))
+            elif (trimming or moving) and word >> 4 & 1:
+                await First(dut.controls.value_change, self.changed.wait(), Timer(TRK_UPDATE_NS, "ns"))
             else:
-                await First(dut.controls.value_change, self.changed.wait())
+                await First(dut.controls.value_change, dut.trk.value_change, self.changed.wait())
 
     def parameters(self, code, kvco, ratio):
         return LoopParameters(i0=logic.pump_current(code, self.settings), kvco=kvco, rz=self.filter["rz"],
@@ -160,15 +250,13 @@ class Plant:
         """Runs the phase-domain loop one reference cycle at a time while the PFD and pump are on."""
         dut = self.dut
         band, ratio, code = int(dut.band.value), self.ratio(), int(dut.code.value)
+        tap = int(dut.tap_sel.value)
         target = logic.target_hz(ratio)
         vctrl = self.vctrl(now)
-        lock_v = self.table.lock_voltage(band, target)
-        if lock_v is None:
-            # The band misses the target over the whole string, so the loop runs to a rail
-            ends = self.table.voltages
-            lock_v = ends[-1] + 1.0 if self.table.frequency(band, ends[-1]) < target else ends[0] - 1.0
-        kvco = max(self.table.slope(band, min(max(lock_v, self.table.voltages[0]), self.table.voltages[-1])), 1e6)
-        ring_hz = self.table.frequency(band, vctrl) * self.bias(now)
+        lock_v = self.reached(band, target, now, None)
+        low, high = self.ring().window(self.condition.at(now)[0])
+        kvco = max(self.table.slope(band, min(max(lock_v, low), high)), 1e6)
+        ring_hz = self.frequency(band, vctrl, now) * self.bias(now)
         error = ratio / ring_hz - 1 / plant.REFERENCE_HZ if ring_hz > 0 else PERIOD_NS * 1e-9 / 2
         parameters = self.parameters(code, kvco, ratio)
         loop = PhaseLoop(parameters, error, vctrl - lock_v)
@@ -182,6 +270,25 @@ class Plant:
             seen = await until_rise(dut, ("pfd_en", "pump_en", "lock"))
             if not (seen["pfd_en"] and seen["pump_en"]):
                 break
+
+            # the drifted ring's lock voltage, the node voltages kept
+            now = get_sim_time("ns")
+            moved = self.reached(band, target, now, lock_v) - lock_v
+            lock_v += moved
+            quiet = (seen["lock"] and not self.kick_s and abs(error) < QUIET_S and abs(moved) < QUIET_V
+                     and abs(loop.vctrl_offset_v) < QUIET_V and abs(loop.cz_offset_v) < QUIET_V)
+            if not quiet:
+                loop.vctrl_offset_v -= moved
+                loop.cz_offset_v -= moved
+            dut.vctrl_v.value = lock_v + loop.vctrl_offset_v
+            dut.threshold_v.value = self.threshold(tap, now)
+            self.trace(now, lock_v + loop.vctrl_offset_v - self.threshold(tap, now) + self.offset_v)
+            if quiet:
+                self.windows += [True] * QUIET_CYCLES
+                self.locks += [seen["lock"]] * QUIET_CYCLES
+                await Timer((QUIET_CYCLES - 1) * PERIOD_NS, "ns")
+                continue
+
             self.locks.append(seen["lock"])
             if self.kick_s:
                 error += self.kick_s
@@ -198,12 +305,30 @@ class Plant:
                 edge = 0.9 * (PERIOD_NS * 1e-9 - LOOP_DELAY_S)
                 error = math.copysign(edge, error)
                 loop = PhaseLoop(parameters, error, loop.vctrl_offset_v, loop.cz_offset_v)
+
+            # The pump cannot drive the nodes beyond the window, so a lock voltage beyond it is never reached
+            low, high = self.ring().window(self.condition.at(now)[0])
+            for name in ("vctrl_offset_v", "cz_offset_v"):
+                setattr(loop, name, min(max(getattr(loop, name), low - lock_v), high - lock_v))
             dut.phase_ns.value = clamp_phase_ns(error)
 
         dut.closed.value = 0
         dut.in_window.value = 0
         held = lock_v + loop.vctrl_offset_v
         self.buffer = (held, held, get_sim_time("ns"))
+
+    def reached(self, band, target, now, start):
+        """Lock voltage of the drifted ring, or beyond a rail where the window misses the target."""
+        found = self.lock_voltage(band, target, now, start)
+        if found is not None:
+            return found
+        # The loop runs to a rail, since the band misses the target over the whole window
+        low, high = self.ring().window(self.condition.at(now)[0])
+        return high + 1.0 if self.frequency(band, high, now) < target else low - 1.0
+
+    def trace(self, now, deviation):
+        if self.deviations is not None:
+            self.deviations.append((now, deviation))
 
 
 # ----------------------------------------------------------------------------
@@ -391,6 +516,7 @@ class Bench:
             self.begin(case)
             dut = self.dut
             before = await self.codes()
+            pins = self.outputs()
             if how == "pin":
                 dut.standby.value = 1
             else:
@@ -400,7 +526,7 @@ class Bench:
             self.check(case, "ring, divider, PFD and pump stopped", "all 0", stopped, not any(stopped.values()))
             self.check(case, "force holds vctrl at the stored tap", 1, int(dut.force_on.value),
                        int(dut.force_on.value) == 1)
-            self.check(case, "codes held in standby", before, self.outputs(), self.outputs() == before)
+            self.check(case, "codes held in standby", pins, self.outputs(), self.outputs() == pins)
 
             changes = []
             watcher = cocotb.start_soon(self.watch_codes(changes))
@@ -565,6 +691,227 @@ class Bench:
                 await self.sweep_case(ratio, band, factor, f"{index - logic.SWEEP_STEPS:+d}/{logic.SWEEP_STEPS}")
 
 
+    # ------------------------------------------------------------------------
+    # Drift after calibration
+    # ------------------------------------------------------------------------
+
+    async def tracking(self):
+        word = await self.read(TRACK)
+        state = await self.read(STATUS)
+        return word, state >> 8 & 1
+
+    def home(self):
+        return self.plant.settings.vdd, self.plant.settings.temp
+
+    def needed_trk(self, band, tap, vdd, temp, factor=1.0):
+        """DAC code that puts the target at tap s at a supply and temperature, or None beyond the DAC's range."""
+        ring = self.plant.ring()
+        target = logic.target_hz(self.plant.ratio()) / factor
+        vctrl = plant.tap_voltage(tap, vdd)
+        low, high = 0.0, float((1 << plant.TRK_BITS) - 1)
+        if ring.frequency(band, vctrl, vdd, temp, low) > target or ring.frequency(band, vctrl, vdd, temp, high) < target:
+            return None
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if ring.frequency(band, vctrl, vdd, temp, middle) > target:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+    def square(self):
+        return [(vdd, temp) for vdd in logic.DRIFT_SUPPLIES for temp in logic.DRIFT_TEMPERATURES]
+
+    def far_condition(self, tap):
+        """Corner of the supply and temperature square that moves the ring most at tap s."""
+        vdd0 = self.plant.settings.vdd
+        return max(self.square(), key=lambda point: abs(math.log(
+            self.plant.drift.pushing(plant.tap_voltage(tap, vdd0), *point))))
+
+    async def locked_at_home(self, case, control=ENABLE | TRACK_EN):
+        """Calibration at N = 31 at the corner's own supply and temperature, lock, and the tracker settled."""
+        self.plant.condition.hold(*self.home())
+        self.plant.slowdown.hold(1.0)
+        await self.write(CTRL, control)
+        await self.start_calibration(case, self.table, 31, control)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        good = self.check(case, "calibration ends in cal_done", "1 0", f"{state['cal_done']} {state['cal_error']}",
+                          state["cal_done"] and not state["cal_error"])
+        level, _ = await self.tracking()
+        self.check(case, "TRACK at the nominal code after calibration", plant.TRK_NOMINAL, level,
+                   level == plant.TRK_NOMINAL)
+        good &= await self.check_lock(case, LOCK_CAP, latency=False) is not None
+        await cycles(TRACK_SETTLE_CYCLES)
+        return good
+
+    def ramp_legs(self, index, ends, rate):
+        """Legs (duration in ns, value) from the corner's own value to the farther end, the other end and back."""
+        start = self.home()[index]
+        far = max(ends, key=lambda end: abs(end - start))
+        near = min(ends, key=lambda end: abs(end - start))
+        legs, value = [], start
+        for end in (far, near, start):
+            if end != value:
+                legs.append((abs(end - value) / rate * 1e9, end))
+                value = end
+        return legs
+
+    async def watch_falls(self, falls):
+        while True:
+            await FallingEdge(self.dut.lock)
+            falls.append(get_sim_time("ns"))
+
+    async def ramp_case(self, name, index, ends, rate):
+        case = f"drift {name}"
+        if not await self.locked_at_home(case):
+            return
+        falls = []
+        watcher = cocotb.start_soon(self.watch_falls(falls))
+        self.plant.deviations = []
+        points = []
+        for duration, value in self.ramp_legs(index, ends, rate):
+            target = list(self.plant.condition.at(get_sim_time("ns")))
+            target[index] = value
+            self.plant.condition.ramp(get_sim_time("ns"), duration, *target)
+            await Timer(round(duration), "ns")
+            points.append((*target, (await self.tracking())[0]))
+        await cycles(TRACK_SETTLE_CYCLES)
+        watcher.cancel()
+        deviations = [value for _, value in self.plant.deviations]
+        self.plant.deviations = None
+        state = await self.status()
+        level, limit = await self.tracking()
+
+        self.check(case, "lock held through the ramps", "no fall", f"{len(falls)} falls", not falls)
+        self.check(case, "STATUS.locked and no lost", "1 0", f"{state['locked']} {state['lost']}",
+                   state["locked"] == 1 and state["lost"] == 0)
+        largest = max(abs(value) for value in deviations) if deviations else None
+        self.check(case, "vctrl on the stored tap through the ramps (largest deviation)",
+                   f"within {DEVIATION_V * 1e3:.1f} mV",
+                   "no record" if largest is None else f"{largest * 1e3:.3f} mV (mean {1e3 * sum(deviations) / len(deviations):+.3f} mV, "
+                   f"TRACK at the legs' ends {points})",
+                   largest is not None and largest <= DEVIATION_V)
+        self.check(case, "no track_limit", 0, limit, limit == 0)
+
+    async def limit_case(self):
+        case = "trk at its end stop"
+        if not await self.locked_at_home(case):
+            return
+        # A ring slowing beyond the DAC's reach, a stimulus and not a drift of the design
+        self.plant.slowdown.ramp(get_sim_time("ns"), LIMIT_RAMP_NS, LIMIT_FACTOR)
+        seen, waited = None, 0
+        while waited < LIMIT_RAMP_NS / PERIOD_NS:
+            await cycles(POLL_CYCLES)
+            waited += POLL_CYCLES
+            word = await self.read(STATUS)
+            if word >> 8 & 1:
+                seen = word
+                break
+        level, _ = await self.tracking()
+        self.check(case, "track_limit rises", 1, 0 if seen is None else 1, seen is not None)
+        self.check(case, "lock still held as track_limit rises", 1, None if seen is None else seen & 1,
+                   seen is not None and seen & 1 == 1)
+        self.check(case, "TRACK at the top code", (1 << plant.TRK_BITS) - 1, level, level == (1 << plant.TRK_BITS) - 1)
+        self.plant.slowdown.hold(self.plant.slowdown.at(get_sim_time("ns"))[0])
+
+    async def standby_drift_case(self):
+        case = "drift in standby, then wake"
+        if not await self.locked_at_home(case):
+            return
+        dut = self.dut
+        codes = await self.codes()
+        held, _ = await self.tracking()
+        dut.standby.value = 1
+        await cycles(STANDBY_CYCLES)
+
+        # the square's corner that leaves the held ring furthest beyond the window's reach
+        band, tap = codes["band"], codes["tap"]
+        target = logic.target_hz(31)
+        out = [point for point in self.square()
+               if self.plant.ring().lock_voltage(band, target, point[0], point[1], held) is None]
+        far = max(out or self.square(), key=lambda point: abs(
+            (self.needed_trk(band, tap, *point) or 0.0) - held))
+        self.plant.condition.hold(*far)
+        expected = self.needed_trk(band, tap, *far)
+        await cycles(STANDBY_CYCLES)
+
+        closings = self.plant.closings
+        dut.standby.value = 0
+        waited = await self.lock(RETRIM_CAP)
+        state = await self.status()
+        level, _ = await self.tracking()
+        self.check(case, "lock beyond the window's reach at wake (the case needs a re-trim)",
+                   "no lock voltage in the window", f"{len(out)} of 4 square corners beyond reach, ran at {far}",
+                   bool(out))
+        self.check(case, "lock after the re-trim", f"within {RETRIM_CAP} cycles", waited, waited is not None)
+        self.check(case, "closed, re-trimmed and closed again", 2, self.plant.closings - closings,
+                   self.plant.closings - closings == 2)
+        self.check(case, "cal_done kept, no cal_error", "1 0",
+                   f"{state['cal_done']} {state['cal_error']} ({state['cause']})",
+                   state["cal_done"] == 1 and state["cal_error"] == 0)
+        self.check(case, "TRACK near the code that puts the target at tap s", f"{expected} within {TRK_TOLERANCE}",
+                   level, expected is not None and abs(level - expected) <= TRK_TOLERANCE)
+        self.check(case, "band, tap and code kept", codes, await self.codes(), await self.codes() == codes)
+
+    async def retrim_failure_case(self):
+        case = "re-trim beyond the DAC's reach"
+        if not await self.locked_at_home(case):
+            return
+        dut = self.dut
+        codes = await self.codes()
+        dut.standby.value = 1
+        await cycles(STANDBY_CYCLES)
+        self.plant.slowdown.hold(RETRIM_FAIL_FACTOR)
+        await cycles(STANDBY_CYCLES)
+        dut.standby.value = 0
+        state, waited = None, 0
+        while waited < RETRIM_CAP:
+            await cycles(POLL_CYCLES)
+            waited += POLL_CYCLES
+            state = await self.status()
+            if state["cal_error"]:
+                break
+        level, limit = await self.tracking()
+        self.check(case, "ends in cal_error", f"cal_error 1 (re-trim) within {RETRIM_CAP} cycles",
+                   f"cal_error {state['cal_error']} ({state['cause']}) after {waited}",
+                   state["cal_error"] == 1 and state["cause"] == "re-trim")
+        self.check(case, "TRACK at the top code with track_limit", f"{(1 << plant.TRK_BITS) - 1} 1",
+                   f"{level} {limit}", level == (1 << plant.TRK_BITS) - 1 and limit == 1)
+        self.check(case, "codes kept", codes, await self.codes(), await self.codes() == codes)
+        await self.check_no_closing(case)
+        self.plant.slowdown.hold(1.0)
+
+    async def step_case(self):
+        case = "drift step faster than the tracker"
+        if not await self.locked_at_home(case, ENABLE | TRACK_EN | AUTO_RECAL):
+            return
+        codes = await self.codes()
+        far = self.far_condition(codes["tap"])
+        self.plant.condition.hold(*far)
+        await First(FallingEdge(self.dut.lock), cycles(LOCK_CAP))
+        await cycles(2)
+        self.check(case, f"lock falls after a step to {far}", 0, int(self.dut.lock.value),
+                   int(self.dut.lock.value) == 0)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        level, _ = await self.tracking()
+        self.check(case, "recalibration ends in cal_done", "1 0", f"{state['cal_done']} {state['cal_error']}",
+                   state["cal_done"] and not state["cal_error"])
+        self.check(case, "TRACK at the nominal code after recalibration", plant.TRK_NOMINAL, level,
+                   level == plant.TRK_NOMINAL)
+        await self.check_lock(case, LOCK_CAP, latency=False)
+        await self.write(CTRL, ENABLE | TRACK_EN)
+
+    async def drift_cases(self):
+        await self.ramp_case("supply ramps", 0, logic.DRIFT_SUPPLIES, SUPPLY_RATE_V_S)
+        await self.ramp_case("temperature ramps", 1, logic.DRIFT_TEMPERATURES, TEMPERATURE_RATE_C_S)
+        await self.limit_case()
+        await self.standby_drift_case()
+        await self.retrim_failure_case()
+        await self.step_case()
+        self.plant.condition.hold(*self.home())
+        self.plant.slowdown.hold(1.0)
+
+
 # ----------------------------------------------------------------------------
 # Test
 # ----------------------------------------------------------------------------
@@ -580,7 +927,7 @@ async def logic_bench(dut):
         table = logic.load_table(corner, tables)
         bench = Bench(dut, checks, corner, table)
         for name, step in (("reset", bench.reset_case), ("standby", bench.standby_case), ("lost", bench.lost_case),
-                           ("errors", bench.error_cases), ("sweep", bench.sweeps)):
+                           ("errors", bench.error_cases), ("sweep", bench.sweeps), ("drift", bench.drift_cases)):
             try:
                 await step()
             except Exception as error:
