@@ -320,12 +320,11 @@ class DriftedRing:
         return 0.5 * (low + high)
 
 
-def comparator_decision(vctrl, tap, vdd, offset_v=0.0):
-    """The clocked comparator: vctrl above tap s plus its offset."""
-    return _real("vctrl", vctrl, positive=False) > tap_voltage(tap, vdd) + _real("offset", offset_v, positive=False)
+def comparator_threshold(tap, vdd, offset_v=0.0):
+    """vctrl above which the clocked comparator decides that the ring is slow: tap s plus its offset."""
+    return tap_voltage(tap, vdd) + _real("offset", offset_v, positive=False)
 
 
-def bias_lowpass(filtered, code, seconds, tau_s):
-    """The ring's first-order bias low-pass after seconds with the DAC held at code."""
-    seconds = _real("seconds", seconds, positive=False)
-    return code + (filtered - code) * math.exp(-seconds / _real("tau_s", tau_s))
+def bias_share(table, seconds):
+    """Share of the gap to the DAC's code that the ring's first-order bias low-pass closes in seconds."""
+    return 1.0 - math.exp(-_real("seconds", seconds) / table.bias_tau_s)

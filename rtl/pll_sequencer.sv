@@ -284,11 +284,12 @@ module pll_sequencer #(
         cause_n           = cause;
         commit            = 1'b0;
 
+        begin_retrim = 1'b0;
+        retrim_last  = retrim_first ? SETTLE_LAST : RETRIM_LAST;
+
         begin_cal   = 1'b0;
         begin_close = 1'b0;
         close_short = 1'b0;
-        begin_retrim = 1'b0;
-        retrim_last = retrim_first ? SETTLE_LAST : RETRIM_LAST;
         begin_chord = 1'b0;
         next_count  = 1'b0;
         fail        = 1'b0;

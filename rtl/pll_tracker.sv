@@ -44,15 +44,17 @@ module pll_tracker #(
     // Sizing
     // ------------------------------------------------------------------------
 
-    // One DAC step is 0.43% of ib_vco at the nominal code, 0.15 to 0.19% of
-    // the ring's frequency (plant table, trk effect at tap 16), and the
-    // drift square needs up to about 100 steps at ss. The integrator moves
-    // one step in 2^11 cycles (8.2 us, 2.5 bias time constants at ss), so a
-    // full swing of 100 steps takes 0.82 ms and a 1 ms supply ramp is
-    // followed. Its response to a one-step error is a 19 kHz pole, and the
-    // limit cycle set by the comparator's and the modulator's 20 cycles of
-    // delay lies near 300 kHz, where the 64 kHz bias low-pass cuts it to
-    // about 0.01 step.
+    // One DAC step is 1/232 of ib_vco at the nominal code, 0.18, 0.15 and
+    // 0.19% of the ring's frequency at tt, ss and ff, or 3.1, 3.8 and 2.4 mV
+    // of vctrl (tap 16, the logic bench's plant). A full supply swing at a
+    // fixed temperature moves the lock code by 71, 59 and 86 steps. The
+    // integrator moves one step in 2^11 cycles (8.2 us, 2.5 to 3.3 bias time
+    // constants), 122 steps a millisecond, so a swing over 1 ms is followed
+    // with 1.4 times to spare. Four time constants a step would give only 76.
+    // To a one-step error the loop answers like a 19 kHz pole, a third of the
+    // bias low-pass, and to larger errors more slowly. The decisions' delay
+    // (two flops and the modulator's 16 cycles) sets a limit cycle near
+    // 300 kHz, which the low-pass cuts to about 0.01 step.
     localparam int WIDTH = BITS + FRACTION_BITS;
     localparam int ERROR_BITS = COUNT_BITS + 1;
 

@@ -43,7 +43,7 @@ module pll_logic_tb;
     logic in_window      = 1'b0;  // last comparison inside the sampler window
     real  vctrl_v        = 0.0;   // control node, for the comparator
     real  threshold_v    = 0.0;   // tap s plus the comparator's offset
-    real  bias_share     = 0.0;   // reference period over the bias low-pass time constant
+    real  bias_share     = 0.0;   // share of the gap the bias low-pass closes in a cycle
     real  trk_filtered   = 93.0;  // DAC code as the ring's bias low-pass passes it
 
     pll_logic dut (

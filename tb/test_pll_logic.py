@@ -138,12 +138,11 @@ class Plant:
                                                 / f"pushing_{corner}.json", logic.CASES / "tracking_dac.json")
         self.condition = Condition(self.settings.vdd, self.settings.temp)
         self.slowdown = Condition(1.0)
-        self.offset_v = 0.0
         self.frozen = False
         self.bias_settled = True
         self.bias_start_ns = 0.0
         middle = plant.tap_voltage(calibration.MIDDLE_TAP, table.vdd)
-        dut.bias_share.value = PERIOD_NS * 1e-9 / table.bias_tau_s
+        dut.bias_share.value = plant.bias_share(table, PERIOD_NS * 1e-9)
         dut.trk_filtered.value = float(plant.TRK_NOMINAL)
         self.buffer = (middle, middle, 0.0)
         self.windows, self.locks = [], []
@@ -193,7 +192,7 @@ class Plant:
         return self.ring().lock_voltage(band, target / factor, vdd, temp, trk, start)
 
     def threshold(self, tap, now):
-        return plant.tap_voltage(tap, self.condition.at(now)[0]) + self.offset_v
+        return plant.comparator_threshold(tap, self.condition.at(now)[0])
 
     async def run(self):
         dut = self.dut
@@ -282,7 +281,7 @@ class Plant:
                 loop.cz_offset_v -= moved
             dut.vctrl_v.value = lock_v + loop.vctrl_offset_v
             dut.threshold_v.value = self.threshold(tap, now)
-            self.trace(now, lock_v + loop.vctrl_offset_v - self.threshold(tap, now) + self.offset_v)
+            self.trace(now, lock_v + loop.vctrl_offset_v - self.threshold(tap, now))
             if quiet:
                 self.windows += [True] * QUIET_CYCLES
                 self.locks += [seen["lock"]] * QUIET_CYCLES
@@ -756,26 +755,32 @@ class Bench:
                 value = end
         return legs
 
-    async def watch_falls(self, falls):
+    async def watch_falls(self, falls, fell):
         while True:
             await FallingEdge(self.dut.lock)
             falls.append(get_sim_time("ns"))
+            fell.set()
 
     async def ramp_case(self, name, index, ends, rate):
         case = f"drift {name}"
         if not await self.locked_at_home(case):
             return
-        falls = []
-        watcher = cocotb.start_soon(self.watch_falls(falls))
+        falls, fell = [], Event()
+        watcher = cocotb.start_soon(self.watch_falls(falls, fell))
         self.plant.deviations = []
         points = []
         for duration, value in self.ramp_legs(index, ends, rate):
             target = list(self.plant.condition.at(get_sim_time("ns")))
             target[index] = value
             self.plant.condition.ramp(get_sim_time("ns"), duration, *target)
-            await Timer(round(duration), "ns")
+            # A lost lock ends the case, because the rest of the ramps would only run the phase loop
+            # cycle by cycle to the same verdict.
+            await First(Timer(round(duration), "ns"), fell.wait())
+            if falls:
+                self.plant.condition.hold(*self.plant.condition.at(get_sim_time("ns")))
+                break
             points.append((*target, (await self.tracking())[0]))
-        await cycles(TRACK_SETTLE_CYCLES)
+        await cycles(TRACK_SETTLE_CYCLES if not falls else 8)
         watcher.cancel()
         deviations = [value for _, value in self.plant.deviations]
         self.plant.deviations = None
@@ -804,11 +809,12 @@ class Bench:
             await cycles(POLL_CYCLES)
             waited += POLL_CYCLES
             word = await self.read(STATUS)
-            if word >> 8 & 1:
+            if word >> 8 & 1 or not word & 1:
                 seen = word
                 break
         level, _ = await self.tracking()
-        self.check(case, "track_limit rises", 1, 0 if seen is None else 1, seen is not None)
+        self.check(case, "track_limit rises", 1, None if seen is None else seen >> 8 & 1,
+                   seen is not None and seen >> 8 & 1 == 1)
         self.check(case, "lock still held as track_limit rises", 1, None if seen is None else seen & 1,
                    seen is not None and seen & 1 == 1)
         self.check(case, "TRACK at the top code", (1 << plant.TRK_BITS) - 1, level, level == (1 << plant.TRK_BITS) - 1)

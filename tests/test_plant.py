@@ -182,3 +182,104 @@ def test_tap_buffer_settles_to_ten_millivolts_in_its_time():
     assert buffer_voltage(0.55, 0.15, BUFFER_SETTLE_S) == pytest.approx(0.16, abs=1e-9)
     assert buffer_voltage(0.15, 0.55, BUFFER_SETTLE_S) == pytest.approx(0.54, abs=1e-9)
     assert buffer_voltage(0.15, 0.55, 1e-6) == pytest.approx(0.55, abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+
+from model.plant import (DriftTable, DriftedRing, TRK_NOMINAL, bias_ratio, bias_share,  # noqa: E402
+                         comparator_threshold)
+
+DRIFT_VOLTAGES = [0.15, 0.35, 0.55]
+SQUARE = {(0.665, -40.0): 0.95, (0.735, -40.0): 1.08, (0.665, 125.0): 0.93, (0.735, 125.0): 1.04}
+
+
+def drift_table(bias_points=(0.6, 1.0, 1.4), frequency_points=(0.765, 1.0, 1.15), vdd=0.70, temp=25.0):
+    conditions = [{"vdd": vdd_, "temp": temp_, "ratio": [ratio] * 3} for (vdd_, temp_), ratio in SQUARE.items()]
+    return DriftTable("tt_0p70V_25C", vdd, temp, DRIFT_VOLTAGES, conditions, bias_points, frequency_points)
+
+
+def test_pushing_is_one_at_the_corner_and_the_stored_ratio_at_a_square_corner():
+    drift = drift_table()
+    centre = drift_table(vdd=0.735, temp=-40.0)
+    assert centre.pushing(0.35, 0.735, -40.0) == pytest.approx(1.0)
+    assert centre.pushing(0.35, 0.665, 125.0) == pytest.approx(0.93 / 1.08)
+    # from the middle of the square, a corner is its ratio over the geometric mean of all four
+    middle = drift_table(temp=42.5)
+    mean = math.exp(sum(map(math.log, SQUARE.values())) / 4)
+    assert middle.pushing(0.35, 0.665, -40.0) == pytest.approx(0.95 / mean)
+    assert drift.pushing(0.35, 0.70, 25.0) == pytest.approx(1.0)
+    # a faster ring at the higher supply, in both orders
+    assert drift.pushing(0.35, 0.735, 25.0) > 1 > drift.pushing(0.35, 0.665, 25.0)
+
+
+def test_bias_response_through_the_stored_points():
+    drift = drift_table()
+    assert drift.bias_response(1.4) == pytest.approx(1.15)
+    assert drift.bias_response(0.6) == pytest.approx(0.765)
+    assert drift.bias_response(1.0) == pytest.approx(1.0)
+    # straight on log scales beyond the last point
+    slope = math.log(1.15) / math.log(1.4)
+    assert drift.bias_response(1.7) == pytest.approx(1.15 * (1.7 / 1.4) ** slope)
+
+
+def test_dac_law():
+    assert bias_ratio(TRK_NOMINAL) == pytest.approx(1.0)
+    assert bias_ratio(0) == pytest.approx(0.6, abs=0.002)
+    assert bias_ratio(255) == pytest.approx(1.7, abs=0.002)
+    with pytest.raises(ValueError):
+        bias_ratio(256)
+
+
+def test_drifted_ring_locks_lower_on_a_faster_ring():
+    table = linear_table()
+    ring = DriftedRing(table, drift_table())
+    target = table.frequency(4, tap_voltage(16, 0.70))
+    home = ring.lock_voltage(4, target, 0.70, 25.0, TRK_NOMINAL)
+    assert home == pytest.approx(tap_voltage(16, 0.70), abs=1e-5)
+    faster = ring.lock_voltage(4, target, 0.70, 25.0, 110)
+    slower = ring.lock_voltage(4, target, 0.70, 25.0, 80)
+    assert faster < home < slower
+    assert ring.frequency(4, faster, 0.70, 25.0, 110) == pytest.approx(target, rel=1e-6)
+    # beyond the window's reach
+    assert ring.lock_voltage(4, 1.5 * target, 0.70, 25.0, TRK_NOMINAL) is None
+
+
+def test_comparator_and_lowpass():
+    assert comparator_threshold(16, 0.70) == pytest.approx(tap_voltage(16, 0.70))
+    assert comparator_threshold(16, 0.70, offset_v=1e-3) == pytest.approx(tap_voltage(16, 0.70) + 1e-3)
+    assert comparator_threshold(16, 0.735) > comparator_threshold(16, 0.665)
+    table = linear_table()
+    assert bias_share(table, 2.5e-6) == pytest.approx(1 - math.exp(-1))
+    # 625 steps of 4 ns make one time constant
+    remaining = (1 - bias_share(table, 4e-9)) ** 625
+    assert remaining == pytest.approx(math.exp(-1))
+    with pytest.raises(ValueError):
+        bias_share(table, -1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    {"bias_points": (1.0, 0.6, 1.4)},
+    {"frequency_points": (0.765, 1.0)},
+    {"frequency_points": (0.765, 1.0, float("nan"))},
+])
+def test_garbled_drift_tables_fail(change):
+    with pytest.raises(TableError):
+        drift_table(**change)
+
+
+def test_missing_square_corner_fails():
+    conditions = [{"vdd": vdd, "temp": temp, "ratio": [ratio] * 3} for (vdd, temp), ratio in SQUARE.items()][:3]
+    with pytest.raises(TableError):
+        DriftTable("tt_0p70V_25C", 0.70, 25.0, DRIFT_VOLTAGES, conditions, (0.6, 1.0, 1.4), (0.765, 1.0, 1.15))
+
+
+def test_stored_drift_tables_load(tmp_path):
+    from benches.logic import CASES, CORNERS
+    for corner in CORNERS:
+        drift = DriftTable.from_json(CASES / f"pushing_{corner}.json", CASES / "tracking_dac.json")
+        assert drift.corner == corner
+    (tmp_path / "pushing.json").write_text("{}")
+    with pytest.raises(TableError):
+        DriftTable.from_json(tmp_path / "pushing.json", CASES / "tracking_dac.json")

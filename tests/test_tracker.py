@@ -54,9 +54,9 @@ def simulate(folder, bench, top):
     build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(folder / "bench.sv"),
                             *map(str, sorted((ROOT / "rtl").glob("*.sv")))], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
-    return [tuple(map(int, line.split())) for line in run.stdout.splitlines() if re.fullmatch(r"\d+ \d+ \d+", line)]
+    return [tuple(map(int, line.split())) for line in run.stdout.splitlines() if re.fullmatch(r"-?\d+( -?\d+)+", line)]
 
 
 def rtl_default(name):
@@ -134,3 +134,65 @@ def test_retrim_steps_the_right_way():
     # a fast ring (count above the target) lowers trk
     assert tracker.retrim(lambda level: tracker.TARGET_COUNT + 7 * (level - 60), 93)[0] == 60
     assert tracker.retrim(lambda level: tracker.TARGET_COUNT + 7 * (level - 130), 93)[0] == 130
+
+
+RETRIM_BENCH = """
+`timescale 1ns / 1ps
+module retrim_test;
+    logic clk = 1'b0, reset_n = 1'b0, start = 1'b0, measured = 1'b0, preset = 1'b0;
+    logic [7:0] preset_code = 8'd93;
+    logic [15:0] count;
+    logic converged, exhausted, moved, limit;
+    logic [7:0] level, trk;
+    int rings[6][2] = '{'{6, 173}, '{6, 936}, '{17, 1802}, '{12, 2100}, '{5, 2555}, '{3, -900}};
+    pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(1'b0), .dither(1'b0), .above(1'b0),
+                         .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(start),
+                         .measured(measured), .count(count), .converged(converged), .exhausted(exhausted),
+                         .level(level), .trk(trk), .moved(moved), .limit(limit));
+    always #2 clk = ~clk;
+    initial begin
+        #10 reset_n = 1'b1;
+        foreach (rings[i]) begin
+            int rounds, done;
+            @(negedge clk) preset = 1'b1;
+            @(negedge clk) preset = 1'b0; start = 1'b1;
+            @(negedge clk) start = 1'b0;
+            rounds = 0;
+            done = 0;
+            while (!done) begin
+                count = 16'(4096 + (rings[i][0] * (10 * int'(level) - rings[i][1])) / 10);
+                rounds++;
+                @(negedge clk);
+                if (converged || exhausted) begin
+                    int failed;
+                    failed = int'(exhausted);
+                    measured = 1'b1;
+                    @(negedge clk) measured = 1'b0;
+                    @(negedge clk);
+                    $display("%0d %0d %0d %0d", i, int'(level), rounds, failed);
+                    done = 1;
+                end else begin
+                    measured = 1'b1;
+                    @(negedge clk) measured = 1'b0;
+                    @(negedge clk);
+                end
+            end
+        end
+        $finish;
+    end
+endmodule
+"""
+RINGS = [(6, 173), (6, 936), (17, 1802), (12, 2100), (5, 2555), (3, -900)]
+
+
+def test_retrim_matches_the_model(tmp_path):
+    rows = simulate(tmp_path, RETRIM_BENCH, "retrim_test")
+    assert len(rows) == len(RINGS)
+    for (index, level, rounds, exhausted), (counts_per_step, solution) in zip(rows, RINGS):
+        def count(code):
+            return 4096 + int(counts_per_step * (10 * code - solution) / 10)
+        try:
+            expected = tracker.retrim(count, plant.TRK_NOMINAL)
+            assert (level, rounds, exhausted) == (*expected, 0), (index, level, rounds)
+        except tracker.RetrimError:
+            assert exhausted == 1 and rounds == tracker.ROUNDS, (index, level, rounds)

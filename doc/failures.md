@@ -410,3 +410,29 @@ load, so eight cores cannot finish it in under about 18 minutes, and the model
 bench, which its planted fault runs again at every corner, is the largest
 share (about 15 CPU-minutes a corner). The next step is to cut the model
 bench's own runs.
+
+## 40. Drift tracker: pump-code schedule and ramp reversals
+
+The first pump-code schedule looked up ((trk + 139)/232)^2.35 in a table of
+256 entries and multiplied it by the calibrated code, which synthesised to
+about 930 generic cells in yosys, a third of the logic before it. The
+schedule now stores only the differences of the rounded scale between
+neighbouring codes and walks the product by adding or taking away the
+calibrated code once a cycle. The walk telescopes to the same product, the
+pytest of the schedule compares it code by code with the model's rule, and it
+synthesised to about 550 cells.
+
+With a pure integrator the logic bench's supply ramps at tt left vctrl up to
+1.11 mV from the stored tap (limit 1 mV, model plant on the stored tables),
+at the points where a ramp reverses. There the ring's bias low-pass still
+carries the old ramp's lag, its rate times τ (about 0.2 DAC step at 70 steps
+a millisecond), and the integrator needs that long again to take it back. A
+quarter step that follows the comparator's decision on top of the integrator
+takes most of the lag back at once, and the largest deviation fell to 0.16,
+0.27 and 0.16 mV at tt, ss and ff.
+
+The bench's plant at first let its linear phase loop settle at a lock voltage
+beyond the control window, so a woken loop whose ring had drifted out of reach
+locked in the model at 1.5 V and never timed out into a re-trim. The plant now
+holds vctrl and the CZ node inside the window, since the pump cannot drive
+them past it.
