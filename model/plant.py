@@ -274,6 +274,10 @@ class DriftTable:
         return _log_curve(self.bias_points, self.frequency_points, _real("bias ratio", ratio))
 
 
+# Frequency error at which a lock voltage counts as found (0.0005 of a count in 4096 cycles)
+LOCK_TOLERANCE_HZ = 1e3
+
+
 class DriftedRing:
     """A corner's tuning table moved by supply, temperature and the tracking DAC's filtered code."""
 
@@ -298,18 +302,27 @@ class DriftedRing:
         def error(vctrl):
             return self.frequency(band, vctrl, vdd, temp, trk) - target_hz
 
+        def newton(vctrl, steps):
+            for _ in range(steps):
+                value = error(vctrl)
+                if abs(value) < LOCK_TOLERANCE_HZ:
+                    return vctrl
+                slope = self.table.slope(band, vctrl) * self.factor(vctrl, vdd, temp, trk)
+                if slope <= 0:
+                    return None
+                vctrl = min(max(vctrl - value / slope, low), high)
+            return None
+
+        # A lock voltage near the last one, as in a slowly drifting loop, needs no search of the window
+        if start is not None and low < start < high:
+            found = newton(start, 3)
+            if found is not None and low < found < high:
+                return found
         if error(low) > 0 or error(high) < 0:
             return None
-        vctrl = min(max(start if start is not None else 0.5 * (low + high), low), high)
-        for _ in range(40):
-            value = error(vctrl)
-            slope = self.table.slope(band, vctrl) * self.factor(vctrl, vdd, temp, trk)
-            if abs(value) < 1e3:
-                return vctrl
-            if slope <= 0:
-                break
-            step = vctrl - value / slope
-            vctrl = min(max(step, low), high)
+        found = newton(0.5 * (low + high) if start is None else min(max(start, low), high), 40)
+        if found is not None:
+            return found
         # bisection where Newton's steps stall on a flat end
         for _ in range(60):
             middle = 0.5 * (low + high)

@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module pll_logic #(
-    parameter int BIAS_WAIT_CYCLES = 8192,
-    parameter int SETTLE_CYCLES    = 150,
+    parameter int  BIAS_WAIT_CYCLES  = 8192,
+    parameter int  SETTLE_CYCLES     = 150,
     parameter int  TRK_BITS          = 8,
     parameter int  TRK_NOMINAL       = 93,
     parameter int  TRK_BASE          = 139,

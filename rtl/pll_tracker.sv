@@ -186,9 +186,21 @@ module pll_tracker #(
     logic signed [BITS+1:0]       move, landed;
 
     assign error     = $signed({1'b0, count}) - ERROR_BITS'(TARGET);
-    assign negative  = error < 0;
-    assign magnitude = negative ? ERROR_BITS'(-error) : ERROR_BITS'(error);
-    assign size      = magnitude > ERROR_BITS'((1 << SIZE_BITS) - 1) ? '1 : magnitude[SIZE_BITS-1:0];
+    assign magnitude = error < 0 ? ERROR_BITS'(-error) : ERROR_BITS'(error);
+
+    // The count's error is registered every cycle, which keeps the count's
+    // subtraction out of the path into the integrator. The sequencer reads
+    // the verdict only after the counter's stop flag has crossed back, when
+    // the count has been still for more than a cycle.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            size     <= '0;
+            negative <= 1'b0;
+        end else begin
+            size     <= magnitude > ERROR_BITS'((1 << SIZE_BITS) - 1) ? '1 : magnitude[SIZE_BITS-1:0];
+            negative <= error < 0;
+        end
+    end
 
     assign flipped   = have_previous && negative != previous_negative;
     assign bracketed = flipped && single;

@@ -262,6 +262,7 @@ class Plant:
 
         self.closings += 1
         self.windows, self.locks = [], []
+        last_drift = self.state(now)
         dut.phase_ns.value = clamp_phase_ns(error)
         dut.closed.value = 1
         while True:
@@ -272,8 +273,13 @@ class Plant:
 
             # the drifted ring's lock voltage, the node voltages kept
             now = get_sim_time("ns")
-            moved = self.reached(band, target, now, lock_v) - lock_v
-            lock_v += moved
+            drift = self.state(now)
+            moved = 0.0
+            if drift != last_drift:
+                moved = self.reached(band, target, now, lock_v) - lock_v
+                lock_v += moved
+                low, high = self.ring().window(drift[0])
+                last_drift = drift
             quiet = (seen["lock"] and not self.kick_s and abs(error) < QUIET_S and abs(moved) < QUIET_V
                      and abs(loop.vctrl_offset_v) < QUIET_V and abs(loop.cz_offset_v) < QUIET_V)
             if not quiet:
@@ -306,7 +312,6 @@ class Plant:
                 loop = PhaseLoop(parameters, error, loop.vctrl_offset_v, loop.cz_offset_v)
 
             # The pump cannot drive the nodes beyond the window, so a lock voltage beyond it is never reached
-            low, high = self.ring().window(self.condition.at(now)[0])
             for name in ("vctrl_offset_v", "cz_offset_v"):
                 setattr(loop, name, min(max(getattr(loop, name), low - lock_v), high - lock_v))
             dut.phase_ns.value = clamp_phase_ns(error)
@@ -702,10 +707,10 @@ class Bench:
     def home(self):
         return self.plant.settings.vdd, self.plant.settings.temp
 
-    def needed_trk(self, band, tap, vdd, temp, factor=1.0):
+    def needed_trk(self, band, tap, vdd, temp):
         """DAC code that puts the target at tap s at a supply and temperature, or None beyond the DAC's range."""
         ring = self.plant.ring()
-        target = logic.target_hz(self.plant.ratio()) / factor
+        target = logic.target_hz(self.plant.ratio())
         vctrl = plant.tap_voltage(tap, vdd)
         low, high = 0.0, float((1 << plant.TRK_BITS) - 1)
         if ring.frequency(band, vctrl, vdd, temp, low) > target or ring.frequency(band, vctrl, vdd, temp, high) < target:
@@ -855,7 +860,8 @@ class Bench:
         self.check(case, "cal_done kept, no cal_error", "1 0",
                    f"{state['cal_done']} {state['cal_error']} ({state['cause']})",
                    state["cal_done"] == 1 and state["cal_error"] == 0)
-        self.check(case, "TRACK near the code that puts the target at tap s", f"{expected} within {TRK_TOLERANCE}",
+        self.check(case, "TRACK near the code that puts the target at tap s",
+                   f"{'none' if expected is None else f'{expected:.1f}'} within {TRK_TOLERANCE}",
                    level, expected is not None and abs(level - expected) <= TRK_TOLERANCE)
         self.check(case, "band, tap and code kept", codes, await self.codes(), await self.codes() == codes)
 

@@ -183,7 +183,7 @@ def test_unfinished_or_garbled_checks_fail(tmp_path):
 CORNER_RUN = """
 import json, sys, time
 corner, place, behaviour = sys.argv[1:]
-groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep")]
+groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep", "drift")]
 record = {"case": f"{corner}:reset N=31", "check": "lock asserts", "expected": "1", "seen": "1", "passed": True}
 data = {"complete": behaviour != "incomplete", "groups": groups, "checks": [record]}
 text = json.dumps(data)

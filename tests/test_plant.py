@@ -242,6 +242,9 @@ def test_drifted_ring_locks_lower_on_a_faster_ring():
     slower = ring.lock_voltage(4, target, 0.70, 25.0, 80)
     assert faster < home < slower
     assert ring.frequency(4, faster, 0.70, 25.0, 110) == pytest.approx(target, rel=1e-6)
+    # from the last lock voltage, as the bench's plant asks, the same answer
+    assert ring.lock_voltage(4, target, 0.70, 25.0, 110, start=home) == pytest.approx(faster, abs=1e-6)
+    assert ring.lock_voltage(4, 1.5 * target, 0.70, 25.0, TRK_NOMINAL, start=home) is None
     # beyond the window's reach
     assert ring.lock_voltage(4, 1.5 * target, 0.70, 25.0, TRK_NOMINAL) is None
 

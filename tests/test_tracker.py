@@ -196,3 +196,51 @@ def test_retrim_matches_the_model(tmp_path):
             assert (level, rounds, exhausted) == (*expected, 0), (index, level, rounds)
         except tracker.RetrimError:
             assert exhausted == 1 and rounds == tracker.ROUNDS, (index, level, rounds)
+
+
+INTEGRATOR_BENCH = """
+`timescale 1ns / 1ps
+module integrator_test;
+    logic clk = 1'b0, reset_n = 1'b0, track = 1'b0, above = 1'b0, preset = 1'b0, dither = 1'b0;
+    logic [7:0] preset_code = 8'd200;
+    logic converged, exhausted, moved, limit;
+    logic [7:0] level, trk;
+    pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(track), .dither(dither), .above(above),
+                         .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(1'b0),
+                         .measured(1'b0), .count(16'd4096), .converged(converged), .exhausted(exhausted),
+                         .level(level), .trk(trk), .moved(moved), .limit(limit));
+    always #2 clk = ~clk;
+    initial begin
+        #10 reset_n = 1'b1;
+        @(negedge clk);
+        $display("1 %0d %0d %0d", level, trk, limit);
+        track = 1'b1;
+        above = 1'b1;
+        repeat (10 * 2048) @(negedge clk);
+        $display("2 %0d %0d %0d", level, trk, limit);
+        repeat (160 * 2048) @(negedge clk);
+        $display("3 %0d %0d %0d", level, trk, limit);
+        above = 1'b0;
+        repeat (300 * 2048) @(negedge clk);
+        $display("4 %0d %0d %0d", level, trk, limit);
+        track = 1'b0;
+        preset = 1'b1;
+        @(negedge clk) preset = 1'b0;
+        repeat (4) @(negedge clk);
+        $display("5 %0d %0d %0d", level, trk, limit);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_integrator_rate_direction_and_end_stops(tmp_path):
+    rows = {row[0]: row[1:] for row in simulate(tmp_path, INTEGRATOR_BENCH, "integrator_test")}
+    nominal, top = plant.TRK_NOMINAL, TOP
+    assert rows[1] == (nominal, nominal, 0)
+    # above the tap raises trk, one step in 2048 cycles
+    assert rows[2][0] == nominal + 10
+    assert rows[3] == (top, top, 1)
+    assert rows[4] == (0, 0, 1)
+    # a preset of TRACK, held while tracking is off
+    assert rows[5] == (200, 200, 0)

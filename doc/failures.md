@@ -436,3 +436,11 @@ beyond the control window, so a woken loop whose ring had drifted out of reach
 locked in the model at 1.5 V and never timed out into a re-trim. The plant now
 holds vctrl and the CZ node inside the window, since the pump cannot drive
 them past it.
+
+The first routed logic with the tracker had −0.44 ns of setup slack at the
+slow corner (flow bench, layout). The re-trim's step was worked out from the
+counter's output in the divider's clock domain straight into the integrator,
+which left the crossing's bound of one divider period (1.5 ns). The count's
+error is now registered every reference cycle, and the sequencer reads it
+only after the stop flag has crossed back, so the crossing ends at that
+register and the slack is +0.15 ns.
