@@ -81,6 +81,7 @@ class TuningTable:
             self.frequency_hz[band] = values
         self.voltages = np.array([tap_voltage(tap, self.vdd) for tap in self.taps])
         self._interpolators = {}
+        self._derivatives = {}
 
     @classmethod
     def from_json(cls, path):
@@ -120,12 +121,17 @@ class TuningTable:
             self._interpolators[band] = PchipInterpolator(self.voltages, self.frequency_hz[band], extrapolate=False)
         return self._interpolators[band]
 
+    def _slope_curve(self, band):
+        if band not in self._derivatives:
+            self._derivatives[band] = self._curve(band).derivative()
+        return self._derivatives[band]
+
     def _edge(self, band, vctrl):
         """Beyond the measured taps the end slope is continued, because a closed loop can drive vctrl there."""
         ends = (self.voltages[0], self.voltages[-1])
         end = ends[0] if vctrl < ends[0] else ends[1]
         curve = self._curve(band)
-        return float(curve(end)), float(curve.derivative()(end)), end
+        return float(curve(end)), float(self._slope_curve(band)(end)), end
 
     def frequency(self, band, vctrl):
         band = _integer("band", band, 0, BANDS - 1)
@@ -139,7 +145,7 @@ class TuningTable:
         band = _integer("band", band, 0, BANDS - 1)
         vctrl = _real("vctrl", vctrl, positive=False)
         if self.voltages[0] <= vctrl <= self.voltages[-1]:
-            return float(self._curve(band).derivative()(vctrl))
+            return float(self._slope_curve(band)(vctrl))
         return self._edge(band, vctrl)[1] if self.frequency(band, vctrl) > 0 else 0.0
 
     def lock_voltage(self, band, target_hz):
@@ -276,6 +282,7 @@ class DriftTable:
 
 # Frequency error at which a lock voltage counts as found (0.0005 of a count in 4096 cycles)
 LOCK_TOLERANCE_HZ = 1e3
+NEWTON_DONE_V     = 1e-5
 
 
 class DriftedRing:
@@ -310,7 +317,11 @@ class DriftedRing:
                 slope = self.table.slope(band, vctrl) * self.factor(vctrl, vdd, temp, trk)
                 if slope <= 0:
                     return None
-                vctrl = min(max(vctrl - value / slope, low), high)
+                step = min(max(vctrl - value / slope, low), high)
+                # the error left after a step this small is a few hertz, since it goes as the step squared
+                if abs(step - vctrl) < NEWTON_DONE_V:
+                    return step
+                vctrl = step
             return None
 
         # A lock voltage near the last one, as in a slowly drifting loop, needs no search of the window
