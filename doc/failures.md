@@ -428,8 +428,9 @@ at the points where a ramp reverses. There the ring's bias low-pass still
 carries the old ramp's lag, its rate times τ (about 0.2 DAC step at 70 steps
 a millisecond), and the integrator needs that long again to take it back. A
 quarter step that follows the comparator's decision on top of the integrator
-takes most of the lag back at once, and the largest deviation fell to 0.16,
-0.27 and 0.16 mV at tt, ss and ff.
+takes most of the lag back at once, and the largest deviation fell to 0.19,
+0.25 and 0.15 mV at tt, ss and ff (0.10, 0.09 and 0.18 mV on the temperature
+ramps).
 
 The bench's plant at first let its linear phase loop settle at a lock voltage
 beyond the control window, so a woken loop whose ring had drifted out of reach
