@@ -430,7 +430,7 @@ def drift_conditions(corner):
                            corner.c_scale, corner.wire_scale) for temp in DRIFT_TEMPERATURES for vdd in DRIFT_SUPPLIES]
 
 
-def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS):
+def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=blocks.STAIRCASE_STEP_PS):
     """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS.
 
     Also returns the corner's own frequencies at those taps.
@@ -438,7 +438,7 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS):
     voltages = [plant.tap_voltage(tap, corner.vdd) for tap in DRIFT_TAPS]
     conditions = [corner] + drift_conditions(corner)
     steps = [(band, voltage) for voltage in voltages]
-    run = functools.partial(blocks.staircase_frequencies, window_ns=window_ns)
+    run = functools.partial(blocks.staircase_frequencies, window_ns=window_ns, step_ps=step_ps)
     arguments = (conditions, [Path(folder) / "drift"] * len(conditions), [steps] * len(conditions),
                  [f"drift{index}" for index in range(len(conditions))])
     if workers == 1:
