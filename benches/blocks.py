@@ -272,7 +272,9 @@ def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step
     path = Path(folder) / stem
     ngspice.run(staircase_deck(corner, steps, stem, ends, step_ps), path, stem)
     time, columns = ngspice.table(path / f"{stem}.dat", ["out"])
-    edges = measure.crossings(time, columns["out"], corner.vdd / 2)
+    # ngspice can write a time point twice at a source's breakpoint
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    edges = measure.crossings(time[keep], columns["out"][keep], corner.vdd / 2)
     return [pair_fit_frequency(edges[(edges > (end - window_ns) * 1e-9) & (edges <= end * 1e-9)]) for end in ends]
 
 

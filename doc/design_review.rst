@@ -309,3 +309,127 @@ The following table gives each finding and the test or run that now covers it.
      - The transistor check run starts at the lock phase, and the spur and
        power are read from its eight cycles in lock.
      - Bench loop at every corner.
+
+5. Review of the calibrated loop
+================================
+
+The calibrated loop was read once more after the logic, the model, the
+doubled-wire runs and the flow had landed, with the netlists, the logic and the
+stored tuning tables, and with the sign-off run of that tree. The fix for R30,
+drift tracking, had one reading of its own, and runs of the ring across the
+supply and temperature square gave R42. The findings on the quadrature output
+(R37 to R41) belong to a block that is not built yet and are left out here.
+The following table gives each finding, what is built, and the test or run
+that covers it. Where the covering part is not built, the entry in
+``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - The drift check counted a case as held when the new lock point lay in
+       the window, while the lock point slid along the S-shaped curve and
+       the crossover moved to 6 to 30 MHz.
+     - serious
+     - Drift cases are judged on the bandwidth and phase margin at the end
+       point, and the tracker holds vctrl on the stored tap.
+     - Row drift_hold of the model bench (not built, pending
+       moiety_clock:spec:drift_hold).
+   * - R26
+     - The relock row woke from half a tap, while calibration leaves the lock
+       point up to 0.88 tap from the stored tap, plus a count.
+     - minor
+     - The model wakes every ratio from its own offset between the stored
+       tap and the lock point, one count of the chord either way.
+     - Bench model's relock row, which prints the offsets.
+   * - R27
+     - A standby during a calibration started by lost aborted it and dropped
+       the request, so wake halted with the loop open.
+     - serious
+     - An abort by standby keeps the calibration request, so wake
+       calibrates again.
+     - Logic-bench case: auto_recal, lost, standby in mid-count, wake,
+       ending in cal_done and lock, at the three corners.
+   * - R28
+     - Where s ± 8 clamped, the inner chord alone read the slope 6.5 to 75%
+       high at stored taps 2 to 4.
+     - serious
+     - The curvature-cancelling form on the widest pair of chords that fits
+       (s ± 4 with s ± 8, s ± 2 with s ± 4, s ± 1 with s ± 2).
+     - The code-rule pytest over stored taps 2 to 29, RTL against model;
+       logic-bench cases at stored taps 2, 3, 4, 28 and 29.
+   * - R29
+     - The restart and the transistor check run only at N = 31.
+     - minor
+     - No change, since N = 31 has the longest divider cycle, and the model
+       scales the edges to each ratio.
+     - Bench model's relock row.
+   * - R30
+     - The ring moves 5.5 to 6.5% for 5% of supply, so most drift cases lose
+       lock or fail to wake.
+     - serious
+     - A current DAC on ib_vco behind the ring's bias low-pass, a clocked
+       comparator of vctrl against the stored tap, and a tracker in the
+       logic.
+     - Comparator bench (rows comp_offset, comp_decisions); logic-bench
+       drift cases; the DAC and drift_hold are pending
+       (moiety_clock:spec:drift_hold).
+   * - R31
+     - The ring's supply sensitivity is about three times its KVCO, so
+       supply noise above the loop's bandwidth reaches the output.
+     - minor
+     - The IP expects a clean supply, and the datasheet gives the supply
+       noise that doubles the jitter.
+     - Bench model prints ring_supply_ghz_per_v and
+       supply_noise_doubling_nv_rthz at every corner.
+   * - R32
+     - A tracker with a dead band of two taps lets vctrl sit where KVCO is
+       0.54 to 1.56 times the counted slope.
+     - serious
+     - The tracker servoes vctrl onto tap s itself, with a dithered
+       fractional code and a comparator offset below 1 mV.
+     - Comparator bench (comp_offset at most 1 mV); logic-bench ramps hold
+       vctrl within 0.25 mV of the tap.
+   * - R33
+     - Drift in standby can leave the woken loop where neither lock nor
+       lost ever asserts.
+     - serious
+     - A lock time-out 256 cycles after closing starts a re-trim of trk,
+       with cal_error after eight rounds.
+     - Logic-bench cases: drift in standby then wake, and a re-trim beyond
+       the DAC's reach.
+   * - R34
+     - The curvature-cancelling form carries ±9 counts for ±1 in each chord,
+       ±4.7% at tap 28 at ss.
+     - serious
+     - The count floor of 1300 applies to the combination, with counts of
+       16384 to 114688 cycles and a 17-bit counter.
+     - The code-rule pytest; the logic bench's calibration times.
+   * - R35
+     - A full swing needs more DAC steps than planned, and a 7-bit DAC steps
+       0.58% at its bottom.
+     - minor
+     - The step stays at most 0.5% over the whole range, and the tracker
+       follows a full swing over 1 ms.
+     - Logic-bench ramps over 1 ms; the oscillator bench's DAC step is
+       pending with the DAC (moiety_clock:spec:drift_hold).
+   * - R36
+     - Thresholds at s ± 2 for stored taps 2 and 29 fall outside the window
+       at 0.665 V.
+     - minor
+     - Gone with R32, since the comparator looks at tap s.
+     - Comparator bench at taps 2, 16 and 29.
+   * - R42
+     - Tracking holds the frequency but not the loop gain, which moves to
+       0.31 to 2.26 of its calibrated value.
+     - serious
+     - The logic schedules the pump code on the tracker,
+       code = code_cal × (ib_vco/ib_vco,cal)^p, one step at a time.
+     - The schedule's pytest against the model; drift_hold's end points
+       (pending, moiety_clock:spec:drift_hold).

@@ -434,7 +434,7 @@ def test_pushing_at_the_bottom_tap_needs_room_below_it():
 def test_pushing_is_each_condition_over_the_corner(monkeypatch):
     seen = []
 
-    def fake(corner, folder, steps, stem, window_ns):
+    def fake(corner, folder, steps, stem, window_ns, step_ps):
         seen.append((stem, window_ns))
         return [corner.vdd / 0.70 * (1 + 0.001 * corner.temp) * 7e9 + 1e6 * index for index in range(len(steps))]
 

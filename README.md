@@ -33,26 +33,33 @@ frequency does not follow temperature.
 After reset the logic waits 8192 reference cycles for the bias and the ring's
 bias low-pass, searches the 16 bands by counting divider edges at the middle
 tap, keeps the nearer of the two bands that bracket the target, and places the
-stored tap from a chord of taps 8 and 24. It then counts at s − 8, s − 4, s + 4
-and s + 8 and sets the pump code from (8·Δn4 − Δn8)/3, which cancels most of
-the curvature of the ring's tuning curve. Lock is declared after 64 reference
-cycles inside the PFD's window. Standby holds every code, and wake closes the
-loop again without a calibration. A calibration from reset to a closed loop
-takes 30074 reference cycles (120 µs) in the RTL simulation, and wake from the
-standby pin takes 11 cycles.
+stored tap from a chord of taps 8 and 24. It then counts the widest pair of
+chords s ± h and s ± 2h that fits the string (h = 4, 2 or 1) and sets the pump
+code from (8·Δn_h − Δn_2h)/3, which cancels most of the curvature of the ring's
+tuning curve. Lock is declared after 64 reference cycles inside the PFD's
+window. Once locked, a clocked comparator watches vctrl against the stored tap
+and the logic's tracker steps a DAC on the ring's bias current, so that vctrl
+stays on the tap where the slope was counted while the supply and temperature
+drift, and the pump code follows the DAC. Standby holds every code, and wake
+closes the loop again without a calibration. A calibration from reset to a
+closed loop takes about 79,000 reference cycles (0.32 ms) at stored taps 8 to
+23 and up to 1.9 ms at the ends of the string in the RTL simulation, and wake
+from the standby pin takes 11 cycles.
 
 The registers sit on the reference clock behind a 4-bit address and 16-bit
 data port. The following table gives them with their reset values.
 
 | Address | Register | Fields |
 |---|---|---|
-| 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0) |
+| 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
 | 1 | RATIO | [3:0] N − 16 (15) |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
-| 3 | ICP | [6:0] pump code, read back or preset (32) |
+| 3 | ICP | [6:0] calibrated pump code, read back or preset (32) |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
-| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted) |
-| 6 to 9 | COUNT_A to COUNT_D | counts at s − 8, s + 8, s − 4 and s + 4 of the last calibration |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted, 8 re-trim), bit 8 track_limit |
+| 6 to 9 | COUNT_A to COUNT_D | bits 15:0 of the 17-bit counts at s − 2h, s + 2h, s − h and s + h of the last calibration |
+| 10 | COUNT_HIGH | bit 16 of COUNT_A to COUNT_D in bits 0 to 3 |
+| 11 | TRACK | tracking DAC code, read back or preset (nominal code after calibration) |
 
 The standby pin and CTRL.standby are ORed. With enable set, the sequencer starts
 by itself after reset.

@@ -66,16 +66,18 @@ data port. The following table gives them with their reset values.
 
 | Address | Register | Fields |
 |---|---|---|
-| 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0) |
+| 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
 | 1 | RATIO | [3:0] N − 16 (15), 8 to 15 |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
-| 3 | ICP | [6:0] pump code, read back or preset (32) |
+| 3 | ICP | [6:0] calibrated pump code, read back or preset (32); the pump's pins carry it scheduled on the tracking DAC |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
-| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause |
-| 6 | COUNT_A | count at s − 8 of the last calibration |
-| 7 | COUNT_B | count at s + 8 of the last calibration |
-| 8 | COUNT_C | count at s − 4 of the last calibration |
-| 9 | COUNT_D | count at s + 4 of the last calibration |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause, bit 8 track_limit |
+| 6 | COUNT_A | bits 15:0 of the count at s − 2h of the last calibration |
+| 7 | COUNT_B | bits 15:0 of the count at s + 2h of the last calibration |
+| 8 | COUNT_C | bits 15:0 of the count at s − h of the last calibration |
+| 9 | COUNT_D | bits 15:0 of the count at s + h of the last calibration |
+| 10 | COUNT_HIGH | bit 16 of COUNT_A, COUNT_B, COUNT_C and COUNT_D in bits 0 to 3 |
+| 11 | TRACK | tracking DAC code, read back or preset; it returns to the nominal code after a calibration |
 
 The standby pin and CTRL.standby are ORed. With CTRL.enable set, the sequencer
 starts by itself after reset. STATUS.cause gives why calibration stopped, as
@@ -88,6 +90,7 @@ the following table gives.
 | 3 | a stored tap outside taps 2 to 29 |
 | 4 | a counter handshake that did not come back (a stopped ring or divider) |
 | 5 | calibration aborted by standby or a new start_cal |
+| 8 | a re-trim that did not converge within eight rounds |
 
 ## 4. Operation
 
@@ -98,20 +101,24 @@ and the ring's bias low-pass. It then forces the control node to the middle
 tap, searches the four band bits by counting divider edges for 512 reference
 cycles a step (band 0 is the fastest), counts the other band that brackets the
 target, and keeps the nearer one. A chord of taps 8 and 24 places the stored
-tap s by interpolation to the target count. The slope is then counted at
-s − 8, s − 4, s + 4 and s + 8, 4096 cycles each, and the pump code is set from
-(8·Δn4 − Δn8)/3, which cancels most of the curvature of the ring's tuning
-curve:
+tap s by interpolation to the target count. The slope is then counted on the
+widest pair of chords s ± h and s ± 2h that fits the string, and the pump code
+is set from D = 8·Δn_h − Δn_2h, which cancels most of the curvature of the
+ring's tuning curve. The following table gives the pairs and their count
+lengths.
 
-code = round(K × span / (w × Δn)), with K = 12566,
+| Stored taps | h | Cycles a count | Calibration time, RTL simulation |
+|---|---|---|---|
+| 8 to 23 | 4 | 16384 | 281 to 284 µs |
+| 4 to 7, 24 to 27 | 2 | 32768 | 544 to 546 µs |
+| 2, 3, 28, 29 | 1 | 114688 | 1854 to 1857 µs |
 
-where w is the nominal span in taps and Δn the count difference over the span
-counted. Taps beyond the string are clamped, and the span actually counted
-scales the result. Because the taps are fractions of the supply and I0 is a
-fraction of the supply over a resistor of RZ's type, the code holds
-I0·KVCO·RZ/N constant. After every change of tap the sequencer waits 0.6 µs
-before it counts. A calibration from reset to a closed loop takes 30074
-reference cycles (120 µs) in the RTL simulation.
+The code is round(3K·w/D) with K = 12566 and a weight w of 4, 4 and 7 for the
+three pairs, and D must reach 1300 counts. Because the taps are fractions of
+the supply and I0 is a fraction of the supply over a resistor of RZ's type, the
+code holds I0·KVCO·RZ/N constant. After every change of tap the sequencer waits
+0.6 µs before it counts. A calibration from reset to a closed loop takes about
+79,000 reference cycles (0.32 ms) at stored taps 8 to 23 in the RTL simulation.
 
 ### 4.2 Closing the loop and lock
 
@@ -123,9 +130,22 @@ PFD pulses fall inside the sampler's window (about ±47.5 ps at tt, −67.5/+72.
 ps at ss and ±32.5 ps at ff, schematic), and lost asserts after 4 consecutive
 cycles outside it. With CTRL.auto_recal set, lost starts a new calibration.
 
+Once locked, and with CTRL.track_en set, a clocked comparator (pll_comp)
+compares vctrl with the stored tap once a reference cycle, and the logic
+integrates its decisions into a fractional code of the tracking DAC, whose last
+step a first-order ΔΣ dithers. The DAC scales the ring's bias current ahead of
+its 64 kHz low-pass, so vctrl stays on the stored tap, where the slope was
+counted, while the supply and temperature drift. The pump code follows the
+DAC as code_cal × (ib_vco/ib_vco,cal)^p, one code step at a time, because the
+ring's sensitivity per tap falls as its bias current rises. STATUS.track_limit
+rises with the DAC at either end of its range. The logic bench holds lock
+through full supply and temperature swings over 1 ms at every corner, with
+vctrl within 0.25 mV of the tap (RTL on the model's plant).
+
 ### 4.3 Standby and wake
 
-Standby holds the band, tap and code and stops the ring, divider, PFD and pump.
+Standby holds the band, tap, code and tracking code and stops the ring, divider,
+PFD and pump.
 Wake restarts the ring, gives it 8 reference cycles, and closes the loop at the
 stored tap without a calibration, 11 cycles after the standby pin falls. The
 woken ring starts from the stored tap, whose offset from the lock point the
@@ -138,8 +158,17 @@ Calibration fails loudly. cal_error is raised, with its cause, on a count
 difference below its floor, a code outside the pump's range, a stored tap
 outside taps 2 to 29, or a handshake time-out. Standby or a new start_cal
 during calibration aborts it with cause 5, and a woken loop never closes on a
-half-written band, tap or code. After cal_error the loop stays open until
-start_cal is written or CTRL.enable is cleared and set again.
+half-written band, tap or code. A standby that aborts a calibration keeps the
+request, so that wake calibrates again. After any other cal_error the loop
+stays open until start_cal is written or CTRL.enable is cleared and set again.
+
+Drift during standby can leave the woken ring beyond the window's reach, so
+that neither lock nor lost asserts. With CTRL.track_en set, no lock within 256
+cycles of closing therefore starts a re-trim: with vctrl forced at the stored
+tap the ring is counted for 4096 cycles, the DAC is stepped by the count's
+error, and after 3300 cycles the count is taken again, until the error is
+within half a step. Eight rounds without that raise cal_error with cause 8,
+and CTRL.auto_recal then starts a calibration.
 
 ## 5. Characteristics
 
