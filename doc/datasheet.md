@@ -144,13 +144,13 @@ vctrl within 0.25 mV of the tap (RTL on the model's plant).
 
 ### 4.3 Standby and wake
 
-Standby holds the band, tap, code and tracking code and stops the ring, divider,
-PFD and pump.
-Wake restarts the ring, gives it 8 reference cycles, and closes the loop at the
-stored tap without a calibration, 11 cycles after the standby pin falls. The
-woken ring starts from the stored tap, whose offset from the lock point the
-model takes for every ratio, widened by one count of the chord either way. The
-worst wake to within 10 ps of the settled phase is given in section 5 (relock).
+Standby holds the band, tap, code and tracking code and stops the ring,
+divider, PFD and pump. Wake restarts the ring, gives it 8 reference cycles, and
+closes the loop at the stored tap without a calibration, 11 cycles after the
+standby pin falls. The woken ring starts from the stored tap, whose offset from
+the lock point the model takes for every ratio, widened by one count of the
+chord either way. The worst wake to within 10 ps of the settled phase is given
+in section 5 (relock).
 
 ### 4.4 Errors
 
