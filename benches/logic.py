@@ -23,8 +23,11 @@ CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
 RATIOS = tuple(range(24, 32))
 
-# Sweep of the target over two band steps, 1/16 of a step apart
-SWEEP_STEPS = 16
+# Sweep of the target over two band steps, 1/8 of a step apart, which moves the stored tap by
+# about 1.4 taps a point. Each point is a whole calibration of about 71,000 cycles since the slope
+# counts were lengthened, so 1/16 of a step cost twice the CPU. The code-rule pytest runs every
+# stored tap from 2 to 29 on the RTL, and the straight-curve cases reach the ends of the string.
+SWEEP_STEPS = 8
 
 # Supply and temperature square of the drift cases
 DRIFT_SUPPLIES     = (0.665, 0.735)
@@ -379,7 +382,7 @@ def simulate(folder, corners, built, tables=CASES):
                    "LOGIC_TABLES": str(tables)}
     runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", hdl_toplevel_lang="verilog",
                 build_dir=built, test_dir=folder, results_xml=str(folder / "results.xml"),
-                extra_env=environment, log_file=folder / "sim.log")
+                extra_env=environment, log_file=folder / "sim.log", seed=1)
     return checks
 
 

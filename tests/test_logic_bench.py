@@ -90,7 +90,7 @@ def test_sweep_moves_the_band_one_step_each_way():
     assert len(factors) == 2 * logic.SWEEP_STEPS + 1
     assert factors[logic.SWEEP_STEPS] == pytest.approx(1.0)
     assert factors[0] == pytest.approx(1 / 1.07) and factors[-1] == pytest.approx(1.07)
-    assert factors[1] / factors[0] == pytest.approx(1.07 ** (1 / 16))
+    assert factors[1] / factors[0] == pytest.approx(1.07 ** (1 / logic.SWEEP_STEPS))
     # scaled by the last factor, band 5 sits where band 4 sat
     assert logic.middle_hz(table.scaled(factors[-1]), 5) == pytest.approx(7.75e9)
 

@@ -539,3 +539,28 @@ which left the crossing's bound of one divider period (1.5 ns). The count's
 error is now registered every reference cycle, and the sequencer reads it
 only after the stop flag has crossed back, so the crossing ends at that
 register and the slack is +0.15 ns.
+
+## 44. Slope error read from the model bench's ring runs
+
+With the widest pair of chords in place, the model bench still gave a slope
+error of 2.25% at ss (N = 28, band 2, tap 14), while the rule read within 0.35%
+of the local slope on one-tap staircases of the same ring. The frequency that a
+staircase reads at a tap follows what ran before it. A jump of 4 to 8 taps
+leaves 0.01 to 0.03% of its settling after the 1.9 to 2.3 ns allowed, and the
+ring's start drifts by about 0.5 MHz a nanosecond 5 ns after its enable and
+0.05 MHz a nanosecond after 15 ns (band 2 at ss, schematic, one tap held for
+11 ns against jumps into it). The slope taps were read in whatever order their
+pass sorted them, and the local slope came from one-tap steps upward only, so
+the drift read it about 1% low at ss.
+
+Fix: each stored tap's slope taps are run as a ladder of equal steps of h taps
+(a step in, then s − 2h to s + 2h), so every counted tap follows the same step,
+and the local slope is run both up and down in one-tap steps and the two
+readings averaged, so that the drift and the settling cancel. On the model
+bench the slope error became 0.37% at tt, 0.43% at ss and 0.37% at ff
+(schematic), and KVCO at the lock points rose by about 1% at ss. The ladders and
+the second local run added about 270 s of CPU a corner at ss, so the staircases
+now run at a 2 ps maximum step instead of 1.5 ps, which reads the ring 0.03%
+slower, smoothly with frequency, and brought the bench back to about 890 s at
+ss (run alone). The stored tuning and pushing tables keep the 1.5 ps step of
+the oscillator bench.
