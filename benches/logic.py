@@ -497,7 +497,7 @@ def main(argv=None):
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
-    ngspice.announce("Verilator build, then the corners side by side", 135)
+    ngspice.announce("Verilator build, then the corners side by side", 400)
     records = simulate_corners(folder, corners, build(folder), arguments.tables)
     Checks.from_records(records, groups_of(corners)).write(folder / "checks.json")
     failed = [record for record in records if not record["passed"]]

@@ -29,7 +29,7 @@ NO_CORNER_BENCHES = ("logic", "flow")
 
 # CPU seconds of each bench at tt, alone, for the start lines of the runs
 BENCH_CPU_S = {"osc": 280, "ringstart": 15, "taps": 2, "bias": 3, "pump": 40, "pfd": 120, "precharge": 20,
-               "sequence": 80, "divider": 315, "model": 870, "loop": 880, "logic": 135, "flow": 640}
+               "sequence": 80, "divider": 315, "model": 870, "loop": 880, "logic": 400, "flow": 640}
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+):\s*(.*)$")
 BENCH_LINE = re.compile(r"^(\w+) (\w+(?: \w+=\S+)*): (.*)$")
 FIGURES = re.compile(r"^\w+=\S+(?:, \w+=\S+)*(?: and \d+ more)?$")
