@@ -25,8 +25,6 @@ BAND_LOAD_CELLS = ["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc"]
 PUSH_VBN = 10e-9           # A into vbn, about 5 mV through the 500 kohm low-pass
 PUSH_VBP = 2e-6            # A into vbp, a few mV across the replica diode
 PUSH_START = 2e-9          # the ring settles from its start within about 1.5 ns
-SUPPLY_STEP = 5e-3         # V on the ring's own supply, its bias left on the nominal one
-COPIES = 7
 
 # Devices on the bias nodes; their noise is the bias paths' own source
 BIAS_DEVICES = ("ndio", "nrb", "nrc", "nrp")
@@ -184,7 +182,7 @@ def triangles(times, charge, width=KICK_WIDTH):
     return " ".join(points)
 
 
-def copy_lines(index, ring_supply="vdd"):
+def copy_lines(index):
     """One ring loaded as on the oscillator bench, with its own bias and control node."""
     return f"""
 Xbias{index} vdd 0 amp{index} ib{index} pump{index} pll_bias
@@ -192,17 +190,15 @@ Namp{index} amp{index} amp{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2
 Npump{index} pump{index} pump{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Rctrl{index} ctrl_src vctrl{index} 1k
 Cctrl{index} vctrl{index} 0 0.45p
-Xvco{index} {ring_supply} 0 ib{index} vctrl{index} en band3 band2 band1 band0 out{index} pll_vco
+Xvco{index} vdd 0 ib{index} vctrl{index} en band3 band2 band1 band0 out{index} pll_vco
 Xbuf{index} vdd 0 out{index} clk{index} pll_buffer
 Cload{index} clk{index} 0 20f
 Xdiv{index} vdd 0 out{index} 0 vdd div{index} mod{index} pll_div23_tspc"""
 
 
-def ring_deck(corner, title, band, vctrl, copies, extra, stop, vectors, ring_supplies=None):
+def ring_deck(corner, title, band, vctrl, copies, extra, stop, vectors):
     vdd = corner.vdd
-    ring_supplies = ring_supplies or {}
     lines = [f"Vdd vdd 0 {vdd:g}", f"Vctrl_src ctrl_src 0 {vctrl:.6g}"]
-    lines += [f"V{node} {node} 0 {vdd + step:g}" for node, step in sorted(set(ring_supplies.values()))]
     for bit, level in zip((3, 2, 1, 0), band_bits(band)):
         lines += [f"Vb{bit} b{bit}_src 0 {level * vdd:g}", f"Rb{bit} b{bit}_src band{bit} 1k"]
 
@@ -215,26 +211,25 @@ def ring_deck(corner, title, band, vctrl, copies, extra, stop, vectors, ring_sup
         "Nen2n en en_b 0 0 nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u",
         "Nen2p en en_b vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u",
     ]
-    lines += [copy_lines(index, ring_supplies.get(index, ("vdd", 0.0))[0]) for index in range(copies)] + list(extra)
+    lines += [copy_lines(index) for index in range(copies)] + list(extra)
     control = f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata {title}.txt {' '.join(vectors)}"
     return ngspice.deck(f"ring {title}", corner, "\n".join(lines), cells=BAND_LOAD_CELLS, control=control,
                         options="method=trap rshunt=1e12")
 
 
 def kick_deck(corner, band, vctrl, period):
-    """Copy 0 runs free, copies 1 to 3 take kicks on ring1 to ring3, copies 4 and 5 carry a small
-    current into vbn and into vbp, and copy 6 runs its ring on a supply SUPPLY_STEP above its bias's.
-    The copies share one time grid, so the numerical error of their edges cancels between them."""
+    """Copy 0 runs free, copies 1 to 3 take kicks on ring1 to ring3, and copies 4 and 5 carry a small
+    current into vbn and into vbp. The copies share one time grid, so the numerical error of their
+    edges cancels between them."""
     times = kick_times(period)
     extra = [f"Ikick{index} 0 xvco{index}.{node} pwl({triangles(times, KICK_CHARGE)})"
              for index, node in enumerate(NODES, start=1)]
     extra += [f"Ipush_vbn 0 xvco4.vbn dc {PUSH_VBN:g}", f"Ipush_vbp 0 xvco5.vbp dc {PUSH_VBP:g}"]
-    vectors = ([f"v(xvco{index}.ring1)" for index in range(COPIES)] + ["v(xvco0.ring2)", "v(xvco0.ring3)", "v(vctrl0)"]
+    vectors = ([f"v(xvco{index}.ring1)" for index in range(6)] + ["v(xvco0.ring2)", "v(xvco0.ring3)", "v(vctrl0)"]
                + [f"v(xvco{index}.{node})" for index in (0, 4, 5) for node in ("vbn", "vbp")])
-    columns = ([f"ring1_{index}" for index in range(COPIES)] + ["ring2_0", "ring3_0", "vctrl_0"]
+    columns = ([f"ring1_{index}" for index in range(6)] + ["ring2_0", "ring3_0", "vctrl_0"]
                + [f"{node}_{index}" for index in (0, 4, 5) for node in ("vbn", "vbp")])
-    text = ring_deck(corner, "kicks", band, vctrl, COPIES, extra, times[-1] + 4 * period, vectors,
-                     ring_supplies={6: ("vdd_ring", SUPPLY_STEP)})
+    text = ring_deck(corner, "kicks", band, vctrl, 6, extra, times[-1] + 4 * period, vectors)
     return text, columns, times
 
 
@@ -251,7 +246,7 @@ def measure_kicks(corner, folder, band, vctrl, frequency=7.75e9):
     level = corner.vdd / 2
     text, columns, times = kick_deck(corner, band, vctrl, 1 / frequency)
     time, signals = run_table(text, folder, "kicks", columns)
-    edges = [measure.crossings(time, signals[f"ring1_{index}"], level) for index in range(COPIES)]
+    edges = [measure.crossings(time, signals[f"ring1_{index}"], level) for index in range(6)]
     found = {"isf": {}}
     for index, node in enumerate(NODES, start=1):
         phases, shifts, period = kick_response(edges[0], edges[index], times)
@@ -277,7 +272,6 @@ def measure_kicks(corner, folder, band, vctrl, frequency=7.75e9):
     found["push_vbn"] = frequency_shift(edges[0], edges[4], PUSH_START) / moved("vbn", 4)
     found["push_vbp"] = frequency_shift(edges[0], edges[5], PUSH_START) / moved("vbp", 5)
     found["replica_gain"] = moved("vbp", 4) / moved("vbn", 4)
-    found["supply_hz_per_v"] = frequency_shift(edges[0], edges[6], PUSH_START) / SUPPLY_STEP
     return found
 
 

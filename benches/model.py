@@ -753,15 +753,8 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     ngspice.print_figures(figures)
 
     # jitter last, so that the figures above stand when the noise model fails
-    sources = sources_job.result()
-    estimate = jitter_ps(sources, parameters[top])
-    supply = sources.figures["ring_supply_ghz_per_v"] * 1e9
-    doubling = jitter.supply_noise_doubling(supply, parameters[top], estimate)
-    print(f"# supply noise, white from {jitter.SUPPLY_NOISE_HZ[0]:g} to {jitter.SUPPLY_NOISE_HZ[1]:g} Hz, that "
-          f"doubles the jitter at N = {top}: {doubling * 1e9:.0f} nV/sqrt(Hz), the ring at {supply / 1e9:.2f} GHz/V "
-          f"on its own supply with its bias held")
-    ngspice.print_figures({"jitter_ps": estimate, "ring_supply_ghz_per_v": supply / 1e9,
-                           "supply_noise_doubling_nv_rthz": doubling * 1e9, "cpu_s": cpu_seconds() - start})
+    estimate = jitter_ps(sources_job.result(), parameters[top])
+    ngspice.print_figures({"jitter_ps": estimate, "cpu_s": cpu_seconds() - start})
     return 0 if len(good) == len(RATIOS) else 1
 
 

@@ -377,7 +377,6 @@ def measure_sources(corner, folder, band, vctrl, *, code, frequency=7.75e9):
         "push_vbn_ghz_per_v": kicks["push_vbn"] / 1e9,
         "push_vbp_ghz_per_v": kicks["push_vbp"] / 1e9,
         "replica_gain": kicks["replica_gain"],
-        "ring_supply_ghz_per_v": kicks["supply_hz_per_v"] / 1e9,
         "on_time_ps": on_time * 1e12,
         "pump_noise_pa_per_rthz": math.sqrt(thermal) * 1e12,
     }

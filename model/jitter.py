@@ -147,29 +147,6 @@ def integrate(sources, parameters, band=BAND_HZ):
     return {"jitter_ps": total, "by_source_ps": by_source, "frequency_hz": frequencies, "phase_noise": spectra}
 
 
-SUPPLY_NOISE_HZ = (1e5, 1e9)
-
-
-def supply_noise_doubling(sensitivity_hz_per_v, parameters, jitter_ps, band=BAND_HZ, supply_band=SUPPLY_NOISE_HZ):
-    """White supply noise (V/sqrt(Hz)) over supply_band that doubles jitter_ps.
-
-    The ring turns supply noise into frequency noise at its supply sensitivity, so the open-loop
-    phase noise is K^2 e^2 / f^2, and the loop's high-pass shapes it like the ring's own. Doubling
-    needs sqrt(3) times the jitter from the supply alone.
-    """
-    if not (math.isfinite(sensitivity_hz_per_v) and sensitivity_hz_per_v != 0):
-        raise JitterError(f"the supply sensitivity {sensitivity_hz_per_v!r} must be finite and not zero")
-    if not (math.isfinite(jitter_ps) and jitter_ps > 0):
-        raise JitterError(f"the jitter {jitter_ps!r} must be positive")
-    low, high = max(band[0], supply_band[0]), min(band[1], supply_band[1])
-    if not low < high:
-        raise JitterError("the supply noise lies outside the jitter's band")
-    frequencies = grid((low, high))
-    unit = sensitivity_hz_per_v ** 2 / frequencies ** 2 * output_factor("vco", parameters, frequencies)
-    per_volt = integrated_ps(frequencies, unit, parameters.ratio * parameters.f_ref)
-    return math.sqrt(3) * jitter_ps / per_volt
-
-
 # ----------------------------------------------------------------------------
 # Edge noise arithmetic
 # ----------------------------------------------------------------------------

@@ -245,23 +245,3 @@ def test_source_interpolates_power_laws_exactly():
     assert source.at([1e5, 1e7]) == pytest.approx([1e-12, 1e-16])
     with pytest.raises(jitter.JitterError):
         source.at([1e3])
-
-
-def test_supply_noise_that_doubles_the_jitter():
-    parameters = nominal_loop()
-    found = jitter.supply_noise_doubling(14e9, parameters, 1.0)
-    # at that density the supply alone gives sqrt(3) ps, so the sum of squares doubles 1 ps
-    frequencies = jitter.grid((1e5, 1e8))
-    density = (14e9 * found) ** 2 / frequencies ** 2 * jitter.output_factor("vco", parameters, frequencies)
-    alone = jitter.integrated_ps(frequencies, density, parameters.ratio * parameters.f_ref)
-    assert math.hypot(1.0, alone) == pytest.approx(2.0, rel=1e-6)
-    # twice the sensitivity halves the density; twice the jitter doubles it; the sign does not matter
-    assert jitter.supply_noise_doubling(28e9, parameters, 1.0) == pytest.approx(found / 2, rel=1e-9)
-    assert jitter.supply_noise_doubling(14e9, parameters, 2.0) == pytest.approx(2 * found, rel=1e-9)
-    assert jitter.supply_noise_doubling(-14e9, parameters, 1.0) == pytest.approx(found, rel=1e-9)
-    for bad in ((0.0, 1.0), (float("nan"), 1.0), (14e9, 0.0), (14e9, -1.0)):
-        with pytest.raises(jitter.JitterError):
-            jitter.supply_noise_doubling(bad[0], parameters, bad[1])
-    with pytest.raises(jitter.JitterError):
-        jitter.supply_noise_doubling(14e9, parameters, 1.0, supply_band=(2e8, 1e9))
-
