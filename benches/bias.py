@@ -55,7 +55,8 @@ def start_deck(corner, stem):
         for name in OUTPUTS)
     body = f"""
 Vsupply vdd 0 pwl(0 0 {RAMP_NS}n {corner.vdd:g})
-Xbias vdd 0 {' '.join(OUTPUTS)} pll_bias
+Xbias vdd 0 {' '.join(OUTPUTS)} {ngspice.tracking_pins()} pll_bias
+{ngspice.tracking_ties(low='0')}
 {loads}
 """
     control = (f"tran 1n {STOP_NS}n 0 1n uic\n"

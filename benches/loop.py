@@ -159,7 +159,7 @@ def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on, ref_rises=No
         lines.append("Vref ref_src 0 0")
     else:
         lines.append(f"Vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})")
-    lines += ["Rref ref_src ref_in 200", "Cref ref_in 0 2f"]
+    lines += ["Rref ref_src ref_in 200", "Cref ref_in 0 2f", ngspice.tracking_ties(low="0")]
     if pfd_rise is None:
         lines.append("Vpfd_en pfd_en 0 0")
     else:
@@ -173,6 +173,7 @@ def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, 
 {stimulus(corner, band, code, tap, ref_delay, pfd_rise, True, ref_rises)}
 Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
 Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
++ {ngspice.tracking_pins()}
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb pll_top
 Cload clk_out 0 20f
 .ic v(xpll.vctrl)={vctrl_start:.6f} v(xpll.xcore.xfilter.zmid)={vctrl_start:.6f}
@@ -199,6 +200,7 @@ def settling_deck(corner, code, tap, vctrl_start, stop, voltages, frequencies, d
     body = f"""
 {stimulus(corner, 0, code, tap, ref_delay, pfd_rise, True)}
 Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
++ {ngspice.tracking_pins()}
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win pll_core
 Nring_bias ib_vco ib_vco 0 0 nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
 Aring vctrl ring ring_model

@@ -124,6 +124,39 @@ def netlist(cells=CELLS, extra=()):
     return "\n".join(lines)
 
 
+# Tracking DAC of pll_bias, held at its nominal code outside the tracking runs
+TRACK_BITS = 8
+TRACK_NOMINAL = 64
+
+
+def tracking_pins(suffix=""):
+    """The tracking DAC's pins of a pll_bias instance, MSB first."""
+    return " ".join(f"trk{bit}{suffix}" for bit in range(TRACK_BITS - 1, -1, -1))
+
+
+def tracking_ties(code=TRACK_NOMINAL, high="vdd", low="vss", suffix="", level=None):
+    """The tracking DAC's pins tied to a code through 1 kohm, from the rails or, with level, from one source
+    a bit (named Vtrk<bit>) that tracking_alters can move."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** TRACK_BITS:
+        raise ValueError(f"a tracking code is a whole number from 0 to {2 ** TRACK_BITS - 1}, not {code!r}")
+    lines = []
+    for bit in range(TRACK_BITS - 1, -1, -1):
+        pin, on = f"trk{bit}{suffix}", code >> bit & 1
+        if level is None:
+            lines.append(f"Rtrk{bit}{suffix} {pin} {high if on else low} 1k")
+        else:
+            lines += [f"Vtrk{bit}{suffix} {pin}_level 0 {on * level:g}", f"Rtrk{bit}{suffix} {pin}_level {pin} 1k"]
+    return "\n".join(lines)
+
+
+def tracking_alters(code, level, suffix=""):
+    """ngspice alter lines that move the sources of tracking_ties(level=...) to another code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** TRACK_BITS:
+        raise ValueError(f"a tracking code is a whole number from 0 to {2 ** TRACK_BITS - 1}, not {code!r}")
+    return "\n".join(f"alter Vtrk{bit}{suffix} dc = {(code >> bit & 1) * level:g}"
+                     for bit in range(TRACK_BITS - 1, -1, -1))
+
+
 def deck(title, corner, body, cells=CELLS, extra=(), control="", options=""):
     parts = [f"* {title}", header(corner), netlist(cells, extra),
              f".options {options}" if options else "", body,

@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -34,6 +35,23 @@ RAMP_US = 1.0
 START_STOP_US = 80.0
 BIAS_SHARE = 0.01
 FREQUENCY_BAND = 0.0025
+
+# tracking DAC and drift square
+TRACK_TAP = 16
+TRACK_TOP = 2 ** ngspice.TRACK_BITS - 1
+TRACK_FIXED = 128             # Nvco's 32 fins in the DAC's quarter-fin steps
+# Adjacent codes at both ends and at the major carry. The quarter- and half-fin stacks carry into the
+# first whole fin between codes 3 and 4, at the end where a step moves the ring most.
+STEP_PAIRS = ((0, 1), (3, 4), (127, 128), (254, 255))
+SQUARE = ((0.735, -40.0), (0.665, 125.0), (0.665, -40.0), (0.735, 125.0))
+SPARE = 0.2
+HOLD_TOLERANCE = 0.25         # % of frequency, half the largest step allowed
+SUPPLY_STEP = 0.01
+TRACK_CPU_S = 90
+STEP_AT_NS = 1.5
+STEP_EDGE_NS = 0.02
+STEP_STOP_NS = 3.5
+STEP_SETTLE_NS = 0.2
 
 
 class BandError(ValueError):
@@ -131,17 +149,22 @@ def local_slope(curve, frequency, vdd):
 # Decks
 # ----------------------------------------------------------------------------
 
-def band_deck(corner, band, voltages, stem, extra=""):
+def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = corner.vdd
     cells = ["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc"]
+    supply, stop = f"{vdd:g}", STOP_NS + 0.12 * band
+    if supply_step is not None:
+        supply = f"pwl(0 {vdd:g} {STEP_AT_NS:g}n {vdd:g} {STEP_AT_NS + STEP_EDGE_NS:g}n {vdd + supply_step:g})"
+        stop = STEP_STOP_NS
     body = f"""
 * supplies
-Vring vdd_ring 0 {vdd:g}
-Vload vdd_load 0 {vdd:g}
+Vring vdd_ring 0 {supply}
+Vload vdd_load 0 {supply}
 
 * bias and control
-Xbias vdd_load 0 amp_load ib_vco pump_load pll_bias
+Xbias vdd_load 0 amp_load ib_vco pump_load {ngspice.tracking_pins()} pll_bias
+{ngspice.tracking_ties(level=vdd)}
 Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Vctrl_src ctrl_src 0 {voltages[0]:g}
@@ -173,8 +196,10 @@ Xdiv vdd_load 0 out 0 vdd_load div_out div_mod pll_div23_tspc
 """
     runs = []
     for index, voltage in enumerate(voltages):
+        if codes is not None:
+            runs.append(ngspice.tracking_alters(codes[index], vdd))
         runs.append(f"alter Vctrl_src dc = {voltage:.6g}\n"
-                    f"tran {STEP_PS}p {STOP_NS + 0.12 * band:.3g}n 0 {STEP_PS}p\n"
+                    f"tran {STEP_PS}p {stop:.3g}n 0 {STEP_PS}p\n"
                     f"wrdata {stem}_{index}.dat v(out) i(Vring)\n")
     control = "\n".join(runs)
     # The dynamic nodes of the TSPC divider cell float at DC, and at -40 C the operating point then
@@ -183,12 +208,15 @@ Xdiv vdd_load 0 out 0 vdd_load div_out div_mod pll_div23_tspc
                         options="method=trap rshunt=1e12")
 
 
-def run_band(corner, band, folder, voltages=None, stem=None):
-    """Frequency (Hz) and ring power (W) at the tap points of one band, or at the given vctrl."""
+def run_band(corner, band, folder, voltages=None, stem=None, codes=None):
+    """Frequency (Hz) and ring power (W) at the tap points of one band, or at the given vctrl (and
+    tracking codes)."""
     voltages = voltages or [tap_voltage(tap, corner.vdd) for tap in TAP_POINTS]
+    if codes is not None and len(codes) != len(voltages):
+        raise BandError("one tracking code is needed for each vctrl")
     stem = stem or f"band{band:02d}"
     path = Path(folder) / stem
-    ngspice.run(band_deck(corner, band, voltages, stem), path, stem)
+    ngspice.run(band_deck(corner, band, voltages, stem, codes=codes), path, stem)
     frequencies, powers = [], []
     for index in range(len(voltages)):
         time, columns = ngspice.table(path / f"{stem}_{index}.dat", ["out", "current"])
@@ -224,6 +252,225 @@ def supply_pushing(corner, band, folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
         low, high = pool.map(side, ("low", "high"), (1 - PUSH_STEP / 2, 1 + PUSH_STEP / 2))
     return pushing_pct(low, high)
+
+
+# ----------------------------------------------------------------------------
+# Tracking DAC and drift
+# ----------------------------------------------------------------------------
+
+def _positive(*values):
+    values = np.asarray(values, dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise BandError("a frequency, sensitivity or current is missing or not positive")
+    return values
+
+
+def tracking_current(code):
+    """ib_vco at a tracking code over ib_vco at the nominal code, as the DAC is drawn."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= TRACK_TOP:
+        raise BandError(f"a tracking code is a whole number from 0 to {TRACK_TOP}, not {code!r}")
+    return (TRACK_FIXED + code) / (TRACK_FIXED + ngspice.TRACK_NOMINAL)
+
+
+def tracking_range_pct(nominal, top, bottom):
+    """How far the DAC's top and bottom codes move the ring from the nominal code, in %."""
+    nominal, top, bottom = _positive(nominal, top, bottom)
+    if not bottom < nominal < top:
+        raise BandError("the DAC's ends do not bracket its nominal code")
+    return 100 * (top / nominal - 1), 100 * (1 - bottom / nominal)
+
+
+def drift_pct(frequencies):
+    """Pull needed over the drift square, up from its slowest point to its fastest and down the other way, in %."""
+    frequencies = _positive(*frequencies)
+    if frequencies.size < 2:
+        raise BandError("drift needs two or more points")
+    fastest, slowest = frequencies.max(), frequencies.min()
+    return 100 * (fastest / slowest - 1), 100 * (1 - slowest / fastest)
+
+
+def spare(range_pct, need_pct):
+    """Range over need, less one (0.2 is a fifth to spare)."""
+    if not (np.isfinite(range_pct) and np.isfinite(need_pct) and need_pct > 0):
+        raise BandError("the drift to cover must be a positive number")
+    return range_pct / need_pct - 1
+
+
+def largest_step_pct(pairs):
+    """Largest step over pairs of (frequency at a code, at the next code), in % of the lower."""
+    if not pairs:
+        raise BandError("no code steps")
+    steps = []
+    for low, high in pairs:
+        low, high = _positive(low, high)
+        if high <= low:
+            raise BandError("the ring does not speed up by one code, so the DAC is not monotone there")
+        steps.append(100 * (high / low - 1))
+    return max(steps)
+
+
+def held_code(codes, frequencies, target):
+    """The code nearest the one that holds target, by linear interpolation between the measured codes
+    around it, or from the nearest two where target lies beyond them, within the DAC's codes."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = _positive(*frequencies)
+    if codes.size < 2 or codes.shape != frequencies.shape:
+        raise BandError("holding needs two or more codes with one frequency each")
+    order = np.argsort(codes)
+    codes, frequencies = codes[order], frequencies[order]
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise BandError("frequency does not rise with the tracking code")
+    _positive(target)
+    index = int(np.clip(np.searchsorted(frequencies, target), 1, codes.size - 1))
+    slope = (codes[index] - codes[index - 1]) / (frequencies[index] - frequencies[index - 1])
+    code = codes[index - 1] + (target - frequencies[index - 1]) * slope
+    return int(np.clip(round(code), 0, TRACK_TOP))
+
+
+def tap_sensitivity(below, above, span=2):
+    """Frequency per tap from runs span taps apart."""
+    below, above = _positive(below, above)
+    if above <= below:
+        raise BandError("frequency does not rise with the tap")
+    return (above - below) / span
+
+
+def exponent(sensitivity_calibrated, sensitivity_held, current_calibrated, current_held):
+    """p in code = code_cal (I/I_cal)^p that holds code x sensitivity, the loop gain, as the tracker moves."""
+    sensitivity_calibrated, sensitivity_held, current_calibrated, current_held = _positive(
+        sensitivity_calibrated, sensitivity_held, current_calibrated, current_held)
+    ratio = current_held / current_calibrated
+    if abs(np.log(ratio)) < 0.02:
+        raise BandError("the two currents lie too close to give an exponent")
+    return float(-np.log(sensitivity_held / sensitivity_calibrated) / np.log(ratio))
+
+
+def supply_sensitivity(time, signal, level, step_time, step, settle=STEP_SETTLE_NS * 1e-9):
+    """Frequency change per volt across a supply step, from the whole periods before it and after it has
+    settled."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if not (np.isfinite(step) and step != 0):
+        raise BandError("the supply step must be a number other than zero")
+    before, after = time < step_time, time > step_time + settle
+    try:
+        low = measure.frequency(time[before], signal[before], level, skip=1, least=6)
+        high = measure.frequency(time[after], signal[after], level, skip=1, least=6)
+    except measure.MeasurementError as error:
+        raise BandError(f"supply step: {error}") from error
+    return (high - low) / step
+
+
+def square_corner(corner, vdd, temp):
+    """The corner's process and passives at one end of the supply and temperature ranges, with a name of its
+    own, so that the deck states its own temperature."""
+    name = f"{corner.name}_{vdd:g}V_{temp:g}C".replace(".", "p").replace("-", "m")
+    return ngspice.Corner(**{**corner.__dict__, "vdd": vdd, "temp": temp, "name": name})
+
+
+def ring_runs(corner, band, folder, stem, taps, codes):
+    """Frequencies at the taps and tracking codes given, one run each, in one deck."""
+    voltages = [tap_voltage(tap, corner.vdd) for tap in taps]
+    return run_band(corner, band, folder, voltages, stem, list(codes))[1]
+
+
+def supply_step_run(corner, band, folder):
+    stem = "supply_step"
+    path = Path(folder) / stem
+    text = band_deck(corner, band, [tap_voltage(TRACK_TAP, corner.vdd)], stem, supply_step=SUPPLY_STEP)
+    ngspice.run(text, path, stem)
+    time, columns = ngspice.table(path / f"{stem}_0.dat", ["out", "current"])
+    settled = time >= SETTLE_NS * 1e-9
+    return supply_sensitivity(time[settled], columns["out"][settled], corner.vdd / 2 + SUPPLY_STEP / 2,
+                              (STEP_AT_NS + STEP_EDGE_NS) * 1e-9, SUPPLY_STEP)
+
+
+def tracking(corner, band, folder):
+    """DAC range and steps, drift over the square, supply sensitivity and the sensitivity per tap with the
+    frequency held by trk at both ends of the square."""
+    nominal, taps = ngspice.TRACK_NOMINAL, (TRACK_TAP - 1, TRACK_TAP, TRACK_TAP + 1)
+    codes = sorted({code for pair in STEP_PAIRS for code in pair} | {nominal})
+    cold, hot = (square_corner(corner, *point) for point in SQUARE[:2])
+    others = [square_corner(corner, *point) for point in SQUARE[2:]]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        at_codes = pool.submit(ring_runs, corner, band, folder, "track_codes", [TRACK_TAP] * len(codes), codes)
+        step = pool.submit(supply_step_run, corner, band, folder)
+        ends = [pool.submit(ring_runs, end, band, folder, f"square_{index}", taps, [nominal] * 3)
+                for index, end in enumerate((cold, hot))]
+        rest = [pool.submit(ring_runs, point, band, folder, f"square_{index + 2}", [TRACK_TAP], [nominal])
+                for index, point in enumerate(others)]
+        frequency = dict(zip(codes, at_codes.result()))
+        sensitivity_hz_per_v = step.result()
+        cold_taps, hot_taps = (end.result() for end in ends)
+        square = [cold_taps[1], hot_taps[1]] + [point.result()[0] for point in rest]
+
+    found = {}
+    up, down = tracking_range_pct(frequency[nominal], frequency[TRACK_TOP], frequency[0])
+    need_up, need_down = drift_pct(square)
+    found.update({"trk_range_up_pct": up, "trk_range_down_pct": down,
+                  "trk_need_up_pct": need_up, "trk_need_down_pct": need_down,
+                  "trk_spare_up": spare(up, need_up), "trk_spare_down": spare(down, need_down),
+                  "trk_step_max_pct": largest_step_pct([(frequency[low], frequency[high]) for low, high in STEP_PAIRS])})
+
+    # range at the square's own slowest and fastest ends
+    points = [cold, hot] + others
+    slowest, fastest = points[int(np.argmin(square))], points[int(np.argmax(square))]
+    # first guesses from the power law of the ring's current at the corner, upward and downward
+    rising = np.log(frequency[TRACK_TOP] / frequency[nominal]) / np.log(tracking_current(TRACK_TOP))
+    falling = np.log(frequency[0] / frequency[nominal]) / np.log(tracking_current(0))
+
+    def guess(target, start):
+        power = rising if target > start else falling
+        code = (TRACK_FIXED + nominal) * (target / start) ** (1 / power) - TRACK_FIXED
+        return int(np.clip(round(code), 0, TRACK_TOP))
+
+    hold_hot, hold_cold = guess(cold_taps[1], hot_taps[1]), guess(hot_taps[1], cold_taps[1])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        top = pool.submit(ring_runs, slowest, band, folder, "square_top", [TRACK_TAP], [TRACK_TOP])
+        bottom = pool.submit(ring_runs, fastest, band, folder, "square_bottom", [TRACK_TAP], [0])
+        held = [pool.submit(ring_runs, end, band, folder, f"hold_{index}", taps, [code] * 3)
+                for index, (end, code) in enumerate(((hot, hold_hot), (cold, hold_cold)))]
+        top_up = 100 * (top.result()[0] / min(square) - 1)
+        bottom_down = 100 * (1 - bottom.result()[0] / max(square))
+        held = [run.result() for run in held]
+
+    # one secant step where the first code misses the frequency by more than HOLD_TOLERANCE
+    results = []
+    for index, (end, code, frequencies, start, target) in enumerate(
+            ((hot, hold_hot, held[0], hot_taps, cold_taps), (cold, hold_cold, held[1], cold_taps, hot_taps))):
+        if abs(100 * (frequencies[1] / target[1] - 1)) > HOLD_TOLERANCE:
+            known = sorted({(nominal, start[1]), (code, frequencies[1])})
+            better = held_code([k for k, _ in known], [f for _, f in known], target[1])
+            if better != code:
+                code, frequencies = better, ring_runs(end, band, folder, f"hold_{index}_again", taps, [better] * 3)
+        results.append((code, frequencies))
+
+    (code_hot, held_hot), (code_cold, held_cold) = results
+    cold_slope, hot_slope = tap_sensitivity(cold_taps[0], cold_taps[2]), tap_sensitivity(hot_taps[0], hot_taps[2])
+    held_hot_slope, held_cold_slope = tap_sensitivity(held_hot[0], held_hot[2]), tap_sensitivity(held_cold[0], held_cold[2])
+    exponent_up = exponent(cold_slope, held_hot_slope, 1.0, tracking_current(code_hot))
+    exponent_down = exponent(hot_slope, held_cold_slope, 1.0, tracking_current(code_cold))
+    found.update({
+        "trk_range_up_at_slowest_pct": top_up, "trk_range_down_at_fastest_pct": bottom_down,
+        "trk_spare_up_at_slowest": spare(top_up, need_up), "trk_spare_down_at_fastest": spare(bottom_down, need_down),
+        "trk_nominal_ghz": frequency[nominal] / 1e9,
+        "supply_sensitivity_hz_per_v": sensitivity_hz_per_v,
+        "trk_code_hot": code_hot, "trk_code_cold": code_cold,
+        "trk_hold_error_pct": max(abs(100 * (held_hot[1] / cold_taps[1] - 1)),
+                                  abs(100 * (held_cold[1] / hot_taps[1] - 1))),
+        "trk_sensitivity_ratio_hot": held_hot_slope / cold_slope,
+        "trk_sensitivity_ratio_cold": held_cold_slope / hot_slope,
+        "trk_exponent_up": exponent_up, "trk_exponent_down": exponent_down,
+        "trk_exponent_p": 0.5 * (exponent_up + exponent_down),
+    })
+    notes = [f"# drift square at tap {TRACK_TAP} of band {band}, vctrl on the tap (schematic): "
+             + ", ".join(f"{point.vdd:g} V {point.temp:g} C {value / 1e9:.4f} GHz" for point, value in zip(points, square)),
+             f"# trk codes {', '.join(map(str, codes))}: "
+             + ", ".join(f"{frequency[code] / 1e9:.4f}" for code in codes) + " GHz",
+             f"# held at {hot.vdd:g} V {hot.temp:g} C by code {code_hot}, at {cold.vdd:g} V {cold.temp:g} C by code "
+             f"{code_cold}; per tap {cold_slope / 1e6:.1f} -> {held_hot_slope / 1e6:.1f} MHz and "
+             f"{hot_slope / 1e6:.1f} -> {held_cold_slope / 1e6:.1f} MHz"]
+    return found, notes
 
 
 # ----------------------------------------------------------------------------
@@ -268,7 +515,8 @@ def start_deck(corner, stem):
     bands = "\n".join(f"Rb{bit} {'vdd' if START_BAND >> bit & 1 else '0'} band{bit} 1k" for bit in (3, 2, 1, 0))
     body = f"""
 Vsupply vdd 0 pwl(0 0 {RAMP_US:g}u {corner.vdd:g})
-Xbias vdd 0 amp_load ib_vco pump_load pll_bias
+Xbias vdd 0 amp_load ib_vco pump_load {ngspice.tracking_pins()} pll_bias
+{ngspice.tracking_ties(low='0')}
 Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Vctrl_src ctrl_src 0 pwl(0 0 {RAMP_US:g}u {tap_voltage(START_TAP, corner.vdd):g})
@@ -407,6 +655,21 @@ def main(argv=None):
     print(f"# pushing for 5% of supply at taps {', '.join(map(str, PUSH_TAPS))} of band "
           f"{int(found['band_for_7p75'])}: {', '.join(f'{value:+.2f}' for value in pushed)}%")
     found["pushing_pct_per_5pct"] = float(np.max(np.abs(pushed)))
+
+    ngspice.announce("tracking DAC, drift square and supply step", TRACK_CPU_S)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        tracked, notes = tracking(corner, int(found["band_for_7p75"]), folder)
+    except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
+        print(f"oscillator bench failed: tracking DAC, {error}", file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("\n".join(notes))
+    print(f"# tracking stage: {used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime:.0f} s of CPU")
+    found.update(tracked)
+    # The step run holds vbn on the ring's low-pass, so it gives the transfer above 64 kHz; the pushing
+    # runs let the bias follow, as a slow supply does.
+    found["supply_sensitivity_dc_hz_per_v"] = pushed[PUSH_TAPS.index(TRACK_TAP)] / 100 * tracked["trk_nominal_ghz"] * 1e9 / (PUSH_STEP * corner.vdd)
     ngspice.print_figures(found)
     if arguments.plot:
         plot(curves, corner, ngspice.ROOT / "doc" / "tuning_curves.png")

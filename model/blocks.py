@@ -140,7 +140,8 @@ def restart_deck(corner, band, vctrl, ratio, enable_s, release_s, stop_s, stem):
     bits.update({f"p{bit}": ((ratio - 16) >> bit) & 1 for bit in range(4)})
     body = [
         "Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 amp_load ib_vco pump_load pll_bias",
+        f"Xbias vdd 0 amp_load ib_vco pump_load {ngspice.tracking_pins()} pll_bias",
+        ngspice.tracking_ties(low="0"),
         "Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u",
         "Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u",
         f"Vctrl_src ctrl_src 0 {vctrl:.6g}",

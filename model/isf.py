@@ -185,7 +185,7 @@ def triangles(times, charge, width=KICK_WIDTH):
 def copy_lines(index):
     """One ring loaded as on the oscillator bench, with its own bias and control node."""
     return f"""
-Xbias{index} vdd 0 amp{index} ib{index} pump{index} pll_bias
+Xbias{index} vdd 0 amp{index} ib{index} pump{index} {ngspice.tracking_pins()} pll_bias
 Namp{index} amp{index} amp{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump{index} pump{index} pump{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Rctrl{index} ctrl_src vctrl{index} 1k
@@ -211,7 +211,7 @@ def ring_deck(corner, title, band, vctrl, copies, extra, stop, vectors):
         "Nen2n en en_b 0 0 nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u",
         "Nen2p en en_b vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u",
     ]
-    lines += [copy_lines(index) for index in range(copies)] + list(extra)
+    lines += [copy_lines(index) for index in range(copies)] + [ngspice.tracking_ties(low="0")] + list(extra)
     control = f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata {title}.txt {' '.join(vectors)}"
     return ngspice.deck(f"ring {title}", corner, "\n".join(lines), cells=BAND_LOAD_CELLS, control=control,
                         options="method=trap rshunt=1e12")

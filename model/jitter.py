@@ -388,7 +388,8 @@ def band_sources(corner, band):
 
 def bias_noise(corner, folder, band, vctrl):
     """Noise of vbn (every device and resistor upstream of it) and vbp's own noise (its replica), V^2/Hz."""
-    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Xbias vdd 0 amp ib_vco pump pll_bias",
+    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Xbias vdd 0 amp ib_vco pump " + ngspice.tracking_pins() + " pll_bias",
+             ngspice.tracking_ties(low="0"),
              "Namp amp amp 0 0 nmos_lvt l=80n nfin=2 " + FIN.format(2.38e-15, 0.284),
              "Npump pump pump 0 0 nmos_lvt l=80n nfin=2 " + FIN.format(2.38e-15, 0.284),
              f"Vct vctrl 0 {vctrl:.6g}", "Ven en 0 0", *band_sources(corner, band),
@@ -418,7 +419,8 @@ def pump_noise(corner, folder, code, vctrl):
         raise JitterError(f"code {code} lies outside 1 to 127")
     vdd = corner.vdd
     bits = " ".join(f"code{bit}" for bit in range(6, -1, -1))
-    lines = [f"Vdd vdd 0 {vdd:g}", "Xbias vdd 0 ib iv iu pll_bias",
+    lines = [f"Vdd vdd 0 {vdd:g}", "Xbias vdd 0 ib iv iu " + ngspice.tracking_pins() + " pll_bias",
+             ngspice.tracking_ties(low="0"),
              "Nload iv iv 0 0 nmos_lvt l=80n nfin=4 " + FIN.format(4.76e-15, 0.568),
              f"Vup up 0 {vdd:g}", "Vupb up_b 0 0", f"Vdn dn 0 {vdd:g}", "Vdnb dn_b 0 0", f"Ven en 0 {vdd:g}",
              "Vforce force 0 0", f"Vtap tap 0 {vctrl:.6g}",

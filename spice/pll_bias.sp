@@ -3,6 +3,7 @@
 * ============================================================================
 
 .subckt pll_bias vdd vss ib_amp ib_vco iu_pump
++ trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 
 * ----------------------------------------------------------------------------
 * Beta-multiplier
@@ -39,8 +40,74 @@ Cc og vdd {1.5p*c_scale}         ; V-to-I loop, no overshoot at ff with the long
 * forced current and its copies
 Nv vr og vdd vdd pmos_lvt l=960n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u      ; 0.31 mV sigma in strong inversion, 0.44% of I0 at ff
 Rv vr vss {34.2k*r_scale}       ; half(vdd)/Rv = 10 uA at tt, RZ type
-Nvco ib_vco og vdd vdd pmos_lvt l=960n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; twin of Nv, 10 uA sourced
 Npump iu_pump og vdd vdd pmos_lvt l=960n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u ; twin of Nv, 0.44% of I0 at ff
+
+* ----------------------------------------------------------------------------
+* Tracking DAC on ib_vco
+* ----------------------------------------------------------------------------
+* Eight bits of a quarter fin span 0.67 to 2.0 times the nominal current.
+* Seven bits would need a half-fin step, about 0.9% of ring frequency at the
+* bottom of the range, against 0.5%. At the nominal code (64) only whole
+* 960 nm fins conduct, 48 as in the single twin of Nv that this replaces, so
+* calibration sees the ring's bias unchanged.
+* fixed share
+Nvco    ib_vco og    vdd    vdd  pmos_lvt l=960n  nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; bottom of the range, two thirds of nominal
+
+* code inverters
+Ntrkp7  tb7    trk7  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn7  tb7    trk7  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp6  tb6    trk6  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn6  tb6    trk6  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp5  tb5    trk5  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn5  tb5    trk5  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp4  tb4    trk4  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn4  tb4    trk4  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp3  tb3    trk3  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn3  tb3    trk3  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp2  tb2    trk2  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn2  tb2    trk2  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp1  tb1    trk1  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn1  tb1    trk1  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkp0  tb0    trk0  vdd    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkn0  tb0    trk0  vss    vss  nmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+
+* quarter and half fin as stacks of single fins
+Ntrk0a  t0a    og    vdd    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; four in series give a quarter fin
+Ntrk0b  t0b    og    t0a    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrk0c  t0c    og    t0b    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrk0d  d0     og    t0c    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrk1a  t1a    og    vdd    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; two in series give a half fin
+Ntrk1b  d1     og    t1a    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+
+* whole-fin bits
+* The major carry (127 to 128) sets 32 fins against 31.75, about one LSB sigma.
+Ntrk2   d2     og    vdd    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; 1 fin, 2.2 mV sigma, 3% of its current
+Ntrk3   d3     og    vdd    vdd  pmos_lvt l=960n  nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Ntrk4   d4     og    vdd    vdd  pmos_lvt l=960n  nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
+Ntrk5   d5     og    vdd    vdd  pmos_lvt l=960n  nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u
+Ntrk6   d6     og    vdd    vdd  pmos_lvt l=960n  nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u
+Ntrk7   d7     og    vdd    vdd  pmos_lvt l=960n  nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u
+
+* steering switches
+Ntrks0  d0     tb0   ib_vco vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrks1  d1     tb1   ib_vco vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrks2  d2     tb2   ib_vco vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrks3  d3     tb3   ib_vco vdd  pmos_lvt l=20n   nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Ntrks4  d4     tb4   ib_vco vdd  pmos_lvt l=20n   nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
+Ntrks5  d5     tb5   ib_vco vdd  pmos_lvt l=20n   nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u
+Ntrks6  d6     tb6   ib_vco vdd  pmos_lvt l=20n   nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u
+Ntrks7  d7     tb7   ib_vco vdd  pmos_lvt l=20n   nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; one fin a fin of current, drop near 1 mV
+
+* dump switches
+Ntrkd0  d0     trk0  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkd1  d1     trk1  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkd2  d2     trk2  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkd3  d3     trk3  vss    vdd  pmos_lvt l=20n   nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Ntrkd4  d4     trk4  vss    vdd  pmos_lvt l=20n   nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
+Ntrkd5  d5     trk5  vss    vdd  pmos_lvt l=20n   nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u
+Ntrkd6  d6     trk6  vss    vdd  pmos_lvt l=20n   nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u
+Ntrkd7  d7     trk7  vss    vdd  pmos_lvt l=20n   nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; an idle bit runs to vss, so its steering switch stays reverse-biased and leaks nothing into ib_vco at 125 C
+
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -54,6 +121,34 @@ Cw_tail tail vss {0.15f*wire_scale}
 Cw_o1 o1 vss {0.15f*wire_scale}
 Cw_og og vss {0.15f*wire_scale}
 Cw_vr vr vss {0.15f*wire_scale}
+Cw_t0a t0a vss {0.15f*wire_scale}
+Cw_t0b t0b vss {0.15f*wire_scale}
+Cw_t0c t0c vss {0.15f*wire_scale}
+Cw_t1a t1a vss {0.15f*wire_scale}
+Cw_d0 d0 vss {0.15f*wire_scale}
+Cw_d1 d1 vss {0.15f*wire_scale}
+Cw_d2 d2 vss {0.15f*wire_scale}
+Cw_d3 d3 vss {0.15f*wire_scale}
+Cw_d4 d4 vss {0.15f*wire_scale}
+Cw_d5 d5 vss {0.15f*wire_scale}
+Cw_d6 d6 vss {0.15f*wire_scale}
+Cw_d7 d7 vss {0.15f*wire_scale}
+Cw_tb0 tb0 vss {0.15f*wire_scale}
+Cw_tb1 tb1 vss {0.15f*wire_scale}
+Cw_tb2 tb2 vss {0.15f*wire_scale}
+Cw_tb3 tb3 vss {0.15f*wire_scale}
+Cw_tb4 tb4 vss {0.15f*wire_scale}
+Cw_tb5 tb5 vss {0.15f*wire_scale}
+Cw_tb6 tb6 vss {0.15f*wire_scale}
+Cw_tb7 tb7 vss {0.15f*wire_scale}
+Cw_trk7 trk7 vss {0.5f*wire_scale}
+Cw_trk6 trk6 vss {0.5f*wire_scale}
+Cw_trk5 trk5 vss {0.5f*wire_scale}
+Cw_trk4 trk4 vss {0.5f*wire_scale}
+Cw_trk3 trk3 vss {0.5f*wire_scale}
+Cw_trk2 trk2 vss {0.5f*wire_scale}
+Cw_trk1 trk1 vss {0.5f*wire_scale}
+Cw_trk0 trk0 vss {0.5f*wire_scale}
 Cw_ib_amp ib_amp vss {1.0f*wire_scale}    ; routed to the pump
 Cw_ib_vco ib_vco vss {1.0f*wire_scale}    ; routed to the ring
 Cw_iu_pump iu_pump vss {1.0f*wire_scale}  ; routed to the pump

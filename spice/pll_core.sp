@@ -5,6 +5,7 @@
 
 .subckt pll_core vdd vss ref_in fb vctrl ib_vco
 + code6 code5 code4 code3 code2 code1 code0
++ trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win
 
 * reference input buffer
@@ -14,7 +15,8 @@ Nref2p ref ref_b vdd vdd pmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=
 Nref2n ref ref_b vss vss nmos_lvt l=20n nfin=6 asej=7.14e-15 adej=7.14e-15 psej=0.852u pdej=0.852u
 
 * bias and control window
-Xbias vdd vss ib_amp ib_vco iu_pump pll_bias
+Xbias vdd vss ib_amp ib_vco iu_pump
++ trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_bias
 Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap pll_taps
 
 * detector, pump and filter

@@ -60,8 +60,11 @@ def test_never_started_or_bad_input_raises():
 def test_every_bias_transistor_is_perturbed():
     text = (ROOT / "spice" / "pll_bias.sp").read_text()
     lines = [line.split()[0].lower() for line in text.splitlines() if re.match(r"^N\w+\s", line)]
+    ring_only = {name for name in lines if name == "nvco" or name.startswith("ntrk")}
     found = {key: (length, fins) for key, length, fins in pump.cell_devices(pump.netlist_text())}
-    assert {("pll_bias", name) for name in lines} <= set(found)
+    assert len(ring_only) > 30 and "ntail" not in ring_only
+    assert {("pll_bias", name) for name in set(lines) - ring_only} <= set(found)
+    assert not {("pll_bias", name) for name in ring_only} & set(found)
     assert found[("pll_bias", "nv")] == found[("pll_bias", "npump")]
 
 

@@ -77,3 +77,31 @@ def test_limit_runs_bounds_the_runs_of_every_thread(monkeypatch, tmp_path):
 def test_announce_names_the_stage_and_its_cpu(capsys):
     ngspice.announce("ring calibration", 289.6)
     assert capsys.readouterr().out == "# ring calibration: starting, about 290 s of CPU at tt\n"
+
+
+# ----------------------------------------------------------------------------
+# Tracking DAC pins
+# ----------------------------------------------------------------------------
+
+def test_tracking_ties_hold_the_nominal_code_msb_first():
+    assert ngspice.tracking_pins() == "trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0"
+    lines = ngspice.tracking_ties().splitlines()
+    assert lines[0] == "Rtrk7 trk7 vss 1k" and lines[1] == "Rtrk6 trk6 vdd 1k"
+    assert sum(line.endswith("vdd 1k") for line in lines) == 1 and len(lines) == 8
+    assert ngspice.tracking_ties(5, high="h", low="0", suffix="_a").splitlines()[-1] == "Rtrk0_a trk0_a h 1k"
+
+
+def test_tracking_sources_and_alters_agree():
+    lines = ngspice.tracking_ties(1, level=0.7).splitlines()
+    assert "Vtrk0 trk0_level 0 0.7" in lines and "Rtrk0 trk0_level trk0 1k" in lines
+    assert "Vtrk7 trk7_level 0 0" in lines
+    alters = ngspice.tracking_alters(128, 0.7).splitlines()
+    assert alters[0] == "alter Vtrk7 dc = 0.7" and alters[-1] == "alter Vtrk0 dc = 0"
+
+
+def test_tracking_code_out_of_range_fails():
+    for wrong in (-1, 256, 64.0, True, "64"):
+        with pytest.raises(ValueError):
+            ngspice.tracking_ties(wrong)
+        with pytest.raises(ValueError):
+            ngspice.tracking_alters(wrong, 0.7)

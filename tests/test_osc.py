@@ -193,3 +193,108 @@ def test_pushing_is_the_change_from_the_low_to_the_high_supply():
         osc.pushing_pct([7.0e9, 6.0e9], [7.1e9])
     with pytest.raises(osc.BandError):
         osc.pushing_pct([7.0e9], [0.0])
+
+
+# ----------------------------------------------------------------------------
+# Tracking DAC and drift
+# ----------------------------------------------------------------------------
+
+def test_tracking_current_follows_the_drawn_fins():
+    assert osc.tracking_current(64) == pytest.approx(1.0)
+    assert osc.tracking_current(0) == pytest.approx(128 / 192)
+    assert osc.tracking_current(255) == pytest.approx(383 / 192)
+    for wrong in (-1, 256, 3.0, True, None):
+        with pytest.raises(BandError):
+            osc.tracking_current(wrong)
+
+
+def test_tracking_range_up_and_down_from_nominal():
+    up, down = osc.tracking_range_pct(8.0e9, 10.0e9, 6.0e9)
+    assert up == pytest.approx(25.0) and down == pytest.approx(25.0)
+    up, down = osc.tracking_range_pct(8.0e9, 8.8e9, 7.6e9)
+    assert up == pytest.approx(10.0) and down == pytest.approx(5.0)
+    with pytest.raises(BandError):
+        osc.tracking_range_pct(8.0e9, 7.6e9, 8.8e9)
+    with pytest.raises(BandError):
+        osc.tracking_range_pct(8.0e9, float("nan"), 7.0e9)
+
+
+def test_drift_takes_the_extremes_in_any_order():
+    for square in ([8.0e9, 10.0e9, 9.0e9, 8.5e9], [10.0e9, 9.0e9, 8.5e9, 8.0e9]):
+        up, down = osc.drift_pct(square)
+        assert up == pytest.approx(25.0) and down == pytest.approx(20.0)
+    with pytest.raises(BandError):
+        osc.drift_pct([8.0e9])
+    with pytest.raises(BandError):
+        osc.drift_pct([8.0e9, 0.0])
+
+
+def test_spare_is_range_over_need():
+    assert osc.spare(24.0, 20.0) == pytest.approx(0.2)
+    assert osc.spare(10.0, 20.0) == pytest.approx(-0.5)
+    with pytest.raises(BandError):
+        osc.spare(10.0, 0.0)
+
+
+def test_largest_step_in_either_order_and_a_falling_step_fails():
+    small, large = (8.0e9, 8.02e9), (6.0e9, 6.03e9)
+    assert osc.largest_step_pct([small, large]) == pytest.approx(0.5)
+    assert osc.largest_step_pct([large, small]) == pytest.approx(0.5)
+    with pytest.raises(BandError):
+        osc.largest_step_pct([small, (6.03e9, 6.0e9)])
+    with pytest.raises(BandError):
+        osc.largest_step_pct([])
+
+
+def test_held_code_interpolates_and_extrapolates_within_the_codes():
+    assert osc.held_code([64, 255], [8.0e9, 10.0e9], 9.0e9) == 160
+    assert osc.held_code([255, 64], [10.0e9, 8.0e9], 9.0e9) == 160
+    assert osc.held_code([64, 100], [8.0e9, 8.5e9], 9.0e9) == 136
+    assert osc.held_code([0, 64], [6.0e9, 8.0e9], 7.0e9) == 32
+    assert osc.held_code([0, 64], [6.0e9, 8.0e9], 1.0e9) == 0
+    assert osc.held_code([64, 255], [8.0e9, 10.0e9], 20.0e9) == 255
+    with pytest.raises(BandError):
+        osc.held_code([64, 255], [10.0e9, 8.0e9], 9.0e9)
+    with pytest.raises(BandError):
+        osc.held_code([64], [8.0e9], 9.0e9)
+
+
+def test_tap_sensitivity_per_tap():
+    assert osc.tap_sensitivity(7.9e9, 8.1e9) == pytest.approx(100e6)
+    with pytest.raises(BandError):
+        osc.tap_sensitivity(8.1e9, 7.9e9)
+
+
+def test_exponent_known_answer_and_sign():
+    # sensitivity falls to a quarter while the current doubles: p = 2
+    assert osc.exponent(100e6, 25e6, 10e-6, 20e-6) == pytest.approx(2.0)
+    # and rises fourfold when the current halves: p = 2 the other way as well
+    assert osc.exponent(25e6, 100e6, 20e-6, 10e-6) == pytest.approx(2.0)
+    # sensitivity that rises with current gives a negative exponent
+    assert osc.exponent(25e6, 100e6, 10e-6, 20e-6) == pytest.approx(-2.0)
+    with pytest.raises(BandError):
+        osc.exponent(100e6, 25e6, 10e-6, 10.1e-6)
+    with pytest.raises(BandError):
+        osc.exponent(100e6, 0.0, 10e-6, 20e-6)
+
+
+def square_wave(segments, step=0.5e-12):
+    """A 0 to 0.7 V square wave through (frequency, length) segments, phase continuous."""
+    time = np.arange(0, sum(length for _, length in segments), step)
+    phase, start, rate = np.zeros_like(time), 0.0, np.zeros_like(time)
+    for frequency, length in segments:
+        rate[(time >= start) & (time < start + length)] = frequency
+        start += length
+    phase = np.cumsum(rate) * step
+    return time, np.where(np.sin(2 * np.pi * phase) > 0, 0.7, 0.0)
+
+
+def test_supply_sensitivity_from_a_step():
+    time, wave = square_wave([(7.0e9, 1.5e-9), (7.14e9, 2.0e-9)])
+    found = osc.supply_sensitivity(time, wave, 0.35, 1.5e-9, 0.01, settle=0.05e-9)
+    assert found == pytest.approx(14e9, rel=0.05)
+    assert osc.supply_sensitivity(time, wave, 0.35, 1.5e-9, -0.01, settle=0.05e-9) == pytest.approx(-found)
+    with pytest.raises(BandError):
+        osc.supply_sensitivity(time, wave, 0.35, 1.5e-9, 0.0)
+    with pytest.raises(BandError):
+        osc.supply_sensitivity(time, wave, 0.35, 0.3e-9, 0.01)
