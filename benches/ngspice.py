@@ -125,8 +125,8 @@ def netlist(cells=CELLS, extra=()):
 
 
 # Tracking DAC of pll_bias, held at its nominal code outside the tracking runs
-TRACK_BITS = 8
-TRACK_NOMINAL = 64
+TRACK_BITS = 9
+TRACK_NOMINAL = 192
 
 
 def tracking_pins(suffix=""):

@@ -39,18 +39,20 @@ FREQUENCY_BAND = 0.0025
 # tracking DAC and drift square
 TRACK_TAP = 16
 TRACK_TOP = 2 ** ngspice.TRACK_BITS - 1
-TRACK_FIXED = 128             # Nvco's 32 fins in the DAC's quarter-fin steps
-# Adjacent codes at both ends and at the major carry. The quarter- and half-fin stacks carry into the
-# first whole fin between codes 3 and 4, at the end where a step moves the ring most.
-STEP_PAIRS = ((0, 1), (3, 4), (127, 128), (254, 255))
+TRACK_FIXED = 192             # Nvco's 24 fins in the DAC's eighth-fin steps
+# Adjacent codes at both ends and at the major carry. The stacks of the three lowest bits carry into the
+# first whole fin between codes 7 and 8, at the end where a step moves the ring most.
+STEP_PAIRS = ((0, 1), (7, 8), (255, 256), (510, 511))
 SQUARE = ((0.735, -40.0), (0.665, 125.0), (0.665, -40.0), (0.735, 125.0))
 SPARE = 0.2
 HOLD_TOLERANCE = 0.25         # % of frequency, half the largest step allowed
 SUPPLY_STEP = 0.01
-TRACK_CPU_S = 90
-STEP_AT_NS = 1.5
+TRACK_CPU_S = 150
+# The ring settles over about 1.2 ns from its enable, so the step comes after that.
+STEP_SETTLED_NS = 1.2
+STEP_AT_NS = 2.4
 STEP_EDGE_NS = 0.02
-STEP_STOP_NS = 3.5
+STEP_STOP_NS = 3.8
 STEP_SETTLE_NS = 0.2
 
 
@@ -345,19 +347,29 @@ def exponent(sensitivity_calibrated, sensitivity_held, current_calibrated, curre
     return float(-np.log(sensitivity_held / sensitivity_calibrated) / np.log(ratio))
 
 
+def paired_frequency(edges):
+    """Mean frequency over an even number of whole periods, since the divider's load makes every other period
+    of the ring longer."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size % 2 == 0:
+        edges = edges[1:]
+    if edges.size < 7:
+        raise BandError(f"only {edges.size} usable rising edges, 7 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def supply_sensitivity(time, signal, level, step_time, step, settle=STEP_SETTLE_NS * 1e-9):
     """Frequency change per volt across a supply step, from the whole periods before it and after it has
     settled."""
-    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     if not (np.isfinite(step) and step != 0):
         raise BandError("the supply step must be a number other than zero")
-    before, after = time < step_time, time > step_time + settle
     try:
-        low = measure.frequency(time[before], signal[before], level, skip=1, least=6)
-        high = measure.frequency(time[after], signal[after], level, skip=1, least=6)
+        edges = measure.crossings(time, signal, level)
     except measure.MeasurementError as error:
         raise BandError(f"supply step: {error}") from error
-    return (high - low) / step
+    before = paired_frequency(edges[edges < step_time])
+    after = paired_frequency(edges[edges > step_time + settle])
+    return (after - before) / step
 
 
 def square_corner(corner, vdd, temp):
@@ -379,7 +391,7 @@ def supply_step_run(corner, band, folder):
     text = band_deck(corner, band, [tap_voltage(TRACK_TAP, corner.vdd)], stem, supply_step=SUPPLY_STEP)
     ngspice.run(text, path, stem)
     time, columns = ngspice.table(path / f"{stem}_0.dat", ["out", "current"])
-    settled = time >= SETTLE_NS * 1e-9
+    settled = time >= STEP_SETTLED_NS * 1e-9
     return supply_sensitivity(time[settled], columns["out"][settled], corner.vdd / 2 + SUPPLY_STEP / 2,
                               (STEP_AT_NS + STEP_EDGE_NS) * 1e-9, SUPPLY_STEP)
 

@@ -5,7 +5,7 @@
 
 .subckt pll_core vdd vss ref_in fb vctrl ib_vco
 + code6 code5 code4 code3 code2 code1 code0
-+ trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
++ trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win
 
 * reference input buffer
@@ -16,7 +16,7 @@ Nref2n ref ref_b vss vss nmos_lvt l=20n nfin=6 asej=7.14e-15 adej=7.14e-15 psej=
 
 * bias and control window
 Xbias vdd vss ib_amp ib_vco iu_pump
-+ trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_bias
++ trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_bias
 Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap pll_taps
 
 * detector, pump and filter

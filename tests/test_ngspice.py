@@ -84,23 +84,23 @@ def test_announce_names_the_stage_and_its_cpu(capsys):
 # ----------------------------------------------------------------------------
 
 def test_tracking_ties_hold_the_nominal_code_msb_first():
-    assert ngspice.tracking_pins() == "trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0"
+    assert ngspice.tracking_pins() == "trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0"
     lines = ngspice.tracking_ties().splitlines()
-    assert lines[0] == "Rtrk7 trk7 vss 1k" and lines[1] == "Rtrk6 trk6 vdd 1k"
-    assert sum(line.endswith("vdd 1k") for line in lines) == 1 and len(lines) == 8
+    assert lines[:3] == ["Rtrk8 trk8 vss 1k", "Rtrk7 trk7 vdd 1k", "Rtrk6 trk6 vdd 1k"]
+    assert sum(line.endswith("vdd 1k") for line in lines) == 2 and len(lines) == 9
     assert ngspice.tracking_ties(5, high="h", low="0", suffix="_a").splitlines()[-1] == "Rtrk0_a trk0_a h 1k"
 
 
 def test_tracking_sources_and_alters_agree():
     lines = ngspice.tracking_ties(1, level=0.7).splitlines()
     assert "Vtrk0 trk0_level 0 0.7" in lines and "Rtrk0 trk0_level trk0 1k" in lines
-    assert "Vtrk7 trk7_level 0 0" in lines
-    alters = ngspice.tracking_alters(128, 0.7).splitlines()
-    assert alters[0] == "alter Vtrk7 dc = 0.7" and alters[-1] == "alter Vtrk0 dc = 0"
+    assert "Vtrk8 trk8_level 0 0" in lines
+    alters = ngspice.tracking_alters(256, 0.7).splitlines()
+    assert alters[0] == "alter Vtrk8 dc = 0.7" and alters[1] == "alter Vtrk7 dc = 0" and alters[-1] == "alter Vtrk0 dc = 0"
 
 
 def test_tracking_code_out_of_range_fails():
-    for wrong in (-1, 256, 64.0, True, "64"):
+    for wrong in (-1, 512, 192.0, True, "192"):
         with pytest.raises(ValueError):
             ngspice.tracking_ties(wrong)
         with pytest.raises(ValueError):

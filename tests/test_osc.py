@@ -200,10 +200,10 @@ def test_pushing_is_the_change_from_the_low_to_the_high_supply():
 # ----------------------------------------------------------------------------
 
 def test_tracking_current_follows_the_drawn_fins():
-    assert osc.tracking_current(64) == pytest.approx(1.0)
-    assert osc.tracking_current(0) == pytest.approx(128 / 192)
-    assert osc.tracking_current(255) == pytest.approx(383 / 192)
-    for wrong in (-1, 256, 3.0, True, None):
+    assert osc.tracking_current(192) == pytest.approx(1.0)
+    assert osc.tracking_current(0) == pytest.approx(0.5)
+    assert osc.tracking_current(511) == pytest.approx(703 / 384)
+    for wrong in (-1, 512, 3.0, True, None):
         with pytest.raises(BandError):
             osc.tracking_current(wrong)
 
@@ -252,7 +252,7 @@ def test_held_code_interpolates_and_extrapolates_within_the_codes():
     assert osc.held_code([64, 100], [8.0e9, 8.5e9], 9.0e9) == 136
     assert osc.held_code([0, 64], [6.0e9, 8.0e9], 7.0e9) == 32
     assert osc.held_code([0, 64], [6.0e9, 8.0e9], 1.0e9) == 0
-    assert osc.held_code([64, 255], [8.0e9, 10.0e9], 20.0e9) == 255
+    assert osc.held_code([64, 511], [8.0e9, 10.0e9], 20.0e9) == 511
     with pytest.raises(BandError):
         osc.held_code([64, 255], [10.0e9, 8.0e9], 9.0e9)
     with pytest.raises(BandError):
@@ -292,9 +292,21 @@ def square_wave(segments, step=0.5e-12):
 def test_supply_sensitivity_from_a_step():
     time, wave = square_wave([(7.0e9, 1.5e-9), (7.14e9, 2.0e-9)])
     found = osc.supply_sensitivity(time, wave, 0.35, 1.5e-9, 0.01, settle=0.05e-9)
-    assert found == pytest.approx(14e9, rel=0.05)
+    assert found == pytest.approx(14e9, rel=0.03)
     assert osc.supply_sensitivity(time, wave, 0.35, 1.5e-9, -0.01, settle=0.05e-9) == pytest.approx(-found)
     with pytest.raises(BandError):
         osc.supply_sensitivity(time, wave, 0.35, 1.5e-9, 0.0)
     with pytest.raises(BandError):
         osc.supply_sensitivity(time, wave, 0.35, 0.3e-9, 0.01)
+    with pytest.raises(BandError):
+        osc.supply_sensitivity(time[:10], wave[:10], 0.35, 1.5e-9, 0.01)
+
+
+def test_paired_frequency_cancels_alternating_periods():
+    # periods of 120 and 130 ps in turn: 8 GHz over any even number of them
+    edges = np.cumsum([0.0] + [120e-12, 130e-12] * 6)
+    assert osc.paired_frequency(edges) == pytest.approx(8e9)
+    assert osc.paired_frequency(edges[:-1]) == pytest.approx(8e9)
+    assert osc.paired_frequency(edges[1:]) == pytest.approx(8e9)
+    with pytest.raises(BandError):
+        osc.paired_frequency(edges[:5])
