@@ -44,7 +44,6 @@ TRACK_FIXED = 192             # Nvco's 24 fins in the DAC's eighth-fin steps
 # first whole fin between codes 7 and 8, at the end where a step moves the ring most.
 STEP_PAIRS = ((0, 1), (7, 8), (255, 256), (510, 511))
 SQUARE = ((0.735, -40.0), (0.665, 125.0), (0.665, -40.0), (0.735, 125.0))
-SPARE = 0.2
 HOLD_TOLERANCE = 0.25         # % of frequency, half the largest step allowed
 SUPPLY_STEP = 0.01
 TRACK_CPU_S = 150
@@ -436,28 +435,31 @@ def tracking(corner, band, folder):
         code = (TRACK_FIXED + nominal) * (target / start) ** (1 / power) - TRACK_FIXED
         return int(np.clip(round(code), 0, TRACK_TOP))
 
-    hold_hot, hold_cold = guess(cold_taps[1], hot_taps[1]), guess(hot_taps[1], cold_taps[1])
+    def hold(end, index, start, target):
+        """The code that holds target at tap TRACK_TAP, by up to two secant steps, and the frequencies of the
+        taps around it there."""
+        known, code = [(nominal, start)], guess(target, start)
+        for attempt in range(2):
+            if code in dict(known):
+                break
+            frequency_held = ring_runs(end, band, folder, f"hold_{index}_{attempt}", [TRACK_TAP], [code])[0]
+            known.append((code, frequency_held))
+            if abs(100 * (frequency_held / target - 1)) <= HOLD_TOLERANCE:
+                break
+            latest = sorted(known[-2:])
+            code = held_code([k for k, _ in latest], [f for _, f in latest], target)
+        code, frequency_held = min(known, key=lambda pair: abs(pair[1] / target - 1))
+        below, above = ring_runs(end, band, folder, f"hold_{index}_taps", taps[::2], [code] * 2)
+        return code, [below, frequency_held, above]
+
     with ThreadPoolExecutor(max_workers=2) as pool:
         top = pool.submit(ring_runs, slowest, band, folder, "square_top", [TRACK_TAP], [TRACK_TOP])
         bottom = pool.submit(ring_runs, fastest, band, folder, "square_bottom", [TRACK_TAP], [0])
-        held = [pool.submit(ring_runs, end, band, folder, f"hold_{index}", taps, [code] * 3)
-                for index, (end, code) in enumerate(((hot, hold_hot), (cold, hold_cold)))]
+        holds = [pool.submit(hold, hot, 0, hot_taps[1], cold_taps[1]), pool.submit(hold, cold, 1, cold_taps[1], hot_taps[1])]
         top_up = 100 * (top.result()[0] / min(square) - 1)
         bottom_down = 100 * (1 - bottom.result()[0] / max(square))
-        held = [run.result() for run in held]
+        (code_hot, held_hot), (code_cold, held_cold) = (run.result() for run in holds)
 
-    # one secant step where the first code misses the frequency by more than HOLD_TOLERANCE
-    results = []
-    for index, (end, code, frequencies, start, target) in enumerate(
-            ((hot, hold_hot, held[0], hot_taps, cold_taps), (cold, hold_cold, held[1], cold_taps, hot_taps))):
-        if abs(100 * (frequencies[1] / target[1] - 1)) > HOLD_TOLERANCE:
-            known = sorted({(nominal, start[1]), (code, frequencies[1])})
-            better = held_code([k for k, _ in known], [f for _, f in known], target[1])
-            if better != code:
-                code, frequencies = better, ring_runs(end, band, folder, f"hold_{index}_again", taps, [better] * 3)
-        results.append((code, frequencies))
-
-    (code_hot, held_hot), (code_cold, held_cold) = results
     cold_slope, hot_slope = tap_sensitivity(cold_taps[0], cold_taps[2]), tap_sensitivity(hot_taps[0], hot_taps[2])
     held_hot_slope, held_cold_slope = tap_sensitivity(held_hot[0], held_hot[2]), tap_sensitivity(held_cold[0], held_cold[2])
     exponent_up = exponent(cold_slope, held_hot_slope, 1.0, tracking_current(code_hot))

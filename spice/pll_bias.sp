@@ -111,15 +111,19 @@ Ntrks7  d7     tb7   ib_vco vdd  pmos_lvt l=20n   nfin=64  asej=7.616e-14 adej=7
 Ntrks8  d8     tb8   ib_vco vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1.523e-13 psej=18.18u pdej=18.18u
 
 * dump switches
-Ntrkd0  d0     trk0  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd1  d1     trk1  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd2  d2     trk2  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd3  d3     trk3  vss    vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd4  d4     trk4  vss    vdd  pmos_lvt l=20n   nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
-Ntrkd5  d5     trk5  vss    vdd  pmos_lvt l=20n   nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
-Ntrkd6  d6     trk6  vss    vdd  pmos_lvt l=20n   nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u
-Ntrkd7  d7     trk7  vss    vdd  pmos_lvt l=20n   nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u
-Ntrkd8  d8     trk8  vss    vdd  pmos_lvt l=20n   nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u  ; an idle bit runs to vss, so its steering switch stays reverse-biased and leaks nothing into ib_vco at 125 C
+* An idle bit runs into a twin of the ring's bias diode, so both switches of a
+* bit see about the same drain voltage and the idle one leaks nothing into
+* ib_vco at 125 C.
+Ntrkdio dump   dump  vss    vss  nmos_lvt l=40n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; as Ndio of the ring
+Ntrkd0  d0     trk0  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkd1  d1     trk1  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkd2  d2     trk2  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
+Ntrkd3  d3     trk3  dump   vdd  pmos_lvt l=20n   nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
+Ntrkd4  d4     trk4  dump   vdd  pmos_lvt l=20n   nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u
+Ntrkd5  d5     trk5  dump   vdd  pmos_lvt l=20n   nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u
+Ntrkd6  d6     trk6  dump   vdd  pmos_lvt l=20n   nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u
+Ntrkd7  d7     trk7  dump   vdd  pmos_lvt l=20n   nfin=64  asej=7.616e-14 adej=7.616e-14 psej=9.088u pdej=9.088u
+Ntrkd8  d8     trk8  dump   vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1.523e-13 psej=18.18u pdej=18.18u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -153,6 +157,7 @@ Cw_d5 d5 vss {0.15f*wire_scale}
 Cw_d6 d6 vss {0.15f*wire_scale}
 Cw_d7 d7 vss {0.15f*wire_scale}
 Cw_d8 d8 vss {0.15f*wire_scale}
+Cw_dump dump vss {0.15f*wire_scale}
 Cw_tb0 tb0 vss {0.15f*wire_scale}
 Cw_tb1 tb1 vss {0.15f*wire_scale}
 Cw_tb2 tb2 vss {0.15f*wire_scale}
