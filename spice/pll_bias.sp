@@ -113,7 +113,7 @@ Ntrks8  d8     tb8   ib_vco vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1
 * dump switches
 * An idle bit runs into a twin of the ring's bias diode, so both switches of a
 * bit see about the same drain voltage and the idle one leaks nothing into
-* ib_vco at 125 C.
+* ib_vco at 125 C. Idle drains left floating leak 2% of ib_vco there.
 Ntrkdio dump   dump  vss    vss  nmos_lvt l=40n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; as Ndio of the ring
 Ntrkd0  d0     trk0  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
 Ntrkd1  d1     trk1  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
@@ -124,6 +124,13 @@ Ntrkd5  d5     trk5  dump   vdd  pmos_lvt l=20n   nfin=16  asej=1.904e-14 adej=1
 Ntrkd6  d6     trk6  dump   vdd  pmos_lvt l=20n   nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u
 Ntrkd7  d7     trk7  dump   vdd  pmos_lvt l=20n   nfin=64  asej=7.616e-14 adej=7.616e-14 psej=9.088u pdej=9.088u
 Ntrkd8  d8     trk8  dump   vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1.523e-13 psej=18.18u pdej=18.18u
+
+* starting guesses
+* From all-zero node voltages the first Newton step can end in NaN at ff and
+* -40 C, and every fallback then starts from it, so the DAC's drains and the
+* dump node start near ib_vco.
+.nodeset v(dump)={0.6*vdd} v(d0)={0.6*vdd} v(d1)={0.6*vdd} v(d2)={0.6*vdd} v(d3)={0.6*vdd} v(d4)={0.6*vdd} v(d5)={0.6*vdd} v(d6)={0.6*vdd} v(d7)={0.6*vdd} v(d8)={0.6*vdd}
+
 
 * ----------------------------------------------------------------------------
 * Wire loads
