@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, ngspice
+from benches import measure, ngspice, pfd
 
 BANDS = range(16)
 TAPS = 32
@@ -217,7 +217,7 @@ def run_band(corner, band, folder, voltages=None, stem=None, codes=None):
         raise BandError("one tracking code is needed for each vctrl")
     stem = stem or f"band{band:02d}"
     path = Path(folder) / stem
-    ngspice.run(band_deck(corner, band, voltages, stem, codes=codes), path, stem)
+    pfd.run_shunted(band_deck(corner, band, voltages, stem, codes=codes), path, stem)
     frequencies, powers = [], []
     for index in range(len(voltages)):
         time, columns = ngspice.table(path / f"{stem}_{index}.dat", ["out", "current"])
@@ -388,7 +388,7 @@ def supply_step_run(corner, band, folder):
     stem = "supply_step"
     path = Path(folder) / stem
     text = band_deck(corner, band, [tap_voltage(TRACK_TAP, corner.vdd)], stem, supply_step=SUPPLY_STEP)
-    ngspice.run(text, path, stem)
+    pfd.run_shunted(text, path, stem)
     time, columns = ngspice.table(path / f"{stem}_0.dat", ["out", "current"])
     settled = time >= STEP_SETTLED_NS * 1e-9
     return supply_sensitivity(time[settled], columns["out"][settled], corner.vdd / 2 + SUPPLY_STEP / 2,

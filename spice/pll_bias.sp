@@ -115,6 +115,7 @@ Ntrks8  d8     tb8   ib_vco vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1
 * bit see about the same drain voltage and the idle one leaks nothing into
 * ib_vco at 125 C. Idle drains left floating leak 2% of ib_vco there.
 Ntrkdio dump   dump  vss    vss  nmos_lvt l=40n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; as Ndio of the ring
+Ntrkbld dump   og    vdd    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; one fin always on, so the dump node stays biased with every bit active
 Ntrkd0  d0     trk0  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
 Ntrkd1  d1     trk1  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
 Ntrkd2  d2     trk2  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
@@ -127,9 +128,9 @@ Ntrkd8  d8     trk8  dump   vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1
 
 * starting guesses
 * From all-zero node voltages the first Newton step can end in NaN at ff and
-* -40 C, and every fallback then starts from it, so the DAC's drains and the
-* dump node start near ib_vco.
-.nodeset v(dump)={0.6*vdd} v(d0)={0.6*vdd} v(d1)={0.6*vdd} v(d2)={0.6*vdd} v(d3)={0.6*vdd} v(d4)={0.6*vdd} v(d5)={0.6*vdd} v(d6)={0.6*vdd} v(d7)={0.6*vdd} v(d8)={0.6*vdd}
+* -40 C, and every fallback then starts from it, so the DAC's drains start
+* near ib_vco.
+.nodeset v(d0)={0.6*vdd} v(d1)={0.6*vdd} v(d2)={0.6*vdd} v(d3)={0.6*vdd} v(d4)={0.6*vdd} v(d5)={0.6*vdd} v(d6)={0.6*vdd} v(d7)={0.6*vdd} v(d8)={0.6*vdd}
 
 
 * ----------------------------------------------------------------------------
