@@ -410,3 +410,38 @@ load, so eight cores cannot finish it in under about 18 minutes, and the model
 bench, which its planted fault runs again at every corner, is the largest
 share (about 15 CPU-minutes a corner). The next step is to cut the model
 bench's own runs.
+
+## 40. Tracking DAC on the ring's bias
+
+The drift that the DAC must cover was measured on the oscillator bench
+(schematic, tap 16 of the band that holds 7.75 GHz, vctrl on the tap at each
+supply, over 0.665 to 0.735 V and −40 to 125 °C). The ring must be pulled up
+17.4%, 19.4% and 15.1% from the slowest point of the square to the fastest at
+tt, ss and ff, and down 14.8%, 16.2% and 13.1% the other way.
+
+The first cut had eight bits of a quarter fin from two thirds of the nominal
+current. It stepped 0.50% of frequency at the bottom of its range at ff (the
+ring moves up to 0.68% for 1% of current there) and reached only 12.8% down at
+ss. Its idle bits left their drains floating, and at 125 °C their switches
+leaked 2% of ib_vco into the ring, so the nominal code ran the ring 0.8% fast
+at ss. A steering switch of one fin a fin of current dropped enough at
+0.665 V to move the nominal current by 0.1%. Idle bits pulled to vss leaked
+through the pull-down of the active bits instead (0.6 to 0.9% at 125 °C), or left
+the operating point of the oscillator decks at ff and −40 °C unsolved.
+
+Fix: nine bits of an eighth of a fin from half the nominal current, steering
+switches of four fins a fin of current, and idle bits steered into a twin of
+the ring's bias diode, which one always-on fin keeps biased. The nominal code
+then matches the single twin of Nv within 0.05% of current at every corner
+and crossing (operating points of the cell alone). The first Newton step of
+the compact model from all-zero voltages still ends in NaN in some oscillator
+decks at ff and −40 °C, so the DAC's drains carry starting guesses and the
+oscillator bench runs a deck again with the next shunt, as the PFD bench does.
+
+Not met: the upward range at ss. At 0.665 V and 125 °C the ring is limited by
+its switches. Runs with the fins of the ring's bias copy scaled (schematic,
+band 1, tap 16) moved it +14.2% for 1.71 times ib_vco and +22.5% for 3 times,
+against 19.4% of drift plus a fifth (23.2%). No current DAC on ib_vco covers
+that, and the passives-low crossing at ss needs more still. The ring must be
+made less switch-limited at ss, or the band capacitors must take part of the
+drift.
