@@ -377,17 +377,20 @@ that covers it. Where the covering part is not built, the entry in
      - A current DAC on ib_vco behind the ring's bias low-pass, a clocked
        comparator of vctrl against the stored tap, and a tracker in the
        logic.
-     - Comparator bench (rows comp_offset, comp_decisions); logic-bench
-       drift cases; the DAC and drift_hold are pending
-       (moiety_clock:spec:drift_hold).
+     - Oscillator bench (the DAC's range against the drift square, its
+       largest step); comparator bench (rows comp_offset,
+       comp_decisions); logic-bench drift cases; drift_hold is pending
+       (moiety_clock:spec:drift_hold), and the DAC's upward range falls
+       short at ss.
    * - R31
      - The ring's supply sensitivity is about three times its KVCO, so
        supply noise above the loop's bandwidth reaches the output.
      - minor
      - The IP expects a clean supply, and the datasheet gives the supply
        noise that doubles the jitter.
-     - Bench model prints ring_supply_ghz_per_v and
-       supply_noise_doubling_nv_rthz at every corner.
+     - Oscillator bench prints supply_sensitivity_hz_per_v from a 10 mV
+       step with the bias held; the supply noise that doubles the jitter
+       is not computed yet (pending, supply_noise_density).
    * - R32
      - A tracker with a dead band of two taps lets vctrl sit where KVCO is
        0.54 to 1.56 times the counted slope.
@@ -417,8 +420,8 @@ that covers it. Where the covering part is not built, the entry in
      - minor
      - The step stays at most 0.5% over the whole range, and the tracker
        follows a full swing over 1 ms.
-     - Logic-bench ramps over 1 ms; the oscillator bench's DAC step is
-       pending with the DAC (moiety_clock:spec:drift_hold).
+     - Oscillator bench's trk_step_max_pct at every corner; logic-bench
+       ramps over 1 ms.
    * - R36
      - Thresholds at s ± 2 for stored taps 2 and 29 fall outside the window
        at 0.665 V.
@@ -431,5 +434,7 @@ that covers it. Where the covering part is not built, the entry in
      - serious
      - The logic schedules the pump code on the tracker,
        code = code_cal × (ib_vco/ib_vco,cal)^p, one step at a time.
-     - The schedule's pytest against the model; drift_hold's end points
-       (pending, moiety_clock:spec:drift_hold).
+     - The schedule's pytest against the model; the oscillator bench's
+       exponent at every corner (1.9 to 3.0, against one exponent of 2.35
+       in the logic); drift_hold's end points (pending,
+       moiety_clock:spec:drift_hold).
