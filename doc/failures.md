@@ -599,3 +599,45 @@ against 19.4% of drift plus a fifth (23.2%). No current DAC on ib_vco covers
 that, and the passives-low crossing at ss needs more still. The ring must be
 made less switch-limited at ss, or the band capacitors must take part of the
 drift.
+
+## 46. CI time and CPU after the tracker
+
+The CI run on tree 0d8b6f0 took 57.5 minutes and 358 CPU-minutes (user plus
+sys of `time bash .ci/run`) on 8 cores, against 34.3 minutes and 204
+CPU-minutes on tree 78f519d, far over the aim of about 30 minutes and 200
+CPU-minutes. Its benches' own CPU a corner (cpu_s of the sign-off):
+
+| Bench | Before (78f519d) | After (0d8b6f0) |
+|---|---|---|
+| model | 828 to 906 s | 1458 to 1632 s, 1520 to 1739 s again under rz_third |
+| loop | 876 to 957 s | 1207 to 1276 s |
+| pfd | 122 to 129 s | 178 to 189 s |
+| flow | 643 s | 942 s |
+| logic | about 130 s | about 400 s, run three times (the bench and two logic faults) |
+| comp | none | 54 to 76 s |
+
+Causes, as measured:
+
+- The tracking DAC put about 60 transistors into every instance of pll_bias,
+  and every deck of the ring, pump, PFD and loop carries one (the ISF deck
+  carries seven). The model bench read 885 s at ss alone before the DAC
+  merged and about 1500 s after, with the same runs.
+- The model bench's slope ladders and two-way local slope add ring runs, paid
+  back in part by the 2 ps staircase step (section 44).
+- The oscillator bench's tracking stage adds 140 to 220 s a corner, and the
+  first oscillator benches ended after 11 to 13 minutes against 4.
+- The logic's slope counts are 4 to 28 times longer (section 40), so every
+  calibration of the logic bench costs 285 µs of simulated time at stored
+  taps 8 to 23. The sweep runs every eighth of a band step, not every
+  sixteenth, which brought the bench from 612 to 406 s.
+- The logic grew from 4387 to 6220 cells, and the flow took 942 s of CPU.
+- The model bench's chain of ring runs now runs outside its bound, so that
+  up to nine ring decks a corner run at once. With 8 benches side by side the
+  load reached 26 on 8 cores, and the model bench read 1458 to 1632 s of CPU
+  against about 1000 s with a load near 6.
+
+What would bring it back is a DAC of fewer devices or a cell of its own that
+only the decks that move it carry, a machine-wide bound on ngspice runs
+across the benches of one sign-off, a cheaper tracking stage in the
+oscillator bench, and a logic bench whose plant costs less per simulated
+reference cycle. None of these was tried in this run.
