@@ -620,8 +620,9 @@ Causes, as measured:
 
 - The tracking DAC put about 60 transistors into every instance of pll_bias,
   and every deck of the ring, pump, PFD and loop carries one (the ISF deck
-  carries seven). The model bench read 885 s at ss alone before the DAC
-  merged and about 1500 s after, with the same runs.
+  carries seven). The model bench read 885 s at ss before the DAC merged
+  (run alone, with a load near 6) and 1458 s in the CI run's spec stage and
+  1520 s in its planted fault's run (a load near 5), with the same runs.
 - The model bench's slope ladders and two-way local slope add ring runs, paid
   back in part by the 2 ps staircase step (section 44).
 - The oscillator bench's tracking stage adds 140 to 220 s a corner, and the
@@ -632,9 +633,10 @@ Causes, as measured:
   sixteenth, which brought the bench from 612 to 406 s.
 - The logic grew from 4387 to 6220 cells, and the flow took 942 s of CPU.
 - The model bench's chain of ring runs now runs outside its bound, so that
-  up to nine ring decks a corner run at once. With 8 benches side by side the
-  load reached 26 on 8 cores, and the model bench read 1458 to 1632 s of CPU
-  against about 1000 s with a load near 6.
+  up to nine ring decks a corner run at once, and with 8 benches side by side
+  the load reached 26 on 8 cores in the spec stage. The chain still set the
+  spec stage's length (34 minutes), and the planted fault rz_third, which runs
+  the model bench at three corners, took 22 minutes.
 
 What would bring it back is a DAC of fewer devices or a cell of its own that
 only the decks that move it carry, a machine-wide bound on ngspice runs
