@@ -622,7 +622,10 @@ Causes, as measured:
   and every deck of the ring, pump, PFD and loop carries one (the ISF deck
   carries seven). The model bench read 885 s at ss before the DAC merged
   (run alone, with a load near 6) and 1458 s in the CI run's spec stage and
-  1520 s in its planted fault's run (a load near 5), with the same runs.
+  1520 s in its planted fault's run (a load near 5), with the same runs. One
+  staircase deck of that run (tt, 32.5 ns of the ring) took 56.4 s of CPU as
+  netlisted and 37.6 s with pll_bias as it was before the DAC, run side by
+  side on an idle machine.
 - The model bench's slope ladders and two-way local slope add ring runs, paid
   back in part by the 2 ps staircase step (section 44).
 - The oscillator bench's tracking stage adds 140 to 220 s a corner, and the
