@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, flow, measure, ngspice, osc, pfd, pump
+from benches import blocks, flow, measure, ngspice, pfd, pump
 from model import filter_sizing
 from model.filter_values import filter_values
 from model.loop import LoopParameters, crossover_and_margin, phase_step_response
@@ -288,15 +288,7 @@ def run_deck(text, folder, name, columns):
 
 def tuning(corner, folder, band, voltages):
     """Ring frequencies at the given control voltages of one band, from the oscillator bench's deck."""
-    stem = f"tune{band:02d}"
-    path = Path(folder) / stem
-    ngspice.run(osc.band_deck(corner, band, voltages, stem), path, stem)
-    found = []
-    for index in range(len(voltages)):
-        time_axis, columns = ngspice.table(path / f"{stem}_{index}.dat", ["out", "current"])
-        settled = time_axis >= osc.SETTLE_NS * 1e-9
-        found.append(measure.frequency(time_axis[settled], columns["out"][settled], corner.vdd / 2, skip=1, least=8))
-    return found
+    return blocks.ring_frequencies(corner, folder, band, voltages, stem=f"tune{band:02d}")
 
 
 def find_band(corner, folder):
