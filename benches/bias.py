@@ -55,13 +55,14 @@ def start_deck(corner, stem):
         for name in OUTPUTS)
     body = f"""
 Vsupply vdd 0 pwl(0 0 {RAMP_NS}n {corner.vdd:g})
-Xbias vdd 0 {' '.join(OUTPUTS)} {ngspice.tracking_pins()} pll_bias
+Xbias vdd 0 {' '.join(OUTPUTS)} vbp pll_bias
+{ngspice.tracking_dac("Xtrack", "vdd", "0", "vbp", "ib_vco")}
 {ngspice.tracking_ties(low='0')}
 {loads}
 """
     control = (f"tran 1n {STOP_NS}n 0 1n uic\n"
                f"wrdata {stem}.dat {' '.join(f'i(V{name})' for name in OUTPUTS)}\n")
-    return ngspice.deck("bias start-up", corner, body, cells=["pll_bias"], control=control, options="method=trap")
+    return ngspice.deck("bias start-up", corner, body, cells=["pll_bias", "pll_trkdac"], control=control, options="method=trap")
 
 
 def main(argv=None):

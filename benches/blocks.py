@@ -140,7 +140,8 @@ def restart_deck(corner, band, vctrl, ratio, enable_s, release_s, stop_s, stem):
     bits.update({f"p{bit}": ((ratio - 16) >> bit) & 1 for bit in range(4)})
     body = [
         "Vdd vdd 0 {vdd}",
-        f"Xbias vdd 0 amp_load ib_vco pump_load {ngspice.tracking_pins()} pll_bias",
+        "Xbias vdd 0 amp_load ib_vco pump_load vbp pll_bias",
+        ngspice.tracking_dac("Xtrack", "vdd", "0", "vbp", "ib_vco"),
         ngspice.tracking_ties(low="0"),
         "Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u",
         "Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u",
@@ -173,7 +174,7 @@ def restart_deck(corner, band, vctrl, ratio, enable_s, release_s, stop_s, stem):
     # The divider's dynamic nodes float at DC, and at -40 C the operating point fails unless every
     # node has 1 Gohm to ground, as in the loop bench. It draws under 1 nA a node.
     return ngspice.deck(f"ring and divider restart, band {band}", corner, "\n".join(body),
-                        cells=["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc", "pll_div23"],
+                        cells=["pll_bias", "pll_trkdac", "pll_vco", "pll_buffer", "pll_div23_tspc", "pll_div23"],
                         extra=["pll_divider"], control=control, options="method=trap rshunt=1e9")
 
 

@@ -193,8 +193,8 @@ Rforce force low 1k
 Rtap_high vdd tap {{20k*r_scale}}
 Rtap_low tap vss {{20k*r_scale}}
 {code_lines}
-Xbias vdd vss ib_amp ib_vco iu_pump {ngspice.tracking_pins()} pll_bias
-{ngspice.tracking_ties()}
+* no tracking DAC, since ib_vco drives only the diode below
+Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
 Nring ib_vco ib_vco vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
 Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap {bits} out pll_pump
 .nodeset {' '.join(f'v(xpump.{node})={value}' for node, value in guesses.items())}

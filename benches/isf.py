@@ -19,7 +19,7 @@ KICK_SPACING = 2.618       # periods; the golden fraction spreads the kick phase
 FIRST_KICK = 1.2e-9
 STEP = 1.5e-12
 BIAS_POINTS = 24
-BAND_LOAD_CELLS = ["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc"]
+BAND_LOAD_CELLS = ["pll_bias", "pll_trkdac", "pll_vco", "pll_buffer", "pll_div23_tspc"]
 
 # Frequency pushing by the two bias nodes, read against the unkicked copy
 PUSH_VBN = 10e-9           # A into vbn, about 5 mV through the 500 kohm low-pass
@@ -185,7 +185,8 @@ def triangles(times, charge, width=KICK_WIDTH):
 def copy_lines(index):
     """One ring loaded as on the oscillator bench, with its own bias and control node."""
     return f"""
-Xbias{index} vdd 0 amp{index} ib{index} pump{index} {ngspice.tracking_pins()} pll_bias
+Xbias{index} vdd 0 amp{index} ib{index} pump{index} vbp{index} pll_bias
+{ngspice.tracking_dac(f"Xtrack{index}", "vdd", "0", f"vbp{index}", f"ib{index}")}
 Namp{index} amp{index} amp{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump{index} pump{index} pump{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Rctrl{index} ctrl_src vctrl{index} 1k

@@ -247,7 +247,7 @@ Rlock lock 0 1meg
             "end",
             f"wrdata loop.txt {vectors}", ""])
     return ngspice.deck("moiety-clock settling with fitted ring and divider", corner, body,
-                        cells=["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter"],
+                        cells=["pll_bias", "pll_trkdac", "pll_taps", "pll_pfd", "pll_pump", "pll_filter"],
                         extra=["pll_core"], control=control, options=OPTIONS)
 
 

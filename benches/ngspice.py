@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "moiety_clock.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-CELLS = ["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter",
+CELLS = ["pll_bias", "pll_trkdac", "pll_taps", "pll_pfd", "pll_pump", "pll_filter",
          "pll_vco", "pll_div23_tspc", "pll_div23", "pll_buffer"]
 
 # Lines of a log that void a run
@@ -124,14 +124,19 @@ def netlist(cells=CELLS, extra=()):
     return "\n".join(lines)
 
 
-# Tracking DAC of pll_bias, held at its nominal code outside the tracking runs
+# Tracking DAC (pll_trkdac), held at its nominal code outside the tracking runs
 TRACK_BITS = 9
 TRACK_NOMINAL = 192
 
 
 def tracking_pins(suffix=""):
-    """The tracking DAC's pins of a pll_bias instance, MSB first."""
+    """The code pins of a pll_trkdac instance, MSB first."""
     return " ".join(f"trk{bit}{suffix}" for bit in range(TRACK_BITS - 1, -1, -1))
+
+
+def tracking_dac(instance, vdd, vss, vbp, ib_vco, suffix=""):
+    """A pll_trkdac instance on a bias block's mirror gate and ib_vco, its pins those of tracking_pins."""
+    return f"{instance} {vdd} {vss} {vbp} {ib_vco} {tracking_pins(suffix)} pll_trkdac"
 
 
 def tracking_ties(code=TRACK_NOMINAL, high="vdd", low="vss", suffix="", level=None):

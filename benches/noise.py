@@ -227,8 +227,8 @@ def band_sources(corner, band):
 
 def bias_noise(corner, folder, band, vctrl):
     """Noise of vbn (every device and resistor upstream of it) and vbp's own noise (its replica), V^2/Hz."""
-    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Xbias vdd 0 amp ib_vco pump " + ngspice.tracking_pins() + " pll_bias",
-             ngspice.tracking_ties(low="0"),
+    lines = [f"Vdd vdd 0 {corner.vdd:g}", "Xbias vdd 0 amp ib_vco pump vbp pll_bias",
+             ngspice.tracking_dac("Xtrack", "vdd", "0", "vbp", "ib_vco"), ngspice.tracking_ties(low="0"),
              "Namp amp amp 0 0 nmos_lvt l=80n nfin=2 " + FIN.format(2.38e-15, 0.284),
              "Npump pump pump 0 0 nmos_lvt l=80n nfin=2 " + FIN.format(2.38e-15, 0.284),
              f"Vct vctrl 0 {vctrl:.6g}", "Ven en 0 0", *band_sources(corner, band),
@@ -240,7 +240,7 @@ def bias_noise(corner, folder, band, vctrl):
                f"noise v(xvco.vbn) Vnin {sweep}", "setplot previous", "wrdata vbn.txt onoise_spectrum", "destroy all",
                f"noise v(xvco.vbp) Vnin {sweep}", "setplot previous", f"wrdata vbp.txt {' '.join(replica)}",
                "destroy all"]
-    text = ngspice.deck("ring bias noise", corner, "\n".join(lines), cells=["pll_bias", "pll_vco"],
+    text = ngspice.deck("ring bias noise", corner, "\n".join(lines), cells=["pll_bias", "pll_trkdac", "pll_vco"],
                         control="\n".join(control), options="sparse")
     ngspice.run(text, folder, "bias_noise")
     frequencies, vbn = ngspice.table(Path(folder) / "vbn.txt", ["total"])
@@ -258,8 +258,8 @@ def pump_noise(corner, folder, code, vctrl):
         raise JitterError(f"code {code} lies outside 1 to 127")
     vdd = corner.vdd
     bits = " ".join(f"code{bit}" for bit in range(6, -1, -1))
-    lines = [f"Vdd vdd 0 {vdd:g}", "Xbias vdd 0 ib iv iu " + ngspice.tracking_pins() + " pll_bias",
-             ngspice.tracking_ties(low="0"),
+    # no tracking DAC, since iv drives only its load
+    lines = [f"Vdd vdd 0 {vdd:g}", "Xbias vdd 0 ib iv iu vbp pll_bias",
              "Nload iv iv 0 0 nmos_lvt l=80n nfin=4 " + FIN.format(4.76e-15, 0.568),
              f"Vup up 0 {vdd:g}", "Vupb up_b 0 0", f"Vdn dn 0 {vdd:g}", "Vdnb dn_b 0 0", f"Ven en 0 {vdd:g}",
              "Vforce force 0 0", f"Vtap tap 0 {vctrl:.6g}",

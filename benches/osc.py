@@ -153,7 +153,7 @@ def local_slope(curve, frequency, vdd):
 def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = corner.vdd
-    cells = ["pll_bias", "pll_vco", "pll_buffer", "pll_div23_tspc"]
+    cells = ["pll_bias", "pll_trkdac", "pll_vco", "pll_buffer", "pll_div23_tspc"]
     supply, stop = f"{vdd:g}", STOP_NS + 0.12 * band
     if supply_step is not None:
         supply = f"pwl(0 {vdd:g} {STEP_AT_NS:g}n {vdd:g} {STEP_AT_NS + STEP_EDGE_NS:g}n {vdd + supply_step:g})"
@@ -164,7 +164,8 @@ Vring vdd_ring 0 {supply}
 Vload vdd_load 0 {supply}
 
 * bias and control
-Xbias vdd_load 0 amp_load ib_vco pump_load {ngspice.tracking_pins()} pll_bias
+Xbias vdd_load 0 amp_load ib_vco pump_load vbp pll_bias
+{ngspice.tracking_dac("Xtrack", "vdd_load", "0", "vbp", "ib_vco")}
 {ngspice.tracking_ties(level=vdd)}
 Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
@@ -529,7 +530,8 @@ def start_deck(corner, stem):
     bands = "\n".join(f"Rb{bit} {'vdd' if START_BAND >> bit & 1 else '0'} band{bit} 1k" for bit in (3, 2, 1, 0))
     body = f"""
 Vsupply vdd 0 pwl(0 0 {RAMP_US:g}u {corner.vdd:g})
-Xbias vdd 0 amp_load ib_vco pump_load {ngspice.tracking_pins()} pll_bias
+Xbias vdd 0 amp_load ib_vco pump_load vbp pll_bias
+{ngspice.tracking_dac("Xtrack", "vdd", "0", "vbp", "ib_vco")}
 {ngspice.tracking_ties(low='0')}
 Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
@@ -542,7 +544,7 @@ Xvco vdd 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco
 """
     control = (f"tran 1n {START_STOP_US:g}u 0 5n uic\n"
                f"wrdata {stem}.dat v(xvco.vbn)\n")
-    return ngspice.deck("ring bias settling from bias-up", corner, body, cells=["pll_bias", "pll_vco"],
+    return ngspice.deck("ring bias settling from bias-up", corner, body, cells=["pll_bias", "pll_trkdac", "pll_vco"],
                         control=control, options="method=trap")
 
 

@@ -178,9 +178,8 @@ Rtap_low tap vss {{20k*r_scale}}
 Cw_tap tap vss {{0.5f*wire_scale}}
 {code}
 
-* blocks
-Xbias vdd vss ib_amp ib_vco iu_pump {ngspice.tracking_pins()} pll_bias
-{ngspice.tracking_ties()}
+* blocks, with no tracking DAC since ib_vco drives only the diode below
+Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
 Xpfd vdd vss ref fb en up up_b dn dn_b win pll_pfd
 Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
 Xfilter vdd vss vctrl pll_filter

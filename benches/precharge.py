@@ -61,9 +61,10 @@ def deck_body(code=64):
             lines.append(f"Rs{tap}_{position} s{tap}_{position} {'high' if bit else 'low'} 1k")
         selects = " ".join(f"s{tap}_{position}" for position in range(4, -1, -1))
         lines.append(f"Xtaps{tap} vdd vss {selects} tap{tap} pll_taps")
+    # no tracking DAC, since iv drives only its load
     for tap, start in cases():
         name = f"{tap}_{start}"
-        lines += [f"Xbias{name} vdd vss ib{name} iv{name} iu{name} {ngspice.tracking_pins()} pll_bias",
+        lines += [f"Xbias{name} vdd vss ib{name} iv{name} iu{name} vb{name} pll_bias",
                   f"Nload{name} iv{name} iv{name} vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 "
                   f"psej=0.568u pdej=0.568u",
                   f"Xpump{name} vdd vss iu{name} ib{name} up up_b dn dn_b en force tap{tap} {codes} vctrl{name} "
@@ -71,7 +72,6 @@ def deck_body(code=64):
                   f"Xfilter{name} vdd vss vctrl{name} pll_filter"]
         level = "0" if start == "0" else "{vdd}"
         initial += [f"v(vctrl{name})={level}", f"v(xfilter{name}.{FILTER_NODE})={level}"]
-    lines.append(ngspice.tracking_ties())
     lines.append(".ic " + " ".join(initial))
     return "\n".join(lines)
 

@@ -25,8 +25,8 @@ TRIM_CODES = ngspice.ROOT / "benches" / "trim_codes.json"
 CELLS = ("pll_pump", "pll_bias")
 
 DEVICE = re.compile(r"^\s*(N\w+)\s", re.I)
-# The ring's bias copy and the tracking DAC source ib_vco alone, so their runs would leave I0 as it is.
-RING_ONLY = re.compile(r"^n(vco|trk\w+)$")
+# The ring's bias copy sources ib_vco alone, so its runs would leave I0 as it is.
+RING_ONLY = re.compile(r"^nvco$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?$", re.I)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -148,8 +148,8 @@ def netlist_text(cells=CELLS):
 
 
 def bias_lines(index, copy):
-    """One bias block a pump copy, with a diode to take its ib_vco."""
-    return [f"Xbias{index} vdd vss ib{index} iv{index} iu{index} {ngspice.tracking_pins()} bias_m{copy}",
+    """One bias block a pump copy, with a diode to take its ib_vco and no tracking DAC."""
+    return [f"Xbias{index} vdd vss ib{index} iv{index} iu{index} vb{index} bias_m{copy}",
             f"Nload{index} iv{index} iv{index} vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 "
             f"psej=0.568u pdej=0.568u"]
 
@@ -189,8 +189,7 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
     body += ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
              "Vlow low 0 0", "Vhigh high 0 {vdd}", "Vmid mid 0 {vdd/2}", "Vct vctrl 0 0.35",
              "Rup up low 1k", "Rupb up_b high 1k", "Rdn dn low 1k", "Rdnb dn_b high 1k",
-             "Ren en high 1k", "Rforce force low 1k", "Rtap tap mid 1k",
-             ngspice.tracking_ties(high="high", low="low")]
+             "Ren en high 1k", "Rforce force low 1k", "Rtap tap mid 1k"]
     for index_code, code in enumerate(codes):
         if not 1 <= code <= 127:
             raise ValueError(f"code {code} is outside 1 to 127")

@@ -14,9 +14,9 @@ Nref1n ref_b ref_in vss vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 ps
 Nref2p ref ref_b vdd vdd pmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives the PFD input and wire
 Nref2n ref ref_b vss vss nmos_lvt l=20n nfin=6 asej=7.14e-15 adej=7.14e-15 psej=0.852u pdej=0.852u
 
-* bias and control window
-Xbias vdd vss ib_amp ib_vco iu_pump
-+ trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_bias
+* bias, tracking DAC and control window
+Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
+Xtrack vdd vss vbp ib_vco trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_trkdac
 Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap pll_taps
 
 * detector, pump and filter
@@ -31,6 +31,7 @@ Cw_ref ref vss {0.5f*wire_scale}        ; pad buffer to PFD
 Cw_ib_amp ib_amp vss {1f*wire_scale}    ; bias routed to the pump
 Cw_ib_vco ib_vco vss {1f*wire_scale}    ; bias routed to the ring
 Cw_iu_pump iu_pump vss {1f*wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale}      ; bias beside the DAC
 Cw_tap tap vss {0.5f*wire_scale}
 Cw_up up vss {0.3f*wire_scale}          ; PFD beside the pump
 Cw_up_b up_b vss {0.3f*wire_scale}

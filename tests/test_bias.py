@@ -60,12 +60,21 @@ def test_never_started_or_bad_input_raises():
 def test_every_bias_transistor_is_perturbed():
     text = (ROOT / "spice" / "pll_bias.sp").read_text()
     lines = [line.split()[0].lower() for line in text.splitlines() if re.match(r"^N\w+\s", line)]
-    ring_only = {name for name in lines if name == "nvco" or name.startswith("ntrk")}
     found = {key: (length, fins) for key, length, fins in pump.cell_devices(pump.netlist_text())}
-    assert len(ring_only) > 30 and "ntail" not in ring_only
-    assert {("pll_bias", name) for name in set(lines) - ring_only} <= set(found)
-    assert not {("pll_bias", name) for name in ring_only} & set(found)
+    assert "nvco" in lines and len(lines) > 10
+    assert {("pll_bias", name) for name in lines if name != "nvco"} <= set(found)
+    assert ("pll_bias", "nvco") not in found
     assert found[("pll_bias", "nv")] == found[("pll_bias", "npump")]
+
+
+def test_tracking_dac_is_a_cell_of_its_own():
+    # The DAC sits on the mirror gate that pll_bias brings out, and the pump's copies leave it out.
+    bias = pump.subcircuit((ROOT / "spice" / "pll_bias.sp").read_text(), "pll_bias")
+    dac = pump.subcircuit((ROOT / "spice" / "pll_trkdac.sp").read_text(), "pll_trkdac")
+    assert bias[0].split()[2:] == ["vdd", "vss", "ib_amp", "ib_vco", "iu_pump", "vbp"]
+    assert not any(line.lower().startswith("ntrk") for line in bias)
+    assert dac[0].split()[2:4] == ["vdd", "vss"] and dac[0].split()[4:6] == ["vbp", "ib_vco"]
+    assert not any(key[1].startswith("ntrk") for key, _, _ in pump.cell_devices(pump.netlist_text()))
 
 
 def test_bias_offset_moves_its_own_copy_only():

@@ -122,6 +122,15 @@ def test_tracking_ties_hold_the_nominal_code_msb_first():
     assert ngspice.tracking_ties(5, high="h", low="0", suffix="_a").splitlines()[-1] == "Rtrk0_a trk0_a h 1k"
 
 
+def test_tracking_dac_line_matches_the_cell_ports():
+    line = ngspice.tracking_dac("Xtrack2", "vdd", "0", "vbp2", "ib2", suffix="_b").split()
+    text = (ngspice.ROOT / "spice" / "pll_trkdac.sp").read_text()
+    ports = next(row for row in text.splitlines() if row.startswith(".subckt pll_trkdac ")).split()[2:]
+    assert line[0] == "Xtrack2" and line[-1] == "pll_trkdac" and len(line) == len(ports) + 2
+    assert line[1:5] == ["vdd", "0", "vbp2", "ib2"] and ports[:4] == ["vdd", "vss", "vbp", "ib_vco"]
+    assert line[5] == "trk8_b" and line[-2] == "trk0_b" and ports[4] == "trk8" and ports[-1] == "trk0"
+
+
 def test_tracking_sources_and_alters_agree():
     lines = ngspice.tracking_ties(1, level=0.7).splitlines()
     assert "Vtrk0 trk0_level 0 0.7" in lines and "Rtrk0 trk0_level trk0 1k" in lines
