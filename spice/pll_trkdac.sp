@@ -31,10 +31,12 @@ Ntrk8   d8     vbp   vdd    vdd  pmos_lvt l=960n  nfin=32  asej=3.808e-14 adej=3
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* The switches are slvt, because ib_vco sits 0.37 to 0.53 V up and leaves an
+* The switches are slvt, because ib_vco sits 0.34 to 0.53 V up and leaves an
 * active switch as little as 0.14 V of gate drive (ss, 0.665 V, code 511).
 * The two bits that are on at the nominal code get the widest switches, so
-* that their drop moves the nominal current by under 0.04%.
+* that their drop moves the nominal current by under 0.04%. An idle bit's
+* drain rises to vdd, and its switch, with the gate 0.34 V or more below
+* ib_vco, leaks under 0.02% of ib_vco at 125 C, so idle bits need no dump.
 Ntrks0  d0     trk0  ib_vco vss  nmos_slvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; one fin, its drop is a small share of an LSB
 Ntrks1  d1     trk1  ib_vco vss  nmos_slvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
 Ntrks2  d2     trk2  ib_vco vss  nmos_slvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
@@ -45,28 +47,10 @@ Ntrks6  d6     trk6  ib_vco vss  nmos_slvt l=20n   nfin=192 asej=2.285e-13 adej=
 Ntrks7  d7     trk7  ib_vco vss  nmos_slvt l=20n   nfin=384 asej=4.57e-13 adej=4.57e-13 psej=54.53u pdej=54.53u
 Ntrks8  d8     trk8  ib_vco vss  nmos_slvt l=20n   nfin=256 asej=3.046e-13 adej=3.046e-13 psej=36.35u pdej=36.35u  ; eight fins a fin of current, keeps the major carry monotone at ss
 
-* ----------------------------------------------------------------------------
-* Dump switches
-* ----------------------------------------------------------------------------
-* An idle bit runs into a twin of the ring's bias diode, so both switches of a
-* bit see about the same drain voltage and the idle one leaks nothing into
-* ib_vco at 125 C.
-Ntrkdio dump   dump  vss    vss  nmos_lvt l=40n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; as Ndio of the ring
-Ntrkbld dump   vbp   vdd    vdd  pmos_lvt l=960n  nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; one fin always on, so the dump node stays biased with every bit active
-Ntrkd0  d0     trk0  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd1  d1     trk1  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd2  d2     trk2  dump   vdd  pmos_lvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
-Ntrkd3  d3     trk3  dump   vdd  pmos_lvt l=20n   nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
-Ntrkd4  d4     trk4  dump   vdd  pmos_lvt l=20n   nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u
-Ntrkd5  d5     trk5  dump   vdd  pmos_lvt l=20n   nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u
-Ntrkd6  d6     trk6  dump   vdd  pmos_lvt l=20n   nfin=32  asej=3.808e-14 adej=3.808e-14 psej=4.544u pdej=4.544u
-Ntrkd7  d7     trk7  dump   vdd  pmos_lvt l=20n   nfin=64  asej=7.616e-14 adej=7.616e-14 psej=9.088u pdej=9.088u
-Ntrkd8  d8     trk8  dump   vdd  pmos_lvt l=20n   nfin=128 asej=1.523e-13 adej=1.523e-13 psej=18.18u pdej=18.18u
-
 * starting guesses
 * From all-zero node voltages the first Newton step can end in NaN at ff and
-* -40 C, and every fallback then starts from it, so the drains start near
-* ib_vco.
+* -40 C, and every fallback then starts from it, so the drains start between
+* ib_vco and vdd.
 .nodeset v(d0)={0.6*vdd} v(d1)={0.6*vdd} v(d2)={0.6*vdd} v(d3)={0.6*vdd} v(d4)={0.6*vdd} v(d5)={0.6*vdd} v(d6)={0.6*vdd} v(d7)={0.6*vdd} v(d8)={0.6*vdd}
 
 * ----------------------------------------------------------------------------
@@ -81,7 +65,6 @@ Cw_d5 d5 vss {0.15f*wire_scale}
 Cw_d6 d6 vss {0.15f*wire_scale}
 Cw_d7 d7 vss {0.15f*wire_scale}
 Cw_d8 d8 vss {0.15f*wire_scale}
-Cw_dump dump vss {0.15f*wire_scale}
 Cw_trk8 trk8 vss {0.5f*wire_scale}
 Cw_trk7 trk7 vss {0.5f*wire_scale}
 Cw_trk6 trk6 vss {0.5f*wire_scale}
