@@ -62,7 +62,8 @@ Xbias vdd 0 {' '.join(OUTPUTS)} vbp pll_bias
 """
     control = (f"tran 1n {STOP_NS}n 0 1n uic\n"
                f"wrdata {stem}.dat {' '.join(f'i(V{name})' for name in OUTPUTS)}\n")
-    return ngspice.deck("bias start-up", corner, body, cells=["pll_bias", "pll_trkdac"], control=control, options="method=trap")
+    return ngspice.deck("bias start-up", corner, body, cells=["pll_bias", "pll_trkdac"], control=control,
+                        options="method=trap")
 
 
 def main(argv=None):

@@ -46,7 +46,7 @@ STEP_PAIRS = ((0, 1), (7, 8), (255, 256), (510, 511))
 SQUARE = ((0.735, -40.0), (0.665, 125.0), (0.665, -40.0), (0.735, 125.0))
 HOLD_TOLERANCE = 0.25         # % of frequency, half the largest step allowed
 SUPPLY_STEP = 0.01
-TRACK_CPU_S = 170
+TRACK_CPU_S = 100
 # The ring settles over about 1.2 ns from its enable, so the step comes after that.
 STEP_SETTLED_NS = 1.2
 STEP_AT_NS = 2.4

@@ -420,7 +420,7 @@ def main(argv=None):
           f"c {corner.c_scale:g} wire {corner.wire_scale:g} (schematic), pump code {CODE}")
 
     try:
-        ngspice.announce("transfer near zero phase, then the lock window", 120)
+        ngspice.announce("transfer near zero phase, then the lock window", 100)
         offsets, charges, vctrl = transfer(corner, folder)
         ratio, gain = gain_near_zero_pct(offsets, charges)
         early, late = sampler_window(corner, folder)

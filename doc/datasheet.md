@@ -42,11 +42,12 @@ calibration. The ring (pll_vco) is a three-stage starved ring with 16 bands of
 switched capacitors, biased from the same supply-over-resistor current. The
 divider (pll_divider) is a chain of four 2/3 cells with a TSPC first cell and a
 retimed output. The PFD's sampler flags every cycle whose phase error lies
-inside the lock window (win). A nine-bit current DAC in pll_bias (trk[8:0])
-scales the ring's bias current ahead of its low-pass, and a clocked comparator
-(pll_comp) compares vctrl with the stored tap once a reference cycle for the
-logic's drift tracker. The comparator is drawn as a cell with its own bench,
-and is not yet instanced in the loop's transistor decks.
+inside the lock window (win). A nine-bit current DAC (pll_trkdac, trk[8:0]) on
+the bias block's mirror gate adds to the ring's bias current ahead of its
+low-pass, and a clocked comparator (pll_comp) compares vctrl with the stored
+tap once a reference cycle for the logic's drift tracker. The comparator is
+drawn as a cell with its own bench, and is not yet instanced in the loop's
+transistor decks.
 
 The following table gives the IP's pins.
 

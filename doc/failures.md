@@ -646,3 +646,62 @@ only the decks that move it carry, a machine-wide bound on ngspice runs
 across the benches of one sign-off, a cheaper tracking stage in the
 oscillator bench, and a logic bench whose plant costs less per simulated
 reference cycle. None of these was tried in this run.
+
+## 47. Tracking DAC in every deck
+
+The DAC of section 45 sat inside pll_bias, so every deck with a bias block
+carried its 58 transistors, whether ib_vco drove a ring or only a diode. The
+bias block grew from 16 to 74 transistors. Eighteen of the DAC's devices were
+code inverters that only drove the PMOS steering switches, fourteen formed the
+stacks of the three fractional bits, and eleven formed the dump path.
+
+NMOS steering switches gated by trk first dropped too much. ib_vco sits at
+0.34 to 0.53 V, above half the supply, so at 0.665 V an active switch has as
+little as 0.14 V of gate drive. With four fins a fin of current, lvt switches
+moved the nominal current by −0.77% at slow-cold and slvt switches by −0.17%
+at ss with passives low (operating points of the cells alone, nominal code
+against the single twin of Nv, each into a twin of the ring's bias diode).
+
+Fix: the DAC is a cell of its own (pll_trkdac) on the mirror gate that
+pll_bias brings out (vbp), and only the decks whose ib_vco drives a ring carry
+it. Nvco keeps the fixed half of the nominal current in pll_bias. The steering
+switches are slvt NMOS gated by trk, with 24 fins a fin of current for bits 6
+and 7, which are on at the nominal code, eight for bit 8 and four for bits 3
+to 5. The fractional bits are single devices of eight, four and two unit
+lengths. An idle switch has its gate at least 0.34 V below ib_vco, so an idle
+drain can rise to vdd without leaking, and the dump path was dropped. The cell
+has 18 transistors.
+
+The following table gives the cells alone at every corner and crossing
+(operating points, schematic, tree d6c48a5). The nominal code is set against
+the single twin of Nv, and code 0 against Nvco alone, which shows the idle
+bits' leakage. In the same runs the DAC of section 45 read −0.082% at ss with
+passives low.
+
+| Corner | Nominal against the twin | Code 0 against Nvco | Current at codes 0 and 511 |
+|---|---|---|---|
+| tt | −0.007% | −0.012% | 0.509 and 1.742 |
+| ss | −0.017% | −0.013% | 0.523 and 1.602 |
+| ff | −0.005% | −0.010% | 0.507 and 1.790 |
+| slow-cold | −0.011% | −0.010% | 0.509 and 1.694 |
+| ss, passives low | −0.033% | −0.016% | 0.549 and 1.459 |
+| fast-hot | −0.011% | +0.007% | 0.515 and 1.692 |
+| ff, passives high | −0.004% | −0.010% | 0.506 and 1.802 |
+
+The top of the range is a little lower than before at slow-cold (1.729 times)
+and at ss with passives low (1.464 times), where the switches have the least
+gate drive. The following table gives the oscillator bench at tap 16 of the
+band that holds 7.75 GHz (schematic, tree d6c48a5).
+
+| Corner | Range up / down | Need up / down | Largest step | Exponent p | Supply sensitivity |
+|---|---|---|---|---|---|
+| tt | 25.3 / 30.0% | 17.4 / 14.8% | 0.30% | 2.41 | 7.24 GHz/V |
+| ss | 15.5 / 21.9% | 19.3 / 16.2% | 0.20% | 1.94 | 6.11 GHz/V |
+| ff | 34.3 / 34.2% | 15.1 / 13.1% | 0.33% | 2.96 | 3.55 GHz/V |
+
+The bands, their overlap and the PFD bench's figures at tt did not move. The
+tracking stage took 101, 102 and 132 s of CPU at tt, ss and ff. One staircase
+deck (tt, band 2, taps 12 to 19, 30.2 ns of the ring) took 26.3 s of CPU
+against 34.6 s with the DAC of section 45, and 22.6 s with no DAC at all. One
+PFD train deck (tt, code 64, 2 ps trains) took 15.6 s against 18.7 s. Each pair
+ran side by side at a load of 4 to 6. The upward range at ss is still short.
