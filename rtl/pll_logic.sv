@@ -7,9 +7,9 @@
 module pll_logic #(
     parameter int  BIAS_WAIT_CYCLES  = 8192,
     parameter int  SETTLE_CYCLES     = 150,
-    parameter int  TRK_BITS          = 8,
-    parameter int  TRK_NOMINAL       = 93,
-    parameter int  TRK_BASE          = 139,
+    parameter int  TRK_BITS          = 9,
+    parameter int  TRK_NOMINAL       = 192,
+    parameter int  TRK_BASE          = 192,
     parameter real SCHEDULE_EXPONENT = 2.35
 ) (
     input  logic        clk,

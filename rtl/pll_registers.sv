@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module pll_registers #(
-    parameter int TRK_BITS = 8
+    parameter int TRK_BITS = 9
 ) (
     input  logic        clk,
     input  logic        reset_n,

@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module pll_schedule #(
-    parameter int  BITS     = 8,
-    parameter int  NOMINAL  = 93,
-    parameter int  BASE     = 139,
+    parameter int  BITS     = 9,
+    parameter int  NOMINAL  = 192,
+    parameter int  BASE     = 192,
     parameter real EXPONENT = 2.35
 ) (
     input  logic            clk,
@@ -30,8 +30,8 @@ module pll_schedule #(
     // without a multiplier. It follows the integer code, so the modulator's
     // dither never reaches the pump.
     localparam int UNITY        = 256;
-    localparam int DELTA_BITS   = 4;
-    localparam int PRODUCT_BITS = 17;
+    localparam int DELTA_BITS   = 3;
+    localparam int PRODUCT_BITS = 18;
 
     function automatic int scale(int index);
         real share;
@@ -75,7 +75,7 @@ module pll_schedule #(
         end else if (code_cal != code_seen) begin
             position  <= BITS'(NOMINAL);
             code_seen <= code_cal;
-            target    <= {2'b00, code_cal, 8'd0};
+            target    <= {3'b000, code_cal, 8'd0};
             units     <= '0;
         end else if (moving) begin
             if (units == delta) begin
@@ -100,8 +100,8 @@ module pll_schedule #(
     logic [PRODUCT_BITS-1:0] upper, lower;
     logic                    up, down;
 
-    assign upper = {2'b00, code, 8'd0} + PRODUCT_BITS'(UNITY - MARGIN);
-    assign lower = {2'b00, code, 8'd0} - PRODUCT_BITS'(UNITY - MARGIN);
+    assign upper = {3'b000, code, 8'd0} + PRODUCT_BITS'(UNITY - MARGIN);
+    assign lower = {3'b000, code, 8'd0} - PRODUCT_BITS'(UNITY - MARGIN);
     assign up    = target >= upper && code != 7'd127;
     assign down  = target <= lower && code != 7'd1;
 

@@ -5,14 +5,14 @@
 `timescale 1ns / 1ps
 
 module pll_tracker #(
-    parameter int BITS          = 8,
-    parameter int NOMINAL       = 93,
-    parameter int FRACTION_BITS = 11,
+    parameter int BITS          = 9,
+    parameter int NOMINAL       = 192,
+    parameter int FRACTION_BITS = 10,
     parameter int DITHER_CYCLES = 16,
     parameter int COUNT_BITS    = 16,
     parameter int TARGET        = 4096,
     parameter int HALF_STEP     = 2,
-    parameter int GAIN_SHIFT    = 3,
+    parameter int GAIN_SHIFT    = 2,
     parameter int ROUNDS        = 8
 ) (
     input  logic                  clk,
@@ -44,17 +44,17 @@ module pll_tracker #(
     // Sizing
     // ------------------------------------------------------------------------
 
-    // One DAC step is 1/232 of ib_vco at the nominal code, 0.18, 0.15 and
-    // 0.19% of the ring's frequency at tt, ss and ff, or 3.1, 3.8 and 2.4 mV
-    // of vctrl (tap 16, the logic bench's plant). A full supply swing at a
-    // fixed temperature moves the lock code by 71, 59 and 86 steps. The
-    // integrator moves one step in 2^11 cycles (8.2 us, 2.5 to 3.3 bias time
-    // constants), 122 steps a millisecond, so a swing over 1 ms is followed
-    // with 1.4 times to spare. Four time constants a step would give only 76.
-    // To a one-step error the loop answers like a 19 kHz pole, a third of the
-    // bias low-pass, and to larger errors more slowly. The decisions' delay
-    // (two flops and the modulator's 16 cycles) sets a limit cycle near
-    // 300 kHz, which the low-pass cuts to about 0.01 step.
+    // One DAC step is 1/384 of ib_vco at the nominal code, 0.11, 0.08 and
+    // 0.14% of the ring's frequency at tt, ss and ff, or 2.0, 2.0 and 1.8 mV
+    // of vctrl (tap 16, the logic bench's plant on the stored DAC table). A
+    // full supply swing at a fixed temperature moves the lock code by 103,
+    // 113 and 88 steps. The integrator moves one step in 2^10 cycles (4.1 us,
+    // 1.2 to 1.6 bias time constants), 244 steps a millisecond, so a swing
+    // over 1 ms is followed with 2.2 times to spare. Four time constants a
+    // step would give only 76. To a one-step error the loop answers like a
+    // 39 kHz pole, below the bias low-pass, and to larger errors more slowly.
+    // The decisions' delay (two flops and the modulator's 16 cycles) sets a
+    // limit cycle near 300 kHz, which the low-pass cuts to about 0.02 step.
     localparam int WIDTH = BITS + FRACTION_BITS;
     localparam int ERROR_BITS = COUNT_BITS + 1;
 
@@ -106,7 +106,7 @@ module pll_tracker #(
 
     // A quarter step follows the comparator's decision on top of the
     // integrator. Where a drift ramp reverses, the bias low-pass still
-    // carries the old ramp's lag (rate x tau, about 0.2 step at 70 steps a
+    // carries the old ramp's lag (rate x tau, about 0.3 step at 110 steps a
     // millisecond), and the step takes most of it back at once.
     localparam logic [WIDTH-1:0] KICK = WIDTH'(1) << (FRACTION_BITS - 2);
 
@@ -171,7 +171,7 @@ module pll_tracker #(
     // ------------------------------------------------------------------------
 
     // Errors beyond 2^11 counts are taken as 2^11, which still moves trk by
-    // 256 steps at the first gain.
+    // 512 steps, the whole range, at the first gain.
     localparam int SIZE_BITS = 11;
 
     logic signed [ERROR_BITS-1:0] error;
@@ -211,8 +211,8 @@ module pll_tracker #(
     // two codes is kept.
     assign back = bracketed && size > previous_size;
 
-    // A crossing halves the gain, because the count per step grows sixfold
-    // from the top of the DAC's range to its bottom.
+    // A crossing halves the gain, because the count per step grows five- to
+    // eightfold from the top of the DAC's range to its bottom.
     assign gain_n  = flipped && gain != 2'd3 ? gain + 2'd1 : gain;
     assign rounded = {1'b0, size} + ((SIZE_BITS + 1)'(1) << (GAIN_SHIFT - 1 + int'(gain_n)));
     assign scaled  = SIZE_BITS'(rounded >> (GAIN_SHIFT + int'(gain_n)));

@@ -25,7 +25,7 @@ module pll_logic_tb;
     wire  [15:0] rdata;
     wire  [3:0]  band;
     wire  [6:0]  code;
-    wire  [7:0]  trk;
+    wire  [8:0]  trk;
     wire  [4:0]  tap_sel;
     wire  [3:0]  ratio;
     wire         vco_en, div_en, pfd_en, pump_en, force_on, lock;
@@ -44,7 +44,7 @@ module pll_logic_tb;
     real  vctrl_v        = 0.0;   // control node, for the comparator
     real  threshold_v    = 0.0;   // tap s plus the comparator's offset
     real  bias_share     = 0.0;   // share of the gap the bias low-pass closes in a cycle
-    real  trk_filtered   = 93.0;  // DAC code as the ring's bias low-pass passes it
+    real  trk_filtered   = 192.0; // DAC code as the ring's bias low-pass passes it
 
     pll_logic dut (
         .clk     (clk),

@@ -19,7 +19,7 @@ module reset_test;
     logic [15:0] rdata;
     logic [3:0]  band, ratio;
     logic [6:0]  code;
-    logic [7:0]  trk;
+    logic [8:0]  trk;
     logic [4:0]  tap_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap, lock;
 
@@ -70,7 +70,7 @@ module reset_test;
             found = unknown_bits(rdata, 16);
             if (address == 0)
                 found += unknown_bits(16'(band), 4) + unknown_bits(16'(code), 7)
-                       + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(ratio), 4) + unknown_bits(16'(trk), 8)
+                       + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(ratio), 4) + unknown_bits(16'(trk), 9)
                        + unknown_bits(16'({vco_en, div_en, pfd_en, pump_en, force_tap, lock}), 6);
             if (found != 0)
                 $display("%s: %0d unknown output bits at address %0d", when, found, address);

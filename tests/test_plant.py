@@ -226,10 +226,10 @@ def test_bias_response_through_the_stored_points():
 
 def test_dac_law():
     assert bias_ratio(TRK_NOMINAL) == pytest.approx(1.0)
-    assert bias_ratio(0) == pytest.approx(0.6, abs=0.002)
-    assert bias_ratio(255) == pytest.approx(1.7, abs=0.002)
+    assert bias_ratio(0) == pytest.approx(0.5)
+    assert bias_ratio(511) == pytest.approx(703 / 384)
     with pytest.raises(ValueError):
-        bias_ratio(256)
+        bias_ratio(512)
 
 
 def test_drifted_ring_locks_lower_on_a_faster_ring():
@@ -238,12 +238,12 @@ def test_drifted_ring_locks_lower_on_a_faster_ring():
     target = table.frequency(4, tap_voltage(16, 0.70))
     home = ring.lock_voltage(4, target, 0.70, 25.0, TRK_NOMINAL)
     assert home == pytest.approx(tap_voltage(16, 0.70), abs=1e-5)
-    faster = ring.lock_voltage(4, target, 0.70, 25.0, 110)
-    slower = ring.lock_voltage(4, target, 0.70, 25.0, 80)
+    faster = ring.lock_voltage(4, target, 0.70, 25.0, 220)
+    slower = ring.lock_voltage(4, target, 0.70, 25.0, 170)
     assert faster < home < slower
-    assert ring.frequency(4, faster, 0.70, 25.0, 110) == pytest.approx(target, rel=1e-6)
+    assert ring.frequency(4, faster, 0.70, 25.0, 220) == pytest.approx(target, rel=1e-6)
     # from the last lock voltage, as the bench's plant asks, the same answer
-    assert ring.lock_voltage(4, target, 0.70, 25.0, 110, start=home) == pytest.approx(faster, abs=1e-6)
+    assert ring.lock_voltage(4, target, 0.70, 25.0, 220, start=home) == pytest.approx(faster, abs=1e-6)
     assert ring.lock_voltage(4, 1.5 * target, 0.70, 25.0, TRK_NOMINAL, start=home) is None
     # beyond the window's reach
     assert ring.lock_voltage(4, 1.5 * target, 0.70, 25.0, TRK_NOMINAL) is None

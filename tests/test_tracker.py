@@ -18,7 +18,7 @@ SCHEDULE_BENCH = """
 module schedule_test;
     logic clk = 1'b0, reset_n = 1'b0;
     logic [6:0] code_cal = 7'd32;
-    logic [7:0] level = 8'd93;
+    logic [8:0] level = 9'd192;
     logic [6:0] code;
     int cals[3] = '{23, 41, 81};
     pll_schedule schedule (.clk(clk), .reset_n(reset_n), .code_cal(code_cal), .level(level), .code(code));
@@ -27,15 +27,15 @@ module schedule_test;
         #10 reset_n = 1'b1;
         foreach (cals[i]) begin
             @(negedge clk) code_cal = 7'(cals[i]);
-            level = 8'd93;
+            level = 9'd192;
             repeat (200) @(negedge clk);
-            for (int value = 93; value <= 255; value++) begin
-                level = 8'(value);
+            for (int value = 192; value <= 511; value++) begin
+                level = 9'(value);
                 repeat (40) @(negedge clk);
                 $display("%0d %0d %0d", cals[i], value, code);
             end
-            for (int value = 254; value >= 0; value--) begin
-                level = 8'(value);
+            for (int value = 510; value >= 0; value--) begin
+                level = 9'(value);
                 repeat (40) @(negedge clk);
                 $display("%0d %0d %0d", cals[i], value, code);
             end
@@ -59,10 +59,10 @@ def simulate(folder, bench, top):
     return [tuple(map(int, line.split())) for line in run.stdout.splitlines() if re.fullmatch(r"-?\d+( -?\d+)+", line)]
 
 
-def rtl_default(name):
-    text = (ROOT / "rtl" / "pll_logic.sv").read_text()
+def rtl_default(name, module="pll_logic"):
+    text = (ROOT / "rtl" / f"{module}.sv").read_text()
     found = re.search(rf"parameter\s+(?:int|real)\s+{name}\s*=\s*([\d.]+)", text)
-    assert found, f"no default of {name} in pll_logic"
+    assert found, f"no default of {name} in {module}"
     return float(found.group(1))
 
 
@@ -72,14 +72,25 @@ def test_model_follows_the_rtl_parameters():
     assert rtl_default("TRK_BASE") == plant.TRK_BASE
     assert rtl_default("SCHEDULE_EXPONENT") == tracker.EXPONENT
     assert 2.2 <= tracker.EXPONENT <= 2.5
+    assert rtl_default("BITS", "pll_tracker") == plant.TRK_BITS
+    assert rtl_default("NOMINAL", "pll_tracker") == plant.TRK_NOMINAL
+    assert rtl_default("FRACTION_BITS", "pll_tracker") == tracker.FRACTION_BITS
+    assert rtl_default("DITHER_CYCLES", "pll_tracker") == tracker.DITHER_CYCLES
+    assert rtl_default("GAIN_SHIFT", "pll_tracker") == tracker.GAIN_SHIFT
+    assert rtl_default("HALF_STEP", "pll_tracker") == tracker.HALF_STEP
+    assert rtl_default("ROUNDS", "pll_tracker") == tracker.ROUNDS
+    assert rtl_default("BITS", "pll_schedule") == plant.TRK_BITS
+    assert rtl_default("NOMINAL", "pll_schedule") == plant.TRK_NOMINAL
+    assert rtl_default("BASE", "pll_schedule") == plant.TRK_BASE
+    assert rtl_default("TRK_BITS", "pll_registers") == plant.TRK_BITS
 
 
 def test_schedule_matches_the_model_step_by_step(tmp_path):
     rows = simulate(tmp_path, SCHEDULE_BENCH, "schedule_test")
-    assert len(rows) == 3 * (163 + 255)
+    assert len(rows) == 3 * (320 + 511)
     code = None
     for code_cal, level, seen in rows:
-        if level == 93 and (code is None or code_cal != previous_cal):
+        if level == plant.TRK_NOMINAL and (code is None or code_cal != previous_cal):
             code = code_cal
         code = tracker.scheduled_code(code_cal, level, code)
         previous_cal = code_cal
@@ -89,7 +100,7 @@ def test_schedule_matches_the_model_step_by_step(tmp_path):
 @pytest.mark.parametrize("code_cal", [23, 41, 81])
 def test_schedule_follows_the_power_law(code_cal):
     code = code_cal
-    for level in list(range(93, TOP + 1)) + list(range(TOP, -1, -1)):
+    for level in list(range(plant.TRK_NOMINAL, TOP + 1)) + list(range(TOP, -1, -1)):
         code = tracker.scheduled_code(code_cal, level, code)
         ideal = min(max(tracker.ideal_code(code_cal, level), 1), 127)
         # the hysteresis, the scale's rounding and the pump's range
@@ -97,54 +108,54 @@ def test_schedule_follows_the_power_law(code_cal):
 
 
 def test_schedule_known_points():
-    # 40% more ib_vco at p = 2.35 is 2.206 times the code, 40% less 0.301 times
-    assert tracker.scale(93) == 256
-    assert tracker.ideal_code(40, 93 + 0.4 * 232) == pytest.approx(40 * 1.4 ** 2.35)
+    # 40% more ib_vco at p = 2.35 is 2.206 times the code, half of it 0.196 times
+    assert tracker.scale(192) == 256
+    assert tracker.ideal_code(40, 192 + 0.4 * 384) == pytest.approx(40 * 1.4 ** 2.35)
     assert tracker.scheduled_code(40, TOP, 40) == 127
-    assert tracker.scheduled_code(40, 0, 40) == round(40 * 0.6 ** 2.35)
-    assert tracker.scheduled_code(20, 0, 20) == round(20 * 0.6 ** 2.35)
+    assert tracker.scheduled_code(40, 0, 40) == round(40 * 0.5 ** 2.35)
+    assert tracker.scheduled_code(20, 0, 20) == round(20 * 0.5 ** 2.35)
 
 
 def test_schedule_rejects_bad_codes():
     with pytest.raises(ValueError):
-        tracker.scale(256)
+        tracker.scale(512)
     with pytest.raises(ValueError):
         tracker.scale(-1)
     with pytest.raises(ValueError):
-        tracker.target(128, 93)
+        tracker.target(128, 192)
 
 
-@pytest.mark.parametrize("counts_per_step", [5, 6, 8, 12, 17])
-@pytest.mark.parametrize("solution", [17.3, 93.6, 180.2])
+@pytest.mark.parametrize("counts_per_step", [3.0, 3.6, 4.8, 7.2, 10.3])
+@pytest.mark.parametrize("solution", [66.7, 193.0, 336.3])
 def test_retrim_converges_within_half_a_step(counts_per_step, solution):
     def count(level):
         return round(tracker.TARGET_COUNT + counts_per_step * (level - solution))
 
-    level, rounds = tracker.retrim(count, 93)
+    level, rounds = tracker.retrim(count, plant.TRK_NOMINAL)
     assert abs(level - solution) <= 0.5 + 1 / counts_per_step
     assert rounds <= tracker.ROUNDS
 
 
 def test_retrim_beyond_the_range_fails():
     with pytest.raises(tracker.RetrimError):
-        tracker.retrim(lambda level: tracker.TARGET_COUNT - 1600 + 3 * level, 93)
+        tracker.retrim(lambda level: tracker.TARGET_COUNT - 1600 + 2 * level, plant.TRK_NOMINAL)
 
 
 def test_retrim_steps_the_right_way():
     # a fast ring (count above the target) lowers trk
-    assert tracker.retrim(lambda level: tracker.TARGET_COUNT + 7 * (level - 60), 93)[0] == 60
-    assert tracker.retrim(lambda level: tracker.TARGET_COUNT + 7 * (level - 130), 93)[0] == 130
+    assert tracker.retrim(lambda level: tracker.TARGET_COUNT + 4 * (level - 137), plant.TRK_NOMINAL)[0] == 137
+    assert tracker.retrim(lambda level: tracker.TARGET_COUNT + 4 * (level - 253), plant.TRK_NOMINAL)[0] == 253
 
 
 RETRIM_BENCH = """
 `timescale 1ns / 1ps
 module retrim_test;
     logic clk = 1'b0, reset_n = 1'b0, start = 1'b0, measured = 1'b0, preset = 1'b0;
-    logic [7:0] preset_code = 8'd93;
+    logic [8:0] preset_code = 9'd192;
     logic [15:0] count;
     logic converged, exhausted, moved, limit;
-    logic [7:0] level, trk;
-    int rings[6][2] = '{'{6, 173}, '{6, 936}, '{17, 1802}, '{12, 2100}, '{5, 2555}, '{3, -900}};
+    logic [8:0] level, trk;
+    int rings[6][2] = '{'{36, 667}, '{36, 1930}, '{103, 3363}, '{72, 3857}, '{30, 5115}, '{18, -150}};
     pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(1'b0), .dither(1'b0), .above(1'b0),
                          .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(start),
                          .measured(measured), .count(count), .converged(converged), .exhausted(exhausted),
@@ -160,7 +171,7 @@ module retrim_test;
             rounds = 0;
             done = 0;
             while (!done) begin
-                count = 16'(4096 + (rings[i][0] * (10 * int'(level) - rings[i][1])) / 10);
+                count = 16'(4096 + (rings[i][0] * (10 * int'(level) - rings[i][1])) / 100);
                 rounds++;
                 @(negedge clk);
                 if (converged || exhausted) begin
@@ -182,7 +193,9 @@ module retrim_test;
     end
 endmodule
 """
-RINGS = [(6, 173), (6, 936), (17, 1802), (12, 2100), (5, 2555), (3, -900)]
+# Counts per step in tenths and the code that holds the target in tenths, from the bottom end
+# beyond code 0 to half a step beyond the top code
+RINGS = [(36, 667), (36, 1930), (103, 3363), (72, 3857), (30, 5115), (18, -150)]
 
 
 def test_retrim_matches_the_model(tmp_path):
@@ -190,7 +203,7 @@ def test_retrim_matches_the_model(tmp_path):
     assert len(rows) == len(RINGS)
     for (index, level, rounds, exhausted), (counts_per_step, solution) in zip(rows, RINGS):
         def count(code):
-            return 4096 + int(counts_per_step * (10 * code - solution) / 10)
+            return 4096 + int(counts_per_step * (10 * code - solution) / 100)
         try:
             expected = tracker.retrim(count, plant.TRK_NOMINAL)
             assert (level, rounds, exhausted) == (*expected, 0), (index, level, rounds)
@@ -202,9 +215,9 @@ INTEGRATOR_BENCH = """
 `timescale 1ns / 1ps
 module integrator_test;
     logic clk = 1'b0, reset_n = 1'b0, track = 1'b0, above = 1'b0, preset = 1'b0, dither = 1'b0;
-    logic [7:0] preset_code = 8'd200;
+    logic [8:0] preset_code = 9'd400;
     logic converged, exhausted, moved, limit;
-    logic [7:0] level, trk;
+    logic [8:0] level, trk;
     pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(track), .dither(dither), .above(above),
                          .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(1'b0),
                          .measured(1'b0), .count(16'd4096), .converged(converged), .exhausted(exhausted),
@@ -216,12 +229,12 @@ module integrator_test;
         $display("1 %0d %0d %0d", level, trk, limit);
         track = 1'b1;
         above = 1'b1;
-        repeat (10 * 2048) @(negedge clk);
+        repeat (10 * 1024) @(negedge clk);
         $display("2 %0d %0d %0d", level, trk, limit);
-        repeat (160 * 2048) @(negedge clk);
+        repeat (330 * 1024) @(negedge clk);
         $display("3 %0d %0d %0d", level, trk, limit);
         above = 1'b0;
-        repeat (300 * 2048) @(negedge clk);
+        repeat (530 * 1024) @(negedge clk);
         $display("4 %0d %0d %0d", level, trk, limit);
         track = 1'b0;
         preset = 1'b1;
@@ -238,9 +251,10 @@ def test_integrator_rate_direction_and_end_stops(tmp_path):
     rows = {row[0]: row[1:] for row in simulate(tmp_path, INTEGRATOR_BENCH, "integrator_test")}
     nominal, top = plant.TRK_NOMINAL, TOP
     assert rows[1] == (nominal, nominal, 0)
-    # above the tap raises trk, one step in 2048 cycles
+    # above the tap raises trk, one step in 2^FRACTION_BITS cycles
+    assert tracker.FRACTION_BITS == 10
     assert rows[2][0] == nominal + 10
     assert rows[3] == (top, top, 1)
     assert rows[4] == (0, 0, 1)
     # a preset of TRACK, held while tracking is off
-    assert rows[5] == (200, 200, 0)
+    assert rows[5] == (400, 400, 0)

@@ -193,5 +193,5 @@ The following table gives the layout of the repository.
 | model/ | the phase-domain model alone, which imports nothing from benches/ (loop, calibration rule, ring plant, filter sizing and the jitter sums) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | flow/ | the logic's ORFS configuration, SDC, power script and layout picture script, and the stored logic power (generated) |
-| tests/ | pytest, cases/ (the stored tuning and pushing tables, generated, the ring's answer to its bias current typed from the oscillator runs that the architecture gives for the logic bench's plant, and report excerpts), faults/ (the planted faults) |
+| tests/ | pytest, cases/ (the stored tuning and pushing tables and the ring's answer to the tracking DAC, all generated from the oscillator deck for the logic bench's plant, and report excerpts), faults/ (the planted faults) |
 | doc/ | datasheet, design review table, design failure notes, margins, and the plots that `make loop`, `make osc`, `make jitter` and `make flow` write |
