@@ -646,3 +646,25 @@ only the decks that move it carry, a machine-wide bound on ngspice runs
 across the benches of one sign-off, a cheaper tracking stage in the
 oscillator bench, and a logic bench whose plant costs less per simulated
 reference cycle. None of these was tried in this run.
+
+## 47. The logic's law of the tracking DAC
+
+The tracker, the pump-code schedule and the logic bench's plant were written
+for an eight-bit DAC with ib_vco = (139 + trk)/232 of its calibrated value.
+The DAC built in pll_bias has nine bits and gives (192 + trk)/384, so the
+logic's nominal code 93 set 0.84 of the calibrated current, and the schedule
+scaled the pump code on the wrong law. The plant's answer of the ring to
+ib_vco was three points typed from the architecture's text, with the split of
+the downward figure between the corners assumed.
+
+Fix: nine bits with nominal and base code 192 in the tracker, the schedule
+(18-bit product, 3-bit table of differences) and the register block. One step
+is now 1/384 of ib_vco, so the integrator takes one step in 2^10 cycles
+instead of 2^11, which keeps the rate in ib_vco per millisecond about the
+same, and the re-trim's gain shift is 2, because a count error now asks for
+more and finer steps. The plant reads the ring's answer to codes 0 to 511
+from the oscillator deck at tap 16 of the band that holds 7.75 GHz at each
+corner (schematic). The ring moves 0.70, 0.78 and 0.66 times at code 0 and
+1.25, 1.16 and 1.34 times at code 511 at tt, ss and ff. On the nine-bit RTL
+the logic bench passes every check at the three corners, and with the planted
+tracker_reversed fault it fails 27.
