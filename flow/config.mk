@@ -41,3 +41,12 @@ export CORE_MARGIN                        = 2
 export PLACE_DENSITY                      = 0.65
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+# Signal routing stops at M5, which carried under 2% of the wire with M6 and
+# M7 open. In flow runs of the nine-bit logic (layout) the flow then took
+# about 6% less CPU on the same die, with setup and hold still met.
+export MAX_ROUTING_LAYER                  = M5

@@ -54,7 +54,8 @@ module pll_tracker #(
     // step would give only 76. To a one-step error the loop answers like a
     // 39 kHz pole, below the bias low-pass, and to larger errors more slowly.
     // The decisions' delay (two flops and the modulator's 16 cycles) sets a
-    // limit cycle near 300 kHz, which the low-pass cuts to about 0.02 step.
+    // small limit cycle. In the logic bench's drift ramps (RTL on the model's
+    // plant) vctrl stays within 0.4 mV of the stored tap.
     localparam int WIDTH = BITS + FRACTION_BITS;
     localparam int ERROR_BITS = COUNT_BITS + 1;
 

@@ -668,3 +668,30 @@ corner (schematic). The ring moves 0.70, 0.78 and 0.66 times at code 0 and
 1.25, 1.16 and 1.34 times at code 511 at tt, ss and ff. On the nine-bit RTL
 the logic bench passes every check at the three corners, and with the planted
 tracker_reversed fault it fails 27.
+
+## 48. Cheaper routing of the logic
+
+Detailed routing takes about 70% of the flow's CPU, in four passes, and the
+first two cost 260 to 290 s each whatever the number of violations they
+leave. The table below gives the flow runs of the nine-bit logic (layout, two
+cores on a shared machine, so CPU moves by about 5% between equal runs).
+Every run met setup and hold with the 5% derate and the margins as set and
+ended with no routing violation.
+
+| Configuration | Flow CPU (s) | Detailed route CPU (s) | First-pass violations | Passes | Setup slack (ns) | Hold slack (ns) | Die (µm²) |
+|---|---|---|---|---|---|---|---|
+| utilisation 40%, density 0.65, padding 1 | 929, 884 | 660, 623 | 1218 | 4 | 0.164 | 0.0235 | 2051 |
+| the same, layer adjustment 0.7 | 884 | 623 | 1218 | 4 | 0.164 | 0.0235 | 2051 |
+| utilisation 30% | 964 | 705 | 1182 | 4 | 0.170 | 0.0189 | 2671 |
+| utilisation 30%, density 0.50 | 1094 | 818 | 1083 | 6 | 0.162 | 0.0161 | 2671 |
+| utilisation 30%, density 0.60, padding 2 | 916 | 644 | 979 | 4 | 0.160 | 0.0172 | 2671 |
+| the same, routing up to M6 | 840 | 600 | 1143 | 4 | 0.158 | 0.0159 | 2671 |
+| utilisation 40%, density 0.65, padding 1, routing up to M5 | 852, 844 | 613, 612 | 1174 | 4 | 0.156 | 0.0185 | 2051 |
+
+A sparser floorplan does not route more easily, because the violations of
+the first pass are local (M2 end-of-line keep-outs and spacing at the pins),
+and a lower density let the router need six passes. The layer adjustment of
+global routing left the layout unchanged. Routing up to M5 on the same die
+kept the flow about 6% cheaper, and it is kept. With it the planted
+fb_period_tenfold_short fault gave a setup slack of −0.503 ns. A larger cut
+would need fewer cells or a first pass with no violations.
