@@ -705,3 +705,52 @@ deck (tt, band 2, taps 12 to 19, 30.2 ns of the ring) took 26.3 s of CPU
 against 34.6 s with the DAC of section 45, and 22.6 s with no DAC at all. One
 PFD train deck (tt, code 64, 2 ps trains) took 15.6 s against 18.7 s. Each pair
 ran side by side at a load of 4 to 6. The upward range at ss is still short.
+
+## 48. The logic's law of the tracking DAC
+
+The tracker, the pump-code schedule and the logic bench's plant were written
+for an eight-bit DAC with ib_vco = (139 + trk)/232 of its calibrated value.
+The DAC built in pll_bias has nine bits and gives (192 + trk)/384, so the
+logic's nominal code 93 set 0.84 of the calibrated current, and the schedule
+scaled the pump code on the wrong law. The plant's answer of the ring to
+ib_vco was three points typed from the architecture's text, with the split of
+the downward figure between the corners assumed.
+
+Fix: nine bits with nominal and base code 192 in the tracker, the schedule
+(18-bit product, 3-bit table of differences) and the register block. One step
+is now 1/384 of ib_vco, so the integrator takes one step in 2^10 cycles
+instead of 2^11, which keeps the rate in ib_vco per millisecond about the
+same, and the re-trim's gain shift is 2, because a count error now asks for
+more and finer steps. The plant reads the ring's answer to codes 0 to 511
+from the oscillator deck at tap 16 of the band that holds 7.75 GHz at each
+corner (schematic). The ring moves 0.70, 0.78 and 0.66 times at code 0 and
+1.25, 1.16 and 1.34 times at code 511 at tt, ss and ff. On the nine-bit RTL
+the logic bench passes every check at the three corners, and with the planted
+tracker_reversed fault it fails 27.
+
+## 49. Cheaper routing of the logic
+
+Detailed routing takes about 70% of the flow's CPU, in four passes, and the
+first two cost 260 to 290 s each whatever the number of violations they
+leave. The table below gives the flow runs of the nine-bit logic (layout, two
+cores on a shared machine, so CPU moves by about 5% between equal runs).
+Every run met setup and hold with the 5% derate and the margins as set and
+ended with no routing violation.
+
+| Configuration | Flow CPU (s) | Detailed route CPU (s) | First-pass violations | Passes | Setup slack (ns) | Hold slack (ns) | Die (µm²) |
+|---|---|---|---|---|---|---|---|
+| utilisation 40%, density 0.65, padding 1 | 929, 884 | 660, 623 | 1218 | 4 | 0.164 | 0.0235 | 2051 |
+| the same, layer adjustment 0.7 | 884 | 623 | 1218 | 4 | 0.164 | 0.0235 | 2051 |
+| utilisation 30% | 964 | 705 | 1182 | 4 | 0.170 | 0.0189 | 2671 |
+| utilisation 30%, density 0.50 | 1094 | 818 | 1083 | 6 | 0.162 | 0.0161 | 2671 |
+| utilisation 30%, density 0.60, padding 2 | 916 | 644 | 979 | 4 | 0.160 | 0.0172 | 2671 |
+| the same, routing up to M6 | 840 | 600 | 1143 | 4 | 0.158 | 0.0159 | 2671 |
+| utilisation 40%, density 0.65, padding 1, routing up to M5 | 852, 844 | 613, 612 | 1174 | 4 | 0.156 | 0.0185 | 2051 |
+
+A sparser floorplan does not route more easily, because the violations of
+the first pass are local (M2 end-of-line keep-outs and spacing at the pins),
+and a lower density let the router need six passes. The layer adjustment of
+global routing left the layout unchanged. Routing up to M5 on the same die
+kept the flow about 6% cheaper, and it is kept. With it the planted
+fb_period_tenfold_short fault gave a setup slack of −0.503 ns. A larger cut
+would need fewer cells or a first pass with no violations.
