@@ -81,3 +81,8 @@ datasheet: setup
 .PHONY: jitter
 jitter: setup
 	$(PYTHON) -m benches.noise --corner $(CORNER) --plot doc/phase_noise.png
+
+# tap buffer settling with the clocked comparator on vctrl and the tap, outside CI
+.PHONY: precharge-comparator
+precharge-comparator: setup
+	$(PYTHON) -m benches.precharge --corner $(CORNER) --comparator

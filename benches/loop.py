@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, flow, measure, ngspice, pfd, pump
+from benches import blocks, comp, flow, measure, ngspice, pfd, pump
+from benches.sequence import junctions
 from model import filter_sizing
 from model.filter_values import filter_values
 from model.loop import LoopParameters, crossover_and_margin, phase_step_response
@@ -36,6 +37,8 @@ CHECK_CYCLES = 10         # reference cycles of the run on transistors
 SPUR_CYCLES = 8           # cycles of that run held at the lock phase, for the spur
 CHECK_ERROR = 60e-12      # reference moved ahead of the feedback after them
 STEP_AFTER = 0.3e-9       # vctrl read this long after an edge, once the pump pulses end
+COMPARATOR_READ = 0.5e-9  # vctrl against the tap this long after a reference edge, as the comparator samples it
+COMPARATOR_LEAST = 2e-3   # cycles nearer the tap than this are not judged, twice the comparator's offset limit
 # The open-loop runs need one divider edge after 5 ns, so they run for more than a divider
 # period beyond it. At tt the ring's frequency over 3 to 8 ns matched that over 3 to 12 ns
 # within 2 ppm (schematic).
@@ -48,6 +51,9 @@ BRIDGE_DELAY = 1e-12      # XSPICE bridges, against their 1 ns default
 LOGIC_DELAY = 10e-12      # logic clock to output in the co-simulation
 WORKERS = 3               # side jobs at once
 SIDE_RUNS = 2             # their ngspice runs at once, besides the chain's
+
+CORE_CELLS = ["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter", "pll_comp"]
+TOP_CELLS = [*ngspice.CELLS, "pll_comp"]
 
 # A 1 Gohm shunt on every node lets the operating point converge at -40 C, where
 # the divider's dynamic nodes float. It draws under 1 nA a node.
@@ -168,6 +174,16 @@ def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on, ref_rises=No
     return "\n".join(lines)
 
 
+def comparator_load():
+    """The logic's flip-flop input on the comparator's decision, and its route, as on the comparator bench."""
+    fins = comp.LOAD_FINS
+    return "\n".join([
+        f"Nabove_load_p above_load above vdd vdd pmos_lvt l=20n nfin={fins} {junctions(fins)}",
+        f"Nabove_load_n above_load above 0 0 nmos_lvt l=20n nfin={fins} {junctions(fins)}",
+        f"Cw_above above 0 {{{comp.LOAD_WIRE:g}*wire_scale}}",
+        "Cw_above_load above_load 0 {0.15f*wire_scale}"])
+
+
 def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, pfd_rise=None, ref_rises=None):
     """The whole PLL on transistors, ring started after the operating point."""
     body = f"""
@@ -175,13 +191,14 @@ def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, 
 Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
 Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
-+ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb pll_top
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb above pll_top
 Cload clk_out 0 20f
+{comparator_load()}
 .ic v(xpll.vctrl)={vctrl_start:.6f} v(xpll.xcore.xfilter.zmid)={vctrl_start:.6f}
 """
     vectors = "v(xpll.xcore.ref) v(fb) v(xpll.vctrl) v(clk_out) i(vdd) v(xpll.vco_out)"
     control = f"tran 1p {stop:.6e} 0 {STEP}\nwrdata loop.txt {vectors}\n"
-    return ngspice.deck("moiety-clock closed loop on transistors", corner, body,
+    return ngspice.deck("moiety-clock closed loop on transistors", corner, body, cells=TOP_CELLS,
                         extra=["pll_divider", "pll_core", "pll_top"], control=control,
                         options=OPTIONS)
 
@@ -202,7 +219,8 @@ def settling_deck(corner, code, tap, vctrl_start, stop, voltages, frequencies, d
 {stimulus(corner, 0, code, tap, ref_delay, pfd_rise, True)}
 Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
-+ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win pll_core
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above pll_core
+{comparator_load()}
 Nring_bias ib_vco ib_vco 0 0 nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
 Aring vctrl ring ring_model
 .model ring_model d_osc(cntl_array=[{' '.join(f'{value:.6g}' for value in control_points)}]
@@ -215,7 +233,7 @@ Afb [fb_digital] [fb] fb_bridge
 .model fb_bridge dac_bridge(out_low=0 out_high={corner.vdd:g} t_rise=15p t_fall=15p)
 .ic v(vctrl)={vctrl_start:.6f} v(xcore.xfilter.zmid)={vctrl_start:.6f}
 """
-    vectors = "v(xcore.ref) v(fb) v(vctrl) i(vdd) v(xcore.up)"
+    vectors = "v(xcore.ref) v(fb) v(vctrl) i(vdd) v(xcore.up) v(above) v(xcore.tap)"
     control = f"tran 1p {stop:.6e} 0 {SETTLING_STEP}\nwrdata loop.txt {vectors}\n"
     if logic is not None:
         body += f"""
@@ -224,10 +242,10 @@ Nwin_load_p win_load win vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-
 Nwin_load_n win_load win 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Cw_win win 0 {{0.5f*wire_scale}}
 Cw_win_load win_load 0 {{0.15f*wire_scale}}
-Alogic_in [ref_in fb win] [logic_ref logic_fb logic_win] logic_in_bridge
+Alogic_in [ref_in fb win above] [logic_ref logic_fb logic_win logic_above] logic_in_bridge
 .model logic_in_bridge adc_bridge(in_low={half:g} in_high={half:g}
 + rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})
-Alogic [logic_ref logic_fb logic_win] [logic_lock] logic_model
+Alogic [logic_ref logic_fb logic_win logic_above] [logic_lock] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY:g}
 Alogic_out [logic_lock] [lock] logic_out_bridge
 .model logic_out_bridge dac_bridge(out_low=0 out_high={corner.vdd:g} t_rise=20p t_fall=20p)
@@ -247,8 +265,7 @@ Rlock lock 0 1meg
             "end",
             f"wrdata loop.txt {vectors}", ""])
     return ngspice.deck("moiety-clock settling with fitted ring and divider", corner, body,
-                        cells=["pll_bias", "pll_taps", "pll_pfd", "pll_pump", "pll_filter"],
-                        extra=["pll_core"], control=control, options=OPTIONS)
+                        cells=CORE_CELLS, extra=["pll_core"], control=control, options=OPTIONS)
 
 
 def build_logic(folder, band, code, tap, release):
@@ -407,6 +424,31 @@ def model_error_pct(measured, modelled, cycles):
     return float(np.max(np.abs(modelled - measured)) / abs(measured[0]) * 100)
 
 
+def comparator_errors(time_axis, above, difference, reference, vdd, least=COMPARATOR_LEAST,
+                      read=COMPARATOR_READ):
+    """Cycles judged, decisions against the sign of vctrl - tap among them, and decisions high.
+
+    Each reference edge but the last starts a cycle. The decision is read just before the next
+    edge, and vctrl - tap read after the edge; a cycle nearer the tap than least is not judged.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    above = np.asarray(above, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if time_axis.size < 2 or above.shape != time_axis.shape or difference.shape != time_axis.shape:
+        raise measure.MeasurementError("the decision and vctrl - tap need one value a time point")
+    if not (np.all(np.isfinite(above)) and np.all(np.isfinite(difference))):
+        raise measure.MeasurementError("a decision or a vctrl - tap value is not finite")
+    if reference.size < 2 or np.any(np.diff(reference) <= 0) or reference[0] < time_axis[0] \
+            or reference[-1] > time_axis[-1]:
+        raise measure.MeasurementError("two or more rising reference edges inside the record are needed")
+    decided = np.interp(reference[1:] - 0.1 * T_REF, time_axis, above) > vdd / 2
+    sampled = np.interp(reference[:-1] + read, time_axis, difference)
+    judged = np.abs(sampled) >= least
+    wrong = judged & (decided != (sampled > 0))
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(wrong)), int(np.count_nonzero(decided))
+
+
 def detector_delay(reference, up_rises):
     """Median delay from each reference edge to the next rise of UP, which is one PFD delay."""
     reference = np.asarray(reference, dtype=float)
@@ -521,7 +563,7 @@ def main(argv=None):
             start = vlock + START_OFFSET
             open_deck = settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay)
             time_axis, signals = run_deck(open_deck, folder / "settling_open", "settling_open",
-                                          ["ref", "fb", "vctrl", "supply", "up"])
+                                          ["ref", "fb", "vctrl", "supply", "up", "above", "tap"])
             fitted = edges(time_axis, signals["fb"], vdd)
             fitted_first = fitted[fitted > 5e-9][0]
             ref_delay = fitted_first - START_ERROR
@@ -531,7 +573,7 @@ def main(argv=None):
             closed_deck = settling_deck(corner, code, tap, start, stop, voltages, curve, divider_delay,
                                         ref_delay=ref_delay, pfd_rise=pfd_rise, logic=logic)
             time_axis, signals = run_deck(closed_deck, folder / "settling", "settling",
-                                          ["ref", "fb", "vctrl", "supply", "up", "lock"])
+                                          ["ref", "fb", "vctrl", "supply", "up", "above", "tap", "lock"])
             if closed_codes((folder / "settling" / "settling.log").read_text()) != (band, code, tap, RATIO - 16):
                 raise ngspice.SimulationError("the logic closed the loop with other codes than the preset ones")
             window = lock_window(*window_job.result())
@@ -548,6 +590,10 @@ def main(argv=None):
             lock_rise = rise_after(time_axis, signals["lock"], vdd / 2, 0.0)
             lock_detect = lock_rise is not None and signals["lock"][-1] > vdd / 2
             lock_cycle = int(np.argmin(np.abs(reference - lock_rise))) if lock_rise is not None else None
+            in_lock = reference[-LOCK_CYCLES:]
+            judged, wrong, high = comparator_errors(time_axis, signals["above"], signals["vctrl"] - signals["tap"],
+                                                    in_lock, vdd)
+            offset_from_tap = measure.average(time_axis, signals["vctrl"] - signals["tap"], in_lock[0], in_lock[-1])
 
             # model from the start of the settling run
             transfer = transfer_job.result()
@@ -638,11 +684,15 @@ def main(argv=None):
         "spur_last_cycle": spur_last,
         "spur_dbc": spur,
         "spur_ripple_dbc": ripple_spur,
+        "comparator_judged_cycles": judged,
+        "comparator_wrong_cycles": wrong,
         "power_mw": (power + logic_power) * 1e3,
         "cpu_s": cpu,
     }
     if entry is not None and lock_cycle is not None:
         figures["lock_latency_cycles"] = lock_cycle - entry - LOCK_CYCLES
+    print(f"# comparator over the last {LOCK_CYCLES} cycles: vctrl {offset_from_tap * 1e3:+.2f} mV from the tap on "
+          f"average, decision high in {high} of {LOCK_CYCLES - 1} cycles")
     print(f"# power: analog {power * 1e3:.4g} mW (schematic, this corner), logic {logic_power * 1e3:.4g} mW "
           f"(layout, typical corner, {flow.POWER_FILE.relative_to(flow.ROOT)})")
     ngspice.print_figures(figures)

@@ -32,6 +32,10 @@ WAKE_CYCLES      = 2 + 8
 RELOCK_TOLERANCE = 10e-12
 RELOCK_CYCLES    = 500
 
+# Supply noise per unit, scaled by the oscillator bench's sensitivity in the datasheet
+SUPPLY_DENSITY     = 1e-6   # V/sqrt(Hz)
+SUPPLY_SENSITIVITY = 1e9    # Hz/V
+
 
 class BenchError(RuntimeError):
     pass
@@ -754,7 +758,9 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
 
     # jitter last, so that the figures above stand when the noise model fails
     estimate = jitter_ps(sources_job.result(), parameters[top])
-    ngspice.print_figures({"jitter_ps": estimate, "cpu_s": cpu_seconds() - start})
+    per_unit, doubling = supply_noise(parameters[top], estimate)
+    ngspice.print_figures({"jitter_ps": estimate, "supply_jitter_ps_per_uv": per_unit, "supply_doubling_uv": doubling,
+                           "cpu_s": cpu_seconds() - start})
     return 0 if len(good) == len(RATIOS) else 1
 
 
@@ -819,6 +825,24 @@ def jitter_ps(sources, parameters):
     for name, value in found["by_source_ps"].items():
         print(f"# jitter from {name}: {value:.3f} ps")
     return float(found["jitter_ps"])
+
+
+def supply_noise(parameters, estimate):
+    """Jitter from a flat supply density of 1 uV/sqrt(Hz), and the density that doubles the estimate,
+    both for a ring that moves 1 GHz/V with its bias held.
+
+    The ring's sensitivity comes from the oscillator bench, so the datasheet divides the density by
+    it. The bias follows the supply only below 64 kHz, where the loop passes little of the ring's
+    phase, so the oscillator bench's larger sensitivity there moves the density by under 0.1%
+    (model, the design loop at each corner).
+    """
+    per_unit = jitter.supply_jitter_ps(parameters, SUPPLY_DENSITY, SUPPLY_SENSITIVITY)
+    doubling = jitter.doubling_density(parameters, estimate, SUPPLY_SENSITIVITY) / SUPPLY_DENSITY
+    low, high = jitter.SUPPLY_BAND_HZ
+    print(f"# supply noise at N = {parameters.ratio}: {per_unit:.3f} ps rms over {jitter.BAND_HZ[0] / 1e3:g} kHz to "
+          f"{jitter.BAND_HZ[1] / 1e6:g} MHz from 1 uV/sqrt(Hz), flat from {low / 1e3:g} kHz to {high / 1e9:g} GHz, "
+          f"through 1 GHz/V; {doubling:.4f} uV/sqrt(Hz) over the held sensitivity in GHz/V doubles the jitter")
+    return per_unit, doubling
 
 
 def codes_outside_stored(corner_name, codes, path=TRIM_CODES):

@@ -181,7 +181,8 @@ the findings above by the benches named, and have not had a separate reading.
        mismatch counts half in lock. Dummy moves about 100 mV/ns during
        one-sided pulses in acquisition
      - pump, sequence, loop
-   * - pll_core groups the reference buffer, bias, taps, PFD, pump and filter
+   * - pll_core groups the reference buffer, bias, taps, PFD, pump, filter
+       and tracking comparator
      - The settling run replaces only the ring and the divider
      - loop
    * - The loop bench uses the settling run and a ten-cycle check run
@@ -389,8 +390,9 @@ that covers it. Where the covering part is not built, the entry in
      - The IP expects a clean supply, and the datasheet gives the supply
        noise that doubles the jitter.
      - Oscillator bench prints supply_sensitivity_hz_per_v from a 10 mV
-       step with the bias held; the supply noise that doubles the jitter
-       is not computed yet (pending, supply_noise_density).
+       step with the bias held; model bench prints supply_jitter_ps_per_uv
+       and supply_doubling_uv at N = 31 for 1 GHz/V, which the datasheet
+       divides by that sensitivity.
    * - R32
      - A tracker with a dead band of two taps lets vctrl sit where KVCO is
        0.54 to 1.56 times the counted slope.

@@ -148,6 +148,88 @@ def integrate(sources, parameters, band=BAND_HZ):
 
 
 # ----------------------------------------------------------------------------
+# Supply noise
+# ----------------------------------------------------------------------------
+
+SUPPLY_BAND_HZ = (1e5, 1e9)  # flat supply noise of the datasheet's statement
+BIAS_CORNER_HZ = 64e3        # ring's bias low-pass
+
+
+def supply_sensitivity(frequencies, held, following=None, corner_hz=BIAS_CORNER_HZ):
+    """Magnitude of the ring's supply sensitivity (Hz/V) at each frequency.
+
+    Below the bias low-pass the bias follows the supply and the ring moves by following; above it
+    the bias is held and the ring moves by held. Without following the bias is held at every
+    frequency.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    following = held if following is None else following
+    values = (held, following, corner_hz)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise JitterError("supply sensitivities and the bias corner must be finite numbers")
+    if held <= 0 or following <= 0 or corner_hz <= 0:
+        raise JitterError("supply sensitivities and the bias corner must be above zero")
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0):
+        raise JitterError("the sensitivity needs frequencies above zero")
+    return np.abs(held + (following - held) / (1 + 1j * frequencies / corner_hz))
+
+
+def supply_phase_noise(frequencies, density, sensitivity, high_pass):
+    """Output phase noise (rad^2/Hz) of a supply noise density (V/sqrt(Hz)) through the ring's
+    sensitivity (Hz/V) and the loop's |1 - H|^2, all given at each frequency."""
+    arrays = [np.asarray(value, dtype=float) for value in (frequencies, density, sensitivity, high_pass)]
+    frequencies = arrays[0]
+    if frequencies.ndim != 1 or frequencies.size < 2:
+        raise JitterError("supply noise needs two or more frequencies")
+    try:
+        frequencies, density, sensitivity, high_pass = np.broadcast_arrays(*arrays)
+    except ValueError as error:
+        raise JitterError(f"supply noise inputs do not match the frequencies: {error}") from error
+    if not all(np.all(np.isfinite(value)) for value in (frequencies, density, sensitivity, high_pass)):
+        raise JitterError("a supply noise input is not finite")
+    if np.any(frequencies <= 0) or np.any(density < 0) or np.any(sensitivity < 0) or np.any(high_pass < 0):
+        raise JitterError("supply noise needs frequencies above zero and values that are not negative")
+    return (sensitivity * density / frequencies) ** 2 * high_pass
+
+
+def supply_jitter_ps(parameters, density, held, following=None, corner_hz=BIAS_CORNER_HZ,
+                     noise_band=SUPPLY_BAND_HZ, band=BAND_HZ):
+    """rms jitter (ps) over band from a flat supply density (V/sqrt(Hz)) that spans noise_band.
+
+    The ring integrates its frequency noise into phase, and the loop passes the ring's phase to the
+    output through 1 - H, so only the overlap of the two bands counts.
+    """
+    if not isinstance(parameters, LoopParameters):
+        raise JitterError("parameters must be LoopParameters")
+    if not (isinstance(density, (int, float)) and math.isfinite(density) and density >= 0):
+        raise JitterError(f"the supply density {density!r} must be finite and not negative")
+    low, high = max(noise_band[0], band[0]), min(noise_band[1], band[1])
+    if not low < high:
+        raise JitterError(f"the supply noise {noise_band!r} lies outside the jitter's band {band!r}")
+    frequencies = grid((low, high))
+    sensitivity = supply_sensitivity(frequencies, held, following, corner_hz)
+    high_pass = output_factor("vco", parameters, frequencies)
+    phase_noise = supply_phase_noise(frequencies, density, sensitivity, high_pass)
+    return integrated_ps(frequencies, phase_noise, parameters.ratio * parameters.f_ref)
+
+
+def doubling_density(parameters, other_ps, held, following=None, corner_hz=BIAS_CORNER_HZ,
+                     noise_band=SUPPLY_BAND_HZ, band=BAND_HZ):
+    """Flat supply density (V/sqrt(Hz)) that doubles the jitter of every other source.
+
+    The sources add in power, so the supply alone must give sqrt(3) times other_ps. The supply's
+    jitter grows in proportion to its density.
+    """
+    if not (isinstance(other_ps, (int, float)) and math.isfinite(other_ps) and other_ps > 0):
+        raise JitterError(f"the jitter of the other sources {other_ps!r} must be above zero")
+    unit = supply_jitter_ps(parameters, 1.0, held, following, corner_hz, noise_band, band)
+    if not unit > 0:
+        raise JitterError("the supply gives no jitter in the band")
+    return math.sqrt(3) * other_ps / unit
+
+
+# ----------------------------------------------------------------------------
 # Edge noise arithmetic
 # ----------------------------------------------------------------------------
 

@@ -6,7 +6,7 @@
 .subckt pll_core vdd vss ref_in fb vctrl ib_vco
 + code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
-+ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
 
 * reference input buffer
 Nref1p ref_b ref_in vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; sharpens the pad edge
@@ -25,6 +25,9 @@ Xpump vdd vss iu_pump ib_amp up up_b dn dn_b pump_en force tap
 + code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
 Xfilter vdd vss vctrl pll_filter
 
+* tracking comparator, vctrl against the selected tap
+Xcomp vdd vss ref vctrl tap above pll_comp
+
 * wire loads
 Cw_ref_b ref_b vss {0.15f*wire_scale}
 Cw_ref ref vss {0.5f*wire_scale}        ; pad buffer to PFD
@@ -37,4 +40,7 @@ Cw_up_b up_b vss {0.3f*wire_scale}
 Cw_dn dn vss {0.3f*wire_scale}
 Cw_dn_b dn_b vss {0.3f*wire_scale}
 Cw_fb fb vss {0.5f*wire_scale}          ; retimed divider output to the PFD
+Cw_ref_comp ref vss {0.3f*wire_scale}   ; reference branch to the comparator
+Cw_vctrl_comp vctrl vss {0.3f*wire_scale} ; filter node to the comparator beside it
+Cw_tap_comp tap vss {0.3f*wire_scale}   ; mux output to the comparator
 .ends pll_core

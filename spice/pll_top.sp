@@ -7,11 +7,11 @@
 + band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0
-+ vco_en div_en pfd_en pump_en force win fb
++ vco_en div_en pfd_en pump_en force win fb above
 
 Xcore vdd vss ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
-+ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win pll_core
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above pll_core
 Xvco vdd vss ib_vco vctrl vco_en band3 band2 band1 band0 vco_out pll_vco
 Xdivider vdd vss vco_out div_en p3 p2 p1 p0 fb pll_divider
 Xbuffer vdd vss vco_out clk_out pll_buffer

@@ -14,6 +14,7 @@ module pll_logic_cosim #(
     input  logic ref_clk,
     input  logic fb,
     input  logic win,
+    input  logic above,
     output logic lock
 );
 
@@ -52,7 +53,7 @@ module pll_logic_cosim #(
         .standby (1'b0),
         .fb      (fb),
         .win     (win),
-        .above   (1'b0),
+        .above   (above),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import isf, noise
+from benches import isf, ngspice, noise
 from model import jitter
 from model.loop import LoopParameters
 
@@ -245,3 +245,88 @@ def test_source_interpolates_power_laws_exactly():
     assert source.at([1e5, 1e7]) == pytest.approx([1e-12, 1e-16])
     with pytest.raises(jitter.JitterError):
         source.at([1e3])
+
+
+# ----------------------------------------------------------------------------
+# Supply noise
+# ----------------------------------------------------------------------------
+
+def test_flat_supply_noise_through_a_first_order_high_pass():
+    # K^2 e^2 / f^2 times f^2 / (f^2 + fc^2) integrates to K^2 e^2 (atan(f2/fc) - atan(f1/fc)) / fc
+    corner, sensitivity, density, carrier = 10e6, 7.2e9, 1e-7, 7.75e9
+    frequencies = jitter.grid((1e5, 1e8), points=4000)
+    high_pass = frequencies ** 2 / (frequencies ** 2 + corner ** 2)
+    noise_density = jitter.supply_phase_noise(frequencies, density, sensitivity, high_pass)
+    power = (sensitivity * density) ** 2 * (math.atan(1e8 / corner) - math.atan(1e5 / corner)) / corner
+    expected = 1e12 * math.sqrt(power) / (2 * math.pi * carrier)
+    assert jitter.integrated_ps(frequencies, noise_density, carrier) == pytest.approx(expected, rel=1e-4)
+    doubled = jitter.supply_phase_noise(frequencies, 2 * density, sensitivity, high_pass)
+    assert jitter.integrated_ps(frequencies, doubled, carrier) == pytest.approx(2 * expected, rel=1e-4)
+
+
+def test_supply_noise_far_above_the_loop_passes_unfiltered():
+    # 1 - H is 1 far above the crossover, so the jitter is K e sqrt(1/f1 - 1/f2) / (2 pi f0)
+    loop = nominal_loop()
+    low, high = 3e8, 1e9
+    found = jitter.supply_jitter_ps(loop, 1e-6, 7.2e9, noise_band=(low, high), band=(low, high))
+    expected = 1e12 * 7.2e9 * 1e-6 * math.sqrt(1 / low - 1 / high) / (2 * math.pi * 31 * 250e6)
+    assert found == pytest.approx(expected, rel=0.01)
+    assert jitter.supply_jitter_ps(loop, 2e-6, 7.2e9, noise_band=(low, high), band=(low, high)) == \
+        pytest.approx(2 * expected, rel=0.01)
+
+
+def test_supply_noise_counts_only_the_overlap_of_the_bands():
+    loop = nominal_loop()
+    inside = jitter.supply_jitter_ps(loop, 1e-6, 7.2e9, band=(1e5, 1e8))
+    assert jitter.supply_jitter_ps(loop, 1e-6, 7.2e9) == pytest.approx(inside, rel=1e-3)
+    assert jitter.supply_jitter_ps(loop, 1e-6, 7.2e9, band=(1e5, 1e9)) > inside
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_jitter_ps(loop, 1e-6, 7.2e9, noise_band=(2e8, 1e9))
+
+
+def test_supply_sensitivity_follows_the_bias_below_its_corner():
+    found = jitter.supply_sensitivity(np.array([1.0, 64e3, 1e9]), 7.2e9, 14.3e9)
+    # at the corner 7.2 + 7.1 / (1 + j) GHz/V
+    assert found == pytest.approx([14.3e9, math.hypot(10.75e9, 3.55e9), 7.2e9], rel=1e-4)
+    swapped = jitter.supply_sensitivity(np.array([1.0, 1e9]), 14.3e9, 7.2e9)
+    assert swapped == pytest.approx([7.2e9, 14.3e9], rel=1e-4)
+    assert jitter.supply_sensitivity(np.array([1.0, 1e9]), 7.2e9) == pytest.approx([7.2e9, 7.2e9])
+
+
+def test_doubling_density_doubles_the_other_sources():
+    loop = nominal_loop()
+    density = jitter.doubling_density(loop, 1.2, 7.2e9)
+    supply = jitter.supply_jitter_ps(loop, density, 7.2e9)
+    assert math.hypot(1.2, supply) == pytest.approx(2 * 1.2, rel=1e-6)
+    assert jitter.doubling_density(loop, 1.2, 14.4e9) == pytest.approx(density / 2, rel=1e-6)
+    assert jitter.doubling_density(loop, 2.4, 7.2e9) == pytest.approx(2 * density, rel=1e-6)
+
+
+def test_bias_following_below_64_khz_leaves_the_density_within_a_tenth_of_a_percent():
+    # design loops at N = 31 with KVCO, held and following sensitivities of the architecture and the
+    # oscillator bench (GHz/V), each corner
+    for name, kvco, held, following in (("tt_0p70V_25C", 4.4, 7.2, 14.3), ("ss_0p665V_125C", 2.8, 6.1, 14.3),
+                                        ("ff_0p735V_m40C", 5.8, 3.6, 10.6)):
+        loop = jitter.design_parameters(ngspice.current_corner(name), kvco * 1e9, 77e-12, 113e-12)
+        held_only = jitter.doubling_density(loop, 1.2, held * 1e9)
+        both = jitter.doubling_density(loop, 1.2, held * 1e9, following * 1e9)
+        assert both == pytest.approx(held_only, rel=1e-3)
+
+
+def test_garbled_supply_noise_inputs_raise():
+    loop = nominal_loop()
+    frequencies = np.array([1e5, 1e6, 1e7])
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_jitter_ps(loop, -1e-6, 7.2e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_jitter_ps(loop, 1e-6, 0.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_jitter_ps(None, 1e-6, 7.2e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.doubling_density(loop, 0.0, 7.2e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_sensitivity(frequencies, 7.2e9, math.nan)
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_phase_noise(frequencies, 1e-6, 7.2e9, np.ones(2))
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_phase_noise(np.array([0.0, 1e6]), 1e-6, 7.2e9, 1.0)

@@ -361,9 +361,10 @@ def cosim_deck(win_rise, win_drop=None):
         "Vref ref 0 pulse(0 0.7 5n 20p 20p 1.98n 4n)",
         "Vfb fb 0 pulse(0 0.7 5.01n 20p 20p 1.98n 4n)",
         f"Vwin win 0 {win})",
-        "Ain [ref fb win] [dref dfb dwin] bridge_in",
+        "Vabove above 0 0",
+        "Ain [ref fb win above] [dref dfb dwin dabove] bridge_in",
         ".model bridge_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
-        "Alogic [dref dfb dwin] [dlock] logic",
+        "Alogic [dref dfb dwin dabove] [dlock] logic",
         '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p',
         "Aout [dlock] [lock] bridge_out",
         ".model bridge_out dac_bridge(out_low=0 out_high=0.7 t_rise=20p t_fall=20p)",
@@ -396,3 +397,43 @@ def test_logic_without_its_sources_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "WRAPPER", tmp_path / "missing.sv")
     with pytest.raises(SimulationError):
         loop.build_logic(tmp_path, 4, 29, 12, release=4.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Comparator in the loop
+# ----------------------------------------------------------------------------
+
+def comparator_record(differences, delay=0.8e-9, vdd=0.7):
+    """vctrl - tap held for each cycle and a decision that follows its sign delay after each edge."""
+    reference = 1e-9 + loop.T_REF * np.arange(len(differences) + 1)
+    time_axis = np.linspace(0, reference[-1] + 1e-9, 40001)
+    index = np.clip(np.searchsorted(reference, time_axis, side="right") - 1, 0, len(differences) - 1)
+    difference = np.asarray(differences)[index]
+    decided = np.clip(np.searchsorted(reference + delay, time_axis, side="right") - 1, 0, len(differences) - 1)
+    above = np.where(np.asarray(differences)[decided] > 0, vdd, 0.0)
+    return time_axis, above, difference, reference
+
+
+def test_comparator_decisions_that_follow_the_sign_are_right():
+    differences = [5e-3, -3e-3, 4e-3, 0.5e-3, -6e-3]
+    time_axis, above, difference, reference = comparator_record(differences)
+    assert loop.comparator_errors(time_axis, above, difference, reference, 0.7) == (4, 0, 3)
+
+
+def test_comparator_decisions_of_a_swapped_input_are_all_wrong():
+    differences = [5e-3, -3e-3, 4e-3, 0.5e-3, -6e-3]
+    time_axis, above, difference, reference = comparator_record(differences)
+    assert loop.comparator_errors(time_axis, above, -difference, reference, 0.7) == (4, 4, 3)
+    assert loop.comparator_errors(time_axis, 0.7 - above, difference, reference, 0.7) == (4, 4, 2)
+
+
+def test_comparator_decisions_of_a_garbled_record_raise():
+    time_axis, above, difference, reference = comparator_record([5e-3, -3e-3, 4e-3])
+    with pytest.raises(MeasurementError):
+        loop.comparator_errors(time_axis, above[:-1], difference, reference, 0.7)
+    with pytest.raises(MeasurementError):
+        loop.comparator_errors(time_axis, above, np.full_like(difference, np.nan), reference, 0.7)
+    with pytest.raises(MeasurementError):
+        loop.comparator_errors(time_axis, above, difference, reference[::-1], 0.7)
+    with pytest.raises(MeasurementError):
+        loop.comparator_errors(time_axis, above, difference, reference[:1], 0.7)

@@ -572,3 +572,12 @@ def test_missing_or_garbled_trim_codes_fail(tmp_path, text):
 def test_stored_trim_codes_cover_every_locked_corner():
     for name in bench.CORNERS:
         assert bench.codes_outside_stored(name, [], bench.TRIM_CODES) == 0
+
+
+def test_supply_noise_scales_to_the_ring_sensitivity(capsys):
+    found = parameters()
+    per_unit, doubling = bench.supply_noise(found, 1.2)
+    # a uV/sqrt(Hz) through 1 GHz/V gives per_unit, so the doubling density gives sqrt(3) times 1.2 ps
+    assert doubling * per_unit == pytest.approx(math.sqrt(3) * 1.2, rel=1e-6)
+    assert 1 < per_unit < 100
+    assert "doubles the jitter" in capsys.readouterr().out

@@ -56,3 +56,19 @@ def test_unsettled_or_garbled_raises():
         precharge.settle_time(time, np.full(5, 0.3), 0.3)
     with pytest.raises(measure.MeasurementError):
         precharge.settle_time(time, np.full_like(time, np.nan), 0.3)
+
+
+def test_cases_are_every_tap_from_either_rail_or_those_chosen():
+    assert precharge.cases() == [(2, "0"), (2, "vdd"), (29, "0"), (29, "vdd")]
+    assert precharge.cases(["29:0", "2:vdd"]) == [(29, "0"), (2, "vdd")]
+    for garbled in ("16:0", "29:1", "29", "x:0"):
+        with pytest.raises(ValueError):
+            precharge.cases([garbled])
+
+
+def test_comparator_sits_on_the_vctrl_and_tap_of_its_case():
+    plain = precharge.deck_body()
+    assert "pll_comp" not in plain
+    lines = [line for line in precharge.deck_body(chosen=["29:0"], comparator=True).splitlines()
+             if line.startswith("Xcomp")]
+    assert lines == ["Xcomp29_0 vdd vss clk29_0 vctrl29_0 tap29_0 above29_0 pll_comp"]

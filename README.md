@@ -168,7 +168,9 @@ Both create a Python environment in `build/venv` with NumPy, SciPy, Matplotlib,
 pytest and cocotb from PyPI, and install Icarus Verilog from the Debian packages
 where it is missing. `make signoff` runs the sign-off, and `make osc`,
 `make pump`, `make pfd`, `make model` and `make jitter` run single benches at one
-corner (`CORNER=ss_0p665V_125C` picks another). `make logic` runs the logic's
+corner (`CORNER=ss_0p665V_125C` picks another). `make precharge-comparator`
+runs the precharge bench with the clocked comparator on every case, which needs
+steps of 10 ps and stays outside CI. `make logic` runs the logic's
 self-checking bench around the model at the three corners, and `make flow` takes
 the logic through the stock OpenROAD flow and draws `doc/logic_layout.png`.
 
