@@ -38,7 +38,7 @@ SPUR_CYCLES = 8           # cycles of that run held at the lock phase, for the s
 CHECK_ERROR = 60e-12      # reference moved ahead of the feedback after them
 STEP_AFTER = 0.3e-9       # vctrl read this long after an edge, once the pump pulses end
 COMPARATOR_READ = 0.5e-9  # vctrl against the tap this long after a reference edge, as the comparator samples it
-COMPARATOR_LEAST = 2e-3   # cycles nearer the tap than this are not judged, twice the comparator's offset limit
+COMPARATOR_LEAST = 1e-3   # cycles nearer the tap than this are not judged, the comparator's offset limit
 # The open-loop runs need one divider edge after 5 ns, so they run for more than a divider
 # period beyond it. At tt the ring's frequency over 3 to 8 ns matched that over 3 to 12 ns
 # within 2 ppm (schematic).

@@ -18,7 +18,7 @@ RUN = 1000e-9
 STEP = "0.5n"
 # The clocked comparator stops ngspice with a time step too small within a few cycles at 20 ps
 # and above (comparator alone, tt, schematic), so decks that carry it run at 10 ps, about
-# a hundred times the CPU.
+# sixty times the CPU, and stay outside CI.
 COMPARATOR_STEP = "10p"
 RUN_FOLDER = Path("/tmp/pump")
 CELLS = ["pll_bias", "pll_taps", "pll_pump", "pll_filter"]

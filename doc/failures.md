@@ -646,3 +646,21 @@ only the decks that move it carry, a machine-wide bound on ngspice runs
 across the benches of one sign-off, a cheaper tracking stage in the
 oscillator bench, and a logic bench whose plant costs less per simulated
 reference cycle. None of these was tried in this run.
+
+## 47. Comparator in the precharge deck
+
+The tracking comparator is clocked on the reference, which keeps running while
+the tap buffer forces vctrl, so it belongs in the precharge deck. With it on
+each case, ngspice stopped with a time step too small at the comparator's
+first clock edge with steps of up to 0.5 ns (the whole deck) and of up to
+100 ps and 50 ps (the comparator and taps alone), and within a few cycles
+with steps of up to 20 ps (either deck) at tt (schematic). At 10 ps one case took 450 s of CPU, against 270 s for the same
+case without the comparator and 30 s for all four cases at 0.5 ns, so the
+whole deck with it would cost about 1800 s a corner.
+
+The comparator changes little. While vctrl is far from the tap, its input
+capacitors pull the tap node by up to 7.9 mV, and the settling from 0 V to
+tap 29 took 279.0 ns against 276.3 ns, and from vdd to tap 2 272.9 ns against
+272.2 ns (tt, schematic, both at 10 ps). The CI's precharge bench therefore runs
+without the comparator, and `make precharge-comparator` runs it with the
+comparator on every case.
