@@ -199,10 +199,10 @@ def buffer_voltage(start_v, final_v, seconds):
 # ----------------------------------------------------------------------------
 
 # Tracking DAC: ib_vco is TRK_BASE + trk units, so that the nominal code
-# gives the calibrated current, code 0 gives 60% of it and the top code 170%
-TRK_BITS    = 8
-TRK_NOMINAL = 93
-TRK_BASE    = 139
+# gives the calibrated current, code 0 gives half of it and the top code 1.83 times
+TRK_BITS    = 9
+TRK_NOMINAL = 192
+TRK_BASE    = 192
 
 
 def bias_ratio(trk):

@@ -15,9 +15,13 @@ CODE_RANGE = (1, 127)
 # Re-trim: the count at the target over the window, and the rule's constants
 TARGET_COUNT = 4096
 HALF_STEP    = 2
-GAIN_SHIFT   = 3
+GAIN_SHIFT   = 2
 ROUNDS       = 8
 SIZE_LIMIT   = (1 << 11) - 1
+
+# Integrator and modulator of the RTL tracker: one DAC step in 2^FRACTION_BITS cycles
+FRACTION_BITS = 10
+DITHER_CYCLES = 16
 
 
 def _level(level):
