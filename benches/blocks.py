@@ -236,14 +236,20 @@ def step_ends(steps, vdd, warm_ns=WARM_NS, window_ns=WINDOW_NS):
     return ends
 
 
-def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS):
+def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS, code=ngspice.TRACK_NOMINAL):
     """The oscillator bench's deck with the band code and vctrl stepped through (band, vctrl) pairs.
 
     The ring starts at the first pair and keeps running, so that its bias nodes leave the start-up
-    transient once and not at every point.
+    transient once and not at every point. The tracking DAC is held at code from the operating
+    point on, so the ring's bias low-pass starts settled there.
     """
     bands = [band for band, _ in steps]
     text = osc.band_deck(corner, bands[0], [steps[0][1]], stem)
+    if code != ngspice.TRACK_NOMINAL:
+        nominal = ngspice.tracking_ties(level=corner.vdd)
+        if text.count(nominal) != 1:
+            raise ngspice.SimulationError("the oscillator deck's tracking ties were not found")
+        text = text.replace(nominal, ngspice.tracking_ties(code, level=corner.vdd))
     sources = {"Vctrl_src": ("ctrl_src", [voltage for _, voltage in steps])}
     for bit in range(4):
         sources[f"Vb{bit}"] = (f"b{bit}_src", [((band >> bit) & 1) * corner.vdd for band in bands])
@@ -264,14 +270,15 @@ def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS):
     return text
 
 
-def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS):
+def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS,
+                          code=ngspice.TRACK_NOMINAL):
     """Settled ring frequency (Hz) at each (band, vctrl) pair, from the last window_ns of its step."""
     steps = list(steps)
     if not steps:
         raise ValueError("no ring settings")
     ends = step_ends(steps, corner.vdd, window_ns=window_ns)
     path = Path(folder) / stem
-    ngspice.run(staircase_deck(corner, steps, stem, ends, step_ps), path, stem)
+    ngspice.run(staircase_deck(corner, steps, stem, ends, step_ps, code), path, stem)
     time, columns = ngspice.table(path / f"{stem}.dat", ["out"])
     # ngspice can write a time point twice at a source's breakpoint
     keep = np.concatenate(([True], np.diff(time) > 0))

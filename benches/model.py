@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from benches import blocks, measure, ngspice, noise, osc, pump
-from model import calibration, jitter, loop, plant
+from model import calibration, drift as tracked_drift, jitter, loop, plant
 
 RATIOS           = tuple(range(24, 32))
 CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
@@ -423,6 +423,15 @@ WINDOW_EDGE_V      = 0.15
 # the temperature pushing by -0.5%.
 PUSH_WINDOW_NS     = 1.0
 
+# The DAC's answer is run at code 64 (ib_vco x 2/3), just beyond what the ramps into the fast end
+# need, and at codes 352 and 511 (x 1.42 and x 1.83). The ring's answer bends over upward: at
+# 0.665 V and 125 C a line in log ib_vco from the nominal code to code 511 read the ring at code
+# 352 1.0 to 1.7% slow, and one to code 64 read code 128 at 0.735 V and -40 C 0.1 to 0.5% slow
+# (tt, schematic). Below the nominal code the ring slows to 4.44 GHz at tap 0 (code 0 at 0.665 V
+# and -40 C), and 1 ns then holds too few edges, so those runs take a 2 ns window.
+DRIFT_CODES        = (64, 352, 2 ** ngspice.TRACK_BITS - 1)
+SLOW_WINDOW_NS     = 2.0
+
 
 def drift_conditions(corner):
     """The corner's process at every pairing of the temperature and supply extremes."""
@@ -449,6 +458,32 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, ste
     nominal = np.array(rows[0])
     pushes = {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], rows[1:])}
     return np.array(voltages), pushes, nominal
+
+
+def response_runs(corner, codes=DRIFT_CODES):
+    """(condition, code) of every staircase with the tracking DAC off its nominal code."""
+    return [(condition, code) for condition in drift_conditions(corner) for code in codes]
+
+
+def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAIRCASE_STEP_PS):
+    """The ring's frequencies at DRIFT_TAPS at a drift condition with the tracking DAC at code.
+
+    The staircase runs on the pushing runs' voltages, so that its ratio to the pushing run of the
+    same condition is the ring's answer to the code alone.
+    """
+    steps = [(band, plant.tap_voltage(tap, corner.vdd)) for tap in DRIFT_TAPS]
+    window_ns = PUSH_WINDOW_NS if code > ngspice.TRACK_NOMINAL else SLOW_WINDOW_NS
+    stem = f"trk_{condition.temp:g}C_{condition.vdd:g}V_{code}".replace(".", "p").replace("-", "m")
+    return np.array(blocks.staircase_frequencies(condition, Path(folder) / "drift", steps, stem, window_ns, step_ps,
+                                                 code))
+
+
+def tracking_responses(corner, folder, band, workers=WORKERS):
+    """tracking_response at every run of response_runs, workers at a time."""
+    runs = response_runs(corner)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(lambda run: tracking_response(corner, folder, band, *run), runs))
+    return dict(zip(runs, rows))
 
 
 class DriftedRing:
@@ -523,6 +558,73 @@ def drift_failures(corner, ring, band, push_voltages, pushes, ratios=RATIOS, loc
     """Cases of drift_cases that cannot hold lock, or wake, and the number of cases."""
     found = [held for *_, held in drift_cases(corner, ring, band, push_voltages, pushes, ratios, lock_taps)]
     return found.count(False), len(found)
+
+
+def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
+    """The model's ring over the drift square from the measured runs.
+
+    The band's curve comes from every run of it at the corner, and each condition's answer to the
+    DAC from its end-code runs over its pushing run.
+    """
+    points = sorted((plant.tap_voltage(tap, corner.vdd), value) for (item, tap), value in ring.frequencies.items()
+                    if item == band)
+    voltages, frequencies = zip(*points)
+    middles = {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
+    square = {}
+    for condition, push in pushes.items():
+        row = np.asarray(push) * np.asarray(nominal)
+        codes = {code: np.asarray(found) / row for (item, code), found in responses.items() if item == condition}
+        square[(condition.vdd, condition.temp)] = {"push": push, "codes": codes}
+    try:
+        return tracked_drift.SquareRing(voltages, frequencies, middles, band, push_voltages, square)
+    except tracked_drift.DriftError as error:
+        raise BenchError(f"drift tables: {error}") from error
+
+
+def tracked_cases(model_ring, corner, ratios=RATIOS, lock_taps=LOCK_TAPS, k=calibration.K):
+    """Cases of drift_hold at every corner of the square, and those whose calibration fails there."""
+    conditions = [(item.vdd, item.temp) for item in drift_conditions(corner)]
+    cases, failed = [], []
+    for start in conditions:
+        end = next(item for item in conditions if item[0] != start[0] and item[1] != start[1])
+        for ratio in ratios:
+            try:
+                cases.append(tracked_drift.ratio_case(model_ring, start, end, ratio, k))
+            except calibration.CalibrationError as error:
+                failed.append((f"N = {ratio}", start, end, f"calibration failed, {error}"))
+        for tap in lock_taps:
+            try:
+                cases.append(tracked_drift.tap_case(model_ring, start, end, tap, max(ratios), k))
+            except calibration.CalibrationError as error:
+                failed.append((f"tap {tap}", start, end, f"the code rule fails at the tap, {error}"))
+    return cases, failed
+
+
+def print_tracked(cases, failed):
+    """A line for every failing case of drift_hold and one for the range of the passing end points."""
+    def where(point):
+        return f"{point[0]:g} V {point[1]:g} C"
+
+    for name, start, end, reason in failed:
+        print(f"# drift tracked: {name} calibrated at {where(start)}, ramp to {where(end)}: {reason}")
+    for case in cases:
+        if not case.reasons:
+            continue
+        figures = case.figures
+        loop_text = ""
+        if figures.get("crossover_mhz") is not None:
+            loop_text = (f", code {case.code} -> {figures['code_end']}, crossover {figures['crossover_mhz']:.2f} MHz, "
+                         f"margin {figures['margin_deg']:.1f} deg, KVCO x{figures['kvco_ratio']:.2f}")
+        rounds = f", re-trim rounds {figures.get('rounds_end', '-')}/{figures.get('rounds_back', '-')}"
+        print(f"# drift tracked: {case.name} band {case.band} tap {case.tap} calibrated at {where(case.start)}, "
+              f"ramp to {where(case.end)}: {'; '.join(case.reasons)}; worst vctrl {figures['worst_mv']:+.1f} mV "
+              f"from tap s, trk {figures['trk_end']:.1f} at the end{loop_text}{rounds}")
+    found = tracked_drift.passing_range(cases)
+    if found is None:
+        print("# drift tracked: no case passes")
+    else:
+        print(f"# drift tracked: {len(cases) - tracked_drift.failures(cases)} of {len(cases) + len(failed)} cases pass, "
+              f"end-point crossover {found[0]:.2f} to {found[1]:.2f} MHz, margin {found[2]:.1f} to {found[3]:.1f} deg")
 
 
 def pushing_per_step(pushes, supplies=DRIFT_SUPPLIES, temperatures=DRIFT_TEMPERATURES):
@@ -653,6 +755,8 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     middle_code = codes[len(codes) // 2]
     transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
     pushing_job = pool.submit(pushing, corner, folder, band, workers)
+    ngspice.announce("tracking DAC codes over the drift square", 380)
+    responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 100)
     sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
@@ -721,6 +825,17 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
                                 for vdd in DRIFT_SUPPLIES]) * 100
     print(f"# drift: {drift} of {drift_cases_run} cases lose lock or cannot wake")
 
+    # drift with the tracker, on the runs at the DAC's codes
+    model_ring = square_ring(corner, ring, band, push_voltages, pushes, nominal, responses_job.result())
+    cases, failed = tracked_cases(model_ring, corner, k=arguments.k)
+    unit_gain = pump_gain(transfer, currents, transfer["code"], transfer["vctrl"])[0] / transfer["code"]
+    template = parameters[top].replace(i0=unit_gain * transfer["code"])
+    try:
+        tracked_drift.run_cases(model_ring, cases, blocks.bias_tau_s(corner), template, unit_gain, corner.vdd)
+    except tracked_drift.DriftError as error:
+        raise BenchError(f"drift with the tracker: {error}") from error
+    print_tracked(cases, failed)
+
     figures = {
         "bandwidth_min_mhz":    low / 1e6,
         "bandwidth_max_mhz":    high / 1e6,
@@ -737,6 +852,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
         "divider_delay_ps":     woken["divider_delay_s"] * 1e12,
         "ring_restart_ns":      woken["restart_s"] * 1e9,
         "drift_lock_failures":  drift,
+        "drift_failures":       tracked_drift.failures(cases) + len(failed),
         "pushing_supply_pct":   supply_push,
         "pushing_temp_pct":     temperature_push,
     }
