@@ -288,7 +288,7 @@ def ramp(ring, cases, tau_s, ramp_s=RAMP_S, offset_v=0.0, step_cycles=tracker.DI
     targets = np.log([case.target_hz for case in cases])
     start = np.array([case.start for case in cases], dtype=float)
     end = np.array([case.end for case in cases], dtype=float)
-    taps = np.array([case.tap for case in cases])
+    fractions = np.array([plant.tap_voltage(case.tap, 1.0) for case in cases])
 
     vctrl = np.empty(count)
     for index, case in enumerate(cases):
@@ -315,9 +315,9 @@ def ramp(ring, cases, tau_s, ramp_s=RAMP_S, offset_v=0.0, step_cycles=tracker.DI
 
         # lock voltage
         value, slope = ring.evaluate(offsets, vctrl, vdd, temp, filtered)
-        moving = active & (slope > 0)
-        vctrl = np.where(moving, vctrl - (value - targets) / np.where(slope > 0, slope, 1.0), vctrl)
-        tap_v = vdd * (0.15 / 0.70 + (0.40 / 0.70) * taps / (plant.TAPS - 1))
+        rising = active & (slope > 0)
+        vctrl = np.where(rising, vctrl - (value - targets) / np.where(slope > 0, slope, 1.0), vctrl)
+        tap_v = vdd * fractions
         worst = np.where(active & (np.abs(vctrl - tap_v) > np.abs(worst)), vctrl - tap_v, worst)
         above = vctrl > tap_v + offset_v
 
@@ -371,6 +371,7 @@ def wake(ring, case, condition, level):
     if found is not None and abs(found - tap_v) <= WAKE_REACH_TAPS * tap_step:
         return True, "", 0, level
 
+    # Each round waits four bias time constants at ss, so its count is taken on the settled code.
     def count(code):
         frequency = ring.frequency(case.band, tap_v, vdd, temp, code)
         return min(math.floor(tracker.TARGET_COUNT * frequency / case.target_hz + 0.5), (1 << COUNT_BITS) - 1)

@@ -171,7 +171,7 @@ def test_tracker_worst_offset_keeps_its_sign_both_ways():
     model = ring()
     down, up = case(start=FAST, end=SLOW), case(start=SLOW, end=FAST)
     for cases in ([down, up], [up, down]):
-        track = drift.ramp(model, cases, TAU_S, ramp_s=0.5e-3)
+        track = drift.ramp(model, cases, TAU_S, ramp_s=0.5e-3, step_cycles=64)
         worst = dict(zip([item.start for item in cases], track.worst_v))
         # a slowing ring pushes vctrl above the tap, a faster one below it
         assert worst[FAST] > 0 and worst[SLOW] < 0
@@ -188,8 +188,8 @@ def test_a_drift_beyond_the_dac_stops_at_its_end():
     model = ring(pushes=pushes)
     start = model.frequency(4, plant.tap_voltage(16, FAST[0]), *FAST, plant.TRK_NOMINAL)
     item = drift.Case("tap 16", 4, 16, 32, 31, start, FAST, SLOW)
-    # slow enough that the integrator keeps up until the DAC runs out
-    track = drift.ramp(model, [item], TAU_S, ramp_s=2e-3)
+    # slow enough that the integrator keeps up until the DAC runs out, in steps of four modulator periods
+    track = drift.ramp(model, [item], TAU_S, ramp_s=2e-3, step_cycles=64)
     assert "top end" in track.lost[0]
     assert track.level[0] == drift.TOP
 

@@ -12,6 +12,7 @@ from benches import blocks
 from benches import model as bench
 from benches.model import BenchError
 from model import calibration, loop, plant
+from model import drift as tracked_drift
 
 CORNER = ngspice.Corner("tt_0p70V_25C", "tt", 0.70, 25.0)
 STEP_V = plant.tap_voltage(1, 0.70) - plant.tap_voltage(0, 0.70)
@@ -446,6 +447,77 @@ def test_pushing_is_each_condition_over_the_corner(monkeypatch):
         row = condition.vdd / 0.70 * (1 + 0.001 * condition.temp) * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS))
         assert ratio == pytest.approx(row / nominal)
     assert seen == [(f"drift{index}", bench.PUSH_WINDOW_NS) for index in range(5)]
+
+
+def answer(condition, code):
+    """A ring that follows ib_vco to the power 0.4 and the supply in proportion, at every drift tap."""
+    ratio = float(tracked_drift.current_ratio(code)) ** 0.4
+    return condition.vdd / 0.70 * ratio * 7e9 * (1 + 0.01 * np.arange(len(bench.DRIFT_TAPS)))
+
+
+def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
+    seen = []
+
+    def fake(corner, folder, steps, stem, window_ns, step_ps, code):
+        seen.append((stem, window_ns, code))
+        assert [voltage for _, voltage in steps] == pytest.approx(
+            [plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
+        return list(answer(corner, code))
+
+    monkeypatch.setattr(blocks, "staircase_frequencies", fake)
+    found = bench.tracking_responses(CORNER, "/nonexistent", 4, workers=1)
+    assert len(found) == 4 * len(bench.DRIFT_CODES) == len({stem for stem, _, _ in seen})
+    for (condition, code), row in found.items():
+        assert row == pytest.approx(answer(condition, code))
+    windows = {code: window for _, window, code in seen}
+    assert windows == {64: bench.SLOW_WINDOW_NS, 352: bench.PUSH_WINDOW_NS, 511: bench.PUSH_WINDOW_NS}
+
+
+def test_staircase_deck_sets_the_tracking_code():
+    steps = [(4, 0.30), (4, 0.35)]
+    ends = blocks.step_ends(steps, 0.70)
+    text = blocks.staircase_deck(CORNER, steps, "x", ends, code=64)
+    assert "Vtrk6 trk6_level 0 0.7" in text and "Vtrk7 trk7_level 0 0\n" in text
+    assert text.count("_level 0 0.7") == 1
+    nominal = blocks.staircase_deck(CORNER, steps, "x", ends)
+    assert nominal.count("_level 0 0.7") == bin(ngspice.TRACK_NOMINAL).count("1")
+
+
+def square_runs(ring):
+    voltages, pushes = ratiometric(ring)
+    nominal = np.array([ring.frequencies[(4, tap)] for tap in bench.DRIFT_TAPS])
+    responses = {(condition, code): pushes[condition] * nominal * float(tracked_drift.current_ratio(code)) ** 0.4
+                 for condition in pushes for code in bench.DRIFT_CODES}
+    return voltages, pushes, nominal, responses
+
+
+def test_square_ring_reads_the_runs():
+    ring = calibrated_ring()
+    voltages, pushes, nominal, responses = square_runs(ring)
+    model = bench.square_ring(CORNER, ring, 4, voltages, pushes, nominal, responses)
+    for condition, push in pushes.items():
+        for code in (64, 192, 300, 511):
+            expected = nominal[3] * push[3] * float(tracked_drift.current_ratio(code)) ** 0.4
+            assert model.frequency(4, voltages[3], condition.vdd, condition.temp, code) == pytest.approx(expected)
+    del responses[next(iter(responses))]
+    with pytest.raises(BenchError):
+        bench.square_ring(CORNER, ring, 4, voltages, pushes, nominal, responses)
+
+
+def test_tracked_cases_of_a_ratiometric_ring(capsys):
+    ring = calibrated_ring()
+    model = bench.square_ring(CORNER, ring, 4, *square_runs(ring))
+    cases, failed = bench.tracked_cases(model, CORNER)
+    assert len(cases) + len(failed) == CASES
+    starts = {case.start for case in cases}
+    assert starts == {(condition.vdd, condition.temp) for condition in bench.drift_conditions(CORNER)}
+    for case in cases:
+        assert case.end[0] != case.start[0] and case.end[1] != case.start[1]
+    tracked_drift.run_cases(model, cases, 2.5e-6, parameters(), 1.4e-6, 0.70)
+    bench.print_tracked(cases, failed)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == tracked_drift.failures(cases) + len(failed) + 1
+    assert lines[-1].startswith("# drift tracked: ")
 
 
 def test_pushing_per_step_of_a_power_law():
