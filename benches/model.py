@@ -424,13 +424,15 @@ WINDOW_EDGE_V      = 0.15
 PUSH_WINDOW_NS     = 1.0
 
 # The DAC's answer is run at code 64 (ib_vco x 2/3), just beyond what the ramps into the fast end
-# need, and at codes 352 and 511 (x 1.42 and x 1.83). The ring's answer bends over upward: at
-# 0.665 V and 125 C a line in log ib_vco from the nominal code to code 511 read the ring at code
-# 352 1.0 to 1.7% slow, and one to code 64 read code 128 at 0.735 V and -40 C 0.1 to 0.5% slow
-# (tt, schematic). Below the nominal code the ring slows to 4.44 GHz at tap 0 (code 0 at 0.665 V
-# and -40 C), and 1 ns then holds too few edges, so those runs take a 2 ns window.
+# need, and at codes 352 and 511 (x 1.42 and x 1.83), over the taps that stored and lock taps
+# reach. The ring's answer bends over upward: at 0.665 V and 125 C a line in log ib_vco from the
+# nominal code to code 511 read the ring at code 352 1.0 to 1.7% slow, and one to code 64 read
+# code 128 at 0.735 V and -40 C 0.1 to 0.5% slow (tt, schematic). Below the nominal code the ring
+# slows to 5.43 GHz at tap 4 (code 64 at 0.665 V and -40 C), where 1 ns holds five edges at most,
+# so those runs take a 1.5 ns window.
 DRIFT_CODES        = (64, 352, 2 ** ngspice.TRACK_BITS - 1)
-SLOW_WINDOW_NS     = 2.0
+CODE_TAPS          = (4, 8, 16, 24, 28)
+SLOW_WINDOW_NS     = 1.5
 
 
 def drift_conditions(corner):
@@ -466,12 +468,12 @@ def response_runs(corner, codes=DRIFT_CODES):
 
 
 def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAIRCASE_STEP_PS):
-    """The ring's frequencies at DRIFT_TAPS at a drift condition with the tracking DAC at code.
+    """The ring's frequencies at CODE_TAPS at a drift condition with the tracking DAC at code.
 
     The staircase runs on the pushing runs' voltages, so that its ratio to the pushing run of the
     same condition is the ring's answer to the code alone.
     """
-    steps = [(band, plant.tap_voltage(tap, corner.vdd)) for tap in DRIFT_TAPS]
+    steps = [(band, plant.tap_voltage(tap, corner.vdd)) for tap in CODE_TAPS]
     window_ns = PUSH_WINDOW_NS if code > ngspice.TRACK_NOMINAL else SLOW_WINDOW_NS
     stem = f"trk_{condition.temp:g}C_{condition.vdd:g}V_{code}".replace(".", "p").replace("-", "m")
     return np.array(blocks.staircase_frequencies(condition, Path(folder) / "drift", steps, stem, window_ns, step_ps,
@@ -571,12 +573,14 @@ def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
     voltages, frequencies = zip(*points)
     middles = {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
     square = {}
+    columns = [DRIFT_TAPS.index(tap) for tap in CODE_TAPS]
     for condition, push in pushes.items():
-        row = np.asarray(push) * np.asarray(nominal)
+        row = (np.asarray(push) * np.asarray(nominal))[columns]
         codes = {code: np.asarray(found) / row for (item, code), found in responses.items() if item == condition}
         square[(condition.vdd, condition.temp)] = {"push": push, "codes": codes}
     try:
-        return tracked_drift.SquareRing(voltages, frequencies, middles, band, push_voltages, square)
+        return tracked_drift.SquareRing(voltages, frequencies, middles, band, push_voltages, square,
+                                        np.asarray(push_voltages)[columns])
     except tracked_drift.DriftError as error:
         raise BenchError(f"drift tables: {error}") from error
 
@@ -623,8 +627,10 @@ def print_tracked(cases, failed):
     if found is None:
         print("# drift tracked: no case passes")
     else:
+        offsets = [case.figures["worst_mv"] for case in cases if not case.reasons]
         print(f"# drift tracked: {len(cases) - tracked_drift.failures(cases)} of {len(cases) + len(failed)} cases pass, "
-              f"end-point crossover {found[0]:.2f} to {found[1]:.2f} MHz, margin {found[2]:.1f} to {found[3]:.1f} deg")
+              f"end-point crossover {found[0]:.2f} to {found[1]:.2f} MHz, margin {found[2]:.1f} to {found[3]:.1f} deg, "
+              f"worst vctrl {min(offsets):+.1f} to {max(offsets):+.1f} mV from tap s")
 
 
 def pushing_per_step(pushes, supplies=DRIFT_SUPPLIES, temperatures=DRIFT_TEMPERATURES):

@@ -91,14 +91,15 @@ class SquareRing:
     Both are taken bilinearly inside the square.
     """
 
-    def __init__(self, voltages, frequencies, middles, band, push_voltages, square):
+    def __init__(self, voltages, frequencies, middles, band, push_voltages, square, code_voltages=None):
         voltages = _positive_array("voltages", voltages)
         frequencies = _positive_array("frequencies", frequencies)
         push_voltages = _positive_array("pushing voltages", push_voltages)
+        code_voltages = push_voltages if code_voltages is None else _positive_array("code voltages", code_voltages)
         if voltages.size != frequencies.size or np.any(np.diff(voltages) <= 0):
             raise DriftError("the band's curve needs rising voltages with one frequency each")
-        if np.any(np.diff(push_voltages) <= 0):
-            raise DriftError("the pushing voltages must rise")
+        if np.any(np.diff(push_voltages) <= 0) or np.any(np.diff(code_voltages) <= 0):
+            raise DriftError("the pushing voltages and the code runs' voltages must rise")
         if not isinstance(middles, dict) or band not in middles:
             raise DriftError(f"the middle-tap frequencies must include band {band}")
         for key, value in middles.items():
@@ -119,7 +120,7 @@ class SquareRing:
         self.pushes, self.segments = [], []
         for temp in self.temperatures:
             for vdd in self.supplies:
-                self._corner(square[(vdd, temp)], push_voltages, (vdd, temp))
+                self._corner(square[(vdd, temp)], push_voltages, code_voltages, (vdd, temp))
         self.rows = np.array(self.rows)
         self.push_rows = np.array(self.pushes)
         flat = [(corner,) + segment for corner, segments in enumerate(self.segments) for segment in segments]
@@ -130,7 +131,7 @@ class SquareRing:
         self.rows += [values, slopes]
         return len(self.rows) - 2
 
-    def _corner(self, item, push_voltages, where):
+    def _corner(self, item, push_voltages, code_voltages, where):
         try:
             push = _positive_array(f"pushing at {where}", item["push"])
             codes = dict(item["codes"])
@@ -147,17 +148,17 @@ class SquareRing:
                            key=lambda code: abs(code - plant.TRK_NOMINAL))
             if not found:
                 raise DriftError(f"{where} needs a code {'above' if side > 0 else 'below'} the nominal code")
-            last_x, last_ratio = 0.0, np.zeros(push_voltages.size)
+            last_x, last_ratio = 0.0, np.zeros(code_voltages.size)
             for position, code in enumerate(found):
                 if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= TOP:
                     raise DriftError(f"{code!r} is not a DAC code")
                 ratio = _positive_array(f"answer to code {code} at {where}", codes[code])
-                if ratio.size != push_voltages.size:
+                if ratio.size != code_voltages.size:
                     raise DriftError(f"the answer to code {code} at {where} needs one ratio at each voltage")
                 here_x = abs(math.log(float(current_ratio(code))))
                 slope = (np.log(ratio) - last_ratio) / (here_x - last_x)
                 upper = math.inf if position == len(found) - 1 else here_x
-                segments.append((side, last_x, upper, self._add(*_table(push_voltages, slope, self.grid,
+                segments.append((side, last_x, upper, self._add(*_table(code_voltages, slope, self.grid,
                                                                          continued=False))))
                 last_x, last_ratio = here_x, np.log(ratio)
         self.segments.append(segments)

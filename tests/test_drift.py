@@ -131,6 +131,24 @@ def test_ring_refuses_garbled_tables(change):
                          [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS], data)
 
 
+def test_ring_takes_the_code_runs_on_their_own_taps():
+    taps = (4, 16, 28)
+    data = square(size=len(taps))
+    for key in data:
+        data[key]["push"] = [PUSHES[key]] * len(PUSH_TAPS)
+    voltages = [plant.tap_voltage(tap, VDD) for tap in range(plant.TAPS)]
+    model = drift.SquareRing(voltages, [band_frequency(v) for v in voltages], {4: 7.75e9}, 4,
+                             [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS], data,
+                             [plant.tap_voltage(tap, VDD) for tap in taps])
+    v = plant.tap_voltage(20, VDD)
+    expected = band_frequency(v) * PUSHES[SLOW] * float(drift.current_ratio(400)) ** EXPONENT
+    assert model.frequency(4, v, *SLOW, 400) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(drift.DriftError):
+        drift.SquareRing(voltages, [band_frequency(v) for v in voltages], {4: 7.75e9}, 4,
+                         [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS], square(),
+                         [plant.tap_voltage(tap, VDD) for tap in taps])
+
+
 def test_ring_refuses_a_garbled_curve():
     push_voltages = [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS]
     with pytest.raises(drift.DriftError):

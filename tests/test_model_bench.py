@@ -452,7 +452,7 @@ def test_pushing_is_each_condition_over_the_corner(monkeypatch):
 def answer(condition, code):
     """A ring that follows ib_vco to the power 0.4 and the supply in proportion, at every drift tap."""
     ratio = float(tracked_drift.current_ratio(code)) ** 0.4
-    return condition.vdd / 0.70 * ratio * 7e9 * (1 + 0.01 * np.arange(len(bench.DRIFT_TAPS)))
+    return condition.vdd / 0.70 * ratio * 7e9 * (1 + 0.01 * np.arange(len(bench.CODE_TAPS)))
 
 
 def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
@@ -461,7 +461,7 @@ def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
     def fake(corner, folder, steps, stem, window_ns, step_ps, code):
         seen.append((stem, window_ns, code))
         assert [voltage for _, voltage in steps] == pytest.approx(
-            [plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
+            [plant.tap_voltage(tap, 0.70) for tap in bench.CODE_TAPS])
         return list(answer(corner, code))
 
     monkeypatch.setattr(blocks, "staircase_frequencies", fake)
@@ -486,7 +486,9 @@ def test_staircase_deck_sets_the_tracking_code():
 def square_runs(ring):
     voltages, pushes = ratiometric(ring)
     nominal = np.array([ring.frequencies[(4, tap)] for tap in bench.DRIFT_TAPS])
-    responses = {(condition, code): pushes[condition] * nominal * float(tracked_drift.current_ratio(code)) ** 0.4
+    columns = [bench.DRIFT_TAPS.index(tap) for tap in bench.CODE_TAPS]
+    responses = {(condition, code): (pushes[condition] * nominal)[columns]
+                 * float(tracked_drift.current_ratio(code)) ** 0.4
                  for condition in pushes for code in bench.DRIFT_CODES}
     return voltages, pushes, nominal, responses
 
