@@ -278,7 +278,8 @@ def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step
         raise ValueError("no ring settings")
     ends = step_ends(steps, corner.vdd, window_ns=window_ns)
     path = Path(folder) / stem
-    ngspice.run(staircase_deck(corner, steps, stem, ends, step_ps, code), path, stem)
+    # Some decks miss the operating point at -40 C (code 352 from tap 4 at 0.665 V, tt), which the next shunt finds
+    pfd.run_shunted(staircase_deck(corner, steps, stem, ends, step_ps, code), path, stem)
     time, columns = ngspice.table(path / f"{stem}.dat", ["out"])
     # ngspice can write a time point twice at a source's breakpoint
     keep = np.concatenate(([True], np.diff(time) > 0))
