@@ -424,14 +424,16 @@ WINDOW_EDGE_V      = 0.15
 PUSH_WINDOW_NS     = 1.0
 
 # The DAC's answer is run at code 64 (ib_vco x 2/3), just beyond what the ramps into the fast end
-# need, and at codes 352 and 511 (x 1.42 and x 1.83), over the taps that stored and lock taps
-# reach. The ring's answer bends over upward: at 0.665 V and 125 C a line in log ib_vco from the
-# nominal code to code 511 read the ring at code 352 1.0 to 1.7% slow, and one to code 64 read
-# code 128 at 0.735 V and -40 C 0.1 to 0.5% slow (tt, schematic). Below the nominal code the ring
-# slows to 5.43 GHz at tap 4 (code 64 at 0.665 V and -40 C), where 1 ns holds five edges at most,
-# so those runs take a 1.5 ns window.
+# need, and at codes 352 and 511 (x 1.42 and x 1.83). The ring's answer bends over upward: at
+# 0.665 V and 125 C a line in log ib_vco from the nominal code to code 511 read the ring at code
+# 352 1.0 to 1.7% slow, and one to code 64 read code 128 at 0.735 V and -40 C 0.1 to 0.5% slow
+# (tt, schematic). Every drift tap is run, since the end-point KVCO takes the answer's slope in
+# vctrl: without taps 8 and 24 its slope moved by up to 0.05 /V, a tenth of KVCO / f in mid-string, and
+# without taps 0 and 31 the lock taps at the other supply fell outside the runs. Below the nominal
+# code the ring slows to 5.40 GHz at tap 0 (code 64 at 0.665 V and -40 C), where 1 ns holds five
+# edges at most, so those runs take a 1.5 ns window.
 DRIFT_CODES        = (64, 352, 2 ** ngspice.TRACK_BITS - 1)
-CODE_TAPS          = (4, 8, 16, 24, 28)
+CODE_TAPS          = DRIFT_TAPS
 SLOW_WINDOW_NS     = 1.5
 
 
@@ -566,7 +568,7 @@ def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
     """The model's ring over the drift square from the measured runs.
 
     The band's curve comes from every run of it at the corner, and each condition's answer to the
-    DAC from its end-code runs over its pushing run.
+    DAC from its runs at the codes over its pushing run.
     """
     points = sorted((plant.tap_voltage(tap, corner.vdd), value) for (item, tap), value in ring.frequencies.items()
                     if item == band)
@@ -761,7 +763,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     middle_code = codes[len(codes) // 2]
     transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
     pushing_job = pool.submit(pushing, corner, folder, band, workers)
-    ngspice.announce("tracking DAC codes over the drift square", 380)
+    ngspice.announce("tracking DAC codes over the drift square", 260)
     responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 100)
