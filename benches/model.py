@@ -763,7 +763,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     middle_code = codes[len(codes) // 2]
     transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
     pushing_job = pool.submit(pushing, corner, folder, band, workers)
-    ngspice.announce("tracking DAC codes over the drift square", 260)
+    ngspice.announce("tracking DAC codes over the drift square", 330)
     responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 100)

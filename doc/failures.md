@@ -653,10 +653,11 @@ The model bench now runs the tracker on the ring over the drift square. Each
 corner of the square is run on transistors at the nominal code and at codes
 64, 352 and 511, and the tracker model steps the comparator, the integrator
 of one DAC step in 1024 cycles, the modulator, the bias low-pass, the end
-stops, the pump-code schedule and the re-trim on that ring. drift_hold fails
-in 25 of 40 cases at tt and 37 of 40 at ss (model bench, schematic). The
-passing cases end at 8.95 to 11.91 MHz and 52.5 to 55.3° at tt and at 8.02
-to 8.18 MHz and 55.6 to 55.8° at ss.
+stops, the pump-code schedule and the re-trim on that ring. The twelve runs
+at the DAC's codes take about 330 s of CPU a corner. drift_hold fails in 24
+of 40 cases at tt and 37 of 40 at ss (model bench, schematic). The passing
+cases end at 8.47 to 11.91 MHz and 52.5 to 55.5° at tt and at 8.02 to
+8.17 MHz and 55.6 to 55.8° at ss.
 
 Causes, as measured:
 
@@ -666,21 +667,22 @@ Causes, as measured:
   7.47 to 7.49 GHz (stored pushing table of tt, schematic). On the diagonal
   from 0.665 V −40 °C to 0.735 V 125 °C the code falls to 0.48 to 0.6 of its
   calibrated value while KVCO stays within 0.62 to 1.27 of it, so every such
-  case ends at 3.9 to 7.5 MHz. The other way the code rises 1.8 to 2.1-fold
-  and the loop ends at 13.7 to 21.4 MHz with 34.8 to 50.1° (both corners).
+  case ends at 3.9 to 7.5 MHz. The other way the code rises 1.7 to 2.1-fold
+  and the loop ends at 13.7 to 21.4 MHz with 34.8 to 50.1°, except at tap 4,
+  where KVCO falls to 0.36 to 0.52 and the loop ends at 5.6 to 7.8 MHz.
 - On the main diagonal toward 0.735 V −40 °C the single exponent cuts the code
   too far at ss, where KVCO rises only 1.8 to 2.1-fold for 0.59 to 0.69 of
   ib_vco, and those cases end at 3.1 to 7.9 MHz. At tt the ratio cases stay
   within the limits there, and the lock taps end at 6.1 and 6.9 MHz.
 - Toward 0.665 V 125 °C the integrator's 244 steps a millisecond fall behind.
-  At tt tap 28 lags 37 mV and leaves the window after 571 µs. At ss vctrl lags
+  At tt the ratio cases lag up to 67 mV (five taps) and stay inside the
+  window, but tap 28 lags 37 mV and leaves it after 571 µs. At ss vctrl lags
   up to 204 mV, half of the cases leave the window, and in the rest the
   re-trim at the end point runs to code 500 to 511 without converging, since
   the ring needs more than the DAC's upward range there.
 - The re-trim halves its gain at the first crossing, so after a drift across
   the whole square in standby it closes about half of the error a round and
-  does not come within two counts in eight rounds (2 cases at tt and 1 at
-  ss).
+  does not come within two counts in eight rounds (1 case at tt and 1 at ss).
 - The code rule's floor fails at tap 4 at 0.665 V −40 °C (8 inner − outer of
   1060 at tt and 709 at ss against 1300), since the band's curve is flat there.
 
