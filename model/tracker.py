@@ -19,7 +19,7 @@ GAIN_SHIFT   = 2
 ROUNDS       = 8
 SIZE_LIMIT   = (1 << 11) - 1
 
-# Integrator and modulator of the RTL tracker
+# Integrator and modulator of the RTL tracker: one DAC step in 2^FRACTION_BITS cycles
 FRACTION_BITS = 10
 DITHER_CYCLES = 16
 
