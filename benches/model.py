@@ -737,13 +737,13 @@ def main(argv=None):
 
 def measure_and_judge(arguments, corner, folder, workers, pool, start):
     """Block runs at the corner, each started as soon as what it needs is known, then the loop figures."""
-    ngspice.announce("PFD timing", 15)
+    ngspice.announce("PFD timing", 10)
     timing_job = pool.submit(blocks.pfd_timing, corner, folder)
 
     # ring, calibration and lock points
     # The runs one tap either side of the stored taps start as soon as every stored tap is known,
     # beside the slope taps' pass.
-    ngspice.announce("ring calibration and the runs around the stored taps", 430)
+    ngspice.announce("ring calibration and the runs around the stored taps", 500)
     ring = Ring(corner, folder / "ring", workers)
     early = []
 
@@ -761,7 +761,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     codes = sorted({result["code"] for result in good.values()})
     # The share of the DC current that a train of pulses carries moves little with the code (95.0% at
     # code 23 and 95.5% at code 28 at tt, schematic), so the transfer is run at the middle code alone.
-    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 290)
+    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 260)
     restart_job = pool.submit(blocks.restart, corner, folder, band, plant.tap_voltage(good[top]["tap"], corner.vdd),
                               top)
     middle_code = codes[len(codes) // 2]
@@ -770,14 +770,14 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     ngspice.announce("tracking DAC codes over the drift square", 330)
     responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
-    ngspice.announce("jitter sources", 100)
+    ngspice.announce("jitter sources", 90)
     sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
 
     # other blocks
     values = blocks.loop_filter(corner, folder)
     timing = timing_job.result()
     transfer = transfer_job.result()
-    ngspice.announce("pump currents", 10)
+    ngspice.announce("pump currents", 20)
     currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
                                      timing["on_time_s"], [transfer["vctrl"]])
     woken = restart_job.result()
