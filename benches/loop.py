@@ -544,14 +544,14 @@ def main(argv=None):
             tap = int(round((vlock / vdd - tap_voltage(0, 1.0)) / (tap_voltage(1, 1.0) - tap_voltage(0, 1.0))))
 
             # at the code: DC current, charge a cycle against the offset at the PFD's pins, and pump mismatch
-            ngspice.announce(f"pump runs at code {code} beside the transistor runs", 140)
+            ngspice.announce(f"pump runs at code {code} beside the transistor runs", 110)
             current_job = pool.submit(pump.operating_points, corner, folder / "pump_code", "i0", [{}], [code], [vlock],
                                       1e-10)
             transfer_job = pool.submit(blocks.pump_transfer, corner, folder / "transfer", code, vctrl=vlock)
             sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
 
             # transistors, open loop, then again at the vctrl that corrects the ring's own load
-            ngspice.announce("open loop on transistors, twice", 100)
+            ngspice.announce("open loop on transistors, twice", 110)
             columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
             first, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns)
             vcheck = vlock + (F_TARGET - ring_frequency) / kvco
@@ -559,7 +559,7 @@ def main(argv=None):
                                                              columns)
 
             # settling run, ring and divider fitted, logic in co-simulation
-            ngspice.announce("settling run, logic in co-simulation", 335)
+            ngspice.announce("settling run, logic in co-simulation", 410)
             start = vlock + START_OFFSET
             open_deck = settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay)
             time_axis, signals = run_deck(open_deck, folder / "settling_open", "settling_open",
@@ -612,7 +612,7 @@ def main(argv=None):
             # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
             # The source leads the first feedback edge by the settled error and the reference path's delay,
             # so the run starts where the settling run ended.
-            ngspice.announce("check run on transistors", 220)
+            ngspice.announce("check run on transistors", 300)
             lead = first - static - path_delay
             lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
             step_rises = lead - CHECK_ERROR + np.arange(SPUR_CYCLES + 1, CHECK_CYCLES + 1) * T_REF

@@ -45,9 +45,9 @@ retimed output. The PFD's sampler flags every cycle whose phase error lies
 inside the lock window (win). A nine-bit current DAC (pll_trkdac, trk[8:0]) on
 the bias block's mirror gate adds to the ring's bias current ahead of its
 low-pass, and a clocked comparator (pll_comp) compares vctrl with the stored
-tap once a reference cycle for the logic's drift tracker. The comparator is
-drawn as a cell with its own bench, and is not yet instanced in the loop's
-transistor decks.
+tap once a reference cycle for the logic's drift tracker. It sits in the
+analog core beside the pump and is clocked by the buffered reference, and its
+decision reaches the logic's input above.
 
 The following table gives the IP's pins.
 
