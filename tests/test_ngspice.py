@@ -145,3 +145,13 @@ def test_tracking_code_out_of_range_fails():
             ngspice.tracking_ties(wrong)
         with pytest.raises(ValueError):
             ngspice.tracking_alters(wrong, 0.7)
+
+
+def test_every_bench_with_a_ring_netlists_its_tracking_dac():
+    import tomllib
+    table = tomllib.loads((ngspice.ROOT / "signoff" / "moiety_clock.toml").read_text())
+    ringed = [bench["name"] for bench in table["bench"] if "pll_vco" in bench.get("cell", [])]
+    assert {"osc", "model", "loop", "divider", "ringstart"} <= set(ringed)
+    missing = [name for name in ringed
+               if "pll_trkdac" not in next(bench for bench in table["bench"] if bench["name"] == name)["cell"]]
+    assert not missing, f"benches with a ring but no pll_trkdac: {missing}"
