@@ -7,20 +7,25 @@ import math
 from model import plant
 
 # Schedule: code = code_cal x (ib_vco / ib_vco,cal)^EXPONENT
-EXPONENT   = 2.35
+# The oscillator bench's 2.35 holds along the main diagonal of the drift square only. Across the
+# other diagonal the ring's sensitivity moves with temperature at nearly fixed frequency, and 2.35
+# over-corrects there. Over the model bench's drift cases 1.5 leaves 15 of 40 failing at tt and 28
+# at ss, against 25 and 36 at 2.35 (runs at the DAC's codes, schematic).
+EXPONENT   = 1.5
 UNITY      = 256
 MARGIN     = 64
 CODE_RANGE = (1, 127)
 
 # Re-trim: the count at the target over the window, and the rule's constants
-TARGET_COUNT = 4096
-HALF_STEP    = 2
-GAIN_SHIFT   = 2
-ROUNDS       = 8
-SIZE_LIMIT   = (1 << 11) - 1
+TARGET_COUNT   = 4096
+HALF_STEP      = 2
+GAIN_SHIFT     = 2
+ROUNDS         = 8
+SIZE_LIMIT     = (1 << 11) - 1
+QUOTIENT_LIMIT = (1 << 10) - 1
 
 # Integrator and modulator of the RTL tracker: one DAC step in 2^FRACTION_BITS cycles
-FRACTION_BITS = 10
+FRACTION_BITS = 8
 DITHER_CYCLES = 16
 
 
@@ -75,24 +80,33 @@ def retrim(count, level, rounds=ROUNDS):
     top = (1 << plant.TRK_BITS) - 1
     previous = None
     single_up = None
-    gain = 0
+    last_move = 0
+    slope = None
     for round_index in range(rounds):
-        error = count(level) - TARGET_COUNT
-        size = min(abs(error), SIZE_LIMIT)
-        flipped = previous is not None and (error < 0) != (previous[0] < 0)
+        raw = count(level) - TARGET_COUNT
+        size = min(abs(raw), SIZE_LIMIT)
+        error = -size if raw < 0 else size
+        flipped = previous is not None and (error < 0) != (previous < 0)
         bracketed = flipped and single_up is not None
         if size <= HALF_STEP or bracketed:
-            if bracketed and size > previous[1]:
+            if bracketed and size > abs(previous):
                 level = min(max(level + (-1 if single_up else 1), 0), top)
             return level, round_index + 1
         if round_index == rounds - 1:
             break
-        if flipped and gain < 3:
-            gain += 1
-        shift = GAIN_SHIFT + gain
-        scaled = (size + (1 << (shift - 1))) >> shift
-        move = max(scaled, 1) * (1 if error < 0 else -1)
-        level = min(max(level + move, 0), top)
-        previous = (error, size)
-        single_up = (move == 1) if abs(move) == 1 else None
+
+        # secant on the last move that changed the count the right way
+        if previous is not None and last_move != 0:
+            change = (error - previous) if last_move > 0 else (previous - error)
+            if change > 0:
+                slope = (change, abs(last_move))
+        if slope is None:
+            scaled = (size + (1 << (GAIN_SHIFT - 1))) >> GAIN_SHIFT
+        else:
+            scaled = min((size * slope[1] + (slope[0] >> 1)) // slope[0], QUOTIENT_LIMIT)
+
+        landed = min(max(level + max(scaled, 1) * (1 if error < 0 else -1), 0), top)
+        last_move, level = landed - level, landed
+        previous = error
+        single_up = (last_move == 1) if abs(last_move) == 1 else None
     raise RetrimError(f"no convergence within {rounds} rounds, trk at {level}")

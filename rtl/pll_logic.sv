@@ -10,7 +10,7 @@ module pll_logic #(
     parameter int  TRK_BITS          = 9,
     parameter int  TRK_NOMINAL       = 192,
     parameter int  TRK_BASE          = 192,
-    parameter real SCHEDULE_EXPONENT = 2.35
+    parameter real SCHEDULE_EXPONENT = 1.5
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -8,7 +8,7 @@ module pll_schedule #(
     parameter int  BITS     = 9,
     parameter int  NOMINAL  = 192,
     parameter int  BASE     = 192,
-    parameter real EXPONENT = 2.35
+    parameter real EXPONENT = 1.5
 ) (
     input  logic            clk,
     input  logic            reset_n,

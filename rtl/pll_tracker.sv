@@ -7,7 +7,7 @@
 module pll_tracker #(
     parameter int BITS          = 9,
     parameter int NOMINAL       = 192,
-    parameter int FRACTION_BITS = 10,
+    parameter int FRACTION_BITS = 8,
     parameter int DITHER_CYCLES = 16,
     parameter int COUNT_BITS    = 16,
     parameter int TARGET        = 4096,
@@ -46,16 +46,16 @@ module pll_tracker #(
 
     // One DAC step is 1/384 of ib_vco at the nominal code, 0.11, 0.08 and
     // 0.14% of the ring's frequency at tt, ss and ff, or 2.0, 2.0 and 1.8 mV
-    // of vctrl (tap 16, the logic bench's plant on the stored DAC table). A
-    // full supply swing at a fixed temperature moves the lock code by 103,
-    // 113 and 88 steps. The integrator moves one step in 2^10 cycles (4.1 us,
-    // 1.2 to 1.6 bias time constants), 244 steps a millisecond, so a swing
-    // over 1 ms is followed with 2.2 times to spare. Four time constants a
-    // step would give only 76. To a one-step error the loop answers like a
-    // 39 kHz pole, below the bias low-pass, and to larger errors more slowly.
-    // The decisions' delay (two flops and the modulator's 16 cycles) sets a
-    // small limit cycle. In the logic bench's drift ramps (RTL on the model's
-    // plant) vctrl stays within 0.4 mV of the stored tap.
+    // of vctrl (tap 16, the logic bench's plant on the stored DAC table). The
+    // integrator moves one step in 2^8 cycles (1.0 us, 0.3 to 0.4 bias time
+    // constants), 977 steps a millisecond. Over 1 ms from 0.735 V and -40 C
+    // to 0.665 V and 125 C the lock code of the ratio cases climbs up to 480
+    // steps a millisecond at tt, and tap 28 up to 750 (model bench's runs at
+    // the DAC's codes, schematic). At 2^9 cycles tap 28 lagged 31 mV there,
+    // and at 2^10 the ratio cases lagged up to 67 mV. The decisions' delay
+    // (two flops and the modulator's 16 cycles) sets a limit cycle of one
+    // integer step, 0.2 mV of vctrl peak to peak at tt and 0.4 mV at ss in
+    // the same model.
     localparam int WIDTH = BITS + FRACTION_BITS;
     localparam int ERROR_BITS = COUNT_BITS + 1;
 
@@ -173,18 +173,20 @@ module pll_tracker #(
 
     // Errors beyond 2^11 counts are taken as 2^11, which still moves trk by
     // 512 steps, the whole range, at the first gain.
-    localparam int SIZE_BITS = 11;
+    localparam int SIZE_BITS     = 11;
+    localparam int PRODUCT_BITS  = SIZE_BITS + BITS;
+    localparam int QUOTIENT_BITS = 10;
+    localparam int SHIFTED_BITS  = SIZE_BITS + 1 + QUOTIENT_BITS;
 
-    logic signed [ERROR_BITS-1:0] error;
-    logic [ERROR_BITS-1:0]        magnitude;
-    logic [SIZE_BITS-1:0]         size, previous_size;
-    logic [SIZE_BITS:0]           rounded;
-    logic [SIZE_BITS-1:0]         scaled;
-    logic                         negative, previous_negative;
-    logic                         have_previous, single, single_up, flipped, bracketed, back;
-    logic [$clog2(ROUNDS)-1:0]    round;
-    logic [1:0]                   gain, gain_n;
-    logic signed [BITS+1:0]       move, landed;
+    logic signed [ERROR_BITS-1:0]   error;
+    logic [ERROR_BITS-1:0]          magnitude;
+    logic [SIZE_BITS-1:0]           size, previous_size;
+    logic [SIZE_BITS:0]             rounded;
+    logic [SIZE_BITS-1:0]           scaled;
+    logic                           negative, previous_negative;
+    logic                           have_previous, single, single_up, flipped, bracketed, back;
+    logic [$clog2(ROUNDS)-1:0]      round;
+    logic signed [BITS+1:0]         move, landed, last_move, taken;
 
     assign error     = $signed({1'b0, count}) - ERROR_BITS'(TARGET);
     assign magnitude = error < 0 ? ERROR_BITS'(-error) : ERROR_BITS'(error);
@@ -212,14 +214,88 @@ module pll_tracker #(
     // two codes is kept.
     assign back = bracketed && size > previous_size;
 
-    // A crossing halves the gain, because the count per step grows five- to
-    // eightfold from the top of the DAC's range to its bottom.
-    assign gain_n  = flipped && gain != 2'd3 ? gain + 2'd1 : gain;
-    assign rounded = {1'b0, size} + ((SIZE_BITS + 1)'(1) << (GAIN_SHIFT - 1 + int'(gain_n)));
-    assign scaled  = SIZE_BITS'(rounded >> (GAIN_SHIFT + int'(gain_n)));
+    // Slope of the count in trk
+    // The count per step grows five- to eightfold from the top of the DAC's
+    // range to its bottom, so every move after the first is scaled by the
+    // count's change over the last move that changed it the right way.
+    logic signed [SIZE_BITS+1:0] signed_error, previous_error, change;
+    logic [SIZE_BITS:0]          slope_change, use_change;
+    logic [BITS-1:0]             slope_steps, use_steps;
+    logic                        have_slope, fresh, use_slope;
 
+    assign signed_error   = negative ? -$signed({2'b00, size}) : $signed({2'b00, size});
+    assign previous_error = previous_negative ? -$signed({2'b00, previous_size}) : $signed({2'b00, previous_size});
+    assign change         = last_move > 0 ? signed_error - previous_error : previous_error - signed_error;
+    assign fresh          = have_previous && last_move != 0 && change > 0;
+    assign use_change     = fresh ? change[SIZE_BITS:0] : slope_change;
+    assign use_steps      = fresh ? (last_move < 0 ? BITS'(-last_move) : BITS'(last_move)) : slope_steps;
+    assign use_slope      = fresh || have_slope;
+
+    // First move at the fixed gain
+    assign rounded = {1'b0, size} + ((SIZE_BITS + 1)'(1) << (GAIN_SHIFT - 1));
+    assign scaled  = SIZE_BITS'(rounded >> GAIN_SHIFT);
+
+    // Serial divider
+    // The quotient takes eleven cycles after the sequencer's measured pulse,
+    // well inside the settling wait that follows it.
+    logic [PRODUCT_BITS-1:0]   remainder;
+    logic [SIZE_BITS:0]        divisor;
+    logic [QUOTIENT_BITS-1:0]  quotient;
+    logic [$clog2(QUOTIENT_BITS)-1:0] position;
+    logic                      dividing, divided, divide_now, quotient_negative;
+    logic [PRODUCT_BITS-1:0]   numerator;
+    logic [SHIFTED_BITS-1:0]   trial;
+
+    assign numerator  = PRODUCT_BITS'(size) * PRODUCT_BITS'(use_steps) + PRODUCT_BITS'(use_change >> 1);
+    assign divide_now = measured && !converged && !exhausted && use_slope;
+    assign trial      = SHIFTED_BITS'(divisor) << position;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            remainder         <= '0;
+            divisor           <= '0;
+            quotient          <= '0;
+            position          <= '0;
+            dividing          <= 1'b0;
+            divided           <= 1'b0;
+            quotient_negative <= 1'b0;
+        end else if (retrim_start || center || preset) begin
+            dividing <= 1'b0;
+            divided  <= 1'b0;
+        end else if (divide_now) begin
+            remainder         <= numerator;
+            divisor           <= use_change;
+            quotient_negative <= negative;
+            divided           <= 1'b0;
+            if (SHIFTED_BITS'(numerator) >= SHIFTED_BITS'(use_change) << QUOTIENT_BITS) begin
+                quotient <= '1;
+                dividing <= 1'b0;
+                divided  <= 1'b1;
+            end else begin
+                quotient <= '0;
+                position <= $clog2(QUOTIENT_BITS)'(QUOTIENT_BITS - 1);
+                dividing <= 1'b1;
+            end
+        end else if (dividing) begin
+            if (SHIFTED_BITS'(remainder) >= trial) begin
+                remainder          <= PRODUCT_BITS'(SHIFTED_BITS'(remainder) - trial);
+                quotient[position] <= 1'b1;
+            end
+            if (position == '0) begin
+                dividing <= 1'b0;
+                divided  <= 1'b1;
+            end else
+                position <= position - 1'b1;
+        end else
+            divided <= 1'b0;
+    end
+
+    // Step
     always_comb begin
-        if (back)
+        if (divided)
+            move = quotient_negative ? (BITS+2)'(quotient == '0 ? 1 : quotient)
+                                     : -(BITS+2)'(quotient == '0 ? 1 : quotient);
+        else if (back)
             move = single_up ? -(BITS+2)'(1) : (BITS+2)'(1);
         else if (converged)
             move = '0;
@@ -231,30 +307,48 @@ module pll_tracker #(
 
     assign landed   = $signed({2'b00, level}) + move;
     assign stepped  = landed < 0 ? '0 : landed > $signed({2'b00, TOP}) ? TOP : landed[BITS-1:0];
-    assign step_now = measured && !exhausted;
+    assign taken    = $signed({2'b00, stepped}) - $signed({2'b00, level});
+    assign step_now = divided || (measured && !exhausted && !divide_now);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             previous_size     <= '0;
             previous_negative <= 1'b0;
             have_previous     <= 1'b0;
-            single            <= 1'b0;
-            single_up         <= 1'b0;
+            have_slope        <= 1'b0;
+            slope_change      <= '0;
+            slope_steps       <= '0;
             round             <= '0;
-            gain              <= '0;
         end else if (retrim_start) begin
             have_previous     <= 1'b0;
-            single            <= 1'b0;
+            have_slope        <= 1'b0;
             round             <= '0;
-            gain              <= '0;
         end else if (measured) begin
             previous_size     <= size;
             previous_negative <= negative;
             have_previous     <= 1'b1;
-            single            <= move == 1 || move == -1;
-            single_up         <= move == 1;
             round             <= round + 1'b1;
-            gain              <= gain_n;
+            if (fresh) begin
+                have_slope    <= 1'b1;
+                slope_change  <= use_change;
+                slope_steps   <= use_steps;
+            end
+        end
+    end
+
+    // The move as landed, after the DAC's end stops
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            last_move     <= '0;
+            single    <= 1'b0;
+            single_up <= 1'b0;
+        end else if (retrim_start) begin
+            last_move     <= '0;
+            single    <= 1'b0;
+        end else if (step_now) begin
+            last_move     <= taken;
+            single    <= taken == 1 || taken == -1;
+            single_up <= taken == 1;
         end
     end
 

@@ -238,8 +238,8 @@ def test_ramp_refuses_bad_input():
 def test_walked_code():
     assert drift.walked_code(32, np.full(10, plant.TRK_NOMINAL)) == 32
     levels = np.array([plant.TRK_NOMINAL] * 3 + [384] * 3)
-    # ib_vco 1.5 times its value: 32 x 1.5^2.35 = 83.0
-    assert drift.walked_code(32, levels) == tracker.scheduled_code(32, 384, 32) == 83
+    # ib_vco 1.5 times its value: 32 x 1.5^1.5 = 58.8
+    assert drift.walked_code(32, levels) == tracker.scheduled_code(32, 384, 32) == 59
     assert drift.walked_code(32, np.array([plant.TRK_NOMINAL, 0])) == tracker.scheduled_code(32, 0, 32)
 
 

@@ -71,7 +71,8 @@ def test_model_follows_the_rtl_parameters():
     assert rtl_default("TRK_NOMINAL") == plant.TRK_NOMINAL
     assert rtl_default("TRK_BASE") == plant.TRK_BASE
     assert rtl_default("SCHEDULE_EXPONENT") == tracker.EXPONENT
-    assert 2.2 <= tracker.EXPONENT <= 2.5
+    # between the drift square's choice and the main diagonal's measure
+    assert 1.0 <= tracker.EXPONENT <= 2.5
     assert rtl_default("BITS", "pll_tracker") == plant.TRK_BITS
     assert rtl_default("NOMINAL", "pll_tracker") == plant.TRK_NOMINAL
     assert rtl_default("FRACTION_BITS", "pll_tracker") == tracker.FRACTION_BITS
@@ -108,12 +109,13 @@ def test_schedule_follows_the_power_law(code_cal):
 
 
 def test_schedule_known_points():
-    # 40% more ib_vco at p = 2.35 is 2.206 times the code, half of it 0.196 times
+    # 40% more ib_vco at p = 1.5 is 1.657 times the code, half of it 0.354 times
+    assert tracker.EXPONENT == 1.5
     assert tracker.scale(192) == 256
-    assert tracker.ideal_code(40, 192 + 0.4 * 384) == pytest.approx(40 * 1.4 ** 2.35)
-    assert tracker.scheduled_code(40, TOP, 40) == 127
-    assert tracker.scheduled_code(40, 0, 40) == round(40 * 0.5 ** 2.35)
-    assert tracker.scheduled_code(20, 0, 20) == round(20 * 0.5 ** 2.35)
+    assert tracker.ideal_code(40, 192 + 0.4 * 384) == pytest.approx(40 * 1.6565, abs=0.01)
+    assert tracker.scheduled_code(70, TOP, 70) == 127
+    assert tracker.scheduled_code(40, 0, 40) == round(40 * 0.354) == 14
+    assert tracker.scheduled_code(20, 0, 20) == round(20 * 0.354) == 7
 
 
 def test_schedule_rejects_bad_codes():
@@ -155,7 +157,7 @@ module retrim_test;
     logic [15:0] count;
     logic converged, exhausted, moved, limit;
     logic [8:0] level, trk;
-    int rings[6][2] = '{'{36, 667}, '{36, 1930}, '{103, 3363}, '{72, 3857}, '{30, 5115}, '{18, -150}};
+    int rings[RING_COUNT][3] = '{RING_TABLE};
     pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(1'b0), .dither(1'b0), .above(1'b0),
                          .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(start),
                          .measured(measured), .count(count), .converged(converged), .exhausted(exhausted),
@@ -171,7 +173,9 @@ module retrim_test;
             rounds = 0;
             done = 0;
             while (!done) begin
-                count = 16'(4096 + (rings[i][0] * (10 * int'(level) - rings[i][1])) / 100);
+                count = 16'(4096 + (rings[i][0] * (10 * int'(level) - rings[i][1])) / 100
+                            - (rings[i][2] * (int'(level) * int'(level) - rings[i][1] * rings[i][1] / 100))
+                              / 100000);
                 rounds++;
                 @(negedge clk);
                 if (converged || exhausted) begin
@@ -185,7 +189,7 @@ module retrim_test;
                 end else begin
                     measured = 1'b1;
                     @(negedge clk) measured = 1'b0;
-                    @(negedge clk);
+                    repeat (16) @(negedge clk);
                 end
             end
         end
@@ -193,17 +197,39 @@ module retrim_test;
     end
 endmodule
 """
-# Counts per step in tenths and the code that holds the target in tenths, from the bottom end
-# beyond code 0 to half a step beyond the top code
-RINGS = [(36, 667), (36, 1930), (103, 3363), (72, 3857), (30, 5115), (18, -150)]
+# Counts per step in tenths at code 0, the code that holds the target in tenths, and the bend
+# of the count in 1e-5 counts a step squared, from the bottom end beyond code 0 to half a step
+# beyond the top code. The bent rings fall from 7.6 to 1.3 counts a step over the range, as the
+# model's ring does at ss.
+RINGS = [(36, 667, 0), (36, 1930, 0), (103, 3363, 0), (72, 3857, 0), (30, 5115, 0), (18, -150, 0),
+         (76, 300, 616), (76, 1925, 616), (76, 4650, 616), (76, 5050, 616), (62, 800, 500)]
+
+
+def bench_text():
+    table = ", ".join(f"'{{{a}, {b}, {c}}}" for a, b, c in RINGS)
+    return RETRIM_BENCH.replace("RING_COUNT", str(len(RINGS))).replace("RING_TABLE", table)
+
+
+def ring_count(counts_per_step, solution, bend):
+    def count(code):
+        linear = int(counts_per_step * (10 * code - solution) / 100)
+        return 4096 + linear - int(bend * (code * code - int(solution * solution / 100)) / 100000)
+    return count
+
+
+def test_retrim_follows_a_bent_ring():
+    # A gain halved at each crossing ran out of rounds near the top code (503 for 505).
+    for ring in RINGS[6:]:
+        level, rounds = tracker.retrim(ring_count(*ring), plant.TRK_NOMINAL)
+        assert abs(level - ring[1] / 10) <= 0.5 + 100 / ring[0], (ring, level)
+        assert rounds <= 5, (ring, rounds)
 
 
 def test_retrim_matches_the_model(tmp_path):
-    rows = simulate(tmp_path, RETRIM_BENCH, "retrim_test")
+    rows = simulate(tmp_path, bench_text(), "retrim_test")
     assert len(rows) == len(RINGS)
-    for (index, level, rounds, exhausted), (counts_per_step, solution) in zip(rows, RINGS):
-        def count(code):
-            return 4096 + int(counts_per_step * (10 * code - solution) / 100)
+    for (index, level, rounds, exhausted), ring in zip(rows, RINGS):
+        count = ring_count(*ring)
         try:
             expected = tracker.retrim(count, plant.TRK_NOMINAL)
             assert (level, rounds, exhausted) == (*expected, 0), (index, level, rounds)
@@ -252,8 +278,8 @@ def test_integrator_rate_direction_and_end_stops(tmp_path):
     nominal, top = plant.TRK_NOMINAL, TOP
     assert rows[1] == (nominal, nominal, 0)
     # above the tap raises trk, one step in 2^FRACTION_BITS cycles
-    assert tracker.FRACTION_BITS == 10
-    assert rows[2][0] == nominal + 10
+    assert tracker.FRACTION_BITS == 8
+    assert rows[2][0] == nominal + 40
     assert rows[3] == (top, top, 1)
     assert rows[4] == (0, 0, 1)
     # a preset of TRACK, held while tracking is off
