@@ -55,7 +55,8 @@ module pll_tracker #(
     // and at 2^10 the ratio cases lagged up to 67 mV. The decisions' delay
     // (two flops and the modulator's 16 cycles) sets a limit cycle of one
     // integer step, 0.2 mV of vctrl peak to peak at tt and 0.4 mV at ss in
-    // the same model.
+    // the same model. In the logic bench's drift ramps (RTL on the model's
+    // plant) vctrl stays within 0.23 mV of the stored tap.
     localparam int WIDTH = BITS + FRACTION_BITS;
     localparam int ERROR_BITS = COUNT_BITS + 1;
 

@@ -817,3 +817,75 @@ of the slope at tap s, the integrator must move faster, the upward range at
 ss needs the ring change of section 45, and the re-trim needs a gain that
 follows the count's change per step. All of these change the tracker's and
 the sequencer's logic, which was outside this work.
+
+## 52. Drift with the tracker, second attempt
+
+The tracker was changed in three places, in the RTL and in the tracker model
+alike. The integrator now moves one DAC step in 2^8 cycles (977 steps a
+millisecond) in place of 2^10. The re-trim keeps its first move of a quarter
+of the count's error, and scales every later move by the count's change over
+the last move that changed it the right way (a secant), using a serial
+divider that settles eleven cycles after the sequencer's measured pulse. The
+schedule's exponent is 1.5 in place of 2.35. Figures are from the model
+bench's runs at the DAC's codes at tt and ss (schematic), with the drift
+cases' Python rerun on the saved runs for each choice. No ff runs were made.
+
+The following table gives the failing drift cases of 40 at each step.
+
+| Integrator | Re-trim | Exponent | tt | ss |
+|---|---|---|---|---|
+| 2^10 cycles a step | gain halved at crossings | 2.35 | 25 | 37 |
+| 2^10 cycles a step | secant | 2.35 | 23 | 36 |
+| 2^9 cycles a step | secant | 2.35 | 25 | 36 |
+| 2^8 cycles a step | secant | 2.35 | 25 | 36 |
+| 2^8 cycles a step | secant | 1.5 | 15 | 28 |
+
+The first row is the model bench at tt on this tree before the change, one
+case more than section 51 gives. On the ramp from 0.735 V −40 °C to
+0.665 V 125 °C the lock code of the ratio cases climbs at up to 480 steps a
+millisecond at tt and that of tap 28 at up to 750. At 2^9 cycles a step tap
+28 still lagged 31 mV, and at 2^8 every case at tt stays within its
+calibrated offset from the tap until trk reaches its top code. Holding still, the integer code moves by one step and
+vctrl by 0.2 mV peak to peak at tt and 0.4 mV at ss, with the bias
+low-pass at 2.5 and 3.3 µs. A faster integrator alone does not cut the
+failures, because vctrl then reaches the tap and the loop gain follows the
+schedule's error.
+
+The re-trim was run from codes 0 to 496 in steps of 16 at taps 2, 4, 8, 16,
+24, 28 and 29, with the target set at each corner of the square and the
+re-trim at every corner and at the middle, wherever a code holds the target.
+The old rule failed 376 of 4384 such runs at tt and 442 of 4256 at ss, and
+the secant failed none, in at most six rounds.
+
+The following table gives the failing cases against the exponent, with the
+faster integrator and the secant re-trim.
+
+| Exponent | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 | 2.35 |
+|---|---|---|---|---|---|---|
+| tt | 20 | 20 | 15 | 19 | 19 | 25 |
+| ss | 29 | 25 | 28 | 29 | 34 | 36 |
+
+The count moves unevenly with the exponent because many end points sit just
+outside 8 to 13 MHz. An exponent of 1.5 cuts the failures at both corners.
+
+Left at tt (15 cases):
+
+- Nine end points below 8 MHz (4.75 to 7.75 MHz), mostly on the ramps from
+  −40 °C, where 1.5 now under-corrects.
+- Four end points above 13 MHz (13.0 to 15.0 MHz) on the ramps from
+  0.735 V 125 °C, one of them with 49.8° of margin.
+- Tap 28 toward 0.665 V 125 °C, where the ring needs more than the DAC's
+  upward range and trk reaches its top code after 896 µs.
+- Tap 4 at 0.665 V −40 °C, where the code rule's floor fails (section 51).
+
+Left at ss (28 cases):
+
+- Nine cases toward 0.665 V 125 °C, where trk reaches its top code after 680
+  to 950 µs, since the ring needs the change of section 45.
+- Ten end points below 8 MHz (4.6 to 7.5 MHz) and eight on the ramps from
+  0.735 V 125 °C with up to 17.4 MHz or down to 41.8° of margin.
+- Tap 4 at 0.665 V −40 °C, as at tt.
+
+A single exponent cannot hold both diagonals of the square. The schedule
+still needs a term for temperature or a background count of the slope at
+tap s, and ss needs the DAC's upward range of section 45.
