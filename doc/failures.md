@@ -851,6 +851,13 @@ low-pass at 2.5 and 3.3 µs. A faster integrator alone does not cut the
 failures, because vctrl then reaches the tap and the loop gain follows the
 schedule's error.
 
+The logic bench passed at every corner with the new tracker. In its drift
+ramps vctrl stayed within 0.23 mV of the stored tap, and after drift in
+standby the re-trim locked again within 26796 to 34198 cycles. The flow run of
+the logic (layout, tt) met setup with 0.208 ns and hold with 0.019 ns of
+slack, with no routing or antenna violation, 7885 cells on a die of
+2458 µm² and 0.62 mW.
+
 The re-trim was run from codes 0 to 496 in steps of 16 at taps 2, 4, 8, 16,
 24, 28 and 29, with the target set at each corner of the square and the
 re-trim at every corner and at the middle, wherever a code holds the target.
