@@ -216,9 +216,10 @@ module pll_tracker #(
     assign back = bracketed && size > previous_size;
 
     // Slope of the count in trk
-    // The count per step grows five- to eightfold from the top of the DAC's
-    // range to its bottom, so every move after the first is scaled by the
-    // count's change over the last move that changed it the right way.
+    // The count per step falls three- to fivefold from the bottom of the
+    // DAC's range to its top (model bench's runs at ss, schematic), so every
+    // move after the first is scaled by the count's change over the last
+    // move that changed it the right way.
     logic signed [SIZE_BITS+1:0] signed_error, previous_error, change;
     logic [SIZE_BITS:0]          slope_change, use_change;
     logic [BITS-1:0]             slope_steps, use_steps;
