@@ -827,8 +827,10 @@ of the count's error, and scales every later move by the count's change over
 the last move that changed it the right way (a secant), using a serial
 divider that settles eleven cycles after the sequencer's measured pulse. The
 schedule's exponent is 1.5 in place of 2.35. Figures are from the model
-bench's runs at the DAC's codes at tt and ss (schematic), with the drift
-cases' Python rerun on the saved runs for each choice. No ff runs were made.
+bench's runs at the DAC's codes at tt and ss (schematic). For each choice the
+drift cases were rerun in Python on saved runs (this tree's run at tt and
+section 51's at ss), and the model bench on the final tree then gave the same
+counts, 15 at tt and 28 at ss. No ff runs were made.
 
 The following table gives the failing drift cases of 40 at each step.
 
@@ -887,7 +889,7 @@ Left at tt (15 cases):
 
 Left at ss (28 cases):
 
-- Nine cases toward 0.665 V 125 °C, where trk reaches its top code after 680
+- Nine cases toward 0.665 V 125 °C, where trk reaches its top code after 670
   to 950 µs, since the ring needs the change of section 45.
 - Ten end points below 8 MHz (4.6 to 7.5 MHz) and eight on the ramps from
   0.735 V 125 °C with up to 17.4 MHz or down to 41.8° of margin.
