@@ -847,9 +847,9 @@ case more than section 51 gives. On the ramp from 0.735 V −40 °C to
 0.665 V 125 °C the lock code of the ratio cases climbs at up to 480 steps a
 millisecond at tt and that of tap 28 at up to 750. At 2^9 cycles a step tap
 28 still lagged 31 mV, and at 2^8 every case at tt stays within its
-calibrated offset from the tap until trk reaches its top code. Holding still, the integer code moves by one step and
-vctrl by 0.2 mV peak to peak at tt and 0.4 mV at ss, with the bias
-low-pass at 2.5 and 3.3 µs. A faster integrator alone does not cut the
+calibrated offset from the tap until trk reaches its top code. Holding still,
+the integer code moves by one step and vctrl by 0.2 mV peak to peak at tt and
+0.4 mV at ss, with the bias low-pass at 2.5 and 3.3 µs. A faster integrator alone does not cut the
 failures, because vctrl then reaches the tap and the loop gain follows the
 schedule's error.
 
