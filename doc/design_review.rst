@@ -340,8 +340,9 @@ that covers it. Where the covering part is not built, the entry in
      - serious
      - Drift cases are judged on the bandwidth and phase margin at the end
        point, and the tracker holds vctrl on the stored tap.
-     - Row drift_hold of the model bench (not built, pending
-       moiety_clock:spec:drift_hold).
+     - Row drift_hold of the model bench, which judges every case's end
+       point on the bandwidth and phase margin; missed, and pending
+       (moiety_clock:spec:drift_hold).
    * - R26
      - The relock row woke from half a tap, while calibration leaves the lock
        point up to 0.88 tap from the stored tap, plus a count.
@@ -380,9 +381,10 @@ that covers it. Where the covering part is not built, the entry in
        logic.
      - Oscillator bench (the DAC's range against the drift square, its
        largest step); comparator bench (rows comp_offset,
-       comp_decisions); logic-bench drift cases; drift_hold is pending
-       (moiety_clock:spec:drift_hold), and the DAC's upward range falls
-       short at ss.
+       comp_decisions); logic-bench drift cases; the model bench's drift
+       cases with the tracker (row drift_hold, missed and pending as
+       moiety_clock:spec:drift_hold; the DAC's upward range falls short at
+       ss).
    * - R31
      - The ring's supply sensitivity is about three times its KVCO, so
        supply noise above the loop's bandwidth reaches the output.
@@ -400,15 +402,17 @@ that covers it. Where the covering part is not built, the entry in
      - The tracker servoes vctrl onto tap s itself, with a dithered
        fractional code and a comparator offset below 1 mV.
      - Comparator bench (comp_offset at most 1 mV); logic-bench ramps hold
-       vctrl within 0.25 mV of the tap.
+       vctrl within 0.23 mV of the tap.
    * - R33
      - Drift in standby can leave the woken loop where neither lock nor
        lost ever asserts.
      - serious
      - A lock time-out 256 cycles after closing starts a re-trim of trk,
-       with cal_error after eight rounds.
+       with cal_error after eight rounds. After its first move the re-trim
+       scales each step by the count's change over the last one.
      - Logic-bench cases: drift in standby then wake, and a re-trim beyond
-       the DAC's reach.
+       the DAC's reach; the re-trim's pytest, RTL against model on eleven
+       rings; the model bench's drift cases wake after drift in standby.
    * - R34
      - The curvature-cancelling form carries ±9 counts for ±1 in each chord,
        ±4.7% at tap 28 at ss.
@@ -423,7 +427,8 @@ that covers it. Where the covering part is not built, the entry in
      - The step stays at most 0.5% over the whole range, and the tracker
        follows a full swing over 1 ms.
      - Oscillator bench's trk_step_max_pct at every corner; logic-bench
-       ramps over 1 ms.
+       ramps over 1 ms; the model bench's drift ramps on the ring's runs at
+       the DAC's codes, with the integrator at 977 steps a millisecond.
    * - R36
      - Thresholds at s ± 2 for stored taps 2 and 29 fall outside the window
        at 0.665 V.
@@ -435,8 +440,11 @@ that covers it. Where the covering part is not built, the entry in
        0.31 to 2.26 of its calibrated value.
      - serious
      - The logic schedules the pump code on the tracker,
-       code = code_cal × (ib_vco/ib_vco,cal)^p, one step at a time.
+       code = code_cal × (ib_vco/ib_vco,cal)^p, one step at a time, with
+       p = 1.5, the exponent with the fewest failing drift cases at tt and
+       ss on the model bench's runs.
      - The schedule's pytest against the model; the oscillator bench's
-       exponent at every corner (1.9 to 3.0, against one exponent of 2.35
-       in the logic); drift_hold's end points (pending,
-       moiety_clock:spec:drift_hold).
+       exponent along the square's main diagonal (1.9 to 3.0); drift_hold's
+       end points, which still leave 8 to 13 MHz on both diagonals, since
+       one exponent cannot follow a sensitivity that also moves with
+       temperature (pending, moiety_clock:spec:drift_hold).

@@ -142,10 +142,12 @@ step a first-order ΔΣ dithers. The DAC scales the ring's bias current ahead of
 its 64 kHz low-pass, so vctrl stays on the stored tap, where the slope was
 counted, while the supply and temperature drift. The pump code follows the
 DAC as code_cal × (ib_vco/ib_vco,cal)^p, one code step at a time, because the
-ring's sensitivity per tap falls as its bias current rises. STATUS.track_limit
-rises with the DAC at either end of its range. The logic bench holds lock
-through full supply and temperature swings over 1 ms at every corner, with
-vctrl within 0.25 mV of the tap (RTL on the model's plant).
+ring's sensitivity per tap falls as its bias current rises, with p = 1.5.
+The integrator moves the DAC by one step every 256 reference cycles at most,
+977 steps a millisecond. STATUS.track_limit rises with the DAC at either end of
+its range. The logic bench holds lock through full supply and temperature
+swings over 1 ms at every corner, with vctrl within 0.23 mV of the tap (RTL on
+the model's plant).
 
 ### 4.3 Standby and wake
 
@@ -170,9 +172,11 @@ stays open until start_cal is written or CTRL.enable is cleared and set again.
 Drift during standby can leave the woken ring beyond the window's reach, so
 that neither lock nor lost asserts. With CTRL.track_en set, no lock within 256
 cycles of closing therefore starts a re-trim: with vctrl forced at the stored
-tap the ring is counted for 4096 cycles, the DAC is stepped by the count's
-error, and after 3300 cycles the count is taken again, until the error is
-within half a step. Eight rounds without that raise cal_error with cause 8,
+tap the ring is counted for 4096 cycles, the DAC is stepped by a quarter of
+the count's error, and after 3300 cycles the count is taken again. Every later
+step is the error scaled by the count's change over the step before, until the
+error is within half a step. Over the whole drift square this converges in at
+most six rounds (model, on the ring's runs at the DAC's codes at tt and ss). Eight rounds without that raise cal_error with cause 8,
 and CTRL.auto_recal then starts a calibration.
 
 ## 5. Characteristics
