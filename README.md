@@ -75,7 +75,7 @@ The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
 figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage
-is `signoff run`) on commit 0d8b6f0, on a clean clone. The transistor figures are from the
+is `signoff run`) on commit c937502, on a clean clone. The transistor figures are from the
 schematic with estimated wire loads, since no analog block is drawn. Each names
 the bench of `signoff/moiety_clock.toml` that printed it and whether it comes
 from the schematic, the model or the RTL.
@@ -85,21 +85,21 @@ from the schematic, the model or the RTL.
 | Lowest frequency of the slowest band | at most 6.0 GHz | 3.96 GHz | 2.87 GHz | 5.48 GHz | osc, schematic |
 | Highest frequency of the fastest band | at least 7.75 GHz | 11.56 GHz | 8.83 GHz | 15.03 GHz | osc, schematic |
 | Least overlap of adjacent bands | at least 10% | 44.2% | 23.6% | 60.0% | osc, schematic |
-| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.86 to 9.95 MHz | 9.20 to 10.13 MHz | 8.63 to 9.73 MHz | model, calibrated with the logic's rule on the corner's block runs |
-| Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 52.9° | 53.5° | model |
+| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.86 to 9.94 MHz | 9.20 to 10.10 MHz | 8.62 to 9.74 MHz | model, calibrated with the logic's rule on the corner's block runs |
+| Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 53.0° | 53.5° | model |
 | Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.14 ps | 1.23 ps | 1.11 ps | model, an estimate from the ISF and .noise |
 | Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 348 ns | 260 ns | model, from each ratio's offset between the stored tap and the lock point plus a count, with the ring and divider restart from a transistor run |
 | Lock at N = 31 from preset codes, 20 mV and 200 ps off | 1 | 1 | 1 | 1 | loop, settling run and transistor check run (schematic) |
-| Lock detect within the run | 1 | 1 (lock rose at 372 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
-| Reference spur | at most −32 dBc | −54.2 dBc | −58.6 dBc | −60.1 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run (schematic) |
-| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.5 ps | 3.2 ps | 2.8 ps | loop settling run and pump perturbation (schematic) |
-| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 3.12 mW | 2.55 mW | 4.19 mW | loop, transistor check run (schematic), plus 0.52 mW of logic from the routed layout at the typical corner |
-| Model against the transistor loop, phase-step response | at most 20% | 7.3% | 6.5% | 6.8% | loop (model and schematic) |
+| Lock detect within the run | 1 | 1 (lock rose at 376 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
+| Reference spur | at most −32 dBc | −48.8 dBc | −57.4 dBc | −50.8 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
+| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.6 ps | 4.8 ps | 2.1 ps | loop settling run and pump perturbation (schematic) |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 3.26 mW | 2.69 mW | 4.35 mW | loop, transistor check run (schematic), plus 0.62 mW of logic from the routed layout at the typical corner |
+| Model against the transistor loop, phase-step response | at most 20% | 4.4% | 8.3% | 7.7% | loop (model and schematic) |
 | Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.8% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
-| Drift held after calibration | 5% of supply and −40 to 125 °C | not stated | not stated | not stated | drift_hold, the model's drift cases with the tracker, is not built; the tracking DAC reaches 25.4, 15.6 and 34.3% up against 17.4, 19.4 and 15.1% needed (osc, schematic) |
+| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker | at most 0 of 40 | 15 | 28 | 16 | model on the corner's transistor ring at the tracking DAC's codes; missed, see below |
 | Logic's self-checking bench around the model | 0 failures | 0 of 4501 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker included |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.141 and 0.019 ns | | | flow, layout |
+| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.208 and 0.019 ns | | | flow, layout |
 | Routing violations of the logic | 0 | 0 | | | flow, layout |
 
 The design review's own rows are in the same run. The pump's unit current has
@@ -107,8 +107,8 @@ The design review's own rows are in the same run. The pump's unit current has
 trim codes of each corner and of the crossings moved from it. The PFD's gain between
 ±2 ps is 139%, 121% and 151% of that between ±20 ps (at least 80%), so it has no
 dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
-sequencer's wait of 32.8 µs. The counted slope lies within 0.37%, 0.63% and
-0.27% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
+sequencer's wait of 32.8 µs. The counted slope lies within 0.37%, 0.42% and
+0.35% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
 with three sigma is 0.32, 0.47 and 0.34 mV (at most 1 mV), and it made no wrong
 decision. The divider counts every ratio at 6.0 GHz and
 at its fast case of 10.46, 9.76 and 10.11 GHz. The jitter at tt is led by the
@@ -119,13 +119,20 @@ a run of the same estimate trimmed to the 9.5 MHz design crossover (1.14 ps).
 
 At fixed vctrl the ring moves 6.4% for a 5% supply step at tt (6.5% at ss and
 5.5% at ff), because every bias current follows the supply and the ring is only
-lightly starved, so without the tracker the loop loses lock after drift. The
-tracker (the DAC on ib_vco, the comparator and the logic) is built, and the
-logic bench holds lock through full supply and temperature swings over 1 ms at
-every corner on the model's plant. The DAC's upward range falls short at ss,
-where the ring is limited by its own switches, and the specification's row
-drift_hold, the model's drift cases with the tracker, has no figure yet. Both
-stand on the pending list with the other parts not yet built.
+lightly starved, so without the tracker the loop loses lock after drift (36, 37
+and 29 of the model's 40 drift cases). The tracker (the DAC pll_trkdac on the
+ring's bias, the comparator in the analog core and the logic) holds vctrl on the
+stored tap, and the logic bench holds lock through full supply and temperature
+swings over 1 ms at every corner on the model's plant. On the model's drift
+cases, run on the corner's transistor ring at the DAC's codes, the row
+drift_hold is still missed in 15, 28 and 16 of 40 cases. Most end with the
+bandwidth outside 8 to 13 MHz, because the pump code's schedule follows the DAC
+alone while the ring's sensitivity also moves with temperature. At ss the DAC's
+upward range (15.5% against 19.3% of drift) runs out toward 0.665 V and 125 °C,
+where the ring is limited by its own switches. Section 7 of the datasheet gives
+the drift tolerance, and the ring's supply sensitivity of 7.2, 6.1 and 3.6 GHz/V,
+with the supply noise of 27, 34 and 52 nV/√Hz that doubles the jitter. Both
+drift items stand on the pending list.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a

@@ -898,3 +898,42 @@ Left at ss (28 cases):
 A single exponent cannot hold both diagonals of the square. The schedule
 still needs a term for temperature or a background count of the slope at
 tap s, and ss needs the DAC's upward range of section 45.
+
+## 53. Divider bench without the tracking DAC's cell
+
+When the tracking DAC moved into a cell of its own, the divider bench's cell
+list in the sign-off configuration was left without it, although its band runs
+carry a ring and its bias. Every deck of the branch had found its operating
+point on the project's own files, but under `signoff sim` the divider's band
+runs stopped with an unknown subcircuit at tt. Fix: pll_trkdac is netlisted for
+the divider bench, and a pytest checks that every bench whose cells include the
+ring also lists the DAC. The divider bench then passed at tt (344 s of CPU).
+
+## 54. CI time and CPU after the DAC's own cell
+
+The CI run on tree c937502 (clean clone, empty HOME) took 42.8 minutes and 306
+CPU-minutes (302.3 user and 3.9 sys), against 57.5 minutes and 358 CPU-minutes
+on 0d8b6f0. The spec stage took 27.6 minutes and the faults 14.3. The tracking
+DAC of 18 devices in its own cell, left out of the decks whose ib_vco drives no
+ring, cut the model bench at tt from 1327 to 875 s of CPU alone (same figures
+to four digits) and one staircase deck from 34.6 to 26.3 s. The drift cases
+with the tracker then added twelve ring runs a corner (about 330 s), the
+comparator in the loop decks about 23% of the settling deck, and the re-trim's
+divider 1445 cells to the logic.
+
+The following table gives the CPU of the longest benches in that run, a corner
+each (cpu_s as printed).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model | 1420 s | 1374 s | 1516 s |
+| model under rz_third | 1191 s | 1113 s | 1330 s |
+| loop | 1195 s | 1134 s | 1192 s |
+| PFD | 116 s | 110 s | 129 s |
+| flow (no corners) | 1044 s, and 1118 s under fb_period_tenfold_short | | |
+
+Not met: the aim of about 30 minutes and under 200 CPU-minutes. The model
+bench runs six times (three of them under rz_third) and is 40% of the CPU. The
+levers left are the local slope runs at a 1 ns window, a cheaper plant for the
+logic bench, which runs three times, and the tracker's own serial divider,
+which repeats the shape of pll_round_divider and could share it.
