@@ -933,7 +933,7 @@ each (cpu_s as printed).
 | flow (no corners) | 1044 s, and 1118 s under fb_period_tenfold_short | | |
 
 Not met: the aim of about 30 minutes and under 200 CPU-minutes. The model
-bench runs six times (three of them under rz_third) and is 40% of the CPU. The
+bench runs six times (three of them under rz_third) and takes 43% of the CPU. The
 levers left are the local slope runs at a 1 ns window, a cheaper plant for the
 logic bench, which runs three times, and the tracker's own serial divider,
 which repeats the shape of pll_round_divider and could share it.
