@@ -413,9 +413,10 @@ judged. The following table gives them.
 
 The following table gives what is not met or not built, with its best figure
 and the reason. The pending list of the sign-off configuration holds the same
-items. The release check (`signoff run --release` on tree 1ed7804) failed on
-slope_error alone, which has since been met at every corner. The sign-off of
-the CI run on tree c937502 left drift_hold open.
+items. The sign-off of the CI run on tree c937502 left drift_hold open, and
+the release check (`signoff run --release` on tree 475e6f1, whose changes
+after c937502 are documents only) failed on drift_hold alone, with 34 of 35
+items of the specification and all five planted faults passed.
 
 | Item | Best figure | Reason |
 |---|---|---|
