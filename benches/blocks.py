@@ -245,12 +245,7 @@ def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS, code=ng
     point on, so the ring's bias low-pass starts settled there.
     """
     bands = [band for band, _ in steps]
-    text = osc.band_deck(corner, bands[0], [steps[0][1]], stem)
-    if code != ngspice.TRACK_NOMINAL:
-        nominal = ngspice.tracking_ties(level=corner.vdd)
-        if text.count(nominal) != 1:
-            raise ngspice.SimulationError("the oscillator deck's tracking ties were not found")
-        text = text.replace(nominal, ngspice.tracking_ties(code, level=corner.vdd))
+    text = osc.band_deck(corner, bands[0], [steps[0][1]], stem, code=code)
     sources = {"Vctrl_src": ("ctrl_src", [voltage for _, voltage in steps])}
     for bit in range(4):
         sources[f"Vb{bit}"] = (f"b{bit}_src", [((band >> bit) & 1) * corner.vdd for band in bands])

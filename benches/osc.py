@@ -150,7 +150,7 @@ def local_slope(curve, frequency, vdd):
 # Decks
 # ----------------------------------------------------------------------------
 
-def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None):
+def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None, code=ngspice.TRACK_NOMINAL):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = corner.vdd
     cells = ["pll_bias", "pll_trkdac", "pll_vco", "pll_buffer", "pll_div23_tspc"]
@@ -166,7 +166,7 @@ Vload vdd_load 0 {supply}
 * bias and control
 Xbias vdd_load 0 amp_load ib_vco pump_load vbp pll_bias
 {ngspice.tracking_dac("Xtrack", "vdd_load", "0", "vbp", "ib_vco")}
-{ngspice.tracking_ties(level=vdd)}
+{ngspice.tracking_ties(code, level=vdd)}
 Namp amp_load amp_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npump pump_load pump_load 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Vctrl_src ctrl_src 0 {voltages[0]:g}
