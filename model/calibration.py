@@ -16,6 +16,10 @@ TAP_LOW    = 2
 TAP_HIGH   = 29
 LAST_TAP   = 31
 
+# Stored taps that the band search keeps, off the knees of the tuning curve
+STORE_LOW  = 8
+STORE_HIGH = 24
+
 # Code rule
 K              = 12566
 RULE_CYCLES    = 4096

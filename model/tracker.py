@@ -28,6 +28,16 @@ QUOTIENT_LIMIT = (1 << 10) - 1
 FRACTION_BITS = 8
 DITHER_CYCLES = 16
 
+# Replica slope: the prescaled replica counted at s - REPLICA_HALF and s + REPLICA_HALF,
+# REPLICA_CYCLES reference cycles each after a settling wait, so one update takes
+# UPDATE_CYCLES (66.7 us at 250 MHz).
+PRESCALE       = 8
+REPLICA_HALF   = 4
+REPLICA_CYCLES = 8192
+REPLICA_SETTLE = 150
+UPDATE_CYCLES  = 2 * (REPLICA_SETTLE + REPLICA_CYCLES)
+REPLICA_FLOOR  = 64
+
 
 def _level(level):
     if isinstance(level, bool) or not isinstance(level, int) or not 0 <= level < 1 << plant.TRK_BITS:
@@ -62,6 +72,33 @@ def scheduled_code(code_cal, level, code, exponent=EXPONENT):
 
 def ideal_code(code_cal, trk, exponent=EXPONENT):
     return code_cal * plant.bias_ratio(trk) ** exponent
+
+
+# ----------------------------------------------------------------------------
+# Replica code
+# ----------------------------------------------------------------------------
+
+class ReplicaError(RuntimeError):
+    pass
+
+
+def replica_code(code_cal, chord_cal, chord_now, code_range=CODE_RANGE):
+    """code_cal x chord_cal / chord_now, rounded half up, clamped to the pump's range.
+
+    Returns (code, clamped). A chord below REPLICA_FLOOR raises ReplicaError, as the logic raises
+    cal_error.
+    """
+    for name, value in (("code_cal", code_cal), ("chord_cal", chord_cal), ("chord_now", chord_now)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ValueError(f"{name} must be an integer, not {value!r}")
+    if not code_range[0] <= code_cal <= code_range[1]:
+        raise ValueError(f"code_cal must be a pump code, not {code_cal}")
+    for name, value in (("chord_cal", chord_cal), ("chord_now", chord_now)):
+        if value < REPLICA_FLOOR:
+            raise ReplicaError(f"replica chord {name} of {value} counts is below {REPLICA_FLOOR}")
+    code = (2 * code_cal * chord_cal + chord_now) // (2 * chord_now)
+    clamped = min(max(code, code_range[0]), code_range[1])
+    return clamped, clamped != code
 
 
 # ----------------------------------------------------------------------------
