@@ -161,7 +161,7 @@ def restart_deck(corner, band, vctrl, ratio, enable_s, release_s, stop_s, stem):
         "Rdiv_en div_src div_en 1k",
 
         # ring, divider, buffer and the detector's input as load
-        "Xvco vdd 0 ib_vco vctrl vco_en band3 band2 band1 band0 vco_out pll_vco",
+        "Xvco vdd 0 ib_vco vctrl vco_en band3 band2 band1 band0 vco_out vbn pll_vco",
         "Xdivider vdd 0 vco_out div_en p3 p2 p1 p0 fb pll_divider",
         "Xbuffer vdd 0 vco_out clk_out pll_buffer",
         "Cload clk_out 0 20f",
@@ -237,15 +237,17 @@ def step_ends(steps, vdd, warm_ns=WARM_NS, window_ns=WINDOW_NS):
     return ends
 
 
-def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS, code=ngspice.TRACK_NOMINAL):
+def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS, code=ngspice.TRACK_NOMINAL,
+                   replica=False):
     """The oscillator bench's deck with the band code and vctrl stepped through (band, vctrl) pairs.
 
     The ring starts at the first pair and keeps running, so that its bias nodes leave the start-up
     transient once and not at every point. The tracking DAC is held at code from the operating
-    point on, so the ring's bias low-pass starts settled there.
+    point on, so the ring's bias low-pass starts settled there. With replica the deck also holds the
+    replica on the ring's vbn and vctrl, loaded by its prescaler.
     """
     bands = [band for band, _ in steps]
-    text = osc.band_deck(corner, bands[0], [steps[0][1]], stem, code=code)
+    text = osc.band_deck(corner, bands[0], [steps[0][1]], stem, code=code, replica=replica)
     sources = {"Vctrl_src": ("ctrl_src", [voltage for _, voltage in steps])}
     for bit in range(4):
         sources[f"Vb{bit}"] = (f"b{bit}_src", [((band >> bit) & 1) * corner.vdd for band in bands])
@@ -258,29 +260,53 @@ def staircase_deck(corner, steps, stem, ends, step_ps=STAIRCASE_STEP_PS, code=ng
         text, found = line.subn(f"{name} {node} 0 pwl({source})", text)
         if found != 1:
             raise ngspice.SimulationError(f"the oscillator deck has no source {name}")
+    vectors = " ".join(f"v({name})" for name in staircase_columns(replica))
     control = (f".control\nset num_threads=1\ntran {step_ps:g}p {ends[-1]:.4f}n 0 {step_ps:g}p\n"
-               f"wrdata {stem}.dat v(out)\n.endc")
+               f"wrdata {stem}.dat {vectors}\n.endc")
     text, replaced = CONTROL.subn(lambda _: control, text)
     if replaced != 1:
         raise ngspice.SimulationError("the oscillator deck's control block was not found")
     return text
 
 
-def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS,
-                          code=ngspice.TRACK_NOMINAL):
-    """Settled ring frequency (Hz) at each (band, vctrl) pair, from the last window_ns of its step."""
+def staircase_columns(replica=False):
+    return ["out", "rep_out", "pre_out"] if replica else ["out"]
+
+
+def staircase_waveforms(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS,
+                        code=ngspice.TRACK_NOMINAL, replica=False):
+    """Rising edges (s) of the staircase deck's outputs by column name, and the end of each step (ns)."""
     steps = list(steps)
     if not steps:
         raise ValueError("no ring settings")
     ends = step_ends(steps, corner.vdd, window_ns=window_ns)
     path = Path(folder) / stem
     # Some decks miss the operating point at -40 C (code 352 from tap 4 at 0.665 V, tt), which the next shunt finds
-    pfd.run_shunted(staircase_deck(corner, steps, stem, ends, step_ps, code), path, stem)
-    time, columns = ngspice.table(path / f"{stem}.dat", ["out"])
+    pfd.run_shunted(staircase_deck(corner, steps, stem, ends, step_ps, code, replica), path, stem)
+    columns = staircase_columns(replica)
+    time, data = ngspice.table(path / f"{stem}.dat", columns)
     # ngspice can write a time point twice at a source's breakpoint
     keep = np.concatenate(([True], np.diff(time) > 0))
-    edges = measure.crossings(time[keep], columns["out"][keep], corner.vdd / 2)
+    edges = {name: measure.crossings(time[keep], data[name][keep], corner.vdd / 2) for name in columns}
+    return edges, ends
+
+
+def window_frequencies(edges, ends, window_ns=WINDOW_NS):
+    """Pair-fit frequency (Hz) over the last window_ns before each step's end."""
     return [pair_fit_frequency(edges[(edges > (end - window_ns) * 1e-9) & (edges <= end * 1e-9)]) for end in ends]
+
+
+def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS,
+                          code=ngspice.TRACK_NOMINAL, replica=False):
+    """Settled ring frequency (Hz) at each (band, vctrl) pair, from the last window_ns of its step.
+
+    With replica, the replica's frequencies in the same windows follow as a second list.
+    """
+    edges, ends = staircase_waveforms(corner, folder, steps, stem, window_ns, step_ps, code, replica)
+    ring = window_frequencies(edges["out"], ends, window_ns)
+    if not replica:
+        return ring
+    return ring, window_frequencies(edges["rep_out"], ends, window_ns)
 
 
 def pair_fit_frequency(edges, least=5):

@@ -242,7 +242,7 @@ def tap_points(corner, folder, tap_list):
     for tap in tap_list:
         for side, current in (("a", 0.0), ("b", 1e-6)):
             selects, ports = taps.select_lines(tap, f"s{tap}{side}")
-            lines += selects + [f"Xt{tap}{side} vdd vss {ports} t{tap}{side} pll_taps",
+            lines += selects + [f"Xt{tap}{side} vdd vss {ports} t{tap}{side} {ports} tr{tap}{side} pll_taps",
                                 f"It{tap}{side} 0 t{tap}{side} {current:g}"]
     control = "op\n" + "\n".join(f"let level{tap} = v(t{tap}a)\nlet pushed{tap} = v(t{tap}b)\n"
                                   f"print level{tap} pushed{tap}" for tap in tap_list)
@@ -377,7 +377,7 @@ def kickback_run(corner, folder, trip):
     selects, ports = taps.select_lines(TAP, "s")
     inputs = [trip + sign * OVERDRIVES[0] for sign in (1, -1) * KICK_CYCLES][:KICK_CYCLES]
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}", clock_source(),
-             *selects, f"Xtaps vdd vss {ports} inn pll_taps",
+             *selects, f"Xtaps vdd vss {ports} inn {ports} tap_r pll_taps",
              inverter("ck", "cks", "clk", 4),
              "Xf vdd 0 vctrl pll_filter",
              f"Rs inn vctrl {HOLDING:g}",

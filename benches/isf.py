@@ -191,7 +191,7 @@ Namp{index} amp{index} amp{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2
 Npump{index} pump{index} pump{index} 0 0 nmos_lvt l=80n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Rctrl{index} ctrl_src vctrl{index} 1k
 Cctrl{index} vctrl{index} 0 0.45p
-Xvco{index} vdd 0 ib{index} vctrl{index} en band3 band2 band1 band0 out{index} pll_vco
+Xvco{index} vdd 0 ib{index} vctrl{index} en band3 band2 band1 band0 out{index} vbn{index} pll_vco
 Xbuf{index} vdd 0 out{index} clk{index} pll_buffer
 Cload{index} clk{index} 0 20f
 Xdiv{index} vdd 0 out{index} 0 vdd div{index} mod{index} pll_div23_tspc"""
@@ -225,9 +225,9 @@ def kick_deck(corner, band, vctrl, period):
     times = kick_times(period)
     extra = [f"Ikick{index} 0 xvco{index}.{node} pwl({triangles(times, KICK_CHARGE)})"
              for index, node in enumerate(NODES, start=1)]
-    extra += [f"Ipush_vbn 0 xvco4.vbn dc {PUSH_VBN:g}", f"Ipush_vbp 0 xvco5.vbp dc {PUSH_VBP:g}"]
+    extra += [f"Ipush_vbn 0 vbn4 dc {PUSH_VBN:g}", f"Ipush_vbp 0 xvco5.vbp dc {PUSH_VBP:g}"]
     vectors = ([f"v(xvco{index}.ring1)" for index in range(6)] + ["v(xvco0.ring2)", "v(xvco0.ring3)", "v(vctrl0)"]
-               + [f"v(xvco{index}.{node})" for index in (0, 4, 5) for node in ("vbn", "vbp")])
+               + [f"v(vbn{index})" if node == "vbn" else f"v(xvco{index}.vbp)" for index in (0, 4, 5) for node in ("vbn", "vbp")])
     columns = ([f"ring1_{index}" for index in range(6)] + ["ring2_0", "ring3_0", "vctrl_0"]
                + [f"{node}_{index}" for index in (0, 4, 5) for node in ("vbn", "vbp")])
     text = ring_deck(corner, "kicks", band, vctrl, 6, extra, times[-1] + 4 * period, vectors)
@@ -299,8 +299,8 @@ def noise_deck(corner, band, dc, bias_points, devices):
     bits = band_bits(band)
     lines = [f"Vdd vdd 0 {vdd:g}", f"Vct vctrl 0 {dc['vctrl']:.6g}", f"Ven en 0 {vdd:g}"]
     lines += [f"Vb{bit} band{bit} 0 {level * vdd:g}" for bit, level in zip((3, 2, 1, 0), bits)]
-    lines += ["Xvco vdd 0 ib vctrl en band3 band2 band1 band0 out pll_vco",
-              f"Vbn xvco.vbn 0 {dc['vbn']:.6g}", f"Vbp xvco.vbp 0 {dc['vbp']:.6g}",
+    lines += ["Xvco vdd 0 ib vctrl en band3 band2 band1 band0 out vbn pll_vco",
+              f"Vbn vbn 0 {dc['vbn']:.6g}", f"Vbp xvco.vbp 0 {dc['vbp']:.6g}",
               "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k"]
     for index, node in enumerate(NODES):
         lines += [f"Vclamp{index} xvco.{node} 0 {bias_points[node][0]:.6g}",

@@ -191,7 +191,9 @@ def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, 
 Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
 Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
-+ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb above pll_top
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb above
++ {' '.join('vdd' if max(tap - 4, 0) >> bit & 1 else '0' for bit in range(4, -1, -1))} rep_out pll_top
+Crep_out rep_out 0 2f
 Cload clk_out 0 20f
 {comparator_load()}
 .ic v(xpll.vctrl)={vctrl_start:.6f} v(xpll.xcore.xfilter.zmid)={vctrl_start:.6f}
@@ -219,7 +221,8 @@ def settling_deck(corner, code, tap, vctrl_start, stop, voltages, frequencies, d
 {stimulus(corner, 0, code, tap, ref_delay, pfd_rise, True)}
 Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
-+ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above pll_core
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap_r pll_core
 {comparator_load()}
 Nring_bias ib_vco ib_vco 0 0 nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u
 Aring vctrl ring ring_model

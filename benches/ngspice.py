@@ -18,7 +18,7 @@ LIMITS = ROOT / "signoff" / "moiety_clock.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 CELLS = ["pll_bias", "pll_trkdac", "pll_taps", "pll_pfd", "pll_pump", "pll_filter",
-         "pll_vco", "pll_div23_tspc", "pll_div23", "pll_buffer"]
+         "pll_vco", "pll_div23_tspc", "pll_div23", "pll_buffer", "pll_vco_rep", "pll_prescale"]
 
 # Lines of a log that void a run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"

@@ -232,12 +232,12 @@ def bias_noise(corner, folder, band, vctrl):
              "Namp amp amp 0 0 nmos_lvt l=80n nfin=2 " + FIN.format(2.38e-15, 0.284),
              "Npump pump pump 0 0 nmos_lvt l=80n nfin=2 " + FIN.format(2.38e-15, 0.284),
              f"Vct vctrl 0 {vctrl:.6g}", "Ven en 0 0", *band_sources(corner, band),
-             "Xvco vdd 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco",
+             "Xvco vdd 0 ib_vco vctrl en band3 band2 band1 band0 out vbn pll_vco",
              "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k"]
     replica = [f"onoise_n.xvco.{name}" for name in isf.BIAS_DEVICES if name != "ndio"]
     sweep = f"dec {isf.NOISE_POINTS} {isf.NOISE_START:g} {isf.NOISE_STOP:g} 1"
     control = ["set sqrnoise",
-               f"noise v(xvco.vbn) Vnin {sweep}", "setplot previous", "wrdata vbn.txt onoise_spectrum", "destroy all",
+               f"noise v(vbn) Vnin {sweep}", "setplot previous", "wrdata vbn.txt onoise_spectrum", "destroy all",
                f"noise v(xvco.vbp) Vnin {sweep}", "setplot previous", f"wrdata vbp.txt {' '.join(replica)}",
                "destroy all"]
     text = ngspice.deck("ring bias noise", corner, "\n".join(lines), cells=["pll_bias", "pll_trkdac", "pll_vco"],

@@ -150,10 +150,32 @@ def local_slope(curve, frequency, vdd):
 # Decks
 # ----------------------------------------------------------------------------
 
-def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None, code=ngspice.TRACK_NOMINAL):
+def replica_lines(control="vctrl"):
+    """The replica on the ring's vbn and band code with its prescaler and the logic's input pin, on
+    supplies of their own (Vrep, Vpre) so that their currents read apart from the ring's."""
+    return f"""
+* replica, prescaler and the counter's clock pin
+Vrep vdd_rep 0 {{vdd}}
+Vpre vdd_pre 0 {{vdd}}
+Xrep vdd_rep 0 vbn {control} en band3 band2 band1 band0 rep_out pll_vco_rep
+Xpre vdd_pre 0 rep_out en pre_out pll_prescale
+Npre_load_p pre_load pre_out vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Npre_load_n pre_load pre_out 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
+Cw_vbn_rep vbn 0 {{1f*wire_scale}}
+Cw_pre_load pre_load 0 {{0.15f*wire_scale}}
+"""
+
+
+def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None, code=ngspice.TRACK_NOMINAL,
+              replica=False):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = corner.vdd
     cells = ["pll_bias", "pll_trkdac", "pll_vco", "pll_buffer", "pll_div23_tspc"]
+    if replica:
+        if supply_step is not None:
+            raise BandError("the replica runs on a steady supply")
+        cells += ["pll_vco_rep", "pll_prescale"]
+        extra = replica_lines() + extra
     supply, stop = f"{vdd:g}", STOP_NS + 0.12 * band
     if supply_step is not None:
         supply = f"pwl(0 {vdd:g} {STEP_AT_NS:g}n {vdd:g} {STEP_AT_NS + STEP_EDGE_NS:g}n {vdd + supply_step:g})"
@@ -190,7 +212,7 @@ Nen2n en en_b 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u 
 Nen2p en en_b vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 
 * ring and loads
-Xvco vdd_ring 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco
+Xvco vdd_ring 0 ib_vco vctrl en band3 band2 band1 band0 out vbn pll_vco
 Xbuf vdd_load 0 out clk_out pll_buffer
 Cload clk_out 0 20f
 Xdiv vdd_load 0 out 0 vdd_load div_out div_mod pll_div23_tspc
@@ -540,10 +562,10 @@ Rctrl ctrl_src vctrl 1k
 Cctrl vctrl 0 0.45p
 {bands}
 Ren 0 en 1k
-Xvco vdd 0 ib_vco vctrl en band3 band2 band1 band0 out pll_vco
+Xvco vdd 0 ib_vco vctrl en band3 band2 band1 band0 out vbn pll_vco
 """
     control = (f"tran 1n {START_STOP_US:g}u 0 5n uic\n"
-               f"wrdata {stem}.dat v(xvco.vbn)\n")
+               f"wrdata {stem}.dat v(vbn)\n")
     return ngspice.deck("ring bias settling from bias-up", corner, body, cells=["pll_bias", "pll_trkdac", "pll_vco"],
                         control=control, options="method=trap")
 
@@ -556,7 +578,7 @@ def ring_at_bias(corner, vbn, folder, stem):
     """
     path = Path(folder) / stem
     text = band_deck(corner, START_BAND, [tap_voltage(START_TAP, corner.vdd)], stem,
-                     extra=f".ic v(xvco.vbn)={vbn:.9g}")
+                     extra=f".ic v(vbn)={vbn:.9g}")
     ngspice.run(text, path, stem)
     time, columns = ngspice.table(path / f"{stem}_0.dat", ["out", "current"])
     settled = time >= SETTLE_NS * 1e-9

@@ -94,7 +94,7 @@ def deck_body(code=64, chosen=(), comparator=False):
     for tap, start in cases(chosen):
         name = f"{tap}_{start}"
         selects = " ".join(f"s{tap}_{position}" for position in range(4, -1, -1))
-        lines += [f"Xtaps{name} vdd vss {selects} tap{name} pll_taps",
+        lines += [f"Xtaps{name} vdd vss {selects} tap{name} {selects} tap_r{name} pll_taps",
                   f"Xbias{name} vdd vss ib{name} iv{name} iu{name} vb{name} pll_bias",
                   f"Nload{name} iv{name} iv{name} vss vss nmos_lvt l=80n nfin=4 asej=4.76e-15 adej=4.76e-15 "
                   f"psej=0.568u pdej=0.568u",

@@ -56,7 +56,7 @@ def main(argv=None):
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}", "Vmid mid 0 {vdd/2}"]
     for tap in TAPS:
         selects, ports = select_lines(tap, f"s{tap}")
-        lines += selects + [f"Xtaps{tap} vdd vss {ports} tap{tap} pll_taps"] + buffer_load(f"tap{tap}", f"l{tap}")
+        lines += selects + [f"Xtaps{tap} vdd vss {ports} tap{tap} {ports} tap_r{tap} pll_taps"] + buffer_load(f"tap{tap}", f"l{tap}")
     control = "op\n" + "\n".join(f"let level{tap} = v(tap{tap})\nprint level{tap}" for tap in TAPS)
     text = ngspice.deck("tap string and mux", corner, "\n".join(lines), cells=["pll_taps"], control=control)
     log = ngspice.run(text, folder, "taps")

@@ -7,6 +7,7 @@
 + code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
++ rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r
 
 * reference input buffer
 Nref1p ref_b ref_in vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; sharpens the pad edge
@@ -17,7 +18,8 @@ Nref2n ref ref_b vss vss nmos_lvt l=20n nfin=6 asej=7.14e-15 adej=7.14e-15 psej=
 * bias, tracking DAC and control window
 Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
 Xtrack vdd vss vbp ib_vco trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_trkdac
-Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap pll_taps
+Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap
++ rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r pll_taps
 
 * detector, pump and filter
 Xpfd vdd vss ref fb pfd_en up up_b dn dn_b win pll_pfd
@@ -44,4 +46,5 @@ Cw_fb fb vss {0.5f*wire_scale}          ; retimed divider output to the PFD
 Cw_ref_comp ref vss {0.3f*wire_scale}   ; reference branch to the comparator
 Cw_vctrl_comp vctrl vss {0.3f*wire_scale} ; filter node to the comparator beside it
 Cw_tap_comp tap vss {0.3f*wire_scale}   ; mux output to the comparator
+Cw_tap_r tap_r vss {0.5f*wire_scale}     ; tap r out of the core towards the replica
 .ends pll_core

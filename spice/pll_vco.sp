@@ -2,7 +2,7 @@
 * pll_vco.sp    Three-stage current-starved ring with switched bands
 * ============================================================================
 
-.subckt pll_vco vdd vss ib_vco vctrl en band3 band2 band1 band0 out
+.subckt pll_vco vdd vss ib_vco vctrl en band3 band2 band1 band0 out vbn
 
 * ----------------------------------------------------------------------------
 * Bias
