@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -604,6 +605,137 @@ def ring_start(corner, folder):
 
 
 # ----------------------------------------------------------------------------
+# Replica and prescaler
+# ----------------------------------------------------------------------------
+
+REPLICA_TAPS = (8, 16, 24)
+STORED_LEAST, STORED_GREATEST = 8, 24
+PRESCALE_RATIO = 8
+PRESCALE_PERIODS = 8
+PRESCALE_MARGIN = 0.10
+PRESCALE_START_NS = 1.0
+PRESCALE_STEP_PS = 4.0
+REPLICA_CPU_S = 75
+
+
+def replica_offset_pct(ring, replica):
+    """Largest |f_rep / f_ring - 1| over pairs measured in the same windows, in %."""
+    ring, replica = np.asarray(ring, dtype=float), np.asarray(replica, dtype=float)
+    if ring.ndim != 1 or ring.shape != replica.shape or ring.size == 0:
+        raise BandError("the offset needs one replica frequency for each ring frequency")
+    _positive(*ring, *replica)
+    return float(np.max(np.abs(100 * (replica / ring - 1))))
+
+
+def prescale_errors(inputs, outputs, windows, ratio=PRESCALE_RATIO, periods=PRESCALE_PERIODS):
+    """Windows (start, stop in s) in which the prescaler's rising edges are not every ratio-th input edge.
+
+    A window must hold the input edges of periods output periods and one more, so that at least periods
+    whole output periods fall inside it, or the check cannot judge it and raises.
+    """
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    for edges in (inputs, outputs):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise BandError("edge times must be finite and rising")
+    if not windows:
+        raise BandError("no windows to judge")
+    wrong = 0
+    for start, stop in windows:
+        held = inputs[(inputs > start) & (inputs <= stop)]
+        if held.size < (periods + 1) * ratio:
+            raise BandError(f"a window holds {held.size} input edges, {(periods + 1) * ratio} needed")
+        out = outputs[(outputs > start) & (outputs <= stop)]
+        counts = [int(np.sum((held > first) & (held <= second))) for first, second in zip(out[:-1], out[1:])]
+        if len(counts) < periods or any(count != ratio for count in counts):
+            wrong += 1
+    return wrong
+
+
+def fastest_stored(curves, target=7.75, least=STORED_LEAST, greatest=STORED_GREATEST):
+    """The fastest band that places target between the stored taps, and its frequency at the top one."""
+    held = [band for band, curve in enumerate(curves) if least <= tap_of(curve, target) <= greatest]
+    if not held:
+        raise BandError(f"no band places {target:g} between taps {least} and {greatest}")
+    band = min(held, key=lambda index: -float(np.interp(greatest, *curves[index])))
+    return band, float(np.interp(greatest, *curves[band]))
+
+
+def prescale_point(curves, frequency, vdd, headroom=0.02):
+    """Band and control voltage at which the ring's curves reach a frequency, at the tap nearest the
+    string's middle. Beyond the fastest band's tap 31 the voltage may go on up to vdd less headroom,
+    since this is a test input and not a stored setting."""
+    band, tap = nearest_band(curves, frequency)
+    voltage = tap_voltage(tap, vdd)
+    top = vdd - headroom
+    if voltage > top:
+        raise BandError(f"the ring's curves reach {frequency:.3f} GHz only above {top:.3f} V")
+    return band, voltage
+
+
+def prescale_windows(frequencies_hz, settles_ns, start_ns=PRESCALE_START_NS, ratio=PRESCALE_RATIO,
+                     periods=PRESCALE_PERIODS, spare=0.05):
+    """Windows (ns) long enough for periods + 1 output periods at each expected input frequency, each
+    after the settling before it; returned as (start, end) pairs."""
+    if len(frequencies_hz) != len(settles_ns) or not frequencies_hz:
+        raise BandError("one settling time is needed for each window")
+    windows, time = [], start_ns
+    for frequency, settle in zip(frequencies_hz, settles_ns):
+        _positive(frequency)
+        time += settle
+        length = (1 + spare) * (periods + 1) * ratio / frequency * 1e9
+        windows.append((time, time + length))
+        time += length
+    return windows
+
+
+def replica_run(corner, curves, band, folder):
+    """Ring, replica and prescaler at the stored taps of a band, then the prescaler at the fastest stored
+    replica frequency plus PRESCALE_MARGIN."""
+    from benches import blocks
+
+    steps = [(band, tap_voltage(tap, corner.vdd)) for tap in REPLICA_TAPS]
+    with ngspice.chain():
+        ring, replica = blocks.staircase_frequencies(corner, folder, steps, "replica", replica=True)
+    ratio = max(1.0, max(rep / rin for rin, rep in zip(ring, replica)))
+    fast_band, fastest_ghz = fastest_stored(curves)
+    need_ghz = (1 + PRESCALE_MARGIN) * fastest_ghz * ratio
+    steps.append(prescale_point(curves, 1.01 * need_ghz / ratio, corner.vdd))
+
+    # The prescaler's windows run with the ring stopped, which cuts the deck's CPU by half. The ring's
+    # bias still holds vbn, and the replica's frequency is read in the same run.
+    expected = [frequency for frequency in replica] + [need_ghz * 1e9]
+    # Windows on one band follow each other without a gap, since the count must hold while vctrl moves
+    # too. The band change waits as the staircase does, so that the last window runs at the test frequency.
+    settles = [0.0] + [3.5 if new[0] != old[0] else 0.0 for old, new in zip(steps[:-1], steps[1:])]
+    windows = prescale_windows(expected, settles)
+    ends = [stop for _, stop in windows]
+    stem = "prescale"
+    text = blocks.staircase_deck(corner, steps, stem, ends, PRESCALE_STEP_PS, replica=True)
+    text, found = re.subn(r"^(Xvco vdd_ring 0 ib_vco vctrl) en ", r"\1 0 ", text, flags=re.M)
+    if found != 1:
+        raise ngspice.SimulationError("the oscillator deck has no ring to stop")
+    path = Path(folder) / stem
+    with ngspice.chain():
+        pfd.run_shunted(text, path, stem)
+    time, columns = ngspice.table(path / f"{stem}.dat", blocks.staircase_columns(True))
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    inputs, outputs = (measure.crossings(time[keep], columns[name][keep], corner.vdd / 2) for name in ("rep_out", "pre_out"))
+    seconds = [(start * 1e-9, stop * 1e-9) for start, stop in windows]
+    reached = blocks.pair_fit_frequency(inputs[(inputs > seconds[-1][0]) & (inputs <= seconds[-1][1])])
+    if reached < need_ghz * 1e9:
+        raise BandError(f"the replica reaches {reached / 1e9:.3f} GHz, short of the {need_ghz:.3f} GHz to test")
+    found = {"replica_offset_pct": replica_offset_pct(ring, replica),
+             "prescale_errors": prescale_errors(inputs, outputs, seconds),
+             "prescale_test_ghz": reached / 1e9, "prescale_need_ghz": need_ghz}
+    notes = [f"# replica at taps {', '.join(map(str, REPLICA_TAPS))} of band {band} (schematic): "
+             + ", ".join(f"{rin / 1e9:.4f}/{rep / 1e9:.4f}" for rin, rep in zip(ring, replica)) + " GHz ring/replica",
+             f"# prescaler at {', '.join(f'{value / 1e9:.3f}' for value in expected[:-1])} and {reached / 1e9:.3f} GHz, "
+             f"the last for band {fast_band} at tap {STORED_GREATEST} ({fastest_ghz:.3f} GHz) plus "
+             f"{100 * PRESCALE_MARGIN:.0f}%, ring stopped"]
+    return found, notes
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -708,6 +840,18 @@ def main(argv=None):
     # The step run holds vbn on the ring's low-pass, so it gives the transfer above 64 kHz; the pushing
     # runs let the bias follow, as a slow supply does.
     found["supply_sensitivity_dc_hz_per_v"] = pushed[PUSH_TAPS.index(TRACK_TAP)] / 100 * tracked["trk_nominal_ghz"] * 1e9 / (PUSH_STEP * corner.vdd)
+
+    ngspice.announce("replica and prescaler", REPLICA_CPU_S)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        replicated, notes = replica_run(corner, curves, int(found["band_for_7p75"]), folder)
+    except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
+        print(f"oscillator bench failed: replica and prescaler, {error}", file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("\n".join(notes))
+    print(f"# replica stage: {used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime:.0f} s of CPU")
+    found.update(replicated)
     ngspice.print_figures(found)
     if arguments.plot:
         plot(curves, corner, ngspice.ROOT / "doc" / "tuning_curves.png")
