@@ -151,19 +151,19 @@ def local_slope(curve, frequency, vdd):
 # Decks
 # ----------------------------------------------------------------------------
 
-def replica_lines(control="vctrl"):
+def replica_lines():
     """The replica on the ring's vbn and band code with its prescaler and the logic's input pin, on
     supplies of their own (Vrep, Vpre) so that their currents read apart from the ring's."""
-    return f"""
+    return """
 * replica, prescaler and the counter's clock pin
-Vrep vdd_rep 0 {{vdd}}
-Vpre vdd_pre 0 {{vdd}}
-Xrep vdd_rep 0 vbn {control} en band3 band2 band1 band0 rep_out pll_vco_rep
+Vrep vdd_rep 0 {vdd}
+Vpre vdd_pre 0 {vdd}
+Xrep vdd_rep 0 vbn vctrl en band3 band2 band1 band0 rep_out pll_vco_rep
 Xpre vdd_pre 0 rep_out en pre_out pll_prescale
 Npre_load_p pre_load pre_out vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npre_load_n pre_load pre_out 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
-Cw_vbn_rep vbn 0 {{1f*wire_scale}}
-Cw_pre_load pre_load 0 {{0.15f*wire_scale}}
+Cw_vbn_rep vbn 0 {1f*wire_scale}
+Cw_pre_load pre_load 0 {0.15f*wire_scale}
 """
 
 
@@ -613,6 +613,8 @@ STORED_LEAST, STORED_GREATEST = 8, 24
 PRESCALE_RATIO = 8
 PRESCALE_PERIODS = 8
 PRESCALE_MARGIN = 0.10
+# The replica reads 0.8% below the ring's curves at the test point with the ring stopped (tt, schematic)
+PRESCALE_AIM = 1.03
 PRESCALE_START_NS = 1.0
 PRESCALE_STEP_PS = 4.0
 REPLICA_CPU_S = 75
@@ -690,8 +692,12 @@ def prescale_windows(frequencies_hz, settles_ns, start_ns=PRESCALE_START_NS, rat
 
 def replica_run(corner, curves, band, folder):
     """Ring, replica and prescaler at the stored taps of a band, then the prescaler at the fastest stored
-    replica frequency plus PRESCALE_MARGIN."""
-    from benches import blocks
+    replica frequency plus PRESCALE_MARGIN.
+
+    The fastest stored frequency is the ring's at the top stored tap, interpolated between the bench's
+    taps 21 and 31, times the replica's largest ratio to the ring.
+    """
+    from benches import blocks  # blocks imports this module
 
     steps = [(band, tap_voltage(tap, corner.vdd)) for tap in REPLICA_TAPS]
     with ngspice.chain():
@@ -699,11 +705,11 @@ def replica_run(corner, curves, band, folder):
     ratio = max(1.0, max(rep / rin for rin, rep in zip(ring, replica)))
     fast_band, fastest_ghz = fastest_stored(curves)
     need_ghz = (1 + PRESCALE_MARGIN) * fastest_ghz * ratio
-    steps.append(prescale_point(curves, 1.01 * need_ghz / ratio, corner.vdd))
+    steps.append(prescale_point(curves, PRESCALE_AIM * need_ghz / ratio, corner.vdd))
 
-    # The prescaler's windows run with the ring stopped, which cuts the deck's CPU by half. The ring's
-    # bias still holds vbn, and the replica's frequency is read in the same run.
-    expected = [frequency for frequency in replica] + [need_ghz * 1e9]
+    # The prescaler's windows are long, so they run with the ring stopped to save CPU. The ring's bias
+    # and low-pass still hold vbn, and the test frequency is read from the replica in the same run.
+    expected = list(replica) + [need_ghz * 1e9]
     # Windows on one band follow each other without a gap, since the count must hold while vctrl moves
     # too. The band change waits as the staircase does, so that the last window runs at the test frequency.
     settles = [0.0] + [3.5 if new[0] != old[0] else 0.0 for old, new in zip(steps[:-1], steps[1:])]
@@ -711,8 +717,8 @@ def replica_run(corner, curves, band, folder):
     ends = [stop for _, stop in windows]
     stem = "prescale"
     text = blocks.staircase_deck(corner, steps, stem, ends, PRESCALE_STEP_PS, replica=True)
-    text, found = re.subn(r"^(Xvco vdd_ring 0 ib_vco vctrl) en ", r"\1 0 ", text, flags=re.M)
-    if found != 1:
+    text, stopped = re.subn(r"^(Xvco vdd_ring 0 ib_vco vctrl) en ", r"\1 0 ", text, flags=re.M)
+    if stopped != 1:
         raise ngspice.SimulationError("the oscillator deck has no ring to stop")
     path = Path(folder) / stem
     with ngspice.chain():
