@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from benches import blocks, measure, ngspice, noise, osc, pump
-from model import calibration, drift as tracked_drift, jitter, loop, plant
+from benches import blocks, measure, ngspice, noise, pump
+from model import calibration, drift as tracked_drift, jitter, loop, plant, tracker
 
 RATIOS           = tuple(range(24, 32))
 CORNERS          = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
@@ -418,9 +418,16 @@ def wake_errors(parameters, feedback_s, vctrl_offset_v, cycles=RELOCK_CYCLES):
 
 DRIFT_TEMPERATURES = (-40.0, 125.0)
 DRIFT_SUPPLIES     = (0.665, 0.735)
-DRIFT_TAPS         = (0, 4, 8, 16, 24, 28, 31)
-LOCK_TAPS          = (osc.TAP_LEAST, osc.TAP_GREATEST)
-WINDOW_EDGE_V      = 0.15
+LOCK_TAPS          = (calibration.STORE_LOW, calibration.STORE_HIGH)
+TRACKING_TAPS      = (calibration.STORE_LOW, calibration.MIDDLE_TAP, calibration.STORE_HIGH)
+
+# The drift runs cover stored taps 8 to 24 and the replica's chords at s - 4 and s + 4, so taps 4
+# to 28. They keep a 4-tap spacing because the pushing and the DAC's answer bend with vctrl. On
+# this bench's earlier runs at tt (schematic, taps 0, 4, 8, 16, 24, 28 and 31, codes 64 and 511
+# at the four corners of the square) a PCHIP with tap 4 left out read the answer up to 0.12% of f
+# off there, 3% of the chord of taps 4 to 12, and moved the answer's part of KVCO by up to 31%
+# of KVCO. With tap 4 left out of the stored pushing tables KVCO at tap 4 moved by up to 11% (ff).
+DRIFT_TAPS         = (4, 8, 12, 16, 20, 24, 28)
 
 # Pushing is a ratio of runs with equal steps, so most of a step's settling cancels in it. In this
 # bench at tt (schematic), a 1 ns window in place of 2 ns moved the supply pushing by -0.03% and
@@ -428,17 +435,19 @@ WINDOW_EDGE_V      = 0.15
 PUSH_WINDOW_NS     = 1.0
 
 # The DAC's answer is run at code 64 (ib_vco x 2/3), just beyond what the ramps into the fast end
-# need, and at codes 352 and 511 (x 1.42 and x 1.83). The ring's answer bends over upward: at
-# 0.665 V and 125 C a line in log ib_vco from the nominal code to code 511 read the ring at code
-# 352 1.0 to 1.7% slow, and one to code 64 read code 128 at 0.735 V and -40 C 0.1 to 0.5% slow
-# (tt, schematic). Every drift tap is run, since the end-point KVCO takes the answer's slope in
-# vctrl: without taps 8 and 24 its slope moved by up to 0.05 /V, a tenth of KVCO / f in mid-string, and
-# without taps 0 and 31 the lock taps at the other supply fell outside the runs. Below the nominal
-# code the ring slows to 5.40 GHz at tap 0 (code 64 at 0.665 V and -40 C), where 1 ns holds five
-# edges at most, so those runs take a 1.5 ns window.
-DRIFT_CODES        = (64, 352, 2 ** ngspice.TRACK_BITS - 1)
+# need, and at the top code (x 1.83), and the model takes it as a parabola in log ib_vco through
+# the nominal code. Against the stored tracking table (tap 16, every 64th code, schematic) the
+# parabola stays within 0.30% of f from code 64 to the top at every locked corner, where straight
+# lines through the three codes 64, 352 and 511 were 0.54% off, and it reads code 0 1.2% slow.
+# Below the nominal code the ring slows to 5.2 GHz at tap 4 (code 64 at 0.665 V and -40 C, tt),
+# where 1 ns holds five edges at most, so those runs take a 1.5 ns window.
+DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
 CODE_TAPS          = DRIFT_TAPS
 SLOW_WINDOW_NS     = 1.5
+
+# Three sigma of the replica's control offset against the ring's (5.3 mV, the architecture's
+# estimate for the present sizes), until the replica's perturbation target gives its own figure.
+REPLICA_OFFSET_V   = 5.3e-3
 
 
 def drift_conditions(corner):
@@ -447,15 +456,20 @@ def drift_conditions(corner):
                            corner.c_scale, corner.wire_scale) for temp in DRIFT_TEMPERATURES for vdd in DRIFT_SUPPLIES]
 
 
-def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=blocks.STAIRCASE_STEP_PS):
+def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=blocks.STAIRCASE_STEP_PS,
+            replica=False):
     """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS.
 
-    Also returns the corner's own frequencies at those taps.
+    Also returns the corner's own frequencies at those taps. With replica the same decks carry the
+    replica, and its ratios and own frequencies follow.
     """
     voltages = [plant.tap_voltage(tap, corner.vdd) for tap in DRIFT_TAPS]
     conditions = [corner] + drift_conditions(corner)
     steps = [(band, voltage) for voltage in voltages]
-    run = functools.partial(blocks.staircase_frequencies, window_ns=window_ns, step_ps=step_ps)
+    options = {"window_ns": window_ns, "step_ps": step_ps}
+    if replica:
+        options["replica"] = True
+    run = functools.partial(blocks.staircase_frequencies, **options)
     arguments = (conditions, [Path(folder) / "drift"] * len(conditions), [steps] * len(conditions),
                  [f"drift{index}" for index in range(len(conditions))])
     if workers == 1:
@@ -463,9 +477,14 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, ste
     else:
         with ThreadPoolExecutor(max_workers=workers) as pool:
             rows = list(pool.map(run, *arguments))
-    nominal = np.array(rows[0])
-    pushes = {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], rows[1:])}
-    return np.array(voltages), pushes, nominal
+
+    def ratios(found):
+        nominal = np.array(found[0])
+        return {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], found[1:])}, nominal
+
+    if not replica:
+        return (np.array(voltages),) + ratios(rows)
+    return (np.array(voltages),) + ratios([ring for ring, _ in rows]) + ratios([copy for _, copy in rows])
 
 
 def response_runs(corner, codes=DRIFT_CODES):
@@ -473,8 +492,9 @@ def response_runs(corner, codes=DRIFT_CODES):
     return [(condition, code) for condition in drift_conditions(corner) for code in codes]
 
 
-def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAIRCASE_STEP_PS):
-    """The ring's frequencies at CODE_TAPS at a drift condition with the tracking DAC at code.
+def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAIRCASE_STEP_PS, replica=False):
+    """The ring's frequencies at CODE_TAPS at a drift condition with the tracking DAC at code, and
+    with replica the replica's beside them.
 
     The staircase runs on the pushing runs' voltages, so that its ratio to the pushing run of the
     same condition is the ring's answer to the code alone.
@@ -482,90 +502,19 @@ def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAI
     steps = [(band, plant.tap_voltage(tap, corner.vdd)) for tap in CODE_TAPS]
     window_ns = PUSH_WINDOW_NS if code > ngspice.TRACK_NOMINAL else SLOW_WINDOW_NS
     stem = f"trk_{condition.temp:g}C_{condition.vdd:g}V_{code}".replace(".", "p").replace("-", "m")
-    return np.array(blocks.staircase_frequencies(condition, Path(folder) / "drift", steps, stem, window_ns, step_ps,
-                                                 code))
+    folder = Path(folder) / "drift"
+    if not replica:
+        return np.array(blocks.staircase_frequencies(condition, folder, steps, stem, window_ns, step_ps, code))
+    ring, copy = blocks.staircase_frequencies(condition, folder, steps, stem, window_ns, step_ps, code, replica=True)
+    return np.array(ring), np.array(copy)
 
 
-def tracking_responses(corner, folder, band, workers=WORKERS):
+def tracking_responses(corner, folder, band, workers=WORKERS, replica=False):
     """tracking_response at every run of response_runs, workers at a time."""
     runs = response_runs(corner)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        rows = list(pool.map(lambda run: tracking_response(corner, folder, band, *run), runs))
+        rows = list(pool.map(lambda run: tracking_response(corner, folder, band, *run, replica=replica), runs))
     return dict(zip(runs, rows))
-
-
-class DriftedRing:
-    """Every band as the calibrated band's shape scaled to its own tap-16 frequency, pushed by a condition."""
-
-    def __init__(self, corner, ring, band, push_voltages, push_ratio, vdd):
-        points = sorted((plant.tap_voltage(tap, corner.vdd), value) for (item, tap), value in ring.frequencies.items()
-                        if item == band)
-        voltages, frequencies = (np.array(part) for part in zip(*points))
-        self.shape = (voltages, frequencies / np.interp(plant.tap_voltage(16, corner.vdd), voltages, frequencies))
-        self.middle = {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
-        if len(push_voltages) != len(push_ratio):
-            raise BenchError("the pushing needs one ratio at each of its voltages")
-        self.push = (push_voltages, push_ratio)
-        self.vdd = vdd
-
-    def frequency(self, band, vctrl):
-        voltages, shape = self.shape
-        # straight continuation beyond the measured points
-        slope = np.gradient(shape, voltages)
-        if vctrl < voltages[0]:
-            relative = shape[0] + slope[0] * (vctrl - voltages[0])
-        elif vctrl > voltages[-1]:
-            relative = shape[-1] + slope[-1] * (vctrl - voltages[-1])
-        else:
-            relative = np.interp(vctrl, voltages, shape)
-        return self.middle[band] * relative * np.interp(vctrl, *self.push)
-
-    def counter(self, ratio):
-        return lambda band, tap, cycles: count(self.frequency(band, plant.tap_voltage(tap, self.vdd)), cycles, ratio)
-
-    def lock_voltage(self, band, target_hz):
-        grid = np.linspace(0.0, self.vdd, 1401)
-        values = np.array([self.frequency(band, v) for v in grid]) - target_hz
-        above = np.nonzero(values >= 0)[0]
-        return None if above.size == 0 or above[0] == 0 else float(grid[above[0]])
-
-
-def drift_cases(corner, ring, band, push_voltages, pushes, ratios=RATIOS, lock_taps=LOCK_TAPS):
-    """Each case that calibrates at one drift condition and must hold lock, and wake, at the opposite one.
-
-    The ratio cases run the calibration. The lock-tap cases take the loop as locked at each end tap
-    that the band plan allows (lock_taps of the calibrated band) at the calibration condition, since
-    the ratios alone seldom land there. Every band has the calibrated band's shape, so one band
-    stands for all. Yields (calibrated_at, opposite, case, lock voltage after or None, held).
-    """
-    conditions = list(pushes)
-    for calibrated_at in conditions:
-        opposite = next(item for item in conditions
-                        if item.temp != calibrated_at.temp and item.vdd != calibrated_at.vdd)
-        before = DriftedRing(corner, ring, band, push_voltages, pushes[calibrated_at], calibrated_at.vdd)
-        after = DriftedRing(corner, ring, band, push_voltages, pushes[opposite], opposite.vdd)
-        targets = []
-        for ratio in ratios:
-            try:
-                result = calibration.calibrate(before.counter(ratio))
-            except calibration.CalibrationError:
-                yield calibrated_at, opposite, f"N = {ratio}", None, False
-                continue
-            targets.append((f"N = {ratio}", result["band"], ratio * plant.REFERENCE_HZ))
-        for tap in lock_taps:
-            targets.append((f"tap {tap}", band, before.frequency(band, plant.tap_voltage(tap, calibrated_at.vdd))))
-
-        # the loop must find the target inside the control window at the new condition
-        for case, item, target in targets:
-            vlock = after.lock_voltage(item, target)
-            held = vlock is not None and WINDOW_EDGE_V <= vlock <= opposite.vdd - WINDOW_EDGE_V
-            yield calibrated_at, opposite, case, vlock, held
-
-
-def drift_failures(corner, ring, band, push_voltages, pushes, ratios=RATIOS, lock_taps=LOCK_TAPS):
-    """Cases of drift_cases that cannot hold lock, or wake, and the number of cases."""
-    found = [held for *_, held in drift_cases(corner, ring, band, push_voltages, pushes, ratios, lock_taps)]
-    return found.count(False), len(found)
 
 
 def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
@@ -577,12 +526,31 @@ def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
     points = sorted((plant.tap_voltage(tap, corner.vdd), value) for (item, tap), value in ring.frequencies.items()
                     if item == band)
     voltages, frequencies = zip(*points)
-    middles = {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
+    return _square(middle_frequencies(ring), band, voltages, frequencies, push_voltages, pushes, nominal, responses)
+
+
+def replica_ring(ring, band, push_voltages, pushes, nominal, responses):
+    """The replica over the drift square from its runs beside the ring's, its curve the corner's
+    own run. Other bands are the replica's shifted as the ring's bands are."""
+    return _square(middle_frequencies(ring), band, push_voltages, nominal, push_voltages, pushes, nominal, responses)
+
+
+def middle_frequencies(ring):
+    return {item: value for (item, tap), value in ring.frequencies.items() if tap == calibration.MIDDLE_TAP}
+
+
+def _square(middles, band, voltages, frequencies, push_voltages, pushes, nominal, responses):
     square = {}
     columns = [DRIFT_TAPS.index(tap) for tap in CODE_TAPS]
     for condition, push in pushes.items():
         row = (np.asarray(push) * np.asarray(nominal))[columns]
-        codes = {code: np.asarray(found) / row for (item, code), found in responses.items() if item == condition}
+        codes = {}
+        for (item, code), found in responses.items():
+            if item == condition:
+                found = np.asarray(found, dtype=float)
+                if found.shape != row.shape:
+                    raise BenchError(f"the run at code {code} at {condition.name} needs one frequency at each code tap")
+                codes[code] = found / row
         square[(condition.vdd, condition.temp)] = {"push": push, "codes": codes}
     try:
         return tracked_drift.SquareRing(voltages, frequencies, middles, band, push_voltages, square,
@@ -610,33 +578,65 @@ def tracked_cases(model_ring, corner, ratios=RATIOS, lock_taps=LOCK_TAPS, k=cali
     return cases, failed
 
 
-def print_tracked(cases, failed):
-    """A line for every failing case of drift_hold and one for the range of the passing end points."""
-    def where(point):
-        return f"{point[0]:g} V {point[1]:g} C"
+def _where(point):
+    return f"{point[0]:g} V {point[1]:g} C"
 
+
+def loop_text(case):
+    """Code, crossover and margin of a case's end-point loops, one a replica offset."""
+    parts = []
+    for item in case.figures.get("loops", []):
+        clamped = " clamped" if item["clamped"] else ""
+        found = f"{item['offset_mv']:+.1f} mV: code {case.code} -> {item['code']}{clamped}"
+        if item["crossover_mhz"] is not None:
+            found += f", crossover {item['crossover_mhz']:.2f} MHz, margin {item['margin_deg']:.1f} deg"
+        parts.append(found)
+    return "; ".join(parts)
+
+
+def print_tracked(cases, failed):
+    """A line for every failing case of drift_hold, and for every passing one with a clamped code,
+    and one for the range of the passing end points."""
     for name, start, end, reason in failed:
-        print(f"# drift tracked: {name} calibrated at {where(start)}, ramp to {where(end)}: {reason}")
+        print(f"# drift tracked: {name} calibrated at {_where(start)}, ramp to {_where(end)}: {reason}")
     for case in cases:
-        if not case.reasons:
-            continue
         figures = case.figures
-        loop_text = ""
-        if figures.get("crossover_mhz") is not None:
-            loop_text = (f", code {case.code} -> {figures['code_end']}, crossover {figures['crossover_mhz']:.2f} MHz, "
-                         f"margin {figures['margin_deg']:.1f} deg, KVCO x{figures['kvco_ratio']:.2f}")
+        clamped = any(item["clamped"] for item in figures.get("loops", []))
+        if not (case.reasons or clamped):
+            continue
+        outcome = "; ".join(case.reasons) if case.reasons else "passes with a clamped code"
+        kvco = f", KVCO x{figures['kvco_ratio']:.2f}" if "kvco_ratio" in figures else ""
+        loops = f" ({loop_text(case)})" if figures.get("loops") else ""
         rounds = f", re-trim rounds {figures.get('rounds_end', '-')}/{figures.get('rounds_back', '-')}"
-        print(f"# drift tracked: {case.name} band {case.band} tap {case.tap} calibrated at {where(case.start)}, "
-              f"ramp to {where(case.end)}: {'; '.join(case.reasons)}; worst vctrl {figures['worst_mv']:+.1f} mV "
-              f"from tap s, trk {figures['trk_end']:.1f} at the end{loop_text}{rounds}")
+        print(f"# drift tracked: {case.name} band {case.band} tap {case.tap} calibrated at {_where(case.start)}, "
+              f"ramp to {_where(case.end)}: {outcome}; worst vctrl {figures['worst_mv']:+.1f} mV from tap s, "
+              f"trk {figures['trk_end']:.1f} at the end{kvco}{loops}{rounds}")
     found = tracked_drift.passing_range(cases)
     if found is None:
         print("# drift tracked: no case passes")
     else:
         offsets = [case.figures["worst_mv"] for case in cases if not case.reasons]
         print(f"# drift tracked: {len(cases) - tracked_drift.failures(cases)} of {len(cases) + len(failed)} cases pass, "
-              f"end-point crossover {found[0]:.2f} to {found[1]:.2f} MHz, margin {found[2]:.1f} to {found[3]:.1f} deg, "
-              f"worst vctrl {min(offsets):+.1f} to {max(offsets):+.1f} mV from tap s")
+              f"end-point crossover {found[0]:.2f} to {found[1]:.2f} MHz, margin {found[2]:.1f} to {found[3]:.1f} deg "
+              f"at both replica offsets, worst vctrl {min(offsets):+.1f} to {max(offsets):+.1f} mV from tap s")
+
+
+def print_tracking(rows):
+    """The replica's tracking error at each stored tap, its worst case, and the largest |error| (%)."""
+    if not rows:
+        raise BenchError("no replica tracking case was run")
+    for tap in sorted({row["tap"] for row in rows}):
+        errors = [row["error_pct"] for row in rows if row["tap"] == tap]
+        print(f"# replica tracking at tap {tap}: {min(errors):+.2f} to {max(errors):+.2f}%")
+    for row in rows:
+        if not row["reached"]:
+            print(f"# replica tracking: trk cannot restore tap {row['tap']} from {_where(row['start'])} to "
+                  f"{_where(row['end'])}, taken at code {row['trk']:.0f}")
+    worst = max(rows, key=lambda row: abs(row["error_pct"]))
+    print(f"# replica tracking worst at tap {worst['tap']}, {_where(worst['start'])} to {_where(worst['end'])}, "
+          f"{worst['offset_mv']:+.1f} mV on tap r: chords {worst['chord_cal']} and {worst['chord_end']}, "
+          f"KVCO x{worst['kvco_ratio']:.3f}, trk {worst['trk']:.1f}, {worst['error_pct']:+.2f}%")
+    return abs(worst["error_pct"])
 
 
 def pushing_per_step(pushes, supplies=DRIFT_SUPPLIES, temperatures=DRIFT_TEMPERATURES):
@@ -766,9 +766,9 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
                               top)
     middle_code = codes[len(codes) // 2]
     transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
-    pushing_job = pool.submit(pushing, corner, folder, band, workers)
+    pushing_job = pool.submit(pushing, corner, folder, band, workers, replica=True)
     ngspice.announce("tracking DAC codes over the drift square", 330)
-    responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
+    responses_job = pool.submit(tracking_responses, corner, folder, band, workers, replica=True)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 90)
     sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
@@ -813,19 +813,11 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
                       sorted(offsets.items())))
     relock = relock_ns(corner, parameters, woken, offsets)
 
-    # drift after calibration, the ring's pushing on transistors
+    # pushing of the ring on transistors
     # The pushing's run at the corner itself gives the drift taps that calibration left unmeasured.
-    push_voltages, pushes, nominal = pushing_job.result()
+    push_voltages, pushes, nominal, replica_pushes, replica_nominal = pushing_job.result()
     for tap, frequency in zip(DRIFT_TAPS, nominal):
         ring.frequencies.setdefault((band, tap), float(frequency))
-    drift, drift_cases_run = 0, 0
-    for calibrated_at, opposite, case, vlock, held in drift_cases(corner, ring, band, push_voltages, pushes):
-        drift_cases_run += 1
-        if not held:
-            drift += 1
-            where = "no lock" if vlock is None else f"vlock {vlock:.3f} V"
-            print(f"# drift: {case} calibrated at {calibrated_at.temp:g} C {calibrated_at.vdd:g} V, "
-                  f"{where} at {opposite.temp:g} C {opposite.vdd:g} V")
     per_step = pushing_per_step(pushes)
     print(f"# drift pushing for 5% of supply at taps {', '.join(str(tap) for tap in DRIFT_TAPS)}: "
           f"{', '.join(f'{value:+.2f}' for value in per_step)}%")
@@ -835,18 +827,24 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
                            for temp in DRIFT_TEMPERATURES]) * 100 / 2
     temperature_push = np.mean([by_condition[(DRIFT_TEMPERATURES[1], vdd)] - by_condition[(DRIFT_TEMPERATURES[0], vdd)]
                                 for vdd in DRIFT_SUPPLIES]) * 100
-    print(f"# drift: {drift} of {drift_cases_run} cases lose lock or cannot wake")
 
-    # drift with the tracker, on the runs at the DAC's codes
-    model_ring = square_ring(corner, ring, band, push_voltages, pushes, nominal, responses_job.result())
+    # drift with the tracker and the replica, on the runs at the DAC's codes
+    responses = responses_job.result()
+    model_ring = square_ring(corner, ring, band, push_voltages, pushes, nominal,
+                             {run: rows[0] for run, rows in responses.items()})
+    model_replica = replica_ring(ring, band, push_voltages, replica_pushes, replica_nominal,
+                                 {run: rows[1] for run, rows in responses.items()})
     cases, failed = tracked_cases(model_ring, corner, k=arguments.k)
     unit_gain = pump_gain(transfer, currents, transfer["code"], transfer["vctrl"])[0] / transfer["code"]
     template = parameters[top].replace(i0=unit_gain * transfer["code"])
     try:
-        tracked_drift.run_cases(model_ring, cases, blocks.bias_tau_s(corner), template, unit_gain, corner.vdd)
-    except tracked_drift.DriftError as error:
+        tracked_drift.run_cases(model_ring, model_replica, cases, blocks.bias_tau_s(corner), template, unit_gain,
+                                corner.vdd, REPLICA_OFFSET_V)
+        tracking = tracked_drift.replica_tracking(model_ring, model_replica, band, TRACKING_TAPS, REPLICA_OFFSET_V)
+    except (tracked_drift.DriftError, tracker.ReplicaError) as error:
         raise BenchError(f"drift with the tracker: {error}") from error
     print_tracked(cases, failed)
+    tracking_pct = print_tracking(tracking)
 
     figures = {
         "bandwidth_min_mhz":    low / 1e6,
@@ -863,8 +861,8 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
         "on_time_ps":           timing["on_time_s"] * 1e12,
         "divider_delay_ps":     woken["divider_delay_s"] * 1e12,
         "ring_restart_ns":      woken["restart_s"] * 1e9,
-        "drift_lock_failures":  drift,
         "drift_failures":       tracked_drift.failures(cases) + len(failed),
+        "replica_tracking_pct": tracking_pct,
         "pushing_supply_pct":   supply_push,
         "pushing_temp_pct":     temperature_push,
     }

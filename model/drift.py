@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from model import calibration, loop, plant, tracker
 
@@ -82,13 +83,13 @@ def _table(xs, ys, grid, continued):
 
 
 class SquareRing:
-    """log f(band, vctrl, vdd, temp, trk) of one corner's ring over the drift square.
+    """log f(band, vctrl, vdd, temp, trk) of one corner's ring, or of its replica, over the drift square.
 
     log f = log f_band(v) + P(v, vdd, temp) + R(v, x, vdd, temp), with x = log(ib_vco / ib_vco,cal).
     f_band is the measured band's curve at the corner, scaled to each band's middle-tap frequency.
     P is the measured pushing at each corner of the square, and R the measured answer to the DAC's
-    codes there, straight in x between the nominal code and the codes run and beyond the last one.
-    Both are taken bilinearly inside the square.
+    codes there, a polynomial in x through zero and every code run, with no constant term. Both are
+    taken bilinearly inside the square.
     """
 
     def __init__(self, voltages, frequencies, middles, band, push_voltages, square, code_voltages=None):
@@ -117,15 +118,13 @@ class SquareRing:
         self.grid = np.arange(GRID_LOW_V, GRID_HIGH_V + GRID_STEP_V / 2, GRID_STEP_V)
 
         self.rows = list(_table(voltages, np.log(frequencies), self.grid, continued=True))
-        self.pushes, self.segments = [], []
+        self.pushes, self.terms = [], []
         for temp in self.temperatures:
             for vdd in self.supplies:
                 self._corner(square[(vdd, temp)], push_voltages, code_voltages, (vdd, temp))
         self.rows = np.array(self.rows)
         self.push_rows = np.array(self.pushes)
-        flat = [(corner,) + segment for corner, segments in enumerate(self.segments) for segment in segments]
-        self.segment_corner, self.segment_side, self.segment_lower, self.segment_upper, self.segment_rows = (
-            np.array(column) for column in zip(*flat))
+        self.term_corner, self.term_power, self.term_rows = (np.array(column) for column in zip(*self.terms))
 
     def _add(self, values, slopes):
         self.rows += [values, slopes]
@@ -141,27 +140,29 @@ class SquareRing:
             raise DriftError(f"pushing at {where} needs one ratio at each voltage")
         self.pushes.append(self._add(*_table(push_voltages, np.log(push), self.grid, continued=False)))
 
-        # each segment: side, its span in |x|, and the rows of its slope in x
-        segments = []
+        # law in x through zero and every code run
+        found = sorted(codes)
+        for code in found:
+            if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= TOP:
+                raise DriftError(f"{code!r} is not a DAC code")
         for side in (1, -1):
-            found = sorted((code for code in codes if (code - plant.TRK_NOMINAL) * side > 0),
-                           key=lambda code: abs(code - plant.TRK_NOMINAL))
-            if not found:
+            if not any((code - plant.TRK_NOMINAL) * side > 0 for code in found):
                 raise DriftError(f"{where} needs a code {'above' if side > 0 else 'below'} the nominal code")
-            last_x, last_ratio = 0.0, np.zeros(code_voltages.size)
-            for position, code in enumerate(found):
-                if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= TOP:
-                    raise DriftError(f"{code!r} is not a DAC code")
-                ratio = _positive_array(f"answer to code {code} at {where}", codes[code])
-                if ratio.size != code_voltages.size:
-                    raise DriftError(f"the answer to code {code} at {where} needs one ratio at each voltage")
-                here_x = abs(math.log(float(current_ratio(code))))
-                slope = (np.log(ratio) - last_ratio) / (here_x - last_x)
-                upper = math.inf if position == len(found) - 1 else here_x
-                segments.append((side, last_x, upper, self._add(*_table(code_voltages, slope, self.grid,
-                                                                         continued=False))))
-                last_x, last_ratio = here_x, np.log(ratio)
-        self.segments.append(segments)
+        if plant.TRK_NOMINAL in found:
+            raise DriftError(f"{where} runs the nominal code among the DAC's codes")
+        answers = []
+        for code in found:
+            ratio = _positive_array(f"answer to code {code} at {where}", codes[code])
+            if ratio.size != code_voltages.size:
+                raise DriftError(f"the answer to code {code} at {where} needs one ratio at each voltage")
+            answers.append(_table(code_voltages, np.log(ratio), self.grid, continued=False))
+        x = np.log(current_ratio(found))
+        weights = np.linalg.inv(x[:, None] ** np.arange(1, x.size + 1)[None, :])
+        corner = len(self.pushes) - 1
+        for power, row in enumerate(weights, start=1):
+            values = sum(weight * answer[0] for weight, answer in zip(row, answers))
+            slopes = sum(weight * answer[1] for weight, answer in zip(row, answers))
+            self.terms.append((corner, power, self._add(values, slopes)))
 
     def evaluate(self, band_offset, vctrl, vdd, temp, trk):
         """log f and d log f / d vctrl for arrays of cases."""
@@ -172,14 +173,11 @@ class SquareRing:
         rows = self.rows[:, index] * (1 - share) + self.rows[:, index + 1] * share
         weights = square_weights(self.supplies, self.temperatures, vdd, temp)
         x = np.log(current_ratio(trk))
-        lower = self.segment_lower[:, None]
-        reach = np.where(np.sign(x)[None, :] == self.segment_side[:, None],
-                         np.clip(np.abs(x)[None, :] - lower, 0.0, self.segment_upper[:, None] - lower), 0.0)
-        shares = weights[self.segment_corner] * reach
+        shares = weights[self.term_corner] * x[None, :] ** self.term_power[:, None]
         value = (rows[0] + band_offset + np.sum(weights * rows[self.push_rows], axis=0)
-                 + np.sum(shares * rows[self.segment_rows], axis=0))
+                 + np.sum(shares * rows[self.term_rows], axis=0))
         slope = (rows[1] + np.sum(weights * rows[self.push_rows + 1], axis=0)
-                 + np.sum(shares * rows[self.segment_rows + 1], axis=0))
+                 + np.sum(shares * rows[self.term_rows + 1], axis=0))
         return value, slope
 
     def frequency(self, band, vctrl, vdd, temp, trk):
@@ -269,7 +267,6 @@ class Track:
     level:     np.ndarray
     worst_v:   np.ndarray
     lost:      list
-    levels:    list
 
 
 def ramp(ring, cases, tau_s, ramp_s=RAMP_S, offset_v=0.0, step_cycles=tracker.DITHER_CYCLES):
@@ -306,8 +303,6 @@ def ramp(ring, cases, tau_s, ramp_s=RAMP_S, offset_v=0.0, step_cycles=tracker.DI
     lost = [None] * count
     active = np.ones(count, dtype=bool)
     steps = math.ceil(ramp_s / (step_cycles * CYCLE_S))
-    levels = np.empty((steps + 1, count), dtype=np.int64)
-    levels[0] = total >> tracker.FRACTION_BITS
 
     for step in range(1, steps + 1):
         share = min(1.0, step * step_cycles * CYCLE_S / ramp_s)
@@ -341,19 +336,8 @@ def ramp(ring, cases, tau_s, ramp_s=RAMP_S, offset_v=0.0, step_cycles=tracker.DI
         trk = np.where(active, np.where(carry & (base != TOP), base + 1, base), trk)
         total = np.where(active, np.clip(total + np.where(above, step_cycles, -step_cycles), 0, FULL), total)
         filtered = np.where(active, trk + (filtered - trk) * decay, filtered)
-        levels[step] = total >> tracker.FRACTION_BITS
 
-    return Track(vctrl, filtered, trk, total >> tracker.FRACTION_BITS, worst, lost,
-                 [levels[:, index] for index in range(count)])
-
-
-def walked_code(code_cal, levels):
-    """The scheduled pump code after the logic has walked it along the integer codes given."""
-    code = code_cal
-    changes = np.nonzero(np.diff(levels))[0] + 1
-    for level in levels[changes]:
-        code = tracker.scheduled_code(code_cal, int(level), code)
-    return code
+    return Track(vctrl, filtered, trk, total >> tracker.FRACTION_BITS, worst, lost)
 
 
 # ----------------------------------------------------------------------------
@@ -388,48 +372,164 @@ def wake(ring, case, condition, level):
 
 
 # ----------------------------------------------------------------------------
+# Replica
+# ----------------------------------------------------------------------------
+
+def replica_count(replica, band, tap, condition, trk, offset_v, reference_hz):
+    """Prescaled replica edges in REPLICA_CYCLES reference cycles on tap r, offset_v off the tap."""
+    vdd, temp = condition
+    frequency = replica.frequency(band, plant.tap_voltage(tap, vdd) + offset_v, vdd, temp, trk)
+    return math.floor(frequency / tracker.PRESCALE * tracker.REPLICA_CYCLES / reference_hz)
+
+
+def replica_chord(replica, band, tap, condition, trk, offset_v, reference_hz=plant.REFERENCE_HZ):
+    """n(s + h) - n(s - h) of the replica around the stored tap s."""
+    low, high = tap - tracker.REPLICA_HALF, tap + tracker.REPLICA_HALF
+    if low < 0 or high >= plant.TAPS:
+        raise DriftError(f"the replica's taps {low} and {high} around tap {tap} leave the string")
+    return (replica_count(replica, band, high, condition, trk, offset_v, reference_hz)
+            - replica_count(replica, band, low, condition, trk, offset_v, reference_hz))
+
+
+def restoring_trk(ring, band, tap, start, end):
+    """Fractional DAC code at which tap s runs at end as fast as at start on the nominal code.
+
+    Returns (code, reached); where the DAC's range cannot restore it, the code is the nearer end.
+    """
+    def error(trk):
+        return math.log(ring.frequency(band, plant.tap_voltage(tap, end[0]), *end, trk) / wanted)
+
+    wanted = ring.frequency(band, plant.tap_voltage(tap, start[0]), *start, plant.TRK_NOMINAL)
+    if error(0.0) > 0:
+        return 0.0, False
+    if error(float(TOP)) < 0:
+        return float(TOP), False
+    return float(brentq(error, 0.0, float(TOP), xtol=1e-6)), True
+
+
+def opposite(ring, condition):
+    return next((vdd, temp) for temp in ring.temperatures for vdd in ring.supplies
+                if vdd != condition[0] and temp != condition[1])
+
+
+def replica_tracking(ring, replica, band, taps, offset_v, reference_hz=plant.REFERENCE_HZ):
+    """The replica's chord ratio against the ring's slope ratio over both diagonals of the square.
+
+    Each tap is calibrated at every corner of the square on the nominal code and moved to the
+    opposite corner with trk restoring the tap's frequency. The error is
+    (chord_cal / chord_end) / (KVCO_start / KVCO_end) - 1 in %, at +offset_v and -offset_v on tap r.
+    KVCO is the ring's local slope at tap s times the tap step, because I0 follows the supply as the
+    tap step does, so the code that restores KVCO x I0 follows the slope a tap. Returns one dict a
+    case; a chord below the replica's count floor raises ReplicaError.
+    """
+    def slope_per_tap(condition, trk):
+        vdd = condition[0]
+        step = plant.tap_voltage(1, vdd) - plant.tap_voltage(0, vdd)
+        return ring.kvco(band, plant.tap_voltage(tap, vdd), *condition, trk) * step
+
+    found = []
+    for start in [(vdd, temp) for temp in ring.temperatures for vdd in ring.supplies]:
+        end = opposite(ring, start)
+        for tap in taps:
+            trk, reached = restoring_trk(ring, band, tap, start, end)
+            start_kvco = slope_per_tap(start, plant.TRK_NOMINAL)
+            end_kvco = slope_per_tap(end, trk)
+            if not (start_kvco > 0 and end_kvco > 0):
+                raise DriftError(f"the ring's slope at tap {tap} is not positive from {start} to {end}")
+            for offset in (offset_v, -offset_v):
+                chords = [replica_chord(replica, band, tap, condition, code, offset, reference_hz)
+                          for condition, code in ((start, plant.TRK_NOMINAL), (end, trk))]
+                for chord in chords:
+                    if chord < tracker.REPLICA_FLOOR:
+                        raise tracker.ReplicaError(f"replica chord of {chord} counts at tap {tap} is below "
+                                                   f"{tracker.REPLICA_FLOOR}")
+                error = 100 * ((chords[0] / chords[1]) / (start_kvco / end_kvco) - 1)
+                found.append({"start": start, "end": end, "tap": tap, "offset_mv": 1e3 * offset, "trk": trk,
+                              "reached": reached, "chord_cal": chords[0], "chord_end": chords[1],
+                              "kvco_ratio": end_kvco / start_kvco, "error_pct": error})
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Cases run
 # ----------------------------------------------------------------------------
 
-def end_loop(ring, case, track_index, track, template, unit_gain, supply):
-    """Crossover and phase margin at the end point.
+def end_code(replica, case, trk, offset_v):
+    """Pump code from the replica's chords at calibration and at the end point, with its control
+    offset_v from the ring's. Returns (code, clamped, chord_cal, chord_end); raises ReplicaError."""
+    reference_hz = case.target_hz / case.ratio
+    chord_cal = replica_chord(replica, case.band, case.tap, case.start, plant.TRK_NOMINAL, offset_v, reference_hz)
+    chord_end = replica_chord(replica, case.band, case.tap, case.end, trk, offset_v, reference_hz)
+    code, clamped = tracker.replica_code(case.code, chord_cal, chord_end)
+    return code, clamped, chord_cal, chord_end
 
-    KVCO is taken at tap s at the end condition and the filtered code, I0 follows the supply from the
-    corner's unit gain (A a code at supply), and the pump code is the schedule walked along the ramp.
+
+def end_loop(ring, replica, case, trk, offset_v, template, unit_gain, supply):
+    """The loop at the end point once one replica update has passed after the ramp.
+
+    A 1 ms ramp holds about fifteen updates of UPDATE_CYCLES, so the code is the one counted at the
+    end condition itself. KVCO is taken at tap s at the end condition and the filtered DAC code, and
+    I0 follows the supply from the corner's unit gain (A a code at supply). Returns a dict of the
+    code, its chords, crossover (Hz) and margin (deg), the last two None without a positive KVCO.
     """
     vdd, temp = case.end
-    kvco = ring.kvco(case.band, plant.tap_voltage(case.tap, vdd), vdd, temp, track.filtered[track_index])
-    code = walked_code(case.code, track.levels[track_index])
-    if not kvco > 0:
-        return code, kvco, None, None
-    parameters = template.replace(i0=unit_gain * code * vdd / supply, kvco=kvco, ratio=case.ratio,
-                                  f_ref=case.target_hz / case.ratio)
-    crossover, margin = loop.crossover_and_margin(parameters)
-    return code, kvco, crossover, margin
+    code, clamped, chord_cal, chord_end = end_code(replica, case, trk, offset_v)
+    found = {"offset_mv": 1e3 * offset_v, "code": code, "clamped": clamped, "chord_cal": chord_cal,
+             "chord_end": chord_end, "crossover_mhz": None, "margin_deg": None}
+    kvco = ring.kvco(case.band, plant.tap_voltage(case.tap, vdd), vdd, temp, trk)
+    if kvco > 0:
+        parameters = template.replace(i0=unit_gain * code * vdd / supply, kvco=kvco, ratio=case.ratio,
+                                      f_ref=case.target_hz / case.ratio)
+        crossover, margin = loop.crossover_and_margin(parameters)
+        found.update(crossover_mhz=crossover / 1e6, margin_deg=margin)
+    return found
 
 
-def run_cases(ring, cases, tau_s, template, unit_gain, supply, ramp_s=RAMP_S, offset_v=0.0):
-    """Ramp, sleep, drift back and wake for every case; each case gets its reasons and figures."""
+def judge_loop(found):
+    """Reasons of failure of one end-point loop of end_loop."""
+    where = f"at {found['offset_mv']:+.1f} mV of replica offset"
+    if found["crossover_mhz"] is None:
+        return [f"no loop at the end point {where}, KVCO not positive"]
+    clamped = f", code {found['code']} clamped" if found["clamped"] else ""
+    reasons = []
+    if not BANDWIDTH_HZ[0] <= 1e6 * found["crossover_mhz"] <= BANDWIDTH_HZ[1]:
+        reasons.append(f"crossover {found['crossover_mhz']:.2f} MHz at the end point {where}{clamped}")
+    if found["margin_deg"] < MARGIN_DEG:
+        reasons.append(f"phase margin {found['margin_deg']:.1f} deg at the end point {where}{clamped}")
+    return reasons
+
+
+def run_cases(ring, replica, cases, tau_s, template, unit_gain, supply, replica_offset_v, ramp_s=RAMP_S,
+              offset_v=0.0):
+    """Ramp, sleep, drift back and wake for every case; each case gets its reasons and figures.
+
+    The replica's offset is a fixed mismatch, so each case runs with the same offset at calibration
+    and at the end point, once at +replica_offset_v and once at -replica_offset_v, and passes only
+    where both loops pass.
+    """
     track = ramp(ring, cases, tau_s, ramp_s, offset_v)
     for index, case in enumerate(cases):
         vdd, temp = case.start
         start_kvco = ring.kvco(case.band, plant.tap_voltage(case.tap, vdd), vdd, temp, plant.TRK_NOMINAL)
         case.figures.update(worst_mv=1e3 * track.worst_v[index], trk_end=float(track.filtered[index]),
-                            level_end=int(track.level[index]))
+                            level_end=int(track.level[index]), loops=[])
         if track.lost[index]:
             case.reasons.append(f"lock lost on the ramp, {track.lost[index]}")
             continue
 
-        code, kvco, crossover, margin = end_loop(ring, case, index, track, template, unit_gain, supply)
-        case.figures.update(code_end=code, kvco_ratio=kvco / start_kvco, crossover_mhz=None, margin_deg=None)
-        if crossover is None:
-            case.reasons.append("no loop at the end point, KVCO not positive")
-        else:
-            case.figures.update(crossover_mhz=crossover / 1e6, margin_deg=margin)
-            if not BANDWIDTH_HZ[0] <= crossover <= BANDWIDTH_HZ[1]:
-                case.reasons.append(f"crossover {crossover / 1e6:.2f} MHz at the end point")
-            if margin < MARGIN_DEG:
-                case.reasons.append(f"phase margin {margin:.1f} deg at the end point")
+        # end point at both signs of the replica's offset
+        trk = float(track.filtered[index])
+        end_vdd, end_temp = case.end
+        kvco = ring.kvco(case.band, plant.tap_voltage(case.tap, end_vdd), end_vdd, end_temp, trk)
+        case.figures["kvco_ratio"] = kvco / start_kvco
+        for sign in (1, -1):
+            try:
+                found = end_loop(ring, replica, case, trk, sign * replica_offset_v, template, unit_gain, supply)
+            except (tracker.ReplicaError, DriftError) as error:
+                case.reasons.append(f"replica at {1e3 * sign * replica_offset_v:+.1f} mV of offset, {error}")
+                continue
+            case.figures["loops"].append(found)
+            case.reasons += judge_loop(found)
 
         # standby holds the DAC's code
         held = int(track.trk[index])
@@ -450,8 +550,10 @@ def failures(cases):
 
 
 def passing_range(cases):
-    """Least and greatest crossover (MHz) and least and greatest margin (deg) over passing cases, or None."""
-    found = [(case.figures["crossover_mhz"], case.figures["margin_deg"]) for case in cases if not case.reasons]
+    """Least and greatest crossover (MHz) and least and greatest margin (deg) over the loops of the
+    passing cases, both offsets of the replica, or None."""
+    found = [(item["crossover_mhz"], item["margin_deg"]) for case in cases if not case.reasons
+             for item in case.figures["loops"]]
     if not found:
         return None
     crossovers, margins = zip(*found)

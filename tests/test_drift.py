@@ -82,21 +82,26 @@ def test_ring_inside_the_square_is_bilinear_in_logs():
     assert model.frequency(4, v, 0.70, -40.0, plant.TRK_NOMINAL) == pytest.approx(band_frequency(v) * along, rel=1e-9)
 
 
-def test_ring_answer_bends_between_codes():
-    # the answer at code 352 is taken as measured, and the line to 511 continues from there
-    data = square()
+def test_ring_answer_is_a_parabola_in_log_current():
+    # a ring answering 0.5 x + 0.3 x^2 to x = log(ib_vco / ib_vco,cal), run at codes 64 and 511 only
+    data = square(codes=(64, 511))
     for key in data:
-        data[key]["codes"][352] = [1.10] * len(PUSH_TAPS)
+        for code in (64, 511):
+            x = math.log(float(drift.current_ratio(code)))
+            data[key]["codes"][code] = [math.exp(0.5 * x + 0.3 * x * x)] * len(PUSH_TAPS)
     voltages = [plant.tap_voltage(tap, VDD) for tap in range(plant.TAPS)]
     model = drift.SquareRing(voltages, [band_frequency(v) for v in voltages], {4: 7.75e9}, 4,
                              [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS], data)
     v = plant.tap_voltage(16, VDD)
+    for code in (0, 100, 192, 300, 511):
+        x = math.log(float(drift.current_ratio(code)))
+        expected = band_frequency(v) * math.exp(0.5 * x + 0.3 * x * x)
+        assert model.frequency(4, v, *FAST, code) == pytest.approx(expected, rel=1e-9)
+    # three codes take a cubic through them
+    data[FAST]["codes"][352] = [1.10] * len(PUSH_TAPS)
+    model = drift.SquareRing(voltages, [band_frequency(v) for v in voltages], {4: 7.75e9}, 4,
+                             [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS], data)
     assert model.frequency(4, v, *FAST, 352) == pytest.approx(1.10 * band_frequency(v), rel=1e-9)
-    x352, x511 = math.log(float(drift.current_ratio(352))), math.log(float(drift.current_ratio(511)))
-    halfway = math.exp(0.5 * (x352 + x511))
-    code = halfway * (plant.TRK_NOMINAL + plant.TRK_BASE) - plant.TRK_BASE
-    expected = math.exp(0.5 * (math.log(1.10) + EXPONENT * x511))
-    assert model.frequency(4, v, *FAST, code) == pytest.approx(expected * band_frequency(v), rel=1e-9)
 
 
 def test_kvco_and_lock_voltage():
@@ -121,6 +126,7 @@ def test_kvco_and_lock_voltage():
     lambda data: data[SLOW]["codes"].update({600: [1.2] * 7}),
     lambda data: data[SLOW]["codes"].update({511: [1.2] * 6}),
     lambda data: data[SLOW].pop("codes"),
+    lambda data: data[SLOW]["codes"].update({plant.TRK_NOMINAL: [1.0] * 7}),
 ])
 def test_ring_refuses_garbled_tables(change):
     data = square()
@@ -172,17 +178,15 @@ def test_tracker_follows_a_one_millisecond_ramp():
     assert track.filtered[0] == pytest.approx(held_code(model, item, SLOW), abs=1.5)
     assert abs(track.vctrl[0] - plant.tap_voltage(16, 0.665)) < 2e-3
     assert 0 < track.worst_v[0] < 10e-3
-    assert track.levels[0][0] == plant.TRK_NOMINAL and track.levels[0][-1] == track.level[0]
 
-    # end point: KVCO at the tap, the walked code and I0 at the end's supply
-    code, kvco, crossover, margin = drift.end_loop(model, item, 0, track, TEMPLATE, 1.5e-6, VDD)
+    # end point: KVCO at the tap, the replica's code and I0 at the end's supply
+    found = drift.end_loop(model, model, item, track.filtered[0], 0.0, TEMPLATE, 1.5e-6, VDD)
     factor = PUSHES[SLOW] * float(drift.current_ratio(track.filtered[0])) ** EXPONENT
-    assert kvco == pytest.approx(SLOPE * factor, rel=1e-6)
-    assert code == drift.walked_code(32, track.levels[0]) == tracker.scheduled_code(32, int(track.level[0]), 32)
-    expected = TEMPLATE.replace(i0=1.5e-6 * code * 0.665 / VDD, kvco=SLOPE * factor, ratio=31,
+    kvco = SLOPE * factor
+    expected = TEMPLATE.replace(i0=1.5e-6 * found["code"] * 0.665 / VDD, kvco=kvco, ratio=31,
                                 f_ref=item.target_hz / 31)
-    assert (crossover, margin) == pytest.approx(loop.crossover_and_margin(expected))
-    assert 1e6 < crossover < 50e6 and 0 < margin < 90
+    assert (found["crossover_mhz"] * 1e6, found["margin_deg"]) == pytest.approx(loop.crossover_and_margin(expected))
+    assert 1 < found["crossover_mhz"] < 50 and 0 < found["margin_deg"] < 90
 
 
 def test_tracker_worst_offset_keeps_its_sign_both_ways():
@@ -232,15 +236,100 @@ def test_ramp_refuses_bad_input():
 
 
 # ----------------------------------------------------------------------------
-# Schedule and end point
+# Replica
 # ----------------------------------------------------------------------------
 
-def test_walked_code():
-    assert drift.walked_code(32, np.full(10, plant.TRK_NOMINAL)) == 32
-    levels = np.array([plant.TRK_NOMINAL] * 3 + [384] * 3)
-    # ib_vco 1.5 times its value: 32 x 1.5^1.5 = 58.8
-    assert drift.walked_code(32, levels) == tracker.scheduled_code(32, 384, 32) == 59
-    assert drift.walked_code(32, np.array([plant.TRK_NOMINAL, 0])) == tracker.scheduled_code(32, 0, 32)
+CURVATURE = 4e9    # Hz/V^2 of the bent replica
+
+
+def bent_replica(curvature=CURVATURE, slope=SLOPE, pushes=None):
+    """The test ring's pushing and answer to the DAC on a band bent by curvature (f'' / 2)."""
+    voltages = [plant.tap_voltage(tap, VDD) for tap in range(plant.TAPS)]
+    middles = {band: band_frequency(plant.tap_voltage(16, VDD)) * 1.07 ** (4 - band) for band in range(16)}
+    frequencies = [CENTRE_HZ + slope * (v - 0.35) + curvature * (v - 0.35) ** 2 for v in voltages]
+    return drift.SquareRing(voltages, frequencies, middles, 4, [plant.tap_voltage(tap, VDD) for tap in PUSH_TAPS],
+                            square(pushes=pushes))
+
+
+def slope_per_tap(model, item, condition, trk):
+    vdd = condition[0]
+    step = plant.tap_voltage(1, vdd) - plant.tap_voltage(0, vdd)
+    return model.kvco(item.band, plant.tap_voltage(item.tap, vdd), *condition, trk) * step
+
+
+def test_replica_equal_to_the_ring_restores_the_loop_gain():
+    model = ring()
+    for start, end in ((FAST, SLOW), (SLOW, FAST), ((0.665, -40.0), (0.735, 125.0))):
+        item = case(start=start, end=end, code=40)
+        trk = held_code(model, item, end)
+        found = drift.end_loop(model, model, item, trk, 0.0, TEMPLATE, 1.5e-6, VDD)
+        # KVCO x I0 with I0 following the supply: the code follows the slope a tap
+        wanted = 40 * slope_per_tap(model, item, start, plant.TRK_NOMINAL) / slope_per_tap(model, item, end, trk)
+        assert abs(found["code"] - wanted) <= 0.5 + 40 * 2e-3
+        kvco = model.kvco(4, plant.tap_voltage(16, end[0]), *end, trk)
+        gain = found["code"] * end[0] * kvco / (40 * start[0] * model.kvco(4, plant.tap_voltage(16, start[0]), *start,
+                                                                            plant.TRK_NOMINAL))
+        assert gain == pytest.approx(1.0, abs=0.6 / 40)
+        assert not found["clamped"] and found["chord_cal"] > tracker.REPLICA_FLOOR
+
+
+def test_replica_chord_counts_the_prescaled_replica():
+    model = ring()
+    found = drift.replica_chord(model, 4, 16, FAST, plant.TRK_NOMINAL, 0.0)
+    counts = [math.floor(model.frequency(4, plant.tap_voltage(tap, FAST[0]), *FAST, plant.TRK_NOMINAL)
+                         / tracker.PRESCALE * tracker.REPLICA_CYCLES / plant.REFERENCE_HZ) for tap in (12, 20)]
+    assert found == counts[1] - counts[0]
+    # 8 taps of SLOPE at 0.735 V, about 1330 counts
+    step = plant.tap_voltage(1, FAST[0]) - plant.tap_voltage(0, FAST[0])
+    assert found == pytest.approx(8 * step * SLOPE / 8 * 8192 / 250e6, abs=1.5)
+    with pytest.raises(drift.DriftError):
+        drift.replica_chord(model, 4, 3, FAST, plant.TRK_NOMINAL, 0.0)
+    with pytest.raises(drift.DriftError):
+        drift.replica_chord(model, 4, 28, FAST, plant.TRK_NOMINAL, 0.0)
+
+
+def bent_error_pct(start, end, tap, offset_v):
+    """(chord_cal / chord_end) / (slope_cal / slope_end) - 1 of the bent replica against the straight ring.
+
+    The chord of f = a + S (v - 0.35) + C (v - 0.35)^2 over v_s +- 4 taps is 8 step (S + 2 C (v_s + offset - 0.35)),
+    the pushing and the DAC's answer are even in v, and the tap step and v_s follow the supply.
+    """
+    def shape(vdd):
+        return SLOPE + 2 * CURVATURE * (plant.tap_voltage(tap, vdd) + offset_v - 0.35)
+    return 100 * (shape(start[0]) / shape(end[0]) - 1)
+
+
+def test_replica_tracking_of_a_bent_replica_in_both_offsets():
+    model, replica = ring(), bent_replica()
+    rows = drift.replica_tracking(model, replica, 4, (8, 16, 24), 5.3e-3)
+    assert len(rows) == 4 * 3 * 2
+    assert {(row["start"], row["end"]) for row in rows} == {(FAST, SLOW), (SLOW, FAST), ((0.665, -40.0), (0.735, 125.0)),
+                                                            ((0.735, 125.0), (0.665, -40.0))}
+    for row in rows:
+        assert row["reached"]
+        expected = bent_error_pct(row["start"], row["end"], row["tap"], row["offset_mv"] / 1e3)
+        # one count of about 1300 in either chord
+        assert row["error_pct"] == pytest.approx(expected, abs=0.2)
+    # the offset moves the error, so the two signs differ
+    first = {(row["start"], row["tap"], row["offset_mv"]): row["error_pct"] for row in rows}
+    assert first[(FAST, 8, 5.3)] != pytest.approx(first[(FAST, 8, -5.3)], abs=0.05)
+    # a replica equal to the ring tracks within a count
+    assert max(abs(row["error_pct"]) for row in drift.replica_tracking(model, model, 4, (8, 16, 24), 5.3e-3)) < 0.2
+
+
+def test_replica_tracking_fails_on_a_flat_replica():
+    flat = bent_replica(curvature=0.0, slope=1e6)
+    with pytest.raises(tracker.ReplicaError):
+        drift.replica_tracking(ring(), flat, 4, (16,), 5.3e-3)
+
+
+def test_restoring_trk_holds_the_tap_or_stops_at_the_end():
+    model = ring()
+    item = case()
+    trk, reached = drift.restoring_trk(model, 4, 16, FAST, SLOW)
+    assert reached and trk == pytest.approx(held_code(model, item, SLOW), abs=1e-3)
+    far = ring(pushes={**PUSHES, SLOW: 0.5})
+    assert drift.restoring_trk(far, 4, 16, FAST, SLOW) == (float(drift.TOP), False)
 
 
 # ----------------------------------------------------------------------------
@@ -281,23 +370,47 @@ def test_wake_beyond_the_dac_fails_its_retrim():
 def test_run_cases_passes_a_slow_ramp_and_fails_a_fast_one():
     model = ring()
     slow, fast = case(), case()
-    drift.run_cases(model, [slow], TAU_S, TEMPLATE, 1.5e-6, VDD)
-    drift.run_cases(model, [fast], TAU_S, TEMPLATE, 1.5e-6, VDD, ramp_s=20e-6)
+    drift.run_cases(model, model, [slow], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
+    drift.run_cases(model, model, [fast], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3, ramp_s=20e-6)
     assert fast.reasons and fast.reasons[0].startswith("lock lost on the ramp")
-    assert {"worst_mv", "trk_end", "code_end", "crossover_mhz", "margin_deg", "rounds_end", "rounds_back"} \
-        <= set(slow.figures)
+    assert {"worst_mv", "trk_end", "kvco_ratio", "loops", "rounds_end", "rounds_back"} <= set(slow.figures)
+    assert [item["offset_mv"] for item in slow.figures["loops"]] == [5.3, -5.3]
     assert slow.figures["rounds_back"] >= 2
     assert drift.failures([slow, fast]) == 1 + (1 if slow.reasons else 0)
 
 
+def test_run_cases_judge_each_replica_offset():
+    # the bent replica reads a code at each offset; a gain that needs the code beyond 127 clamps
+    model, replica = ring(), bent_replica(curvature=40e9)
+    item = case(code=32)
+    drift.run_cases(model, replica, [item], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
+    codes = [loop_item["code"] for loop_item in item.figures["loops"]]
+    assert len(codes) == 2 and codes[0] != codes[1]
+    high = case(code=127)
+    drift.run_cases(model, model, [high], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
+    assert all(loop_item["clamped"] and loop_item["code"] == 127 for loop_item in high.figures["loops"])
+    assert any("clamped" in reason for reason in high.reasons)
+
+
+def test_run_cases_fail_on_a_replica_below_its_floor_or_off_the_string():
+    model = ring()
+    flat = bent_replica(curvature=0.0, slope=1e6)
+    item = case()
+    drift.run_cases(model, flat, [item], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
+    assert len([reason for reason in item.reasons if "below" in reason]) == 2
+    low = case(tap=2)
+    drift.run_cases(model, model, [low], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
+    assert any("leave the string" in reason for reason in low.reasons)
+
+
 def test_passing_range_takes_both_ends_in_either_order():
     first, second = case(), case()
-    first.figures.update(crossover_mhz=9.0, margin_deg=55.0)
-    second.figures.update(crossover_mhz=11.0, margin_deg=52.0)
+    first.figures["loops"] = [{"crossover_mhz": 9.0, "margin_deg": 55.0}, {"crossover_mhz": 9.4, "margin_deg": 54.0}]
+    second.figures["loops"] = [{"crossover_mhz": 11.0, "margin_deg": 52.0}, {"crossover_mhz": 10.0, "margin_deg": 53.0}]
     for cases in ([first, second], [second, first]):
         assert drift.passing_range(cases) == (9.0, 11.0, 52.0, 55.0)
     second.reasons.append("failed")
-    assert drift.passing_range([first, second]) == (9.0, 9.0, 55.0, 55.0)
+    assert drift.passing_range([first, second]) == (9.0, 9.4, 54.0, 55.0)
     first.reasons.append("failed")
     assert drift.passing_range([first, second]) is None
 

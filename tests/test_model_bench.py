@@ -11,7 +11,7 @@ from benches import measure, ngspice
 from benches import blocks
 from benches import model as bench
 from benches.model import BenchError
-from model import calibration, loop, plant
+from model import calibration, loop, plant, tracker
 from model import drift as tracked_drift
 
 CORNER = ngspice.Corner("tt_0p70V_25C", "tt", 0.70, 25.0)
@@ -363,12 +363,6 @@ def test_missing_cell_raises(monkeypatch, tmp_path):
 # Drift
 # ----------------------------------------------------------------------------
 
-def drifted(ring, push):
-    voltages = np.array([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
-    return voltages, {condition: np.full(len(voltages), 1 + push.get((condition.temp, condition.vdd), 0.0))
-                      for condition in bench.drift_conditions(CORNER)}
-
-
 def ratiometric(ring):
     """Pushing of a ring whose frequency follows vctrl / vdd, on band 4 of the linear ring."""
     voltages = np.array([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
@@ -387,90 +381,79 @@ def calibrated_ring():
 CASES = 4 * (len(bench.RATIOS) + len(bench.LOCK_TAPS))
 
 
-def test_ratiometric_ring_holds_every_case():
-    ring = calibrated_ring()
-    voltages, pushes = ratiometric(ring)
-    assert bench.drift_failures(CORNER, ring, 4, voltages, pushes) == (0, CASES)
+def test_drift_runs_cover_the_stored_taps_and_the_replica_chords():
+    assert bench.LOCK_TAPS == (calibration.STORE_LOW, calibration.STORE_HIGH)
+    assert bench.TRACKING_TAPS == (calibration.STORE_LOW, 16, calibration.STORE_HIGH)
+    reach = range(calibration.STORE_LOW - tracker.REPLICA_HALF, calibration.STORE_HIGH + tracker.REPLICA_HALF + 1)
+    assert min(bench.DRIFT_TAPS) == reach[0] and max(bench.DRIFT_TAPS) == reach[-1]
+    assert set(np.diff(bench.DRIFT_TAPS)) == {4}
 
 
-def test_no_pushing_loses_the_top_tap_when_the_supply_falls():
-    # tap 28 at 0.735 V is 0.543 V, above the window's top of 0.515 V at 0.665 V
-    ring = calibrated_ring()
-    voltages, pushes = drifted(ring, {})
-    failed = [(before.vdd, after.vdd, case) for before, after, case, _, held
-              in bench.drift_cases(CORNER, ring, 4, voltages, pushes) if not held]
-    assert failed == [(0.735, 0.665, "tap 28")] * 2
-    assert bench.drift_failures(CORNER, ring, 4, voltages, pushes) == (2, CASES)
-
-
-def test_drifted_ring_follows_the_measured_band():
-    ring = calibrated_ring()
-    voltages, pushes = drifted(ring, {})
-    model = bench.DriftedRing(CORNER, ring, 4, voltages, pushes[bench.drift_conditions(CORNER)[0]], 0.70)
-    for tap in (8, 16, 24):
-        assert model.frequency(4, plant.tap_voltage(tap, 0.70)) == pytest.approx(ring.frequencies[(4, tap)])
-    assert model.lock_voltage(4, 7.75e9) == pytest.approx(plant.tap_voltage(16, 0.70), abs=1e-3)
-    with pytest.raises(BenchError):
-        bench.DriftedRing(CORNER, ring, 4, voltages, np.ones(3), 0.70)
-
-
-def test_strong_pushing_loses_lock_in_either_direction():
-    ring = calibrated_ring()
-    for sign in (1, -1):
-        push = {(temp, 0.735): sign * 0.15 for temp in bench.DRIFT_TEMPERATURES}
-        voltages, pushes = drifted(ring, push)
-        failures, cases = bench.drift_failures(CORNER, ring, 4, voltages, pushes)
-        assert 0 < failures <= cases
-
-
-def test_pushing_at_the_bottom_tap_needs_room_below_it():
-    # +3% at 0.735 V moves tap 4 (0.197 V at 0.665 V) down by 53 mV, below 0.15 V
-    ring = calibrated_ring()
-    voltages, pushes = drifted(ring, {(temp, 0.735): 0.03 for temp in bench.DRIFT_TEMPERATURES})
-    failed = {(before.vdd, case) for before, _, case, _, held
-              in bench.drift_cases(CORNER, ring, 4, voltages, pushes) if not held}
-    assert (0.665, "tap 4") in failed and (0.665, "tap 28") not in failed
+def pushing_fake(seen, replica_scale=None):
+    def fake(corner, folder, steps, stem, window_ns, step_ps, replica=False):
+        seen.append((stem, window_ns, replica))
+        row = [corner.vdd / 0.70 * (1 + 0.001 * corner.temp) * 7e9 + 1e6 * index for index in range(len(steps))]
+        if not replica:
+            return row
+        return row, [value * replica_scale * (1 + 0.0005 * corner.temp) for value in row]
+    return fake
 
 
 def test_pushing_is_each_condition_over_the_corner(monkeypatch):
     seen = []
-
-    def fake(corner, folder, steps, stem, window_ns, step_ps):
-        seen.append((stem, window_ns))
-        return [corner.vdd / 0.70 * (1 + 0.001 * corner.temp) * 7e9 + 1e6 * index for index in range(len(steps))]
-
-    monkeypatch.setattr(blocks, "staircase_frequencies", fake)
+    monkeypatch.setattr(blocks, "staircase_frequencies", pushing_fake(seen))
     voltages, pushes, nominal = bench.pushing(CORNER, "/nonexistent", 4, workers=1)
     assert voltages == pytest.approx([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
     assert nominal == pytest.approx(1.025 * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS)))
     for condition, ratio in pushes.items():
         row = condition.vdd / 0.70 * (1 + 0.001 * condition.temp) * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS))
         assert ratio == pytest.approx(row / nominal)
-    assert seen == [(f"drift{index}", bench.PUSH_WINDOW_NS) for index in range(5)]
+    assert seen == [(f"drift{index}", bench.PUSH_WINDOW_NS, False) for index in range(5)]
 
 
-def answer(condition, code):
-    """A ring that follows ib_vco to the power 0.4 and the supply in proportion, at every drift tap."""
-    ratio = float(tracked_drift.current_ratio(code)) ** 0.4
+def test_pushing_carries_the_replica_in_the_same_decks(monkeypatch):
+    seen = []
+    monkeypatch.setattr(blocks, "staircase_frequencies", pushing_fake(seen, replica_scale=0.97))
+    voltages, pushes, nominal, replica_pushes, replica_nominal = bench.pushing(CORNER, "/nonexistent", 4, workers=1,
+                                                                               replica=True)
+    assert [item for *_, item in seen] == [True] * 5
+    assert replica_nominal == pytest.approx(nominal * 0.97 * 1.0125)
+    for condition, ratio in replica_pushes.items():
+        assert ratio == pytest.approx(pushes[condition] * (1 + 0.0005 * condition.temp) / 1.0125)
+        assert not np.allclose(ratio, pushes[condition])
+
+
+def answer(condition, code, exponent=0.4):
+    """A ring that follows ib_vco to a power and the supply in proportion, at every drift tap."""
+    ratio = float(tracked_drift.current_ratio(code)) ** exponent
     return condition.vdd / 0.70 * ratio * 7e9 * (1 + 0.01 * np.arange(len(bench.CODE_TAPS)))
 
 
 def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
     seen = []
 
-    def fake(corner, folder, steps, stem, window_ns, step_ps, code):
-        seen.append((stem, window_ns, code))
+    def fake(corner, folder, steps, stem, window_ns, step_ps, code, replica=False):
+        seen.append((stem, window_ns, code, replica))
         assert [voltage for _, voltage in steps] == pytest.approx(
             [plant.tap_voltage(tap, 0.70) for tap in bench.CODE_TAPS])
+        if replica:
+            return list(answer(corner, code)), list(answer(corner, code, 0.3))
         return list(answer(corner, code))
 
     monkeypatch.setattr(blocks, "staircase_frequencies", fake)
     found = bench.tracking_responses(CORNER, "/nonexistent", 4, workers=1)
-    assert len(found) == 4 * len(bench.DRIFT_CODES) == len({stem for stem, _, _ in seen})
+    assert len(found) == 4 * len(bench.DRIFT_CODES) == len({stem for stem, *_ in seen})
     for (condition, code), row in found.items():
         assert row == pytest.approx(answer(condition, code))
-    windows = {code: window for _, window, code in seen}
-    assert windows == {64: bench.SLOW_WINDOW_NS, 352: bench.PUSH_WINDOW_NS, 511: bench.PUSH_WINDOW_NS}
+    windows = {code: window for _, window, code, _ in seen}
+    assert windows == {64: bench.SLOW_WINDOW_NS, 511: bench.PUSH_WINDOW_NS}
+
+    seen.clear()
+    found = bench.tracking_responses(CORNER, "/nonexistent", 4, workers=2, replica=True)
+    assert all(item for *_, item in seen) and len(seen) == 4 * len(bench.DRIFT_CODES)
+    for (condition, code), (row, copy) in found.items():
+        assert row == pytest.approx(answer(condition, code))
+        assert copy == pytest.approx(answer(condition, code, 0.3))
 
 
 def test_staircase_deck_sets_the_tracking_code():
@@ -483,12 +466,12 @@ def test_staircase_deck_sets_the_tracking_code():
     assert nominal.count("_level 0 0.7") == bin(ngspice.TRACK_NOMINAL).count("1")
 
 
-def square_runs(ring):
+def square_runs(ring, exponent=0.4, scale=1.0):
     voltages, pushes = ratiometric(ring)
-    nominal = np.array([ring.frequencies[(4, tap)] for tap in bench.DRIFT_TAPS])
+    nominal = np.array([ring.frequencies[(4, tap)] for tap in bench.DRIFT_TAPS]) * scale
     columns = [bench.DRIFT_TAPS.index(tap) for tap in bench.CODE_TAPS]
     responses = {(condition, code): (pushes[condition] * nominal)[columns]
-                 * float(tracked_drift.current_ratio(code)) ** 0.4
+                 * float(tracked_drift.current_ratio(code)) ** exponent
                  for condition in pushes for code in bench.DRIFT_CODES}
     return voltages, pushes, nominal, responses
 
@@ -506,6 +489,22 @@ def test_square_ring_reads_the_runs():
         bench.square_ring(CORNER, ring, 4, voltages, pushes, nominal, responses)
 
 
+def test_replica_ring_reads_its_own_runs():
+    ring = calibrated_ring()
+    voltages, pushes, nominal, responses = square_runs(ring, exponent=0.3, scale=0.96)
+    model = bench.replica_ring(ring, 4, voltages, pushes, nominal, responses)
+    for condition, push in pushes.items():
+        expected = nominal[2] * push[2] * float(tracked_drift.current_ratio(400)) ** 0.3
+        assert model.frequency(4, voltages[2], condition.vdd, condition.temp, 400) == pytest.approx(expected)
+    # other bands move as the ring's do
+    ratio = ring.frequencies[(3, 16)] / ring.frequencies[(4, 16)]
+    assert model.frequency(3, voltages[2], 0.665, 125.0, 192) == pytest.approx(
+        ratio * model.frequency(4, voltages[2], 0.665, 125.0, 192))
+    responses[next(iter(responses))] = responses[next(iter(responses))][:-1]
+    with pytest.raises(BenchError):
+        bench.replica_ring(ring, 4, voltages, pushes, nominal, responses)
+
+
 def test_tracked_cases_of_a_ratiometric_ring(capsys):
     ring = calibrated_ring()
     model = bench.square_ring(CORNER, ring, 4, *square_runs(ring))
@@ -515,11 +514,48 @@ def test_tracked_cases_of_a_ratiometric_ring(capsys):
     assert starts == {(condition.vdd, condition.temp) for condition in bench.drift_conditions(CORNER)}
     for case in cases:
         assert case.end[0] != case.start[0] and case.end[1] != case.start[1]
-    tracked_drift.run_cases(model, cases, 2.5e-6, parameters(), 1.4e-6, 0.70)
+    assert {case.tap for case in cases if case.name.startswith("tap")} == set(bench.LOCK_TAPS)
+    tracked_drift.run_cases(model, model, cases, 2.5e-6, parameters(), 1.4e-6, 0.70, bench.REPLICA_OFFSET_V)
     bench.print_tracked(cases, failed)
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == tracked_drift.failures(cases) + len(failed) + 1
+    clamped = [case for case in cases if not case.reasons and any(item["clamped"] for item in case.figures["loops"])]
+    assert len(lines) == tracked_drift.failures(cases) + len(clamped) + len(failed) + 1
     assert lines[-1].startswith("# drift tracked: ")
+
+
+def test_failing_cases_print_both_replica_offsets(capsys):
+    case = tracked_drift.Case("tap 8", 4, 8, 30, 31, 7e9, (0.735, -40.0), (0.665, 125.0))
+    case.reasons.append("crossover 7.50 MHz at the end point at -5.3 mV of replica offset")
+    case.figures.update(worst_mv=1.0, trk_end=300.0, kvco_ratio=0.8, rounds_end=0, rounds_back=3, loops=[
+        {"offset_mv": 5.3, "code": 41, "clamped": False, "crossover_mhz": 8.4, "margin_deg": 54.0},
+        {"offset_mv": -5.3, "code": 37, "clamped": False, "crossover_mhz": 7.5, "margin_deg": 55.0}])
+    passing = tracked_drift.Case("tap 24", 4, 24, 100, 31, 7e9, (0.735, -40.0), (0.665, 125.0))
+    passing.figures.update(worst_mv=-2.0, trk_end=280.0, kvco_ratio=0.7, loops=[
+        {"offset_mv": 5.3, "code": 127, "clamped": True, "crossover_mhz": 9.0, "margin_deg": 53.0},
+        {"offset_mv": -5.3, "code": 127, "clamped": True, "crossover_mhz": 9.1, "margin_deg": 53.0}])
+    bench.print_tracked([case, passing], [])
+    lines = capsys.readouterr().out.splitlines()
+    assert "+5.3 mV: code 30 -> 41, crossover 8.40 MHz" in lines[0]
+    assert "-5.3 mV: code 30 -> 37, crossover 7.50 MHz" in lines[0]
+    assert "passes with a clamped code" in lines[1] and "127 clamped" in lines[1]
+    assert "1 of 2 cases pass, end-point crossover 9.00 to 9.10 MHz" in lines[2]
+
+
+def tracking_row(tap, error, offset=5.3):
+    return {"start": (0.735, -40.0), "end": (0.665, 125.0), "tap": tap, "offset_mv": offset, "trk": 300.0,
+            "reached": True, "chord_cal": 1000, "chord_end": 900, "kvco_ratio": 0.9, "error_pct": error}
+
+
+def test_tracking_figure_is_the_largest_error_in_either_order(capsys):
+    rows = [tracking_row(8, -3.1), tracking_row(16, 1.2, -5.3), tracking_row(24, 2.4)]
+    for order in (rows, rows[::-1]):
+        assert bench.print_tracking(order) == pytest.approx(3.1)
+    rows[0]["error_pct"] = -1.0
+    for order in (rows, rows[::-1]):
+        assert bench.print_tracking(order) == pytest.approx(2.4)
+    assert "tap 24" in capsys.readouterr().out.splitlines()[-1]
+    with pytest.raises(BenchError):
+        bench.print_tracking([])
 
 
 def test_pushing_per_step_of_a_power_law():
