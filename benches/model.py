@@ -460,31 +460,36 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, ste
             replica=False):
     """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS.
 
-    Also returns the corner's own frequencies at those taps. With replica the same decks carry the
-    replica, and its ratios and own frequencies follow.
+    Also returns the corner's own frequencies at those taps. With replica the decks at the drift
+    conditions carry the replica, and its ratios to their geometric mean and that mean follow.
     """
     voltages = [plant.tap_voltage(tap, corner.vdd) for tap in DRIFT_TAPS]
     conditions = [corner] + drift_conditions(corner)
     steps = [(band, voltage) for voltage in voltages]
-    options = {"window_ns": window_ns, "step_ps": step_ps}
-    if replica:
-        options["replica"] = True
-    run = functools.partial(blocks.staircase_frequencies, **options)
-    arguments = (conditions, [Path(folder) / "drift"] * len(conditions), [steps] * len(conditions),
-                 [f"drift{index}" for index in range(len(conditions))])
+
+    # The replica is counted only at the square's corners, where its model gives its runs back
+    # whatever curve it is referred to, so the corner's own deck runs without it (24 s of CPU
+    # against 39 s with it for one deck at tt, schematic).
+    def run(condition, stem):
+        carried = replica and condition is not corner
+        found = blocks.staircase_frequencies(condition, Path(folder) / "drift", steps, stem, window_ns=window_ns,
+                                             step_ps=step_ps, **({"replica": True} if carried else {}))
+        return found if carried else (found, None)
+
+    stems = [f"drift{index}" for index in range(len(conditions))]
     if workers == 1:
-        rows = list(map(run, *arguments))
+        rows = list(map(run, conditions, stems))
     else:
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            rows = list(pool.map(run, *arguments))
-
-    def ratios(found):
-        nominal = np.array(found[0])
-        return {condition: np.array(row) / nominal for condition, row in zip(conditions[1:], found[1:])}, nominal
-
+            rows = list(pool.map(run, conditions, stems))
+    nominal = np.array(rows[0][0])
+    pushes = {condition: np.array(ring) / nominal for condition, (ring, _) in zip(conditions[1:], rows[1:])}
     if not replica:
-        return (np.array(voltages),) + ratios(rows)
-    return (np.array(voltages),) + ratios([ring for ring, _ in rows]) + ratios([copy for _, copy in rows])
+        return np.array(voltages), pushes, nominal
+    copies = np.array([copy for _, copy in rows[1:]], dtype=float)
+    mean = np.exp(np.mean(np.log(copies), axis=0))
+    replica_pushes = {condition: copy / mean for condition, copy in zip(conditions[1:], copies)}
+    return np.array(voltages), pushes, nominal, replica_pushes, mean
 
 
 def response_runs(corner, codes=DRIFT_CODES):
@@ -530,8 +535,8 @@ def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
 
 
 def replica_ring(ring, band, push_voltages, pushes, nominal, responses):
-    """The replica over the drift square from its runs beside the ring's, its curve the corner's
-    own run. Other bands are the replica's shifted as the ring's bands are."""
+    """The replica over the drift square from its runs beside the ring's, on the curve that its
+    pushing refers to. Other bands are the replica's shifted as the ring's bands are."""
     return _square(middle_frequencies(ring), band, push_voltages, nominal, push_voltages, pushes, nominal, responses)
 
 

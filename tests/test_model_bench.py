@@ -416,10 +416,13 @@ def test_pushing_carries_the_replica_in_the_same_decks(monkeypatch):
     monkeypatch.setattr(blocks, "staircase_frequencies", pushing_fake(seen, replica_scale=0.97))
     voltages, pushes, nominal, replica_pushes, replica_nominal = bench.pushing(CORNER, "/nonexistent", 4, workers=1,
                                                                                replica=True)
-    assert [item for *_, item in seen] == [True] * 5
-    assert replica_nominal == pytest.approx(nominal * 0.97 * 1.0125)
+    # the corner's own deck runs without the replica
+    assert [item for *_, item in seen] == [False, True, True, True, True]
+    copies = {condition: nominal * pushes[condition] * 0.97 * (1 + 0.0005 * condition.temp) for condition in pushes}
+    mean = np.exp(np.mean([np.log(copy) for copy in copies.values()], axis=0))
+    assert replica_nominal == pytest.approx(mean)
     for condition, ratio in replica_pushes.items():
-        assert ratio == pytest.approx(pushes[condition] * (1 + 0.0005 * condition.temp) / 1.0125)
+        assert ratio * replica_nominal == pytest.approx(copies[condition])
         assert not np.allclose(ratio, pushes[condition])
 
 
