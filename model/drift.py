@@ -1,5 +1,5 @@
 # ============================================================================
-# drift.py    Drift tracker on the ring measured over the drift square
+# drift.py    Drift tracker and replica on the ring over the drift square
 # ============================================================================
 
 import math
