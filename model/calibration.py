@@ -9,16 +9,16 @@ BIAS_WAIT_CYCLES = 8192
 SETTLE_CYCLES    = 150
 SEARCH_CYCLES    = 512
 
-# Taps
+# Taps. The slope pairs cover taps TAP_LOW to TAP_HIGH, so that a forced tap
+# can be counted anywhere on the string, but the chord stores only taps
+# STORE_LOW to STORE_HIGH, off the knees of the tuning curve.
 MIDDLE_TAP = 16
 CHORD_TAPS = (8, 24)
 TAP_LOW    = 2
 TAP_HIGH   = 29
-LAST_TAP   = 31
-
-# Stored taps that the band search keeps, off the knees of the tuning curve
 STORE_LOW  = 8
 STORE_HIGH = 24
+LAST_TAP   = 31
 
 # Code rule
 K              = 12566
@@ -47,7 +47,7 @@ SLOPE_PAIRS = ((4, 16384), (2, 32768), (1, 114688))
 CHORD_FLOOR = 16
 
 # STATUS[7:4]
-CAUSES = {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5}
+CAUSES = {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5, "replica": 6}
 
 
 class CalibrationError(Exception):
@@ -122,8 +122,8 @@ def stored_tap(c8, c24, target=SEARCH_CYCLES):
         raise CalibrationError("count floor", f"chord count difference {difference} below {CHORD_FLOOR}")
     low, high = CHORD_TAPS
     tap = low + _round_half_up((high - low) * (target - c8), difference)
-    if not TAP_LOW <= tap <= TAP_HIGH:
-        raise CalibrationError("tap range", f"stored tap {tap} outside {TAP_LOW} to {TAP_HIGH}")
+    if not STORE_LOW <= tap <= STORE_HIGH:
+        raise CalibrationError("tap range", f"stored tap {tap} outside {STORE_LOW} to {STORE_HIGH}")
     return tap
 
 
@@ -137,12 +137,13 @@ def slope_taps(tap):
 # Whole calibration
 # ----------------------------------------------------------------------------
 
-def search_band(count, target=SEARCH_CYCLES):
-    """Binary search from the MSB at the middle tap, then the nearer of the two bracketing bands.
+def bracket(count, target=SEARCH_CYCLES):
+    """Binary search from the MSB at the middle tap; returns the nearer and the other bracketing band.
 
     A count above the target means the ring is too fast, so the band code goes
     up (band 0 is the fastest). The last band tried and its neighbour on the
-    other side of the target are compared, and a tie keeps the lower code.
+    other side of the target are compared, and a tie keeps the lower code. The
+    other band is None where the slowest band is still fast.
     """
     band = 0
     for bit in (8, 4, 2, 1):
@@ -154,22 +155,40 @@ def search_band(count, target=SEARCH_CYCLES):
 
     other = last + 1 if last_count > target else last - 1
     if other >= BANDS:
-        return last
+        return last, None
     other_count = _count(count(other, MIDDLE_TAP, SEARCH_CYCLES))
     if abs(other_count - target) < abs(last_count - target):
-        return other
+        return other, last
     if abs(other_count - target) == abs(last_count - target):
-        return min(last, other)
-    return last
+        return min(last, other), max(last, other)
+    return last, other
+
+
+def search_band(count, target=SEARCH_CYCLES):
+    """The nearer of the two bands that bracket the target."""
+    return bracket(count, target)[0]
+
+
+def chord_tap(count, band):
+    """Chord counts of a band at taps 8 and 24 and the stored tap that they place."""
+    c8 = _count(count(band, CHORD_TAPS[0], SEARCH_CYCLES))
+    c24 = _count(count(band, CHORD_TAPS[1], SEARCH_CYCLES))
+    return stored_tap(c8, c24)
 
 
 def calibrate(count, *, k=K):
     """Runs the calibration on count(band, tap, cycles); returns the committed values or raises."""
-    band = search_band(count)
+    band, other = bracket(count)
 
-    c8 = _count(count(band, CHORD_TAPS[0], SEARCH_CYCLES))
-    c24 = _count(count(band, CHORD_TAPS[1], SEARCH_CYCLES))
-    tap = stored_tap(c8, c24)
+    # The other bracketing band is counted only where the nearer one places
+    # its tap outside the stored range.
+    try:
+        tap = chord_tap(count, band)
+    except CalibrationError as error:
+        if error.cause != "tap range" or other is None:
+            raise
+        band = other
+        tap = chord_tap(count, band)
 
     half, cycles = slope_pair(tap)
     low_outer, low_inner, high_inner, high_outer = slope_taps(tap)

@@ -1,5 +1,5 @@
 # ============================================================================
-# tracker.py    Pump-code schedule and re-trim rule of the drift tracker
+# tracker.py    Replica code, re-trim rule and schedule of the tracker
 # ============================================================================
 
 import math
@@ -7,10 +7,13 @@ import math
 from model import plant
 
 # Schedule: code = code_cal x (ib_vco / ib_vco,cal)^EXPONENT
-# The oscillator bench's 2.35 holds along the main diagonal of the drift square only. Across the
-# other diagonal the ring's sensitivity moves with temperature at nearly fixed frequency, and 2.35
-# over-corrects there. Over the model bench's drift cases 1.5 leaves 15 of 40 failing at tt and 28
-# at ss, against 25 and 36 at 2.35 (runs at the DAC's codes, schematic).
+# The logic sets the pump code from the replica, and only the model's drift
+# cases still walk this rule. The oscillator bench's 2.35 holds along the main
+# diagonal of the drift square only. Across the other diagonal the ring's
+# sensitivity moves with temperature at nearly fixed frequency, and 2.35
+# over-corrects there. Over the model bench's drift cases 1.5 leaves 15 of 40
+# failing at tt and 28 at ss, against 25 and 36 at 2.35 (runs at the DAC's
+# codes, schematic).
 EXPONENT   = 1.5
 UNITY      = 256
 MARGIN     = 64

@@ -4,13 +4,15 @@
 
 `timescale 1ns / 1ps
 
-module pll_counter (
-    input  logic        clk,
-    input  logic        reset_n,
-    input  logic        fb,
-    input  logic        run,
-    output logic        busy,
-    output logic [16:0] count
+module pll_counter #(
+    parameter int WIDTH = 17
+) (
+    input  logic             clk,
+    input  logic             reset_n,
+    input  logic             fb,
+    input  logic             run,
+    output logic             busy,
+    output logic [WIDTH-1:0] count
 );
 
     logic run_fb;
@@ -34,9 +36,9 @@ module pll_counter (
             counting <= run_fb;
             if (run_fb) begin
                 if (!counting)
-                    count <= 17'd1;
+                    count <= WIDTH'(1);
                 else if (count != '1)
-                    count <= count + 17'd1;
+                    count <= count + 1'b1;
             end
         end
     end

@@ -5,12 +5,10 @@
 `timescale 1ns / 1ps
 
 module pll_logic #(
-    parameter int  BIAS_WAIT_CYCLES  = 8192,
-    parameter int  SETTLE_CYCLES     = 150,
-    parameter int  TRK_BITS          = 9,
-    parameter int  TRK_NOMINAL       = 192,
-    parameter int  TRK_BASE          = 192,
-    parameter real SCHEDULE_EXPONENT = 1.5
+    parameter int BIAS_WAIT_CYCLES = 8192,
+    parameter int SETTLE_CYCLES    = 150,
+    parameter int TRK_BITS         = 9,
+    parameter int TRK_NOMINAL      = 192
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,6 +16,7 @@ module pll_logic #(
     input  logic        fb,
     input  logic        win,
     input  logic        above,
+    input  logic        rep_clk,
 
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
@@ -28,6 +27,7 @@ module pll_logic #(
     output logic [6:0]  code,
     output logic [TRK_BITS-1:0] trk,
     output logic [4:0]  tap_sel,
+    output logic [4:0]  rep_sel,
     output logic [3:0]  ratio,
     output logic        vco_en,
     output logic        div_en,
@@ -65,6 +65,18 @@ module pll_logic #(
     // counts over 8 taps in 4096 cycles, because 64 counts over taps 8 to 24
     // in 512 cycles would reject a good ring at the slow corner.
     localparam int CHORD_FLOOR = 16;
+
+    // Stored taps, off the knees of the tuning curve
+    localparam int STORE_LOW  = 8;
+    localparam int STORE_HIGH = 24;
+
+    // The replica's chord s +- REPLICA_HALF, each count REPLICA_CYCLES long
+    // after REPLICA_SETTLE cycles at its tap, so one update takes 16,684
+    // cycles (66.7 us).
+    localparam int REPLICA_HALF   = 4;
+    localparam int REPLICA_CYCLES = 8192;
+    localparam int REPLICA_SETTLE = 150;
+    localparam int REPLICA_FLOOR  = 64;
 
     // ------------------------------------------------------------------------
     // Reset and standby pin
@@ -109,7 +121,9 @@ module pll_logic #(
     logic [3:0]  cause;
     logic        center, retrim_start, retrim_measured, closed;
     logic        retrim_converged, retrim_exhausted, trk_moved, track_limit;
-    logic        trk_preset;
+    logic        trk_preset, preset_codes;
+    logic        replica_start, replica_calibrating, replica_ready, replica_error, replica_limit, trk_limit;
+    logic [15:0] replica_chord, replica_cal;
     logic [TRK_BITS-1:0] trk_code, trk_level;
 
     pll_registers #(
@@ -135,6 +149,7 @@ module pll_logic #(
         .band        (band_stored),
         .code        (code_cal),
         .tap         (tap_stored),
+        .preset_codes (preset_codes),
         .trk_level   (trk_level),
         .trk_preset  (trk_preset),
         .trk_code    (trk_code),
@@ -147,8 +162,12 @@ module pll_logic #(
         .count_a     (count_a),
         .count_b     (count_b),
         .count_c     (count_c),
-        .count_d     (count_d)
+        .count_d     (count_d),
+        .replica     (replica_chord),
+        .replica_cal (replica_cal)
     );
+
+    assign track_limit = trk_limit || replica_limit;
 
     pll_sequencer #(
         .BIAS_WAIT_CYCLES (BIAS_WAIT_CYCLES),
@@ -161,7 +180,9 @@ module pll_logic #(
         .K                (K),
         .COUNT_FLOOR      (COUNT_FLOOR),
         .COMBINED_FLOOR   (COMBINED_FLOOR),
-        .CHORD_FLOOR      (CHORD_FLOOR)
+        .CHORD_FLOOR      (CHORD_FLOOR),
+        .STORE_LOW        (STORE_LOW),
+        .STORE_HIGH       (STORE_HIGH)
     ) sequencer (
         .clk         (clk),
         .reset_n     (reset_n),
@@ -180,6 +201,10 @@ module pll_logic #(
         .retrim_start     (retrim_start),
         .retrim_measured  (retrim_measured),
         .closed           (closed),
+        .replica_start       (replica_start),
+        .replica_calibrating (replica_calibrating),
+        .replica_ready       (replica_ready),
+        .replica_error       (replica_error),
         .run         (run),
         .busy        (busy),
         .count       (count),
@@ -228,20 +253,33 @@ module pll_logic #(
         .level        (trk_level),
         .trk          (trk),
         .moved        (trk_moved),
-        .limit        (track_limit)
+        .limit        (trk_limit)
     );
 
-    pll_schedule #(
-        .BITS     (TRK_BITS),
-        .NOMINAL  (TRK_NOMINAL),
-        .BASE     (TRK_BASE),
-        .EXPONENT (SCHEDULE_EXPONENT)
-    ) schedule (
-        .clk      (clk),
-        .reset_n  (reset_n),
-        .code_cal (code_cal),
-        .level    (trk_level),
-        .code     (code)
+    // Replica counted at tap s of the calibration, or the stored tap in lock
+    pll_replica #(
+        .HALF          (REPLICA_HALF),
+        .CYCLES        (REPLICA_CYCLES),
+        .SETTLE_CYCLES (REPLICA_SETTLE),
+        .FLOOR         (REPLICA_FLOOR)
+    ) replica (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .rep_clk     (rep_clk),
+        .start       (replica_start),
+        .calibrating (replica_calibrating),
+        .track       (closed && lock && track_en),
+        .commit      (commit),
+        .preset      (preset_codes),
+        .tap         (replica_calibrating ? commit_tap : tap_stored),
+        .code_cal    (code_cal),
+        .ready       (replica_ready),
+        .error       (replica_error),
+        .rep_sel     (rep_sel),
+        .code        (code),
+        .limit       (replica_limit),
+        .chord_last  (replica_chord),
+        .chord_cal   (replica_cal)
     );
 
     pll_counter counter (

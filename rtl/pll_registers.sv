@@ -33,6 +33,7 @@ module pll_registers #(
     output logic [3:0]  band,
     output logic [6:0]  code,
     output logic [4:0]  tap,
+    output logic        preset_codes,
 
     // tracking DAC, read back or preset
     input  logic [TRK_BITS-1:0] trk_level,
@@ -49,25 +50,29 @@ module pll_registers #(
     input  logic [16:0] count_a,
     input  logic [16:0] count_b,
     input  logic [16:0] count_c,
-    input  logic [16:0] count_d
+    input  logic [16:0] count_d,
+    input  logic [15:0] replica,
+    input  logic [15:0] replica_cal
 );
 
     // ------------------------------------------------------------------------
     // Addresses
     // ------------------------------------------------------------------------
 
-    localparam logic [3:0] CTRL       = 4'd0;
-    localparam logic [3:0] RATIO      = 4'd1;
-    localparam logic [3:0] BAND       = 4'd2;
-    localparam logic [3:0] ICP        = 4'd3;
-    localparam logic [3:0] TAP        = 4'd4;
-    localparam logic [3:0] STATUS     = 4'd5;
-    localparam logic [3:0] COUNT_A    = 4'd6;
-    localparam logic [3:0] COUNT_B    = 4'd7;
-    localparam logic [3:0] COUNT_C    = 4'd8;
-    localparam logic [3:0] COUNT_D    = 4'd9;
-    localparam logic [3:0] COUNT_HIGH = 4'd10;
-    localparam logic [3:0] TRACK      = 4'd11;
+    localparam logic [3:0] CTRL        = 4'd0;
+    localparam logic [3:0] RATIO       = 4'd1;
+    localparam logic [3:0] BAND        = 4'd2;
+    localparam logic [3:0] ICP         = 4'd3;
+    localparam logic [3:0] TAP         = 4'd4;
+    localparam logic [3:0] STATUS      = 4'd5;
+    localparam logic [3:0] COUNT_A     = 4'd6;
+    localparam logic [3:0] COUNT_B     = 4'd7;
+    localparam logic [3:0] COUNT_C     = 4'd8;
+    localparam logic [3:0] COUNT_D     = 4'd9;
+    localparam logic [3:0] COUNT_HIGH  = 4'd10;
+    localparam logic [3:0] TRACK       = 4'd11;
+    localparam logic [3:0] REPLICA     = 4'd12;
+    localparam logic [3:0] REPLICA_CAL = 4'd13;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -114,7 +119,8 @@ module pll_registers #(
         end
     end
 
-    assign trk_preset = we && addr == TRACK;
+    assign trk_preset   = we && addr == TRACK;
+    assign preset_codes = we && (addr == BAND || addr == ICP || addr == TAP);
     assign trk_code   = wdata[TRK_BITS-1:0];
 
     // ------------------------------------------------------------------------
@@ -132,19 +138,21 @@ module pll_registers #(
 
     always_comb begin
         case (addr)
-            CTRL:       rdata = {10'd0, track_en, auto_recal, skip_cal, 1'b0, standby, enable};
-            RATIO:      rdata = {12'd0, ratio};
-            BAND:       rdata = {12'd0, band};
-            ICP:        rdata = {9'd0, code};
-            TAP:        rdata = {11'd0, tap};
-            STATUS:     rdata = {7'd0, track_limit, cause, cal_error, cal_done, lost, locked};
-            COUNT_A:    rdata = count_a_low;
-            COUNT_B:    rdata = count_b_low;
-            COUNT_C:    rdata = count_c_low;
-            COUNT_D:    rdata = count_d_low;
-            COUNT_HIGH: rdata = count_high;
-            TRACK:      rdata = 16'(trk_level);
-            default:    rdata = 16'd0;
+            CTRL:        rdata = {10'd0, track_en, auto_recal, skip_cal, 1'b0, standby, enable};
+            RATIO:       rdata = {12'd0, ratio};
+            BAND:        rdata = {12'd0, band};
+            ICP:         rdata = {9'd0, code};
+            TAP:         rdata = {11'd0, tap};
+            STATUS:      rdata = {7'd0, track_limit, cause, cal_error, cal_done, lost, locked};
+            COUNT_A:     rdata = count_a_low;
+            COUNT_B:     rdata = count_b_low;
+            COUNT_C:     rdata = count_c_low;
+            COUNT_D:     rdata = count_d_low;
+            COUNT_HIGH:  rdata = count_high;
+            TRACK:       rdata = 16'(trk_level);
+            REPLICA:     rdata = replica;
+            REPLICA_CAL: rdata = replica_cal;
+            default:     rdata = 16'd0;
         endcase
     end
 

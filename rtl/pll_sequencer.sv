@@ -18,6 +18,8 @@ module pll_sequencer #(
     parameter int COUNT_FLOOR       = 64,
     parameter int COMBINED_FLOOR    = 1300,
     parameter int CHORD_FLOOR       = 16,
+    parameter int STORE_LOW         = 8,
+    parameter int STORE_HIGH        = 24,
     parameter int LOCK_TIMEOUT      = 256,
     parameter int RETRIM_CYCLES     = 3300
 ) (
@@ -42,6 +44,12 @@ module pll_sequencer #(
     output logic        retrim_start,
     output logic        retrim_measured,
     output logic        closed,
+
+    // replica
+    output logic        replica_start,
+    output logic        replica_calibrating,
+    input  logic        replica_ready,
+    input  logic        replica_error,
 
     // counter
     output logic        run,
@@ -88,8 +96,10 @@ module pll_sequencer #(
 
     localparam logic [16:0] TARGET = 17'(SEARCH_CYCLES);
 
+    localparam logic [3:0] CAUSE_TAP     = 4'd3;
     localparam logic [3:0] CAUSE_TIMEOUT = 4'd4;
     localparam logic [3:0] CAUSE_ABORT   = 4'd5;
+    localparam logic [3:0] CAUSE_REPLICA = 4'd6;
     localparam logic [3:0] CAUSE_RETRIM  = 4'd8;
 
     localparam int LONGEST    = BIAS_WAIT_CYCLES > NARROW_CYCLES ? BIAS_WAIT_CYCLES : NARROW_CYCLES;
@@ -121,6 +131,7 @@ module pll_sequencer #(
         STOP,
         TAP_RULE,
         CODE_RULE,
+        REPLICA_WAIT,
         PRECHARGE,
         CLOSED,
         STANDBY,
@@ -149,6 +160,8 @@ module pll_sequencer #(
     logic [3:0]         trial_band, trial_band_n;
     logic [3:0]         last_band, last_band_n;
     logic [16:0]        last_count, last_count_n;
+    logic [3:0]         spare_band, spare_band_n;
+    logic               spare_valid, spare_valid_n;
     logic [4:0]         trial_tap, trial_tap_n;
     logic [4:0]         stored_tap, stored_tap_n;
     logic [16:0]        chord_low, chord_low_n;
@@ -163,6 +176,7 @@ module pll_sequencer #(
     logic               retrim_first, retrim_first_n;
     logic               tap_start, tap_start_n;
     logic               code_start, code_start_n;
+    logic               replica_start_n;
     logic               run_n, lost_n, cal_done_n, cal_error_n;
     logic [3:0]         cause_n;
 
@@ -171,7 +185,7 @@ module pll_sequencer #(
     // ------------------------------------------------------------------------
 
     function automatic logic calibrating(state_t s);
-        return s == SETTLE || s == COUNT || s == STOP || s == TAP_RULE || s == CODE_RULE;
+        return s == SETTLE || s == COUNT || s == STOP || s == TAP_RULE || s == CODE_RULE || s == REPLICA_WAIT;
     endfunction
 
     function automatic logic retrimming(state_t s);
@@ -183,7 +197,9 @@ module pll_sequencer #(
     endfunction
 
     // Inner half span h of the widest slope pair whose chords s +- h and
-    // s +- 2h fit the string. Stored taps 2 to 29 always fit s +- 1 and s +- 2.
+    // s +- 2h fit the string. Taps 2 to 29 always fit s +- 1 and s +- 2, so
+    // the rule covers every tap that a slope pair allows, not only the
+    // stored range.
     function automatic logic [4:0] pair_half(logic [4:0] tap);
         if (tap >= 5'd8 && tap <= LAST_TAP - 5'd8)
             return 5'd4;
@@ -214,7 +230,9 @@ module pll_sequencer #(
         .TARGET      (SEARCH_CYCLES),
         .CHORD_LOW   (int'(CHORD_LOW_TAP)),
         .CHORD_HIGH  (int'(CHORD_HIGH_TAP)),
-        .CHORD_FLOOR (CHORD_FLOOR)
+        .CHORD_FLOOR (CHORD_FLOOR),
+        .TAP_MIN     (STORE_LOW),
+        .TAP_MAX     (STORE_HIGH)
     ) tap_rule (
         .clk        (clk),
         .reset_n    (reset_n),
@@ -271,6 +289,8 @@ module pll_sequencer #(
         trial_band_n      = trial_band;
         last_band_n       = last_band;
         last_count_n      = last_count;
+        spare_band_n      = spare_band;
+        spare_valid_n     = spare_valid;
         trial_tap_n       = trial_tap;
         stored_tap_n      = stored_tap;
         chord_low_n       = chord_low;
@@ -289,6 +309,7 @@ module pll_sequencer #(
         retrim_measured   = 1'b0;
         tap_start_n       = 1'b0;
         code_start_n      = 1'b0;
+        replica_start_n   = 1'b0;
         run_n             = run;
         lost_n            = lost || lost_event;
         cal_done_n        = cal_done;
@@ -395,9 +416,10 @@ module pll_sequencer #(
                                 end else begin
                                     last_band_n  = trial_band;
                                     last_count_n = count;
-                                    if (fast && trial_band == LAST_BAND)
-                                        begin_chord = 1'b1;
-                                    else begin
+                                    if (fast && trial_band == LAST_BAND) begin
+                                        spare_valid_n = 1'b0;
+                                        begin_chord   = 1'b1;
+                                    end else begin
                                         trial_band_n = fast ? trial_band + 4'd1 : trial_band - 4'd1;
                                         step_n       = BRACKET;
                                         next_count   = 1'b1;
@@ -413,7 +435,9 @@ module pll_sequencer #(
                                     chosen_band = last_band;
                                 else
                                     chosen_band = trial_band < last_band ? trial_band : last_band;
-                                begin_chord = 1'b1;
+                                spare_band_n  = chosen_band == trial_band ? last_band : trial_band;
+                                spare_valid_n = 1'b1;
+                                begin_chord   = 1'b1;
                             end
 
                             CHORD_LOW: begin
@@ -462,31 +486,43 @@ module pll_sequencer #(
                     end
                 end
 
+                // A tap outside the stored range sends the chord to the other
+                // bracketing band once.
                 TAP_RULE: begin
                     if (tap_done) begin
-                        if (tap_error) begin
+                        if (tap_error && tap_cause == CAUSE_TAP && spare_valid) begin
+                            spare_valid_n = 1'b0;
+                            chosen_band   = spare_band;
+                            begin_chord   = 1'b1;
+                        end else if (tap_error) begin
                             fail       = 1'b1;
                             fail_cause = tap_cause;
                         end else begin
-                            stored_tap_n = tap_found;
-                            trial_tap_n  = tap_found - (pair_half(tap_found) << 1);
-                            step_n       = OUTER_LOW;
-                            next_count   = 1'b1;
+                            stored_tap_n    = tap_found;
+                            trial_tap_n     = tap_found - (pair_half(tap_found) << 1);
+                            step_n          = OUTER_LOW;
+                            next_count      = 1'b1;
+                            replica_start_n = 1'b1;
                         end
                     end
                 end
 
-                // band, tap and code are written in one cycle
                 CODE_RULE: begin
                     if (code_done) begin
                         if (code_error) begin
                             fail       = 1'b1;
                             fail_cause = code_cause;
-                        end else begin
-                            commit      = 1'b1;
-                            cal_done_n  = 1'b1;
-                            begin_close = 1'b1;
-                        end
+                        end else
+                            state_n = REPLICA_WAIT;
+                    end
+                end
+
+                // band, tap, code and the replica's chord are written in one cycle
+                REPLICA_WAIT: begin
+                    if (replica_ready) begin
+                        commit      = 1'b1;
+                        cal_done_n  = 1'b1;
+                        begin_close = 1'b1;
                     end
                 end
 
@@ -604,6 +640,15 @@ module pll_sequencer #(
                         begin_cal = 1'b1;
                 end
             endcase
+
+            // A stopped replica or a chord below its floor halts the loop as
+            // a failed re-trim does, so no code is left to drift untracked.
+            if (replica_error && (calibrating(state) || state == CLOSED)) begin
+                fail       = 1'b1;
+                fail_cause = CAUSE_REPLICA;
+                if (state == CLOSED)
+                    cal_request_n = auto_recal;
+            end
         end
 
         // next count at a new band or tap
@@ -676,6 +721,8 @@ module pll_sequencer #(
             trial_band      <= '0;
             last_band       <= '0;
             last_count      <= '0;
+            spare_band      <= '0;
+            spare_valid     <= 1'b0;
             trial_tap       <= '0;
             stored_tap      <= '0;
             chord_low       <= '0;
@@ -693,6 +740,7 @@ module pll_sequencer #(
             retrim_first    <= 1'b0;
             tap_start       <= 1'b0;
             code_start      <= 1'b0;
+            replica_start   <= 1'b0;
             run             <= 1'b0;
             lost            <= 1'b0;
             cal_done        <= 1'b0;
@@ -707,6 +755,8 @@ module pll_sequencer #(
             trial_band      <= trial_band_n;
             last_band       <= last_band_n;
             last_count      <= last_count_n;
+            spare_band      <= spare_band_n;
+            spare_valid     <= spare_valid_n;
             trial_tap       <= trial_tap_n;
             stored_tap      <= stored_tap_n;
             chord_low       <= chord_low_n;
@@ -724,6 +774,7 @@ module pll_sequencer #(
             retrim_first    <= retrim_first_n;
             tap_start       <= tap_start_n;
             code_start      <= code_start_n;
+            replica_start   <= replica_start_n;
             run             <= run_n;
             lost            <= lost_n;
             cal_done        <= cal_done_n;
@@ -766,5 +817,7 @@ module pll_sequencer #(
     assign center       = begin_cal || commit;
     assign retrim_start = begin_retrim;
     assign closed       = state == CLOSED;
+
+    assign replica_calibrating = calibrating(state);
 
 endmodule

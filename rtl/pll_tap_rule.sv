@@ -9,8 +9,8 @@ module pll_tap_rule #(
     parameter int CHORD_LOW   = 8,
     parameter int CHORD_HIGH  = 24,
     parameter int CHORD_FLOOR = 16,
-    parameter int TAP_MIN     = 2,
-    parameter int TAP_MAX     = 29
+    parameter int TAP_MIN     = 8,
+    parameter int TAP_MAX     = 24
 ) (
     input  logic        clk,
     input  logic        reset_n,

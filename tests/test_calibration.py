@@ -5,8 +5,8 @@
 import pytest
 
 from model import calibration
-from model.calibration import (CAUSES, CHORD_FLOOR, COMBINED_FLOOR, COUNT_MAX, CalibrationError, calibrate, code_rule,
-                               search_band, slope_pair, slope_taps, stored_tap)
+from model.calibration import (CAUSES, CHORD_FLOOR, COMBINED_FLOOR, COUNT_MAX, STORE_HIGH, STORE_LOW, CalibrationError,
+                               bracket, calibrate, code_rule, search_band, slope_pair, slope_taps, stored_tap)
 
 
 def linear_plant(centre_band=5, step=1.07, gain=0.004, lock_tap=16, calls=None):
@@ -102,9 +102,11 @@ def test_stored_tap_known_answers():
 
 
 def test_stored_tap_range_ends():
-    assert stored_tap(524, 556) == 2
-    assert stored_tap(470, 502) == 29
-    for c8 in (526, 468):
+    assert (STORE_LOW, STORE_HIGH) == (8, 24)
+    # 7.5 rounds up to tap 8, and 24.5 up to 25
+    assert stored_tap(513, 545) == 8
+    assert stored_tap(480, 512) == 24
+    for c8 in (514, 479, 524, 470):
         with pytest.raises(CalibrationError) as error:
             stored_tap(c8, c8 + 32)
         assert error.value.cause == "tap range"
@@ -172,6 +174,19 @@ def test_search_tie_keeps_the_lower_code():
     assert search_band(table_plant(counts)) == 6
 
 
+def test_bracket_gives_the_other_band():
+    counts = [900 - 55 * band for band in range(16)]
+    counts[6], counts[7] = 520, 510
+    assert bracket(table_plant(counts)) == (7, 6)
+    counts[6], counts[7] = 514, 490
+    assert bracket(table_plant(counts)) == (6, 7)
+    counts[6], counts[7] = 517, 507
+    assert bracket(table_plant(counts)) == (6, 7)
+    # the slowest band still fast has no other band
+    assert bracket(table_plant([600] * 16)) == (15, None)
+    assert bracket(table_plant([400] * 16)) == (0, 1)
+
+
 def test_search_at_the_end_bands():
     assert search_band(table_plant([600] * 16)) == 15
     calls = []
@@ -191,18 +206,63 @@ def test_calibrate_known_answer():
     assert calls[-6:] == [(5, 8, 512), (5, 24, 512), (5, 8, 16384), (5, 12, 16384), (5, 20, 16384), (5, 24, 16384)]
 
 
-@pytest.mark.parametrize("lock_tap, taps, cycles, inner, outer", [
-    (2, (0, 1, 3, 4), 114688, 802, 1606),
-    (5, (1, 3, 7, 9), 32768, 458, 918),
-])
-def test_calibrate_near_the_string_ends(lock_tap, taps, cycles, inner, outer):
-    # The target sits near an end, so the pair of s +- 1 and s +- 2 or of s +- 2 and s +- 4 is counted
+def test_calibrate_at_the_top_stored_tap():
+    # tap 24 has no room for s + 8, so the pair of s +- 2 and s +- 4 is counted
     calls = []
-    result = calibrate(linear_plant(step=1.12, gain=0.0035, lock_tap=lock_tap, calls=calls), k=5600)
-    assert (result["band"], result["tap"]) == (5, lock_tap)
-    assert calls[-4:] == [(5, tap, cycles) for tap in taps]
-    assert (result["count_d"] - result["count_c"], result["count_b"] - result["count_a"]) == (inner, outer)
-    assert result["code"] == code_rule(inner, outer, slope_pair(lock_tap)[0], 5600) == 24
+    result = calibrate(linear_plant(step=1.12, gain=0.0035, lock_tap=24, calls=calls), k=5600)
+    assert (result["band"], result["tap"]) == (5, 24)
+    assert calls[-4:] == [(5, tap, 32768) for tap in (20, 22, 26, 28)]
+    assert (result["count_d"] - result["count_c"], result["count_b"] - result["count_a"]) == (458, 918)
+    assert result["code"] == code_rule(458, 918, 2, 5600) == 24
+
+
+def s_curve_plant(middle, chords, calls=None):
+    """Counts at the middle tap and the chord taps from tables, and a straight slope around every tap."""
+    def count(band, tap, cycles):
+        if calls is not None:
+            calls.append((band, tap, cycles))
+        if cycles == 512 and tap == 16:
+            return middle[band]
+        if cycles == 512:
+            return chords[band][0 if tap == 8 else 1]
+        return int(cycles * (1 + 0.004 * (tap - 16)) + 0.5)
+    return count
+
+
+def test_calibrate_takes_the_other_band_where_the_nearer_stores_off_the_range():
+    # band 6 is nearer at the middle tap, but its chord places tap 5; band 7 places tap 16
+    middle = [900 - 55 * band for band in range(16)]
+    middle[6], middle[7] = 520, 500
+    chords = {6: (515, 531), 7: (480, 544)}
+    calls = []
+    result = calibrate(s_curve_plant(middle, chords, calls), k=5600)
+    assert (result["band"], result["tap"]) == (7, 16)
+    assert [call for call in calls if call[2] == 512 and call[1] != 16] == [(6, 8, 512), (6, 24, 512),
+                                                                         (7, 8, 512), (7, 24, 512)]
+
+
+@pytest.mark.parametrize("chords, cause", [
+    ({6: (515, 531), 7: (520, 536)}, "tap range"),     # both bands off the range
+    ({6: (515, 525), 7: (480, 544)}, "count floor"),   # the nearer band's chord too flat
+    ({6: (515, 531), 7: (530, 540)}, "count floor"),   # the other band's chord too flat
+])
+def test_calibrate_fails_where_neither_band_stores_a_tap(chords, cause):
+    middle = [900 - 55 * band for band in range(16)]
+    middle[6], middle[7] = 520, 500
+    calls = []
+    with pytest.raises(CalibrationError) as error:
+        calibrate(s_curve_plant(middle, chords, calls), k=5600)
+    assert error.value.cause == cause
+    # a flat chord on the nearer band fails without counting the other
+    if chords[6] == (515, 525):
+        assert (7, 8, 512) not in calls
+
+
+def test_calibrate_below_the_stored_range_fails():
+    # the target at tap 2 of band 5, and band 6 beyond the top of the string
+    with pytest.raises(CalibrationError) as error:
+        calibrate(linear_plant(step=1.12, gain=0.0035, lock_tap=2), k=5600)
+    assert error.value.cause == "tap range"
 
 
 @pytest.mark.parametrize("plant, cause", [
@@ -246,6 +306,6 @@ def test_calibrate_rejects_a_garbled_count(value):
 
 
 def test_error_causes_match_the_status_field():
-    assert CAUSES == {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5}
+    assert CAUSES == {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5, "replica": 6}
     with pytest.raises(ValueError):
         CalibrationError("overflow")

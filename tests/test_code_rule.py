@@ -36,8 +36,8 @@ module rule_test;
     logic [4:0]         tap;
     int                 cases, kind, first, second, third, fourth, waited;
 
-    pll_logic logic_top (.clk(1'b0), .rst_n(1'b0), .standby(1'b0), .fb(1'b0), .win(1'b0),
-                         .addr(4'd0), .wdata(16'd0), .we(1'b0));
+    pll_logic logic_top (.clk(1'b0), .rst_n(1'b0), .standby(1'b0), .fb(1'b0), .win(1'b0), .above(1'b0),
+                         .rep_clk(1'b0), .addr(4'd0), .wdata(16'd0), .we(1'b0));
 
     pll_code_rule #(.K({k}), .RULE_CYCLES({rule_cycles}), .WIDE_CYCLES({wide}),
                     .MIDDLE_CYCLES({middle}), .NARROW_CYCLES({narrow}),
@@ -45,16 +45,17 @@ module rule_test;
         .clk(clk), .reset_n(reset_n), .start(code_start), .inner(inner), .outer(outer),
         .half(half), .done(code_done), .error(code_error), .cause(code_cause), .code(code));
 
-    pll_tap_rule #(.CHORD_FLOOR({chord_floor})) tap_rule (
+    pll_tap_rule #(.CHORD_FLOOR({chord_floor}), .TAP_MIN({store_low}), .TAP_MAX({store_high})) tap_rule (
         .clk(clk), .reset_n(reset_n), .start(tap_start), .count_low(count_low),
         .count_high(count_high), .done(tap_done), .error(tap_error), .cause(tap_cause), .tap(tap));
 
     always #2 clk = ~clk;
 
     initial begin
-        $display("constants %0d %0d %0d %0d %0d %0d %0d %0d", logic_top.K, logic_top.RULE_CYCLES,
+        $display("constants %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", logic_top.K, logic_top.RULE_CYCLES,
                  logic_top.WIDE_CYCLES, logic_top.MIDDLE_CYCLES, logic_top.NARROW_CYCLES,
-                 logic_top.COUNT_FLOOR, logic_top.COMBINED_FLOOR, logic_top.CHORD_FLOOR);
+                 logic_top.COUNT_FLOOR, logic_top.COMBINED_FLOOR, logic_top.CHORD_FLOOR,
+                 logic_top.sequencer.tap_rule.TAP_MIN, logic_top.sequencer.tap_rule.TAP_MAX);
         for (int t = 2; t <= 29; t++)
             $display("pair %0d %0d", t, logic_top.sequencer.pair_half(5'(t)));
         cases = $fopen("cases.txt", "r");
@@ -171,7 +172,7 @@ def code_cases():
 
 
 def tap_cases():
-    """Chord counts around the chord floor and across the tap limits, ties and 17-bit counts included."""
+    """Chord counts around the chord floor and across the stored-tap limits, ties and 17-bit counts included."""
     cases = []
     for difference in (-20, 0, calibration.CHORD_FLOOR - 1, calibration.CHORD_FLOOR, 35, 64, 100, 160, 320):
         for c8 in range(512 - difference - 40, 512 + 40, 3):
@@ -180,6 +181,9 @@ def tap_cases():
     for c8, c24 in ((calibration.COUNT_MAX - 100, calibration.COUNT_MAX), (0, calibration.COUNT_MAX),
                     (calibration.COUNT_MAX, 0), (65536, 65600)):
         cases.append((TAP, c8, c24, 0, 0))
+    # taps 25, 24, 8 (a tie, rounded up), 8 and 7 on a chord of 32 counts
+    for c8 in (479, 480, 512, 513, 514):
+        cases.append((TAP, c8, c8 + 32, 0, 0))
     return cases
 
 
@@ -189,7 +193,8 @@ def run_rules(folder, cases):
     cycles = dict((half, cycles) for half, cycles in calibration.SLOPE_PAIRS)
     values = {"k": calibration.K, "rule_cycles": calibration.RULE_CYCLES, "wide": cycles[4], "middle": cycles[2],
               "narrow": cycles[1], "floor": calibration.COUNT_FLOOR, "combined_floor": calibration.COMBINED_FLOOR,
-              "chord_floor": calibration.CHORD_FLOOR}
+              "chord_floor": calibration.CHORD_FLOOR, "store_low": calibration.STORE_LOW,
+              "store_high": calibration.STORE_HIGH}
     text = BENCH
     for name, value in values.items():
         text = text.replace("{" + name + "}", str(value))
@@ -211,12 +216,13 @@ def rules(tmp_path_factory):
 
 def test_rtl_uses_the_model_constants(rules):
     _, log = rules
-    constants = re.search(r"^constants" + r" (\d+)" * 8 + "$", log, re.M)
+    constants = re.search(r"^constants" + r" (\d+)" * 10 + "$", log, re.M)
     assert constants, log
     found = tuple(map(int, constants.groups()))
     cycles = dict(calibration.SLOPE_PAIRS)
     assert found == (calibration.K, calibration.RULE_CYCLES, cycles[4], cycles[2], cycles[1], calibration.COUNT_FLOOR,
-                     calibration.COMBINED_FLOOR, calibration.CHORD_FLOOR)
+                     calibration.COMBINED_FLOOR, calibration.CHORD_FLOOR, calibration.STORE_LOW,
+                     calibration.STORE_HIGH)
 
 
 def test_rtl_takes_the_model_pair_at_every_stored_tap(rules):
@@ -268,6 +274,8 @@ def test_cases_cover_every_tap_pair_tie_and_outcome():
         assert any(expected(*case)[0] == 0 and tie(case) for case in mine), f"no rounding tie at half span {half}"
     tap_outcomes = {expected(*case)[0] for case in tap_cases()}
     assert tap_outcomes == {0, calibration.CAUSES["count floor"], calibration.CAUSES["tap range"]}
+    stored = {expected(*case)[1] for case in tap_cases()} - {None}
+    assert stored == set(range(calibration.STORE_LOW, calibration.STORE_HIGH + 1))
 
 
 def test_table_cases_pass_the_floor_at_every_stored_tap():

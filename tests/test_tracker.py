@@ -1,5 +1,5 @@
 # ============================================================================
-# test_tracker.py    Pump-code schedule and re-trim against the logic
+# test_tracker.py    Re-trim and integrator against the logic, and the schedule
 # ============================================================================
 
 import re
@@ -12,38 +12,6 @@ from benches.logic import ROOT
 from model import plant, tracker
 
 TOP = (1 << plant.TRK_BITS) - 1
-
-SCHEDULE_BENCH = """
-`timescale 1ns / 1ps
-module schedule_test;
-    logic clk = 1'b0, reset_n = 1'b0;
-    logic [6:0] code_cal = 7'd32;
-    logic [8:0] level = 9'd192;
-    logic [6:0] code;
-    int cals[3] = '{23, 41, 81};
-    pll_schedule schedule (.clk(clk), .reset_n(reset_n), .code_cal(code_cal), .level(level), .code(code));
-    always #2 clk = ~clk;
-    initial begin
-        #10 reset_n = 1'b1;
-        foreach (cals[i]) begin
-            @(negedge clk) code_cal = 7'(cals[i]);
-            level = 9'd192;
-            repeat (200) @(negedge clk);
-            for (int value = 192; value <= 511; value++) begin
-                level = 9'(value);
-                repeat (40) @(negedge clk);
-                $display("%0d %0d %0d", cals[i], value, code);
-            end
-            for (int value = 510; value >= 0; value--) begin
-                level = 9'(value);
-                repeat (40) @(negedge clk);
-                $display("%0d %0d %0d", cals[i], value, code);
-            end
-        end
-        $finish;
-    end
-endmodule
-"""
 
 
 def simulate(folder, bench, top):
@@ -69,10 +37,6 @@ def rtl_default(name, module="pll_logic"):
 def test_model_follows_the_rtl_parameters():
     assert rtl_default("TRK_BITS") == plant.TRK_BITS
     assert rtl_default("TRK_NOMINAL") == plant.TRK_NOMINAL
-    assert rtl_default("TRK_BASE") == plant.TRK_BASE
-    assert rtl_default("SCHEDULE_EXPONENT") == tracker.EXPONENT
-    # between the drift square's choice and the main diagonal's measure
-    assert 1.0 <= tracker.EXPONENT <= 2.5
     assert rtl_default("BITS", "pll_tracker") == plant.TRK_BITS
     assert rtl_default("NOMINAL", "pll_tracker") == plant.TRK_NOMINAL
     assert rtl_default("FRACTION_BITS", "pll_tracker") == tracker.FRACTION_BITS
@@ -80,24 +44,11 @@ def test_model_follows_the_rtl_parameters():
     assert rtl_default("GAIN_SHIFT", "pll_tracker") == tracker.GAIN_SHIFT
     assert rtl_default("HALF_STEP", "pll_tracker") == tracker.HALF_STEP
     assert rtl_default("ROUNDS", "pll_tracker") == tracker.ROUNDS
-    assert rtl_default("BITS", "pll_schedule") == plant.TRK_BITS
-    assert rtl_default("NOMINAL", "pll_schedule") == plant.TRK_NOMINAL
-    assert rtl_default("BASE", "pll_schedule") == plant.TRK_BASE
     assert rtl_default("TRK_BITS", "pll_registers") == plant.TRK_BITS
 
 
-def test_schedule_matches_the_model_step_by_step(tmp_path):
-    rows = simulate(tmp_path, SCHEDULE_BENCH, "schedule_test")
-    assert len(rows) == 3 * (320 + 511)
-    code = None
-    for code_cal, level, seen in rows:
-        if level == plant.TRK_NOMINAL and (code is None or code_cal != previous_cal):
-            code = code_cal
-        code = tracker.scheduled_code(code_cal, level, code)
-        previous_cal = code_cal
-        assert seen == code, (code_cal, level, seen, code)
-
-
+# The schedule has left the logic, and these cases hold its model rule only
+# while the model's drift cases still walk it.
 @pytest.mark.parametrize("code_cal", [23, 41, 81])
 def test_schedule_follows_the_power_law(code_cal):
     code = code_cal
