@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from benches import ngspice
-from model import calibration, plant
+from model import calibration, plant, tracker
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -35,6 +35,13 @@ DRIFT_TEMPERATURES = (-40.0, 125.0)
 
 # Cause of a re-trim that does not converge
 RETRIM_CAUSE = 8
+
+# The plant's replica runs this much slower than the ring at the same control,
+# so that a count of the ring's frequency in its place would show.
+REPLICA_OFFSET = 0.97
+
+# Least chord of the replica for 0.7% at +-2 counts (design review, R45)
+REPLICA_LEAST = 290
 
 # Lock detect
 LOCK_CYCLES   = 64
@@ -69,6 +76,8 @@ VERILATOR_FLAGS = ["--timing", "-Wno-ZERODLY"]
 CORNER_TIMEOUT_S = 600
 
 CHECK_KEYS = {"case", "check", "expected", "seen", "passed"}
+REPLICA_CHECK = "least replica chord over every band and stored tap"
+
 FIGURE = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
 
 
@@ -106,7 +115,7 @@ def reachable(table, ratio):
     """True when some band reaches the target at a tap that rounds into the stored-tap range."""
     for band in range(plant.BANDS):
         position = tap_position(table, band, target_hz(ratio))
-        if position is not None and calibration.TAP_LOW - 0.5 <= position < calibration.TAP_HIGH + 0.5:
+        if position is not None and calibration.STORE_LOW - 0.5 <= position < calibration.STORE_HIGH + 0.5:
             return True
     return False
 
@@ -192,14 +201,23 @@ def rule_outcomes(table, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
 
 
 def bands_agree(table, ratio, expected, seen):
-    """Same band, or the other bracketing band where the two lie within the count tolerance of a tie."""
+    """Same band, or the other bracketing band where the count tolerance can move the choice.
+
+    The choice moves where the two bands lie within the tolerance of a tie,
+    or where the tolerance can place the nearer band's tap on either side of
+    an end of the stored range, which sends the chord to the other band.
+    """
     if expected == seen:
         return True
     if abs(expected - seen) != 1:
         return False
     distances = [abs(exact_count(table, band, calibration.MIDDLE_TAP, calibration.SEARCH_CYCLES, ratio)
                      - calibration.SEARCH_CYCLES) for band in (expected, seen)]
-    return abs(distances[0] - distances[1]) <= COUNT_TOLERANCE
+    if abs(distances[0] - distances[1]) <= COUNT_TOLERANCE:
+        return True
+    stored = set(range(calibration.STORE_LOW, calibration.STORE_HIGH + 1))
+    nearer = tap_window(table, expected if distances[0] < distances[1] else seen, ratio)
+    return bool(nearer & stored and nearer - stored)
 
 
 def tap_window(table, band, ratio):
@@ -234,14 +252,15 @@ def code_window(table, band, tap, ratio, k=calibration.K, tolerance=COUNT_TOLERA
 def calibration_bounds(tap):
     """Fewest and most reference cycles from start_cal to the pump's enable for a stored tap.
 
-    The search takes four or five counts and the chord two, and the slope
-    four counts of the tap's pair. Every count waits SETTLE_CYCLES first,
-    and the closing waits as long again.
+    The search takes four or five counts and the chord two, or four where
+    the other band's chord is counted, and the slope four counts of the
+    tap's pair. Every count waits SETTLE_CYCLES first, and the closing waits
+    as long again. The replica's chord runs beside the slope counts.
     """
     _, cycles = calibration.slope_pair(tap)
     settle, search = calibration.SETTLE_CYCLES, calibration.SEARCH_CYCLES
     low = 6 * (search + settle) + 4 * (cycles + settle) + settle
-    high = 7 * (search + settle + COUNT_SLACK) + 4 * (cycles + settle + COUNT_SLACK) + settle + RULE_SLACK
+    high = 9 * (search + settle + COUNT_SLACK) + 4 * (cycles + settle + COUNT_SLACK) + settle + 2 * RULE_SLACK
     return low, high
 
 
@@ -284,6 +303,75 @@ def unlock_run(windows, locks):
         held = held or bool(lock)
         run = 0 if window else run + 1
     return None
+
+
+def replica_hz(ring_hz):
+    """rep_clk for a ring frequency at tap r: the replica's offset and the prescaler."""
+    return ring_hz * REPLICA_OFFSET / tracker.PRESCALE
+
+
+def replica_taps(tap):
+    """Taps r of the replica's chord around a stored tap, held on the string as the logic holds them."""
+    return max(tap - tracker.REPLICA_HALF, 0), min(tap + tracker.REPLICA_HALF, plant.TAPS - 1)
+
+
+def replica_chord(frequency, tap):
+    """Expected chord n(s + h) - n(s - h) of REPLICA_CYCLES each, for frequency(tap r) the ring's in Hz."""
+    low, high = replica_taps(tap)
+    window_s = tracker.REPLICA_CYCLES / plant.REFERENCE_HZ
+    return (replica_hz(frequency(high)) - replica_hz(frequency(low))) * window_s
+
+
+def replica_code_range(code_cal, chord_cal, chord_now, tolerance):
+    """(codes, clamped flags) that the replica rule gives with each chord off by up to the tolerance."""
+    codes, flags = set(), set()
+    for cal in (chord_cal - tolerance, chord_cal + tolerance):
+        for now in (chord_now - tolerance, chord_now + tolerance):
+            code, clamped = tracker.replica_code(code_cal, math.floor(cal + 0.5), math.floor(now + 0.5))
+            codes.add(code)
+            flags.add(clamped)
+    return set(range(min(codes), max(codes) + 1)), flags
+
+
+def least_replica_chord(table, ring=None, conditions=()):
+    """Least expected replica chord over every band and stored tap: (chord, band, tap, condition).
+
+    At the table's own supply and temperature the DAC sits at its nominal
+    code. At each further (vdd, temp) the DAC takes the code that keeps the
+    band at its calibrated frequency at the tap, as the tracker does, and a
+    point beyond the DAC's range is left out.
+    """
+    least = None
+    for band in range(plant.BANDS):
+        for tap in range(calibration.STORE_LOW, calibration.STORE_HIGH + 1):
+            home = replica_chord(lambda r: table.frequency(band, plant.tap_voltage(r, table.vdd)), tap)
+            found = [(home, band, tap, "own")]
+            target = table.frequency(band, plant.tap_voltage(tap, table.vdd))
+            for vdd, temp in conditions:
+                trk = holding_trk(ring, band, tap, vdd, temp, target)
+                if trk is not None:
+                    chord = replica_chord(lambda r: ring.frequency(band, plant.tap_voltage(r, vdd), vdd, temp, trk),
+                                          tap)
+                    found.append((chord, band, tap, (vdd, temp)))
+            for item in found:
+                if least is None or item[0] < least[0]:
+                    least = item
+    return least
+
+
+def holding_trk(ring, band, tap, vdd, temp, target):
+    """Fractional DAC code that runs a band at target at tap s, or None beyond the DAC's range."""
+    vctrl = plant.tap_voltage(tap, vdd)
+    low, high = 0.0, float((1 << plant.TRK_BITS) - 1)
+    if ring.frequency(band, vctrl, vdd, temp, low) > target or ring.frequency(band, vctrl, vdd, temp, high) < target:
+        return None
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if ring.frequency(band, vctrl, vdd, temp, middle) > target:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 def pump_current(code, corner):
@@ -474,7 +562,7 @@ def reset_test():
 
 def groups_of(corners):
     return [f"{corner}:{name}" for corner in corners
-            for name in ("reset", "standby", "lost", "errors", "sweep", "drift")]
+            for name in ("reset", "standby", "lost", "errors", "sweep", "drift", "replica")]
 
 
 def main(argv=None):
@@ -509,6 +597,9 @@ def main(argv=None):
         summary[key] = (passed + record["passed"], total + 1)
     for key, (passed, total) in summary.items():
         print(f"# {key:52s} {passed:5d} of {total:5d} checks passed")
+    for record in records:
+        if record["check"] == REPLICA_CHECK:
+            print(f"# least replica chord, {record['case'].split(':')[0]}: {record['seen']}")
     for tap, (shortest, longest) in calibration_times(records).items():
         print(f"# {CALIBRATION_TIME} {tap:2d}: {shortest / plant.REFERENCE_HZ * 1e6:7.1f} to "
               f"{longest / plant.REFERENCE_HZ * 1e6:7.1f} us")

@@ -242,12 +242,14 @@ Nwin_load_p win_load win vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-
 Nwin_load_n win_load win 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Cw_win win 0 {{0.5f*wire_scale}}
 Cw_win_load win_load 0 {{0.15f*wire_scale}}
-Alogic_in [ref_in fb win above] [logic_ref logic_fb logic_win logic_above] logic_in_bridge
+Alogic_in [ref_in fb win above rep_out] [logic_ref logic_fb logic_win logic_above logic_rep] logic_in_bridge
 .model logic_in_bridge adc_bridge(in_low={half:g} in_high={half:g}
 + rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})
-Alogic [logic_ref logic_fb logic_win logic_above] [logic_lock] logic_model
+Alogic [logic_ref logic_fb logic_win logic_above logic_rep]
++ [logic_lock logic_rep_sel4 logic_rep_sel3 logic_rep_sel2 logic_rep_sel1 logic_rep_sel0] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY:g}
-Alogic_out [logic_lock] [lock] logic_out_bridge
+Alogic_out [logic_lock logic_rep_sel4 logic_rep_sel3 logic_rep_sel2 logic_rep_sel1 logic_rep_sel0]
++ [lock rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0] logic_out_bridge
 .model logic_out_bridge dac_bridge(out_low=0 out_high={corner.vdd:g} t_rise=20p t_fall=20p)
 Rlock lock 0 1meg
 """

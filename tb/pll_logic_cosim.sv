@@ -15,7 +15,16 @@ module pll_logic_cosim #(
     input  logic fb,
     input  logic win,
     input  logic above,
-    output logic lock
+    input  logic rep_clk,
+    output logic lock,
+
+    // Tap r's select as single bits, so that the co-simulation's port order
+    // leaves no doubt about which bit is which.
+    output logic rep_sel4,
+    output logic rep_sel3,
+    output logic rep_sel2,
+    output logic rep_sel1,
+    output logic rep_sel0
 );
 
     localparam logic [3:0] CTRL_ADDR  = 4'd0;
@@ -42,10 +51,12 @@ module pll_logic_cosim #(
     logic [15:0] rdata;
     logic [3:0]  band, ratio;
     logic [6:0]  code;
-    logic [4:0]  tap_sel;
+    logic [4:0]  tap_sel, rep_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap;
 
     assign clk = released ? ref_clk : fast;
+
+    assign {rep_sel4, rep_sel3, rep_sel2, rep_sel1, rep_sel0} = rep_sel;
 
     pll_logic dut (
         .clk     (clk),
@@ -54,6 +65,7 @@ module pll_logic_cosim #(
         .fb      (fb),
         .win     (win),
         .above   (above),
+        .rep_clk (rep_clk),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),
@@ -62,6 +74,7 @@ module pll_logic_cosim #(
         .code    (code),
         .trk     (),
         .tap_sel (tap_sel),
+        .rep_sel (rep_sel),
         .ratio   (ratio),
         .vco_en  (vco_en),
         .div_en  (div_en),

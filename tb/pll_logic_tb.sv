@@ -1,5 +1,5 @@
 // ============================================================================
-// pll_logic_tb.sv    Wrapper of the logic with its divider clock
+// pll_logic_tb.sv    Wrapper of the logic with its divider and replica clocks
 // ============================================================================
 
 `timescale 1ns / 1fs
@@ -21,17 +21,18 @@ module pll_logic_tb;
     logic        we      = 1'b0;
     reg          fb      = 1'b0;
     logic        above   = 1'b0;
+    reg          rep_clk = 1'b0;
 
     wire  [15:0] rdata;
     wire  [3:0]  band;
     wire  [6:0]  code;
     wire  [8:0]  trk;
-    wire  [4:0]  tap_sel;
+    wire  [4:0]  tap_sel, rep_sel;
     wire  [3:0]  ratio;
     wire         vco_en, div_en, pfd_en, pump_en, force_on, lock;
 
     // Every output that the plant follows, so that one value change wakes it
-    wire  [17:0] controls = {band, tap_sel, ratio, vco_en, div_en, pfd_en, pump_en, force_on};
+    wire  [22:0] controls = {rep_sel, band, tap_sel, ratio, vco_en, div_en, pfd_en, pump_en, force_on};
 
     // ------------------------------------------------------------------------
     // Plant controls, written by the cocotb test
@@ -45,6 +46,7 @@ module pll_logic_tb;
     real  threshold_v    = 0.0;   // tap s plus the comparator's offset
     real  bias_share     = 0.0;   // share of the gap the bias low-pass closes in a cycle
     real  trk_filtered   = 192.0; // DAC code as the ring's bias low-pass passes it
+    real  rep_half_ns    = 0.0;   // prescaled replica at tap r, 0 holds rep_clk
 
     pll_logic dut (
         .clk     (clk),
@@ -53,6 +55,7 @@ module pll_logic_tb;
         .fb      (fb),
         .win     (win),
         .above   (above),
+        .rep_clk (rep_clk),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),
@@ -61,6 +64,7 @@ module pll_logic_tb;
         .code    (code),
         .trk     (trk),
         .tap_sel (tap_sel),
+        .rep_sel (rep_sel),
         .ratio   (ratio),
         .vco_en  (vco_en),
         .div_en  (div_en),
@@ -105,6 +109,17 @@ module pll_logic_tb;
     // The PFD registers its window flag on the falling reference edge
     always @(negedge clk)
         win <= in_window;
+
+    // ------------------------------------------------------------------------
+    // Prescaled replica
+    // ------------------------------------------------------------------------
+
+    always begin
+        if (rep_half_ns <= 0.0)
+            @(rep_half_ns);
+        else
+            #(rep_half_ns) if (rep_half_ns > 0.0) rep_clk = ~rep_clk;
+    end
 
     // ------------------------------------------------------------------------
     // Comparator and the ring's bias low-pass

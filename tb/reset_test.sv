@@ -8,6 +8,7 @@ module reset_test;
 
     logic        clk     = 1'b0;
     logic        fb      = 1'b0;
+    logic        rep_clk = 1'b0;
     logic        rst_n   = 1'b0;
     logic        standby = 1'b0;
     logic        win     = 1'b0;
@@ -20,7 +21,7 @@ module reset_test;
     logic [3:0]  band, ratio;
     logic [6:0]  code;
     logic [8:0]  trk;
-    logic [4:0]  tap_sel;
+    logic [4:0]  tap_sel, rep_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap, lock;
 
     int unknowns = 0;
@@ -32,6 +33,7 @@ module reset_test;
         .fb      (fb),
         .win     (win),
         .above   (above),
+        .rep_clk (rep_clk),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),
@@ -40,6 +42,7 @@ module reset_test;
         .code    (code),
         .trk     (trk),
         .tap_sel (tap_sel),
+        .rep_sel (rep_sel),
         .ratio   (ratio),
         .vco_en  (vco_en),
         .div_en  (div_en),
@@ -49,9 +52,10 @@ module reset_test;
         .lock    (lock)
     );
 
-    // reference at 250 MHz, feedback unrelated to it
+    // reference at 250 MHz, feedback and replica unrelated to it
     always #2.0 clk = ~clk;
     always #1.7 fb = ~fb;
+    always #0.6 rep_clk = ~rep_clk;
 
     function automatic int unknown_bits(input logic [15:0] value, input int width);
         int found = 0;
@@ -70,7 +74,8 @@ module reset_test;
             found = unknown_bits(rdata, 16);
             if (address == 0)
                 found += unknown_bits(16'(band), 4) + unknown_bits(16'(code), 7)
-                       + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(ratio), 4) + unknown_bits(16'(trk), 9)
+                       + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(rep_sel), 5) + unknown_bits(16'(ratio), 4)
+                       + unknown_bits(16'(trk), 9)
                        + unknown_bits(16'({vco_en, div_en, pfd_en, pump_en, force_tap, lock}), 6);
             if (found != 0)
                 $display("%s: %0d unknown output bits at address %0d", when, found, address);

@@ -58,5 +58,13 @@ async def wrapper(dut):
     await Timer(0.1, "ns")
     results["win_after_fall"] = int(dut.win.value)
 
+    # replica clock from its half period, held at zero
+    dut.rep_half_ns.value = 0.5
+    await Timer(20, "ns")
+    results["replica_edges"] = len(await rises(dut.rep_clk, 1000))
+    dut.rep_half_ns.value = 0.0
+    await Timer(20, "ns")
+    results["replica_held"] = len(await rises(dut.rep_clk, 100))
+
     with open(os.environ["WRAPPER_RESULTS"], "w") as file:
         json.dump(results, file)

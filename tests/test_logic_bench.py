@@ -124,6 +124,17 @@ def test_bands_agree_only_near_a_tie():
     assert not logic.bands_agree(apart, 31, 4, 5)
 
 
+def test_bands_agree_where_a_tap_sits_at_the_stored_range_end():
+    # a shallow band 4 whose tap lies at 24.5, where the tolerance sends the chord to band 3 or not
+    table = linear_table(kvco=1.2e9)
+    edge = table.scaled(7.75e9 / table.frequency(4, (tap_voltage(24, 0.70) + tap_voltage(25, 0.70)) / 2))
+    assert logic.tap_window(edge, 4, 31) >= {24, 25}
+    assert logic.bands_agree(edge, 31, 4, 3) and logic.bands_agree(edge, 31, 3, 4)
+    assert not logic.bands_agree(edge, 31, 4, 2)
+    inside = table.scaled(7.75e9 / table.frequency(4, tap_voltage(20, 0.70)))
+    assert not logic.bands_agree(inside, 31, 4, 3)
+
+
 def test_tap_and_code_windows():
     table = linear_table()
     taps = logic.tap_window(table, 4, 31)
@@ -139,10 +150,10 @@ def test_tap_and_code_windows():
 
 
 def test_calibration_bounds_follow_the_pair():
-    # the wide pair at tap 16: 6 or 7 search and chord counts of 512, 4 slope counts of 16384
+    # the wide pair at tap 16: 6 to 9 search and chord counts of 512, 4 slope counts of 16384
     low, high = logic.calibration_bounds(16)
     assert low == 6 * 662 + 4 * 16534 + 150
-    assert low < 7 * 662 + 4 * 16534 + 150 + 60 < high < low + 1000
+    assert low < 9 * 662 + 4 * 16534 + 150 + 60 < high < low + 2500
     # the middle pair at taps 4 and 27, the narrow one at taps 2 and 29
     assert logic.calibration_bounds(4) == logic.calibration_bounds(27)
     assert logic.calibration_bounds(4)[0] - low == 4 * 16384
@@ -207,7 +218,7 @@ def test_unfinished_or_garbled_checks_fail(tmp_path):
 CORNER_RUN = """
 import json, sys, time
 corner, place, behaviour = sys.argv[1:]
-groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep", "drift")]
+groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep", "drift", "replica")]
 record = {"case": f"{corner}:reset N=31", "check": "lock asserts", "expected": "1", "seen": "1", "passed": True}
 data = {"complete": behaviour != "incomplete", "groups": groups, "checks": [record]}
 text = json.dumps(data)
@@ -285,6 +296,41 @@ def test_pump_current_follows_supply_and_resistor():
     assert slow == pytest.approx(100e-6 * 0.665 / 0.70 / 1.15)
 
 
+def test_replica_chord_of_a_straight_band():
+    # 4.4 GHz/V over 8 taps of 0.4/31 V a tap, 0.97 of it through the prescaler of 8, for 8192 cycles
+    table = linear_table()
+    chord = logic.replica_chord(lambda tap: table.frequency(4, tap_voltage(tap, 0.70)), 16)
+    expected = KVCO * 8 * 0.4 / 31 * 0.97 / 8 * 8192 / 250e6
+    assert chord == pytest.approx(expected, rel=1e-9)
+    assert 1800 < chord < 1810
+    # taps beyond the string are held at its ends, so the chord of tap 2 spans taps 0 to 6
+    assert logic.replica_taps(2) == (0, 6) and logic.replica_taps(29) == (25, 31)
+    # a falling band gives a negative chord
+    assert logic.replica_chord(lambda tap: 8e9 - 1e7 * tap, 16) < 0
+
+
+def test_least_replica_chord_over_bands_and_taps():
+    # a band twice as steep as the rest cannot be the least, and the shallow one is
+    table = linear_table()
+    rows = {str(band): list(table.frequency_hz[band]) for band in range(16)}
+    middle = tap_voltage(16, 0.70)
+    rows["9"] = [7.75e9 + 0.5 * KVCO * (tap_voltage(tap, 0.70) - middle) for tap in TAPS]
+    rows["3"] = [7.75e9 + 2.0 * KVCO * (tap_voltage(tap, 0.70) - middle) for tap in TAPS]
+    shallow = TuningTable("tt_0p70V_25C", 0.70, TAPS, rows, 2.5e-6, "test")
+    chord, band, tap, where = logic.least_replica_chord(shallow)
+    assert band == 9 and where == "own" and calibration.STORE_LOW <= tap <= calibration.STORE_HIGH
+    assert chord == pytest.approx(0.5 * KVCO * 8 * 0.4 / 31 * 0.97 / 8 * 8192 / 250e6, rel=1e-6)
+
+
+def test_replica_code_range_takes_the_tolerance_both_ways():
+    codes, flags = logic.replica_code_range(40, 1000, 1000, 4)
+    assert codes == {40} and flags == {False}
+    codes, flags = logic.replica_code_range(40, 1000, 500, 4)
+    assert codes == {79, 80, 81} and flags == {False}
+    codes, flags = logic.replica_code_range(90, 1000, 710, 4)
+    assert 127 in codes and flags == {False, True}
+
+
 def test_rule_outcomes_near_the_chord_floor():
     assert logic.rule_outcomes(linear_table(), 31, k=5600) == {"done"}
     # a KVCO whose chord reads the floor of 16 counts exactly
@@ -315,3 +361,6 @@ def test_wrapper_places_the_divider_edges(tmp_path, monkeypatch):
     assert found["late"] and all(edge == pytest.approx(0.3, abs=1e-6) for edge in found["late"])
     assert found["early"] and all(edge == pytest.approx(-0.3, abs=1e-6) for edge in found["early"])
     assert (found["win_before_fall"], found["win_after_fall"]) == (0, 1)
+    # rep_clk at a 1 ns period, and held at a half period of zero
+    assert found["replica_edges"] in (999, 1000, 1001)
+    assert found["replica_held"] == 0

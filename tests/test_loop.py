@@ -352,6 +352,9 @@ def test_closed_codes_read_the_wrapper_line_once():
 # Logic in co-simulation
 # ----------------------------------------------------------------------------
 
+COSIM_COLUMNS = ["lock", "ref", "sel4", "sel3", "sel2", "sel1", "sel0"]
+
+
 def cosim_deck(win_rise, win_drop=None):
     win = f"pwl(0 0 {win_rise:.6e} 0 {win_rise + 20e-12:.6e} 0.7"
     if win_drop is not None:
@@ -362,20 +365,22 @@ def cosim_deck(win_rise, win_drop=None):
         "Vfb fb 0 pulse(0 0.7 5.01n 20p 20p 1.98n 4n)",
         f"Vwin win 0 {win})",
         "Vabove above 0 0",
-        "Ain [ref fb win above] [dref dfb dwin dabove] bridge_in",
+        "Vrep rep 0 pulse(0 0.7 1n 20p 20p 0.48n 1n)",
+        "Ain [ref fb win above rep] [dref dfb dwin dabove drep] bridge_in",
         ".model bridge_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
-        "Alogic [dref dfb dwin dabove] [dlock] logic",
+        "Alogic [dref dfb dwin dabove drep] [dlock dsel4 dsel3 dsel2 dsel1 dsel0] logic",
         '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10p',
-        "Aout [dlock] [lock] bridge_out",
+        "Aout [dlock dsel4 dsel3 dsel2 dsel1 dsel0] [lock sel4 sel3 sel2 sel1 sel0] bridge_out",
         ".model bridge_out dac_bridge(out_low=0 out_high=0.7 t_rise=20p t_fall=20p)",
         "Rlock lock 0 1meg",
-        ".control", "set num_threads=1", "tran 10p 380n 0 20p", "wrdata lock.txt v(lock) v(ref)", ".endc", ".end", ""])
+        ".control", "set num_threads=1", "tran 10p 380n 0 20p",
+        "wrdata lock.txt v(lock) v(ref) v(sel4) v(sel3) v(sel2) v(sel1) v(sel0)", ".endc", ".end", ""])
 
 
 def lock_rise(folder, text):
     from benches import ngspice
     ngspice.run(text, folder, "cosim")
-    time_axis, columns = ngspice.table(folder / "lock.txt", ["lock", "ref"])
+    time_axis, columns = ngspice.table(folder / "lock.txt", COSIM_COLUMNS)
     return loop.rise_after(time_axis, columns["lock"], 0.35, 0.0)
 
 
@@ -385,6 +390,18 @@ def test_lock_rises_on_the_64th_reference_edge_that_samples_win(tmp_path):
     assert lock_rise(tmp_path, cosim_deck(30e-9)) == pytest.approx(285e-9 + 30e-12, abs=15e-12)
     log = (tmp_path / "cosim.log").read_text()
     assert loop.closed_codes(log) == (4, 29, 12, 15)
+
+
+def test_tap_r_pins_carry_their_own_bits(tmp_path):
+    # With preset codes the replica is idle with tap r at s - 4, 8 for tap 12 (binary 01000)
+    from benches import ngspice
+    loop.build_logic(tmp_path, 4, 29, 12, release=4.5e-9)
+    ngspice.run(cosim_deck(30e-9), tmp_path, "cosim")
+    names = COSIM_COLUMNS[2:]
+    time_axis, columns = ngspice.table(tmp_path / "lock.txt", COSIM_COLUMNS)
+    late = time_axis > 100e-9
+    bits = [int(round(float(np.mean(columns[name][late])) / 0.7)) for name in names]
+    assert bits == [0, 1, 0, 0, 0]
 
 
 def test_one_cycle_without_win_restarts_the_lock_count(tmp_path):
