@@ -154,7 +154,7 @@ def write_power(path, power_mw):
                         f"(layout, ORFS 6_final.odb and its SPEF) with the typical Liberty; do not edit",
         "corner": TYPICAL_CORNER,
         "reference_mhz": 250,
-        "activity": "vectorless, 0.1 transitions a cycle on each data input, fb at 250 MHz",
+        "activity": "vectorless, 0.1 transitions a cycle on each data input, fb at 250 MHz, rep_clk at 1 GHz",
         "logic_power_mw": round(power_mw, 6),
     }
     Path(path).write_text(json.dumps(record, indent=1) + "\n")

@@ -76,7 +76,7 @@ VERILATOR_FLAGS = ["--timing", "-Wno-ZERODLY"]
 CORNER_TIMEOUT_S = 600
 
 CHECK_KEYS = {"case", "check", "expected", "seen", "passed"}
-REPLICA_CHECK = "least replica chord over every band and stored tap"
+REPLICA_CHECK = "least replica chord over every band and stored tap, at the corner and across the square"
 
 FIGURE = re.compile(r"^reset_unknowns\s*=\s*(\d+)\s*$", re.M)
 
@@ -585,7 +585,7 @@ def main(argv=None):
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
-    ngspice.announce("Verilator build, then the corners side by side", 400)
+    ngspice.announce("Verilator build, then the corners side by side", 840)
     records = simulate_corners(folder, corners, build(folder), arguments.tables)
     Checks.from_records(records, groups_of(corners)).write(folder / "checks.json")
     failed = [record for record in records if not record["passed"]]
@@ -598,8 +598,8 @@ def main(argv=None):
     for key, (passed, total) in summary.items():
         print(f"# {key:52s} {passed:5d} of {total:5d} checks passed")
     for record in records:
-        if record["check"] == REPLICA_CHECK:
-            print(f"# least replica chord, {record['case'].split(':')[0]}: {record['seen']}")
+        if record["case"].endswith(":replica chord counts"):
+            print(f"# {record['case'].split(':')[0]} {record['check']}: {record['seen']}")
     for tap, (shortest, longest) in calibration_times(records).items():
         print(f"# {CALIBRATION_TIME} {tap:2d}: {shortest / plant.REFERENCE_HZ * 1e6:7.1f} to "
               f"{longest / plant.REFERENCE_HZ * 1e6:7.1f} us")

@@ -15,6 +15,13 @@ create_clock -name ref -period 4000 [get_ports clk]
 # so fb reaches 626 MHz at N = 24. 1500 ps (667 MHz) keeps 6% above that.
 create_clock -name fb -period 1500 [get_ports fb]
 
+# The replica's counter runs on the ring's replica through a prescaler of 8,
+# and it counts only at the stored band, at s - 4 and s + 4 around a stored
+# tap of 8 to 24. The fastest such point of the stored tuning tables is band
+# 10 at tap 21 at ff, 8.02 GHz (schematic), or 1.00 GHz after the prescaler.
+# 900 ps (1.11 GHz) keeps 10% above that.
+create_clock -name rep -period 900 [get_ports rep_clk]
+
 set_clock_uncertainty -setup 40 [all_clocks]
 set_clock_uncertainty -hold  10 [all_clocks]
 
@@ -40,6 +47,17 @@ set_max_delay 1500 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks 
 set_max_delay 1500 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
+
+# The replica's counter crosses to and from ref as the divider's does, each
+# path bound to one replica period.
+set_max_delay 900 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks rep]
+set_max_delay 900 -ignore_clock_latency -from [get_clocks rep] -to [get_clocks ref]
+set_false_path -hold -from [get_clocks ref] -to [get_clocks rep]
+set_false_path -hold -from [get_clocks rep] -to [get_clocks ref]
+
+# The two counters share no path, and fb and rep are never timed together.
+set_false_path -from [get_clocks fb] -to [get_clocks rep]
+set_false_path -from [get_clocks rep] -to [get_clocks fb]
 
 # rst_n meets the reset synchroniser and standby a two-flop synchroniser.
 # Both are asynchronous to ref and keep a bound of one reference period.

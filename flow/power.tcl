@@ -15,6 +15,10 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 # The SDC times fb at the band search's fastest rate. In lock it runs at the
 # reference rate, which is the state that the power is asked for.
 create_clock -name fb -period 4000 [get_ports fb]
+
+# The replica's counter runs through the whole lock, at about 1 GHz for
+# 7.75 GHz through the prescaler of 8.
+create_clock -name rep -period 1000 [get_ports rep_clk]
 set_propagated_clock [all_clocks]
 
 # Vectorless, 0.1 transitions a cycle on every data input, with reset

@@ -13,7 +13,7 @@ from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Tim
 
 from benches import logic
 from benches.ngspice import locked_corners
-from model import calibration, plant
+from model import calibration, plant, tracker
 from model.filter_values import filter_values
 from model.loop import LoopError, LoopParameters, PhaseLoop
 
@@ -58,7 +58,7 @@ KICK_S = 1.5e-9
 LOOP_DELAY_S = 100e-12
 
 # Register map
-CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D, COUNT_HIGH, TRACK = range(12)
+CTRL, RATIO, BAND, ICP, TAP, STATUS, COUNT_A, COUNT_B, COUNT_C, COUNT_D, COUNT_HIGH, TRACK, REPLICA, REPLICA_CAL = range(14)
 ENABLE, STANDBY, START_CAL, SKIP_CAL, AUTO_RECAL, TRACK_EN = 1, 2, 4, 8, 16, 32
 CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()} | {logic.RETRIM_CAUSE: "re-trim"}
 
@@ -71,6 +71,13 @@ CAUSE_NAMES = {number: name for name, number in calibration.CAUSES.items()} | {l
 QUIET_CYCLES = 16
 QUIET_S      = 1e-12
 QUIET_V      = 1e-4
+
+# Replica: the chord's tolerance against the plant (a count at each end of both
+# counts), the code's wait after a ramp (the update in flight and one whole
+# update), and the longest wait for a stopped replica's cal_error
+CHORD_TOLERANCE = 2 * logic.COUNT_TOLERANCE
+REPLICA_WAIT    = 2 * tracker.UPDATE_CYCLES + 200
+REPLICA_STOP    = 2 * tracker.UPDATE_CYCLES + 1000
 
 # Updates of the open-loop ring while its bias low-pass settles after a DAC step
 TRK_UPDATE_NS = 64
@@ -139,6 +146,7 @@ class Plant:
         self.condition = Condition(self.settings.vdd, self.settings.temp)
         self.slowdown = Condition(1.0)
         self.frozen = False
+        self.replica_frozen = False
         self.bias_settled = True
         self.bias_start_ns = 0.0
         middle = plant.tap_voltage(calibration.MIDDLE_TAP, table.vdd)
@@ -199,7 +207,7 @@ class Plant:
         while True:
             now = get_sim_time("ns")
             word = int(dut.controls.value)
-            band, tap, ratio = word >> 14, word >> 9 & 31, (word >> 5 & 15) + 16
+            band, tap, ratio = word >> 14 & 15, word >> 9 & 31, (word >> 5 & 15) + 16
             if word >> 1 & 3 == 3 and not self.frozen:
                 await self.close(now)
                 continue
@@ -231,6 +239,7 @@ class Plant:
                 else:
                     ring_hz = self.frequency(band, vctrl, now) * self.bias(now)
             dut.half_period_ns.value = ratio / (2 * ring_hz) * 1e9 if ring_hz > 0 else 0.0
+            self.drive_replica(band, word >> 18 & 31, now, word >> 4 & 1)
 
             self.changed.clear()
             if settling:
@@ -239,6 +248,18 @@ class Plant:
                 await First(dut.controls.value_change, self.changed.wait(), Timer(TRK_UPDATE_NS, "ns"))
             else:
                 await First(dut.controls.value_change, dut.trk.value_change, self.changed.wait())
+
+    def replica_frequency(self, band, tap, now):
+        """Ring frequency at tap r on the replica's control, the ring's bias and band included."""
+        return self.frequency(band, plant.tap_voltage(tap, self.condition.at(now)[0]), now) * self.bias(now)
+
+    def replica_chord(self, band, tap, now):
+        return logic.replica_chord(lambda r: self.replica_frequency(band, r, now), tap)
+
+    def drive_replica(self, band, tap, now, running):
+        """Half period of rep_clk; the replica stops with the ring and when it is frozen."""
+        ring_hz = self.replica_frequency(band, tap, now) if running and not self.replica_frozen else 0.0
+        self.dut.rep_half_ns.value = 0.5e9 / logic.replica_hz(ring_hz) if ring_hz > 0 else 0.0
 
     def parameters(self, code, kvco, ratio):
         return LoopParameters(i0=logic.pump_current(code, self.settings), kvco=kvco, rz=self.filter["rz"],
@@ -287,6 +308,13 @@ class Plant:
                 loop.cz_offset_v -= moved
             dut.vctrl_v.value = lock_v + loop.vctrl_offset_v
             dut.threshold_v.value = self.threshold(tap, now)
+            self.drive_replica(band, int(dut.rep_sel.value), now, True)
+
+            # the replica's code reaches the pump at once
+            if int(dut.code.value) != code:
+                code = int(dut.code.value)
+                parameters = self.parameters(code, kvco, ratio)
+                loop = PhaseLoop(parameters, error, loop.vctrl_offset_v, loop.cz_offset_v)
             self.trace(now, lock_v + loop.vctrl_offset_v - self.threshold(tap, now))
             if quiet:
                 self.windows += [True] * QUIET_CYCLES
@@ -350,6 +378,7 @@ class Bench:
         self.pins = {}
         self.started_ns = None
         self.closed_ns = None
+        self.least_chord = None
 
     def check(self, case, name, expected, seen, passed):
         return self.checks.add(f"{self.corner}:{case}", name, expected, seen, passed)
@@ -465,6 +494,15 @@ class Bench:
             self.check(case, f"{name} at tap {tap} read back", f"{expected:.1f}", seen,
                        abs(seen - expected) <= logic.COUNT_TOLERANCE)
 
+    async def check_replica_calibration(self, case, codes):
+        """REPLICA_CAL against the plant's replica chord at the stored band and tap."""
+        seen = await self.read(REPLICA_CAL)
+        expected = self.plant.replica_chord(codes["band"], codes["tap"], get_sim_time("ns"))
+        self.check(case, f"replica chord at calibration, tap {codes['tap']}", f"{expected:.1f} within {CHORD_TOLERANCE}",
+                   seen, abs(seen - expected) <= CHORD_TOLERANCE)
+        if self.least_chord is None or seen < self.least_chord[0]:
+            self.least_chord = (seen, case)
+
     async def check_lock(self, case, cap, latency=True):
         waited = await self.lock(cap)
         self.check(case, "lock asserts", f"within {cap} cycles", waited, waited is not None)
@@ -507,6 +545,7 @@ class Bench:
         self.check_rule(case, self.table, 31, state, codes)
         self.check(case, "outputs carry the committed codes", codes, self.outputs(), codes == self.outputs())
         await self.check_counts(case, self.table, 31, codes)
+        await self.check_replica_calibration(case, codes)
         await self.check_lock(case, LOCK_CAP)
         state = await self.status()
         self.check(case, "STATUS.locked", 1, state["locked"], state["locked"] == 1)
@@ -737,6 +776,7 @@ class Bench:
                    f"cal_done {state['cal_done']} cal_error {state['cal_error']}", ended)
         self.check_rule(case, table, ratio, state, codes)
         if state["cal_done"]:
+            await self.check_replica_calibration(case, codes)
             low, high = logic.calibration_bounds(codes["tap"])
             seen = None if self.closed_ns is None else round((self.closed_ns - self.started_ns) / PERIOD_NS)
             self.check(case, f"{logic.CALIBRATION_TIME} {codes['tap']}", f"{low} to {high} cycles", seen,
@@ -1006,6 +1046,117 @@ class Bench:
         self.plant.slowdown.hold(1.0)
 
 
+    # ------------------------------------------------------------------------
+    # Replica
+    # ------------------------------------------------------------------------
+
+    def diagonals(self):
+        (low_v, high_v), (cold, hot) = logic.DRIFT_SUPPLIES, logic.DRIFT_TEMPERATURES
+        return {"the main diagonal": ((high_v, cold), (low_v, hot)), "the other diagonal": ((low_v, cold), (high_v, hot))}
+
+    async def replica_state(self):
+        """REPLICA, REPLICA_CAL, the pump's code and STATUS of one update, read again if an update falls between."""
+        for _ in range(4):
+            chord = await self.read(REPLICA)
+            cal = await self.read(REPLICA_CAL)
+            code = int(self.dut.code.value)
+            word = await self.read(STATUS)
+            level = await self.read(TRACK)
+            if await self.read(REPLICA) == chord and int(self.dut.code.value) == code:
+                return chord, cal, code, word, level
+        return chord, cal, code, word, level
+
+    async def replica_ramp_case(self, name, ends):
+        """Supply and temperature ramped together to each end of a diagonal, the code following the replica."""
+        case = f"replica along {name}"
+        if not await self.locked_at_home(case):
+            return
+        codes = await self.codes()
+        band, tap = codes["band"], codes["tap"]
+        falls, fell = [], Event()
+        watcher = cocotb.start_soon(self.watch_falls(falls, fell))
+        for end in ends:
+            start = self.plant.condition.at(get_sim_time("ns"))
+            if tuple(start) == tuple(end):
+                continue
+            duration = 1e9 * max(abs(end[0] - start[0]) / SUPPLY_RATE_V_S, abs(end[1] - start[1]) / TEMPERATURE_RATE_C_S)
+            self.plant.condition.ramp(get_sim_time("ns"), duration, *end)
+            await First(Timer(round(duration), "ns"), fell.wait())
+            if falls:
+                self.plant.condition.hold(*self.plant.condition.at(get_sim_time("ns")))
+                break
+
+            # the plant's chord over the last whole update after the ramp's end
+            expected = [self.plant.replica_chord(band, tap, get_sim_time("ns"))]
+            await cycles(tracker.UPDATE_CYCLES)
+            expected.append(self.plant.replica_chord(band, tap, get_sim_time("ns")))
+            await cycles(REPLICA_WAIT - tracker.UPDATE_CYCLES)
+            expected.append(self.plant.replica_chord(band, tap, get_sim_time("ns")))
+            chord, cal, code, word, level = await self.replica_state()
+            where = f"{end[0]:.3f} V {end[1]:.0f} C"
+            self.check(case, f"REPLICA at {where} as the plant's chord",
+                       f"{min(expected):.1f} to {max(expected):.1f} within {CHORD_TOLERANCE}", chord,
+                       min(expected) - CHORD_TOLERANCE <= chord <= max(expected) + CHORD_TOLERANCE)
+            try:
+                want, clamped = tracker.replica_code(codes["code"], cal, chord)
+            except tracker.ReplicaError as error:
+                want, clamped = str(error), None
+            self.check(case, f"pump code at {where} as the replica rule on REPLICA_CAL and REPLICA",
+                       f"{want} from {codes['code']} x {cal} / {chord}", code, code == want)
+            limit = clamped or level in (0, (1 << plant.TRK_BITS) - 1)
+            self.check(case, f"track_limit at {where}", int(bool(limit)), word >> 8 & 1, word >> 8 & 1 == int(bool(limit)))
+            self.check(case, f"cal_error at {where}", 0, word >> 3 & 1, word >> 3 & 1 == 0)
+        watcher.cancel()
+        self.check(case, "lock held through the ramps", "no fall", f"{len(falls)} falls", not falls)
+        self.plant.condition.hold(*self.home())
+        await cycles(TRACK_SETTLE_CYCLES)
+
+    async def replica_stopped_at_calibration(self):
+        case = "replica stopped at calibration"
+        before = await self.codes()
+        self.plant.change(replica_frozen=True)
+        await self.start_calibration(case, self.table, 31)
+        await self.error_case(case, "replica", before)
+        self.plant.change(replica_frozen=False)
+
+    async def replica_stopped_in_lock(self):
+        case = "replica stopped in lock"
+        if not await self.locked_at_home(case):
+            return
+        before = await self.codes()
+        self.plant.change(replica_frozen=True)
+        state, waited = None, 0
+        while waited < REPLICA_STOP:
+            await cycles(POLL_CYCLES)
+            waited += POLL_CYCLES
+            state = await self.status()
+            if state["cal_error"]:
+                break
+        self.check(case, "ends in cal_error", f"cal_error 1 (replica) within {REPLICA_STOP} cycles",
+                   f"cal_error {state['cal_error']} ({state['cause']}) after {waited}",
+                   state["cal_error"] == 1 and state["cause"] == "replica")
+        self.check(case, "the loop opens, no code left untracked", "pump_en 0 lock 0",
+                   f"pump_en {self.pins['pump_en']} lock {state['locked']}",
+                   self.pins["pump_en"] == 0 and state["locked"] == 0)
+        self.check(case, "codes kept", before, await self.codes(), await self.codes() == before)
+        self.plant.change(replica_frozen=False)
+
+    async def replica_cases(self):
+        least = logic.least_replica_chord(self.table, self.plant.ring(), self.square())
+        self.check("replica chord counts", logic.REPLICA_CHECK, f"at least {logic.REPLICA_LEAST}",
+                   f"{least[0]:.0f} counts (band {least[1]}, tap {least[2]}, {least[3]})",
+                   least[0] >= logic.REPLICA_LEAST)
+        measured = self.least_chord
+        self.check("replica chord counts", "least REPLICA_CAL of the calibrations", f"at least {logic.REPLICA_LEAST}",
+                   "none" if measured is None else f"{measured[0]} counts ({measured[1]})",
+                   measured is not None and measured[0] >= logic.REPLICA_LEAST)
+        for name, ends in self.diagonals().items():
+            await self.replica_ramp_case(name, ends)
+        await self.replica_stopped_at_calibration()
+        await self.replica_stopped_in_lock()
+        self.plant.condition.hold(*self.home())
+
+
 # ----------------------------------------------------------------------------
 # Test
 # ----------------------------------------------------------------------------
@@ -1021,7 +1172,8 @@ async def logic_bench(dut):
         table = logic.load_table(corner, tables)
         bench = Bench(dut, checks, corner, table)
         for name, step in (("reset", bench.reset_case), ("standby", bench.standby_case), ("lost", bench.lost_case),
-                           ("errors", bench.error_cases), ("sweep", bench.sweeps), ("drift", bench.drift_cases)):
+                           ("errors", bench.error_cases), ("sweep", bench.sweeps), ("drift", bench.drift_cases),
+                           ("replica", bench.replica_cases)):
             try:
                 await step()
             except Exception as error:
