@@ -26,7 +26,8 @@ RATIOS = tuple(range(24, 32))
 # Sweep of the target over two band steps, 1/8 of a step apart, which moves the stored tap by
 # about 1.4 taps a point. Each point is a whole calibration of about 71,000 cycles since the slope
 # counts were lengthened, so 1/16 of a step cost twice the CPU. The code-rule pytest runs every
-# stored tap from 2 to 29 on the RTL, and the straight-curve cases reach the ends of the string.
+# slope pair from tap 2 to 29 on the RTL, and the straight-curve cases reach the ends of the string
+# and of the stored range.
 SWEEP_STEPS = 8
 
 # Supply and temperature square of the drift cases

@@ -90,13 +90,14 @@ module pll_replica #(
     state_t                  state;
     logic [TIMER_BITS-1:0]   timer;
     logic                    high, pending, pending_high, started, for_cal, valid;
-    logic [COUNT_BITS-1:0]   count_low, chord_now;
+    logic                    fresh, fresh_high;
+    logic [COUNT_BITS-1:0]   count_held, count_low, chord_now;
     logic signed [COUNT_BITS:0] chord;
     logic                    go_cal, go_lock, keep;
     logic                    divide_start, divided, dividing;
     logic [WIDTH-1:0]        rounded;
 
-    assign chord   = $signed({1'b0, count}) - $signed({1'b0, count_low});
+    assign chord   = $signed({1'b0, count_held}) - $signed({1'b0, count_low});
     assign go_cal  = start && calibrating;
     assign go_lock = track && valid;
     assign keep    = for_cal ? calibrating : go_lock;
@@ -108,10 +109,13 @@ module pll_replica #(
             high         <= 1'b0;
             pending      <= 1'b0;
             pending_high <= 1'b0;
+            fresh        <= 1'b0;
+            fresh_high   <= 1'b0;
             started      <= 1'b0;
             for_cal      <= 1'b0;
             run          <= 1'b0;
             rep_sel      <= '0;
+            count_held   <= '0;
             count_low    <= '0;
             chord_now    <= '0;
             chord_last   <= '0;
@@ -121,6 +125,7 @@ module pll_replica #(
         end else begin
             error        <= 1'b0;
             divide_start <= 1'b0;
+            fresh        <= 1'b0;
             timer        <= timer + 1'b1;
 
             if (go_cal || (state == IDLE && go_lock)) begin
@@ -141,27 +146,22 @@ module pll_replica #(
                 run     <= 1'b0;
                 rep_sel <= side(tap, 1'b0);
             end else if (state == SETTLE) begin
-                // The last count is read as the next one starts, because the
+                // The last count is taken as the next one starts, because the
                 // counter restarts only once run has crossed into its domain.
-                // Every update so falls on the same cycle of its interval.
+                // It goes into a plain register, so that only a wire crosses,
+                // and every update falls on the same cycle of its interval.
                 if (timer >= SETTLE_LAST && !busy) begin
-                    state   <= COUNT;
-                    timer   <= '0;
-                    run     <= 1'b1;
-                    started <= 1'b0;
-                    pending <= 1'b0;
-                    if (pending && !pending_high)
-                        count_low <= count;
-                    else if (pending) begin
-                        chord_last <= chord < 0 ? '0 : chord[COUNT_BITS-1:0];
-                        chord_now  <= chord[COUNT_BITS-1:0];
-                        if (chord < FLOOR_S || for_cal) begin
-                            state <= IDLE;
-                            run   <= 1'b0;
-                            error <= chord < FLOOR_S;
-                            ready <= chord >= FLOOR_S;
-                        end else
-                            divide_start <= 1'b1;
+                    count_held   <= count;
+                    fresh      <= pending;
+                    fresh_high <= pending_high;
+                    pending      <= 1'b0;
+                    if (pending && pending_high && for_cal)
+                        state <= IDLE;
+                    else begin
+                        state   <= COUNT;
+                        timer   <= '0;
+                        run     <= 1'b1;
+                        started <= 1'b0;
                     end
                 end else if (timer >= SETTLE_EXPIRY) begin
                     error <= 1'b1;
@@ -183,6 +183,22 @@ module pll_replica #(
                     high         <= !high;
                     rep_sel      <= side(tap, !high);
                 end
+            end
+
+            // chord from the held count, a cycle after it crossed
+            if (fresh && !fresh_high && !go_cal)
+                count_low <= count_held;
+            else if (fresh && !go_cal) begin
+                chord_last <= chord < 0 ? '0 : chord[COUNT_BITS-1:0];
+                chord_now  <= chord[COUNT_BITS-1:0];
+                if (chord < FLOOR_S) begin
+                    error <= 1'b1;
+                    state <= IDLE;
+                    run   <= 1'b0;
+                end else if (for_cal)
+                    ready <= 1'b1;
+                else
+                    divide_start <= 1'b1;
             end
         end
     end

@@ -785,7 +785,7 @@ class Bench:
             self.check(case, "locks", f"within {LOCK_CAP} cycles", waited, waited is not None)
         else:
             reach = logic.reachable(table, ratio)
-            self.check(case, "cal_error only for a target beyond the string", "no band reaches it",
+            self.check(case, "cal_error only for a target beyond the stored taps", "no band reaches it",
                        f"{state['cause']}, {'a band reaches it' if reach else 'no band reaches it'}", not reach)
 
     async def sweeps(self):
@@ -798,11 +798,12 @@ class Bench:
         await self.end_tap_cases()
 
     async def end_tap_cases(self):
-        """Stored taps at both ends of the string, on straight curves through each band's chord.
+        """Targets at both ends of the string and of the stored range, on straight curves through each band's chord.
 
-        The measured curves flatten at the ends, so the chord stores tap 5 or
+        The measured curves flatten at the ends, so the chord places tap 5 or
         more for a target at the bottom of the slowest band. Straight curves
-        let the chord place taps 2 to 4 exactly.
+        let the chord place taps 2 to 4 exactly, which the calibration must
+        refuse, and taps just inside 8 and 24, which it must store.
         """
         low, high = calibration.CHORD_TAPS
         rows = {}
@@ -811,11 +812,12 @@ class Bench:
             rows[band] = [ends[0] + (ends[1] - ends[0]) * (tap - low) / (high - low) for tap in self.table.taps]
         straight = self.rebuilt(rows)
         slowest, fastest = plant.BANDS - 1, 0
-        for ratio, band, tap in ((24, slowest, 2), (24, slowest, 3), (24, slowest, 4), (31, fastest, 28),
-                                 (31, fastest, 29)):
-            factor = logic.target_hz(ratio) / straight.frequency(band, plant.tap_voltage(tap, straight.vdd))
-            await self.sweep_case(ratio, band, factor, f"straight at tap {tap}", straight)
-
+        for ratio, band, tap in ((24, slowest, 2), (24, slowest, 3), (24, slowest, 4), (24, slowest, 8.3),
+                                 (31, fastest, 23.7), (31, fastest, 28), (31, fastest, 29)):
+            whole = min(int(tap), plant.TAPS - 2)
+            below, above = (straight.frequency(band, plant.tap_voltage(item, straight.vdd)) for item in (whole, whole + 1))
+            factor = logic.target_hz(ratio) / (below + (above - below) * (tap - whole))
+            await self.sweep_case(ratio, band, factor, f"straight at tap {tap:g}", straight)
 
     # ------------------------------------------------------------------------
     # Drift after calibration
