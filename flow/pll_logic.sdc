@@ -49,7 +49,8 @@ set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
 
 # The replica's counter crosses to and from ref as the divider's does, each
-# path bound to one replica period.
+# path bound to one replica period. Its count bus reaches only a plain
+# register, taken at the end of the settling wait, long after its last change.
 set_max_delay 900 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks rep]
 set_max_delay 900 -ignore_clock_latency -from [get_clocks rep] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks ref] -to [get_clocks rep]
