@@ -242,9 +242,10 @@ The following table gives each finding and the test or run that now covers it.
        traded it for temperature drift or a ring that stops when hot. A loop
        at lock tap 28 fails even with no pushing, because the window's top
        follows the supply, so the ring must follow vctrl over vdd.
-     - Bench model's drift runs over N = 24 to 31 and lock taps 4 and 28
-       print drift_lock_failures. Bench osc prints pushing_pct_per_5pct
-       (pending, drift_after_calibration).
+     - Taken over by the drift tracker (R30) and the replica (R43): row
+       drift_hold of the model bench judges every drift case with both.
+       Bench osc prints pushing_pct_per_5pct. The drift cases without the
+       tracker are no longer run.
    * - R16
      - Calibration could end without cal_done or cal_error (standby in
        mid-count, a frozen ring, a reversed slope).
@@ -448,3 +449,105 @@ that covers it. Where the covering part is not built, the entry in
        end points, which still leave 8 to 13 MHz on both diagonals, since
        one exponent cannot follow a sensitivity that also moves with
        temperature (pending, moiety_clock:spec:drift_hold).
+
+6. Review of the drift tracker
+==============================
+
+The drift tracker was read again after it had landed, with the sign-off run of
+that tree on a clean clone (drift_hold failing 15, 28 and 16 of 40 cases at tt,
+ss and ff), the failing cases that the model bench prints, the stored tuning and
+pushing tables and the netlists. Its fix, a replica of the ring counted in the
+background, had one reading of its own (R45 to R50). The following table gives
+each finding, what is built, and the test or run that covers it. Where the
+covering part is not built, the entry in ``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R43
+     - The pump code followed the tracker's code alone, but at a fixed
+       frequency and tap the ring's slope also moves with temperature. At ss
+       the crossover ended at 6.6 to 7.5 MHz along one diagonal of the drift
+       square and at 12.1 to 15.3 MHz with 43.7 to 49.7° along the other.
+     - serious
+     - A replica of the ring (pll_vco_rep) on the ring's low-passed bias and
+       band bits is counted in the background at s − 4 and s + 4 through a
+       divide-by-8 prescaler, and in lock the pump code is
+       code_cal × Δn_rep,cal / Δn_rep, rounded. The schedule on the
+       tracker's code is removed.
+     - drift_hold at every corner, each case at both signs of three sigma of
+       the replica's offset; the logic bench's ramps along both diagonals,
+       with the code checked against the model's rule after each update.
+   * - R44
+     - The tracker's upward range at ss is 15.5% against 19.3% of drift plus
+       a fifth, so ramps toward 0.665 V and 125 °C end with trk at its top
+       code.
+     - serious
+     - Not built. The stored tap now stays at 24 or below, which lowers the
+       highest tap that the range must serve.
+     - The oscillator bench's range at the square's slowest point;
+       drift_hold at ss (pending, moiety_clock:spec:drift_hold).
+   * - R45
+     - A replica counted 1024 cycles a tap through a divider gives 167 to
+       271 counts of chord at tt, ±3.3 to 5.4% an update.
+     - serious
+     - A prescaler of three TSPC divide-by-two cells into the replica's own
+       16-bit counter, 8192 reference cycles at each of s − 4 and s + 4
+       after 150 cycles of settling, one update every 16,684 cycles
+       (66.7 µs). Each drift case is judged once one update has passed after
+       its 1 ms ramp.
+     - The logic bench's least replica chord over every band and stored tap
+       at the square's corners (624, 420 and 949 counts at tt, ss and ff,
+       at least 290); the oscillator bench's prescaler count
+       (replica_prescale).
+   * - R46
+     - Near the knee at tap 4 the slope changes by 33 to 44% a tap, so 5.3 mV
+       of three-sigma offset between ring and replica moves their slope ratio
+       by 8 to 10% across the square.
+     - serious
+     - The calibration stores taps 8 to 24 only, taking the other bracketing
+       band where the nearer one would store outside them, with cause 3 where
+       neither can. The drift cases force taps 8 and 24. The control devices
+       keep their sizes.
+     - replica_tracking_pct at stored taps 8, 16 and 24 at every corner; the
+       logic bench's end-tap cases and the calibration pytest on the stored
+       tables.
+   * - R47
+     - Calibrated codes reach 102 at the forced end taps and the replica then
+       asks for up to 169, clamped at 127 without a flag.
+     - serious
+     - A clamped code raises track_limit. The 8-bit code is not built.
+     - The logic bench's check of track_limit; drift_hold's forced-tap cases
+       (pending, moiety_clock:spec:drift_hold).
+   * - R48
+     - A perturbation of the replica's tracking in CI costs 108 to 440
+       CPU-minutes, and a replica with a divider copy adds half the loop deck.
+     - serious
+     - In CI the tracking row comes from the model bench's ring runs, with the
+       replica in the same deck, and a ±3σ offset on tap r. The perturbation
+       against a fixed-seed Monte Carlo is ``make replica-mismatch``. The
+       replica runs with its prescaler only in the loop bench's ten-cycle
+       transistor run.
+     - The CPU of the model, loop and logic benches in the sign-off log, and
+       the CI run's time.
+   * - R49
+     - The code rule's count floor fails at forced tap 4 at 0.665 V and
+       −40 °C.
+     - minor
+     - Forced taps are now 8 and 24, where the floor holds.
+     - The code-rule pytest; drift_hold's forced-tap cases.
+   * - R50
+     - Tap r's mux hangs the replica's control gates on the string that gives
+       the comparator its tap s, so tap r's switching kicks tap s while the
+       comparator decides.
+     - minor
+     - The second mux has its own select inverters and transmission gates
+       from the same string.
+     - The comparator bench runs its decisions, kickback and offsets with tap
+       r switching between s − 4 and s + 4 every cycle.
