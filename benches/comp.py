@@ -15,7 +15,7 @@ import numpy as np
 from benches import measure, ngspice, pump, taps
 from benches.sequence import inverter, junctions
 
-CELLS = ["pll_taps", "pll_filter", "pll_comp"]
+CELLS = ["pll_taps", "pll_filter", "pll_comp", "pll_vco_rep"]
 NODE = re.compile(r"^\s*((?:xc0|xf0)\.\w+|[a-z_]+0)\s+=\s+([-+0-9.eE]+)\s*$", re.M)
 
 # ----------------------------------------------------------------------------
@@ -44,6 +44,10 @@ OVERDRIVES   = (1e-3, 0.1e-3)
 DECISIONS    = ((1e-3, -1), (1e-3, 1), (1e-3, -1), (0.1e-3, 1), (0.1e-3, -1), (20e-3, 1), (0.1e-3, -1))
 KICK_CYCLES  = 3
 LOAD_FINS    = 2             # flip-flop data input
+REPLICA_STEP = 4             # tap r either side of tap s, the replica's chord
+# Tap r's select moves once a reference cycle, against once every 8342 in lock, and this long
+# ahead of each rising clk edge, so that the string is still settling while the latch decides.
+SWITCH_LEAD  = 50e-12
 LOAD_WIRE    = 2e-15         # route to the logic
 OPTIONS      = "method=trap reltol=1e-4"
 # When cold, either solver can end an operating point on a NaN from the device model where the other
@@ -199,12 +203,64 @@ def steps(inputs):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def copy_lines(index, subcircuit, tap_level, tap_resistance, source, supply="vdd"):
-    """One comparator, its clock inverter, filter, tap resistance and flip-flop load."""
+def rep_taps(tap):
+    """Tap r's two settings about tap s, kept on the string."""
+    return max(tap - REPLICA_STEP, 0), min(tap + REPLICA_STEP, 31)
+
+
+def tap_r_selects(tap, name, cycles, phase):
+    """Tap r's select, moving between s - 4 and s + 4 SWITCH_LEAD before each of cycles rising clk edges.
+
+    phase 0 has tap r at s + 4 in the first cycle, phase 1 at s - 4, and each starts at the other.
+    """
+    low, high = rep_taps(tap)
+    settings = [high if (cycle + phase) % 2 == 0 else low for cycle in range(-1, cycles)]
+    lines = []
+    for bit in range(5):
+        levels = [setting >> bit & 1 for setting in settings]
+        node = f"{name}_{bit}"
+        if len(set(levels)) == 1:
+            lines.append(f"R{node} {node} {'high' if levels[0] else 'low'} 1k")
+            continue
+        # the source is inverted, so the kit inverter gives the select
+        points = [(0.0, 1 - levels[0])]
+        for cycle in range(cycles):
+            if levels[cycle + 1] != levels[cycle]:
+                at = FIRST_EDGE + cycle * PERIOD - SWITCH_LEAD - EDGE
+                points += [(at, 1 - levels[cycle]), (at + EDGE, 1 - levels[cycle + 1])]
+        source = " ".join(f"{time:.6g} {{{level}*vdd}}" for time, level in points)
+        lines += [f"V{node} {node}_src 0 pwl({source})", inverter(f"{node}_drive", f"{node}_src", node, 2)]
+    return lines, " ".join(f"{name}_{bit}" for bit in range(4, -1, -1))
+
+
+def string_lines(name, tap, output, cycles, phase):
+    """pll_taps at tap s onto output, tap r switching, and the replica's control gates on tap r.
+
+    The replica is held stopped (en and vbn low), so its control devices sit in triode with their
+    whole channel charge on tap r, at least the charge they hold while the replica runs.
+    """
+    selects, ports = taps.select_lines(tap, f"s{name}")
+    rep_selects, rep_ports = tap_r_selects(tap, f"r{name}", cycles, phase)
+    return [*selects, *rep_selects,
+            f"Xt{name} vdd vss {ports} {output} {rep_ports} tap_r{name} pll_taps",
+            f"Xrep{name} vdd vss vss tap_r{name} vss vss vss vss vss rep_out{name} pll_vco_rep",
+            f"Cw_tap_r{name} tap_r{name} vss {{1f*wire_scale}}  ; core and top routes to the replica"]
+
+
+def copy_lines(index, subcircuit, tap_level, tap_resistance, source, supply="vdd", switching=None):
+    """One comparator, its clock inverter, filter, tap resistance and flip-flop load.
+
+    With switching (tap, cycles, phase) the tap comes from pll_taps with tap r switching, and
+    tap_level only sets vctrl's DC level.
+    """
+    if switching:
+        tap = string_lines(index, switching[0], f"inn{index}", *switching[1:])
+    else:
+        tap = [f"Rt{index} q{index} inn{index} {tap_resistance:.6g}"]
     return [
         inverter(f"ck{index}", "cks", f"clk{index}", 4),
         f"Vq{index} q{index} 0 {tap_level:.9g}",
-        f"Rt{index} q{index} inn{index} {tap_resistance:.6g}",
+        *tap,
         f"Xf{index} vdd 0 vc{index} pll_filter",
         f"Rs{index} q{index} vc{index} {SETTING:g}",
         f"Vd{index} inp{index} vc{index} {source}",
@@ -289,12 +345,15 @@ def guess_lines(index, guesses):
 
 
 def single_decisions(corner, folder, name, cases, block, stop, guesses):
-    """Latch difference, input and reading time of each case (subcircuit, offsets, tap level, resistance, input)."""
-    copies, lines, saves = {}, ["Vdd vdd 0 {vdd}", "Vss vss 0 0", clock_source()], ["v(clk0)"]
-    for index, (subcircuit, offsets, level, resistance, difference) in enumerate(cases):
+    """Latch difference, input and reading time of each case (subcircuit, offsets, tap level, resistance, input,
+    and optionally tap r's switching)."""
+    copies, saves = {}, ["v(clk0)"]
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}", clock_source()]
+    for index, (subcircuit, offsets, level, resistance, difference, *switching) in enumerate(cases):
         if offsets and subcircuit not in copies:
             copies[subcircuit] = pump.with_offsets(block, subcircuit, offsets)
-        lines += copy_lines(index, subcircuit, level, resistance, f"dc {difference:.9g}")
+        lines += copy_lines(index, subcircuit, level, resistance, f"dc {difference:.9g}",
+                            switching=switching[0] if switching else None)
         lines += guess_lines(index, guesses[level])
         saves += [f"v(xc{index}.xa)", f"v(xc{index}.xb)", f"v(inp{index})"]
     control = f"tran {STEP:.3g} {stop:.6g}\nwrdata {name}.txt {' '.join(saves)}"
@@ -343,24 +402,30 @@ def read_all(corner, folder, tag, cases, block, stop, guesses):
 # ----------------------------------------------------------------------------
 
 def decision_run(corner, folder, levels, trips):
-    """Alternating decisions at each tap about its own trip point, at both overdrives.
+    """Alternating decisions at each tap about its own trip point, at both overdrives, tap r switching.
 
-    Returns for each tap the delays of the timed cycles, the wrong decisions, the power and the least
-    overdrive actually applied.
+    Each tap has two copies, one for each phase of tap r's switching against the decisions' signs.
+    Returns for each (tap, phase) the delays of the timed cycles, the wrong decisions, the power and
+    the least overdrive actually applied.
     """
-    lines, saves = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", clock_source()], []
-    for index, tap in enumerate(levels):
-        level, resistance = levels[tap]
-        inputs = [trips[tap] + sign * overdrive for overdrive, sign in DECISIONS]
-        lines += [f"Vdc{index} vdc{index} 0 {{vdd}}"]
-        lines += copy_lines(index, "pll_comp", level, resistance, steps(inputs), supply=f"vdc{index}")
-        saves += [f"v(clk{index})", f"v(out{index})", f"i(vdc{index})", f"v(inp{index})"]
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}", clock_source()]
+    copies, saves = [], []
+    for tap in levels:
+        for phase in (0, 1):
+            index = len(copies)
+            level, resistance = levels[tap]
+            inputs = [trips[tap] + sign * overdrive for overdrive, sign in DECISIONS]
+            lines += [f"Vdc{index} vdc{index} 0 {{vdd}}"]
+            lines += copy_lines(index, "pll_comp", level, resistance, steps(inputs), supply=f"vdc{index}",
+                                switching=(tap, len(DECISIONS), phase))
+            saves += [f"v(clk{index})", f"v(out{index})", f"i(vdc{index})", f"v(inp{index})"]
+            copies.append((tap, phase))
     stop = FIRST_EDGE + len(DECISIONS) * PERIOD
     control = f"tran {STEP:.3g} {stop:.6g}\nwrdata decide.txt {' '.join(saves)}"
     run_deck("comparator decisions", corner, "\n".join(lines), control, folder, "decide")
     time, data = ngspice.table(Path(folder) / "decide.txt", saves)
     found = {}
-    for index, tap in enumerate(levels):
+    for index, (tap, phase) in enumerate(copies):
         clock = data[f"v(clk{index})"]
         edges = measure.crossings(time, clock, corner.vdd / 2, "rise")[:len(DECISIONS)]
         if edges.size < len(DECISIONS):
@@ -368,16 +433,26 @@ def decision_run(corner, folder, levels, trips):
         applied = np.interp(edges + 0.2 * PERIOD, time, data[f"v(inp{index})"]) - levels[tap][0] - trips[tap]
         delays, wrong = decision_times(time, clock, data[f"v(out{index})"], corner.vdd / 2, np.sign(applied))
         power = average_power(time, data[f"i(vdc{index})"], corner.vdd, edges[1], edges[-1])
-        found[tap] = (delays, wrong, power, float(np.min(np.abs(applied))))
+        found[(tap, phase)] = (delays, wrong, power, float(np.min(np.abs(applied))))
     return found
 
 
-def kickback_run(corner, folder, trip):
-    """The middle tap from pll_taps itself and vctrl on pll_filter alone, decisions alternating at 1 mV."""
+def kickback_run(corner, folder, trip, switching=True, name="kick"):
+    """The middle tap from pll_taps itself and vctrl on pll_filter alone, decisions alternating at 1 mV.
+
+    Returns the time, vctrl and tap s of the run besides its figures, so that a run with tap r held
+    can be set against one with tap r switching.
+    """
     selects, ports = taps.select_lines(TAP, "s")
+    if switching:
+        rep_selects, rep_ports = tap_r_selects(TAP, "r", KICK_CYCLES, 0)
+    else:
+        rep_selects, rep_ports = taps.select_lines(rep_taps(TAP)[0], "r")
     inputs = [trip + sign * OVERDRIVES[0] for sign in (1, -1) * KICK_CYCLES][:KICK_CYCLES]
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}", clock_source(),
-             *selects, f"Xtaps vdd vss {ports} inn {ports} tap_r pll_taps",
+             *selects, *rep_selects, f"Xtaps vdd vss {ports} inn {rep_ports} tap_r pll_taps",
+             "Xrep vdd vss vss tap_r vss vss vss vss vss rep_out pll_vco_rep",
+             "Cw_tap_r tap_r vss {1f*wire_scale}",
              inverter("ck", "cks", "clk", 4),
              "Xf vdd 0 vctrl pll_filter",
              f"Rs inn vctrl {HOLDING:g}",
@@ -389,16 +464,28 @@ def kickback_run(corner, folder, trip):
              "Cwf ff 0 {0.15f*wire_scale}"]
     saves = ["v(clk)", "v(vctrl)", "v(inn)", "i(vd)"]
     stop = FIRST_EDGE + (KICK_CYCLES - 0.4) * PERIOD
-    control = f"tran {STEP:.3g} {stop:.6g}\nwrdata kick.txt {' '.join(saves)}"
-    run_deck("comparator kickback", corner, "\n".join(lines), control, folder, "kick")
-    time, data = ngspice.table(Path(folder) / "kick.txt", saves)
+    control = f"tran {STEP:.3g} {stop:.6g}\nwrdata {name}.txt {' '.join(saves)}"
+    run_deck("comparator kickback", corner, "\n".join(lines), control, folder, name)
+    time, data = ngspice.table(Path(folder) / f"{name}.txt", saves)
     # Each cycle runs from just before a falling clk edge, so that it holds one zeroing phase and one decision.
     edges = measure.crossings(time, data["v(clk)"], corner.vdd / 2, "fall") - 0.05 * PERIOD
     if edges.size < 3:
         raise measure.MeasurementError("too few cycles in the kickback run")
     nets, gross = cycle_charges(time, data["i(vd)"], edges)
-    return (float(np.max(np.abs(nets))), float(np.max(gross)),
-            ripple(time, data["v(vctrl)"], edges), ripple(time, data["v(inn)"], edges))
+    figures = (float(np.max(np.abs(nets))), float(np.max(gross)),
+               ripple(time, data["v(vctrl)"], edges), ripple(time, data["v(inn)"], edges))
+    return figures, (time, data["v(inn)"])
+
+
+def switching_kick(held, switched, start):
+    """Largest difference of tap s with tap r switching from tap s with it held, after start (V)."""
+    held_time, held_tap = measure._checked(*held)
+    switched_time, switched_tap = measure._checked(*switched)
+    keep = switched_time >= start
+    if not held_time[0] <= start < held_time[-1] or np.count_nonzero(keep) < 2 \
+            or switched_time[-1] > held_time[-1] * (1 + 1e-9):
+        raise measure.MeasurementError("the two tap records do not cover the same span after start")
+    return float(np.max(np.abs(switched_tap[keep] - np.interp(switched_time[keep], held_time, held_tap))))
 
 
 # ----------------------------------------------------------------------------
@@ -419,6 +506,10 @@ def offsets(corner, folder, block, found, levels, seeds):
                      else (-SLOPE_STEP, 0.0, SLOPE_STEP)):
             nominal.append(("pll_comp", {}, level, resistance, step))
             tags.append((tap, step))
+    for phase in (0, 1):
+        for step in (-SLOPE_STEP, 0.0, SLOPE_STEP):
+            nominal.append(("pll_comp", {}, *levels[TAP], step, (TAP, 1, phase)))
+            tags.append((f"switching{phase}", step))
     guesses = {levels[tap][0]: starting_point(corner, folder, *levels[tap]) for tap in levels}
     at, applied, after = read_all(corner, folder, "nominal", nominal, block, FIRST_EDGE + 0.45 * PERIOD, guesses)
     print(f"# cpu after the nominal copies: {cpu_seconds():.1f} s")
@@ -430,6 +521,13 @@ def offsets(corner, folder, block, found, levels, seeds):
         slopes[tap] = slope_of(at[up], at[down], applied[up], applied[down])
         trips[tap] = float(trip_points(at[[middle]], applied[[middle]], slopes[tap])[0])
         figures[f"systematic_offset_mv_tap{tap}"] = trips[tap] * 1e3
+    for phase in (0, 1):
+        tag = f"switching{phase}"
+        up, middle, down = index[(tag, SLOPE_STEP)], index[(tag, 0.0)], index[(tag, -SLOPE_STEP)]
+        slope = slope_of(at[up], at[down], applied[up], applied[down])
+        switched = float(trip_points(at[[middle]], applied[[middle]], slope)[0])
+        figures[f"systematic_offset_mv_tap{TAP}_switching{phase}"] = switched * 1e3
+        trips[tag] = switched
     wide = slope_of(at[index[(TAP, WIDE_STEP)]], at[index[(TAP, -WIDE_STEP)]],
                     applied[index[(TAP, WIDE_STEP)]], applied[index[(TAP, -WIDE_STEP)]])
     figures["latch_mv_per_mv"] = slopes[TAP]
@@ -480,9 +578,14 @@ def measure_all(corner, folder, seeds):
             raise measure.MeasurementError(f"an output edge is missing at {label}")
         figures[f"decision_ns_{label}"] = float(np.max(delays)) * 1e9
     figures["wrong_decisions"] = sum(len(item[1]) for item in decided.values())
+    for phase in (0, 1):
+        figures[f"wrong_decisions_phase{phase}"] = sum(len(item[1]) for key, item in decided.items() if key[1] == phase)
     figures["overdrive_least_mv"] = min(item[3] for item in decided.values()) * 1e3
-    figures["power_uw"] = decided[TAP][2] * 1e6
-    net, gross, vctrl_ripple, tap_ripple = kickback_run(corner, folder, trips[TAP])
+    figures["power_uw"] = decided[(TAP, 0)][2] * 1e6
+    (net, gross, vctrl_ripple, tap_ripple), switched = kickback_run(corner, folder, trips[TAP])
+    _, held = kickback_run(corner, folder, trips[TAP], switching=False, name="kick_held")
+    # The held run keeps tap r at s - 4, where the switching run starts, so the two part at the first switch.
+    figures["tap_r_kick_mv"] = switching_kick(held, switched, FIRST_EDGE - SWITCH_LEAD - 2 * EDGE) * 1e3
     figures["kickback_net_fc"] = net * 1e15
     figures["kickback_fc"] = gross * 1e15
     figures["vctrl_ripple_uv"] = vctrl_ripple * 1e6

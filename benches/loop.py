@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, comp, flow, measure, ngspice, pfd, pump
+from benches import blocks, comp, flow, measure, ngspice, osc, pfd, pump
 from benches.sequence import junctions
 from model import filter_sizing
 from model.filter_values import filter_values
@@ -36,6 +36,8 @@ STEP = "2.5p"             # at most, 50 steps a cycle at 7.75 GHz
 CHECK_CYCLES = 10         # reference cycles of the run on transistors
 SPUR_CYCLES = 8           # cycles of that run held at the lock phase, for the spur
 CHECK_ERROR = 60e-12      # reference moved ahead of the feedback after them
+REPLICA_BELOW = 4         # tap r this far below the stored tap in the check run, the chord's lower end
+REPLICA_EDGES = 16        # rep_out periods the check run must hold
 STEP_AFTER = 0.3e-9       # vctrl read this long after an edge, once the pump pulses end
 COMPARATOR_READ = 0.5e-9  # vctrl against the tap this long after a reference edge, as the comparator samples it
 COMPARATOR_LEAST = 1e-3   # cycles nearer the tap than this are not judged, the comparator's offset limit
@@ -155,10 +157,12 @@ def reference_source(rises):
                                                for index in range(0, len(points), 6)) + ")"
 
 
-def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on, ref_rises=None):
+def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on, ref_rises=None, rep_tap=None):
     """Preset codes as levels of 0 or vdd, the reference through a pad-like impedance, and the PFD enable."""
     levels = {**bits(band, 4, "band"), **bits(code, 7, "code"), **bits(tap, 5, "tap_sel"),
               **bits(RATIO - 16, 4, "p"), "div_en": 1, "pump_en": int(pump_on), "force": 0}
+    if rep_tap is not None:
+        levels.update(bits(rep_tap, 5, "rep_sel"))
     lines = ["Vdd vdd 0 {vdd}", *(f"V{name} {name} 0 {{{level}*vdd}}" for name, level in levels.items())]
     if ref_rises is not None:
         lines.append(reference_source(ref_rises))
@@ -184,24 +188,65 @@ def comparator_load():
         "Cw_above_load above_load 0 {0.15f*wire_scale}"])
 
 
-def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, pfd_rise=None, ref_rises=None):
-    """The whole PLL on transistors, ring started after the operating point."""
-    body = f"""
-{stimulus(corner, band, code, tap, ref_delay, pfd_rise, True, ref_rises)}
-Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
-Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
+def counter_load():
+    """The logic's counter clock pin on rep_out; the route to it is in the prescaler cell."""
+    fins = comp.LOAD_FINS
+    return "\n".join([
+        f"Nrep_load_p rep_load rep_out vdd vdd pmos_lvt l=20n nfin={fins} {junctions(fins)}",
+        f"Nrep_load_n rep_load rep_out 0 0 nmos_lvt l=20n nfin={fins} {junctions(fins)}",
+        "Cw_rep_load rep_load 0 {0.15f*wire_scale}"])
+
+
+def replica_tap(tap):
+    """Tap r of the check run, REPLICA_BELOW under the stored tap."""
+    rep_tap = tap - REPLICA_BELOW
+    if not 0 <= rep_tap < TAPS:
+        raise measure.MeasurementError(f"tap r at {rep_tap}, {REPLICA_BELOW} under tap {tap}, lies off the string")
+    return rep_tap
+
+
+def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, pfd_rise=None, ref_rises=None,
+                    replica=False):
+    """The whole PLL on transistors, ring started after the operating point.
+
+    With replica the deck is pll_top, the replica and its prescaler running with tap r under the
+    stored tap. Without it the deck holds pll_top's other blocks and their wires, which keeps the
+    replica out of every run but the check run.
+    """
+    rep_tap = replica_tap(tap)
+    if replica:
+        prefix = "xpll."
+        blocks_lines = f"""Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb above
-+ {' '.join('vdd' if max(tap - 4, 0) >> bit & 1 else '0' for bit in range(4, -1, -1))} rep_out pll_top
-Crep_out rep_out 0 2f
++ rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 rep_out pll_top
+{counter_load()}"""
+    else:
+        prefix = ""
+        blocks_lines = f"""Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
++ {ngspice.tracking_pins()}
++ tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
++ rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r pll_core
+Xvco vdd 0 ib_vco vctrl vco_en band3 band2 band1 band0 vco_out vbn pll_vco
+Xdivider vdd 0 vco_out div_en p3 p2 p1 p0 fb pll_divider
+Xbuffer vdd 0 vco_out clk_out pll_buffer
+Cw_vco_out vco_out 0 {{0.5f*wire_scale}}
+Cw_vbn vbn 0 {{1f*wire_scale}}
+Cw_tap_r tap_r 0 {{0.5f*wire_scale}}"""
+    body = f"""
+{stimulus(corner, band, code, tap, ref_delay, pfd_rise, True, ref_rises, rep_tap)}
+Vvco_en vco_en 0 pwl(0 0 20p 0 40p {{vdd}})
+{blocks_lines}
 Cload clk_out 0 20f
 {comparator_load()}
-.ic v(xpll.vctrl)={vctrl_start:.6f} v(xpll.xcore.xfilter.zmid)={vctrl_start:.6f}
+.ic v({prefix}vctrl)={vctrl_start:.6f} v({prefix}xcore.xfilter.zmid)={vctrl_start:.6f}
 """
-    vectors = "v(xpll.xcore.ref) v(fb) v(xpll.vctrl) v(clk_out) i(vdd) v(xpll.vco_out)"
+    vectors = f"v({prefix}xcore.ref) v(fb) v({prefix}vctrl) v(clk_out) i(vdd) v({prefix}vco_out)"
+    if replica:
+        vectors += " v(rep_out)"
     control = f"tran 1p {stop:.6e} 0 {STEP}\nwrdata loop.txt {vectors}\n"
     return ngspice.deck("moiety-clock closed loop on transistors", corner, body, cells=TOP_CELLS,
-                        extra=["pll_divider", "pll_core", "pll_top"], control=control,
+                        extra=["pll_divider", "pll_core", *(["pll_top"] if replica else [])], control=control,
                         options=OPTIONS)
 
 
@@ -502,6 +547,44 @@ def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP):
     return float(feedback[0]), frequency, delay
 
 
+def replica_frequency(time_axis, rep_out, vdd, least=REPLICA_EDGES):
+    """Mean frequency of the prescaled replica over the run; a replica or prescaler that stops raises."""
+    try:
+        return measure.frequency(time_axis, rep_out, vdd / 2, skip=1, least=least)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"rep_out does not toggle through the check run, so the replica or its "
+                                       f"prescaler is stopped ({error})") from error
+
+
+def replica_power(corner, folder, band, vctrl, rep_tap):
+    """Power of the replica and its prescaler (W), the ring at vctrl and tap r's level on the replica.
+
+    The replica sits in pll_top on the one supply, so it is read from the oscillator bench's deck,
+    which gives the replica and the prescaler supplies of their own. The average runs over whole
+    prescaler periods (eight replica periods each).
+    """
+    stem = "replica"
+    level = tap_voltage(rep_tap, corner.vdd)
+    text = osc.band_deck(corner, band, [vctrl], stem, replica=True, replica_control="tap_r",
+                         extra=f"Vtap_r tap_src 0 {level:.6f}\nRtap_r tap_src tap_r 1k")
+    written = f"wrdata {stem}_0.dat v(out) i(Vring)"
+    if text.count(written) != 1:
+        raise ngspice.SimulationError("the oscillator deck's output line was not found")
+    text = text.replace(written, f"wrdata {stem}_0.dat v(rep_out) i(Vrep) i(Vpre)")
+    folder = Path(folder)
+    pfd.run_shunted(text, folder, stem)
+    time_axis, signals = ngspice.table(folder / f"{stem}_0.dat", ["rep_out", "replica", "prescaler"])
+    keep = np.concatenate(([True], np.diff(time_axis) > 0))
+    time_axis = time_axis[keep]
+    rises = measure.crossings(time_axis, signals["rep_out"][keep], corner.vdd / 2)
+    rises = rises[rises > osc.SETTLE_NS * 1e-9]
+    if rises.size < 9:
+        raise measure.MeasurementError(f"the replica gave {rises.size} edges after settling, nine needed")
+    begin, end = rises[0], rises[8 * ((rises.size - 1) // 8)]
+    current = sum(measure.average(time_axis, signals[name][keep], begin, end) for name in ("replica", "prescaler"))
+    return -corner.vdd * current
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -545,6 +628,7 @@ def main(argv=None):
             code = trim_code(kvco, i0_unit, corner)
             vlock = lock_point(curve, voltages, F_TARGET)
             tap = int(round((vlock / vdd - tap_voltage(0, 1.0)) / (tap_voltage(1, 1.0) - tap_voltage(0, 1.0))))
+            rep_tap = replica_tap(tap)
 
             # at the code: DC current, charge a cycle against the offset at the PFD's pins, and pump mismatch
             ngspice.announce(f"pump runs at code {code} beside the transistor runs", 110)
@@ -560,6 +644,7 @@ def main(argv=None):
             vcheck = vlock + (F_TARGET - ring_frequency) / kvco
             first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
                                                              columns)
+            replica_job = pool.submit(replica_power, corner, folder / "replica", band, vcheck, rep_tap)
 
             # settling run, ring and divider fitted, logic in co-simulation
             ngspice.announce("settling run, logic in co-simulation", 410)
@@ -614,7 +699,7 @@ def main(argv=None):
 
             # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
             # The source leads the first feedback edge by the settled error and the reference path's delay,
-            # so the run starts where the settling run ended.
+            # so the run starts where the settling run ended. The replica runs here and nowhere else.
             ngspice.announce("check run on transistors", 300)
             lead = first - static - path_delay
             lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
@@ -622,8 +707,10 @@ def main(argv=None):
             check_stop = first + CHECK_CYCLES * T_REF + STEP_AFTER
             time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vcheck, check_stop,
                                                           pfd_rise=first - 1e-9,
-                                                          ref_rises=np.concatenate((lock_rises, step_rises))),
-                                          folder / "check", "check", columns)
+                                                          ref_rises=np.concatenate((lock_rises, step_rises)),
+                                                          replica=True),
+                                          folder / "check", "check", [*columns, "rep_out"])
+            rep_frequency = replica_frequency(time_axis, signals["rep_out"], vdd)
             reference = edges(time_axis, signals["ref"], vdd)
             feedback = edges(time_axis, signals["fb"], vdd)
             ring = edges(time_axis, signals["ring"], vdd)
@@ -641,6 +728,8 @@ def main(argv=None):
             begin, end = reference[spur_first], reference[spur_last]
             power = -vdd * measure.average(time_axis, signals["supply"], begin, end)
             spur = measure.tone_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
+            spur_other = measure.spur_other_dbc(time_axis, signals["out"], F_REF, ring_frequency, begin, end)
+            replica_share = replica_job.result()
             i0 = float(current_job.result()[1][0, 0, 0])
             sigma = sigma_job.result()
     finally:
@@ -686,7 +775,11 @@ def main(argv=None):
         "spur_first_cycle": spur_first,
         "spur_last_cycle": spur_last,
         "spur_dbc": spur,
+        "spur_other_dbc": spur_other,
         "spur_ripple_dbc": ripple_spur,
+        "rep_tap": rep_tap,
+        "rep_out_mhz": rep_frequency / 1e6,
+        "replica_power_mw": replica_share * 1e3,
         "comparator_judged_cycles": judged,
         "comparator_wrong_cycles": wrong,
         "power_mw": (power + logic_power) * 1e3,
@@ -698,6 +791,8 @@ def main(argv=None):
           f"average, decision high in {high} of {LOCK_CYCLES - 1} cycles")
     print(f"# power: analog {power * 1e3:.4g} mW (schematic, this corner), logic {logic_power * 1e3:.4g} mW "
           f"(layout, typical corner, {flow.POWER_FILE.relative_to(flow.ROOT)})")
+    print(f"# replica and prescaler at tap {rep_tap}: {replica_share * 1e3:.4g} mW of the analog power, from a run "
+          f"of the oscillator bench's deck at the check run's vctrl (schematic, this corner)")
     ngspice.print_figures(figures)
     if arguments.plot:
         plot(arguments.plot, settling_reference - origin, settling_errors, settling_time - origin, settling_vctrl,

@@ -75,11 +75,8 @@ def average(time, signal, start, stop):
     return np.trapezoid(values, grid) / (stop - start)
 
 
-def tone_dbc(time, signal, offset, carrier, start, stop, points=1 << 16):
-    """Level of the sidebands at carrier ± offset against the carrier, in dBc, from a windowed FFT.
-
-    The window is cut to a whole number of offset periods, ending at stop, so the sidebands fall on bins.
-    """
+def _windowed_spectrum(time, signal, offset, start, stop, points):
+    """Blackman-windowed magnitude spectrum over whole offset periods ending at stop, and its bins."""
     time, signal = _checked(time, signal)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"window {start:g} to {stop:g} lies outside the run ({time[0]:g} to {time[-1]:g})")
@@ -90,9 +87,16 @@ def tone_dbc(time, signal, offset, carrier, start, stop, points=1 << 16):
     grid = np.linspace(start, stop, points, endpoint=False)
     samples = np.interp(grid, time, signal)
     samples = samples - samples.mean()
-    window = np.blackman(points)
-    spectrum = np.abs(np.fft.rfft(samples * window))
-    bins = np.fft.rfftfreq(points, grid[1] - grid[0])
+    spectrum = np.abs(np.fft.rfft(samples * np.blackman(points)))
+    return spectrum, np.fft.rfftfreq(points, grid[1] - grid[0]), periods
+
+
+def tone_dbc(time, signal, offset, carrier, start, stop, points=1 << 16):
+    """Level of the sidebands at carrier ± offset against the carrier, in dBc, from a windowed FFT.
+
+    The window is cut to a whole number of offset periods, ending at stop, so the sidebands fall on bins.
+    """
+    spectrum, bins, _ = _windowed_spectrum(time, signal, offset, start, stop, points)
 
     def peak(frequency):
         # one bin either side, so the carrier's main lobe (three bins) stays out of the sideband
@@ -106,3 +110,25 @@ def tone_dbc(time, signal, offset, carrier, start, stop, points=1 << 16):
         raise MeasurementError("no carrier in the spectrum")
     side = max(peak(carrier - offset), peak(carrier + offset))
     return 20 * np.log10(max(side, 1e-30) / main)
+
+
+def spur_other_dbc(time, signal, offset, carrier, start, stop, points=1 << 16, lobe=3):
+    """Largest spur between carrier - offset and carrier + offset that is neither the carrier nor a sideband, in dBc.
+
+    The window is the one of tone_dbc. Bins closer than lobe (the Blackman main lobe's half-width) to
+    the carrier's peak bin or to either sideband are left out, so what remains is spurs at other offsets.
+    """
+    spectrum, bins, periods = _windowed_spectrum(time, signal, offset, start, stop, points)
+    step = bins[1] - bins[0]
+    guess = int(round(carrier / step))
+    if not (lobe <= guess - periods and guess + periods + lobe < bins.size):
+        raise MeasurementError(f"{carrier:g} Hz and its sidebands lie outside the spectrum")
+    center = guess - 1 + int(np.argmax(spectrum[guess - 1:guess + 2]))
+    main = spectrum[center]
+    if main <= 0:
+        raise MeasurementError("no carrier in the spectrum")
+    away = np.arange(lobe, periods - lobe + 1)
+    if away.size == 0:
+        raise MeasurementError(f"{periods} offset periods leave no bin between the carrier and its sidebands")
+    other = max(spectrum[center - away].max(), spectrum[center + away].max())
+    return 20 * np.log10(max(other, 1e-30) / main)

@@ -167,7 +167,7 @@ Cw_pre_load pre_load 0 {{0.15f*wire_scale}}
 
 
 def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=None, code=ngspice.TRACK_NOMINAL,
-              replica=False):
+              replica=False, replica_control="vctrl"):
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = corner.vdd
     cells = ["pll_bias", "pll_trkdac", "pll_vco", "pll_buffer", "pll_div23_tspc"]
@@ -175,7 +175,7 @@ def band_deck(corner, band, voltages, stem, extra="", codes=None, supply_step=No
         if supply_step is not None:
             raise BandError("the replica runs on a steady supply")
         cells += ["pll_vco_rep", "pll_prescale"]
-        extra = replica_lines() + extra
+        extra = replica_lines(replica_control) + extra
     supply, stop = f"{vdd:g}", STOP_NS + 0.12 * band
     if supply_step is not None:
         supply = f"pwl(0 {vdd:g} {STEP_AT_NS:g}n {vdd:g} {STEP_AT_NS + STEP_EDGE_NS:g}n {vdd + supply_step:g})"

@@ -200,3 +200,74 @@ def test_average_power_refuses_a_reversed_supply():
         comp.average_power(time, np.full_like(time, 50e-6), VDD, 1e-9, 5e-9)
     with pytest.raises(MeasurementError):
         comp.average_power(time, np.full_like(time, -50e-6), 0.0, 1e-9, 5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Tap r switching
+# ----------------------------------------------------------------------------
+
+def select_levels(lines, name, times):
+    """Each select bit of tap r, MSB first, as 0 or 1 at the given times, from the deck's lines."""
+    found = []
+    for bit in range(4, -1, -1):
+        node = f"{name}_{bit}"
+        tie = [line for line in lines if line.startswith(f"R{node} ")]
+        if tie:
+            found.append([int(tie[0].split()[2] == "high")] * len(times))
+            continue
+        (source,) = [line for line in lines if line.startswith(f"V{node} ")]
+        values = [float(item) if "vdd" not in item else float(item.strip("{}").split("*")[0])
+                  for item in source[source.index("(") + 1:-1].split()]
+        points = np.array(values).reshape(-1, 2)
+        # the kit inverter after the source gives the select
+        found.append([1 - int(round(np.interp(time, points[:, 0], points[:, 1]))) for time in times])
+    return [int("".join(str(levels[index]) for levels in found), 2) for index in range(len(times))]
+
+
+def test_tap_r_moves_between_four_under_and_four_over_before_each_edge():
+    lines, ports = comp.tap_r_selects(16, "r", 3, 0)
+    assert ports == "r_4 r_3 r_2 r_1 r_0"
+    edges = comp.FIRST_EDGE + comp.PERIOD * np.arange(3)
+    before = edges - comp.SWITCH_LEAD - 2 * comp.EDGE
+    after = edges - comp.SWITCH_LEAD + comp.EDGE
+    assert select_levels(lines, "r", before) == [12, 20, 12]
+    assert select_levels(lines, "r", after) == [20, 12, 20]
+    other, _ = comp.tap_r_selects(16, "r", 3, 1)
+    assert select_levels(other, "r", after) == [12, 20, 12]
+
+
+def test_tap_r_stays_on_the_string_at_its_ends():
+    assert comp.rep_taps(2) == (0, 6)
+    assert comp.rep_taps(29) == (25, 31)
+    lines, _ = comp.tap_r_selects(29, "r", 2, 0)
+    assert select_levels(lines, "r", comp.FIRST_EDGE + comp.PERIOD * np.arange(2)) == [31, 25]
+
+
+def tap_record(kick, at=1e-9, start=0.0, stop=4e-9, points=4001):
+    time = np.linspace(start, stop, points)
+    return time, 0.35 + np.where(time > at, kick * np.exp(-(time - at) / 0.5e-9) * (time - at) / 0.5e-9, 0.0)
+
+
+def test_switching_kick_known_answer_and_sign():
+    held = tap_record(0.0)
+    assert comp.switching_kick(held, tap_record(1e-3), 0.5e-9) == pytest.approx(1e-3 / np.e, rel=1e-3)
+    assert comp.switching_kick(held, tap_record(-2e-3), 0.5e-9) == pytest.approx(2e-3 / np.e, rel=1e-3)
+
+
+def test_switching_kick_ignores_what_comes_before_start():
+    held = tap_record(0.0)
+    switched = tap_record(1e-3)
+    early = (switched[0], switched[1] + np.where(switched[0] < 0.4e-9, 5e-3, 0.0))
+    assert comp.switching_kick(held, early, 0.5e-9) == pytest.approx(1e-3 / np.e, rel=1e-3)
+
+
+def test_switching_kick_refuses_records_that_do_not_overlap_or_are_garbled():
+    held = tap_record(0.0, stop=2e-9)
+    with pytest.raises(MeasurementError):
+        comp.switching_kick(held, tap_record(1e-3), 0.5e-9)
+    time, tap = tap_record(1e-3)
+    tap[100] = np.nan
+    with pytest.raises(MeasurementError):
+        comp.switching_kick(tap_record(0.0), (time, tap), 0.5e-9)
+    with pytest.raises(MeasurementError):
+        comp.switching_kick(tap_record(0.0), tap_record(1e-3), 5e-9)

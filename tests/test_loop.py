@@ -437,3 +437,61 @@ def test_comparator_decisions_of_a_garbled_record_raise():
         loop.comparator_errors(time_axis, above, difference, reference[::-1], 0.7)
     with pytest.raises(MeasurementError):
         loop.comparator_errors(time_axis, above, difference, reference[:1], 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Replica in the check run
+# ----------------------------------------------------------------------------
+
+def corner():
+    from benches import ngspice
+    return ngspice.current_corner("tt_0p70V_25C")
+
+
+def test_tap_r_sits_four_under_the_stored_tap_and_on_the_string():
+    assert loop.replica_tap(16) == 12
+    assert loop.replica_tap(4) == 0
+    with pytest.raises(MeasurementError):
+        loop.replica_tap(3)
+
+
+def test_only_the_check_deck_runs_the_replica():
+    check = loop.transistor_deck(corner(), 5, 29, 17, 0.35, 1e-9, replica=True)
+    open_loop = loop.transistor_deck(corner(), 5, 29, 17, 0.35, 1e-9)
+    assert "pll_top" in check and "v(rep_out)" in check and "Nrep_load_p rep_load rep_out" in check
+    assert "pll_top" not in open_loop
+    assert "Xrep" not in open_loop and "rep_out" not in open_loop
+    # tap r at 13, binary 01101, in both decks
+    for deck in (check, open_loop):
+        assert [f"Vrep_sel{bit} rep_sel{bit} 0 {{{level}*vdd}}" in deck
+                for bit, level in enumerate([1, 0, 1, 1, 0])] == [True] * 5
+
+
+def prescaled(frequency_hz, span=40e-9, vdd=0.7, step=2.5e-12):
+    time_axis = np.arange(0, span, step)
+    return time_axis, np.where((time_axis * frequency_hz) % 1 < 0.5, vdd, 0.0)
+
+
+def test_replica_frequency_known_answer():
+    time_axis, signal = prescaled(925e6)
+    assert loop.replica_frequency(time_axis, signal, 0.7) == pytest.approx(925e6, rel=2e-3)
+    time_axis, signal = prescaled(462.5e6)
+    assert loop.replica_frequency(time_axis, signal, 0.7) == pytest.approx(462.5e6, rel=2e-3)
+
+
+def test_a_stopped_replica_fails_the_bench():
+    time_axis, _ = prescaled(925e6)
+    with pytest.raises(MeasurementError, match="rep_out does not toggle"):
+        loop.replica_frequency(time_axis, np.full_like(time_axis, 0.7), 0.7)
+    time_axis, signal = prescaled(925e6, span=8e-9)
+    with pytest.raises(MeasurementError, match="rep_out does not toggle"):
+        loop.replica_frequency(time_axis, signal, 0.7)
+
+
+def test_replica_frequency_of_a_garbled_record_raises():
+    time_axis, signal = prescaled(925e6)
+    signal[500] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.replica_frequency(time_axis, signal, 0.7)
+    with pytest.raises(MeasurementError):
+        loop.replica_frequency(time_axis[:-1], signal[1:] * 0, 0.7)

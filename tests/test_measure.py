@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from benches.measure import MeasurementError, average, crossings, frequency, phase_errors, tone_dbc
+from benches.measure import (MeasurementError, average, crossings, frequency, phase_errors, spur_other_dbc,
+                             tone_dbc)
 
 F_OUT = 7.75e9
 
@@ -199,6 +200,82 @@ def test_tone_window_outside_the_run_raises():
     time, signal = sampled(lambda t: np.cos(2 * np.pi * CARRIER * t))
     with pytest.raises(MeasurementError):
         tone_dbc(time, signal, OFFSET, CARRIER, SPAN / 2, 2 * SPAN)
+
+
+# ----------------------------------------------------------------------------
+# spur_other_dbc
+# ----------------------------------------------------------------------------
+
+HELD = 8 / OFFSET          # the loop bench's window, eight reference cycles
+
+
+def carrier_with(tones, span=HELD, carrier=F_OUT):
+    """A carrier and tones given as (offset, dBc) pairs, sampled 40 times a carrier cycle."""
+    time = np.arange(int(span * carrier * 40) + 1) / (carrier * 40)
+    signal = np.cos(2 * np.pi * carrier * time)
+    for offset, level in tones:
+        signal = signal + 10 ** (level / 20) * np.cos(2 * np.pi * (carrier + offset) * time + 0.3)
+    return time, signal
+
+
+def test_other_spur_at_a_non_harmonic_offset():
+    time, signal = carrier_with([(150e6, -30)])
+    assert spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD) == pytest.approx(-30, abs=1)
+
+
+def test_other_spur_below_the_carrier():
+    time, signal = carrier_with([(-150e6, -42)])
+    assert spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD) == pytest.approx(-42, abs=1)
+
+
+def test_tone_on_a_reference_sideband_is_not_counted():
+    time, signal = carrier_with([(OFFSET, -30)])
+    assert spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD) < -70
+    assert tone_dbc(time, signal, OFFSET, F_OUT, 0, HELD) == pytest.approx(-30, abs=1)
+
+
+def test_other_spur_beside_a_larger_sideband():
+    time, signal = carrier_with([(-OFFSET, -20), (150e6, -40)])
+    assert spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD) == pytest.approx(-40, abs=1)
+
+
+@pytest.mark.parametrize("lower, upper", [(-35, -45), (-45, -35)])
+def test_larger_other_spur_is_taken_in_both_orders(lower, upper):
+    span = 40 / OFFSET
+    time, signal = carrier_with([(-150e6, lower), (100e6, upper)], span=span)
+    assert spur_other_dbc(time, signal, OFFSET, F_OUT, 0, span) == pytest.approx(-35, abs=1)
+
+
+def test_other_spur_window_too_short_raises():
+    time, signal = carrier_with([(150e6, -30)])
+    with pytest.raises(MeasurementError):
+        spur_other_dbc(time, signal, OFFSET, F_OUT, HELD - 7 / OFFSET, HELD)
+
+
+def test_other_spur_without_a_carrier_raises():
+    time, _ = carrier_with([])
+    with pytest.raises(MeasurementError):
+        spur_other_dbc(time, np.zeros_like(time), OFFSET, F_OUT, 0, HELD)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short"])
+def test_other_spur_of_a_garbled_signal_raises(garble):
+    time, signal = carrier_with([(150e6, -30)])
+    assert spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD) == pytest.approx(-30, abs=1)
+    if garble == "nan":
+        signal[len(signal) // 2] = np.nan
+    elif garble == "backwards":
+        time[100], time[101] = time[101], time[100]
+    else:
+        signal = signal[:-1]
+    with pytest.raises(MeasurementError):
+        spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD)
+
+
+def test_other_spur_with_the_carrier_off_the_spectrum_raises():
+    time, signal = carrier_with([])
+    with pytest.raises(MeasurementError):
+        spur_other_dbc(time, signal, OFFSET, F_OUT, 0, HELD, points=1 << 8)
 
 
 # ----------------------------------------------------------------------------
