@@ -133,6 +133,25 @@ def decision_times(time, clock, output, level, expected):
     return np.array(delays), wrong
 
 
+def slowest_decision(copies, overdrive, plan=DECISIONS):
+    """Longest delay of the right decisions at one overdrive, over copies of (delays, wrong cycles, ...).
+
+    A wrong decision has no output edge and is counted apart, so it is not timed; a right one
+    without an edge, or an overdrive with no right decision at all, raises.
+    """
+    delays = []
+    for delays_of_copy, wrong, *_ in copies:
+        if len(delays_of_copy) != len(plan) - 1:
+            raise measure.MeasurementError(f"{len(delays_of_copy)} delays for {len(plan) - 1} timed cycles")
+        delays += [delays_of_copy[cycle - 1] for cycle in range(1, len(plan))
+                   if plan[cycle][0] == overdrive and cycle not in wrong]
+    if not delays:
+        raise measure.MeasurementError(f"no right decision at {overdrive * 1e3:g} mV to time")
+    if not np.all(np.isfinite(delays)):
+        raise measure.MeasurementError(f"a right decision at {overdrive * 1e3:g} mV has no output edge")
+    return float(np.max(delays))
+
+
 def largest_magnitude(values):
     """The value of largest magnitude, sign kept."""
     values = np.asarray(list(values), dtype=float)
@@ -572,11 +591,7 @@ def measure_all(corner, folder, seeds):
     decided = decision_run(corner, folder, levels, trips)
     print(f"# cpu after the decision run: {cpu_seconds():.1f} s")
     for label, overdrive in (("1mv", OVERDRIVES[0]), ("0p1mv", OVERDRIVES[1])):
-        timed = [cycle - 1 for cycle in range(1, len(DECISIONS)) if DECISIONS[cycle][0] == overdrive]
-        delays = np.concatenate([item[0][timed] for item in decided.values()])
-        if np.any(~np.isfinite(delays)):
-            raise measure.MeasurementError(f"an output edge is missing at {label}")
-        figures[f"decision_ns_{label}"] = float(np.max(delays)) * 1e9
+        figures[f"decision_ns_{label}"] = slowest_decision(decided.values(), overdrive) * 1e9
     figures["wrong_decisions"] = sum(len(item[1]) for item in decided.values())
     for phase in (0, 1):
         figures[f"wrong_decisions_phase{phase}"] = sum(len(item[1]) for key, item in decided.items() if key[1] == phase)

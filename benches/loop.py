@@ -699,7 +699,7 @@ def main(argv=None):
 
             # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
             # The source leads the first feedback edge by the settled error and the reference path's delay,
-            # so the run starts where the settling run ended. The replica runs here and nowhere else.
+            # so the run starts where the settling run ended. Of the transistor runs only this one holds the replica.
             ngspice.announce("check run on transistors", 300)
             lead = first - static - path_delay
             lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF

@@ -271,3 +271,24 @@ def test_switching_kick_refuses_records_that_do_not_overlap_or_are_garbled():
         comp.switching_kick(tap_record(0.0), (time, tap), 0.5e-9)
     with pytest.raises(MeasurementError):
         comp.switching_kick(tap_record(0.0), tap_record(1e-3), 5e-9)
+
+
+def test_slowest_decision_times_only_the_right_ones():
+    plan = comp.DECISIONS
+    right = (np.array([0.7, 0.8, 0.75, 0.9, 0.85, 0.72]) * 1e-9, [])
+    missed = (np.array([0.7, 0.8, 0.75, np.nan, 0.85, 0.95]) * 1e-9, [4])
+    assert comp.slowest_decision([right, missed], 0.1e-3, plan) == pytest.approx(0.95e-9)
+    assert comp.slowest_decision([missed, right], 0.1e-3, plan) == pytest.approx(0.95e-9)
+    assert comp.slowest_decision([right, missed], 1e-3, plan) == pytest.approx(0.8e-9)
+
+
+def test_slowest_decision_refuses_a_right_decision_without_an_edge():
+    plan = comp.DECISIONS
+    lost = (np.array([0.7, np.nan, 0.75, 0.9, 0.85, 0.72]) * 1e-9, [])
+    with pytest.raises(MeasurementError):
+        comp.slowest_decision([lost], 1e-3, plan)
+    every = (np.full(6, np.nan), [1, 2, 3, 4, 5, 6])
+    with pytest.raises(MeasurementError):
+        comp.slowest_decision([every], 1e-3, plan)
+    with pytest.raises(MeasurementError):
+        comp.slowest_decision([(np.ones(5) * 1e-9, [])], 1e-3, plan)
