@@ -136,15 +136,16 @@ def decision_times(time, clock, output, level, expected):
 def slowest_decision(copies, overdrive, plan=DECISIONS):
     """Longest delay of the right decisions at one overdrive, over copies of (delays, wrong cycles, ...).
 
-    A wrong decision has no output edge and is counted apart, so it is not timed; a right one
-    without an edge, or an overdrive with no right decision at all, raises.
+    A wrong decision is counted apart and not timed, nor is the one after it, which leaves the
+    output where it already is. A right one after a right one without an edge, or an overdrive with
+    nothing left to time, raises.
     """
     delays = []
     for delays_of_copy, wrong, *_ in copies:
         if len(delays_of_copy) != len(plan) - 1:
             raise measure.MeasurementError(f"{len(delays_of_copy)} delays for {len(plan) - 1} timed cycles")
         delays += [delays_of_copy[cycle - 1] for cycle in range(1, len(plan))
-                   if plan[cycle][0] == overdrive and cycle not in wrong]
+                   if plan[cycle][0] == overdrive and cycle not in wrong and cycle - 1 not in wrong]
     if not delays:
         raise measure.MeasurementError(f"no right decision at {overdrive * 1e3:g} mV to time")
     if not np.all(np.isfinite(delays)):

@@ -282,6 +282,14 @@ def test_slowest_decision_times_only_the_right_ones():
     assert comp.slowest_decision([right, missed], 1e-3, plan) == pytest.approx(0.8e-9)
 
 
+def test_slowest_decision_skips_the_cycle_after_a_wrong_one():
+    plan = comp.DECISIONS
+    # the set-up cycle came out wrong, so the output already sat where the first timed cycle asks
+    first_wrong = (np.array([np.nan, 0.8, 0.75, 0.9, 0.85, 0.72]) * 1e-9, [0])
+    assert comp.slowest_decision([first_wrong], 1e-3, plan) == pytest.approx(0.8e-9)
+    assert comp.slowest_decision([first_wrong], 0.1e-3, plan) == pytest.approx(0.9e-9)
+
+
 def test_slowest_decision_refuses_a_right_decision_without_an_edge():
     plan = comp.DECISIONS
     lost = (np.array([0.7, np.nan, 0.75, 0.9, 0.85, 0.72]) * 1e-9, [])
