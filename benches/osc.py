@@ -151,19 +151,19 @@ def local_slope(curve, frequency, vdd):
 # Decks
 # ----------------------------------------------------------------------------
 
-def replica_lines():
+def replica_lines(control="vctrl"):
     """The replica on the ring's vbn and band code with its prescaler and the logic's input pin, on
     supplies of their own (Vrep, Vpre) so that their currents read apart from the ring's."""
-    return """
+    return f"""
 * replica, prescaler and the counter's clock pin
-Vrep vdd_rep 0 {vdd}
-Vpre vdd_pre 0 {vdd}
-Xrep vdd_rep 0 vbn vctrl en band3 band2 band1 band0 rep_out pll_vco_rep
+Vrep vdd_rep 0 {{vdd}}
+Vpre vdd_pre 0 {{vdd}}
+Xrep vdd_rep 0 vbn {control} en band3 band2 band1 band0 rep_out pll_vco_rep
 Xpre vdd_pre 0 rep_out en pre_out pll_prescale
 Npre_load_p pre_load pre_out vdd_load vdd_load pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
 Npre_load_n pre_load pre_out 0 0 nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u
-Cw_vbn_rep vbn 0 {1f*wire_scale}
-Cw_pre_load pre_load 0 {0.15f*wire_scale}
+Cw_vbn_rep vbn 0 {{1f*wire_scale}}
+Cw_pre_load pre_load 0 {{0.15f*wire_scale}}
 """
 
 

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import blocks, loop, ngspice, osc
+from benches import blocks, loop, measure, ngspice, osc
 from benches.osc import BandError
 
 CORNER = ngspice.Corner("tt_0p70V_25C", "tt", 0.70, 25.0)
@@ -172,13 +172,15 @@ def test_staircase_returns_ring_and_replica_from_the_same_windows(monkeypatch, t
 
 
 def test_loop_deck_ties_tap_r_four_below_the_stored_tap():
-    text = loop.transistor_deck(CORNER, 4, 60, 14, 0.36, 1e-9)
-    line = next(line for line in text.splitlines() if line.endswith(" rep_out pll_top"))
+    def levels(text):
+        return [next(line.split()[3] for line in text.splitlines() if line.startswith(f"Vrep_sel{bit} "))
+                for bit in (4, 3, 2, 1, 0)]
+
     # tap 10 = 01010, most significant bit first
-    assert line.split()[1:6] == ["0", "vdd", "0", "vdd", "0"]
-    assert "Crep_out rep_out 0 2f" in text
-    low = loop.transistor_deck(CORNER, 4, 60, 2, 0.36, 1e-9)
-    assert next(line for line in low.splitlines() if line.endswith(" rep_out pll_top")).split()[1:6] == ["0"] * 5
+    assert levels(loop.transistor_deck(CORNER, 4, 60, 14, 0.36, 1e-9)) == [
+        "{0*vdd}", "{1*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}"]
+    with pytest.raises(measure.MeasurementError):
+        loop.transistor_deck(CORNER, 4, 60, 2, 0.36, 1e-9)
 
 
 def test_every_deck_with_the_replica_lists_its_cells():
