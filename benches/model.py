@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from benches import blocks, measure, ngspice, noise, pump
@@ -194,6 +195,24 @@ class Ring:
         rows = self._run(groups, "local")
         return {centre: list((np.array(rows[2 * index][1:]) + np.array(rows[2 * index + 1][1:][::-1])) / 2)
                 for index, centre in enumerate(centres)}
+
+    def windows(self, band, windows):
+        """Frequencies at every tap of each window, {tap: Hz}, from one deck of one-tap steps upwards.
+
+        Each window is entered from the tap below it, and that step's reading is dropped, so that
+        every kept tap follows the same one-tap step.
+        """
+        steps, kept = [], []
+        for window in windows:
+            taps = list(window)
+            if not taps or taps != list(range(taps[0], taps[-1] + 1)) or taps[0] < 1 or taps[-1] > calibration.LAST_TAP:
+                raise BenchError(f"tap window {taps} is not a run of taps above tap 0")
+            steps.append((band, taps[0] - 1))
+            for tap in taps:
+                kept.append(len(steps))
+                steps.append((band, tap))
+        row = self._run([steps], "ends")[0]
+        return {steps[index][1]: row[index] for index in kept}
 
     def counter(self, ratio):
         def counted(band, tap, cycles):
@@ -421,13 +440,22 @@ DRIFT_SUPPLIES     = (0.665, 0.735)
 LOCK_TAPS          = (calibration.STORE_LOW, calibration.STORE_HIGH)
 TRACKING_TAPS      = (calibration.STORE_LOW, calibration.MIDDLE_TAP, calibration.STORE_HIGH)
 
-# The drift runs cover stored taps 8 to 24 and the replica's chords at s - 4 and s + 4, so taps 4
-# to 28. They keep a 4-tap spacing because the pushing and the DAC's answer bend with vctrl. On
-# this bench's earlier runs at tt (schematic, taps 0, 4, 8, 16, 24, 28 and 31, codes 64 and 511
-# at the four corners of the square) a PCHIP with tap 4 left out read the answer up to 0.12% of f
-# off there, 3% of the chord of taps 4 to 12, and moved the answer's part of KVCO by up to 31%
-# of KVCO. With tap 4 left out of the stored pushing tables KVCO at tap 4 moved by up to 11% (ff).
-DRIFT_TAPS         = (4, 8, 12, 16, 20, 24, 28)
+# The drift runs reach every voltage that the model reads over the square: the replica's chords of
+# stored taps 8 to 24 at s - 4 and s + 4, from tap 4 at 0.665 V to tap 28 at 0.735 V, with one tap
+# more at each end for the slope there and for the replica's offset. Runs at the corner's own taps
+# 4 to 28 left tap 4 at 0.665 V below the first and tap 28 at 0.735 V above the last, and the
+# extrapolated tables put the replica's chord off by up to 4.3% at tap 8 and 7.7% at tap 24 (tt,
+# against schematic staircases one tap apart). The pushing and the DAC's answer bend with vctrl, so
+# eight runs keep about the former 4-tap spacing (53 mV, 4.1 taps at tt). On this bench's earlier
+# runs at tt (schematic, taps 0, 4, 8, 16, 24, 28 and 31, codes 64 and 511 at the four corners of
+# the square) a PCHIP with tap 4 left out read the answer up to 0.12% of f off there, 3% of the
+# chord of taps 4 to 12, and moved the answer's part of KVCO by up to 31% of KVCO.
+DRIFT_REACH        = (calibration.STORE_LOW - tracker.REPLICA_HALF - 1,
+                      calibration.STORE_HIGH + tracker.REPLICA_HALF + 1)
+DRIFT_RUNS         = 8
+DRIFT_VOLTAGES     = tuple(float(value) for value in np.linspace(plant.tap_voltage(DRIFT_REACH[0], DRIFT_SUPPLIES[0]),
+                                                                 plant.tap_voltage(DRIFT_REACH[1], DRIFT_SUPPLIES[1]),
+                                                                 DRIFT_RUNS))
 
 # Pushing is a ratio of runs with equal steps, so most of a step's settling cancels in it. In this
 # bench at tt (schematic), a 1 ns window in place of 2 ns moved the supply pushing by -0.03% and
@@ -442,7 +470,6 @@ PUSH_WINDOW_NS     = 1.0
 # Below the nominal code the ring slows to 5.2 GHz at tap 4 (code 64 at 0.665 V and -40 C, tt),
 # where 1 ns holds five edges at most, so those runs take a 1.5 ns window.
 DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
-CODE_TAPS          = DRIFT_TAPS
 SLOW_WINDOW_NS     = 1.5
 
 # Three sigma of the replica's control offset against the ring's (5.3 mV, the architecture's
@@ -458,12 +485,12 @@ def drift_conditions(corner):
 
 def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=blocks.STAIRCASE_STEP_PS,
             replica=False):
-    """Frequency ratio of each drift condition to the corner, at the corner's voltages of DRIFT_TAPS.
+    """Frequency ratio of each drift condition to the corner at DRIFT_VOLTAGES.
 
     Also returns the corner's own frequencies at those taps. With replica the decks at the drift
     conditions carry the replica, and its ratios to their geometric mean and that mean follow.
     """
-    voltages = [plant.tap_voltage(tap, corner.vdd) for tap in DRIFT_TAPS]
+    voltages = list(DRIFT_VOLTAGES)
     conditions = [corner] + drift_conditions(corner)
     steps = [(band, voltage) for voltage in voltages]
 
@@ -492,19 +519,28 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, ste
     return np.array(voltages), pushes, nominal, replica_pushes, mean
 
 
+def pushing_at(voltages, pushes, voltage):
+    """Each condition's pushing ratio at voltage, from a PCHIP of its log through the runs."""
+    voltages = np.asarray(voltages, dtype=float)
+    if not voltages[0] <= voltage <= voltages[-1]:
+        raise BenchError(f"{voltage:.4f} V lies outside the pushing runs, {voltages[0]:.4f} to {voltages[-1]:.4f} V")
+    return {condition: float(np.exp(PchipInterpolator(voltages, np.log(ratio))(voltage)))
+            for condition, ratio in pushes.items()}
+
+
 def response_runs(corner, codes=DRIFT_CODES):
     """(condition, code) of every staircase with the tracking DAC off its nominal code."""
     return [(condition, code) for condition in drift_conditions(corner) for code in codes]
 
 
 def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAIRCASE_STEP_PS, replica=False):
-    """The ring's frequencies at CODE_TAPS at a drift condition with the tracking DAC at code, and
+    """The ring's frequencies at DRIFT_VOLTAGES at a drift condition with the tracking DAC at code, and
     with replica the replica's beside them.
 
     The staircase runs on the pushing runs' voltages, so that its ratio to the pushing run of the
     same condition is the ring's answer to the code alone.
     """
-    steps = [(band, plant.tap_voltage(tap, corner.vdd)) for tap in CODE_TAPS]
+    steps = [(band, voltage) for voltage in DRIFT_VOLTAGES]
     window_ns = PUSH_WINDOW_NS if code > ngspice.TRACK_NOMINAL else SLOW_WINDOW_NS
     stem = f"trk_{condition.temp:g}C_{condition.vdd:g}V_{code}".replace(".", "p").replace("-", "m")
     folder = Path(folder) / "drift"
@@ -522,15 +558,46 @@ def tracking_responses(corner, folder, band, workers=WORKERS, replica=False):
     return dict(zip(runs, rows))
 
 
-def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses):
+def end_windows(corner, taps=LOCK_TAPS, supplies=DRIFT_SUPPLIES):
+    """Runs of the corner's taps that hold each of taps at every supply of the square, with one tap
+    more on either side, since a PCHIP's slope between two points also rests on their neighbours."""
+    step = plant.tap_voltage(1, corner.vdd) - plant.tap_voltage(0, corner.vdd)
+    found = []
+    for tap in taps:
+        positions = [round((plant.tap_voltage(tap, vdd) - plant.tap_voltage(0, corner.vdd)) / step, 6)
+                     for vdd in supplies]
+        found.append(range(max(1, math.floor(min(positions)) - 1),
+                           min(calibration.LAST_TAP, math.ceil(max(positions)) + 1) + 1))
+    return found
+
+
+def band_curve(corner, ring, band, push_voltages, nominal, windows=None):
+    """Voltages and frequencies of the band's curve at the corner, from every run of it there.
+
+    The windows' one-tap runs replace the others at their taps, because the calibration's readings
+    follow steps of 4 to 16 taps and settle differently. A pushing run at the corner joins only at
+    least one tap from every ring run, because two decks' readings a fraction of a tap apart would
+    put a false slope between them.
+    """
+    found = {tap: value for (item, tap), value in ring.frequencies.items() if item == band}
+    found.update(windows or {})
+    points = {plant.tap_voltage(tap, corner.vdd): float(value) for tap, value in found.items()}
+    step = plant.tap_voltage(1, corner.vdd) - plant.tap_voltage(0, corner.vdd)
+    taken = list(points)
+    for voltage, value in zip(push_voltages, nominal):
+        if all(abs(voltage - item) > step * (1 - 1e-6) for item in taken):
+            points[float(voltage)] = float(value)
+    voltages = sorted(points)
+    return voltages, [points[voltage] for voltage in voltages]
+
+
+def square_ring(corner, ring, band, push_voltages, pushes, nominal, responses, windows=None):
     """The model's ring over the drift square from the measured runs.
 
-    The band's curve comes from every run of it at the corner, and each condition's answer to the
-    DAC from its runs at the codes over its pushing run.
+    The band's curve is band_curve's, and each condition's answer to the DAC comes from its runs at
+    the codes over its pushing run.
     """
-    points = sorted((plant.tap_voltage(tap, corner.vdd), value) for (item, tap), value in ring.frequencies.items()
-                    if item == band)
-    voltages, frequencies = zip(*points)
+    voltages, frequencies = band_curve(corner, ring, band, push_voltages, nominal, windows)
     return _square(middle_frequencies(ring), band, voltages, frequencies, push_voltages, pushes, nominal, responses)
 
 
@@ -546,20 +613,19 @@ def middle_frequencies(ring):
 
 def _square(middles, band, voltages, frequencies, push_voltages, pushes, nominal, responses):
     square = {}
-    columns = [DRIFT_TAPS.index(tap) for tap in CODE_TAPS]
     for condition, push in pushes.items():
-        row = (np.asarray(push) * np.asarray(nominal))[columns]
+        row = np.asarray(push) * np.asarray(nominal)
         codes = {}
         for (item, code), found in responses.items():
             if item == condition:
                 found = np.asarray(found, dtype=float)
                 if found.shape != row.shape:
-                    raise BenchError(f"the run at code {code} at {condition.name} needs one frequency at each code tap")
+                    raise BenchError(f"the run at code {code} at {condition.name} needs one frequency at each "
+                                     "pushing voltage")
                 codes[code] = found / row
         square[(condition.vdd, condition.temp)] = {"push": push, "codes": codes}
     try:
-        return tracked_drift.SquareRing(voltages, frequencies, middles, band, push_voltages, square,
-                                        np.asarray(push_voltages)[columns])
+        return tracked_drift.SquareRing(voltages, frequencies, middles, band, push_voltages, square)
     except tracked_drift.DriftError as error:
         raise BenchError(f"drift tables: {error}") from error
 
@@ -766,13 +832,14 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     codes = sorted({result["code"] for result in good.values()})
     # The share of the DC current that a train of pulses carries moves little with the code (95.0% at
     # code 23 and 95.5% at code 28 at tt, schematic), so the transfer is run at the middle code alone.
-    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 260)
+    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 300)
     restart_job = pool.submit(blocks.restart, corner, folder, band, plant.tap_voltage(good[top]["tap"], corner.vdd),
                               top)
     middle_code = codes[len(codes) // 2]
     transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
     pushing_job = pool.submit(pushing, corner, folder, band, workers, replica=True)
-    ngspice.announce("tracking DAC codes over the drift square", 330)
+    windows_job = pool.submit(ring.windows, band, end_windows(corner))
+    ngspice.announce("tracking DAC codes over the drift square", 375)
     responses_job = pool.submit(tracking_responses, corner, folder, band, workers, replica=True)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 90)
@@ -819,15 +886,12 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     relock = relock_ns(corner, parameters, woken, offsets)
 
     # pushing of the ring on transistors
-    # The pushing's run at the corner itself gives the drift taps that calibration left unmeasured.
     push_voltages, pushes, nominal, replica_pushes, replica_nominal = pushing_job.result()
-    for tap, frequency in zip(DRIFT_TAPS, nominal):
-        ring.frequencies.setdefault((band, tap), float(frequency))
     per_step = pushing_per_step(pushes)
-    print(f"# drift pushing for 5% of supply at taps {', '.join(str(tap) for tap in DRIFT_TAPS)}: "
+    print(f"# drift pushing for 5% of supply at {', '.join(f'{1e3 * value:.0f}' for value in push_voltages)} mV: "
           f"{', '.join(f'{value:+.2f}' for value in per_step)}%")
-    middle = DRIFT_TAPS.index(calibration.MIDDLE_TAP)
-    by_condition = {(item.temp, item.vdd): factor[middle] for item, factor in pushes.items()}
+    middle = pushing_at(push_voltages, pushes, plant.tap_voltage(calibration.MIDDLE_TAP, corner.vdd))
+    by_condition = {(item.temp, item.vdd): factor for item, factor in middle.items()}
     supply_push = np.mean([by_condition[(temp, DRIFT_SUPPLIES[1])] - by_condition[(temp, DRIFT_SUPPLIES[0])]
                            for temp in DRIFT_TEMPERATURES]) * 100 / 2
     temperature_push = np.mean([by_condition[(DRIFT_TEMPERATURES[1], vdd)] - by_condition[(DRIFT_TEMPERATURES[0], vdd)]
@@ -835,8 +899,12 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
 
     # drift with the tracker and the replica, on the runs at the DAC's codes
     responses = responses_job.result()
+    windows = windows_job.result()
+    print(f"# drift band {band} at the corner: one-tap runs at taps "
+          f"{', '.join(f'{min(window)} to {max(window)}' for window in end_windows(corner))}, "
+          f"{len(band_curve(corner, ring, band, push_voltages, nominal, windows)[0])} points in all")
     model_ring = square_ring(corner, ring, band, push_voltages, pushes, nominal,
-                             {run: rows[0] for run, rows in responses.items()})
+                             {run: rows[0] for run, rows in responses.items()}, windows)
     model_replica = replica_ring(ring, band, push_voltages, replica_pushes, replica_nominal,
                                  {run: rows[1] for run, rows in responses.items()})
     cases, failed = tracked_cases(model_ring, corner, k=arguments.k)

@@ -29,7 +29,6 @@ def measure(corner_name, folder, workers=2):
             "vdd": corner.vdd,
             "temp": corner.temp,
             "band": band,
-            "taps": list(bench.DRIFT_TAPS),
             "voltages": [float(value) for value in voltages],
             "frequency_hz": [float(value) for value in nominal],
             "conditions": [{"vdd": item.vdd, "temp": item.temp, "ratio": [float(value) for value in ratio]}

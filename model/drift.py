@@ -108,6 +108,7 @@ class SquareRing:
                 raise DriftError(f"band {key}'s middle-tap frequency {value!r} is not positive")
         self.band = band
         self.offsets = {key: math.log(value / middles[band]) for key, value in middles.items()}
+        self.reach = (max(push_voltages[0], code_voltages[0]), min(push_voltages[-1], code_voltages[-1]))
 
         if not isinstance(square, dict) or len(square) != 4:
             raise DriftError("the square needs its four corners")
@@ -426,6 +427,19 @@ def replica_tracking(ring, replica, band, taps, offset_v, reference_hz=plant.REF
         vdd = condition[0]
         step = plant.tap_voltage(1, vdd) - plant.tap_voltage(0, vdd)
         return ring.kvco(band, plant.tap_voltage(tap, vdd), *condition, trk) * step
+
+    # The tables hold their end values beyond the runs, so a chord read there would be no measurement.
+    for tap in taps:
+        if tap - tracker.REPLICA_HALF < 0 or tap + tracker.REPLICA_HALF >= plant.TAPS:
+            raise DriftError(f"the replica's taps around tap {tap} leave the string")
+        for vdd in ring.supplies:
+            read = (plant.tap_voltage(tap - tracker.REPLICA_HALF, vdd) - abs(offset_v),
+                    plant.tap_voltage(tap + tracker.REPLICA_HALF, vdd) + abs(offset_v))
+            for model in (ring, replica):
+                if read[0] < model.reach[0] or read[1] > model.reach[1]:
+                    raise DriftError(f"the replica's chord at tap {tap} reads {read[0]:.4f} to {read[1]:.4f} V at "
+                                     f"{vdd:g} V, beyond the drift runs' {model.reach[0]:.4f} to "
+                                     f"{model.reach[1]:.4f} V")
 
     found = []
     for start in [(vdd, temp) for temp in ring.temperatures for vdd in ring.supplies]:

@@ -323,6 +323,33 @@ def test_replica_tracking_fails_on_a_flat_replica():
         drift.replica_tracking(ring(), flat, 4, (16,), 5.3e-3)
 
 
+def short_runs(taps):
+    """The test ring with its pushing and code runs at the given taps of VDD alone."""
+    voltages = [plant.tap_voltage(tap, VDD) for tap in range(plant.TAPS)]
+    middles = {band: band_frequency(plant.tap_voltage(16, VDD)) * 1.07 ** (4 - band) for band in range(16)}
+    return drift.SquareRing(voltages, [band_frequency(v) for v in voltages], middles, 4,
+                            [plant.tap_voltage(tap, VDD) for tap in taps], square(size=len(taps)))
+
+
+def test_replica_tracking_refuses_chords_beyond_the_runs():
+    assert ring().reach == pytest.approx((plant.tap_voltage(0, VDD), plant.tap_voltage(31, VDD)))
+    # runs at the corner's taps 4 to 28 miss tap 4 at 0.665 V and tap 28 at 0.735 V
+    short = short_runs((4, 8, 12, 16, 20, 24, 28))
+    for model, replica in ((short, ring()), (ring(), short)):
+        with pytest.raises(drift.DriftError, match="beyond the drift runs"):
+            drift.replica_tracking(model, replica, 4, (16, 8), 5.3e-3)
+        with pytest.raises(drift.DriftError, match="beyond the drift runs"):
+            drift.replica_tracking(model, replica, 4, (24,), 0.0)
+        assert drift.replica_tracking(model, replica, 4, (16,), 5.3e-3)
+    # the offset of tap r counts against the reach: tap 2 at 0.70 V lies 15.7 mV below tap 4 at 0.665 V
+    reach = short_runs((2, 8, 16, 24, 28))
+    assert drift.replica_tracking(reach, reach, 4, (8,), 15e-3)
+    with pytest.raises(drift.DriftError, match="beyond the drift runs"):
+        drift.replica_tracking(reach, reach, 4, (8,), 16.5e-3)
+    with pytest.raises(drift.DriftError, match="leave the string"):
+        drift.replica_tracking(ring(), ring(), 4, (2,), 0.0)
+
+
 def test_restoring_trk_holds_the_tap_or_stops_at_the_end():
     model = ring()
     item = case()

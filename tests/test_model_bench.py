@@ -363,30 +363,94 @@ def test_missing_cell_raises(monkeypatch, tmp_path):
 # Drift
 # ----------------------------------------------------------------------------
 
+def band_line(v):
+    return 7.75e9 + 4.4e9 * (np.asarray(v) - plant.tap_voltage(16, 0.70))
+
+
 def ratiometric(ring):
     """Pushing of a ring whose frequency follows vctrl / vdd, on band 4 of the linear ring."""
-    voltages = np.array([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
-    line = lambda v: 7.75e9 + 4.4e9 * (v - plant.tap_voltage(16, 0.70))
-    return voltages, {condition: line(voltages * 0.70 / condition.vdd) / line(voltages)
+    voltages = np.array(bench.DRIFT_VOLTAGES)
+    return voltages, {condition: band_line(voltages * 0.70 / condition.vdd) / band_line(voltages)
                       for condition in bench.drift_conditions(CORNER)}
 
 
 def calibrated_ring():
     ring = LinearRing()
     bench.calibrate_all(ring, ratios=bench.RATIOS)
-    ring.measure([(4, tap) for tap in bench.DRIFT_TAPS])
     return ring
 
 
 CASES = 4 * (len(bench.RATIOS) + len(bench.LOCK_TAPS))
 
 
-def test_drift_runs_cover_the_stored_taps_and_the_replica_chords():
+def test_drift_runs_cover_every_tap_read_at_every_supply():
     assert bench.LOCK_TAPS == (calibration.STORE_LOW, calibration.STORE_HIGH)
     assert bench.TRACKING_TAPS == (calibration.STORE_LOW, 16, calibration.STORE_HIGH)
-    reach = range(calibration.STORE_LOW - tracker.REPLICA_HALF, calibration.STORE_HIGH + tracker.REPLICA_HALF + 1)
-    assert min(bench.DRIFT_TAPS) == reach[0] and max(bench.DRIFT_TAPS) == reach[-1]
-    assert set(np.diff(bench.DRIFT_TAPS)) == {4}
+    voltages = np.array(bench.DRIFT_VOLTAGES)
+    # tap 3 at 0.665 V to tap 29 at 0.735 V, evenly
+    assert voltages[0] == pytest.approx(plant.tap_voltage(3, 0.665))
+    assert voltages[-1] == pytest.approx(plant.tap_voltage(29, 0.735))
+    assert np.diff(voltages) == pytest.approx(np.full(7, 0.05302), abs=1e-5)
+    for vdd in bench.DRIFT_SUPPLIES:
+        low = plant.tap_voltage(calibration.STORE_LOW - tracker.REPLICA_HALF, vdd) - bench.REPLICA_OFFSET_V
+        high = plant.tap_voltage(calibration.STORE_HIGH + tracker.REPLICA_HALF, vdd) + bench.REPLICA_OFFSET_V
+        assert voltages[0] < low and high < voltages[-1]
+
+
+def test_end_windows_hold_the_stored_range_ends_at_every_supply():
+    windows = [list(window) for window in bench.end_windows(CORNER)]
+    # tap 8 reads at tt's taps 7.02 to 8.98 and tap 24 at 22.22 to 25.78
+    assert windows == [list(range(6, 11)), list(range(21, 28))]
+    slow = ngspice.Corner("ss_0p665V_125C", "ss", 0.665, 125.0)
+    assert [list(window) for window in bench.end_windows(slow)] == [list(range(7, 13)), list(range(23, 30))]
+    fast = ngspice.Corner("ff_0p735V_m40C", "ff", 0.735, -40.0)
+    assert [list(window) for window in bench.end_windows(fast)] == [list(range(5, 10)), list(range(19, 26))]
+
+
+def test_windows_run_in_one_deck_from_a_tap_below(monkeypatch):
+    seen = []
+
+    def fake(corner, folder, steps, stem):
+        seen.append((list(steps), stem))
+        return [1e9 * band + 1e6 * tap + 1e3 * index for index, (band, tap) in enumerate(steps)]
+
+    monkeypatch.setattr(bench, "_measure_steps", fake)
+    ring = bench.Ring(CORNER, "/nonexistent")
+    found = ring.windows(4, [range(6, 9), range(22, 24)])
+    assert len(seen) == 1 and seen[0][1].startswith("ends")
+    assert seen[0][0] == [(4, tap) for tap in (5, 6, 7, 8, 21, 22, 23)]
+    assert found == {6: 4.006001e9, 7: 4.007002e9, 8: 4.008003e9, 22: 4.022005e9, 23: 4.023006e9}
+    assert ring.frequencies == {}
+    for garbled in ([range(0, 3)], [[6, 8]], [[]], [range(30, 33)]):
+        with pytest.raises(BenchError):
+            ring.windows(4, garbled)
+
+
+def test_band_curve_takes_the_windows_and_pushing_runs_clear_of_the_ring():
+    ring = LinearRing()
+    ring.frequencies = {(4, 8): 7.0e9, (4, 16): 7.4e9, (4, 20): 7.6e9, (3, 12): 9e9}
+    tap = lambda item: plant.tap_voltage(item, 0.70)
+    # pushing runs 0.9 tap from tap 16, exactly a tap below tap 20, and 2.5 taps above it
+    push = [tap(16) + 0.9 * STEP_V, tap(19), tap(20) + 2.5 * STEP_V]
+    voltages, frequencies = bench.band_curve(CORNER, ring, 4, push, [1.0e9, 2.0e9, 3.0e9],
+                                             {7: 6.95e9, 8: 7.01e9, 9: 7.05e9})
+    assert voltages == pytest.approx([tap(7), tap(8), tap(9), tap(16), tap(19), tap(20), tap(20) + 2.5 * STEP_V])
+    assert frequencies == pytest.approx([6.95e9, 7.01e9, 7.05e9, 7.4e9, 2.0e9, 7.6e9, 3.0e9])
+    # without windows the ring's own runs stand
+    voltages, frequencies = bench.band_curve(CORNER, ring, 4, push, [1.0e9, 2.0e9, 3.0e9])
+    assert frequencies[0] == 7.0e9 and len(voltages) == 5
+
+
+def test_pushing_at_a_voltage_between_the_runs():
+    voltages = np.array(bench.DRIFT_VOLTAGES)
+    pushes = {"up": (voltages / 0.35) ** 0.5, "down": (0.35 / voltages) ** 0.25}
+    found = bench.pushing_at(voltages, pushes, 0.30)
+    assert found["up"] == pytest.approx((0.30 / 0.35) ** 0.5, rel=2e-4)
+    assert found["down"] == pytest.approx((0.35 / 0.30) ** 0.25, rel=2e-4)
+    assert bench.pushing_at(voltages, pushes, voltages[0])["up"] == pytest.approx(pushes["up"][0])
+    for voltage in (voltages[0] - 1e-3, voltages[-1] + 1e-3):
+        with pytest.raises(BenchError):
+            bench.pushing_at(voltages, pushes, voltage)
 
 
 def pushing_fake(seen, replica_scale=None):
@@ -403,10 +467,10 @@ def test_pushing_is_each_condition_over_the_corner(monkeypatch):
     seen = []
     monkeypatch.setattr(blocks, "staircase_frequencies", pushing_fake(seen))
     voltages, pushes, nominal = bench.pushing(CORNER, "/nonexistent", 4, workers=1)
-    assert voltages == pytest.approx([plant.tap_voltage(tap, 0.70) for tap in bench.DRIFT_TAPS])
-    assert nominal == pytest.approx(1.025 * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS)))
+    assert voltages == pytest.approx(bench.DRIFT_VOLTAGES)
+    assert nominal == pytest.approx(1.025 * 7e9 + 1e6 * np.arange(len(bench.DRIFT_VOLTAGES)))
     for condition, ratio in pushes.items():
-        row = condition.vdd / 0.70 * (1 + 0.001 * condition.temp) * 7e9 + 1e6 * np.arange(len(bench.DRIFT_TAPS))
+        row = condition.vdd / 0.70 * (1 + 0.001 * condition.temp) * 7e9 + 1e6 * np.arange(len(bench.DRIFT_VOLTAGES))
         assert ratio == pytest.approx(row / nominal)
     assert seen == [(f"drift{index}", bench.PUSH_WINDOW_NS, False) for index in range(5)]
 
@@ -429,7 +493,7 @@ def test_pushing_carries_the_replica_in_the_same_decks(monkeypatch):
 def answer(condition, code, exponent=0.4):
     """A ring that follows ib_vco to a power and the supply in proportion, at every drift tap."""
     ratio = float(tracked_drift.current_ratio(code)) ** exponent
-    return condition.vdd / 0.70 * ratio * 7e9 * (1 + 0.01 * np.arange(len(bench.CODE_TAPS)))
+    return condition.vdd / 0.70 * ratio * 7e9 * (1 + 0.01 * np.arange(len(bench.DRIFT_VOLTAGES)))
 
 
 def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
@@ -437,8 +501,7 @@ def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
 
     def fake(corner, folder, steps, stem, window_ns, step_ps, code, replica=False):
         seen.append((stem, window_ns, code, replica))
-        assert [voltage for _, voltage in steps] == pytest.approx(
-            [plant.tap_voltage(tap, 0.70) for tap in bench.CODE_TAPS])
+        assert [voltage for _, voltage in steps] == pytest.approx(bench.DRIFT_VOLTAGES)
         if replica:
             return list(answer(corner, code)), list(answer(corner, code, 0.3))
         return list(answer(corner, code))
@@ -471,9 +534,8 @@ def test_staircase_deck_sets_the_tracking_code():
 
 def square_runs(ring, exponent=0.4, scale=1.0):
     voltages, pushes = ratiometric(ring)
-    nominal = np.array([ring.frequencies[(4, tap)] for tap in bench.DRIFT_TAPS]) * scale
-    columns = [bench.DRIFT_TAPS.index(tap) for tap in bench.CODE_TAPS]
-    responses = {(condition, code): (pushes[condition] * nominal)[columns]
+    nominal = band_line(voltages) * scale
+    responses = {(condition, code): pushes[condition] * nominal
                  * float(tracked_drift.current_ratio(code)) ** exponent
                  for condition in pushes for code in bench.DRIFT_CODES}
     return voltages, pushes, nominal, responses
