@@ -446,16 +446,21 @@ TRACKING_TAPS      = (calibration.STORE_LOW, calibration.MIDDLE_TAP, calibration
 # 4 to 28 left tap 4 at 0.665 V below the first and tap 28 at 0.735 V above the last, and the
 # extrapolated tables put the replica's chord off by up to 4.3% at tap 8 and 7.7% at tap 24 (tt,
 # against schematic staircases one tap apart). The pushing and the DAC's answer bend with vctrl, so
-# eight runs keep about the former 4-tap spacing (53 mV, 4.1 taps at tt). On this bench's earlier
+# nine runs over the span widened by the offset keep about the former 4-tap spacing (53 mV). On this bench's earlier
 # runs at tt (schematic, taps 0, 4, 8, 16, 24, 28 and 31, codes 64 and 511 at the four corners of
 # the square) a PCHIP with tap 4 left out read the answer up to 0.12% of f off there, 3% of the
 # chord of taps 4 to 12, and moved the answer's part of KVCO by up to 31% of KVCO.
+# Three sigma of the replica's control offset against the ring's, the worst of stored taps 8, 16
+# and 24 by perturbation in `make replica-mismatch` at tt (27.3 mV, schematic, 26.5 to 28.1 mV by a
+# 16-seed Monte Carlo). The single-fin control devices of both pmos gate replicas give about 6 mV a
+# sigma each. The runs reach that far beyond the replica's chord at each end.
+REPLICA_OFFSET_V   = 27.3e-3
 DRIFT_REACH        = (calibration.STORE_LOW - tracker.REPLICA_HALF - 1,
                       calibration.STORE_HIGH + tracker.REPLICA_HALF + 1)
-DRIFT_RUNS         = 8
-DRIFT_VOLTAGES     = tuple(float(value) for value in np.linspace(plant.tap_voltage(DRIFT_REACH[0], DRIFT_SUPPLIES[0]),
-                                                                 plant.tap_voltage(DRIFT_REACH[1], DRIFT_SUPPLIES[1]),
-                                                                 DRIFT_RUNS))
+DRIFT_RUNS         = 9
+DRIFT_VOLTAGES     = tuple(float(value) for value in np.linspace(
+    plant.tap_voltage(DRIFT_REACH[0], DRIFT_SUPPLIES[0]) - REPLICA_OFFSET_V,
+    plant.tap_voltage(DRIFT_REACH[1], DRIFT_SUPPLIES[1]) + REPLICA_OFFSET_V, DRIFT_RUNS))
 
 # Pushing is a ratio of runs with equal steps, so most of a step's settling cancels in it. In this
 # bench at tt (schematic), a 1 ns window in place of 2 ns moved the supply pushing by -0.03% and
@@ -472,9 +477,6 @@ PUSH_WINDOW_NS     = 1.0
 DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
 SLOW_WINDOW_NS     = 1.5
 
-# Three sigma of the replica's control offset against the ring's (5.3 mV, the architecture's
-# estimate for the present sizes), until the replica's perturbation target gives its own figure.
-REPLICA_OFFSET_V   = 5.3e-3
 
 
 def drift_conditions(corner):
