@@ -48,6 +48,10 @@ REPLICA_STEP = 4             # tap r either side of tap s, the replica's chord
 # Tap r's select moves once a reference cycle, against once every 8342 in lock, and this long
 # ahead of each rising clk edge, so that the string is still settling while the latch decides.
 SWITCH_LEAD  = 50e-12
+# Tap r's phase against the decisions' signs. On its own string tap r reaches tap s only through vdd
+# and vss, and both phases gave the same trip point to 4 nV and no wrong decision (comparator bench,
+# tt_0p70V_25C, schematic), so one phase is run, the same as in the kickback run.
+PHASE        = 0
 LOAD_WIRE    = 2e-15         # route to the logic
 OPTIONS      = "method=trap reltol=1e-4"
 # When cold, either solver can end an operating point on a NaN from the device model where the other
@@ -424,28 +428,24 @@ def read_all(corner, folder, tag, cases, block, stop, guesses):
 def decision_run(corner, folder, levels, trips):
     """Alternating decisions at each tap about its own trip point, at both overdrives, tap r switching.
 
-    Each tap has two copies, one for each phase of tap r's switching against the decisions' signs.
-    Returns for each (tap, phase) the delays of the timed cycles, the wrong decisions, the power and
-    the least overdrive actually applied.
+    Returns for each tap the delays of the timed cycles, the wrong decisions, the power and the least
+    overdrive actually applied.
     """
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}", clock_source()]
-    copies, saves = [], []
-    for tap in levels:
-        for phase in (0, 1):
-            index = len(copies)
-            level, resistance = levels[tap]
-            inputs = [trips[tap] + sign * overdrive for overdrive, sign in DECISIONS]
-            lines += [f"Vdc{index} vdc{index} 0 {{vdd}}"]
-            lines += copy_lines(index, "pll_comp", level, resistance, steps(inputs), supply=f"vdc{index}",
-                                switching=(tap, len(DECISIONS), phase))
-            saves += [f"v(clk{index})", f"v(out{index})", f"i(vdc{index})", f"v(inp{index})"]
-            copies.append((tap, phase))
+    copies, saves = list(levels), []
+    for index, tap in enumerate(copies):
+        level, resistance = levels[tap]
+        inputs = [trips[tap] + sign * overdrive for overdrive, sign in DECISIONS]
+        lines += [f"Vdc{index} vdc{index} 0 {{vdd}}"]
+        lines += copy_lines(index, "pll_comp", level, resistance, steps(inputs), supply=f"vdc{index}",
+                            switching=(tap, len(DECISIONS), PHASE))
+        saves += [f"v(clk{index})", f"v(out{index})", f"i(vdc{index})", f"v(inp{index})"]
     stop = FIRST_EDGE + len(DECISIONS) * PERIOD
     control = f"tran {STEP:.3g} {stop:.6g}\nwrdata decide.txt {' '.join(saves)}"
     run_deck("comparator decisions", corner, "\n".join(lines), control, folder, "decide")
     time, data = ngspice.table(Path(folder) / "decide.txt", saves)
     found = {}
-    for index, (tap, phase) in enumerate(copies):
+    for index, tap in enumerate(copies):
         clock = data[f"v(clk{index})"]
         edges = measure.crossings(time, clock, corner.vdd / 2, "rise")[:len(DECISIONS)]
         if edges.size < len(DECISIONS):
@@ -453,7 +453,7 @@ def decision_run(corner, folder, levels, trips):
         applied = np.interp(edges + 0.2 * PERIOD, time, data[f"v(inp{index})"]) - levels[tap][0] - trips[tap]
         delays, wrong = decision_times(time, clock, data[f"v(out{index})"], corner.vdd / 2, np.sign(applied))
         power = average_power(time, data[f"i(vdc{index})"], corner.vdd, edges[1], edges[-1])
-        found[(tap, phase)] = (delays, wrong, power, float(np.min(np.abs(applied))))
+        found[tap] = (delays, wrong, power, float(np.min(np.abs(applied))))
     return found
 
 
@@ -465,7 +465,7 @@ def kickback_run(corner, folder, trip, switching=True, name="kick"):
     """
     selects, ports = taps.select_lines(TAP, "s")
     if switching:
-        rep_selects, rep_ports = tap_r_selects(TAP, "r", KICK_CYCLES, 0)
+        rep_selects, rep_ports = tap_r_selects(TAP, "r", KICK_CYCLES, PHASE)
     else:
         rep_selects, rep_ports = taps.select_lines(rep_taps(TAP)[0], "r")
     inputs = [trip + sign * OVERDRIVES[0] for sign in (1, -1) * KICK_CYCLES][:KICK_CYCLES]
@@ -526,12 +526,16 @@ def offsets(corner, folder, block, found, levels, seeds):
                      else (-SLOPE_STEP, 0.0, SLOPE_STEP)):
             nominal.append(("pll_comp", {}, level, resistance, step))
             tags.append((tap, step))
-    for phase in (0, 1):
-        for step in (-SLOPE_STEP, 0.0, SLOPE_STEP):
-            nominal.append(("pll_comp", {}, *levels[TAP], step, (TAP, 1, phase)))
-            tags.append((f"switching{phase}", step))
+    switching = [("pll_comp", {}, *levels[TAP], step, (TAP, 1, PHASE)) for step in (-SLOPE_STEP, 0.0, SLOPE_STEP)]
+    tags += [("switching", step) for step in (-SLOPE_STEP, 0.0, SLOPE_STEP)]
     guesses = {levels[tap][0]: starting_point(corner, folder, *levels[tap]) for tap in levels}
-    at, applied, after = read_all(corner, folder, "nominal", nominal, block, FIRST_EDGE + 0.45 * PERIOD, guesses)
+    # The switching copies get a deck of their own. The guesses hold no node of pll_taps or the replica,
+    # so their deck falls back to gmin stepping, while the plain copies' deck converges at once.
+    stop = FIRST_EDGE + 0.45 * PERIOD
+    with ThreadPoolExecutor(RUNS) as pool:
+        parts = [pool.submit(read_all, corner, folder, tag, cases, block, stop, guesses)
+                 for tag, cases in (("nominal", nominal), ("switching", switching))]
+        at, applied, after = np.concatenate([part.result() for part in parts], axis=1)
     print(f"# cpu after the nominal copies: {cpu_seconds():.1f} s")
     index = {tag: position for position, tag in enumerate(tags)}
 
@@ -541,13 +545,10 @@ def offsets(corner, folder, block, found, levels, seeds):
         slopes[tap] = slope_of(at[up], at[down], applied[up], applied[down])
         trips[tap] = float(trip_points(at[[middle]], applied[[middle]], slopes[tap])[0])
         figures[f"systematic_offset_mv_tap{tap}"] = trips[tap] * 1e3
-    for phase in (0, 1):
-        tag = f"switching{phase}"
-        up, middle, down = index[(tag, SLOPE_STEP)], index[(tag, 0.0)], index[(tag, -SLOPE_STEP)]
-        slope = slope_of(at[up], at[down], applied[up], applied[down])
-        switched = float(trip_points(at[[middle]], applied[[middle]], slope)[0])
-        figures[f"systematic_offset_mv_tap{TAP}_switching{phase}"] = switched * 1e3
-        trips[tag] = switched
+    up, middle, down = index[("switching", SLOPE_STEP)], index[("switching", 0.0)], index[("switching", -SLOPE_STEP)]
+    slope = slope_of(at[up], at[down], applied[up], applied[down])
+    trips["switching"] = float(trip_points(at[[middle]], applied[[middle]], slope)[0])
+    figures[f"systematic_offset_mv_tap{TAP}_switching"] = trips["switching"] * 1e3
     wide = slope_of(at[index[(TAP, WIDE_STEP)]], at[index[(TAP, -WIDE_STEP)]],
                     applied[index[(TAP, WIDE_STEP)]], applied[index[(TAP, -WIDE_STEP)]])
     figures["latch_mv_per_mv"] = slopes[TAP]
@@ -594,10 +595,8 @@ def measure_all(corner, folder, seeds):
     for label, overdrive in (("1mv", OVERDRIVES[0]), ("0p1mv", OVERDRIVES[1])):
         figures[f"decision_ns_{label}"] = slowest_decision(decided.values(), overdrive) * 1e9
     figures["wrong_decisions"] = sum(len(item[1]) for item in decided.values())
-    for phase in (0, 1):
-        figures[f"wrong_decisions_phase{phase}"] = sum(len(item[1]) for key, item in decided.items() if key[1] == phase)
     figures["overdrive_least_mv"] = min(item[3] for item in decided.values()) * 1e3
-    figures["power_uw"] = decided[(TAP, 0)][2] * 1e6
+    figures["power_uw"] = decided[TAP][2] * 1e6
     (net, gross, vctrl_ripple, tap_ripple), switched = kickback_run(corner, folder, trips[TAP])
     _, held = kickback_run(corner, folder, trips[TAP], switching=False, name="kick_held")
     # The held run keeps tap r at s - 4, where the switching run starts, so the two part at the first switch.
