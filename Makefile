@@ -86,3 +86,10 @@ jitter: setup
 .PHONY: precharge-comparator
 precharge-comparator: setup
 	$(PYTHON) -m benches.precharge --corner $(CORNER) --comparator
+
+# replica tracking error from control-device mismatch over the drift square, outside CI
+SEEDS ?= 24
+
+.PHONY: replica-mismatch
+replica-mismatch: setup
+	$(PYTHON) -m benches.replica_mismatch --corner $(CORNER) --seeds $(SEEDS)
