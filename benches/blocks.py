@@ -274,19 +274,15 @@ def staircase_columns(replica=False):
 
 
 def staircase_waveforms(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS,
-                        code=ngspice.TRACK_NOMINAL, replica=False, edit=None):
-    """Rising edges (s) of the staircase deck's outputs by column name, and the end of each step (ns).
-
-    edit, when given, takes the deck's text and returns the text that is run.
-    """
+                        code=ngspice.TRACK_NOMINAL, replica=False):
+    """Rising edges (s) of the staircase deck's outputs by column name, and the end of each step (ns)."""
     steps = list(steps)
     if not steps:
         raise ValueError("no ring settings")
     ends = step_ends(steps, corner.vdd, window_ns=window_ns)
     path = Path(folder) / stem
     # Some decks miss the operating point at -40 C (code 352 from tap 4 at 0.665 V, tt), which the next shunt finds
-    text = staircase_deck(corner, steps, stem, ends, step_ps, code, replica)
-    pfd.run_shunted(edit(text) if edit else text, path, stem)
+    pfd.run_shunted(staircase_deck(corner, steps, stem, ends, step_ps, code, replica), path, stem)
     columns = staircase_columns(replica)
     time, data = ngspice.table(path / f"{stem}.dat", columns)
     # ngspice can write a time point twice at a source's breakpoint
@@ -301,12 +297,12 @@ def window_frequencies(edges, ends, window_ns=WINDOW_NS):
 
 
 def staircase_frequencies(corner, folder, steps, stem, window_ns=WINDOW_NS, step_ps=STAIRCASE_STEP_PS,
-                          code=ngspice.TRACK_NOMINAL, replica=False, edit=None):
+                          code=ngspice.TRACK_NOMINAL, replica=False):
     """Settled ring frequency (Hz) at each (band, vctrl) pair, from the last window_ns of its step.
 
     With replica, the replica's frequencies in the same windows follow as a second list.
     """
-    edges, ends = staircase_waveforms(corner, folder, steps, stem, window_ns, step_ps, code, replica, edit)
+    edges, ends = staircase_waveforms(corner, folder, steps, stem, window_ns, step_ps, code, replica)
     ring = window_frequencies(edges["out"], ends, window_ns)
     if not replica:
         return ring

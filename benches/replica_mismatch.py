@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, logic, measure, ngspice, pump
+from benches import blocks, logic, measure, ngspice, pfd, pump
 from benches import model as bench
 from model import plant, tracker
 
@@ -30,9 +30,9 @@ WORKERS        = 2
 # Devices and decks
 # ----------------------------------------------------------------------------
 
-def run_taps(stored=STORED_TAPS, half=HALF):
-    """Every tap the chords and their centres need, rising."""
-    return tuple(sorted({tap + offset for tap in stored for offset in (-half, 0, half)}))
+def run_steps(stored=STORED_TAPS, half=HALF):
+    """(ring tap, replica tap) of each step: the ring on tap s while the replica counts s - half and s + half."""
+    return [(tap, tap + offset) for tap in stored for offset in (-half, half)]
 
 
 def control_devices(text):
@@ -44,55 +44,93 @@ def control_devices(text):
     return found
 
 
-def perturbed(text, offsets, label):
-    """A deck edit that swaps ring and replica for copies carrying the offsets."""
+def perturbed(text, offsets, label, replica_source):
+    """A deck edit that swaps ring and replica for copies carrying the offsets and puts the replica's
+    control on a tap of its own, driven by replica_source.
+
+    The oscillator deck ties the replica's control to vctrl. There the two run at one frequency and
+    pull each other through vbn, en and the band code: at tt and 0.665 V the replica then followed
+    the ring within 0.1%, and a 2.8 mV offset of one of its control devices moved it by a twentieth
+    of its own share (schematic, this bench's first run).
+    """
     copies = {cell: pump.with_offsets(pump.subcircuit(text, cell), f"{cell}_{label}", pump.split_offsets(offsets, cell))
               for cell in CELLS}
+    patterns = {"pll_vco": (r"^(Xvco\s.*\s)pll_vco\s*$", r"\g<1>pll_vco_" + label),
+                "pll_vco_rep": (r"^(Xrep\s+\S+\s+\S+\s+vbn\s+)vctrl(\s.*\s)pll_vco_rep\s*$",
+                                r"\g<1>vrep\g<2>pll_vco_rep_" + label)}
 
     def edit(deck):
-        for cell, instance in INSTANCES.items():
-            deck, found = re.subn(rf"^({instance}\s.*\s){cell}\s*$", rf"\g<1>{cell}_{label}", deck, flags=re.M)
+        for cell, (pattern, replacement) in patterns.items():
+            deck, found = re.subn(pattern, replacement, deck, flags=re.M)
             if found != 1:
-                raise ngspice.SimulationError(f"the staircase deck has {found} instances {instance} of {cell}")
+                raise ngspice.SimulationError(f"the staircase deck has {found} instances of {cell} as expected")
         head, marker, tail = deck.partition("\n.control\n")
         if not marker:
             raise ngspice.SimulationError("the staircase deck has no control block")
-        return "\n".join([head, *copies.values()]) + marker + tail
+        tap_r = [f"Vrep_src rep_src 0 {replica_source}", "Rrep rep_src vrep 1k", "Crep vrep 0 0.45p"]
+        return "\n".join([head, *tap_r, *copies.values()]) + marker + tail
 
     return edit
 
 
-def measure_copy(condition, folder, band, taps, text, offsets, label):
-    """Ring and replica frequencies (Hz) at the taps, at one condition, as a [2, tap] array."""
-    steps = [(band, plant.tap_voltage(tap, condition.vdd)) for tap in taps]
-    ring, replica = blocks.staircase_frequencies(condition, folder, steps, f"{label}_{condition.name}", replica=True,
-                                                 edit=perturbed(text, offsets, label))
-    return np.array([ring, replica])
+def step_source(levels, ends):
+    """A pwl source that holds each level until its step's end, as the staircase deck's own sources do."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        points += [(ends[index - 1], levels[index - 1]), (ends[index - 1] + 0.02, levels[index])]
+    return "pwl(" + " ".join(f"{time:.4f}n {level:.6g}" for time, level in points) + ")"
+
+
+def measure_copy(condition, folder, band, text, offsets, label, steps=None):
+    """Ring and replica frequencies (Hz) of each step at one condition, as a [2, step] array."""
+    steps = steps or run_steps()
+    ring = [(band, plant.tap_voltage(tap, condition.vdd)) for tap, _ in steps]
+    replica = [plant.tap_voltage(tap, condition.vdd) for _, tap in steps]
+    # a step waits for the larger control jump of the two
+    ends = np.maximum(blocks.step_ends(ring, condition.vdd),
+                      blocks.step_ends([(band, voltage) for voltage in replica], condition.vdd)).tolist()
+    stem = f"{label}_{condition.name}"
+    path = Path(folder) / stem
+    deck = blocks.staircase_deck(condition, ring, stem, ends, replica=True)
+    pfd.run_shunted(perturbed(text, offsets, label, step_source(replica, ends))(deck), path, stem)
+    columns = blocks.staircase_columns(True)
+    time, data = ngspice.table(path / f"{stem}.dat", columns)
+    if time[-1] < ends[-1] * 1e-9 * 0.999:
+        raise ngspice.SimulationError(f"{stem} stopped at {time[-1] * 1e9:.2f} ns, before {ends[-1]:.2f} ns")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    found = []
+    for name in ("out", "rep_out"):
+        edges = measure.crossings(time[keep], data[name][keep], condition.vdd / 2)
+        found.append(blocks.window_frequencies(edges, ends))
+    return np.array(found)
 
 
 # ----------------------------------------------------------------------------
 # Chord ratios and offsets
 # ----------------------------------------------------------------------------
 
-def checked(frequencies, taps, conditions):
-    """frequencies as [copy, condition, (ring, replica), tap], finite, positive and rising in tap."""
+def checked(frequencies, steps, conditions):
+    """frequencies as [copy, condition, (ring, replica), step], finite, positive, each replica chord rising."""
     frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.ndim != 4 or frequencies.shape[1:] != (conditions, 2, len(taps)) or frequencies.shape[0] < 2:
+    if frequencies.ndim != 4 or frequencies.shape[1:] != (conditions, 2, len(steps)) or frequencies.shape[0] < 2:
         raise measure.MeasurementError(f"frequencies of shape {frequencies.shape} are not "
-                                       f"[copy, {conditions} conditions, ring and replica, {len(taps)} taps]")
+                                       f"[copy, {conditions} conditions, ring and replica, {len(steps)} steps]")
     if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
         raise measure.MeasurementError("a frequency is missing or not positive")
-    if np.any(np.diff(frequencies, axis=-1) <= 0):
-        raise measure.MeasurementError("a frequency does not rise with the tap")
+    for tap in STORED_TAPS:
+        low, high = indices(steps, tap)
+        if np.any(frequencies[..., 1, high] <= frequencies[..., 1, low]):
+            raise measure.MeasurementError(f"the replica's chord at tap {tap} does not rise")
     return frequencies
 
 
-def indices(taps, tap, half=HALF):
-    taps = list(taps)
-    missing = [item for item in (tap - half, tap, tap + half) if item not in taps]
+def indices(steps, tap, half=HALF):
+    """Steps of the replica at tap - half and tap + half with the ring on tap."""
+    steps = list(steps)
+    missing = [item for item in ((tap, tap - half), (tap, tap + half)) if item not in steps]
     if missing:
-        raise measure.MeasurementError(f"taps {missing} were not run")
-    return taps.index(tap - half), taps.index(tap), taps.index(tap + half)
+        raise measure.MeasurementError(f"steps {missing} were not run")
+    return steps.index((tap, tap - half)), steps.index((tap, tap + half))
 
 
 def opposite_pairs(conditions):
@@ -104,35 +142,32 @@ def opposite_pairs(conditions):
     return pairs
 
 
-def tracking_pct(frequencies, taps, pairs, stored=STORED_TAPS, half=HALF):
-    """Move of the replica's chord ratio against the ring's, in %, as [copy, pair, stored tap].
-
-    The ratio is chord(start) / chord(end) of the replica over the same of the ring on the same taps, and
-    copy 0 is the reference, so its row is zero.
-    """
+def tracking_pct(frequencies, steps, pairs, stored=STORED_TAPS, half=HALF):
+    """Move of the replica's chord ratio chord(start) / chord(end) from copy 0, in %, as [copy, pair, stored tap]."""
     frequencies = np.asarray(frequencies, dtype=float)
     found = np.empty((frequencies.shape[0], len(pairs), len(stored)))
     for index_tap, tap in enumerate(stored):
-        low, _, high = indices(taps, tap, half)
-        chords = frequencies[..., high] - frequencies[..., low]
+        low, high = indices(steps, tap, half)
+        chords = frequencies[:, :, 1, high] - frequencies[:, :, 1, low]
         for index_pair, (start, end) in enumerate(pairs):
-            ratio = chords[:, start] / chords[:, end]
-            found[:, index_pair, index_tap] = ratio[:, 1] / ratio[:, 0]
+            found[:, index_pair, index_tap] = chords[:, start] / chords[:, end]
     return 100 * (found / found[:1] - 1)
 
 
-def offset_mv(frequencies, taps, vdds, stored=STORED_TAPS, half=HALF):
+def offset_mv(frequencies, steps, vdds, stored=STORED_TAPS, half=HALF):
     """Equivalent offset on tap r in mV, as [copy, condition, stored tap].
 
-    It is the move of ln(f_rep / f_ring) at tap s from copy 0 over the slope of ln f_rep in vctrl across
-    taps s - half and s + half of copy 0, so that a positive value reads as a higher replica control.
+    The replica's log frequency at tap s is the mean of its logs at s - half and s + half, which is exact
+    for a log curve that is quadratic in vctrl, and the ring's is the mean of its two windows on tap s.
+    Their difference's move from copy 0, over copy 0's slope of the replica's log across the chord, is
+    the offset. A positive value reads as a higher replica control.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     found = np.empty((frequencies.shape[0], len(vdds), len(stored)))
+    logs = np.log(frequencies)
     for index_tap, tap in enumerate(stored):
-        low, centre, high = indices(taps, tap, half)
-        logs = np.log(frequencies)
-        ratio = logs[:, :, 1, centre] - logs[:, :, 0, centre]
+        low, high = indices(steps, tap, half)
+        ratio = 0.5 * (logs[:, :, 1, low] + logs[:, :, 1, high]) - 0.5 * (logs[:, :, 0, low] + logs[:, :, 0, high])
         step = np.array([plant.tap_voltage(tap + half, vdd) - plant.tap_voltage(tap - half, vdd) for vdd in vdds])
         slope = (logs[0, :, 1, high] - logs[0, :, 1, low]) / step
         found[:, :, index_tap] = 1e3 * (ratio - ratio[:1]) / slope
@@ -178,53 +213,55 @@ def run_all(corner, folder, seeds, workers=WORKERS):
     cases += [(f"s{seed}", pump.monte_carlo_offsets(found, seed)) for seed in range(1, seeds + 1)]
     conditions = bench.drift_conditions(corner)
     band = stored_band(corner)
-    taps = run_taps()
+    steps = run_steps()
     jobs = [(condition, offsets, label) for label, offsets in cases for condition in conditions]
-    print(f"# band {band}, taps {', '.join(map(str, taps))}, {len(found)} devices, {seeds} seeds, "
+    print(f"# band {band}, ring and replica taps {', '.join(f'{ring}/{replica}' for ring, replica in steps)}, "
+          f"{len(found)} devices, {seeds} seeds, "
           f"{len(jobs)} runs", flush=True)
 
     def one(job):
         condition, offsets, label = job
-        return measure_copy(condition, folder, band, taps, text, offsets, label)
+        return measure_copy(condition, folder, band, text, offsets, label, steps)
 
     ngspice.limit_runs(workers)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         rows = list(pool.map(one, jobs))
-    frequencies = np.array(rows).reshape(len(cases), len(conditions), 2, len(taps))
-    return found, conditions, band, taps, frequencies, len(jobs)
+    frequencies = np.array(rows).reshape(len(cases), len(conditions), 2, len(steps))
+    return found, conditions, band, steps, frequencies, len(jobs)
 
 
-def save(path, corner, found, band, taps, frequencies, runs):
-    data = {"corner": corner.name, "band": band, "taps": list(taps), "runs": runs,
+def save(path, corner, found, band, steps, frequencies, runs):
+    data = {"corner": corner.name, "band": band, "steps": [list(step) for step in steps], "runs": runs,
             "devices": [[*key, length, fins] for key, length, fins in found],
             "frequencies_hz": np.asarray(frequencies).tolist()}
     Path(path).write_text(json.dumps(data) + "\n")
 
 
 def load(path, corner):
-    """A saved run's devices, conditions, band, taps, frequencies and run count; a garbled file raises."""
+    """A saved run's devices, conditions, band, steps, frequencies and run count; a garbled file raises."""
     try:
         data = json.loads(Path(path).read_text())
         if data["corner"] != corner.name:
             raise measure.MeasurementError(f"{path} holds {data['corner']}, not {corner.name}")
         found = [((cell, name), float(length), int(fins)) for cell, name, length, fins in data["devices"]]
-        return (found, bench.drift_conditions(corner), int(data["band"]), tuple(data["taps"]),
+        return (found, bench.drift_conditions(corner), int(data["band"]),
+                [(int(ring), int(replica)) for ring, replica in data["steps"]],
                 np.array(data["frequencies_hz"], dtype=float), int(data["runs"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise measure.MeasurementError(f"{path}: {error}") from error
 
 
-def figures(found, conditions, taps, frequencies, seeds, tolerance_pct=TOLERANCE_PCT):
+def figures(found, conditions, steps, frequencies, seeds, tolerance_pct=TOLERANCE_PCT):
     """The printed figures by stored tap: sigmas of both methods, worst over the square, and agreement."""
-    frequencies = checked(frequencies, taps, len(conditions))
+    frequencies = checked(frequencies, steps, len(conditions))
     pairs = opposite_pairs(conditions)
     if frequencies.shape[0] != 1 + len(found) + seeds:
         raise measure.MeasurementError(f"{frequencies.shape[0]} copies, not the nominal, {len(found)} devices "
                                        f"and {seeds} seeds")
     devices = slice(0, 1 + len(found))
     spread = slice(1 + len(found), None)
-    tracking = tracking_pct(frequencies, taps, pairs)
-    offsets = offset_mv(frequencies, taps, [item.vdd for item in conditions])
+    tracking = tracking_pct(frequencies, steps, pairs)
+    offsets = offset_mv(frequencies, steps, [item.vdd for item in conditions])
     results = {}
     for index, tap in enumerate(STORED_TAPS):
         row = {
@@ -257,12 +294,12 @@ def main(argv=None):
 
     corner = ngspice.current_corner(arguments.corner)
     if arguments.stored:
-        found, conditions, band, taps, frequencies, runs = load(arguments.stored, corner)
+        found, conditions, band, steps, frequencies, runs = load(arguments.stored, corner)
     else:
         folder = Path(arguments.folder or ngspice.run_folder(f"replica_mismatch_{corner.name}"))
-        found, conditions, band, taps, frequencies, runs = run_all(corner, folder, arguments.seeds, arguments.jobs)
-        save(folder / "frequencies.json", corner, found, band, taps, frequencies, runs)
-    results, leading = figures(found, conditions, taps, frequencies, arguments.seeds)
+        found, conditions, band, steps, frequencies, runs = run_all(corner, folder, arguments.seeds, arguments.jobs)
+        save(folder / "frequencies.json", corner, found, band, steps, frequencies, runs)
+    results, leading = figures(found, conditions, steps, frequencies, arguments.seeds)
 
     print("# device rms tracking move at +1 sigma, worst first: "
           + ", ".join(f"{name} {share:.3f}%" for name, share in leading))

@@ -14,25 +14,25 @@ from model import plant
 
 CORNER     = ngspice.current_corner("tt_0p70V_25C")
 CONDITIONS = bench.drift_conditions(CORNER)
-TAPS       = mismatch.run_taps()
+STEPS      = mismatch.run_steps()
 VDDS       = [item.vdd for item in CONDITIONS]
 
 
 def linear(copies, slope=30e6):
-    """Ring and replica rising by slope a tap from 7 GHz, alike at every condition and copy."""
-    row = 7e9 + slope * (np.array(TAPS) - 16)
-    return np.tile(row, (copies, len(CONDITIONS), 2, 1))
+    """Ring and replica rising by slope a tap from 7 GHz on their own taps, alike at every condition and copy."""
+    ring = 7e9 + slope * (np.array([tap for tap, _ in STEPS]) - 16)
+    replica = 7e9 + slope * (np.array([tap for _, tap in STEPS]) - 16)
+    return np.tile(np.array([ring, replica]), (copies, len(CONDITIONS), 1, 1))
 
 
 def curved(copies, shifts_v, column=1):
     """ln f quadratic in vctrl, each copy's chosen column moved along it by its shift (V)."""
-    frequencies = np.empty((copies, len(CONDITIONS), 2, len(TAPS)))
+    frequencies = np.empty((copies, len(CONDITIONS), 2, len(STEPS)))
     for index, vdd in enumerate(VDDS):
-        voltages = np.array([plant.tap_voltage(tap, vdd) for tap in TAPS])
-        for copy in range(copies):
-            for side in (0, 1):
-                shift = shifts_v[copy] if side == column else 0.0
-                v = voltages + shift
+        for side in (0, 1):
+            voltages = np.array([plant.tap_voltage(step[side], vdd) for step in STEPS])
+            for copy in range(copies):
+                v = voltages + (shifts_v[copy] if side == column else 0.0)
                 frequencies[copy, index, side] = 7e9 * np.exp(1.5 * v - 0.8 * (1 + index / 4) * v ** 2)
     return frequencies
 
@@ -41,11 +41,11 @@ def curved(copies, shifts_v, column=1):
 # Taps and pairs
 # ----------------------------------------------------------------------------
 
-def test_taps_hold_every_chord_and_centre():
-    assert TAPS == (4, 8, 12, 16, 20, 24, 28)
-    assert mismatch.indices(TAPS, 16) == (2, 3, 4)
+def test_steps_hold_the_ring_on_each_stored_tap():
+    assert STEPS == [(8, 4), (8, 12), (16, 12), (16, 20), (24, 20), (24, 28)]
+    assert mismatch.indices(STEPS, 16) == (2, 3)
     with pytest.raises(measure.MeasurementError):
-        mismatch.indices(TAPS, 2)
+        mismatch.indices(STEPS, 12)
 
 
 def test_pairs_are_both_diagonals_both_ways():
@@ -64,23 +64,28 @@ def test_pairs_are_both_diagonals_both_ways():
 
 def test_replica_chord_moves_the_ratio_by_its_own_share():
     frequencies = linear(2)
-    low, _, high = mismatch.indices(TAPS, 16)
+    low, high = mismatch.indices(STEPS, 16)
     start, end = 0, 3
     frequencies[1, start, 1, high] += 0.03 * (frequencies[1, start, 1, high] - frequencies[1, start, 1, low])
-    moved = mismatch.tracking_pct(frequencies, TAPS, [(start, end), (end, start)])
+    moved = mismatch.tracking_pct(frequencies, STEPS, [(start, end), (end, start)])
     assert np.all(moved[0] == 0)
     assert moved[1, 0, 1] == pytest.approx(3.0)
     assert moved[1, 1, 1] == pytest.approx(100 * (1 / 1.03 - 1))
-    # tap 20 closes the chord of 16 and opens that of 24
-    assert moved[1, 0, 0] == pytest.approx(0.0) and moved[1, 0, 2] == pytest.approx(-3.0)
+    assert moved[1, 0, 0] == pytest.approx(0.0) and moved[1, 0, 2] == pytest.approx(0.0)
 
 
-def test_ring_chord_moves_the_ratio_the_other_way():
+def test_end_chord_moves_the_ratio_the_other_way():
     frequencies = linear(2)
-    low, _, high = mismatch.indices(TAPS, 24)
-    frequencies[1, 0, 0, high] += 0.03 * (frequencies[1, 0, 0, high] - frequencies[1, 0, 0, low])
-    moved = mismatch.tracking_pct(frequencies, TAPS, [(0, 3)])
+    low, high = mismatch.indices(STEPS, 24)
+    frequencies[1, 3, 1, high] += 0.03 * (frequencies[1, 3, 1, high] - frequencies[1, 3, 1, low])
+    moved = mismatch.tracking_pct(frequencies, STEPS, [(0, 3)])
     assert moved[1, 0, 2] == pytest.approx(100 * (1 / 1.03 - 1))
+
+
+def test_ring_alone_leaves_the_chord_ratio():
+    frequencies = linear(2)
+    frequencies[1, :, 0] *= 1.01
+    assert mismatch.tracking_pct(frequencies, STEPS, [(0, 3)]) == pytest.approx(np.zeros((2, 1, 3)))
 
 
 # ----------------------------------------------------------------------------
@@ -89,13 +94,13 @@ def test_ring_chord_moves_the_ratio_the_other_way():
 
 @pytest.mark.parametrize("shift_v", [2e-3, -1e-3])
 def test_replica_shift_reads_as_its_offset(shift_v):
-    found = mismatch.offset_mv(curved(2, [0.0, shift_v]), TAPS, VDDS)
+    found = mismatch.offset_mv(curved(2, [0.0, shift_v]), STEPS, VDDS)
     assert np.all(found[0] == 0)
     assert found[1] == pytest.approx(np.full((4, 3), 1e3 * shift_v), rel=2e-2)
 
 
 def test_ring_shift_reads_as_the_opposite_offset():
-    found = mismatch.offset_mv(curved(2, [0.0, 2e-3], column=0), TAPS, VDDS)
+    found = mismatch.offset_mv(curved(2, [0.0, 2e-3], column=0), STEPS, VDDS)
     assert found[1] == pytest.approx(np.full((4, 3), -2.0), rel=0.1)
 
 
@@ -112,6 +117,10 @@ def test_sample_sigma_is_the_seeds_spread():
         mismatch.sample_sigma(np.array([1.0, np.nan, 2.0]))
 
 
+def test_step_source_holds_each_level_to_its_end():
+    assert mismatch.step_source([0.2, 0.3], [5.0, 9.0]) == "pwl(0.0000n 0.2 5.0000n 0.2 5.0200n 0.3)"
+
+
 def test_agreement_in_both_orders():
     assert mismatch.agree(1.2, 1.0) == (pytest.approx(20.0), True)
     assert mismatch.agree(1.0, 1.5)[1] is False
@@ -124,7 +133,7 @@ def test_figures_give_the_stated_offsets():
     found = [(("pll_vco_rep", "nctrl1"), 40e-9, 14), (("pll_vco", "nctrl1"), 40e-9, 35)]
     seeds = [1e-3, -1e-3, 1e-3, -1e-3, 1e-3, -1e-3]
     frequencies = curved(1 + len(found) + len(seeds), [0.0, 1e-3, 0.0] + seeds)
-    results, leading = mismatch.figures(found, CONDITIONS, TAPS, frequencies, len(seeds))
+    results, leading = mismatch.figures(found, CONDITIONS, STEPS, frequencies, len(seeds))
     for row in results.values():
         assert row["offset_perturbation_mv"] == pytest.approx(1.0, rel=2e-2)
         assert row["offset_monte_carlo_mv"] == pytest.approx(np.std(seeds, ddof=1) * 1e3, rel=2e-2)
@@ -134,22 +143,23 @@ def test_figures_give_the_stated_offsets():
 
 def test_figures_refuse_a_wrong_copy_count():
     with pytest.raises(measure.MeasurementError):
-        mismatch.figures([(("pll_vco", "nrc"), 40e-9, 1)], CONDITIONS, TAPS, linear(4), 3)
+        mismatch.figures([(("pll_vco", "nrc"), 40e-9, 1)], CONDITIONS, STEPS, linear(4), 3)
 
 
-@pytest.mark.parametrize("garble", ["nan", "zero", "falling", "shape"])
+@pytest.mark.parametrize("garble", ["nan", "zero", "flat", "shape"])
 def test_garbled_frequencies_raise(garble):
     frequencies = linear(3)
+    mismatch.checked(frequencies, STEPS, len(CONDITIONS))
     if garble == "nan":
         frequencies[1, 2, 1, 3] = np.nan
     elif garble == "zero":
         frequencies[2, 0, 0, 0] = 0.0
-    elif garble == "falling":
-        frequencies[1, 1, 1, 4] = frequencies[1, 1, 1, 2]
+    elif garble == "flat":
+        frequencies[1, 1, 1, 3] = frequencies[1, 1, 1, 2]
     else:
         frequencies = frequencies[:, :3]
     with pytest.raises(measure.MeasurementError):
-        mismatch.checked(frequencies, TAPS, len(CONDITIONS))
+        mismatch.checked(frequencies, STEPS, len(CONDITIONS))
 
 
 # ----------------------------------------------------------------------------
@@ -174,13 +184,15 @@ def test_control_devices_missing_raise():
 
 def test_deck_edit_swaps_both_cells_for_their_copies():
     text = pump.netlist_text(mismatch.CELLS)
-    edit = mismatch.perturbed(text, {("pll_vco_rep", "nctrl2"): 3e-3}, "s7")
+    edit = mismatch.perturbed(text, {("pll_vco_rep", "nctrl2"): 3e-3}, "s7", "pwl(0 0.2 1n 0.3)")
     deck = ("* deck\nXvco vdd 0 ib vctrl en b3 b2 b1 b0 out vbn pll_vco\n"
             "Xrep vdd_rep 0 vbn vctrl en b3 b2 b1 b0 rep_out pll_vco_rep\n.control\nrun\n.endc\n.end\n")
     edited = edit(deck)
-    assert "out vbn pll_vco_s7\n" in edited and "rep_out pll_vco_rep_s7\n" in edited
+    assert "ib vctrl en b3 b2 b1 b0 out vbn pll_vco_s7\n" in edited
+    assert "Xrep vdd_rep 0 vbn vrep en b3 b2 b1 b0 rep_out pll_vco_rep_s7\n" in edited
     head, _, tail = edited.partition("\n.control\n")
     assert ".subckt pll_vco_s7 " in head and ".subckt pll_vco_rep_s7 " in head and ".subckt" not in tail
+    assert "Vrep_src rep_src 0 pwl(0 0.2 1n 0.3)" in head and "Rrep rep_src vrep 1k" in head
     assert head.count("delvtrand=") == 1
     with pytest.raises(ngspice.SimulationError):
         edit(deck.replace("Xrep", "Xother"))
@@ -192,14 +204,14 @@ def test_saved_run_reads_back_and_garbled_fails(tmp_path):
     found = [(("pll_vco", "nrc"), 40e-9, 1)]
     frequencies = linear(5)
     path = tmp_path / "frequencies.json"
-    mismatch.save(path, CORNER, found, 4, TAPS, frequencies, 20)
+    mismatch.save(path, CORNER, found, 4, STEPS, frequencies, 20)
     read = mismatch.load(path, CORNER)
-    assert read[0] == found and read[2] == 4 and read[3] == TAPS and read[5] == 20
+    assert read[0] == found and read[2] == 4 and read[3] == STEPS and read[5] == 20
     assert np.array_equal(read[4], frequencies)
     with pytest.raises(measure.MeasurementError):
         mismatch.load(path, ngspice.current_corner("ss_0p665V_125C"))
     data = json.loads(path.read_text())
-    del data["taps"]
+    del data["steps"]
     path.write_text(json.dumps(data))
     with pytest.raises(measure.MeasurementError):
         mismatch.load(path, CORNER)
