@@ -44,31 +44,45 @@ def control_devices(text):
     return found
 
 
-def perturbed(text, offsets, label, replica_source):
-    """A deck edit that swaps ring and replica for copies carrying the offsets and puts the replica's
-    control on a tap of its own, driven by replica_source.
+def own_drivers(band, vdd):
+    """Enable and band code of the replica and prescaler, driven apart from the ring's as the deck drives those."""
+    device = "l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u"
+    lines = [f"Vr{bit} r{bit}_src 0 {((band >> bit) & 1) * vdd:g}\nRr{bit} r{bit}_src rep_band{bit} 1k"
+             for bit in (3, 2, 1, 0)]
+    lines += [f"Ven_rep en_rep_src 0 pwl(0 0 20p 0 40p {vdd:g})", "Ren_rep en_rep_src en_rep_in 1k",
+              f"Nen_rep1n en_rep_b en_rep_in 0 0 nmos_lvt {device}",
+              f"Nen_rep1p en_rep_b en_rep_in vdd_load vdd_load pmos_lvt {device}",
+              f"Nen_rep2n en_rep en_rep_b 0 0 nmos_lvt {device}",
+              f"Nen_rep2p en_rep en_rep_b vdd_load vdd_load pmos_lvt {device}"]
+    return lines
 
-    The oscillator deck ties the replica's control to vctrl. There the two run at one frequency and
-    pull each other through vbn, en and the band code: at tt and 0.665 V the replica then followed
-    the ring within 0.1%, and a 2.8 mV offset of one of its control devices moved it by a twentieth
-    of its own share (schematic, this bench's first run).
+
+def perturbed(text, offsets, label, replica_source, band, vdd):
+    """A deck edit that swaps ring and replica for copies carrying the offsets, puts the replica's control on
+    a tap of its own, driven by replica_source, and gives the replica its own enable and band code.
+
+    With the replica's control on vctrl the two run at one frequency and lock. With the ring's enable and
+    band drivers shared (a 2-fin inverter and 1 kohm) they pull each other through those nets, so that
+    2 ns windows swing by 0.7% (ring) and 1.7% (replica) at a 4 ns beat, against 0.06% with drivers of
+    their own (tt at 125 C and 0.665 V, ring on tap 16, replica on tap 20, schematic).
     """
     copies = {cell: pump.with_offsets(pump.subcircuit(text, cell), f"{cell}_{label}", pump.split_offsets(offsets, cell))
               for cell in CELLS}
-    patterns = {"pll_vco": (r"^(Xvco\s.*\s)pll_vco\s*$", r"\g<1>pll_vco_" + label),
-                "pll_vco_rep": (r"^(Xrep\s+\S+\s+\S+\s+vbn\s+)vctrl(\s.*\s)pll_vco_rep\s*$",
-                                r"\g<1>vrep\g<2>pll_vco_rep_" + label)}
+    patterns = [(r"^(Xvco\s.*\s)pll_vco\s*$", r"\g<1>pll_vco_" + label),
+                (r"^(Xrep\s+\S+\s+\S+\s+vbn\s+)vctrl\s+en\s+band3\s+band2\s+band1\s+band0(\s+\S+\s+)pll_vco_rep\s*$",
+                 r"\g<1>vrep en_rep rep_band3 rep_band2 rep_band1 rep_band0\g<2>pll_vco_rep_" + label),
+                (r"^(Xpre\s+\S+\s+\S+\s+rep_out\s+)en(\s.*\s)pll_prescale\s*$", r"\g<1>en_rep\g<2>pll_prescale")]
 
     def edit(deck):
-        for cell, (pattern, replacement) in patterns.items():
+        for pattern, replacement in patterns:
             deck, found = re.subn(pattern, replacement, deck, flags=re.M)
             if found != 1:
-                raise ngspice.SimulationError(f"the staircase deck has {found} instances of {cell} as expected")
+                raise ngspice.SimulationError(f"the staircase deck has {found} lines for {pattern}")
         head, marker, tail = deck.partition("\n.control\n")
         if not marker:
             raise ngspice.SimulationError("the staircase deck has no control block")
         tap_r = [f"Vrep_src rep_src 0 {replica_source}", "Rrep rep_src vrep 1k", "Crep vrep 0 0.45p"]
-        return "\n".join([head, *tap_r, *copies.values()]) + marker + tail
+        return "\n".join([head, *tap_r, *own_drivers(band, vdd), *copies.values()]) + marker + tail
 
     return edit
 
@@ -92,7 +106,8 @@ def measure_copy(condition, folder, band, text, offsets, label, steps=None):
     stem = f"{label}_{condition.name}"
     path = Path(folder) / stem
     deck = blocks.staircase_deck(condition, ring, stem, ends, replica=True)
-    pfd.run_shunted(perturbed(text, offsets, label, step_source(replica, ends))(deck), path, stem)
+    edit = perturbed(text, offsets, label, step_source(replica, ends), band, condition.vdd)
+    pfd.run_shunted(edit(deck), path, stem)
     columns = blocks.staircase_columns(True)
     time, data = ngspice.table(path / f"{stem}.dat", columns)
     if time[-1] < ends[-1] * 1e-9 * 0.999:

@@ -184,12 +184,16 @@ def test_control_devices_missing_raise():
 
 def test_deck_edit_swaps_both_cells_for_their_copies():
     text = pump.netlist_text(mismatch.CELLS)
-    edit = mismatch.perturbed(text, {("pll_vco_rep", "nctrl2"): 3e-3}, "s7", "pwl(0 0.2 1n 0.3)")
-    deck = ("* deck\nXvco vdd 0 ib vctrl en b3 b2 b1 b0 out vbn pll_vco\n"
-            "Xrep vdd_rep 0 vbn vctrl en b3 b2 b1 b0 rep_out pll_vco_rep\n.control\nrun\n.endc\n.end\n")
+    edit = mismatch.perturbed(text, {("pll_vco_rep", "nctrl2"): 3e-3}, "s7", "pwl(0 0.2 1n 0.3)", 5, 0.7)
+    deck = ("* deck\nXvco vdd 0 ib vctrl en band3 band2 band1 band0 out vbn pll_vco\n"
+            "Xrep vdd_rep 0 vbn vctrl en band3 band2 band1 band0 rep_out pll_vco_rep\n"
+            "Xpre vdd_pre 0 rep_out en pre_out pll_prescale\n.control\nrun\n.endc\n.end\n")
     edited = edit(deck)
-    assert "ib vctrl en b3 b2 b1 b0 out vbn pll_vco_s7\n" in edited
-    assert "Xrep vdd_rep 0 vbn vrep en b3 b2 b1 b0 rep_out pll_vco_rep_s7\n" in edited
+    assert "ib vctrl en band3 band2 band1 band0 out vbn pll_vco_s7\n" in edited
+    assert ("Xrep vdd_rep 0 vbn vrep en_rep rep_band3 rep_band2 rep_band1 rep_band0 rep_out pll_vco_rep_s7\n"
+            in edited)
+    assert "Xpre vdd_pre 0 rep_out en_rep pre_out pll_prescale\n" in edited
+    assert "Vr2 r2_src 0 0.7\n" in edited and "Vr1 r1_src 0 0\n" in edited and "Vr0 r0_src 0 0.7\n" in edited
     head, _, tail = edited.partition("\n.control\n")
     assert ".subckt pll_vco_s7 " in head and ".subckt pll_vco_rep_s7 " in head and ".subckt" not in tail
     assert "Vrep_src rep_src 0 pwl(0 0.2 1n 0.3)" in head and "Rrep rep_src vrep 1k" in head
