@@ -7,6 +7,8 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER  ?= tt_0p70V_25C
 JOBS    ?= 8
+# ALL=1 runs every check of the logic bench, which otherwise stops at its first failure
+ALL     ?=
 
 .PHONY: all setup test loop osc pump model logic pfd signoff margins crossings clean
 
@@ -44,7 +46,7 @@ model: setup
 	$(PYTHON) -m benches.model --corner $(CORNER)
 
 logic: setup
-	$(PYTHON) -m benches.logic
+	$(PYTHON) -m benches.logic $(if $(ALL),--all)
 
 # stock ORFS flow of the logic into build/flow, then the layout picture
 .PHONY: flow

@@ -86,6 +86,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class FirstFailure(Exception):
+    """Raised by a check that fails while the bench stops at its first failure."""
+
+
 # ----------------------------------------------------------------------------
 # Plant arithmetic
 # ----------------------------------------------------------------------------
@@ -141,6 +145,23 @@ def band_step(table, band):
     if not step > 1:
         raise ValueError(f"bands around {band} do not get slower with the band code")
     return step
+
+
+def sweep_plans(table, steps=SWEEP_STEPS):
+    """Sweep points (ratio, band, index from -steps to steps) of the ratios and the two end bands.
+
+    The counts of a calibration depend on the target only through its ratio
+    to the scaled table, so two ratios with the same nearest band would
+    calibrate on the same counts at every point. Their points are dealt out
+    in turn instead, and every point of the band is still calibrated once.
+    """
+    plans = [(ratio, nearest_band(table, ratio)) for ratio in RATIOS]
+    plans += [plan for plan in ((31, 0), (24, plant.BANDS - 1)) if plan not in plans]
+    points = []
+    for band in dict.fromkeys(band for _, band in plans):
+        ratios = [ratio for ratio, other in plans if other == band]
+        points += [(ratios[(index + steps) % len(ratios)], band, index) for index in range(-steps, steps + 1)]
+    return points
 
 
 def sweep_factors(table, ratio, band, steps=SWEEP_STEPS):
@@ -384,13 +405,18 @@ def pump_current(code, corner):
 # ----------------------------------------------------------------------------
 
 class Checks:
-    def __init__(self):
+    def __init__(self, stop_at_failure=False):
         self.records = []
         self.groups = []
+        self.stop_at_failure = stop_at_failure
+        self.stopped = False
 
     def add(self, case, check, expected, seen, passed):
         self.records.append({"case": case, "check": check, "expected": str(expected), "seen": str(seen),
                              "passed": bool(passed)})
+        if not passed and self.stop_at_failure:
+            self.stopped = True
+            raise FirstFailure(f"{case}: {check}")
         return bool(passed)
 
     @classmethod
@@ -400,28 +426,51 @@ class Checks:
         return checks
 
     def write(self, path, complete=True):
-        Path(path).write_text(json.dumps({"complete": complete, "groups": self.groups, "checks": self.records},
-                                         indent=0) + "\n")
+        # Written aside and renamed, so that a corner stopped from outside leaves a whole file
+        path = Path(path)
+        aside = path.with_name(path.name + ".part")
+        aside.write_text(json.dumps({"complete": complete, "stopped": self.stopped, "groups": self.groups,
+                                     "checks": self.records}, indent=0) + "\n")
+        aside.replace(path)
 
 
-def read_checks(path, groups):
-    """Check records of a finished run; a missing, garbled or unfinished file raises."""
+def load_checks(path):
     path = Path(path)
     try:
         data = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise BenchError(f"no readable check file: {error}") from error
-    if not isinstance(data, dict) or data.get("complete") is not True:
-        raise BenchError(f"{path.name}: the run did not finish")
-    missing = set(groups) - set(data.get("groups", []))
-    if missing:
-        raise BenchError(f"{path.name}: no checks of {', '.join(sorted(missing))}")
+    if not isinstance(data, dict):
+        raise BenchError(f"{path.name}: no table of checks")
     records = data.get("checks")
-    if not isinstance(records, list) or not records:
+    if not isinstance(records, list):
         raise BenchError(f"{path.name}: no checks")
     for record in records:
         if not isinstance(record, dict) or set(record) != CHECK_KEYS or not isinstance(record["passed"], bool):
             raise BenchError(f"{path.name}: garbled check {record!r}")
+    return data, records
+
+
+def read_checks(path, groups):
+    """Check records of a finished run; a missing, garbled or unfinished file raises."""
+    data, records = load_checks(path)
+    if data.get("complete") is not True:
+        raise BenchError(f"{Path(path).name}: the run did not finish")
+    missing = set(groups) - set(data.get("groups", []))
+    if missing:
+        raise BenchError(f"{Path(path).name}: no checks of {', '.join(sorted(missing))}")
+    if not records:
+        raise BenchError(f"{Path(path).name}: no checks")
+    return records
+
+
+def read_stopped(path):
+    """Check records of a run that stopped at a failed check, or None for a run that did not stop there."""
+    data, records = load_checks(path)
+    if data.get("stopped") is not True:
+        return None
+    if data.get("complete") is not False or not records or records[-1]["passed"]:
+        raise BenchError(f"{Path(path).name}: a stopped run must end on its failed check")
     return records
 
 
@@ -453,7 +502,7 @@ def build(folder):
     return folder / "build"
 
 
-def simulate(folder, corners, built, tables=CASES):
+def simulate(folder, corners, built, tables=CASES, every=False):
     """Runs the cocotb cases on the Verilator build in built; returns the check file."""
     from cocotb_tools.runner import get_runner
 
@@ -468,7 +517,7 @@ def simulate(folder, corners, built, tables=CASES):
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[name] = "1"
     environment = {"LOGIC_CHECKS": str(checks), "LOGIC_CORNERS": ",".join(corners),
-                   "LOGIC_TABLES": str(tables)}
+                   "LOGIC_TABLES": str(tables), "LOGIC_EVERY_CHECK": "1" if every else "0"}
     runner.test(test_module="test_pll_logic", hdl_toplevel="pll_logic_tb", hdl_toplevel_lang="verilog",
                 build_dir=built, test_dir=folder, results_xml=str(folder / "results.xml"),
                 extra_env=environment, log_file=folder / "sim.log", seed=1)
@@ -495,45 +544,79 @@ def stop(process):
     process.wait()
 
 
-def corner_checks(path, corner):
-    """Check records of one corner's finished run, each of that corner."""
-    records = read_checks(path, groups_of([corner]))
+def corner_checks(path, corner, stopped=False):
+    """Check records of one corner's finished run, each of that corner.
+
+    Once another corner has stopped at a failure, a corner stopped from
+    outside gives the records of its last whole group, or none.
+    """
+    if stopped:
+        try:
+            records = read_stopped(path)
+            if records is None:
+                records = load_checks(path)[1]
+        except BenchError:
+            if Path(path).exists():
+                raise
+            records = []
+    else:
+        records = read_checks(path, groups_of([corner]))
     strays = [record["case"] for record in records if not record["case"].startswith(f"{corner}:")]
     if strays:
         raise BenchError(f"checks of another corner in {Path(path).name}, first {strays[0]!r}")
     return records
 
 
-def corner_command(corner, tables, place, built):
+def corner_command(corner, tables, place, built, every=False):
     return [sys.executable, "-m", "benches.logic", "--corners", corner, "--tables", str(tables),
-            "--simulate", str(place), "--built", str(built)]
+            "--simulate", str(place), "--built", str(built)] + (["--all"] if every else [])
 
 
-def simulate_corners(folder, corners, built, tables=CASES, timeout=CORNER_TIMEOUT_S):
-    """Runs every corner at once on one build, each in its own folder; returns their records in corner order."""
+def stopped_at_failure(path):
+    try:
+        return read_stopped(path) is not None
+    except BenchError:
+        return False
+
+
+def simulate_corners(folder, corners, built, tables=CASES, timeout=CORNER_TIMEOUT_S, every=False):
+    """Runs every corner at once on one build, each in its own folder.
+
+    Returns their records in corner order and the corners that stopped at a
+    failed check. Unless every check is asked for, the first corner to stop
+    at a failure stops the others.
+    """
     # The corners stay in this process group, so that a kill of the bench's group also stops them
-    processes = {}
+    processes, problems, stopped = {}, [], []
     try:
         for corner in corners:
             place = folder / corner
             place.mkdir(parents=True, exist_ok=True)
             (place / "checks.json").unlink(missing_ok=True)
             with open(place / "corner.log", "w") as log:
-                processes[corner] = subprocess.Popen(corner_command(corner, tables, place, built), cwd=ROOT,
+                processes[corner] = subprocess.Popen(corner_command(corner, tables, place, built, every), cwd=ROOT,
                                                      stdout=log, stderr=subprocess.STDOUT)
 
         deadline = time.monotonic() + timeout
-        problems = []
-        for corner, process in processes.items():
-            try:
-                process.wait(timeout=max(0.0, deadline - time.monotonic()))
-            except subprocess.TimeoutExpired:
-                stop(process)
-                problems.append(f"{corner}: no result within {timeout:.0f} s")
-                continue
-            if process.returncode != 0:
-                problems.append(f"{corner}: the simulation exited with {process.returncode}, "
-                                f"see {folder / corner / 'corner.log'}")
+        running = dict(processes)
+        while running and not stopped:
+            for corner, process in list(running.items()):
+                if process.poll() is None:
+                    continue
+                del running[corner]
+                if process.returncode != 0:
+                    problems.append(f"{corner}: the simulation exited with {process.returncode}, "
+                                    f"see {folder / corner / 'corner.log'}")
+                elif not every and stopped_at_failure(folder / corner / "checks.json"):
+                    stopped.append(corner)
+            if running and not stopped:
+                if time.monotonic() > deadline:
+                    for corner, process in running.items():
+                        stop(process)
+                        problems.append(f"{corner}: no result within {timeout:.0f} s")
+                    running = {}
+                else:
+                    time.sleep(0.2)
     finally:
         for process in processes.values():
             if process.poll() is None:
@@ -542,12 +625,12 @@ def simulate_corners(folder, corners, built, tables=CASES, timeout=CORNER_TIMEOU
     records = []
     for corner in corners:
         try:
-            records += corner_checks(folder / corner / "checks.json", corner)
+            records += corner_checks(folder / corner / "checks.json", corner, bool(stopped))
         except BenchError as error:
             problems.append(f"{corner}: {error}")
     if problems:
         raise BenchError("; ".join(problems))
-    return records
+    return records, stopped
 
 
 def reset_test():
@@ -573,6 +656,8 @@ def main(argv=None):
     parser.add_argument("--simulate", metavar="FOLDER",
                         help="only simulate the corners in FOLDER and write their check file")
     parser.add_argument("--built", metavar="FOLDER", help="Verilator build for --simulate")
+    parser.add_argument("--all", action="store_true",
+                        help="run every check, where the bench otherwise stops at its first failure")
     arguments = parser.parse_args(argv)
     corners = [name for name in arguments.corners.split(",") if name]
     unknown = set(corners) - set(CORNERS)
@@ -581,14 +666,14 @@ def main(argv=None):
     if arguments.simulate:
         if not arguments.built:
             parser.error("--simulate needs --built")
-        simulate(Path(arguments.simulate), corners, arguments.built, arguments.tables)
+        simulate(Path(arguments.simulate), corners, arguments.built, arguments.tables, arguments.all)
         return 0
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
     ngspice.announce("Verilator build, then the corners side by side", 840)
-    records = simulate_corners(folder, corners, build(folder), arguments.tables)
-    Checks.from_records(records, groups_of(corners)).write(folder / "checks.json")
+    records, stopped = simulate_corners(folder, corners, build(folder), arguments.tables, every=arguments.all)
+    Checks.from_records(records, groups_of(corners)).write(folder / "checks.json", complete=not stopped)
     failed = [record for record in records if not record["passed"]]
 
     summary = {}
@@ -606,6 +691,9 @@ def main(argv=None):
               f"{longest / plant.REFERENCE_HZ * 1e6:7.1f} us")
     for record in failed:
         print(f"# FAILED {record['case']}: {record['check']}, expected {record['expected']}, seen {record['seen']}")
+    if stopped:
+        print(f"# stopped at the first failed check in {', '.join(stopped)}, every corner with it, "
+              f"so the failures count only what was found (--all runs every check)")
     (folder / "checks.txt").write_text("".join(
         f"{'pass' if r['passed'] else 'FAIL'}  {r['case']}: {r['check']}, expected {r['expected']}, seen {r['seen']}\n"
         for r in records))

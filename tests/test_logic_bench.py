@@ -217,10 +217,19 @@ def test_unfinished_or_garbled_checks_fail(tmp_path):
 # Stand-in corner runs: each writes the check file its behaviour names, then exits
 CORNER_RUN = """
 import json, sys, time
-corner, place, behaviour = sys.argv[1:]
+corner, place, behaviour, every = sys.argv[1:]
 groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep", "drift", "replica")]
 record = {"case": f"{corner}:reset N=31", "check": "lock asserts", "expected": "1", "seen": "1", "passed": True}
-data = {"complete": behaviour != "incomplete", "groups": groups, "checks": [record]}
+failed = dict(record, check="STATUS.locked", seen="0", passed=False)
+data = {"complete": behaviour != "incomplete", "stopped": False, "groups": groups, "checks": [record]}
+if behaviour == "fails":
+    data["checks"].append(failed)
+if behaviour == "stops" and every == "0":
+    data.update(complete=False, stopped=True, groups=groups[:1], checks=[record, failed])
+if behaviour == "slow":
+    with open(f"{place}/checks.json", "w") as file:
+        file.write(json.dumps(dict(data, complete=False, groups=groups[:1])))
+    time.sleep(60)
 text = json.dumps(data)
 if behaviour == "hang":
     time.sleep(60)
@@ -231,16 +240,16 @@ sys.exit(3 if behaviour == "crash" else 0)
 
 
 def stand_in(monkeypatch, behaviours):
-    def command(corner, tables, place, built):
-        return [sys.executable, "-c", CORNER_RUN, corner, str(place), behaviours.get(corner, "good")]
+    def command(corner, tables, place, built, every=False):
+        return [sys.executable, "-c", CORNER_RUN, corner, str(place), behaviours.get(corner, "good"), str(int(every))]
     monkeypatch.setattr(logic, "corner_command", command)
 
 
 def test_corner_files_merge_in_corner_order(tmp_path, monkeypatch):
     stand_in(monkeypatch, {})
-    records = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build")
+    records, stopped = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build")
     assert [record["case"].split(":")[0] for record in records] == list(logic.CORNERS)
-    assert all(record["passed"] for record in records)
+    assert all(record["passed"] for record in records) and stopped == []
 
 
 @pytest.mark.parametrize("behaviour", ["garbled", "incomplete", "crash"])
@@ -257,6 +266,48 @@ def test_a_hung_corner_is_stopped_and_fails(tmp_path, monkeypatch):
         logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", timeout=2)
     assert time.monotonic() - started < 30
     assert not (tmp_path / "tt_0p70V_25C" / "checks.json").exists()
+
+
+@pytest.mark.parametrize("order", [("tt_0p70V_25C", "ff_0p735V_m40C"), ("ff_0p735V_m40C", "tt_0p70V_25C")])
+def test_a_first_failure_stops_every_corner(tmp_path, monkeypatch, order):
+    stopping, slow = order
+    stand_in(monkeypatch, {stopping: "stops", slow: "slow", "ss_0p665V_125C": "hang"})
+    started = time.monotonic()
+    records, stopped = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", timeout=50)
+    assert time.monotonic() - started < 20
+    assert stopped == [stopping]
+    # the stopped corner's records end on its failure, the slow one's last whole group is kept
+    assert [record["case"].split(":")[0] for record in records] == sorted([stopping, stopping, slow],
+                                                                           key=logic.CORNERS.index)
+    assert [record["passed"] for record in records if record["case"].startswith(stopping)] == [True, False]
+
+
+def test_every_check_runs_past_a_failure(tmp_path, monkeypatch):
+    stand_in(monkeypatch, {"tt_0p70V_25C": "stops", "ss_0p665V_125C": "fails"})
+    records, stopped = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", every=True)
+    assert stopped == [] and len(records) == 4
+    assert [record["passed"] for record in records] == [True, True, False, True]
+
+
+def test_a_stopped_run_must_end_on_its_failure(tmp_path):
+    checks = logic.Checks(stop_at_failure=True)
+    checks.add("tt:reset N=31", "lock asserts", 1, 1, True)
+    with pytest.raises(logic.FirstFailure, match="STATUS.locked"):
+        checks.add("tt:reset N=31", "STATUS.locked", 1, 0, False)
+    assert checks.stopped and len(checks.records) == 2
+    path = tmp_path / "checks.json"
+    checks.write(path, complete=False)
+    assert [record["passed"] for record in logic.read_stopped(path)] == [True, False]
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, ["tt:reset"])
+    data = json.loads(path.read_text())
+    data["checks"] = data["checks"][:1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(logic.BenchError, match="failed check"):
+        logic.read_stopped(path)
+    # without the stop, a failure is only recorded
+    every = logic.Checks()
+    assert every.add("tt:reset N=31", "STATUS.locked", 1, 0, False) is False and not every.stopped
 
 
 def test_missing_verilator_fails(tmp_path, monkeypatch):
