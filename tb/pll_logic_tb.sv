@@ -114,9 +114,14 @@ module pll_logic_tb;
     // Prescaled replica
     // ------------------------------------------------------------------------
 
+    // The replica's edges are simulated only while its counter runs or is
+    // still stopping, to save simulation time. The counter restarts at its
+    // first edge after run, so the edges left out would never be counted.
+    wire rep_counting = dut.replica.run || dut.replica.busy;
+
     always begin
-        if (rep_half_ns <= 0.0)
-            @(rep_half_ns);
+        if (rep_half_ns <= 0.0 || !rep_counting)
+            @(rep_half_ns or rep_counting);
         else
             #(rep_half_ns) if (rep_half_ns > 0.0) rep_clk = ~rep_clk;
     end

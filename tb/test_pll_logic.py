@@ -789,12 +789,9 @@ class Bench:
                        f"{state['cause']}, {'a band reaches it' if reach else 'no band reaches it'}", not reach)
 
     async def sweeps(self):
-        plans = [(ratio, logic.nearest_band(self.table, ratio)) for ratio in logic.RATIOS]
-        plans += [plan for plan in ((31, 0), (24, plant.BANDS - 1)) if plan not in plans]
-        for ratio, band in plans:
-            factors = logic.sweep_factors(self.table, ratio, band)
-            for index, factor in enumerate(factors):
-                await self.sweep_case(ratio, band, factor, f"{index - logic.SWEEP_STEPS:+d}/{logic.SWEEP_STEPS}")
+        for ratio, band, index in logic.sweep_plans(self.table):
+            factor = logic.sweep_factors(self.table, ratio, band)[index + logic.SWEEP_STEPS]
+            await self.sweep_case(ratio, band, factor, f"{index:+d}/{logic.SWEEP_STEPS}")
         await self.end_tap_cases()
 
     async def end_tap_cases(self):
@@ -1165,7 +1162,7 @@ class Bench:
 
 @cocotb.test()
 async def logic_bench(dut):
-    checks = logic.Checks()
+    checks = logic.Checks(stop_at_failure=os.environ.get("LOGIC_EVERY_CHECK") != "1")
     path = os.environ["LOGIC_CHECKS"]
     corners = [name for name in os.environ.get("LOGIC_CORNERS", ",".join(logic.CORNERS)).split(",") if name]
     tables = os.environ.get("LOGIC_TABLES", str(logic.CASES))
@@ -1178,12 +1175,21 @@ async def logic_bench(dut):
                            ("replica", bench.replica_cases)):
             try:
                 await step()
+            except logic.FirstFailure:
+                pass
             except Exception as error:
-                bench.check(name, "case runs to its end", "no exception",
-                            f"{type(error).__name__}: {error} {traceback.format_exc(limit=3)!r}", False)
+                try:
+                    bench.check(name, "case runs to its end", "no exception",
+                                f"{type(error).__name__}: {error} {traceback.format_exc(limit=3)!r}", False)
+                except logic.FirstFailure:
+                    pass
+            if checks.stopped:
+                break
             checks.groups.append(f"{corner}:{name}")
             checks.write(path, complete=False)
         if bench.runner is not None:
             bench.runner.cancel()
         dut.closed.value = 0
-    checks.write(path, complete=True)
+        if checks.stopped:
+            break
+    checks.write(path, complete=not checks.stopped)
