@@ -24,7 +24,14 @@ module pll_code_rule #(
     output logic               done,
     output logic               error,
     output logic [3:0]         cause,
-    output logic [6:0]         code
+    output logic [6:0]         code,
+
+    // divider shared with the replica
+    output logic               divide_start,
+    output logic [23:0]        divide_numerator,
+    output logic [23:0]        divide_denominator,
+    input  logic               divide_done,
+    input  logic [23:0]        divide_rounded
 );
 
     localparam logic [3:0] CAUSE_FLOOR = 4'd1;
@@ -59,15 +66,11 @@ module pll_code_rule #(
         endcase
     end
 
-    pll_round_divider #(.WIDTH(24)) divider (
-        .clk         (clk),
-        .reset_n     (reset_n),
-        .start       (start && !too_flat),
-        .numerator   (numerator),
-        .denominator (combined),
-        .done        (divided),
-        .rounded     (rounded)
-    );
+    assign divide_start       = start && !too_flat;
+    assign divide_numerator   = numerator;
+    assign divide_denominator = combined;
+    assign divided            = divide_done;
+    assign rounded            = divide_rounded;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin

@@ -125,6 +125,8 @@ module pll_logic #(
     logic        replica_start, replica_calibrating, replica_ready, replica_error, replica_limit, trk_limit;
     logic [15:0] replica_chord, replica_cal;
     logic [TRK_BITS-1:0] trk_code, trk_level;
+    logic        code_divide, replica_divide, code_divided, replica_divided;
+    logic [23:0] code_numerator, code_denominator, replica_numerator, replica_denominator, rounded;
 
     pll_registers #(
         .TRK_BITS (TRK_BITS)
@@ -205,6 +207,11 @@ module pll_logic #(
         .replica_calibrating (replica_calibrating),
         .replica_ready       (replica_ready),
         .replica_error       (replica_error),
+        .divide_start       (code_divide),
+        .divide_numerator   (code_numerator),
+        .divide_denominator (code_denominator),
+        .divide_done        (code_divided),
+        .divide_rounded     (rounded),
         .run         (run),
         .busy        (busy),
         .count       (count),
@@ -279,7 +286,42 @@ module pll_logic #(
         .code        (code),
         .limit       (replica_limit),
         .chord_last  (replica_chord),
-        .chord_cal   (replica_cal)
+        .chord_cal   (replica_cal),
+        .divide_start       (replica_divide),
+        .divide_numerator   (replica_numerator),
+        .divide_denominator (replica_denominator),
+        .divide_done        (replica_divided),
+        .divide_rounded     (rounded)
+    );
+
+    // ------------------------------------------------------------------------
+    // Divider of the code rule and the replica
+    // ------------------------------------------------------------------------
+
+    // The code rule divides at the end of a calibration and the replica only
+    // in lock, so the two never overlap. Should both start together, the code
+    // rule is served and the replica keeps its last code until its next update.
+    logic        divide, divided, for_replica;
+
+    assign divide          = code_divide || replica_divide;
+    assign code_divided    = divided && !for_replica;
+    assign replica_divided = divided && for_replica;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            for_replica <= 1'b0;
+        else if (divide)
+            for_replica <= !code_divide;
+    end
+
+    pll_round_divider #(.WIDTH(24)) divider (
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .start       (divide),
+        .numerator   (code_divide ? code_numerator : replica_numerator),
+        .denominator (code_divide ? code_denominator : replica_denominator),
+        .done        (divided),
+        .rounded     (rounded)
     );
 
     pll_counter counter (

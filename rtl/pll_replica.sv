@@ -34,7 +34,14 @@ module pll_replica #(
 
     // read back
     output logic [COUNT_BITS-1:0] chord_last,
-    output logic [COUNT_BITS-1:0] chord_cal
+    output logic [COUNT_BITS-1:0] chord_cal,
+
+    // divider shared with the code rule
+    output logic                  divide_start,
+    output logic [23:0]           divide_numerator,
+    output logic [23:0]           divide_denominator,
+    input  logic                  divide_done,
+    input  logic [23:0]           divide_rounded
 );
 
     // ------------------------------------------------------------------------
@@ -91,10 +98,10 @@ module pll_replica #(
     logic [TIMER_BITS-1:0]   timer;
     logic                    high, pending, pending_high, started, for_cal, valid;
     logic                    fresh, fresh_high;
-    logic [COUNT_BITS-1:0]   count_held, count_low, chord_now;
+    logic [COUNT_BITS-1:0]   count_held, count_low;
     logic signed [COUNT_BITS:0] chord;
     logic                    go_cal, go_lock, keep;
-    logic                    divide_start, divided, dividing;
+    logic                    divided, dividing;
     logic [WIDTH-1:0]        rounded;
 
     assign chord   = $signed({1'b0, count_held}) - $signed({1'b0, count_low});
@@ -117,7 +124,6 @@ module pll_replica #(
             rep_sel      <= '0;
             count_held   <= '0;
             count_low    <= '0;
-            chord_now    <= '0;
             chord_last   <= '0;
             ready        <= 1'b0;
             error        <= 1'b0;
@@ -190,7 +196,6 @@ module pll_replica #(
                 count_low <= count_held;
             else if (fresh && !go_cal) begin
                 chord_last <= chord < 0 ? '0 : chord[COUNT_BITS-1:0];
-                chord_now  <= chord[COUNT_BITS-1:0];
                 if (chord < FLOOR_S) begin
                     error <= 1'b1;
                     state <= IDLE;
@@ -213,17 +218,11 @@ module pll_replica #(
 
     assign product = WIDTH'(code_cal) * WIDTH'(chord_cal);
 
-    pll_round_divider #(
-        .WIDTH (WIDTH)
-    ) divider (
-        .clk         (clk),
-        .reset_n     (reset_n),
-        .start       (divide_start),
-        .numerator   (product),
-        .denominator (WIDTH'(chord_now)),
-        .done        (divided),
-        .rounded     (rounded)
-    );
+    // A divide starts only on a chord above the floor, which chord_last then holds
+    assign divide_numerator   = product;
+    assign divide_denominator = WIDTH'(chord_last);
+    assign divided            = divide_done;
+    assign rounded            = divide_rounded;
 
     // A commit or a preset of the codes drops any update in flight, and the
     // pump takes the calibrated code until the next update.

@@ -51,6 +51,13 @@ module pll_sequencer #(
     input  logic        replica_ready,
     input  logic        replica_error,
 
+    // divider of the code rule, shared with the replica
+    output logic        divide_start,
+    output logic [23:0] divide_numerator,
+    output logic [23:0] divide_denominator,
+    input  logic        divide_done,
+    input  logic [23:0] divide_rounded,
+
     // counter
     output logic        run,
     input  logic        busy,
@@ -263,7 +270,13 @@ module pll_sequencer #(
         .done       (code_done),
         .error      (code_error),
         .cause      (code_cause),
-        .code       (code_found)
+        .code       (code_found),
+
+        .divide_start       (divide_start),
+        .divide_numerator   (divide_numerator),
+        .divide_denominator (divide_denominator),
+        .divide_done        (divide_done),
+        .divide_rounded     (divide_rounded)
     );
 
     assign commit_band = trial_band;

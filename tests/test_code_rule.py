@@ -39,11 +39,21 @@ module rule_test;
     pll_logic logic_top (.clk(1'b0), .rst_n(1'b0), .standby(1'b0), .fb(1'b0), .win(1'b0), .above(1'b0),
                          .rep_clk(1'b0), .addr(4'd0), .wdata(16'd0), .we(1'b0));
 
+    logic        divide_start, divided;
+    logic [23:0] numerator, denominator, rounded;
+
     pll_code_rule #(.K({k}), .RULE_CYCLES({rule_cycles}), .WIDE_CYCLES({wide}),
                     .MIDDLE_CYCLES({middle}), .NARROW_CYCLES({narrow}),
                     .COUNT_FLOOR({floor}), .COMBINED_FLOOR({combined_floor})) code_rule (
         .clk(clk), .reset_n(reset_n), .start(code_start), .inner(inner), .outer(outer),
-        .half(half), .done(code_done), .error(code_error), .cause(code_cause), .code(code));
+        .half(half), .done(code_done), .error(code_error), .cause(code_cause), .code(code),
+        .divide_start(divide_start), .divide_numerator(numerator), .divide_denominator(denominator),
+        .divide_done(divided), .divide_rounded(rounded));
+
+    // the divider that pll_logic shares between the code rule and the replica
+    pll_round_divider #(.WIDTH(24)) divider (
+        .clk(clk), .reset_n(reset_n), .start(divide_start), .numerator(numerator), .denominator(denominator),
+        .done(divided), .rounded(rounded));
 
     pll_tap_rule #(.CHORD_FLOOR({chord_floor}), .TAP_MIN({store_low}), .TAP_MAX({store_high})) tap_rule (
         .clk(clk), .reset_n(reset_n), .start(tap_start), .count_low(count_low),

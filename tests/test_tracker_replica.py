@@ -33,11 +33,20 @@ module replica_test;
     pll_logic logic_top (.clk(1'b0), .rst_n(1'b0), .standby(1'b0), .fb(1'b0), .win(1'b0), .above(1'b0),
                          .rep_clk(1'b0), .addr(4'd0), .wdata(16'd0), .we(1'b0));
 
+    logic        divide_start, divided;
+    logic [23:0] numerator, denominator, rounded;
+
     pll_replica #(.HALF({half}), .CYCLES({cycles}), .SETTLE_CYCLES({settle}), .FLOOR({floor})) dut (
         .clk(clk), .reset_n(reset_n), .rep_clk(rep_clk), .start(start), .calibrating(calibrating),
         .track(track), .commit(commit), .preset(preset), .tap(tap), .code_cal(code_cal), .ready(ready),
         .error(error), .rep_sel(rep_sel), .code(code), .limit(limit), .chord_last(chord_last),
-        .chord_cal(chord_cal));
+        .chord_cal(chord_cal), .divide_start(divide_start), .divide_numerator(numerator),
+        .divide_denominator(denominator), .divide_done(divided), .divide_rounded(rounded));
+
+    // the divider that pll_logic shares between the code rule and the replica
+    pll_round_divider #(.WIDTH(24)) divider (
+        .clk(clk), .reset_n(reset_n), .start(divide_start), .numerator(numerator), .denominator(denominator),
+        .done(divided), .rounded(rounded));
 
     always #2 clk = ~clk;
     always @(posedge clk) cycle++;
