@@ -671,7 +671,7 @@ def main(argv=None):
 
     folder = ngspice.run_folder("logic")
     started = time.process_time()
-    ngspice.announce("Verilator build, then the corners side by side", 840)
+    ngspice.announce("Verilator build, then the corners side by side", 530)
     records, stopped = simulate_corners(folder, corners, build(folder), arguments.tables, every=arguments.all)
     Checks.from_records(records, groups_of(corners)).write(folder / "checks.json", complete=not stopped)
     failed = [record for record in records if not record["passed"]]

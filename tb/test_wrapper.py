@@ -58,8 +58,11 @@ async def wrapper(dut):
     await Timer(0.1, "ns")
     results["win_after_fall"] = int(dut.win.value)
 
-    # replica clock from its half period, held at zero
+    # replica clock from its half period while the counter runs, held at zero or while it idles
     dut.rep_half_ns.value = 0.5
+    await Timer(20, "ns")
+    results["replica_idle"] = len(await rises(dut.rep_clk, 100))
+    dut.dut.replica.run.value = Force(1)
     await Timer(20, "ns")
     results["replica_edges"] = len(await rises(dut.rep_clk, 1000))
     dut.rep_half_ns.value = 0.0

@@ -95,6 +95,30 @@ def test_sweep_moves_the_band_one_step_each_way():
     assert logic.middle_hz(table.scaled(factors[-1]), 5) == pytest.approx(7.75e9)
 
 
+def test_ratios_of_one_band_share_its_sweep_points():
+    table = linear_table()
+    points = logic.sweep_plans(table)
+    bands = {}
+    for ratio, band, index in points:
+        bands.setdefault(band, []).append((index, ratio))
+    # every band is swept once over its whole range, whatever the number of its ratios
+    for band, found in bands.items():
+        assert sorted(index for index, _ in found) == list(range(-logic.SWEEP_STEPS, logic.SWEEP_STEPS + 1))
+    assert {ratio for ratio, _, _ in points} == set(logic.RATIOS)
+    shared = [band for band, found in bands.items() if len({ratio for _, ratio in found}) > 1]
+    assert shared
+    # two ratios of a band take the points in turn, so each gets about half
+    for band in shared:
+        ratios = [ratio for _, ratio in sorted(bands[band])]
+        assert all(first != second for first, second in zip(ratios, ratios[1:]))
+    # the counts of a point depend on the ratio only through the scaled table
+    ratio, band, index = next((r, b, i) for r, b, i in points if b == shared[0])
+    other = next(r for r, b, _ in points if b == band and r != ratio)
+    scaled = [logic.sweep_factors(table, item, band)[index + logic.SWEEP_STEPS] for item in (ratio, other)]
+    counts = [logic.exact_count(table.scaled(factor), band, 16, 512, item) for factor, item in zip(scaled, (ratio, other))]
+    assert counts[0] == pytest.approx(counts[1], rel=1e-12)
+
+
 # ----------------------------------------------------------------------------
 # Agreement with the rule
 # ----------------------------------------------------------------------------
@@ -412,6 +436,7 @@ def test_wrapper_places_the_divider_edges(tmp_path, monkeypatch):
     assert found["late"] and all(edge == pytest.approx(0.3, abs=1e-6) for edge in found["late"])
     assert found["early"] and all(edge == pytest.approx(-0.3, abs=1e-6) for edge in found["early"])
     assert (found["win_before_fall"], found["win_after_fall"]) == (0, 1)
-    # rep_clk at a 1 ns period, and held at a half period of zero
+    # rep_clk at a 1 ns period while the replica's counter runs, held while it idles or at a half period of zero
+    assert found["replica_idle"] == 0
     assert found["replica_edges"] in (999, 1000, 1001)
     assert found["replica_held"] == 0
