@@ -95,6 +95,30 @@ def test_sweep_moves_the_band_one_step_each_way():
     assert logic.middle_hz(table.scaled(factors[-1]), 5) == pytest.approx(7.75e9)
 
 
+def test_ratios_of_one_band_share_its_sweep_points():
+    table = linear_table()
+    points = logic.sweep_plans(table)
+    bands = {}
+    for ratio, band, index in points:
+        bands.setdefault(band, []).append((index, ratio))
+    # every band is swept once over its whole range, whatever the number of its ratios
+    for band, found in bands.items():
+        assert sorted(index for index, _ in found) == list(range(-logic.SWEEP_STEPS, logic.SWEEP_STEPS + 1))
+    assert {ratio for ratio, _, _ in points} == set(logic.RATIOS)
+    shared = [band for band, found in bands.items() if len({ratio for _, ratio in found}) > 1]
+    assert shared
+    # two ratios of a band take the points in turn, so each gets about half
+    for band in shared:
+        ratios = [ratio for _, ratio in sorted(bands[band])]
+        assert all(first != second for first, second in zip(ratios, ratios[1:]))
+    # the counts of a point depend on the ratio only through the scaled table
+    ratio, band, index = next((r, b, i) for r, b, i in points if b == shared[0])
+    other = next(r for r, b, _ in points if b == band and r != ratio)
+    scaled = [logic.sweep_factors(table, item, band)[index + logic.SWEEP_STEPS] for item in (ratio, other)]
+    counts = [logic.exact_count(table.scaled(factor), band, 16, 512, item) for factor, item in zip(scaled, (ratio, other))]
+    assert counts[0] == pytest.approx(counts[1], rel=1e-12)
+
+
 # ----------------------------------------------------------------------------
 # Agreement with the rule
 # ----------------------------------------------------------------------------
@@ -217,10 +241,19 @@ def test_unfinished_or_garbled_checks_fail(tmp_path):
 # Stand-in corner runs: each writes the check file its behaviour names, then exits
 CORNER_RUN = """
 import json, sys, time
-corner, place, behaviour = sys.argv[1:]
+corner, place, behaviour, every = sys.argv[1:]
 groups = [f"{corner}:{name}" for name in ("reset", "standby", "lost", "errors", "sweep", "drift", "replica")]
 record = {"case": f"{corner}:reset N=31", "check": "lock asserts", "expected": "1", "seen": "1", "passed": True}
-data = {"complete": behaviour != "incomplete", "groups": groups, "checks": [record]}
+failed = dict(record, check="STATUS.locked", seen="0", passed=False)
+data = {"complete": behaviour != "incomplete", "stopped": False, "groups": groups, "checks": [record]}
+if behaviour == "fails":
+    data["checks"].append(failed)
+if behaviour == "stops" and every == "0":
+    data.update(complete=False, stopped=True, groups=groups[:1], checks=[record, failed])
+if behaviour == "slow":
+    with open(f"{place}/checks.json", "w") as file:
+        file.write(json.dumps(dict(data, complete=False, groups=groups[:1])))
+    time.sleep(60)
 text = json.dumps(data)
 if behaviour == "hang":
     time.sleep(60)
@@ -231,16 +264,16 @@ sys.exit(3 if behaviour == "crash" else 0)
 
 
 def stand_in(monkeypatch, behaviours):
-    def command(corner, tables, place, built):
-        return [sys.executable, "-c", CORNER_RUN, corner, str(place), behaviours.get(corner, "good")]
+    def command(corner, tables, place, built, every=False):
+        return [sys.executable, "-c", CORNER_RUN, corner, str(place), behaviours.get(corner, "good"), str(int(every))]
     monkeypatch.setattr(logic, "corner_command", command)
 
 
 def test_corner_files_merge_in_corner_order(tmp_path, monkeypatch):
     stand_in(monkeypatch, {})
-    records = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build")
+    records, stopped = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build")
     assert [record["case"].split(":")[0] for record in records] == list(logic.CORNERS)
-    assert all(record["passed"] for record in records)
+    assert all(record["passed"] for record in records) and stopped == []
 
 
 @pytest.mark.parametrize("behaviour", ["garbled", "incomplete", "crash"])
@@ -257,6 +290,48 @@ def test_a_hung_corner_is_stopped_and_fails(tmp_path, monkeypatch):
         logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", timeout=2)
     assert time.monotonic() - started < 30
     assert not (tmp_path / "tt_0p70V_25C" / "checks.json").exists()
+
+
+@pytest.mark.parametrize("order", [("tt_0p70V_25C", "ff_0p735V_m40C"), ("ff_0p735V_m40C", "tt_0p70V_25C")])
+def test_a_first_failure_stops_every_corner(tmp_path, monkeypatch, order):
+    stopping, slow = order
+    stand_in(monkeypatch, {stopping: "stops", slow: "slow", "ss_0p665V_125C": "hang"})
+    started = time.monotonic()
+    records, stopped = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", timeout=50)
+    assert time.monotonic() - started < 20
+    assert stopped == [stopping]
+    # the stopped corner's records end on its failure, the slow one's last whole group is kept
+    assert [record["case"].split(":")[0] for record in records] == sorted([stopping, stopping, slow],
+                                                                           key=logic.CORNERS.index)
+    assert [record["passed"] for record in records if record["case"].startswith(stopping)] == [True, False]
+
+
+def test_every_check_runs_past_a_failure(tmp_path, monkeypatch):
+    stand_in(monkeypatch, {"tt_0p70V_25C": "stops", "ss_0p665V_125C": "fails"})
+    records, stopped = logic.simulate_corners(tmp_path, logic.CORNERS, tmp_path / "build", every=True)
+    assert stopped == [] and len(records) == 4
+    assert [record["passed"] for record in records] == [True, True, False, True]
+
+
+def test_a_stopped_run_must_end_on_its_failure(tmp_path):
+    checks = logic.Checks(stop_at_failure=True)
+    checks.add("tt:reset N=31", "lock asserts", 1, 1, True)
+    with pytest.raises(logic.FirstFailure, match="STATUS.locked"):
+        checks.add("tt:reset N=31", "STATUS.locked", 1, 0, False)
+    assert checks.stopped and len(checks.records) == 2
+    path = tmp_path / "checks.json"
+    checks.write(path, complete=False)
+    assert [record["passed"] for record in logic.read_stopped(path)] == [True, False]
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path, ["tt:reset"])
+    data = json.loads(path.read_text())
+    data["checks"] = data["checks"][:1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(logic.BenchError, match="failed check"):
+        logic.read_stopped(path)
+    # without the stop, a failure is only recorded
+    every = logic.Checks()
+    assert every.add("tt:reset N=31", "STATUS.locked", 1, 0, False) is False and not every.stopped
 
 
 def test_missing_verilator_fails(tmp_path, monkeypatch):
@@ -361,6 +436,7 @@ def test_wrapper_places_the_divider_edges(tmp_path, monkeypatch):
     assert found["late"] and all(edge == pytest.approx(0.3, abs=1e-6) for edge in found["late"])
     assert found["early"] and all(edge == pytest.approx(-0.3, abs=1e-6) for edge in found["early"])
     assert (found["win_before_fall"], found["win_after_fall"]) == (0, 1)
-    # rep_clk at a 1 ns period, and held at a half period of zero
+    # rep_clk at a 1 ns period while the replica's counter runs, held while it idles or at a half period of zero
+    assert found["replica_idle"] == 0
     assert found["replica_edges"] in (999, 1000, 1001)
     assert found["replica_held"] == 0
