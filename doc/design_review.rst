@@ -514,7 +514,11 @@ covering part is not built, the entry in ``signoff/pending`` is named.
      - The calibration stores taps 8 to 24 only, taking the other bracketing
        band where the nearer one would store outside them, with cause 3 where
        neither can. The drift cases force taps 8 and 24. The control devices
-       keep their sizes.
+       keep their sizes, and the perturbation run shows that the single-fin
+       control devices of both pmos gate replicas give 27.3 mV of 3σ offset
+       (about 6 mV a sigma each), five times the plan's estimate, so the
+       sizing is not done and the row is missed at tap 8 (pending,
+       moiety_clock:spec:replica_tracking_pct).
      - replica_tracking_pct at stored taps 8, 16 and 24 at every corner; the
        logic bench's end-tap cases and the calibration pytest on the stored
        tables.
@@ -530,8 +534,9 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        CPU-minutes, and a replica with a divider copy adds half the loop deck.
      - serious
      - In CI the tracking row comes from the model bench's ring runs, with the
-       replica in the same deck, and a ±3σ offset on tap r. The perturbation
-       against a fixed-seed Monte Carlo is ``make replica-mismatch``. The
+       replica in the same deck, and a ±3σ offset on tap r taken from the
+       perturbation of ``make replica-mismatch`` (27.3 mV at tt), which
+       checks it against a fixed-seed Monte Carlo. The
        replica runs with its prescaler only in the loop bench's ten-cycle
        transistor run.
      - The CPU of the model, loop and logic benches in the sign-off log, and
@@ -547,7 +552,10 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        the comparator its tap s, so tap r's switching kicks tap s while the
        comparator decides.
      - minor
-     - The second mux has its own select inverters and transmission gates
-       from the same string.
-     - The comparator bench runs its decisions, kickback and offsets with tap
-       r switching between s − 4 and s + 4 every cycle.
+     - The second mux hangs on a resistor string of its own with the same
+       fractions of vdd (3.2 µA more), because on the shared string tap r's
+       switching gave 0.91 mV of kick on tap s and 7 wrong decisions at tt.
+     - The comparator bench runs its decisions, kickback and tap 16's
+       offset copies with tap r switching between s − 4 and s + 4 every
+       cycle, 50 ps before the sampling edge (comp_decisions, comp_offset,
+       tap_r_kick_mv).

@@ -11,14 +11,15 @@ and capacitors that spread ±15% over the corners.
  ref_in ─►┌─────┐───────►┌───────────┐───┬───►┌─────────────┐───┬───►┌────────┐─► clk_out
           │ PFD │        │ pump      │  [Z]   │ ring VCO    │   │    │ buffer │   (20 fF)
      fb ─►└──┬──┘        └──▲────▲───┘        └──▲──────▲───┘   │    └────────┘
-     ▲       │ win      code│    │ tap       band│      │ ib    │
-     │    ┌──▼──────────────┴┐ ┌─┴─────┐         │   ┌──┴───┐   │
-     │    │ logic            ├►│ taps  │         │   │ bias ├─► pump (iu, ib)
-     │    │ calibration,     │ └───────┘         │   └──────┘   │
-     │    │ sequencer, lock, ├───────────────────┘              │
-     │    │ registers        │                                  │
-     │    └──▲───────────────┘                                  │
-     │       │ count                                            │
+     ▲       │ win      code│    │ tap s     band│  vbn │ ib    │
+     │    ┌──▼──────────────┴┐ ┌─┴─────┐         │   ┌──▼───┐   │
+     │    │ logic            ├►│ taps  │ tap r   ├──►│ ring │   │
+     │    │ calibration,     │ │ two   ├────────────►│ rep- │   │
+     │    │ sequencer, lock, │ │ muxes │         │   │ lica │   │
+     │    │ tracker, replica │ └───────┘         │   └──┬───┘   │
+     │    │ count, registers ├───────────────────┘      │ ÷8    │
+     │    └──▲────────▲──────┘ rep_clk                  │       │
+     │       │ count  └─────────────────────────────────┘       │
      └───────┴────────── divider, four 2/3 cells, TSPC first ◄──┘
 ```
 
@@ -33,14 +34,22 @@ frequency does not follow temperature.
 After reset the logic waits 8192 reference cycles for the bias and the ring's
 bias low-pass, searches the 16 bands by counting divider edges at the middle
 tap, keeps the nearer of the two bands that bracket the target, and places the
-stored tap from a chord of taps 8 and 24. It then counts the widest pair of
+stored tap from a chord of taps 8 and 24. Where that tap falls outside taps 8
+to 24, the other bracketing band is taken, so the stored tap stays off the
+tuning curve's knees. It then counts the widest pair of
 chords s ± h and s ± 2h that fits the string (h = 4, 2 or 1) and sets the pump
 code from (8·Δn_h − Δn_2h)/3, which cancels most of the curvature of the ring's
 tuning curve. Lock is declared after 64 reference cycles inside the PFD's
 window. Once locked, a clocked comparator watches vctrl against the stored tap
 and the logic's tracker steps a DAC on the ring's bias current, so that vctrl
 stays on the tap where the slope was counted while the supply and temperature
-drift, and the pump code follows the DAC. Standby holds every code, and wake
+drift. A replica of the ring (pll_vco_rep, the ring's stages at 1/2.5 of their
+fins) runs on the ring's low-passed bias and band bits, with its control on a
+second tap, tap r, from a tap string of its own. A divide-by-8 prescaler feeds
+its own counter in the logic, which counts it for 8192 reference cycles at each
+of s − 4 and s + 4 at calibration and once every 16,684 cycles (66.7 µs) in
+lock, and sets the pump code to code_cal × Δn_rep,cal / Δn_rep, rounded, so the
+loop gain follows the ring's slope through drift. Standby holds every code, and wake
 closes the loop again without a calibration. A calibration from reset to a
 closed loop takes about 79,000 reference cycles (0.32 ms) at stored taps 8 to
 23 and up to 1.9 ms at the ends of the string in the RTL simulation, and wake
@@ -56,10 +65,12 @@ data port. The following table gives them with their reset values.
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
 | 3 | ICP | [6:0] calibrated pump code, read back or preset (32) |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
-| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted, 8 re-trim), bit 8 track_limit |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted, 6 replica, 8 re-trim), bit 8 track_limit (trk at an end, or the replica's code clamped) |
 | 6 to 9 | COUNT_A to COUNT_D | bits 15:0 of the 17-bit counts at s − 2h, s + 2h, s − h and s + h of the last calibration |
 | 10 | COUNT_HIGH | bit 16 of COUNT_A to COUNT_D in bits 0 to 3 |
 | 11 | TRACK | tracking DAC code, read back or preset (nominal code after calibration) |
+| 12 | REPLICA | the replica's last chord Δn_rep, counts of the prescaled replica between s − 4 and s + 4 in 8192 cycles |
+| 13 | REPLICA_CAL | the replica's chord at calibration, Δn_rep,cal |
 
 The standby pin and CTRL.standby are ORed. With enable set, the sequencer starts
 by itself after reset.

@@ -23,14 +23,15 @@ RTL and its flow.
  ref_in ─►┌─────┐───────►┌───────────┐───┬───►┌─────────────┐───┬───►┌────────┐─► clk_out
           │ PFD │        │ pump      │  [Z]   │ ring VCO    │   │    │ buffer │   (20 fF)
      fb ─►└──┬──┘        └──▲────▲───┘        └──▲──────▲───┘   │    └────────┘
-     ▲       │ win      code│    │ tap       band│      │ ib    │
-     │    ┌──▼──────────────┴┐ ┌─┴─────┐         │   ┌──┴───┐   │
-     │    │ logic            ├►│ taps  │         │   │ bias ├─► pump (iu, ib)
-     │    │ calibration,     │ └───────┘         │   └──────┘   │
-     │    │ sequencer, lock, ├───────────────────┘              │
-     │    │ registers        │                                  │
-     │    └──▲───────────────┘                                  │
-     │       │ count                                            │
+     ▲       │ win      code│    │ tap s     band│  vbn │ ib    │
+     │    ┌──▼──────────────┴┐ ┌─┴─────┐         │   ┌──▼───┐   │
+     │    │ logic            ├►│ taps  │ tap r   ├──►│ ring │   │
+     │    │ calibration,     │ │ two   ├────────────►│ rep- │   │
+     │    │ sequencer, lock, │ │ muxes │         │   │ lica │   │
+     │    │ tracker, replica │ └───────┘         │   └──┬───┘   │
+     │    │ count, registers ├───────────────────┘      │ ÷8    │
+     │    └──▲────────▲──────┘ rep_clk                  │       │
+     │       │ count  └─────────────────────────────────┘       │
      └───────┴────────── divider, four 2/3 cells, TSPC first ◄──┘
 ```
 
@@ -47,7 +48,14 @@ the bias block's mirror gate adds to the ring's bias current ahead of its
 low-pass, and a clocked comparator (pll_comp) compares vctrl with the stored
 tap once a reference cycle for the logic's drift tracker. It sits in the
 analog core beside the pump and is clocked by the buffered reference, and its
-decision reaches the logic's input above.
+decision reaches the logic's input above. The replica (pll_vco_rep) is the
+ring's three stages at 1/2.5 of their fins and band capacitors, so it runs at
+the ring's current densities and frequency. Its bias devices sit on the ring's
+low-passed bias node vbn, it takes the same band bits and enable, and its
+control devices and its own pmos gate replica sit on tap r, which a second mux
+selects from a tap string of its own. Its output drives a prescaler of three
+TSPC divide-by-two cells (pll_prescale) into the logic's replica counter
+(rep_clk, up to about 1.1 GHz).
 
 The following table gives the IP's pins.
 
@@ -74,15 +82,17 @@ data port. The following table gives them with their reset values.
 | 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
 | 1 | RATIO | [3:0] N − 16 (15), 8 to 15 |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
-| 3 | ICP | [6:0] calibrated pump code, read back or preset (32); the pump's pins carry it scheduled on the tracking DAC |
+| 3 | ICP | [6:0] calibrated pump code, read back or preset (32); in lock the pump's pins carry it scaled by the replica's chord |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
-| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause, bit 8 track_limit |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause, bit 8 track_limit (trk at an end of its range, or the replica's code clamped to 1 to 127) |
 | 6 | COUNT_A | bits 15:0 of the count at s − 2h of the last calibration |
 | 7 | COUNT_B | bits 15:0 of the count at s + 2h of the last calibration |
 | 8 | COUNT_C | bits 15:0 of the count at s − h of the last calibration |
 | 9 | COUNT_D | bits 15:0 of the count at s + h of the last calibration |
 | 10 | COUNT_HIGH | bit 16 of COUNT_A, COUNT_B, COUNT_C and COUNT_D in bits 0 to 3 |
 | 11 | TRACK | tracking DAC code, read back or preset; it returns to the nominal code after a calibration |
+| 12 | REPLICA | the replica's last chord Δn_rep, prescaled counts between s − 4 and s + 4 in 8192 cycles each |
+| 13 | REPLICA_CAL | the replica's chord at calibration, Δn_rep,cal |
 
 The standby pin and CTRL.standby are ORed. With CTRL.enable set, the sequencer
 starts by itself after reset. STATUS.cause gives why calibration stopped, as
@@ -92,9 +102,10 @@ the following table gives.
 |---|---|
 | 1 | a count difference below its floor of 64 counts, or negative |
 | 2 | a pump code outside 1 to 127 |
-| 3 | a stored tap outside taps 2 to 29 |
+| 3 | a stored tap outside taps 8 to 24 in both bands that bracket the target |
 | 4 | a counter handshake that did not come back (a stopped ring or divider) |
 | 5 | calibration aborted by standby or a new start_cal |
+| 6 | a replica chord below 64 counts or negative, or a replica count that did not come back (a stopped replica), at calibration or in lock |
 | 8 | a re-trim that did not converge within eight rounds |
 
 ## 4. Operation
@@ -106,7 +117,10 @@ and the ring's bias low-pass. It then forces the control node to the middle
 tap, searches the four band bits by counting divider edges for 512 reference
 cycles a step (band 0 is the fastest), counts the other band that brackets the
 target, and keeps the nearer one. A chord of taps 8 and 24 places the stored
-tap s by interpolation to the target count. The slope is then counted on the
+tap s by interpolation to the target count. Where that tap lies outside taps 8
+to 24, the other bracketing band's chord is counted and its tap taken if it
+lies inside, so the stored tap stays off the knees of the tuning curve. The
+slope is then counted on the
 widest pair of chords s ± h and s ± 2h that fits the string, and the pump code
 is set from D = 8·Δn_h − Δn_2h, which cancels most of the curvature of the
 ring's tuning curve. The following table gives the pairs and their count
@@ -140,12 +154,17 @@ compares vctrl with the stored tap once a reference cycle, and the logic
 integrates its decisions into a fractional code of the tracking DAC, whose last
 step a first-order ΔΣ dithers. The DAC scales the ring's bias current ahead of
 its 64 kHz low-pass, so vctrl stays on the stored tap, where the slope was
-counted, while the supply and temperature drift. The pump code follows the
-DAC as code_cal × (ib_vco/ib_vco,cal)^p, one code step at a time, because the
-ring's sensitivity per tap falls as its bias current rises, with p = 1.5.
+counted, while the supply and temperature drift. The ring's sensitivity at a
+fixed tap still moves with the supply and temperature, so the pump code follows
+the replica. At the end of calibration the replica's chord Δn_rep,cal is counted
+beside the ring's slope counts, at taps s − 4 and s + 4 for 8192 cycles each
+after 150 cycles of settling. In lock the chord Δn_rep is counted again, one
+update every 16,684 cycles (66.7 µs), and the pump code becomes
+code_cal × Δn_rep,cal / Δn_rep, rounded half up and clamped to 1 to 127. The
+code may jump, because a change of I0 at zero phase error moves no charge.
 The integrator moves the DAC by one step every 256 reference cycles at most,
 977 steps a millisecond. STATUS.track_limit rises with the DAC at either end of
-its range. The logic bench holds lock through full supply and temperature
+its range or with the replica's code clamped. The logic bench holds lock through full supply and temperature
 swings over 1 ms at every corner, with vctrl within 0.23 mV of the tap (RTL on
 the model's plant).
 
@@ -163,7 +182,9 @@ in section 5 (relock).
 
 Calibration fails loudly. cal_error is raised, with its cause, on a count
 difference below its floor, a code outside the pump's range, a stored tap
-outside taps 2 to 29, or a handshake time-out. Standby or a new start_cal
+outside taps 8 to 24 in both bracketing bands, a handshake time-out, or a
+replica chord below its floor or not counted within its time-out (cause 6,
+also in lock, where it opens the loop as a failed re-trim does). Standby or a new start_cal
 during calibration aborts it with cause 5, and a woken loop never closes on a
 half-written band, tap or code. A standby that aborts a calibration keeps the
 request, so that wake calibrates again. After any other cal_error the loop

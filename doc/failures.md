@@ -937,3 +937,66 @@ bench runs six times (three of them under rz_third) and takes 43% of the CPU. Th
 levers left are the local slope runs at a 1 ns window, a cheaper plant for the
 logic bench, which runs three times, and the tracker's own serial divider,
 which repeats the shape of pll_round_divider and could share it.
+
+## 55. Replica tracking read from tables four taps apart
+
+The first model bench run with the replica read replica_tracking_pct at 14.6%
+at tt (tap 8 −12.7 to +14.6%, tap 24 up to +11.5%). Staircases of the ring one
+tap apart at the four corners of the drift square (tt, schematic) gave 2.95%
+at most for the plain chord s ± 4 without offset. Cause: near taps 8 and 24 the
+band's curve in the model was itself four taps apart, and the tap voltages
+follow the supply, so at 0.665 V tap 4 and at 0.735 V tap 28 lay beyond the
+drift runs and the model extrapolated the replica's chord. Fix: the drift runs
+reach from tap 3 at 0.665 V to tap 29 at 0.735 V, widened by the replica's
+offset, and the band is run one tap apart around taps 8 and 24 at the corner.
+The same figure then read 6.7% at 5.3 mV of offset (model bench at tt).
+
+## 56. Tap r's switching kicked tap s through the shared string
+
+With both muxes on one resistor string, the comparator bench with tap r
+switching between s − 4 and s + 4 read 7 wrong decisions and an offset of
+0.77 mV at tt, against none and 0.32 mV with tap r held (schematic). The
+replica's control gates draw their charge through the string that gives tap s,
+and the kick of 0.91 mV peaked about 2 ns after a switch and was still 0.78 mV
+at the next sampling edge. Fix: tap r's mux has a string of its own with the
+same fractions of vdd. The bench then read no wrong decisions and 0.32 mV.
+
+## 57. Replica offset five times its estimate
+
+The plan took 5.3 mV of three-sigma control offset between ring and replica.
+The perturbation run `make replica-mismatch` at tt (schematic, checked against a
+16-seed Monte Carlo) gave 27.3 mV, because the single-fin control device of
+each pmos gate replica (10.6 mV a sigma) moves the equivalent control by about
+6 mV a sigma, while the control devices of the stages give under 0.6 mV each.
+At that offset the replica's tracking error at tap 8 is 15.3% by perturbation
+and 18.3% by Monte Carlo, against 5%. Not mended. The gate replicas' control
+devices of ring and replica must grow, for example to a fifth of a stage
+(7 fins, an exact ratio to the stage's 35 instead of 0.7 rounded up to 1),
+which changes the ring and every stored table with it.
+
+## 58. Replica count in the flow
+
+The first flow run with the replica's counter failed setup by 0.436 ns at the
+prescaled replica's 900 ps period, because the chord's subtraction sat behind
+the count in the rep_clk domain. Fix: the raw count is registered first, and
+only a held word crosses. Setup slack then read +0.061 ns.
+
+## 59. Logic bench CPU with the replica's clock
+
+The logic bench rose from 438 to 815 CPU-s a run with the replica, most of it
+the prescaled clock at about 1 GHz, four edges a reference cycle. Fix: the
+testbench drives rep_clk only while the replica's counter runs or stops, since
+the counter restarts at its first edge and never counts the others, and ratios
+that calibrate on the same counts share the sweep's points. It then took 534 s.
+The bench also stops at its first failed check, so that a planted fault costs
+about 33 s instead of a whole run.
+
+## 60. Ring and replica pulled through shared drivers
+
+In the mismatch deck with the ring on tap 16 and the replica on tap 20 at
+0.665 V and 125 °C, 2 ns windows swung 0.66% (ring) and 1.68% (replica) with a
+beat of about 4 ns while the enable and band bits of both came from one 2-fin
+inverter and 1 kΩ sources. With drivers of their own the swing fell to 0.06%.
+The mismatch bench gives each its own drivers. pll_top still feeds both from
+the same vco_en and band nets, so local buffers for each oscillator are not
+built yet and stand in the pending list.
