@@ -969,10 +969,15 @@ The perturbation run `make replica-mismatch` at tt (schematic, checked against a
 each pmos gate replica (10.6 mV a sigma) moves the equivalent control by about
 6 mV a sigma, while the control devices of the stages give under 0.6 mV each.
 At that offset the replica's tracking error at tap 8 is 15.3% by perturbation
-and 18.3% by Monte Carlo, against 5%. Not mended. The gate replicas' control
-devices of ring and replica must grow, for example to a fifth of a stage
-(7 fins, an exact ratio to the stage's 35 instead of 0.7 rounded up to 1),
-which changes the ring and every stored table with it.
+and 18.3% by Monte Carlo, against 5%. Not mended. On the model bench at tt the
+error at tap 8 grows about in proportion to the offset (6.7% at 5.3 mV and
+30.5% at 27.3 mV), so the offset must fall below about 4.5 mV. Control devices
+of 7 fins in both gate replicas (a fifth of a ring stage and half a replica
+stage, exact ratios in place of 0.7 fin rounded up to one) would give about
+10 mV, which is not enough alone. A replica on the ring's own vbp would cancel
+both gate replicas' offsets, since the ring's offset then moves both alike, at
+the cost of the replica's kicks on the ring's pmos bias. Either changes the
+ring or its bias and every stored table with it.
 
 ## 58. Replica count in the flow
 
