@@ -86,7 +86,7 @@ The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
 figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage
-is `signoff run`) on commit c937502, on a clean clone. The transistor figures are from the
+is `signoff run`) on commit dd41db5, on a clean clone. The transistor figures are from the
 schematic with estimated wire loads, since no analog block is drawn. Each names
 the bench of `signoff/moiety_clock.toml` that printed it and whether it comes
 from the schematic, the model or the RTL.
@@ -102,15 +102,17 @@ from the schematic, the model or the RTL.
 | Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 348 ns | 260 ns | model, from each ratio's offset between the stored tap and the lock point plus a count, with the ring and divider restart from a transistor run |
 | Lock at N = 31 from preset codes, 20 mV and 200 ps off | 1 | 1 | 1 | 1 | loop, settling run and transistor check run (schematic) |
 | Lock detect within the run | 1 | 1 (lock rose at 376 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
-| Reference spur | at most −32 dBc | −48.8 dBc | −57.4 dBc | −50.8 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
-| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.6 ps | 4.8 ps | 2.1 ps | loop settling run and pump perturbation (schematic) |
-| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 3.26 mW | 2.69 mW | 4.35 mW | loop, transistor check run (schematic), plus 0.62 mW of logic from the routed layout at the typical corner |
+| Reference spur | at most −32 dBc | −45.7 dBc | −58.5 dBc | −43.0 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
+| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.6 ps | 4.8 ps | 2.2 ps | loop settling run and pump perturbation (schematic) |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 4.35 mW | 3.54 mW | 5.85 mW | loop, transistor check run with the replica and its prescaler running (schematic), plus 0.77 mW of logic from the routed layout at the typical corner |
 | Model against the transistor loop, phase-step response | at most 20% | 4.4% | 8.3% | 7.7% | loop (model and schematic) |
 | Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.8% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
-| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker | at most 0 of 40 | 15 | 28 | 16 | model on the corner's transistor ring at the tracking DAC's codes; missed, see below |
-| Logic's self-checking bench around the model | 0 failures | 0 of 4501 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker included |
+| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker and the replica | at most 0 of 40 | 4 | 15 | 5 | model on the corner's transistor ring and replica at the tracking DAC's codes, each case at three sigma of the replica's offset either way; missed, see below |
+| Replica's chord ratio against the ring's slope ratio across the drift square, taps 8, 16 and 24, three sigma of offset | at most 5% | 30.5% | 35.4% | 28.3% | model on the ring and replica runs; missed, see below |
+| Largest spur that is not a reference harmonic | at most −40 dBc | −45.9 dBc | −69.9 dBc | −54.4 dBc | loop, ten-cycle transistor run with the replica running (schematic) |
+| Logic's self-checking bench around the model | 0 failures | 0 of 3691 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker and the replica included |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.208 and 0.019 ns | | | flow, layout |
+| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.050 and 0.019 ns | | | flow, layout |
 | Routing violations of the logic | 0 | 0 | | | flow, layout |
 
 The design review's own rows are in the same run. The pump's unit current has
@@ -120,8 +122,11 @@ trim codes of each corner and of the crossings moved from it. The PFD's gain bet
 dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
 sequencer's wait of 32.8 µs. The counted slope lies within 0.37%, 0.42% and
 0.35% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
-with three sigma is 0.32, 0.47 and 0.34 mV (at most 1 mV), and it made no wrong
-decision. The divider counts every ratio at 6.0 GHz and
+with three sigma is 0.32, 0.47 and 0.34 mV (at most 1 mV) with tap r switching
+every cycle, and it made no wrong decision. The replica runs within 0.09%,
+0.08% and 0.09% of the ring at taps 8, 16 and 24, and its prescaler counts
+every edge up to 9.5, 8.9 and 9.7 GHz, 10% above the fastest replica frequency
+of a stored band. The divider counts every ratio at 6.0 GHz and
 at its fast case of 10.46, 9.76 and 10.11 GHz. The jitter at tt is led by the
 ring (0.81 ps), the ring's bias (0.51 ps) and RZ (0.47 ps).
 `doc/phase_noise.png` plots the phase noise by source at tt from `make jitter`,
@@ -130,20 +135,22 @@ a run of the same estimate trimmed to the 9.5 MHz design crossover (1.14 ps).
 
 At fixed vctrl the ring moves 6.4% for a 5% supply step at tt (6.5% at ss and
 5.5% at ff), because every bias current follows the supply and the ring is only
-lightly starved, so without the tracker the loop loses lock after drift (36, 37
-and 29 of the model's 40 drift cases). The tracker (the DAC pll_trkdac on the
-ring's bias, the comparator in the analog core and the logic) holds vctrl on the
-stored tap, and the logic bench holds lock through full supply and temperature
-swings over 1 ms at every corner on the model's plant. On the model's drift
-cases, run on the corner's transistor ring at the DAC's codes, the row
-drift_hold is still missed in 15, 28 and 16 of 40 cases. Most end with the
-bandwidth outside 8 to 13 MHz, because the pump code's schedule follows the DAC
-alone while the ring's sensitivity also moves with temperature. At ss the DAC's
-upward range (15.5% against 19.3% of drift) runs out toward 0.665 V and 125 °C,
-where the ring is limited by its own switches. Section 7 of the datasheet gives
-the drift tolerance, and the ring's supply sensitivity of 7.2, 6.1 and 3.6 GHz/V,
-with the supply noise of 27, 34 and 52 nV/√Hz that doubles the jitter. Both
-drift items stand on the pending list.
+lightly starved. The tracker (the DAC pll_trkdac on the ring's bias, the
+comparator in the analog core and the logic) holds vctrl on the stored tap, and
+the replica sets the pump code from its own count, so the loop gain follows the
+ring's slope. On the model's drift cases, run on the corner's transistor ring
+and replica at the DAC's codes, drift_hold is still missed in 4, 15 and 5 of 40
+cases (15, 28 and 16 with the former schedule on the DAC's code). The offset
+between the replica's control and the ring's is 27.3 mV at three sigma
+(`make replica-mismatch` at tt), five times the plan's estimate, because the
+pmos gate replicas of both have single-fin control devices, so the replica's
+tracking row reads 28 to 35% at stored tap 8 against 5% and most failing cases
+lie at taps 8 to 14. At ss the DAC's upward range (15.5% against 19.3% of
+drift) runs out toward 0.665 V and 125 °C, where the ring is limited by its own
+switches. Section 7 of the datasheet gives the drift tolerance, and the ring's
+supply sensitivity of 7.2, 6.1 and 3.6 GHz/V, with the supply noise of 27, 34
+and 52 nV/√Hz that doubles the jitter. These items, and the CI's time of 54
+minutes and 375 CPU-minutes, stand on the pending list.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a
@@ -188,7 +195,9 @@ where it is missing. `make signoff` runs the sign-off, and `make osc`,
 `make pump`, `make pfd`, `make model` and `make jitter` run single benches at one
 corner (`CORNER=ss_0p665V_125C` picks another). `make precharge-comparator`
 runs the precharge bench with the clocked comparator on every case, which needs
-steps of 10 ps and stays outside CI. `make logic` runs the logic's
+steps of 10 ps and stays outside CI. `make replica-mismatch` perturbs the control devices
+of ring and replica over the drift square against a fixed-seed Monte Carlo
+(about 80 CPU-minutes at one corner), also outside CI. `make logic` runs the logic's
 self-checking bench around the model at the three corners, and `make flow` takes
 the logic through the stock OpenROAD flow and draws `doc/logic_layout.png`.
 
@@ -206,7 +215,7 @@ The following table gives the layout of the repository.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, and pll_divider.sp, pll_core.sp and pll_top.sp above them |
+| spice/ | one block a file (the ring's replica pll_vco_rep and its prescaler pll_prescale among them), and pll_divider.sp, pll_core.sp and pll_top.sp above them |
 | rtl/ | the logic in SystemVerilog, one module a file, top pll_logic |
 | tb/ | the logic's self-checking bench (cocotb and Verilator), its reset test (Icarus) and the co-simulation wrapper |
 | benches/ | the bench scripts that `signoff` runs, the block runs that feed the model (tuning, ISF kicks, .noise, PFD timing, restart), the behavioural loop deck and the stored trim codes (generated) |

@@ -1005,3 +1005,28 @@ inverter and 1 kΩ sources. With drivers of their own the swing fell to 0.06%.
 The mismatch bench gives each its own drivers. pll_top still feeds both from
 the same vco_en and band nets, so local buffers for each oscillator are not
 built yet and stand in the pending list.
+
+## 61. CI time and CPU with the replica
+
+The CI run on tree dd41db5 (clean clone, empty HOME) took 54.0 minutes and 375
+CPU-minutes, against 42.8 minutes and 301 CPU-minutes on c937502. The logic
+bench's faults now stop at the first failed check (about 33 s each), the flow
+shares one divider between the code rule and the replica (1214 s), and the
+comparator bench keeps one phase of tap r's switching (174 to 194 s). The
+model bench did not pay for the replica in its drift decks, the wider runs
+that its offset needs and the one-tap runs at the stored range's ends: it took
+1696 to 1836 s a corner and 1586 to 1688 s under rz_third, which reruns it at
+every corner. The following table gives the CPU of the longest benches in that
+run, a corner each (cpu_s as printed, under a load of about 25 on 8 cores).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model | 1748 s | 1696 s | 1836 s |
+| model under rz_third | 1643 s | 1586 s | 1688 s |
+| loop | 1509 s | 1417 s | 1527 s |
+| comparator | 185 s | 194 s | 174 s |
+| flow (no corners) | 1214 s, and 1354 s under fb_period_tenfold_short | | |
+
+Not mended. The levers left are the model bench's drift decks (the replica
+doubles each, and nine runs at two DAC codes over four conditions plus the
+corner's), a cheaper planted model fault, and the loop bench's check run.
