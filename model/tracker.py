@@ -1,22 +1,9 @@
 # ============================================================================
-# tracker.py    Replica code, re-trim rule and schedule of the tracker
+# tracker.py    Replica code and re-trim rule of the tracker
 # ============================================================================
-
-import math
 
 from model import plant
 
-# Schedule: code = code_cal x (ib_vco / ib_vco,cal)^EXPONENT
-# The logic sets the pump code from the replica, and only the model's drift
-# cases still walk this rule. The oscillator bench's 2.35 holds along the main
-# diagonal of the drift square only. Across the other diagonal the ring's
-# sensitivity moves with temperature at nearly fixed frequency, and 2.35
-# over-corrects there. Over the model bench's drift cases 1.5 leaves 15 of 40
-# failing at tt and 28 at ss, against 25 and 36 at 2.35 (runs at the DAC's
-# codes, schematic).
-EXPONENT   = 1.5
-UNITY      = 256
-MARGIN     = 64
 CODE_RANGE = (1, 127)
 
 # Re-trim: the count at the target over the window, and the rule's constants
@@ -40,41 +27,6 @@ REPLICA_CYCLES = 8192
 REPLICA_SETTLE = 150
 UPDATE_CYCLES  = 2 * (REPLICA_SETTLE + REPLICA_CYCLES)
 REPLICA_FLOOR  = 64
-
-
-def _level(level):
-    if isinstance(level, bool) or not isinstance(level, int) or not 0 <= level < 1 << plant.TRK_BITS:
-        raise ValueError(f"trk must be a DAC code, not {level!r}")
-    return level
-
-
-def scale(level, exponent=EXPONENT):
-    """The schedule's scale at a DAC code, rounded in units of 1/UNITY."""
-    ratio = plant.bias_ratio(_level(level))
-    return math.floor(UNITY * ratio ** exponent + 0.5)
-
-
-def target(code_cal, level, exponent=EXPONENT):
-    """Scheduled code in units of 1/UNITY, as the logic walks it."""
-    if isinstance(code_cal, bool) or not isinstance(code_cal, int) or not 0 <= code_cal <= CODE_RANGE[1]:
-        raise ValueError(f"code_cal must be a pump code, not {code_cal!r}")
-    return code_cal * scale(level, exponent)
-
-
-def scheduled_code(code_cal, level, code, exponent=EXPONENT):
-    """The pump code after the logic's one-step moves from code have come to rest."""
-    value = target(code_cal, level, exponent)
-    while True:
-        if value >= code * UNITY + (UNITY - MARGIN) and code < CODE_RANGE[1]:
-            code += 1
-        elif value <= code * UNITY - (UNITY - MARGIN) and code > CODE_RANGE[0]:
-            code -= 1
-        else:
-            return code
-
-
-def ideal_code(code_cal, trk, exponent=EXPONENT):
-    return code_cal * plant.bias_ratio(trk) ** exponent
 
 
 # ----------------------------------------------------------------------------

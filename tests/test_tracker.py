@@ -47,37 +47,6 @@ def test_model_follows_the_rtl_parameters():
     assert rtl_default("TRK_BITS", "pll_registers") == plant.TRK_BITS
 
 
-# The schedule has left the logic, and these cases hold its model rule only
-# while the model's drift cases still walk it.
-@pytest.mark.parametrize("code_cal", [23, 41, 81])
-def test_schedule_follows_the_power_law(code_cal):
-    code = code_cal
-    for level in list(range(plant.TRK_NOMINAL, TOP + 1)) + list(range(TOP, -1, -1)):
-        code = tracker.scheduled_code(code_cal, level, code)
-        ideal = min(max(tracker.ideal_code(code_cal, level), 1), 127)
-        # the hysteresis, the scale's rounding and the pump's range
-        assert abs(code - ideal) <= 0.75 + code_cal / 512 + 1e-9 or code in (1, 127)
-
-
-def test_schedule_known_points():
-    # 40% more ib_vco at p = 1.5 is 1.657 times the code, half of it 0.354 times
-    assert tracker.EXPONENT == 1.5
-    assert tracker.scale(192) == 256
-    assert tracker.ideal_code(40, 192 + 0.4 * 384) == pytest.approx(40 * 1.6565, abs=0.01)
-    assert tracker.scheduled_code(70, TOP, 70) == 127
-    assert tracker.scheduled_code(40, 0, 40) == round(40 * 0.354) == 14
-    assert tracker.scheduled_code(20, 0, 20) == round(20 * 0.354) == 7
-
-
-def test_schedule_rejects_bad_codes():
-    with pytest.raises(ValueError):
-        tracker.scale(512)
-    with pytest.raises(ValueError):
-        tracker.scale(-1)
-    with pytest.raises(ValueError):
-        tracker.target(128, 192)
-
-
 @pytest.mark.parametrize("counts_per_step", [3.0, 3.6, 4.8, 7.2, 10.3])
 @pytest.mark.parametrize("solution", [66.7, 193.0, 336.3])
 def test_retrim_converges_within_half_a_step(counts_per_step, solution):
