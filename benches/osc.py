@@ -788,6 +788,21 @@ def plot(curves, corner, path):
     figure.savefig(path)
 
 
+def run_stage(stage, cpu_s, failure, label, function, *arguments):
+    """Figures of one stage that returns (figures, notes), with its notes and CPU printed, or None on failure."""
+    ngspice.announce(stage, cpu_s)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        figures, notes = function(*arguments)
+    except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
+        print(f"oscillator bench failed: {failure}, {error}", file=sys.stderr)
+        return None
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("\n".join(notes))
+    print(f"# {label} stage: {used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime:.0f} s of CPU")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner")
@@ -832,31 +847,19 @@ def main(argv=None):
           f"{int(found['band_for_7p75'])}: {', '.join(f'{value:+.2f}' for value in pushed)}%")
     found["pushing_pct_per_5pct"] = float(np.max(np.abs(pushed)))
 
-    ngspice.announce("tracking DAC, drift square and supply step", TRACK_CPU_S)
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        tracked, notes = tracking(corner, int(found["band_for_7p75"]), folder)
-    except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
-        print(f"oscillator bench failed: tracking DAC, {error}", file=sys.stderr)
+    tracked = run_stage("tracking DAC, drift square and supply step", TRACK_CPU_S, "tracking DAC", "tracking",
+                        tracking, corner, int(found["band_for_7p75"]), folder)
+    if tracked is None:
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("\n".join(notes))
-    print(f"# tracking stage: {used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime:.0f} s of CPU")
     found.update(tracked)
     # The step run holds vbn on the ring's low-pass, so it gives the transfer above 64 kHz; the pushing
     # runs let the bias follow, as a slow supply does.
     found["supply_sensitivity_dc_hz_per_v"] = pushed[PUSH_TAPS.index(TRACK_TAP)] / 100 * tracked["trk_nominal_ghz"] * 1e9 / (PUSH_STEP * corner.vdd)
 
-    ngspice.announce("replica and prescaler", REPLICA_CPU_S)
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        replicated, notes = replica_run(corner, curves, int(found["band_for_7p75"]), folder)
-    except (ngspice.SimulationError, measure.MeasurementError, BandError) as error:
-        print(f"oscillator bench failed: replica and prescaler, {error}", file=sys.stderr)
+    replicated = run_stage("replica and prescaler", REPLICA_CPU_S, "replica and prescaler", "replica",
+                           replica_run, corner, curves, int(found["band_for_7p75"]), folder)
+    if replicated is None:
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("\n".join(notes))
-    print(f"# replica stage: {used.ru_utime + used.ru_stime - spent.ru_utime - spent.ru_stime:.0f} s of CPU")
     found.update(replicated)
     ngspice.print_figures(found)
     if arguments.plot:

@@ -830,19 +830,7 @@ class Bench:
 
     def needed_trk(self, band, tap, vdd, temp):
         """DAC code that puts the target at tap s at a supply and temperature, or None beyond the DAC's range."""
-        ring = self.plant.ring()
-        target = logic.target_hz(self.plant.ratio())
-        vctrl = plant.tap_voltage(tap, vdd)
-        low, high = 0.0, float((1 << plant.TRK_BITS) - 1)
-        if ring.frequency(band, vctrl, vdd, temp, low) > target or ring.frequency(band, vctrl, vdd, temp, high) < target:
-            return None
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if ring.frequency(band, vctrl, vdd, temp, middle) > target:
-                high = middle
-            else:
-                low = middle
-        return 0.5 * (low + high)
+        return logic.holding_trk(self.plant.ring(), band, tap, vdd, temp, logic.target_hz(self.plant.ratio()))
 
     def square(self):
         return [(vdd, temp) for vdd in logic.DRIFT_SUPPLIES for temp in logic.DRIFT_TEMPERATURES]
