@@ -516,9 +516,11 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        neither can. The drift cases force taps 8 and 24. The control devices
        keep their sizes, and the perturbation run shows that the single-fin
        control devices of both pmos gate replicas give 27.3 mV of 3σ offset
-       (about 6 mV a sigma each), five times the plan's estimate, so the
-       sizing is not done and the row is missed at tap 8 (pending,
-       moiety_clock:spec:replica_tracking_pct).
+       (about 6 mV a sigma each), five times the plan's estimate. Gate
+       replicas fifty times larger gave about 4.9 mV for 4.3 mW more, and
+       the stages' own control devices give 2.8 mV, against the 2.4 mV that
+       tap 8 needs, so neither sizing is built and the row is missed at tap 8
+       (pending, moiety_clock:spec:replica_tracking_pct).
      - replica_tracking_pct at stored taps 8, 16 and 24 at every corner; the
        logic bench's end-tap cases and the calibration pytest on the stored
        tables.

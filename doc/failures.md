@@ -1030,3 +1030,31 @@ run, a corner each (cpu_s as printed, under a load of about 25 on 8 cores).
 Not mended. The levers left are the model bench's drift decks (the replica
 doubles each, and nine runs at two DAC codes over four conditions plus the
 corner's), a cheaper planted model fault, and the loop bench's check run.
+
+## 62. Gate replicas scaled fiftyfold
+
+A perturbation run of the replica's control offset at tt (schematic, the
+four corners of the drift square, stored taps 8, 16 and 24) gave each device's
+share at one sigma. The control device of each pmos gate replica moves the
+equivalent control by 5.3 to 6.7 mV. The control devices of the stages give
+0.1 to 0.4 mV each in the ring and 0.1 to 0.6 mV each in the replica, 0.94 mV
+together, so 2.8 mV at three sigma before the gate replicas count.
+
+Both gate replicas were then scaled fifty times (300, 50 and 600 fins, the
+former 1 to 6 to 12 ratio), which left vbp within 0.03 mV at the operating
+point (0.735 V, 125 °C). The share of each control device fell to 0.8 to
+0.95 mV a sigma, about 4.9 mV at three sigma in all. The change was not kept,
+for three reasons. Each gate replica then drew 3.1 mA at the operating
+point, about 4.3 mW more for the two, since a gate replica carries a stage's
+peak current and not its average. One perturbed copy at 0.735 V and −40 °C
+found no operating point with any of the three shunts. Finally, the model
+bench at tt puts the replica's tracking error at tap 8 at about +2.5% with no
+offset, moving by 1.0% a millivolt (−25.5% and +30.5% at ∓27.3 mV), so 5%
+at tap 8 needs less than 2.4 mV at three sigma. The stages' own control
+devices already give more than that.
+
+Not mended. Tap 8 can only meet the tracking row off the knee, with a finer
+band step that narrows the stored range, or with larger control devices in
+the stages and long-channel control devices in both gate replicas. Either
+changes the ring and its stored tables, which the range work at ss changes
+anyway.
