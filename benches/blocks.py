@@ -77,14 +77,14 @@ def loop_filter(corner, folder):
 # Pump transfer
 # ----------------------------------------------------------------------------
 
-def pump_transfer(corner, folder, code, jobs=2, vctrl=None, offsets_ps=pfd.STEP_OFFSETS_PS):
+def pump_transfer(corner, folder, code, jobs=2, vctrl=None, offsets_ps=pfd.STEP_OFFSETS_PS, cycles=pfd.TRAIN_CYCLES):
     """Gain (A) and width curve of the PFD and pump at a code, from the PFD bench's charge runs.
 
     The filter starts at vctrl, or at the mid tap when None. The returned vctrl is where the
     in-phase cycles left it.
     """
     offsets, charges, vctrl = pfd.coded_transfer(corner, Path(folder) / "transfer", code, offsets_ps, jobs=jobs,
-                                                 vctrl=vctrl)
+                                                 vctrl=vctrl, cycles=cycles)
     gain, curve = loop.pump_transfer(offsets, charges)
     return {"code": code, "gain": gain, "curve": curve, "vctrl": vctrl}
 

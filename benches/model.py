@@ -33,6 +33,11 @@ WAKE_CYCLES      = 2 + 8
 RELOCK_TOLERANCE = 10e-12
 RELOCK_CYCLES    = 500
 
+# Trains of 6 cycles in place of the PFD bench's 8 move the pump gain by +0.9% and the width curve
+# by under 0.6% at +-200 ps (model bench at tt, schematic, the same runs cut short), for a fifth
+# less of the trains' CPU.
+TRANSFER_CYCLES  = 6
+
 # Supply noise per unit, scaled by the oscillator bench's sensitivity in the datasheet
 SUPPLY_DENSITY     = 1e-6   # V/sqrt(Hz)
 SUPPLY_SENSITIVITY = 1e9    # Hz/V
@@ -457,10 +462,13 @@ TRACKING_TAPS      = (calibration.STORE_LOW, calibration.MIDDLE_TAP, calibration
 REPLICA_OFFSET_V   = 27.3e-3
 DRIFT_REACH        = (calibration.STORE_LOW - tracker.REPLICA_HALF - 1,
                       calibration.STORE_HIGH + tracker.REPLICA_HALF + 1)
-DRIFT_RUNS         = 9
-DRIFT_VOLTAGES     = tuple(float(value) for value in np.linspace(
-    plant.tap_voltage(DRIFT_REACH[0], DRIFT_SUPPLIES[0]) - REPLICA_OFFSET_V,
-    plant.tap_voltage(DRIFT_REACH[1], DRIFT_SUPPLIES[1]) + REPLICA_OFFSET_V, DRIFT_RUNS))
+DRIFT_SPAN_V       = (plant.tap_voltage(DRIFT_REACH[0], DRIFT_SUPPLIES[0]) - REPLICA_OFFSET_V,
+                      plant.tap_voltage(DRIFT_REACH[1], DRIFT_SUPPLIES[1]) + REPLICA_OFFSET_V)
+# The run count follows the span at the spacing of about 53 mV, so that a smaller replica offset
+# drops a run and keeps the spacing.
+DRIFT_SPACING_V    = 53e-3
+DRIFT_RUNS         = round((DRIFT_SPAN_V[1] - DRIFT_SPAN_V[0]) / DRIFT_SPACING_V) + 1
+DRIFT_VOLTAGES     = tuple(float(value) for value in np.linspace(*DRIFT_SPAN_V, DRIFT_RUNS))
 
 # Pushing is a ratio of runs with equal steps, so most of a step's settling cancels in it. In this
 # bench at tt (schematic), a 1 ns window in place of 2 ns moved the supply pushing by -0.03% and
@@ -477,6 +485,10 @@ PUSH_WINDOW_NS     = 1.0
 DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
 SLOW_WINDOW_NS     = 1.5
 
+# The drift staircases take a 3 ps maximum step against the calibration's 2 ps. The pushing and
+# the DAC's answer are ratios of runs with equal steps, so most of the step's error cancels in them.
+DRIFT_STEP_PS      = 3.0
+
 
 
 def drift_conditions(corner):
@@ -485,8 +497,7 @@ def drift_conditions(corner):
                            corner.c_scale, corner.wire_scale) for temp in DRIFT_TEMPERATURES for vdd in DRIFT_SUPPLIES]
 
 
-def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=blocks.STAIRCASE_STEP_PS,
-            replica=False):
+def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=DRIFT_STEP_PS, replica=False):
     """Frequency ratio of each drift condition to the corner at DRIFT_VOLTAGES.
 
     Also returns the corner's own frequencies at those taps. With replica the decks at the drift
@@ -535,7 +546,7 @@ def response_runs(corner, codes=DRIFT_CODES):
     return [(condition, code) for condition in drift_conditions(corner) for code in codes]
 
 
-def tracking_response(corner, folder, band, condition, code, step_ps=blocks.STAIRCASE_STEP_PS, replica=False):
+def tracking_response(corner, folder, band, condition, code, step_ps=DRIFT_STEP_PS, replica=False):
     """The ring's frequencies at DRIFT_VOLTAGES at a drift condition with the tracking DAC at code, and
     with replica the replica's beside them.
 
@@ -558,6 +569,27 @@ def tracking_responses(corner, folder, band, workers=WORKERS, replica=False):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         rows = list(pool.map(lambda run: tracking_response(corner, folder, band, *run, replica=replica), runs))
     return dict(zip(runs, rows))
+
+
+def replica_responses(responses, pushes, nominal, replica_pushes, replica_nominal):
+    """The replica's runs at the DAC's codes, each the ring's answer to the code on the replica's pushing run.
+
+    The replica shares the ring's bias and the DAC's current, and its answer to the codes followed
+    the ring's to within 0.12% of f (0.5% of the answer) at both codes, every condition and every
+    drift voltage (model bench at tt, schematic, both carried in the same decks), so the code runs
+    go without the replica.
+    """
+    found = {}
+    for (condition, code), row in responses.items():
+        if condition not in pushes or condition not in replica_pushes:
+            raise BenchError(f"no pushing run at {condition.name} for the run at code {code}")
+        ring = np.asarray(pushes[condition], dtype=float) * np.asarray(nominal, dtype=float)
+        copy = np.asarray(replica_pushes[condition], dtype=float) * np.asarray(replica_nominal, dtype=float)
+        row = np.asarray(row, dtype=float)
+        if not row.shape == ring.shape == copy.shape:
+            raise BenchError(f"the run at code {code} at {condition.name} needs one frequency at each pushing voltage")
+        found[(condition, code)] = row / ring * copy
+    return found
 
 
 def end_windows(corner, taps=LOCK_TAPS, supplies=DRIFT_SUPPLIES):
@@ -838,11 +870,12 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     restart_job = pool.submit(blocks.restart, corner, folder, band, plant.tap_voltage(good[top]["tap"], corner.vdd),
                               top)
     middle_code = codes[len(codes) // 2]
-    transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7)
+    transfer_job = pool.submit(blocks.pump_transfer, corner, folder / f"code{middle_code}", middle_code, 7,
+                               cycles=TRANSFER_CYCLES)
     pushing_job = pool.submit(pushing, corner, folder, band, workers, replica=True)
     windows_job = pool.submit(ring.windows, band, end_windows(corner))
     ngspice.announce("tracking DAC codes over the drift square", 375)
-    responses_job = pool.submit(tracking_responses, corner, folder, band, workers, replica=True)
+    responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
     ngspice.announce("jitter sources", 90)
     sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
@@ -905,10 +938,9 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     print(f"# drift band {band} at the corner: one-tap runs at taps "
           f"{', '.join(f'{min(window)} to {max(window)}' for window in end_windows(corner))}, "
           f"{len(band_curve(corner, ring, band, push_voltages, nominal, windows)[0])} points in all")
-    model_ring = square_ring(corner, ring, band, push_voltages, pushes, nominal,
-                             {run: rows[0] for run, rows in responses.items()}, windows)
+    model_ring = square_ring(corner, ring, band, push_voltages, pushes, nominal, responses, windows)
     model_replica = replica_ring(ring, band, push_voltages, replica_pushes, replica_nominal,
-                                 {run: rows[1] for run, rows in responses.items()})
+                                 replica_responses(responses, pushes, nominal, replica_pushes, replica_nominal))
     cases, failed = tracked_cases(model_ring, corner, k=arguments.k)
     unit_gain = pump_gain(transfer, currents, transfer["code"], transfer["vctrl"])[0] / transfer["code"]
     template = parameters[top].replace(i0=unit_gain * transfer["code"])

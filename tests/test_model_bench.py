@@ -441,6 +441,16 @@ def test_band_curve_takes_the_windows_and_pushing_runs_clear_of_the_ring():
     assert frequencies[0] == 7.0e9 and len(voltages) == 5
 
 
+def test_drift_runs_follow_the_span_at_their_spacing():
+    voltages = np.array(bench.DRIFT_VOLTAGES)
+    assert voltages[0] == pytest.approx(bench.DRIFT_SPAN_V[0]) and voltages[-1] == pytest.approx(bench.DRIFT_SPAN_V[1])
+    assert voltages[0] < plant.tap_voltage(bench.DRIFT_REACH[0], 0.665) - bench.REPLICA_OFFSET_V + 1e-9
+    spacing = np.diff(voltages)
+    assert spacing == pytest.approx(np.full(spacing.size, spacing[0]))
+    # the count is the nearest that keeps the spacing
+    assert abs(spacing[0] - bench.DRIFT_SPACING_V) <= bench.DRIFT_SPACING_V / 2 / (len(voltages) - 1) + 1e-12
+
+
 def test_pushing_at_a_voltage_between_the_runs():
     voltages = np.array(bench.DRIFT_VOLTAGES)
     pushes = {"up": (voltages / 0.35) ** 0.5, "down": (0.35 / voltages) ** 0.25}
@@ -522,6 +532,24 @@ def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
         assert copy == pytest.approx(answer(condition, code, 0.3))
 
 
+def test_pump_transfer_runs_trains_of_the_bench_length(monkeypatch):
+    from benches import pfd
+    seen = []
+
+    def fake(corner, folder, offset, code, vctrl=None, cycles=pfd.TRAIN_CYCLES):
+        seen.append(cycles)
+        return offset, 44e-6 * offset + 1e-15, 0.35
+
+    monkeypatch.setattr(pfd, "coded_transfer_case", fake)
+    found = blocks.pump_transfer(CORNER, "/nonexistent", 26, 1, cycles=bench.TRANSFER_CYCLES)
+    assert seen == [bench.TRANSFER_CYCLES] * len(pfd.STEP_OFFSETS_PS) and bench.TRANSFER_CYCLES == 6
+    assert found["gain"] == pytest.approx(44e-6)
+    # other callers keep the PFD bench's trains
+    seen.clear()
+    blocks.pump_transfer(CORNER, "/nonexistent", 26, 1)
+    assert seen == [pfd.TRAIN_CYCLES] * len(pfd.STEP_OFFSETS_PS)
+
+
 def test_staircase_deck_sets_the_tracking_code():
     steps = [(4, 0.30), (4, 0.35)]
     ends = blocks.step_ends(steps, 0.70)
@@ -568,6 +596,31 @@ def test_replica_ring_reads_its_own_runs():
     responses[next(iter(responses))] = responses[next(iter(responses))][:-1]
     with pytest.raises(BenchError):
         bench.replica_ring(ring, 4, voltages, pushes, nominal, responses)
+
+
+def test_replica_runs_at_the_codes_take_the_rings_answer():
+    ring = calibrated_ring()
+    voltages, pushes, nominal, responses = square_runs(ring, exponent=0.4)
+    replica_pushes = {condition: push * (1 + 0.02 * np.arange(push.size)) for condition, push in pushes.items()}
+    replica_nominal = 0.96 * nominal
+    found = bench.replica_responses(responses, pushes, nominal, replica_pushes, replica_nominal)
+    assert set(found) == set(responses)
+    for (condition, code), row in found.items():
+        copy = replica_pushes[condition] * replica_nominal
+        assert row == pytest.approx(copy * float(tracked_drift.current_ratio(code)) ** 0.4, rel=1e-9)
+        assert row / copy == pytest.approx(responses[(condition, code)] / (pushes[condition] * nominal), rel=1e-9)
+    # the replica's table then answers the codes as the ring's does, on its own pushing
+    model = bench.replica_ring(ring, 4, voltages, replica_pushes, replica_nominal, found)
+    condition = next(iter(pushes))
+    expected = replica_nominal[3] * replica_pushes[condition][3] * float(tracked_drift.current_ratio(64)) ** 0.4
+    assert model.frequency(4, voltages[3], condition.vdd, condition.temp, 64) == pytest.approx(expected)
+
+    short = dict(responses)
+    short[next(iter(short))] = short[next(iter(short))][:-1]
+    with pytest.raises(BenchError):
+        bench.replica_responses(short, pushes, nominal, replica_pushes, replica_nominal)
+    with pytest.raises(BenchError):
+        bench.replica_responses(responses, pushes, nominal, {}, replica_nominal)
 
 
 def test_tracked_cases_of_a_ratiometric_ring(capsys):
