@@ -485,8 +485,11 @@ PUSH_WINDOW_NS     = 1.0
 DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
 SLOW_WINDOW_NS     = 1.5
 
-# The drift staircases take a 3 ps maximum step against the calibration's 2 ps. The pushing and
-# the DAC's answer are ratios of runs with equal steps, so most of the step's error cancels in them.
+# The drift staircases take a 3 ps maximum step against the calibration's 2 ps, for 30 to 40% less
+# CPU a deck. The pushing and the DAC's answer are ratios of runs with equal steps, so the step's
+# error largely cancels in them. At 125 C and 0.665 V the pushing moved by under 0.03% and the
+# answer to code 64 by under 0.08% of f, while the corner's own run read 0.10 to 0.14% slower (model
+# bench at tt, schematic, 3 ps against 2 ps).
 DRIFT_STEP_PS      = 3.0
 
 
@@ -508,8 +511,8 @@ def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, ste
     steps = [(band, voltage) for voltage in voltages]
 
     # The replica is counted only at the square's corners, where its model gives its runs back
-    # whatever curve it is referred to, so the corner's own deck runs without it (24 s of CPU
-    # against 39 s with it for one deck at tt, schematic).
+    # whatever curve it is referred to, so the corner's own deck runs without it (20 s of CPU
+    # against 41 s with it for one deck at tt, schematic, 3 ps step).
     def run(condition, stem):
         carried = replica and condition is not corner
         found = blocks.staircase_frequencies(condition, Path(folder) / "drift", steps, stem, window_ns=window_ns,
@@ -842,13 +845,13 @@ def main(argv=None):
 
 def measure_and_judge(arguments, corner, folder, workers, pool, start):
     """Block runs at the corner, each started as soon as what it needs is known, then the loop figures."""
-    ngspice.announce("PFD timing", 10)
+    ngspice.announce("PFD timing", 15)
     timing_job = pool.submit(blocks.pfd_timing, corner, folder)
 
     # ring, calibration and lock points
     # The runs one tap either side of the stored taps start as soon as every stored tap is known,
     # beside the slope taps' pass.
-    ngspice.announce("ring calibration and the runs around the stored taps", 500)
+    ngspice.announce("ring calibration and the runs around the stored taps", 625)
     ring = Ring(corner, folder / "ring", workers)
     early = []
 
@@ -866,7 +869,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     codes = sorted({result["code"] for result in good.values()})
     # The share of the DC current that a train of pulses carries moves little with the code (95.0% at
     # code 23 and 95.5% at code 28 at tt, schematic), so the transfer is run at the middle code alone.
-    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 300)
+    ngspice.announce("restart, pump transfer at the middle code and ring pushing", 395)
     restart_job = pool.submit(blocks.restart, corner, folder, band, plant.tap_voltage(good[top]["tap"], corner.vdd),
                               top)
     middle_code = codes[len(codes) // 2]
@@ -874,17 +877,17 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
                                cycles=TRANSFER_CYCLES)
     pushing_job = pool.submit(pushing, corner, folder, band, workers, replica=True)
     windows_job = pool.submit(ring.windows, band, end_windows(corner))
-    ngspice.announce("tracking DAC codes over the drift square", 375)
+    ngspice.announce("tracking DAC codes over the drift square", 190)
     responses_job = pool.submit(tracking_responses, corner, folder, band, workers)
     points = lock_cases(corner, ring, good, early[0].result() if early else None)
-    ngspice.announce("jitter sources", 90)
+    ngspice.announce("jitter sources", 120)
     sources_job = pool.submit(jitter_sources, corner, folder, good[top], points[top])
 
     # other blocks
     values = blocks.loop_filter(corner, folder)
     timing = timing_job.result()
     transfer = transfer_job.result()
-    ngspice.announce("pump currents", 20)
+    ngspice.announce("pump currents", 10)
     currents, sigmas = pump_currents(corner, folder, codes, [point["vlock"] for point in points.values()],
                                      timing["on_time_s"], [transfer["vctrl"]])
     woken = restart_job.result()
