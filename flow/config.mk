@@ -50,3 +50,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # M7 open. In flow runs of the nine-bit logic (layout) the flow then took
 # about 6% less CPU on the same die, with setup and hold still met.
 export MAX_ROUTING_LAYER                  = M5
+
+# Global routing leaves more of M2 and M3 free than the platform does. In a
+# flow bench run on one thread (layout) the detailed router then took 825 s
+# of CPU and the whole flow 1064 s, against 942 s and 1214 s on two threads in
+# the CI run on tree dd41db5, with setup and hold still met. A lower
+# utilisation, a lower density target or a wider padding left the first
+# routing pass with as many violations as before.
+export FASTROUTE_TCL                      = $(FLOW_DIR)/fastroute.tcl
