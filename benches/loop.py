@@ -17,7 +17,7 @@ from benches import blocks, comp, flow, measure, ngspice, osc, pfd, pump
 from benches.sequence import junctions
 from model import filter_sizing
 from model.filter_values import filter_values
-from model.loop import LoopParameters, crossover_and_margin, phase_step_response
+from model.loop import LoopParameters, crossover_and_margin, phase_step_response, pump_transfer
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -25,7 +25,9 @@ RATIO = 31
 F_TARGET = RATIO * F_REF
 WINDOW = 50e-12           # widest lock window the bench accepts
 LOCK_CYCLES = 64          # cycles inside the window that make a lock
-HOLD_CYCLES = 16          # cycles run on after the logic's lock output rises
+# Against a hold of 16 cycles the static error moved from 1.567 to 1.503 ps, lock still high at the
+# end (loop bench at tt, schematic, the same run read both ways).
+HOLD_CYCLES = 8           # cycles run on after the logic's lock output rises, twice the four that make lost
 CAP_CYCLES = 160          # longest settling run
 START_OFFSET = 0.020      # vctrl above its lock value at the start
 START_ERROR = 200e-12     # reference ahead of the feedback at the start
@@ -45,8 +47,16 @@ COMPARATOR_LEAST = 1e-3   # cycles nearer the tap than this are not judged, the 
 # period beyond it. At tt the ring's frequency over 3 to 8 ns matched that over 3 to 12 ns
 # within 2 ppm (schematic).
 OPEN_STOP = 9.5e-9
+# The run at vlock gives the frequency alone, which sets vcheck. Over 3 to 7 ns it lay 16 ppm above
+# that over 3 to 9.5 ns, which moves vcheck by about 30 uV (loop bench at tt, schematic).
+FREQUENCY_STOP = 7e-9
 SETTLING_STEP = "7p"      # 10 ps stops with a time step too small at ff, 20 ps at tt
 EDGE = 20e-12             # reference source edges
+# Pump transfer at the trimmed code, in trains of six cycles at five offsets. Against eight cycles at
+# seven offsets (with +-10 ps) the gain fell 0.3% and model_error_pct from 4.42 to 4.29% (loop bench
+# at tt, schematic, the same runs read both ways).
+TRANSFER_OFFSETS_PS = (-200, -20, 0, 20, 200)
+TRANSFER_CYCLES = 6
 LOGIC = ngspice.ROOT / "rtl"
 WRAPPER = ngspice.ROOT / "tb" / "pll_logic_cosim.sv"
 BRIDGE_DELAY = 1e-12      # XSPICE bridges, against their 1 ns default
@@ -76,6 +86,27 @@ def lock_window(early, late, limit=WINDOW):
     if not np.all(np.isfinite(values)) or not early < 0 < late or limit <= 0:
         raise measure.MeasurementError(f"no usable window from {early!r}, {late!r} and {limit!r}")
     return max(float(early), -float(limit)), min(float(late), float(limit))
+
+
+def reaches_limit(offsets, flags, side, limit=WINDOW):
+    """True when win holds on one side (-1 early, +1 late) at every offset out to the limit.
+
+    offsets are fb against ref at the PFD's pins, flags win at each. The pins trail the sources by
+    under 0.1 ps at tt (schematic), so an offset within half a fine step of the limit counts as
+    reaching it, inside the fine scan's own resolution.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    flags = np.asarray(flags)
+    if side not in (-1, 1) or limit <= 0:
+        raise ValueError("side is -1 (early) or +1 (late), and the limit is positive")
+    if offsets.ndim != 1 or offsets.shape != flags.shape or not np.all(np.isfinite(offsets)) \
+            or not np.isin(flags, (0, 1)).all():
+        raise measure.MeasurementError("one win flag of 0 or 1 for each finite offset")
+    picked = side * offsets > 0
+    if not picked.any():
+        raise measure.MeasurementError(f"no offset on the {'early' if side < 0 else 'late'} side")
+    reach = side * offsets[picked]
+    return bool(flags[picked].all() and reach.max() >= limit - pfd.FINE / 2)
 
 
 def _bounds(window):
@@ -383,6 +414,28 @@ def find_band(corner, folder):
     return band, voltages, frequencies
 
 
+def sampler_window(corner, folder, limit=WINDOW):
+    """Early (negative) and late edges of the sampler's window at the PFD's pins, or -limit and limit.
+
+    Both sides share one coarse run that stops at the limit. A side where win falls sooner is
+    refined in FINE steps as on the PFD bench, both such sides in one more run.
+    """
+    coarse = np.arange(pfd.COARSE, limit + pfd.COARSE / 2, pfd.COARSE)
+    offsets, flags = pfd.window_run(corner, folder, "window", np.concatenate((-coarse, coarse)))
+    found, fine = {}, {}
+    for side in (-1, 1):
+        if reaches_limit(offsets, flags, side, limit):
+            found[side] = side * limit
+        else:
+            edge = pfd.window_edge([0.0] + offsets, [1] + flags, side)
+            fine[side] = side * (abs(edge) - pfd.COARSE / 2 + pfd.FINE * np.arange(1, round(pfd.COARSE / pfd.FINE)))
+    if fine:
+        more, more_flags = pfd.window_run(corner, folder, "window_fine", np.concatenate(list(fine.values())))
+        for side in fine:
+            found[side] = pfd.window_edge([0.0] + offsets + more, [1] + flags + more_flags, side)
+    return found[-1], found[1]
+
+
 def trim_code(kvco, i0_unit, corner):
     """Lowest pump code that puts the crossover at or above the design value with the corner's filter."""
     values = filter_values(corner.r_scale, corner.c_scale)
@@ -533,6 +586,15 @@ def rise_after(time_axis, signal, level, start):
     return float(rises[0]) if rises.size else None
 
 
+def settled_frequency(ring):
+    """Mean frequency of the ring's rising edges after 3 ns."""
+    settled = np.asarray(ring, dtype=float)
+    settled = settled[settled > 3e-9]
+    if settled.size < 20:
+        raise measure.MeasurementError("the ring gave too few edges after 3 ns")
+    return float((settled.size - 1) / (settled[-1] - settled[0]))
+
+
 def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP):
     """First feedback edge after 5 ns, ring frequency and divider delay, with the PFD held off."""
     time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop), folder, "open", columns)
@@ -541,12 +603,15 @@ def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP):
     feedback = feedback[feedback > 5e-9]
     if feedback.size == 0:
         raise measure.MeasurementError(f"the divider gave no edge between 5 and {stop * 1e9:g} ns")
-    settled = ring[ring > 3e-9]
-    if settled.size < 20:
-        raise measure.MeasurementError("the ring gave too few edges after 3 ns")
-    frequency = (settled.size - 1) / (settled[-1] - settled[0])
+    frequency = settled_frequency(ring)
     delay = float(feedback[0] - ring[np.searchsorted(ring, feedback[0]) - 1])
     return float(feedback[0]), frequency, delay
+
+
+def open_frequency(corner, folder, band, code, tap, vctrl, columns, stop=FREQUENCY_STOP):
+    """Ring frequency on the whole deck with the PFD held off, from a run too short for a feedback edge."""
+    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop), folder, "open", columns)
+    return settled_frequency(edges(time_axis, signals["ring"], corner.vdd))
 
 
 def replica_frequency(time_axis, rep_out, vdd, least=REPLICA_EDGES):
@@ -619,7 +684,7 @@ def main(argv=None):
         with ngspice.chain():
             # lock window, unit current and band
             ngspice.announce("lock window, pump unit current and band search", 90)
-            window_job = pool.submit(pfd.sampler_window, corner, folder / "window")
+            window_job = pool.submit(sampler_window, corner, folder / "window")
             unit_job = pool.submit(pump.operating_points, corner, folder / "pump", "i0", [{}], [64],
                                    [tap_voltage(16, vdd)], 1e-10)
             band, voltages, curve = find_band(corner, folder)
@@ -636,13 +701,14 @@ def main(argv=None):
             ngspice.announce(f"pump runs at code {code} beside the transistor runs", 110)
             current_job = pool.submit(pump.operating_points, corner, folder / "pump_code", "i0", [{}], [code], [vlock],
                                       1e-10)
-            transfer_job = pool.submit(blocks.pump_transfer, corner, folder / "transfer", code, vctrl=vlock)
+            transfer_job = pool.submit(pfd.coded_transfer, corner, folder / "transfer", code, TRANSFER_OFFSETS_PS,
+                                       vctrl=vlock, cycles=TRANSFER_CYCLES)
             sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
 
             # transistors, open loop, then again at the vctrl that corrects the ring's own load
             ngspice.announce("open loop on transistors, twice", 110)
             columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
-            first, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns)
+            ring_frequency = open_frequency(corner, folder / "open", band, code, tap, vlock, columns)
             vcheck = vlock + (F_TARGET - ring_frequency) / kvco
             first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
                                                              columns)
@@ -686,14 +752,15 @@ def main(argv=None):
             offset_from_tap = measure.average(time_axis, signals["vctrl"] - signals["tap"], in_lock[0], in_lock[-1])
 
             # model from the start of the settling run
-            transfer = transfer_job.result()
+            offsets, charges, _ = transfer_job.result()
+            pump_gain, width_curve = pump_transfer(offsets, charges)
             values = filter_values(corner.r_scale, corner.c_scale)
             pfd_delay = detector_delay(reference, edges(time_axis, signals["up"], vdd))
             # The divider's delay sits in the loop beside the detector's, so the model takes their sum. The
             # pump gain and width curve are the measured transfer, not the DC current.
-            parameters = LoopParameters(i0=transfer["gain"], kvco=kvco, rz=values["rz"], cz=values["cz"],
+            parameters = LoopParameters(i0=pump_gain, kvco=kvco, rz=values["rz"], cz=values["cz"],
                                         cp=values["cp"], ratio=RATIO, f_ref=F_REF, delay_s=pfd_delay + divider_delay,
-                                        width_curve=transfer["curve"])
+                                        width_curve=width_curve)
             crossover, margin = crossover_and_margin(parameters)
             compared = comparison_cycles(crossover)
             modelled = phase_step_response(parameters, float(settling_errors[0]), compared, START_OFFSET)
@@ -745,8 +812,8 @@ def main(argv=None):
         "tap": tap,
         "kvco_ghz_per_v": kvco / 1e9,
         "i0_ua": i0 * 1e6,
-        "pump_gain_ua": transfer["gain"] * 1e6,
-        "pump_gain_share_pct": 100 * transfer["gain"] / i0,
+        "pump_gain_ua": pump_gain * 1e6,
+        "pump_gain_share_pct": 100 * pump_gain / i0,
         "vctrl_lock_v": vlock,
         "vctrl_check_v": vcheck,
         "ring_open_loop_ghz": ring_frequency / 1e9,

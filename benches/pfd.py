@@ -383,7 +383,7 @@ def coded_transfer_case(corner, folder, offset, code, vctrl=None, cycles=TRAIN_C
     return float(measured[1:].mean()), train_charge(charges), float(np.interp(marks[0], time, wave["vctrl"]))
 
 
-def coded_transfer(corner, folder, code, offsets_ps=STEP_OFFSETS_PS, jobs=2, vctrl=None):
+def coded_transfer(corner, folder, code, offsets_ps=STEP_OFFSETS_PS, jobs=2, vctrl=None, cycles=TRAIN_CYCLES):
     """Pin offsets (s), net charge per reference cycle (C) in trains and vctrl before them, at one code.
 
     vctrl sets the tap that the filter starts from, the mid tap when None.
@@ -391,7 +391,7 @@ def coded_transfer(corner, folder, code, offsets_ps=STEP_OFFSETS_PS, jobs=2, vct
     if 0 not in offsets_ps:
         raise ValueError("the offsets must include zero")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        cases = list(pool.map(lambda offset: coded_transfer_case(corner, folder, offset * 1e-12, code, vctrl),
+        cases = list(pool.map(lambda offset: coded_transfer_case(corner, folder, offset * 1e-12, code, vctrl, cycles),
                               offsets_ps))
     return (np.array([case[0] for case in cases]), np.array([case[1] for case in cases]),
             cases[list(offsets_ps).index(0)][2])

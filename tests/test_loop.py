@@ -91,6 +91,56 @@ def test_an_uneven_window_judges_each_sign_on_its_own_side():
         loop.window_entry(errors, (10e-12, 50e-12))
 
 
+def coarse_scan(early_miss=None, late_miss=None):
+    """Pin offsets of the shared coarse run, 0.08 ps short of the sources, and win falling at the misses."""
+    sources = np.array([-10, -20, -30, -40, -50, 10, 20, 30, 40, 50]) * 1e-12
+    offsets = sources - np.sign(sources) * 0.08e-12
+    flags = np.ones(sources.size, dtype=int)
+    for miss, sign in ((early_miss, -1), (late_miss, 1)):
+        if miss is not None:
+            flags[sign * sources >= miss] = 0
+    return offsets, flags
+
+
+def test_a_side_that_holds_win_to_the_limit_reaches_it():
+    offsets, flags = coarse_scan()
+    assert loop.reaches_limit(offsets, flags, -1)
+    assert loop.reaches_limit(offsets, flags, 1)
+
+
+def test_a_miss_on_one_side_stops_only_that_side_in_either_order():
+    offsets, flags = coarse_scan(early_miss=40e-12)
+    assert not loop.reaches_limit(offsets, flags, -1)
+    assert loop.reaches_limit(offsets, flags, 1)
+    offsets, flags = coarse_scan(late_miss=40e-12)
+    assert loop.reaches_limit(offsets, flags, -1)
+    assert not loop.reaches_limit(offsets, flags, 1)
+
+
+def test_a_miss_at_the_limit_itself_does_not_reach_it():
+    offsets, flags = coarse_scan(late_miss=50e-12)
+    assert not loop.reaches_limit(offsets, flags, 1)
+
+
+def test_a_scan_that_stops_short_of_the_limit_does_not_reach_it():
+    offsets, flags = coarse_scan()
+    keep = np.abs(offsets) < 45e-12
+    assert not loop.reaches_limit(offsets[keep], flags[keep], 1)
+    assert loop.reaches_limit(offsets[keep], flags[keep], 1, limit=40e-12)
+
+
+def test_a_garbled_scan_raises():
+    offsets, flags = coarse_scan()
+    bad_flags = flags.copy()
+    bad_flags[2] = 2
+    nan_offsets = offsets.copy()
+    nan_offsets[3] = np.nan
+    late = offsets > 0
+    for given, marks in ((offsets, bad_flags), (nan_offsets, flags), (offsets[:-1], flags), (offsets[late], flags[late])):
+        with pytest.raises(MeasurementError):
+            loop.reaches_limit(given, marks, -1)
+
+
 # ----------------------------------------------------------------------------
 # Static error and lock point
 # ----------------------------------------------------------------------------
@@ -124,6 +174,19 @@ def test_lock_point_outside_the_curve_or_falling_raises():
 # ----------------------------------------------------------------------------
 # Counts, correction and ripple
 # ----------------------------------------------------------------------------
+
+def test_settled_frequency_reads_edges_after_three_ns_only():
+    ring = np.concatenate((np.arange(0.1e-9, 3e-9, 1 / 5e9), 3.01e-9 + np.arange(40) / 7.75e9))
+    assert loop.settled_frequency(ring) == pytest.approx(7.75e9, rel=1e-9)
+    assert loop.settled_frequency(3.01e-9 + np.arange(40) / 3.875e9) == pytest.approx(3.875e9, rel=1e-9)
+
+
+def test_settled_frequency_of_too_few_edges_raises():
+    with pytest.raises(MeasurementError):
+        loop.settled_frequency(3.01e-9 + np.arange(19) / 7.75e9)
+    with pytest.raises(MeasurementError):
+        loop.settled_frequency(np.arange(40) / 7.75e9)
+
 
 def test_cycle_counts_find_the_ratio():
     ring = np.arange(200) * 129e-12
