@@ -683,7 +683,7 @@ def main(argv=None):
     try:
         with ngspice.chain():
             # lock window, unit current and band
-            ngspice.announce("lock window, pump unit current and band search", 90)
+            ngspice.announce("lock window, pump unit current and band search", 55)
             window_job = pool.submit(sampler_window, corner, folder / "window")
             unit_job = pool.submit(pump.operating_points, corner, folder / "pump", "i0", [{}], [64],
                                    [tap_voltage(16, vdd)], 1e-10)
@@ -698,7 +698,7 @@ def main(argv=None):
             rep_tap = replica_tap(tap)
 
             # at the code: DC current, charge a cycle against the offset at the PFD's pins, and pump mismatch
-            ngspice.announce(f"pump runs at code {code} beside the transistor runs", 110)
+            ngspice.announce(f"pump runs at code {code} beside the transistor runs", 90)
             current_job = pool.submit(pump.operating_points, corner, folder / "pump_code", "i0", [{}], [code], [vlock],
                                       1e-10)
             transfer_job = pool.submit(pfd.coded_transfer, corner, folder / "transfer", code, TRANSFER_OFFSETS_PS,
@@ -706,7 +706,7 @@ def main(argv=None):
             sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
 
             # transistors, open loop, then again at the vctrl that corrects the ring's own load
-            ngspice.announce("open loop on transistors, twice", 110)
+            ngspice.announce("open loop on transistors, twice", 140)
             columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
             ring_frequency = open_frequency(corner, folder / "open", band, code, tap, vlock, columns)
             vcheck = vlock + (F_TARGET - ring_frequency) / kvco
@@ -715,7 +715,7 @@ def main(argv=None):
             replica_job = pool.submit(replica_power, corner, folder / "replica", band, vcheck, rep_tap)
 
             # settling run, ring and divider fitted, logic in co-simulation
-            ngspice.announce("settling run, logic in co-simulation", 410)
+            ngspice.announce("settling run, logic in co-simulation", 565)
             start = vlock + START_OFFSET
             open_deck = settling_deck(corner, code, tap, start, 12e-9, voltages, curve, divider_delay)
             time_axis, signals = run_deck(open_deck, folder / "settling_open", "settling_open",
@@ -769,7 +769,7 @@ def main(argv=None):
             # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
             # The source leads the first feedback edge by the settled error and the reference path's delay,
             # so the run starts where the settling run ended. Of the transistor runs only this one holds the replica.
-            ngspice.announce("check run on transistors", 300)
+            ngspice.announce("check run on transistors", 420)
             lead = first - static - path_delay
             lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
             step_rises = lead - CHECK_ERROR + np.arange(SPUR_CYCLES + 1, CHECK_CYCLES + 1) * T_REF
