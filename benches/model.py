@@ -38,6 +38,14 @@ RELOCK_CYCLES    = 500
 # less of the trains' CPU.
 TRANSFER_CYCLES  = 6
 
+# Every ring staircase of this bench, calibration and drift alike, takes a 3 ps maximum step against
+# the oscillator bench's 1.5 ps and the former 2 ps, for 30 to 40% less CPU a deck. The frequencies
+# then read 0.10 to 0.14% slower than at 2 ps, nearly alike at every tap, so slopes and chords move
+# far less, and the pushing and the DAC's answer, ratios of runs with equal steps, moved by under
+# 0.03% and 0.08% of f at 125 C and 0.665 V (model bench at tt, schematic, 3 ps against 2 ps). One
+# step for all the runs keeps a false slope out of the curves that join calibration and drift runs.
+RING_STEP_PS     = 3.0
+
 # Supply noise per unit, scaled by the oscillator bench's sensitivity in the datasheet
 SUPPLY_DENSITY     = 1e-6   # V/sqrt(Hz)
 SUPPLY_SENSITIVITY = 1e9    # Hz/V
@@ -112,7 +120,7 @@ def lock_point(voltages, frequencies, target_hz):
 def _measure_steps(corner, folder, steps, stem):
     settings = [(band, plant.tap_voltage(tap, corner.vdd)) for band, tap in steps]
     with ngspice.chain():
-        return blocks.staircase_frequencies(corner, folder, settings, stem)
+        return blocks.staircase_frequencies(corner, folder, settings, stem, step_ps=RING_STEP_PS)
 
 
 def chunks(items, count):
@@ -451,8 +459,8 @@ TRACKING_TAPS      = (calibration.STORE_LOW, calibration.MIDDLE_TAP, calibration
 # 4 to 28 left tap 4 at 0.665 V below the first and tap 28 at 0.735 V above the last, and the
 # extrapolated tables put the replica's chord off by up to 4.3% at tap 8 and 7.7% at tap 24 (tt,
 # against schematic staircases one tap apart). The pushing and the DAC's answer bend with vctrl, so
-# nine runs over the span widened by the offset keep about the former 4-tap spacing (53 mV). On this bench's earlier
-# runs at tt (schematic, taps 0, 4, 8, 16, 24, 28 and 31, codes 64 and 511 at the four corners of
+# the runs over the span widened by the offset keep about the former 4-tap spacing (53 mV). On this
+# bench's earlier runs at tt (schematic, taps 0, 4, 8, 16, 24, 28 and 31, codes 64 and 511 at the four corners of
 # the square) a PCHIP with tap 4 left out read the answer up to 0.12% of f off there, 3% of the
 # chord of taps 4 to 12, and moved the answer's part of KVCO by up to 31% of KVCO.
 # Three sigma of the replica's control offset against the ring's, the worst of stored taps 8, 16
@@ -485,12 +493,6 @@ PUSH_WINDOW_NS     = 1.0
 DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
 SLOW_WINDOW_NS     = 1.5
 
-# The drift staircases take a 3 ps maximum step against the calibration's 2 ps, for 30 to 40% less
-# CPU a deck. The pushing and the DAC's answer are ratios of runs with equal steps, so the step's
-# error largely cancels in them. At 125 C and 0.665 V the pushing moved by under 0.03% and the
-# answer to code 64 by under 0.08% of f, while the corner's own run read 0.10 to 0.14% slower (model
-# bench at tt, schematic, 3 ps against 2 ps).
-DRIFT_STEP_PS      = 3.0
 
 
 
@@ -500,7 +502,7 @@ def drift_conditions(corner):
                            corner.c_scale, corner.wire_scale) for temp in DRIFT_TEMPERATURES for vdd in DRIFT_SUPPLIES]
 
 
-def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=DRIFT_STEP_PS, replica=False):
+def pushing(corner, folder, band, workers=WORKERS, window_ns=PUSH_WINDOW_NS, step_ps=RING_STEP_PS, replica=False):
     """Frequency ratio of each drift condition to the corner at DRIFT_VOLTAGES.
 
     Also returns the corner's own frequencies at those taps. With replica the decks at the drift
@@ -549,7 +551,7 @@ def response_runs(corner, codes=DRIFT_CODES):
     return [(condition, code) for condition in drift_conditions(corner) for code in codes]
 
 
-def tracking_response(corner, folder, band, condition, code, step_ps=DRIFT_STEP_PS, replica=False):
+def tracking_response(corner, folder, band, condition, code, step_ps=RING_STEP_PS, replica=False):
     """The ring's frequencies at DRIFT_VOLTAGES at a drift condition with the tracking DAC at code, and
     with replica the replica's beside them.
 
