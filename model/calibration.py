@@ -30,7 +30,7 @@ COMBINED_FLOOR = 1300
 CODE_LOW       = 1
 CODE_HIGH      = 127
 BANDS          = 16
-COUNT_BITS     = 17
+COUNT_BITS     = 19
 COUNT_MAX      = (1 << COUNT_BITS) - 1
 
 # Slope pairs as (inner half span, reference cycles a count), widest first.
@@ -38,16 +38,31 @@ COUNT_MAX      = (1 << COUNT_BITS) - 1
 # straight curve. Each length is the next power of two above what the
 # combination floor needs in every band of the stored tuning tables
 # (schematic), except the narrow pair's. That pair needs up to 98,800 cycles
-# at tap 2, where the curve flattens, and 2^17 would overflow the counter,
-# so it counts 7 x 2^14.
+# at tap 2, where the curve flattens, and 2^17 would overflow the counter
+# once doubled twice, so it counts 7 x 2^14.
 SLOPE_PAIRS = ((4, 16384), (2, 32768), (1, 114688))
+
+# A slope that misses a floor is counted again, at the shortest power-of-two
+# multiple of its pair's length (up to 2^DOUBLINGS) at which the differences
+# it gave would meet every floor. Two doublings meet the floor at every tap from
+# 2 to 29 in every band of the stored tuning tables and at the corners of the
+# drift square (schematic tables with their pushing), where tap 2 at 0.665 V and
+# -40 C needs both. A slope that would miss it even then asks for a code above
+# 460, so it fails at once. The longest count, the narrow pair's at s + 2 and
+# four times its length, reaches 465,000 of the counter's 524,287.
+DOUBLINGS = 2
 
 # A floor of 64 on the chord would reject a good part at the slow corner,
 # where the chord of taps 8 and 24 reads about 35 counts.
 CHORD_FLOOR = 16
 
+# RATIO holds N - 16 in four bits, and only 8 to 15 give a ratio of 24 to 31
+RATIO_LOW  = 8
+RATIO_BITS = 4
+
 # STATUS[7:4]
-CAUSES = {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5, "replica": 6}
+CAUSES = {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5, "replica": 6,
+          "ratio": 7}
 
 
 class CalibrationError(Exception):
@@ -87,19 +102,22 @@ def slope_pair(tap):
     raise ValueError(f"no slope pair fits around tap {tap}")
 
 
-def code_rule(inner, outer, half, k=K):
+def code_rule(inner, outer, half, k=K, doublings=0):
     """Pump code from the signed count differences of the inner (s +- h) and outer (s +- 2h) chords.
 
     D = 8 inner - outer is three times the count difference over 4h taps
     with the curvature taken out. The code is K over the count difference
-    over FULL_SPAN taps in RULE_CYCLES, so with the pair's count length L
-    it is round(3 K 4h L / (FULL_SPAN RULE_CYCLES D)).
+    over FULL_SPAN taps in RULE_CYCLES, so with the pair's count length L,
+    doubled the given number of times, it is
+    round(3 K 4h L 2^doublings / (FULL_SPAN RULE_CYCLES D)).
     """
-    inner, outer, half, k = (_integer(name, value) for name, value in
-                             (("inner", inner), ("outer", outer), ("half", half), ("k", k)))
+    inner, outer, half, k, doublings = (_integer(name, value) for name, value in
+                                        (("inner", inner), ("outer", outer), ("half", half), ("k", k),
+                                         ("doublings", doublings)))
     cycles = dict(SLOPE_PAIRS).get(half)
-    if cycles is None or k < 1:
-        raise ValueError(f"half span {half} is not one of a slope pair, or k {k} is not above zero")
+    if cycles is None or k < 1 or not 0 <= doublings <= DOUBLINGS:
+        raise ValueError(f"half span {half} is not one of a slope pair, k {k} is not above zero, "
+                         f"or {doublings} doublings lie outside 0 to {DOUBLINGS}")
     combined = 8 * inner - outer
     if inner < INNER_FLOOR:
         raise CalibrationError("count floor", f"inner count difference {inner} below {INNER_FLOOR}")
@@ -107,10 +125,32 @@ def code_rule(inner, outer, half, k=K):
         raise CalibrationError("count floor", f"outer count difference {outer} below {COUNT_FLOOR}")
     if combined < COMBINED_FLOOR:
         raise CalibrationError("count floor", f"8 inner - outer = {combined} below {COMBINED_FLOOR}")
-    code = _round_half_up(3 * k * 4 * half * cycles, FULL_SPAN * RULE_CYCLES * combined)
+    code = _round_half_up(3 * k * 4 * half * (cycles << doublings), FULL_SPAN * RULE_CYCLES * combined)
     if not CODE_LOW <= code <= CODE_HIGH:
         raise CalibrationError("code range", f"code {code} outside {CODE_LOW} to {CODE_HIGH}")
     return code
+
+
+def longer_count(inner, outer, doublings):
+    """Doublings of the next slope count after one that missed a floor, or None where DOUBLINGS would miss too."""
+    inner, outer, doublings = (_integer(name, value) for name, value in
+                               (("inner", inner), ("outer", outer), ("doublings", doublings)))
+    combined = 8 * inner - outer
+    for more in range(doublings + 1, DOUBLINGS + 1):
+        scale = 1 << (more - doublings)
+        if inner * scale >= INNER_FLOOR and outer * scale >= COUNT_FLOOR and combined * scale >= COMBINED_FLOOR:
+            return more
+    return None
+
+
+def divider_ratio(field):
+    """N of a RATIO field; 0 to 7 ask for N below 24 and are refused."""
+    field = _integer("ratio field", field)
+    if not 0 <= field < 1 << RATIO_BITS:
+        raise ValueError(f"RATIO field {field} does not fit {RATIO_BITS} bits")
+    if field < RATIO_LOW:
+        raise CalibrationError("ratio", f"RATIO {field} asks for N = {field + 16}, below {RATIO_LOW + 16}")
+    return field + 16
 
 
 def stored_tap(c8, c24, target=SEARCH_CYCLES):
@@ -176,6 +216,30 @@ def chord_tap(count, band):
     return stored_tap(c8, c24)
 
 
+def slope_code(count, band, tap, k=K):
+    """Counts the slope pair around a stored tap, lengthened until it meets the floors, and sets the code.
+
+    Returns the code, the counts at s - 2h, s + 2h, s - h and s + h (as
+    count_a, count_b, count_c and count_d) and the doublings of the last count.
+    """
+    half, cycles = slope_pair(tap)
+    doublings = 0
+    while True:
+        count_a, count_c, count_d, count_b = (_count(count(band, item, cycles << doublings))
+                                              for item in slope_taps(tap))
+        inner, outer = count_d - count_c, count_b - count_a
+        try:
+            code = code_rule(inner, outer, half, k, doublings)
+        except CalibrationError as error:
+            longer = longer_count(inner, outer, doublings) if error.cause == "count floor" else None
+            if longer is None:
+                raise
+            doublings = longer
+            continue
+        return {"code": code, "count_a": count_a, "count_b": count_b, "count_c": count_c, "count_d": count_d,
+                "doublings": doublings}
+
+
 def calibrate(count, *, k=K):
     """Runs the calibration on count(band, tap, cycles); returns the committed values or raises."""
     band, other = bracket(count)
@@ -190,12 +254,4 @@ def calibrate(count, *, k=K):
         band = other
         tap = chord_tap(count, band)
 
-    half, cycles = slope_pair(tap)
-    low_outer, low_inner, high_inner, high_outer = slope_taps(tap)
-    count_a = _count(count(band, low_outer, cycles))
-    count_c = _count(count(band, low_inner, cycles))
-    count_d = _count(count(band, high_inner, cycles))
-    count_b = _count(count(band, high_outer, cycles))
-    code = code_rule(count_d - count_c, count_b - count_a, half, k)
-    return {"band": band, "tap": tap, "code": code,
-            "count_a": count_a, "count_b": count_b, "count_c": count_c, "count_d": count_d}
+    return {"band": band, "tap": tap} | slope_code(count, band, tap, k)

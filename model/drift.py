@@ -248,10 +248,7 @@ def tap_case(ring, start, end, tap, ratio, k=calibration.K):
     """A case locked on tap of the measured band at start, with the code that the rule counts there."""
     target = ring.frequency(ring.band, plant.tap_voltage(tap, start[0]), *start, plant.TRK_NOMINAL)
     counted = ring.counter(*start, plant.TRK_NOMINAL, target)
-    half, cycles = calibration.slope_pair(tap)
-    low_outer, low_inner, high_inner, high_outer = calibration.slope_taps(tap)
-    counts = [counted(ring.band, item, cycles) for item in (low_outer, low_inner, high_inner, high_outer)]
-    code = calibration.code_rule(counts[2] - counts[1], counts[3] - counts[0], half, k)
+    code = calibration.slope_code(counted, ring.band, tap, k)["code"]
     return Case(f"tap {tap}", ring.band, tap, code, ratio, target, start, end)
 
 

@@ -61,6 +61,16 @@ module pll_logic #(
     localparam int MIDDLE_CYCLES = 32768;
     localparam int NARROW_CYCLES = 114688;
 
+    // A slope below its floor is counted again at up to four times its
+    // length. A slope that would miss the floor even then asks for a code
+    // above 460, far beyond the pump's range. The counter holds the longest
+    // count, the narrow pair's at s + 2, which reaches about 465,000.
+    localparam int DOUBLINGS  = 2;
+    localparam int COUNT_BITS = 19;
+
+    // RATIO holds N - 16, and values below 8 are refused
+    localparam int RATIO_LOW = 8;
+
     // The chord floor asks the chord for the same least KVCO as a floor of 64
     // counts over 8 taps in 4096 cycles, because 64 counts over taps 8 to 24
     // in 512 cycles would reject a good ring at the slow corner.
@@ -110,63 +120,70 @@ module pll_logic #(
     // Blocks
     // ------------------------------------------------------------------------
 
-    logic        enable, start_cal, skip_cal, auto_recal, track_en;
-    logic        commit;
-    logic [3:0]  commit_band, band_stored;
-    logic [6:0]  commit_code, code_cal;
-    logic [4:0]  commit_tap, tap_stored;
-    logic        run, busy;
-    logic [16:0] count, count_a, count_b, count_c, count_d;
-    logic        lost, lost_event, cal_done, cal_error;
-    logic [3:0]  cause;
-    logic        center, retrim_start, retrim_measured, closed;
-    logic        retrim_converged, retrim_exhausted, trk_moved, track_limit;
-    logic        trk_preset, preset_codes;
-    logic        replica_start, replica_calibrating, replica_ready, replica_error, replica_limit, trk_limit;
-    logic [15:0] replica_chord, replica_cal;
-    logic [TRK_BITS-1:0] trk_code, trk_level;
-    logic        code_divide, replica_divide, code_divided, replica_divided;
-    logic [23:0] code_numerator, code_denominator, replica_numerator, replica_denominator, rounded;
+    logic                             enable, start_cal, skip_cal, auto_recal, track_en;
+    logic [3:0]                       ratio_field;
+    logic [$clog2(DOUBLINGS + 1)-1:0] doublings;
+    logic                             commit;
+    logic [3:0]                       commit_band, band_stored;
+    logic [6:0]                       commit_code, code_cal;
+    logic [4:0]                       commit_tap, tap_stored;
+    logic                             run, busy;
+    logic [COUNT_BITS-1:0]            count, count_a, count_b, count_c, count_d;
+    logic                             lost, lost_event, cal_done, cal_error;
+    logic [3:0]                       cause;
+    logic                             center, retrim_start, retrim_measured, closed;
+    logic                             retrim_converged, retrim_exhausted, trk_moved, track_limit;
+    logic                             trk_preset, preset_codes;
+    logic                             replica_start, replica_calibrating, replica_ready, replica_error, replica_limit, trk_limit;
+    logic [15:0]                      replica_chord, replica_cal;
+    logic [TRK_BITS-1:0]              trk_code, trk_level;
+    logic                             code_divide, replica_divide, code_divided, replica_divided;
+    logic [23:0]                      code_numerator, code_denominator, replica_numerator, replica_denominator, rounded;
 
     pll_registers #(
-        .TRK_BITS (TRK_BITS)
+        .TRK_BITS   (TRK_BITS),
+        .COUNT_BITS (COUNT_BITS),
+        .DOUBLINGS  (DOUBLINGS),
+        .RATIO_LOW  (RATIO_LOW)
     ) registers (
-        .clk          (clk),
-        .reset_n      (reset_n),
-        .addr         (addr),
-        .wdata        (wdata),
-        .we           (we),
-        .rdata        (rdata),
-        .enable       (enable),
-        .standby      (standby_bit),
-        .start_cal    (start_cal),
-        .skip_cal     (skip_cal),
-        .auto_recal   (auto_recal),
-        .track_en     (track_en),
-        .ratio        (ratio),
-        .commit       (commit),
-        .commit_band  (commit_band),
-        .commit_code  (commit_code),
-        .commit_tap   (commit_tap),
-        .band         (band_stored),
-        .code         (code_cal),
-        .tap          (tap_stored),
-        .preset_codes (preset_codes),
-        .trk_level    (trk_level),
-        .trk_preset   (trk_preset),
-        .trk_code     (trk_code),
-        .locked       (lock),
-        .lost         (lost),
-        .cal_done     (cal_done),
-        .cal_error    (cal_error),
-        .cause        (cause),
-        .track_limit  (track_limit),
-        .count_a      (count_a),
-        .count_b      (count_b),
-        .count_c      (count_c),
-        .count_d      (count_d),
-        .replica      (replica_chord),
-        .replica_cal  (replica_cal)
+        .clk           (clk),
+        .reset_n       (reset_n),
+        .addr          (addr),
+        .wdata         (wdata),
+        .we            (we),
+        .rdata         (rdata),
+        .enable        (enable),
+        .standby       (standby_bit),
+        .start_cal     (start_cal),
+        .skip_cal      (skip_cal),
+        .auto_recal    (auto_recal),
+        .track_en      (track_en),
+        .ratio         (ratio_field),
+        .divider_ratio (ratio),
+        .commit        (commit),
+        .commit_band   (commit_band),
+        .commit_code   (commit_code),
+        .commit_tap    (commit_tap),
+        .band          (band_stored),
+        .code          (code_cal),
+        .tap           (tap_stored),
+        .preset_codes  (preset_codes),
+        .trk_level     (trk_level),
+        .trk_preset    (trk_preset),
+        .trk_code      (trk_code),
+        .locked        (lock),
+        .lost          (lost),
+        .cal_done      (cal_done),
+        .cal_error     (cal_error),
+        .cause         (cause),
+        .track_limit   (track_limit),
+        .count_a       (count_a),
+        .count_b       (count_b),
+        .count_c       (count_c),
+        .count_d       (count_d),
+        .doublings     (doublings),
+        .replica       (replica_chord),
+        .replica_cal   (replica_cal)
     );
 
     assign track_limit = trk_limit || replica_limit;
@@ -182,6 +199,8 @@ module pll_logic #(
         .K                (K),
         .COUNT_FLOOR      (COUNT_FLOOR),
         .COMBINED_FLOOR   (COMBINED_FLOOR),
+        .DOUBLINGS        (DOUBLINGS),
+        .COUNT_BITS       (COUNT_BITS),
         .CHORD_FLOOR      (CHORD_FLOOR),
         .STORE_LOW        (STORE_LOW),
         .STORE_HIGH       (STORE_HIGH)
@@ -191,6 +210,7 @@ module pll_logic #(
         .enable      (enable),
         .standby     (standby_pin || standby_bit),
         .start_cal   (start_cal),
+        .ratio_low   (ratio_field < 4'(RATIO_LOW)),
         .skip_cal    (skip_cal),
         .auto_recal  (auto_recal),
         .track_en    (track_en),
@@ -235,13 +255,14 @@ module pll_logic #(
         .count_a     (count_a),
         .count_b     (count_b),
         .count_c     (count_c),
-        .count_d     (count_d)
+        .count_d     (count_d),
+        .doublings   (doublings)
     );
 
     pll_tracker #(
         .BITS         (TRK_BITS),
         .NOMINAL      (TRK_NOMINAL),
-        .COUNT_BITS   (17),
+        .COUNT_BITS   (COUNT_BITS),
         .TARGET       (RULE_CYCLES)
     ) tracker (
         .clk          (clk),
@@ -324,7 +345,9 @@ module pll_logic #(
         .rounded     (rounded)
     );
 
-    pll_counter counter (
+    pll_counter #(
+        .WIDTH (COUNT_BITS)
+    ) counter (
         .clk     (clk),
         .reset_n (reset_n),
         .fb      (fb),

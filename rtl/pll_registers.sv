@@ -5,54 +5,59 @@
 `timescale 1ns / 1ps
 
 module pll_registers #(
-    parameter int TRK_BITS = 9
+    parameter int TRK_BITS   = 9,
+    parameter int COUNT_BITS = 19,
+    parameter int DOUBLINGS  = 2,
+    parameter int RATIO_LOW  = 8
 ) (
-    input  logic        clk,
-    input  logic        reset_n,
+    input  logic                             clk,
+    input  logic                             reset_n,
 
     // register port
-    input  logic [3:0]  addr,
-    input  logic [15:0] wdata,
-    input  logic        we,
-    output logic [15:0] rdata,
+    input  logic [3:0]                       addr,
+    input  logic [15:0]                      wdata,
+    input  logic                             we,
+    output logic [15:0]                      rdata,
 
     // control
-    output logic        enable,
-    output logic        standby,
-    output logic        start_cal,
-    output logic        skip_cal,
-    output logic        auto_recal,
-    output logic        track_en,
-    output logic [3:0]  ratio,
+    output logic                             enable,
+    output logic                             standby,
+    output logic                             start_cal,
+    output logic                             skip_cal,
+    output logic                             auto_recal,
+    output logic                             track_en,
+    output logic [3:0]                       ratio,
+    output logic [3:0]                       divider_ratio,
 
     // stored codes, preset here or committed by the calibration
-    input  logic        commit,
-    input  logic [3:0]  commit_band,
-    input  logic [6:0]  commit_code,
-    input  logic [4:0]  commit_tap,
-    output logic [3:0]  band,
-    output logic [6:0]  code,
-    output logic [4:0]  tap,
-    output logic        preset_codes,
+    input  logic                             commit,
+    input  logic [3:0]                       commit_band,
+    input  logic [6:0]                       commit_code,
+    input  logic [4:0]                       commit_tap,
+    output logic [3:0]                       band,
+    output logic [6:0]                       code,
+    output logic [4:0]                       tap,
+    output logic                             preset_codes,
 
     // tracking DAC, read back or preset
-    input  logic [TRK_BITS-1:0] trk_level,
-    output logic                trk_preset,
-    output logic [TRK_BITS-1:0] trk_code,
+    input  logic [TRK_BITS-1:0]              trk_level,
+    output logic                             trk_preset,
+    output logic [TRK_BITS-1:0]              trk_code,
 
     // status
-    input  logic        locked,
-    input  logic        lost,
-    input  logic        cal_done,
-    input  logic        cal_error,
-    input  logic [3:0]  cause,
-    input  logic        track_limit,
-    input  logic [16:0] count_a,
-    input  logic [16:0] count_b,
-    input  logic [16:0] count_c,
-    input  logic [16:0] count_d,
-    input  logic [15:0] replica,
-    input  logic [15:0] replica_cal
+    input  logic                             locked,
+    input  logic                             lost,
+    input  logic                             cal_done,
+    input  logic                             cal_error,
+    input  logic [3:0]                       cause,
+    input  logic                             track_limit,
+    input  logic [COUNT_BITS-1:0]            count_a,
+    input  logic [COUNT_BITS-1:0]            count_b,
+    input  logic [COUNT_BITS-1:0]            count_c,
+    input  logic [COUNT_BITS-1:0]            count_d,
+    input  logic [$clog2(DOUBLINGS + 1)-1:0] doublings,
+    input  logic [15:0]                      replica,
+    input  logic [15:0]                      replica_cal
 );
 
     // ------------------------------------------------------------------------
@@ -78,19 +83,22 @@ module pll_registers #(
     // Writes
     // ------------------------------------------------------------------------
 
-    // A commit by the calibration wins over a write in the same cycle.
+    // A commit by the calibration wins over a write in the same cycle. A
+    // RATIO below RATIO_LOW is kept for the read-back and the sequencer,
+    // which refuses to calibrate on it, and never reaches the divider.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            enable     <= 1'b1;
-            standby    <= 1'b0;
-            start_cal  <= 1'b0;
-            skip_cal   <= 1'b0;
-            auto_recal <= 1'b0;
-            track_en   <= 1'b1;
-            ratio      <= 4'd15;
-            band       <= 4'd8;
-            code       <= 7'd32;
-            tap        <= 5'd16;
+            enable        <= 1'b1;
+            standby       <= 1'b0;
+            start_cal     <= 1'b0;
+            skip_cal      <= 1'b0;
+            auto_recal    <= 1'b0;
+            track_en      <= 1'b1;
+            ratio         <= 4'd15;
+            divider_ratio <= 4'd15;
+            band          <= 4'd8;
+            code          <= 7'd32;
+            tap           <= 5'd16;
         end else begin
             start_cal <= we && addr == CTRL && wdata[2];
 
@@ -103,7 +111,11 @@ module pll_registers #(
                         auto_recal <= wdata[4];
                         track_en   <= wdata[5];
                     end
-                    RATIO:   ratio <= wdata[3:0];
+                    RATIO: begin
+                        ratio <= wdata[3:0];
+                        if (wdata[3:0] >= 4'(RATIO_LOW))
+                            divider_ratio <= wdata[3:0];
+                    end
                     BAND:    band  <= wdata[3:0];
                     ICP:     code  <= wdata[6:0];
                     TAP:     tap   <= wdata[4:0];
@@ -129,12 +141,14 @@ module pll_registers #(
 
     logic [15:0] count_a_low, count_b_low, count_c_low, count_d_low, count_high;
 
-    // 17-bit counts as a low word each and their top bits in one word
+    // Counts as a low word each, and their top bits and the doublings of
+    // their length in one word
     assign count_a_low = count_a[15:0];
     assign count_b_low = count_b[15:0];
     assign count_c_low = count_c[15:0];
     assign count_d_low = count_d[15:0];
-    assign count_high  = {12'd0, count_d[16], count_c[16], count_b[16], count_a[16]};
+    assign count_high  = 16'({doublings, count_d[COUNT_BITS-1:16], count_c[COUNT_BITS-1:16],
+                              count_b[COUNT_BITS-1:16], count_a[COUNT_BITS-1:16]});
 
     always_comb begin
         case (addr)

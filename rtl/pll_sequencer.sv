@@ -17,78 +17,82 @@ module pll_sequencer #(
     parameter int K                 = 12000,
     parameter int COUNT_FLOOR       = 64,
     parameter int COMBINED_FLOOR    = 1300,
+    parameter int DOUBLINGS         = 2,
+    parameter int COUNT_BITS        = 19,
     parameter int CHORD_FLOOR       = 16,
     parameter int STORE_LOW         = 8,
     parameter int STORE_HIGH        = 24,
     parameter int LOCK_TIMEOUT      = 256,
     parameter int RETRIM_CYCLES     = 3300
 ) (
-    input  logic        clk,
-    input  logic        reset_n,
+    input  logic                             clk,
+    input  logic                             reset_n,
 
     // control
-    input  logic        enable,
-    input  logic        standby,
-    input  logic        start_cal,
-    input  logic        skip_cal,
-    input  logic        auto_recal,
-    input  logic        track_en,
-    input  logic        lost_event,
-    input  logic        lock,
+    input  logic                             enable,
+    input  logic                             standby,
+    input  logic                             start_cal,
+    input  logic                             ratio_low,
+    input  logic                             skip_cal,
+    input  logic                             auto_recal,
+    input  logic                             track_en,
+    input  logic                             lost_event,
+    input  logic                             lock,
 
     // tracker
-    input  logic        trk_moved,
-    input  logic        retrim_converged,
-    input  logic        retrim_exhausted,
-    output logic        center,
-    output logic        retrim_start,
-    output logic        retrim_measured,
-    output logic        closed,
+    input  logic                             trk_moved,
+    input  logic                             retrim_converged,
+    input  logic                             retrim_exhausted,
+    output logic                             center,
+    output logic                             retrim_start,
+    output logic                             retrim_measured,
+    output logic                             closed,
 
     // replica
-    output logic        replica_start,
-    output logic        replica_calibrating,
-    input  logic        replica_ready,
-    input  logic        replica_error,
+    output logic                             replica_start,
+    output logic                             replica_calibrating,
+    input  logic                             replica_ready,
+    input  logic                             replica_error,
 
     // divider of the code rule, shared with the replica
-    output logic        divide_start,
-    output logic [23:0] divide_numerator,
-    output logic [23:0] divide_denominator,
-    input  logic        divide_done,
-    input  logic [23:0] divide_rounded,
+    output logic                             divide_start,
+    output logic [23:0]                      divide_numerator,
+    output logic [23:0]                      divide_denominator,
+    input  logic                             divide_done,
+    input  logic [23:0]                      divide_rounded,
 
     // counter
-    output logic        run,
-    input  logic        busy,
-    input  logic [16:0] count,
+    output logic                             run,
+    input  logic                             busy,
+    input  logic [COUNT_BITS-1:0]            count,
 
     // stored codes
-    input  logic [3:0]  band_stored,
-    input  logic [4:0]  tap_stored,
-    output logic        commit,
-    output logic [3:0]  commit_band,
-    output logic [6:0]  commit_code,
-    output logic [4:0]  commit_tap,
+    input  logic [3:0]                       band_stored,
+    input  logic [4:0]                       tap_stored,
+    output logic                             commit,
+    output logic [3:0]                       commit_band,
+    output logic [6:0]                       commit_code,
+    output logic [4:0]                       commit_tap,
 
     // analog controls
-    output logic [3:0]  band,
-    output logic [4:0]  tap_sel,
-    output logic        vco_en,
-    output logic        div_en,
-    output logic        pfd_en,
-    output logic        pump_en,
-    output logic        force_tap,
+    output logic [3:0]                       band,
+    output logic [4:0]                       tap_sel,
+    output logic                             vco_en,
+    output logic                             div_en,
+    output logic                             pfd_en,
+    output logic                             pump_en,
+    output logic                             force_tap,
 
     // status
-    output logic        lost,
-    output logic        cal_done,
-    output logic        cal_error,
-    output logic [3:0]  cause,
-    output logic [16:0] count_a,
-    output logic [16:0] count_b,
-    output logic [16:0] count_c,
-    output logic [16:0] count_d
+    output logic                             lost,
+    output logic                             cal_done,
+    output logic                             cal_error,
+    output logic [3:0]                       cause,
+    output logic [COUNT_BITS-1:0]            count_a,
+    output logic [COUNT_BITS-1:0]            count_b,
+    output logic [COUNT_BITS-1:0]            count_c,
+    output logic [COUNT_BITS-1:0]            count_d,
+    output logic [$clog2(DOUBLINGS + 1)-1:0] doublings
 );
 
     // ------------------------------------------------------------------------
@@ -101,15 +105,19 @@ module pll_sequencer #(
     localparam logic [4:0] LAST_TAP       = 5'd31;
     localparam logic [3:0] LAST_BAND      = 4'd15;
 
-    localparam logic [16:0] TARGET = 17'(SEARCH_CYCLES);
+    localparam logic [COUNT_BITS-1:0] TARGET = COUNT_BITS'(SEARCH_CYCLES);
+
+    localparam int DOUBLING_BITS = $clog2(DOUBLINGS + 1);
 
     localparam logic [3:0] CAUSE_TAP     = 4'd3;
     localparam logic [3:0] CAUSE_TIMEOUT = 4'd4;
     localparam logic [3:0] CAUSE_ABORT   = 4'd5;
     localparam logic [3:0] CAUSE_REPLICA = 4'd6;
+    localparam logic [3:0] CAUSE_RATIO   = 4'd7;
     localparam logic [3:0] CAUSE_RETRIM  = 4'd8;
 
-    localparam int LONGEST    = BIAS_WAIT_CYCLES > NARROW_CYCLES ? BIAS_WAIT_CYCLES : NARROW_CYCLES;
+    localparam int LONGEST_COUNT = NARROW_CYCLES << DOUBLINGS;
+    localparam int LONGEST       = BIAS_WAIT_CYCLES > LONGEST_COUNT ? BIAS_WAIT_CYCLES : LONGEST_COUNT;
     localparam int TIMER_BITS = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
 
     localparam logic [TIMER_BITS-1:0] BIAS_LAST     = TIMER_BITS'(BIAS_WAIT_CYCLES - 1);
@@ -118,9 +126,9 @@ module pll_sequencer #(
     localparam logic [TIMER_BITS-1:0] RING_LAST     = TIMER_BITS'(RING_START_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] TIMEOUT_LAST  = TIMER_BITS'(HANDSHAKE_TIMEOUT - 1);
     localparam logic [TIMER_BITS-1:0] SEARCH_LAST   = TIMER_BITS'(SEARCH_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] WIDE_LAST     = TIMER_BITS'(WIDE_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] MIDDLE_LAST   = TIMER_BITS'(MIDDLE_CYCLES - 1);
-    localparam logic [TIMER_BITS-1:0] NARROW_LAST   = TIMER_BITS'(NARROW_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] WIDE_LENGTH   = TIMER_BITS'(WIDE_CYCLES);
+    localparam logic [TIMER_BITS-1:0] MIDDLE_LENGTH = TIMER_BITS'(MIDDLE_CYCLES);
+    localparam logic [TIMER_BITS-1:0] NARROW_LENGTH = TIMER_BITS'(NARROW_CYCLES);
     localparam logic [TIMER_BITS-1:0] RULE_LAST     = TIMER_BITS'(RULE_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] LOCK_LAST     = TIMER_BITS'(LOCK_TIMEOUT - 1);
     localparam logic [TIMER_BITS-1:0] RETRIM_LAST   = TIMER_BITS'(RETRIM_CYCLES - 1);
@@ -159,33 +167,34 @@ module pll_sequencer #(
         OUTER_HIGH
     } step_t;
 
-    state_t             state, state_n;
-    step_t              step, step_n;
-    logic [TIMER_BITS-1:0] timer, timer_n;
-    logic [1:0]         bit_index, bit_index_n;
-    logic [3:0]         search_band, search_band_n;
-    logic [3:0]         trial_band, trial_band_n;
-    logic [3:0]         last_band, last_band_n;
-    logic [16:0]        last_count, last_count_n;
-    logic [3:0]         spare_band, spare_band_n;
-    logic               spare_valid, spare_valid_n;
-    logic [4:0]         trial_tap, trial_tap_n;
-    logic [4:0]         stored_tap, stored_tap_n;
-    logic [16:0]        chord_low, chord_low_n;
-    logic [16:0]        chord_high, chord_high_n;
-    logic [16:0]        count_a_n, count_b_n, count_c_n, count_d_n;
-    logic signed [17:0] inner, inner_n;
-    logic signed [17:0] outer, outer_n;
-    logic               started, started_n;
-    logic               short_precharge, short_precharge_n;
-    logic               cal_request, cal_request_n;
-    logic               lock_seen, lock_seen_n;
-    logic               retrim_first, retrim_first_n;
-    logic               tap_start, tap_start_n;
-    logic               code_start, code_start_n;
-    logic               replica_start_n;
-    logic               run_n, lost_n, cal_done_n, cal_error_n;
-    logic [3:0]         cause_n;
+    state_t                         state, state_n;
+    step_t                          step, step_n;
+    logic [TIMER_BITS-1:0]          timer, timer_n;
+    logic [1:0]                     bit_index, bit_index_n;
+    logic [3:0]                     search_band, search_band_n;
+    logic [3:0]                     trial_band, trial_band_n;
+    logic [3:0]                     last_band, last_band_n;
+    logic [COUNT_BITS-1:0]          last_count, last_count_n;
+    logic [3:0]                     spare_band, spare_band_n;
+    logic                           spare_valid, spare_valid_n;
+    logic [4:0]                     trial_tap, trial_tap_n;
+    logic [4:0]                     stored_tap, stored_tap_n;
+    logic [COUNT_BITS-1:0]          chord_low, chord_low_n;
+    logic [COUNT_BITS-1:0]          chord_high, chord_high_n;
+    logic [COUNT_BITS-1:0]          count_a_n, count_b_n, count_c_n, count_d_n;
+    logic signed [COUNT_BITS:0]     inner, inner_n;
+    logic signed [COUNT_BITS:0]     outer, outer_n;
+    logic [DOUBLING_BITS-1:0]       doublings_n;
+    logic                           started, started_n;
+    logic                           short_precharge, short_precharge_n;
+    logic                           cal_request, cal_request_n;
+    logic                           lock_seen, lock_seen_n;
+    logic                           retrim_first, retrim_first_n;
+    logic                           tap_start, tap_start_n;
+    logic                           code_start, code_start_n;
+    logic                           replica_start_n;
+    logic                           run_n, lost_n, cal_done_n, cal_error_n;
+    logic [3:0]                     cause_n;
 
     // ------------------------------------------------------------------------
     // Helpers
@@ -199,7 +208,7 @@ module pll_sequencer #(
         return s == RETRIM_WAIT || s == RETRIM_COUNT || s == RETRIM_STOP;
     endfunction
 
-    function automatic logic [16:0] distance(logic [16:0] value);
+    function automatic logic [COUNT_BITS-1:0] distance(logic [COUNT_BITS-1:0] value);
         return value > TARGET ? value - TARGET : TARGET - value;
     endfunction
 
@@ -215,8 +224,10 @@ module pll_sequencer #(
         return 5'd1;
     endfunction
 
-    function automatic logic [TIMER_BITS-1:0] slope_last(logic [4:0] half);
-        return half == 5'd4 ? WIDE_LAST : half == 5'd2 ? MIDDLE_LAST : NARROW_LAST;
+    function automatic logic [TIMER_BITS-1:0] slope_last(logic [4:0] half, logic [DOUBLING_BITS-1:0] doubled);
+        logic [TIMER_BITS-1:0] length;
+        length = half == 5'd4 ? WIDE_LENGTH : half == 5'd2 ? MIDDLE_LENGTH : NARROW_LENGTH;
+        return (length << doubled) - 1'b1;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -226,10 +237,11 @@ module pll_sequencer #(
     logic       tap_done, tap_error;
     logic [3:0] tap_cause;
     logic [4:0] tap_found;
-    logic       code_done, code_error;
+    logic       code_done, code_error, code_longer;
     logic [3:0] code_cause;
     logic [6:0] code_found;
     logic [4:0] half;
+    logic [DOUBLING_BITS-1:0] code_doublings;
 
     assign half = pair_half(stored_tap);
 
@@ -239,7 +251,8 @@ module pll_sequencer #(
         .CHORD_HIGH  (int'(CHORD_HIGH_TAP)),
         .CHORD_FLOOR (CHORD_FLOOR),
         .TAP_MIN     (STORE_LOW),
-        .TAP_MAX     (STORE_HIGH)
+        .TAP_MAX     (STORE_HIGH),
+        .COUNT_BITS  (COUNT_BITS)
     ) tap_rule (
         .clk        (clk),
         .reset_n    (reset_n),
@@ -259,18 +272,23 @@ module pll_sequencer #(
         .MIDDLE_CYCLES  (MIDDLE_CYCLES),
         .NARROW_CYCLES  (NARROW_CYCLES),
         .COUNT_FLOOR    (COUNT_FLOOR),
-        .COMBINED_FLOOR (COMBINED_FLOOR)
+        .COMBINED_FLOOR (COMBINED_FLOOR),
+        .DOUBLINGS      (DOUBLINGS),
+        .COUNT_BITS     (COUNT_BITS)
     ) code_rule (
-        .clk        (clk),
-        .reset_n    (reset_n),
-        .start      (code_start),
-        .inner      (inner),
-        .outer      (outer),
-        .half       (3'(half)),
-        .done       (code_done),
-        .error      (code_error),
-        .cause      (code_cause),
-        .code       (code_found),
+        .clk              (clk),
+        .reset_n          (reset_n),
+        .start            (code_start),
+        .inner            (inner),
+        .outer            (outer),
+        .half             (3'(half)),
+        .doublings        (doublings),
+        .done             (code_done),
+        .error            (code_error),
+        .cause            (code_cause),
+        .code             (code_found),
+        .longer           (code_longer),
+        .longer_doublings (code_doublings),
 
         .divide_start       (divide_start),
         .divide_numerator   (divide_numerator),
@@ -314,6 +332,7 @@ module pll_sequencer #(
         count_d_n         = count_d;
         inner_n           = inner;
         outer_n           = outer;
+        doublings_n       = doublings;
         started_n         = started;
         short_precharge_n = short_precharge;
         cal_request_n     = cal_request || start_cal;
@@ -403,7 +422,7 @@ module pll_sequencer #(
                     if (!started && !busy && timer >= TIMEOUT_LAST) begin
                         fail       = 1'b1;
                         fail_cause = CAUSE_TIMEOUT;
-                    end else if (timer >= (step >= OUTER_LOW ? slope_last(half) : SEARCH_LAST)) begin
+                    end else if (timer >= (step >= OUTER_LOW ? slope_last(half, doublings) : SEARCH_LAST)) begin
                         state_n = STOP;
                         run_n   = 1'b0;
                         timer_n = '0;
@@ -520,9 +539,15 @@ module pll_sequencer #(
                     end
                 end
 
+                // A slope below its floor is counted again, longer.
                 CODE_RULE: begin
                     if (code_done) begin
-                        if (code_error) begin
+                        if (code_longer) begin
+                            doublings_n = code_doublings;
+                            trial_tap_n = stored_tap - (half << 1);
+                            step_n      = OUTER_LOW;
+                            next_count  = 1'b1;
+                        end else if (code_error) begin
                             fail       = 1'b1;
                             fail_cause = code_cause;
                         end else
@@ -636,7 +661,7 @@ module pll_sequencer #(
                     else if (!standby) begin
                         if (cal_request)
                             begin_cal = 1'b1;
-                        else if (cal_error)
+                        else if (cal_error && cause != CAUSE_RATIO)
                             state_n = HALT;
                         else begin
                             begin_close = 1'b1;
@@ -664,6 +689,18 @@ module pll_sequencer #(
             end
         end
 
+        // A start with RATIO below 8 is refused before anything moves, so the
+        // loop, the stored codes and trk stay as they were. Only a wake from
+        // standby, which has no state to return to, halts.
+        if (begin_cal && ratio_low) begin
+            begin_cal     = 1'b0;
+            cal_request_n = 1'b0;
+            cal_error_n   = 1'b1;
+            cause_n       = CAUSE_RATIO;
+            if (state == STANDBY)
+                state_n = HALT;
+        end
+
         // next count at a new band or tap
         if (begin_chord) begin
             trial_band_n = chosen_band;
@@ -684,6 +721,7 @@ module pll_sequencer #(
             search_band_n = 4'd0;
             trial_band_n  = 4'd8;
             trial_tap_n   = SEARCH_TAP;
+            doublings_n   = '0;
             cal_request_n = 1'b0;
             cal_done_n    = 1'b0;
             cal_error_n   = 1'b0;
@@ -746,6 +784,7 @@ module pll_sequencer #(
             count_d         <= '0;
             inner           <= '0;
             outer           <= '0;
+            doublings       <= '0;
             started         <= 1'b0;
             short_precharge <= 1'b0;
             cal_request     <= 1'b0;
@@ -780,6 +819,7 @@ module pll_sequencer #(
             count_d         <= count_d_n;
             inner           <= inner_n;
             outer           <= outer_n;
+            doublings       <= doublings_n;
             started         <= started_n;
             short_precharge <= short_precharge_n;
             cal_request     <= cal_request_n;

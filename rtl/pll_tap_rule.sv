@@ -10,17 +10,18 @@ module pll_tap_rule #(
     parameter int CHORD_HIGH  = 24,
     parameter int CHORD_FLOOR = 16,
     parameter int TAP_MIN     = 8,
-    parameter int TAP_MAX     = 24
+    parameter int TAP_MAX     = 24,
+    parameter int COUNT_BITS  = 19
 ) (
-    input  logic        clk,
-    input  logic        reset_n,
-    input  logic        start,
-    input  logic [16:0] count_low,
-    input  logic [16:0] count_high,
-    output logic        done,
-    output logic        error,
-    output logic [3:0]  cause,
-    output logic [4:0]  tap
+    input  logic                  clk,
+    input  logic                  reset_n,
+    input  logic                  start,
+    input  logic [COUNT_BITS-1:0] count_low,
+    input  logic [COUNT_BITS-1:0] count_high,
+    output logic                  done,
+    output logic                  error,
+    output logic [3:0]            cause,
+    output logic [4:0]            tap
 );
 
     localparam logic [3:0] CAUSE_FLOOR = 4'd1;
@@ -36,8 +37,8 @@ module pll_tap_rule #(
     logic [23:0]        rounded;
 
     // s = round(low + span x (target - c_low) / (c_high - c_low)), on s x difference
-    assign low          = {7'd0, count_low};
-    assign high         = {7'd0, count_high};
+    assign low          = 24'(count_low);
+    assign high         = 24'(count_high);
     assign difference   = high - low;
     assign scaled       = LOW_S * difference + SPAN_S * (TARGET_S - low);
     assign too_flat     = difference < FLOOR_S;
