@@ -83,10 +83,68 @@ def test_code_rule_range(inner, outer, k):
 
 
 @pytest.mark.parametrize("arguments", [(960.0, 1920, 4, 5600), (960, 1920, 0, 5600), (960, 1920, 3, 5600),
-                                       (960, 1920, 8, 5600), (960, 1920, 4, 0), (True, 1920, 4, 5600)])
+                                       (960, 1920, 8, 5600), (960, 1920, 4, 0), (True, 1920, 4, 5600),
+                                       (960, 1920, 4, 5600, 3), (960, 1920, 4, 5600, -1)])
 def test_code_rule_rejects_bad_arguments(arguments):
     with pytest.raises(ValueError):
         code_rule(*arguments)
+
+
+def test_code_rule_scales_with_the_count_length():
+    # the same slope counted twice and four times as long gives the same code
+    assert code_rule(960, 1920, 4, 5600) == code_rule(1920, 3840, 4, 5600, 1) == code_rule(3840, 7680, 4, 5600, 2) == 12
+    # the same counts at a longer length read a slope half as steep
+    assert code_rule(960, 1920, 4, 5600, 1) == 23
+
+
+@pytest.mark.parametrize("inner, outer, doublings, longer", [
+    (171, 69, 0, 1),         # D = 1299 clears 1300 at twice the length
+    (90, 70, 0, 1),          # D = 650
+    (90, 71, 0, 2),          # D = 649 needs four times
+    (50, 75, 0, 2),          # D = 325
+    (50, 76, 0, None),       # D = 324 misses even at four times
+    (171, 32, 0, 1),         # the outer floor of 64 at twice the length
+    (171, 31, 0, 2),         # and at four times
+    (171, 15, 0, None),      # and not even there
+    (90, 70, 1, 2),          # from twice the length, D = 650 clears it at four times
+    (90, 71, 1, None),       # and D = 649 does not
+    (171, 69, 2, None),      # the longest count has no longer one
+    (-40, -80, 0, None),     # negative chords are never lengthened
+])
+def test_longer_count(inner, outer, doublings, longer):
+    assert calibration.longer_count(inner, outer, doublings) == longer
+
+
+def test_calibrate_counts_a_flat_slope_again_at_the_longer_length():
+    # The chord places tap 16, and the slope around it gives D = 48 x 16384 x 0.0009375 = 737 counts,
+    # 1474 at twice the length.
+    middle = [900 - 55 * band for band in range(16)]
+    calls = []
+
+    def count(band, tap, cycles):
+        calls.append((band, tap, cycles))
+        if cycles == 512:
+            return middle[band] if tap == 16 else (480 if tap == 8 else 544)
+        return int(cycles * (1 + 0.0009375 * (tap - 16)) + 0.5)
+
+    result = calibrate(count, k=5600)
+    slope = [call for call in calls if call[2] != 512]
+    band = result["band"]
+    assert slope == [(band, tap, 16384) for tap in (8, 12, 20, 24)] + [(band, tap, 32768) for tap in (8, 12, 20, 24)]
+    assert (result["tap"], result["doublings"]) == (16, 1)
+    assert result["code"] == code_rule(result["count_d"] - result["count_c"], result["count_b"] - result["count_a"],
+                                       4, 5600, 1)
+
+
+def test_ratio_field():
+    assert [calibration.divider_ratio(field) for field in (8, 15)] == [24, 31]
+    for field in (0, 7):
+        with pytest.raises(CalibrationError) as error:
+            calibration.divider_ratio(field)
+        assert error.value.cause == "ratio"
+    for field in (-1, 16, 8.0):
+        with pytest.raises(ValueError):
+            calibration.divider_ratio(field)
 
 
 # ----------------------------------------------------------------------------
@@ -144,7 +202,7 @@ def test_slope_taps_stay_inside_the_string():
 
 
 def test_counts_saturate_as_the_counter():
-    assert COUNT_MAX == 131071
+    assert COUNT_MAX == 524287
     assert calibration._count(COUNT_MAX + 5) == COUNT_MAX
 
 
@@ -202,7 +260,7 @@ def test_calibrate_known_answer():
     calls = []
     result = calibrate(linear_plant(calls=calls), k=5600)
     assert result == {"band": 5, "tap": 16, "code": 21,
-                      "count_a": 15860, "count_b": 16908, "count_c": 16122, "count_d": 16646}
+                      "count_a": 15860, "count_b": 16908, "count_c": 16122, "count_d": 16646, "doublings": 0}
     assert calls[-6:] == [(5, 8, 512), (5, 24, 512), (5, 8, 16384), (5, 12, 16384), (5, 20, 16384), (5, 24, 16384)]
 
 
@@ -306,6 +364,7 @@ def test_calibrate_rejects_a_garbled_count(value):
 
 
 def test_error_causes_match_the_status_field():
-    assert CAUSES == {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5, "replica": 6}
+    assert CAUSES == {"count floor": 1, "code range": 2, "tap range": 3, "time-out": 4, "aborted": 5, "replica": 6,
+                      "ratio": 7}
     with pytest.raises(ValueError):
         CalibrationError("overflow")

@@ -2,6 +2,7 @@
 # test_code_rule.py    RTL code and tap rules against the Python model
 # ============================================================================
 
+import functools
 import math
 import re
 import shutil
@@ -20,17 +21,19 @@ CODE, TAP = 0, 1
 # prints the constants that pll_logic passes to its rules and the sequencer's
 # slope pair at every stored tap, and a code case names its stored tap, whose
 # pair the sequencer's own function gives, so that the rules are checked with
-# the RTL's own values.
+# the RTL's own values. A code case also gives the doublings of its count, and
+# its result the doublings of the longer count it asks for, or -1.
 BENCH = """
 `timescale 1ns / 1ps
 
 module rule_test;
 
     logic               clk = 1'b0, reset_n = 1'b0, code_start = 1'b0, tap_start = 1'b0;
-    logic signed [17:0] inner, outer;
+    logic signed [{count_bits}:0] inner, outer;
     logic [2:0]         half;
-    logic [16:0]        count_low, count_high;
-    logic               code_done, code_error, tap_done, tap_error;
+    logic [1:0]         doublings, longer_doublings;
+    logic [{count_bits}-1:0] count_low, count_high;
+    logic               code_done, code_error, code_longer, tap_done, tap_error;
     logic [3:0]         code_cause, tap_cause;
     logic [6:0]         code;
     logic [4:0]         tap;
@@ -44,9 +47,11 @@ module rule_test;
 
     pll_code_rule #(.K({k}), .RULE_CYCLES({rule_cycles}), .WIDE_CYCLES({wide}),
                     .MIDDLE_CYCLES({middle}), .NARROW_CYCLES({narrow}),
-                    .COUNT_FLOOR({floor}), .COMBINED_FLOOR({combined_floor})) code_rule (
+                    .COUNT_FLOOR({floor}), .COMBINED_FLOOR({combined_floor}), .DOUBLINGS({doublings}),
+                    .COUNT_BITS({count_bits})) code_rule (
         .clk(clk), .reset_n(reset_n), .start(code_start), .inner(inner), .outer(outer),
-        .half(half), .done(code_done), .error(code_error), .cause(code_cause), .code(code),
+        .half(half), .doublings(doublings), .done(code_done), .error(code_error), .cause(code_cause), .code(code),
+        .longer(code_longer), .longer_doublings(longer_doublings),
         .divide_start(divide_start), .divide_numerator(numerator), .divide_denominator(denominator),
         .divide_done(divided), .divide_rounded(rounded));
 
@@ -55,17 +60,20 @@ module rule_test;
         .clk(clk), .reset_n(reset_n), .start(divide_start), .numerator(numerator), .denominator(denominator),
         .done(divided), .rounded(rounded));
 
-    pll_tap_rule #(.CHORD_FLOOR({chord_floor}), .TAP_MIN({store_low}), .TAP_MAX({store_high})) tap_rule (
+    pll_tap_rule #(.CHORD_FLOOR({chord_floor}), .TAP_MIN({store_low}), .TAP_MAX({store_high}),
+                   .COUNT_BITS({count_bits})) tap_rule (
         .clk(clk), .reset_n(reset_n), .start(tap_start), .count_low(count_low),
         .count_high(count_high), .done(tap_done), .error(tap_error), .cause(tap_cause), .tap(tap));
 
     always #2 clk = ~clk;
 
     initial begin
-        $display("constants %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", logic_top.K, logic_top.RULE_CYCLES,
-                 logic_top.WIDE_CYCLES, logic_top.MIDDLE_CYCLES, logic_top.NARROW_CYCLES,
+        $display("constants %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", logic_top.K,
+                 logic_top.RULE_CYCLES, logic_top.WIDE_CYCLES, logic_top.MIDDLE_CYCLES, logic_top.NARROW_CYCLES,
                  logic_top.COUNT_FLOOR, logic_top.COMBINED_FLOOR, logic_top.CHORD_FLOOR,
-                 logic_top.sequencer.tap_rule.TAP_MIN, logic_top.sequencer.tap_rule.TAP_MAX);
+                 logic_top.sequencer.tap_rule.TAP_MIN, logic_top.sequencer.tap_rule.TAP_MAX,
+                 logic_top.DOUBLINGS, logic_top.COUNT_BITS,
+                 logic_top.RATIO_LOW);
         for (int t = 2; t <= 29; t++)
             $display("pair %0d %0d", t, logic_top.sequencer.pair_half(5'(t)));
         cases = $fopen("cases.txt", "r");
@@ -74,13 +82,14 @@ module rule_test;
         while ($fscanf(cases, "%d %d %d %d %d", kind, first, second, third, fourth) == 5) begin
             @(negedge clk);
             if (kind == 0) begin
-                inner      = 18'(first);
-                outer      = 18'(second);
+                inner      = {count_bits_plus}'(first);
+                outer      = {count_bits_plus}'(second);
                 half       = 3'(logic_top.sequencer.pair_half(5'(third)));
+                doublings  = 2'(fourth);
                 code_start = 1'b1;
             end else begin
-                count_low  = 17'(first);
-                count_high = 17'(second);
+                count_low  = {count_bits}'(first);
+                count_high = {count_bits}'(second);
                 tap_start  = 1'b1;
             end
             @(negedge clk);
@@ -92,10 +101,10 @@ module rule_test;
                 waited++;
             end
             if (kind == 0)
-                $display("result %0d %0d %0d %0d %0d %0d %0d %0d", kind, first, second, third, fourth,
-                         code_done, code_error ? code_cause : 0, code);
+                $display("result %0d %0d %0d %0d %0d %0d %0d %0d %0d", kind, first, second, third, fourth,
+                         code_done, code_error ? code_cause : 0, code, code_longer ? int'(longer_doublings) : -1);
             else
-                $display("result %0d %0d %0d %0d %0d %0d %0d %0d", kind, first, second, third, fourth,
+                $display("result %0d %0d %0d %0d %0d %0d %0d %0d -1", kind, first, second, third, fourth,
                          tap_done, tap_error ? tap_cause : 0, tap);
         end
         $display("end");
@@ -105,7 +114,7 @@ module rule_test;
 endmodule
 """
 
-RESULT = re.compile(r"^result (\d+) (-?\d+) (-?\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$", re.M)
+RESULT = re.compile(r"^result (\d+) (-?\d+) (-?\d+) (\d+) (\d+) (\d+) (\d+) (\d+) (-?\d+)$", re.M)
 PAIR = re.compile(r"^pair (\d+) (\d+)$", re.M)
 TABLES = ROOT / "tests" / "cases"
 CORNERS = ("tt_0p70V_25C", "ss_0p665V_125C", "ff_0p735V_m40C")
@@ -116,14 +125,23 @@ DIFFERENCE_LIMIT = calibration.COUNT_MAX
 
 
 def expected(kind, first, second, third, fourth):
-    """(cause, value) of the model, cause 0 when the rule succeeds."""
+    """(cause, value, doublings of the longer count asked for) of the model, cause 0 when the rule succeeds."""
     try:
         if kind == CODE:
             half, _ = calibration.slope_pair(third)
-            return 0, calibration.code_rule(first, second, half, calibration.K)
-        return 0, calibration.stored_tap(first, second)
+            return 0, calibration.code_rule(first, second, half, calibration.K, fourth), None
+        return 0, calibration.stored_tap(first, second), None
     except calibration.CalibrationError as error:
-        return calibration.CAUSES[error.cause], None
+        if kind == CODE and error.cause == "count floor":
+            longer = calibration.longer_count(first, second, fourth)
+            if longer is not None:
+                return 0, None, longer
+        return calibration.CAUSES[error.cause], None, None
+
+
+def scaled_floor(floor, step):
+    """A floor at the scale of a count 2^step times longer, rounded up."""
+    return -(-floor // (1 << step))
 
 
 def weight(half):
@@ -132,42 +150,85 @@ def weight(half):
     return 4 * half * cycles / (calibration.FULL_SPAN * calibration.RULE_CYCLES)
 
 
-def rule_cases(tap):
-    """Count differences around the floors, at rounding ties and at the code limits, for one tap's pair."""
+def rule_cases(tap, doublings=0):
+    """Count differences around the floors at every scale, at rounding ties and at the code limits, for one tap's pair."""
     half, _ = calibration.slope_pair(tap)
-    numerator = 3 * calibration.K * int(weight(half))
+    numerator = 3 * calibration.K * int(weight(half)) << doublings
     floor, combined_floor = calibration.COUNT_FLOOR, calibration.COMBINED_FLOOR
-    combined = {-500, 0, combined_floor - 1, combined_floor, combined_floor + 1, 2 * numerator,
-                2 * numerator + 1, 8 * DIFFERENCE_LIMIT - floor}
+    combined = {-500, 0, 2 * numerator, 2 * numerator + 1, 8 * DIFFERENCE_LIMIT - floor}
+    bases = {combined_floor}
+    for step in range(calibration.DOUBLINGS + 1):
+        edge = scaled_floor(combined_floor, step)
+        combined |= {edge - 1, edge, edge + 1}
+        edge = scaled_floor(floor, step)
+        bases |= {edge - 1, edge, edge + 1}
     for code in range(0, 130):
         tie, exact = 2 * numerator / (2 * code + 1), numerator / max(code, 1)
         combined |= {round(tie) - 1, round(tie), round(tie) + 1, round(exact)}
     cases = set()
     for target in sorted(combined):
-        for base in (floor - 1, floor, floor + 1, combined_floor):
+        for base in sorted(bases):
             for outer in (base, base + (-(target + base)) % 8):
                 inner = (target + outer) // 8
                 if abs(outer) <= DIFFERENCE_LIMIT and abs(inner) <= DIFFERENCE_LIMIT:
-                    cases.add((CODE, inner, outer, tap, 0))
+                    cases.add((CODE, inner, outer, tap, doublings))
     for inner, outer in ((floor // 2 - 1, 4 * combined_floor), (floor // 2, 4 * floor), (-40, -80), (0, 0),
                          (100, -100), (2000, floor - 1), (DIFFERENCE_LIMIT, DIFFERENCE_LIMIT)):
-        cases.add((CODE, inner, outer, tap, 0))
+        cases.add((CODE, inner, outer, tap, doublings))
     return cases
+
+
+def conditions():
+    """(name, frequency(band, tap)) of the stored tuning tables, and of each at the corners of its drift square."""
+    found = []
+    for corner in CORNERS:
+        table = plant.TuningTable.from_json(TABLES / f"tuning_{corner}.json")
+        found.append((corner, lambda band, tap, table=table: table.frequency(band, plant.tap_voltage(tap, table.vdd))))
+        ring = plant.DriftedRing(table, plant.DriftTable.from_json(TABLES / f"pushing_{corner}.json",
+                                                                   TABLES / "tracking_dac.json"))
+        for vdd in ring.drift.supplies:
+            for temp in ring.drift.temperatures:
+                found.append((f"{corner} at {vdd:g} V {temp:g} C",
+                              lambda band, tap, ring=ring, vdd=vdd, temp=temp: ring.frequency(
+                                  band, plant.tap_voltage(tap, vdd), vdd, temp, plant.TRK_NOMINAL)))
+    return found
+
+
+@functools.cache
+def slope_runs():
+    """The model's slope counts in every band with the target at each tap, under every condition.
+
+    Keyed by (condition, tap, band), each run holds its passes as code cases
+    and its outcome, the result of slope_code or the CalibrationError raised.
+    """
+    runs = {}
+    for name, frequency in conditions():
+        for tap in range(calibration.TAP_LOW, calibration.TAP_HIGH + 1):
+            _, cycles = calibration.slope_pair(tap)
+            for band in range(plant.BANDS):
+                centre = frequency(band, tap)
+                counted = []
+
+                def count(band, item, length):
+                    counted.append((math.floor(length * frequency(band, item) / centre + 0.5), length))
+                    return counted[-1][0]
+
+                try:
+                    outcome = calibration.slope_code(count, band, tap)
+                except calibration.CalibrationError as error:
+                    outcome = error
+                passes = []
+                for first in range(0, len(counted), 4):
+                    (low_outer, length), (low_inner, _), (high_inner, _), (high_outer, _) = counted[first:first + 4]
+                    passes.append((CODE, high_inner - low_inner, high_outer - low_outer, tap,
+                                   (length // cycles).bit_length() - 1))
+                runs[(name, tap, band)] = (passes, outcome)
+    return runs
 
 
 def table_cases(tap):
-    """Slope counts of the stored tuning tables with the target at the tap, in every band that reaches it."""
-    cases = set()
-    low_outer, low_inner, high_inner, high_outer = calibration.slope_taps(tap)
-    _, cycles = calibration.slope_pair(tap)
-    for corner in CORNERS:
-        table = plant.TuningTable.from_json(TABLES / f"tuning_{corner}.json")
-        for band in range(plant.BANDS):
-            centre = table.frequency(band, plant.tap_voltage(tap, table.vdd))
-            counts = [math.floor(cycles * table.frequency(band, plant.tap_voltage(item, table.vdd)) / centre + 0.5)
-                      for item in (low_outer, low_inner, high_inner, high_outer)]
-            cases.add((CODE, counts[2] - counts[1], counts[3] - counts[0], tap, 0))
-    return cases
+    """Every pass of the slope counts at a tap, in every band of the stored tables and their drift squares."""
+    return {case for (_, where, _), (passes, _) in slope_runs().items() if where == tap for case in passes}
 
 
 def code_cases():
@@ -178,11 +239,13 @@ def code_cases():
     for taps in PAIR_ENDS.values():
         for tap in taps:
             cases |= rule_cases(tap)
+        for doublings in range(1, calibration.DOUBLINGS + 1):
+            cases |= rule_cases(taps[0], doublings)
     return sorted(cases)
 
 
 def tap_cases():
-    """Chord counts around the chord floor and across the stored-tap limits, ties and 17-bit counts included."""
+    """Chord counts around the chord floor and across the stored-tap limits, ties and full counts included."""
     cases = []
     for difference in (-20, 0, calibration.CHORD_FLOOR - 1, calibration.CHORD_FLOOR, 35, 64, 100, 160, 320):
         for c8 in range(512 - difference - 40, 512 + 40, 3):
@@ -204,7 +267,8 @@ def run_rules(folder, cases):
     values = {"k": calibration.K, "rule_cycles": calibration.RULE_CYCLES, "wide": cycles[4], "middle": cycles[2],
               "narrow": cycles[1], "floor": calibration.COUNT_FLOOR, "combined_floor": calibration.COMBINED_FLOOR,
               "chord_floor": calibration.CHORD_FLOOR, "store_low": calibration.STORE_LOW,
-              "store_high": calibration.STORE_HIGH}
+              "store_high": calibration.STORE_HIGH, "doublings": calibration.DOUBLINGS,
+              "count_bits_plus": calibration.COUNT_BITS + 1, "count_bits": calibration.COUNT_BITS}
     text = BENCH
     for name, value in values.items():
         text = text.replace("{" + name + "}", str(value))
@@ -226,13 +290,13 @@ def rules(tmp_path_factory):
 
 def test_rtl_uses_the_model_constants(rules):
     _, log = rules
-    constants = re.search(r"^constants" + r" (\d+)" * 10 + "$", log, re.M)
+    constants = re.search(r"^constants" + r" (\d+)" * 13 + "$", log, re.M)
     assert constants, log
     found = tuple(map(int, constants.groups()))
     cycles = dict(calibration.SLOPE_PAIRS)
     assert found == (calibration.K, calibration.RULE_CYCLES, cycles[4], cycles[2], cycles[1], calibration.COUNT_FLOOR,
                      calibration.COMBINED_FLOOR, calibration.CHORD_FLOOR, calibration.STORE_LOW,
-                     calibration.STORE_HIGH)
+                     calibration.STORE_HIGH, calibration.DOUBLINGS, calibration.COUNT_BITS, calibration.RATIO_LOW)
 
 
 def test_rtl_takes_the_model_pair_at_every_stored_tap(rules):
@@ -246,7 +310,7 @@ def test_rtl_takes_the_model_pair_at_every_stored_tap(rules):
 def test_every_pair_weight_is_whole():
     for half, cycles in calibration.SLOPE_PAIRS:
         assert weight(half) == int(weight(half)), (half, cycles)
-        assert 3 * calibration.K * int(weight(half)) < 1 << 23
+        assert 3 * calibration.K * int(weight(half)) << calibration.DOUBLINGS < 1 << 23
 
 
 def test_every_case_has_one_result(rules):
@@ -260,11 +324,11 @@ def test_rtl_agrees_with_the_model(rules, kind):
     _, log = rules
     mismatches = []
     for found in RESULT.findall(log):
-        case_kind, first, second, third, fourth, done, cause, value = map(int, found)
+        case_kind, first, second, third, fourth, done, cause, value, longer = map(int, found)
         if case_kind != kind:
             continue
         want = expected(kind, first, second, third, fourth)
-        seen = (cause, None if cause else value)
+        seen = (cause, None if cause or longer >= 0 else value, None if longer < 0 else longer)
         if not done or seen != want:
             mismatches.append(((first, second, third, fourth), seen, want))
     assert not mismatches, mismatches[:20]
@@ -281,6 +345,8 @@ def test_cases_cover_every_tap_pair_tie_and_outcome():
         mine = [case for case in cases if calibration.slope_pair(case[3])[0] == half]
         outcomes = {expected(*case)[0] for case in mine}
         assert outcomes == {0, calibration.CAUSES["count floor"], calibration.CAUSES["code range"]}, half
+        longer = {expected(*case)[2] for case in mine if case[4] == 0}
+        assert longer == {None, *range(1, calibration.DOUBLINGS + 1)}, half
         assert any(expected(*case)[0] == 0 and tie(case) for case in mine), f"no rounding tie at half span {half}"
     tap_outcomes = {expected(*case)[0] for case in tap_cases()}
     assert tap_outcomes == {0, calibration.CAUSES["count floor"], calibration.CAUSES["tap range"]}
@@ -288,10 +354,62 @@ def test_cases_cover_every_tap_pair_tie_and_outcome():
     assert stored == set(range(calibration.STORE_LOW, calibration.STORE_HIGH + 1))
 
 
-def test_table_cases_pass_the_floor_at_every_stored_tap():
-    for tap in range(calibration.TAP_LOW, calibration.TAP_HIGH + 1):
-        for case in table_cases(tap):
-            assert 8 * case[1] - case[2] >= calibration.COMBINED_FLOOR, (tap, case)
+def test_stored_tables_pass_the_floor_at_the_first_count():
+    for (where, tap, band), (passes, _) in slope_runs().items():
+        if where in CORNERS:
+            assert len(passes) == 1 and 8 * passes[0][1] - passes[0][2] >= calibration.COMBINED_FLOOR, (tap, band)
+
+
+def test_every_tap_meets_the_floor_within_the_doublings():
+    """Every tap from 2 to 29 in every band, on the tables and across the drift squares, clears the floor.
+
+    Some end taps then ask for a code beyond the pump's range, which is the
+    code rule's own error. The worst case needs every doubling allowed.
+    """
+    most = 0
+    for key, (passes, outcome) in slope_runs().items():
+        assert not (isinstance(outcome, calibration.CalibrationError) and outcome.cause == "count floor"), key
+        assert passes[-1][4] == (outcome["doublings"] if isinstance(outcome, dict) else passes[-1][4])
+        most = max(most, passes[-1][4])
+    assert most == calibration.DOUBLINGS
+    stored = [outcome for (where, tap, _), (_, outcome) in slope_runs().items()
+              if where in CORNERS and calibration.STORE_LOW <= tap <= calibration.STORE_HIGH]
+    assert all(isinstance(outcome, dict) and outcome["doublings"] == 0 for outcome in stored)
+
+
+def straight(gain):
+    """count(band, tap, cycles) of a straight tuning curve with the target at tap 16, and its calls."""
+    calls = []
+
+    def count(band, tap, cycles):
+        calls.append(cycles)
+        return math.floor(cycles * (1 + gain * (tap - 16)) + 0.5)
+    return count, calls
+
+
+def test_a_curve_too_flat_for_the_doublings_ends_at_the_floor():
+    # D = 324 counts at the first count, which four times as long would not lift to 1300
+    count, calls = straight(0.00041)
+    with pytest.raises(calibration.CalibrationError) as error:
+        calibration.slope_code(count, 0, 16)
+    assert error.value.cause == "count floor" and calls == [16384] * 4
+
+
+@pytest.mark.parametrize("gain, counted, doublings, code", [
+    (0.0032, 2522, 0, 60),
+    (0.0016, 1260, 1, 120),            # 2 x 1260 clears the floor
+    (0.0008, 622, 2, "code range"),    # 4 x 622 clears it, at a code of 239
+])
+def test_a_flat_curve_is_counted_again_at_the_length_that_meets_the_floor(gain, counted, doublings, code):
+    count, calls = straight(gain)
+    assert 8 * (count(0, 20, 16384) - count(0, 12, 16384)) - (count(0, 24, 16384) - count(0, 8, 16384)) == counted
+    calls.clear()
+    try:
+        result = calibration.slope_code(count, 0, 16)
+        assert (result["code"], result["doublings"]) == (code, doublings)
+    except calibration.CalibrationError as error:
+        assert error.cause == code
+    assert calls == [16384] * 4 + [16384 << doublings] * 4 * bool(doublings)
 
 
 def tie(case):
