@@ -195,7 +195,8 @@ def rule_outcomes(table, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
 
     The variants move the chord counts and each pair of slope counts apart
     and together, and the search counts up and down, since the floors and
-    the rounding depend on those differences.
+    the rounding depend on those differences. A slope counted again, longer,
+    takes the same pattern.
     """
     found = set()
     for chord, slope, search in itertools.product((-1, 1), SLOPE_ERRORS, (-tolerance, 0, tolerance)):
@@ -204,7 +205,7 @@ def rule_outcomes(table, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
         def count(band, tap, cycles):
             exact = exact_count(table, band, tap, cycles, ratio)
             if cycles != calibration.SEARCH_CYCLES:
-                offset = slope[len(slope_calls)] * tolerance
+                offset = slope[len(slope_calls) % len(slope)] * tolerance
                 slope_calls.append(tap)
             elif tap == calibration.CHORD_TAPS[0]:
                 offset = -chord * tolerance
@@ -255,34 +256,48 @@ def tap_window(table, band, ratio):
     return set(range(min(taps), max(taps) + 1)) if taps else set()
 
 
+def slope_window(table, band, tap, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
+    """Codes, and doublings of the last slope count, that a band and stored tap allow within the count tolerance."""
+    codes, doublings = set(), set()
+    for signs in SLOPE_ERRORS:
+        calls = []
+
+        def count(band, item, cycles):
+            calls.append(item)
+            exact = exact_count(table, band, item, cycles, ratio)
+            return min(calibration.COUNT_MAX, max(0, math.floor(exact + signs[(len(calls) - 1) % 4] * tolerance + 0.5)))
+
+        try:
+            found = calibration.slope_code(count, band, tap, k)
+        except calibration.CalibrationError:
+            continue
+        codes.add(found["code"])
+        doublings.add(found["doublings"])
+    return (set(range(min(codes), max(codes) + 1)) if codes else set()), doublings
+
+
 def code_window(table, band, tap, ratio, k=calibration.K, tolerance=COUNT_TOLERANCE):
     """Codes that the slope counts at a band and stored tap allow within the count tolerance."""
-    taps = calibration.slope_taps(tap)
-    half, cycles = calibration.slope_pair(tap)
-    exact = [exact_count(table, band, item, cycles, ratio) for item in taps]
-    codes = set()
-    for signs in SLOPE_ERRORS:
-        counts = [min(calibration.COUNT_MAX, max(0, math.floor(value + sign * tolerance + 0.5)))
-                  for value, sign in zip(exact, signs)]
-        try:
-            codes.add(calibration.code_rule(counts[2] - counts[1], counts[3] - counts[0], half, k))
-        except calibration.CalibrationError:
-            pass
-    return set(range(min(codes), max(codes) + 1)) if codes else set()
+    return slope_window(table, band, tap, ratio, k, tolerance)[0]
 
 
-def calibration_bounds(tap):
+def calibration_bounds(tap, doublings=0):
     """Fewest and most reference cycles from start_cal to the pump's enable for a stored tap.
 
     The search takes four or five counts and the chord two, or four where
     the other band's chord is counted, and the slope four counts of the
-    tap's pair. Every count waits SETTLE_CYCLES first, and the closing waits
-    as long again. The replica's chord runs beside the slope counts.
+    tap's pair. A slope counted again at 2^doublings times the length takes
+    four more counts of that length, and up to four of every length between.
+    Every count waits SETTLE_CYCLES first, and the closing waits as long
+    again. The replica's chord runs beside the slope counts.
     """
     _, cycles = calibration.slope_pair(tap)
     settle, search = calibration.SETTLE_CYCLES, calibration.SEARCH_CYCLES
-    low = 6 * (search + settle) + 4 * (cycles + settle) + settle
-    high = 9 * (search + settle + COUNT_SLACK) + 4 * (cycles + settle + COUNT_SLACK) + settle + 2 * RULE_SLACK
+    fewest = {0, doublings}
+    most = range(doublings + 1)
+    low = 6 * (search + settle) + sum(4 * ((cycles << item) + settle) for item in fewest) + settle
+    high = (9 * (search + settle + COUNT_SLACK) + sum(4 * ((cycles << item) + settle + COUNT_SLACK) for item in most)
+            + settle + (len(most) + 1) * RULE_SLACK)
     return low, high
 
 

@@ -483,14 +483,20 @@ class Bench:
         return good
 
     async def check_counts(self, case, table, ratio, codes):
-        """The four slope counts, each with its top bit from COUNT_HIGH, read back against their expected values."""
+        """The slope count's length against the rule, and the four counts, with their top bits from COUNT_HIGH, read back."""
         taps = calibration.slope_taps(codes["tap"])
         _, cycles = calibration.slope_pair(codes["tap"])
         high = await self.read(COUNT_HIGH)
+        top = calibration.COUNT_BITS - 16
+        doublings = high >> 4 * top & 3
+        _, allowed = logic.slope_window(table, codes["band"], codes["tap"], ratio)
+        self.check(case, "slope counts lengthened as the rule", f"{sorted(allowed)} doublings", doublings,
+                   doublings in allowed)
         for address, tap, name in ((COUNT_A, taps[0], "COUNT_A"), (COUNT_C, taps[1], "COUNT_C"),
                                    (COUNT_D, taps[2], "COUNT_D"), (COUNT_B, taps[3], "COUNT_B")):
-            expected = logic.exact_count(table, codes["band"], tap, cycles, ratio)
-            seen = await self.read(address) | (high >> (address - COUNT_A) & 1) << 16
+            expected = logic.exact_count(table, codes["band"], tap, cycles << doublings, ratio)
+            place = top * (address - COUNT_A)
+            seen = await self.read(address) | (high >> place & (1 << top) - 1) << 16
             self.check(case, f"{name} at tap {tap} read back", f"{expected:.1f}", seen,
                        abs(seen - expected) <= logic.COUNT_TOLERANCE)
 
@@ -738,6 +744,69 @@ class Bench:
             await self.start_calibration(case, table, ratio)
             await self.error_case(case, cause, before)
         self.plant.change(table=self.table)
+        await self.lengthened_case(ratio)
+        await self.ratio_cases()
+
+    async def lengthened_case(self, ratio):
+        """A slope that misses its floor at the first count is counted again, twice as long, and locks."""
+        case = "slope counted again, longer"
+        table = self.gentle(ratio)
+        expected = logic.golden(table, ratio)
+        self.check(case, "the rule lengthens the count once", "cal_done after 1 doubling",
+                   expected if isinstance(expected, calibration.CalibrationError) else f"{expected['doublings']} doublings",
+                   isinstance(expected, dict) and expected["doublings"] == 1)
+        await self.start_calibration(case, table, ratio)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        self.check(case, "calibration ends in cal_done", "cal_done 1 cal_error 0",
+                   f"cal_done {state['cal_done']} cal_error {state['cal_error']} ({state['cause']})",
+                   state["cal_done"] and not state["cal_error"])
+        codes = await self.codes()
+        self.check_rule(case, table, ratio, state, codes)
+        await self.check_counts(case, table, ratio, codes)
+        low, high = logic.calibration_bounds(codes["tap"], 1)
+        seen = None if self.closed_ns is None else round((self.closed_ns - self.started_ns) / PERIOD_NS)
+        self.check(case, "calibration time with the longer count", f"{low} to {high} cycles", seen,
+                   seen is not None and low <= seen <= high)
+        await self.check_lock(case, LOCK_CAP, latency=False)
+
+    async def ratio_cases(self):
+        """Starts with RATIO below 8 are refused with the loop and every code left as they were, and 8 calibrates."""
+        case = "RATIO below 8"
+        self.begin(case)
+        dut = self.dut
+        before = await self.codes()
+        level, _ = await self.tracking()
+        divider = int(dut.ratio.value)
+        closings = self.plant.closings
+        for field in (7, 0):
+            await self.write(RATIO, field)
+            await self.write(CTRL, ENABLE | START_CAL)
+            await cycles(16)
+            state = await self.status()
+            self.check(case, f"RATIO {field}: start refused with cal_error", "cal_error 1 (ratio), cal_done 1",
+                       f"cal_error {state['cal_error']} ({state['cause']}), cal_done {state['cal_done']}",
+                       state["cal_error"] == 1 and state["cause"] == "ratio" and state["cal_done"] == 1)
+            self.check(case, f"RATIO {field}: codes kept", before, await self.codes(), await self.codes() == before)
+            self.check(case, f"RATIO {field}: TRACK kept", level, (await self.tracking())[0],
+                       (await self.tracking())[0] == level)
+            self.check(case, f"RATIO {field}: loop still closed and locked on the divider's ratio",
+                       f"pump_en 1 lock 1 ratio {divider}, no new closing",
+                       f"pump_en {int(dut.pump_en.value)} lock {int(dut.lock.value)} ratio {int(dut.ratio.value)}, "
+                       f"{self.plant.closings - closings} new closings",
+                       int(dut.pump_en.value) == 1 and int(dut.lock.value) == 1 and int(dut.ratio.value) == divider
+                       and self.plant.closings == closings)
+            self.check(case, f"RATIO {field}: read back as written", field, await self.read(RATIO),
+                       await self.read(RATIO) == field)
+
+        case = "RATIO 8 after a refused start"
+        await self.start_calibration(case, self.table, 24)
+        state, _ = await self.outcome(CALIBRATION_CAP)
+        self.check(case, "calibration ends in cal_done", "cal_done 1 cal_error 0",
+                   f"cal_done {state['cal_done']} cal_error {state['cal_error']} ({state['cause']})",
+                   state["cal_done"] and not state["cal_error"])
+        self.check_rule(case, self.table, 24, state, await self.codes())
+        await self.check_lock(case, LOCK_CAP, latency=False)
+        self.check(case, "the divider runs at N = 24", 8, int(dut.ratio.value), int(dut.ratio.value) == 8)
 
     def rebuilt(self, rows, taps=None):
         table = self.table
@@ -745,9 +814,12 @@ class Bench:
 
     def steep(self, ratio):
         """A band that is steep between the inner slope taps only, so that the chord still places tap 16."""
+        return self.shaped(ratio, [(0, 0.85), (8, 0.9), (12, 0.1), (16, 1.0), (20, 5.0), (24, 1.1), (31, 1.15)])
+
+    def shaped(self, ratio, points):
+        """The nearest band's curve through (tap, frequency over the target) points, straight between them."""
         target = logic.target_hz(ratio)
         band = logic.nearest_band(self.table, ratio)
-        points = [(0, 0.85), (8, 0.9), (12, 0.1), (16, 1.0), (20, 5.0), (24, 1.1), (31, 1.15)]
         taps = list(range(plant.TAPS))
         rows = {b: [self.table.frequency(b, plant.tap_voltage(tap, self.table.vdd)) for tap in taps]
                 for b in range(plant.BANDS)}
@@ -759,6 +831,14 @@ class Bench:
                     break
         rows[band] = [target * value for value in relative]
         return self.rebuilt(rows, taps)
+
+    def gentle(self, ratio):
+        """The nearest band made flat around tap 16 only, so that D of the wide pair reads about 1240 counts.
+
+        The chord of taps 8 and 24 still places tap 16, and the code of
+        about 122 stays inside the pump's range.
+        """
+        return self.shaped(ratio, [(0, 0.85), (8, 0.9), (12, 0.98276), (16, 1.0), (20, 1.01724), (24, 1.1), (31, 1.15)])
 
     def beyond(self, ratio):
         """Every band scaled so that the fastest reaches only 90% of the target at the top tap."""

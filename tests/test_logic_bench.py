@@ -186,6 +186,26 @@ def test_calibration_bounds_follow_the_pair():
         logic.calibration_bounds(1)
 
 
+def test_calibration_bounds_with_a_longer_count():
+    low, high = logic.calibration_bounds(16)
+    # one pass at twice the length at the least, and every length up to it at the most
+    assert logic.calibration_bounds(16, 1)[0] - low == 4 * (32768 + 150)
+    assert logic.calibration_bounds(16, 2)[0] - low == 4 * (65536 + 150)
+    assert logic.calibration_bounds(16, 2)[1] - high == 4 * (32768 + 65536 + 2 * (150 + logic.COUNT_SLACK)) \
+        + 2 * logic.RULE_SLACK
+
+
+def test_slope_window_follows_a_lengthened_count():
+    # a slope five times flatter than the table's around every tap: D of about 700 at the first count
+    table = linear_table()
+    flat = linear_table(kvco=KVCO / 5)
+    codes, doublings = logic.slope_window(table, 4, 16, 31, k=5600)
+    assert doublings == {0}
+    flat_codes, flat_doublings = logic.slope_window(flat, 4, 16, 31, k=5600)
+    assert flat_doublings == {1}
+    assert min(flat_codes) >= 4 * min(codes) and max(flat_codes) <= 6 * max(codes)
+
+
 def test_calibration_times_by_tap():
     def record(check, seen):
         return {"case": "tt:sweep N=31", "check": check, "expected": "", "seen": seen, "passed": True}

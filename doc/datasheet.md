@@ -80,7 +80,7 @@ data port. The following table gives them with their reset values.
 | Address | Register | Fields |
 |---|---|---|
 | 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
-| 1 | RATIO | [3:0] N − 16 (15), 8 to 15 |
+| 1 | RATIO | [3:0] N − 16 (15), 8 to 15. Values 0 to 7 are read back but never reach the divider, and a calibration started with them does not run (cause 7) |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
 | 3 | ICP | [6:0] calibrated pump code, read back or preset (32); in lock the pump's pins carry it scaled by the replica's chord |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
@@ -100,12 +100,13 @@ the following table gives.
 
 | cause | Meaning |
 |---|---|
-| 1 | a count difference below its floor of 64 counts, or negative |
+| 1 | a count difference below its floor of 64 counts, or negative, or slope counts that would stay below their floors at four times their length |
 | 2 | a pump code outside 1 to 127 |
 | 3 | a stored tap outside taps 8 to 24 in both bands that bracket the target |
 | 4 | a counter handshake that did not come back (a stopped ring or divider) |
 | 5 | calibration aborted by standby or a new start_cal |
 | 6 | a replica chord below 64 counts or negative, or a replica count that did not come back (a stopped replica), at calibration or in lock |
+| 7 | a calibration started with RATIO below 8, which leaves the loop, band, tap, pump code and tracking code as they were |
 | 8 | a re-trim that did not converge within eight rounds |
 
 ## 4. Operation
