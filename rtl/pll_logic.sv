@@ -65,6 +65,11 @@ module pll_logic #(
     // length. A slope that would miss the floor even then asks for a code
     // above 460, far beyond the pump's range. The counter holds the longest
     // count, the narrow pair's at s + 2, which reaches about 465,000.
+    // Any slope that fits the pump's 127 codes meets its floor at twice the
+    // length, and its calibration takes up to 0.82 ms at taps 8 to 23 and
+    // 1.6 ms at tap 24, counted from the lengths (0.81 ms at tap 16 in the
+    // logic bench). One that ends in cal_error after every length takes up
+    // to 3.7 ms.
     localparam int DOUBLINGS  = 2;
     localparam int COUNT_BITS = 19;
 

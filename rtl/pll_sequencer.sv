@@ -118,7 +118,7 @@ module pll_sequencer #(
 
     localparam int LONGEST_COUNT = NARROW_CYCLES << DOUBLINGS;
     localparam int LONGEST       = BIAS_WAIT_CYCLES > LONGEST_COUNT ? BIAS_WAIT_CYCLES : LONGEST_COUNT;
-    localparam int TIMER_BITS = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
+    localparam int TIMER_BITS    = $clog2(LONGEST + SETTLE_CYCLES + HANDSHAKE_TIMEOUT + 1);
 
     localparam logic [TIMER_BITS-1:0] BIAS_LAST     = TIMER_BITS'(BIAS_WAIT_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] SETTLE_LAST   = TIMER_BITS'(SETTLE_CYCLES - 1);
