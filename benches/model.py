@@ -76,10 +76,11 @@ def count(frequency_hz, cycles, ratio, reference_hz=plant.REFERENCE_HZ):
 def counted_slope(result):
     """Count difference per tap in RULE_CYCLES that the code rule takes from the slope counts.
 
-    It is (8 dn_h - dn_2h) / 3 over 4h taps on the pair of the stored tap, scaled from the pair's
-    count length.
+    It is (8 dn_h - dn_2h) / 3 over 4h taps on the pair of the stored tap, scaled from the count
+    length used, the pair's own or a lengthened one.
     """
     half, cycles = calibration.slope_pair(result["tap"])
+    cycles <<= result.get("doublings", 0)
     combined = 8 * (result["count_d"] - result["count_c"]) - (result["count_b"] - result["count_a"])
     return combined / 3 / (4 * half) * calibration.RULE_CYCLES / cycles
 
