@@ -187,7 +187,7 @@ def main(argv=None):
             work = Path(arguments.reports)
         else:
             work = work_folder()
-            ngspice.announce("stock ORFS flow of the logic, detailed route the longest step", 1060)
+            ngspice.announce("stock ORFS flow of the logic, detailed route the longest step", 1140)
             run_flow(work, core_count())
         values = figures(work)
         if arguments.write_power:

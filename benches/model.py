@@ -854,7 +854,7 @@ def measure_and_judge(arguments, corner, folder, workers, pool, start):
     # ring, calibration and lock points
     # The runs one tap either side of the stored taps start as soon as every stored tap is known,
     # beside the slope taps' pass.
-    ngspice.announce("ring calibration and the runs around the stored taps", 625)
+    ngspice.announce("ring calibration and the runs around the stored taps", 450)
     ring = Ring(corner, folder / "ring", workers)
     early = []
 

@@ -547,8 +547,14 @@ covering part is not built, the entry in ``signoff/pending`` is named.
      - The code rule's count floor fails at forced tap 4 at 0.665 V and
        −40 °C.
      - minor
-     - Forced taps are now 8 and 24, where the floor holds.
-     - The code-rule pytest; drift_hold's forced-tap cases.
+     - Forced taps are now 8 and 24, where the floor holds. A slope count
+       that misses a floor is taken again at two or four times its length,
+       in the RTL and the model alike, before cause 1. At tap 4 at ss,
+       0.665 V and −40 °C one doubling meets the floor, and the code of about
+       215 then waits for the 8-bit pump code (R47).
+     - The code-rule pytest over every tap of the stored tables and their
+       drift squares; the logic bench's lengthened case; drift_hold's
+       forced-tap cases.
    * - R50
      - Tap r's mux hangs the replica's control gates on the string that gives
        the comparator its tap s, so tap r's switching kicks tap s while the

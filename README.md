@@ -61,13 +61,13 @@ data port. The following table gives them with their reset values.
 | Address | Register | Fields |
 |---|---|---|
 | 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
-| 1 | RATIO | [3:0] N − 16 (15) |
+| 1 | RATIO | [3:0] N − 16 (15), 8 to 15; below 8 a calibration does not start (cause 7) |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
 | 3 | ICP | [6:0] calibrated pump code, read back or preset (32) |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
-| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted, 6 replica, 8 re-trim), bit 8 track_limit (trk at an end, or the replica's code clamped) |
-| 6 to 9 | COUNT_A to COUNT_D | bits 15:0 of the 17-bit counts at s − 2h, s + 2h, s − h and s + h of the last calibration |
-| 10 | COUNT_HIGH | bit 16 of COUNT_A to COUNT_D in bits 0 to 3 |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted, 6 replica, 7 RATIO below 8, 8 re-trim), bit 8 track_limit (trk at an end, or the replica's code clamped) |
+| 6 to 9 | COUNT_A to COUNT_D | bits 15:0 of the 19-bit counts at s − 2h, s + 2h, s − h and s + h of the last calibration |
+| 10 | COUNT_HIGH | bits 18:16 of COUNT_A to COUNT_D in bits 2:0 to 11:9, the doublings of the last slope count in bits 13:12 |
 | 11 | TRACK | tracking DAC code, read back or preset (nominal code after calibration) |
 | 12 | REPLICA | the replica's last chord Δn_rep, counts of the prescaled replica between s − 4 and s + 4 in 8192 cycles |
 | 13 | REPLICA_CAL | the replica's chord at calibration, Δn_rep,cal |

@@ -89,7 +89,7 @@ data port. The following table gives them with their reset values.
 | 7 | COUNT_B | bits 15:0 of the count at s + 2h of the last calibration |
 | 8 | COUNT_C | bits 15:0 of the count at s − h of the last calibration |
 | 9 | COUNT_D | bits 15:0 of the count at s + h of the last calibration |
-| 10 | COUNT_HIGH | bit 16 of COUNT_A, COUNT_B, COUNT_C and COUNT_D in bits 0 to 3 |
+| 10 | COUNT_HIGH | bits 18:16 of COUNT_A, COUNT_B, COUNT_C and COUNT_D in bits 2:0, 5:3, 8:6 and 11:9, and the doublings of the last slope count in bits 13:12 |
 | 11 | TRACK | tracking DAC code, read back or preset; it returns to the nominal code after a calibration |
 | 12 | REPLICA | the replica's last chord Δn_rep, prescaled counts between s − 4 and s + 4 in 8192 cycles each |
 | 13 | REPLICA_CAL | the replica's chord at calibration, Δn_rep,cal |
@@ -134,7 +134,15 @@ lengths.
 | 2, 3, 28, 29 | 1 | 114688 | 1854 to 1857 µs |
 
 The code is round(3K·w/D) with K = 12566 and a weight w of 4, 4 and 7 for the
-three pairs, and D must reach 1300 counts. Because the taps are fractions of
+three pairs, and D must reach 1300 counts. A slope count whose differences
+miss a floor is taken again at the shortest length, two or four times the
+pair's, at which those differences would meet every floor, and the code scales
+with the length used. At four times it gives up with cause 1. Every stored tap
+of the three stored tuning tables meets its floors at its first count, and at
+every tap from 2 to 29 of the tables and their drift squares two doublings are
+enough. With one doubling a calibration takes up to 0.82 ms at taps 8 to 23 and
+1.6 ms at tap 24, and one that fails after every length up to 3.7 ms (count
+lengths of the RTL). Because the taps are fractions of
 the supply and I0 is a fraction of the supply over a resistor of RZ's type, the
 code holds I0·KVCO·RZ/N constant. After every change of tap the sequencer waits
 0.6 µs before it counts. A calibration from reset to a closed loop takes about
