@@ -25,7 +25,9 @@ DESIGN = "pll_logic"
 VARIANT = "base"
 OUTPUTS = ("logs", "objects", "reports", "results")
 TYPICAL_CORNER = "tt_0p70V_25C"
-DEFAULT_CORES = 2
+# Four threads cut the detailed router's wall time, which under the planted
+# layout fault sits on the sign-off's longest path.
+DEFAULT_CORES = 4
 
 # ASAP7's Liberty gives times in ps, and the flow's metrics keep that unit
 NS_PER_UNIT = 1e-3

@@ -456,8 +456,7 @@ against a fresh one. `doc/logic_layout.png` shows the routed logic
 Six faults are planted by `signoff run`, each a patch applied to a copy of
 the project, and each must fail its row at every corner where the row is
 judged. The logic bench stops at its first failed check, so a logic fault
-costs about half a minute, and the layout fault stops the flow at global
-placement, in under a minute. The following table gives them.
+costs about half a minute. The following table gives them.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
@@ -466,7 +465,7 @@ placement, in under a minute. The following table gives them.
 | band_search_reversed | the band search comparing the count with the target the wrong way round | logic_bench (RTL) |
 | tracker_reversed | the tracker integrating the comparator's decision the wrong way round | logic_bench (RTL) |
 | replica_chord_swapped | the replica's chord taps swapped, s + 4 counted where s − 4 belongs | logic_bench (RTL) |
-| core_area_tenfold | the core utilisation typed as 400 for 40, so the core has a tenth of the area the cells need | logic_route, whose routing report is then missing (layout) |
+| fb_period_tenfold_short | the fb clock's period typed as 150 ps for 1500 ps in the SDC | logic_setup_slack (layout) |
 
 ## 11. Not met
 
