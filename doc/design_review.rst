@@ -540,7 +540,9 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        perturbation of ``make replica-mismatch`` (27.3 mV at tt), which
        checks it against a fixed-seed Monte Carlo. The
        replica runs with its prescaler only in the loop bench's ten-cycle
-       transistor run.
+       transistor run. The model bench's ring runs take a 3 ps step, its
+       decks at the DAC's codes go without the replica, and the loop bench
+       and the flow were cut, so that CI costs less than before the replica.
      - The CPU of the model, loop and logic benches in the sign-off log, and
        the CI run's time.
    * - R49

@@ -86,7 +86,7 @@ The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
 figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage
-is `signoff run`) on commit dd41db5, on a clean clone. The transistor figures are from the
+is `signoff run`) on commit 6cbb64f, on a clean clone. The transistor figures are from the
 schematic with estimated wire loads, since no analog block is drawn. Each names
 the bench of `signoff/moiety_clock.toml` that printed it and whether it comes
 from the schematic, the model or the RTL.
@@ -96,32 +96,32 @@ from the schematic, the model or the RTL.
 | Lowest frequency of the slowest band | at most 6.0 GHz | 3.96 GHz | 2.87 GHz | 5.48 GHz | osc, schematic |
 | Highest frequency of the fastest band | at least 7.75 GHz | 11.56 GHz | 8.83 GHz | 15.03 GHz | osc, schematic |
 | Least overlap of adjacent bands | at least 10% | 44.2% | 23.6% | 60.0% | osc, schematic |
-| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.86 to 9.94 MHz | 9.20 to 10.10 MHz | 8.62 to 9.74 MHz | model, calibrated with the logic's rule on the corner's block runs |
-| Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 53.0° | 53.5° | model |
-| Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.14 ps | 1.23 ps | 1.11 ps | model, an estimate from the ISF and .noise |
-| Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 348 ns | 260 ns | model, from each ratio's offset between the stored tap and the lock point plus a count, with the ring and divider restart from a transistor run |
+| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.91 to 10.04 MHz | 9.17 to 10.32 MHz | 8.55 to 9.68 MHz | model, calibrated with the logic's rule on the corner's block runs |
+| Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 52.6° | 53.5° | model |
+| Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.14 ps | 1.24 ps | 1.12 ps | model, an estimate from the ISF and .noise |
+| Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 348 ns | 264 ns | model, from each ratio's offset between the stored tap and the lock point plus a count, with the ring and divider restart from a transistor run |
 | Lock at N = 31 from preset codes, 20 mV and 200 ps off | 1 | 1 | 1 | 1 | loop, settling run and transistor check run (schematic) |
 | Lock detect within the run | 1 | 1 (lock rose at 376 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
-| Reference spur | at most −32 dBc | −45.7 dBc | −58.5 dBc | −43.0 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
-| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.6 ps | 4.8 ps | 2.2 ps | loop settling run and pump perturbation (schematic) |
-| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 4.35 mW | 3.54 mW | 5.85 mW | loop, transistor check run with the replica and its prescaler running (schematic), plus 0.77 mW of logic from the routed layout at the typical corner |
-| Model against the transistor loop, phase-step response | at most 20% | 4.4% | 8.3% | 7.7% | loop (model and schematic) |
-| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.8% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
-| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker and the replica | at most 0 of 40 | 4 | 15 | 5 | model on the corner's transistor ring and replica at the tracking DAC's codes, each case at three sigma of the replica's offset either way; missed, see below |
-| Replica's chord ratio against the ring's slope ratio across the drift square, taps 8, 16 and 24, three sigma of offset | at most 5% | 30.5% | 35.4% | 28.3% | model on the ring and replica runs; missed, see below |
-| Largest spur that is not a reference harmonic | at most −40 dBc | −45.9 dBc | −69.9 dBc | −54.4 dBc | loop, ten-cycle transistor run with the replica running (schematic) |
-| Logic's self-checking bench around the model | 0 failures | 0 of 3691 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker and the replica included |
+| Reference spur | at most −32 dBc | −45.7 dBc | −56.7 dBc | −43.2 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
+| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.5 ps | 3.9 ps | 2.4 ps | loop settling run and pump perturbation (schematic) |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 4.28 mW | 3.48 mW | 5.78 mW | loop, transistor check run with the replica and its prescaler running (schematic), plus 0.70 mW of logic from the routed layout at the typical corner |
+| Model against the transistor loop, phase-step response | at most 20% | 4.3% | 8.4% | 7.6% | loop (model and schematic) |
+| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.9% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
+| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker and the replica | at most 0 of 40 | 4 | 15 | 4 | model on the corner's transistor ring and replica at the tracking DAC's codes, each case at three sigma of the replica's offset either way; missed, see below |
+| Replica's chord ratio against the ring's slope ratio across the drift square, taps 8, 16 and 24, three sigma of offset | at most 5% | 30.3% | 36.8% | 29.3% | model on the ring and replica runs; missed, see below |
+| Largest spur that is not a reference harmonic | at most −40 dBc | −46.1 dBc | −67.3 dBc | −54.3 dBc | loop, ten-cycle transistor run with the replica running (schematic) |
+| Logic's self-checking bench around the model | 0 failures | 0 of 3790 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker and the replica included |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.050 and 0.019 ns | | | flow, layout |
 | Routing violations of the logic | 0 | 0 | | | flow, layout |
 
 The design review's own rows are in the same run. The pump's unit current has
-0.99%, 0.86% and 1.28% σ at tt, ss and ff (at most 1.5%), at the lowest and highest
+0.99%, 0.85% and 1.28% σ at tt, ss and ff (at most 1.5%), at the lowest and highest
 trim codes of each corner and of the crossings moved from it. The PFD's gain between
 ±2 ps is 139%, 121% and 151% of that between ±20 ps (at least 80%), so it has no
 dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
-sequencer's wait of 32.8 µs. The counted slope lies within 0.37%, 0.42% and
-0.35% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
+sequencer's wait of 32.8 µs. The counted slope lies within 0.30%, 0.58% and
+0.30% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
 with three sigma is 0.32, 0.47 and 0.34 mV (at most 1 mV) with tap r switching
 every cycle, and it made no wrong decision. The replica runs within 0.09%,
 0.08% and 0.09% of the ring at taps 8, 16 and 24, and its prescaler counts
@@ -139,18 +139,19 @@ lightly starved. The tracker (the DAC pll_trkdac on the ring's bias, the
 comparator in the analog core and the logic) holds vctrl on the stored tap, and
 the replica sets the pump code from its own count, so the loop gain follows the
 ring's slope. On the model's drift cases, run on the corner's transistor ring
-and replica at the DAC's codes, drift_hold is still missed in 4, 15 and 5 of 40
+and replica at the DAC's codes, drift_hold is still missed in 4, 15 and 4 of 40
 cases (15, 28 and 16 with the former schedule on the DAC's code). The offset
 between the replica's control and the ring's is 27.3 mV at three sigma
 (`make replica-mismatch` at tt), five times the plan's estimate, because the
 pmos gate replicas of both have single-fin control devices, so the replica's
-tracking row reads 28 to 35% at stored tap 8 against 5% and most failing cases
-lie at taps 8 to 14. At ss the DAC's upward range (15.5% against 19.3% of
+tracking row reads 29 to 37% at stored tap 8 against 5% and most failing cases
+lie at taps 8 to 13. Gate replicas fifty times larger would cost 4.3 mW and
+still leave tap 8 above 5%, because the stages' own control devices give
+2.8 mV at three sigma where tap 8 needs under 2.4 mV. At ss the DAC's upward range (15.5% against 19.3% of
 drift) runs out toward 0.665 V and 125 °C, where the ring is limited by its own
 switches. Section 7 of the datasheet gives the drift tolerance, and the ring's
 supply sensitivity of 7.2, 6.1 and 3.6 GHz/V, with the supply noise of 27, 34
-and 52 nV/√Hz that doubles the jitter. These items, and the CI's time of 54
-minutes and 375 CPU-minutes, stand on the pending list.
+and 52 nV/√Hz that doubles the jitter. These items stand on the pending list.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a
@@ -159,7 +160,7 @@ allows. The settling run keeps the reference buffer, bias, taps, PFD, pump and
 filter on transistors, with the ring and the divider fitted to their benches at
 that corner, and the logic runs beside it in co-simulation (ngspice d_cosim with
 Icarus) from preset codes, fed by the transistor PFD's window flag. The run
-stops 16 cycles after the logic's lock output has risen. The check run has every
+stops 8 cycles after the logic's lock output has risen. The check run has every
 block on transistors for ten reference cycles. It starts at the lock phase, and
 the spur and power are read from its first eight cycles. Its last two cycles
 move the reference 60 ps ahead, and the run shows a count of 31 and a

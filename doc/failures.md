@@ -1058,3 +1058,45 @@ band step that narrows the stored range, or with larger control devices in
 the stages and long-channel control devices in both gate replicas. Either
 changes the ring and its stored tables, which the range work at ss changes
 anyway.
+
+## 63. CI time and CPU paid back
+
+The replica left CI at 54.0 minutes and 375 CPU-minutes (section 61). The
+following cuts were each checked at tt against the bench's own figures before
+them (schematic).
+
+- Model bench: every ring staircase, calibration and drift alike, at a 3 ps
+  step for 2 ps; the replica taken out of the eight decks at the tracking
+  DAC's codes, its answer laid from the ring's, which agreed within 0.12% of f;
+  pump transfer trains of six cycles for eight. It fell from 1746 to 1094 CPU-s
+  at tt with the same bands, taps and codes at every ratio, bandwidth 8.91 to
+  10.04 MHz for 8.86 to 9.94 MHz, and the same four drift cases failing. The
+  trim codes were regenerated at the new step; the stored file was older than
+  the stored range of taps 8 to 24, and its top code at ss fell from 81 to 71.
+- Loop bench: one coarse run for both sides of the lock window, the pump
+  transfer at five offsets in trains of six cycles, the open-loop frequency
+  from a 7 ns run, and eight cycles held after lock for sixteen. It fell from
+  1509 to 1248 CPU-s at tt, with model_error_pct 4.29% for 4.42%.
+- Flow: global routing keeps 35% of M2 and M3 free, so the detailed router
+  starts with 1221 violations for 1495 (1064 CPU-s for 1214, one thread).
+
+A layout fault that stops the flow at placement (the core utilisation typed
+as 400) cost 48 s against about 1300 s for the short fb period, but signoff
+counts a bench that gives no value as an error and not as a caught fault
+(CI run on tree 5c7e465, which failed on it), so the short fb period stays.
+That CI run took 40.2 minutes and 263.5 CPU-minutes with the faster fault.
+The flow now runs on four threads, which shortens the detailed router's wall
+time under the fault. The CI run on tree 6cbb64f took 41.3 minutes and 281.3
+CPU-minutes (277.4 user and 3.9 sys), against 42.8 and 301 before the replica.
+The following table gives the CPU of its longest benches, a corner each.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| model | 1074 s | 1017 s | 1148 s |
+| model under rz_third | 1014 s | 978 s | 1056 s |
+| loop | 1205 s | 1123 s | 1243 s |
+| flow (no corners) | 1105 s, and 1158 s under fb_period_tenfold_short | | |
+
+The aim of about 30 minutes and 200 CPU-minutes is not reached. The two
+benches that run the loop's transistor decks, the flow's detailed router and
+the model bench's second pass under its planted fault are what is left.
