@@ -130,8 +130,9 @@ design. The following table gives each case and where it stands.
        β-multiplier. With the codes fixed, 60 °C moved the ring by −0.25%
        (oscillator deck, tt, band 4). A 5% supply change still moves it by
        6 to 7%, so supply drift after calibration stays open.
-     - Bench model's drift runs calibrate at one extreme and hold lock at
-       the other (pending, drift_after_calibration).
+     - Bench model's drift cases with the tracker and the replica calibrate
+       at one corner of the square and hold lock at the opposite one (row
+       drift_hold, pending).
    * - S2
      - A ring current that follows T/R loses its top frequency at slow-cold
        (7.0 GHz) and its bottom at fast-hot (7.9 GHz), corners that the three
