@@ -17,7 +17,7 @@ from benches import blocks, comp, flow, measure, ngspice, osc, pfd, pump
 from benches.sequence import junctions
 from model import filter_sizing
 from model.filter_values import filter_values
-from model.loop import LoopParameters, crossover_and_margin, phase_step_response, pump_transfer
+from model.loop import LoopParameters, crossover_and_margin, phase_step_response
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -701,8 +701,8 @@ def main(argv=None):
             ngspice.announce(f"pump runs at code {code} beside the transistor runs", 90)
             current_job = pool.submit(pump.operating_points, corner, folder / "pump_code", "i0", [{}], [code], [vlock],
                                       1e-10)
-            transfer_job = pool.submit(pfd.coded_transfer, corner, folder / "transfer", code, TRANSFER_OFFSETS_PS,
-                                       vctrl=vlock, cycles=TRANSFER_CYCLES)
+            transfer_job = pool.submit(blocks.pump_transfer, corner, folder / "transfer", code, vctrl=vlock,
+                                       offsets_ps=TRANSFER_OFFSETS_PS, cycles=TRANSFER_CYCLES)
             sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
 
             # transistors, open loop, then again at the vctrl that corrects the ring's own load
@@ -752,8 +752,8 @@ def main(argv=None):
             offset_from_tap = measure.average(time_axis, signals["vctrl"] - signals["tap"], in_lock[0], in_lock[-1])
 
             # model from the start of the settling run
-            offsets, charges, _ = transfer_job.result()
-            pump_gain, width_curve = pump_transfer(offsets, charges)
+            transfer = transfer_job.result()
+            pump_gain, width_curve = transfer["gain"], transfer["curve"]
             values = filter_values(corner.r_scale, corner.c_scale)
             pfd_delay = detector_delay(reference, edges(time_axis, signals["up"], vdd))
             # The divider's delay sits in the loop beside the detector's, so the model takes their sum. The

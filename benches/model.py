@@ -496,7 +496,6 @@ SLOW_WINDOW_NS     = 1.5
 
 
 
-
 def drift_conditions(corner):
     """The corner's process at every pairing of the temperature and supply extremes."""
     return [ngspice.Corner(f"{corner.name}_drift_{temp:g}C_{vdd:g}V", corner.process, vdd, temp, corner.r_scale,
