@@ -1097,6 +1097,10 @@ The following table gives the CPU of its longest benches, a corner each.
 | loop | 1205 s | 1123 s | 1243 s |
 | flow (no corners) | 1105 s, and 1158 s under fb_period_tenfold_short | | |
 
-The aim of about 30 minutes and 200 CPU-minutes is not reached. The two
+The CI run on tree 7d2e60b, whose benches differ only in calling the loop
+bench's pump transfer through the shared helper (same pump gain to the last
+printed digit), took 42.7 minutes and 289.8 CPU-minutes, so the wall time
+sits within a minute of its bound. The aim of about 30 minutes and 200
+CPU-minutes is not reached. The two
 benches that run the loop's transistor decks, the flow's detailed router and
 the model bench's second pass under its planted fault are what is left.
