@@ -125,7 +125,7 @@ def netlist(cells=CELLS, extra=()):
 
 
 # Tracking DAC (pll_trkdac), held at its nominal code outside the tracking runs
-TRACK_BITS = 9
+TRACK_BITS = 10
 TRACK_NOMINAL = 192
 
 

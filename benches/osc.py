@@ -43,7 +43,7 @@ TRACK_TOP = 2 ** ngspice.TRACK_BITS - 1
 TRACK_FIXED = 192             # Nvco's 24 fins in the DAC's eighth-fin steps
 # Adjacent codes at both ends and at the major carry. The stacks of the three lowest bits carry into the
 # first whole fin between codes 7 and 8, at the end where a step moves the ring most.
-STEP_PAIRS = ((0, 1), (7, 8), (255, 256), (510, 511))
+STEP_PAIRS = ((0, 1), (7, 8), (511, 512), (1022, 1023))
 SQUARE = ((0.735, -40.0), (0.665, 125.0), (0.665, -40.0), (0.735, 125.0))
 HOLD_TOLERANCE = 0.25         # % of frequency, half the largest step allowed
 SUPPLY_STEP = 0.01
@@ -430,14 +430,17 @@ def tracking(corner, band, folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
         at_codes = pool.submit(ring_runs, corner, band, folder, "track_codes", [TRACK_TAP] * len(codes), codes)
         step = pool.submit(supply_step_run, corner, band, folder)
-        ends = [pool.submit(ring_runs, end, band, folder, f"square_{index}", taps, [nominal] * 3)
+        ends = [pool.submit(ring_runs, end, band, folder, f"square_{index}", taps + (STORED_GREATEST,), [nominal] * 4)
                 for index, end in enumerate((cold, hot))]
-        rest = [pool.submit(ring_runs, point, band, folder, f"square_{index + 2}", [TRACK_TAP], [nominal])
+        rest = [pool.submit(ring_runs, point, band, folder, f"square_{index + 2}", [TRACK_TAP, STORED_GREATEST],
+                            [nominal] * 2)
                 for index, point in enumerate(others)]
         frequency = dict(zip(codes, at_codes.result()))
         sensitivity_hz_per_v = step.result()
         cold_taps, hot_taps = (end.result() for end in ends)
-        square = [cold_taps[1], hot_taps[1]] + [point.result()[0] for point in rest]
+        rest_taps = [point.result() for point in rest]
+        square = [cold_taps[1], hot_taps[1]] + [point[0] for point in rest_taps]
+        square_high = [cold_taps[3], hot_taps[3]] + [point[1] for point in rest_taps]
 
     found = {}
     up, down = tracking_range_pct(frequency[nominal], frequency[TRACK_TOP], frequency[0])
@@ -450,6 +453,8 @@ def tracking(corner, band, folder):
     # range at the square's own slowest and fastest ends
     points = [cold, hot] + others
     slowest, fastest = points[int(np.argmin(square))], points[int(np.argmax(square))]
+    slowest_high = points[int(np.argmin(square_high))]
+    need_up_high, _ = drift_pct(square_high)
     # first guesses from the power law of the ring's current at the corner, upward and downward
     rising = np.log(frequency[TRACK_TOP] / frequency[nominal]) / np.log(tracking_current(TRACK_TOP))
     falling = np.log(frequency[0] / frequency[nominal]) / np.log(tracking_current(0))
@@ -478,9 +483,11 @@ def tracking(corner, band, folder):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         top = pool.submit(ring_runs, slowest, band, folder, "square_top", [TRACK_TAP], [TRACK_TOP])
+        top_high = pool.submit(ring_runs, slowest_high, band, folder, "square_top_high", [STORED_GREATEST], [TRACK_TOP])
         bottom = pool.submit(ring_runs, fastest, band, folder, "square_bottom", [TRACK_TAP], [0])
         holds = [pool.submit(hold, hot, 0, hot_taps[1], cold_taps[1]), pool.submit(hold, cold, 1, cold_taps[1], hot_taps[1])]
         top_up = 100 * (top.result()[0] / min(square) - 1)
+        top_up_high = 100 * (top_high.result()[0] / min(square_high) - 1)
         bottom_down = 100 * (1 - bottom.result()[0] / max(square))
         (code_hot, held_hot), (code_cold, held_cold) = (run.result() for run in holds)
 
@@ -491,6 +498,8 @@ def tracking(corner, band, folder):
     found.update({
         "trk_range_up_at_slowest_pct": top_up, "trk_range_down_at_fastest_pct": bottom_down,
         "trk_spare_up_at_slowest": spare(top_up, need_up), "trk_spare_down_at_fastest": spare(bottom_down, need_down),
+        "trk_need_up_high_tap_pct": need_up_high, "trk_range_up_at_slowest_high_tap_pct": top_up_high,
+        "trk_spare_up_at_slowest_high_tap": spare(top_up_high, need_up_high),
         "trk_nominal_ghz": frequency[nominal] / 1e9,
         "supply_sensitivity_hz_per_v": sensitivity_hz_per_v,
         "trk_code_hot": code_hot, "trk_code_cold": code_cold,
@@ -503,6 +512,9 @@ def tracking(corner, band, folder):
     })
     notes = [f"# drift square at tap {TRACK_TAP} of band {band}, vctrl on the tap (schematic): "
              + ", ".join(f"{point.vdd:g} V {point.temp:g} C {value / 1e9:.4f} GHz" for point, value in zip(points, square)),
+             f"# drift square at tap {STORED_GREATEST}: "
+             + ", ".join(f"{point.vdd:g} V {point.temp:g} C {value / 1e9:.4f} GHz" for point, value in zip(points, square_high))
+             + f"; code {TRACK_TOP} at {slowest_high.vdd:g} V {slowest_high.temp:g} C {top_high.result()[0] / 1e9:.4f} GHz",
              f"# trk codes {', '.join(map(str, codes))}: "
              + ", ".join(f"{frequency[code] / 1e9:.4f}" for code in codes) + " GHz",
              f"# held at {hot.vdd:g} V {hot.temp:g} C by code {code_hot}, at {cold.vdd:g} V {cold.temp:g} C by code "

@@ -5,7 +5,7 @@
 
 .subckt pll_core vdd vss ref_in fb vctrl ib_vco
 + code6 code5 code4 code3 code2 code1 code0
-+ trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
++ trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r
 
@@ -17,7 +17,7 @@ Nref2n ref ref_b vss vss nmos_lvt l=20n nfin=6 asej=7.14e-15 adej=7.14e-15 psej=
 
 * bias, tracking DAC and control window
 Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
-Xtrack vdd vss vbp ib_vco trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_trkdac
+Xtrack vdd vss vbp ib_vco trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 pll_trkdac
 Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r pll_taps
 
