@@ -171,10 +171,10 @@ def stored_codes(corner, path=None):
 
 def pump_limit_deck(corner, levels, code, name):
     """UP current of the pump into a swept vctrl, UP steered to the output and DN to the dummy."""
-    if not 1 <= code <= 127:
-        raise ValueError(f"code {code} is outside 1 to 127")
-    bits = " ".join(f"c{bit}" for bit in range(6, -1, -1))
-    code_lines = "\n".join(f"Rc{bit} c{bit} {'high' if code >> bit & 1 else 'low'} 1k" for bit in range(7))
+    if not 1 <= code <= pump.CODE_TOP:
+        raise ValueError(f"code {code} is outside 1 to {pump.CODE_TOP}")
+    bits = " ".join(f"c{bit}" for bit in range(pump.CODE_BITS - 1, -1, -1))
+    code_lines = "\n".join(f"Rc{bit} c{bit} {'high' if code >> bit & 1 else 'low'} 1k" for bit in range(pump.CODE_BITS))
     guesses = {"ng": "0.25", "dummy": f"{levels[0]:.4g}", "pg": "{vdd-0.3}", "bo": "{vdd/2}", "bs": "{vdd/2}",
                "bgp": "{vdd-0.27}", "bgn": "0.26"}
     body = f"""

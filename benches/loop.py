@@ -190,7 +190,7 @@ def reference_source(rises):
 
 def stimulus(corner, band, code, tap, ref_delay, pfd_rise, pump_on, ref_rises=None, rep_tap=None):
     """Preset codes as levels of 0 or vdd, the reference through a pad-like impedance, and the PFD enable."""
-    levels = {**bits(band, 4, "band"), **bits(code, 7, "code"), **bits(tap, 5, "tap_sel"),
+    levels = {**bits(band, 4, "band"), **bits(code, pump.CODE_BITS, "code"), **bits(tap, 5, "tap_sel"),
               **bits(RATIO - 16, 4, "p"), "div_en": 1, "pump_en": int(pump_on), "force": 0}
     if rep_tap is not None:
         levels.update(bits(rep_tap, 5, "rep_sel"))
@@ -247,14 +247,14 @@ def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, 
     rep_tap = replica_tap(tap)
     if replica:
         prefix = "xpll."
-        blocks_lines = f"""Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
+        blocks_lines = f"""Xpll vdd 0 ref_in clk_out band3 band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0 vco_en div_en pfd_en pump_en force win fb above
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 rep_out pll_top
 {counter_load()}"""
     else:
         prefix = ""
-        blocks_lines = f"""Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
+        blocks_lines = f"""Xcore vdd 0 ref_in fb vctrl ib_vco code7 code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r pll_core
@@ -295,7 +295,7 @@ def settling_deck(corner, code, tap, vctrl_start, stop, voltages, frequencies, d
     half = corner.vdd / 2
     body = f"""
 {stimulus(corner, 0, code, tap, ref_delay, pfd_rise, True)}
-Xcore vdd 0 ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
+Xcore vdd 0 ref_in fb vctrl ib_vco code7 code6 code5 code4 code3 code2 code1 code0
 + {ngspice.tracking_pins()}
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap_r pll_core
@@ -439,7 +439,7 @@ def sampler_window(corner, folder, limit=WINDOW):
 def trim_code(kvco, i0_unit, corner):
     """Lowest pump code that puts the crossover at or above the design value with the corner's filter."""
     values = filter_values(corner.r_scale, corner.c_scale)
-    for code in range(1, 128):
+    for code in range(1, pump.CODE_TOP + 1):
         crossover, _ = filter_sizing.crossover_and_margin(values["rz"], values["cz"], values["cp"],
                                                           code * i0_unit, kvco, RATIO)
         if crossover >= CROSSOVER:

@@ -254,16 +254,16 @@ def bias_noise(corner, folder, band, vctrl):
 
 def pump_noise(corner, folder, code, vctrl):
     """Output current noise of the pump with UP and DN both steered into vctrl (A^2/Hz), white and flicker."""
-    if not 1 <= code <= 127:
-        raise JitterError(f"code {code} lies outside 1 to 127")
+    if not 1 <= code <= pump.CODE_TOP:
+        raise JitterError(f"code {code} lies outside 1 to {pump.CODE_TOP}")
     vdd = corner.vdd
-    bits = " ".join(f"code{bit}" for bit in range(6, -1, -1))
+    bits = " ".join(f"code{bit}" for bit in range(pump.CODE_BITS - 1, -1, -1))
     # no tracking DAC, since iv drives only its load
     lines = [f"Vdd vdd 0 {vdd:g}", "Xbias vdd 0 ib iv iu vbp pll_bias",
              "Nload iv iv 0 0 nmos_lvt l=80n nfin=4 " + FIN.format(4.76e-15, 0.568),
              f"Vup up 0 {vdd:g}", "Vupb up_b 0 0", f"Vdn dn 0 {vdd:g}", "Vdnb dn_b 0 0", f"Ven en 0 {vdd:g}",
              "Vforce force 0 0", f"Vtap tap 0 {vctrl:.6g}",
-             *(f"Vc{bit} code{bit} 0 {((code >> bit) & 1) * vdd:g}" for bit in range(7)),
+             *(f"Vc{bit} code{bit} 0 {((code >> bit) & 1) * vdd:g}" for bit in range(pump.CODE_BITS)),
              f"Xp vdd 0 iu ib up up_b dn dn_b en force tap {bits} vctrl pll_pump",
              f"Vclamp vctrl 0 {vctrl:.6g}", "Hsense sense 0 Vclamp 1", "Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
              pump.nodeset("xp", vctrl)]

@@ -157,7 +157,7 @@ def clock_source(name, rises, period):
 
 
 def build(corner, references, feedbacks, period, stop, step, saves, options="method=trap"):
-    code = "\n".join(f"Rcode{bit} code{bit} {'vdd' if CODE >> bit & 1 else 'vss'} 1k" for bit in range(6, -1, -1))
+    code = "\n".join(f"Rcode{bit} code{bit} {'vdd' if CODE >> bit & 1 else 'vss'} 1k" for bit in range(7, -1, -1))
     body = f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -181,7 +181,7 @@ Cw_tap tap vss {{0.5f*wire_scale}}
 * blocks, with no tracking DAC since ib_vco drives only the diode below
 Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
 Xpfd vdd vss ref fb en up up_b dn dn_b win pll_pfd
-Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
+Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap code7 code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
 Xfilter vdd vss vctrl pll_filter
 
 * loads of the blocks left out
@@ -319,8 +319,8 @@ TRAIN_CYCLES    = 8
 
 def with_code(text, code):
     """Deck text with the pump's code pins tied for code in place of CODE."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 1 <= code <= 127:
-        raise ValueError(f"code must be a whole number from 1 to 127, not {code!r}")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 1 <= code <= 255:
+        raise ValueError(f"code must be a whole number from 1 to 255, not {code!r}")
     lines, tied = text.splitlines(), set()
     for index, line in enumerate(lines):
         words = line.split()
@@ -329,8 +329,8 @@ def with_code(text, code):
             bit = int(words[0][5:])
             lines[index] = f"Rcode{bit} code{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k"
             tied.add(bit)
-    if tied != set(range(7)):
-        raise ValueError("the deck does not tie the seven code pins")
+    if tied != set(range(8)):
+        raise ValueError("the deck does not tie the eight code pins")
     return "\n".join(lines) + "\n"
 
 

@@ -78,9 +78,9 @@ def deck_body(code=64, chosen=(), comparator=False):
     lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vlow low 0 0", "Vhigh high 0 {vdd}",
              "Rup up low 1k", "Rupb up_b high 1k", "Rdn dn low 1k", "Rdnb dn_b high 1k",
              "Ren en low 1k", "Rforce force high 1k"]
-    for bit in range(7):
+    for bit in range(8):
         lines.append(f"Rc{bit} c{bit} {'high' if code >> bit & 1 else 'low'} 1k")
-    codes = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    codes = " ".join(f"c{bit}" for bit in range(7, -1, -1))
     initial = []
     for tap in TAPS:
         bits = select_bits(tap)

@@ -21,6 +21,8 @@ UP_DEVICE = "npup"
 DN_DEVICE = "nndn"
 RUN_FOLDER = Path("/tmp/pump")
 TRIM_CODES = ngspice.ROOT / "benches" / "trim_codes.json"
+CODE_BITS = 8
+CODE_TOP = 2 ** CODE_BITS - 1
 # The bias block is perturbed with the pump, since every device from the V-to-I resistor on sets I0.
 CELLS = ("pll_pump", "pll_bias")
 
@@ -191,9 +193,9 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
              "Rup up low 1k", "Rupb up_b high 1k", "Rdn dn low 1k", "Rdnb dn_b high 1k",
              "Ren en high 1k", "Rforce force low 1k", "Rtap tap mid 1k"]
     for index_code, code in enumerate(codes):
-        if not 1 <= code <= 127:
-            raise ValueError(f"code {code} is outside 1 to 127")
-        for bit in range(7):
+        if not 1 <= code <= CODE_TOP:
+            raise ValueError(f"code {code} is outside 1 to {CODE_TOP}")
+        for bit in range(CODE_BITS):
             body.append(f"Rc{index_code}_{bit} c{index_code}_{bit} {'high' if code >> bit & 1 else 'low'} 1k")
     saves, groups = [], {}
     for index_copy, offsets in enumerate(offsets_list):
@@ -205,7 +207,7 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
         for index_code in range(len(codes)):
             index = f"{index_copy}_{index_code}"
             body += bias_lines(index, index_copy)
-            bits = " ".join(f"c{index_code}_{bit}" for bit in range(6, -1, -1))
+            bits = " ".join(f"c{index_code}_{bit}" for bit in range(CODE_BITS - 1, -1, -1))
             body.append(f"Xp{index} vdd vss iu{index} ib{index} up up_b dn dn_b en force tap {bits} vctrl "
                         f"pump_m{index_copy}")
             if guesses:
@@ -321,9 +323,14 @@ def trim_codes(corner, path=TRIM_CODES):
     if codes is None:
         raise ngspice.SimulationError(f"{path.name} gives no trim codes for {corner.name}")
     if (not isinstance(codes, list) or len(codes) != 2 or not all(type(code) is int for code in codes)
-            or not 1 <= codes[0] <= codes[1] <= 127):
-        raise ngspice.SimulationError(f"{path.name}: {corner.name} is {codes!r}, not [low, high] within 1 to 127")
+            or not 1 <= codes[0] <= codes[1] <= CODE_TOP):
+        raise ngspice.SimulationError(f"{path.name}: {corner.name} is {codes!r}, not [low, high] within 1 to {CODE_TOP}")
     return tuple(sorted(set(codes)))
+
+
+def bench_codes(corner, path=TRIM_CODES):
+    """The trim codes of the corner and the top code, whose current leaves the pair least headroom."""
+    return tuple(sorted({*trim_codes(corner, path), CODE_TOP}))
 
 
 def sigma_error_pct(perturbation, monte_carlo):
@@ -359,10 +366,10 @@ def pfd_in_phase_body(period, wires=()):
     gate = "N{0}{1} 0 {1} 0 {3} {2} l=20n nfin={4} asej={5:.4g} adej={5:.4g} psej={6:.4g}u pdej={6:.4g}u"
     pump_load = "\n".join(gate.format(kind, net, model, "0" if model.startswith("n") else "vdd", fins,
                                        fins * 1.19e-15, fins * 0.142)
-                           for net, loads in (("up", (("nmos_slvt", 6), ("pmos_slvt", 4))),
-                                              ("dn", (("nmos_slvt", 6), ("pmos_slvt", 4))),
-                                              ("up_b", (("nmos_slvt", 4), ("pmos_slvt", 8))),
-                                              ("dn_b", (("nmos_slvt", 4), ("pmos_slvt", 8))))
+                           for net, loads in (("up", (("nmos_slvt", 12), ("pmos_slvt", 8))),
+                                              ("dn", (("nmos_slvt", 12), ("pmos_slvt", 8))),
+                                              ("up_b", (("nmos_slvt", 8), ("pmos_slvt", 16))),
+                                              ("dn_b", (("nmos_slvt", 8), ("pmos_slvt", 16))))
                            for kind, (model, fins) in zip(("n", "p"), loads))
     return "\n".join([
         "Vdd vdd 0 {vdd}",
@@ -416,7 +423,7 @@ def main(argv=None):
     corner = ngspice.current_corner(arguments.corner, **changes)
     folder = Path(os.environ.get("SIGNOFF_DIR") or RUN_FOLDER / taps.run_name(corner, changes))
 
-    codes = trim_codes(corner)
+    codes = bench_codes(corner)
     on = on_time(corner, folder)
     levels = window_levels(corner.vdd)
     found = cell_devices(netlist_text())

@@ -46,7 +46,7 @@ def inverter(name, source, out, fins=4):
 
 def code_lines(code):
     """Code pins tied to the rails, MSB first."""
-    return "\n".join(f"Rcode{bit} code{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k" for bit in range(6, -1, -1))
+    return "\n".join(f"Rcode{bit} code{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k" for bit in range(7, -1, -1))
 
 
 # ----------------------------------------------------------------------------
@@ -110,7 +110,7 @@ Cw_tap tap vss {{0.5f*wire_scale}}
 * blocks, with no tracking DAC since ib_vco drives only the diode below
 Xbias vdd vss ib_amp ib_vco iu_pump vbp pll_bias
 Xpfd vdd vss ref fb en up up_b dn dn_b win pll_pfd
-Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
+Xpump vdd vss iu_pump ib_amp up up_b dn dn_b en force tap code7 code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
 Xfilter vdd vss vctrl pll_filter
 
 * loads of the blocks left out

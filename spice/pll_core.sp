@@ -4,7 +4,7 @@
 * Included by the decks above the leaf cells, never listed as a cell.
 
 .subckt pll_core vdd vss ref_in fb vctrl ib_vco
-+ code6 code5 code4 code3 code2 code1 code0
++ code7 code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r
@@ -24,7 +24,7 @@ Xtaps vdd vss tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 tap
 * detector, pump and filter
 Xpfd vdd vss ref fb pfd_en up up_b dn dn_b win pll_pfd
 Xpump vdd vss iu_pump ib_amp up up_b dn dn_b pump_en force tap
-+ code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
++ code7 code6 code5 code4 code3 code2 code1 code0 vctrl pll_pump
 Xfilter vdd vss vctrl pll_filter
 
 * tracking comparator, vctrl against the selected tap

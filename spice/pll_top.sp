@@ -4,13 +4,13 @@
 * Included by the decks above the leaf cells, never listed as a cell.
 
 .subckt pll_top vdd vss ref_in clk_out
-+ band3 band2 band1 band0 code6 code5 code4 code3 code2 code1 code0
++ band3 band2 band1 band0 code7 code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 p3 p2 p1 p0
 + vco_en div_en pfd_en pump_en force win fb above
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 rep_out
 
-Xcore vdd vss ref_in fb vctrl ib_vco code6 code5 code4 code3 code2 code1 code0
+Xcore vdd vss ref_in fb vctrl ib_vco code7 code6 code5 code4 code3 code2 code1 code0
 + trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0
 + tap_sel4 tap_sel3 tap_sel2 tap_sel1 tap_sel0 pfd_en pump_en force win above
 + rep_sel4 rep_sel3 rep_sel2 rep_sel1 rep_sel0 tap_r pll_core

@@ -373,17 +373,17 @@ def test_bench_fails_before_any_run_without_trim_codes(tmp_path, monkeypatch, ca
     assert "trim codes" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("code", [12, 18, 81])
+@pytest.mark.parametrize("code", [12, 18, 81, 200])
 def test_limit_deck_sets_the_code(code):
     levels = np.arange(0.35, 0.681, 0.005)
     text = divider.pump_limit_deck(TT, levels, code, "limit012")
     bits = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("Rc")}
     assert sum((level == "high") << int(name[2:]) for name, level in bits.items()) == code
-    assert len(bits) == 7
+    assert len(bits) == 8
     assert "wrdata limit012.txt i(Vsense)" in text
 
 
-@pytest.mark.parametrize("code", [0, 128])
+@pytest.mark.parametrize("code", [0, 256])
 def test_limit_deck_refuses_a_code_out_of_range(code):
     with pytest.raises(ValueError):
         divider.pump_limit_deck(TT, LEVELS, code, "limit")

@@ -191,7 +191,7 @@ def test_pin_offsets_refuse_a_missing_edge_or_a_drift():
 # Decks at another code and tap
 # ----------------------------------------------------------------------------
 
-CODE_LINES = "\n".join(f"Rcode{bit} code{bit} {'vdd' if pfd.CODE >> bit & 1 else 'vss'} 1k" for bit in range(6, -1, -1))
+CODE_LINES = "\n".join(f"Rcode{bit} code{bit} {'vdd' if pfd.CODE >> bit & 1 else 'vss'} 1k" for bit in range(7, -1, -1))
 TAP_LINES = "Rtap_high vdd tap {20k*r_scale}\nRtap_low tap vss {20k*r_scale}"
 
 
@@ -199,14 +199,14 @@ def tied(text):
     return {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("Rcode")}
 
 
-@pytest.mark.parametrize("code", [18, 97])
+@pytest.mark.parametrize("code", [18, 97, 200])
 def test_with_code_ties_every_bit(code):
     found = tied(pfd.with_code(f"* deck\n{CODE_LINES}\n.end\n", code))
-    assert found == {f"Rcode{bit}": "vdd" if code >> bit & 1 else "vss" for bit in range(7)}
+    assert found == {f"Rcode{bit}": "vdd" if code >> bit & 1 else "vss" for bit in range(8)}
     assert found != tied(CODE_LINES)
 
 
-@pytest.mark.parametrize("code", [0, 128, 3.0, True])
+@pytest.mark.parametrize("code", [0, 256, 3.0, True])
 def test_with_code_refuses_a_code_out_of_range(code):
     with pytest.raises(ValueError):
         pfd.with_code(CODE_LINES, code)

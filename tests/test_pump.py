@@ -204,6 +204,7 @@ def test_trim_codes_read_for_the_corner(tmp_path):
 @pytest.mark.parametrize("text", ['{"ss_0p665V_125C": [18, 41]}', '{"tt_0p70V_25C": [41, 18]}',
                                   '{"tt_0p70V_25C": [0, 41]}', '{"tt_0p70V_25C": [18]}',
                                   '{"tt_0p70V_25C": [18, 41.5]}', '{"tt_0p70V_25C": "18, 41"}',
+                                  '{"tt_0p70V_25C": [18, 256]}',
                                   '{"tt_0p70V_25C": [18, 41'])
 def test_trim_codes_missing_or_garbled_raise(tmp_path, text):
     path = tmp_path / "codes.json"
@@ -215,6 +216,39 @@ def test_trim_codes_missing_or_garbled_raise(tmp_path, text):
 def test_trim_codes_file_missing_raises(tmp_path):
     with pytest.raises(pump.ngspice.SimulationError):
         pump.trim_codes(CORNER, tmp_path / "absent.json")
+
+
+def test_bench_codes_add_the_top_code_once(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text('{"tt_0p70V_25C": [18, 41]}')
+    assert pump.bench_codes(CORNER, path) == (18, 41, 255)
+    path.write_text('{"tt_0p70V_25C": [18, 255]}')
+    assert pump.bench_codes(CORNER, path) == (18, 255)
+
+
+class Deck(Exception):
+    pass
+
+
+def test_deck_ties_eight_code_pins_top_bit_first(monkeypatch):
+    def capture(text, folder, name):
+        raise Deck(text)
+
+    monkeypatch.setattr(pump.ngspice, "run", capture)
+    with pytest.raises(Deck) as deck:
+        pump.operating_points(CORNER, "folder", "codes", [{}], [200, 1], [0.35], 1e-10, guesses=False)
+    lines = str(deck.value).splitlines()
+    ties = {line.split()[1]: line.split()[2] for line in lines if line.startswith("Rc")}
+    assert ties == {f"c{index}_{bit}": "high" if code >> bit & 1 else "low"
+                    for index, code in enumerate((200, 1)) for bit in range(8)}
+    pump_line = next(line for line in lines if line.startswith("Xp0_0 "))
+    assert " tap c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 vctrl " in pump_line
+
+
+@pytest.mark.parametrize("code", [0, 256])
+def test_deck_refuses_a_code_off_the_pump(code):
+    with pytest.raises(ValueError):
+        pump.operating_points(CORNER, "folder", "codes", [{}], [code], [0.35], 1e-10, guesses=False)
 
 
 def test_a_missed_operating_point_is_run_once_more(monkeypatch):
