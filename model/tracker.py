@@ -4,7 +4,7 @@
 
 from model import plant
 
-CODE_RANGE = (1, 127)
+CODE_RANGE = (1, 255)
 
 # Re-trim: the count at the target over the window, and the rule's constants
 TARGET_COUNT   = 4096

@@ -15,7 +15,7 @@ module pll_code_rule #(
     parameter int DOUBLINGS      = 2,
     parameter int COUNT_BITS     = 19,
     parameter int CODE_MIN       = 1,
-    parameter int CODE_MAX       = 127
+    parameter int CODE_MAX       = 255
 ) (
     input  logic                                clk,
     input  logic                                reset_n,
@@ -27,7 +27,7 @@ module pll_code_rule #(
     output logic                                done,
     output logic                                error,
     output logic [3:0]                          cause,
-    output logic [6:0]                          code,
+    output logic [7:0]                          code,
     output logic                                longer,
     output logic [$clog2(DOUBLINGS + 1)-1:0]    longer_doublings,
 
@@ -128,7 +128,7 @@ module pll_code_rule #(
                 done   <= 1'b1;
                 error  <= outside;
                 cause  <= outside ? CAUSE_CODE : 4'd0;
-                code   <= rounded[6:0];
+                code   <= rounded[7:0];
                 longer <= 1'b0;
             end
         end

@@ -24,7 +24,7 @@ module pll_logic #(
     output logic [15:0] rdata,
 
     output logic [3:0]  band,
-    output logic [6:0]  code,
+    output logic [7:0]  code,
     output logic [TRK_BITS-1:0] trk,
     output logic [4:0]  tap_sel,
     output logic [4:0]  rep_sel,
@@ -63,13 +63,15 @@ module pll_logic #(
 
     // A slope below its floor is counted again at up to four times its
     // length. A slope that would miss the floor even then asks for a code
-    // above 460, far beyond the pump's range. The counter holds the longest
+    // above 460, beyond the pump's 255 codes. The counter holds the longest
     // count, the narrow pair's at s + 2, which reaches about 465,000.
-    // Any slope that fits the pump's 127 codes meets its floor at twice the
-    // length, and its calibration takes up to 0.82 ms at taps 8 to 23 and
-    // 1.6 ms at tap 24, counted from the lengths (0.81 ms at tap 16 in the
-    // logic bench). One that ends in cal_error after every length takes up
-    // to 3.7 ms.
+    // A slope of a code up to about 231 meets its floor at twice the length,
+    // and one of 232 to 255 at four times, so two doublings still cover the
+    // pump's range. Counted from the lengths, calibration takes up to
+    // 0.82 ms at taps 8 to 23 and 1.6 ms at tap 24 at twice the length
+    // (0.81 ms at tap 16 in the logic bench), and 1.9 ms and 3.7 ms at four
+    // times. One that ends in cal_error after every length takes up to
+    // 3.7 ms.
     localparam int DOUBLINGS  = 2;
     localparam int COUNT_BITS = 19;
 
@@ -130,7 +132,7 @@ module pll_logic #(
     logic [$clog2(DOUBLINGS + 1)-1:0] doublings;
     logic                             commit;
     logic [3:0]                       commit_band, band_stored;
-    logic [6:0]                       commit_code, code_cal;
+    logic [7:0]                       commit_code, code_cal;
     logic [4:0]                       commit_tap, tap_stored;
     logic                             run, busy;
     logic [COUNT_BITS-1:0]            count, count_a, count_b, count_c, count_d;

@@ -32,10 +32,10 @@ module pll_registers #(
     // stored codes, preset here or committed by the calibration
     input  logic                             commit,
     input  logic [3:0]                       commit_band,
-    input  logic [6:0]                       commit_code,
+    input  logic [7:0]                       commit_code,
     input  logic [4:0]                       commit_tap,
     output logic [3:0]                       band,
-    output logic [6:0]                       code,
+    output logic [7:0]                       code,
     output logic [4:0]                       tap,
     output logic                             preset_codes,
 
@@ -97,7 +97,7 @@ module pll_registers #(
             ratio         <= 4'd15;
             divider_ratio <= 4'd15;
             band          <= 4'd8;
-            code          <= 7'd32;
+            code          <= 8'd32;
             tap           <= 5'd16;
         end else begin
             start_cal <= we && addr == CTRL && wdata[2];
@@ -117,7 +117,7 @@ module pll_registers #(
                             divider_ratio <= wdata[3:0];
                     end
                     BAND:    band  <= wdata[3:0];
-                    ICP:     code  <= wdata[6:0];
+                    ICP:     code  <= wdata[7:0];
                     TAP:     tap   <= wdata[4:0];
                     default: ;
                 endcase
@@ -155,7 +155,7 @@ module pll_registers #(
             CTRL:        rdata = {10'd0, track_en, auto_recal, skip_cal, 1'b0, standby, enable};
             RATIO:       rdata = {12'd0, ratio};
             BAND:        rdata = {12'd0, band};
-            ICP:         rdata = {9'd0, code};
+            ICP:         rdata = {8'd0, code};
             TAP:         rdata = {11'd0, tap};
             STATUS:      rdata = {7'd0, track_limit, cause, cal_error, cal_done, lost, locked};
             COUNT_A:     rdata = count_a_low;

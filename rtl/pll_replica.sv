@@ -23,13 +23,13 @@ module pll_replica #(
     input  logic                  commit,
     input  logic                  preset,
     input  logic [4:0]            tap,
-    input  logic [6:0]            code_cal,
+    input  logic [7:0]            code_cal,
     output logic                  ready,
     output logic                  error,
 
     // tap r and pump
     output logic [4:0]            rep_sel,
-    output logic [6:0]            code,
+    output logic [7:0]            code,
     output logic                  limit,
 
     // read back
@@ -214,7 +214,7 @@ module pll_replica #(
 
     logic [WIDTH-1:0] product;
     logic             tracked;
-    logic [6:0]       tracked_code;
+    logic [7:0]       tracked_code;
 
     assign product = WIDTH'(code_cal) * WIDTH'(chord_cal);
 
@@ -232,7 +232,7 @@ module pll_replica #(
             chord_cal    <= '0;
             dividing     <= 1'b0;
             tracked      <= 1'b0;
-            tracked_code <= 7'd1;
+            tracked_code <= 8'd1;
             limit        <= 1'b0;
         end else if (commit || preset) begin
             valid     <= commit;
@@ -246,8 +246,8 @@ module pll_replica #(
             else if (divided && dividing) begin
                 dividing     <= 1'b0;
                 tracked      <= 1'b1;
-                tracked_code <= rounded > WIDTH'(127) ? 7'd127 : rounded == '0 ? 7'd1 : rounded[6:0];
-                limit        <= rounded > WIDTH'(127) || rounded == '0;
+                tracked_code <= rounded > WIDTH'(255) ? 8'd255 : rounded == '0 ? 8'd1 : rounded[7:0];
+                limit        <= rounded > WIDTH'(255) || rounded == '0;
             end
         end
     end
@@ -255,7 +255,7 @@ module pll_replica #(
     // The pump's pins are a flop, so no mux glitch reaches the pump.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
-            code <= 7'd32;
+            code <= 8'd32;
         else
             code <= tracked ? tracked_code : code_cal;
     end

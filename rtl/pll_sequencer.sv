@@ -71,7 +71,7 @@ module pll_sequencer #(
     input  logic [4:0]                       tap_stored,
     output logic                             commit,
     output logic [3:0]                       commit_band,
-    output logic [6:0]                       commit_code,
+    output logic [7:0]                       commit_code,
     output logic [4:0]                       commit_tap,
 
     // analog controls
@@ -239,7 +239,7 @@ module pll_sequencer #(
     logic [4:0] tap_found;
     logic       code_done, code_error, code_longer;
     logic [3:0] code_cause;
-    logic [6:0] code_found;
+    logic [7:0] code_found;
     logic [4:0] half;
     logic [DOUBLING_BITS-1:0] code_doublings;
 

@@ -50,7 +50,7 @@ module pll_logic_cosim #(
     logic        we = 1'b0;
     logic [15:0] rdata;
     logic [3:0]  band, ratio;
-    logic [6:0]  code;
+    logic [7:0]  code;
     logic [4:0]  tap_sel, rep_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap;
 

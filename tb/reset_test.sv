@@ -19,7 +19,7 @@ module reset_test;
 
     logic [15:0] rdata;
     logic [3:0]  band, ratio;
-    logic [6:0]  code;
+    logic [7:0]  code;
     logic [8:0]  trk;
     logic [4:0]  tap_sel, rep_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap, lock;
@@ -73,7 +73,7 @@ module reset_test;
             #0.5;
             found = unknown_bits(rdata, 16);
             if (address == 0)
-                found += unknown_bits(16'(band), 4) + unknown_bits(16'(code), 7)
+                found += unknown_bits(16'(band), 4) + unknown_bits(16'(code), 8)
                        + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(rep_sel), 5) + unknown_bits(16'(ratio), 4)
                        + unknown_bits(16'(trk), 9)
                        + unknown_bits(16'({vco_en, div_en, pfd_en, pump_en, force_tap, lock}), 6);

@@ -74,10 +74,12 @@ QUIET_V      = 1e-4
 
 # Replica: the chord's tolerance against the plant (a count at each end of both
 # counts), the code's wait after a ramp (the update in flight and one whole
-# update), and the longest wait for a stopped replica's cal_error
+# update), the longest wait for a stopped replica's cal_error, and the code
+# that a flattened ring asks of the replica beyond the pump's top code
 CHORD_TOLERANCE = 2 * logic.COUNT_TOLERANCE
 REPLICA_WAIT    = 2 * tracker.UPDATE_CYCLES + 200
 REPLICA_STOP    = 2 * tracker.UPDATE_CYCLES + 1000
+CLAMP_ASK       = 300
 
 # Updates of the open-loop ring while its bias low-pass settles after a DAC step
 TRK_UPDATE_NS = 64
@@ -147,6 +149,7 @@ class Plant:
         self.slowdown = Condition(1.0)
         self.frozen = False
         self.replica_frozen = False
+        self.flatten = None
         self.bias_settled = True
         self.bias_start_ns = 0.0
         middle = plant.tap_voltage(calibration.MIDDLE_TAP, table.vdd)
@@ -191,12 +194,25 @@ class Plant:
         vdd, temp = self.condition.at(now)
         return vdd, temp, self.slowdown.at(now)[0], float(self.dut.trk_filtered.value)
 
+    def pivot_hz(self, band, now):
+        """Frequency at the pivot of a flattened curve, and the share of KVCO left, else (None, 1)."""
+        if self.flatten is None:
+            return None, 1.0
+        share, pivot = self.flatten
+        vdd, temp, factor, trk = self.state(now)
+        return self.ring().frequency(band, pivot, vdd, temp, trk) * factor, share
+
     def frequency(self, band, vctrl, now):
         vdd, temp, factor, trk = self.state(now)
-        return self.ring().frequency(band, vctrl, vdd, temp, trk) * factor
+        found = self.ring().frequency(band, vctrl, vdd, temp, trk) * factor
+        centre, share = self.pivot_hz(band, now)
+        return found if centre is None else centre + share * (found - centre)
 
     def lock_voltage(self, band, target, now, start=None):
         vdd, temp, factor, trk = self.state(now)
+        centre, share = self.pivot_hz(band, now)
+        if centre is not None:
+            target = centre + (target - centre) / share
         return self.ring().lock_voltage(band, target / factor, vdd, temp, trk, start)
 
     def threshold(self, tap, now):
@@ -262,7 +278,8 @@ class Plant:
         self.dut.rep_half_ns.value = 0.5e9 / logic.replica_hz(ring_hz) if ring_hz > 0 else 0.0
 
     def parameters(self, code, kvco, ratio):
-        return LoopParameters(i0=logic.pump_current(code, self.settings), kvco=kvco, rz=self.filter["rz"],
+        share = 1.0 if self.flatten is None else self.flatten[0]
+        return LoopParameters(i0=logic.pump_current(code, self.settings), kvco=kvco * share, rz=self.filter["rz"],
                               cz=self.filter["cz"], cp=self.filter["cp"], ratio=ratio, f_ref=plant.REFERENCE_HZ,
                               delay_s=LOOP_DELAY_S)
 
@@ -280,6 +297,7 @@ class Plant:
         error = ratio / ring_hz - 1 / plant.REFERENCE_HZ if ring_hz > 0 else PERIOD_NS * 1e-9 / 2
         parameters = self.parameters(code, kvco, ratio)
         loop = PhaseLoop(parameters, error, vctrl - lock_v)
+        flatten = self.flatten
 
         self.closings += 1
         self.windows, self.locks = [], []
@@ -311,8 +329,8 @@ class Plant:
             self.drive_replica(band, int(dut.rep_sel.value), now, True)
 
             # the replica's code reaches the pump at once
-            if int(dut.code.value) != code:
-                code = int(dut.code.value)
+            if int(dut.code.value) != code or self.flatten != flatten:
+                code, flatten = int(dut.code.value), self.flatten
                 parameters = self.parameters(code, kvco, ratio)
                 loop = PhaseLoop(parameters, error, loop.vctrl_offset_v, loop.cz_offset_v)
             self.trace(now, lock_v + loop.vctrl_offset_v - self.threshold(tap, now))
@@ -1178,6 +1196,38 @@ class Bench:
         self.plant.condition.hold(*self.home())
         await cycles(TRACK_SETTLE_CYCLES)
 
+    async def replica_clamp_case(self):
+        """A ring flattened about its lock voltage, so that the replica asks for more than the top code."""
+        case = "replica beyond the top code"
+        if not await self.locked_at_home(case):
+            return
+        codes = await self.codes()
+        band = codes["band"]
+        top = tracker.CODE_RANGE[1]
+
+        # A stimulus and not a drift of the design: KVCO falls to the share that asks for CLAMP_ASK
+        pivot = self.plant.lock_voltage(band, logic.target_hz(self.plant.ratio()), get_sim_time("ns"))
+        self.plant.change(flatten=(codes["code"] / CLAMP_ASK, pivot))
+        await cycles(REPLICA_WAIT)
+        chord, cal, code, word, level = await self.replica_state()
+        asked = codes["code"] * cal / chord if chord > 0 else math.inf
+        self.check(case, "replica asks beyond the top code", f"above {top}", f"{asked:.1f} from {codes['code']} x "
+                   f"{cal} / {chord}", asked > top + 0.5)
+        self.check(case, "pump code clamped with track_limit", f"{top} 1", f"{code} {word >> 8 & 1}",
+                   code == top and word >> 8 & 1 == 1)
+        self.check(case, "lock held at the top code", 1, word & 1, word & 1 == 1)
+        self.check(case, "cal_error at the top code", 0, word >> 3 & 1, word >> 3 & 1 == 0)
+
+        # the ring's own curve again
+        self.plant.change(flatten=None)
+        await cycles(REPLICA_WAIT)
+        chord, cal, code, word, level = await self.replica_state()
+        want, clamped = tracker.replica_code(codes["code"], cal, chord)
+        self.check(case, "pump code back within range", f"{want} unclamped", f"{code} {word >> 8 & 1}",
+                   code == want and not clamped and word >> 8 & 1 == int(level in (0, (1 << plant.TRK_BITS) - 1)))
+        self.plant.condition.hold(*self.home())
+        await cycles(TRACK_SETTLE_CYCLES)
+
     async def replica_stopped_at_calibration(self):
         case = "replica stopped at calibration"
         before = await self.codes()
@@ -1219,6 +1269,7 @@ class Bench:
                    measured is not None and measured[0] >= logic.REPLICA_LEAST)
         for name, ends in self.diagonals().items():
             await self.replica_ramp_case(name, ends)
+        await self.replica_clamp_case()
         await self.replica_stopped_at_calibration()
         await self.replica_stopped_in_lock()
         self.plant.condition.hold(*self.home())

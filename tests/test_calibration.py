@@ -75,7 +75,7 @@ def test_code_rule_floors(inner, outer, half):
     assert error.value.cause == "count floor"
 
 
-@pytest.mark.parametrize("inner, outer, k", [(171, 68, 20000), (20000, 100, 5600)])
+@pytest.mark.parametrize("inner, outer, k", [(171, 68, 28000), (20000, 100, 5600)])
 def test_code_rule_range(inner, outer, k):
     with pytest.raises(CalibrationError) as error:
         code_rule(inner, outer, 4, k)

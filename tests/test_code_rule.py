@@ -35,7 +35,7 @@ module rule_test;
     logic [{count_bits}-1:0] count_low, count_high;
     logic               code_done, code_error, code_longer, tap_done, tap_error;
     logic [3:0]         code_cause, tap_cause;
-    logic [6:0]         code;
+    logic [7:0]         code;
     logic [4:0]         tap;
     int                 cases, kind, first, second, third, fourth, waited;
 
@@ -162,7 +162,7 @@ def rule_cases(tap, doublings=0):
         combined |= {edge - 1, edge, edge + 1}
         edge = scaled_floor(floor, step)
         bases |= {edge - 1, edge, edge + 1}
-    for code in range(0, 130):
+    for code in range(0, calibration.CODE_HIGH + 3):
         tie, exact = 2 * numerator / (2 * code + 1), numerator / max(code, 1)
         combined |= {round(tie) - 1, round(tie), round(tie) + 1, round(exact)}
     cases = set()
@@ -398,7 +398,9 @@ def test_a_curve_too_flat_for_the_doublings_ends_at_the_floor():
 @pytest.mark.parametrize("gain, counted, doublings, code", [
     (0.0032, 2522, 0, 60),
     (0.0016, 1260, 1, 120),            # 2 x 1260 clears the floor
-    (0.0008, 622, 2, "code range"),    # 4 x 622 clears it, at a code of 239
+    (0.0008, 622, 2, 239),             # 4 x 622 clears it
+    (0.00075, 588, 2, 255),            # the top code
+    (0.0007, 552, 2, "code range"),    # 4 x 552 clears it, at a code of 273
 ])
 def test_a_flat_curve_is_counted_again_at_the_length_that_meets_the_floor(gain, counted, doublings, code):
     count, calls = straight(gain)

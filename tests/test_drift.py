@@ -407,15 +407,15 @@ def test_run_cases_passes_a_slow_ramp_and_fails_a_fast_one():
 
 
 def test_run_cases_judge_each_replica_offset():
-    # the bent replica reads a code at each offset; a gain that needs the code beyond 127 clamps
+    # the bent replica reads a code at each offset; a gain that needs the code beyond 255 clamps
     model, replica = ring(), bent_replica(curvature=40e9)
     item = case(code=32)
     drift.run_cases(model, replica, [item], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
     codes = [loop_item["code"] for loop_item in item.figures["loops"]]
     assert len(codes) == 2 and codes[0] != codes[1]
-    high = case(code=127)
+    high = case(code=255)
     drift.run_cases(model, model, [high], TAU_S, TEMPLATE, 1.5e-6, VDD, 5.3e-3)
-    assert all(loop_item["clamped"] and loop_item["code"] == 127 for loop_item in high.figures["loops"])
+    assert all(loop_item["clamped"] and loop_item["code"] == 255 for loop_item in high.figures["loops"])
     assert any("clamped" in reason for reason in high.reasons)
 
 
@@ -445,7 +445,7 @@ def test_passing_range_takes_both_ends_in_either_order():
 def test_ratio_and_tap_cases_calibrate_on_the_ring():
     model = ring()
     item = drift.ratio_case(model, FAST, SLOW, 31)
-    assert item.target_hz == 31 * plant.REFERENCE_HZ and 2 <= item.tap <= 29 and 1 <= item.code <= 127
+    assert item.target_hz == 31 * plant.REFERENCE_HZ and 2 <= item.tap <= 29 and 1 <= item.code <= 255
     tapped = drift.tap_case(model, FAST, SLOW, 28, 31)
     assert tapped.tap == 28 and tapped.band == 4
     assert model.lock_voltage(4, tapped.target_hz, *FAST, plant.TRK_NOMINAL) == pytest.approx(

@@ -422,8 +422,8 @@ def test_replica_code_range_takes_the_tolerance_both_ways():
     assert codes == {40} and flags == {False}
     codes, flags = logic.replica_code_range(40, 1000, 500, 4)
     assert codes == {79, 80, 81} and flags == {False}
-    codes, flags = logic.replica_code_range(90, 1000, 710, 4)
-    assert 127 in codes and flags == {False, True}
+    codes, flags = logic.replica_code_range(181, 1000, 710, 4)
+    assert 255 in codes and flags == {False, True}
 
 
 def test_rule_outcomes_near_the_chord_floor():

@@ -649,13 +649,13 @@ def test_failing_cases_print_both_replica_offsets(capsys):
         {"offset_mv": -5.3, "code": 37, "clamped": False, "crossover_mhz": 7.5, "margin_deg": 55.0}])
     passing = tracked_drift.Case("tap 24", 4, 24, 100, 31, 7e9, (0.735, -40.0), (0.665, 125.0))
     passing.figures.update(worst_mv=-2.0, trk_end=280.0, kvco_ratio=0.7, loops=[
-        {"offset_mv": 5.3, "code": 127, "clamped": True, "crossover_mhz": 9.0, "margin_deg": 53.0},
-        {"offset_mv": -5.3, "code": 127, "clamped": True, "crossover_mhz": 9.1, "margin_deg": 53.0}])
+        {"offset_mv": 5.3, "code": 255, "clamped": True, "crossover_mhz": 9.0, "margin_deg": 53.0},
+        {"offset_mv": -5.3, "code": 255, "clamped": True, "crossover_mhz": 9.1, "margin_deg": 53.0}])
     bench.print_tracked([case, passing], [])
     lines = capsys.readouterr().out.splitlines()
     assert "+5.3 mV: code 30 -> 41, crossover 8.40 MHz" in lines[0]
     assert "-5.3 mV: code 30 -> 37, crossover 7.50 MHz" in lines[0]
-    assert "passes with a clamped code" in lines[1] and "127 clamped" in lines[1]
+    assert "passes with a clamped code" in lines[1] and "255 clamped" in lines[1]
     assert "1 of 2 cases pass, end-point crossover 9.00 to 9.10 MHz" in lines[2]
 
 

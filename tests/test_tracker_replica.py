@@ -21,10 +21,10 @@ module replica_test;
     logic clk = 1'b0, reset_n = 1'b0, rep_clk = 1'b0, rep_stop = 1'b0;
     logic start = 1'b0, calibrating = 1'b0, track = 1'b0, commit = 1'b0, preset = 1'b0;
     logic [4:0] tap = 5'd16;
-    logic [6:0] code_cal = 7'd40;
+    logic [7:0] code_cal = 8'd40;
     logic ready, error, limit;
     logic [4:0] rep_sel;
-    logic [6:0] code;
+    logic [7:0] code;
     logic [15:0] chord_last, chord_cal;
     real slope = 0.0;
     int cycle = 0, errors = 0, updates = 0, last_update = 0;
@@ -79,7 +79,7 @@ module replica_test;
             int waited;
             // calibration: tap, code_cal, slope at calibration and in lock (1e-6 GHz a tap), stop
             tap = 5'(cases[i][0]);
-            code_cal = 7'(cases[i][1]);
+            code_cal = 8'(cases[i][1]);
             slope = real'(cases[i][2]) * 1e-6;
             rep_stop = cases[i][4] == 1;
             errors = 0;
@@ -135,7 +135,7 @@ CASES = [
     (16, 40, 30000, 15000, 0),    # slope halved, code doubled
     (12, 40, 30000, 60000, 0),    # slope doubled, code halved
     (24, 23, 20000, 27000, 0),    # an odd ratio
-    (16, 100, 30000, 15000, 0),   # clamped at the top code
+    (16, 200, 30000, 15000, 0),   # clamped at the top code
     (16, 1, 4000, 12000, 0),      # clamped at the bottom code
     (2, 40, 30000, 30000, 0),     # tap r clamped at the string's end
     (16, 40, -30000, 0, 0),       # negative chord
@@ -143,6 +143,7 @@ CASES = [
     (16, 40, 30000, 0, 1),        # replica stopped at calibration
     (16, 40, 30000, 30000, 2),    # replica stopped in lock
     (16, 40, 30000, 200, 0),      # chord below the floor in lock
+    (16, 100, 30000, 15000, 0),   # doubled beyond 127
 ]
 
 CHORD_TOLERANCE = 4
@@ -214,7 +215,7 @@ def test_code_follows_the_model_rule(log):
         assert abs(chord_last - expected_chord(tap, lock_slope)) <= CHORD_TOLERANCE, (index, chord_last)
         assert (code, limit) == tuple(map(int, tracker.replica_code(code_cal, chord_cal, chord_last))), index
         checked += 1
-    assert checked == 7
+    assert checked == 8
 
 
 def test_code_known_answers(log):
@@ -222,8 +223,9 @@ def test_code_known_answers(log):
     assert locked[0][1:3] == (40, 0)
     assert locked[1][1:3] == (80, 0)
     assert locked[2][1:3] == (20, 0)
-    assert locked[4][1:3] == (127, 1)
+    assert locked[4][1:3] == (255, 1)
     assert locked[5][1:3] == (1, 1)
+    assert locked[12][1:3] == (200, 0)
 
 
 def test_preset_returns_the_calibrated_code(log):
@@ -261,7 +263,8 @@ def test_replica_code_known_answers():
     assert tracker.replica_code(40, 800, 1000) == (32, False)
     # 7.5 rounds up
     assert tracker.replica_code(3, 500, 200) == (8, False)
-    assert tracker.replica_code(100, 1000, 500) == (127, True)
+    assert tracker.replica_code(100, 1000, 500) == (200, False)
+    assert tracker.replica_code(200, 1000, 500) == (255, True)
     assert tracker.replica_code(1, 100, 300) == (1, True)
 
 
@@ -271,7 +274,7 @@ def test_replica_code_floor(chords):
         tracker.replica_code(40, *chords)
 
 
-@pytest.mark.parametrize("arguments", [(40.0, 1000, 1000), (40, True, 1000), (0, 1000, 1000), (128, 1000, 1000)])
+@pytest.mark.parametrize("arguments", [(40.0, 1000, 1000), (40, True, 1000), (0, 1000, 1000), (256, 1000, 1000)])
 def test_replica_code_rejects_bad_arguments(arguments):
     with pytest.raises(ValueError):
         tracker.replica_code(*arguments)

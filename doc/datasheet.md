@@ -37,7 +37,7 @@ RTL and its flow.
 
 The phase-frequency detector (pll_pfd) drives a pump (pll_pump) whose unit
 current I0 is a fraction of the supply across a resistor of the loop filter's
-type (pll_bias). The pump's 7-bit code scales I0, and a tap string (pll_taps)
+type (pll_bias). The pump's 8-bit code scales I0, and a tap string (pll_taps)
 of fixed supply fractions lets the logic force the control node during
 calibration. The ring (pll_vco) is a three-stage starved ring with 16 bands of
 switched capacitors, biased from the same supply-over-resistor current. The
@@ -82,7 +82,7 @@ data port. The following table gives them with their reset values.
 | 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
 | 1 | RATIO | [3:0] N − 16 (15), 8 to 15. Values 0 to 7 are read back but never reach the divider, and a calibration started with them does not run (cause 7) |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
-| 3 | ICP | [6:0] calibrated pump code, read back or preset (32); in lock the pump's pins carry it scaled by the replica's chord |
+| 3 | ICP | [7:0] calibrated pump code, read back or preset (32); in lock the pump's pins carry it scaled by the replica's chord |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
 | 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause, bit 8 track_limit (trk at an end of its range, or the replica's code clamped to 1 to 127) |
 | 6 | COUNT_A | bits 15:0 of the count at s − 2h of the last calibration |
