@@ -12,8 +12,8 @@
 * so no code splits the matched devices. The 1280 nm copies gain less from
 * their drain voltage than 80 nm ones, so the diode has 61 fins against 10 a
 * unit to keep the code step of the first cut (1.80 uA at tt, code 18). The
-* 61st fin takes back the rise of pg under the doubled output pair, which
-* gave the bits 0.4 to 2.7% more current at codes 12 to 71.
+* doubled output pair lifts pg, and with 60 fins the trim codes gained 1.1 to
+* 2.9% (pump bench decks at the three corners, schematic).
 Niu        iu_pump iu_pump vss    vss  nmos_lvt  l=1280n nfin=61  asej=7.259e-14 adej=7.259e-14 psej=8.662u pdej=8.662u  ; 0.24 mV sigma in strong inversion, 0.43% of I0 at ff
 Nbit0      db0    iu_pump vss    vss  nmos_lvt  l=1280n nfin=10  asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; weight 1
 Nsw0       pg     code0  db0    vss  nmos_lvt  l=20n nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; drop under 5 mV at full bit current
