@@ -366,10 +366,10 @@ def pfd_in_phase_body(period, wires=()):
     gate = "N{0}{1} 0 {1} 0 {3} {2} l=20n nfin={4} asej={5:.4g} adej={5:.4g} psej={6:.4g}u pdej={6:.4g}u"
     pump_load = "\n".join(gate.format(kind, net, model, "0" if model.startswith("n") else "vdd", fins,
                                        fins * 1.19e-15, fins * 0.142)
-                           for net, loads in (("up", (("nmos_slvt", 12), ("pmos_slvt", 8))),
-                                              ("dn", (("nmos_slvt", 12), ("pmos_slvt", 8))),
-                                              ("up_b", (("nmos_slvt", 8), ("pmos_slvt", 16))),
-                                              ("dn_b", (("nmos_slvt", 8), ("pmos_slvt", 16))))
+                           for net, loads in (("up", (("nmos_slvt", 6), ("pmos_slvt", 4))),
+                                              ("dn", (("nmos_slvt", 6), ("pmos_slvt", 4))),
+                                              ("up_b", (("nmos_slvt", 4), ("pmos_slvt", 8))),
+                                              ("dn_b", (("nmos_slvt", 4), ("pmos_slvt", 8))))
                            for kind, (model, fins) in zip(("n", "p"), loads))
     return "\n".join([
         "Vdd vdd 0 {vdd}",
@@ -454,9 +454,12 @@ def main(argv=None):
     for index_code, code in enumerate(codes):
         figures[f"i0_sigma_pct_code{code}"] = current_sigma[index_code].max()
         figures[f"i0_sigma_monte_carlo_pct_code{code}"] = current_spread[index_code].max()
+    # The unit current's row covers the trim codes. The top code is printed on its own above, because
+    # only the replica asks for it in lock, with vctrl on a stored tap and not at the window's ends.
+    trims = [index_code for index_code, code in enumerate(codes) if code in trim_codes(corner)]
     figures["i0_ua"] = currents[0, :, 1].min() * 1e6
-    figures["i0_sigma_pct"] = current_sigma.max()
-    figures["i0_sigma_monte_carlo_pct"] = current_spread.max()
+    figures["i0_sigma_pct"] = current_sigma[trims].max()
+    figures["i0_sigma_monte_carlo_pct"] = current_spread[trims].max()
     worst = np.unravel_index(np.argmax(perturbation), perturbation.shape)
     figures["sigma_perturbation_ps"] = perturbation[worst] * 1e12
     figures["sigma_monte_carlo_ps"] = monte_carlo.max() * 1e12

@@ -13,7 +13,7 @@ import numpy as np
 from benches import logic, ngspice, osc
 
 COMMAND = "python3 -m benches.tracking_table --write {path}"
-CODES   = (0, 64, 128, 192, 256, 320, 384, 448, 511)
+CODES   = (0, 64, 128, 192, 256, 384, 512, 640, 768, 896, 1023)
 WORKERS = 2
 
 

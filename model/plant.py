@@ -199,8 +199,8 @@ def buffer_voltage(start_v, final_v, seconds):
 # ----------------------------------------------------------------------------
 
 # Tracking DAC: ib_vco is TRK_BASE + trk units, so that the nominal code
-# gives the calibrated current, code 0 gives 50% of it and the top code 183%
-TRK_BITS    = 9
+# gives the calibrated current, code 0 gives 50% of it and the top code 316%
+TRK_BITS    = 10
 TRK_NOMINAL = 192
 TRK_BASE    = 192
 

@@ -7,7 +7,7 @@
 module pll_logic #(
     parameter int BIAS_WAIT_CYCLES = 8192,
     parameter int SETTLE_CYCLES    = 150,
-    parameter int TRK_BITS         = 9,
+    parameter int TRK_BITS         = 10,
     parameter int TRK_NOMINAL      = 192
 ) (
     input  logic        clk,

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module pll_registers #(
-    parameter int TRK_BITS   = 9,
+    parameter int TRK_BITS   = 10,
     parameter int COUNT_BITS = 19,
     parameter int DOUBLINGS  = 2,
     parameter int RATIO_LOW  = 8

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module pll_tracker #(
-    parameter int BITS          = 9,
+    parameter int BITS          = 10,
     parameter int NOMINAL       = 192,
     parameter int FRACTION_BITS = 8,
     parameter int DITHER_CYCLES = 16,
@@ -173,7 +173,7 @@ module pll_tracker #(
     // ------------------------------------------------------------------------
 
     // Errors beyond 2^11 counts are taken as 2^11, which still moves trk by
-    // 512 steps, the whole range, at the first gain.
+    // 512 steps, half the range, at the first gain.
     localparam int SIZE_BITS     = 11;
     localparam int PRODUCT_BITS  = SIZE_BITS + BITS;
     localparam int QUOTIENT_BITS = 10;

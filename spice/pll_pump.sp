@@ -10,11 +10,9 @@
 * ----------------------------------------------------------------------------
 * Binary copies of iu_pump set the one reference current of the output pair,
 * so no code splits the matched devices. The 1280 nm copies gain less from
-* their drain voltage than 80 nm ones, so the diode has 61 fins against 10 a
-* unit to keep the code step of the first cut (1.80 uA at tt, code 18). The
-* doubled output pair lifts pg, and with 60 fins the trim codes gained 1.1 to
-* 2.9% (pump bench decks at the three corners, schematic).
-Niu        iu_pump iu_pump vss    vss  nmos_lvt  l=1280n nfin=61  asej=7.259e-14 adej=7.259e-14 psej=8.662u pdej=8.662u  ; 0.24 mV sigma in strong inversion, 0.43% of I0 at ff
+* their drain voltage than 80 nm ones, so the diode has 60 fins against 10 a
+* unit to keep the code step of the first cut (1.80 uA at tt, code 18).
+Niu        iu_pump iu_pump vss    vss  nmos_lvt  l=1280n nfin=60 asej=7.14e-14 adej=7.14e-14 psej=8.52u pdej=8.52u  ; 0.24 mV sigma in strong inversion, 0.43% of I0 at ff
 Nbit0      db0    iu_pump vss    vss  nmos_lvt  l=1280n nfin=10  asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; weight 1
 Nsw0       pg     code0  db0    vss  nmos_lvt  l=20n nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; drop under 5 mV at full bit current
 Nbit1      db1    iu_pump vss    vss  nmos_lvt  l=1280n nfin=20  asej=2.38e-14 adej=2.38e-14 psej=2.84u pdej=2.84u  ; weight 2
@@ -36,56 +34,57 @@ Nsw7       pg     code7  db7    vss  nmos_lvt  l=20n nfin=160 asej=1.904e-13 ade
 * Output pair and its references
 * ----------------------------------------------------------------------------
 * Npref and Npup each set I0 in full, because the replica makes DN follow UP.
-* The five have twice the fins per length of a 288-fin 40 nm pair for headroom
-* at code 255 (430 uA at tt) and are four times as long, so fins x L/Lmin =
-* 18432. At code 255 they run at the current density that 1152 fins had at
-* code 127.
-Npref      pg     pg     vdd    vdd  pmos_lvt  l=160n nfin=2304 asej=2.742e-12 adej=2.742e-12 psej=327.2u pdej=327.2u  ; twin of the UP pair, same density at code 255 as 1152 fins at 127
-Npup       pu     pg     vdd    vdd  pmos_lvt  l=160n nfin=2304 asej=2.742e-12 adej=2.742e-12 psej=327.2u pdej=327.2u  ; matched, headroom at 0.15 V with code 255
-Npcopy     pc     pg     vdd    vdd  pmos_lvt  l=160n nfin=2304 asej=2.742e-12 adej=2.742e-12 psej=327.2u pdej=327.2u  ; matched, fins x L/Lmin = 18432
-Nnref      nc     ng     vss    vss  nmos_slvt l=160n nfin=2304 asej=2.742e-12 adej=2.742e-12 psej=327.2u pdej=327.2u  ; matched, fins x L/Lmin = 18432
-Nndn       nd     ng     vss    vss  nmos_slvt l=160n nfin=2304 asej=2.742e-12 adej=2.742e-12 psej=327.2u pdej=327.2u  ; matched, fins x L/Lmin = 18432, headroom at 0.15 V with code 255
+* The five keep the fins per length of a 288-fin 40 nm pair for headroom at
+* 200 uA and are four times as long, so fins x L/Lmin = 9216. Codes above 127
+* come only from the replica in lock, with vctrl on a stored tap (8 to 24),
+* so the pair is not widened for them. Twice the fins, with the switches
+* doubled, held code 255 across the window but cut the charge a cycle per ps
+* of phase at code 32 by 25% (PFD bench at tt, schematic).
+Npref      pg     pg     vdd    vdd  pmos_lvt  l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; twin of the UP pair, 0.64% of I0 at ff, code 18
+Npup       pu     pg     vdd    vdd  pmos_lvt  l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, 0.49% of I0 at ff, headroom at 0.15 V
+Npcopy     pc     pg     vdd    vdd  pmos_lvt  l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, fins x L/Lmin = 9216
+Nnref      nc     ng     vss    vss  nmos_slvt l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, fins x L/Lmin = 9216
+Nndn       nd     ng     vss    vss  nmos_slvt l=160n nfin=1152 asej=1.371e-12 adej=1.371e-12 psej=163.6u pdej=163.6u  ; matched, fins x L/Lmin = 9216, headroom at 0.15 V
 
 * ----------------------------------------------------------------------------
 * Steering gates
 * ----------------------------------------------------------------------------
 Nenb_p     enb    en     vdd    vdd  pmos_lvt  l=20n nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; static enable
 Nenb_n     enb    en     vss    vss  nmos_lvt  l=20n nfin=2   asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; static enable
-Nunand_p1  uoff   up     vdd    vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Nunand_p2  uoff   en     vdd    vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Nunand_n1  uoff   up     ux     vss  nmos_slvt l=20n nfin=12  asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; stacked pair, 1.5x for the stack
-Nunand_n2  ux     en     vss    vss  nmos_slvt l=20n nfin=12  asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; stacked pair, 1.5x for the stack
-Nunor_p1   uy     up_b   vdd    vdd  pmos_slvt l=20n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; stacked pair, 2x for the stack
-Nunor_p2   uon    enb    uy     vdd  pmos_slvt l=20n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; stacked pair, 2x for the stack
-Nunor_n1   uon    up_b   vss    vss  nmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Nunor_n2   uon    enb    vss    vss  nmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Ndnand_p1  doff   dn     vdd    vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Ndnand_p2  doff   en     vdd    vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Ndnand_n1  doff   dn     dx     vss  nmos_slvt l=20n nfin=12  asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; stacked pair, 1.5x for the stack
-Ndnand_n2  dx     en     vss    vss  nmos_slvt l=20n nfin=12  asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; stacked pair, 1.5x for the stack
-Ndnor_p1   dy     dn_b   vdd    vdd  pmos_slvt l=20n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; stacked pair, 2x for the stack
-Ndnor_p2   don    enb    dy     vdd  pmos_slvt l=20n nfin=16  asej=1.904e-14 adej=1.904e-14 psej=2.272u pdej=2.272u  ; stacked pair, 2x for the stack
-Ndnor_n1   don    dn_b   vss    vss  nmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
-Ndnor_n2   don    enb    vss    vss  nmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; drives 96 fins of switch gate
+Nunand_p1  uoff   up     vdd    vdd  pmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Nunand_p2  uoff   en     vdd    vdd  pmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Nunand_n1  uoff   up     ux     vss  nmos_slvt l=20n nfin=6   asej=7.14e-15 adej=7.14e-15 psej=0.852u pdej=0.852u  ; stacked pair, 1.5x for the stack
+Nunand_n2  ux     en     vss    vss  nmos_slvt l=20n nfin=6   asej=7.14e-15 adej=7.14e-15 psej=0.852u pdej=0.852u  ; stacked pair, 1.5x for the stack
+Nunor_p1   uy     up_b   vdd    vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; stacked pair, 2x for the stack
+Nunor_p2   uon    enb    uy     vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; stacked pair, 2x for the stack
+Nunor_n1   uon    up_b   vss    vss  nmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Nunor_n2   uon    enb    vss    vss  nmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Ndnand_p1  doff   dn     vdd    vdd  pmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Ndnand_p2  doff   en     vdd    vdd  pmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Ndnand_n1  doff   dn     dx     vss  nmos_slvt l=20n nfin=6   asej=7.14e-15 adej=7.14e-15 psej=0.852u pdej=0.852u  ; stacked pair, 1.5x for the stack
+Ndnand_n2  dx     en     vss    vss  nmos_slvt l=20n nfin=6   asej=7.14e-15 adej=7.14e-15 psej=0.852u pdej=0.852u  ; stacked pair, 1.5x for the stack
+Ndnor_p1   dy     dn_b   vdd    vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; stacked pair, 2x for the stack
+Ndnor_p2   don    enb    dy     vdd  pmos_slvt l=20n nfin=8   asej=9.52e-15 adej=9.52e-15 psej=1.136u pdej=1.136u  ; stacked pair, 2x for the stack
+Ndnor_n1   don    dn_b   vss    vss  nmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
+Ndnor_n2   don    enb    vss    vss  nmos_slvt l=20n nfin=4   asej=4.76e-15 adej=4.76e-15 psej=0.568u pdej=0.568u  ; drives 48 fins of switch gate
 
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* Transmission gates of 48 fins drop 51 mV at code 255 with vctrl at 0.15 V,
-* as 24 fins did at code 127 (tt, schematic).
-Nuv_n      pu     uon    vctrl  vss  nmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; UP to vctrl, carries code 255
-Nuv_p      pu     uoff   vctrl  vdd  pmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; UP to vctrl, carries code 255
-Nud_n      pu     uoff   dummy  vss  nmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; UP to dummy, same as to vctrl
-Nud_p      pu     uon    dummy  vdd  pmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; UP to dummy, same as to vctrl
-Ndv_n      nd     don    vctrl  vss  nmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; DN from vctrl, carries code 255
-Ndv_p      nd     doff   vctrl  vdd  pmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; DN from vctrl, carries code 255
-Ndd_n      nd     doff   dummy  vss  nmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; DN from dummy, same as from vctrl
-Ndd_p      nd     don    dummy  vdd  pmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; DN from dummy, same as from vctrl
+* Transmission gates keep the drop near 20 mV at 200 uA over the whole window.
+Nuv_n      pu     uon    vctrl  vss  nmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; UP to vctrl, 20 mV at 200 uA
+Nuv_p      pu     uoff   vctrl  vdd  pmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; UP to vctrl, 20 mV at 200 uA
+Nud_n      pu     uoff   dummy  vss  nmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; UP to dummy, same as to vctrl
+Nud_p      pu     uon    dummy  vdd  pmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; UP to dummy, same as to vctrl
+Ndv_n      nd     don    vctrl  vss  nmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; DN from vctrl, 20 mV at 200 uA
+Ndv_p      nd     doff   vctrl  vdd  pmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; DN from vctrl, 20 mV at 200 uA
+Ndd_n      nd     doff   dummy  vss  nmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; DN from dummy, same as from vctrl
+Ndd_p      nd     don    dummy  vdd  pmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; DN from dummy, same as from vctrl
 * Always-on copies give the replica branch the same drop as the outputs.
-Nrc_n      pc     vdd    dummy  vss  nmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; copy of the UP switch drop
-Nrc_p      pc     vss    dummy  vdd  pmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; copy of the UP switch drop
-Nrr_n      nc     vdd    dummy  vss  nmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; copy of the DN switch drop
-Nrr_p      nc     vss    dummy  vdd  pmos_slvt l=20n nfin=48  asej=5.712e-14 adej=5.712e-14 psej=6.816u pdej=6.816u  ; copy of the DN switch drop
+Nrc_n      pc     vdd    dummy  vss  nmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; copy of the UP switch drop
+Nrc_p      pc     vss    dummy  vdd  pmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; copy of the UP switch drop
+Nrr_n      nc     vdd    dummy  vss  nmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; copy of the DN switch drop
+Nrr_p      nc     vss    dummy  vdd  pmos_slvt l=20n nfin=24  asej=2.856e-14 adej=2.856e-14 psej=3.408u pdej=3.408u  ; copy of the DN switch drop
 
 * ----------------------------------------------------------------------------
 * Amplifier bias
@@ -173,7 +172,7 @@ Nsi_p      bs     force  bo     vdd  pmos_lvt  l=20n nfin=2   asej=2.38e-15 adej
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_db0     db0     vss {0.15f*wire_scale}
-Cw_pg      pg      vss {1.2f*wire_scale}  ; spans the output pair
+Cw_pg      pg      vss {0.6f*wire_scale}  ; spans the output pair
 Cw_db1     db1     vss {0.15f*wire_scale}
 Cw_db2     db2     vss {0.15f*wire_scale}
 Cw_db3     db3     vss {0.15f*wire_scale}
@@ -181,11 +180,11 @@ Cw_db4     db4     vss {0.15f*wire_scale}
 Cw_db5     db5     vss {0.15f*wire_scale}
 Cw_db6     db6     vss {0.15f*wire_scale}
 Cw_db7     db7     vss {0.15f*wire_scale}
-Cw_pu      pu      vss {1.2f*wire_scale}  ; spans the output pair
+Cw_pu      pu      vss {0.6f*wire_scale}  ; spans the output pair
 Cw_pc      pc      vss {0.15f*wire_scale}
 Cw_nc      nc      vss {0.15f*wire_scale}
-Cw_ng      ng      vss {1.2f*wire_scale}  ; spans the output pair
-Cw_nd      nd      vss {1.2f*wire_scale}  ; spans the output pair
+Cw_ng      ng      vss {0.6f*wire_scale}  ; spans the output pair
+Cw_nd      nd      vss {0.6f*wire_scale}  ; spans the output pair
 Cw_enb     enb     vss {0.15f*wire_scale}
 Cw_uoff    uoff    vss {0.15f*wire_scale}
 Cw_ux      ux      vss {0.15f*wire_scale}
@@ -195,8 +194,8 @@ Cw_doff    doff    vss {0.15f*wire_scale}
 Cw_dx      dx      vss {0.15f*wire_scale}
 Cw_dy      dy      vss {0.15f*wire_scale}
 Cw_don     don     vss {0.15f*wire_scale}
-Cw_vctrl   vctrl   vss {1.2f*wire_scale}  ; spans the output pair
-Cw_dummy   dummy   vss {1.2f*wire_scale}  ; spans the output pair
+Cw_vctrl   vctrl   vss {0.6f*wire_scale}  ; spans the output pair
+Cw_dummy   dummy   vss {0.6f*wire_scale}  ; spans the output pair
 Cw_bp      bp      vss {0.15f*wire_scale}
 Cw_rasn    rasn    vss {0.15f*wire_scale}
 Cw_rasp    rasp    vss {0.15f*wire_scale}

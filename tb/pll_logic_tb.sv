@@ -26,7 +26,7 @@ module pll_logic_tb;
     wire  [15:0] rdata;
     wire  [3:0]  band;
     wire  [7:0]  code;
-    wire  [8:0]  trk;
+    wire  [9:0]  trk;
     wire  [4:0]  tap_sel, rep_sel;
     wire  [3:0]  ratio;
     wire         vco_en, div_en, pfd_en, pump_en, force_on, lock;

@@ -20,7 +20,7 @@ module reset_test;
     logic [15:0] rdata;
     logic [3:0]  band, ratio;
     logic [7:0]  code;
-    logic [8:0]  trk;
+    logic [9:0]  trk;
     logic [4:0]  tap_sel, rep_sel;
     logic        vco_en, div_en, pfd_en, pump_en, force_tap, lock;
 
@@ -75,7 +75,7 @@ module reset_test;
             if (address == 0)
                 found += unknown_bits(16'(band), 4) + unknown_bits(16'(code), 8)
                        + unknown_bits(16'(tap_sel), 5) + unknown_bits(16'(rep_sel), 5) + unknown_bits(16'(ratio), 4)
-                       + unknown_bits(16'(trk), 9)
+                       + unknown_bits(16'(trk), 10)
                        + unknown_bits(16'({vco_en, div_en, pfd_en, pump_en, force_tap, lock}), 6);
             if (found != 0)
                 $display("%s: %0d unknown output bits at address %0d", when, found, address);

@@ -123,7 +123,7 @@ def test_kvco_and_lock_voltage():
     lambda data: data[SLOW].update(push=[float("nan")] * 7),
     lambda data: data[SLOW]["codes"].pop(64),
     lambda data: [data[SLOW]["codes"].pop(code) for code in (352, 511)],
-    lambda data: data[SLOW]["codes"].update({600: [1.2] * 7}),
+    lambda data: data[SLOW]["codes"].update({1100: [1.2] * 7}),
     lambda data: data[SLOW]["codes"].update({511: [1.2] * 6}),
     lambda data: data[SLOW].pop("codes"),
     lambda data: data[SLOW]["codes"].update({plant.TRK_NOMINAL: [1.0] * 7}),
@@ -206,7 +206,7 @@ def test_a_ramp_too_fast_loses_lock():
 
 def test_a_drift_beyond_the_dac_stops_at_its_end():
     pushes = dict(PUSHES)
-    pushes[SLOW] = 0.70
+    pushes[SLOW] = 0.50
     model = ring(pushes=pushes)
     start = model.frequency(4, plant.tap_voltage(16, FAST[0]), *FAST, plant.TRK_NOMINAL)
     item = drift.Case("tap 16", 4, 16, 32, 31, start, FAST, SLOW)

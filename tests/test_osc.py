@@ -202,8 +202,8 @@ def test_pushing_is_the_change_from_the_low_to_the_high_supply():
 def test_tracking_current_follows_the_drawn_fins():
     assert osc.tracking_current(192) == pytest.approx(1.0)
     assert osc.tracking_current(0) == pytest.approx(0.5)
-    assert osc.tracking_current(511) == pytest.approx(703 / 384)
-    for wrong in (-1, 512, 3.0, True, None):
+    assert osc.tracking_current(1023) == pytest.approx(1215 / 384)
+    for wrong in (-1, 1024, 3.0, True, None):
         with pytest.raises(BandError):
             osc.tracking_current(wrong)
 
@@ -252,7 +252,7 @@ def test_held_code_interpolates_and_extrapolates_within_the_codes():
     assert osc.held_code([64, 100], [8.0e9, 8.5e9], 9.0e9) == 136
     assert osc.held_code([0, 64], [6.0e9, 8.0e9], 7.0e9) == 32
     assert osc.held_code([0, 64], [6.0e9, 8.0e9], 1.0e9) == 0
-    assert osc.held_code([64, 511], [8.0e9, 10.0e9], 20.0e9) == 511
+    assert osc.held_code([64, 511], [8.0e9, 10.0e9], 20.0e9) == 1023
     with pytest.raises(BandError):
         osc.held_code([64, 255], [10.0e9, 8.0e9], 9.0e9)
     with pytest.raises(BandError):

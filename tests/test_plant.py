@@ -227,9 +227,9 @@ def test_bias_response_through_the_stored_points():
 def test_dac_law():
     assert bias_ratio(TRK_NOMINAL) == pytest.approx(1.0)
     assert bias_ratio(0) == pytest.approx(0.5)
-    assert bias_ratio(511) == pytest.approx(703 / 384)
+    assert bias_ratio(1023) == pytest.approx(1215 / 384)
     with pytest.raises(ValueError):
-        bias_ratio(512)
+        bias_ratio(1024)
 
 
 def test_drifted_ring_locks_lower_on_a_faster_ring():

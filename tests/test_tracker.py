@@ -60,7 +60,7 @@ def test_retrim_converges_within_half_a_step(counts_per_step, solution):
 
 def test_retrim_beyond_the_range_fails():
     with pytest.raises(tracker.RetrimError):
-        tracker.retrim(lambda level: tracker.TARGET_COUNT - 1600 + 2 * level, plant.TRK_NOMINAL)
+        tracker.retrim(lambda level: tracker.TARGET_COUNT - 2400 + 2 * level, plant.TRK_NOMINAL)
 
 
 def test_retrim_steps_the_right_way():
@@ -73,10 +73,10 @@ RETRIM_BENCH = """
 `timescale 1ns / 1ps
 module retrim_test;
     logic clk = 1'b0, reset_n = 1'b0, start = 1'b0, measured = 1'b0, preset = 1'b0;
-    logic [8:0] preset_code = 9'd192;
+    logic [9:0] preset_code = 10'd192;
     logic [15:0] count;
     logic converged, exhausted, moved, limit;
-    logic [8:0] level, trk;
+    logic [9:0] level, trk;
     int rings[RING_COUNT][3] = '{RING_TABLE};
     pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(1'b0), .dither(1'b0), .above(1'b0),
                          .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(start),
@@ -161,9 +161,9 @@ INTEGRATOR_BENCH = """
 `timescale 1ns / 1ps
 module integrator_test;
     logic clk = 1'b0, reset_n = 1'b0, track = 1'b0, above = 1'b0, preset = 1'b0, dither = 1'b0;
-    logic [8:0] preset_code = 9'd400;
+    logic [9:0] preset_code = 10'd400;
     logic converged, exhausted, moved, limit;
-    logic [8:0] level, trk;
+    logic [9:0] level, trk;
     pll_tracker tracker (.clk(clk), .reset_n(reset_n), .track(track), .dither(dither), .above(above),
                          .center(1'b0), .preset(preset), .preset_code(preset_code), .retrim_start(1'b0),
                          .measured(1'b0), .count(16'd4096), .converged(converged), .exhausted(exhausted),

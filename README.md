@@ -63,7 +63,7 @@ data port. The following table gives them with their reset values.
 | 0 | CTRL | bit 0 enable (1), bit 1 standby (0), bit 2 start_cal (write 1, reads 0), bit 3 skip_cal (0), bit 4 auto_recal (0), bit 5 track_en (1) |
 | 1 | RATIO | [3:0] N − 16 (15), 8 to 15; below 8 a calibration does not start (cause 7) |
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
-| 3 | ICP | [6:0] calibrated pump code, read back or preset (32) |
+| 3 | ICP | [7:0] calibrated pump code, read back or preset (32) |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
 | 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause (1 count floor, 2 code range, 3 tap range, 4 handshake time-out, 5 aborted, 6 replica, 7 RATIO below 8, 8 re-trim), bit 8 track_limit (trk at an end, or the replica's code clamped) |
 | 6 to 9 | COUNT_A to COUNT_D | bits 15:0 of the 19-bit counts at s − 2h, s + 2h, s − h and s + h of the last calibration |

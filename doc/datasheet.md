@@ -84,7 +84,7 @@ data port. The following table gives them with their reset values.
 | 2 | BAND | [3:0] band, read back or preset for skip_cal (8) |
 | 3 | ICP | [7:0] calibrated pump code, read back or preset (32); in lock the pump's pins carry it scaled by the replica's chord |
 | 4 | TAP | [4:0] stored tap, read back or preset (16) |
-| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause, bit 8 track_limit (trk at an end of its range, or the replica's code clamped to 1 to 127) |
+| 5 | STATUS | bit 0 locked, bit 1 lost, bit 2 cal_done, bit 3 cal_error, [7:4] cause, bit 8 track_limit (trk at an end of its range, or the replica's code clamped to 1 to 255) |
 | 6 | COUNT_A | bits 15:0 of the count at s − 2h of the last calibration |
 | 7 | COUNT_B | bits 15:0 of the count at s + 2h of the last calibration |
 | 8 | COUNT_C | bits 15:0 of the count at s − h of the last calibration |
@@ -101,7 +101,7 @@ the following table gives.
 | cause | Meaning |
 |---|---|
 | 1 | a count difference below its floor of 64 counts, or negative, or slope counts that would stay below their floors at four times their length |
-| 2 | a pump code outside 1 to 127 |
+| 2 | a pump code outside 1 to 255 |
 | 3 | a stored tap outside taps 8 to 24 in both bands that bracket the target |
 | 4 | a counter handshake that did not come back (a stopped ring or divider) |
 | 5 | calibration aborted by standby or a new start_cal |
@@ -169,7 +169,7 @@ the replica. At the end of calibration the replica's chord Δn_rep,cal is counte
 beside the ring's slope counts, at taps s − 4 and s + 4 for 8192 cycles each
 after 150 cycles of settling. In lock the chord Δn_rep is counted again, one
 update every 16,684 cycles (66.7 µs), and the pump code becomes
-code_cal × Δn_rep,cal / Δn_rep, rounded half up and clamped to 1 to 127. The
+code_cal × Δn_rep,cal / Δn_rep, rounded half up and clamped to 1 to 255. The
 code may jump, because a change of I0 at zero phase error moves no charge.
 The integrator moves the DAC by one step every 256 reference cycles at most,
 977 steps a millisecond. STATUS.track_limit rises with the DAC at either end of
