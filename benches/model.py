@@ -485,13 +485,14 @@ DRIFT_VOLTAGES     = tuple(float(value) for value in np.linspace(*DRIFT_SPAN_V, 
 PUSH_WINDOW_NS     = 1.0
 
 # The DAC's answer is run at code 64 (ib_vco x 2/3), just beyond what the ramps into the fast end
-# need, and at the top code (x 1.83), and the model takes it as a parabola in log ib_vco through
-# the nominal code. Against the stored tracking table (tap 16, every 64th code, schematic) the
-# parabola stays within 0.30% of f from code 64 to the top at every locked corner, where straight
-# lines through the three codes 64, 352 and 511 were 0.54% off, and it reads code 0 1.2% slow.
-# Below the nominal code the ring slows to 5.2 GHz at tap 4 (code 64 at 0.665 V and -40 C, tt),
-# where 1 ns holds five edges at most, so those runs take a 1.5 ns window.
-DRIFT_CODES        = (64, 2 ** ngspice.TRACK_BITS - 1)
+# need, and at code 768 (x 2.5), and the model takes it as a parabola in log ib_vco through the
+# nominal code. Against the stored tracking table (tap 16, schematic) the parabola stays within
+# 0.72% of f from code 64 to 768 and 1.5% up to the top at every locked corner. Through the top
+# code it was 0.85 to 1.22% off over the whole range. The ramps into the slow end held tap 16 at
+# code 435 or below (oscillator bench at ss). Below the nominal code the ring slows to 5.2 GHz at
+# tap 4 (code 64 at 0.665 V and -40 C, tt), where 1 ns holds five edges at most, so those runs
+# take a 1.5 ns window.
+DRIFT_CODES        = (64, 768)
 SLOW_WINDOW_NS     = 1.5
 
 

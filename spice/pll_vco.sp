@@ -13,7 +13,7 @@ Rf ib_vco vbn {500k*r_scale}  ; with Cf, corner near 64 kHz (88 kHz at ff)
 Cf vbn vss {5p*c_scale}
 
 * pmos gate replica
-Nrb vbp vbn vss vss nmos_slvt l=40n nfin=11 asej=1.309e-14 adej=1.309e-14 psej=1.562u pdej=1.562u  ; 1/50 of a stage's bias device
+Nrb vbp vbn vss vss nmos_slvt l=40n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; 1/50 of a stage's bias device
 Nrc vbp vctrl vss vss nmos_slvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; control share of the replica, rounded up to one fin
 Nrp vbp vbp vdd vdd pmos_lvt l=40n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; 1/50 of a stage's pmos source
 
@@ -21,8 +21,8 @@ Nrp vbp vbp vdd vdd pmos_lvt l=40n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.
 * Ring
 * ----------------------------------------------------------------------------
 * stage 1
-Nbias1 foot1 vbn vss vss nmos_slvt l=40n nfin=550 asej=6.545e-13 adej=6.545e-13 psej=78.1u pdej=78.1u  ; 2x Lmin for flicker, 275x the diode, saturated on a low foot
-Nctrl1 foot1 vctrl vss vss nmos_slvt l=40n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=4.97u pdej=4.97u  ; slvt stays on across the window, sets KVCO
+Nbias1 foot1 vbn vss vss nmos_slvt l=40n nfin=500 asej=5.95e-13 adej=5.95e-13 psej=71u pdej=71u  ; 2x Lmin for flicker, 250x the diode, saturated on a low foot
+Nctrl1 foot1 vctrl vss vss nmos_slvt l=40n nfin=45 asej=5.355e-14 adej=5.355e-14 psej=6.39u pdej=6.39u  ; slvt stays on across the window, sets KVCO
 Nhead1 head1 vbp vdd vdd pmos_lvt l=40n nfin=600 asej=7.14e-13 adej=7.14e-13 psej=85.2u pdej=85.2u  ; 2x Lmin, twice the nmos fins for equal current
 Nn1 ring1 ring3 gate1 vss nmos_lvt l=20n nfin=320 asej=3.808e-13 adej=3.808e-13 psej=45.44u pdej=45.44u  ; Lmin for speed, stronger than the starving pair
 Nen1 gate1 en foot1 vss nmos_lvt l=20n nfin=640 asej=7.616e-13 adej=7.616e-13 psej=90.88u pdej=90.88u  ; en in series, wide for a small drop
@@ -38,8 +38,8 @@ Cband13 ring1 sw13 {112f*c_scale}
 Nsw13 sw13 band3 vss vss nmos_lvt l=20n nfin=160 asej=1.904e-13 adej=1.904e-13 psej=22.72u pdej=22.72u  ; Ron well under the capacitor's reactance
 
 * stage 2
-Nbias2 foot2 vbn vss vss nmos_slvt l=40n nfin=550 asej=6.545e-13 adej=6.545e-13 psej=78.1u pdej=78.1u  ; 2x Lmin for flicker, 275x the diode, saturated on a low foot
-Nctrl2 foot2 vctrl vss vss nmos_slvt l=40n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=4.97u pdej=4.97u  ; slvt stays on across the window, sets KVCO
+Nbias2 foot2 vbn vss vss nmos_slvt l=40n nfin=500 asej=5.95e-13 adej=5.95e-13 psej=71u pdej=71u  ; 2x Lmin for flicker, 250x the diode, saturated on a low foot
+Nctrl2 foot2 vctrl vss vss nmos_slvt l=40n nfin=45 asej=5.355e-14 adej=5.355e-14 psej=6.39u pdej=6.39u  ; slvt stays on across the window, sets KVCO
 Nhead2 head2 vbp vdd vdd pmos_lvt l=40n nfin=600 asej=7.14e-13 adej=7.14e-13 psej=85.2u pdej=85.2u  ; 2x Lmin, twice the nmos fins for equal current
 Nn2 ring2 ring1 foot2 vss nmos_lvt l=20n nfin=320 asej=3.808e-13 adej=3.808e-13 psej=45.44u pdej=45.44u  ; Lmin for speed, stronger than the starving pair
 Np2 ring2 ring1 head2 vdd pmos_lvt l=20n nfin=640 asej=7.616e-13 adej=7.616e-13 psej=90.88u pdej=90.88u  ; Lmin for speed, stronger than the starving pair
@@ -53,8 +53,8 @@ Cband23 ring2 sw23 {112f*c_scale}
 Nsw23 sw23 band3 vss vss nmos_lvt l=20n nfin=160 asej=1.904e-13 adej=1.904e-13 psej=22.72u pdej=22.72u  ; Ron well under the capacitor's reactance
 
 * stage 3
-Nbias3 foot3 vbn vss vss nmos_slvt l=40n nfin=550 asej=6.545e-13 adej=6.545e-13 psej=78.1u pdej=78.1u  ; 2x Lmin for flicker, 275x the diode, saturated on a low foot
-Nctrl3 foot3 vctrl vss vss nmos_slvt l=40n nfin=35 asej=4.165e-14 adej=4.165e-14 psej=4.97u pdej=4.97u  ; slvt stays on across the window, sets KVCO
+Nbias3 foot3 vbn vss vss nmos_slvt l=40n nfin=500 asej=5.95e-13 adej=5.95e-13 psej=71u pdej=71u  ; 2x Lmin for flicker, 250x the diode, saturated on a low foot
+Nctrl3 foot3 vctrl vss vss nmos_slvt l=40n nfin=45 asej=5.355e-14 adej=5.355e-14 psej=6.39u pdej=6.39u  ; slvt stays on across the window, sets KVCO
 Nhead3 head3 vbp vdd vdd pmos_lvt l=40n nfin=600 asej=7.14e-13 adej=7.14e-13 psej=85.2u pdej=85.2u  ; 2x Lmin, twice the nmos fins for equal current
 Nn3 ring3 ring2 foot3 vss nmos_lvt l=20n nfin=320 asej=3.808e-13 adej=3.808e-13 psej=45.44u pdej=45.44u  ; Lmin for speed, stronger than the starving pair
 Np3 ring3 ring2 head3 vdd pmos_lvt l=20n nfin=640 asej=7.616e-13 adej=7.616e-13 psej=90.88u pdej=90.88u  ; Lmin for speed, stronger than the starving pair

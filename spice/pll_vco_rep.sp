@@ -10,7 +10,7 @@
 * 1/20 of a stage here against 1/50 in the ring, which gives the ring's own
 * 6, 1 and 12 fins. The control share rounds 0.7 fin up to one fin in both,
 * so the replica's rounding matches the ring's exactly.
-Nrb vbp vbn vss vss nmos_slvt l=40n nfin=11 asej=1.309e-14 adej=1.309e-14 psej=1.562u pdej=1.562u  ; 1/20 of a stage's bias device
+Nrb vbp vbn vss vss nmos_slvt l=40n nfin=10 asej=1.19e-14 adej=1.19e-14 psej=1.42u pdej=1.42u  ; 1/20 of a stage's bias device
 Nrc vbp vrep vss vss nmos_slvt l=40n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; control share of the replica, rounded up to one fin as in the ring
 Nrp vbp vbp vdd vdd pmos_lvt l=40n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.704u pdej=1.704u  ; 1/20 of a stage's pmos source
 
@@ -19,8 +19,8 @@ Nrp vbp vbp vdd vdd pmos_lvt l=40n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=1.
 * ----------------------------------------------------------------------------
 * No Rf and Cf of its own, because vbn is the ring's filtered node.
 * stage 1
-Nbias1 foot1 vbn vss vss nmos_slvt l=40n nfin=220 asej=2.618e-13 adej=2.618e-13 psej=31.24u pdej=31.24u  ; the ring's 550 fins over 2.5, same density on vbn
-Nctrl1 foot1 vrep vss vss nmos_slvt l=40n nfin=14 asej=1.666e-14 adej=1.666e-14 psej=1.988u pdej=1.988u  ; the ring's 35 fins over 2.5, sets the replica's KVCO
+Nbias1 foot1 vbn vss vss nmos_slvt l=40n nfin=200 asej=2.38e-13 adej=2.38e-13 psej=28.4u pdej=28.4u  ; the ring's 500 fins over 2.5, same density on vbn
+Nctrl1 foot1 vrep vss vss nmos_slvt l=40n nfin=18 asej=2.142e-14 adej=2.142e-14 psej=2.556u pdej=2.556u  ; the ring's 45 fins over 2.5, sets the replica's KVCO
 Nhead1 head1 vbp vdd vdd pmos_lvt l=40n nfin=240 asej=2.856e-13 adej=2.856e-13 psej=34.08u pdej=34.08u  ; the ring's 600 fins over 2.5
 Nn1 ring1 ring3 gate1 vss nmos_lvt l=20n nfin=128 asej=1.5232e-13 adej=1.5232e-13 psej=18.176u pdej=18.176u  ; the ring's 320 fins over 2.5
 Nen1 gate1 en foot1 vss nmos_lvt l=20n nfin=256 asej=3.0464e-13 adej=3.0464e-13 psej=36.352u pdej=36.352u  ; en in series as in the ring, the same drop
@@ -36,8 +36,8 @@ Cband13 ring1 sw13 {44.8f*c_scale}  ; the ring's 112 fF over 2.5
 Nsw13 sw13 band3 vss vss nmos_lvt l=20n nfin=64 asej=7.616e-14 adej=7.616e-14 psej=9.088u pdej=9.088u  ; the ring's switch over 2.5, same Ron times C
 
 * stage 2
-Nbias2 foot2 vbn vss vss nmos_slvt l=40n nfin=220 asej=2.618e-13 adej=2.618e-13 psej=31.24u pdej=31.24u  ; the ring's 550 fins over 2.5, same density on vbn
-Nctrl2 foot2 vrep vss vss nmos_slvt l=40n nfin=14 asej=1.666e-14 adej=1.666e-14 psej=1.988u pdej=1.988u  ; the ring's 35 fins over 2.5, sets the replica's KVCO
+Nbias2 foot2 vbn vss vss nmos_slvt l=40n nfin=200 asej=2.38e-13 adej=2.38e-13 psej=28.4u pdej=28.4u  ; the ring's 500 fins over 2.5, same density on vbn
+Nctrl2 foot2 vrep vss vss nmos_slvt l=40n nfin=18 asej=2.142e-14 adej=2.142e-14 psej=2.556u pdej=2.556u  ; the ring's 45 fins over 2.5, sets the replica's KVCO
 Nhead2 head2 vbp vdd vdd pmos_lvt l=40n nfin=240 asej=2.856e-13 adej=2.856e-13 psej=34.08u pdej=34.08u  ; the ring's 600 fins over 2.5
 Nn2 ring2 ring1 foot2 vss nmos_lvt l=20n nfin=128 asej=1.5232e-13 adej=1.5232e-13 psej=18.176u pdej=18.176u  ; the ring's 320 fins over 2.5
 Np2 ring2 ring1 head2 vdd pmos_lvt l=20n nfin=256 asej=3.0464e-13 adej=3.0464e-13 psej=36.352u pdej=36.352u  ; the ring's 640 fins over 2.5
@@ -51,8 +51,8 @@ Cband23 ring2 sw23 {44.8f*c_scale}  ; the ring's 112 fF over 2.5
 Nsw23 sw23 band3 vss vss nmos_lvt l=20n nfin=64 asej=7.616e-14 adej=7.616e-14 psej=9.088u pdej=9.088u  ; the ring's switch over 2.5, same Ron times C
 
 * stage 3
-Nbias3 foot3 vbn vss vss nmos_slvt l=40n nfin=220 asej=2.618e-13 adej=2.618e-13 psej=31.24u pdej=31.24u  ; the ring's 550 fins over 2.5, same density on vbn
-Nctrl3 foot3 vrep vss vss nmos_slvt l=40n nfin=14 asej=1.666e-14 adej=1.666e-14 psej=1.988u pdej=1.988u  ; the ring's 35 fins over 2.5, sets the replica's KVCO
+Nbias3 foot3 vbn vss vss nmos_slvt l=40n nfin=200 asej=2.38e-13 adej=2.38e-13 psej=28.4u pdej=28.4u  ; the ring's 500 fins over 2.5, same density on vbn
+Nctrl3 foot3 vrep vss vss nmos_slvt l=40n nfin=18 asej=2.142e-14 adej=2.142e-14 psej=2.556u pdej=2.556u  ; the ring's 45 fins over 2.5, sets the replica's KVCO
 Nhead3 head3 vbp vdd vdd pmos_lvt l=40n nfin=240 asej=2.856e-13 adej=2.856e-13 psej=34.08u pdej=34.08u  ; the ring's 600 fins over 2.5
 Nn3 ring3 ring2 foot3 vss nmos_lvt l=20n nfin=128 asej=1.5232e-13 adej=1.5232e-13 psej=18.176u pdej=18.176u  ; the ring's 320 fins over 2.5
 Np3 ring3 ring2 head3 vdd pmos_lvt l=20n nfin=256 asej=3.0464e-13 adej=3.0464e-13 psej=36.352u pdej=36.352u  ; the ring's 640 fins over 2.5

@@ -522,7 +522,7 @@ def test_tracking_responses_run_every_code_at_every_condition(monkeypatch):
     for (condition, code), row in found.items():
         assert row == pytest.approx(answer(condition, code))
     windows = {code: window for _, window, code, _ in seen}
-    assert windows == {64: bench.SLOW_WINDOW_NS, 511: bench.PUSH_WINDOW_NS}
+    assert windows == {64: bench.SLOW_WINDOW_NS, 768: bench.PUSH_WINDOW_NS}
 
     seen.clear()
     found = bench.tracking_responses(CORNER, "/nonexistent", 4, workers=2, replica=True)
