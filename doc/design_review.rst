@@ -490,10 +490,16 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        a fifth, so ramps toward 0.665 V and 125 °C end with trk at its top
        code.
      - serious
-     - Not built. The stored tap now stays at 24 or below, which lowers the
-       highest tap that the range must serve.
-     - The oscillator bench's range at the square's slowest point;
-       drift_hold at ss (pending, moiety_clock:spec:drift_hold).
+     - The ring's bias diode, its stages' bias devices and both gate
+       replicas' bias devices are slvt at half the former density, so the
+       DAC's sources keep about 0.2 V at its top code at 0.665 V and 125 °C,
+       and the DAC has ten bits, 0.5 to 3.16 times the nominal current in
+       the same eighth-fin steps. The stages have 45 control fins and 500
+       bias fins, so that taps 8 to 24 still reach every ratio at every
+       corner and crossing (design failures, section 64).
+     - The oscillator bench's range at the square's slowest point at tap 16
+       and at stored tap 24; drift_hold at ss (pending,
+       moiety_clock:spec:drift_hold).
    * - R45
      - A replica counted 1024 cycles a tap through a divider gives 167 to
        271 counts of chord at tt, ±3.3 to 5.4% an update.
@@ -529,9 +535,15 @@ covering part is not built, the entry in ``signoff/pending`` is named.
      - Calibrated codes reach 102 at the forced end taps and the replica then
        asks for up to 169, clamped at 127 without a flag.
      - serious
-     - A clamped code raises track_limit. The 8-bit code is not built.
-     - The logic bench's check of track_limit; drift_hold's forced-tap cases
-       (pending, moiety_clock:spec:drift_hold).
+     - The pump code has eight bits, bit 7 a binary copy like the others. The
+       output pair and switches keep their sizes, because doubling them cut
+       the pump's gain by a quarter (design failures, section 65), and codes
+       above 127 come only from the replica in lock, with vctrl on a stored
+       tap. A clamped code raises track_limit.
+     - The pump bench at code 255 at every corner (I0, static error and
+       sigma at three levels of vctrl); the logic bench's case whose replica
+       asks beyond 255; drift_hold's forced-tap cases (pending,
+       moiety_clock:spec:drift_hold).
    * - R48
      - A perturbation of the replica's tracking in CI costs 108 to 440
        CPU-minutes, and a replica with a divider copy adds half the loop deck.
@@ -554,7 +566,7 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        that misses a floor is taken again at two or four times its length,
        in the RTL and the model alike, before cause 1. At tap 4 at ss,
        0.665 V and −40 °C one doubling meets the floor, and the code of about
-       215 then waits for the 8-bit pump code (R47).
+       215 lies within the 8-bit pump code (R47).
      - The code-rule pytest over every tap of the stored tables and their
        drift squares; the logic bench's lengthened case; drift_hold's
        forced-tap cases.

@@ -9,10 +9,11 @@
 * ----------------------------------------------------------------------------
 * Ten bits of an eighth of a fin on top of the 24 fins of Nvco in pll_bias
 * span 0.5 to 3.16 times the nominal current, because at ss, 0.665 V and
-* 125 C the ring follows its current only as about I^0.4 and needs +24% at
-* the highest stored tap. The ring moves up to 0.68% for 1% of current near
-* the bottom, so the eighth-fin step stays under 0.35% of frequency at every
-* corner. At the nominal code (192) only whole 960 nm fins conduct, 48 with
+* 125 C the ring follows its current only as about I^0.25 at stored tap 24,
+* where the drift square needs +24% with a fifth to spare. The top code gives
+* +30% there (oscillator bench). The ring moves up to 0.68% for 1% of
+* current near the bottom, so the eighth-fin step stays under 0.35% of
+* frequency at every corner. At the nominal code (192) only whole 960 nm fins conduct, 48 with
 * Nvco, so calibration sees the ring's bias unchanged.
 * fractional bits
 Ntrk0   d0     vbp   vdd    vdd  pmos_lvt l=7.68u nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; eight unit lengths give an eighth of a fin
@@ -33,12 +34,13 @@ Ntrk9   d9     vbp   vdd    vdd  pmos_lvt l=960n  nfin=64  asej=7.616e-14 adej=7
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* The switches are slvt, because ib_vco sits 0.34 to 0.53 V up and leaves an
-* active switch as little as 0.2 V of gate drive (ss, 0.665 V, code 1023).
+* The switches are slvt, because ib_vco sits 0.25 to 0.45 V up and leaves an
+* active switch as little as 0.22 V of gate drive (ss, 0.665 V, code 1023).
 * The two bits that are on at the nominal code get the widest switches, so
 * that their drop moves the nominal current by under 0.04%. An idle bit's
-* drain rises to vdd, and its switch, with the gate 0.34 V or more below
-* ib_vco, leaks under 0.02% of ib_vco at 125 C, so idle bits need no dump.
+* drain rises to vdd, and its switch, with the gate 0.25 V or more below
+* ib_vco, leaks under 0.2% of ib_vco at 125 C with all ten idle (code 0), so
+* idle bits need no dump.
 Ntrks0  d0     trk0  ib_vco vss  nmos_slvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u  ; one fin, its drop is a small share of an LSB
 Ntrks1  d1     trk1  ib_vco vss  nmos_slvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u
 Ntrks2  d2     trk2  ib_vco vss  nmos_slvt l=20n   nfin=1   asej=1.19e-15 adej=1.19e-15 psej=0.142u pdej=0.142u

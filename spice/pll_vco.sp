@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-Ndio ib_vco ib_vco vss vss nmos_slvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; slvt at half the old density, leaves the DAC's sources 0.2 V at 3x current (ss, 0.665 V, 125 C)
+Ndio ib_vco ib_vco vss vss nmos_slvt l=40n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=0.284u pdej=0.284u  ; slvt at half the former density, 0.45 V at the DAC's top code (ss, 0.665 V, 125 C)
 * low-pass on the mirrored bias
 Rf ib_vco vbn {500k*r_scale}  ; with Cf, corner near 64 kHz (88 kHz at ff)
 Cf vbn vss {5p*c_scale}

@@ -43,10 +43,11 @@ TRACK_SETTLE_CYCLES  = 12000
 DEVIATION_V          = 1e-3
 TRK_TOLERANCE        = 2
 
-# A ring slowing 30% in 3 ms reaches the end of the DAC's range, and one 40% slower lies beyond it
+# A ring slowing to half in 3 ms reaches the end of the DAC's range, and one held at half lies beyond
+# it, since the top code speeds the ring up 1.35 to 1.69 times (stored tracking table)
 LIMIT_RAMP_NS      = 3e6
-LIMIT_FACTOR       = 0.7
-RETRIM_FAIL_FACTOR = 0.6
+LIMIT_FACTOR       = 0.5
+RETRIM_FAIL_FACTOR = 0.5
 
 # Re-trim: lock time-out, eight rounds of settling and counting, and the lock count
 RETRIM_CAP = 256 + 8 * (3300 + 4096 + 200) + LOCK_CAP

@@ -43,7 +43,7 @@ calibration. The ring (pll_vco) is a three-stage starved ring with 16 bands of
 switched capacitors, biased from the same supply-over-resistor current. The
 divider (pll_divider) is a chain of four 2/3 cells with a TSPC first cell and a
 retimed output. The PFD's sampler flags every cycle whose phase error lies
-inside the lock window (win). A nine-bit current DAC (pll_trkdac, trk[8:0]) on
+inside the lock window (win). A ten-bit current DAC (pll_trkdac, trk[9:0]) on
 the bias block's mirror gate adds to the ring's bias current ahead of its
 low-pass, and a clocked comparator (pll_comp) compares vctrl with the stored
 tap once a reference cycle for the logic's drift tracker. It sits in the
@@ -328,8 +328,8 @@ model's drift runs without the tracker lost lock or failed to wake in 36, 37
 and 29 of 40 cases, and they are no longer run.
 
 The tracker holds vctrl on the stored tap through drift with the tracking DAC
-(pll_trkdac, nine bits of an eighth of a fin on top of half the nominal
-current, nominal code 192). The following table gives the DAC against the drift
+(pll_trkdac, ten bits of an eighth of a fin on top of half the nominal
+current, nominal code 192, up to 3.16 times the nominal current). The following table gives the DAC against the drift
 over the supply and temperature square at tap 16 of the band that holds
 7.75 GHz, from the oscillator bench of the CI run on tree 6cbb64f (schematic).
 Spare is the range over the need, less one, and a fifth is asked for. The

@@ -1104,3 +1104,48 @@ sits within a minute of its bound. The aim of about 30 minutes and 200
 CPU-minutes is not reached. The two
 benches that run the loop's transistor decks, the flow's detailed router and
 the model bench's second pass under its planted fault are what is left.
+
+## 64. Tracking DAC short of range at ss
+
+Runs of the oscillator deck at ss, 0.665 V and 125 °C, band 1, tap 16
+(schematic) showed why the tracker ran out of range toward the square's slow
+corner. The DAC's top code (511) delivered 12.74 µA against 7.95 µA at the
+nominal code, 1.60 times and not 1.83, because the ring's bias diode rose to
+0.513 V and left the DAC's pmos sources too little drain voltage. With an
+ideal current source in place of the DAC, 1.83, 2.5 and 3 times the current
+moved tap 16 by +19.3, +26.9 and +30.7% and tap 24 by +17.2, +24.1 and
++27.5%, against a need plus a fifth of 23.2% and 25.9%. At three times the
+diode sat at 0.673 V, above the supply. Inverter devices of the slvt type
+made the ring 20% faster but raised the need to 23.0% and 25.1%, while the
+top code still gave only +15.7% and +14.2%, so they were not kept.
+
+Fix: the diode, the stages' bias devices and both gate replicas' bias devices
+are slvt at half the former density (diode of 2 fins), and the DAC has a tenth
+bit, 0.5 to 3.16 times the nominal current in the same eighth-fin steps. The
+diode then sits at 0.30 V at the nominal code and 0.45 V at the top code, which
+delivers 2.94 times. The bias devices, now saturated on a low foot, made the
+ring 8% faster at the former mirror ratio, so that band 15 placed 6.0 GHz at
+tap 3 at ff. At 550 fins a stage that was restored, but the span of taps 8 to
+24 fell to 5.7 to 9.7% of frequency at ss against band steps of up to 8.5%,
+and the trim-code runs found no stored tap for N = 29 at ss and for N = 30 at
+ss with passives low. With 45 control fins and 500 bias fins a stage (the
+replica's 18 and 200) calibration stores every ratio at taps 8 to 24 at every
+corner and crossing (`python3 -m benches.model --write-trim-codes`, codes 19 to
+24, 21 to 54 and 10 to 24 at tt, ss and ff with their crossings).
+
+## 65. Pump code 255 cost a quarter of the pump's gain
+
+The pump's code grew to eight bits. The output pair and its references were
+first doubled to 2304 fins, and the steering switches and their drivers to 48
+fins, so that code 255 kept its current across the window. The PFD bench at
+tt (schematic, code 32) then read a charge a cycle per ps of phase of
+33.3 µA for 44.1 µA before, which would have lowered every bandwidth by about
+a quarter. The PFD's output inverters at twice the size gave 33.4 µA. The
+doubled pair with the former switches gave 39.6 µA, the former pair with the
+doubled switches 39.4 µA, a pair of 1152 fins at 80 nm 43.5 µA with I0 sigma
+1.24% for 0.99% at tt's trim codes, and 1536 fins at 120 nm 41.3 µA. Fix:
+the pair and the switches keep their sizes, and only bit 7 is added. At code
+255 the pump gives 426 µA at mid-window at tt and 344 µA at ss, falling to
+0.69 and 0.60 of that at vdd − 0.15 V (pump bench, schematic). Codes above
+127 come only from the replica in lock, with vctrl on a stored tap between
+taps 8 and 24, so the window's ends are not reached at those codes.
