@@ -487,9 +487,9 @@ PUSH_WINDOW_NS     = 1.0
 # The DAC's answer is run at code 64 (ib_vco x 2/3), just beyond what the ramps into the fast end
 # need, and at code 768 (x 2.5), and the model takes it as a parabola in log ib_vco through the
 # nominal code. Against the stored tracking table (tap 16, schematic) the parabola stays within
-# 0.72% of f from code 64 to 768 and 1.5% up to the top at every locked corner. Through the top
-# code it was 0.85 to 1.22% off over the whole range. The ramps into the slow end held tap 16 at
-# code 435 or below (oscillator bench at ss). Below the nominal code the ring slows to 5.2 GHz at
+# 0.95% of f from code 64 to 768 and 1.6% up to the top at every locked corner. Through the top
+# code it was 0.95 to 1.43% off over the whole range. The square's slow end held tap 16 at code
+# 467 (oscillator bench at ss). Below the nominal code the ring slows to 5.2 GHz at
 # tap 4 (code 64 at 0.665 V and -40 C, tt), where 1 ns holds five edges at most, so those runs
 # take a 1.5 ns window.
 DRIFT_CODES        = (64, 768)

@@ -81,6 +81,7 @@ CHORD_TOLERANCE = 2 * logic.COUNT_TOLERANCE
 REPLICA_WAIT    = 2 * tracker.UPDATE_CYCLES + 200
 REPLICA_STOP    = 2 * tracker.UPDATE_CYCLES + 1000
 CLAMP_ASK       = 300
+RESTORE_STEP    = 2
 
 # Updates of the open-loop ring while its bias low-pass settles after a DAC step
 TRK_UPDATE_NS = 64
@@ -1219,7 +1220,13 @@ class Bench:
         self.check(case, "lock held at the top code", 1, word & 1, word & 1 == 1)
         self.check(case, "cal_error at the top code", 0, word >> 3 & 1, word >> 3 & 1 == 0)
 
-        # the ring's own curve again
+        # The ring's own curve again, in steps that the replica's updates follow. Restored at once, the
+        # clamped code gave up to 17 times the loop gain at ff (code 15) and lock was lost.
+        factor = codes["code"] / CLAMP_ASK
+        while factor * RESTORE_STEP < 1:
+            factor *= RESTORE_STEP
+            self.plant.change(flatten=(factor, pivot))
+            await cycles(tracker.UPDATE_CYCLES + 200)
         self.plant.change(flatten=None)
         await cycles(REPLICA_WAIT)
         chord, cal, code, word, level = await self.replica_state()

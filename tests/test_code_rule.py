@@ -360,17 +360,27 @@ def test_stored_tables_pass_the_floor_at_the_first_count():
             assert len(passes) == 1 and 8 * passes[0][1] - passes[0][2] >= calibration.COMBINED_FLOOR, (tap, band)
 
 
+# Listed miss: tap 2 of the fastest band at ss, 0.665 V and -40 C, where the curve is flattest,
+# combines to 228 counts after both doublings against 1300. Calibration never stores tap 2, so only
+# a tap forced there meets it, and it ends in the floor's cal_error.
+FLOOR_MISSES = {("ss_0p665V_125C at 0.665 V -40 C", 2, 0)}
+
+
 def test_every_tap_meets_the_floor_within_the_doublings():
-    """Every tap from 2 to 29 in every band, on the tables and across the drift squares, clears the floor.
+    """Every tap from 2 to 29 in every band, on the tables and across the drift squares, clears the floor,
+    but for the listed misses.
 
     Some end taps then ask for a code beyond the pump's range, which is the
     code rule's own error. The worst case needs every doubling allowed.
     """
-    most = 0
+    most, misses = 0, set()
     for key, (passes, outcome) in slope_runs().items():
-        assert not (isinstance(outcome, calibration.CalibrationError) and outcome.cause == "count floor"), key
+        if isinstance(outcome, calibration.CalibrationError) and outcome.cause == "count floor":
+            misses.add(key)
+            continue
         assert passes[-1][4] == (outcome["doublings"] if isinstance(outcome, dict) else passes[-1][4])
         most = max(most, passes[-1][4])
+    assert misses == FLOOR_MISSES
     assert most == calibration.DOUBLINGS
     stored = [outcome for (where, tap, _), (_, outcome) in slope_runs().items()
               if where in CORNERS and calibration.STORE_LOW <= tap <= calibration.STORE_HIGH]

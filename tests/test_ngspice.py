@@ -115,10 +115,10 @@ def test_announce_names_the_stage_and_its_cpu(capsys):
 # ----------------------------------------------------------------------------
 
 def test_tracking_ties_hold_the_nominal_code_msb_first():
-    assert ngspice.tracking_pins() == "trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0"
+    assert ngspice.tracking_pins() == "trk9 trk8 trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0"
     lines = ngspice.tracking_ties().splitlines()
-    assert lines[:3] == ["Rtrk8 trk8 vss 1k", "Rtrk7 trk7 vdd 1k", "Rtrk6 trk6 vdd 1k"]
-    assert sum(line.endswith("vdd 1k") for line in lines) == 2 and len(lines) == 9
+    assert lines[:4] == ["Rtrk9 trk9 vss 1k", "Rtrk8 trk8 vss 1k", "Rtrk7 trk7 vdd 1k", "Rtrk6 trk6 vdd 1k"]
+    assert sum(line.endswith("vdd 1k") for line in lines) == 2 and len(lines) == 10
     assert ngspice.tracking_ties(5, high="h", low="0", suffix="_a").splitlines()[-1] == "Rtrk0_a trk0_a h 1k"
 
 
@@ -128,19 +128,19 @@ def test_tracking_dac_line_matches_the_cell_ports():
     ports = next(row for row in text.splitlines() if row.startswith(".subckt pll_trkdac ")).split()[2:]
     assert line[0] == "Xtrack2" and line[-1] == "pll_trkdac" and len(line) == len(ports) + 2
     assert line[1:5] == ["vdd", "0", "vbp2", "ib2"] and ports[:4] == ["vdd", "vss", "vbp", "ib_vco"]
-    assert line[5] == "trk8_b" and line[-2] == "trk0_b" and ports[4] == "trk8" and ports[-1] == "trk0"
+    assert line[5] == "trk9_b" and line[-2] == "trk0_b" and ports[4] == "trk9" and ports[-1] == "trk0"
 
 
 def test_tracking_sources_and_alters_agree():
     lines = ngspice.tracking_ties(1, level=0.7).splitlines()
     assert "Vtrk0 trk0_level 0 0.7" in lines and "Rtrk0 trk0_level trk0 1k" in lines
-    assert "Vtrk8 trk8_level 0 0" in lines
-    alters = ngspice.tracking_alters(256, 0.7).splitlines()
-    assert alters[0] == "alter Vtrk8 dc = 0.7" and alters[1] == "alter Vtrk7 dc = 0" and alters[-1] == "alter Vtrk0 dc = 0"
+    assert "Vtrk9 trk9_level 0 0" in lines
+    alters = ngspice.tracking_alters(512, 0.7).splitlines()
+    assert alters[0] == "alter Vtrk9 dc = 0.7" and alters[1] == "alter Vtrk8 dc = 0" and alters[-1] == "alter Vtrk0 dc = 0"
 
 
 def test_tracking_code_out_of_range_fails():
-    for wrong in (-1, 512, 192.0, True, "192"):
+    for wrong in (-1, 1024, 192.0, True, "192"):
         with pytest.raises(ValueError):
             ngspice.tracking_ties(wrong)
         with pytest.raises(ValueError):

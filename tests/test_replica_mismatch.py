@@ -172,7 +172,7 @@ def test_control_devices_of_ring_and_replica():
     assert names == sorted(f"{cell}.{name}" for cell in mismatch.CELLS
                            for name in ("nrc", "nctrl1", "nctrl2", "nctrl3"))
     sigma = {".".join(key): pump.sigma_vt(length, fins) for key, length, fins in found}
-    assert sigma["pll_vco.nctrl1"] == pytest.approx(15e-3 / np.sqrt(70))
+    assert sigma["pll_vco.nctrl1"] == pytest.approx(15e-3 / np.sqrt(90))
     assert sigma["pll_vco_rep.nrc"] == pytest.approx(15e-3 / np.sqrt(2))
 
 
