@@ -465,10 +465,11 @@ TRACKING_TAPS      = (calibration.STORE_LOW, calibration.MIDDLE_TAP, calibration
 # the square) a PCHIP with tap 4 left out read the answer up to 0.12% of f off there, 3% of the
 # chord of taps 4 to 12, and moved the answer's part of KVCO by up to 31% of KVCO.
 # Three sigma of the replica's control offset against the ring's, the worst of stored taps 8, 16
-# and 24 by perturbation in `make replica-mismatch` at tt (27.3 mV, schematic, 26.5 to 28.1 mV by a
-# 16-seed Monte Carlo). The single-fin control devices of both pmos gate replicas give about 6 mV a
-# sigma each. The runs reach that far beyond the replica's chord at each end.
-REPLICA_OFFSET_V   = 27.3e-3
+# and 24 by perturbation in `make replica-mismatch` at tt (29.1 mV at tap 24, schematic, 26.1 to
+# 28.9 mV by a 16-seed Monte Carlo, run on tree 8fde92a). The single-fin control device of the
+# replica's pmos gate replica gives most of it. The runs reach that far beyond the replica's chord
+# at each end.
+REPLICA_OFFSET_V   = 29.1e-3
 DRIFT_REACH        = (calibration.STORE_LOW - tracker.REPLICA_HALF - 1,
                       calibration.STORE_HIGH + tracker.REPLICA_HALF + 1)
 DRIFT_SPAN_V       = (plant.tap_voltage(DRIFT_REACH[0], DRIFT_SUPPLIES[0]) - REPLICA_OFFSET_V,

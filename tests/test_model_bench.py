@@ -390,7 +390,7 @@ def test_drift_runs_cover_every_tap_read_at_every_supply():
     # tap 3 at 0.665 V to tap 29 at 0.735 V, widened by the offset, evenly
     assert voltages[0] == pytest.approx(plant.tap_voltage(3, 0.665) - bench.REPLICA_OFFSET_V)
     assert voltages[-1] == pytest.approx(plant.tap_voltage(29, 0.735) + bench.REPLICA_OFFSET_V)
-    assert np.diff(voltages) == pytest.approx(np.full(8, 0.05321), abs=1e-5)
+    assert np.diff(voltages) == pytest.approx(np.full(8, 0.05367), abs=1e-5)
     for vdd in bench.DRIFT_SUPPLIES:
         low = plant.tap_voltage(calibration.STORE_LOW - tracker.REPLICA_HALF, vdd) - bench.REPLICA_OFFSET_V
         high = plant.tap_voltage(calibration.STORE_HIGH + tracker.REPLICA_HALF, vdd) + bench.REPLICA_OFFSET_V

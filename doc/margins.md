@@ -222,7 +222,7 @@ run, and its bandwidth spans 8.76 to 11.21 MHz. The ring's supply pushing is
 
 The replica's tracking error from mismatch is run outside CI by
 `make replica-mismatch CORNER=tt_0p70V_25C SEEDS=16` (benches/replica_mismatch.py),
-which ran once on tree 5b11330 at tt. Its figures come from the schematic.
+which ran last on tree 8fde92a at tt, on the ring with slvt bias devices and 45 control fins. Its figures come from the schematic.
 Every control device of ring and replica (Nctrl1 to Nctrl3 and Nrc of both)
 is moved alone by its own sigma, and then all at once by seeds 1 to 16. Each
 copy runs in band 4 at the four corners of the drift square, with the ring
@@ -232,19 +232,20 @@ drivers shared the two oscillators pull each other and a 2 ns window swings by
 up to 1.7%. The tracking error is the move of the replica's chord ratio
 between opposite corners of the square. The equivalent offset is the move of
 f_rep / f_ring at tap s over the replica's slope. Both are given as the worst
-over the square. The 100 runs took 4,812 s of CPU.
+over the square. The 100 runs took 5,662 s of CPU.
 
 The following table gives the sigmas of both methods.
 
 | Tap s | Offset σ, perturbation | Offset σ, Monte Carlo | Tracking 3σ, perturbation | Tracking 3σ, Monte Carlo | Within 25% |
 |---|---|---|---|---|---|
-| 8  | 9.10 mV | 8.82 mV | 15.3% | 18.3% | yes |
-| 16 | 9.06 mV | 8.93 mV | 3.3%  | 5.0%  | no (33%) |
-| 24 | 9.47 mV | 9.36 mV | 0.72% | 0.75% | yes |
+| 8  | 9.02 mV | 8.69 mV | 13.6% | 15.8% | yes |
+| 16 | 9.13 mV | 9.04 mV | 3.4%  | 5.1%  | no (33%) |
+| 24 | 9.71 mV | 9.62 mV | 1.05% | 0.92% | yes |
 
-The equivalent offset at 3σ is 27 to 28 mV, about five times the 5.3 mV that
-the model bench takes on tap r. The single-fin Nrc of each pmos gate replica
-gives about 6 mV of it a sigma, and the Nctrl devices under 0.6 mV each. The
+The equivalent offset at 3σ is 27 to 29 mV, about five times the 5.3 mV of
+the plan, and the model bench takes the worst, 29.1 mV, on tap r. The
+single-fin Nrc of the replica's pmos gate replica gives most of it (1.9% of
+tracking a sigma), and every other control device 0.3% or less. The
 tracking error at 3σ is within 5% at tap 24 only. At tap 16 the two methods
 differ by 33%, more than the tolerance, and sixteen seeds leave the sample
 sigma about 18% uncertain. The tracking figure holds the replica's devices
