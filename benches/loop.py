@@ -50,6 +50,9 @@ OPEN_STOP = 9.5e-9
 # The run at vlock gives the frequency alone, which sets vcheck. Over 3 to 7 ns it lay 16 ppm above
 # that over 3 to 9.5 ns, which moves vcheck by about 30 uV (loop bench at tt, schematic).
 FREQUENCY_STOP = 7e-9
+# Frequency error of the corrected open-loop run beyond which vcheck is corrected again. At 0.2% the
+# check run's phase drifted 35 ps in eight cycles, out of the lock window at ff (tree 2a867fe).
+PULL_TOLERANCE = 2e-4
 SETTLING_STEP = "7p"      # 10 ps stops with a time step too small at ff, 20 ps at tt
 EDGE = 20e-12             # reference source edges
 # Pump transfer at the trimmed code, in trains of six cycles at five offsets. Against eight cycles at
@@ -595,9 +598,11 @@ def settled_frequency(ring):
     return float((settled.size - 1) / (settled[-1] - settled[0]))
 
 
-def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP):
+def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP, replica=False):
     """First feedback edge after 5 ns, ring frequency and divider delay, with the PFD held off."""
-    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop), folder, "open", columns)
+    columns = [*columns, "rep_out"] if replica else columns
+    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop, replica=replica), folder,
+                                  "open", columns)
     ring = edges(time_axis, signals["ring"], corner.vdd)
     feedback = edges(time_axis, signals["fb"], corner.vdd)
     feedback = feedback[feedback > 5e-9]
@@ -710,8 +715,14 @@ def main(argv=None):
             columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
             ring_frequency = open_frequency(corner, folder / "open", band, code, tap, vlock, columns)
             vcheck = vlock + (F_TARGET - ring_frequency) / kvco
+            # The check run holds the replica, which pulls the ring (+1927 ppm at ff on tree 2a867fe,
+            # schematic), so the corrected run holds it too and is corrected once more if it is off.
             first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
-                                                             columns)
+                                                             columns, replica=True)
+            if abs(ring_frequency / F_TARGET - 1) > PULL_TOLERANCE:
+                vcheck += (F_TARGET - ring_frequency) / kvco
+                first, ring_frequency, divider_delay = open_loop(corner, folder / "open_pulled", band, code, tap,
+                                                                 vcheck, columns, replica=True)
             replica_job = pool.submit(replica_power, corner, folder / "replica", band, vcheck, rep_tap)
 
             # settling run, ring and divider fitted, logic in co-simulation

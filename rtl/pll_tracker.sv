@@ -44,19 +44,21 @@ module pll_tracker #(
     // Sizing
     // ------------------------------------------------------------------------
 
-    // One DAC step is 1/384 of ib_vco at the nominal code, 0.11, 0.08 and
-    // 0.14% of the ring's frequency at tt, ss and ff, or 2.0, 2.0 and 1.8 mV
+    // One DAC step is 1/384 of ib_vco at the nominal code, 0.13, 0.09 and
+    // 0.15% of the ring's frequency at tt, ss and ff, or 1.9, 2.1 and 1.7 mV
     // of vctrl (tap 16, the logic bench's plant on the stored DAC table). The
     // integrator moves one step in 2^8 cycles (1.0 us, 0.3 to 0.4 bias time
     // constants), 977 steps a millisecond. Over 1 ms from 0.735 V and -40 C
     // to 0.665 V and 125 C the lock code of the ratio cases climbs up to 480
     // steps a millisecond at tt, and tap 28 up to 750 (model bench's runs at
-    // the DAC's codes, schematic). At 2^9 cycles tap 28 lagged 31 mV there,
-    // and at 2^10 the ratio cases lagged up to 67 mV. The decisions' delay
+    // the DAC's codes on the ring before its slvt bias devices, schematic).
+    // At 2^9 cycles tap 28 lagged 31 mV there, and at 2^10 the ratio cases
+    // lagged up to 67 mV. The decisions' delay
     // (two flops and the modulator's 16 cycles) sets a limit cycle of one
     // integer step, 0.2 mV of vctrl peak to peak at tt and 0.4 mV at ss in
     // the same model. In the logic bench's drift ramps (RTL on the model's
-    // plant) vctrl stays within 0.23 mV of the stored tap.
+    // plant, stored tables of the present ring) vctrl stays within 0.23 mV
+    // of the stored tap.
     localparam int WIDTH = BITS + FRACTION_BITS;
     localparam int ERROR_BITS = COUNT_BITS + 1;
 

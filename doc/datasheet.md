@@ -308,8 +308,8 @@ The following table gives the integrated jitter of each noise source in picoseco
 ## 7. Drift after calibration
 
 The loop is calibrated at one supply and temperature. At fixed vctrl a 5%
-supply step moves the ring by 6.4%, 6.5% and 5.5% at tt, ss and ff
-(oscillator bench, schematic), because every bias current follows the supply
+supply step moves the ring by 6.2%, 6.1% and 5.3% at tt, ss and ff
+(oscillator bench of the CI run on tree 2a867fe, schematic), because every bias current follows the supply
 and the ring is only lightly starved. The control window leaves 0.40 to 0.72%
 of frequency below lock tap 4 and 0.94 to 1.83% above lock tap 28, so the loop
 holds lock at the end lock taps only within the drift that the following table
@@ -323,26 +323,42 @@ whole window.
 | ff | ±0.45% | 43 °C |
 
 These are an analysis of the oscillator bench's pushing against the room
-beyond the end lock taps in the stored tuning tables. On earlier trees the
+beyond the end lock taps in the stored tuning tables of tree 6cbb64f, before
+the ring's bias devices changed, and were not redone. On earlier trees the
 model's drift runs without the tracker lost lock or failed to wake in 36, 37
 and 29 of 40 cases, and they are no longer run.
 
 The tracker holds vctrl on the stored tap through drift with the tracking DAC
 (pll_trkdac, ten bits of an eighth of a fin on top of half the nominal
-current, nominal code 192, up to 3.16 times the nominal current). The following table gives the DAC against the drift
-over the supply and temperature square at tap 16 of the band that holds
-7.75 GHz, from the oscillator bench of the CI run on tree 6cbb64f (schematic).
-Spare is the range over the need, less one, and a fifth is asked for. The
-exponent is the mean of the two halves of the square's main diagonal.
+current, nominal code 192, up to 3.16 times the nominal current). The
+following table gives the DAC against the drift over the supply and
+temperature square at tap 16 of the band that holds 7.75 GHz, from the
+oscillator bench of the CI run on tree 2a867fe (schematic). Spare is the range
+over the need, less one, and a fifth is asked for. The exponent is the mean of
+the two halves of the square's main diagonal.
 
 | Corner | Range up / down | Need up / down | Spare up / down | Largest step | Exponent along the diagonal |
 |---|---|---|---|---|---|
-| tt | 25.3 / 30.0% | 17.4 / 14.8% | 0.46 / 1.03 | 0.30% | 2.41 |
-| ss | 15.5 / 21.9% | 19.3 / 16.2% | −0.20 / 0.35 | 0.20% | 1.94 |
-| ff | 34.3 / 34.2% | 15.1 / 13.1% | 1.28 / 1.61 | 0.33% | 2.96 |
+| tt | 52.6 / 29.6% | 17.8 / 15.1% | 1.96 / 0.96 | 0.25% | 2.90 |
+| ss | 33.9 / 19.2% | 19.7 / 16.4% | 0.72 / 0.17 | 0.10% | 1.98 |
+| ff | 70.1 / 33.6% | 15.2 / 13.2% | 3.61 / 1.55 | 0.32% | 3.42 |
 
-The upward range falls short at ss, where at 0.665 V and 125 °C the ring is
-limited by its own switches and three times ib_vco gives only +22.5%.
+The range that counts is the one at the square's own ends, since the ring
+runs up from the slowest point and down from the fastest. The following table
+gives it from the same runs, with the top code run at the slowest point of
+the square at tap 16 and at stored tap 24, and code 0 at the fastest point.
+
+| Corner | Up at tap 16 (need) | Up at tap 24 (need) | Down at tap 16 (need) | Spare up at 16 / 24 / down |
+|---|---|---|---|---|
+| tt | 58.1% (17.8%) | 49.7% (18.4%) | 30.0% (15.1%) | 2.26 / 1.71 / 0.99 |
+| ss | 47.8% (19.7%) | 30.3% (19.8%) | 20.8% (16.4%) | 1.43 / 0.53 / 0.27 |
+| ff | 66.2% (15.2%) | 56.0% (16.2%) | 33.6% (13.2%) | 3.35 / 2.46 / 1.55 |
+
+The ring's bias diode, its stages' bias devices and both gate replicas' bias
+devices are slvt at half their former density, so the diode sits at 0.30 V at
+the nominal code and 0.45 V at the top code at ss, 0.665 V and 125 °C, and
+the top code delivers 2.94 times the nominal current there (design failures,
+section 64).
 
 The drift tolerance is judged by the model's drift cases with the tracker
 and the replica (row drift_hold). Each case calibrates at one corner of the
@@ -350,10 +366,10 @@ square, for N = 24 to 31 and with the stored tap forced to 8 and 24, the lowest
 and highest that calibration can store, ramps over 1 ms to the opposite corner
 with the tracker, sleeps and wakes, then drifts back while asleep and wakes
 again. The ring and the replica run in one deck on transistors at the DAC's
-nominal code and at codes 64 and 511 at every corner of the square, and the
+nominal code and at codes 64 and 768 at every corner of the square, and the
 band is run one tap apart around taps 8 and 24. The pump code at the end point
 is the replica's, once one update has passed after the ramp, and each case is
-run at +27.3 mV and −27.3 mV of the replica's control offset against the ring
+run at +29.1 mV and −29.1 mV of the replica's control offset against the ring
 (three sigma, from `make replica-mismatch` at tt) and judged at the worse. The
 following table gives the failing cases of the model bench in the CI run on
 tree 6cbb64f by cause.

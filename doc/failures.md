@@ -1149,3 +1149,25 @@ the pair and the switches keep their sizes, and only bit 7 is added. At code
 0.69 and 0.60 of that at vdd − 0.15 V (pump bench, schematic). Codes above
 127 come only from the replica in lock, with vctrl on a stored tap between
 taps 8 and 24, so the window's ends are not reached at those codes.
+
+## 66. Count floor missed at tap 2 after the ring change
+
+With the ring's new bias devices the code-rule pytest over every tap of the
+stored tables and their drift squares found one combination below its floor
+after both doublings: tap 2 of band 0 at ss, 0.665 V and −40 °C, 228 counts
+against 1300, where that band's curve is flattest. It would need a third
+doubling and a 20-bit counter. Calibration never stores tap 2, so only a tap
+forced there meets it, and it then ends in cal_error with the floor's cause,
+as the code rule states. Not mended. The pytest lists it as a miss.
+
+## 67. Check run pulled off lock by the replica at ff
+
+The CI run on tree 2a867fe failed the loop bench at ff: in the transistor
+check run, which alone holds the replica, the feedback ran 0.2% fast and the
+phase error grew to 35 ps in the eight cycles read for the spur, outside the
+lock window. The open-loop run that sets the check run's vctrl held no
+replica and read the ring 29 ppm off the target, but the same run with the
+replica read +1927 ppm (schematic, ff), since ring and replica pull each
+other through their shared drivers. Fix: the corrected open-loop run holds
+the replica as the check run does, and vctrl is corrected once more from it
+when it is more than 200 ppm off.
