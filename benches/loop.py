@@ -245,7 +245,7 @@ def transistor_deck(corner, band, code, tap, vctrl_start, stop, ref_delay=None, 
 
     With replica the deck is pll_top, the replica and its prescaler running with tap r under the
     stored tap. Without it the deck holds pll_top's other blocks and their wires, which keeps the
-    replica out of every run but the check run.
+    replica out of every run but the open-loop runs and the check run.
     """
     rep_tap = replica_tap(tap)
     if replica:
@@ -613,9 +613,11 @@ def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP, r
     return float(feedback[0]), frequency, delay
 
 
-def open_frequency(corner, folder, band, code, tap, vctrl, columns, stop=FREQUENCY_STOP):
+def open_frequency(corner, folder, band, code, tap, vctrl, columns, stop=FREQUENCY_STOP, replica=False):
     """Ring frequency on the whole deck with the PFD held off, from a run too short for a feedback edge."""
-    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop), folder, "open", columns)
+    columns = [*columns, "rep_out"] if replica else columns
+    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop, replica=replica), folder,
+                                  "open", columns)
     return settled_frequency(edges(time_axis, signals["ring"], corner.vdd))
 
 
@@ -713,10 +715,11 @@ def main(argv=None):
             # transistors, open loop, then again at the vctrl that corrects the ring's own load
             ngspice.announce("open loop on transistors, twice", 140)
             columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
-            ring_frequency = open_frequency(corner, folder / "open", band, code, tap, vlock, columns)
-            vcheck = vlock + (F_TARGET - ring_frequency) / kvco
             # The check run holds the replica, which pulls the ring (+1927 ppm at ff on tree 2a867fe,
-            # schematic), so the corrected run holds it too and is corrected once more if it is off.
+            # schematic), so both open-loop runs hold it too, and vcheck is corrected once more if the
+            # second is still off.
+            ring_frequency = open_frequency(corner, folder / "open", band, code, tap, vlock, columns, replica=True)
+            vcheck = vlock + (F_TARGET - ring_frequency) / kvco
             first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
                                                              columns, replica=True)
             if abs(ring_frequency / F_TARGET - 1) > PULL_TOLERANCE:
@@ -779,7 +782,7 @@ def main(argv=None):
 
             # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
             # The source leads the first feedback edge by the settled error and the reference path's delay,
-            # so the run starts where the settling run ended. Of the transistor runs only this one holds the replica.
+            # so the run starts where the settling run ended. It holds the replica, as the open-loop runs do.
             ngspice.announce("check run on transistors", 420)
             lead = first - static - path_delay
             lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF

@@ -232,9 +232,16 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
         control = [f"save {' '.join(saves)}", f"dc Vct {levels[0]:.6g} {levels[-1]:.6g} {step:.6g}",
                    f"wrdata sweep.txt {' '.join(saves)}"]
     # A 1 Tohm shunt on every node gives the nodes that only leakage defines a path at -40 C, where the
-    # operating point is otherwise missed; it moves under 1 pA a node.
+    # operating point is otherwise missed; it moves under 1 pA a node. In the sweeps the default reltol
+    # of 1e-3 lets I0 settle anywhere within about 0.5 uA at code 255, which moved t_err at mid-window
+    # by up to 0.09 ps against a slope of 0.067 ps a sigma of the load diode's offset (ff). At reltol=1e-4
+    # t_err at mid-window is a straight line of that offset from -3 to +3 sigma, the same to 0.1 fs as at
+    # 1e-5; vntol=1e-5 lets the nodes that only the shunts and gate leakage hold converge, where two of
+    # 470 copies at ff found no operating point. The operating point that gives the sweeps their
+    # starting guesses needs no such accuracy.
+    options = "rshunt=1e12" if guesses is False else "rshunt=1e12 reltol=1e-4 vntol=1e-5"
     text = ngspice.deck(f"pump mismatch {name}", corner, "\n".join(copies + body),
-                        cells=[], control="\n".join(control), options="rshunt=1e12")
+                        cells=[], control="\n".join(control), options=options)
     log = ngspice.run(text, folder, name)
     if guesses is False:
         return node_voltages(log, len(codes))

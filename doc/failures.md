@@ -1168,6 +1168,23 @@ phase error grew to 35 ps in the eight cycles read for the spur, outside the
 lock window. The open-loop run that sets the check run's vctrl held no
 replica and read the ring 29 ppm off the target, but the same run with the
 replica read +1927 ppm (schematic, ff), since ring and replica pull each
-other through their shared drivers. Fix: the corrected open-loop run holds
-the replica as the check run does, and vctrl is corrected once more from it
-when it is more than 200 ppm off.
+other through their shared drivers. Fix: both open-loop runs that set the
+check run's vctrl hold the replica as the check run does, and vctrl is
+corrected once more from the second when it is still more than 200 ppm off.
+
+## 68. Pump sigma at code 255 read through the solver's tolerance
+
+The same CI run read pump_sigma_check at 22.3% at ff, at code 255 and
+mid-window (perturbation 0.270 ps against 0.220 ps by the 400-seed Monte
+Carlo). A sweep of the replica amplifier's load diode from −3 to +3 sigma
+(pump deck at ff, schematic) gave a t_err at mid-window that was not a line
+of the offset: it jumped by up to 0.09 ps between neighbouring steps against
+a slope of 0.067 ps a sigma. The pump decks ran at ngspice's default reltol
+of 1e-3, which lets I0 settle anywhere within about 0.5 µA at 535 µA; that
+is of the order of the whole mid-window sigma at code 255, which is eight
+times smaller than at the window's ends. At reltol 1e-4 the sweep is a
+straight line, the same to 0.1 fs as at 1e-5. Fix: the pump decks' sweeps
+run at reltol 1e-4 with vntol 1e-5, which two of 470 copies at ff needed to
+find their operating point. The pump bench on that tree then read 1.9% at
+ff at code 255 and mid-window (0.217 ps against 0.213 ps), and at most 3.0%,
+3.1% and 4.5% over every code and level at tt, ss and ff (schematic).
