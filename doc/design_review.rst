@@ -522,8 +522,9 @@ covering part is not built, the entry in ``signoff/pending`` is named.
        band where the nearer one would store outside them, with cause 3 where
        neither can. The drift cases force taps 8 and 24. The control devices
        keep their sizes, and the perturbation run shows that the single-fin
-       control devices of both pmos gate replicas give 27.3 mV of 3σ offset
-       (about 6 mV a sigma each), five times the plan's estimate. Gate
+       control devices of both pmos gate replicas give 29.1 mV of 3σ offset
+       on the ring with slvt bias devices (``make replica-mismatch`` at tt;
+       27.3 mV on the former ring), five times the plan's estimate. Gate
        replicas fifty times larger gave about 4.9 mV for 4.3 mW more, and
        the stages' own control devices give 2.8 mV, against the 2.4 mV that
        tap 8 needs, so neither sizing is built and the row is missed at tap 8
@@ -550,7 +551,7 @@ covering part is not built, the entry in ``signoff/pending`` is named.
      - serious
      - In CI the tracking row comes from the model bench's ring runs, with the
        replica in the same deck, and a ±3σ offset on tap r taken from the
-       perturbation of ``make replica-mismatch`` (27.3 mV at tt), which
+       perturbation of ``make replica-mismatch`` (29.1 mV at tt), which
        checks it against a fixed-seed Monte Carlo. The
        replica runs with its prescaler only in the loop bench's ten-cycle
        transistor run. The model bench's ring runs take a 3 ps step, its
