@@ -47,9 +47,6 @@ COMPARATOR_LEAST = 1e-3   # cycles nearer the tap than this are not judged, the 
 # period beyond it. At tt the ring's frequency over 3 to 8 ns matched that over 3 to 12 ns
 # within 2 ppm (schematic).
 OPEN_STOP = 9.5e-9
-# The run at vlock gives the frequency alone, which sets vcheck. Over 3 to 7 ns it lay 16 ppm above
-# that over 3 to 9.5 ns, which moves vcheck by about 30 uV (loop bench at tt, schematic).
-FREQUENCY_STOP = 7e-9
 # Frequency error of the corrected open-loop run beyond which vcheck is corrected again. At 0.2% the
 # check run's phase drifted 35 ps in eight cycles, out of the lock window at ff (tree 2a867fe).
 PULL_TOLERANCE = 2e-4
@@ -613,12 +610,17 @@ def open_loop(corner, folder, band, code, tap, vctrl, columns, stop=OPEN_STOP, r
     return float(feedback[0]), frequency, delay
 
 
-def open_frequency(corner, folder, band, code, tap, vctrl, columns, stop=FREQUENCY_STOP, replica=False):
-    """Ring frequency on the whole deck with the PFD held off, from a run too short for a feedback edge."""
-    columns = [*columns, "rep_out"] if replica else columns
-    time_axis, signals = run_deck(transistor_deck(corner, band, code, tap, vctrl, stop, replica=replica), folder,
-                                  "open", columns)
-    return settled_frequency(edges(time_axis, signals["ring"], corner.vdd))
+def corrected_point(corner, folder, band, code, tap, vcheck, kvco, columns):
+    """First feedback edge, ring frequency and vcheck of the open-loop run at vcheck, with vcheck corrected
+    once more if the ring is still off. Its runs are the chain's, beside the settling runs."""
+    with ngspice.chain():
+        first, frequency, _ = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck, columns,
+                                        replica=True)
+        if abs(frequency / F_TARGET - 1) > PULL_TOLERANCE:
+            vcheck += (F_TARGET - frequency) / kvco
+            first, frequency, _ = open_loop(corner, folder / "open_pulled", band, code, tap, vcheck, columns,
+                                            replica=True)
+    return first, frequency, vcheck
 
 
 def replica_frequency(time_axis, rep_out, vdd, least=REPLICA_EDGES):
@@ -687,6 +689,7 @@ def main(argv=None):
     # runs at full priority and outside the side runs' bound.
     ngspice.limit_runs(SIDE_RUNS, lower_side_runs=True)
     pool = ThreadPoolExecutor(max_workers=WORKERS)
+    correction_pool = ThreadPoolExecutor(max_workers=1)
     try:
         with ngspice.chain():
             # lock window, unit current and band
@@ -713,20 +716,17 @@ def main(argv=None):
             sigma_job = pool.submit(pump.sigma_ps, corner, code, folder / "sigma", vlock)
 
             # transistors, open loop, then again at the vctrl that corrects the ring's own load
-            ngspice.announce("open loop on transistors, twice", 140)
+            ngspice.announce("open loop on transistors, then again beside the settling run", 70)
             columns = ["ref", "fb", "vctrl", "out", "supply", "ring"]
             # The check run holds the replica, which pulls the ring (+1927 ppm at ff on tree 2a867fe,
-            # schematic), so both open-loop runs hold it too, and vcheck is corrected once more if the
-            # second is still off.
-            ring_frequency = open_frequency(corner, folder / "open", band, code, tap, vlock, columns, replica=True)
+            # schematic), so every open-loop run holds it too, and vcheck is corrected once more if the
+            # second is still off. The settling decks need only the divider's delay, which the run at
+            # vlock gives, so the corrected runs go beside them and only the check run waits for them.
+            _, ring_frequency, divider_delay = open_loop(corner, folder / "open", band, code, tap, vlock, columns,
+                                                         replica=True)
             vcheck = vlock + (F_TARGET - ring_frequency) / kvco
-            first, ring_frequency, divider_delay = open_loop(corner, folder / "open_corrected", band, code, tap, vcheck,
-                                                             columns, replica=True)
-            if abs(ring_frequency / F_TARGET - 1) > PULL_TOLERANCE:
-                vcheck += (F_TARGET - ring_frequency) / kvco
-                first, ring_frequency, divider_delay = open_loop(corner, folder / "open_pulled", band, code, tap,
-                                                                 vcheck, columns, replica=True)
-            replica_job = pool.submit(replica_power, corner, folder / "replica", band, vcheck, rep_tap)
+            correction_job = correction_pool.submit(corrected_point, corner, folder, band, code, tap, vcheck, kvco,
+                                                    columns)
 
             # settling run, ring and divider fitted, logic in co-simulation
             ngspice.announce("settling run, logic in co-simulation", 565)
@@ -783,6 +783,8 @@ def main(argv=None):
             # transistors, eight cycles at the lock phase for the spur, then the reference moved ahead
             # The source leads the first feedback edge by the settled error and the reference path's delay,
             # so the run starts where the settling run ended. It holds the replica, as the open-loop runs do.
+            first, ring_frequency, vcheck = correction_job.result()
+            replica_job = pool.submit(replica_power, corner, folder / "replica", band, vcheck, rep_tap)
             ngspice.announce("check run on transistors", 420)
             lead = first - static - path_delay
             lock_rises = lead + np.arange(SPUR_CYCLES + 1) * T_REF
@@ -817,6 +819,7 @@ def main(argv=None):
             sigma = sigma_job.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+        correction_pool.shutdown(wait=True, cancel_futures=True)
     cpu = cpu_seconds() - cpu_start
 
     origin = settling_reference[0]

@@ -180,10 +180,11 @@ def node_voltages(log, count):
     return found
 
 
-def operating_points(corner, folder, name, offsets_list, codes, levels, on_time, guesses=None):
+def operating_points(corner, folder, name, offsets_list, codes, levels, on_time, guesses=None, fine=False):
     """t_err (s) and I0 (A) of each copy, code and vctrl level, arrays [copy, code, level].
 
-    Offsets are keyed (cell, device) for pll_pump and pll_bias.
+    Offsets are keyed (cell, device) for pll_pump and pll_bias. fine runs the sweep at the tight
+    tolerances that the mismatch figures need.
     """
     text = netlist_text()
     blocks = {cell: subcircuit(text, cell) for cell in CELLS}
@@ -237,9 +238,10 @@ def operating_points(corner, folder, name, offsets_list, codes, levels, on_time,
     # by up to 0.09 ps against a slope of 0.067 ps a sigma of the load diode's offset (ff). At reltol=1e-4
     # t_err at mid-window is a straight line of that offset from -3 to +3 sigma, the same to 0.1 fs as at
     # 1e-5; vntol=1e-5 lets the nodes that only the shunts and gate leakage hold converge, where two of
-    # 470 copies at ff found no operating point. The operating point that gives the sweeps their
-    # starting guesses needs no such accuracy.
-    options = "rshunt=1e12" if guesses is False else "rshunt=1e12 reltol=1e-4 vntol=1e-5"
+    # 470 copies at ff found no operating point. Only the mismatch decks (fine) need this: the operating
+    # point that gives them their starting guesses and the nominal currents need no such accuracy, and a
+    # plain deck of five codes at the tight tolerances went through gmin stepping for 233 s (model bench, tt).
+    options = "rshunt=1e12 reltol=1e-4 vntol=1e-5" if fine and guesses is not False else "rshunt=1e12"
     text = ngspice.deck(f"pump mismatch {name}", corner, "\n".join(copies + body),
                         cells=[], control="\n".join(control), options=options)
     log = ngspice.run(text, folder, name)
@@ -263,10 +265,10 @@ def started(corner, folder, name, offsets_list, codes, levels, on_time, guesses)
     """One deck from the nominal pump's operating point. A few ff seeds miss their operating point from
     there and find it from the plain starting guesses, so such a deck is run once more from those."""
     try:
-        return operating_points(corner, folder, name, offsets_list, codes, levels, on_time, guesses)
+        return operating_points(corner, folder, name, offsets_list, codes, levels, on_time, guesses, fine=True)
     except ngspice.SimulationError:
         print(f"# {name} run again from the plain starting guesses", file=sys.stderr)
-        return operating_points(corner, folder, f"{name}_plain", offsets_list, codes, levels, on_time)
+        return operating_points(corner, folder, f"{name}_plain", offsets_list, codes, levels, on_time, fine=True)
 
 
 def batched(corner, folder, tag, offsets_list, codes, levels, on_time):

@@ -254,8 +254,8 @@ def test_deck_refuses_a_code_off_the_pump(code):
 def test_a_missed_operating_point_is_run_once_more(monkeypatch):
     calls = []
 
-    def fake(corner, folder, name, offsets_list, codes, levels, on_time, guesses=None):
-        calls.append((name, guesses))
+    def fake(corner, folder, name, offsets_list, codes, levels, on_time, guesses=None, fine=False):
+        calls.append((name, guesses, fine))
         if len(calls) == 1 or fail_again:
             raise pump.ngspice.SimulationError(f"{name}: ngspice failed")
         return "result"
@@ -263,7 +263,7 @@ def test_a_missed_operating_point_is_run_once_more(monkeypatch):
     monkeypatch.setattr(pump, "operating_points", fake)
     fail_again = False
     assert pump.started(None, "folder", "seeds7", [{}], [18], [0.35], 1e-10, {"x": 1}) == "result"
-    assert calls == [("seeds7", {"x": 1}), ("seeds7_plain", None)]
+    assert calls == [("seeds7", {"x": 1}, True), ("seeds7_plain", None, True)]
     fail_again = True
     with pytest.raises(pump.ngspice.SimulationError):
         pump.started(None, "folder", "seeds8", [{}], [18], [0.35], 1e-10, {"x": 1})
@@ -280,3 +280,19 @@ def test_a_cut_off_pump_is_caught():
     assert pump.wrong_points(bad, nominal) == [0, 2]
     with pytest.raises(measure.MeasurementError):
         pump.wrong_points(good[:, 0], nominal)
+
+
+@pytest.mark.parametrize("fine, guesses, tight", [(True, None, True), (False, None, False), (True, False, False)])
+def test_only_the_mismatch_sweeps_run_at_tight_tolerances(monkeypatch, tmp_path, fine, guesses, tight):
+    decks = []
+
+    def capture(text, folder, name):
+        decks.append(text)
+        raise pump.ngspice.SimulationError("stopped after the deck was written")
+
+    monkeypatch.setattr(pump.ngspice, "run", capture)
+    corner = pump.ngspice.current_corner("tt_0p70V_25C")
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.operating_points(corner, tmp_path, "deck", [{}], [18], [0.30, 0.32], 1e-10, guesses=guesses, fine=fine)
+    assert ("reltol=1e-4" in decks[0]) == tight
+    assert "rshunt=1e12" in decks[0]

@@ -1188,3 +1188,31 @@ run at reltol 1e-4 with vntol 1e-5, which two of 470 copies at ff needed to
 find their operating point. The pump bench on that tree then read 1.9% at
 ff at code 255 and mid-window (0.217 ps against 0.213 ps), and at most 3.0%,
 3.1% and 4.5% over every code and level at tt, ss and ff (schematic).
+
+The tight tolerances went at first to every deck of the pump's operating
+points, the nominal currents of the model and loop benches included. The
+model bench's deck of five codes at five levels, which starts from plain
+guesses, then went through gmin stepping for 233 s of the CI run at tt,
+against 28 s at the default tolerance (model bench at tt, schematic). Only
+the mismatch decks, which start from the nominal pump's operating point, run
+at the tight tolerances now; the pump bench's figures come from those alone.
+
+## 69. CI time and CPU over the bound
+
+The CI run on tree a534d25 was green but took 43.9 minutes and 306.9
+CPU-minutes, against 42.7 minutes and 289.8 CPU-minutes of the run before the
+range was widened. Three causes were found. The nominal pump decks at tight
+tolerances cost about 200 s of CPU each (section 68). The loop bench ran its
+open-loop runs one after another ahead of the settling run, three of them at
+tt when vctrl needed the second correction, and that bench at tt sets the
+length of the sign-off stage. And NumPy's OpenBLAS started a thread on every
+core for its linear algebra: 3000 solves of 200 × 200 took 21.7 s of CPU
+against 3.8 s on one thread for 1.4 times the speed, and the model bench at
+tt took 1546 s of CPU with those threads against 1291 s without, with the
+same figures to the last digit. Fixes: the tight tolerances stay on the
+mismatch decks; the settling decks take the divider's delay from the first
+open-loop run at the stored tap's vctrl, so the corrected runs go beside the
+settling run and only the check run waits for them (the loop bench at tt
+went from about 1700 s to 1308 s on its chain of runs, 21.8 minutes of wall
+with the model bench beside it); and the benches and the model set
+OPENBLAS_NUM_THREADS to 1 unless it is set outside.
