@@ -1212,7 +1212,7 @@ tt took 1546 s of CPU with those threads against 1291 s without, with the
 same figures to the last digit. Fixes: the tight tolerances stay on the
 mismatch decks; the settling decks take the divider's delay from the first
 open-loop run at the stored tap's vctrl, so the corrected runs go beside the
-settling run and only the check run waits for them (the loop bench at tt
-went from about 1700 s to 1308 s on its chain of runs, 21.8 minutes of wall
-with the model bench beside it); and the benches and the model set
+settling run and only the check run waits for them (in the loop bench at tt
+the corrected and pulled runs, 109 s and 98 s, ran beside the 649 s
+settling run, and the chain took 1308 s; schematic); and the benches and the model set
 OPENBLAS_NUM_THREADS to 1 unless it is set outside.
