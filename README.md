@@ -86,72 +86,81 @@ The following table gives the figures of the specification at the three
 sign-off corners: tt at 0.70 V and 25 °C, ss at 0.665 V and 125 °C with
 passives 15% high, and ff at 0.735 V and −40 °C with passives 15% low. Every
 figure comes from the sign-off of the CI run (`bash .ci/run`, whose last stage
-is `signoff run`) on commit 6cbb64f, on a clean clone. The transistor figures are from the
+is `signoff run`) on commit 497f869, on a clean clone. The transistor figures are from the
 schematic with estimated wire loads, since no analog block is drawn. Each names
 the bench of `signoff/moiety_clock.toml` that printed it and whether it comes
 from the schematic, the model or the RTL.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency of the slowest band | at most 6.0 GHz | 3.96 GHz | 2.87 GHz | 5.48 GHz | osc, schematic |
-| Highest frequency of the fastest band | at least 7.75 GHz | 11.56 GHz | 8.83 GHz | 15.03 GHz | osc, schematic |
-| Least overlap of adjacent bands | at least 10% | 44.2% | 23.6% | 60.0% | osc, schematic |
-| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 8.91 to 10.04 MHz | 9.17 to 10.32 MHz | 8.55 to 9.68 MHz | model, calibrated with the logic's rule on the corner's block runs |
-| Phase margin after trim, with the reference sampling delay | at least 50° | 54.5° | 52.6° | 53.5° | model |
-| Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.14 ps | 1.24 ps | 1.12 ps | model, an estimate from the ISF and .noise |
-| Relock from standby to within 10 ps of the settled phase | at most 1 µs | 272 ns | 348 ns | 264 ns | model, from each ratio's offset between the stored tap and the lock point plus a count, with the ring and divider restart from a transistor run |
+| Lowest frequency of the slowest band | at most 6.0 GHz | 3.78 GHz | 2.84 GHz | 5.18 GHz | osc, schematic |
+| Highest frequency of the fastest band | at least 7.75 GHz | 11.83 GHz | 9.11 GHz | 15.39 GHz | osc, schematic |
+| Least overlap of adjacent bands | at least 10% | 47.1% | 26.7% | 60.2% | osc, schematic |
+| Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 9.07 to 10.31 MHz | 9.34 to 10.79 MHz | 8.64 to 9.50 MHz | model, calibrated with the logic's rule on the corner's block runs |
+| Phase margin after trim, with the reference sampling delay | at least 50° | 54.2° | 51.8° | 53.5° | model |
+| Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.33 ps | 1.41 ps | 1.42 ps | model, an estimate from the ISF and .noise |
+| Relock from standby to within 10 ps of the settled phase | at most 1 µs | 276 ns | 348 ns | 256 ns | model, from each ratio's offset between the stored tap and the lock point plus a count, with the ring and divider restart from a transistor run |
 | Lock at N = 31 from preset codes, 20 mV and 200 ps off | 1 | 1 | 1 | 1 | loop, settling run and transistor check run (schematic) |
 | Lock detect within the run | 1 | 1 (lock rose at 376 ns) | 1 | 1 | loop, settling run with the logic in co-simulation (schematic and RTL) |
-| Reference spur | at most −32 dBc | −45.7 dBc | −56.7 dBc | −43.2 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
-| Static phase error with 3σ of pump mismatch | at most 25 ps | 2.5 ps | 3.9 ps | 2.4 ps | loop settling run and pump perturbation (schematic) |
-| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 4.28 mW | 3.48 mW | 5.78 mW | loop, transistor check run with the replica and its prescaler running (schematic), plus 0.70 mW of logic from the routed layout at the typical corner |
-| Model against the transistor loop, phase-step response | at most 20% | 4.3% | 8.4% | 7.6% | loop (model and schematic) |
-| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 4.5% | 4.9% | 4.4% | pump, schematic, at the corner's lowest and highest trim codes |
-| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker and the replica | at most 0 of 40 | 4 | 15 | 4 | model on the corner's transistor ring and replica at the tracking DAC's codes, each case at three sigma of the replica's offset either way; missed, see below |
-| Replica's chord ratio against the ring's slope ratio across the drift square, taps 8, 16 and 24, three sigma of offset | at most 5% | 30.3% | 36.8% | 29.3% | model on the ring and replica runs; missed, see below |
-| Largest spur that is not a reference harmonic | at most −40 dBc | −46.1 dBc | −67.3 dBc | −54.3 dBc | loop, ten-cycle transistor run with the replica running (schematic) |
-| Logic's self-checking bench around the model | 0 failures | 0 of 3790 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker and the replica included |
+| Reference spur | at most −32 dBc | −59.7 dBc | −56.5 dBc | −49.0 dBc | loop, spectrum of clk_out over eight cycles in lock of the transistor check run, the tracking comparator included (schematic) |
+| Static phase error with 3σ of pump mismatch | at most 25 ps | 5.4 ps | 3.8 ps | 4.6 ps | loop settling run and pump perturbation (schematic) |
+| Power at 7.75 GHz, buffer into 20 fF included | at most 13 mW at tt | 4.23 mW | 3.47 mW | 5.55 mW | loop, transistor check run with the replica and its prescaler running (schematic), plus 0.70 mW of logic from the routed layout at the typical corner |
+| Model against the transistor loop, phase-step response | at most 20% | 4.5% | 4.4% | 6.7% | loop (model and schematic) |
+| Pump sigma, perturbation against 400-seed Monte Carlo | at most 20% apart | 3.0% | 3.1% | 4.5% | pump, schematic, at the corner's lowest and highest trim codes |
+| Drift cases that fail after calibration, 0.665 to 0.735 V and −40 to 125 °C, with the tracker and the replica | at most 0 of 40 | 2 | 4 | 5 | model on the corner's transistor ring and replica at the tracking DAC's codes, each case at three sigma of the replica's offset either way; missed, see below |
+| Replica's chord ratio against the ring's slope ratio across the drift square, taps 8, 16 and 24, three sigma of offset | at most 5% | 30.9% | 31.9% | 32.6% | model on the ring and replica runs; missed, see below |
+| Largest spur that is not a reference harmonic | at most −40 dBc | −53.4 dBc | −62.8 dBc | −55.1 dBc | loop, ten-cycle transistor run with the replica running (schematic) |
+| Logic's self-checking bench around the model | 0 failures | 0 of 3975 checks | | | logic, RTL in Verilator (cocotb) around the three corners' stored tuning tables, drift cases with the tracker and the replica included |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.050 and 0.019 ns | | | flow, layout |
+| Setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.055 and 0.018 ns | | | flow, layout |
 | Routing violations of the logic | 0 | 0 | | | flow, layout |
 
 The design review's own rows are in the same run. The pump's unit current has
-0.99%, 0.85% and 1.28% σ at tt, ss and ff (at most 1.5%), at the lowest and highest
+1.00%, 0.82% and 1.30% σ at tt, ss and ff (at most 1.5%), at the lowest and highest
 trim codes of each corner and of the crossings moved from it. The PFD's gain between
 ±2 ps is 139%, 121% and 151% of that between ±20 ps (at least 80%), so it has no
-dead zone. The ring's bias settles in 18.2, 22.8 and 13.7 µs against the
-sequencer's wait of 32.8 µs. The counted slope lies within 0.30%, 0.58% and
-0.30% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
+dead zone. The ring's bias settles in 18.5, 23.2 and 13.9 µs against the
+sequencer's wait of 32.8 µs. The counted slope lies within 0.35%, 0.26% and
+0.43% of the local slope at tt, ss and ff (at most 2%). The comparator's offset
 with three sigma is 0.32, 0.47 and 0.34 mV (at most 1 mV) with tap r switching
 every cycle, and it made no wrong decision. The replica runs within 0.09%,
-0.08% and 0.09% of the ring at taps 8, 16 and 24, and its prescaler counts
-every edge up to 9.5, 8.9 and 9.7 GHz, 10% above the fastest replica frequency
-of a stored band. The divider counts every ratio at 6.0 GHz and
-at its fast case of 10.46, 9.76 and 10.11 GHz. The jitter at tt is led by the
-ring (0.81 ps), the ring's bias (0.51 ps) and RZ (0.47 ps).
+0.07% and 0.11% of the ring at taps 8, 16 and 24, and its prescaler counts
+every edge up to 9.5, 9.2 and 10.2 GHz, above the fastest replica frequency
+of a stored band plus 10% (9.4, 9.1 and 10.0 GHz). The divider counts every ratio at 6.0 GHz and
+at its fast case of 10.65, 10.08 and 10.68 GHz. The jitter at tt is led by the
+ring (0.93 ps), the ring's bias (0.64 ps) and RZ (0.56 ps).
 `doc/phase_noise.png` plots the phase noise by source at tt from `make jitter`,
-a run of the same estimate trimmed to the 9.5 MHz design crossover (1.14 ps).
-`doc/lock_transient.png` is the settling run of the loop bench at tt.
+a run of the same estimate trimmed to the 9.5 MHz design crossover (1.38 ps, on
+tree 497f869), and `doc/tuning_curves.png` is from `make osc` at tt on the same
+tree. `doc/lock_transient.png` is the settling run of the loop bench at tt on an
+earlier tree, before the ring's stages and bias devices changed; it was not
+made again.
 
-At fixed vctrl the ring moves 6.4% for a 5% supply step at tt (6.5% at ss and
-5.5% at ff), because every bias current follows the supply and the ring is only
+At fixed vctrl the ring moves 6.2% for a 5% supply step at tt (6.1% at ss and
+5.3% at ff), because every bias current follows the supply and the ring is only
 lightly starved. The tracker (the DAC pll_trkdac on the ring's bias, the
 comparator in the analog core and the logic) holds vctrl on the stored tap, and
 the replica sets the pump code from its own count, so the loop gain follows the
-ring's slope. On the model's drift cases, run on the corner's transistor ring
-and replica at the DAC's codes, drift_hold is still missed in 4, 15 and 4 of 40
-cases (15, 28 and 16 with the former schedule on the DAC's code). The offset
-between the replica's control and the ring's is 27.3 mV at three sigma
-(`make replica-mismatch` at tt), five times the plan's estimate, because the
-pmos gate replicas of both have single-fin control devices, so the replica's
-tracking row reads 29 to 37% at stored tap 8 against 5% and most failing cases
-lie at taps 8 to 13. Gate replicas fifty times larger would cost 4.3 mW and
-still leave tap 8 above 5%, because the stages' own control devices give
-2.8 mV at three sigma where tap 8 needs under 2.4 mV. At ss the DAC's upward range (15.5% against 19.3% of
-drift) runs out toward 0.665 V and 125 °C, where the ring is limited by its own
-switches. Section 7 of the datasheet gives the drift tolerance, and the ring's
-supply sensitivity of 7.2, 6.1 and 3.6 GHz/V, with the supply noise of 27, 34
-and 52 nV/√Hz that doubles the jitter. These items stand on the pending list.
+ring's slope. The DAC reaches up to 3.16 times the ring's nominal current on
+slvt bias devices, which covers the drift with a fifth to spare at the square's
+slowest point at every corner at tap 16 (47.8% against 19.7% needed at ss), and
+the pump code has eight bits. On the model's drift cases, run on the corner's
+transistor ring and replica at the DAC's codes, no case runs out of range any
+more, but drift_hold is still missed in 2, 4 and 5 of 40 cases at tt, ss and ff
+(4, 15 and 4 before the DAC was widened, 15, 28 and 16 with the former schedule
+on the DAC's code). Every failing case lies at stored taps 8 to 14. The offset
+between the replica's control and the ring's is 29.1 mV at three sigma (`make
+replica-mismatch` at tt), five times the plan's estimate, because the pmos gate
+replicas of both have single-fin control devices, so the replica's tracking row
+reads 31 to 33% at stored tap 8 against 5%. Gate replicas fifty times larger
+would cost 4.3 mW and still leave tap 8 above 5%, because the stages' own
+control devices give 2.8 mV at three sigma where tap 8 needs under 2.4 mV. At
+ss the DAC's upward range at the highest stored tap, 24, is 30.3% against 19.8%
+needed, and downward at the fastest point 20.8% against 16.4%, so its spare is
+0.53 and 0.27 there, above the fifth asked for (oscillator bench, schematic). Section 7 of the datasheet gives the drift
+tolerance, and the ring's supply sensitivity of 6.8, 6.6 and 3.5 GHz/V, with the
+supply noise of 34, 36 and 69 nV/√Hz that doubles the jitter. These items stand
+on the pending list.
 
 A transistor deck of the whole PLL costs about 8 s of CPU a simulated nanosecond,
 so a settling run of 110 to 160 reference cycles would take over 30 minutes a
@@ -178,7 +187,12 @@ devices are silent in transient. The kit's model cards set no noise parameters,
 so the compact model's defaults apply.
 
 Rows not met yet and parts not built yet are listed in `signoff/pending`, which
-CI prints. `doc/margins.md` gives every row with doubled wire loads and every bench at
+CI prints. The release check (`signoff run signoff/moiety_clock.toml --release`)
+was run once, on commit 497f869 on a clean clone with an empty HOME. It ended
+SIGNOFF FAIL, the verdict of a release run with anything open: 36 of 43 items
+of the specification passed, the seven that failed are drift_hold,
+replica_tracking_pct and the five quadrature rows, all on the pending list, and
+all six planted faults were caught. It took 53.5 minutes. `doc/margins.md` gives every row with doubled wire loads and every bench at
 the crossings (`make margins`, `make crossings`, outside CI), and `doc/failures.md` the design failures met so far.
 
 ## 2. Set-up and use

@@ -1216,3 +1216,16 @@ settling run and only the check run waits for them (in the loop bench at tt
 the corrected and pulled runs, 109 s and 98 s, ran beside the 649 s
 settling run, and the chain took 1308 s; schematic); and the benches and the model set
 OPENBLAS_NUM_THREADS to 1 unless it is set outside.
+
+The CI run on tree 497f869 with these fixes took 57.7 minutes and 402.9
+CPU-minutes (399.1 user, 3.8 sys), on another machine than the run on
+a534d25: there the unchanged PFD and comparator benches took 146 and 239 s of
+CPU at tt against 117 and 170 s, and the PFD bench alone took 155 s. The two
+runs therefore cannot be set against each other, and no run of the tree
+before this work was made on this machine. In that run the spec stage took
+2290 s, led by the loop bench at ff, which signoff starts only when the first
+oscillator bench ends (about 670 s in) and which then took 1620 s; the faults
+took 1081 s, led by the model bench under rz_third (1373 to 1580 s of CPU a
+corner) and the flow under fb_period_tenfold_short (1963 s). The CI stays over
+its aim of 30 minutes and 200 CPU-minutes, and the row ci_budget of the
+pending list holds it.
