@@ -17,6 +17,11 @@ PENDING = ROOT / "signoff" / "pending"
 SOURCE = re.compile(r"\(([^()]*)\)\s*$")
 JITTER_LINE = re.compile(r"^# jitter from (\w+): ([0-9.eE+-]+) ps$", re.M)
 
+# What a row's figure is taken over, where its name and limit leave it open; printed under the row table.
+ROW_WORDS = {
+    "band_overlap": "the least overlap of adjacent bands over the whole control window (taps 0 to 31)",
+}
+
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -156,6 +161,11 @@ def rows_table(table_rows, values, wires, crossings, where, pending, judged=None
     return lines
 
 
+def words_lines(table_rows):
+    """One sentence for each row of the table that ROW_WORDS describes."""
+    return [f"The {row.name} row is {ROW_WORDS[row.name]}." for row in table_rows if row.name in ROW_WORDS]
+
+
 def jitter_table(by_source):
     lines = ["| Source | tt | ss | ff |", "|---|---|---|---|"]
     for name, corners in by_source.items():
@@ -188,6 +198,8 @@ def main(argv=None):
                 "list. A negative margin is a miss.", ""]
         rows += rows_table(table_rows, values, wires, crossings, sources(table_rows), open_rows(),
                            judged_corners(table_rows))
+        words = words_lines(table_rows)
+        rows += [""] + words if words else []
         jitter = [f"{source}.", "", "The following table gives the integrated jitter of each noise source in picoseconds "
                   "at N = 31, from the model on the blocks' .noise runs and the ring's impulse sensitivity.", ""]
         jitter += jitter_table(by_source)

@@ -60,3 +60,13 @@ def test_rows_judged_at_one_corner_say_so():
                                  {"phase_margin": ["tt_0p70V_25C"]})
     assert lines[2].startswith("| phase_margin | ≥ 50 deg | 54.49 (+4.49) | not judged | not judged | not run |")
     assert datasheet.judged_corners()["power"] == ["tt_0p70V_25C"]
+
+
+def test_described_rows_exist_and_their_words_stand_in_the_datasheet():
+    table_rows = margins.rows()
+    assert set(datasheet.ROW_WORDS) <= {row.name for row in table_rows}
+    words = datasheet.words_lines(table_rows)
+    assert "The band_overlap row is the least overlap of adjacent bands over the whole control window " \
+           "(taps 0 to 31)." in words
+    block = datasheet.block_text(datasheet.DOC.read_text(), "rows")
+    assert all(line in block.splitlines() for line in words)

@@ -95,7 +95,7 @@ from the schematic, the model or the RTL.
 |---|---|---|---|---|---|
 | Lowest frequency of the slowest band | at most 6.0 GHz | 3.78 GHz | 2.84 GHz | 5.18 GHz | osc, schematic |
 | Highest frequency of the fastest band | at least 7.75 GHz | 11.83 GHz | 9.11 GHz | 15.39 GHz | osc, schematic |
-| Least overlap of adjacent bands | at least 10% | 47.1% | 26.7% | 60.2% | osc, schematic |
+| Least overlap of adjacent bands over the whole control window (taps 0 to 31) | at least 10% | 47.1% | 26.7% | 60.2% | osc, schematic |
 | Bandwidth after trim, N = 24 to 31, ±3σ of I0 | 8 to 13 MHz | 9.07 to 10.31 MHz | 9.34 to 10.79 MHz | 8.64 to 9.50 MHz | model, calibrated with the logic's rule on the corner's block runs |
 | Phase margin after trim, with the reference sampling delay | at least 50° | 54.2° | 51.8° | 53.5° | model |
 | Integrated jitter at 7.75 GHz, 10 kHz to 100 MHz | at most 5 ps (stretch 4) | 1.33 ps | 1.41 ps | 1.42 ps | model, an estimate from the ISF and .noise |

@@ -120,8 +120,12 @@ cycles a step (band 0 is the fastest), counts the other band that brackets the
 target, and keeps the nearer one. A chord of taps 8 and 24 places the stored
 tap s by interpolation to the target count. Where that tap lies outside taps 8
 to 24, the other bracketing band's chord is counted and its tap taken if it
-lies inside, so the stored tap stays off the knees of the tuning curve. The
-slope is then counted on the
+lies inside, so the stored tap stays off the knees of the tuning curve. Over
+the stored taps 8 to 24 the fastest bands at ss do not overlap (7.548 to
+7.577 GHz between bands 1 and 2, and 8.172 to 8.227 GHz between bands 0 and 1;
+stored tuning table at ss, from the oscillator bench's deck on the schematic,
+committed in 8fde92a), though every target N × 250 MHz lies inside one band's
+stored taps at the three corners. The slope is then counted on the
 widest pair of chords s ± h and s ± 2h that fits the string, and the pump code
 is set from D = 8·Δn_h − Δn_2h, which cancels most of the curvature of the
 ring's tuning curve. The following table gives the pairs and their count
@@ -267,6 +271,8 @@ The following table gives every row of the specification and every own row, with
 | comp_offset | ≤ 1 mV | 0.3195 (+0.681) | 0.4742 (+0.526) | 0.3396 (+0.66) | not run | not run | schematic |  |
 | comp_decisions | ≤ 0 | 0 (+0) | 0 (+0) | 0 (+0) | not run | not run | schematic |  |
 | logic_power_file | ≤ 10 % | 2.938 (+7.06) | one run | one run | no wire loads | no corners | layout |  |
+
+The band_overlap row is the least overlap of adjacent bands over the whole control window (taps 0 to 31).
 <!-- rows: end -->
 
 The power row adds the logic's 0.70 mW from the flow's report at the typical
